@@ -1,0 +1,39 @@
+# tumiclk
+VENV := build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CORNER ?= typ
+
+.PHONY: all loop ring falling-edge test test-python test-rtl signoff clean
+
+all: loop
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# closed transistor loop at one corner: lock error, spur, power
+loop: $(VENV)/ready
+	signoff sim signoff/tumiclk.toml loop --corner $(CORNER)
+
+ring: $(VENV)/ready
+	signoff sim signoff/tumiclk.toml ring --corner $(CORNER)
+
+# the loop started half a period away, at the falling-edge lock point
+falling-edge: $(VENV)/ready
+	LOOP_START=falling signoff sim signoff/tumiclk.toml loop --corner $(CORNER)
+
+test: test-python test-rtl
+
+test-python: $(VENV)/ready
+	$(PY) -m pytest -q tests
+
+test-rtl: $(VENV)/ready
+	$(PY) tests/rtl/run.py
+
+signoff: $(VENV)/ready
+	signoff run signoff/tumiclk.toml
+
+clean:
+	rm -rf build

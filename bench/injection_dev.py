@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""Development benches for the injection path: refrx, pulsegen, injpair and strongarm."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tumiclk import ngspice  # noqa: E402
+from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
+
+BLOCKS = ["spice/refrx.sp", "spice/pulsegen.sp", "spice/injpair.sp", "spice/strongarm.sp"]
+CORNERS = {
+    "typ": ("TT", 0.7, 25, 1.0),
+    "slow": ("SS", 0.665, 125, 1.15),
+    "fast": ("FF", 0.735, -40, 0.85),
+}
+TREF = 2.5e-9
+STEP = 0.5e-12
+WORK = Path("/tmp/injpath")
+
+
+def header(corner):
+    model, vdd, temp, scale = CORNERS[corner]
+    return "\n".join([
+        f".include {ngspice.pdk_root()}/asap7/models/ngspice/7nm_{model}.pm",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param rscale={scale}",
+        f".param cscale={scale}",
+        ".param cwire=0.15e-15",
+        "",
+    ])
+
+
+def supplies(*names):
+    return "".join(f"V{name} {name} 0 pwl(0 0 50p {{vdd}})\n" for name in names)
+
+
+def reference_source(edges, vdd):
+    """ref_in through 100 ohm, 30 ps 0-100% edges, rising at each time in edges."""
+    points = ["0 0"]
+    for rise in edges:
+        points += [f"{rise:.5e} 0", f"{rise + 30e-12:.5e} {vdd}",
+                   f"{rise + TREF / 2:.5e} {vdd}", f"{rise + TREF / 2 + 30e-12:.5e} 0"]
+    return f"Vref src 0 pwl({' '.join(points)})\nRref src ref_in 100\n"
+
+
+def code_sources(code, inj_en=1):
+    lines = [f"Ven inj_en 0 {{{inj_en}*vdd}}"]
+    for bit in range(5):
+        lines.append(f"Vd{bit} dly{bit} 0 {{{(code >> bit) & 1}*vdd}}")
+    return "\n".join(lines) + "\n"
+
+
+def control(stop, vectors, name):
+    # The operating point is skipped and the supplies ramp up instead, because gmin stepping with
+    # the OSDI models can report a singular matrix on an internal device node.
+    return f"""
+.option method=trap
+.tran {STEP} {stop} uic
+.control
+run
+wrdata {name}.dat {' '.join(vectors)}
+let tran_end = time[length(time)-1]
+print tran_end
+.endc
+.end
+"""
+
+
+def simulate(folder, deck, name, stop, vectors):
+    ngspice.run(folder, deck + control(stop, vectors, name), name, stop)
+    return read_wrdata(Path(folder) / f"{name}.dat", vectors)
+
+
+def average_power(data, current, start, stop, vdd):
+    window = (data["t"] >= start) & (data["t"] <= stop)
+    return -vdd * np.trapezoid(data[current][window], data["t"][window]) / (stop - start)
+
+
+def pulse_edges(t, v, level):
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    return rises, falls
+
+
+# reference path: refrx, pulsegen, loads
+
+LATCH_LOADS = """
+Xsa0 samp_ck xa qa vdd_sa 0 strongarm
+Xsa1 samp_ck xb qb vdd_sa 0 strongarm
+Xsa2 samp_ck xc qc vdd_sa 0 strongarm
+Vxa xa 0 {0.5*vdd}
+Vxb xb 0 {0.4*vdd}
+Vxc xc 0 {0.6*vdd}
+Cqa qa 0 0.5f
+Cqb qb 0 0.5f
+Cqc qc 0 0.5f
+"""
+
+
+def path_deck(corner, code, inj_en=1, node_load=True):
+    _, vdd, _, _ = CORNERS[corner]
+    edges = [0.1e-9 + k * TREF for k in range(3)]
+    deck = ["* injection path bench", header(corner), ngspice.cells_text(BLOCKS)]
+    deck.append(supplies("vdd", "vdd_rx", "vdd_pg", "vdd_sa"))
+    deck.append(reference_source(edges, vdd))
+    deck.append(code_sources(code, inj_en))
+    deck.append("Xrx ref_in ref_ck vdd_rx 0 refrx\n")
+    deck.append("Xpg ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
+    deck.append("Xinj x inj_n inj_p vdd 0 injpair\n")
+    if node_load:
+        deck.append("Vx x 0 {0.5*vdd}\n")
+    deck.append(LATCH_LOADS)
+    return "\n".join(deck), edges, vdd
+
+
+def run_path(corner, code, inj_en=1, tag=""):
+    deck, edges, vdd = path_deck(corner, code, inj_en)
+    vectors = ["v(ref_in)", "v(ref_ck)", "v(inj_n)", "v(inj_p)", "v(samp_ck)",
+               "i(Vvdd_rx)", "i(Vvdd_pg)", "i(Vvdd_sa)"]
+    folder = WORK / f"path_{corner}_{code}_{inj_en}{tag}"
+    data = simulate(folder, deck, "path", 2 * TREF + 0.4e-9, vectors)
+    return data, edges, vdd
+
+
+def first_after(times, start, label):
+    later = times[times >= start]
+    if later.size == 0:
+        raise MeasurementError(f"no {label} after {start * 1e12:.0f} ps")
+    return later[0]
+
+
+def measure_path(data, edges, vdd):
+    """Figures of the second reference cycle, so that the supply ramp has settled."""
+    t = data["t"]
+    half = vdd / 2
+    start = edges[1] - 0.05e-9
+    result = {}
+
+    def edge(name, level, kind, after=start):
+        return first_after(crossings(t, data[name], level, kind), after, f"{name} {kind}")
+
+    in_rise = edge("v(ref_in)", half, "rise")
+    in_fall = edge("v(ref_in)", half, "fall")
+    ck_rise = edge("v(ref_ck)", half, "rise")
+    ck_fall = edge("v(ref_ck)", half, "fall", in_fall)
+    result["refrx_rise_delay_ps"] = (ck_rise - in_rise) * 1e12
+    result["refrx_fall_delay_ps"] = (ck_fall - in_fall) * 1e12
+    result["refrx_rise_2080_ps"] = (edge("v(ref_ck)", 0.8 * vdd, "rise")
+                                    - edge("v(ref_ck)", 0.2 * vdd, "rise")) * 1e12
+    result["refrx_fall_8020_ps"] = (edge("v(ref_ck)", 0.2 * vdd, "fall", in_fall)
+                                    - edge("v(ref_ck)", 0.8 * vdd, "fall", in_fall)) * 1e12
+
+    window = (t > start) & (t < edges[2] - 0.05e-9)
+    if np.max(data["v(inj_n)"][window]) > half:
+        n_rise = edge("v(inj_n)", half, "rise")
+        n_fall = edge("v(inj_n)", half, "fall", n_rise)
+        p_fall = edge("v(inj_p)", half, "fall")
+        p_rise = edge("v(inj_p)", half, "rise", p_fall)
+        centre_n = (n_rise + n_fall) / 2
+        centre_p = (p_fall + p_rise) / 2
+        centre = (centre_n + centre_p) / 2
+        result["inj_n_width_ps"] = (n_fall - n_rise) * 1e12
+        result["inj_p_width_ps"] = (p_rise - p_fall) * 1e12
+        result["centre_skew_ps"] = (centre_n - centre_p) * 1e12
+        result["ref_in_to_centre_ps"] = (centre - in_rise) * 1e12
+        samp_rise = edge("v(samp_ck)", half, "rise")
+        result["samp_minus_centre_ps"] = (samp_rise - centre) * 1e12
+    else:
+        samp_rise = edge("v(samp_ck)", half, "rise")
+    result["inj_n_max"] = float(np.max(data["v(inj_n)"][window]))
+    result["inj_p_min"] = float(np.min(data["v(inj_p)"][window]))
+    result["ref_in_to_samp_ps"] = (samp_rise - in_rise) * 1e12
+    result["samp_high_ps"] = (edge("v(samp_ck)", half, "fall", samp_rise) - samp_rise) * 1e12
+    stop = edges[2] - 0.05e-9
+    result["refrx_power_uw"] = average_power(data, "i(Vvdd_rx)", start, stop, vdd) * 1e6
+    result["pulsegen_power_uw"] = average_power(data, "i(Vvdd_pg)", start, stop, vdd) * 1e6
+    result["latch3_power_uw"] = average_power(data, "i(Vvdd_sa)", start, stop, vdd) * 1e6
+    return result
+
+
+def path(args):
+    corners = args.corners
+    with ThreadPoolExecutor(3) as pool:
+        jobs = {}
+        for corner in corners:
+            for code in (0, 16, 31):
+                jobs[(corner, code, 1)] = pool.submit(run_path, corner, code)
+            jobs[(corner, 16, 0)] = pool.submit(run_path, corner, 16, 0)
+            if args.steps:
+                for code in range(32):
+                    if code not in (0, 16, 31):
+                        jobs[(corner, code, 1)] = pool.submit(run_path, corner, code)
+        results = {key: measure_path(*job.result()) for key, job in jobs.items()}
+    for corner in corners:
+        print(f"== {corner}")
+        base = results[(corner, 16, 1)]
+        for key, value in base.items():
+            print(f"  {key:24s} {value:9.2f}")
+        for code in (0, 31):
+            print(f"  samp at code {code:2d}: {results[(corner, code, 1)]['samp_minus_centre_ps']:7.2f} ps")
+        off = results[(corner, 16, 0)]
+        print(f"  inj_en=0: inj_n max {off['inj_n_max']:.3f} V, inj_p min {off['inj_p_min']:.3f} V,"
+              f" pulsegen {off['pulsegen_power_uw']:.1f} uW")
+        if args.steps:
+            delays = [results[(corner, code, 1)]["samp_minus_centre_ps"] for code in range(32)]
+            steps = np.diff(delays)
+            print("  trim (ps): " + " ".join(f"{d:.2f}" for d in delays))
+            print(f"  step mean {np.mean(steps):.3f} min {np.min(steps):.3f} max {np.max(steps):.3f} ps")
+
+
+# phase response of a ring to one pulse
+
+STAND_IN_RING = """
+.subckt standin_inv in out vdd vss
+Nmp out in vdd vdd pmos_rvt nfin={fins}
+Nmn out in vss vss nmos_rvt nfin={fins}
+Cn out vss {load}
+.ends
+Xr0 x0 x1 vdd 0 standin_inv
+Xr1 x1 x2 vdd 0 standin_inv
+Xr2 x2 x0 vdd 0 standin_inv
+"""
+
+# fins and node capacitor that put the stand-in ring near 6.4 GHz at each corner
+STAND_IN = {"typ": (176, 200e-15), "slow": (276, 200e-15), "fast": (115, 200e-15)}
+
+NODE_LOADS = """
+Xinj x0 inj_n inj_p vdd 0 injpair
+Xinj1 x1 0 vdd vdd 0 injpair
+Xinj2 x2 0 vdd vdd 0 injpair
+Xsa0 samp_ck x0 q0 vdd_sa 0 strongarm
+Xsa1 samp_ck x1 q1 vdd_sa 0 strongarm
+Xsa2 samp_ck x2 q2 vdd_sa 0 strongarm
+Cq0 q0 0 0.5f
+Cq1 q1 0 0.5f
+Cq2 q2 0 0.5f
+"""
+
+
+def ring_text(corner):
+    use_ring = (ROOT / "spice/ring.sp").is_file() and (ROOT / "spice/ringstage.sp").is_file()
+    if use_ring:
+        raise MeasurementError("real ring found: add its band and fine codes to this bench")
+    fins, load = STAND_IN[corner]
+    return STAND_IN_RING.format(fins=fins, load=f"{load:.4e}")
+
+
+def ring_deck(corner, ref_edge, inj_en, code=16):
+    _, vdd, _, _ = CORNERS[corner]
+    deck = ["* single pulse into a running ring", header(corner), ngspice.cells_text(BLOCKS)]
+    deck.append(supplies("vdd", "vdd_rx", "vdd_pg", "vdd_sa"))
+    deck.append(reference_source([ref_edge], vdd))
+    deck.append(code_sources(code, inj_en))
+    deck.append("Xrx ref_in ref_ck vdd_rx 0 refrx\n")
+    deck.append("Xpg ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
+    deck.append(ring_text(corner))
+    deck.append(NODE_LOADS)
+    deck.append(".ic v(x1)={vdd}\n")
+    return "\n".join(deck), vdd
+
+
+RING_STOP = 3.6e-9
+RING_VECTORS = ["v(x0)", "v(x1)", "v(inj_n)", "v(inj_p)", "v(samp_ck)", "i(Vvdd)"]
+
+
+def run_ring(corner, ref_edge, inj_en, tag):
+    deck, vdd = ring_deck(corner, ref_edge, inj_en)
+    data = simulate(WORK / f"ring_{corner}_{tag}", deck, "ring", RING_STOP, RING_VECTORS)
+    return data, vdd
+
+
+def free_run(args):
+    for corner in args.corners:
+        data, vdd = run_ring(corner, 10e-9, 0, "free")
+        t = data["t"]
+        edges = crossings(t, data["v(x0)"], vdd / 2, "rise")
+        edges = edges[edges > 1e-9]
+        period = np.mean(np.diff(edges))
+        power = average_power(data, "i(Vvdd)", edges[0], edges[-1], vdd)
+        print(f"{corner}: {1e-9 / period:.3f} GHz, ring and node loads {power * 1e3:.3f} mW")
+
+
+def pulse_centre(data, vdd, after):
+    t = data["t"]
+    half = vdd / 2
+    n_rise = first_after(crossings(t, data["v(inj_n)"], half, "rise"), after, "inj_n rise")
+    n_fall = first_after(crossings(t, data["v(inj_n)"], half, "fall"), n_rise, "inj_n fall")
+    p_fall = first_after(crossings(t, data["v(inj_p)"], half, "fall"), after, "inj_p fall")
+    p_rise = first_after(crossings(t, data["v(inj_p)"], half, "rise"), p_fall, "inj_p rise")
+    return (n_rise + n_fall + p_fall + p_rise) / 4, min(n_rise, p_fall), max(n_fall, p_rise)
+
+
+def wrap(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def phase_response(corner, fine=None):
+    """Shift of the x0 edges against the phase of the nearest rising x0 edge to the pulse centre."""
+    free, vdd = run_ring(corner, 10e-9, 0, "free")
+    t = free["t"]
+    free_edges = crossings(t, free["v(x0)"], vdd / 2, "rise")
+    free_edges = free_edges[free_edges > 1e-9]
+    period = np.mean(np.diff(free_edges))
+
+    # ref_in to pulse centre, from a first pulse
+    target = 1.8e-9
+    probe, _ = run_ring(corner, target - 45e-12, 1, "probe")
+    latency = pulse_centre(probe, vdd, target - 100e-12)[0] - (target - 45e-12)
+    anchor = free_edges[np.argmin(np.abs(free_edges - target))]
+    offsets = [k * period / 16 for k in range(16)]
+    if fine is not None:
+        offsets += list(fine)
+
+    def one(offset):
+        ref_edge = anchor - offset - latency
+        data, _ = run_ring(corner, ref_edge, 1, f"{offset * 1e12:+.2f}")
+        centre, start, stop = pulse_centre(data, vdd, ref_edge)
+        edges = crossings(data["t"], data["v(x0)"], vdd / 2, "rise")
+        late = free_edges[free_edges > centre + 0.8e-9]
+        moved = np.array([edges[np.argmin(np.abs(edges - e))] for e in late])
+        shift = moved - late
+        nearest = free_edges[np.argmin(np.abs(free_edges - centre))]
+        theta = wrap(nearest - centre, period)
+        during = (data["t"] >= start) & (data["t"] <= stop)
+        x0 = data["v(x0)"][during]
+        return theta, float(np.mean(shift)), float(np.ptp(shift)), float(x0.min()), float(x0.max())
+
+    with ThreadPoolExecutor(3) as pool:
+        rows = list(pool.map(one, offsets))
+    rows.sort()
+    return period, latency, np.array(rows)
+
+
+def slope_at_lock(rows, period, near):
+    """beta and the lock phase from the zero of the shift with negative slope nearest to near."""
+    theta, shift = rows[:, 0], rows[:, 1]
+    order = np.argsort(theta)
+    theta, shift = theta[order], shift[order]
+    best = None
+    for i in range(len(theta) - 1):
+        if shift[i] > 0 >= shift[i + 1]:
+            zero = theta[i] + (theta[i + 1] - theta[i]) * shift[i] / (shift[i] - shift[i + 1])
+            if best is None or abs(wrap(zero - near, period)) < abs(wrap(best[0] - near, period)):
+                close = np.argsort(np.abs(theta - zero))[:4]
+                beta = -np.polyfit(theta[close], shift[close], 1)[0]
+                best = (zero, beta)
+    if best is None:
+        raise MeasurementError("the shift never crosses zero downwards")
+    return best
+
+
+def gain(args):
+    for corner in args.corners:
+        period, latency, rows = phase_response(corner, fine=[-6e-12, -3e-12, 3e-12, 6e-12])
+        print(f"== {corner}: ring {1e-9 / period:.3f} GHz, ref_in to pulse centre {latency * 1e12:.1f} ps")
+        print("  theta_ps  shift_ps  spread_ps  x0_min  x0_max")
+        for theta, shift, spread, low, high in rows:
+            print(f"  {theta * 1e12:8.2f} {shift * 1e12:9.3f} {spread * 1e12:9.3f} {low:7.3f} {high:7.3f}")
+        for name, near in (("rising", 0.0), ("falling", period / 2)):
+            zero, beta = slope_at_lock(rows, period, near)
+            print(f"  {name} lock at theta {zero * 1e12:6.2f} ps, beta {beta:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="bench", required=True)
+    p = sub.add_parser("path")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.add_argument("--steps", action="store_true")
+    p.set_defaults(func=path)
+    p = sub.add_parser("free")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.set_defaults(func=free_run)
+    p = sub.add_parser("gain")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.set_defaults(func=gain)
+    args = parser.parse_args()
+    args.func(args)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
+concrete cases through it by hand and with the per-cycle loop equation. A second reading of the plan
+added cases C1 and C2. Each row gives the failing case, its severity, what we did about it, and the
+run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
+this release; every such part is on the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A fixed 0.15 fF wire load on every fine bit breaks the binary weights, so the 255 to 256 step
+       reaches 0.2 to 0.4 % against the 0.05 % limit.
+     - Serious
+     - Bit k is netlisted as 2^k unit cells in one element, with capacitance, fins and wire load all
+       scaled by 2^k.
+     - Ring bench, step at every carry of bands 0 and 15 (``ring.fine_step_pct``), at every corner.
+       The doubled wire load run is not built yet.
+   * - R2
+     - The mid-rail pull also holds a falling x0 edge, where an early edge reads low and the loop
+       steers away.
+     - Serious
+     - The logic takes the edge polarity from the latches on x1 and x2 and inverts the x0 decision
+       on a falling edge (see C1 for the window).
+     - RTL tests of both lock points; ``make falling-edge`` runs the transistor loop started near
+       the falling-edge lock point. The half-harmonic case in the logic bench is not built yet.
+   * - R3
+     - Sampling offset, dither and latch offset add to 0.11 to 0.13 % of residual frequency error
+       and a -34 dBc drift spur.
+     - Serious
+     - Calibration of the samp_ck delay after lock, which reads the ring's own error over 8 skipped
+       injections.
+     - Not built yet. The trim exists in pulsegen and is held at mid-scale.
+   * - R4
+     - Stopping the duty trim where the chopped decisions agree leaves the comparator offset as a
+       dead band of 2.0 to 2.6 %.
+     - Serious
+     - Find the flip code of each chop phase and settle midway.
+     - Not built yet (duty trim logic and duty bench).
+   * - R5
+     - In lock a 64-cycle window can read 63 or 65, and an override on one count breaks lock.
+     - Serious
+     - The override acts on the sum of two windows, and only when it is off by two or more.
+     - RTL test with a one-count misread in lock, and with a two-count error that must act.
+   * - R6
+     - The bang-bang limit cycle at the slow corner swings 3 to 5 codes, 7 to 12 ps peak to peak.
+     - Serious
+     - Four fractional bits and a first-order sigma-delta on the fine LSB after lock.
+     - Not built yet. The typical loop row (``lock_typ``) runs without it.
+   * - R7
+     - The CPU budget assumed 3 to 6.5 ps steps, where ASAP7 needs 1 ps or less.
+     - Serious
+     - Steps of 1 ps or less, a 40-cycle loop from the tracked code, CPU recorded by every bench.
+     - Every bench prints its CPU seconds; the README records them.
+   * - R8
+     - With r = 1.05 a ring 30 % slow reads 127 at band 15 and raised the no-band error while the
+       fine code still had 6 % of reach.
+     - Serious
+     - Error only when band 15 is more than 6 counts slow or band 0 more than 6 counts fast.
+     - RTL test of the band search with a reference that fits no band, on both sides.
+   * - m1
+     - One RC section leaves 13.7 mV of ripple, up to 1 % of duty, sampled at a fixed phase.
+     - Minor
+     - Two RC sections on each side of the duty detector.
+     - Built into dutydet; the duty bench is not built yet.
+   * - m2
+     - The drift spur and the pulse's own disturbance are both locked to the reference and add in
+       amplitude.
+     - Minor
+     - The pulse disturbance is budgeted at -49 dBc.
+     - The loop bench measures the total spur from the edge train (``loop.spur_dbc``).
+   * - m3
+     - The bandwidth range was quoted as 12 to 37 MHz; beta of 0.16 to 0.42 gives 11.1 to 35.6 MHz.
+     - Minor
+     - Figures corrected; beta must stay at 0.16 or more at the slow corner.
+     - Not built yet (model and phase-step bench).
+   * - m4
+     - A stopped reference left lock asserted, because all logic ran on ref_ck.
+     - Minor
+     - A watchdog in the div_ck domain, and an APB clock of its own.
+     - Not built yet.
+   * - m5
+     - A band hop in lock re-centres only to the counter's 0.8 %, far outside the injection's hold.
+     - Minor
+     - A fine code at either end is loss of lock and restarts the band search.
+     - RTL test of loss of lock at the code ends.
+   * - C1
+     - With the polarity taken from x1 alone, the polarity-corrected decision of a slipping ring
+       reads late for two thirds of each half period, so a ring 0.7 % fast is steered faster.
+     - Serious
+     - A third latch samples x2. A decision counts only where x1 and x2 differ, which is a window of
+       a sixth of a period on each side of either x0 edge, and is zero elsewhere.
+     - RTL test of a slipping phase sweep (zero mean decision); the three latches are in the
+       transistor loop.
+   * - C2
+     - Sigma-delta dither across the 255 to 256 carry switches 768 fins on f8 and 3 on f0 through
+       equal buffers, so the bank is wrong by about 8 % while f8 lags, a 4 ps kick each reference.
+     - Serious
+     - Each fine bit's driver is sized to its load so that all bits switch within about 2 ps.
+     - Not built yet (the sigma-delta). The dithering run at the slow corner is on the pending
+       list.

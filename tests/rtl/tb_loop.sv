@@ -1,0 +1,239 @@
+// Closed loop through tumiclk_ctrl and the behavioural ring: start-up, lock at either x0 edge,
+// one-count misreads in lock, a frequency step and a change of division ratio.
+`timescale 1ps / 1fs
+`include "check.svh"
+
+module tb_loop;
+
+    localparam real F_BAND0 = 4.4e9;
+    localparam real F_TARGET = 6.4e9;
+
+    logic        ref_ck = 1'b0;
+    logic        rst_n = 1'b1;
+    logic [1:0]  nsel = 2'b00;
+    logic        ovr_en = 1'b0;
+    logic [3:0]  ovr_band = 4'd0;
+    logic [8:0]  ovr_fine = 9'd0;
+    logic        div_ck;
+    logic        bb0;
+    logic        bb1;
+    logic        bb2;
+    logic [14:0] cen;
+    logic [8:0]  fine;
+    logic        inj_en;
+    logic [4:0]  dly;
+    logic        lock;
+    logic        lol;
+    logic        err;
+
+    tumiclk_ctrl dut (
+        .ref_ck  (ref_ck),
+        .rst_n   (rst_n),
+        .div_ck  (div_ck),
+        .bb0     (bb0),
+        .bb1     (bb1),
+        .bb2     (bb2),
+        .nsel    (nsel),
+        .ovr_en  (ovr_en),
+        .ovr_band(ovr_band),
+        .ovr_fine(ovr_fine),
+        .cen     (cen),
+        .fine    (fine),
+        .inj_en  (inj_en),
+        .dly     (dly),
+        .lock    (lock),
+        .lol     (lol),
+        .err     (err)
+    );
+
+    ring_model #(.F_BAND0(F_BAND0), .BETA(0.26)) ring (
+        .ref_ck(ref_ck),
+        .cen   (cen),
+        .fine  (fine),
+        .inj_en(inj_en),
+        .div_ck(div_ck),
+        .bb0   (bb0),
+        .bb1   (bb1),
+        .bb2   (bb2)
+    );
+
+    always #1250 ref_ck = !ref_ck;
+
+    // monitors
+    int  misreads = 0;
+    int  lock_drops = 0;
+    int  code_low = 511;
+    int  code_high = 0;
+    real rise_far = 0.0;
+    real fall_far = 0.0;
+    bit  watch = 1'b0;
+
+    always @(posedge ref_ck) begin
+        #2;
+        if (watch) begin
+            if (dut.u_count.cycle == 6'd0 && (dut.u_count.window == 10'd63 || dut.u_count.window == 10'd65))
+                misreads++;
+            if (!lock)
+                lock_drops++;
+            code_low = (int'(fine) < code_low) ? int'(fine) : code_low;
+            code_high = (int'(fine) > code_high) ? int'(fine) : code_high;
+            rise_far = (abs(ring.position - $floor(ring.position + 0.5)) > rise_far) ?
+                       abs(ring.position - $floor(ring.position + 0.5)) : rise_far;
+            fall_far = (abs(ring.position - 0.5) > fall_far) ? abs(ring.position - 0.5) : fall_far;
+        end
+    end
+
+    function automatic real abs(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    function automatic real ring_error();
+        return ring.frequency(cen, fine) / F_TARGET - 1.0;
+    endfunction
+
+    task automatic pulse_reset();
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!lock && cycles < limit) begin
+            @(negedge ref_ck);
+            cycles++;
+        end
+    endtask
+
+    task automatic start_watch();
+        misreads = 0;
+        lock_drops = 0;
+        code_low = 511;
+        code_high = 0;
+        rise_far = 0.0;
+        fall_far = 0.0;
+        watch = 1'b1;
+    endtask
+
+    initial begin
+        int    cycles;
+        real   mean_error;
+        string label;
+
+        #1 rst_n = 1'b0;
+        #3000 rst_n = 1'b1;
+
+        // With a stronger pull this start settles into a slip of one ring cycle every 16 reference
+        // cycles, which the decimated decisions alias to no net step and the count reads within
+        // one. Lock must not be declared there.
+        ring.beta = 0.3;
+        pulse_reset();
+        repeat (2000) @(negedge ref_ck);
+        start_watch();
+        repeat (6000) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("slip case: fine %0d..%0d, error %.4f%%, lock %b, reference edge within %.3f of a period from the rising x0 edge",
+                 code_low, code_high, 100.0 * ring_error(), lock, rise_far);
+        `CHECK(rise_far < 0.1 || fall_far < 0.1 || lock_drops == 6000, "no lock declared on a slipping ring")
+        `CHECK(ring_error() > -0.001 && ring_error() < 0.001, "start-up with beta 0.3 reaches 0.1% within 20 us")
+        ring.beta = 0.26;
+
+
+        // start-up from reset
+        ring.scale = 1.0;
+        pulse_reset();
+        wait_lock(8000, cycles);
+        $display("start-up: lock after %.2f us, band %0d fine %0d, error %.4f%%", cycles * 2.5e-3,
+                 $countones(cen), fine, 100.0 * ring_error());
+        `CHECK(lock && cycles * 2.5e-3 < 20.0, "start-up locks within 20 us")
+        `CHECK(!lol && !err && inj_en, "start-up: no loss of lock or error")
+
+        // Put the divider edge on the reference edge at the mean lock phase, so the count misreads
+        // as the code dithers the phase either side of it.
+        mean_error = 0.0;
+        repeat (256) begin
+            @(negedge ref_ck);
+            mean_error += ring.error / 256.0;
+        end
+        ring.div_offset = -(ring.edge_count + mean_error);
+        repeat (256) @(negedge ref_ck);
+        start_watch();
+        repeat (64 * 60) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("in lock: %0d windows of 63 or 65, fine %0d..%0d, reference edge within %.3f of a period from the rising x0 edge, %.3f from the falling one",
+                 misreads, code_low, code_high, rise_far, fall_far);
+        `CHECK(misreads > 0, "windows of 63 and 65 occur in lock")
+        `CHECK(lock_drops == 0 && !lol, "one-count misreads leave lock in place")
+        `CHECK(code_high - code_low <= 4 && (rise_far < 0.1 || fall_far < 0.1), "one-count misreads leave the code within four codes")
+        `CHECK(ring_error() > -0.001 && ring_error() < 0.001, "locked ring within 0.1% of 16 x ref")
+
+        // a two-count frequency step in lock
+        ring.scale = 1.02;
+        cycles = 0;
+        while (!lol && cycles < 400) begin
+            @(negedge ref_ck);
+            cycles++;
+        end
+        $display("frequency step of 2%%: lol after %0d cycles", cycles);
+        `CHECK(lol && !lock, "a two-count error in lock sets lol")
+        wait_lock(8000, cycles);
+        $display("relock after %.2f us, band %0d fine %0d, error %.4f%%", cycles * 2.5e-3,
+                 $countones(cen), fine, 100.0 * ring_error());
+        `CHECK(lock && lol, "the loop relocks and lol stays set")
+        `CHECK(ring_error() > -0.001 && ring_error() < 0.001, "relocked ring within 0.1% of 16 x ref")
+
+        // a new division ratio starts the search again
+        @(negedge ref_ck);
+        nsel = 2'b01;
+        repeat (3) @(negedge ref_ck);
+        `CHECK(!inj_en && !lock && $countones(cen) == 0 && fine == 9'd256, "nsel change restarts the band search")
+        wait_lock(8000, cycles);
+        `CHECK(lock, "lock after the nsel change")
+
+        // override start at the rising x0 edge from preset codes
+        ring.scale = 1.0;
+        ring.div_offset = 3.0;
+        ovr_en = 1'b1;
+        ovr_band = 4'd8;
+        ovr_fine = 9'd207;
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        #1;
+        `CHECK($countones(cen) == 8 && fine == 9'd207 && inj_en, "override codes and injection out during reset")
+        ring.phase = $floor(ring.phase) + 0.08;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+        @(negedge ref_ck);
+        `CHECK($countones(cen) == 8 && fine == 9'd207 && inj_en && dut.state == dut.TRACK,
+               "override skips the search and tracks at once")
+        wait_lock(2000, cycles);
+        start_watch();
+        repeat (64 * 10) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("override start, rising edge: lock after %0d cycles, fine %0d..%0d, within %.3f of a period from the rising x0 edge",
+                 cycles, code_low, code_high, rise_far);
+        `CHECK(lock && !lol && code_high - code_low <= 8, "override start locks near the preset code")
+        `CHECK(rise_far < 0.1, "lock stays at the rising x0 edge")
+
+        // override start near the falling x0 edge, which must hold there
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        #1;
+        ring.phase = $floor(ring.phase) + 0.55;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+        wait_lock(2000, cycles);
+        start_watch();
+        repeat (64 * 20) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("override start, falling edge: lock after %0d cycles, fine %0d..%0d, within %.3f of a period from the falling x0 edge",
+                 cycles, code_low, code_high, fall_far);
+        `CHECK(lock && !lol && code_high - code_low <= 8, "falling-edge start locks near the preset code")
+        `CHECK(fall_far < 0.1, "lock stays at the falling x0 edge")
+
+        $display("DONE");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,285 @@
+// track: decision polarity, decimation by four, saturation, counter override and lock.
+`timescale 1ps / 1fs
+`include "check.svh"
+
+module tb_track;
+
+    logic        ref_ck = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        enable = 1'b0;
+    logic        load = 1'b0;
+    logic [8:0]  load_code = 9'd256;
+    logic        bb0 = 1'b0;
+    logic        bb1 = 1'b0;
+    logic        bb2 = 1'b0;
+    logic [10:0] sum = 11'd128;
+    logic        sum_done = 1'b0;
+    logic [8:0]  fine;
+    logic        lock;
+    logic        lost;
+    logic        at_end;
+
+    track #(.WIDTH(10)) dut (
+        .ref_ck   (ref_ck),
+        .rst_n    (rst_n),
+        .enable   (enable),
+        .load     (load),
+        .load_code(load_code),
+        .bb0      (bb0),
+        .bb1      (bb1),
+        .bb2      (bb2),
+        .sum      (sum),
+        .sum_done (sum_done),
+        .fine     (fine),
+        .lock     (lock),
+        .lost     (lost),
+        .at_end   (at_end)
+    );
+
+    always #1250 ref_ck = !ref_ck;
+
+    // inputs change on the falling edge
+    task automatic start_at(input logic [8:0] code);
+        @(negedge ref_ck);
+        enable = 1'b0;
+        load = 1'b1;
+        load_code = code;
+        @(negedge ref_ck);
+        load = 1'b0;
+        enable = 1'b1;
+    endtask
+
+    task automatic latches(input logic x1, input logic x2, input logic x0);
+        bb1 = x1;
+        bb2 = x2;
+        bb0 = x0;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) @(negedge ref_ck);
+    endtask
+
+    task automatic report_sum(input int value);
+        sum = 11'(value);
+        sum_done = 1'b1;
+        @(negedge ref_ck);
+        sum_done = 1'b0;
+    endtask
+
+    // decision pattern of four cycles, returns the code step it gives
+    task automatic pattern(input int a, input int b, input int c, input int d, output int step);
+        int decisions[4];
+        logic [8:0] start_code;
+        decisions = '{a, b, c, d};
+        start_at(9'd256);
+        start_code = fine;
+        foreach (decisions[i]) begin
+            case (decisions[i])
+                1:       latches(1'b1, 1'b0, 1'b0);
+                -1:      latches(1'b1, 1'b0, 1'b1);
+                default: latches(1'b0, 1'b0, 1'b1);
+            endcase
+            @(negedge ref_ck);
+        end
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(2);
+        step = int'(fine) - int'(start_code);
+    endtask
+
+    // code moves over a number of cycles with fixed latch outputs
+    task automatic hold(input logic x1, input logic x2, input logic x0, input int count, output int step);
+        logic [8:0] start_code;
+        start_at(9'd256);
+        start_code = fine;
+        latches(x1, x2, x0);
+        cycles(count);
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(2);
+        step = int'(fine) - int'(start_code);
+    endtask
+
+    initial begin
+        int step;
+        int changes;
+        int spacing_ok;
+        int last_change;
+        int min_code;
+        int max_code;
+        logic [8:0] previous;
+
+        #1 rst_n = 1'b0;
+        #3000 rst_n = 1'b1;
+        `CHECK(fine == 9'd256 && !lock && !lost, "reset code 256, no lock")
+
+        // polarity windows, 40 cycles give 10 updates
+        hold(1'b1, 1'b0, 1'b1, 40, step);
+        `CHECK(step == -10, "rising x0 edge, x0 high (early) lowers the code")
+        hold(1'b1, 1'b0, 1'b0, 40, step);
+        `CHECK(step == 10, "rising x0 edge, x0 low (late) raises the code")
+        hold(1'b0, 1'b1, 1'b0, 40, step);
+        `CHECK(step == -10, "falling x0 edge, x0 low (early) lowers the code")
+        hold(1'b0, 1'b1, 1'b1, 40, step);
+        `CHECK(step == 10, "falling x0 edge, x0 high (late) raises the code")
+        hold(1'b0, 1'b0, 1'b1, 40, step);
+        `CHECK(step == 0, "x1 = x2 = 0 gives no decision")
+        hold(1'b1, 1'b1, 1'b0, 40, step);
+        `CHECK(step == 0, "x1 = x2 = 1 gives no decision")
+
+        // decimation: one step every four cycles
+        start_at(9'd256);
+        latches(1'b1, 1'b0, 1'b0);
+        changes = 0;
+        spacing_ok = 1;
+        last_change = -1;
+        previous = fine;
+        for (int i = 0; i < 40; i++) begin
+            @(negedge ref_ck);
+            if (fine != previous) begin
+                if (fine != previous + 1'b1 || (last_change >= 0 && i - last_change != 4))
+                    spacing_ok = 0;
+                last_change = i;
+                changes++;
+                previous = fine;
+            end
+        end
+        `CHECK(changes == 10 && spacing_ok == 1, "one step of one code every four cycles")
+
+        // the integrator moves by the sign of four decisions
+        pattern(1, 1, -1, -1, step);
+        `CHECK(step == 0, "decisions + + - - give no step")
+        pattern(1, 1, 1, -1, step);
+        `CHECK(step == 1, "decisions + + + - give one step up")
+        pattern(-1, 0, 0, 0, step);
+        `CHECK(step == -1, "decisions - 0 0 0 give one step down")
+        pattern(1, -1, -1, 0, step);
+        `CHECK(step == -1, "decisions + - - 0 give one step down")
+
+        // saturation at both ends
+        start_at(9'd508);
+        latches(1'b1, 1'b0, 1'b0);
+        max_code = 0;
+        repeat (80) begin
+            @(negedge ref_ck);
+            max_code = (int'(fine) > max_code) ? int'(fine) : max_code;
+        end
+        `CHECK(fine == 9'd511 && max_code == 511 && at_end, "code saturates at 511")
+        start_at(9'd3);
+        latches(1'b1, 1'b0, 1'b1);
+        min_code = 511;
+        max_code = 0;
+        repeat (80) begin
+            @(negedge ref_ck);
+            min_code = (int'(fine) < min_code) ? int'(fine) : min_code;
+            max_code = (int'(fine) > max_code) ? int'(fine) : max_code;
+        end
+        `CHECK(fine == 9'd0 && min_code == 0 && max_code <= 3 && at_end, "code saturates at 0")
+
+        // A window that reads 63 or 65 in lock gives a sum one off, which must leave the latches
+        // in charge. The latches ask for a lower code here.
+        start_at(9'd256);
+        report_sum(127);
+        latches(1'b1, 1'b0, 1'b1);
+        cycles(40);
+        `CHECK(fine == 9'd246, "sum 127 (window of 63) leaves the latches in charge")
+        start_at(9'd256);
+        report_sum(129);
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(40);
+        `CHECK(fine == 9'd266, "sum 129 (window of 65) leaves the latches in charge")
+
+        // two counts off: the count overrides the latches
+        start_at(9'd256);
+        report_sum(126);
+        latches(1'b1, 1'b0, 1'b1);
+        cycles(40);
+        `CHECK(fine == 9'd266, "sum 126 raises the code against the latches")
+        start_at(9'd256);
+        report_sum(130);
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(40);
+        `CHECK(fine == 9'd246, "sum 130 lowers the code against the latches")
+        report_sum(128);
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(40);
+        `CHECK(fine > 9'd246, "a sum back at 128 returns control to the latches")
+
+        // lock: two good sums and 16 updates within two codes
+        start_at(9'd300);
+        for (int i = 0; i < 40; i++) begin
+            // dither up and down by one code
+            if ((i / 4) % 2 == 0)
+                latches(1'b1, 1'b0, 1'b0);
+            else
+                latches(1'b1, 1'b0, 1'b1);
+            if (i == 8 || i == 12)
+                report_sum(128);
+            else
+                @(negedge ref_ck);
+        end
+        `CHECK(!lock, "no lock before 16 updates")
+        for (int i = 0; i < 40; i++) begin
+            if ((i / 4) % 2 == 0)
+                latches(1'b1, 1'b0, 1'b0);
+            else
+                latches(1'b1, 1'b0, 1'b1);
+            @(negedge ref_ck);
+        end
+        `CHECK(lock, "lock after two sums at 128 and 16 updates within two codes")
+        report_sum(127);
+        report_sum(129);
+        cycles(4);
+        `CHECK(lock, "lock holds through sums of 127 and 129")
+        @(negedge ref_ck);
+        sum = 11'd130;
+        sum_done = 1'b1;
+        @(posedge ref_ck);
+        #1;
+        `CHECK(lost && !lock, "sum of 130 in lock drops lock with a loss pulse")
+        @(negedge ref_ck);
+        sum_done = 1'b0;
+
+        // no lock with only one good sum
+        start_at(9'd300);
+        report_sum(128);
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(80);
+        `CHECK(!lock, "no lock after a single good sum")
+        report_sum(131);
+        report_sum(128);
+        cycles(80);
+        `CHECK(!lock, "no lock when a bad sum sits between good ones")
+
+        // a slipping ring: steady code and good sums, but samples leave the edge window
+        start_at(9'd300);
+        report_sum(128);
+        report_sum(128);
+        for (int i = 0; i < 160; i++) begin
+            case (i % 8)
+                0, 1:    latches(1'b1, 1'b0, 1'b1);
+                2, 3:    latches(1'b1, 1'b0, 1'b0);
+                4:       latches(1'b0, 1'b0, 1'b1);
+                default: latches(1'b0, 1'b1, 1'b1);
+            endcase
+            @(negedge ref_ck);
+        end
+        `CHECK(!lock, "no lock while samples sweep through the edge windows")
+        repeat (2) report_sum(128);
+        for (int i = 0; i < 80; i++) begin
+            latches(1'b0, 1'b1, (i / 4) % 2 == 0);
+            @(negedge ref_ck);
+        end
+        `CHECK(lock, "lock once the samples stay in one edge window")
+
+        // a code held at the top of the range never locks
+        start_at(9'd511);
+        latches(1'b1, 1'b0, 1'b0);
+        report_sum(128);
+        report_sum(128);
+        cycles(80);
+        `CHECK(!lock && at_end, "no lock with the code at 511")
+
+        $display("DONE");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,84 @@
+"""Running ngspice decks in their own folders, one thread each."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waveform import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def spiceinit_text():
+    osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise MeasurementError(f"missing {osdi}")
+    return "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+        f"osdi {osdi}",
+        "",
+    ])
+
+
+def corner_header(corner=None):
+    """The corner's model and parameter lines: $SIGNOFF_HEADER under signoff, else typical."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        return Path(header).read_text()
+    corner = corner or "TT"
+    return "\n".join([
+        f".include {pdk_root()}/asap7/models/ngspice/7nm_{corner}.pm",
+        ".temp 25",
+        ".param vdd=0.7",
+        ".param rscale=1.0",
+        ".param cscale=1.0",
+        ".param cwire=0.15e-15",
+        "",
+    ])
+
+
+def cells_text(files):
+    """Leaf cells: $SIGNOFF_NETLIST under signoff, else the project's own files."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return Path(netlist).read_text()
+    return "\n".join(Path(ROOT, name).read_text() for name in files)
+
+
+def run(folder, deck_text, name="deck", stop_time=None, timeout=None):
+    """Write deck_text into folder and run ngspice in batch mode there.
+
+    Raises MeasurementError when ngspice fails, reports an error or stops short of stop_time.
+    Returns the log text.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasurementError(f"{deck}: ngspice exit {result.returncode}; see {log}")
+    bad = re.findall(r"^.*(?:error|abort|singular|timestep too small|simulation interrupted).*$",
+                     text, flags=re.IGNORECASE | re.MULTILINE)
+    bad = [line for line in bad if "errors = 0" not in line.lower()]
+    if bad:
+        raise MeasurementError(f"{deck}: {bad[0].strip()}; see {log}")
+    if stop_time is not None:
+        match = re.findall(r"^\s*tran_end\s*=\s*(\S+)", text, flags=re.MULTILINE)
+        if not match or float(match[-1]) < 0.999 * stop_time:
+            raise MeasurementError(f"{deck}: transient stopped short of {stop_time}; see {log}")
+    return text
