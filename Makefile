@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all loop ring falling-edge test test-python test-rtl signoff clean
+.PHONY: all kit loop ring falling-edge test test-python test-rtl signoff clean
 
 all: loop
 
@@ -13,15 +13,23 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+KIT_CELLS := BUFx2_ASAP7_75t_R
+
+kit: build/kit/ready
+
+build/kit/ready: tumiclk/kit.py
+	python3 -m tumiclk.kit build/kit $(KIT_CELLS)
+	touch $@
+
 # closed transistor loop at one corner: lock error, spur, power
-loop: $(VENV)/ready
+loop: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml loop --corner $(CORNER)
 
-ring: $(VENV)/ready
+ring: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml ring --corner $(CORNER)
 
 # the loop started half a period away, at the falling-edge lock point
-falling-edge: $(VENV)/ready
+falling-edge: $(VENV)/ready build/kit/ready
 	LOOP_START=falling signoff sim signoff/tumiclk.toml loop --corner $(CORNER)
 
 test: test-python test-rtl
@@ -32,7 +40,7 @@ test-python: $(VENV)/ready
 test-rtl: $(VENV)/ready
 	$(PY) tests/rtl/run.py
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready build/kit/ready
 	signoff run signoff/tumiclk.toml
 
 clean:

@@ -75,7 +75,11 @@ print tran_end
 
 
 def simulate(folder, deck, name, stop, vectors):
-    ngspice.run(folder, deck + control(stop, vectors, name), name, stop)
+    text = deck + control(stop, vectors, name)
+    old = Path(folder) / f"{name}.sp"
+    # reuse a finished run of the same deck
+    if not (old.is_file() and old.read_text() == text and (Path(folder) / f"{name}.dat").is_file()):
+        ngspice.run(folder, text, name, stop)
     return read_wrdata(Path(folder) / f"{name}.dat", vectors)
 
 
@@ -245,15 +249,28 @@ Cq2 q2 0 0.5f
 """
 
 
-def ring_text(corner):
-    use_ring = (ROOT / "spice/ring.sp").is_file() and (ROOT / "spice/ringstage.sp").is_file()
-    if use_ring:
-        raise MeasurementError("real ring found: add its band and fine codes to this bench")
-    fins, load = STAND_IN[corner]
-    return STAND_IN_RING.format(fins=fins, load=f"{load:.4e}")
+# band and fine code that put the ring near 6.4 GHz at each corner
+RING_CODES = {"typ": (7, 314), "slow": (13, 292), "fast": (2, 298)}
 
 
-def ring_deck(corner, ref_edge, inj_en, code=16):
+def ring_text(corner, codes=None):
+    """The project's ring when it is there, else a three-inverter stand-in."""
+    if not (ROOT / "spice/ringstage.sp").is_file():
+        fins, load = STAND_IN[corner]
+        return STAND_IN_RING.format(fins=fins, load=f"{load:.4e}")
+    band, fine = codes or RING_CODES[corner]
+    lines = [ngspice.cells_text(["spice/ringstage.sp", "spice/finebank.sp", "spice/ring.sp"])]
+    enables = " ".join(f"en{k}" for k in range(14, -1, -1))
+    bits = " ".join(f"f{k}" for k in range(8, -1, -1))
+    lines.append(f"Xring x0 x1 x2 {enables} {bits} vdd 0 ring")
+    for k in range(15):
+        lines.append(f"Ven{k} en{k} 0 {{{int(k < band)}*vdd}}")
+    for k in range(9):
+        lines.append(f"Vf{k} f{k} 0 {{{(fine >> k) & 1}*vdd}}")
+    return "\n".join(lines) + "\n"
+
+
+def ring_deck(corner, ref_edge, inj_en, code=16, codes=None):
     _, vdd, _, _ = CORNERS[corner]
     deck = ["* single pulse into a running ring", header(corner), ngspice.cells_text(BLOCKS)]
     deck.append(supplies("vdd", "vdd_rx", "vdd_pg", "vdd_sa"))
@@ -261,31 +278,37 @@ def ring_deck(corner, ref_edge, inj_en, code=16):
     deck.append(code_sources(code, inj_en))
     deck.append("Xrx ref_in ref_ck vdd_rx 0 refrx\n")
     deck.append("Xpg ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
-    deck.append(ring_text(corner))
+    deck.append(ring_text(corner, codes))
     deck.append(NODE_LOADS)
     deck.append(".ic v(x1)={vdd}\n")
     return "\n".join(deck), vdd
 
 
-RING_STOP = 3.6e-9
+RING_STOP = 2.8e-9
 RING_VECTORS = ["v(x0)", "v(x1)", "v(inj_n)", "v(inj_p)", "v(samp_ck)", "i(Vvdd)"]
 
 
-def run_ring(corner, ref_edge, inj_en, tag):
-    deck, vdd = ring_deck(corner, ref_edge, inj_en)
+def run_ring(corner, ref_edge, inj_en, tag, codes=None):
+    deck, vdd = ring_deck(corner, ref_edge, inj_en, codes=codes)
     data = simulate(WORK / f"ring_{corner}_{tag}", deck, "ring", RING_STOP, RING_VECTORS)
     return data, vdd
 
 
 def free_run(args):
-    for corner in args.corners:
-        data, vdd = run_ring(corner, 10e-9, 0, "free")
-        t = data["t"]
-        edges = crossings(t, data["v(x0)"], vdd / 2, "rise")
+    def one(job):
+        corner, band = job
+        codes = (band, args.fine) if band is not None else None
+        data, vdd = run_ring(corner, 10e-9, 0, f"free_{band}_{args.fine}", codes)
+        edges = crossings(data["t"], data["v(x0)"], vdd / 2, "rise")
         edges = edges[edges > 1e-9]
         period = np.mean(np.diff(edges))
         power = average_power(data, "i(Vvdd)", edges[0], edges[-1], vdd)
-        print(f"{corner}: {1e-9 / period:.3f} GHz, ring and node loads {power * 1e3:.3f} mW")
+        return f"{corner} band {band} fine {args.fine}: {1e-9 / period:.3f} GHz, ring and node loads {power * 1e3:.3f} mW"
+
+    jobs = [(corner, band) for corner in args.corners for band in (args.bands or [None])]
+    with ThreadPoolExecutor(3) as pool:
+        for line in pool.map(one, jobs):
+            print(line)
 
 
 def pulse_centre(data, vdd, after):
@@ -302,7 +325,7 @@ def wrap(value, period):
     return (value + period / 2) % period - period / 2
 
 
-def phase_response(corner, fine=None):
+def phase_response(corner, fine=None, only=None):
     """Shift of the x0 edges against the phase of the nearest rising x0 edge to the pulse centre."""
     free, vdd = run_ring(corner, 10e-9, 0, "free")
     t = free["t"]
@@ -311,11 +334,13 @@ def phase_response(corner, fine=None):
     period = np.mean(np.diff(free_edges))
 
     # ref_in to pulse centre, from a first pulse
-    target = 1.8e-9
+    target = 1.2e-9
     probe, _ = run_ring(corner, target - 45e-12, 1, "probe")
     latency = pulse_centre(probe, vdd, target - 100e-12)[0] - (target - 45e-12)
     anchor = free_edges[np.argmin(np.abs(free_edges - target))]
     offsets = [k * period / 16 for k in range(16)]
+    if only is not None:
+        offsets = [period / 2 * half + offset for half, offset in only]
     if fine is not None:
         offsets += list(fine)
 
@@ -359,7 +384,8 @@ def slope_at_lock(rows, period, near):
 
 def gain(args):
     for corner in args.corners:
-        period, latency, rows = phase_response(corner, fine=[-6e-12, -3e-12, 3e-12, 6e-12])
+        fine = [-6e-12, -3e-12, 3e-12, 6e-12] if args.fine else None
+        period, latency, rows = phase_response(corner, fine=fine)
         print(f"== {corner}: ring {1e-9 / period:.3f} GHz, ref_in to pulse centre {latency * 1e12:.1f} ps")
         print("  theta_ps  shift_ps  spread_ps  x0_min  x0_max")
         for theta, shift, spread, low, high in rows:
@@ -367,6 +393,150 @@ def gain(args):
         for name, near in (("rising", 0.0), ("falling", period / 2)):
             zero, beta = slope_at_lock(rows, period, near)
             print(f"  {name} lock at theta {zero * 1e12:6.2f} ps, beta {beta:.3f}")
+
+
+# StrongARM latch
+
+LATCH_PERIOD = 1e-9
+
+
+def ring_threshold(corner):
+    """Self-biased input level of the ring's stage (in tied to out), the latch's intended threshold."""
+    _, vdd, _, _ = CORNERS[corner]
+    band, _ = RING_CODES[corner]
+    deck = ["* ring stage threshold", header(corner), ngspice.cells_text(["spice/ringstage.sp"])]
+    deck.append(supplies("vdd"))
+    enables = " ".join(f"en{k}" for k in range(14, -1, -1))
+    deck.append(f"Xstage x x {enables} vdd 0 ringstage")
+    for k in range(15):
+        deck.append(f"Ven{k} en{k} 0 {{{int(k < band)}*vdd}}")
+    data = simulate(WORK / f"vm_{corner}", "\n".join(deck) + "\n", "vm", 300e-12, ["v(x)"])
+    return float(data["v(x)"][-1])
+
+
+def latch_deck(corner, levels, source_ohms=50, node_farads=250e-15):
+    """One latch clocked at 1 GHz, inp stepping to levels[k] (volts) before each rising clk edge."""
+    _, vdd, _, _ = CORNERS[corner]
+    deck = ["* strongarm latch", header(corner), ngspice.cells_text(["spice/strongarm.sp"])]
+    deck.append(supplies("vdd", "vdd_sa"))
+    points = ["0 0"]
+    # one warm-up cycle while ref settles after the supply ramp
+    first = 1.5e-9
+    for k in range(-1, len(levels) + 1):
+        rise = first + k * LATCH_PERIOD
+        points += [f"{rise:.5e} {vdd}", f"{rise + 10e-12:.5e} 0",
+                   f"{rise + LATCH_PERIOD / 2:.5e} 0", f"{rise + LATCH_PERIOD / 2 + 10e-12:.5e} {vdd}"]
+    points[0] = f"0 {vdd}"
+    # the buffer inverts, so clk rises 10 ps or so after each of these falling edges
+    deck.append(f"Vck ck0 0 pwl({' '.join(points)})")
+    # clock buffer like the one in pulsegen
+    deck.append("Nmcp clk ck0 vdd vdd pmos_rvt nfin=6\nNmcn clk ck0 0 0 nmos_rvt nfin=6")
+    deck.append("Nmcp2 ck0b ck0 vdd vdd pmos_rvt nfin=2\nNmcn2 ck0b ck0 0 0 nmos_rvt nfin=2")
+    points = [f"0 {levels[0]:.6f}"]
+    for k, level in enumerate(levels):
+        change = first + k * LATCH_PERIOD - 0.3e-9
+        points += [f"{change:.5e} {levels[max(k - 1, 0)]:.6f}", f"{change + 20e-12:.5e} {level:.6f}"]
+    deck.append(f"Vin src 0 pwl({' '.join(points)})")
+    deck.append(f"Rin src inp {source_ohms}\nCin inp 0 {node_farads}")
+    deck.append("Xsa clk inp q vdd_sa 0 strongarm\nCq q 0 0.5f")
+    stop = first + len(levels) * LATCH_PERIOD + 0.2e-9
+    return "\n".join(deck) + "\n", stop, vdd, first
+
+
+LATCH_VECTORS = ["v(clk)", "v(inp)", "v(q)", "v(xsa.on)", "v(xsa.op)", "v(xsa.ref)", "i(Vin)", "i(Vvdd_sa)"]
+
+
+def run_latch(corner, levels, tag):
+    deck, stop, vdd, first = latch_deck(corner, levels)
+    data = simulate(WORK / f"latch_{corner}_{tag}", deck, "latch", stop, LATCH_VECTORS)
+    return data, vdd, first
+
+
+def decisions(data, vdd, first, count):
+    """Per cycle: 1 when inp won, the clk to q delay where q moved, and the ref level before the edge."""
+    t = data["t"]
+    clk_rise = crossings(t, data["v(clk)"], vdd / 2, "rise")
+    q_moves = crossings(t, data["v(q)"], vdd / 2, "both")
+    rows = []
+    for k in range(count):
+        edge = first_after(clk_rise, first + k * LATCH_PERIOD - 0.1e-9, "clk rise")
+        settled = np.interp(edge + 0.3e-9, t, data["v(q)"])
+        moved = q_moves[(q_moves > edge) & (q_moves < edge + 0.4e-9)]
+        delay = (moved[0] - edge) if moved.size else np.nan
+        ref = np.interp(edge - 20e-12, t, data["v(xsa.ref)"])
+        inp = np.interp(edge - 20e-12, t, data["v(inp)"])
+        # charge drawn from the input source while the latch evaluates, as a step on a 250 fF node
+        window = (t > edge - 20e-12) & (t < edge + 0.3e-9)
+        current = data["i(Vin)"][window] - data["i(Vin)"][window][0]
+        kick = abs(np.trapezoid(current, t[window])) / 250e-15
+        rows.append((int(settled > vdd / 2), delay, ref, inp, kick))
+    return rows
+
+
+def latch(args):
+    for corner in args.corners:
+        vm = ring_threshold(corner)
+        _, vdd, _, _ = CORNERS[corner]
+        # the replica level first, from a short run
+        data, _, first = run_latch(corner, [vm] * 2, "ref")
+        ref = decisions(data, vdd, first, 2)[-1][2]
+
+        # trip point: coarse then fine steps around the replica level
+        coarse = [ref + 1e-3 * k for k in range(-10, 11)]
+        data, _, first = run_latch(corner, coarse, "coarse")
+        rows = decisions(data, vdd, first, len(coarse))
+        ones = [level for level, row in zip(coarse, rows) if row[0]]
+        zeros = [level for level, row in zip(coarse, rows) if not row[0]]
+        if not ones or not zeros or max(zeros) > min(ones):
+            raise MeasurementError(f"{corner}: no single trip point in +-10 mV ({[r[0] for r in rows]})")
+        low = max(zeros)
+        fine = [low + 0.1e-3 * k for k in range(11)]
+        data, _, first = run_latch(corner, fine, "fine")
+        rows = decisions(data, vdd, first, len(fine))
+        flips = [level for level, row in zip(fine, rows) if row[0]]
+        trip = flips[0] - 0.05e-3 if flips else low + 1.05e-3
+
+        # resolution and clk to q with alternating small inputs
+        report = []
+        for delta in (10e-3, 1e-3, 0.1e-3, 0.01e-3):
+            levels = [trip + delta * (1 if k % 2 else -1) for k in range(6)]
+            data, _, first = run_latch(corner, levels, f"delta_{delta * 1e6:.0f}u")
+            rows = decisions(data, vdd, first, len(levels))
+            right = all(row[0] == (k % 2) for k, row in enumerate(rows))
+            delays = [row[1] for row in rows[1:]]
+            report.append((delta, right, np.nanmax(delays), rows))
+        power = average_power(data, "i(Vvdd_sa)", first + LATCH_PERIOD, first + 5 * LATCH_PERIOD, vdd)
+        print(f"== {corner}: ring stage threshold {vm * 1e3:.1f} mV, replica {ref * 1e3:.1f} mV, "
+              f"trip {trip * 1e3:.2f} mV")
+        print(f"  offset against the ring stage {(trip - vm) * 1e3:+.2f} mV, against the replica "
+              f"{(trip - ref) * 1e3:+.2f} mV")
+        for delta, right, worst, rows in report:
+            kick = max(row[4] for row in rows)
+            print(f"  +-{delta * 1e3:6.2f} mV: {'right' if right else 'WRONG'}, worst clk to q "
+                  f"{worst * 1e12:6.1f} ps, kickback on a 250 fF node {kick * 1e3:.2f} mV")
+        print(f"  power at 1 GHz {power * 1e6:.1f} uW, so {power * 0.4 * 1e6:.1f} uW at 400 MHz")
+
+
+def balance(args):
+    """Split of the response near both edges into the mid-rail pull and the net pull-down."""
+    step = 6e-12
+    only = [(half, sign * step) for half in (0, 1) for sign in (-1, 1)]
+    for corner in args.corners:
+        period, latency, rows = phase_response(corner, only=only)
+        rows = [tuple(row) for row in rows]
+        rising = [row for row in rows if abs(row[0]) < period / 4]
+        falling = [row for row in rows if abs(row[0]) >= period / 4]
+        rising.sort()
+        falling.sort(key=lambda row: row[0] % period)
+        rise_mean = np.mean([row[1] for row in rising])
+        fall_mean = np.mean([row[1] for row in falling])
+        rise_slope = -(rising[1][1] - rising[0][1]) / (rising[1][0] - rising[0][0])
+        fall_slope = -(falling[1][1] - falling[0][1]) / ((falling[1][0] - falling[0][0]) % period)
+        print(f"== {corner}: ring {1e-9 / period:.3f} GHz")
+        for theta, shift, spread, low, high in rows:
+            print(f"  theta {theta * 1e12:8.2f} ps shift {shift * 1e12:7.3f} ps x0 {low:.3f} to {high:.3f} V")
+        print(f"  mean shift near the rising edge {rise_mean * 1e12:+.2f} ps, falling {fall_mean * 1e12:+.2f} ps")
+        print(f"  slope near the rising edge {rise_slope:.3f}, falling {fall_slope:.3f}")
 
 
 def main():
@@ -378,10 +548,19 @@ def main():
     p.set_defaults(func=path)
     p = sub.add_parser("free")
     p.add_argument("--corners", nargs="+", default=["typ"])
+    p.add_argument("--bands", nargs="+", type=int)
+    p.add_argument("--fine", type=int, default=256)
     p.set_defaults(func=free_run)
     p = sub.add_parser("gain")
     p.add_argument("--corners", nargs="+", default=["typ"])
+    p.add_argument("--fine", action="store_true")
     p.set_defaults(func=gain)
+    p = sub.add_parser("latch")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.set_defaults(func=latch)
+    p = sub.add_parser("balance")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.set_defaults(func=balance)
     args = parser.parse_args()
     args.func(args)
 

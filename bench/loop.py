@@ -19,7 +19,7 @@ from tumiclk.ngspice import cells_text, corner_header, run  # noqa: E402
 from tumiclk.waveform import MeasurementError, crossings, mean_period, read_wrdata  # noqa: E402
 
 LEAVES = ["refrx", "pulsegen", "injpair", "ringstage", "finebank", "presc23", "swallow",
-          "strongarm", "outbuf", "dutydet"]
+          "strongarm", "outbuf", "dutydet", "prescdummy", "outbufdummy"]
 KIT = ["BUFx2_ASAP7_75t_R"]
 
 F_REF = 400e6
@@ -33,7 +33,7 @@ PHASE_ERROR = 20e-12
 
 # Pins whose logic is not built yet: N = 16, duty trim at mid-scale, chopper off
 STATIC = {"nsel1": 1, "nsel0": 0,
-          "up3": 1, "up2": 0, "up1": 0, "up0": 0, "dn3": 1, "dn2": 0, "dn1": 0, "dn0": 0, "chop": 0}
+          "up3": 0, "up2": 0, "up1": 0, "up0": 0, "dn3": 0, "dn2": 0, "dn1": 0, "dn0": 0, "chop": 0}
 
 # d_cosim wrapper vectors, most significant bit first
 LOGIC_IN = ["ref_ck_d", "rst_n_d", "div_ck_d", "bb0_d", "bb1_d", "bb2_d", "nsel1", "nsel0"]
@@ -142,41 +142,51 @@ def main():
     loop.ring_ic = {"x0": 0.0, "x1": vdd, "x2": 0.0}
 
     # band nearest the target at mid-scale, by bisection
-    low, high = 0, 15
     pool = ThreadPoolExecutor(workers())
+    measured = {}
+
+    def frequency(band, fine):
+        if (band, fine) not in measured:
+            measured[band, fine] = loop.freerun(f"band{band}_fine{fine}", band, fine)
+        return measured[band, fine]["freq"]
+
+    low, high = 0, 15
     while high - low > 1:
         middle = (low + high) // 2
-        if loop.freerun(f"band{middle}", middle, 256)["freq"] < TARGET:
+        if frequency(middle, 256) < TARGET:
             low = middle
         else:
             high = middle
-    ends = list(pool.map(lambda band: loop.freerun(f"band{band}", band, 256)["freq"], [low, high]))
+    ends = list(pool.map(lambda band: frequency(band, 256), [low, high]))
     band = low if abs(ends[0] - TARGET) <= abs(ends[1] - TARGET) else high
 
     # fine code by interpolation between two codes, then a check
     codes = (128, 384)
-    freqs = list(pool.map(lambda code: loop.freerun(f"fine{code}", band, code)["freq"], codes))
+    freqs = list(pool.map(lambda code: frequency(band, code), codes))
     slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
     if slope <= 0:
         raise MeasurementError(f"fine code does not raise the frequency (slope {slope:.3e} Hz a code)")
     fine = int(round(codes[0] + (TARGET - freqs[0]) / slope))
     if not 0 <= fine <= 511:
         raise MeasurementError(f"band {band} cannot reach {TARGET / 1e9:.3f} GHz (fine code {fine})")
-    check = loop.freerun("start", band, fine)
+    frequency(band, fine)
+    check = measured[band, fine]
     print(f"loop.start_band = {band}")
     print(f"loop.start_fine = {fine}")
-    print(f"loop.start_freq_ghz = {check['freq'] / 1e9:.5f}")
+    print(f"loop.start_error_pct = {(check['freq'] / TARGET - 1) * 100:.4f}")
 
     # reference placed so that the first pulse centre lies PHASE_ERROR ahead of an x0 edge
-    samp_delay = np.median(check["samp"][:, None] - check["ref"][None, :], axis=1)
-    samp_delay = samp_delay[(samp_delay > 0) & (samp_delay < T_REF / 2)]
-    if samp_delay.size == 0:
-        raise MeasurementError("no samp_ck edge follows a reference edge")
-    samp_delay = float(np.min(samp_delay))
+    if check["ref"].size == 0:
+        raise MeasurementError("no reference edge in the free-running run")
+    after = check["samp"][check["samp"] > check["ref"][0]]
+    if after.size == 0 or after[0] - check["ref"][0] > T_REF / 2:
+        raise MeasurementError("no samp_ck edge follows the reference edge")
+    samp_delay = after[0] - check["ref"][0]
+    print(f"loop.samp_delay_ps = {samp_delay * 1e12:.2f}")
     edge = check["edges"][check["edges"] > 1.2e-9][0]
     if start == "falling":
         edge += 0.5 * mean_period(check["edges"])
-    ref_delay = edge - PHASE_ERROR - samp_delay - REF_EDGE / 2
+    ref_delay = edge - PHASE_ERROR - samp_delay
     while ref_delay > T_REF:
         ref_delay -= T_REF
 

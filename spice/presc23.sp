@@ -8,7 +8,7 @@ Nmbp2 clk ckb vdd vdd pmos_rvt nfin=3 $ drives eight clocked gates
 Nmbn2 clk ckb vss vss nmos_rvt nfin=3
 
 * first flip-flop, a = nand(a, b)
-Nm1p1 n1 a vdd vdd pmos_rvt nfin=1
+Nm1p1 n1 a vdd vdd pmos_rvt nfin=1 $ one fin throughout, still dividing at 16 GHz at the slow corner
 Nm1p2 n1 b vdd vdd pmos_rvt nfin=1
 Nm1p3 x1 clk n1 vdd pmos_rvt nfin=1
 Nm1n1 x1 a s1 vss nmos_rvt nfin=1
@@ -34,6 +34,8 @@ Nm2n5 b clk u2 vss nmos_rvt nfin=1
 Nm2n6 u2 y2 vss vss nmos_rvt nfin=1
 
 * complement of a, and the output
+* q rises on the clock edge that has just used mc, so the counter behind it has two ring
+* cycles to settle mc before the next decision.
 Nmap ap a vdd vdd pmos_rvt nfin=1
 Nman ap a vss vss nmos_rvt nfin=1
 Nmqp q ap vdd vdd pmos_rvt nfin=1

@@ -2,33 +2,51 @@
 .subckt pulsegen ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd vss
 
 * delayed inverse of ref_ck, sets the pulse width
-Nmp1 d1 ref_ck vdd vdd pmos_rvt nfin=1
+Nmp1 d1 ref_ck vdd vdd pmos_rvt nfin=1 $ slow stages set the 24 ps width
 Nmn1 d1 ref_ck vss vss nmos_rvt nfin=1
 Nmp2 d2 d1 vdd vdd pmos_rvt nfin=1
 Nmn2 d2 d1 vss vss nmos_rvt nfin=1
-Nmp3 db d2 vdd vdd pmos_rvt nfin=2
-Nmn3 db d2 vss vss nmos_rvt nfin=2
+Nmp3 db d2 vdd vdd pmos_rvt nfin=4 $ into the NAND's 24 fins
+Nmn3 db d2 vss vss nmos_rvt nfin=4
 
 * gated NAND, low for the pulse
-Nmpa pb ref_ck vdd vdd pmos_rvt nfin=2
-Nmpb pb db vdd vdd pmos_rvt nfin=2
-Nmpc pb inj_en vdd vdd pmos_rvt nfin=2
-Nmna pb ref_ck na vss nmos_rvt nfin=4
-Nmnb na db nb vss nmos_rvt nfin=4
-Nmnc nb inj_en vss vss nmos_rvt nfin=4
+Nmpa pb ref_ck vdd vdd pmos_rvt nfin=8 $ sharp pulse edges into both driver chains
+Nmpb pb db vdd vdd pmos_rvt nfin=8
+Nmpc pb inj_en vdd vdd pmos_rvt nfin=8
+Nmna pb ref_ck na vss nmos_rvt nfin=16
+Nmnb na db nb vss nmos_rvt nfin=16
+Nmnc nb inj_en vss vss nmos_rvt nfin=16
 
 * complementary drivers
-* inj_p passes through an always-on transmission gate so that it lines up with the inverter on inj_n.
-Nmpn inj_n pb vdd vdd pmos_rvt nfin=5
-Nmnn inj_n pb vss vss nmos_rvt nfin=5
-Nmtn pb vdd inj_p vss nmos_rvt nfin=1
-Nmtp pb vss inj_p vdd pmos_rvt nfin=1
+* The inj_p chain starts with an always-on transmission gate in place of an inverter, so both
+* chains have three stages and their pulse centres line up.
+Nmn1p n1 pb vdd vdd pmos_rvt nfin=8
+Nmn1n n1 pb vss vss nmos_rvt nfin=8
+Nmn2p n2 n1 vdd vdd pmos_rvt nfin=16
+Nmn2n n2 n1 vss vss nmos_rvt nfin=16
+Nmn3p inj_n n2 vdd vdd pmos_rvt nfin=48 $ taper of three into the 78-fin injection NMOS
+Nmn3n inj_n n2 vss vss nmos_rvt nfin=48
+Nmtn pb vdd p1 vss nmos_rvt nfin=6 $ sized for the pulse centres to agree within 0.3 ps
+Nmtp pb vss p1 vdd pmos_rvt nfin=6
+Nmp2p p2 p1 vdd vdd pmos_rvt nfin=16
+Nmp2n p2 p1 vss vss nmos_rvt nfin=16
+Nmp3p inj_p p2 vdd vdd pmos_rvt nfin=48 $ same chain as inj_n, so the widths match
+Nmp3n inj_p p2 vss vss nmos_rvt nfin=48
+
+* sampling path
+* samp_ck follows ref_ck, so it stays high for half a reference period.
+Nms1p s1 ref_ck vdd vdd pmos_rvt nfin=1 $ puts code 16 at the pulse centre
+Nms1n s1 ref_ck vss vss nmos_rvt nfin=1
+Nms2p s2 s1 vdd vdd pmos_rvt nfin=1
+Nms2n s2 s1 vss vss nmos_rvt nfin=1
 
 * trimmed stage
-* Bit k is 2^k unit cells (switch, keeper, capacitor and own net), so its wire load scales with the weight.
-* The keeper holds an unused capacitor at vdd so that no net floats.
-Nmps st ref_ck vdd vdd pmos_rvt nfin=2 $ rising edge is not timed
-Nmns st ref_ck vss vss nmos_rvt nfin=3 $ sets the trim step with the unit capacitor
+* Bit k is 2^k unit cells (switch, keeper, capacitor and own net), so its wire load scales
+* with the weight. The keeper holds an unused capacitor at vdd so that no net floats. A MOS
+* capacitor with source and drain on the bit line was tried first and left gmin stepping
+* with a singular matrix.
+Nmps st s2 vdd vdd pmos_rvt nfin=2 $ rising edge is not timed
+Nmns st s2 vss vss nmos_rvt nfin=4 $ sets the trim step with the unit capacitor
 Nmk4 st dly4 c4 vss nmos_rvt nfin=16
 Nmk3 st dly3 c3 vss nmos_rvt nfin=8
 Nmk2 st dly2 c2 vss nmos_rvt nfin=4
@@ -51,14 +69,20 @@ Cwk1 c1 vss {2*cwire}
 Cwk0 c0 vss {cwire}
 
 * clock driver into three latches
-Nmpe samp_ck st vdd vdd pmos_rvt nfin=6
+Nmpe samp_ck st vdd vdd pmos_rvt nfin=6 $ three latch clocks
 Nmne samp_ck st vss vss nmos_rvt nfin=6
 
 Cw1 d1 vss {cwire}
 Cw2 d2 vss {cwire}
-Cw5 db vss {cwire}
-Cw6 pb vss {cwire}
-Cw7 na vss {cwire}
-Cw8 nb vss {cwire}
-Cw9 st vss {cwire}
+Cw3 db vss {cwire}
+Cw4 pb vss {cwire}
+Cw5 na vss {cwire}
+Cw6 nb vss {cwire}
+Cw7 st vss {cwire}
+Cw8 s1 vss {cwire}
+Cw9 s2 vss {cwire}
+Cw10 n1 vss {cwire}
+Cw11 n2 vss {cwire}
+Cw12 p1 vss {cwire}
+Cw13 p2 vss {cwire}
 .ends

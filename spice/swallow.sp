@@ -2,18 +2,20 @@
 .subckt swallow ck nsel1 nsel0 mc div_ck vdd vss
 
 * clock phases
-Nmcp1 clkb ck vdd vdd pmos_rvt nfin=2
+Nmcp1 clkb ck vdd vdd pmos_rvt nfin=2 $ sixteen clocked gates on each phase
 Nmcn1 clkb ck vss vss nmos_rvt nfin=2
 Nmcp2 clk clkb vdd vdd pmos_rvt nfin=2
 Nmcn2 clk clkb vss vss nmos_rvt nfin=2
 
 * feedback into the first stage
+* The nor of the last two stages leaves a seven-state cycle, and each of the nine other states
+* falls into it within four clocks, so the counter needs no reset.
 Nmfp1 nor1 q2 vdd vdd pmos_rvt nfin=1
 Nmfp2 d0 q3 nor1 vdd pmos_rvt nfin=1
 Nmfn1 d0 q2 vss vss nmos_rvt nfin=1
 Nmfn2 d0 q3 vss vss nmos_rvt nfin=1
 
-* stage 0
+* stage 0, master open while clk is low, slave while it is high
 Nm0a m0 clkb d0 vss nmos_rvt nfin=1
 Nm0b m0 clk d0 vdd pmos_rvt nfin=1
 Nm0c mb0 m0 vdd vdd pmos_rvt nfin=1
@@ -100,7 +102,7 @@ Nmmp mc mcb vdd vdd pmos_rvt nfin=1
 Nmmn mc mcb vss vss nmos_rvt nfin=1
 
 * output
-Nmop div_ck q3 vdd vdd pmos_rvt nfin=2
+Nmop div_ck q3 vdd vdd pmos_rvt nfin=2 $ drives the kit buffer into the logic
 Nmon div_ck q3 vss vss nmos_rvt nfin=2
 
 Cw1 clkb vss {cwire}

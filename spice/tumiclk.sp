@@ -14,6 +14,10 @@ Xring x0 x1 x2 cen14 cen13 cen12 cen11 cen10 cen9 cen8 cen7 cen6 cen5 cen4 cen3 
 Xinj x0 inj_n inj_p vdd vss injpair
 Xinj_dummy1 x1 vss vdd vdd vss injpair
 Xinj_dummy2 x2 vss vdd vdd vss injpair
+Xpresc_dummy0 x0 vdd vss prescdummy
+Xpresc_dummy2 x2 vdd vss prescdummy
+Xout_dummy0 x0 vdd vss outbufdummy
+Xout_dummy1 x1 vdd vss outbufdummy
 Xlatch0 samp_ck x0 bb0 vdd vss strongarm
 Xlatch1 samp_ck x1 bb1 vdd vss strongarm
 Xlatch2 samp_ck x2 bb2 vdd vss strongarm

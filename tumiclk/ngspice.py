@@ -22,7 +22,7 @@ def spiceinit_text():
         "set num_threads=1",
         "set ng_nomodcheck",
         "set norefvalue",
-        "set numdgt=10",
+        "set numdgt=15",
         f"osdi {osdi}",
         "",
     ])

@@ -1,4 +1,4 @@
-"""Ring oscillator decks: frequency per band and fine code, and the code nearest a target."""
+"""Ring oscillator decks: frequency per band and fine code, the ring figures, and the code nearest a target."""
 
 import resource
 from concurrent.futures import ThreadPoolExecutor
@@ -19,9 +19,18 @@ ASSEMBLY = ngspice.ROOT / "spice/ring.sp"
 STEP = 0.5e-12
 RELTOL = 1e-4
 START = 0.4e-9
-SEGMENT = 1.0e-9
-SETTLE = 0.35e-9
 EDGE = 10e-12
+SOURCE_OHMS = 100.0
+LOAD_FF = 1.5
+
+# Segment lengths are set from a floor on the frequency (band 0, code 0 at the slow corner,
+# with margin) that rises 5% a band, so the slow corner still has enough edges.
+FLOOR_HZ = 2.9e9
+BAND_RATIO = 1.05
+SETTLE_PERIODS = 1.3
+WINDOW_PERIODS = 2.7
+
+CARRY_CODES = sorted({code for k in range(9) for code in (2 ** k - 1, 2 ** k)})
 
 
 def control_levels(band, code):
@@ -33,10 +42,21 @@ def control_levels(band, code):
     return enables + bits
 
 
-def windows(count, start=START, segment=SEGMENT):
-    """(begin, end) of every segment; the first one also carries the start-up."""
-    return [(0.0 if index == 0 else start + index * segment, start + (index + 1) * segment)
-            for index in range(count)]
+def segment_times(band):
+    """(settle, length) of one segment in band, in seconds."""
+    period = 1.0 / (FLOOR_HZ * BAND_RATIO ** band)
+    return SETTLE_PERIODS * period, (SETTLE_PERIODS + WINDOW_PERIODS) * period
+
+
+def plan(settings):
+    """(begin, end, settle) of every segment; the first one also carries the start-up."""
+    spans = []
+    time = START
+    for index, (band, _) in enumerate(settings):
+        settle, length = segment_times(band)
+        spans.append((0.0 if index == 0 else time, time + length, time + settle))
+        time += length
+    return spans
 
 
 def pwl(levels, spans, edge=EDGE):
@@ -49,15 +69,14 @@ def pwl(levels, spans, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(settings, header, cells, load_ff=1.5, source_ohms=1000.0, segment=SEGMENT,
-         step=STEP, supply=False):
+def deck(settings, header, cells, load_ff=LOAD_FF, source_ohms=SOURCE_OHMS, step=STEP,
+         supply=False):
     """A ring deck stepping through settings, a list of (band, code), one segment each.
 
-    Control lines are driven from sources with 10 ps edges through source_ohms, which stands
-    for the kit buffers that drive them in the loop. load_ff is put on every node for the
-    latch, injection, divider and buffer inputs.
+    Control lines switch with 10 ps edges through source_ohms. load_ff goes on every node
+    for the latch, injection, divider and buffer inputs the loop adds.
     """
-    spans = windows(len(settings), segment=segment)
+    spans = plan(settings)
     stop = spans[-1][1]
     levels = np.array([control_levels(band, code) for band, code in settings])
     ports = ENABLES + BITS
@@ -65,17 +84,16 @@ def deck(settings, header, cells, load_ff=1.5, source_ohms=1000.0, segment=SEGME
     for column, port in enumerate(ports):
         sources.append(f"V{port} {port}_s 0 {pwl(list(levels[:, column]), spans)}")
         sources.append(f"R{port} {port}_s {port} {source_ohms}")
-    controls = " ".join(ports)
     probes = "v(x0) v(vdd) i(vdd)" if supply else "v(x0)"
     lines = [
-        "* ring oscillator, band and fine code by segment",
+        "* ring oscillator, one band and fine code a segment",
         header,
         cells,
         f".include {ASSEMBLY}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         *sources,
-        f"Xring x0 x1 x2 {controls} vdd vss ring",
+        f"Xring x0 x1 x2 {' '.join(ports)} vdd vss ring",
         f"Cload0 x0 vss {load_ff}f",
         f"Cload1 x1 vss {load_ff}f",
         f"Cload2 x2 vss {load_ff}f",
@@ -86,6 +104,8 @@ def deck(settings, header, cells, load_ff=1.5, source_ohms=1000.0, segment=SEGME
         "run",
         "let tran_end = time[length(time)-1]",
         "print tran_end",
+        # steps near 1e-22 s after each control edge need more than ten digits of time
+        "set numdgt=15",
         f"wrdata ring.txt {probes}",
         ".endc",
         ".end",
@@ -107,12 +127,12 @@ def segment_period(rising, falling, begin, end):
         numerator += np.sum(index * (edges - edges.mean()))
         denominator += np.sum(index * index)
         count += edges.size
-    if count < 5 or denominator == 0:
+    if count < 4 or denominator == 0:
         raise MeasurementError(f"too few edges between {begin:.3e} and {end:.3e} s ({count})")
     return numerator / denominator
 
 
-def simulate(folder, settings, header=None, cells=None, settle=SETTLE, supply=False, **options):
+def simulate(folder, settings, header=None, cells=None, supply=False, **options):
     """Frequency in Hz of every (band, code) in settings, from one transient run in folder.
 
     With supply=True, returns (frequencies, supply power in W per segment).
@@ -130,16 +150,31 @@ def simulate(folder, settings, header=None, cells=None, settle=SETTLE, supply=Fa
     falling = crossings(time, node, level, "fall")
     frequencies = []
     powers = []
-    for index, (begin, end) in enumerate(spans):
-        begin = (START if index == 0 else begin) + settle
-        period = segment_period(rising, falling, begin, end)
-        frequencies.append(1.0 / period)
+    for _, end, settle in spans:
+        frequencies.append(1.0 / segment_period(rising, falling, settle, end))
         if supply:
-            edges = rising[(rising > begin) & (rising < end)]
+            edges = rising[(rising > settle) & (rising < end)]
+            if edges.size < 2:
+                raise MeasurementError(f"too few rising edges for power before {end:.3e} s")
             inside = (time >= edges[0]) & (time <= edges[-1])
             energy = np.trapezoid(-wave["vdd"][inside] * wave["idd"][inside], time[inside])
             powers.append(energy / (edges[-1] - edges[0]))
     return (frequencies, powers) if supply else frequencies
+
+
+def frequency(folder, band, code, **options):
+    """Frequency in Hz of one band and fine code."""
+    return simulate(folder, [(band, code)], **options)[0]
+
+
+def split(settings, count):
+    """settings cut, in order, into at most count runs of about equal simulated time."""
+    lengths = np.array([segment_times(band)[1] for band, _ in settings])
+    bounds = np.cumsum(lengths) / lengths.sum()
+    runs = [[] for _ in range(count)]
+    for setting, bound in zip(settings, bounds):
+        runs[min(int((bound - 1e-9) * count), count - 1)].append(setting)
+    return [run for run in runs if run]
 
 
 def child_cpu_seconds():
@@ -147,15 +182,73 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate_parallel(folder, batches, workers, **options):
-    """Runs each list of settings in batches in its own subfolder, workers at a time."""
+def simulate_runs(folder, runs, workers, **options):
+    """{(band, code): Hz} over every run that worked, one subfolder a run, and the errors."""
     folder = Path(folder)
 
     def one(index):
-        return simulate(folder / f"run{index}", batches[index], **options)
+        try:
+            return runs[index], simulate(folder / f"run{index}", runs[index], **options), None
+        except MeasurementError as error:
+            return runs[index], None, error
 
+    table = {}
+    errors = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, range(len(batches))))
+        for settings, frequencies, error in pool.map(one, range(len(runs))):
+            if error is not None:
+                errors.append(error)
+            else:
+                table.update(zip(settings, frequencies))
+    return table, errors
+
+
+# figures
+
+def lookup(table, band, code):
+    try:
+        return table[(band, code)]
+    except KeyError:
+        raise MeasurementError(f"no frequency for band {band}, code {code}") from None
+
+
+def fine_step_pct(table, bands=(0, BANDS - 1)):
+    """Largest step at a carry (2^k - 1 to 2^k) of the given bands, % of frequency.
+
+    The magnitude counts, so a step that goes the wrong way fails as a large one.
+    """
+    steps = []
+    for band in bands:
+        for k in range(9):
+            low = lookup(table, band, 2 ** k - 1)
+            high = lookup(table, band, 2 ** k)
+            steps.append(abs(high - low) / low * 100)
+    return max(steps)
+
+
+def fine_span_pct(table, bands=range(BANDS)):
+    """Smallest (f(511) - f(0)) / f_mid over the bands, %, with f_mid the mean of the two."""
+    spans = []
+    for band in bands:
+        low = lookup(table, band, 0)
+        high = lookup(table, band, CODES - 1)
+        spans.append((high - low) / (0.5 * (high + low)) * 100)
+    return min(spans)
+
+
+def overlap_of_span(table, bands=range(BANDS)):
+    """Smallest overlap of adjacent bands, as a share of the wider of their two spans.
+
+    Each band is the interval from code 0 to code 511; a gap gives a negative overlap.
+    """
+    bands = list(bands)
+    shares = []
+    for lower, upper in zip(bands[:-1], bands[1:]):
+        a = sorted((lookup(table, lower, 0), lookup(table, lower, CODES - 1)))
+        b = sorted((lookup(table, upper, 0), lookup(table, upper, CODES - 1)))
+        overlap = min(a[1], b[1]) - max(a[0], b[0])
+        shares.append(overlap / max(a[1] - a[0], b[1] - b[0]))
+    return min(shares)
 
 
 def nearest_code(target_hz, band, folder, probe_codes=(128, 384), **options):

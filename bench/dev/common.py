@@ -36,10 +36,10 @@ def vdd_of(corner):
     return CORNERS[corner][1]
 
 
-def ring_source(node, freq, supply="vsrc", edge=20e-12, load=6e-15, delay=0.0):
+def ring_source(node, freq, supply="vsrc", edge=20e-12, load=6e-15, delay=0.0, duty=0.5):
     """A pulse through 200 ohm into two inverters, loaded so the edges look like a ring node's."""
     period = 1.0 / freq
-    width = period / 2 - edge
+    width = period * duty - edge
     return "\n".join([
         f"Vclk{node} {node}_s 0 PULSE(0 {{vdd}} {delay} {edge} {edge} {width} {period})",
         f"Rclk{node} {node}_s {node}_r 200",

@@ -25,7 +25,7 @@ def code_sources(hold, edge=10e-12):
     return "\n".join(lines)
 
 
-def deck(corner, freq, hold, step):
+def deck(corner, freq, hold, step, duty_in=0.5):
     stop = hold * len(CODES)
     text = "\n".join([
         "* output buffer bench",
@@ -33,7 +33,7 @@ def deck(corner, freq, hold, step):
         spice_files("outbuf"),
         "Vsrc vsrc 0 {vdd}",
         "Vbuf vbuf 0 {vdd}",
-        ring_source("x2", freq),
+        ring_source("x2", freq, duty=duty_in),
         code_sources(hold),
         "Xout x2 up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vbuf 0 outbuf",
         "Cload out 0 {20f*cscale}",
@@ -77,10 +77,11 @@ def main():
     parser.add_argument("--freq", type=float, default=6.4e9)
     parser.add_argument("--folder", default="/tmp/divider/outbuf")
     parser.add_argument("--step", type=float, default=1e-12)
+    parser.add_argument("--duty", type=float, default=0.5)
     args = parser.parse_args()
     period = 1 / args.freq
     hold = 10 * period
-    text, stop = deck(args.corner, args.freq, hold, args.step)
+    text, stop = deck(args.corner, args.freq, hold, args.step, args.duty)
     folder = Path(args.folder)
     ngspice.run(folder, text, "outbuf", stop)
     w = read_wrdata(folder / "wave.txt", ["x2", "out", "outb", "ibuf"])
@@ -91,16 +92,23 @@ def main():
         t0, t1 = slot * hold + 5 * period, (slot + 1) * hold
         sel = (t >= t0) & (t <= t1)
         power = -np.trapezoid(w["ibuf"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * vdd
+        balance = np.trapezoid(w["out"][sel] - w["outb"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) / vdd
+        level = np.trapezoid(w["out"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) / vdd
         rows.append((up, dn, duty(t, w["out"], vdd / 2, t0, t1), duty(t, w["outb"], vdd / 2, t0, t1),
                      duty(t, w["x2"], vdd / 2, t0, t1), edge_time(t, w["out"], vdd, t0, t1, "rise"),
-                     edge_time(t, w["out"], vdd, t0, t1, "fall"), power))
+                     edge_time(t, w["out"], vdd, t0, t1, "fall"), power, balance, level))
     print(f"{args.corner} {args.freq / 1e9:.2f} GHz")
-    print(" up dn  out%   outb%  x2%   rise  fall  power_uW")
-    for up, dn, d_out, d_outb, d_in, rise, fall, power in rows:
-        print(f"{up:3d}{dn:3d} {100 * d_out:6.2f} {100 * d_outb:6.2f} {100 * d_in:6.2f} {rise:5.1f} {fall:5.1f} {power * 1e6:7.1f}")
+    print(" up dn  out%   outb%  x2%   rise  fall  power_uW  avg(out-outb)% avg(out)%")
+    for up, dn, d_out, d_outb, d_in, rise, fall, power, balance, level in rows:
+        print(f"{up:3d}{dn:3d} {100 * d_out:6.2f} {100 * d_outb:6.2f} {100 * d_in:6.2f} {rise:5.1f} {fall:5.1f} {power * 1e6:7.1f} {100 * balance:7.2f} {100 * level:6.2f}")
     ups = [r[2] for r in rows if r[1] == 0]
     dns = [rows[0][2]] + [r[2] for r in rows if r[1] > 0]
     steps = np.abs(np.diff(ups)).tolist() + np.abs(np.diff(dns)).tolist()
+    order = sorted(rows, key=lambda r: r[8])
+    for low, high in zip(order[:-1], order[1:]):
+        if low[8] <= 0 <= high[8]:
+            share = -low[8] / (high[8] - low[8])
+            print(f"detector balance at out duty {100 * (low[2] + share * (high[2] - low[2])):.2f} %")
     print(f"range {100 * (ups[-1] - ups[0]):+.2f} / {100 * (dns[-1] - dns[0]):+.2f} %, "
           f"step min {100 * min(steps):.2f} max {100 * max(steps):.2f} %")
 

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Ring bench: band ends, fine carries of the end bands, and the tuning figures."""
+
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tumiclk import ring  # noqa: E402
+from tumiclk.waveform import MeasurementError  # noqa: E402
+
+END_BANDS = (0, ring.BANDS - 1)
+
+
+def settings():
+    """Every (band, code) the figures need, in the order they are simulated."""
+    fine = ring.CARRY_CODES + [ring.CODES - 1]
+    rows = [(END_BANDS[0], code) for code in fine]
+    rows += [(band, code) for band in range(1, ring.BANDS - 1) for code in (0, ring.CODES - 1)]
+    rows += [(END_BANDS[1], code) for code in fine]
+    return rows
+
+
+def main():
+    start_cpu = time.process_time() + ring.child_cpu_seconds()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring")
+    folder.mkdir(parents=True, exist_ok=True)
+    workers = max(1, (os.cpu_count() or 1) // 3)
+
+    runs = ring.split(settings(), workers)
+    table, errors = ring.simulate_runs(folder, runs, workers)
+    for error in errors:
+        print(f"ring: {error}", file=sys.stderr)
+
+    with open(folder / "ring.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "frequency_ghz"])
+        for (band, code), hertz in sorted(table.items()):
+            writer.writerow([band, code, f"{hertz / 1e9:.7f}"])
+
+    figures = [
+        ("ring.low_ghz", lambda: ring.lookup(table, END_BANDS[0], 0) / 1e9),
+        ("ring.high_ghz", lambda: ring.lookup(table, END_BANDS[1], ring.CODES - 1) / 1e9),
+        ("ring.fine_step_pct", lambda: ring.fine_step_pct(table, END_BANDS)),
+        ("ring.fine_span_pct", lambda: ring.fine_span_pct(table)),
+        ("ring.overlap_of_span", lambda: ring.overlap_of_span(table)),
+    ]
+    failed = bool(errors)
+    for name, figure in figures:
+        try:
+            value = figure()
+        except MeasurementError as error:
+            print(f"{name}: not measured ({error})", file=sys.stderr)
+            failed = True
+            continue
+        print(f"{name} = {value:.6g}")
+
+    cpu = time.process_time() + ring.child_cpu_seconds() - start_cpu
+    print(f"ring.cpu_s = {cpu:.1f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each note says what failed on the way to the first closed loop, why, and what we changed. Notes
+marked open are still on the pending list.
+
+Fine bank bit lines shared by the three nodes
+---------------------------------------------
+The first fine bank put NMOS capacitors of all three nodes on one bit line per bit. The 255 to 256
+step then depended on the line driver: 0.028 % from 1 kOhm, 0.25 % from 100 Ohm and 0.053 % from
+10 Ohm, because the line's resistance coupled x0, x1 and x2 and the upper bits suffered most.
+Each bank now drives its own lines, one driver fin per unit, and uses PMOS capacitors to keep the
+polarity. The step holds at 0.0385 % from 10 Ohm to 1 kOhm.
+
+Fine span falling with the band
+-------------------------------
+With the enable devices of the tristate legs next to the output, an enabled leg loaded the node
+and a disabled one did not, so the span fell from 26 % in band 0 to 19 % in band 15. The enable
+devices moved to the rails and the span now stays between 15.5 % and 16.2 % in every band.
+
+Injection pair pulling one way
+------------------------------
+Equal NMOS and PMOS fins, with inj_p not reaching ground, gave a net pull-down: edges moved
++6.7 ps at the rising lock point and -9 ps at the falling one, so the lock point sat 19 to 23 ps
+off the pulse centre. inj_p is now driven rail to rail and the pair is sized 4:3 (PMOS to NMOS),
+which brings the net shift near the lock point under 0.7 ps.
+
+Latch offset and hysteresis
+---------------------------
+Kickback on the replica threshold net gave more than 10 mV of offset, and output loads that
+depended on the state of q gave more than 10 mV of hysteresis. A 10 fF capacitor on the threshold
+net and inverters on both latch outputs fixed both.
+
+Delay trim capacitors and the operating point
+---------------------------------------------
+MOS capacitors with source and drain on a trim bit made the gmin stepping report a singular
+matrix, and floating ideal capacitors stopped the operating point from converging. Each trim unit
+is now a switch, a PMOS keeper to vdd and a scaled ideal capacitor. Every bench also starts from
+initial conditions (uic), because the models need gmin stepping even for an inverter chain and
+the flip-flops have no operating point at -40 C.
+
+Output buffer trim on the driver
+--------------------------------
+Trim legs on the output driver gave a +-10 % range but asymmetric edges, so outb lost up to 7 %
+of duty and the detector balanced 2.1 % off 50 %. The trim moved into the first stage's rails and
+the balance is now within 0.1 %. The range fell to +2.9 / -3.3 % at typ, which is still open.
+
+Kit buffer parasitics in the closed loop
+----------------------------------------
+The kit's .sp view of BUFx2_ASAP7_75t_R carries parasitic networks with resistors of 0.03 Ohm
+on nodes of a few attofarads. Inside the top level ngspice's step fell to about 0.03 ps about
+55 ps into the run and the loop could not finish. The interface buffers now use the transistors of
+the kit's CDL view (``make kit`` writes them), and the step stays at the 0.78 ps limit.
+
+Time stamps repeated in wrdata files
+------------------------------------
+After a control edge ngspice takes steps near 1e-22 s, which ten printed digits cannot tell apart,
+so the waveform reader rejected the file. Every run now sets numdgt to 15.
+
+Co-simulation ports
+-------------------
+A d_cosim port wider than 32 bits hangs ngspice, and plusargs given in sim_args never reach the
+Verilog. The wrapper carries 32 output bits and keeps err inside, and the preset codes are module
+parameters set at compile time.
+
+Lock declared on a slipping ring
+--------------------------------
+In the RTL loop test, a ring 0.40 % fast with a strong pull slipped one cycle every 16 reference
+cycles. The decimated decisions aliased to no net step and the count read 128 or 129, so lock was
+declared. Lock now also needs every sample of its 16 updates to fall in one edge window.
+
+Lock detector restarting on the limit cycle
+-------------------------------------------
+The first lock detector measured +-2 codes from an anchor code and restarted whenever the anchor
+sat at an end of a 3 to 5 code limit cycle. It now tracks the span of codes over 16 updates.
+
+Pull-in stall (open)
+--------------------
+In the same RTL test the loop stays 0.40 % fast for 20 us. Between the injection's hold range
+(about 0.15 % in the test's ring model) and the counter's dead band (one count is 0.78 %), pull-in
+relies on a weak bias of the latch decisions, which the decimation can cancel. The case stays in
+the RTL tests as a listed miss.
