@@ -160,20 +160,27 @@ def main():
     ends = list(pool.map(lambda band: frequency(band, 256), [low, high]))
     band = low if abs(ends[0] - TARGET) <= abs(ends[1] - TARGET) else high
 
-    # fine code by interpolation between two codes, then a check
-    codes = (128, 384)
-    freqs = list(pool.map(lambda code: frequency(band, code), codes))
-    slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
-    if slope <= 0:
-        raise MeasurementError(f"fine code does not raise the frequency (slope {slope:.3e} Hz a code)")
-    fine = int(round(codes[0] + (TARGET - freqs[0]) / slope))
-    if not 0 <= fine <= 511:
-        raise MeasurementError(f"band {band} cannot reach {TARGET / 1e9:.3f} GHz (fine code {fine})")
-    frequency(band, fine)
+    # fine code by the secant method from two codes; the bank is not linear enough for one step
+    codes = [128, 384]
+    list(pool.map(lambda code: frequency(band, code), codes))
+    for _ in range(3):
+        lower, upper = sorted(codes[-2:])
+        slope = (frequency(band, upper) - frequency(band, lower)) / (upper - lower)
+        if slope <= 0:
+            raise MeasurementError(f"fine code does not raise the frequency (slope {slope:.3e} Hz a code)")
+        fine = int(round(codes[-1] + (TARGET - frequency(band, codes[-1])) / slope))
+        if not 0 <= fine <= 511:
+            raise MeasurementError(f"band {band} cannot reach {TARGET / 1e9:.3f} GHz (fine code {fine})")
+        if fine in codes:
+            break
+        codes.append(fine)
+        if abs(frequency(band, fine) / TARGET - 1) < 0.0002:
+            break
+    fine = min(codes, key=lambda code: abs(frequency(band, code) - TARGET))
     check = measured[band, fine]
-    print(f"loop.start_band = {band}")
-    print(f"loop.start_fine = {fine}")
-    print(f"loop.start_error_pct = {(check['freq'] / TARGET - 1) * 100:.4f}")
+    print(f"start_band = {band}")
+    print(f"start_fine = {fine}")
+    print(f"start_error_pct = {(check['freq'] / TARGET - 1) * 100:.4f}")
 
     # reference placed so that the first pulse centre lies PHASE_ERROR ahead of an x0 edge
     if check["ref"].size == 0:
@@ -182,7 +189,7 @@ def main():
     if after.size == 0 or after[0] - check["ref"][0] > T_REF / 2:
         raise MeasurementError("no samp_ck edge follows the reference edge")
     samp_delay = after[0] - check["ref"][0]
-    print(f"loop.samp_delay_ps = {samp_delay * 1e12:.2f}")
+    print(f"samp_delay_ps = {samp_delay * 1e12:.2f}")
     edge = check["edges"][check["edges"] > 1.2e-9][0]
     if start == "falling":
         edge += 0.5 * mean_period(check["edges"])
@@ -200,14 +207,14 @@ def main():
     out = crossings(data["t"], data["clk_out"], vdd / 2, "rise")
     last = ref[-1] - 8 * T_REF
 
-    print(f"loop.lock_error_ps = {measure.lock_error_pp(out, ref, N, last_cycles=8) * 1e12:.3f}")
+    print(f"lock_error_ps = {measure.lock_error_pp(out, ref, N, last_cycles=8) * 1e12:.3f}")
     spur = measure.spur_dbc(out, ref, N, last_cycles=16)
-    print(f"loop.spur_dbc = {spur.worst_dbc:.2f}")
-    print(f"loop.spur_harmonic = {spur.worst_harmonic}")
-    print(f"loop.dj_pp_ps = {measure.deterministic_jitter_pp(out, ref, N, last_cycles=8) * 1e12:.3f}")
+    print(f"spur_dbc = {spur.worst_dbc:.2f}")
+    print(f"spur_harmonic = {spur.worst_harmonic}")
+    print(f"dj_pp_ps = {measure.deterministic_jitter_pp(out, ref, N, last_cycles=8) * 1e12:.3f}")
     power = measure.average_power(data["t"], data["i"], vdd, last, ref[-1])
-    print(f"loop.power_mw = {power * 1e3:.3f}")
-    print(f"loop.cpu_s = {time.process_time() - started + child_cpu():.0f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {time.process_time() - started + child_cpu():.0f}")
 
 
 def child_cpu():

@@ -43,11 +43,11 @@ def main():
             writer.writerow([band, code, f"{hertz / 1e9:.7f}"])
 
     figures = [
-        ("ring.low_ghz", lambda: ring.lookup(table, END_BANDS[0], 0) / 1e9),
-        ("ring.high_ghz", lambda: ring.lookup(table, END_BANDS[1], ring.CODES - 1) / 1e9),
-        ("ring.fine_step_pct", lambda: ring.fine_step_pct(table, END_BANDS)),
-        ("ring.fine_span_pct", lambda: ring.fine_span_pct(table)),
-        ("ring.overlap_of_span", lambda: ring.overlap_of_span(table)),
+        ("low_ghz", lambda: ring.lookup(table, END_BANDS[0], 0) / 1e9),
+        ("high_ghz", lambda: ring.lookup(table, END_BANDS[1], ring.CODES - 1) / 1e9),
+        ("fine_step_pct", lambda: ring.fine_step_pct(table, END_BANDS)),
+        ("fine_span_pct", lambda: ring.fine_span_pct(table)),
+        ("overlap_of_span", lambda: ring.overlap_of_span(table)),
     ]
     failed = bool(errors)
     for name, figure in figures:
@@ -60,7 +60,7 @@ def main():
         print(f"{name} = {value:.6g}")
 
     cpu = time.process_time() + ring.child_cpu_seconds() - start_cpu
-    print(f"ring.cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 1 if failed else 0
 
 

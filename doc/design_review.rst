@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases through it by hand and with the per-cycle loop equation. A second reading of the plan
-added cases C1 and C2. Each row gives the failing case, its severity, what we did about it, and the
+added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). Each row gives the failing case, its severity, what we did about it, and the
 run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
@@ -98,8 +98,8 @@ this release; every such part is on the pending list that CI prints.
      - Serious
      - A third latch samples x2. A decision counts only where x1 and x2 differ, which is a window of
        a sixth of a period on each side of either x0 edge, and is zero elsewhere.
-     - RTL test of a slipping phase sweep (zero mean decision); the three latches are in the
-       transistor loop.
+     - RTL tests of both windows and of slipping starts; the three latches are in the transistor
+       loop.
    * - C2
      - Sigma-delta dither across the 255 to 256 carry switches 768 fins on f8 and 3 on f0 through
        equal buffers, so the bank is wrong by about 8 % while f8 lags, a 4 ps kick each reference.
@@ -107,3 +107,20 @@ this release; every such part is on the pending list that CI prints.
      - Each fine bit's driver is sized to its load so that all bits switch within about 2 ps.
      - Not built yet (the sigma-delta). The dithering run at the slow corner is on the pending
        list.
+   * - D1
+     - Found when the C1 fix was reviewed in turn: a ring slipping at 0.21 to 0.67 % fast can slip
+       in step with the code's dither, so the decimated sums alternate and the code never moves,
+       while the count stays within one and the override sleeps. 9 of 100 starts of the per-cycle
+       phase equation at 0.7 % never locked.
+     - Serious
+     - A rotational detector on the x1 and x2 latches: one state forward against the previous
+       sample lowers the code, one back raises it, a two-state jump gives nothing. It is silent in
+       lock.
+     - RTL tests of the detector and of starts at 0.21, 0.39, 0.45, 0.53 and 0.67 % fast and
+       0.40 % slow, each from 8 phases.
+   * - D2
+     - Same review: at the slow corner a whole-code limit cycle spans 5 codes in 13 to 20 % of
+       offsets, so a lock rule of max - min <= 3 would never declare lock.
+     - Minor
+     - The lock rule keeps a span of at most 4 codes (+-2).
+     - RTL lock tests.

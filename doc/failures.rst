@@ -74,9 +74,12 @@ Lock detector restarting on the limit cycle
 The first lock detector measured +-2 codes from an anchor code and restarted whenever the anchor
 sat at an end of a 3 to 5 code limit cycle. It now tracks the span of codes over 16 updates.
 
-Pull-in stall (open)
---------------------
-In the same RTL test the loop stays 0.40 % fast for 20 us. Between the injection's hold range
-(about 0.15 % in the test's ring model) and the counter's dead band (one count is 0.78 %), pull-in
-relies on a weak bias of the latch decisions, which the decimation can cancel. The case stays in
-the RTL tests as a listed miss.
+Pull-in stall
+-------------
+A ring slipping at 0.21 to 0.67 % fast (beta 0.26) could slip in step with the code's own dither.
+The four-decision sums then alternated +1 and -1, and the count, one off at most, never woke the
+override, so the code held still; the RTL start-up at beta 0.3 sat 0.40 % fast for 20 us. The x0
+window decisions carry only a weak bias while the ring slips. We added a rotational detector on
+the x1 and x2 latches: the pair steps 10, 00, 01, 11 as the ring gains phase, so one state forward
+against the previous sample lowers the code and one state back raises it. It is silent in lock.
+Every listed start now locks in about 0.5 us in the RTL loop test.

@@ -1,11 +1,11 @@
 // Fine-code tracking loop and lock detector.
 //
-// Each reference cycle gives one decision from the latches on x0, x1 and x2. x1 and x2 differ only
-// within a sixth of a period of an x0 edge and tell its direction, so bb0 reads early or late with the
-// sense flipped on a falling edge. A sign integrator steps the fine code by the sign of four decisions,
-// and while the two-window count is two or more away from 128 its sign replaces the latches. Lock
-// also needs every sample of its 16 updates in one edge window, because a slipping ring can hold its
-// code and still read within one count.
+// Each reference cycle gives one decision from the latches. While the ring slips, (bb1, bb2) steps
+// through 10, 00, 01, 11 as it gains phase and a step from the previous sample gives the sign,
+// otherwise x1 != x2 marks a window around an x0 edge in which bb0 reads early or late. A sign
+// integrator steps the fine code by the sign of four decisions, and a two-window count two or more
+// away from 128 overrides them. Lock needs good counts, a steady code and every sample in one edge
+// window.
 module track #(
     parameter int WIDTH = 10
 ) (
@@ -27,15 +27,39 @@ module track #(
 
     localparam logic [WIDTH:0] TARGET = 128;
 
-    // latch decision, +1 raises the ring frequency
-    logic signed [1:0] latch_decision;
+    // edge window decision, +1 raises the ring frequency
+    logic signed [1:0] window_decision;
 
     always_comb begin
         case ({bb1, bb2})
-            2'b10:   latch_decision = bb0 ? -2'sd1 : 2'sd1;
-            2'b01:   latch_decision = bb0 ? 2'sd1 : -2'sd1;
-            default: latch_decision = 2'sd0;
+            2'b10:   window_decision = bb0 ? -2'sd1 : 2'sd1;
+            2'b01:   window_decision = bb0 ? 2'sd1 : -2'sd1;
+            default: window_decision = 2'sd0;
         endcase
+    end
+
+    // rotation of (bb1, bb2)
+    // The states 10, 00, 01, 11 are numbered 0 to 3 in the order a fast ring passes them. A jump
+    // of two states could be either direction, so it gives no decision.
+    logic [1:0]        quadrant;
+    logic [1:0]        last_quadrant;
+    logic              last_valid;
+    logic [1:0]        rotation;
+    logic signed [1:0] latch_decision;
+
+    assign quadrant = {bb2, ~(bb1 ^ bb2)};
+    assign rotation = quadrant - last_quadrant;
+
+    always_comb begin
+        if (!last_valid)
+            latch_decision = window_decision;
+        else
+            case (rotation)
+                2'd0:    latch_decision = window_decision;
+                2'd1:    latch_decision = -2'sd1;
+                2'd3:    latch_decision = 2'sd1;
+                default: latch_decision = 2'sd0;
+            endcase
     end
 
     // counter override
@@ -85,12 +109,11 @@ module track #(
     logic [8:0] next_low;
     logic [8:0] next_high;
     logic       span_ok;
-    logic [1:0] edge_window;
     logic       slip_seen;
     logic       slip_now;
 
     // a sample between edges or in the other edge's window means the ring is slipping
-    assign slip_now = slip_seen || (bb1 == bb2) || ({bb1, bb2} != edge_window);
+    assign slip_now = slip_seen || (bb1 == bb2) || (rotation != 2'd0);
 
     assign next_low  = (fine_next < span_low) ? fine_next : span_low;
     assign next_high = (fine_next > span_high) ? fine_next : span_high;
@@ -98,19 +121,20 @@ module track #(
 
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin
-            fine        <= 9'd256;
-            total       <= '0;
-            phase       <= '0;
-            last_sum    <= '0;
-            sum_valid   <= 1'b0;
-            good_sums   <= '0;
-            steady      <= '0;
-            span_low    <= 9'd256;
-            span_high   <= 9'd256;
-            edge_window <= 2'b00;
-            slip_seen   <= 1'b1;
-            lock        <= 1'b0;
-            lost <= 1'b0;
+            fine          <= 9'd256;
+            total         <= '0;
+            phase         <= '0;
+            last_sum      <= '0;
+            sum_valid     <= 1'b0;
+            good_sums     <= '0;
+            steady        <= '0;
+            span_low      <= 9'd256;
+            span_high     <= 9'd256;
+            last_quadrant <= 2'd0;
+            last_valid    <= 1'b0;
+            slip_seen     <= 1'b1;
+            lock          <= 1'b0;
+            lost          <= 1'b0;
         end else begin
             lost <= 1'b0;
 
@@ -123,12 +147,14 @@ module track #(
                 steady      <= '0;
                 span_low    <= load_code;
                 span_high   <= load_code;
+                last_valid  <= 1'b0;
                 slip_seen   <= 1'b1;
                 lock        <= 1'b0;
             end else if (enable) begin
-                phase       <= phase + 1'b1;
-                edge_window <= {bb1, bb2};
-                slip_seen   <= slip_now;
+                phase         <= phase + 1'b1;
+                last_quadrant <= quadrant;
+                last_valid    <= 1'b1;
+                slip_seen     <= slip_now;
                 if (phase == 2'd3) begin
                     fine        <= fine_next;
                     total       <= '0;

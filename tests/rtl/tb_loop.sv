@@ -1,5 +1,5 @@
 // Closed loop through tumiclk_ctrl and the behavioural ring: start-up, lock at either x0 edge,
-// one-count misreads in lock, a frequency step and a change of division ratio.
+// one-count misreads in lock, a frequency step, a change of division ratio and slipping starts.
 `timescale 1ps / 1fs
 `include "check.svh"
 
@@ -106,6 +106,28 @@ module tb_loop;
         end
     endtask
 
+    // Offsets from 16 x ref at the start, in percent, and ring phases at release of reset. The
+    // two x0 edges look alike to the loop, so half a period of phase covers both.
+    real offsets[6] = '{0.21, 0.39, 0.45, 0.53, 0.67, -0.4};
+    real start_phases[8] = '{0.0, 0.0625, 0.125, 0.1875, 0.25, 0.3125, 0.375, 0.4375};
+
+    // Override start from band 8 and code 207, with the ring scaled so it starts the given
+    // percentage off.
+    task automatic offset_start(input real percent, input real start_phase, output int cycles);
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        ovr_en = 1'b1;
+        ovr_band = 4'd8;
+        ovr_fine = 9'd207;
+        #1;
+        ring.scale = 1.0;
+        ring.scale = (1.0 + percent / 100.0) * F_TARGET / ring.frequency(cen, ovr_fine);
+        ring.phase = $floor(ring.phase) + start_phase;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+        wait_lock(8000, cycles);
+    endtask
+
     task automatic start_watch();
         misreads = 0;
         lock_drops = 0;
@@ -124,9 +146,10 @@ module tb_loop;
         #1 rst_n = 1'b0;
         #3000 rst_n = 1'b1;
 
-        // With a stronger pull this start settles into a slip of one ring cycle every 16 reference
-        // cycles, which the decimated decisions alias to no net step and the count reads within
-        // one. Lock must not be declared there.
+        // With a stronger pull this start meets a slip of one ring cycle every 16 reference
+        // cycles, which the decimated window decisions alias to no net step while the count reads
+        // within one. The rotation of (bb1, bb2) must pull it in, and lock must not be declared
+        // while it slips.
         ring.beta = 0.3;
         pulse_reset();
         repeat (2000) @(negedge ref_ck);
@@ -231,6 +254,21 @@ module tb_loop;
                  cycles, code_low, code_high, fall_far);
         `CHECK(lock && !lol && code_high - code_low <= 8, "falling-edge start locks near the preset code")
         `CHECK(fall_far < 0.1, "lock stays at the falling x0 edge")
+
+        // Starts a fraction of a percent off, where the slip could fall in step with the code's
+        // own dither and hold the code still.
+        ring.beta = 0.26;
+        foreach (offsets[i]) begin
+            foreach (start_phases[j]) begin
+                offset_start(offsets[i], start_phases[j], cycles);
+                label = $sformatf("start %.2f%% %s, phase %.4f", abs(offsets[i]),
+                                  (offsets[i] < 0.0) ? "slow" : "fast", start_phases[j]);
+                $display("%s: lock after %.2f us, fine %0d, error %.4f%%", label, cycles * 2.5e-3, fine,
+                         100.0 * ring_error());
+                `CHECK(lock && cycles * 2.5e-3 < 20.0 && ring_error() > -0.001 && ring_error() < 0.001,
+                       {label, ": locks within 20 us and 0.1%"})
+            end
+        end
 
         $display("DONE");
         $finish;

@@ -1,4 +1,5 @@
-// track: decision polarity, decimation by four, saturation, counter override and lock.
+// track: decision polarity, rotation of (bb1, bb2), decimation by four, saturation, counter override
+// and lock.
 `timescale 1ps / 1fs
 `include "check.svh"
 
@@ -98,6 +99,26 @@ module tb_track;
         step = int'(fine) - int'(start_code);
     endtask
 
+    // A script of up to eight latch samples {x1, x2, x0}, first sample leftmost, applied in turn
+    // one a cycle and repeated.
+    task automatic apply(input int length, input logic [7:0][2:0] script, input int count);
+        logic [2:0] sample;
+        for (int i = 0; i < count; i++) begin
+            sample = script[length - 1 - i % length];
+            latches(sample[2], sample[1], sample[0]);
+            @(negedge ref_ck);
+        end
+    endtask
+
+    task automatic play(input int length, input logic [7:0][2:0] script, input int count,
+                        output int step);
+        logic [8:0] start_code;
+        start_at(9'd256);
+        start_code = fine;
+        apply(length, script, count);
+        step = int'(fine) - int'(start_code);
+    endtask
+
     initial begin
         int step;
         int changes;
@@ -124,6 +145,58 @@ module tb_track;
         `CHECK(step == 0, "x1 = x2 = 0 gives no decision")
         hold(1'b1, 1'b1, 1'b0, 40, step);
         `CHECK(step == 0, "x1 = x2 = 1 gives no decision")
+
+        // Rotation of (bb1, bb2): three samples with no decision, then one step. The window
+        // decision of the last sample has the opposite sign each time.
+        play(4, {3'b110, 3'b110, 3'b110, 3'b100}, 4, step);
+        `CHECK(step == -1, "one state forward (11 to 10) lowers the code")
+        play(4, {3'b000, 3'b000, 3'b000, 3'b011}, 4, step);
+        `CHECK(step == -1, "one state forward (00 to 01) lowers the code")
+        play(4, {3'b000, 3'b000, 3'b000, 3'b101}, 4, step);
+        `CHECK(step == 1, "one state back (00 to 10) raises the code")
+        play(4, {3'b110, 3'b110, 3'b110, 3'b010}, 4, step);
+        `CHECK(step == 1, "one state back (11 to 01) raises the code")
+
+        // no change after a step: -1 then +1 +1 in the first update, +1 x 4 in the second
+        play(8, {3'b001, 3'b011, 3'b011, 3'b011, 3'b011, 3'b011, 3'b011, 3'b011}, 8, step);
+        `CHECK(step == 2, "no change of (bb1, bb2) leaves the window decision in charge")
+
+        // Two-state jumps give nothing. Only the first sample, which has no previous one, counts.
+        play(2, {3'b101, 3'b010}, 40, step);
+        `CHECK(step == -1, "jumps between 10 and 01 give no decision (window says lower)")
+        play(2, {3'b100, 3'b011}, 40, step);
+        `CHECK(step == 1, "jumps between 10 and 01 give no decision (window says raise)")
+        play(2, {3'b000, 3'b110}, 40, step);
+        `CHECK(step == 0, "jumps between 00 and 11 give no decision")
+
+        // The first sample after a load is not compared with the one before it.
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(2);
+        play(4, {3'b011, 3'b110, 3'b110, 3'b110}, 4, step);
+        `CHECK(step == 0, "first sample after a load gives the window decision")
+
+        // Slips of a quarter period every two cycles. The window decisions in 10 and 01 push the
+        // wrong way and the rotation outweighs them, one step down or up each update after the first.
+        play(8, {3'b001, 3'b001, 3'b011, 3'b011, 3'b111, 3'b111, 3'b100, 3'b100}, 40, step);
+        `CHECK(step == -9, "fast slip through 10, 00, 01, 11 lowers the code")
+        play(8, {3'b111, 3'b111, 3'b010, 3'b010, 3'b001, 3'b001, 3'b101, 3'b101}, 40, step);
+        `CHECK(step == 9, "slow slip through 11, 01, 00, 10 raises the code")
+
+        // one state a cycle, no window decision after the first sample
+        play(4, {3'b100, 3'b001, 3'b011, 3'b111}, 40, step);
+        `CHECK(step == -10, "fast slip of one state a cycle lowers the code every update")
+        play(4, {3'b101, 3'b111, 3'b010, 3'b001}, 40, step);
+        `CHECK(step == 10, "slow slip of one state a cycle raises the code every update")
+
+        // the counter override still wins over the rotation
+        start_at(9'd256);
+        report_sum(126);
+        apply(4, {3'b100, 3'b001, 3'b011, 3'b111}, 40);
+        `CHECK(fine > 9'd256, "sum 126 raises the code against a fast rotation")
+        start_at(9'd256);
+        report_sum(130);
+        apply(4, {3'b101, 3'b111, 3'b010, 3'b001}, 40);
+        `CHECK(fine < 9'd256, "sum 130 lowers the code against a slow rotation")
 
         // decimation: one step every four cycles
         start_at(9'd256);
