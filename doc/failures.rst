@@ -52,6 +52,17 @@ on nodes of a few attofarads. Inside the top level ngspice's step fell to about 
 55 ps into the run and the loop could not finish. The interface buffers now use the transistors of
 the kit's CDL view (``make kit`` writes them), and the step stays at the 0.78 ps limit.
 
+Sampling instant behind the injection's neutral point
+-----------------------------------------------------
+The first closed loop at typ locked (5.0 ps peak to peak) but its spur was -34.5 dBc. Between
+pulses the ring ran 0.03 to 0.11 % slow, 0.075 % on average, so the bang-bang loop was holding the
+x0 edge about 6.7 ps after the point where the pulse leaves it alone (3.6 ps at the falling lock
+point), and the injection made up the difference every cycle. The pulse generator's own bench had
+put samp_ck within 0.1 ps of the pulse centre, which is not where the latch and the pull balance
+in the loop. The first two inverters of the samp_ck path went from 1 to 2 fins, which puts code 16
+6.2 ps ahead of the pulse centre at typ (8.9 ps at slow, 5.0 ps at fast). Calibration of the trim
+after lock, which is not built yet, is the general fix.
+
 Time stamps repeated in wrdata files
 ------------------------------------
 After a control edge ngspice takes steps near 1e-22 s, which ten printed digits cannot tell apart,

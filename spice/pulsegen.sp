@@ -35,10 +35,10 @@ Nmp3n inj_p p2 vss vss nmos_rvt nfin=48
 
 * sampling path
 * samp_ck follows ref_ck, so it stays high for half a reference period.
-Nms1p s1 ref_ck vdd vdd pmos_rvt nfin=1 $ puts code 16 at the pulse centre
-Nms1n s1 ref_ck vss vss nmos_rvt nfin=1
-Nms2p s2 s1 vdd vdd pmos_rvt nfin=1
-Nms2n s2 s1 vss vss nmos_rvt nfin=1
+Nms1p s1 ref_ck vdd vdd pmos_rvt nfin=2 $ code 16 about 6 ps ahead of the pulse centre, where the closed loop at typ holds the edge
+Nms1n s1 ref_ck vss vss nmos_rvt nfin=2
+Nms2p s2 s1 vdd vdd pmos_rvt nfin=2
+Nms2n s2 s1 vss vss nmos_rvt nfin=2
 
 * trimmed stage
 * Bit k is 2^k unit cells (switch, keeper, capacitor and own net), so its wire load scales

@@ -47,6 +47,18 @@ CI prints that list before it runs the command.
 
 RESULTS_TABLE
 
+## CPU time
+
+CPU_TABLE
+
+The closed loop takes more than the 30 minutes a corner that the specification allows for one run.
+The specification's replacement is two runs, and it is not built yet. The first is the settling
+run with a behavioural ring, prescaler and swallow counter, each fitted to its own bench at that
+corner (frequency per code, the injection's correction per pulse, the divider's delay), so that a
+run to full settling costs minutes. The second is ten reference cycles with every block as
+transistors, started in lock, which shows the right count and a correction of the right sign.
+Each figure would then name the run it came from.
+
 ## Blocks
 
 | block | file | what it is |
@@ -73,6 +85,22 @@ The three latches sample x0, x1 and x2 at the pulse centre. A decision is used o
 differ, which is a window of a sixth of a period on each side of either x0 edge, and the x0 decision
 is inverted on a falling edge. With x1 alone the window would be lopsided and a slipping ring would
 be steered away from lock (case C1 of the design review).
+
+## Not built yet
+
+The phase-domain model and its benches, noise, the slow and fast rows that need the model,
+calibration of the sampling instant, the sigma-delta, the duty loop and duty bench, the register
+block, the reference watchdog, the OpenROAD flow and the planted faults are not built. Each stands
+in `signoff/pending`. Two rules from the design review bind those parts when they are built:
+
+- The sigma-delta dithers the fine code every reference cycle, often across a major carry such as
+  255 to 256. Each fine bit's driver must then be sized to its load so that all nine bits switch
+  within about 2 ps, and a transistor run at the slow corner must dither across 255 and 256 and show
+  no kick. Today every bit leaves the logic through one BUFx2 into local drivers of 2^k fins in each
+  bank, so f8 carries 256 times the load of f0.
+- The model takes its decisions from all three latches with the windows and the rotational detector
+  of the RTL, using the switching instants of x0, x1 and x2 measured on transistors, not a plain
+  sign of the phase error.
 
 ## Documents
 
