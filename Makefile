@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit loop ring falling-edge test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring falling-edge test test-python test-rtl signoff clean
 
 all: loop
 
@@ -39,6 +39,11 @@ test-python: $(VENV)/ready
 
 test-rtl: $(VENV)/ready
 	$(PY) tests/rtl/run.py
+
+# datasheet plots from the last `make ring` and `make loop` at typ
+plots: $(VENV)/ready
+	$(PY) -m pip install --quiet --no-cache-dir matplotlib==3.10.3
+	$(PY) tools/plots.py build/signoff/tumiclk.sim.ring/spec/ring/typ build/signoff/tumiclk.sim.loop/spec/loop/typ doc/img
 
 signoff: $(VENV)/ready build/kit/ready
 	signoff run signoff/tumiclk.toml

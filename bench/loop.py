@@ -30,6 +30,7 @@ REF_EDGE = 30e-12
 STEP = T_REF / N / 200
 CYCLES = 40
 PHASE_ERROR = 20e-12
+FREE_REF_DELAY = 1e-9
 
 # Pins whose logic is not built yet: N = 16, duty trim at mid-scale, chopper off
 STATIC = {"nsel1": 1, "nsel0": 0,
@@ -74,16 +75,18 @@ class Loop:
         if result.returncode != 0:
             raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
 
-    def deck(self, ref_delay, stop, probes, ic, inject=True):
+    def deck(self, ref_delay, stop, probes, ic, inject=True, method="trap"):
         vdd = self.vdd
-        static = "\n".join(f"V{name} {name} 0 {vdd if level else 0}" for name, level in STATIC.items())
+        # tie-offs through 1 kOhm, like any other source in the bench
+        static = "\n".join(f"V{name} {name}_src 0 {vdd if level else 0}\nR{name} {name}_src {name} 1k"
+                           for name, level in STATIC.items())
         ins = " ".join(f"{name}_dig" for name in LOGIC_IN)
         outs = " ".join(f"{name}_dig" for name in LOGIC_OUT)
         analog_in = " ".join(LOGIC_IN)
         # a free-running deck holds injection off and leaves the logic's inj_en unconnected
         analog_out = " ".join(name if inject or name != "inj_en_d" else "inj_en_open" for name in LOGIC_OUT)
         if not inject:
-            static += "\nVinj_off inj_en_d 0 0"
+            static += "\nVinj_off inj_off 0 0\nRinj_off inj_off inj_en_d 1k"
         ic_line = " ".join(f"v(xtop.{node})={value:.6f}" for node, value in ic.items())
         high = T_REF / 2 - REF_EDGE
         return f"""* tumiclk closed loop
@@ -109,7 +112,7 @@ Adac [{outs}] [{analog_out}] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
 
 .ic {ic_line}
-.option method=trap reltol=1e-4
+.option method={method} reltol=1e-4
 .tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e} uic
 .control
 run
@@ -120,7 +123,7 @@ wrdata probes.txt {" ".join(f"v({name})" for name in probes)} i(Vdd)
 .end
 """
 
-    def freerun(self, name, band, fine, ref_delay=1e-9, stop=4e-9):
+    def freerun(self, name, band, fine, ref_delay=FREE_REF_DELAY, stop=4e-9):
         folder = self.folder / name
         self.compile_logic(folder, band, fine)
         probes = ["xtop.x0", "ref_in", "xtop.samp_ck"]
@@ -182,14 +185,15 @@ def main():
     print(f"start_fine = {fine}")
     print(f"start_error_pct = {(check['freq'] / TARGET - 1) * 100:.4f}")
 
-    # reference placed so that the first pulse centre lies PHASE_ERROR ahead of an x0 edge
+    # reference placed so that the first samp_ck edge lies PHASE_ERROR ahead of an x0 edge;
+    # samp_ck's delay counts from the start of the source's edge, so the source's rise counts too
     if check["ref"].size == 0:
         raise MeasurementError("no reference edge in the free-running run")
     after = check["samp"][check["samp"] > check["ref"][0]]
     if after.size == 0 or after[0] - check["ref"][0] > T_REF / 2:
         raise MeasurementError("no samp_ck edge follows the reference edge")
-    samp_delay = after[0] - check["ref"][0]
-    print(f"samp_delay_ps = {samp_delay * 1e12:.2f}")
+    samp_delay = after[0] - FREE_REF_DELAY
+    print(f"samp_delay_ps = {(after[0] - check['ref'][0]) * 1e12:.2f}")
     edge = check["edges"][check["edges"] > 1.2e-9][0]
     if start == "falling":
         edge += 0.5 * mean_period(check["edges"])
@@ -201,11 +205,29 @@ def main():
     run_folder = folder / "loop"
     loop.compile_logic(run_folder, band, fine)
     probes = ["ref_in", "clk_out", "xtop.x0"]
-    run(run_folder, loop.deck(ref_delay, stop, probes, loop.ring_ic), stop_time=stop)
+    # Trap integration can stall on a latch's regeneration ("timestep too small"). The run is
+    # then repeated once with gear integration, and the figure `gear` says so.
+    try:
+        run(run_folder, loop.deck(ref_delay, stop, probes, loop.ring_ic), stop_time=stop)
+        print("gear = 0")
+    except MeasurementError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"loop bench: {error}; repeating with gear integration", file=sys.stderr)
+        run(run_folder, loop.deck(ref_delay, stop, probes, loop.ring_ic, method="gear"), stop_time=stop)
+        print("gear = 1")
     data = read_wrdata(run_folder / "probes.txt", probes + ["i"])
     ref = crossings(data["t"], data["ref_in"], vdd / 2, "rise")
     out = crossings(data["t"], data["clk_out"], vdd / 2, "rise")
     last = ref[-1] - 8 * T_REF
+
+    # phase error at the first pulse, from the free-running x0 edges of the chosen sense before it
+    x0 = crossings(data["t"], data["xtop.x0"], vdd / 2, "fall" if start == "falling" else "rise")
+    first_samp = ref[0] + (after[0] - check["ref"][0])
+    free = x0[(x0 > 0.5e-9) & (x0 < first_samp - 10e-12)]
+    period = mean_period(free)
+    predicted = free[-1] + period * np.round((first_samp - free[-1]) / period)
+    print(f"start_phase_ps = {(predicted - first_samp) * 1e12:.2f}")
 
     print(f"lock_error_ps = {measure.lock_error_pp(out, ref, N, last_cycles=8) * 1e12:.3f}")
     spur = measure.spur_dbc(out, ref, N, last_cycles=16)

@@ -70,13 +70,12 @@ def run(folder, deck_text, name="deck", stop_time=None, timeout=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=env, timeout=timeout)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"{deck}: ngspice exit {result.returncode}; see {log}")
     bad = re.findall(r"^.*(?:error|abort|singular|timestep too small|simulation interrupted).*$",
                      text, flags=re.IGNORECASE | re.MULTILINE)
     bad = [line for line in bad if "errors = 0" not in line.lower()]
-    if bad:
-        raise MeasurementError(f"{deck}: {bad[0].strip()}; see {log}")
+    if result.returncode != 0 or bad:
+        reason = bad[0].strip() if bad else "no error line in the log"
+        raise MeasurementError(f"{deck}: ngspice exit {result.returncode}, {reason}; see {log}")
     if stop_time is not None:
         match = re.findall(r"^\s*tran_end\s*=\s*(\S+)", text, flags=re.MULTILINE)
         if not match or float(match[-1]) < 0.999 * stop_time:

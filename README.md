@@ -45,11 +45,51 @@ CI prints that list before it runs the command.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic netlists. The ring figures come from the ring bench
+(`signoff sim signoff/tumiclk.toml ring --corner typ`, and `python3 bench/ring.py` with the slow
+and fast corner headers). The loop figures come from the loop bench, `bench/loop.py`, run at each
+corner with the corner's header; the typ run started 5 ps from the lock point rather than 20 ps,
+because the bench then placed the reference 15 ps late (since mended). No figure here comes from
+the model, which is not built yet.
+
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| ring.low_ghz | at most 5.6 GHz | 4.127 | 3.072 | 5.268 | ring bench, schematic |
+| ring.high_ghz | at least 6.4 GHz | 10.025 | 7.529 | 12.883 | ring bench, schematic |
+| ring.fine_step_pct | at most 0.05 % | 0.0313 | 0.0306 | 0.0347 | ring bench, schematic |
+| ring.fine_span_pct | at least 12 % | 15.51 | 15.11 | 16.93 | ring bench, schematic |
+| ring.overlap_of_span | at least 0.25 | 0.669 | 0.655 | 0.699 | ring bench, schematic |
+| loop.lock_error_ps | at most 8 ps | 3.65 | SLOW_LOCK | 2.11 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -53.4 | SLOW_SPUR | -55.6 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.89 | SLOW_DJ | 0.20 | loop bench, schematic |
+| loop.power_mw | at most 10 mW at typ | 3.11 | | | loop bench, schematic |
+| lock from the falling-edge lock point | at most 8 ps | 3.36 | | | `make falling-edge`, schematic |
+
+The power figure is every analog block and the interface buffers, averaged over the last eight
+reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
+banks takes 2.75 mW of it (ring bench at 6.4 GHz). The start code the loop bench picks at typ is
+band 8, fine code 179 (0.007 % from 6.4 GHz free-running), band 13 code 315 at slow and band 2 code
+312 at fast.
+
+Rows that need the model (residual frequency error, bandwidth, random jitter, tracking lock and
+the model's agreement with the loop), the duty row and the logic and flow rows are not measured
+yet. They stand in `signoff/pending`.
+
+The first loop at typ, with samp_ck at the pulse centre, locked at 5.0 ps but gave a spur of
+-34.5 dBc, because the loop held the edge about 6.7 ps from the injection's neutral point. The
+samp_ck replica now sits 6.2 ps earlier (doc/failures.rst).
+
+![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
+
+The plots are written by `make plots` (tools/plots.py) from the last ring and loop runs at typ.
 
 ## CPU time
 
-CPU_TABLE
+| bench | CPU at typ | wall at typ | runs |
+|---|---|---|---|
+| ring | 651 s | about 6 min on 2 workers | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients |
+| loop | about 2,400 s for the loop run, about 600 s for the start-code search | about 50 min | 7 to 9 short free-running runs, then 40 reference cycles at 0.78 ps steps (128k steps) |
+| tests (`make test`) | 12 s | 12 s | Python tests and the logic tests |
 
 The closed loop takes more than the 30 minutes a corner that the specification allows for one run.
 The specification's replacement is two runs, and it is not built yet. The first is the settling
