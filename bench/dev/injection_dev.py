@@ -8,34 +8,17 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from common import CORNERS, header  # noqa: E402
 from tumiclk import ngspice  # noqa: E402
 from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 BLOCKS = ["spice/refrx.sp", "spice/pulsegen.sp", "spice/injpair.sp", "spice/strongarm.sp"]
-CORNERS = {
-    "typ": ("TT", 0.7, 25, 1.0),
-    "slow": ("SS", 0.665, 125, 1.15),
-    "fast": ("FF", 0.735, -40, 0.85),
-}
 TREF = 2.5e-9
 STEP = 0.5e-12
 WORK = Path("/tmp/injpath")
-
-
-def header(corner):
-    model, vdd, temp, scale = CORNERS[corner]
-    return "\n".join([
-        f".include {ngspice.pdk_root()}/asap7/models/ngspice/7nm_{model}.pm",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f".param rscale={scale}",
-        f".param cscale={scale}",
-        ".param cwire=0.15e-15",
-        "",
-    ])
 
 
 def supplies(*names):
