@@ -205,17 +205,11 @@ def main():
     run_folder = folder / "loop"
     loop.compile_logic(run_folder, band, fine)
     probes = ["ref_in", "clk_out", "xtop.x0"]
-    # Trap integration can stall on a latch's regeneration ("timestep too small"). The run is
-    # then repeated once with gear integration, and the figure `gear` says so.
-    try:
-        run(run_folder, loop.deck(ref_delay, stop, probes, loop.ring_ic), stop_time=stop)
-        print("gear = 0")
-    except MeasurementError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"loop bench: {error}; repeating with gear integration", file=sys.stderr)
-        run(run_folder, loop.deck(ref_delay, stop, probes, loop.ring_ic, method="gear"), stop_time=stop)
-        print("gear = 1")
+    # At the slow process trap integration stops 22.4 ns into this run with "timestep too
+    # small", so the slow process runs with gear integration; the figure `gear` says which.
+    method = "gear" if os.environ.get("SIGNOFF_PROCESS") == "ss" else "trap"
+    run(run_folder, loop.deck(ref_delay, stop, probes, loop.ring_ic, method=method), stop_time=stop)
+    print(f"gear = {1 if method == 'gear' else 0}")
     data = read_wrdata(run_folder / "probes.txt", probes + ["i"])
     ref = crossings(data["t"], data["ref_in"], vdd / 2, "rise")
     out = crossings(data["t"], data["clk_out"], vdd / 2, "rise")

@@ -30,8 +30,9 @@ this release; every such part is on the pending list that CI prints.
      - Serious
      - The logic takes the edge polarity from the latches on x1 and x2 and inverts the x0 decision
        on a falling edge (see C1 for the window).
-     - RTL tests of both lock points; ``make falling-edge`` runs the transistor loop started near
-       the falling-edge lock point. The half-harmonic case in the logic bench is not built yet.
+     - RTL tests of both lock points. ``make falling-edge`` runs the transistor loop started near
+       the falling-edge lock point; at typ it locked to 3.4 ps peak to peak with a -44.6 dBc spur
+       (loop bench, schematic). The half-harmonic case in the logic bench is not built yet.
    * - R3
      - Sampling offset, dither and latch offset add to 0.11 to 0.13 % of residual frequency error
        and a -34 dBc drift spur.

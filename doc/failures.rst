@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each note says what failed on the way to the first closed loop, why, and what we changed. Notes
-marked open are still on the pending list.
+Each note says what failed on the way to the first closed loop, why, and what we changed. Every
+figure here comes from schematic netlists, in the development benches under bench/dev, the RTL
+tests, or the ring and loop benches, at typ unless a corner is named. Notes marked open are still
+on the pending list.
 
 Fine bank bit lines shared by the three nodes
 ---------------------------------------------
@@ -62,6 +64,15 @@ put samp_ck within 0.1 ps of the pulse centre, which is not where the latch and 
 in the loop. The first two inverters of the samp_ck path went from 1 to 2 fins, which puts code 16
 6.2 ps ahead of the pulse centre at typ (8.9 ps at slow, 5.0 ps at fast). Calibration of the trim
 after lock, which is not built yet, is the general fix.
+
+Trap integration stalling at the slow corner
+-------------------------------------------
+The loop at slow stopped 22.4 ns into the run with "timestep too small", at the falling edge of the
+reference, three times in a row: first on the chop tie-off's branch, then, with every tie-off
+behind 1 kOhm, on a bridge output's branch, and again with the reference placed 15 ps earlier.
+Typ and fast ran through. We have not found the node that starts it. The loop run at the slow
+process now uses gear integration and prints ``gear = 1``; it finished and locked (3.6 ps,
+-45.4 dBc, loop bench, slow, schematic, gear).
 
 Time stamps repeated in wrdata files
 ------------------------------------

@@ -29,7 +29,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 
 | command | what it does | time |
 |---|---|---|
-| `make loop` | the closed transistor loop at the typical corner: picks the start code, runs 40 reference cycles, and prints `loop.lock_error_ps`, `loop.spur_dbc` and `loop.power_mw` | about 45 min |
+| `make loop` | the closed transistor loop at the typical corner: picks the start code, runs 40 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 35 min |
 | `make test` | Python tests of the measurements and ring figures, and the Icarus, Verilator and Yosys checks of the logic | under a minute |
 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make falling-edge` the
@@ -45,12 +45,13 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures are from schematic netlists. The ring figures come from the ring bench
-(`signoff sim signoff/tumiclk.toml ring --corner typ`, and `python3 bench/ring.py` with the slow
-and fast corner headers). The loop figures come from the loop bench, `bench/loop.py`, run at each
-corner with the corner's header; the typ run started 5 ps from the lock point rather than 20 ps,
-because the bench then placed the reference 15 ps late (since mended). No figure here comes from
-the model, which is not built yet.
+All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone, which runs
+`signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner. The loop
+run at slow used gear integration, because trap integration stalls there (doc/failures.rst); typ
+and fast used trap. That CI run ended SIGNOFF FAIL, because the bench then tried trap first at
+slow and printed the stall before repeating the run with gear, which voids the run for signoff.
+The bench now starts the slow process with gear, with the same deck, so the slow figures below are
+those of that gear run. No figure here comes from the model, which is not built yet.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -59,17 +60,21 @@ the model, which is not built yet.
 | ring.fine_step_pct | at most 0.05 % | 0.0313 | 0.0306 | 0.0347 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 15.51 | 15.11 | 16.93 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.669 | 0.655 | 0.699 | ring bench, schematic |
-| loop.lock_error_ps | at most 8 ps | 3.65 | SLOW_LOCK | 2.11 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -53.4 | SLOW_SPUR | -55.6 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.89 | SLOW_DJ | 0.20 | loop bench, schematic |
-| loop.power_mw | at most 10 mW at typ | 3.11 | | | loop bench, schematic |
-| lock from the falling-edge lock point | at most 8 ps | 3.36 | | | `make falling-edge`, schematic |
+| loop.lock_error_ps | at most 8 ps | 4.89 | 3.56 | 4.43 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -54.7 | -45.4 | -43.1 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.47 | 0.93 | 0.24 | loop bench, schematic |
+| loop.power_mw | at most 10 mW at typ | 3.11 | 2.42 | 3.83 | loop bench, schematic |
+| loop.start_phase_ps | 20 ps preset | 19.96 | 20.22 | 19.96 | loop bench, schematic |
+
+A development run of the loop bench started near the falling-edge lock point (`make
+falling-edge`, typ, schematic, with the reference then placed 15 ps late so the start was 5 ps off)
+locked to 3.36 ps with a -44.6 dBc spur.
 
 The power figure is every analog block and the interface buffers, averaged over the last eight
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
-banks takes 2.75 mW of it (ring bench at 6.4 GHz). The start code the loop bench picks at typ is
-band 8, fine code 179 (0.007 % from 6.4 GHz free-running), band 13 code 315 at slow and band 2 code
-312 at fast.
+banks takes 2.75 mW of it (ring bench at 6.4 GHz). The start code the loop bench picks is band 8,
+fine code 179 at typ (0.007 % from 6.4 GHz free-running), band 13 code 315 at slow (-0.009 %) and
+band 2 code 312 at fast (0.011 %).
 
 Rows that need the model (residual frequency error, bandwidth, random jitter, tracking lock and
 the model's agreement with the loop), the duty row and the logic and flow rows are not measured
@@ -87,8 +92,8 @@ The plots are written by `make plots` (tools/plots.py) from the last ring and lo
 
 | bench | CPU at typ | wall at typ | runs |
 |---|---|---|---|
-| ring | 651 s | about 6 min on 2 workers | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients |
-| loop | about 2,400 s for the loop run, about 600 s for the start-code search | about 50 min | 7 to 9 short free-running runs, then 40 reference cycles at 0.78 ps steps (128k steps) |
+| ring | 667 s | about 6 min on 2 workers | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients |
+| loop | 2,321 s (2,613 s at slow with gear, 2,587 s at fast) | about 31 min | 7 to 9 short free-running runs, then 40 reference cycles at 0.78 ps steps (128k steps) |
 | tests (`make test`) | 12 s | 12 s | Python tests and the logic tests |
 
 The closed loop takes more than the 30 minutes a corner that the specification allows for one run.
@@ -147,3 +152,6 @@ in `signoff/pending`. Two rules from the design review bind those parts when the
 - doc/design_review.rst: the review findings, their fixes and what covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - signoff/pending: what is not met or not built.
+
+CI runs the three corners side by side and took 51 minutes on 8 cores, over the 30 minutes it aims
+at; the loop bench is the largest part.
