@@ -31,7 +31,7 @@ def tuning(ring_folder, out):
     axis.axhspan(5.6, 6.4, color="C1", alpha=0.15, label="5.6 to 6.4 GHz")
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Ring bands at fine code 0 and 511, typ, schematic")
+    axis.set_title("Ring bands at fine codes 0 and 511, typ, schematic")
     axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "tuning.png")
@@ -46,7 +46,7 @@ def lock(loop_folder, out, vdd=0.7):
     axis.plot((times - ref[0]) * 1e9, (errors - np.mean(errors[-8 * N:])) * 1e12, lw=0.8)
     axis.set_xlabel("time after the first reference edge (ns)")
     axis.set_ylabel("output phase error (ps)")
-    axis.set_title("Closed transistor loop from a 20 ps error, typ, schematic")
+    axis.set_title("Transistor loop from a 20 ps error, typ, schematic")
     figure.tight_layout()
     figure.savefig(out / "lock.png")
 

@@ -86,7 +86,7 @@ samp_ck replica now sits 6.2 ps earlier (doc/failures.rst).
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are written by `make plots` (tools/plots.py) from the last ring and loop runs at typ.
+The plots are written by `make plots` (tools/plots.py) from the last ring and loop runs at typ; the ones here come from the CI run above.
 
 ## CPU time
 
