@@ -56,3 +56,18 @@ def spice_files(*names):
     """Block files from spice/, or from the path in <NAME>_FILE when a variant is under test."""
     paths = [Path(os.environ.get(f"{name.upper()}_FILE", ROOT / "spice" / f"{name}.sp")) for name in names]
     return "\n".join(path.read_text() for path in paths)
+
+
+def transient(step, stop, vectors):
+    """Deck lines from the integration method to .end: one uic transient and a wrdata of vectors."""
+    return [
+        ".option method=trap",
+        f".tran {step} {stop} uic",
+        ".control",
+        "run",
+        "let tran_end = time[length(time)-1]",
+        "print tran_end",
+        f"wrdata wave.txt {vectors}",
+        ".endc",
+        ".end",
+    ]

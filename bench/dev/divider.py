@@ -5,7 +5,7 @@ import random
 
 import numpy as np
 
-from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, vdd_of
+from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, transient, vdd_of
 
 STORAGE = ["xpre.a", "xpre.b"] + [f"xsw.{n}{k}" for k in range(4) for n in ("m", "s")]
 
@@ -29,15 +29,7 @@ def deck(corner, freq, nsel, stop, seed, step, load):
         "Xsw q nsel1 nsel0 mc div_ck vsw 0 swallow",
         "Cdiv div_ck 0 0.5f",
         f".ic {ic}" if ic else "",
-        ".option method=trap",
-        f".tran {step} {stop} uic",
-        ".control",
-        "run",
-        "let tran_end = time[length(time)-1]",
-        "print tran_end",
-        "wrdata wave.txt v(x1) v(q) v(mc) v(div_ck) i(vpre) i(vsw)",
-        ".endc",
-        ".end",
+        *transient(step, stop, "v(x1) v(q) v(mc) v(div_ck) i(vpre) i(vsw)"),
         "",
     ])
 

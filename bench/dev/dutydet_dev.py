@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, vdd_of
+from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, transient, vdd_of
 
 
 def deck(corner, up, dn, stop, duty_in, step):
@@ -34,15 +34,7 @@ def deck(corner, up, dn, stop, duty_in, step):
         "Xdet out outb chop clk dec vdet 0 dutydet",
         "Cdec dec 0 0.5f",
         ".ic v(xdet.a1)={vdd/2} v(xdet.a2)={vdd/2} v(xdet.b1)={vdd/2} v(xdet.b2)={vdd/2}",
-        ".option method=trap",
-        f".tran {step} {stop} uic",
-        ".control",
-        "run",
-        "let tran_end = time[length(time)-1]",
-        "print tran_end",
-        "wrdata wave.txt v(out) v(clk) v(chop) v(dec) v(xdet.a2) v(xdet.b2) v(xdet.inp) v(xdet.inm) i(vdet)",
-        ".endc",
-        ".end",
+        *transient(step, stop, "v(out) v(clk) v(chop) v(dec) v(xdet.a2) v(xdet.b2) v(xdet.inp) v(xdet.inm) i(vdet)"),
         "",
     ])
 

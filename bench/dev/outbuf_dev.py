@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, vdd_of
+from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, transient, vdd_of
 
 CODES = [(up, 0) for up in range(16)] + [(0, dn) for dn in range(1, 16)]
 
@@ -37,15 +37,7 @@ def deck(corner, freq, hold, step, duty_in=0.5):
         code_sources(hold),
         "Xout x2 up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vbuf 0 outbuf",
         "Cload out 0 {20f*cscale}",
-        ".option method=trap",
-        f".tran {step} {stop} uic",
-        ".control",
-        "run",
-        "let tran_end = time[length(time)-1]",
-        "print tran_end",
-        "wrdata wave.txt v(x2) v(out) v(outb) i(vbuf)",
-        ".endc",
-        ".end",
+        *transient(step, stop, "v(x2) v(out) v(outb) i(vbuf)"),
         "",
     ])
     return text, stop
