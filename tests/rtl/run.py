@@ -9,21 +9,27 @@ ROOT = Path(__file__).resolve().parents[2]
 TESTS = ROOT / "tests/rtl"
 BUILD = ROOT / "build/rtl"
 
-# The wrapper comes first so its `timescale covers the files after it.
-RTL = ["rtl/tumiclk_cosim.sv", "rtl/tumiclk_ctrl.sv", "rtl/freq_count.sv", "rtl/band_search.sv",
-       "rtl/track.sv"]
-CORE = RTL[1:]
+# d_cosim wrappers are tops of their own; every other file under rtl/ belongs to tumiclk_ctrl.
+WRAPPERS = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*_cosim.sv"))
+CORE = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")
+              if str(path.relative_to(ROOT)) not in WRAPPERS)
 
 # Failing cases kept as listed misses: "bench: check text", a tab, then the reason.
 MISSES = ROOT / "tests/rtl/misses.txt"
 
-BENCHES = {
-    "tb_freq_count": ["rtl/freq_count.sv"],
-    "tb_track": ["rtl/track.sv"],
-    "tb_band_search": ["tests/rtl/ring_model.sv"] + CORE,
-    "tb_loop": ["tests/rtl/ring_model.sv"] + CORE,
-    "tb_reset": RTL,
-}
+
+def bench_sources(path):
+    """Sources named on the testbench's `// sources:` line; `core` stands for every file of tumiclk_ctrl."""
+    for line in path.read_text().splitlines():
+        if line.startswith("// sources:"):
+            sources = []
+            for word in line.split(":", 1)[1].split():
+                sources += CORE if word == "core" else [word]
+            missing = [source for source in sources if not (ROOT / source).is_file()]
+            if missing:
+                raise SystemExit(f"{path.name}: missing sources {missing}")
+            return sources
+    raise SystemExit(f"{path.name}: no `// sources:` line")
 
 
 def run(command):
@@ -72,10 +78,11 @@ def bench(name, sources, misses, seen):
     return passed, failed
 
 
-def lint():
-    code, text = run(["verilator", "--lint-only", "-Wall", "--top-module", "tumiclk_cosim"] + RTL)
+def lint(wrapper):
+    top = Path(wrapper).stem
+    code, text = run(["verilator", "--lint-only", "-Wall", "--top-module", top, wrapper] + CORE)
     ok = code == 0 and "%Warning" not in text and "%Error" not in text
-    print(("PASS" if ok else "FAIL") + ": verilator --lint-only -Wall")
+    print(("PASS" if ok else "FAIL") + f": verilator --lint-only -Wall, top {top}")
     if not ok:
         print(text)
     return ok
@@ -98,11 +105,13 @@ def main():
     passed = failed = 0
     misses = listed_misses()
     seen = set()
-    for name, sources in BENCHES.items():
-        good, bad = bench(name, sources, misses, seen)
+    for path in sorted(TESTS.glob("tb_*.sv")):
+        good, bad = bench(path.stem, bench_sources(path), misses, seen)
         passed += good
         failed += bad
-    for check in (lint, synthesis):
+    if not WRAPPERS:
+        raise SystemExit("no d_cosim wrapper under rtl/")
+    for check in [lambda wrapper=wrapper: lint(wrapper) for wrapper in WRAPPERS] + [synthesis]:
         if check():
             passed += 1
         else:

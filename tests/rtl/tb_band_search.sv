@@ -1,4 +1,5 @@
 // Band search through tumiclk_ctrl against the behavioural ring, including references that fit no band.
+// sources: tests/rtl/ring_model.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
 

@@ -1,4 +1,5 @@
 // freq_count: window and sum against divider clocks of known frequency and phase.
+// sources: rtl/freq_count.sv
 `timescale 1ps / 1fs
 `include "check.svh"
 

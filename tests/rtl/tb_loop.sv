@@ -1,5 +1,6 @@
 // Closed loop through tumiclk_ctrl and the behavioural ring: start-up, lock at either x0 edge,
 // one-count misreads in lock, a frequency step, a change of division ratio and slipping starts.
+// sources: tests/rtl/ring_model.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
 

@@ -1,4 +1,5 @@
 // Reset test: every output bit of tumiclk_ctrl and of the cosim wrapper is known after reset.
+// sources: rtl/tumiclk_cosim.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
 

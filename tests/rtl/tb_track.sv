@@ -1,5 +1,6 @@
 // track: decision polarity, rotation of (bb1, bb2), decimation by four, saturation, counter override
 // and lock.
+// sources: rtl/track.sv
 `timescale 1ps / 1fs
 `include "check.svh"
 
