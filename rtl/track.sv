@@ -1,28 +1,34 @@
-// Fine-code tracking loop and lock detector.
+// Fine-code tracking loop, sigma-delta and lock detector.
 //
 // Each reference cycle gives one decision from the latches. While the ring slips, (bb1, bb2) steps
 // through 10, 00, 01, 11 as it gains phase and a step from the previous sample gives the sign,
 // otherwise x1 != x2 marks a window around an x0 edge in which bb0 reads early or late. A sign
-// integrator steps the fine code by the sign of four decisions, and a two-window count two or more
-// away from 128 overrides them. Lock needs good counts, a steady code and every sample in one edge
-// window.
+// integrator moves the code by the sign of four decisions, a whole code while acquiring and a
+// sixteenth of a code once locked, when a first-order sigma-delta turns the fraction into the fine
+// LSB every cycle. A two-window count two or more away from 128 overrides the latches, and lock
+// needs good counts, a steady code and every sample in one edge window.
 module track #(
     parameter int WIDTH = 10
 ) (
-    input  logic           ref_ck,
-    input  logic           rst_n,
-    input  logic           enable,
-    input  logic           load,
-    input  logic [8:0]     load_code,
-    input  logic           bb0,
-    input  logic           bb1,
-    input  logic           bb2,
-    input  logic [WIDTH:0] sum,
-    input  logic           sum_done,
-    output logic [8:0]     fine,
-    output logic           lock,
-    output logic           lost,
-    output logic           at_end
+    input  logic              ref_ck,
+    input  logic              rst_n,
+    input  logic              enable,
+    input  logic              hold,
+    input  logic              load,
+    input  logic [8:0]        load_code,
+    input  logic [3:0]        load_frac,
+    input  logic              load_lock,
+    input  logic              bb0,
+    input  logic              bb1,
+    input  logic              bb2,
+    input  logic [WIDTH:0]    sum,
+    input  logic              sum_done,
+    output logic [8:0]        fine,
+    output logic [3:0]        frac,
+    output logic signed [1:0] sample_decision,
+    output logic              lock,
+    output logic              lost,
+    output logic              at_end
 );
 
     localparam logic [WIDTH:0] TARGET = 128;
@@ -62,6 +68,8 @@ module track #(
             endcase
     end
 
+    assign sample_decision = latch_decision;
+
     // counter override
     logic [WIDTH:0] last_sum;
     logic           sum_valid;
@@ -81,22 +89,61 @@ module track #(
     end
 
     // sign integrator
+    // The code is {code, frac}, 13 bits. In lock it steps by one fractional LSB and stops at 511.0,
+    // so the sigma-delta never has to carry past the top code.
+    logic [8:0]        code;
     logic signed [3:0] total;
     logic signed [3:0] total_next;
     logic [1:0]        phase;
-    logic [8:0]        fine_next;
+    logic [12:0]       position;
+    logic [12:0]       position_next;
 
     assign total_next = total + 4'(decision);
+    assign position   = {code, frac};
 
     always_comb begin
-        fine_next = fine;
-        if (total_next > 0 && fine != 9'd511)
-            fine_next = fine + 1'b1;
-        else if (total_next < 0 && fine != 9'd0)
-            fine_next = fine - 1'b1;
+        position_next = position;
+        if (lock) begin
+            if (total_next > 0 && code != 9'd511)
+                position_next = position + 1'b1;
+            else if (total_next < 0 && position != '0)
+                position_next = position - 1'b1;
+        end else begin
+            if (total_next > 0 && code != 9'd511)
+                position_next = {code + 1'b1, 4'd0};
+            else if (total_next < 0 && code != 9'd0)
+                position_next = {code - 1'b1, 4'd0};
+        end
     end
 
-    assign at_end = (fine == 9'd0) || (fine == 9'd511);
+    assign at_end = (code == 9'd0) || (code == 9'd511);
+
+    // loss of lock
+    logic unlock;
+
+    assign unlock = lock && ((sum_done && !sum_near) || at_end);
+
+    // sigma-delta
+    logic        update;
+    logic [12:0] position_new;
+
+    assign update = (phase == 2'd3) && !hold;
+
+    always_comb begin
+        position_new = update ? position_next : position;
+        if (unlock)
+            position_new[3:0] = 4'd0;
+    end
+
+    sigma_delta u_dither (
+        .ref_ck (ref_ck),
+        .rst_n  (rst_n),
+        .advance(enable),
+        .clear  (load || (enable && unlock)),
+        .code   (load ? load_code : position_new[12:4]),
+        .frac   (load ? 4'd0 : position_new[3:0]),
+        .fine   (fine)
+    );
 
     // lock detector state
     // The code must stay within a span of four codes (two either side of its middle) for 16
@@ -104,6 +151,7 @@ module track #(
     // the distance from a fixed code, which would restart whenever the first code was an extreme.
     logic [1:0] good_sums;
     logic [4:0] steady;
+    logic [8:0] code_next;
     logic [8:0] span_low;
     logic [8:0] span_high;
     logic [8:0] next_low;
@@ -115,13 +163,15 @@ module track #(
     // a sample between edges or in the other edge's window means the ring is slipping
     assign slip_now = slip_seen || (bb1 == bb2) || (rotation != 2'd0);
 
-    assign next_low  = (fine_next < span_low) ? fine_next : span_low;
-    assign next_high = (fine_next > span_high) ? fine_next : span_high;
+    assign code_next = position_next[12:4];
+    assign next_low  = (code_next < span_low) ? code_next : span_low;
+    assign next_high = (code_next > span_high) ? code_next : span_high;
     assign span_ok   = (next_high - next_low) <= 9'd4;
 
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin
-            fine          <= 9'd256;
+            code          <= 9'd256;
+            frac          <= '0;
             total         <= '0;
             phase         <= '0;
             last_sum      <= '0;
@@ -139,7 +189,8 @@ module track #(
             lost <= 1'b0;
 
             if (load) begin
-                fine        <= load_code;
+                code        <= load_code;
+                frac        <= load_lock ? load_frac : 4'd0;
                 total       <= '0;
                 phase       <= '0;
                 sum_valid   <= 1'b0;
@@ -149,28 +200,36 @@ module track #(
                 span_high   <= load_code;
                 last_valid  <= 1'b0;
                 slip_seen   <= 1'b1;
-                lock        <= 1'b0;
+                lock        <= load_lock;
             end else if (enable) begin
-                phase         <= phase + 1'b1;
                 last_quadrant <= quadrant;
                 last_valid    <= 1'b1;
                 slip_seen     <= slip_now;
-                if (phase == 2'd3) begin
-                    fine        <= fine_next;
-                    total       <= '0;
-                    slip_seen   <= 1'b0;
+
+                {code, frac} <= position_new;
+
+                // A hold pauses the integrator and drops its partial sum, while the sigma-delta
+                // keeps dithering the held fraction.
+                if (hold) begin
+                    phase <= '0;
+                    total <= '0;
+                end else if (update) begin
+                    phase     <= '0;
+                    total     <= '0;
+                    slip_seen <= 1'b0;
                     if (span_ok && !slip_now) begin
-                        span_low    <= next_low;
-                        span_high   <= next_high;
+                        span_low  <= next_low;
+                        span_high <= next_high;
                         if (steady != 5'd16)
                             steady <= steady + 1'b1;
                     end else begin
-                        span_low    <= fine_next;
-                        span_high   <= fine_next;
-                        steady      <= '0;
+                        span_low  <= code_next;
+                        span_high <= code_next;
+                        steady    <= '0;
                     end
                 end else begin
-                    total       <= total_next;
+                    phase <= phase + 1'b1;
+                    total <= total_next;
                 end
 
                 if (sum_done) begin
@@ -182,14 +241,51 @@ module track #(
                         good_sums <= good_sums + 1'b1;
                 end
 
-                // loss of lock
-                if (lock && ((sum_done && !sum_near) || at_end)) begin
+                if (unlock) begin
                     lock <= 1'b0;
                     lost <= 1'b1;
                 end else if (!lock && good_sums == 2'd2 && steady == 5'd16 && !at_end) begin
                     lock <= 1'b1;
                 end
             end
+        end
+    end
+
+endmodule
+
+// First-order sigma-delta on the fine LSB.
+//
+// The accumulator adds the fraction every cycle and its carry raises the output by one code, so
+// over any 16 cycles of a steady code the output averages code + frac / 16 exactly. The output is
+// registered so that all nine bits switch together, and it stays at 511 rather than carry past it.
+// It shares the file of track, its only user.
+/* verilator lint_off DECLFILENAME */
+module sigma_delta (
+    input  logic       ref_ck,
+    input  logic       rst_n,
+    input  logic       advance,
+    input  logic       clear,
+    input  logic [8:0] code,
+    input  logic [3:0] frac,
+    output logic [8:0] fine
+);
+/* verilator lint_on DECLFILENAME */
+
+    logic [3:0] accumulator;
+    logic [4:0] total;
+
+    assign total = {1'b0, accumulator} + {1'b0, frac};
+
+    always_ff @(posedge ref_ck or negedge rst_n) begin
+        if (!rst_n) begin
+            accumulator <= '0;
+            fine        <= 9'd256;
+        end else if (clear) begin
+            accumulator <= '0;
+            fine        <= code;
+        end else if (advance) begin
+            accumulator <= total[3:0];
+            fine        <= (total[4] && code != 9'd511) ? code + 1'b1 : code;
         end
     end
 

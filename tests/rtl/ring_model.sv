@@ -1,21 +1,24 @@
 // Behavioural ring, divider and sampling latches for the control-logic testbenches.
 //
 // The ring frequency follows the band and fine codes, and the phase advances between reference
-// edges. At each reference edge the latches read x0, x1 and x2, then the injection pulls the phase a
-// fraction BETA of the way to the nearest x0 edge, rising or falling. Divider edges are placed where
-// the phase crosses multiples of DIVIDE, with div_offset shifting them against the x0 edges.
+// edges. At each reference edge the latches read x0, x1 and x2 at an offset s0 + (dly - 16) x
+// TRIM_STEP after the injection's neutral point, then the injection, unless skipped, pulls the phase
+// a fraction BETA of the way to the nearest x0 edge, rising or falling. Divider edges are placed
+// where the phase crosses multiples of DIVIDE, with div_offset shifting them against the x0 edges.
 module ring_model #(
     parameter real F_BAND0 = 4.4e9,
     parameter real STEP    = 1.05,
     parameter real SPAN    = 0.16,
     parameter int  DIVIDE  = 16,
     parameter real BETA    = 0.3,
-    parameter real T_REF   = 2500.0
+    parameter real T_REF     = 2500.0,
+    parameter real TRIM_STEP = 0.56
 ) (
     input  logic        ref_ck,
     input  logic [14:0] cen,
     input  logic [8:0]  fine,
     input  logic        inj_en,
+    input  logic [4:0]  dly = 5'd16,
     output logic        div_ck,
     output logic        bb0,
     output logic        bb1,
@@ -24,11 +27,12 @@ module ring_model #(
 
     localparam real PI = 3.141592653589793;
 
-    // set by the testbenches
+    // set by the testbenches, s0 in ps
     real scale      = 1.0;
     real beta       = BETA;
     real phase      = 0.0;
     real div_offset = 0.0;
+    real s0         = 0.0;
 
     real     freq;
     realtime last;
@@ -36,6 +40,7 @@ module ring_model #(
     real     error;
     real     position;
     real     edge_count;
+    real     sampled;
 
     function automatic real frequency(input logic [14:0] enables, input logic [8:0] code);
         return F_BAND0 * scale * (STEP ** $countones(enables)) * (1.0 + SPAN * (real'(code) - 256.0) / 512.0);
@@ -74,9 +79,10 @@ module ring_model #(
         last  = $realtime;
 
         // latches, resolved shortly after the edge
-        bb0 <= #10 x0_at(phase);
-        bb1 <= #10 !x0_at(phase - 1.0 / 6.0);
-        bb2 <= #10 x0_at(phase - 1.0 / 3.0);
+        sampled = phase + freq * (s0 + (real'(dly) - 16.0) * TRIM_STEP) * 1e-12;
+        bb0 <= #10 x0_at(sampled);
+        bb1 <= #10 !x0_at(sampled - 1.0 / 6.0);
+        bb2 <= #10 x0_at(sampled - 1.0 / 3.0);
 
         // injection
         position = phase - $floor(phase);

@@ -15,36 +15,58 @@ module tb_loop;
     logic        ovr_en = 1'b0;
     logic [3:0]  ovr_band = 4'd0;
     logic [8:0]  ovr_fine = 9'd0;
+    logic        ovr_locked = 1'b0;
+    logic        ovr_hold = 1'b0;
+    logic [3:0]  ovr_frac = 4'd0;
+    logic [4:0]  ovr_dly = 5'd16;
     logic        div_ck;
     logic        bb0;
     logic        bb1;
     logic        bb2;
     logic [14:0] cen;
     logic [8:0]  fine;
+    logic [3:0]  frac;
     logic        inj_en;
     logic [4:0]  dly;
     logic        lock;
     logic        lol;
     logic        err;
+    logic        lost;
+    logic        cal_done;
+    logic        cal_end;
+    logic [1:0]  ctrl_state;
+    logic [3:0]  band;
+    logic [10:0] count;
 
     tumiclk_ctrl dut (
-        .ref_ck  (ref_ck),
-        .rst_n   (rst_n),
-        .div_ck  (div_ck),
-        .bb0     (bb0),
-        .bb1     (bb1),
-        .bb2     (bb2),
-        .nsel    (nsel),
-        .ovr_en  (ovr_en),
-        .ovr_band(ovr_band),
-        .ovr_fine(ovr_fine),
-        .cen     (cen),
-        .fine    (fine),
-        .inj_en  (inj_en),
-        .dly     (dly),
-        .lock    (lock),
-        .lol     (lol),
-        .err     (err)
+        .ref_ck    (ref_ck),
+        .rst_n     (rst_n),
+        .div_ck    (div_ck),
+        .bb0       (bb0),
+        .bb1       (bb1),
+        .bb2       (bb2),
+        .nsel      (nsel),
+        .ovr_en    (ovr_en),
+        .ovr_locked(ovr_locked),
+        .ovr_hold  (ovr_hold),
+        .ovr_band  (ovr_band),
+        .ovr_fine  (ovr_fine),
+        .ovr_frac  (ovr_frac),
+        .ovr_dly   (ovr_dly),
+        .cen       (cen),
+        .fine      (fine),
+        .frac      (frac),
+        .inj_en    (inj_en),
+        .dly       (dly),
+        .lock      (lock),
+        .lol       (lol),
+        .err       (err),
+        .lost      (lost),
+        .cal_done  (cal_done),
+        .cal_end   (cal_end),
+        .ctrl_state(ctrl_state),
+        .band      (band),
+        .count     (count)
     );
 
     ring_model #(.F_BAND0(F_BAND0), .BETA(0.26)) ring (
@@ -52,6 +74,7 @@ module tb_loop;
         .cen   (cen),
         .fine  (fine),
         .inj_en(inj_en),
+        .dly   (dly),
         .div_ck(div_ck),
         .bb0   (bb0),
         .bb1   (bb1),
@@ -67,6 +90,10 @@ module tb_loop;
     int  code_high = 0;
     real rise_far = 0.0;
     real fall_far = 0.0;
+    real edge_low = 1.0;
+    real edge_high = -1.0;
+    real error_sum = 0.0;
+    int  watched = 0;
     bit  watch = 1'b0;
 
     always @(posedge ref_ck) begin
@@ -81,6 +108,10 @@ module tb_loop;
             rise_far = (abs(ring.position - $floor(ring.position + 0.5)) > rise_far) ?
                        abs(ring.position - $floor(ring.position + 0.5)) : rise_far;
             fall_far = (abs(ring.position - 0.5) > fall_far) ? abs(ring.position - 0.5) : fall_far;
+            edge_low = (ring.error < edge_low) ? ring.error : edge_low;
+            edge_high = (ring.error > edge_high) ? ring.error : edge_high;
+            error_sum += ring_error();
+            watched++;
         end
     end
 
@@ -105,6 +136,31 @@ module tb_loop;
             @(negedge ref_ck);
             cycles++;
         end
+    endtask
+
+    // Peak-to-peak of the x0 edge against the reference edge, in ps, since start_watch.
+    function automatic real wander();
+        return (edge_high - edge_low) * 1e12 / F_TARGET;
+    endfunction
+
+    // Start from preset codes at band 8, with the ring scaled so the target sits at code 207.4 and
+    // the x0 edge 20 ps from the reference edge, as the transistor loop starts.
+    task automatic preset_start(input bit locked, input bit held, input logic [3:0] fraction);
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        ovr_en = 1'b1;
+        ovr_locked = locked;
+        ovr_hold = held;
+        ovr_band = 4'd8;
+        ovr_fine = 9'd207;
+        ovr_frac = fraction;
+        ovr_dly = 5'd16;
+        ring.div_offset = 3.0;
+        ring.scale = F_TARGET / (F_BAND0 * (1.05 ** 8) * (1.0 + 0.16 * (207.4 - 256.0) / 512.0));
+        #1;
+        ring.phase = $floor(ring.phase) + 20e-12 * F_TARGET;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
     endtask
 
     // Offsets from 16 x ref at the start, in percent, and ring phases at release of reset. The
@@ -136,12 +192,17 @@ module tb_loop;
         code_high = 0;
         rise_far = 0.0;
         fall_far = 0.0;
+        edge_low = 1.0;
+        edge_high = -1.0;
+        error_sum = 0.0;
+        watched = 0;
         watch = 1'b1;
     endtask
 
     initial begin
         int    cycles;
         real   mean_error;
+        real   whole_wander;
         string label;
 
         #1 rst_n = 1'b0;
@@ -255,6 +316,50 @@ module tb_loop;
                  cycles, code_low, code_high, fall_far);
         `CHECK(lock && !lol && code_high - code_low <= 8, "falling-edge start locks near the preset code")
         `CHECK(fall_far < 0.1, "lock stays at the falling x0 edge")
+
+        // Acquisition start from preset codes, for the whole-code limit cycle before lock.
+        preset_start(1'b0, 1'b0, 4'd0);
+        repeat (64) @(negedge ref_ck);
+        start_watch();
+        repeat (120) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("preset acquisition start, cycles 64 to 184: lock %b, fine %0d..%0d, edge wander %.2f ps peak to peak",
+                 lock, code_low, code_high, wander());
+        whole_wander = wander();
+
+        // locked start: lock from the first cycle and fractional tracking from fraction 6
+        preset_start(1'b1, 1'b0, 4'd6);
+        @(negedge ref_ck);
+        `CHECK(lock && inj_en && dly == 5'd16 && $countones(cen) == 8 && fine == 9'd207 && frac == 4'd6 && dut.state == dut.TRACK,
+               "locked start: lock, injection, dly, codes and fraction from the first cycle")
+        start_watch();
+        repeat (40) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("locked start, first 40 cycles: fine %0d..%0d, lock drops %0d, edge %.2f..%.2f ps",
+                 code_low, code_high, lock_drops, edge_low * 1e12 / F_TARGET, edge_high * 1e12 / F_TARGET);
+        `CHECK(lock_drops == 0 && code_low >= 206 && code_high <= 208, "locked start: lock held, code within one of the preset over 40 cycles")
+        repeat (400) @(negedge ref_ck);
+        start_watch();
+        repeat (64 * 8) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("locked start, settled: fine %0d..%0d, code %.4f, mean error %.4f%%, edge wander %.2f ps peak to peak, %.2f ps before lock",
+                 code_low, code_high, real'(dut.u_track.code) + real'(frac) / 16.0, 100.0 * error_sum / watched, wander(), whole_wander);
+        `CHECK(lock_drops == 0 && !lol && cal_done, "locked start: lock held over 950 cycles, calibration counted as done")
+        `CHECK(code_high - code_low == 1 && abs(error_sum / watched) < 0.0001, "locked start: the code dithers between two codes and the mean error is under 0.01%")
+        `CHECK(wander() < 0.5 * whole_wander, "locked start: fractional tracking halves the edge wander of whole codes")
+
+        // held code: no tracking and no sigma-delta
+        preset_start(1'b1, 1'b1, 4'd6);
+        start_watch();
+        repeat (64 * 8) @(negedge ref_ck);
+        watch = 1'b0;
+        $display("held start: fine %0d..%0d, frac %0d, lock drops %0d, edge %.2f..%.2f ps", code_low, code_high, frac,
+                 lock_drops, edge_low * 1e12 / F_TARGET, edge_high * 1e12 / F_TARGET);
+        `CHECK(code_low == 207 && code_high == 207 && frac == 4'd0 && lock_drops == 0 && inj_en,
+               "held start: code stays at 207 with lock and injection on")
+        ovr_hold = 1'b0;
+        ovr_locked = 1'b0;
+        ovr_frac = 4'd0;
 
         // Starts a fraction of a percent off, where the slip could fall in step with the code's
         // own dither and hold the code still.

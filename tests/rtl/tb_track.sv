@@ -9,14 +9,19 @@ module tb_track;
     logic        ref_ck = 1'b0;
     logic        rst_n = 1'b1;
     logic        enable = 1'b0;
+    logic        hold_code = 1'b0;
     logic        load = 1'b0;
     logic [8:0]  load_code = 9'd256;
+    logic [3:0]  load_frac = 4'd0;
+    logic        load_lock = 1'b0;
     logic        bb0 = 1'b0;
     logic        bb1 = 1'b0;
     logic        bb2 = 1'b0;
     logic [10:0] sum = 11'd128;
     logic        sum_done = 1'b0;
     logic [8:0]  fine;
+    logic [3:0]  frac;
+    logic signed [1:0] sample_decision;
     logic        lock;
     logic        lost;
     logic        at_end;
@@ -24,18 +29,23 @@ module tb_track;
     track #(.WIDTH(10)) dut (
         .ref_ck   (ref_ck),
         .rst_n    (rst_n),
-        .enable   (enable),
-        .load     (load),
-        .load_code(load_code),
-        .bb0      (bb0),
-        .bb1      (bb1),
-        .bb2      (bb2),
-        .sum      (sum),
-        .sum_done (sum_done),
-        .fine     (fine),
-        .lock     (lock),
-        .lost     (lost),
-        .at_end   (at_end)
+        .enable         (enable),
+        .hold           (hold_code),
+        .load           (load),
+        .load_code      (load_code),
+        .load_frac      (load_frac),
+        .load_lock      (load_lock),
+        .bb0            (bb0),
+        .bb1            (bb1),
+        .bb2            (bb2),
+        .sum            (sum),
+        .sum_done       (sum_done),
+        .fine           (fine),
+        .frac           (frac),
+        .sample_decision(sample_decision),
+        .lock           (lock),
+        .lost           (lost),
+        .at_end         (at_end)
     );
 
     always #1250 ref_ck = !ref_ck;
@@ -50,6 +60,25 @@ module tb_track;
         load = 1'b0;
         enable = 1'b1;
     endtask
+
+    // start in the locked state from a 13-bit code
+    task automatic locked_at(input logic [8:0] code, input logic [3:0] fraction);
+        @(negedge ref_ck);
+        enable = 1'b0;
+        load = 1'b1;
+        load_lock = 1'b1;
+        load_code = code;
+        load_frac = fraction;
+        @(negedge ref_ck);
+        load = 1'b0;
+        load_lock = 1'b0;
+        load_frac = 4'd0;
+        enable = 1'b1;
+    endtask
+
+    function automatic int position();
+        return 16 * int'(dut.code) + int'(frac);
+    endfunction
 
     task automatic latches(input logic x1, input logic x2, input logic x0);
         bb1 = x1;
@@ -120,6 +149,17 @@ module tb_track;
         step = int'(fine) - int'(start_code);
     endtask
 
+    // lost pulses since the last call
+    int lost_pulses = 0;
+
+    always @(posedge ref_ck) #1 lost_pulses += lost;
+
+    function automatic bit lol_seen();
+        bit seen = lost_pulses > 0;
+        lost_pulses = 0;
+        return seen;
+    endfunction
+
     initial begin
         int step;
         int changes;
@@ -128,6 +168,9 @@ module tb_track;
         int min_code;
         int max_code;
         logic [8:0] previous;
+        int start;
+        int total;
+        int lost_count;
 
         #1 rst_n = 1'b0;
         #3000 rst_n = 1'b1;
@@ -351,6 +394,125 @@ module tb_track;
         report_sum(128);
         cycles(80);
         `CHECK(!lock && at_end, "no lock with the code at 511")
+
+        // fractional updates after a preset lock: one LSB of 1/16 every four cycles
+        locked_at(9'd300, 4'd0);
+        `CHECK(lock && fine == 9'd300 && frac == 4'd0, "preset lock loads code 300.0 with lock")
+        latches(1'b1, 1'b0, 1'b0);
+        start = position();
+        cycles(4);
+        `CHECK(position() == start + 1 && dut.code == 9'd300 && frac == 4'd1, "a raising update in lock moves the code by 1/16")
+        cycles(60);
+        `CHECK(position() == start + 16 && dut.code == 9'd301 && frac == 4'd0, "16 raising updates in lock move the code by one")
+        latches(1'b1, 1'b0, 1'b1);
+        cycles(12);
+        `CHECK(position() == start + 13 && lock, "lowering updates in lock move the code down by 1/16 each")
+
+        // The output follows the 13-bit code as the sigma-delta's mean, so over a steady code its
+        // 16-cycle sum is 16 x code + frac.
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(8);
+        start = position();
+        total = 0;
+        repeat (16) begin
+            @(negedge ref_ck);
+            total += int'(fine);
+        end
+        `CHECK(start == 16 * 300 + 12 && position() == start && total == start, "in lock the fine output averages the 13-bit code")
+
+        // a hold pauses the integrator and keeps the sigma-delta running
+        locked_at(9'd300, 4'd8);
+        latches(1'b1, 1'b0, 1'b0);
+        hold_code = 1'b1;
+        total = 0;
+        changes = 0;
+        previous = fine;
+        repeat (32) begin
+            @(negedge ref_ck);
+            total += int'(fine);
+            changes += (fine != previous);
+            previous = fine;
+        end
+        `CHECK(position() == 16 * 300 + 8 && total == 2 * (16 * 300 + 8) && changes > 16, "hold keeps the code at 300.5 and the output dithering")
+        hold_code = 1'b0;
+        cycles(4);
+        `CHECK(position() == 16 * 300 + 9, "tracking resumes after the hold")
+
+        // Hold mid-update: the partial sum is dropped, so the first update after the hold takes
+        // four new decisions.
+        locked_at(9'd300, 4'd0);
+        latches(1'b1, 1'b0, 1'b1);
+        cycles(3);
+        hold_code = 1'b1;
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(5);
+        hold_code = 1'b0;
+        cycles(3);
+        `CHECK(position() == 16 * 300, "no update during a hold or within three cycles after it")
+        cycles(1);
+        `CHECK(position() == 16 * 300 + 1, "the first update after a hold takes four new decisions")
+
+        // loss of lock drops the fraction and returns to whole codes
+        locked_at(9'd300, 4'd11);
+        latches(1'b1, 1'b0, 1'b1);
+        void'(lol_seen());
+        report_sum(131);
+        `CHECK(!lock && lol_seen() && frac == 4'd0 && fine == 9'd300, "loss of lock in fractional mode drops the fraction")
+        cycles(8);
+        `CHECK(dut.code == 9'd298 && frac == 4'd0, "after loss of lock the code moves in whole codes")
+
+        // The top end: the code stops at 511.0, which counts as an end and takes lock away, and the
+        // output never wraps.
+        locked_at(9'd510, 4'd12);
+        latches(1'b1, 1'b0, 1'b0);
+        min_code = 511;
+        lost_count = 0;
+        repeat (40) begin
+            @(negedge ref_ck);
+            min_code = (int'(fine) < min_code) ? int'(fine) : min_code;
+            lost_count += lost;
+        end
+        `CHECK(fine == 9'd511 && min_code >= 510 && !lock && lost_count == 1 && at_end, "in lock the code stops at 511.0, lock falls once and the output never wraps")
+        locked_at(9'd1, 4'd2);
+        latches(1'b1, 1'b0, 1'b1);
+        max_code = 0;
+        repeat (40) begin
+            @(negedge ref_ck);
+            max_code = (int'(fine) > max_code) ? int'(fine) : max_code;
+        end
+        `CHECK(fine == 9'd0 && max_code <= 2 && !lock && at_end, "in lock the code stops at 0.0 and lock falls")
+
+        // lock declared by the detector turns on fractional steps
+        start_at(9'd300);
+        report_sum(128);
+        report_sum(128);
+        for (int i = 0; i < 80 && !lock; i++) begin
+            latches(1'b0, 1'b1, (i / 4) % 2 == 0);
+            @(negedge ref_ck);
+        end
+        `CHECK(lock && frac == 4'd0, "lock from the detector with no fraction yet")
+        latches(1'b0, 1'b1, 1'b1);
+        start = position();
+        cycles(8);
+        `CHECK(position() == start + 2, "after lock from the detector the code moves by 1/16 an update")
+
+        // the decision handed to calibration
+        start_at(9'd256);
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(2);
+        `CHECK(sample_decision == 2'sd1, "sample decision +1 when the rising edge reads late")
+        latches(1'b0, 1'b1, 1'b0);
+        cycles(1);
+        latches(1'b0, 1'b1, 1'b0);
+        cycles(1);
+        `CHECK(sample_decision == -2'sd1, "sample decision -1 when the falling edge reads early")
+        latches(1'b1, 1'b1, 1'b0);
+        #1;
+        `CHECK(sample_decision == -2'sd1, "sample decision -1 on a rotation from 01 to 11")
+        cycles(1);
+        latches(1'b0, 1'b1, 1'b1);
+        #1;
+        `CHECK(sample_decision == 2'sd1, "sample decision +1 on a rotation from 11 back to 01")
 
         $display("DONE");
         $finish;

@@ -1,0 +1,172 @@
+// Sampling-instant calibration.
+//
+// Tracking holds the sampled x0 edge, so the ring settles at a frequency error that follows the
+// offset between samp_ck and the injection's neutral point. We skip 8 injections, read the sign of
+// that error from the latch decision at the end of the skip, where the latch offset cannot bias it,
+// and step the samp_ck delay against it, with 64 cycles of tracking before the next skip. Once the
+// last 16 readings split evenly both ways, the trim is set to its mean over them and calibration
+// ends, and a step past either end stops it there instead.
+module align #(
+    parameter int SKIPS  = 8,
+    parameter int SETTLE = 64,
+    parameter int RUN    = 16
+) (
+    input  logic              ref_ck,
+    input  logic              rst_n,
+    input  logic              enable,
+    input  logic              restart,
+    input  logic              preset,
+    input  logic [4:0]        preset_dly,
+    input  logic signed [1:0] decision,
+    output logic [4:0]        dly,
+    output logic              skip,
+    output logic              hold,
+    output logic              done,
+    output logic              at_end
+);
+
+    // The sample taken at the first injection after the skip reaches decision two cycles later,
+    // through the latch register and the decision logic.
+    localparam logic [5:0] LATENCY = 6'd2;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLING,
+        SKIPPING,
+        READING
+    } state_t;
+
+    state_t            state;
+    logic [5:0]        count;
+    logic signed [1:0] reading;
+    logic [RUN-2:0]    history;
+    logic [4:0]        readings;
+
+    // The ring drifts by 8 cycles of its own error during the skip. A drift that carries the sample
+    // out of the edge window still shows as a rotation of (bb1, bb2), so the latest nonzero decision
+    // is the reading.
+    logic signed [1:0] reading_now;
+    logic              earlier;
+    logic [RUN-1:0]    history_next;
+    logic              settled;
+
+    // A reading of +1 means a slow ring, so samp_ck sits late and the trim steps down.
+    assign reading_now  = (decision != 2'sd0) ? decision : reading;
+    assign earlier      = (reading_now == 2'sd1);
+    assign history_next = {history, earlier};
+
+    // With the neutral point close to one code the readings there go either way, and the trim
+    // dithers over three codes rather than two, so we ask for a balance rather than a strict
+    // alternation.
+    assign settled = (readings >= 5'(RUN - 1)) && ($countones(history_next) == RUN / 2);
+
+    // mean trim over the window
+    // Every reading stepped the trim by one, so the trim at the reading i places back is dly plus
+    // the steps taken since, and the window's sum, RUN x dly + 2 x weight - RUN (RUN - 1) / 2,
+    // follows from the history alone. The mean is rounded half up.
+    localparam int BASE = RUN * (RUN - 1) / 2 - RUN / 2;
+
+    logic [7:0] weight;
+    logic [4:0] centre;
+
+    always_comb begin
+        weight = '0;
+        for (int i = 1; i < RUN; i++)
+            if (history_next[i])
+                weight = weight + 8'(RUN - i);
+    end
+
+    assign centre = 5'((RUN * int'(dly) + 2 * int'(weight) - BASE) / RUN);
+
+    always_ff @(posedge ref_ck or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            count        <= '0;
+            reading      <= '0;
+            history      <= '0;
+            readings     <= '0;
+            dly          <= 5'd16;
+            skip         <= 1'b0;
+            hold         <= 1'b0;
+            done         <= 1'b0;
+            at_end       <= 1'b0;
+        end else if (preset) begin
+            state  <= IDLE;
+            dly    <= preset_dly;
+            skip   <= 1'b0;
+            hold   <= 1'b0;
+            done   <= 1'b1;
+            at_end <= 1'b0;
+        end else if (restart || !enable) begin
+            state <= IDLE;
+            skip  <= 1'b0;
+            hold  <= 1'b0;
+            if (restart) begin
+                readings <= '0;
+                done     <= 1'b0;
+                at_end   <= 1'b0;
+            end
+        end else begin
+            count <= count + 1'b1;
+
+            case (state)
+                IDLE: begin
+                    count <= '0;
+                    if (!done)
+                        state <= SETTLING;
+                end
+
+                SETTLING: begin
+                    if (count == 6'(SETTLE - 1)) begin
+                        count   <= '0;
+                        reading <= '0;
+                        skip    <= 1'b1;
+                        hold    <= 1'b1;
+                        state   <= SKIPPING;
+                    end
+                end
+
+                // The code stays held until the last skipped sample has been read, so that no
+                // decision taken while the ring drifts reaches the integrator.
+                SKIPPING: begin
+                    if (decision != 2'sd0)
+                        reading <= decision;
+                    if (count == 6'(SKIPS - 1)) begin
+                        count <= '0;
+                        skip  <= 1'b0;
+                        state <= READING;
+                    end
+                end
+
+                READING: begin
+                    if (decision != 2'sd0)
+                        reading <= decision;
+                    if (count == LATENCY) begin
+                        count <= '0;
+                        hold  <= 1'b0;
+                        state <= SETTLING;
+                        if (reading_now != 2'sd0) begin
+                            history <= history_next[RUN-2:0];
+                            if (readings != 5'(RUN))
+                                readings <= readings + 1'b1;
+                            if (settled) begin
+                                dly   <= centre;
+                                done  <= 1'b1;
+                                state <= IDLE;
+                            end else if (earlier ? dly == 5'd0 : dly == 5'd31) begin
+                                done   <= 1'b1;
+                                at_end <= 1'b1;
+                                state  <= IDLE;
+                            end else begin
+                                dly <= earlier ? dly - 1'b1 : dly + 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
