@@ -105,3 +105,36 @@ window decisions carry only a weak bias while the ring slips. We added a rotatio
 the x1 and x2 latches: the pair steps 10, 00, 01, 11 as the ring gains phase, so one state forward
 against the previous sample lowers the code and one state back raises it. It is silent in lock.
 Every listed start now locks in about 0.5 us in the RTL loop test.
+
+Calibration that never finished
+-------------------------------
+The first calibration stopped when the skip reading had alternated over 16 skips. With the neutral
+point close to a trim code the readings at that code go either way, and in the RTL calibration test
+the trim wandered over three codes (readings - + - + + -) for 173 skips at s0 = 0 and +2 ps. It now
+stops when the last 16 readings split 8 and 8.
+
+Calibration ending more than a step off
+---------------------------------------
+Stopping at the trim code in use when the readings balanced left the trim 1.43 steps from the
+neutral point at beta 0.16 and s0 = +2 ps (code 11 against 12.43). The trim is now set to the
+rounded mean of the codes over the last 16 readings, and every calibration case in the RTL test ends
+within one step.
+
+Watchdog aliasing on a slow ring
+--------------------------------
+A single toggle flop on ref_ck, sampled in the div_ck domain, reads the same level for longer than
+the timeout when div_ck runs near half the reference, which happens during the band search (band 0
+at slow is 3.07 GHz, 192 MHz after the divider). The watchdog then flags a stopped reference that
+is running. It now samples a two-bit Gray count, which aliases only near a quarter of the
+reference; with a plain toggle 21 checks of the watchdog test fail.
+
+Code override losing a write
+----------------------------
+Copying the codes in use into the override registers on every CTRL write with code_ovr set
+overwrote a CODES value written just before. The copy now happens only when code_ovr rises.
+
+Unknown check on a concatenation
+--------------------------------
+In Icarus 13, ``$isunknown`` applied straight to a concatenation returned 1 with every bit known,
+so reset checks failed with nothing wrong. The testbenches reduce the vector first (``^vector !==
+1'bx``) or pass it through a vector argument.
