@@ -138,3 +138,27 @@ Unknown check on a concatenation
 In Icarus 13, ``$isunknown`` applied straight to a concatenation returned 1 with every bit known,
 so reset checks failed with nothing wrong. The testbenches reduce the vector first (``^vector !==
 1'bx``) or pass it through a vector argument.
+
+Fine bits switching apart
+-------------------------
+Through one kit buffer each and the banks' own line drivers, the nine fine bits crossed mid-rail
+264 ps apart at slow on a 255 to 256 carry (199 ps back), because the MSB's buffer drove 3 x 512
+fins of gate and the LSB's 3 x 2. finedrv now gives every bit two inverters at the MSB's fanouts
+from the same 24-fin load on its buffer. It took four tries to reach the 2 ps rule at slow
+(finebits development bench, schematic, ring nodes held at mid-rail):
+
+- 12.4 / 17.7 ps with a 48-fin buffer load and dummy inverters as pads. Bare dummy outputs switch
+  fast and load the buffer more than a real stage, and the heavy load made falling lines 3 ps slower
+  than rising ones at slow. Pads became gate capacitors and the buffer load 24 fins, where rise and
+  fall agree.
+- 14.3 / 13.1 ps with four stages down to one fin. The 0.15 fF wire is worth about 1.5 fin pairs of
+  gate at slow and dominated the small nodes. The smallest stage is now two fins, and every node's
+  load counts its wire.
+- 6.7 / 6.9 ps with pads sized by charge. A capacitor pair times like a whole inverter input, because
+  an inverter's Miller charge arrives after its crossing, so pads are now one capacitor fin a fin pair.
+- 2.0 / 2.7 ps with the wire and rounding overloading f2 (19 %) and m5 (9 %). Sizing with the wire
+  included and trimming the buffer pads at slow gave 0.54 / 0.49 ps (typ 0.55 / 0.55, fast 0.53 /
+  0.52 ps).
+
+The bench's operating point also failed with a singular matrix, because the banks' PMOS capacitors
+have source and drain on the same line, so it starts from uic with a 1 ns settle.

@@ -92,15 +92,26 @@ Xbuf_cen3 vss vdd cen3_d cen3 BUFx2_ASAP7_75t_R
 Xbuf_cen2 vss vdd cen2_d cen2 BUFx2_ASAP7_75t_R
 Xbuf_cen1 vss vdd cen1_d cen1 BUFx2_ASAP7_75t_R
 Xbuf_cen0 vss vdd cen0_d cen0 BUFx2_ASAP7_75t_R
-Xbuf_fine8 vss vdd fine8_d fine8 BUFx2_ASAP7_75t_R
-Xbuf_fine7 vss vdd fine7_d fine7 BUFx2_ASAP7_75t_R
-Xbuf_fine6 vss vdd fine6_d fine6 BUFx2_ASAP7_75t_R
-Xbuf_fine5 vss vdd fine5_d fine5 BUFx2_ASAP7_75t_R
-Xbuf_fine4 vss vdd fine4_d fine4 BUFx2_ASAP7_75t_R
-Xbuf_fine3 vss vdd fine3_d fine3 BUFx2_ASAP7_75t_R
-Xbuf_fine2 vss vdd fine2_d fine2 BUFx2_ASAP7_75t_R
-Xbuf_fine1 vss vdd fine1_d fine1 BUFx2_ASAP7_75t_R
-Xbuf_fine0 vss vdd fine0_d fine0 BUFx2_ASAP7_75t_R
+* fine bits through finedrv, so all nine switch together at a carry
+Xbuf_fine8 vss vdd fine8_d fine8_buf BUFx2_ASAP7_75t_R
+Xbuf_fine7 vss vdd fine7_d fine7_buf BUFx2_ASAP7_75t_R
+Xbuf_fine6 vss vdd fine6_d fine6_buf BUFx2_ASAP7_75t_R
+Xbuf_fine5 vss vdd fine5_d fine5_buf BUFx2_ASAP7_75t_R
+Xbuf_fine4 vss vdd fine4_d fine4_buf BUFx2_ASAP7_75t_R
+Xbuf_fine3 vss vdd fine3_d fine3_buf BUFx2_ASAP7_75t_R
+Xbuf_fine2 vss vdd fine2_d fine2_buf BUFx2_ASAP7_75t_R
+Xbuf_fine1 vss vdd fine1_d fine1_buf BUFx2_ASAP7_75t_R
+Xbuf_fine0 vss vdd fine0_d fine0_buf BUFx2_ASAP7_75t_R
+Xfinedrv fine8_buf fine7_buf fine6_buf fine5_buf fine4_buf fine3_buf fine2_buf fine1_buf fine0_buf fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss finedrv
+Cw_fine8_buf fine8_buf vss {cwire}
+Cw_fine7_buf fine7_buf vss {cwire}
+Cw_fine6_buf fine6_buf vss {cwire}
+Cw_fine5_buf fine5_buf vss {cwire}
+Cw_fine4_buf fine4_buf vss {cwire}
+Cw_fine3_buf fine3_buf vss {cwire}
+Cw_fine2_buf fine2_buf vss {cwire}
+Cw_fine1_buf fine1_buf vss {cwire}
+Cw_fine0_buf fine0_buf vss {cwire}
 Xbuf_inj_en vss vdd inj_en_d inj_en BUFx2_ASAP7_75t_R
 Xbuf_dly4 vss vdd dly4_d dly4 BUFx2_ASAP7_75t_R
 Xbuf_dly3 vss vdd dly3_d dly3 BUFx2_ASAP7_75t_R
