@@ -5,7 +5,8 @@
 // that error from the latch decision at the end of the skip, where the latch offset cannot bias it,
 // and step the samp_ck delay against it, with 64 cycles of tracking before the next skip. Once the
 // last 16 readings split evenly both ways, the trim is set to its mean over them and calibration
-// ends, and a step past either end stops it there instead.
+// ends. A step past either end stops it there instead, and 64 skips without a balance stop it at
+// the best estimate so far, both with at_end set.
 module align #(
     parameter int SKIPS  = 8,
     parameter int SETTLE = 64,
@@ -29,6 +30,11 @@ module align #(
     // through the latch register and the decision logic.
     localparam logic [5:0] LATENCY = 6'd2;
 
+    // A latch that gives no reading would keep us skipping for good, and readings that never
+    // balance end only at a trim end. A walk across the whole trim takes 31 skips and a balanced
+    // window 16 more, so after 64 skips (about 12 us) we stop at the best estimate we have.
+    localparam int MAX_SKIPS = 64;
+
     typedef enum logic [1:0] {
         IDLE,
         SETTLING,
@@ -41,6 +47,8 @@ module align #(
     logic signed [1:0] reading;
     logic [RUN-2:0]    history;
     logic [4:0]        readings;
+    logic [6:0]        skips;
+    logic              last_skip;
 
     // The ring drifts by 8 cycles of its own error during the skip. A drift that carries the sample
     // out of the edge window still shows as a rotation of (bb1, bb2), so the latest nonzero decision
@@ -78,6 +86,13 @@ module align #(
 
     assign centre = 5'((RUN * int'(dly) + 2 * int'(weight) - BASE) / RUN);
 
+    // skip limit
+    // The mean needs the RUN - 1 readings before this one. With fewer, the trim stays where it is.
+    logic [4:0] estimate;
+
+    assign last_skip = skips == 7'(MAX_SKIPS - 1);
+    assign estimate  = (readings >= 5'(RUN - 1)) ? centre : dly;
+
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
@@ -85,6 +100,7 @@ module align #(
             reading      <= '0;
             history      <= '0;
             readings     <= '0;
+            skips        <= '0;
             dly          <= 5'd16;
             skip         <= 1'b0;
             hold         <= 1'b0;
@@ -92,6 +108,7 @@ module align #(
             at_end       <= 1'b0;
         end else if (preset) begin
             state  <= IDLE;
+            skips  <= '0;
             dly    <= preset_dly;
             skip   <= 1'b0;
             hold   <= 1'b0;
@@ -103,6 +120,7 @@ module align #(
             hold  <= 1'b0;
             if (restart) begin
                 readings <= '0;
+                skips    <= '0;
                 done     <= 1'b0;
                 at_end   <= 1'b0;
             end
@@ -144,22 +162,28 @@ module align #(
                     if (count == LATENCY) begin
                         count <= '0;
                         hold  <= 1'b0;
+                        skips <= skips + 1'b1;
                         state <= SETTLING;
                         if (reading_now != 2'sd0) begin
                             history <= history_next[RUN-2:0];
                             if (readings != 5'(RUN))
                                 readings <= readings + 1'b1;
-                            if (settled) begin
-                                dly   <= centre;
-                                done  <= 1'b1;
-                                state <= IDLE;
-                            end else if (earlier ? dly == 5'd0 : dly == 5'd31) begin
-                                done   <= 1'b1;
-                                at_end <= 1'b1;
-                                state  <= IDLE;
-                            end else begin
-                                dly <= earlier ? dly - 1'b1 : dly + 1'b1;
-                            end
+                        end
+                        if (reading_now != 2'sd0 && settled) begin
+                            dly   <= centre;
+                            done  <= 1'b1;
+                            state <= IDLE;
+                        end else if (reading_now != 2'sd0 && (earlier ? dly == 5'd0 : dly == 5'd31)) begin
+                            done   <= 1'b1;
+                            at_end <= 1'b1;
+                            state  <= IDLE;
+                        end else if (last_skip) begin
+                            dly    <= estimate;
+                            done   <= 1'b1;
+                            at_end <= 1'b1;
+                            state  <= IDLE;
+                        end else if (reading_now != 2'sd0) begin
+                            dly <= earlier ? dly - 1'b1 : dly + 1'b1;
                         end
                     end
                 end

@@ -6,27 +6,29 @@
 // return a snapshot a few cycles old. The watchdog flag crosses straight into pclk, so STATUS shows
 // a stopped reference without any ref_ck edge.
 //
-// | addr | register | bits  | field    | access | reset | meaning                                  |
-// |------|----------|-------|----------|--------|-------|------------------------------------------|
-// | 0    | CTRL     | 0     | enable   | RW     | 1     | loop runs                                |
-// |      |          | 2:1   | nsel     | RW     | 2     | 0, 1, 2 divide by 14, 15, 16; 3 ignored  |
-// |      |          | 3     | start    | W1     | 0     | rerun the band search, reads 1 until the |
-// |      |          |       |          |        |       | pulse has reached ref_ck                 |
-// |      |          | 4     | inj_off  | RW     | 0     | injection forced off                     |
-// |      |          | 5     | duty_en  | RW     | 1     | duty-cycle trim runs                     |
-// |      |          | 6     | code_ovr | RW     | 0     | codes from CODES and TRIM; setting it    |
-// |      |          |       |          |        |       | copies the codes in use into both        |
-// | 1    | STATUS   | 0     | lock     | RO     | 0     | core lock and reference running          |
-// |      |          | 1     | lol      | W1C    | 0     | sticky loss of lock or stopped reference |
-// |      |          | 2     | err      | RO     | 0     | no band fits                             |
-// |      |          | 3     | cal_done | RO     | 0     | sampling calibration finished            |
-// |      |          | 5:4   | state    | RO     | 0     | core state                               |
-// | 2    | CODES    | 8:0   | fine     | RW     | 0     | reads the codes in use, written only     |
-// |      |          | 15:12 | band     | RW     | 0     | while code_ovr is set                    |
-// | 3    | TRIM     | 4:0   | dly      | RW     | 0     | reads the trims in use, written only     |
-// |      |          | 11:8  | up       | RW     | 0     | while code_ovr is set                    |
-// |      |          | 15:12 | dn       | RW     | 0     |                                          |
-// | 4    | COUNT    | 10:0  | count    | RO     | 0     | last two-window divider sum              |
+// | addr | register | bits  | field     | access | reset | meaning                                  |
+// |------|----------|-------|-----------|--------|-------|------------------------------------------|
+// | 0    | CTRL     | 0     | enable    | RW     | 1     | loop runs                                |
+// |      |          | 2:1   | nsel      | RW     | 2     | 0, 1, 2 divide by 14, 15, 16; 3 ignored  |
+// |      |          | 3     | start     | W1     | 0     | rerun the band search, reads 1 until the |
+// |      |          |       |           |        |       | pulse has reached ref_ck                 |
+// |      |          | 4     | inj_off   | RW     | 0     | injection forced off                     |
+// |      |          | 5     | duty_en   | RW     | 1     | duty-cycle trim runs                     |
+// |      |          | 6     | code_ovr  | RW     | 0     | codes from CODES and TRIM; setting it    |
+// |      |          |       |           |        |       | copies the codes in use into both        |
+// | 1    | STATUS   | 0     | lock      | RO     | 0     | core lock and reference running          |
+// |      |          | 1     | lol       | W1C    | 0     | sticky loss of lock or stopped reference |
+// |      |          | 2     | err       | RO     | 0     | no band fits                             |
+// |      |          | 3     | cal_done  | RO     | 0     | sampling calibration finished            |
+// |      |          | 5:4   | state     | RO     | 0     | core state                               |
+// |      |          | 6     | duty_done | RO     | 0     | duty-cycle trim finished                 |
+// |      |          | 7     | duty_err  | RO     | 0     | duty-cycle trim found no flip in range   |
+// | 2    | CODES    | 8:0   | fine      | RW     | 0     | reads the codes in use, written only     |
+// |      |          | 15:12 | band      | RW     | 0     | while code_ovr is set                    |
+// | 3    | TRIM     | 4:0   | dly       | RW     | 0     | reads the trims in use, written only     |
+// |      |          | 11:8  | up        | RW     | 0     | while code_ovr is set                    |
+// |      |          | 15:12 | dn        | RW     | 0     |                                          |
+// | 4    | COUNT    | 10:0  | count     | RO     | 0     | last two-window divider sum              |
 //
 // Unlisted bits and addresses 5 to 7 read 0. Reads of STATUS, CODES, TRIM and COUNT show zero
 // until the first snapshot has arrived from ref_ck.
@@ -58,6 +60,9 @@ module apb_regs (
     input  logic [3:0]  core_up,
     input  logic [3:0]  core_dn,
     input  logic [10:0] core_count,
+    // duty trim status, low where the port is left open
+    input  logic        core_duty_done = 1'b0,
+    input  logic        core_duty_err = 1'b0,
     output logic        enable,
     output logic [1:0]  nsel,
     output logic        start,
@@ -91,6 +96,8 @@ module apb_regs (
         logic        err;
         logic        cal_done;
         logic [1:0]  state;
+        logic        duty_done;
+        logic        duty_err;
         logic [3:0]  band;
         logic [8:0]  fine;
         logic [4:0]  dly;
@@ -263,8 +270,8 @@ module apb_regs (
 
     assign ctrl_word   = {9'd0, control.code_ovr, control.duty_en, control.inj_off, start_pending,
                           control.nsel, control.enable};
-    assign status_word = {10'd0, status.state, status.cal_done, status.err, lol,
-                          status.lock && !stopped_seen};
+    assign status_word = {8'd0, status.duty_err, status.duty_done, status.state, status.cal_done,
+                          status.err, lol, status.lock && !stopped_seen};
     assign codes_word  = {status.band, 3'd0, status.fine};
     assign trim_word   = {status.dn, status.up, 3'd0, status.dly};
     assign count_word  = {5'd0, status.count};
@@ -344,8 +351,8 @@ module apb_regs (
                 lost_toggle <= !lost_toggle;
             if (status_req == status_ack_seen) begin
                 status_hold <= {lost_toggle, core_lock, core_err, core_cal_done,
-                                core_state, core_band, core_fine, core_dly, core_up, core_dn,
-                                core_count};
+                                core_state, core_duty_done, core_duty_err, core_band, core_fine,
+                                core_dly, core_up, core_dn, core_count};
                 status_req <= !status_req;
             end
         end

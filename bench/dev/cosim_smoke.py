@@ -15,8 +15,10 @@ sys.path.insert(0, str(ROOT))
 from tumiclk.ngspice import run  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
-RTL = ["rtl/tumiclk_cosim.sv", "rtl/tumiclk_ctrl.sv", "rtl/freq_count.sv", "rtl/band_search.sv",
-       "rtl/track.sv"]
+# the wrapper goes first so that its timescale covers the rest
+WRAPPER = ROOT / "rtl/tumiclk_cosim.sv"
+RTL = [WRAPPER] + sorted(path for path in (ROOT / "rtl").glob("*.sv")
+                         if not path.name.endswith("_cosim.sv"))
 OUTPUTS = ([f"cen{i}" for i in range(14, -1, -1)] + [f"f{i}" for i in range(8, -1, -1)] + ["inj_en"]
            + [f"dly{i}" for i in range(4, -1, -1)] + ["lock", "lol"])
 STOP = 100e-9
@@ -25,7 +27,7 @@ STOP = 100e-9
 def compile_logic(folder, band, fine):
     command = ["iverilog", "-g2012", "-o", str(folder / "ctl.vvp"),
                "-P", f"tumiclk_cosim.OVR_BAND={band}", "-P", f"tumiclk_cosim.OVR_FINE={fine}",
-               "-s", "tumiclk_cosim"] + [str(ROOT / name) for name in RTL]
+               "-s", "tumiclk_cosim"] + [str(path) for path in RTL]
     subprocess.run(command, check=True)
 
 

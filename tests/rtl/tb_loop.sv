@@ -11,7 +11,6 @@ module tb_loop;
 
     logic        ref_ck = 1'b0;
     logic        rst_n = 1'b1;
-    logic [1:0]  nsel = 2'b00;
     logic        ovr_en = 1'b0;
     logic [3:0]  ovr_band = 4'd0;
     logic [8:0]  ovr_fine = 9'd0;
@@ -37,6 +36,16 @@ module tb_loop;
     logic [1:0]  ctrl_state;
     logic [3:0]  band;
     logic [10:0] count;
+    logic [1:0]  nsel;
+
+    // APB, for the division ratio
+    logic        pclk = 1'b0;
+    logic [2:0]  paddr = '0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [15:0] pwdata = '0;
+    logic [15:0] prdata;
 
     tumiclk_ctrl dut (
         .ref_ck    (ref_ck),
@@ -45,7 +54,7 @@ module tb_loop;
         .bb0       (bb0),
         .bb1       (bb1),
         .bb2       (bb2),
-        .nsel      (nsel),
+        .dec       (1'b0),
         .ovr_en    (ovr_en),
         .ovr_locked(ovr_locked),
         .ovr_hold  (ovr_hold),
@@ -53,17 +62,31 @@ module tb_loop;
         .ovr_fine  (ovr_fine),
         .ovr_frac  (ovr_frac),
         .ovr_dly   (ovr_dly),
+        .pclk      (pclk),
+        .presetn   (rst_n),
+        .paddr     (paddr),
+        .psel      (psel),
+        .penable   (penable),
+        .pwrite    (pwrite),
+        .pwdata    (pwdata),
+        .prdata    (prdata),
         .cen       (cen),
         .fine      (fine),
         .frac      (frac),
         .inj_en    (inj_en),
         .dly       (dly),
+        .nsel      (nsel),
+        .chop      (),
+        .up        (),
+        .dn        (),
         .lock      (lock),
         .lol       (lol),
         .err       (err),
         .lost      (lost),
         .cal_done  (cal_done),
         .cal_end   (cal_end),
+        .duty_done (),
+        .duty_err  (),
         .ctrl_state(ctrl_state),
         .band      (band),
         .count     (count)
@@ -82,6 +105,25 @@ module tb_loop;
     );
 
     always #1250 ref_ck = !ref_ck;
+    always #3650 pclk = !pclk;
+
+    task automatic apb_write(input logic [2:0] address, input logic [15:0] data);
+        @(posedge pclk);
+        #1;
+        psel = 1'b1;
+        penable = 1'b0;
+        pwrite = 1'b1;
+        paddr = address;
+        pwdata = data;
+        @(posedge pclk);
+        #1;
+        penable = 1'b1;
+        @(posedge pclk);
+        #1;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
 
     // monitors
     int  misreads = 0;
@@ -268,9 +310,9 @@ module tb_loop;
         `CHECK(lock && lol, "the loop relocks and lol stays set")
         `CHECK(ring_error() > -0.001 && ring_error() < 0.001, "relocked ring within 0.1% of 16 x ref")
 
-        // a new division ratio starts the search again
-        @(negedge ref_ck);
-        nsel = 2'b01;
+        // a new division ratio from CTRL (enable, nsel 1, duty_en) starts the search again
+        apb_write(3'd0, 16'h0023);
+        while (nsel != 2'b01) @(negedge ref_ck);
         repeat (3) @(negedge ref_ck);
         `CHECK(!inj_en && !lock && $countones(cen) == 0 && fine == 9'd256, "nsel change restarts the band search")
         wait_lock(8000, cycles);

@@ -1,6 +1,6 @@
-// Reset test: every output bit of tumiclk_ctrl and of the cosim wrapper is known after reset, and the
-// override starts drive their codes from time zero.
-// sources: rtl/tumiclk_cosim.sv core
+// Reset test: every output bit of tumiclk_ctrl and of both cosim wrappers is known after reset, and
+// the override starts drive their codes from time zero.
+// sources: rtl/tumiclk_cosim.sv rtl/tumiclk_duty_cosim.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
 
@@ -15,6 +15,16 @@ module tb_reset;
     always #1187.3 div_ck = !div_ck;
     always @(posedge ref_ck) bb <= #10 bb + 3'd3;
 
+    // a duty decision that keeps changing, and an APB master reading every address in turn
+    logic        dec = 1'b0;
+    logic        pclk = 1'b0;
+    logic [2:0]  paddr = '0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+
+    always @(posedge ref_ck) dec <= #30 bb[0] ^ bb[2];
+    always #1730 pclk = !pclk;
+
     // Outputs packed as {cen, fine, inj_en, dly, lock, lol, err} and status as {frac, cal_done,
     // cal_end, lost, ctrl_state, band, count}, for a search start, an acquisition start from override codes, a locked start and a
     // locked start with the code held.
@@ -27,6 +37,12 @@ module tb_reset;
     wire [23:0] status_locked;
     wire [23:0] status_held;
 
+    // the rest as {prdata, nsel, chop, up, dn, duty_done, duty_err}
+    wire [28:0] extra_search;
+    wire [28:0] extra_override;
+    wire [28:0] extra_locked;
+    wire [28:0] extra_held;
+
     tumiclk_ctrl search_start (
         .ref_ck    (ref_ck),
         .rst_n     (rst_n),
@@ -34,7 +50,21 @@ module tb_reset;
         .bb0       (bb[0]),
         .bb1       (bb[1]),
         .bb2       (bb[2]),
-        .nsel      (2'b10),
+        .dec       (dec),
+        .pclk      (pclk),
+        .presetn   (rst_n),
+        .paddr     (paddr),
+        .psel      (psel),
+        .penable   (penable),
+        .pwrite    (1'b0),
+        .pwdata    (16'hFFFF),
+        .prdata    (extra_search[28:13]),
+        .nsel      (extra_search[12:11]),
+        .chop      (extra_search[10]),
+        .up        (extra_search[9:6]),
+        .dn        (extra_search[5:2]),
+        .duty_done (extra_search[1]),
+        .duty_err  (extra_search[0]),
         .ovr_en    (1'b0),
         .ovr_locked(1'b1),
         .ovr_hold  (1'b1),
@@ -65,7 +95,21 @@ module tb_reset;
         .bb0       (bb[0]),
         .bb1       (bb[1]),
         .bb2       (bb[2]),
-        .nsel      (2'b10),
+        .dec       (dec),
+        .pclk      (pclk),
+        .presetn   (rst_n),
+        .paddr     (paddr),
+        .psel      (psel),
+        .penable   (penable),
+        .pwrite    (1'b0),
+        .pwdata    (16'hFFFF),
+        .prdata    (extra_override[28:13]),
+        .nsel      (extra_override[12:11]),
+        .chop      (extra_override[10]),
+        .up        (extra_override[9:6]),
+        .dn        (extra_override[5:2]),
+        .duty_done (extra_override[1]),
+        .duty_err  (extra_override[0]),
         .ovr_en    (1'b1),
         .ovr_locked(1'b0),
         .ovr_hold  (1'b0),
@@ -96,7 +140,21 @@ module tb_reset;
         .bb0       (bb[0]),
         .bb1       (bb[1]),
         .bb2       (bb[2]),
-        .nsel      (2'b10),
+        .dec       (dec),
+        .pclk      (pclk),
+        .presetn   (rst_n),
+        .paddr     (paddr),
+        .psel      (psel),
+        .penable   (penable),
+        .pwrite    (1'b0),
+        .pwdata    (16'hFFFF),
+        .prdata    (extra_locked[28:13]),
+        .nsel      (extra_locked[12:11]),
+        .chop      (extra_locked[10]),
+        .up        (extra_locked[9:6]),
+        .dn        (extra_locked[5:2]),
+        .duty_done (extra_locked[1]),
+        .duty_err  (extra_locked[0]),
         .ovr_en    (1'b1),
         .ovr_locked(1'b1),
         .ovr_hold  (1'b0),
@@ -127,7 +185,21 @@ module tb_reset;
         .bb0       (bb[0]),
         .bb1       (bb[1]),
         .bb2       (bb[2]),
-        .nsel      (2'b10),
+        .dec       (dec),
+        .pclk      (pclk),
+        .presetn   (rst_n),
+        .paddr     (paddr),
+        .psel      (psel),
+        .penable   (penable),
+        .pwrite    (1'b0),
+        .pwdata    (16'hFFFF),
+        .prdata    (extra_held[28:13]),
+        .nsel      (extra_held[12:11]),
+        .chop      (extra_held[10]),
+        .up        (extra_held[9:6]),
+        .dn        (extra_held[5:2]),
+        .duty_done (extra_held[1]),
+        .duty_err  (extra_held[0]),
         .ovr_en    (1'b1),
         .ovr_locked(1'b1),
         .ovr_hold  (1'b1),
@@ -166,11 +238,18 @@ module tb_reset;
         .dout(dout_locked)
     );
 
+    logic [10:0] duty_dout;
+
+    tumiclk_duty_cosim duty_wrapper (
+        .din ({ref_ck, 1'b1, dec}),
+        .dout(duty_dout)
+    );
+
     // every output bit of each start, flagged when unknown
-    wire [56:0]  all_search   = {out_search, status_search};
-    wire [56:0]  all_override = {out_override, status_override};
-    wire [113:0] all_locked   = {out_locked, status_locked, out_held, status_held};
-    wire [63:0]  all_wrapper  = {dout, dout_locked};
+    wire [85:0]  all_search   = {out_search, status_search, extra_search};
+    wire [85:0]  all_override = {out_override, status_override, extra_override};
+    wire [171:0] all_locked   = {out_locked, status_locked, extra_locked, out_held, status_held, extra_held};
+    wire [74:0]  all_wrapper  = {dout, dout_locked, duty_dout};
 
     int bad_search = 0;
     int bad_override = 0;
@@ -185,6 +264,30 @@ module tb_reset;
             bad_locked += $isunknown(all_locked);
             bad_wrapper += $isunknown(all_wrapper);
         end
+
+    // APB reads of every address, prdata taken at the end of the access phase
+    int reads = 0;
+    int bad_reads = 0;
+
+    always begin
+        @(posedge pclk);
+        #1;
+        psel = 1'b1;
+        penable = 1'b0;
+        @(posedge pclk);
+        #1;
+        penable = 1'b1;
+        @(posedge pclk);
+        if (running) begin
+            reads++;
+            bad_reads += $isunknown({extra_search[28:13], extra_override[28:13], extra_locked[28:13],
+                                     extra_held[28:13]});
+        end
+        #1;
+        psel = 1'b0;
+        penable = 1'b0;
+        paddr = paddr + 3'd1;
+    end
 
     // the locked start until the first bad count, and the held code over the same cycles
     int locked_cycles = 0;
@@ -214,6 +317,10 @@ module tb_reset;
         `CHECK(dout == {15'h01ff, 9'd300, 1'b1, 5'd16, 1'b0, 1'b0}, "wrapper: override codes from time zero")
         `CHECK(dout_locked == {15'h01ff, 9'd300, 1'b1, 5'd21, 1'b1, 1'b0},
                "wrapper: locked override codes, dly and lock from time zero")
+        `CHECK(duty_dout == 11'd0, "duty wrapper: chop, trim, done and range_err low from time zero")
+        `CHECK(extra_search == {16'h0000, 2'd2, 1'b0, 4'd0, 4'd0, 2'b00} && extra_override == extra_search &&
+               extra_locked == extra_search && extra_held == extra_search,
+               "every start: prdata 0, nsel 2 (divide by 16), chop low, duty trim 0 and not done in reset")
         #5000 rst_n = 1'b1;
         @(negedge ref_ck);
         `CHECK(out_locked == {15'h01ff, 9'd300, 1'b1, 5'd21, 3'b100} && status_locked[23:18] == {4'd5, 2'b10} && status_locked[14:11] == 4'd9,
@@ -229,7 +336,9 @@ module tb_reset;
         `CHECK(bad_search == 0, "search start: no unknown output bit over 4000 cycles")
         `CHECK(bad_override == 0, "override start: no unknown output bit over 4000 cycles")
         `CHECK(bad_locked == 0, "locked starts: no unknown output bit over 4000 cycles")
-        `CHECK(bad_wrapper == 0, "wrapper: no unknown output bit over 4000 cycles")
+        `CHECK(bad_wrapper == 0, "wrappers: no unknown output bit over 4000 cycles")
+        $display("%0d APB reads", reads);
+        `CHECK(reads > 900 && bad_reads == 0, "every start: APB reads of every address return known data")
 
         // The divider here runs 5% fast, so the first two-window count, 130 cycles after reset,
         // must take the locked start out of lock.

@@ -1,0 +1,273 @@
+// Calibration skip limit: align on scripted readings that never balance or never come, then
+// tumiclk_ctrl on the behavioural ring with latches that give no decision after lock.
+// sources: tests/rtl/ring_model.sv tests/rtl/duty_plant.sv core
+`timescale 1ps / 1fs
+`include "check.svh"
+
+module tb_ctrl_calibration;
+
+    localparam real F_BAND0 = 4.4e9;
+    localparam int  LIMIT = 64;
+
+    logic ref_ck = 1'b0;
+    logic rst_n = 1'b1;
+
+    always #1250 ref_ck = !ref_ck;
+
+    // align alone
+    logic              restart = 1'b0;
+    logic signed [1:0] decision = 2'sd0;
+    logic [4:0]        trim;
+    logic              skip;
+    logic              hold;
+    logic              done;
+    logic              at_end;
+
+    align unit (
+        .ref_ck    (ref_ck),
+        .rst_n     (rst_n),
+        .enable    (1'b1),
+        .restart   (restart),
+        .preset    (1'b0),
+        .preset_dly(5'd0),
+        .decision  (decision),
+        .dly       (trim),
+        .skip      (skip),
+        .hold      (hold),
+        .done      (done),
+        .at_end    (at_end)
+    );
+
+    // trim at each skip, taken before its reading moves it
+    int trims[$];
+
+    task automatic unit_restart();
+        @(negedge ref_ck);
+        restart = 1'b1;
+        @(negedge ref_ck);
+        restart = 1'b0;
+        trims.delete();
+    endtask
+
+    // One skip with the given decision held through it. Returns early once done.
+    task automatic unit_skip(input logic signed [1:0] value);
+        int waited;
+        decision = value;
+        waited = 0;
+        while (!skip && !done && waited < 200) begin
+            @(negedge ref_ck);
+            waited++;
+        end
+        if (skip) begin
+            trims.push_back(int'(trim));
+            while (hold)
+                @(negedge ref_ck);
+        end
+    endtask
+
+    // mean trim over the last 16 skips, rounded half up
+    function automatic int window_mean();
+        int total;
+        total = 0;
+        for (int i = trims.size() - 16; i < trims.size(); i++)
+            total += trims[i];
+        return (total + 8) / 16;
+    endfunction
+
+    // no skip over the next 500 cycles
+    task automatic quiet(output bit skipped);
+        skipped = 1'b0;
+        repeat (500) begin
+            @(negedge ref_ck);
+            skipped |= skip;
+        end
+    endtask
+
+    // tumiclk_ctrl on the ring, with the latches stuck at x1 = x2 = 1 while blank is set
+    logic        div_ck;
+    logic        bb0;
+    logic        bb1;
+    logic        bb2;
+    logic        dec;
+    logic [14:0] cen;
+    logic [8:0]  fine;
+    logic        inj_en;
+    logic [4:0]  dly;
+    logic        chop;
+    logic [3:0]  up;
+    logic [3:0]  dn;
+    logic        lock;
+    logic        lol;
+    logic        cal_done;
+    logic        cal_end;
+    logic        duty_done;
+    logic        duty_err;
+    bit          blank = 1'b0;
+
+    tumiclk_ctrl dut (
+        .ref_ck    (ref_ck),
+        .rst_n     (rst_n),
+        .div_ck    (div_ck),
+        .bb0       (blank ? 1'b1 : bb0),
+        .bb1       (blank ? 1'b1 : bb1),
+        .bb2       (blank ? 1'b1 : bb2),
+        .dec       (dec),
+        .ovr_en    (1'b0),
+        .ovr_locked(1'b0),
+        .ovr_hold  (1'b0),
+        .ovr_band  (4'd0),
+        .ovr_fine  (9'd0),
+        .ovr_frac  (4'd0),
+        .ovr_dly   (5'd0),
+        .pclk      (1'b0),
+        .presetn   (rst_n),
+        .paddr     (3'd0),
+        .psel      (1'b0),
+        .penable   (1'b0),
+        .pwrite    (1'b0),
+        .pwdata    (16'd0),
+        .prdata    (),
+        .cen       (cen),
+        .fine      (fine),
+        .frac      (),
+        .inj_en    (inj_en),
+        .dly       (dly),
+        .nsel      (),
+        .chop      (chop),
+        .up        (up),
+        .dn        (dn),
+        .lock      (lock),
+        .lol       (lol),
+        .err       (),
+        .lost      (),
+        .cal_done  (cal_done),
+        .cal_end   (cal_end),
+        .duty_done (duty_done),
+        .duty_err  (duty_err),
+        .ctrl_state(),
+        .band      (),
+        .count     ()
+    );
+
+    ring_model #(.F_BAND0(F_BAND0), .BETA(0.26)) ring (
+        .ref_ck(ref_ck),
+        .cen   (cen),
+        .fine  (fine),
+        .inj_en(inj_en),
+        .dly   (dly),
+        .div_ck(div_ck),
+        .bb0   (bb0),
+        .bb1   (bb1),
+        .bb2   (bb2)
+    );
+
+    duty_plant plant (
+        .ref_ck(ref_ck),
+        .chop  (chop),
+        .up    (up),
+        .dn    (dn),
+        .dec   (dec)
+    );
+
+    // skips and lock drops in the closed loop
+    int  loop_skips = 0;
+    int  lock_drops = 0;
+    bit  last_inj = 1'b0;
+    bit  watch = 1'b0;
+
+    always @(posedge ref_ck) begin
+        #2;
+        if (watch) begin
+            loop_skips += (last_inj && !inj_en);
+            lock_drops += !lock;
+        end
+        last_inj = inj_en;
+    end
+
+    initial begin
+        bit    skipped;
+        int    cycles;
+        int    want;
+        string name;
+
+        #1 rst_n = 1'b0;
+        #3000 rst_n = 1'b1;
+
+        // Nine readings in sixteen one way walk the trim down two codes every sixteen skips, and
+        // the last sixteen never balance.
+        unit_restart();
+        while (!done && trims.size() < 2 * LIMIT)
+            unit_skip((trims.size() % 16 < 14 && trims.size() % 2 == 1) ? -2'sd1 : 2'sd1);
+        @(negedge ref_ck);
+        want = window_mean();
+        $sformat(name, "unbalanced readings: stop after %0d skips (%0d) at trim %0d, the mean %0d of the last 16",
+                 trims.size(), LIMIT, trim, want);
+        `CHECK(done && at_end && trims.size() == LIMIT && int'(trim) == want, name)
+        quiet(skipped);
+        `CHECK(!skipped && done && int'(trim) == want, "unbalanced readings: no skip after the limit, trim kept")
+
+        // no reading at all: the trim stays where it was
+        unit_restart();
+        want = int'(trim);
+        while (!done && trims.size() < 2 * LIMIT)
+            unit_skip(2'sd0);
+        @(negedge ref_ck);
+        $sformat(name, "no readings: stop after %0d skips (%0d) with the trim kept at %0d (%0d)", trims.size(),
+                 LIMIT, want, trim);
+        `CHECK(done && at_end && trims.size() == LIMIT && int'(trim) == want, name)
+        quiet(skipped);
+        `CHECK(!skipped, "no readings: no skip after the limit")
+
+        // eight readings down, then none: too few for a mean, so the trim stays eight codes down
+        unit_restart();
+        want = int'(trim) - 8;
+        while (!done && trims.size() < 2 * LIMIT)
+            unit_skip((trims.size() < 8) ? 2'sd1 : 2'sd0);
+        @(negedge ref_ck);
+        $sformat(name, "eight readings, then none: stop after %0d skips (%0d) at trim %0d (%0d)", trims.size(),
+                 LIMIT, trim, want);
+        `CHECK(done && at_end && trims.size() == LIMIT && int'(trim) == want, name)
+
+        // a restart clears the count, and a balanced run ends as before
+        unit_restart();
+        `CHECK(!done && !at_end, "restart clears done and at_end after the limit")
+        while (!done && trims.size() < 2 * LIMIT)
+            unit_skip((trims.size() % 2 == 0) ? 2'sd1 : -2'sd1);
+        @(negedge ref_ck);
+        $sformat(name, "alternating readings after the limit: done after %0d skips without at_end", trims.size());
+        `CHECK(done && !at_end && trims.size() == 16, name)
+
+        // closed loop: the latches give no decision from lock on
+        plant.d0 = 50.6;
+        plant.offset = 2.0;
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+        cycles = 0;
+        while (!lock && cycles < 8000) begin
+            @(negedge ref_ck);
+            cycles++;
+        end
+        blank = 1'b1;
+        watch = 1'b1;
+        `CHECK(lock && !cal_done, "stuck latches: locked before the first skip")
+        cycles = 0;
+        while (!cal_done && cycles < 20000) begin
+            @(negedge ref_ck);
+            cycles++;
+        end
+        $sformat(name, "stuck latches: calibration stops after %0d skips (%0d), %.1f us, with cal_end and dly %0d (16)",
+                 loop_skips, LIMIT, cycles * 2.5e-3, dly);
+        `CHECK(cal_done && cal_end && loop_skips == LIMIT && dly == 5'd16, name)
+        repeat (600) @(negedge ref_ck);
+        watch = 1'b0;
+        $sformat(name, "stuck latches: lock held (%0d cycles without), injection on, no skip after the limit", lock_drops);
+        `CHECK(lock && !lol && inj_en && lock_drops == 0 && loop_skips == LIMIT, name)
+        `CHECK(duty_done && !duty_err && int'(up) - int'(dn) == -2, "stuck latches: the duty trim runs after the calibration")
+
+        $display("DONE");
+        $finish;
+    end
+
+endmodule
