@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases through it by hand and with the per-cycle loop equation. A second reading of the plan
-added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). Each row gives the failing case, its severity, what we did about it, and the
+added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). After the first closed
+loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms). Each row gives the failing case, its severity, what we did about it, and the
 run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
@@ -39,13 +40,15 @@ this release; every such part is on the pending list that CI prints.
      - Serious
      - Calibration of the samp_ck delay after lock, which reads the ring's own error over 8 skipped
        injections.
-     - Not built yet. The trim exists in pulsegen and is held at mid-scale.
+     - RTL calibration tests (align, and the whole logic on the behavioural ring). The residual row
+       waits for the model bench; until then the loop bench sets the trim from its phase-step run.
    * - R4
      - Stopping the duty trim where the chopped decisions agree leaves the comparator offset as a
        dead band of 2.0 to 2.6 %.
      - Serious
      - Find the flip code of each chop phase and settle midway.
-     - Not built yet (duty trim logic and duty bench).
+     - RTL tests of duty_trim with comparator offsets of +3, 0 and -3 codes, alone and inside
+       tumiclk_ctrl. The duty bench on transistors is not built yet.
    * - R5
      - In lock a 64-cycle window can read 63 or 65, and an override on one count breaks lock.
      - Serious
@@ -55,7 +58,8 @@ this release; every such part is on the pending list that CI prints.
      - The bang-bang limit cycle at the slow corner swings 3 to 5 codes, 7 to 12 ps peak to peak.
      - Serious
      - Four fractional bits and a first-order sigma-delta on the fine LSB after lock.
-     - Not built yet. The typical loop row (``lock_typ``) runs without it.
+     - RTL sigma-delta tests, and the loop bench, which now starts in the locked mode at every
+       corner (see E1).
    * - R7
      - The CPU budget assumed 3 to 6.5 ps steps, where ASAP7 needs 1 ps or less.
      - Serious
@@ -87,7 +91,8 @@ this release; every such part is on the pending list that CI prints.
      - A stopped reference left lock asserted, because all logic ran on ref_ck.
      - Minor
      - A watchdog in the div_ck domain, and an APB clock of its own.
-     - Not built yet.
+     - RTL tests of the watchdog and of a stopped reference in lock through the whole logic (see
+       E5).
    * - m5
      - A band hop in lock re-centres only to the counter's 0.8 %, far outside the injection's hold.
      - Minor
@@ -106,8 +111,9 @@ this release; every such part is on the pending list that CI prints.
        equal buffers, so the bank is wrong by about 8 % while f8 lags, a 4 ps kick each reference.
      - Serious
      - Each fine bit's driver is sized to its load so that all bits switch within about 2 ps.
-     - Not built yet (the sigma-delta). The dithering run at the slow corner is on the pending
-       list.
+     - finedrv: 0.54 / 0.49 ps at slow on a 255 to 256 carry and back (finebits development bench,
+       schematic). ``make dither`` runs the loop at slow dithering across 255 and 256 against the
+       code held (doc/dither.rst).
    * - D1
      - Found when the C1 fix was reviewed in turn: a ring slipping at 0.21 to 0.67 % fast can slip
        in step with the code's dither, so the decimated sums alternate and the code never moves,
@@ -125,3 +131,48 @@ this release; every such part is on the pending list that CI prints.
      - Minor
      - The lock rule keeps a span of at most 4 codes (+-2).
      - RTL lock tests.
+   * - E1
+     - The whole-code limit cycle of the first loop swung 7.7 ps peak to peak at typ and 9.7 ps at
+       fast over about 26 reference cycles, and the 8-cycle window fell on part of it.
+     - Serious
+     - The loop run starts in the locked mode (fractional bits and sigma-delta on) and the lock and
+       spur figures read its last 16 reference cycles.
+     - Loop bench at every corner (``loop.lock_error_ps``, ``loop.spur_dbc``).
+   * - E2
+     - With tracking paused during calibration a trim step never moves the edge, so the skip reading
+       never changes sign and the trim runs to an end.
+     - Serious
+     - Tracking runs between skips, the code is held only for the skipped cycles, and every trim
+       step is followed by 64 cycles of settling.
+     - RTL calibration tests from s0 = +2 ps and -2 ps and with the neutral point at either trim end,
+       each ending within one trim step.
+   * - E3
+     - No transistor run reached the locked state: lock cannot rise before cycle 193 and the run
+       lasted 40 cycles.
+     - Serious
+     - The override presets the locked state (fractional mode, a fraction, the trim), and the
+       dither run at slow is a make target.
+     - Loop bench at every corner, and ``make dither``.
+   * - E4
+     - The loop bench took 31 to 36 CPU-minutes a corner and the planned benches did not fit a
+       30-minute CI.
+     - Serious
+     - Start in lock, stop after settling plus 16 cycles, find the start code on a ring-only deck.
+     - Every bench prints its CPU time; the README records them and CI's time.
+   * - E5
+     - The watchdog fired in the div_ck domain, but lock was held in registers clocked by the
+       stopped reference.
+     - Serious
+     - The watchdog flag gates the lock output directly and is synchronised into pclk, where it
+       sets the sticky loss of lock.
+     - RTL test of a stopped reference in lock through tumiclk_ctrl, with no ref_ck edge.
+   * - e6
+     - The loop wrapper's port came to 33 bits.
+     - Minor
+     - The wrapper carries cen, fine, inj_en, dly, lock and lol; err stays inside.
+     - Reset test of the wrapper and Verilator lint of both wrappers.
+   * - e7
+     - No bench measured the trim step at each corner.
+     - Minor
+     - The phase-step run measures the sampling offset at two trim codes or more.
+     - Loop bench at every corner (``loop.trim_step_ps``).

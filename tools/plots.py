@@ -9,15 +9,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
-from tumiclk import measure  # noqa: E402
-from tumiclk.waveform import crossings, read_wrdata  # noqa: E402
-
-N = 16
+from loop import read_table  # noqa: E402
 
 
 def tuning(ring_folder, out):
@@ -37,16 +34,24 @@ def tuning(ring_folder, out):
     figure.savefig(out / "tuning.png")
 
 
-def lock(loop_folder, out, vdd=0.7):
-    data = read_wrdata(Path(loop_folder) / "loop/probes.txt", ["ref_in", "clk_out", "xtop.x0", "i"])
-    ref = crossings(data["t"], data["ref_in"], vdd / 2, "rise")
-    edges = crossings(data["t"], data["clk_out"], vdd / 2, "rise")
-    times, errors = measure.phase_error(edges, ref, N)
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
-    axis.plot((times - ref[0]) * 1e9, (errors - np.mean(errors[-8 * N:])) * 1e12, lw=0.8)
+def lock(loop_folder, out):
+    folder = Path(loop_folder)
+    table = read_table(folder / "loop/cycles.txt")
+    time = (table["time"] - table["time"][0]) * 1e9
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    axis.plot(time, table["phase"] * 1e12, "o-", ms=3, lw=0.8, color="C0")
+    axis.axhline(0, color="0.6", lw=0.6)
     axis.set_xlabel("time after the first reference edge (ns)")
-    axis.set_ylabel("output phase error (ps)")
-    axis.set_title("Transistor loop from a 20 ps error, typ, schematic")
+    axis.set_ylabel("x0 phase before each pulse (ps)", color="C0")
+    fine = axis.twinx()
+    fine.step(time, table["fine"], where="post", color="C1", lw=0.8)
+    fine.set_ylabel("fine code from the logic", color="C1")
+    fine.yaxis.get_major_locator().set_params(integer=True)
+    try:
+        name = folder.resolve().relative_to(ROOT)
+    except ValueError:
+        name = folder
+    axis.set_title(f"Locked transistor loop from a {table['phase'][0] * 1e12:.0f} ps phase error\n{name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "lock.png")
 

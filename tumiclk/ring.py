@@ -69,14 +69,23 @@ def pwl(levels, spans, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
+def windows(count, settle, length, start=START):
+    """(begin, end, settle) of count equal segments, settle seconds into each one."""
+    return [(0.0 if index == 0 else start + index * length, start + (index + 1) * length,
+             start + index * length + settle) for index in range(count)]
+
+
 def deck(settings, header, cells, load_ff=LOAD_FF, source_ohms=SOURCE_OHMS, step=STEP,
-         supply=False):
+         supply=False, loads=None, spans=None, reltol=RELTOL):
     """A ring deck stepping through settings, a list of (band, code), one segment each.
 
     Control lines switch with 10 ps edges through source_ohms. load_ff goes on every node
-    for the latch, injection, divider and buffer inputs the loop adds.
+    for the latch, injection, divider and buffer inputs the loop adds, unless loads gives
+    those stages' own netlist lines. spans overrides the segment plan.
     """
-    spans = plan(settings)
+    spans = plan(settings) if spans is None else spans
+    if len(spans) != len(settings):
+        raise ValueError(f"{len(settings)} settings for {len(spans)} segments")
     stop = spans[-1][1]
     levels = np.array([control_levels(band, code) for band, code in settings])
     ports = ENABLES + BITS
@@ -94,11 +103,9 @@ def deck(settings, header, cells, load_ff=LOAD_FF, source_ohms=SOURCE_OHMS, step
         "Vss vss 0 0",
         *sources,
         f"Xring x0 x1 x2 {' '.join(ports)} vdd vss ring",
-        f"Cload0 x0 vss {load_ff}f",
-        f"Cload1 x1 vss {load_ff}f",
-        f"Cload2 x2 vss {load_ff}f",
+        *([f"Cload{k} x{k} vss {load_ff}f" for k in range(3)] if loads is None else [loads]),
         ".ic v(x0)=0 v(x1)={vdd} v(x2)={vdd/2}",
-        f".option method=trap reltol={RELTOL}",
+        f".option method=trap reltol={reltol}",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
         ".control",
         "run",
