@@ -67,12 +67,45 @@ after lock, which is not built yet, is the general fix.
 
 Trap integration stalling at the slow corner
 -------------------------------------------
-The loop at slow stopped 22.4 ns into the run with "timestep too small", at the falling edge of the
-reference, three times in a row: first on the chop tie-off's branch, then, with every tie-off
-behind 1 kOhm, on a bridge output's branch, and again with the reference placed 15 ps earlier.
-Typ and fast ran through. We have not found the node that starts it. The loop run at the slow
-process now uses gear integration and prints ``gear = 1``; it finished and locked (3.6 ps,
--45.4 dBc, loop bench, slow, schematic, gear).
+The first loop at slow stopped 22.4 ns into the run with "timestep too small", at the falling edge
+of the reference, three times in a row: first on the chop tie-off's branch, then, with every
+tie-off behind 1 kOhm, on a bridge output's branch, and again with the reference placed 15 ps
+earlier. That loop then ran the slow process with gear integration. The locked-mode deck stalled
+the same way, and three more attempts found the cause:
+
+1. Trap, 0.78 ps, reltol 1e-4: stopped at 27.399 ns on ``adac#branch_1_0``, the branch current of
+   the first output of the logic's output bridge (cen14_d), on a breakpoint at the start of the
+   reference source's falling edge.
+2. ``set xtrtol=7``, which lifts the trtol of 1 that ngspice forces with XSPICE devices present:
+   stopped earlier, at 24.899 ns, on the same branch and again on a reference breakpoint.
+3. 100 Ohm between every output bridge and the gate it drives: all 28 cycles ran with trap.
+
+The bridge is an ideal voltage source, and straight onto a gate its branch current fails the
+convergence test at the tiny step after a breakpoint. Every output bridge now drives its kit buffer
+through 100 Ohm, which stands for the logic's own driver, and every corner runs trap (loop bench,
+``gear = 0`` at typ, slow and fast).
+
+Start phase missed
+------------------
+The first locked-mode run at typ started 31.95 ps from the neutral point instead of 20 ps, and a
+test run at slow 46 ps, where the pulse hardly corrects, so it settled only at cycle 15 of 28. The
+x0 trajectory had been taken from the phase-step deck, which leaves the same initial condition
+differently from the top level. A 1.3 ns free-running run of the top level itself now places the
+reference, and every corner starts at 20.00 ps.
+
+samp_ck late after a trim change
+--------------------------------
+The first samp_ck edge after dly bits switch on is late by up to 7.5 ps (in one sequence code 24
+read 83.4 ps and code 26 read 79.8 ps), while the trim nets recharge. The phase-step run therefore
+measures the decay at one code and reads a second code only in the second cycle after it is set.
+Calibration waits 64 cycles after every trim step, which covers it.
+
+Ring frequency and the time step
+--------------------------------
+The simulated ring frequency moves by 0.005 % for 0.22 ps of maximum step, which is a sixth of a
+fine step. Every deck of the loop bench, start code included, now uses the same 1 ps step, so the
+start code holds on the top level (ring-only deck 6.399896 GHz against 6.400160 GHz free-running on
+the top level at band 8, code 179, typ, 0.0041 %).
 
 Time stamps repeated in wrdata files
 ------------------------------------
