@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit plots loop ring falling-edge test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring falling-edge dither test test-python test-rtl signoff clean
 
 all: loop
 
@@ -31,6 +31,13 @@ ring: $(VENV)/ready build/kit/ready
 # the loop started half a period away, at the falling-edge lock point
 falling-edge: $(VENV)/ready build/kit/ready
 	LOOP_START=falling signoff sim signoff/tumiclk.toml loop --corner $(CORNER)
+
+# the locked loop at slow with the fine code dithered across 255 and 256, beside the code held.
+# signoff sim runs only the benches of a configuration, so we write one into build/ that
+# includes ours and adds this bench.
+dither: $(VENV)/ready build/kit/ready
+	$(PY) bench/dither.py --config build/dither/dither.toml
+	signoff sim build/dither/dither.toml dither --corner slow --out build/dither/run
 
 test: test-python test-rtl
 

@@ -1,0 +1,185 @@
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tumiclk.waveform import MeasurementError
+
+spec = importlib.util.spec_from_file_location("dither_bench", Path(__file__).resolve().parent.parent / "bench/dither.py")
+dither = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dither)
+
+PS = 1e-12
+N = 16
+T_REF = 2.45e-9
+T_OUT = T_REF / N
+
+
+def one_pole(cycles, beta, drift_high, drift_low, codes, start=3 * PS):
+    """Phase error before each pulse, e[k+1] = (1 - beta) e[k] + drift of cycle k's code."""
+    errors = [start]
+    for code in codes[:cycles - 1]:
+        errors.append((1 - beta) * errors[-1] + (drift_high if code == dither.HIGH else drift_low))
+    return np.array(errors)
+
+
+# alternation
+
+def test_alternation_recovers_the_step_under_a_trend():
+    k = np.arange(16)
+    labels = k % 2 == 1
+    phase = 2 * PS - 0.3 * PS * k + 0.01 * PS * k ** 2 + np.where(labels, 0.4 * PS, 0.0)
+    assert dither.alternation(phase, labels) == pytest.approx(0.4 * PS, rel=1e-6)
+    assert dither.alternation(phase, ~labels) == pytest.approx(-0.4 * PS, rel=1e-6)
+
+
+def test_alternation_sees_no_step_in_a_smooth_phase():
+    # the last of a settling at 0.8 a cycle, from 1 ps
+    k = np.arange(16)
+    phase = 1 * PS * 0.8 ** k
+    assert abs(dither.alternation(phase, k % 2 == 1)) < 0.02 * PS
+
+
+def test_alternation_needs_both_kinds_and_finite_values():
+    phase = np.zeros(16)
+    with pytest.raises(MeasurementError):
+        dither.alternation(phase, np.ones(16, dtype=bool))
+    with pytest.raises(MeasurementError):
+        dither.alternation(phase[:4], np.arange(4) % 2 == 1)
+    phase[3] = np.nan
+    with pytest.raises(MeasurementError):
+        dither.alternation(phase, np.arange(16) % 2 == 1)
+
+
+# ripple and kick
+
+def test_expected_ripple_matches_the_one_pole_loop():
+    beta, f_low, f_high = 0.27, 6.399e9, 6.401e9
+    step = (f_high - f_low) / 6.4e9
+    codes = [dither.LOW, dither.HIGH] * 20
+    errors = one_pole(40, beta, -step * T_REF / 2, step * T_REF / 2, codes)
+    before = np.array(codes[:39])
+    measured = dither.alternation(errors[-16:], before[-16:] == dither.HIGH)
+    expected = dither.expected_ripple(f_low, f_high, T_REF, beta)
+    # the faster code, HIGH, leaves the edge earlier, by 0.44 ps here
+    assert expected == pytest.approx(-step * T_REF / (2 - beta))
+    assert expected == pytest.approx(-0.443 * PS, rel=1e-2)
+    assert measured == pytest.approx(expected, rel=1e-3)
+    assert dither.carry_kick(measured, expected, beta) == pytest.approx(0, abs=1e-3 * PS)
+
+
+def test_carry_kick_recovers_a_planted_kick_with_its_sign():
+    beta, f_low, f_high = 0.27, 6.399e9, 6.401e9
+    step = (f_high - f_low) / 6.4e9
+    codes = [dither.LOW, dither.HIGH] * 20
+    before = np.array(codes[:39])
+    expected = dither.expected_ripple(f_low, f_high, T_REF, beta)
+    for kick in (4 * PS, -1 * PS):
+        # a late f8 leaves the bank heavy just after stepping up, so the HIGH cycle starts slow
+        errors = one_pole(40, beta, -step * T_REF / 2 + kick, step * T_REF / 2 - kick, codes)
+        measured = dither.alternation(errors[-16:], before[-16:] == dither.HIGH)
+        assert dither.carry_kick(measured, expected, beta) == pytest.approx(kick, rel=1e-3)
+
+
+# half-rate spur
+
+def reference(cycles):
+    return 0.2e-9 + T_REF * np.arange(cycles + 1)
+
+
+def output(ref, error):
+    """One edge per slot, displaced by error(edge index)."""
+    index = np.arange(N * ref.size)
+    cycle, slot = np.divmod(index, N)
+    return ref[cycle] + slot * T_REF / N + 0.3 * T_OUT + error(index)
+
+
+def test_half_rate_spur_of_a_known_tone():
+    ref = reference(24)
+    for amplitude in (0.5 * PS, 1.0 * PS):
+        edges = output(ref, lambda m: amplitude * np.cos(2 * np.pi * m / (2 * N) + 0.4))
+        worst, levels = dither.half_rate_spur(edges, ref, N)
+        assert worst == pytest.approx(20 * np.log10(np.pi * amplitude / T_OUT), abs=0.1)
+        assert levels.size == N // 2
+        assert levels[0] == worst
+
+
+def test_half_rate_spur_ignores_reference_rate_patterns_and_drift():
+    ref = reference(24)
+    sawtooth = output(ref, lambda m: 0.2 * PS * (m % N))
+    assert dither.half_rate_spur(sawtooth, ref, N)[0] < -90
+    drift = output(ref, lambda m: 3 * PS * m / (N * 24))
+    assert dither.half_rate_spur(drift, ref, N)[0] < -90
+
+
+def test_half_rate_spur_rejects_odd_folds_and_short_records():
+    ref = reference(24)
+    edges = output(ref, lambda m: 0 * m)
+    with pytest.raises(MeasurementError):
+        dither.half_rate_spur(edges, ref, N, last_cycles=15)
+    with pytest.raises(MeasurementError):
+        dither.half_rate_spur(edges, ref[:10], N)
+
+
+# band and reference
+
+def test_candidate_bands_are_the_nearest_predicted():
+    probes = {(2, 256): 4.0e9, (13, 256): 4.0e9 * 1.05 ** 11}
+    # 6.4 GHz is 4 GHz times 1.05^9.63
+    assert dither.candidate_bands(probes) == [11, 12]
+    with pytest.raises(MeasurementError):
+        dither.candidate_bands({(2, 256): 5e9, (13, 256): 4e9})
+
+
+def test_carry_band_takes_the_mean_of_the_two_codes():
+    table = {(11, 255): 6.298e9, (11, 256): 6.30e9, (12, 255): 6.618e9, (12, 256): 6.62e9}
+    band, f_ref = dither.carry_band(table)
+    assert band == 11
+    assert f_ref == pytest.approx(6.299e9 / 16)
+
+
+def test_carry_band_rejects_missing_swapped_and_distant_codes():
+    with pytest.raises(MeasurementError):
+        dither.carry_band({(11, 255): 6.30e9})
+    with pytest.raises(MeasurementError):
+        dither.carry_band({(11, 255): 6.31e9, (11, 256): 6.30e9})
+    with pytest.raises(MeasurementError):
+        dither.carry_band({(11, 255): 6.998e9, (11, 256): 7.00e9})
+
+
+def test_reference_period_is_restored():
+    saved = dither.phase_step.T_REF
+    with dither.reference_period(2.45e-9):
+        assert dither.phase_step.T_REF == 2.45e-9
+    assert dither.phase_step.T_REF == saved
+
+
+# tables and configuration
+
+def test_tail_rows_pair_each_pulse_with_the_code_before_it():
+    table = [(k, k * T_REF, k * PS, 255 + k % 2, 1) for k in range(20)]
+    phase, before = dither.tail_rows(table)
+    assert phase[0] == pytest.approx(4 * PS)
+    assert before[0] == 255 + 3 % 2
+    assert list(before[:3]) == [256, 255, 256]
+    with pytest.raises(MeasurementError):
+        dither.tail_rows(table[:16])
+
+
+def test_ripple_table(tmp_path):
+    table = [(0, 1e-9, 20 * PS, 255, 1), (1, 3.45e-9, 14.5 * PS, 256, 1)]
+    dither.write_ripple(tmp_path / "ripple.txt", table)
+    assert (tmp_path / "ripple.txt").read_text().splitlines() == [
+        "cycle phase_ps fine fine_before", "0 20.000 255 -1", "1 14.500 256 255"]
+
+
+def test_wrapper_config_carries_the_loop_cells(tmp_path):
+    dither.wrapper_config(tmp_path / "dither.toml")
+    config = tomllib.loads((tmp_path / "dither.toml").read_text())
+    loop_config = tomllib.loads((dither.ROOT / "signoff/tumiclk.toml").read_text())
+    cells = next(entry for entry in loop_config["bench"] if entry["name"] == "loop")["cell"]
+    assert config["include"] == "signoff/tumiclk.toml"
+    assert config["bench"][0]["name"] == "dither"
+    assert config["bench"][0]["cell"] == cells

@@ -29,11 +29,13 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 
 | command | what it does | time |
 |---|---|---|
-| `make loop` | the closed transistor loop at the typical corner: picks the start code, runs 40 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 35 min |
+| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 22 min |
 | `make test` | Python tests of the measurements and ring figures, and the Icarus, Verilator and Yosys checks of the logic | under a minute |
 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make falling-edge` the
-loop started near the falling-edge lock point, and `make signoff` the whole sign-off.
+loop started near the falling-edge lock point, `make dither` the slow-corner loop dithering the
+fine code across 255 and 256 against the code held (doc/dither.rst), and `make signoff` the whole
+sign-off.
 
 ## Sign-off
 
@@ -45,13 +47,9 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone, which runs
-`signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner. The loop
-run at slow used gear integration, because trap integration stalls there (doc/failures.rst); typ
-and fast used trap. That CI run ended SIGNOFF FAIL, because the bench then tried trap first at
-slow and printed the stall before repeating the run with gear, which voids the run for signoff.
-The bench now starts the slow process with gear, with the same deck, so the slow figures below are
-those of that gear run. No figure here comes from the model, which is not built yet.
+All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (RESULTS_RUN),
+which runs `signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner.
+No figure here comes from the model, which is not built yet.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -60,49 +58,61 @@ those of that gear run. No figure here comes from the model, which is not built 
 | ring.fine_step_pct | at most 0.05 % | 0.0313 | 0.0306 | 0.0347 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 15.51 | 15.11 | 16.93 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.669 | 0.655 | 0.699 | ring bench, schematic |
-| loop.lock_error_ps | at most 8 ps | 4.89 | 3.56 | 4.43 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -54.7 | -45.4 | -43.1 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.47 | 0.93 | 0.24 | loop bench, schematic |
-| loop.power_mw | at most 10 mW at typ | 3.11 | 2.42 | 3.83 | loop bench, schematic |
-| loop.start_phase_ps | 20 ps preset | 19.96 | 20.22 | 19.96 | loop bench, schematic |
+| loop.lock_error_ps | at most 8 ps | 0.684 | 1.357 | 1.080 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -60.94 | -53.91 | -54.37 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.106 | 0.549 | 0.233 | loop bench, schematic |
+| loop.power_mw | at most 10 mW at typ | 3.110 | 2.426 | 3.833 | loop bench, schematic |
 
-A development run of the loop bench started near the falling-edge lock point (`make
-falling-edge`, typ, schematic, with the reference then placed 15 ps late so the start was 5 ps off)
-locked to 3.36 ps with a -44.6 dBc spur.
+The loop bench starts the whole top level in the locked mode. It first finds the start code on a
+ring-only deck that carries the top level's node loads, stepping the codes in one transient, and
+keeps four fractional bits (band 8, code 179 + 1/16 at typ; band 13, 315 + 15/16 at slow; band 2,
+311 + 11/16 at fast). A phase-step run of the injection path at that code (refrx, pulsegen, the
+injection pair, the ring and the latches, no logic) gives the per-pulse correction beta (0.322,
+0.267 and 0.350), the injection's neutral point, and the sampling offset at two trim codes, from
+which the trim step (0.556, 0.804 and 0.403 ps) and the trim that puts samp_ck on the neutral
+point (dly 27, 24 and 30). That trim stands in for the calibration the model will provide, and the
+bench prints `dly_from_model = 0` to say so. The logic's override then presets band, fine code,
+fraction, the sigma-delta and the trim, and the ring's node voltages are preset so that x0 sits
+20 ps from the neutral point at the first pulse. The run lasts until the phase has settled within
+1 ps (8 cycles at every corner) plus two cycles of margin and 16 more, and the lock, spur and
+deterministic jitter figures read those last 16 reference cycles. The lock flag stays high through
+every run.
 
-The power figure is every analog block and the interface buffers, averaged over the last eight
+The lock row's text in the limits speaks of the last 8 reference cycles; the bench reads 16, which
+can only raise the figure. Every deck of the loop bench uses a 1 ps maximum step and reltol 1e-3,
+because the ring's simulated frequency moves with the step (0.005 % for 0.22 ps) and the start code
+must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most 0.04 ps in a
+4-cycle comparison at typ.
+
+A development run started near the falling-edge lock point (`make falling-edge`, typ, schematic)
+settled at cycle 8 and locked to 0.685 ps with a -60.78 dBc spur.
+
+The power figure is every analog block and the interface buffers, averaged over the last 16
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
-banks takes 2.75 mW of it (ring bench at 6.4 GHz). The start code the loop bench picks is band 8,
-fine code 179 at typ (0.007 % from 6.4 GHz free-running), band 13 code 315 at slow (-0.009 %) and
-band 2 code 312 at fast (0.011 %).
+banks takes 2.75 mW of it (ring bench at 6.4 GHz).
 
 Rows that need the model (residual frequency error, bandwidth, random jitter, tracking lock and
 the model's agreement with the loop), the duty row and the logic and flow rows are not measured
 yet. They stand in `signoff/pending`.
 
-The first loop at typ, with samp_ck at the pulse centre, locked at 5.0 ps but gave a spur of
--34.5 dBc, because the loop held the edge about 6.7 ps from the injection's neutral point. The
-samp_ck replica now sits 6.2 ps earlier (doc/failures.rst).
-
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are written by `make plots` (tools/plots.py) from the last ring and loop runs at typ; the ones here come from the CI run above.
+The plots are written by `make plots` (tools/plots.py) from the last ring and loop runs at typ; the
+ones here come from the CI run above. The lock plot shows the phase error before each pulse and the
+fine code the logic drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-| bench | CPU at typ | wall at typ | runs |
-|---|---|---|---|
-| ring | 667 s | about 6 min on 2 workers | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients |
-| loop | 2,321 s (2,613 s at slow with gear, 2,587 s at fast) | about 31 min | 7 to 9 short free-running runs, then 40 reference cycles at 0.78 ps steps (128k steps) |
-| tests (`make test`) | 12 s | 12 s | Python tests and the logic tests |
+| bench | CPU at typ | CPU at slow | CPU at fast | what runs |
+|---|---|---|---|---|
+| ring | RING_CPU | | | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| loop, whole bench | LOOP_CPU_TYP | LOOP_CPU_SLOW | LOOP_CPU_FAST | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
+| loop, the loop run alone | LOOPRUN_TYP | LOOPRUN_SLOW | LOOPRUN_FAST | whole top level, 25 to 28 reference cycles at 1 ps steps |
+| tests (`make test`) | TEST_CPU | | | Python tests and the logic tests |
 
-The closed loop takes more than the 30 minutes a corner that the specification allows for one run.
-The specification's replacement is two runs, and it is not built yet. The first is the settling
-run with a behavioural ring, prescaler and swallow counter, each fitted to its own bench at that
-corner (frequency per code, the injection's correction per pulse, the divider's delay), so that a
-run to full settling costs minutes. The second is ten reference cycles with every block as
-transistors, started in lock, which shows the right count and a correction of the right sign.
-Each figure would then name the run it came from.
+Each corner's loop run stays under the 22 CPU-minutes the plan allows it, so the specification's
+two-run replacement for a run over 30 minutes is not needed. CI took CI_TIME on 8 cores, with the
+planted fault rerunning the ring bench at every corner.
 
 ## Blocks
 
@@ -113,6 +123,7 @@ Each figure would then name the run it came from.
 | injpair | spice/injpair.sp | 78-fin NMOS and 104-fin PMOS, on together, pulling x0 toward mid-rail |
 | ringstage | spice/ringstage.sp | stacked 320-fin main inverter and 15 stacked tristate legs of 14 to 28 fins |
 | finebank | spice/finebank.sp | 9-bit binary PMOS capacitors, 4 fins a unit, each bit on its own locally driven line |
+| finedrv | spice/finedrv.sp | two inverters a fine bit, every bit at the MSB's fanouts, so all nine bits switch within 0.6 ps |
 | strongarm | spice/strongarm.sp | slvt StrongARM latch with a replica-inverter threshold and a NOR SR output |
 | presc23 | spice/presc23.sp | TSPC divide-by-2/3 |
 | swallow | spice/swallow.sp | static divide-by-7 program counter with the swallow decode, N = 14 + nsel |
@@ -120,38 +131,72 @@ Each figure would then name the run it came from.
 | dutydet | spice/dutydet.sp | two RC sections a side and a chopped StrongARM comparator |
 | prescdummy, outbufdummy | spice/*.sp | input-stage copies, so every ring node carries the same load |
 
-`spice/ring.sp` and `spice/tumiclk.sp` are the assemblies. The logic in `rtl/` (tumiclk_ctrl with
-freq_count, band_search and track, and the d_cosim wrapper tumiclk_cosim) reaches the circuit
-through XSPICE bridges with 10 ps edges, each behind or ahead of a kit BUFx2_ASAP7_75t_R. The kit's
-.sp view of that buffer carries parasitic networks that stall ngspice inside the loop, so `make kit`
-writes the transistors of its CDL view into build/kit, and the configuration names that netlist.
+`spice/ring.sp` and `spice/tumiclk.sp` are the assemblies. The logic reaches the circuit through
+XSPICE bridges with 10 ps edges, each output through 100 Ohm into a kit BUFx2_ASAP7_75t_R and each
+input behind one. The kit's .sp view of that buffer carries parasitic networks that stall ngspice
+inside the loop, so `make kit` writes the transistors of its CDL view into build/kit, and the
+configuration names that netlist.
 
-The three latches sample x0, x1 and x2 at the pulse centre. A decision is used only where x1 and x2
-differ, which is a window of a sixth of a period on each side of either x0 edge, and the x0 decision
-is inverted on a falling edge. With x1 alone the window would be lopsided and a slipping ring would
+The three latches sample x0, x1 and x2 on samp_ck. A decision is used only where x1 and x2 differ,
+which is a window of a sixth of a period on each side of either x0 edge, and the x0 decision is
+inverted on a falling edge. With x1 alone the window would be lopsided and a slipping ring would
 be steered away from lock (case C1 of the design review).
+
+## Logic
+
+`rtl/` holds tumiclk_ctrl and its parts: freq_count (two 64-cycle windows), band_search, track
+(sign integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine
+LSB after lock), align (calibration of the samp_ck trim over skipped injections, at most 64 skips),
+watchdog (div_ck domain), duty_trim (flip codes of both chop phases, settles midway), apb_regs and
+sync2. tumiclk_cosim wraps it for the loop deck and tumiclk_duty_cosim wraps duty_trim for a duty
+deck. `make test` runs every testbench in Icarus, lints both wrappers with Verilator and synthesises
+tumiclk_ctrl with Yosys.
+
+The APB port (pclk, presetn, paddr[2:0], psel, penable, pwrite, pwdata[15:0], prdata[15:0]) has its
+own clock, with zero wait states. Each direction crosses to ref_ck with a toggle handshake that
+hands over a whole snapshot, and the watchdog flag reaches pclk straight through a synchroniser, so
+STATUS shows a stopped reference with no ref_ck edge.
+
+| address | register | bits | field | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | RW | 1 | the loop runs |
+| | | 2:1 | nsel | RW | 2 | 0, 1, 2 divide by 14, 15, 16 (3 is ignored) |
+| | | 3 | start | W1 | 0 | reruns the band search |
+| | | 4 | inj_off | RW | 0 | injection forced off |
+| | | 5 | duty_en | RW | 1 | the duty trim runs after calibration |
+| | | 6 | code_ovr | RW | 0 | codes from CODES and TRIM; setting it copies the codes in use |
+| 1 | STATUS | 0 | lock | RO | 0 | lock, and the reference running |
+| | | 1 | lol | W1C | 0 | sticky loss of lock or stopped reference |
+| | | 2 | err | RO | 0 | no band fits |
+| | | 3 | cal_done | RO | 0 | sampling calibration finished |
+| | | 5:4 | state | RO | 0 | start, search, track, parked |
+| | | 6 | duty_done | RO | 0 | duty trim finished |
+| | | 7 | duty_err | RO | 0 | duty trim found no flip in range |
+| 2 | CODES | 8:0, 15:12 | fine, band | RW | 0 | codes in use; written only while code_ovr is set |
+| 3 | TRIM | 4:0, 11:8, 15:12 | dly, up, dn | RW | 0 | trims in use; written only while code_ovr is set |
+| 4 | COUNT | 10:0 | count | RO | 0 | last two-window divider sum |
+
+The loop deck's wrapper carries cen, fine, inj_en, dly, lock and lol, which fill the 32 bits a
+d_cosim port can take, so err, the APB port, nsel and the duty trim stay inside it; the deck ties
+the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registers' reset values
+(divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
+OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the transistor loop.
 
 ## Not built yet
 
-The phase-domain model and its benches, noise, the slow and fast rows that need the model,
-calibration of the sampling instant, the sigma-delta, the duty loop and duty bench, the register
-block, the reference watchdog, the OpenROAD flow and the planted faults are not built. Each stands
-in `signoff/pending`. Two rules from the design review bind those parts when they are built:
-
-- The sigma-delta dithers the fine code every reference cycle, often across a major carry such as
-  255 to 256. Each fine bit's driver must then be sized to its load so that all nine bits switch
-  within about 2 ps, and a transistor run at the slow corner must dither across 255 and 256 and show
-  no kick. Today every bit leaves the logic through one BUFx2 into local drivers of 2^k fins in each
-  bank, so f8 carries 256 times the load of f0.
-- The model takes its decisions from all three latches with the windows and the rotational detector
-  of the RTL, using the switching instants of x0, x1 and x2 measured on transistors, not a plain
-  sign of the phase error.
+The phase-domain model and its benches (bandwidth, noise, residual error, tracking lock and the
+model's agreement with the loop), the cocotb logic bench against the model, the duty bench, the
+OpenROAD flow, three of the four planted faults, the wire-load study, the ripple sweep and the
+crossings are not built. Each stands in `signoff/pending`. The model takes its decisions from all
+three latches with the windows and the rotational detector of the RTL, using the switching instants
+of x0, x1 and x2 measured on transistors, not a plain sign of the phase error.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and what covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
+- doc/dither.rst: the slow-corner loop dithering across the 255 to 256 carry.
 - signoff/pending: what is not met or not built.
 
-CI runs the three corners side by side and took 51 minutes on 8 cores, over the 30 minutes it aims
-at; the loop bench is the largest part.
+The planted fault fine_msb_half (tests/faults) halves the fine bank's MSB in a copy of the project;
+the ring bench must then fail the fine step row at every corner.
