@@ -41,7 +41,7 @@ dither: $(VENV)/ready build/kit/ready
 
 test: test-python test-rtl
 
-test-python: $(VENV)/ready
+test-python: $(VENV)/ready build/kit/ready
 	$(PY) -m pytest -q tests
 
 test-rtl: $(VENV)/ready
