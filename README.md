@@ -47,7 +47,7 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (RESULTS_RUN),
+All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (commit 2423911; it ended SIGNOFF OPEN with exit 0),
 which runs `signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner.
 No figure here comes from the model, which is not built yet.
 
@@ -105,14 +105,15 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | RING_CPU | | | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| loop, whole bench | LOOP_CPU_TYP | LOOP_CPU_SLOW | LOOP_CPU_FAST | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
-| loop, the loop run alone | LOOPRUN_TYP | LOOPRUN_SLOW | LOOPRUN_FAST | whole top level, 25 to 28 reference cycles at 1 ps steps |
-| tests (`make test`) | TEST_CPU | | | Python tests and the logic tests |
+| ring | 702 s | 693 s | 728 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| loop, whole bench | 1,292 s | 1,330 s | 1,323 s | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
+| loop, the loop run alone | 974 s | 1,025 s | 986 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
+| tests (`make test`) | 11 s | | | Python tests and the logic tests |
 
 Each corner's loop run stays under the 22 CPU-minutes the plan allows it, so the specification's
-two-run replacement for a run over 30 minutes is not needed. CI took CI_TIME on 8 cores, with the
-planted fault rerunning the ring bench at every corner.
+two-run replacement for a run over 30 minutes is not needed. CI took 31 minutes on 8 cores, with the
+planted fault rerunning the ring bench at every corner (three development runs of the dither
+bench shared the machine for part of that time).
 
 ## Blocks
 
@@ -198,5 +199,6 @@ of x0, x1 and x2 measured on transistors, not a plain sign of the phase error.
 - doc/dither.rst: the slow-corner loop dithering across the 255 to 256 carry.
 - signoff/pending: what is not met or not built.
 
-The planted fault fine_msb_half (tests/faults) halves the fine bank's MSB in a copy of the project;
-the ring bench must then fail the fine step row at every corner.
+The planted fault fine_msb_half (tests/faults) halves the fine bank's MSB in a copy of the project.
+In the CI run above the ring bench caught it at every corner, with fine steps of 4.09, 3.98 and
+4.47 % at typ, slow and fast against the 0.05 % limit.
