@@ -70,7 +70,7 @@ def candidate_bands(probes, count=2, target=TARGET):
 
 
 def carry_band(table, target=TARGET):
-    """Band whose codes LOW and HIGH straddle target most closely, and the reference that matches them."""
+    """Band whose codes LOW and HIGH lie nearest target, and the reference at 1/N of their mean."""
     bands = sorted({band for band, _ in table})
     missing = [(band, code) for band in bands for code in (LOW, HIGH) if (band, code) not in table]
     if not bands or missing:
@@ -149,6 +149,56 @@ def carry_kick(measured, expected, beta):
     return (measured - expected) * (2 - beta) / 2
 
 
+def table_columns(table):
+    """Phase error in s and fine code of every row of a loop table."""
+    rows = np.asarray([(error, fine) for _, _, error, fine, _ in table], dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 3 or not np.all(np.isfinite(rows)):
+        raise MeasurementError("a loop table needs three finite rows or more")
+    return rows[:, 0], rows[:, 1].astype(int)
+
+
+def held_model(low_table, high_table):
+    """(a, b_low, b_high) of e[k+1] = a e[k] + b, fitted to both held runs together."""
+    columns, targets = [], []
+    for index, table in enumerate((low_table, high_table)):
+        phase, _ = table_columns(table)
+        for before, after in zip(phase[:-1], phase[1:]):
+            columns.append([before, index == 0, index == 1])
+            targets.append(after)
+    (a, b_low, b_high), *_ = np.linalg.lstsq(np.array(columns, dtype=float), np.array(targets), rcond=None)
+    if not 0 < a < 1:
+        raise MeasurementError(f"the held runs do not settle (ratio {a:.3f} a cycle)")
+    return float(a), float(b_low), float(b_high)
+
+
+def residuals(table, model):
+    """What each cycle adds to the phase error beyond the held runs' model, in s, and its carry.
+
+    Row k is the cycle from pulse k to pulse k + 1. The carry is +1 where the code stepped up
+    from the cycle before, -1 where it stepped down and 0 otherwise.
+    """
+    a, b_low, b_high = model
+    phase, fine = table_columns(table)
+    if not set(fine) <= {LOW, HIGH}:
+        raise MeasurementError(f"codes {sorted(set(fine))}, expected {LOW} and {HIGH} only")
+    drive = np.where(fine[:-1] == HIGH, b_high, b_low)
+    extra = phase[1:] - a * phase[:-1] - drive
+    carry = np.concatenate(([0], np.sign(np.diff(fine[:-1]))))
+    return extra, carry.astype(int)
+
+
+def carry_kicks(extra, carry, tail=TAIL):
+    """Mean extra phase in the last tail cycles after a step up, after a step down, and with no carry."""
+    extra, carry = np.asarray(extra)[-tail:], np.asarray(carry)[-tail:]
+    means = []
+    for kind in (1, -1, 0):
+        chosen = extra[carry == kind]
+        means.append(float(chosen.mean()) if chosen.size else math.nan)
+    if math.isnan(means[0]) or math.isnan(means[1]):
+        raise MeasurementError(f"no carry both ways in the last {tail} cycles")
+    return means
+
+
 def half_rate_spur(out_edges, ref_edges, n, last_cycles=TAIL):
     """Sidebands at odd multiples of half the reference rate, worst in dBc, and the levels.
 
@@ -183,11 +233,17 @@ def half_rate_spur(out_edges, ref_edges, n, last_cycles=TAIL):
     return float(levels.max()), levels
 
 
-def write_ripple(path, table):
-    lines = ["cycle phase_ps fine fine_before"]
-    for index, (cycle, _, error, fine, _) in enumerate(table):
-        before = table[index - 1][3] if index else -1
-        lines.append(f"{cycle} {error * 1e12:.3f} {fine} {before}")
+def write_ripple(path, table, model=None):
+    """Per-cycle table of a run: phase error, code, the code before, and the extra phase if modelled."""
+    phase, fine = table_columns(table)
+    lines = ["cycle phase_ps fine fine_before extra_ps"]
+    for index, (cycle, _, error, code, _) in enumerate(table):
+        before = fine[index - 1] if index else -1
+        extra = "-"
+        if model is not None and index + 1 < len(table) and code in (LOW, HIGH):
+            a, b_low, b_high = model
+            extra = f"{(phase[index + 1] - a * error - (b_high if code == HIGH else b_low)) * 1e12:.3f}"
+        lines.append(f"{cycle} {error * 1e12:.3f} {code} {before} {extra}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -211,7 +267,6 @@ def figures_of(name, run, folder, vdd, hold):
     ref = crossings(data["t"], data["ref_in"], vdd / 2, "rise")
     out = crossings(data["t"], data["clk_out"], vdd / 2, "rise")
     worst, _ = half_rate_spur(out, ref, N)
-    write_ripple(folder / name / "ripple.txt", run.table)
 
     odd = np.arange(TAIL) % 2 == 1
     figures = [("start_phase_ps", run.start_phase * 1e12),
@@ -281,32 +336,58 @@ def main():
                 print(f"{name}: {error}", file=sys.stderr)
                 failed.append(name)
 
-    means = {}
+    figures = {}
     for name, run in runs.items():
-        hold = plan[name][0]
         try:
-            figures = dict(figures_of(name, run, folder, vdd, hold))
+            figures[name] = dict(figures_of(name, run, folder, vdd, plan[name][0]))
         except MeasurementError as error:
             print(f"{name}: {error}", file=sys.stderr)
             failed.append(name)
             continue
-        for label, value in figures.items():
+        for label, value in figures[name].items():
             print(f"{label} = {value:.4f}" if isinstance(value, float) else f"{label} = {value}")
-        means[name] = figures[f"{name}_phase_mean_ps"] * 1e-12
-        if hold is None:
-            ripple = figures[f"{name}_ripple_ps"] * 1e-12
-            expected = expected_ripple(f_low, f_high, t_ref, step.beta)
-            print(f"expected_ripple_ps = {expected * 1e12:.4f}")
-            print(f"kick_ps = {carry_kick(ripple, expected, step.beta) * 1e12:.4f}")
 
     # the faster code rests earlier, by step Tref / beta
-    if f"held{LOW}" in means and f"held{HIGH}" in means:
-        print(f"held_step_ps = {(means[f'held{HIGH}'] - means[f'held{LOW}']) * 1e12:.4f}")
+    low, high = f"held{LOW}", f"held{HIGH}"
+    if low in figures and high in figures:
+        held_step = figures[high][f"{high}_phase_mean_ps"] - figures[low][f"{low}_phase_mean_ps"]
+        print(f"held_step_ps = {held_step:.4f}")
         print(f"expected_held_step_ps = {-(f_high - f_low) / (N * f_ref) * t_ref / step.beta * 1e12:.4f}")
+
+    # the dither against the two held runs
+    model = None
+    if low in runs and high in runs:
+        try:
+            model = held_model(runs[low].table, runs[high].table)
+            print(f"held_ratio = {model[0]:.4f}")
+        except MeasurementError as error:
+            print(f"held runs: {error}", file=sys.stderr)
+            failed.append("held model")
+    for name, run in runs.items():
+        write_ripple(folder / name / "ripple.txt", run.table, model)
+    if "dither" in figures:
+        ripple = figures["dither"]["dither_ripple_ps"] * 1e-12
+        expected = expected_ripple(f_low, f_high, t_ref, step.beta)
+        print(f"expected_ripple_ps = {expected * 1e12:.4f}")
+        print(f"alternating_kick_ps = {carry_kick(ripple, expected, step.beta) * 1e12:.4f}")
+    if "dither" in figures and model is not None:
+        try:
+            up, down, still = carry_kicks(*residuals(runs["dither"].table, model))
+        except MeasurementError as error:
+            print(f"dither: {error}", file=sys.stderr)
+            failed.append("dither kicks")
+        else:
+            print(f"kick_up_ps = {up * 1e12:.4f}")
+            print(f"kick_down_ps = {down * 1e12:.4f}")
+            if math.isnan(still):
+                print(f"no cycle without a carry in the last {TAIL}", file=sys.stderr)
+            else:
+                print(f"kick_none_ps = {still * 1e12:.4f}")
 
     print(f"cpu_s = {time.process_time() + loop.child_cpu() - started:.0f}")
     if failed:
         raise MeasurementError(f"no figures from {', '.join(failed)}")
+
 
 if __name__ == "__main__":
     try:

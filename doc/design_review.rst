@@ -113,7 +113,9 @@ this release; every such part is on the pending list that CI prints.
      - Each fine bit's driver is sized to its load so that all bits switch within about 2 ps.
      - finedrv: 0.54 / 0.49 ps at slow on a 255 to 256 carry and back (finebits development bench,
        schematic). ``make dither`` runs the loop at slow dithering across 255 and 256 against the
-       code held (doc/dither.rst).
+       code held (doc/dither.rst): the alternating kick is gone (0.03 ps), but every carry still
+       pushes the edge about 2 ps early in both directions, because the bank's capacitors of both
+       groups are off while their lines cross mid-rail. That kick is open on the pending list.
    * - D1
      - Found when the C1 fix was reviewed in turn: a ring slipping at 0.21 to 0.67 % fast can slip
        in step with the code's dither, so the decimated sums alternate and the code never moves,

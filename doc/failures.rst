@@ -195,3 +195,16 @@ from the same 24-fin load on its buffer. It took four tries to reach the 2 ps ru
 
 The bench's operating point also failed with a singular matrix, because the banks' PMOS capacitors
 have source and drain on the same line, so it starts from uic with a 1 ns settle.
+
+Kick at every carry of the dither (open)
+----------------------------------------
+With all nine fine bits switching within 0.6 ps, the locked loop at slow dithering between codes
+255 and 256 (``make dither``, schematic) still took a kick at every carry: about 2.0 ps early
+stepping up and 2.2 ps stepping down, against a model of the loop fitted to the same run with each
+code held. The mean phase moved about 5 ps early and the lock error over the last 16 cycles was
+4.97 ps against 0.23 and 1.32 ps held, which still meets the 8 ps row. A unit's PMOS capacitor is
+on only while its line is high and x is low, so while 255 lines rise and 256 fall through mid-rail
+together, units of both groups are off and the bank is light for the length of the swing, whichever
+way the carry goes. Equal delays cannot fix that. The fix is to keep the number of units that are
+on constant through the swing, for example by letting the lines that turn units on lead the ones
+that turn them off; it is not built yet.

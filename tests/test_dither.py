@@ -168,11 +168,63 @@ def test_tail_rows_pair_each_pulse_with_the_code_before_it():
         dither.tail_rows(table[:16])
 
 
+def as_table(errors, codes):
+    return [(k, k * T_REF, error, code, 1) for k, (error, code) in enumerate(zip(errors, codes))]
+
+
+def loop_run(codes, a, b_low, b_high, kick_up=0.0, kick_down=0.0, start=20 * PS):
+    """Phase error before each pulse of the one-pole loop, with a kick in every cycle after a carry."""
+    errors = [start]
+    for k, code in enumerate(codes[:-1]):
+        before = codes[k - 1] if k else code
+        kick = kick_up if code > before else kick_down if code < before else 0.0
+        errors.append(a * errors[-1] + (b_high if code == dither.HIGH else b_low) + kick)
+    return np.array(errors)
+
+
+def test_carry_kicks_recover_planted_kicks_against_the_held_model():
+    a, b_low, b_high = 0.72, 0.52 * PS, -0.21 * PS
+    held_low = as_table(loop_run([255] * 29, a, b_low, b_high), [255] * 29)
+    held_high = as_table(loop_run([256] * 29, a, b_low, b_high), [256] * 29)
+    model = dither.held_model(held_low, held_high)
+    assert model == pytest.approx((a, b_low, b_high), rel=1e-6)
+
+    codes = [255, 255] + [256, 255] * 7 + [255, 256, 255, 255] * 3 + [256]
+    run = as_table(loop_run(codes, a, b_low, b_high, kick_up=-2.0 * PS, kick_down=-1.5 * PS), codes)
+    extra, carry = dither.residuals(run, model)
+    assert list(carry[:4]) == [0, 0, 1, -1]
+    up, down, still = dither.carry_kicks(extra, carry)
+    assert up == pytest.approx(-2.0 * PS, rel=1e-6)
+    assert down == pytest.approx(-1.5 * PS, rel=1e-6)
+    assert still == pytest.approx(0, abs=1e-6 * PS)
+
+
+def test_carry_kicks_need_carries_and_the_two_codes():
+    a, b_low, b_high = 0.72, 0.52 * PS, -0.21 * PS
+    model = (a, b_low, b_high)
+    held = as_table(loop_run([255] * 29, a, b_low, b_high), [255] * 29)
+    with pytest.raises(MeasurementError):
+        dither.carry_kicks(*dither.residuals(held, model))
+    with pytest.raises(MeasurementError):
+        dither.residuals(as_table(np.zeros(20), [315] * 20), model)
+    with pytest.raises(MeasurementError):
+        dither.held_model(held, as_table(np.full(29, 1 * PS), [256] * 29)[:2])
+
+
+def test_held_model_rejects_a_phase_that_does_not_settle():
+    growing = as_table(1 * PS * 1.1 ** np.arange(20), [255] * 20)
+    with pytest.raises(MeasurementError):
+        dither.held_model(growing, growing)
+
+
 def test_ripple_table(tmp_path):
-    table = [(0, 1e-9, 20 * PS, 255, 1), (1, 3.45e-9, 14.5 * PS, 256, 1)]
-    dither.write_ripple(tmp_path / "ripple.txt", table)
+    table = [(0, 1e-9, 20 * PS, 255, 1), (1, 3.45e-9, 14.5 * PS, 256, 1), (2, 5.9e-9, 10 * PS, 255, 1)]
+    dither.write_ripple(tmp_path / "ripple.txt", table, (0.7, 0.5 * PS, -0.2 * PS))
     assert (tmp_path / "ripple.txt").read_text().splitlines() == [
-        "cycle phase_ps fine fine_before", "0 20.000 255 -1", "1 14.500 256 255"]
+        "cycle phase_ps fine fine_before extra_ps",
+        "0 20.000 255 -1 0.000", "1 14.500 256 255 0.050", "2 10.000 255 256 -"]
+    dither.write_ripple(tmp_path / "bare.txt", table)
+    assert (tmp_path / "bare.txt").read_text().splitlines()[1] == "0 20.000 255 -1 -"
 
 
 def test_wrapper_config_carries_the_loop_cells(tmp_path):

@@ -87,6 +87,13 @@ must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most
 A development run started near the falling-edge lock point (`make falling-edge`, typ, schematic)
 settled at cycle 8 and locked to 0.685 ps with a -60.78 dBc spur.
 
+`make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
+beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
+fine bits switch together, but every carry still pushes the edge about 2 ps early in both
+directions, because the bank's units of both groups are off while their lines cross mid-rail. The
+dithered run locked to 4.97 ps with a -46.9 dBc spur, against 0.23 and 1.32 ps held. The fix is
+not built yet and stands in `signoff/pending`.
+
 The power figure is every analog block and the interface buffers, averaged over the last 16
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
 banks takes 2.75 mW of it (ring bench at 6.4 GHz).
