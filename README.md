@@ -47,7 +47,7 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (commit 2423911; it ended SIGNOFF OPEN with exit 0),
+All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (commit b5e849d; it ended SIGNOFF OPEN with exit 0),
 which runs `signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner.
 No figure here comes from the model, which is not built yet.
 
@@ -112,15 +112,14 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 702 s | 693 s | 728 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| loop, whole bench | 1,292 s | 1,330 s | 1,323 s | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
-| loop, the loop run alone | 974 s | 1,025 s | 986 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
+| ring | 667 s | 660 s | 677 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| loop, whole bench | 1,206 s | 1,206 s | 1,225 s | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
+| loop, the loop run alone | 906 s | 914 s | 917 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
 | tests (`make test`) | 11 s | | | Python tests and the logic tests |
 
 Each corner's loop run stays under the 22 CPU-minutes the plan allows it, so the specification's
-two-run replacement for a run over 30 minutes is not needed. CI took 31 minutes on 8 cores, with the
-planted fault rerunning the ring bench at every corner (three development runs of the dither
-bench shared the machine for part of that time).
+two-run replacement for a run over 30 minutes is not needed. CI took 28 minutes on 8 cores, with the
+planted fault rerunning the ring bench at every corner.
 
 ## Blocks
 
