@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Locked transistor loop with the fine code dithered across the 255 to 256 carry, against the code held."""
 
-import contextlib
 import math
 import multiprocessing
 import os
@@ -19,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import loop  # noqa: E402
-from tumiclk import measure, phase_step  # noqa: E402
+from tumiclk import measure  # noqa: E402
 from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 TARGET = 6.4e9
@@ -84,18 +83,6 @@ def carry_band(table, target=TARGET):
         raise MeasurementError(f"band {band} runs at {mean[band] / 1e9:.4f} GHz at code {LOW}.5, "
                                f"more than 5 % from {target / 1e9:.1f} GHz")
     return band, mean[band] / N
-
-
-@contextlib.contextmanager
-def reference_period(t_ref):
-    # The phase-step run takes its reference period from a constant of its module, which we
-    # set for the run so that the step sees the same reference as the loop.
-    saved = phase_step.T_REF
-    phase_step.T_REF = t_ref
-    try:
-        yield
-    finally:
-        phase_step.T_REF = saved
 
 
 # per-cycle analysis
@@ -312,10 +299,7 @@ def main():
     print(f"eps_low_pct = {eps * 100:.4f}")
 
     # one phase step at the low code, shared by every run
-    with reference_period(t_ref):
-        step = bench.phase_step(band, LOW, eps)
-    neutral = phase_step.neutral(step.settled, eps, step.beta, t_ref)
-    step = step._replace(neutral=neutral, dly=phase_step.trim_code(step.trim, neutral, loop.TRIM_CODES))
+    step = bench.phase_step(band, LOW, eps, f_ref=f_ref)
     print(f"beta = {step.beta:.4f}")
     print(f"neutral_ps = {step.neutral * 1e12:.2f}")
     print(f"dly = {step.dly}")

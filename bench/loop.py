@@ -170,16 +170,17 @@ class Bench:
         return start_code.stepped(self.folder / name, settings, 0.3e-9, 1 / f_ref, self.header, self.cells,
                                   1 / f_ref, self.step)
 
-    def phase_step(self, band, fine, eps, cycles=STEP_CYCLES, error=PHASE_ERROR):
+    def phase_step(self, band, fine, eps, cycles=STEP_CYCLES, error=PHASE_ERROR, f_ref=F_REF):
         """beta, neutral point and samp_ck trim from a phase step at the first pulse, the logic left out."""
-        options = dict(step=self.step, method=self.method, reltol=RELTOL)
+        t_ref = 1 / f_ref
+        options = dict(step=self.step, method=self.method, reltol=RELTOL, t_ref=t_ref)
         vdd = self.vdd
 
         # trajectory, pulse centre and samp_ck at code 16, injection from one late pulse
         free = phase_step.simulate(self.folder / "free", self.header, self.cells, vdd, band, fine, FREE_SOURCE, 1,
                                    [16], stop=FREE_SOURCE + 0.3e-9, **options)
-        centre = phase_step.pulse_centres(free.data, free.sources, vdd)[0]
-        early = phase_step.sample_delays(free.data, free.sources, vdd)[0]
+        centre = phase_step.pulse_centres(free.data, free.sources, vdd, t_ref)[0]
+        early = phase_step.sample_delays(free.data, free.sources, vdd, t_ref)[0]
         end = FREE_SOURCE + centre - 0.1e-9
         rising = trajectory(free.data, vdd, end)
 
@@ -194,8 +195,8 @@ class Bench:
         edges = crossings(result.data["t"], result.data["x0"], vdd / 2, "rise")
         arrivals = phase_step.arrivals(edges, result.sources, centre, rising[1])
         fit = phase_step.decay(arrivals[:cycles - 1])
-        neutral = phase_step.neutral(fit.settled, eps, fit.beta)
-        samples = phase_step.sample_delays(result.data, result.sources, vdd)
+        neutral = phase_step.neutral(fit.settled, eps, fit.beta, t_ref)
+        samples = phase_step.sample_delays(result.data, result.sources, vdd, t_ref)
         trim = phase_step.trim_line([estimate, other], [samples[cycles - 3], samples[cycles - 1]])
         dly = phase_step.trim_code(trim, neutral, TRIM_CODES)
 

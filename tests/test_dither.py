@@ -149,13 +149,6 @@ def test_carry_band_rejects_missing_swapped_and_distant_codes():
         dither.carry_band({(11, 255): 6.998e9, (11, 256): 7.00e9})
 
 
-def test_reference_period_is_restored():
-    saved = dither.phase_step.T_REF
-    with dither.reference_period(2.45e-9):
-        assert dither.phase_step.T_REF == 2.45e-9
-    assert dither.phase_step.T_REF == saved
-
-
 # tables and configuration
 
 def test_tail_rows_pair_each_pulse_with_the_code_before_it():

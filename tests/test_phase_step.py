@@ -108,6 +108,22 @@ def test_sample_delays_and_pulse_centres():
     assert phase_step.pulse_centres(data, sources, 0.7) == pytest.approx([81 * PS] * 2, abs=1e-15)
 
 
+def test_reference_period_reaches_the_deck_and_the_windows():
+    t_ref = 2.45e-9
+    text, sources, _, stop = phase_step.deck("", "", 0.7, 8, 256, 1e-9, 3, [16, 24], t_ref=t_ref)
+    assert sources == pytest.approx(1e-9 + t_ref * np.arange(3), abs=1e-18)
+    assert stop == pytest.approx(sources[-1] + t_ref, abs=1e-18)
+    assert f"{t_ref:.6e})" in text
+    # the trim change comes 0.6 of a reference period after the first source edge
+    assert f"{1e-9 + 0.6 * t_ref:.6e}" in text
+    # a samp_ck edge 1.26 ns late lies inside half of a 2.6 ns period and outside half of 2.5 ns
+    t = np.arange(0, 4e-9, 0.5 * PS)
+    data = {"t": t, "samp_ck": square(t, np.array([1e-9 + 1.26e-9]), 0.3e-9)}
+    assert phase_step.sample_delays(data, np.array([1e-9]), 0.7, 2.6e-9)[0] == pytest.approx(1.265e-9, abs=1e-15)
+    with pytest.raises(MeasurementError):
+        phase_step.sample_delays(data, np.array([1e-9]), 0.7)
+
+
 def test_pulse_of_the_wrong_polarity_is_no_pulse():
     t = np.arange(0, 3e-9, 0.5 * PS)
     sources = np.array([1e-9])

@@ -56,29 +56,29 @@ def code_levels(band, fine):
     return levels
 
 
-def dly_source(bit, codes, sources):
+def dly_source(bit, codes, sources, t_ref=T_REF):
     """PWL of one dly bit, switching half a reference cycle after each source edge."""
     level = [(code >> bit) & 1 for code in codes]
     points = [f"0 {{{level[0]}*vdd}}"]
     for cycle in range(1, len(level)):
         if level[cycle] != level[cycle - 1]:
-            moment = sources[cycle - 1] + 0.6 * T_REF
+            moment = sources[cycle - 1] + 0.6 * t_ref
             points += [f"{moment:.6e} {{{level[cycle - 1]}*vdd}}", f"{moment + 10e-12:.6e} {{{level[cycle]}*vdd}}"]
     return f"Vdly{bit} dly{bit}_src 0 pwl({' '.join(points)})\nRdly{bit} dly{bit}_src dly{bit} 1k"
 
 
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
-         method="trap", reltol=1e-3):
-    sources = ref_delay + T_REF * np.arange(cycles)
-    stop = sources[-1] + T_REF if stop is None else stop
+         method="trap", reltol=1e-3, t_ref=T_REF):
+    sources = ref_delay + t_ref * np.arange(cycles)
+    stop = sources[-1] + t_ref if stop is None else stop
     codes = list(dly) + [dly[-1]] * (cycles - len(dly))
     ties = code_levels(band, fine)
     ties["inj_en"] = int(inject)
     static = "\n".join(f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
                        for name, level in ties.items())
-    trims = "\n".join(dly_source(bit, codes, sources) for bit in range(DLY_BITS))
+    trims = "\n".join(dly_source(bit, codes, sources, t_ref) for bit in range(DLY_BITS))
     wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in WIRED)
-    high = T_REF / 2 - REF_EDGE
+    high = t_ref / 2 - REF_EDGE
     ic = " ".join(f"v({node})={level * vdd:.6f}" for node, level in RING_IC.items())
     text = f"""* phase step: reference path, injection pair, ring and latches
 {header}
@@ -87,7 +87,7 @@ def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, st
 
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {high:.6e} {T_REF:.6e})
+Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {high:.6e} {t_ref:.6e})
 Rref ref_src ref_in 100
 {BLOCKS}
 {wires}
@@ -203,23 +203,23 @@ def trim_code(line, target, codes=32):
     return code
 
 
-def sample_delays(data, sources, vdd):
+def sample_delays(data, sources, vdd, t_ref=T_REF):
     """samp_ck's rising crossing in every reference cycle, s after its source edge."""
     rises = crossings(data["t"], data["samp_ck"], vdd / 2, "rise")
     result = []
     for source in sources:
-        later = rises[(rises > source) & (rises < source + T_REF / 2)]
+        later = rises[(rises > source) & (rises < source + t_ref / 2)]
         if later.size != 1:
             raise MeasurementError(f"{later.size} samp_ck edges in the half cycle after {source:.4e} s")
         result.append(later[0] - source)
     return np.array(result)
 
 
-def pulse_centres(data, sources, vdd):
+def pulse_centres(data, sources, vdd, t_ref=T_REF):
     """Mean of the inj_n and inj_p pulse centres in every reference cycle, s after its source edge."""
     result = []
     for source in sources:
-        inside = (data["t"] > source) & (data["t"] < source + T_REF / 2)
+        inside = (data["t"] > source) & (data["t"] < source + t_ref / 2)
         t = data["t"][inside]
         centres = []
         for name, kind in (("inj_n", ("rise", "fall")), ("inj_p", ("fall", "rise"))):
