@@ -111,11 +111,13 @@ this release; every such part is on the pending list that CI prints.
        equal buffers, so the bank is wrong by about 8 % while f8 lags, a 4 ps kick each reference.
      - Serious
      - Each fine bit's driver is sized to its load so that all bits switch within about 2 ps.
-     - finedrv: 0.54 / 0.49 ps at slow on a 255 to 256 carry and back (finebits development bench,
-       schematic). ``make dither`` runs the loop at slow dithering across 255 and 256 against the
-       code held (doc/dither.rst): the alternating kick is gone (0.03 ps), but every carry still
-       pushes the edge about 2 ps early in both directions, because the bank's capacitors of both
-       groups are off while their lines cross mid-rail. That kick is open on the pending list.
+     - finedrv: 1.34 / 1.61 ps at slow on a 255 to 256 carry and back, with the ring nodes held
+       (finebits development bench, schematic). ``make dither`` runs the loop at slow dithering
+       across 255 and 256 against the code held (doc/dither.rst): the alternating kick is gone
+       (0.02 ps), but every carry still pushes the edge early in both directions, because the
+       running ring pulls the bank lines out of step while they swing. Two-fin line drivers and a
+       doubled finedrv brought that from 2.0 / 2.2 ps to 0.80 / 0.95 ps. The kick is open on the
+       pending list.
    * - D1
      - Found when the C1 fix was reviewed in turn: a ring slipping at 0.21 to 0.67 % fast can slip
        in step with the code's dither, so the decimated sums alternate and the code never moves,

@@ -11,8 +11,9 @@ Fine bank bit lines shared by the three nodes
 The first fine bank put NMOS capacitors of all three nodes on one bit line per bit. The 255 to 256
 step then depended on the line driver: 0.028 % from 1 kOhm, 0.25 % from 100 Ohm and 0.053 % from
 10 Ohm, because the line's resistance coupled x0, x1 and x2 and the upper bits suffered most.
-Each bank now drives its own lines, one driver fin per unit, and uses PMOS capacitors to keep the
-polarity. The step holds at 0.0385 % from 10 Ohm to 1 kOhm.
+Each bank now drives its own lines, one driver fin per unit at first and two since the kick
+at the carry (below), and uses PMOS capacitors to keep the polarity. The step held at 0.0385 %
+from 10 Ohm to 1 kOhm with one-fin drivers.
 
 Fine span falling with the band
 -------------------------------
@@ -196,15 +197,53 @@ from the same 24-fin load on its buffer. It took four tries to reach the 2 ps ru
 The bench's operating point also failed with a singular matrix, because the banks' PMOS capacitors
 have source and drain on the same line, so it starts from uic with a 1 ns settle.
 
+finedrv was later doubled, to a 48-fin load on each buffer, and trimmed again for the kick at the
+carry (below).
+
 Kick at every carry of the dither (open)
 ----------------------------------------
-With all nine fine bits switching within 0.6 ps, the locked loop at slow dithering between codes
-255 and 256 (``make dither``, schematic) still took a kick at every carry: about 2.0 ps early
-stepping up and 2.2 ps stepping down, against a model of the loop fitted to the same run with each
-code held. The mean phase moved about 5 ps early and the lock error over the last 16 cycles was
-4.97 ps against 0.23 and 1.32 ps held, which still meets the 8 ps row. A unit's PMOS capacitor is
-on only while its line is high and x is low, so while 255 lines rise and 256 fall through mid-rail
-together, units of both groups are off and the bank is light for the length of the swing, whichever
-way the carry goes. Equal delays cannot fix that. The fix is to keep the number of units that are
-on constant through the swing, for example by letting the lines that turn units on lead the ones
-that turn them off; it is not built yet.
+With all nine fine bits crossing within 0.6 ps, the locked loop at slow dithering between codes
+255 and 256 (``make dither``, schematic) still took a kick at every carry, about 2.0 ps early
+stepping up and 2.2 ps stepping down, and its lock error over the last 16 cycles was 4.97 ps
+against 0.23 and 1.32 ps with the code held.
+
+To study the kick without the loop, the kick development bench (bench/dev/kick_dev.py) runs the
+ring in band 13 with the top level's node loads and its whole fine path (bridge through 100 Ohm,
+kit buffer, finedrv, banks), switches the code between 255 and 256 every 2.5 ns, and fits a line
+to the x0 edges between switches. The step between the lines at a switch is the kick. Eight
+switches sample the ring's cycle at four phases in each direction. With one-fin line drivers it
+read -1.29 ps stepping up and -1.34 ps stepping down at slow (-0.93 to -1.87 ps over the phases),
+-1.09 / -1.03 ps at typ and -0.57 / -0.52 ps at fast, while a one-unit step (100 to 101) read under
+0.03 ps. Probing the bank lines showed why matched drivers were not enough. With the ring
+swinging, every line is pulled through its capacitor, and the rising and falling lines of a carry
+crossed mid-rail up to 5.6 ps apart, in either order, depending on where the switch fell in the
+ring's cycle.
+
+Three attempts at slow (kick bench, schematic):
+
+1. Lines that turn units on leading those that turn them off, by a weaker stage-2 PMOS or stage-1
+   NMOS in finedrv. The mean moved through zero (-0.05 / -0.17 ps with the stage-2 PMOS halved),
+   but the kick then depended on the phase of the switch, from -1.2 to +0.9 ps. A locked loop
+   always switches at the same phase, so it could see either end.
+2. Bank capacitors of lower threshold, to narrow the band of line voltage in which a unit is
+   partly on: -1.39 / -1.50 ps with lvt and -1.44 / -1.48 ps with slvt, so the threshold is not
+   the cause.
+3. Faster lines. Two-fin line drivers with every finedrv device doubled gave -0.43 / -0.63 ps,
+   within 0.15 ps of that at every phase, and -0.39 / -0.53 ps at typ and -0.33 / -0.53 ps at fast.
+   Either half alone did little (-1.20 / -1.35 ps with only the line drivers doubled, -0.81 /
+   -0.95 ps with only finedrv doubled), and finedrv tripled gave -0.21 / -0.36 ps. The kick follows
+   how fast the f and b lines swing.
+
+The bank now has two-fin line drivers and finedrv is doubled and trimmed again, so that the lines
+still cross within 2 ps with the ring nodes held (1.34 / 1.61 ps at slow, 0.65 / 0.98 ps at typ,
+1.29 / 0.92 ps at fast, finebits development bench). Bringing the lines together for held nodes
+gives back part of the gain: the kick is -0.63 / -0.71 ps at slow, -0.54 / -0.61 ps at typ and
+-0.47 / -0.61 ps at fast, against -1.29 / -1.34, -1.09 / -1.03 and -0.57 / -0.52 ps before. The
+tripled finedrv's lines are 6.2 ps apart with the nodes held, so it breaks the 2 ps rule of the
+finebits bench. The ring got 0.58 % slower at code 255 in band 13, and the ring rows still hold
+at slow (ring bench: fine step 0.0311 %, span 15.84 %, overlap 0.664 of the span).
+
+In the locked loop at slow (``make dither``, schematic) every carry now pushes the edge 0.80 ps
+early stepping up and 0.95 ps stepping down, and the lock error over the last 16 cycles is 3.01 ps
+(-51.0 dBc spur), against 0.23 and 1.36 ps with the code held. The kick is smaller but not gone,
+so it stays on the pending list.

@@ -89,10 +89,10 @@ settled at cycle 8 and locked to 0.685 ps with a -60.78 dBc spur.
 
 `make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
 beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
-fine bits switch together, but every carry still pushes the edge about 2 ps early in both
-directions, because the bank's units of both groups are off while their lines cross mid-rail. The
-dithered run locked to 4.97 ps with a -46.9 dBc spur, against 0.23 and 1.32 ps held. The fix is
-not built yet and stands in `signoff/pending`.
+fine bits switch together, but every carry still pushes the edge early in both directions (0.80 ps
+stepping up, 0.95 ps stepping down), because the running ring pulls the bank lines out of step
+while they swing. The dithered run locked to 3.01 ps with a -51.0 dBc spur, against 0.23 and
+1.36 ps held. The kick stands in `signoff/pending`.
 
 The power figure is every analog block and the interface buffers, averaged over the last 16
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
@@ -130,7 +130,7 @@ planted fault rerunning the ring bench at every corner.
 | injpair | spice/injpair.sp | 78-fin NMOS and 104-fin PMOS, on together, pulling x0 toward mid-rail |
 | ringstage | spice/ringstage.sp | stacked 320-fin main inverter and 15 stacked tristate legs of 14 to 28 fins |
 | finebank | spice/finebank.sp | 9-bit binary PMOS capacitors, 4 fins a unit, each bit on its own locally driven line |
-| finedrv | spice/finedrv.sp | two inverters a fine bit, every bit at the MSB's fanouts, so all nine bits switch within 0.6 ps |
+| finedrv | spice/finedrv.sp | two inverters a fine bit, every bit at the MSB's fanouts, so all nine bits switch within 2 ps |
 | strongarm | spice/strongarm.sp | slvt StrongARM latch with a replica-inverter threshold and a NOR SR output |
 | presc23 | spice/presc23.sp | TSPC divide-by-2/3 |
 | swallow | spice/swallow.sp | static divide-by-7 program counter with the swallow decode, N = 14 + nsel |
