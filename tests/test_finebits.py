@@ -1,4 +1,4 @@
-"""Fine-bit switching measurement of the development bench, on ramps with known crossings."""
+"""Measurements of the fine-bit and kick development benches, on signals with known answers."""
 
 import importlib.util
 import sys
@@ -7,10 +7,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_finebits_selftest(monkeypatch):
-    # the bench imports its neighbour common.py and the tumiclk package
+def load(name, monkeypatch):
+    # the benches import their neighbours in bench/dev and the tumiclk package
     monkeypatch.setattr(sys, "path", [str(ROOT / "bench/dev"), str(ROOT)] + sys.path)
-    spec = importlib.util.spec_from_file_location("finebits_dev", ROOT / "bench/dev/finebits_dev.py")
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"bench/dev/{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    module.selftest()
+    return module
+
+
+def test_finebits_selftest(monkeypatch):
+    load("finebits_dev", monkeypatch).selftest()
+
+
+def test_kick_selftest(monkeypatch):
+    load("kick_dev", monkeypatch).selftest()

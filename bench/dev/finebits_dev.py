@@ -44,22 +44,29 @@ def path_subckt(driver):
     return "\n".join(lines)
 
 
-def code_sources(codes, vdd, hold):
-    """One ideal 10 ps source a bit, the bridge's drive; code j is applied at SETTLE + (j - 1) hold."""
+def code_sources(codes, vdd, hold, settle=SETTLE, ohms=None):
+    """One ideal 10 ps source a bit, the bridge's drive; code j is applied at settle + (j - 1) hold.
+
+    With ohms, each source reaches its fine{k}_d net through that resistance.
+    """
     lines = []
     for k in BITS:
         points = [f"0 {((codes[0] >> k) & 1) * vdd}"]
         for index in range(1, len(codes)):
-            start = SETTLE + (index - 1) * hold
+            start = settle + (index - 1) * hold
             points.append(f"{start:.6e} {((codes[index - 1] >> k) & 1) * vdd}")
             points.append(f"{start + EDGE:.6e} {((codes[index] >> k) & 1) * vdd}")
-        lines.append(f"Vfine{k} fine{k}_d 0 PWL({' '.join(points)})")
+        if ohms is None:
+            lines.append(f"Vfine{k} fine{k}_d 0 PWL({' '.join(points)})")
+        else:
+            lines.append(f"Vfine{k} fine{k}_s 0 PWL({' '.join(points)})")
+            lines.append(f"Rfine{k} fine{k}_s fine{k}_d {ohms}")
     return "\n".join(lines)
 
 
-def step_times(codes, hold):
+def step_times(codes, hold, settle=SETTLE):
     """Mid-edge time of every code change."""
-    return [SETTLE + (index - 1) * hold + EDGE / 2 for index in range(1, len(codes))]
+    return [settle + (index - 1) * hold + EDGE / 2 for index in range(1, len(codes))]
 
 
 def line_names():

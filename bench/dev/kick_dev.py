@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from common import CORNERS, ROOT, crossings, header, ngspice, read_wrdata, spice_files, vdd_of
-from finebits_dev import BITS, path_lines
+from finebits_dev import BITS, code_sources, path_lines, step_times
 from tumiclk import ring, start_code
 from tumiclk.kit import kit_cells
 from tumiclk.waveform import MeasurementError
@@ -15,7 +15,6 @@ from tumiclk.waveform import MeasurementError
 BAND = 13
 SETTLE = 1.2e-9
 HOLD = 2.5e-9
-EDGE = 10e-12
 STEP = 1e-12
 GUARD = 0.25e-9
 BRIDGE_OHMS = 100
@@ -23,24 +22,6 @@ BRIDGE_OHMS = 100
 PROBES = {"x0": "v(x0)", "x1": "v(x1)", "x2": "v(x2)", "f8": "v(fine8)", "f7": "v(fine7)", "f0": "v(fine0)",
           "b8": "v(xring.xbank0.b8)", "b7": "v(xring.xbank0.b7)", "b0": "v(xring.xbank0.b0)"}
 CELLS = ["ringstage", "finebank", "finedrv", "injpair", "prescdummy", "outbufdummy", "strongarm"]
-
-
-def code_sources(codes, vdd):
-    """The logic's bridges: code j from SETTLE + (j - 1) HOLD, 10 ps edges, 100 ohm."""
-    lines = []
-    for k in BITS:
-        points = [f"0 {((codes[0] >> k) & 1) * vdd}"]
-        for index in range(1, len(codes)):
-            start = SETTLE + (index - 1) * HOLD
-            points.append(f"{start:.6e} {((codes[index - 1] >> k) & 1) * vdd}")
-            points.append(f"{start + EDGE:.6e} {((codes[index] >> k) & 1) * vdd}")
-        lines.append(f"Vfine{k} fine{k}_s 0 PWL({' '.join(points)})")
-        lines.append(f"Rfine{k} fine{k}_s fine{k}_d {BRIDGE_OHMS}")
-    return lines
-
-
-def switch_times(codes):
-    return [SETTLE + (index - 1) * HOLD + EDGE / 2 for index in range(1, len(codes))]
 
 
 def deck(corner, codes, band=BAND):
@@ -59,7 +40,7 @@ def deck(corner, codes, band=BAND):
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         *enables,
-        *code_sources(codes, vdd),
+        code_sources(codes, vdd, HOLD, SETTLE, BRIDGE_OHMS),
         *path_lines(True),
         *[f"Cw_fine{k} fine{k} vss {{cwire}}" for k in BITS],
         f"Xring x0 x1 x2 {cens} {fines} vdd vss ring",
@@ -129,7 +110,7 @@ def switch_phases(edges, switches):
 def report(work, corner, low, high, count, tag):
     codes = [low] + [high if index % 2 else low for index in range(1, count + 1)]
     edges = simulate(work, corner, codes, f"{tag}_{low}_{high}")
-    switches = switch_times(codes)
+    switches = step_times(codes, HOLD, SETTLE)
     steps, periods = kicks(edges, switches)
     phases = switch_phases(edges, switches)
     for name, part in (("up", slice(0, None, 2)), ("down", slice(1, None, 2))):
