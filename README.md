@@ -47,28 +47,28 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (commit b5e849d; it ended SIGNOFF OPEN with exit 0),
+All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (commit fa1344b; it ended SIGNOFF OPEN with exit 0),
 which runs `signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner.
 No figure here comes from the model, which is not built yet.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| ring.low_ghz | at most 5.6 GHz | 4.127 | 3.072 | 5.268 | ring bench, schematic |
-| ring.high_ghz | at least 6.4 GHz | 10.025 | 7.529 | 12.883 | ring bench, schematic |
-| ring.fine_step_pct | at most 0.05 % | 0.0313 | 0.0306 | 0.0347 | ring bench, schematic |
-| ring.fine_span_pct | at least 12 % | 15.51 | 15.11 | 16.93 | ring bench, schematic |
-| ring.overlap_of_span | at least 0.25 | 0.669 | 0.655 | 0.699 | ring bench, schematic |
-| loop.lock_error_ps | at most 8 ps | 0.684 | 1.357 | 1.080 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -60.94 | -53.91 | -54.37 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.106 | 0.549 | 0.233 | loop bench, schematic |
-| loop.power_mw | at most 10 mW at typ | 3.110 | 2.426 | 3.833 | loop bench, schematic |
+| ring.low_ghz | at most 5.6 GHz | 4.114 | 3.062 | 5.249 | ring bench, schematic |
+| ring.high_ghz | at least 6.4 GHz | 10.006 | 7.513 | 12.860 | ring bench, schematic |
+| ring.fine_step_pct | at most 0.05 % | 0.0318 | 0.0311 | 0.0354 | ring bench, schematic |
+| ring.fine_span_pct | at least 12 % | 16.17 | 15.84 | 17.69 | ring bench, schematic |
+| ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
+| loop.lock_error_ps | at most 8 ps | 1.383 | 1.382 | 1.099 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -60.76 | -51.83 | -52.97 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.116 | 0.615 | 0.270 | loop bench, schematic |
+| loop.power_mw | at most 10 mW at typ | 3.107 | 2.425 | 3.828 | loop bench, schematic |
 
 The loop bench starts the whole top level in the locked mode. It first finds the start code on a
 ring-only deck that carries the top level's node loads, stepping the codes in one transient, and
-keeps four fractional bits (band 8, code 179 + 1/16 at typ; band 13, 315 + 15/16 at slow; band 2,
-311 + 11/16 at fast). A phase-step run of the injection path at that code (refrx, pulsegen, the
+keeps four fractional bits (band 8, code 193 + 3/16 at typ; band 13, 331 + 10/16 at slow; band 2,
+319 + 0/16 at fast). A phase-step run of the injection path at that code (refrx, pulsegen, the
 injection pair, the ring and the latches, no logic) gives the per-pulse correction beta (0.322,
-0.267 and 0.350), the injection's neutral point, and the sampling offset at two trim codes, from
+0.270 and 0.347), the injection's neutral point, and the sampling offset at two trim codes, from
 which the trim step (0.556, 0.804 and 0.403 ps) and the trim that puts samp_ck on the neutral
 point (dly 27, 24 and 30). That trim stands in for the calibration the model will provide, and the
 bench prints `dly_from_model = 0` to say so. The logic's override then presets band, fine code,
@@ -85,7 +85,8 @@ must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most
 4-cycle comparison at typ.
 
 A development run started near the falling-edge lock point (`make falling-edge`, typ, schematic)
-settled at cycle 8 and locked to 0.685 ps with a -60.78 dBc spur.
+settled at cycle 9 and locked to 0.816 ps with a -60.29 dBc spur. The target exits with status 1,
+because signoff finds no value for the loop's settling row until the model exists.
 
 `make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
 beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
@@ -112,13 +113,13 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 667 s | 660 s | 677 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| loop, whole bench | 1,206 s | 1,206 s | 1,225 s | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
-| loop, the loop run alone | 906 s | 914 s | 917 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
+| ring | 666 s | 647 s | 702 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| loop, whole bench | 1,309 s | 1,303 s | 1,352 s | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
+| loop, the loop run alone | 1,012 s | 1,013 s | 1,046 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
 | tests (`make test`) | 11 s | | | Python tests and the logic tests |
 
 Each corner's loop run stays under the 22 CPU-minutes the plan allows it, so the specification's
-two-run replacement for a run over 30 minutes is not needed. CI took 28 minutes on 8 cores, with the
+two-run replacement for a run over 30 minutes is not needed. CI took 30 minutes on 8 cores, with the
 planted fault rerunning the ring bench at every corner.
 
 ## Blocks
