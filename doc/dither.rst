@@ -120,7 +120,7 @@ the ring in band 13 with the top level's node loads and its whole fine path, fro
 through the kit buffer and finedrv to the banks, switches the code between 255 and 256 every
 2.5 ns, and fits a line to the x0 edges between switches. The step between the lines at a switch
 is the kick, and eight switches sample the ring's cycle at four phases in each direction (schematic,
-one run per corner):
+one run per corner, sixteen switches for the one-fin lines at slow):
 
 ========= ======================== ========================
 corner    one-fin lines, up / down two-fin lines, up / down
@@ -130,7 +130,7 @@ slow      -1.29 / -1.34 ps         -0.63 / -0.71 ps
 fast      -0.57 / -0.52 ps         -0.47 / -0.61 ps
 ========= ======================== ========================
 
-A one-unit step (100 to 101) reads under 0.03 ps on the same bench.
+A one-unit step (100 to 101) reads 0.03 ps or less on the same bench, one-fin lines at slow.
 
 Conclusion
 ----------
@@ -146,11 +146,12 @@ The run has not settled within 1 ps by its end, and 28 cycles do not show where 
 with the kick present.
 
 The kick comes from the bank lines themselves. With the ring running, every line is pulled through
-its capacitor, and the rising and falling lines of a carry crossed mid-rail up to 5.6 ps apart, in
-either order, depending on where the switch fell in the ring's cycle. How fast the lines swing
+its capacitor, and at slow the falling lines of a carry crossed mid-rail anywhere from 5.3 ps ahead
+of the rising ones to 5.4 ps behind them, depending on where the switch fell in the ring's cycle
+(1.3 ps ahead to 3.9 ps behind with two-fin lines, kick bench). How fast the lines swing
 sets the kick: two-fin line drivers and a doubled finedrv halved it at slow and typ, and a tripled
-finedrv brought the bench's figure to -0.21 / -0.36 ps at slow, but its lines cross 6.2 ps apart
+finedrv brought the bench's figure to -0.18 / -0.39 ps at slow, but its lines cross 6.2 ps apart
 with the ring nodes held, beyond the 2 ps rule. Making the lines that turn units on lead those that
 turn them off centred the mean on the bench but made the kick depend on the phase of the switch,
-from -1.2 to +0.9 ps. Those attempts are in Design failures, under Kick at every carry of the
+from -1.3 to +1.0 ps. Those attempts are in Design failures, under Kick at every carry of the
 dither. The kick stays open on the pending list.

@@ -211,34 +211,37 @@ To study the kick without the loop, the kick development bench (bench/dev/kick_d
 ring in band 13 with the top level's node loads and its whole fine path (bridge through 100 Ohm,
 kit buffer, finedrv, banks), switches the code between 255 and 256 every 2.5 ns, and fits a line
 to the x0 edges between switches. The step between the lines at a switch is the kick. Eight
-switches sample the ring's cycle at four phases in each direction. With one-fin line drivers it
-read -1.29 ps stepping up and -1.34 ps stepping down at slow (-0.93 to -1.87 ps over the phases),
--1.09 / -1.03 ps at typ and -0.57 / -0.52 ps at fast, while a one-unit step (100 to 101) read under
-0.03 ps. Probing the bank lines showed why matched drivers were not enough. With the ring
-swinging, every line is pulled through its capacitor, and the rising and falling lines of a carry
-crossed mid-rail up to 5.6 ps apart, in either order, depending on where the switch fell in the
-ring's cycle.
+switches sample the ring's cycle at four phases in each direction, sixteen at eight. With one-fin
+line drivers it read -1.29 ps stepping up and -1.34 ps stepping down at slow over sixteen switches
+(-0.93 to -1.87 ps over the phases), and -1.09 / -1.03 ps at typ and -0.57 / -0.52 ps at fast over
+eight, while a one-unit step (100 to 101) read 0.03 ps or less. The bench also probes the lines
+of bits 8, 7 and 0 in one bank, and they showed why matched drivers were not enough. With the ring
+swinging, every line is pulled through its capacitor, and at slow the falling lines of a carry
+crossed mid-rail anywhere from 5.3 ps ahead of the rising ones to 5.4 ps behind them, depending
+on where the switch fell in the ring's cycle.
 
 Three attempts at slow (kick bench, schematic):
 
 1. Lines that turn units on leading those that turn them off, by a weaker stage-2 PMOS or stage-1
-   NMOS in finedrv. The mean moved through zero (-0.05 / -0.17 ps with the stage-2 PMOS halved),
-   but the kick then depended on the phase of the switch, from -1.2 to +0.9 ps. A locked loop
-   always switches at the same phase, so it could see either end.
+   NMOS in finedrv. The mean moved through zero (-0.07 / -0.19 ps over sixteen switches with the
+   stage-2 PMOS halved), but the kick then depended on the phase of the switch, from -1.3 to
+   +1.0 ps. A locked loop always switches at the same phase, so it could see either end.
 2. Bank capacitors of lower threshold, to narrow the band of line voltage in which a unit is
    partly on: -1.39 / -1.50 ps with lvt and -1.44 / -1.48 ps with slvt, so the threshold is not
    the cause.
 3. Faster lines. Two-fin line drivers with every finedrv device doubled gave -0.43 / -0.63 ps,
    within 0.15 ps of that at every phase, and -0.39 / -0.53 ps at typ and -0.33 / -0.53 ps at fast.
-   Either half alone did little (-1.20 / -1.35 ps with only the line drivers doubled, -0.81 /
-   -0.95 ps with only finedrv doubled), and finedrv tripled gave -0.21 / -0.36 ps. The kick follows
-   how fast the f and b lines swing.
+   Either half alone did little (-1.20 / -1.35 ps with the line drivers and finedrv's second
+   stage doubled but its first stage as before, -0.81 / -0.95 ps with only finedrv doubled), and
+   finedrv tripled gave -0.18 / -0.39 ps. The kick follows how fast the f and b lines swing.
 
 The bank now has two-fin line drivers and finedrv is doubled and trimmed again, so that the lines
 still cross within 2 ps with the ring nodes held (1.34 / 1.61 ps at slow, 0.65 / 0.98 ps at typ,
 1.29 / 0.92 ps at fast, finebits development bench). Bringing the lines together for held nodes
-gives back part of the gain: the kick is -0.63 / -0.71 ps at slow, -0.54 / -0.61 ps at typ and
--0.47 / -0.61 ps at fast, against -1.29 / -1.34, -1.09 / -1.03 and -0.57 / -0.52 ps before. The
+gives back part of the gain: the kick is -0.63 / -0.71 ps at slow, where the falling lines now
+cross from 1.3 ps ahead of the rising ones to 3.9 ps behind them, -0.54 / -0.61 ps at typ and
+-0.47 / -0.61 ps at fast (eight switches each), against -1.29 / -1.34, -1.09 / -1.03 and
+-0.57 / -0.52 ps before. The
 tripled finedrv's lines are 6.2 ps apart with the nodes held, so it breaks the 2 ps rule of the
 finebits bench. The ring got 0.58 % slower at code 255 in band 13, and the ring rows still hold
 at slow (ring bench: fine step 0.0311 %, span 15.84 %, overlap 0.664 of the span).

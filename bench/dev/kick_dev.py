@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from common import CORNERS, ROOT, crossings, header, ngspice, read_wrdata, spice_files, vdd_of
-from finebits_dev import BITS, code_sources, path_lines, step_times
+from finebits_dev import BITS, code_sources, line_bit, path_lines, step_times, switch_delays
 from tumiclk import ring, start_code
 from tumiclk.kit import kit_cells
 from tumiclk.waveform import MeasurementError
@@ -18,9 +18,9 @@ HOLD = 2.5e-9
 STEP = 1e-12
 GUARD = 0.25e-9
 BRIDGE_OHMS = 100
-# the ring nodes, and the lines of bits 8, 7 and 0 on their way into bank 0
-PROBES = {"x0": "v(x0)", "x1": "v(x1)", "x2": "v(x2)", "f8": "v(fine8)", "f7": "v(fine7)", "f0": "v(fine0)",
-          "b8": "v(xring.xbank0.b8)", "b7": "v(xring.xbank0.b7)", "b0": "v(xring.xbank0.b0)"}
+# x0, and the lines of bits 8, 7 and 0 in bank 0
+LINES = {f"x0_b{k}": f"v(xring.xbank0.b{k})" for k in (8, 7, 0)}
+PROBES = {"x0": "v(x0)", **LINES}
 CELLS = ["ringstage", "finebank", "finedrv", "injpair", "prescdummy", "outbufdummy", "strongarm"]
 
 
@@ -93,7 +93,22 @@ def simulate(work, corner, codes, tag):
     ngspice.run(folder, text, "kick", stop)
     data = read_wrdata(folder / "wave.txt", list(PROBES))
     edges = crossings(data["t"], data["x0"], vdd_of(corner) / 2, "rise")
-    return edges[edges > SETTLE / 2]
+    return edges[edges > SETTLE / 2], data
+
+
+def line_lag(data, codes, switches, vdd):
+    """At every switch, the mean mid-rail delay of the falling bank lines minus that of the rising ones."""
+    lines = {name: data[name] for name in LINES}
+    lags = []
+    for index, when in enumerate(switches):
+        delays = switch_delays(data["t"], lines, codes[index], codes[index + 1], when, vdd, 0.8 * HOLD)
+        # a line is the complement of its bit
+        falling = [value for name, value in delays.items() if (codes[index + 1] >> line_bit(name)) & 1]
+        rising = [value for name, value in delays.items() if not (codes[index + 1] >> line_bit(name)) & 1]
+        if not falling or not rising:
+            raise MeasurementError(f"no probed lines move against each other from {codes[index]} to {codes[index + 1]}")
+        lags.append(np.mean(falling) - np.mean(rising))
+    return np.array(lags)
 
 
 def switch_phases(edges, switches):
@@ -109,16 +124,23 @@ def switch_phases(edges, switches):
 
 def report(work, corner, low, high, count, tag):
     codes = [low] + [high if index % 2 else low for index in range(1, count + 1)]
-    edges = simulate(work, corner, codes, f"{tag}_{low}_{high}")
+    edges, data = simulate(work, corner, codes, f"{tag}_{low}_{high}")
     switches = step_times(codes, HOLD, SETTLE)
     steps, periods = kicks(edges, switches)
     phases = switch_phases(edges, switches)
+    moved = [k for k in (8, 7, 0) if ((low ^ high) >> k) & 1]
+    opposite = len({(high >> k) & 1 for k in moved}) == 2
+    lags = line_lag(data, codes, switches, vdd_of(corner)) if opposite else None
     for name, part in (("up", slice(0, None, 2)), ("down", slice(1, None, 2))):
         order = np.argsort(phases[part])
         table = " ".join(f"{phase:.2f}:{step * 1e12:+.2f}" for phase, step in
                          zip(phases[part][order], steps[part][order]))
         print(f"{corner} {tag} {low}<->{high} {name}: mean {steps[part].mean() * 1e12:+.3f} ps, "
               f"range {steps[part].min() * 1e12:+.2f}..{steps[part].max() * 1e12:+.2f}; phase:ps {table}")
+        if lags is not None:
+            print(f"{corner} {tag} {low}<->{high} {name}: falling bank lines behind the rising ones by "
+                  f"{' '.join(f'{lag * 1e12:+.1f}' for lag in lags[part][order])} ps, in the same order")
+    # the first stretch holds the start-up
     print(f"{corner} {tag} {low}<->{high}: period at {low} {periods[2::2].mean() * 1e12:.4f} ps, "
           f"at {high} {periods[1::2].mean() * 1e12:.4f} ps")
 
@@ -154,6 +176,27 @@ def selftest():
         except MeasurementError:
             continue
         raise AssertionError("accepted a bad edge train")
+
+    # bank lines: b8 falls 5 ps behind b7 and b0 at 255 -> 256, and they fall 3 ps behind b8 going back
+    vdd, t = 0.7, np.linspace(0, 6e-9, 60001)
+    first, second = step_times([255, 256, 255], HOLD, SETTLE)
+    middle = 0.5 * (first + second)
+
+    def ramp(at, rising):
+        v = np.clip((t - at) / 10e-12 + 0.5, 0, 1) * vdd
+        return v if rising else vdd - v
+
+    low_bits = np.where(t < middle, ramp(first + 20e-12, True), ramp(second + 33e-12, False))
+    data = {"t": t, "x0_b8": np.where(t < middle, ramp(first + 25e-12, False), ramp(second + 30e-12, True)),
+            "x0_b7": low_bits, "x0_b0": low_bits}
+    lags = line_lag(data, [255, 256, 255], [first, second], vdd)
+    assert np.allclose(lags, [5e-12, 3e-12], atol=1e-15), lags
+    try:
+        held = np.full_like(t, vdd)
+        line_lag({"t": t, "x0_b8": held, "x0_b7": held, "x0_b0": ramp(first + 20e-12, False)}, [0, 1], [first], vdd)
+        raise AssertionError("accepted a carry with no line moving against the others")
+    except MeasurementError:
+        pass
     print("selftest passed")
 
 
