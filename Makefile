@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit plots loop ring falling-edge dither test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring model noise logic falling-edge dither test test-python test-rtl signoff clean
 
 all: loop
 
@@ -27,6 +27,18 @@ loop: $(VENV)/ready build/kit/ready
 
 ring: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml ring --corner $(CORNER)
+
+# the model's parameters at one corner and its figures: bandwidth, tracking lock, residual
+model: $(VENV)/ready build/kit/ready
+	signoff sim signoff/tumiclk.toml model --corner $(CORNER)
+
+# random jitter estimated from the impulse sensitivity function and .noise
+noise: $(VENV)/ready build/kit/ready
+	signoff sim signoff/tumiclk.toml noise --corner $(CORNER)
+
+# the logic's loops closed around the model's plant in cocotb, and the reset test
+logic: $(VENV)/ready
+	signoff sim signoff/tumiclk.toml logic --corner typ
 
 # the loop started half a period away, at the falling-edge lock point
 falling-edge: $(VENV)/ready build/kit/ready

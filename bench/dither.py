@@ -15,9 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
 
-import loop  # noqa: E402
+from tumiclk import loop  # noqa: E402
 from tumiclk import measure  # noqa: E402
 from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 

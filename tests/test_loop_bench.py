@@ -1,14 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from tumiclk import loop
 from tumiclk.waveform import MeasurementError
-
-spec = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "bench/loop.py")
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
 
 PS = 1e-12
 

@@ -12,9 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
 
-from loop import read_table  # noqa: E402
+from tumiclk.loop import read_table  # noqa: E402
 
 
 def tuning(ring_folder, out):
