@@ -10,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tumiclk.loop import (SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu, cycles_to_settle)  # noqa: E402
+from tumiclk.loop import (N, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu, cycles_to_settle, model_calibration,  # noqa: E402
+                          model_params, model_settling, settling_error_pct)
+from tumiclk.model import settling_time  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 
@@ -34,13 +36,18 @@ def loop_bench():
     print(f"trim_step_ps = {step.trim.step * 1e12:.3f}")
     code16 = step.trim.intercept + 16 * step.trim.step
     print(f"t_off_ps = {(code16 - step.neutral) * 1e12:.2f}")
-    print(f"t_off_trimmed_ps = {(code16 + (step.dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}")
-    print(f"dly = {step.dly}")
-    # The model's calibration will set dly once the model exists; until then the phase-step trim does.
-    print("dly_from_model = 0")
+    print(f"dly_phase_step = {step.dly}")
+
+    # the logic's own calibration on the model of this corner sets the start trim
+    params = model_params(start, step)
+    calibrated = model_calibration(folder / "model", params)
+    dly = calibrated["dly"]
+    print(f"dly = {dly}")
+    print("dly_from_model = 1")
+    print(f"t_off_trimmed_ps = {(code16 + (dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}")
 
     cycles = cycles_to_settle(step.beta) + SETTLE_MARGIN + TAIL
-    result = bench.loop(start.band, start.fine, start.frac, step.dly, step, cycles, falling=falling)
+    result = bench.loop(start.band, start.fine, start.frac, dly, step, cycles, falling=falling)
     print(f"gear = {1 if result.method == 'gear' else 0}")
     print(f"cycles = {cycles}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
@@ -52,6 +59,15 @@ def loop_bench():
     print(f"dj_pp_ps = {result.dj * 1e12:.3f}")
     print(f"power_mw = {result.power * 1e3:.3f}")
     print(f"loop_cpu_s = {result.cpu:.0f}")
+
+    # the model from the transistor loop's own start
+    loop_errors = [row[2] for row in result.table]
+    start_error = result.start_phase + (0.5 / (N * params.f_ref) if falling else 0.0)
+    model_errors = model_settling(folder / "model", params, start.band, start.fine, start.frac, dly, start_error,
+                                  len(loop_errors))
+    print(f"settling_loop_cycles = {settling_time(loop_errors, TAIL):.3f}")
+    print(f"settling_model_cycles = {settling_time(model_errors, TAIL):.3f}")
+    print(f"settling_error_pct = {settling_error_pct(model_errors, loop_errors):.2f}")
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
     if result.settle > cycles - TAIL:
         raise MeasurementError(f"the phase settled within {SETTLED * 1e12:.0f} ps only at cycle {result.settle}, "

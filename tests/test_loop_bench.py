@@ -78,3 +78,48 @@ def test_cells_follow_the_configuration(monkeypatch):
 def test_missing_wrapper_parameter_fails(tmp_path):
     with pytest.raises(MeasurementError, match="OVR_MISSING"):
         loop.compile_logic(tmp_path, {"OVR_EN": 1, "OVR_MISSING": 1})
+
+
+# the model on the loop bench's measurements
+
+def start_and_step(beta=0.32):
+    from tumiclk import phase_step
+    from tumiclk.start_code import StartCode
+
+    table = {(2, 256): 5.2e9, (13, 256): 5.2e9 * 1.05 ** 11, (8, 193): 6.4e9}
+    start = StartCode(8, 193, 3, 0.0, 0.0, 0.0003, table)
+    trim = phase_step.Trim(0.556 * PS, 60 * PS, 0.0)
+    step = loop.PhaseStep(beta, 77 * PS, 77 * PS, 0.0, 77 * PS, trim, (16, 24), 30)
+    return start, step
+
+
+def test_model_params_follow_the_bench_measurements():
+    start, step = start_and_step()
+    params = loop.model_params(start, step)
+    assert params.ring.frequency(8, 193) == pytest.approx(6.4e9)
+    # 0.03 % a code, so 16 codes up is about 0.48 % faster
+    assert params.ring.frequency(8, 209) / 6.4e9 - 1 == pytest.approx(0.0048, rel=0.02)
+    assert params.ring.ratio == pytest.approx(1.05)
+    assert params.injection.g(10 * PS) == pytest.approx(3.2 * PS)
+    # samp_ck at code 0 is 17 ps ahead of the neutral point, 0.556 ps later each code
+    assert params.t_off(0) == pytest.approx(-17 * PS)
+    assert params.t_off(30) == pytest.approx(-17 * PS + 30 * 0.556 * PS)
+
+
+def test_model_params_need_two_bands():
+    start, step = start_and_step()
+    start = start._replace(table={(2, 256): 5.2e9, (8, 193): 6.4e9})
+    with pytest.raises(MeasurementError):
+        loop.model_params(start, step)
+
+
+def test_settling_error_tells_a_factor_of_one_and_a_half_in_beta():
+    from tumiclk import model
+
+    start, step = start_and_step(0.32)
+    slow = model.run_fixed(loop.model_params(start, step), 8, 193, 30, error=20 * PS).errors
+    start, step = start_and_step(0.48)
+    fast = model.run_fixed(loop.model_params(start, step), 8, 193, 30, error=20 * PS).errors
+    assert loop.settling_error_pct(slow, slow) == pytest.approx(0.0)
+    assert loop.settling_error_pct(fast, slow) > 20
+    assert loop.settling_error_pct(slow, fast) > 20

@@ -227,3 +227,11 @@ def test_measured_injection_table_repeats_every_period():
     assert table.g(errors[3]) == pytest.approx(shifts[3])
     assert table.g(errors[3] - T_OUT) == pytest.approx(shifts[3])
     assert table.g(2 * PS) > 0 > table.g(-2 * PS)
+
+
+def test_linear_injection_keeps_its_slope_to_an_eighth_of_a_period():
+    table = model.Injection.linear(0.32, T_OUT)
+    assert table.g(10 * PS) == pytest.approx(3.2 * PS)
+    assert table.g(-T_OUT / 8) == pytest.approx(-0.32 * T_OUT / 8)
+    assert table.g(T_OUT / 2 + 5 * PS) == pytest.approx(1.6 * PS)
+    assert table.g(T_OUT / 4) == pytest.approx(0.0, abs=1e-18)

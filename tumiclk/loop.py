@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import measure, phase_step, start_code
+from . import measure, model, phase_step, start_code
 from .ngspice import ROOT, corner_header, run
 from .waveform import MeasurementError, crossings, read_wrdata
 
@@ -313,6 +313,65 @@ wrdata probes.txt {" ".join(f"v({name})" for name in PROBES)} i(Vdd)
                        measure.deterministic_jitter_pp(out, ref, N, last_cycles=TAIL),
                        measure.average_power(data["t"], data["i"], vdd, ref[-TAIL - 1], ref[-1]),
                        float(errors[0]), settle_cycle(errors), table[-1][4], cpu, method)
+
+
+# the model on the loop bench's own measurements
+
+CALIBRATION_CYCLES = 20000
+
+
+def model_params(start, step, f_ref=F_REF, n=N, latches=None):
+    """model.Params from the start-code search and the phase-step run of this bench.
+
+    The ring's period is linear in the fine code with the search's slope, and the band ratio comes
+    from its two mid-scale bands. g has the slope beta that the phase step measured from the same
+    20 ps error, and without measured switching instants the latches are taken as equal stage
+    delays.
+    """
+    middle = 256
+    base = max(code for band, code in start.table if band == start.band)
+    hertz = start.table[start.band, base]
+
+    def at(code):
+        return hertz * (1 - start.slope * (base - middle)) / (1 - start.slope * (code - middle))
+
+    bands = sorted({band for band, code in start.table if code == middle and band != start.band})
+    if len(bands) < 2:
+        raise MeasurementError("the start-code search measured fewer than two bands at mid-scale")
+    low, high = bands[0], bands[-1]
+    ratio = (start.table[high, middle] / start.table[low, middle]) ** (1 / (high - low))
+    ring = model.Ring(start.band, (base - 32, base + 32), (at(base - 32), at(base + 32)), ratio)
+    period = 1 / (n * f_ref)
+    latches = model.Latches.ideal(period) if latches is None else latches
+    return model.Params(ring, model.Injection.linear(step.beta, period), latches, step.trim.intercept - step.neutral,
+                        step.trim.step, step.neutral, f_ref)
+
+
+def model_calibration(folder, params, cycles=CALIBRATION_CYCLES):
+    """The logic on the model's plant from reset, through band search, lock and calibration.
+
+    Returns the trace's last row as a dict: the band, fine code, fraction and dly it settled on.
+    """
+    from . import cosim
+
+    trace = cosim.run(folder, params, cosim.Start(), cycles, until="cal_done")
+    if not trace["cal_done"][-1]:
+        raise MeasurementError(f"the model's calibration did not finish in {cycles} reference cycles")
+    return {name: int(trace[name][-1]) for name in ("band", "fine", "frac", "dly")}
+
+
+def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles):
+    """e before every pulse of the model's loop from the transistor loop's own start, the logic preset locked."""
+    from . import cosim
+
+    start = cosim.Start(override=True, band=band, fine=fine, frac=frac, dly=dly, locked=True, error=start_phase)
+    return cosim.run(folder, params, start, cycles)["error"]
+
+
+def settling_error_pct(model_errors, loop_errors, tail=TAIL):
+    """Time for the phase error to fall to 1/e of its start, model against transistors, in % of the latter."""
+    loop_time = model.settling_time(loop_errors, tail)
+    return abs(model.settling_time(model_errors, tail) - loop_time) / loop_time * 100
 
 
 def write_table(path, table):

@@ -115,6 +115,17 @@ class Injection:
         if len(self.errors):
             _finite("an injection point", *self.errors, *self.shifts)
 
+    @classmethod
+    def linear(cls, beta, period):
+        """g of slope beta out to an eighth of a period either side of each lock point, then back to
+        zero at the unstable points a quarter period away. A phase step of up to an eighth of a
+        period, which gives beta, sees exactly that slope."""
+        errors = np.arange(16) * period / 16
+        folded = errors - period / 2 * np.round(2 * errors / period)
+        reach = period / 8
+        shifts = beta * np.where(np.abs(folded) <= reach, folded, np.sign(folded) * (2 * reach - np.abs(folded)))
+        return cls(beta, period, tuple(errors), tuple(shifts))
+
     def g(self, error):
         if not len(self.errors):
             return self.beta * self.period / (4 * math.pi) * math.sin(4 * math.pi * error / self.period)

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Logic bench: tumiclk_ctrl in Icarus against the model's nominal plant, and the Icarus reset test."""
+
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tumiclk import cosim, model  # noqa: E402
+from tumiclk.cosim import CTRL, Start  # noqa: E402
+from tumiclk.waveform import MeasurementError  # noqa: E402
+
+MISSES = ROOT / "tests/logic_misses.txt"
+
+# Nominal plant at typ, from the CI run of commit fa1344b (schematic): the ring bench
+BAND0_CODE0 = 4.114e9
+BAND15_CODE511 = 10.006e9
+FINE_STEP_PCT = 0.0318
+FINE_SPAN_PCT = 16.17
+OVERLAP = 0.677
+
+# and the loop bench's phase-step run, where samp_ck at dly 16 sits 6.2 ps ahead of the pulse centre.
+# We take the pulse centre as the injection's neutral point.
+BETA = 0.322
+TRIM_STEP = 0.556e-12
+SAMPLE_AHEAD = 6.2e-12
+
+F_REF = 400e6
+LOCK_LIMIT = 8000
+RESIDUAL = 1e-3
+MISREAD_NOISE = 0.2e-12
+
+# CTRL words: enable, nsel in bits 2:1, start, duty_en
+ENABLE = 0x01
+START = 0x08
+DUTY_EN = 0x20
+
+
+def ctrl_word(n=16, start=False):
+    return ENABLE | ((n - 14) << 1) | (START if start else 0) | DUTY_EN
+
+
+def nominal(n=16, f_ref=F_REF, sample_ahead=SAMPLE_AHEAD):
+    """The plant at typ. Latches and injection take the period of the target at n.
+
+    The span is (f(511) - f(0)) over their mean, as the ring bench gives it, and the band ratio
+    follows from the two end figures.
+    """
+    top = BAND0_CODE0 * (1 + FINE_SPAN_PCT / 200) / (1 - FINE_SPAN_PCT / 200)
+    ratio = (BAND15_CODE511 / top) ** (1 / 15)
+    ring = model.Ring(0, (0, 511), (BAND0_CODE0, top), ratio)
+    period = 1 / (n * f_ref)
+    return model.Params(ring, model.Injection(BETA, period), model.Latches.ideal(period),
+                        -sample_ahead - 16 * TRIM_STEP, TRIM_STEP, f_ref=f_ref)
+
+
+def check_plant(params):
+    """The built ring must give back every ring bench figure, or they were misread."""
+    ring = params.ring
+    low, high = ring.frequency(0, 0), ring.frequency(0, 511)
+    span = (high - low) / ((high + low) / 2) * 100
+    step = (ring.frequency(0, 256) / ring.frequency(0, 255) - 1) * 100
+    overlap = (high - ring.frequency(1, 0)) / (ring.frequency(1, 511) - ring.frequency(1, 0))
+    ends = (low / BAND0_CODE0, ring.frequency(15, 511) / BAND15_CODE511)
+    if (max(abs(end - 1) for end in ends) > 1e-9 or abs(span - FINE_SPAN_PCT) > 0.01
+            or abs(step / FINE_STEP_PCT - 1) > 0.05 or abs(overlap - OVERLAP) > 0.02):
+        raise MeasurementError(f"nominal ring gives a span of {span:.2f}%, a step of {step:.4f}% and an "
+                               f"overlap of {overlap:.3f}")
+
+
+def code_for(params, band, hertz):
+    """Fine code, with a fraction, at which the ring runs at hertz in band."""
+    codes = np.arange(512)
+    frequencies = np.array([params.ring.frequency(band, code) for code in codes])
+    if not frequencies[0] <= hertz <= frequencies[-1]:
+        raise MeasurementError(f"{hertz / 1e9:.3f} GHz is outside band {band}")
+    return float(np.interp(hertz, frequencies, codes))
+
+
+def neutral_code(params):
+    return -params.t_off0 / params.trim_step
+
+
+def residual(params, trace, n=16, cycles=64):
+    """Free-running error at the mean code over the last cycles; the sigma-delta repeats within 16."""
+    band = int(trace["band"][-1])
+    return model.epsilon(params, band, float(np.mean(trace["fine"][-cycles:])), n)
+
+
+def first(trace, name, value=1, after=0):
+    hits = np.nonzero(trace[name][after:] == value)[0]
+    return int(hits[0]) + after if hits.size else None
+
+
+def locked_start(params, band=8, **changes):
+    code = code_for(params, band, 16 * params.f_ref)
+    fine, frac = int(code), min(15, round((code - int(code)) * 16))
+    settings = dict(override=True, band=band, fine=fine, frac=frac, dly=round(neutral_code(params)), locked=True)
+    return Start(**{**settings, **changes})
+
+
+# cases
+
+def startup(folder):
+    params = nominal()
+    trace = cosim.run(folder, params, Start(), 12000, until="duty_done", duty=(-3.4, 0.0))
+    lock = first(trace, "lock")
+    calibrated = first(trace, "cal_done")
+    dly = int(trace["dly"][-1])
+    eps = residual(params, trace)
+    ok = (lock is not None and lock < LOCK_LIMIT and calibrated is not None
+          and not trace["cal_end"][-1] and abs(dly - neutral_code(params)) <= 1 and abs(eps) < RESIDUAL
+          and not np.any(trace["lol"]) and not np.any(trace["err"]) and np.all(trace["lock"][lock:])
+          and trace["duty_done"][-1] and not trace["duty_err"][-1])
+    return ok, (f"lock at cycle {lock}, band {int(trace['band'][-1])}, calibrated at {calibrated} to dly {dly} "
+                f"(neutral {neutral_code(params):.2f}), residual {eps * 100:.4f}%, duty trim "
+                f"{int(trace['up'][-1]) - int(trace['dn'][-1])}")
+
+
+def no_band(folder, f_ref, side):
+    params = nominal(f_ref=f_ref)
+    trace = cosim.run(folder, params, Start(), 4000, until="err", extra=32)
+    ok = bool(trace["err"][-1] and not np.any(trace["inj_en"]) and not trace["lock"][-1]
+              and trace["ctrl_state"][-1] == 3)
+    return ok, (f"{f_ref / 1e6:.0f} MHz ({side}): err {int(trace['err'][-1])} at cycle {first(trace, 'err')}, "
+                f"band {int(trace['band'][-1])}, injection {'never on' if not np.any(trace['inj_en']) else 'on'}")
+
+
+def half_harmonic(folder):
+    params = nominal()
+    code = code_for(params, 8, 16.5 * F_REF)
+    trace = cosim.run(folder, params, Start(override=True, band=8, fine=round(code)), LOCK_LIMIT,
+                      until="lock", extra=256)
+    lock = first(trace, "lock")
+    eps = residual(params, trace)
+    sums = trace["count"][130::64]
+    ok = (lock is not None and abs(eps) < RESIDUAL and trace["count"][-1] == 128
+          and np.all(trace["lock"][lock:]))
+    return ok, (f"started at code {round(code)} (16.5 x ref), sums {', '.join(str(int(value)) for value in sums[:4])}, "
+                f"lock at cycle {lock}, code {int(trace['fine'][-1])}, residual {eps * 100:.4f}%, "
+                f"count {int(trace['count'][-1])}")
+
+
+def falling_edge(folder):
+    params = nominal()
+    period = params.ring.period(8, code_for(params, 8, 16 * F_REF))
+    start = Start(override=True, band=8, fine=round(code_for(params, 8, 16 * F_REF)), error=0.45 * period)
+    trace = cosim.run(folder, params, start, 3000)
+    lock = first(trace, "lock")
+    tail = slice(-1280, None)
+    distance = np.max(period / 2 - np.abs(trace["error"][tail])) / period
+    codes = trace["fine"][tail]
+    ok = (lock is not None and np.all(trace["lock"][lock:]) and distance < 0.1
+          and codes.max() - codes.min() <= 8 and not np.any(trace["lol"]))
+    return ok, (f"lock at cycle {lock}, over the last 1280 cycles within {distance:.3f} of a period from the "
+                f"falling x0 edge, code {int(codes.min())}..{int(codes.max())}")
+
+
+def misread(folder):
+    params = nominal()
+    start = locked_start(params)
+    trace = cosim.run(folder, params, start, 800)
+    t_ref = 1 / F_REF
+    place = float(np.nanmean(trace["divider"][-256:]))
+
+    # The divider's own delay centres its edge on the next reference edge, where the simulator's
+    # 1 ps grid splits it at 0.5 ps before. A steady fraction repeats every 16 cycles, which would
+    # put every window boundary at the same place in the dither, so a little ring noise is added.
+    trace = cosim.run(folder, params, start, 64 * 40, divider_delay=t_ref - 0.5e-12 - place,
+                      noise=MISREAD_NOISE)
+    sums = trace["count"][256::64]
+    misreads = int(np.sum((sums == 127) | (sums == 129)))
+    codes = trace["fine"][256:]
+    ok = (misreads > 0 and np.all(trace["lock"]) and not np.any(trace["lol"])
+          and codes.max() - codes.min() <= 4)
+    return ok, (f"divider edge {place * 1e12:.1f} ps after the reference edge, moved onto the next one: "
+                f"{misreads} of {sums.size} sums read 127 or 129, lock "
+                f"{'held' if np.all(trace['lock']) else 'lost'}, code {int(codes.min())}..{int(codes.max())}")
+
+
+def reference_loss(folder):
+    params = nominal()
+    begin, length = 2500, 200
+    trace = cosim.run(folder, params, Start(), 6000, gaps=[(begin, length)])
+    late = slice(begin + 40, begin + length)
+    dropped = bool(np.all(trace["lock"][late] == 0) and np.all(trace["lol"][late] == 1))
+    searched = first(trace, "ctrl_state", 1, begin)
+    relock = first(trace, "lock", 1, begin + length)
+    ok = (trace["lock"][begin - 1] and dropped and searched is not None and relock is not None
+          and np.all(trace["lock"][relock:]) and trace["lol"][-1] and abs(residual(params, trace)) < RESIDUAL)
+    return ok, (f"reference stopped for {length} cycles: lock {'dropped' if dropped else 'stayed'} with lol, "
+                f"search again at cycle {searched}, lock again {relock - begin - length if relock else None} "
+                f"cycles after the return")
+
+
+def calibration(folder, dly):
+    params = nominal()
+    start = locked_start(params, dly=dly)
+    trace = cosim.run(folder, params, start, 12000, writes=[(10, CTRL, ctrl_word(start=True))],
+                      until="cal_done", watch_from=200)
+    lock = first(trace, "lock", 1, 200)
+    done = first(trace, "cal_done", 1, 200)
+    final = int(trace["dly"][-1])
+    codes = trace["fine"][-1000:]
+    ok = (done is not None and not trace["cal_end"][-1] and abs(final - neutral_code(params)) <= 1
+          and trace["lock"][-1])
+    return ok, (f"from dly {dly}: lock at cycle {lock}, calibration done at {done}, dly {final} against the "
+                f"neutral point at {neutral_code(params):.2f}, at_end {int(trace['cal_end'][-1])}, code "
+                f"{int(codes.min())}..{int(codes.max())} over the last 1000 cycles")
+
+
+def calibration_out_of_range(folder):
+    params = nominal(sample_ahead=SAMPLE_AHEAD + 4e-12)
+    trace = cosim.run(folder, params, Start(), 12000, until="cal_done")
+    ok = bool(trace["cal_done"][-1] and trace["cal_end"][-1] and trace["dly"][-1] == 31 and trace["lock"][-1])
+    return ok, (f"neutral point at dly {neutral_code(params):.1f}: done {int(trace['cal_done'][-1])}, "
+                f"at_end {int(trace['cal_end'][-1])}, dly {int(trace['dly'][-1])}")
+
+
+def duty_trim(folder):
+    params = nominal()
+    error, offset = -4.3, 2.6
+    trace = cosim.run(folder, params, locked_start(params), 2000, until="duty_done", extra=4,
+                      duty=(error, offset))
+    code = int(trace["up"][-1]) - int(trace["dn"][-1])
+    ok = bool(trace["duty_done"][-1] and not trace["duty_err"][-1] and not trace["chop"][-1]
+              and abs(error + code) <= 0.75)
+    return ok, (f"duty error {error} codes, comparator offset {offset} codes: settled at code {code}, "
+                f"{error + code:+.2f} codes off")
+
+
+def divide(folder, n):
+    params = nominal(n=n)
+    trace = cosim.run(folder, params, Start(), 12000, writes=[(0, CTRL, ctrl_word(n=n))], until="cal_done")
+    lock = first(trace, "lock")
+    eps = residual(params, trace, n)
+    ok = (trace["n"][-1] == n and lock is not None and trace["lock"][-1] and trace["count"][-1] == 128
+          and abs(eps) < RESIDUAL and trace["cal_done"][-1] and not trace["cal_end"][-1])
+    return ok, (f"N {int(trace['n'][-1])}: lock at cycle {lock}, band {int(trace['band'][-1])}, "
+                f"residual {eps * 100:.4f}%, dly {int(trace['dly'][-1])}")
+
+
+CASES = [
+    ("startup", startup),
+    ("no_band_low", lambda folder: no_band(folder, 250e6, "below band 0")),
+    ("no_band_high", lambda folder: no_band(folder, 650e6, "above band 15")),
+    ("half_harmonic", half_harmonic),
+    ("falling_edge", falling_edge),
+    ("misread", misread),
+    ("reference_loss", reference_loss),
+    ("calibration_dly0", lambda folder: calibration(folder, 0)),
+    ("calibration_dly31", lambda folder: calibration(folder, 31)),
+    ("calibration_out_of_range", calibration_out_of_range),
+    ("duty_trim", duty_trim),
+    ("divide_14", lambda folder: divide(folder, 14)),
+    ("divide_15", lambda folder: divide(folder, 15)),
+]
+
+
+# reset test
+
+RESET_BENCH = ROOT / "tests/rtl/tb_reset.sv"
+
+# Counts the bits of tb_reset's output vectors that are ever unknown while it runs, next to its own
+# checks, which count unknown samples.
+RESET_MONITOR = """\
+module reset_bits;
+    logic [85:0]  search = '0;
+    logic [85:0]  override = '0;
+    logic [171:0] locked = '0;
+    logic [74:0]  wrapper = '0;
+
+    always @(negedge tb_reset.ref_ck or negedge tb_reset.div_ck)
+        if (tb_reset.running) begin
+            for (int i = 0; i < 86; i++) begin
+                if ($isunknown(tb_reset.all_search[i])) search[i] = 1'b1;
+                if ($isunknown(tb_reset.all_override[i])) override[i] = 1'b1;
+            end
+            for (int i = 0; i < 172; i++)
+                if ($isunknown(tb_reset.all_locked[i])) locked[i] = 1'b1;
+            for (int i = 0; i < 75; i++)
+                if ($isunknown(tb_reset.all_wrapper[i])) wrapper[i] = 1'b1;
+        end
+
+    final $display("unknown bits %0d", $countones(search) + $countones(override) + $countones(locked) +
+                   $countones(wrapper));
+endmodule
+"""
+
+
+def reset_sources():
+    for line in RESET_BENCH.read_text().splitlines():
+        if line.startswith("// sources:"):
+            sources = []
+            for word in line.split(":", 1)[1].split():
+                if word == "core":
+                    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")
+                                      if not path.name.endswith("_cosim.sv"))
+                else:
+                    sources.append(str(ROOT / word))
+            return sources
+    raise MeasurementError(f"{RESET_BENCH.name} names no sources")
+
+
+def reset_test(folder):
+    """Unknown output bits after reset, and the bench's own failed checks."""
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    monitor = folder / "reset_bits.sv"
+    monitor.write_text(RESET_MONITOR)
+    image = folder / "tb_reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests/rtl"), "-o", str(image),
+                               "-s", "tb_reset", "-s", "reset_bits", str(RESET_BENCH), str(monitor),
+                               *reset_sources()], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"tb_reset does not compile:\n{compiled.stdout}{compiled.stderr}")
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    lines = result.stdout.splitlines()
+    counted = [line for line in lines if line.startswith("unknown bits ")]
+    if result.returncode != 0 or "DONE" not in lines or len(counted) != 1:
+        raise MeasurementError(f"tb_reset did not finish (exit {result.returncode}):\n{result.stdout[-2000:]}")
+    unknown = int(counted[0].split()[-1])
+    failed = [line[5:].strip() for line in lines if line.startswith("FAIL:")]
+    if unknown == 0 and any("unknown" in check for check in failed):
+        raise MeasurementError("tb_reset fails on unknown outputs that the bit count missed")
+    return unknown, failed
+
+
+def listed_misses():
+    misses = {}
+    if MISSES.is_file():
+        for line in MISSES.read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                name, _, reason = line.partition("\t")
+                if not reason.strip():
+                    raise SystemExit(f"{MISSES}: no reason for {name!r}")
+                misses[name.strip()] = reason.strip()
+    return misses
+
+
+def main():
+    started = time.process_time()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    check_plant(nominal())
+    misses = listed_misses()
+    unknown_names = set(misses) - {name for name, _ in CASES}
+    if unknown_names:
+        raise SystemExit(f"{MISSES}: no such case {sorted(unknown_names)}")
+
+    failures = 0
+    for name, case in CASES:
+        try:
+            ok, text = case(folder)
+        except MeasurementError as error:
+            ok, text = False, f"could not run: {error}".splitlines()[0]
+        if name in misses:
+            if ok:
+                print(f"FAIL {name}: listed as a miss but passes, take it off {MISSES.name}: {text}")
+                failures += 1
+            else:
+                print(f"MISS {name}: {text} (listed: {misses[name]})")
+        else:
+            print(f"{'PASS' if ok else 'FAIL'} {name}: {text}")
+            failures += not ok
+        sys.stdout.flush()
+
+    try:
+        unknown, failed = reset_test(folder / "reset")
+    except MeasurementError as error:
+        print(f"reset test could not run: {error}")
+        return 1
+    for check in failed:
+        print(f"reset test check failed: {check}")
+
+    cpu = time.process_time() - started + child_cpu()
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    print(f"reset_unknowns = {unknown}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit(main())
