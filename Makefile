@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit plots loop ring model noise logic falling-edge dither test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring model logic falling-edge dither test test-python test-rtl signoff clean
 
 all: loop
 
@@ -28,13 +28,9 @@ loop: $(VENV)/ready build/kit/ready
 ring: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml ring --corner $(CORNER)
 
-# the model's parameters at one corner and its figures: bandwidth, tracking lock, residual
+# the model's parameters at one corner and its figures: bandwidth, random jitter, tracking lock, residual
 model: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml model --corner $(CORNER)
-
-# random jitter estimated from the impulse sensitivity function and .noise
-noise: $(VENV)/ready build/kit/ready
-	signoff sim signoff/tumiclk.toml noise --corner $(CORNER)
 
 # the logic's loops closed around the model's plant in cocotb, and the reset test
 logic: $(VENV)/ready
@@ -59,10 +55,11 @@ test-python: $(VENV)/ready build/kit/ready
 test-rtl: $(VENV)/ready
 	$(PY) tests/rtl/run.py
 
-# datasheet plots from the last `make ring` and `make loop` at typ
+# datasheet plots from the last `make ring`, `make loop` and `make model` at typ
 plots: $(VENV)/ready
 	$(PY) -m pip install --quiet --no-cache-dir matplotlib==3.10.3
-	$(PY) tools/plots.py build/signoff/tumiclk.sim.ring/spec/ring/typ build/signoff/tumiclk.sim.loop/spec/loop/typ doc/img
+	$(PY) tools/plots.py build/signoff/tumiclk.sim.ring/spec/ring/typ build/signoff/tumiclk.sim.loop/spec/loop/typ \
+		build/signoff/tumiclk.sim.model/spec/model/typ doc/img
 
 signoff: $(VENV)/ready build/kit/ready
 	signoff run signoff/tumiclk.toml

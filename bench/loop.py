@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop, model and noise benches: `loop.py loop|model|noise`, each measuring at its own corner."""
+"""Loop and model benches: `loop.py loop|model`, each measuring at its own corner."""
 
 import os
 import subprocess
@@ -75,14 +75,12 @@ def loop_bench():
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "model", "noise"):
-        print("usage: loop.py loop|model|noise", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop", "model"):
+        print("usage: loop.py loop|model", file=sys.stderr)
         return 2
     name = argv[1]
     if name == "model":
         from tumiclk.model_bench import main as bench
-    elif name == "noise":
-        from tumiclk.noise_bench import main as bench
     else:
         bench = loop_bench
     try:

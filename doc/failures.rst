@@ -250,3 +250,18 @@ In the locked loop at slow (``make dither``, schematic) every carry now pushes t
 early stepping up and 0.95 ps stepping down, and the lock error over the last 16 cycles is 3.01 ps
 (-51.0 dBc spur), against 0.23 and 1.36 ps with the code held. The kick is smaller but not gone,
 so it stays on the pending list.
+
+Calibration from the early end of the trim (open)
+-------------------------------------------------
+The logic bench starts the loop locked with the trim at either end and asks the logic to search
+and calibrate again. From dly 31 it locks and calibrates to dly 27. From dly 0, samp_ck sits
+about 15 ps ahead of the neutral point at typ, so the loop rests with x0 about 15 ps early. The
+injection pulls an early edge much less than a late one (single pulses at typ, model bench: g is
+-1.7 ps at 10 ps early and -2.0 ps at 20 ps early, against +3.5 and +6.3 ps late), so near that
+point the phase is held only weakly. The code then wanders over four codes or more, the lock
+detector never sees 16 updates within four codes, and calibration, which starts in lock, never
+runs. This was seen with the sine-shaped injection of the logic bench's first plant and again
+with the single-pulse table measured at typ. The reset value of the trim (dly 16, 6 ps ahead at
+typ and 8.9 ps at slow) locks and calibrates in every case the benches run. The case stays in the
+logic bench as a listed miss and on the pending list. A fix would let calibration start on the
+frequency sums alone, or make the pair pull early and late edges alike.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from bench run folders: python3 tools/plots.py RING_FOLDER LOOP_FOLDER OUT_FOLDER."""
+"""Datasheet plots from bench run folders: python3 tools/plots.py RING LOOP NOISE OUT_FOLDER."""
 
 import csv
 import sys
@@ -55,13 +55,43 @@ def lock(loop_folder, out):
     figure.savefig(out / "lock.png")
 
 
+def run_name(folder):
+    try:
+        return Path(folder).resolve().relative_to(ROOT)
+    except ValueError:
+        return Path(folder)
+
+
+def phase_noise(noise_folder, out):
+    path = Path(noise_folder) / "phase_noise.txt"
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    names = [name.removesuffix("_dbc_hz") for name in rows[0][1:]]
+    values = [[float(field) for field in row] for row in rows[1:]]
+    frequency = [row[0] for row in values]
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for index, name in enumerate(names, start=1):
+        style = dict(color="k", lw=1.6) if name == "total" else dict(lw=0.9)
+        if name == "ring_free":
+            style = dict(color="0.6", lw=0.8, ls="--")
+        axis.semilogx(frequency, [row[index] for row in values], label=name.replace("_", " "), **style)
+    axis.set_xlabel("offset from 6.4 GHz (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title(f"Output phase noise by source, typ, model estimate from .noise and the ISF\n{run_name(noise_folder)}",
+                   fontsize=8)
+    axis.grid(True, which="both", lw=0.3, color="0.85")
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png")
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         raise SystemExit(__doc__)
-    out = Path(argv[2])
+    out = Path(argv[3])
     out.mkdir(parents=True, exist_ok=True)
     tuning(argv[0], out)
     lock(argv[1], out)
+    phase_noise(argv[2], out)
 
 
 if __name__ == "__main__":

@@ -68,7 +68,8 @@ def dly_source(bit, codes, sources, t_ref=T_REF):
 
 
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
-         method="trap", reltol=1e-3, t_ref=T_REF):
+         method="trap", reltol=1e-3, t_ref=T_REF, probes=()):
+    """The phase-step deck, saving PROBES and then any extra probes."""
     sources = ref_delay + t_ref * np.arange(cycles)
     stop = sources[-1] + t_ref if stop is None else stop
     codes = list(dly) + [dly[-1]] * (cycles - len(dly))
@@ -80,6 +81,7 @@ def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, st
     wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in WIRED)
     high = t_ref / 2 - REF_EDGE
     ic = " ".join(f"v({node})={level * vdd:.6f}" for node, level in RING_IC.items())
+    saved = " ".join(f"v({name})" for name in PROBES + list(probes))
     text = f"""* phase step: reference path, injection pair, ring and latches
 {header}
 {cells}
@@ -95,24 +97,25 @@ Rref ref_src ref_in 100
 {trims}
 
 .ic {ic}
-.save {" ".join(f"v({name})" for name in PROBES)}
+.save {saved}
 .option method={method} reltol={reltol}
 .tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
 .control
 run
 let tran_end = time[length(time)-1]
 print tran_end
-wrdata phase.txt {" ".join(f"v({name})" for name in PROBES)}
+wrdata phase.txt {saved}
 .endc
 .end
 """
     return text, sources[:cycles], codes[:cycles], stop
 
 
-def simulate(folder, header, cells, vdd, band, fine, ref_delay, cycles, dly, **options):
-    text, sources, codes, stop = deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, **options)
+def simulate(folder, header, cells, vdd, band, fine, ref_delay, cycles, dly, probes=(), **options):
+    text, sources, codes, stop = deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, probes=probes,
+                                      **options)
     ngspice.run(folder, text, "phase", stop)
-    return Run(read_wrdata(Path(folder) / "phase.txt", PROBES), sources, codes)
+    return Run(read_wrdata(Path(folder) / "phase.txt", PROBES + list(probes)), sources, codes)
 
 
 # measurements

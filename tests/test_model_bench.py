@@ -1,0 +1,341 @@
+import math
+
+import numpy as np
+import pytest
+
+from tumiclk import model, model_bench
+from tumiclk.cosim import COLUMNS, Trace
+from tumiclk.waveform import MeasurementError
+
+PS = 1e-12
+T = 156.25 * PS
+T_REF = 2.5e-9
+VDD = 0.7
+
+
+# switching instants
+
+def ring_waves(levels=(0.0, 0.0, 0.0), periods=20, step=0.05 * PS):
+    """Sine-shaped x0, x1 and x2 of a ring with equal stage delays, and where each crosses its level.
+
+    x0 rises through mid-rail at 0, x1 falls T/6 later and x2 rises T/3 later. levels are the
+    thresholds' distances from mid-rail in V.
+    """
+    t = np.arange(0, periods * T, step)
+    amplitude = VDD / 2
+    data = {"t": t,
+            "x0": VDD / 2 + amplitude * np.sin(2 * np.pi * t / T),
+            "x1": VDD / 2 - amplitude * np.sin(2 * np.pi * (t - T / 6) / T),
+            "x2": VDD / 2 + amplitude * np.sin(2 * np.pi * (t - T / 3) / T)}
+    shift = [T / (2 * np.pi) * math.asin(level / amplitude) for level in levels]
+    rise = (shift[0], 4 * T / 6 + shift[1], 2 * T / 6 + shift[2])
+    fall = (T / 2 - shift[0], T / 6 - shift[1], 5 * T / 6 - shift[2])
+    return data, tuple(VDD / 2 + level for level in levels), rise, fall
+
+
+def test_switching_instants_of_an_even_ring_are_the_ideal_ones():
+    data, levels, _, _ = ring_waves()
+    latches = model_bench.switching_instants(data, levels, [(2 * T, 8 * T), (11 * T, 18 * T)], VDD)
+    ideal = model.Latches.ideal(T)
+    assert latches.period == pytest.approx(T, rel=1e-9)
+    assert latches.rise == pytest.approx(ideal.rise, abs=0.01 * PS)
+    assert latches.fall == pytest.approx(ideal.fall, abs=0.01 * PS)
+
+
+def test_switching_instants_follow_each_threshold():
+    # x1's threshold 50 mV high: it reads low earlier on its falling edge and high later on its rising one
+    data, levels, rise, fall = ring_waves((0.02, 0.05, -0.03))
+    latches = model_bench.switching_instants(data, levels, [(2 * T, 8 * T), (11 * T, 18 * T)], VDD)
+    assert latches.rise == pytest.approx(rise, abs=0.01 * PS)
+    assert latches.fall == pytest.approx(fall, abs=0.01 * PS)
+    assert latches.fall[1] < T / 6 - 3 * PS
+    assert latches.rise[1] > 4 * T / 6 + 3 * PS
+    # x0 crosses its own threshold after it crosses mid-rail
+    assert 0.5 * PS < latches.rise[0] < 2 * PS
+
+
+def test_switching_instants_refuse_a_glitch_or_a_missing_node():
+    data, levels, _, _ = ring_waves()
+    glitch = (data["t"] > 5.3 * T) & (data["t"] < 5.35 * T)
+    data["x1"] = np.where(glitch, VDD, data["x1"])
+    with pytest.raises(MeasurementError, match="spread"):
+        model_bench.switching_instants(data, levels, [(2 * T, 8 * T)], VDD)
+    data, levels, _, _ = ring_waves()
+    del data["x2"]
+    with pytest.raises(MeasurementError, match="x2"):
+        model_bench.switching_instants(data, levels, [(2 * T, 8 * T)], VDD)
+    data, levels, _, _ = ring_waves()
+    with pytest.raises(MeasurementError):
+        model_bench.switching_instants(data, levels, [(25 * T, 30 * T)], VDD)
+
+
+# latch thresholds
+
+def latch_run(kick=0.1):
+    """samp_ck high for the first half of every cycle; each replica node kicked up while it is high."""
+    t = np.arange(0, 5 * T_REF, 1 * PS)
+    sources = T_REF * np.arange(5)
+    phase = np.mod(t - 80 * PS, T_REF)
+    high = phase < T_REF / 2
+    data = {"t": t, "samp_ck": np.where(high, VDD, 0.0)}
+    # the kick starts 10 ps after samp_ck rises
+    kicked = high & (phase > 10 * PS)
+    data["xlatch0.ref"] = 0.31 + kick * kicked
+    data["xlatch1.ref"] = 0.33 + kick * kicked
+    data["xlatch2.ref"] = 0.35 + kick * kicked
+    return data, sources
+
+
+def test_threshold_is_the_replica_where_samp_ck_rises():
+    data, sources = latch_run()
+    levels = model_bench.thresholds(data, sources, [1, 2], VDD)
+    assert levels == pytest.approx((0.31, 0.33, 0.35), abs=1e-6)
+
+
+def test_threshold_refuses_a_missing_replica_or_a_lost_edge():
+    data, sources = latch_run()
+    del data["xlatch1.ref"]
+    with pytest.raises(MeasurementError, match="xlatch1.ref"):
+        model_bench.thresholds(data, sources, [1, 2], VDD)
+    data, sources = latch_run()
+    data["samp_ck"] = np.where(data["t"] < 2 * T_REF, data["samp_ck"], 0.0)
+    with pytest.raises(MeasurementError, match="samp_ck"):
+        model_bench.thresholds(data, sources, [1, 2], VDD)
+    data, sources = latch_run()
+    data["xlatch2.ref"] = np.full(data["t"].shape, 0.69)
+    with pytest.raises(MeasurementError, match="mid-rail"):
+        model_bench.thresholds(data, sources, [1, 2], VDD)
+
+
+def test_settled_cycles_come_before_the_second_trim_code():
+    assert model_bench.settled_cycles(10) == [4, 5, 6, 7]
+    assert model_bench.settled_cycles(10, 2) == [6, 7]
+    with pytest.raises(MeasurementError):
+        model_bench.settled_cycles(6)
+
+
+# pulse's own disturbance
+
+def locked_edges(pattern, neutral=77 * PS, cycles=10, period=T_REF / 16 * (1 + 1e-4), errors=None, slope=None):
+    """x0 rising edges of a ring pulsed every cycle: each cycle a line from the pulse, plus pattern by position.
+
+    With errors and slope, cycle k's pattern grows by slope times errors[k].
+    """
+    sources = 1e-9 + T_REF * np.arange(cycles)
+    offsets = 0.3 * PS * np.sin(np.arange(cycles))
+    errors = np.zeros(cycles) if errors is None else errors
+    slope = np.zeros(16) if slope is None else slope
+    edges = [sources[0] + neutral + period * np.arange(-6, 0)]
+    for source, offset, error in zip(sources, offsets, errors):
+        edges.append(source + neutral + offset + period * np.arange(16) + pattern + slope * error)
+    return np.concatenate(edges), sources, neutral, period
+
+
+def test_disturbance_is_read_against_each_cycle_line():
+    pattern = np.zeros(16)
+    pattern[:4] = [-0.5 * PS, -0.1 * PS, -0.08 * PS, -0.06 * PS]
+    edges, sources, neutral, period = locked_edges(pattern)
+    found = model_bench.disturbance(edges, sources, [6, 7], neutral, period)
+    assert found == pytest.approx(pattern, abs=1e-16)
+
+
+def test_disturbance_is_carried_to_the_rest_point():
+    pattern = np.zeros(16)
+    pattern[:3] = [-0.65 * PS, -0.1 * PS, -0.08 * PS]
+    slope = np.zeros(16)
+    slope[0] = 0.07
+    # a decay of 0.8 a cycle from 20 ps leaves 4 to 8 ps in cycles 4 to 7
+    errors = 20 * PS * 0.8 ** np.arange(10)
+    edges, sources, neutral, period = locked_edges(pattern, errors=errors, slope=slope)
+    found = model_bench.disturbance(edges, sources, [4, 5, 6, 7], neutral, period, errors)
+    assert found == pytest.approx(pattern, abs=1e-16)
+    # the plain mean sits 0.07 times the mean error away, about 0.4 ps
+    mean = model_bench.disturbance(edges, sources, [4, 5, 6, 7], neutral, period)
+    assert mean[0] - pattern[0] == pytest.approx(0.07 * errors[4:8].mean(), rel=1e-6)
+
+
+def test_disturbance_of_a_settled_run_is_the_mean():
+    pattern = np.zeros(16)
+    pattern[0] = -0.65 * PS
+    errors = np.full(10, 0.01 * PS)
+    edges, sources, neutral, period = locked_edges(pattern, errors=errors)
+    found = model_bench.disturbance(edges, sources, [4, 5, 6, 7], neutral, period, errors)
+    assert found == pytest.approx(pattern, abs=1e-16)
+    errors = np.full(10, 3 * PS)
+    with pytest.raises(MeasurementError, match="too few"):
+        model_bench.disturbance(edges, sources, [4, 5, 6, 7], neutral, period, errors)
+
+
+def test_disturbance_needs_every_edge_of_the_cycle():
+    edges, sources, neutral, period = locked_edges(np.zeros(16))
+    edges = np.delete(edges, 6 + 7 * 16 + 2)
+    with pytest.raises(MeasurementError):
+        model_bench.disturbance(edges, sources, [6, 7], neutral, period)
+
+
+# single pulses
+
+def pulsed(error, shift, moment=0.9e-9, period=T, stop=2.0e-9):
+    """Edges late by error against moment before the pulse and pulled earlier by shift after it."""
+    first = moment + error - period * np.floor((moment + error) / period)
+    edges = first + period * np.arange(int(stop / period) + 1)
+    edges = edges[edges < stop]
+    return np.where(edges > moment + period / 2, edges - shift, edges)
+
+
+@pytest.mark.parametrize("error, shift", [(10 * PS, 3 * PS), (-20 * PS, -6 * PS), (70 * PS, -1.5 * PS)])
+def test_pulse_shift_gives_error_and_correction(error, shift):
+    edges = pulsed(error, shift)
+    found = model_bench.pulse_shift(edges, 0.9e-9, T)
+    assert found == pytest.approx((error, shift), abs=1e-16)
+
+
+def test_pulse_shift_refuses_a_short_run_or_a_lost_edge():
+    edges = pulsed(10 * PS, 3 * PS, stop=1.4e-9)
+    with pytest.raises(MeasurementError):
+        model_bench.pulse_shift(edges, 0.9e-9, T)
+    edges = np.delete(pulsed(10 * PS, 3 * PS), -3)
+    with pytest.raises(MeasurementError):
+        model_bench.pulse_shift(edges, 0.9e-9, T)
+    edges = pulsed(10 * PS, 3 * PS, period=2 * T)
+    with pytest.raises(MeasurementError):
+        model_bench.pulse_shift(edges, 0.9e-9, T)
+
+
+def test_injection_table_sorts_and_wraps_the_errors():
+    errors = (np.arange(16) / 16 - 0.5) * T
+    shifts = 0.3 * T / (4 * np.pi) * np.sin(4 * np.pi * errors / T)
+    points = list(zip(errors, shifts))[::-1]
+    # a pulse read just past half a period late belongs just past half a period early
+    points[-1] = (T / 2 + 1 * PS, points[-1][1])
+    found_errors, found_shifts = model_bench.injection_table(points, T)
+    assert found_errors[0] == pytest.approx(-T / 2 + 1 * PS)
+    assert np.all(np.diff(found_errors) > 0)
+    assert found_shifts[8] == pytest.approx(0.0, abs=1e-18)
+    assert found_shifts[9] == pytest.approx(shifts[9])
+
+
+def test_injection_table_refuses_gaps_and_garbage():
+    errors = (np.arange(16) / 16 - 0.5) * T
+    points = [(error, 0.0) for error in errors]
+    with pytest.raises(MeasurementError, match="gap"):
+        model_bench.injection_table(points[:8], T)
+    with pytest.raises(MeasurementError):
+        model_bench.injection_table(points[:3], T)
+    points[4] = (float("nan"), 0.0)
+    with pytest.raises(MeasurementError):
+        model_bench.injection_table(points, T)
+
+
+# residual
+
+def test_residual_weights_the_frequencies_by_the_fraction():
+    assert model_bench.residual(6.39e9, 6.41e9, 0, 6.4e9) == pytest.approx(6.39 / 6.4 - 1)
+    assert model_bench.residual(6.39e9, 6.41e9, 8, 6.4e9) == pytest.approx(0.0, abs=1e-12)
+    # 12 parts of fine and 4 of fine + 1: 6.395 GHz
+    assert model_bench.residual(6.39e9, 6.41e9, 4, 6.4e9) == pytest.approx(-0.078125e-2)
+    assert model_bench.residual(6.41e9, 6.39e9, 4, 6.4e9) == pytest.approx(0.078125e-2)
+
+
+@pytest.mark.parametrize("low, high, frac", [(6.39e9, 6.41e9, 16), (6.39e9, 6.41e9, -1), (6.39e9, 6.41e9, 2.5),
+                                             (6.39e9, 6.41e9, True), (None, 6.41e9, 4), (6.39e9, math.nan, 4)])
+def test_residual_refuses_a_bad_code_or_frequency(low, high, frac):
+    with pytest.raises(MeasurementError):
+        model_bench.residual(low, high, frac, 6.4e9)
+
+
+def test_band_ratio_from_the_furthest_bands():
+    table = {(2, 256): 5e9, (13, 256): 5e9 * 1.05 ** 11, (7, 128): 5.1e9, (7, 384): 5.3e9}
+    assert model_bench.band_ratio(table) == pytest.approx(1.05, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        model_bench.band_ratio({(2, 256): 5e9, (7, 128): 5.1e9})
+    with pytest.raises(MeasurementError):
+        model_bench.band_ratio({(2, 256): 5e9, (13, 256): 4e9})
+
+
+# spur
+
+def ramp(eps):
+    return np.arange(16) * eps * T_REF / 16
+
+
+def test_spur_of_the_drift_alone_is_the_sawtooth():
+    for eps in (1e-4, -4e-4):
+        spur = model_bench.model_spur(np.zeros(16), eps)
+        assert spur.worst_harmonic == 1
+        assert spur.worst_dbc == pytest.approx(model.drift_spur_dbc(eps), abs=0.1)
+
+
+def test_spur_of_one_displaced_edge():
+    # one edge of 16 moved by d: every harmonic has 2 d / 16 of amplitude, pi d / (8 T) radians over 2
+    pattern = np.zeros(16)
+    pattern[0] = -0.5 * PS
+    spur = model_bench.model_spur(pattern, 0.0)
+    assert spur.worst_dbc == pytest.approx(20 * math.log10(math.pi * 0.5 * PS / (8 * T)), abs=1e-6)
+    assert np.ptp(spur.levels_dbc) < 1e-6
+
+
+def test_spur_adds_drift_and_pattern_edge_by_edge():
+    eps = 2e-4
+    alone = model_bench.model_spur(np.zeros(16), eps).reference_dbc
+    same = model_bench.model_spur(ramp(eps), eps).reference_dbc
+    against = model_bench.model_spur(-0.5 * ramp(eps), eps).reference_dbc
+    assert same - alone == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert against - alone == pytest.approx(20 * math.log10(0.5), abs=1e-6)
+
+
+def test_spur_refuses_a_garbled_pattern():
+    with pytest.raises(MeasurementError):
+        model_bench.model_spur(np.zeros(15), 1e-4)
+    pattern = np.zeros(16)
+    pattern[3] = math.nan
+    with pytest.raises(MeasurementError):
+        model_bench.model_spur(pattern, 1e-4)
+    with pytest.raises(MeasurementError):
+        model_bench.model_spur(np.zeros(16), math.inf)
+
+
+# the logic's runs
+
+def trace(rows, **columns):
+    data = {name: np.zeros(rows) for name in COLUMNS}
+    data["cycle"] = np.arange(rows, dtype=float)
+    for name, values in columns.items():
+        data[name] = np.asarray(values, dtype=float)
+    return Trace(data)
+
+
+def test_tracked_code_is_the_mean_of_the_last_cycles():
+    rows = 200
+    frac = np.where(np.arange(rows) % 4 == 0, 15, 14)
+    run = trace(rows, band=np.full(rows, 8), fine=np.full(rows, 178), frac=frac, dly=np.full(rows, 27),
+                lock=np.ones(rows), cal_done=np.arange(rows) > 120)
+    assert model_bench.tracked_code(run) == (8, 178, 14, 27)
+    fine = np.where(np.arange(rows) % 2 == 0, 178, 179)
+    run = trace(rows, band=np.full(rows, 8), fine=fine, frac=np.full(rows, 12), dly=np.full(rows, 27),
+                lock=np.ones(rows), cal_done=np.arange(rows) > 120)
+    # 178.75 and 179.75 average to 179.25
+    assert model_bench.tracked_code(run) == (8, 179, 4, 27)
+
+
+def test_tracked_code_refuses_an_unfinished_run():
+    rows = 200
+    good = dict(band=np.full(rows, 8), fine=np.full(rows, 178), frac=np.zeros(rows), dly=np.full(rows, 27),
+                lock=np.ones(rows), cal_done=np.arange(rows) > 120)
+    for name, values in (("cal_done", np.zeros(rows)), ("lock", np.arange(rows) < 190),
+                         ("dly", np.where(np.arange(rows) < 180, 26, 27)), ("band", np.arange(rows) // 150 + 7)):
+        with pytest.raises(MeasurementError):
+            model_bench.tracked_code(trace(rows, **dict(good, **{name: values})))
+
+
+def test_rise_time_and_worst():
+    run = trace(300, lock=np.arange(300) >= 100)
+    assert model_bench.rise_time(run) == pytest.approx(100 / 400e6)
+    with pytest.raises(MeasurementError):
+        model_bench.rise_time(trace(300))
+    assert model_bench.worst([3e-6, 5e-6]) == 5e-6
+    assert model_bench.worst([5e-6, 3e-6]) == 5e-6
+    with pytest.raises(MeasurementError):
+        model_bench.worst([3e-6, math.nan])
+    with pytest.raises(MeasurementError):
+        model_bench.worst([])
