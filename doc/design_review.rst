@@ -33,15 +33,18 @@ this release; every such part is on the pending list that CI prints.
        on a falling edge (see C1 for the window).
      - RTL tests of both lock points. ``make falling-edge`` runs the transistor loop started near
        the falling-edge lock point; at typ it locked to 3.4 ps peak to peak with a -44.6 dBc spur
-       (loop bench, schematic). The half-harmonic case in the logic bench is not built yet.
+       (loop bench, schematic). The logic bench runs a falling-edge start and a half-harmonic start
+       on the model's plant.
    * - R3
      - Sampling offset, dither and latch offset add to 0.11 to 0.13 % of residual frequency error
        and a -34 dBc drift spur.
      - Serious
      - Calibration of the samp_ck delay after lock, which reads the ring's own error over 8 skipped
        injections.
-     - RTL calibration tests (align, and the whole logic on the behavioural ring). The residual row
-       waits for the model bench; until then the loop bench sets the trim from its phase-step run.
+     - RTL calibration tests (align, and the whole logic on the behavioural ring). The model bench
+       runs the logic's calibration on the plant of each corner and measures the residual
+       (``model.residual_pct``) on the transistor ring at the code it settles on, and the loop
+       bench takes its start trim from the same calibration on its own model.
    * - R4
      - Stopping the duty trim where the chopped decisions agree leaves the comparator offset as a
        dead band of 2.0 to 2.6 %.
@@ -86,7 +89,7 @@ this release; every such part is on the pending list that CI prints.
      - The bandwidth range was quoted as 12 to 37 MHz; beta of 0.16 to 0.42 gives 11.1 to 35.6 MHz.
      - Minor
      - Figures corrected; beta must stay at 0.16 or more at the slow corner.
-     - Not built yet (model and phase-step bench).
+     - The model bench's phase-step run gives beta and ``model.bandwidth_mhz`` at every corner.
    * - m4
      - A stopped reference left lock asserted, because all logic ran on ref_ck.
      - Minor

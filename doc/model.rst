@@ -62,3 +62,86 @@ share no results.
 The loop bench builds its own model from its start-code search and phase-step run. It has no
 single-pulse table, so g there is linear with the measured beta out to an eighth of a period
 either side of each lock point, which covers its 20 ps start.
+
+Results
+-------
+
+These figures come from the model bench in the CI run that the README's results name. The
+bandwidth, random jitter and tracking lock are the model's, fed by schematic runs at the same
+corner. The residual is the schematic ring at the code the model's calibration settles on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typ
+     - slow
+     - fast
+   * - beta (phase-step run)
+     -
+     - 0.322
+     - 0.270
+     - 0.347
+   * - model.bandwidth_mhz
+     - 10 to 40 MHz
+     - 25.09
+     - 20.17
+     - 27.54
+   * - model.rj_ps, 10 kHz to 200 MHz
+     - at most 4 ps
+     - 0.177
+     - 0.222
+     - 0.160
+   * - of it the ring, the reference floor, the receiver
+     -
+     - 0.138, 0.110, 0.002
+     - 0.198, 0.099, 0.003
+     - 0.111, 0.115, 0.002
+   * - free-running ring at 1 MHz (dBc/Hz)
+     -
+     - -91.3
+     - -90.5
+     - -91.9
+   * - model.track_lock_us, worst of 8 start phases from code 256
+     - at most 20 us
+     - 0.93
+     - 1.06
+     - 0.84
+   * - tracked code (band, fine + frac/16), calibrated dly
+     -
+     - 8, 193 + 6/16, 25
+     - 14, 172 + 8/16, 25
+     - 2, 320 + 10/16, 31 (at the end)
+   * - model.residual_pct
+     - within 0.1 %
+     - 0.0047
+     - -0.0088
+     - 0.0550
+   * - model.spur_dbc (drift and the pulse's own pattern)
+     -
+     - -51.87
+     - -48.40
+     - -42.58
+
+Random jitter is an estimate from simulated sensitivities and device noise: 24 charge kicks of
+2 fC into x0 in one transient give the impulse sensitivity (a second run at twice the charge
+agrees within 3 %), and .noise at 16 bias points of the cycle gives the current noise into each
+ring node, with every other node pinned to its transient value through a large inductor. White
+noise is weighted by the squared sensitivity over the cycle. Flicker is weighted the same way,
+which overstates its upconversion, so the flicker share is an upper bound. The pulse path, the
+output buffer and the sigma-delta's wander are not in the figure. The reference floor is the
+specification's -150 dBc/Hz, and the receiver's own noise is its input-referred .noise over the
+reference's slope at its switching point.
+
+At fast the model's calibration runs out of trim: with the single-pulse table and the measured
+latch crossings it asks for a code past 31, stops there with cal_end set, and leaves 0.055 % of
+residual error, about half the row's margin. The loop bench at fast, whose own model has the
+linear g, calibrates inside the range.
+
+The model's spur is the drift sawtooth at the tracked code added, as edge trains, to the edges'
+own pattern near the pulse from the settled phase-step run. It reads 9 to 10 dB above the
+transistor loop's spur at typ and fast, which starts at its own code and trim.
+
+The loop bench compares the model with the transistor loop on the time the phase error takes to
+fall to 1/e of its 20 ps start, interpolated between reference cycles.

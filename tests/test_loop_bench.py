@@ -106,6 +106,14 @@ def test_model_params_follow_the_bench_measurements():
     assert params.t_off(30) == pytest.approx(-17 * PS + 30 * 0.556 * PS)
 
 
+def test_model_params_take_the_start_band_among_the_two():
+    start, step = start_and_step()
+    start = start._replace(band=13, fine=300, table={(2, 256): 5.2e9, (13, 256): 5.2e9 * 1.05 ** 11, (13, 300): 8.6e9})
+    params = loop.model_params(start, step)
+    assert params.ring.ratio == pytest.approx(1.05)
+    assert params.ring.frequency(13, 300) == pytest.approx(8.6e9)
+
+
 def test_model_params_need_two_bands():
     start, step = start_and_step()
     start = start._replace(table={(2, 256): 5.2e9, (8, 193): 6.4e9})

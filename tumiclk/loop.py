@@ -329,13 +329,13 @@ def model_params(start, step, f_ref=F_REF, n=N, latches=None):
     delays.
     """
     middle = 256
-    base = max(code for band, code in start.table if band == start.band)
+    base = min((code for band, code in start.table if band == start.band), key=lambda code: abs(code - start.fine))
     hertz = start.table[start.band, base]
 
     def at(code):
         return hertz * (1 - start.slope * (base - middle)) / (1 - start.slope * (code - middle))
 
-    bands = sorted({band for band, code in start.table if code == middle and band != start.band})
+    bands = sorted({band for band, code in start.table if code == middle})
     if len(bands) < 2:
         raise MeasurementError("the start-code search measured fewer than two bands at mid-scale")
     low, high = bands[0], bands[-1]

@@ -32,7 +32,9 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 | `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 22 min |
 | `make test` | Python tests of the measurements and ring figures, and the Icarus, Verilator and Yosys checks of the logic | under a minute |
 
-`make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make falling-edge` the
+`make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
+bench (the model's parameters on transistors and its figures), `make logic` the logic bench against
+the model, `make falling-edge` the
 loop started near the falling-edge lock point, `make dither` the slow-corner loop dithering the
 fine code across 255 and 256 against the code held (doc/dither.rst), and `make signoff` the whole
 sign-off.
@@ -70,8 +72,9 @@ keeps four fractional bits (band 8, code 193 + 3/16 at typ; band 13, 331 + 10/16
 injection pair, the ring and the latches, no logic) gives the per-pulse correction beta (0.322,
 0.270 and 0.347), the injection's neutral point, and the sampling offset at two trim codes, from
 which the trim step (0.556, 0.804 and 0.403 ps) and the trim that puts samp_ck on the neutral
-point (dly 27, 24 and 30). That trim stands in for the calibration the model will provide, and the
-bench prints `dly_from_model = 0` to say so. The logic's override then presets band, fine code,
+point (dly 27, 24 and 30, printed as `dly_phase_step`). From these figures the bench builds its own
+model of the corner and runs the logic's band search, lock and calibration on it in cocotb. The trim
+that calibration settles on starts the loop (`dly`, with `dly_from_model = 1`). The logic's override then presets band, fine code,
 fraction, the sigma-delta and the trim, and the ring's node voltages are preset so that x0 sits
 20 ps from the neutral point at the first pulse. The run lasts until the phase has settled within
 1 ps (8 cycles at every corner) plus two cycles of margin and 16 more, and the lock, spur and
@@ -190,20 +193,48 @@ the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registe
 (divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
 OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the transistor loop.
 
+## Logic bench
+
+`make logic` closes the logic's loops around the model's plant (bench/logic.py, cocotb with Icarus,
+no corners). tumiclk_ctrl runs unchanged: the plant gives it ref_ck, the divider's edges and the
+latch bits, and takes back the codes, the injection enable and the trim every reference cycle. The
+plant is the typical corner typed in from the ring and loop benches of the CI run of fa1344b
+(schematic), with a sine-shaped injection of slope 0.322 and latches of equal stage delays. The
+bench also runs the Icarus reset test and counts every output bit that is ever unknown after reset.
+In the CI run named under Results, every case but one passed:
+
+| case | result |
+|---|---|
+| start-up from reset | locked at cycle 1653 in band 8, calibrated to dly 27 against a neutral point at 27.15, residual 0.0008 %, duty trim done |
+| reference below band 0 (250 MHz) | err at cycle 140, injection never on |
+| reference above band 15 (650 MHz) | err at cycle 2210, injection never on |
+| half-harmonic start (16.5 times the reference) | sums 132 then 131, locked at cycle 579 with a sum of 128 |
+| falling-edge start | locked at cycle 195 on the falling x0 edge |
+| one-count misreads in lock | 15 of 36 sums read 127 or 129, lock held |
+| reference stopped for 200 cycles | lock dropped with lol, band search again, locked 1663 cycles after the return |
+| calibration from dly 31 | dly 27 |
+| calibration from dly 0 | listed miss: never locks, so never calibrates (doc/failures.rst) |
+| calibration that can't succeed (neutral point at dly 34.3) | done at the end, dly 31 |
+| duty trim, comparator offset 2.6 codes | 0.30 codes off the buffer's own error |
+| N = 14 and N = 15 through CTRL | locked in bands 5 and 6, dly 27 |
+
+A listed miss is kept in tests/logic_misses.txt with its reason and does not count as a failure.
+With the single-pulse table and latch crossings measured at typ in place of the sine and equal
+delays, a development run of the bench missed four checks, mostly because calibration then settles
+at dly 30 or 31 against the pulse-centre neutral point the checks assume. Both stand in
+`signoff/pending`.
+
 ## Not built yet
 
-The phase-domain model and its benches (bandwidth, noise, residual error, tracking lock and the
-model's agreement with the loop), the cocotb logic bench against the model, the duty bench, the
-OpenROAD flow, three of the four planted faults, the wire-load study, the ripple sweep and the
-crossings are not built. Each stands in `signoff/pending`. The model takes its decisions from all
-three latches with the windows and the rotational detector of the RTL, using the switching instants
-of x0, x1 and x2 measured on transistors, not a plain sign of the phase error.
+The duty bench, the OpenROAD flow and its planted fault, the wire-load study, the ripple sweep and
+the crossings are not built. Each stands in `signoff/pending`.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and what covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/dither.rst: the slow-corner loop dithering across the 255 to 256 carry.
+- doc/model.rst: the phase-domain model and where each parameter comes from.
 - signoff/pending: what is not met or not built.
 
 The planted fault fine_msb_half (tests/faults) halves the fine bank's MSB in a copy of the project.
