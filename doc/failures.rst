@@ -265,3 +265,16 @@ with the single-pulse table measured at typ. The reset value of the trim (dly 16
 typ and 8.9 ps at slow) locks and calibrates in every case the benches run. The case stays in the
 logic bench as a listed miss and on the pending list. A fix would let calibration start on the
 frequency sums alone, or make the pair pull early and late edges alike.
+
+Model agreement at slow
+-----------------------
+The first comparison of the model's settling with the transistor loop's measured the fall to 1/e
+against the mean of the last 16 cycles. In the CI run of 5e5b221 it read 8.31 % at typ, 7.20 % at
+fast and 27.57 % at slow, over the 20 % row. At slow the two trajectories agree within 1 ps for the
+first five cycles, but the transistors rest 1.0 ps late and the model 0.3 ps early, and against
+those rest points the 1/e crossings fall a cycle apart (2.86 against 3.65 cycles). The comparison
+now takes the phase error itself against the neutral point, which is what both loops are started
+from and what the row compares. On the same runs (the CI run's transistor tables, the model rerun
+from each corner's start-code search and printed phase-step figures) that reads 6.6 % at typ,
+15.9 % at slow and 9.2 % at fast. The slow margin is thin, because the model's linear g keeps the
+phase step's average slope, where the transistors' decay speeds up as the error falls.

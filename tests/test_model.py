@@ -73,6 +73,15 @@ def test_settling_time_of_a_decay():
     assert model.settling_time(errors) == pytest.approx(2 + (9.248 - 7.358) / (9.248 - 6.289), abs=2e-3)
 
 
+def test_settling_time_reads_the_error_against_the_neutral_point():
+    # a decay onto 2 ps: 20 / e = 7.358 ps is reached between 7.66 ps (cycle 3) and 5.85 ps (cycle 4)
+    errors = 2 * PS + 18 * PS * 0.68 ** np.arange(40)
+    assert errors[3] == pytest.approx(7.660 * PS, abs=1e-3 * PS)
+    expected = 3 + (errors[3] - 7.358 * PS) / (errors[3] - errors[4])
+    assert model.settling_time(errors) == pytest.approx(expected, abs=2e-3)
+    assert model.settling_time(-errors) == pytest.approx(expected, abs=2e-3)
+
+
 def test_settling_time_tells_beta_from_one_and_a_half_beta():
     slow = model.run_fixed(params(beta=0.32), 8, 256, 40, error=20 * PS).errors
     fast = model.run_fixed(params(beta=0.48), 8, 256, 40, error=20 * PS).errors

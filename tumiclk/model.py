@@ -255,16 +255,17 @@ def drift_spur_dbc(eps, n=N):
 
 
 def settling_time(errors, tail=16):
-    """Cycles for e to fall to 1/e of its start, against the mean of the last tail cycles.
+    """Cycles for the phase error to fall to 1/e of its start, linear between reference cycles.
 
-    Linear between reference cycles, so a decay (1 - beta)^k reads close to -1 / ln(1 - beta).
+    The error is taken against the neutral point, as the benches measure it, so a decay
+    (1 - beta)^k reads close to -1 / ln(1 - beta). The fall must come before the last tail cycles.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < tail + 2:
         raise MeasurementError(f"{errors.size} cycles, need {tail + 2} or more")
     if not np.all(np.isfinite(errors)):
         raise MeasurementError("non-finite phase error")
-    distance = np.abs(errors - errors[-tail:].mean())
+    distance = np.abs(errors)
     target = distance[0] / math.e
     below = np.nonzero(distance <= target)[0]
     if distance[0] == 0 or below.size == 0 or below[0] >= errors.size - tail:

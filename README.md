@@ -193,6 +193,28 @@ the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registe
 (divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
 OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the transistor loop.
 
+## Model
+
+tumiclk/model.py steps the ring once a reference cycle (doc/model.rst). Every parameter comes
+from transistor runs at the same corner, inside the bench that uses it. The model bench
+(`make model`, `python3 bench/loop.py model`) measures the ring around the target with codes
+stepped in one transient, the phase-step run for beta, the neutral point and the trim line, single
+pulses at 16 phases for the injection's correction over a whole ring period, and the latch inputs'
+switching instants. It then runs the logic's start-up, band search, lock and calibration on that
+plant in cocotb, tracking from code 256 at 8 start phases, and the transistor ring at the code the
+calibration settles on. The same bench measures the ring's impulse sensitivity with 24 charge kicks
+in one transient and the noise into each ring node with .noise at 16 bias points of the cycle, and
+prints the random jitter. The plan had the noise in a bench of its own, but signoff names every
+figure after the bench that prints it, and the limits read the jitter as model.rj_ps, so it runs in
+the model bench.
+
+Random jitter is an estimate from simulated sensitivities and device noise, never from a
+noiseless transient. The loop bench builds a smaller model from its own start-code search and
+phase-step run, takes its start trim from the logic's calibration on it, and compares the model's
+settling after the 20 ps start with the transistors' own.
+
+![phase noise](doc/img/phase_noise.png)
+
 ## Logic bench
 
 `make logic` closes the logic's loops around the model's plant (bench/logic.py, cocotb with Icarus,
