@@ -274,7 +274,6 @@ fast and 27.57 % at slow, over the 20 % row. At slow the two trajectories agree 
 first five cycles, but the transistors rest 1.0 ps late and the model 0.3 ps early, and against
 those rest points the 1/e crossings fall a cycle apart (2.86 against 3.65 cycles). The comparison
 now takes the phase error itself against the neutral point, which is what both loops are started
-from and what the row compares. On the same runs (the CI run's transistor tables, the model rerun
-from each corner's start-code search and printed phase-step figures) that reads 6.6 % at typ,
-15.9 % at slow and 9.2 % at fast. The slow margin is thin, because the model's linear g keeps the
+from and what the row compares. In the CI run of ecf0eba that reads 6.56 % at typ, 15.90 % at
+slow and 9.24 % at fast. The slow margin is thin, because the model's linear g keeps the
 phase step's average slope, where the transistors' decay speeds up as the error falls.

@@ -140,8 +140,13 @@ residual error, about half the row's margin. The loop bench at fast, whose own m
 linear g, calibrates inside the range.
 
 The model's spur is the drift sawtooth at the tracked code added, as edge trains, to the edges'
-own pattern near the pulse from the settled phase-step run. It reads 9 to 10 dB above the
-transistor loop's spur at typ and fast, which starts at its own code and trim.
+own pattern near the pulse from the settled phase-step run. It reads 9 dB above the transistor
+loop's spur at typ, 3 dB at slow and 10 dB at fast (-60.76, -51.83 and -52.97 dBc), where the loop
+runs at its own start code and trim.
 
-The loop bench compares the model with the transistor loop on the time the phase error takes to
-fall to 1/e of its 20 ps start, interpolated between reference cycles.
+The loop bench compares the model with the transistor loop on the time the phase error, against
+the neutral point, takes to fall to 1/e of its 20 ps start, interpolated between reference cycles.
+Its model has the loop bench's own beta, linear g and equal-delay latches, and runs the logic in
+cocotb from the loop run's start (codes, fraction, trim and measured start phase). In the same CI
+run the model took 2.77, 3.54 and 2.47 cycles against the transistors' 2.60, 3.06 and 2.26 at typ,
+slow and fast, so ``loop.settling_error_pct`` is 6.56, 15.90 and 9.24 %.

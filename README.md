@@ -49,9 +49,11 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures are from schematic netlists, in one run of `.ci/run` in a fresh clone (commit fa1344b; it ended SIGNOFF OPEN with exit 0),
-which runs `signoff run signoff/tumiclk.toml` on the ring bench and the loop bench at every corner.
-No figure here comes from the model, which is not built yet.
+All figures come from one run of `.ci/run` in a fresh clone (commit ecf0eba; it ended SIGNOFF OPEN
+with exit 0), which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop and logic
+benches. Ring and loop figures are schematic. Model figures come from the phase-domain model fed
+by schematic runs at the same corner, except the residual, which is the schematic ring at the code
+the model's calibration settles on. Logic figures are Icarus runs of the RTL.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -60,10 +62,18 @@ No figure here comes from the model, which is not built yet.
 | ring.fine_step_pct | at most 0.05 % | 0.0318 | 0.0311 | 0.0354 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 16.17 | 15.84 | 17.69 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
+| model.residual_pct | within 0.1 % | 0.0047 | -0.0088 | 0.0550 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 25.09 | 20.17 | 27.54 | model bench, model |
+| model.rj_ps | at most 4 ps, estimate | 0.177 | 0.222 | 0.160 | model bench, model |
+| model.track_lock_us | at most 20 us | 0.93 | 1.06 | 0.84 | model bench, model (RTL in cocotb) |
 | loop.lock_error_ps | at most 8 ps | 1.383 | 1.382 | 1.099 | loop bench, schematic |
 | loop.spur_dbc | at most -35 dBc (stretch -40) | -60.76 | -51.83 | -52.97 | loop bench, schematic |
 | loop.dj_pp_ps | printed | 0.116 | 0.615 | 0.270 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 6.56 | 15.90 | 9.24 | loop bench, model against schematic |
 | loop.power_mw | at most 10 mW at typ | 3.107 | 2.425 | 3.828 | loop bench, schematic |
+| logic.failures | 0 | 0 | | | logic bench, RTL on the model (one listed miss) |
+| logic.cases | at least 5 | 13 | | | logic bench |
+| logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
 The loop bench starts the whole top level in the locked mode. It first finds the start code on a
 ring-only deck that carries the top level's node loads, stepping the codes in one transient, and
@@ -87,9 +97,9 @@ because the ring's simulated frequency moves with the step (0.005 % for 0.22 ps)
 must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most 0.04 ps in a
 4-cycle comparison at typ.
 
-A development run started near the falling-edge lock point (`make falling-edge`, typ, schematic)
-settled at cycle 9 and locked to 0.816 ps with a -60.29 dBc spur. The target exits with status 1,
-because signoff finds no value for the loop's settling row until the model exists.
+A development run started near the falling-edge lock point (`make falling-edge`, typ, schematic,
+before the model existed) settled at cycle 9 and locked to 0.816 ps with a -60.29 dBc spur. It has
+not been rerun with the model's trim and settling comparison.
 
 `make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
 beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
@@ -102,28 +112,34 @@ The power figure is every analog block and the interface buffers, averaged over 
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
 banks takes 2.75 mW of it (ring bench at 6.4 GHz).
 
-Rows that need the model (residual frequency error, bandwidth, random jitter, tracking lock and
-the model's agreement with the loop), the duty row and the logic and flow rows are not measured
-yet. They stand in `signoff/pending`.
+The duty row and the flow rows are not measured yet. They stand in `signoff/pending`.
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are written by `make plots` (tools/plots.py) from the last ring and loop runs at typ; the
-ones here come from the CI run above. The lock plot shows the phase error before each pulse and the
+The plots are written by `make plots` (tools/plots.py) from the last ring, loop and model runs at
+typ; the ones here come from the CI run above. The lock plot shows the phase error before each pulse and the
 fine code the logic drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 666 s | 647 s | 702 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| loop, whole bench | 1,309 s | 1,303 s | 1,352 s | start code (about 50 s), phase-step run (about 210 s), a 1.3 ns free-running top-level run, then the loop run |
-| loop, the loop run alone | 1,012 s | 1,013 s | 1,046 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
-| tests (`make test`) | 11 s | | | Python tests and the logic tests |
+| ring | 754 s | 741 s | 792 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| model | 1,040 s | 1,040 s | 1,072 s | start code and the ring around the target (about 195 s), phase-step run (about 255 s), 16 single pulses on 2 workers (about 305 s), kicks and .noise (about 265 s), the logic in cocotb (under 10 s), the residual (up to 51 s) |
+| loop, whole bench | 1,431 s | 1,419 s | 1,403 s | start code, phase-step run, the model's calibration and settling in cocotb, a 1.3 ns free-running top-level run, then the loop run |
+| loop, the loop run alone | 1,067 s | 1,069 s | 1,040 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
+| logic | 26 s | | | 13 cases on the model's plant and the reset test |
+| tests (`make test`) | 15 s | | | Python tests and the logic tests |
 
-Each corner's loop run stays under the 22 CPU-minutes the plan allows it, so the specification's
-two-run replacement for a run over 30 minutes is not needed. CI took 30 minutes on 8 cores, with the
-planted fault rerunning the ring bench at every corner.
+CPU seconds rise when every bench shares the machine: the same loop run took 1,002 s at typ in a
+CI run where fewer benches ran beside it. Each corner's loop run stays under the 22 CPU-minutes the
+plan allows it, so the specification's two-run replacement for a run over 30 minutes is not
+needed. The model bench is over the 8 CPU-minutes planned for it, because it also carries the
+noise. CI took 57 minutes on 8 cores, over the 45 minutes it must stay under, and this stands in
+`signoff/pending`: the benches took 32 minutes and the faults 24. signoff runs every bench and corner side
+by side, then the three planted faults side by side (the ring bench for fine_msb_half, the model
+bench for strong_injection and the logic bench for dropped_polarity, each at every corner it has).
+The model bench rerun at three corners beside the ring bench's is the longest part of the faults.
 
 ## Blocks
 
@@ -259,6 +275,16 @@ the crossings are not built. Each stands in `signoff/pending`.
 - doc/model.rst: the phase-domain model and where each parameter comes from.
 - signoff/pending: what is not met or not built.
 
-The planted fault fine_msb_half (tests/faults) halves the fine bank's MSB in a copy of the project.
-In the CI run above the ring bench caught it at every corner, with fine steps of 4.09, 3.98 and
-4.47 % at typ, slow and fast against the 0.05 % limit.
+Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
+each rerunning the row it must break at every corner it has:
+
+| fault | what the patch does | caught by | figures in the CI run above |
+|---|---|---|---|
+| fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
+| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 56.85, 52.41 and 55.28 MHz (beta 0.568 at typ) |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 6 failed cases (start-up, falling edge, reference loss, calibration that can't succeed, N = 14 and 15) |
+
+The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
+A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
+the samp_ck trim, where the phase-step run stops before it gives beta, so no bandwidth was printed
+and signoff does not count a stopped bench as a catch.
