@@ -65,3 +65,14 @@ def test_loads_clock_the_latches_at_the_reference_rate():
     assert "2.500000e-09" in text
     assert text.count("strongarm") == 3 and text.count("injpair") == 3
     assert math.isclose(float(text.split("PULSE(")[1].split()[5]), 2.5e-9 / 2 - start_code.SAMPLE_EDGE)
+
+
+def test_band_ratio_from_the_furthest_bands_at_mid_scale():
+    from tumiclk.start_code import band_ratio
+
+    table = {(2, 256): 5.0e9, (13, 256): 5.0e9 * 1.05 ** 11, (7, 128): 9.9e9, (8, 193): 6.4e9}
+    assert band_ratio(table) == pytest.approx(1.05)
+    with pytest.raises(MeasurementError):
+        band_ratio({(2, 256): 5.0e9, (8, 193): 6.4e9})
+    with pytest.raises(MeasurementError):
+        band_ratio({(2, 256): 5.0e9 * 1.05 ** 11, (13, 256): 5.0e9})

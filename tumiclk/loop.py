@@ -335,11 +335,7 @@ def model_params(start, step, f_ref=F_REF, n=N, latches=None):
     def at(code):
         return hertz * (1 - start.slope * (base - middle)) / (1 - start.slope * (code - middle))
 
-    bands = sorted({band for band, code in start.table if code == middle})
-    if len(bands) < 2:
-        raise MeasurementError("the start-code search measured fewer than two bands at mid-scale")
-    low, high = bands[0], bands[-1]
-    ratio = (start.table[high, middle] / start.table[low, middle]) ** (1 / (high - low))
+    ratio = start_code.band_ratio(start.table, middle)
     ring = model.Ring(start.band, (base - 32, base + 32), (at(base - 32), at(base + 32)), ratio)
     period = 1 / (n * f_ref)
     latches = model.Latches.ideal(period) if latches is None else latches

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cosim, measure, model, phase_step
+from .start_code import band_ratio
 from .loop import F_REF, N, RELTOL, Bench, child_cpu, config_cells, place
 from .noise_bench import jitter_figures
 from .ngspice import ROOT
@@ -68,18 +69,6 @@ def cells():
 
 
 # ring
-
-def band_ratio(table, code=MIDDLE):
-    """Frequency ratio of one band to the next, from the two furthest bands measured at code."""
-    bands = sorted(band for band, at in table if at == code)
-    if len(bands) < 2:
-        raise MeasurementError(f"the start code measured fewer than two bands at code {code}")
-    low, high = bands[0], bands[-1]
-    ratio = (table[high, code] / table[low, code]) ** (1 / (high - low))
-    if not math.isfinite(ratio) or ratio <= 1:
-        raise MeasurementError(f"band {high} is not faster than band {low}")
-    return ratio
-
 
 def residual(low, high, frac, target):
     """Relative frequency error of a code fine + frac / 16 dithered between fine (low Hz) and fine + 1 (high Hz).

@@ -7,28 +7,17 @@ from pathlib import Path
 import numpy as np
 
 from . import model, noise
-from .loop import child_cpu
 from .waveform import MeasurementError
 
 ONE_MHZ = 1e6
 
 
 def jitter_figures(bench, start, step, folder):
-    """Prints rj_ps and its shares and writes phase_noise.txt; the ring at the start code, beta from step.
-
-    Returns the CPU seconds of the kick and noise steps.
-    """
+    """Prints rj_ps and its shares and writes phase_noise.txt; the ring at the start code, beta from step."""
     folder = Path(folder)
     vdd = bench.vdd
     print(noise.ESTIMATE, file=sys.stderr)
     header, cells = bench.header, bench.cells
-    cpu = {}
-    mark = child_cpu()
-
-    def lap(name):
-        nonlocal mark
-        cpu[name] = child_cpu() - mark
-        mark = child_cpu()
 
     # impulse sensitivity, then a check run at twice the charge on every third kick's phase
     nominal = 1 / (model.N * model.F_REF)
@@ -46,7 +35,6 @@ def jitter_figures(bench, start, step, folder):
     if departure > noise.LINEARITY_LIMIT:
         raise MeasurementError(f"twice the charge moves the ring {departure * 100:.1f}% of the largest shift "
                                "away from twice the shift")
-    lap("kicks")
 
     # ring noise at the bias points, and the receiver's own
     flat = noise.ring_flat(cells)
@@ -56,7 +44,6 @@ def jitter_figures(bench, start, step, folder):
     node_noise = noise.ring_noise(folder / "noise", header, cells, start.band, start.fine, voltages, state.nodes,
                                   pins, groups)
     receiver_frequency, receiver_timing, _, _ = noise.receiver_timing(folder / "receiver", header, cells, vdd)
-    lap("noise")
 
     # phase noise by source on the grid
     frequency = noise.grid()
@@ -95,5 +82,3 @@ def jitter_figures(bench, start, step, folder):
     columns["total"] = noise.ssb_dbc(total)
     columns["ring_free"] = noise.ssb_dbc(free["total"])
     noise.write_table(folder / "phase_noise.txt", frequency, columns)
-
-    return cpu

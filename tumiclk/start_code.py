@@ -58,6 +58,18 @@ class StartCode(NamedTuple):
     table: dict           # {(band, code): Hz} of every stepped code
 
 
+def band_ratio(table, code=ring.CODES // 2):
+    """Frequency ratio of one band to the next, from the two furthest bands measured at code."""
+    bands = sorted(band for band, at in table if at == code)
+    if len(bands) < 2:
+        raise MeasurementError(f"the start code measured fewer than two bands at code {code}")
+    low, high = bands[0], bands[-1]
+    ratio = (table[high, code] / table[low, code]) ** (1 / (high - low))
+    if not math.isfinite(ratio) or ratio <= 1:
+        raise MeasurementError(f"band {high} is not faster than band {low}")
+    return ratio
+
+
 def stepped(folder, settings, settle, window, header, cells, t_ref=T_REF, step=STEP):
     """{(band, code): Hz} from one transient, settle then window seconds a setting."""
     spans = ring.windows(len(settings), settle, settle + window)
