@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from tumiclk.loop import (N, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu, cycles_to_settle, model_calibration,  # noqa: E402
                           model_params, model_settling, settling_error_pct)
 from tumiclk.model import settling_time  # noqa: E402
+from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 
@@ -81,6 +82,7 @@ def main(argv):
     name = argv[1]
     if name == "model":
         from tumiclk.model_bench import main as bench
+        yield_to_loop()
     else:
         bench = loop_bench
     try:

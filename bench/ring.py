@@ -11,9 +11,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tumiclk import ring  # noqa: E402
+from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 END_BANDS = (0, ring.BANDS - 1)
+# transients side by side; a fixed count, so that the split of the settings, and with it every
+# figure, is the same on any machine
+WORKERS = 2
 
 
 def settings():
@@ -26,13 +30,12 @@ def settings():
 
 
 def main():
+    yield_to_loop()
     start_cpu = time.process_time() + ring.child_cpu_seconds()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring")
     folder.mkdir(parents=True, exist_ok=True)
-    workers = max(1, (os.cpu_count() or 1) // 3)
-
-    runs = ring.split(settings(), workers)
-    table, errors = ring.simulate_runs(folder, runs, workers)
+    runs = ring.split(settings(), WORKERS)
+    table, errors = ring.simulate_runs(folder, runs, WORKERS)
     for error in errors:
         print(f"ring: {error}", file=sys.stderr)
 

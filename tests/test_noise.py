@@ -278,6 +278,35 @@ def test_noise_files_are_read_by_node_and_point(tmp_path):
     assert found.psd["total"][2, 1, 1] == pytest.approx(1e-21 * 22 + 1e-24)
 
 
+def test_parts_of_the_cycle_are_read_from_their_first_point_and_joined_in_order(tmp_path):
+    for point in range(4):
+        folder = tmp_path / ("early" if point < 2 else "late")
+        folder.mkdir(exist_ok=True)
+        for node in range(3):
+            write_noise(folder, point, node, {"stage_pmos": 1e-21 * (1 + point + 10 * node), "bank": 1e-24})
+    early = noise.read_noise(tmp_path / "early", 2, GROUPS)
+    late = noise.read_noise(tmp_path / "late", 2, GROUPS, first=2)
+    whole = noise.joined([early, late])
+    assert whole.psd["stage_pmos"].shape == (3, 4, 2)
+    assert whole.psd["stage_pmos"][1, :, 0] == pytest.approx(1e-21 * np.array([11, 12, 13, 14]))
+    # swapped parts put the late points first
+    assert noise.joined([late, early]).psd["stage_pmos"][1, 0, 0] == pytest.approx(1e-21 * 13)
+    # the late part's files are not the early part's
+    with pytest.raises(MeasurementError, match="cannot read"):
+        noise.read_noise(tmp_path / "late", 2, GROUPS)
+
+
+def test_parts_with_other_sweeps_or_none_do_not_join(tmp_path):
+    for node in range(3):
+        write_noise(tmp_path, 0, node, {"stage_nmos": 1e-21})
+    part = noise.read_noise(tmp_path, 1, GROUPS)
+    other = noise.NodeNoise(part.frequency * 2, part.psd)
+    with pytest.raises(MeasurementError, match="frequency"):
+        noise.joined([part, other])
+    with pytest.raises(MeasurementError, match="no part"):
+        noise.joined([])
+
+
 def test_missing_garbled_or_unbalanced_noise_files_fail(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         noise.read_noise(tmp_path, 1, GROUPS)
@@ -350,3 +379,13 @@ def test_grid_and_levels():
     assert values[0] == pytest.approx(1e-16)
     with pytest.raises(MeasurementError, match="cover"):
         noise.loglog(np.array([1e5, 1e9]), np.array([1.0, 1.0]), frequency)
+
+
+def test_noise_decks_split_the_bias_points_in_order():
+    from tumiclk import noise_bench
+    assert noise_bench.parts(16, 4) == [(0, 4), (4, 4), (8, 4), (12, 4)]
+    split = noise_bench.parts(16, 3)
+    assert [first for first, _ in split] == [0, 5, 11] and sum(count for _, count in split) == 16
+    for points, decks in ((16, 0), (3, 4)):
+        with pytest.raises(MeasurementError, match="cannot fill"):
+            noise_bench.parts(points, decks)

@@ -4,16 +4,16 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
-from . import cosim, measure, model, phase_step
+from . import cosim, measure, model, noise_bench, phase_step, tasks
 from .start_code import band_ratio
 from .loop import F_REF, N, RELTOL, Bench, child_cpu, config_cells, place
-from .noise_bench import jitter_figures
 from .ngspice import ROOT
+from .tasks import Task
 from .waveform import MeasurementError, crossings
 
 MIDDLE = 256
@@ -28,9 +28,11 @@ GUARD_PERIODS = 0.6
 SETTLED_CYCLES = 4
 SETTLED = 0.2e-12
 
+# simulations side by side
+WORKERS = 3
+
 # single pulses
 PHASES = 16
-WORKERS = 2
 FIRST_EDGE = 0.3e-9
 EARLIEST_SOURCE = 0.7e-9
 PULSE_SETTLE = 2
@@ -318,8 +320,6 @@ def main():
     target = N * F_REF
     t_ref = 1 / F_REF
 
-    # ring around the target
-    mark = cpu()
     start = bench.start_code()
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
@@ -327,13 +327,35 @@ def main():
     ratio = band_ratio(start.table)
     figure("band_ratio", ratio, 5)
     codes = sorted({*RING_CODES, start.fine, min(start.fine + 1, FINE_CODES - 1)})
-    table = bench.frequencies([(start.band, code) for code in codes], name="codes")
-    ring = model.Ring(start.band, tuple(codes), tuple(table[start.band, code] for code in codes), ratio)
-    figure("ring_cpu_s", cpu() - mark, 0)
+    options = dict(step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)
 
-    # phase step: beta first, since a faulty pair may break what follows
-    mark = cpu()
-    step = bench.phase_step(start.band, start.fine, start.fine_error, probes=[*NODES[1:], *REPLICAS])
+    def single(step, index):
+        """One pulse a deck, index sixteenths of a ring period from the neutral point."""
+        period = step.trajectory[1]
+        error = (index / PHASES - 0.5) * period
+        source = place(step.trajectory, step.neutral, error, EARLIEST_SOURCE)
+        moment = source + step.neutral
+        stop = moment + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
+        result = phase_step.simulate(folder / f"pulse{index:02d}", bench.header, bench.cells, vdd, start.band,
+                                     start.fine, source, 1, [step.dly], stop=stop, **options)
+        edges = crossings(result.data["t"], result.data["x0"], vdd / 2, "rise")
+        return pulse_shift(edges, moment, period)
+
+    # Every run that needs only the start code goes side by side: the phase step, which the single
+    # pulses wait for and so is listed first, the noise runs, and the ring around the target.
+    listed = [Task("step", (), lambda: bench.phase_step(start.band, start.fine, start.fine_error,
+                                                         probes=[*NODES[1:], *REPLICAS])),
+              *noise_bench.tasks(bench, start, folder),
+              Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes"))]
+    listed += [Task(f"pulse{index:02d}", ("step",), partial(single, index=index)) for index in range(PHASES)]
+    results = tasks.run(listed, WORKERS)
+
+    # ring around the target
+    table = results["codes"]
+    ring = model.Ring(start.band, tuple(codes), tuple(table[start.band, code] for code in codes), ratio)
+
+    # phase step
+    step = results["step"]
     figure("beta", step.beta, 4)
     figure("bandwidth_mhz", model.bandwidth(step.beta) / 1e6, 2)
     figure("neutral_ps", step.neutral * 1e12, 2)
@@ -352,35 +374,19 @@ def main():
     rising = crossings(data["t"], data["x0"], vdd / 2, "rise")
     settling = phase_step.arrivals(rising, sources, step.centre, period) - step.settled
     pattern = disturbance(rising, sources, cycles, step.neutral, period, settling)
-    figure("step_cpu_s", cpu() - mark, 0)
 
-    # g over a ring period, one pulse a deck
-    mark = cpu()
-    options = dict(step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)
-
-    def single(index):
-        error = (index / PHASES - 0.5) * period
-        source = place(step.trajectory, step.neutral, error, EARLIEST_SOURCE)
-        moment = source + step.neutral
-        stop = moment + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
-        result = phase_step.simulate(folder / f"pulse{index:02d}", bench.header, bench.cells, vdd, start.band,
-                                     start.fine, source, 1, [step.dly], stop=stop, **options)
-        edges = crossings(result.data["t"], result.data["x0"], vdd / 2, "rise")
-        return pulse_shift(edges, moment, period)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        points = list(pool.map(single, range(PHASES)))
+    # g over a ring period from the single pulses
+    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
     errors, shifts = injection_table(points, period)
     lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
     (folder / "injection.txt").write_text("\n".join(lines) + "\n")
     injection = model.Injection(step.beta, period, errors, shifts)
     params = model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral)
-    figure("injection_cpu_s", cpu() - mark, 0)
 
     # random jitter: the ring's impulse sensitivity and .noise at bias points of its cycle
-    mark = cpu()
-    jitter_figures(bench, start, step, folder)
-    figure("noise_cpu_s", cpu() - mark, 0)
+    for name, value, digits in noise_bench.figures(results, step.beta, folder):
+        figure(name, value, digits)
+    figure("runs_cpu_s", cpu() - started, 0)
 
     # the logic on the plant
     # A start-up that never calibrates, or a start that never locks, is a result of the design and

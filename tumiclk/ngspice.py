@@ -10,6 +10,16 @@ from .waveform import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# signoff starts the benches side by side, and the closed-loop bench's one long run is the longest
+# path of the sign-off, so the other benches run at this niceness and leave it its core.
+YIELDING_NICENESS = 10
+
+
+def yield_to_loop():
+    """Lower this process's priority, and its simulations', below the closed-loop bench's."""
+    os.nice(YIELDING_NICENESS)
+
+
 def pdk_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 

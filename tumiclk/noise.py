@@ -420,14 +420,17 @@ def noise_names(groups):
     return ["total", *groups, *(f"{name}_flicker" for name in groups if name in FLICKER_GROUPS)]
 
 
-def noise_control(voltages, pins, groups):
-    """Per bias point and node: the noise into the node, summed by device group and for flicker alone."""
+def noise_control(voltages, pins, groups, first=0):
+    """Per bias point and node: the noise into the node, summed by device group and for flicker alone.
+
+    The files are numbered from bias point first, so that parts of the cycle can run as decks of their own.
+    """
     sums = [f"let {name} = " + " + ".join(f"onoise_{member}^2" for member in members)
             for name, members in groups.items()]
     sums += [f"let {name}_flicker = " + " + ".join(f"onoise_{member}_1overf^2" for member in members)
              for name, members in groups.items() if name in FLICKER_GROUPS]
     lines = ["set wr_vecnames", "set wr_singlescale"]
-    for point, (levels, pinned) in enumerate(zip(voltages, pins)):
+    for point, (levels, pinned) in enumerate(zip(voltages, pins), start=first):
         lines += [f"alter vhold{node} dc={level:.6f}" for node, level in enumerate(levels)]
         lines += [f"alter vpin{index} dc={level:.6f}" for index, level in enumerate(pinned)]
         for node in range(3):
@@ -437,7 +440,7 @@ def noise_control(voltages, pins, groups):
     return "\n".join(lines)
 
 
-def noise_deck(header, cells, band, fine, voltages, nodes, pins, groups):
+def noise_deck(header, cells, band, fine, voltages, nodes, pins, groups, first=0):
     # Every other node is pinned at its transient value through a large inductor. At DC the devices
     # then sit exactly at the transient's bias, stack nodes that float on leakage between edges
     # included, and at the analysis frequencies the inductor is open, so the devices' noise is
@@ -455,7 +458,7 @@ def noise_deck(header, cells, band, fine, voltages, nodes, pins, groups):
 * Sparse 1.3, because KLU breaks .noise
 .option sparse
 .control
-{noise_control(voltages, pins, groups)}
+{noise_control(voltages, pins, groups, first)}
 .endc
 .end
 """
@@ -466,11 +469,13 @@ class NodeNoise(NamedTuple):
     psd: dict               # name -> (node, bias point, frequency) A^2/Hz
 
 
-def read_noise(folder, points, groups):
+def read_noise(folder, points, groups, first=0):
+    """NodeNoise of bias points first to first + points - 1, from their files in folder."""
     names = noise_names(groups)
     frequency = None
     blocks = {name: [[None] * points for _ in range(3)] for name in names}
-    for point in range(points):
+    for index in range(points):
+        point = first + index
         for node in range(3):
             columns = read_columns(Path(folder) / f"noise_{point}_{node}.txt", names)
             if frequency is None:
@@ -484,8 +489,22 @@ def read_noise(folder, points, groups):
                 raise MeasurementError(f"bias point {point}, node {node}: the device groups do not add up "
                                        "to the node's noise")
             for name in names:
-                blocks[name][node][point] = columns[name]
+                blocks[name][node][index] = columns[name]
     return NodeNoise(frequency, {name: np.array(blocks[name]) for name in names})
+
+
+def joined(parts):
+    """One NodeNoise from parts over consecutive bias points, in their order."""
+    if not parts:
+        raise MeasurementError("no part of the noise run to join")
+    frequency = parts[0].frequency
+    for part in parts[1:]:
+        if not np.array_equal(part.frequency, frequency):
+            raise MeasurementError("parts of the noise run have different frequency sweeps")
+        if set(part.psd) != set(parts[0].psd):
+            raise MeasurementError("parts of the noise run have different device groups")
+    return NodeNoise(frequency, {name: np.concatenate([part.psd[name] for part in parts], axis=1)
+                                 for name in parts[0].psd})
 
 
 def ring_flat(cells):
@@ -513,9 +532,10 @@ def ring_state(folder, header, cells, vdd, band, fine, flat, period):
     return State(data, nodes, float(rising[0]), delays)
 
 
-def ring_noise(folder, header, cells, band, fine, voltages, nodes, pins, groups):
-    ngspice.run(folder, noise_deck(header, cells, band, fine, voltages, nodes, pins, groups), "noise")
-    return read_noise(folder, len(voltages), groups)
+def ring_noise(folder, header, cells, band, fine, voltages, nodes, pins, groups, first=0):
+    """NodeNoise at the given bias points, numbered from first, in one deck."""
+    ngspice.run(folder, noise_deck(header, cells, band, fine, voltages, nodes, pins, groups, first), "noise")
+    return read_noise(folder, len(voltages), groups, first)
 
 
 # combination

@@ -1,84 +1,150 @@
-"""Random jitter of the locked clock from the ring's impulse sensitivity, .noise and the reference."""
+"""Random jitter of the locked clock from the ring's impulse sensitivity, .noise and the reference.
+
+The runs are tasks (tumiclk.tasks) for the model bench to run beside its others: the kick run, the
+check at twice the charge, the state run for the bias points, the .noise decks over parts of the
+cycle, and the receiver. figures() combines their results with the phase step's beta.
+"""
 
 import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from . import model, noise
+from .tasks import Task
 from .waveform import MeasurementError
 
 ONE_MHZ = 1e6
+# the .noise runs, each over a consecutive part of the bias points
+NOISE_DECKS = 4
 
 
-def jitter_figures(bench, start, step, folder):
-    """Prints rj_ps and its shares and writes phase_noise.txt; the ring at the start code, beta from step."""
-    folder = Path(folder)
-    vdd = bench.vdd
-    print(noise.ESTIMATE, file=sys.stderr)
-    header, cells = bench.header, bench.cells
+class Bias(NamedTuple):
+    state: noise.State
+    groups: dict
+    instants: np.ndarray
+    voltages: np.ndarray
+    pins: np.ndarray
 
-    # impulse sensitivity, then a check run at twice the charge on every third kick's phase
+
+def kick(bench, start, folder):
+    """Charge kicks across the cycle into the free-running ring at the start code."""
     nominal = 1 / (model.N * model.F_REF)
     times = noise.kick_times(noise.KICKS, nominal)
-    first = noise.kick_run(folder / "kick", header, cells, vdd, start.band, start.fine, times,
-                           noise.KICK_CHARGE, nominal)
+    return noise.kick_run(Path(folder) / "kick", bench.header, bench.cells, bench.vdd, start.band, start.fine,
+                          times, noise.KICK_CHARGE, nominal)
+
+
+def check(bench, start, folder, first, ratio=2):
+    """Share of the largest shift by which twice the charge, on every third kick's phase, misses twice the shift."""
     sens = noise.sensitivity(first, noise.KICK_CHARGE)
     picks = np.arange(0, noise.KICKS, noise.KICKS // noise.CHECKS)
-    ratio = 2
     checks = noise.check_times(noise.FIRST_KICK, picks.size, first.intercept, first.period, first.phase[picks],
                                ratio * first.shift[picks])
-    second = noise.kick_run(folder / "check", header, cells, vdd, start.band, start.fine, checks,
-                            ratio * noise.KICK_CHARGE, first.period)
+    second = noise.kick_run(Path(folder) / "check", bench.header, bench.cells, bench.vdd, start.band, start.fine,
+                            checks, ratio * noise.KICK_CHARGE, first.period)
     departure = noise.linearity(sens, second.phase, second.shift, ratio * noise.KICK_CHARGE)
     if departure > noise.LINEARITY_LIMIT:
         raise MeasurementError(f"twice the charge moves the ring {departure * 100:.1f}% of the largest shift "
                                "away from twice the shift")
+    return departure
 
-    # ring noise at the bias points, and the receiver's own
-    flat = noise.ring_flat(cells)
+
+def bias(bench, start, folder, first):
+    """The ring's every node at the bias points of one free-running period."""
+    flat = noise.ring_flat(bench.cells)
     groups = noise.grouped(flat.devices)
-    state = noise.ring_state(folder / "state", header, cells, vdd, start.band, start.fine, flat, first.period)
+    state = noise.ring_state(Path(folder) / "state", bench.header, bench.cells, bench.vdd, start.band, start.fine,
+                             flat, first.period)
     instants, voltages, pins = noise.bias_points(state.data, state.intercept, first.period, state.nodes)
-    node_noise = noise.ring_noise(folder / "noise", header, cells, start.band, start.fine, voltages, state.nodes,
-                                  pins, groups)
-    receiver_frequency, receiver_timing, _, _ = noise.receiver_timing(folder / "receiver", header, cells, vdd)
+    return Bias(state, groups, instants, voltages, pins)
+
+
+def parts(points, decks):
+    """(first, count) of each deck's consecutive bias points, as even as they go."""
+    if decks < 1 or points < decks:
+        raise MeasurementError(f"{points} bias points cannot fill {decks} noise decks")
+    edges = [round(index * points / decks) for index in range(decks + 1)]
+    return [(edges[index], edges[index + 1] - edges[index]) for index in range(decks)]
+
+
+def ring_noise(bench, start, folder, points, part):
+    first, count = part
+    return noise.ring_noise(Path(folder) / f"noise{first:02d}", bench.header, bench.cells, start.band, start.fine,
+                            points.voltages[first:first + count], points.state.nodes, points.pins[first:first + count],
+                            points.groups, first)
+
+
+def receiver(bench, folder):
+    frequency, timing, _, _ = noise.receiver_timing(Path(folder) / "receiver", bench.header, bench.cells, bench.vdd)
+    return frequency, timing
+
+
+def tasks(bench, start, folder, decks=NOISE_DECKS):
+    """The noise runs as tasks named noise.*; figures() takes run()'s results."""
+    split = parts(noise.BIAS_POINTS, decks)
+    listed = [Task("noise.kick", (), lambda: kick(bench, start, folder)),
+              Task("noise.bias", ("noise.kick",), lambda first: bias(bench, start, folder, first)),
+              Task("noise.check", ("noise.kick",), lambda first: check(bench, start, folder, first))]
+    listed += [Task(f"noise.ring{index}", ("noise.bias",),
+                    lambda points, part=part: ring_noise(bench, start, folder, points, part))
+               for index, part in enumerate(split)]
+    listed.append(Task("noise.receiver", (), lambda: receiver(bench, folder)))
+    return listed
+
+
+def figures(results, beta, folder):
+    """[(name, value, digits)]: rj_ps and its shares; writes phase_noise.txt into folder."""
+    print(noise.ESTIMATE, file=sys.stderr)
+    first = results["noise.kick"]
+    points = results["noise.bias"]
+    departure = results["noise.check"]
+    rings = sorted((name for name in results if name.startswith("noise.ring")), key=lambda name: int(name[10:]))
+    if not rings:
+        raise MeasurementError("no noise run of the ring")
+    node_noise = noise.joined([results[name] for name in rings])
+    if node_noise.psd["total"].shape[1] != len(points.instants):
+        raise MeasurementError(f"noise at {node_noise.psd['total'].shape[1]} bias points, "
+                               f"expected {len(points.instants)}")
+    receiver_frequency, receiver_timing = results["noise.receiver"]
+    sens = noise.sensitivity(first, noise.KICK_CHARGE)
 
     # phase noise by source on the grid
     frequency = noise.grid()
     carrier = 1 / first.period
 
     def free_ring(name):
-        rate = noise.timing_rate(sens, instants, state.delays, node_noise.psd[name])
+        rate = noise.timing_rate(sens, points.instants, points.state.delays, node_noise.psd[name])
         return noise.phase_psd(rate, node_noise.frequency, carrier)
 
     free = {name: noise.loglog(node_noise.frequency, free_ring(name), frequency)
-            for name in noise.noise_names(groups)}
+            for name in noise.noise_names(points.groups)}
     flicker = sum(free[f"{name}_flicker"] for name in noise.FLICKER_GROUPS)
     reference = model.dbc_to_phase_psd(noise.REFERENCE_DBC) * np.ones_like(frequency)
-    receiver = (2 * math.pi * model.F_REF) ** 2 * noise.loglog(receiver_frequency, receiver_timing, frequency)
+    receiver_psd = (2 * math.pi * model.F_REF) ** 2 * noise.loglog(receiver_frequency, receiver_timing, frequency)
 
     def locked(s_ref=0.0, s_ring=0.0):
-        return model.output_psd(frequency, step.beta, s_ref, s_ring)
+        return model.output_psd(frequency, beta, s_ref, s_ring)
 
     def jitter(s_out):
-        return model.jitter_rms(frequency, s_out, model.N * model.F_REF)
+        return model.jitter_rms(frequency, s_out, model.N * model.F_REF) * 1e12
 
-    total = locked(reference + receiver, free["total"])
-    shares = {"ring": locked(s_ring=free["total"]), "reference": locked(reference), "receiver": locked(receiver)}
+    total = locked(reference + receiver_psd, free["total"])
+    shares = {"ring": locked(s_ring=free["total"]), "reference": locked(reference),
+              "receiver": locked(receiver_psd)}
 
-    print(f"rj_ps = {jitter(total) * 1e12:.3f}")
-    for name, s_out in shares.items():
-        print(f"rj_{name}_ps = {jitter(s_out) * 1e12:.3f}")
-    for name in groups:
-        print(f"rj_{name}_ps = {jitter(locked(s_ring=free[name])) * 1e12:.3f}")
-    print(f"rj_ring_flicker_ps = {jitter(locked(s_ring=flicker)) * 1e12:.3f}")
+    found = [("rj_ps", jitter(total), 3)]
+    found += [(f"rj_{name}_ps", jitter(s_out), 3) for name, s_out in shares.items()]
+    found += [(f"rj_{name}_ps", jitter(locked(s_ring=free[name])), 3) for name in points.groups]
+    found.append(("rj_ring_flicker_ps", jitter(locked(s_ring=flicker)), 3))
     ring_1mhz = noise.loglog(node_noise.frequency, free_ring("total"), np.array([ONE_MHZ]))[0]
-    print(f"ring_free_dbc_1mhz = {noise.ssb_dbc(ring_1mhz):.2f}")
-    print(f"kick_linearity_pct = {departure * 100:.2f}")
+    found.append(("ring_free_dbc_1mhz", noise.ssb_dbc(ring_1mhz), 2))
+    found.append(("kick_linearity_pct", departure * 100, 2))
 
     columns = {name: noise.ssb_dbc(s_out) for name, s_out in shares.items()}
     columns["total"] = noise.ssb_dbc(total)
     columns["ring_free"] = noise.ssb_dbc(free["total"])
-    noise.write_table(folder / "phase_noise.txt", frequency, columns)
+    noise.write_table(Path(folder) / "phase_noise.txt", frequency, columns)
+    return found
