@@ -61,8 +61,9 @@ plots: $(VENV)/ready
 	$(PY) tools/plots.py build/signoff/tumiclk.sim.ring/spec/ring/typ build/signoff/tumiclk.sim.loop/spec/loop/typ \
 		build/signoff/tumiclk.sim.model/spec/model/typ doc/img
 
+# every bench at every corner at once, as in CI
 signoff: $(VENV)/ready build/kit/ready
-	signoff run signoff/tumiclk.toml
+	signoff run -j 10 signoff/tumiclk.toml
 
 clean:
 	rm -rf build

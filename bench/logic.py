@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tumiclk import cosim, model  # noqa: E402
+from tumiclk import cosim, misses as listed, model  # noqa: E402
 from tumiclk.cosim import CTRL, Start  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
@@ -333,24 +333,15 @@ def reset_test(folder):
     return unknown, failed
 
 
-def listed_misses():
-    misses = {}
-    if MISSES.is_file():
-        for line in MISSES.read_text().splitlines():
-            if line.strip() and not line.startswith("#"):
-                name, _, reason = line.partition("\t")
-                if not reason.strip():
-                    raise SystemExit(f"{MISSES}: no reason for {name!r}")
-                misses[name.strip()] = reason.strip()
-    return misses
-
-
 def main():
     started = time.process_time()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     check_plant(nominal())
-    misses = listed_misses()
+    try:
+        misses = listed.read(MISSES)
+    except MeasurementError as error:
+        raise SystemExit(str(error))
     unknown_names = set(misses) - {name for name, _ in CASES}
     if unknown_names:
         raise SystemExit(f"{MISSES}: no such case {sorted(unknown_names)}")

@@ -6,6 +6,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from tumiclk import misses as listed  # noqa: E402
+from tumiclk.waveform import MeasurementError  # noqa: E402
+
 TESTS = ROOT / "tests/rtl"
 BUILD = ROOT / "build/rtl"
 
@@ -35,17 +40,6 @@ def bench_sources(path):
 def run(command):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
-
-
-def listed_misses():
-    misses = {}
-    for line in MISSES.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            check, _, reason = line.partition("\t")
-            if not reason.strip():
-                raise SystemExit(f"{MISSES}: no reason for {check!r}")
-            misses[check.strip()] = reason.strip()
-    return misses
 
 
 def bench(name, sources, misses, seen):
@@ -103,7 +97,10 @@ def synthesis():
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     passed = failed = 0
-    misses = listed_misses()
+    try:
+        misses = listed.read(MISSES)
+    except MeasurementError as error:
+        raise SystemExit(str(error))
     seen = set()
     for path in sorted(TESTS.glob("tb_*.sv")):
         good, bad = bench(path.stem, bench_sources(path), misses, seen)
