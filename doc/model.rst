@@ -55,9 +55,9 @@ share no results.
      - the phase-step run (model bench)
    * - S_ring
      - 20 to 50 charge kicks in one transient (impulse sensitivity) and .noise at bias points of
-       the cycle (noise bench)
+       the cycle (model bench)
    * - S_ref
-     - the specification's -150 dBc/Hz floor plus the receiver's own .noise (noise bench)
+     - the specification's -150 dBc/Hz floor plus the receiver's own .noise (model bench)
 
 The loop bench builds its own model from its start-code search and phase-step run. It has no
 single-pulse table, so g there is linear with the measured beta out to an eighth of a period

@@ -49,7 +49,7 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures come from one run of `.ci/run` in a fresh clone (commit ecf0eba; it ended SIGNOFF OPEN
+All figures come from one run of `.ci/run` in a fresh clone (commit 803ddca; it ended SIGNOFF OPEN
 with exit 0), which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop and logic
 benches. Ring and loop figures are schematic. Model figures come from the phase-domain model fed
 by schematic runs at the same corner, except the residual, which is the schematic ring at the code
@@ -124,22 +124,25 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 754 s | 741 s | 792 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| model | 1,040 s | 1,040 s | 1,072 s | start code and the ring around the target (about 195 s), phase-step run (about 255 s), 16 single pulses on 2 workers (about 305 s), kicks and .noise (about 265 s), the logic in cocotb (under 10 s), the residual (up to 51 s) |
-| loop, whole bench | 1,431 s | 1,419 s | 1,403 s | start code, phase-step run, the model's calibration and settling in cocotb, a 1.3 ns free-running top-level run, then the loop run |
-| loop, the loop run alone | 1,067 s | 1,069 s | 1,040 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
-| logic | 26 s | | | 13 cases on the model's plant and the reset test |
-| tests (`make test`) | 15 s | | | Python tests and the logic tests |
+| ring | 758 s | 744 s | 781 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| model | 1,024 s | 1,041 s | 1,055 s | start code, then on 3 workers the phase-step run, 16 single pulses, the kicks and .noise, and the ring around the target (992 to 1,023 s together), the logic in cocotb (under 10 s), the residual (up to 43 s) |
+| loop, whole bench | 1,337 s | 1,382 s | 1,413 s | start code, phase-step run, the model's calibration and settling in cocotb, a 1.3 ns free-running top-level run, then the loop run |
+| loop, the loop run alone | 1,027 s | 1,064 s | 1,073 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
+| logic | 28 s | | | 13 cases on the model's plant and the reset test |
 
-CPU seconds rise when every bench shares the machine: the same loop run took 1,002 s at typ in a
-CI run where fewer benches ran beside it. Each corner's loop run stays under the 22 CPU-minutes the
-plan allows it, so the specification's two-run replacement for a run over 30 minutes is not
-needed. The model bench is over the 8 CPU-minutes planned for it, because it also carries the
-noise. CI took 57 minutes on 8 cores, over the 45 minutes it must stay under, and this stands in
-`signoff/pending`: the benches took 32 minutes and the faults 24. signoff runs every bench and corner side
-by side, then the three planted faults side by side (the ring bench for fine_msb_half, the model
-bench for strong_injection and the logic bench for dropped_polarity, each at every corner it has).
-The model bench rerun at three corners beside the ring bench's is the longest part of the faults.
+CI took 39 minutes on 8 cores (CI run of 803ddca): 25 minutes for the benches, 13 for the three
+planted faults, and under a minute for the tests. signoff starts its runs in the order of the
+limits' rows, which puts the loop bench after the ring and model benches, so `.ci/run` and
+`make signoff` pass `-j 10` to start all ten bench runs together. The loop bench's one long run
+is the longest path of the sign-off, and the ring and model benches run their simulations at a
+lower priority so that it keeps its core. The faults then run side by side (the ring bench for
+fine_msb_half, the model bench for strong_injection and the logic bench for dropped_polarity, each
+at every corner it has). The model bench runs every simulation that needs only the start code on
+three workers, with the phase-step run first because the single pulses wait for it. Run alone at
+typ (`make model`), its simulations took 13.5 minutes one after another and take 6.6 minutes so,
+with the same figures. Each corner's loop run stays under the 22 CPU-minutes the plan allows it,
+so the specification's two-run replacement for a run over 30 minutes is not needed. The model bench is over the 8 CPU-minutes planned for it, because it also carries the
+noise.
 
 ## Blocks
 
@@ -219,8 +222,8 @@ pulses at 16 phases for the injection's correction over a whole ring period, and
 switching instants. It then runs the logic's start-up, band search, lock and calibration on that
 plant in cocotb, tracking from code 256 at 8 start phases, and the transistor ring at the code the
 calibration settles on. The same bench measures the ring's impulse sensitivity with 24 charge kicks
-in one transient and the noise into each ring node with .noise at 16 bias points of the cycle, and
-prints the random jitter. The plan had the noise in a bench of its own, but signoff names every
+in one transient and the noise into each ring node with .noise at 16 bias points of the cycle (four
+decks of four points), and prints the random jitter. The plan had the noise in a bench of its own, but signoff names every
 figure after the bench that prints it, and the limits read the jitter as model.rj_ps, so it runs in
 the model bench.
 
