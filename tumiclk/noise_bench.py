@@ -95,16 +95,16 @@ def tasks(bench, start, folder, decks=NOISE_DECKS):
     return listed
 
 
-def figures(results, beta, folder):
-    """[(name, value, digits)]: rj_ps and its shares; writes phase_noise.txt into folder."""
+def figures(results, beta, folder, decks=NOISE_DECKS):
+    """[(name, value, digits)]: rj_ps and its shares; writes phase_noise.txt into folder.
+
+    decks is the count that tasks() split the bias points into.
+    """
     print(noise.ESTIMATE, file=sys.stderr)
     first = results["noise.kick"]
     points = results["noise.bias"]
     departure = results["noise.check"]
-    rings = sorted((name for name in results if name.startswith("noise.ring")), key=lambda name: int(name[10:]))
-    if not rings:
-        raise MeasurementError("no noise run of the ring")
-    node_noise = noise.joined([results[name] for name in rings])
+    node_noise = noise.joined([results[f"noise.ring{index}"] for index in range(decks)])
     if node_noise.psd["total"].shape[1] != len(points.instants):
         raise MeasurementError(f"noise at {node_noise.psd['total'].shape[1]} bias points, "
                                f"expected {len(points.instants)}")

@@ -125,7 +125,7 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
 | ring | 758 s | 744 s | 781 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| model | 1,024 s | 1,041 s | 1,055 s | start code, then on 3 workers the phase-step run, 16 single pulses, the kicks and .noise, and the ring around the target (992 to 1,023 s together), the logic in cocotb (under 10 s), the residual (up to 43 s) |
+| model | 1,024 s | 1,041 s | 1,055 s | start code, then on 3 workers the phase-step run, 16 single pulses, the kicks and .noise, and the ring around the target (992 to 1,023 s with the start code), the logic in cocotb (under 10 s), the residual (up to 43 s) |
 | loop, whole bench | 1,337 s | 1,382 s | 1,413 s | start code, phase-step run, the model's calibration and settling in cocotb, a 1.3 ns free-running top-level run, then the loop run |
 | loop, the loop run alone | 1,027 s | 1,064 s | 1,073 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
 | logic | 28 s | | | 13 cases on the model's plant and the reset test |
