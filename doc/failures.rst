@@ -277,3 +277,16 @@ now takes the phase error itself against the neutral point, which is what both l
 from and what the row compares. In the CI run of ecf0eba that reads 6.56 % at typ, 15.90 % at
 slow and 9.24 % at fast. The slow margin is thin, because the model's linear g keeps the
 phase step's average slope, where the transistors' decay speeds up as the error falls.
+
+CI over its time limit
+----------------------
+With the model bench in CI, the CI run of ecf0eba took 57 minutes against 45. It spent 32 minutes on
+the benches and 24 on the faults. The model bench ran its simulations one after another, and the
+strong_injection fault reruns it at every corner. The benches also ran in a different order from
+the one we assumed. signoff starts at most eight runs at once and takes them in the order of the
+limits' rows, so the loop bench's runs came after the ring and model benches. In an aborted CI run
+the loop run at fast had not started after eight minutes. Three changes fix this. The model bench
+now runs on three workers, so its simulations at typ take 6.6 minutes instead of 13.5 when it runs
+alone. CI passes `-j 10` to signoff, which starts all ten bench runs together. The ring and model
+benches run at a lower priority so that the three loop runs keep their cores. The CI run of 803ddca
+took 39 minutes: 25 for the benches and 13 for the faults.
