@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Logic bench: tumiclk_ctrl in Icarus against the model's nominal plant, and the Icarus reset test."""
+"""Logic bench: tumiclk_ctrl in Icarus against the model's nominal and measured plants, and the Icarus reset test."""
 
 import os
 import resource
 import subprocess
 import sys
 import time
+from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +20,7 @@ from tumiclk.cosim import CTRL, Start  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 MISSES = ROOT / "tests/logic_misses.txt"
+MEASURED = ROOT / "tests/cases/plant_typ.json"
 
 # Nominal plant at typ, from the CI run of commit fa1344b (schematic): the ring bench
 BAND0_CODE0 = 4.114e9
@@ -35,6 +38,7 @@ SAMPLE_AHEAD = 6.2e-12
 F_REF = 400e6
 LOCK_LIMIT = 8000
 RESIDUAL = 1e-3
+OUT_OF_RANGE = 34.3
 MISREAD_NOISE = 0.2e-12
 
 # CTRL words: enable, nsel in bits 2:1, start, duty_en
@@ -47,7 +51,7 @@ def ctrl_word(n=16, start=False):
     return ENABLE | ((n - 14) << 1) | (START if start else 0) | DUTY_EN
 
 
-def nominal(n=16, f_ref=F_REF, sample_ahead=SAMPLE_AHEAD):
+def nominal(n=16, f_ref=F_REF):
     """The plant at typ. Latches and injection take the period of the target at n.
 
     The span is (f(511) - f(0)) over their mean, as the ring bench gives it, and the band ratio
@@ -58,7 +62,54 @@ def nominal(n=16, f_ref=F_REF, sample_ahead=SAMPLE_AHEAD):
     ring = model.Ring(0, (0, 511), (BAND0_CODE0, top), ratio)
     period = 1 / (n * f_ref)
     return model.Params(ring, model.Injection(BETA, period), model.Latches.ideal(period),
-                        -sample_ahead - 16 * TRIM_STEP, TRIM_STEP, f_ref=f_ref)
+                        -SAMPLE_AHEAD - 16 * TRIM_STEP, TRIM_STEP, f_ref=f_ref)
+
+
+def measured(n=16, f_ref=F_REF):
+    """The plant the model bench measured at typ (tests/cases/plant_typ.json).
+
+    The single-pulse table and the latch instants were taken at the 6.4 GHz target. For another
+    division ratio we stretch both with the ring period, while t_off0 and the trim step stay in
+    seconds because they belong to the pulse path.
+    """
+    try:
+        text = MEASURED.read_text()
+    except OSError as error:
+        raise MeasurementError(f"no measured plant: {error}") from error
+    params = cosim.params_from_json(text)
+    period = 1 / (n * f_ref)
+    scale = period / params.latches.period
+    injection = params.injection
+    latches = params.latches
+    injection = model.Injection(injection.beta, injection.period * scale,
+                                tuple(value * scale for value in injection.errors),
+                                tuple(value * scale for value in injection.shifts))
+    latches = model.Latches(period, tuple(value * scale for value in latches.rise),
+                            tuple(value * scale for value in latches.fall))
+    return replace(params, injection=injection, latches=latches, f_ref=f_ref)
+
+
+def balance(params):
+    """dly code, with a fraction, at which the x0 latch reading flips from low to high with the x0
+    edge at the injection's neutral point.
+
+    The flip is where samp_ck meets x0's rising crossing of the latch threshold, taken in the ring
+    period that puts it nearest the middle of the trim.
+    """
+    latches = params.latches
+    middle = (params.t_off0 + 15.5 * params.trim_step - latches.rise[0]) / latches.period
+    crossing = latches.rise[0] + round(middle) * latches.period
+    code = (crossing - params.t_off0) / params.trim_step
+    below = latches.sample(params.t_off(code - 0.01))[0]
+    above = latches.sample(params.t_off(code + 0.01))[0]
+    if (below, above) != (0, 1):
+        raise MeasurementError(f"the x0 latch reads {below} then {above} across dly {code:.2f}, not a rising flip")
+    return code
+
+
+def out_of_range(params):
+    """The same plant with samp_ck moved so that the balance sits past the top of the trim."""
+    return replace(params, t_off0=params.t_off0 - (OUT_OF_RANGE - balance(params)) * params.trim_step)
 
 
 def check_plant(params):
@@ -84,10 +135,6 @@ def code_for(params, band, hertz):
     return float(np.interp(hertz, frequencies, codes))
 
 
-def neutral_code(params):
-    return -params.t_off0 / params.trim_step
-
-
 def residual(params, trace, n=16, cycles=64):
     """Free-running error at the mean code over the last cycles; the sigma-delta repeats within 16."""
     band = int(trace["band"][-1])
@@ -102,25 +149,25 @@ def first(trace, name, value=1, after=0):
 def locked_start(params, band=8, **changes):
     code = code_for(params, band, 16 * params.f_ref)
     fine, frac = int(code), min(15, round((code - int(code)) * 16))
-    settings = dict(override=True, band=band, fine=fine, frac=frac, dly=round(neutral_code(params)), locked=True)
+    settings = dict(override=True, band=band, fine=fine, frac=frac, dly=round(balance(params)), locked=True)
     return Start(**{**settings, **changes})
 
 
 # cases
 
-def startup(folder):
-    params = nominal()
+def startup(folder, plant):
+    params = plant()
     trace = cosim.run(folder, params, Start(), 12000, until="duty_done", duty=(-3.4, 0.0))
     lock = first(trace, "lock")
     calibrated = first(trace, "cal_done")
     dly = int(trace["dly"][-1])
     eps = residual(params, trace)
     ok = (lock is not None and lock < LOCK_LIMIT and calibrated is not None
-          and not trace["cal_end"][-1] and abs(dly - neutral_code(params)) <= 1 and abs(eps) < RESIDUAL
+          and not trace["cal_end"][-1] and abs(dly - balance(params)) <= 1 and abs(eps) < RESIDUAL
           and not np.any(trace["lol"]) and not np.any(trace["err"]) and np.all(trace["lock"][lock:])
           and trace["duty_done"][-1] and not trace["duty_err"][-1])
     return ok, (f"lock at cycle {lock}, band {int(trace['band'][-1])}, calibrated at {calibrated} to dly {dly} "
-                f"(neutral {neutral_code(params):.2f}), residual {eps * 100:.4f}%, duty trim "
+                f"(balance {balance(params):.2f}), residual {eps * 100:.4f}%, duty trim "
                 f"{int(trace['up'][-1]) - int(trace['dn'][-1])}")
 
 
@@ -133,8 +180,8 @@ def no_band(folder, f_ref, side):
                 f"band {int(trace['band'][-1])}, injection {'never on' if not np.any(trace['inj_en']) else 'on'}")
 
 
-def half_harmonic(folder):
-    params = nominal()
+def half_harmonic(folder, plant):
+    params = plant()
     code = code_for(params, 8, 16.5 * F_REF)
     trace = cosim.run(folder, params, Start(override=True, band=8, fine=round(code)), LOCK_LIMIT,
                       until="lock", extra=256)
@@ -148,8 +195,8 @@ def half_harmonic(folder):
                 f"count {int(trace['count'][-1])}")
 
 
-def falling_edge(folder):
-    params = nominal()
+def falling_edge(folder, plant):
+    params = plant()
     period = params.ring.period(8, code_for(params, 8, 16 * F_REF))
     start = Start(override=True, band=8, fine=round(code_for(params, 8, 16 * F_REF)), error=0.45 * period)
     trace = cosim.run(folder, params, start, 3000)
@@ -163,8 +210,8 @@ def falling_edge(folder):
                 f"falling x0 edge, code {int(codes.min())}..{int(codes.max())}")
 
 
-def misread(folder):
-    params = nominal()
+def misread(folder, plant):
+    params = plant()
     start = locked_start(params)
     trace = cosim.run(folder, params, start, 800)
     t_ref = 1 / F_REF
@@ -185,8 +232,8 @@ def misread(folder):
                 f"{'held' if np.all(trace['lock']) else 'lost'}, code {int(codes.min())}..{int(codes.max())}")
 
 
-def reference_loss(folder):
-    params = nominal()
+def reference_loss(folder, plant):
+    params = plant()
     begin, length = 2500, 200
     trace = cosim.run(folder, params, Start(), 6000, gaps=[(begin, length)])
     late = slice(begin + 40, begin + length)
@@ -200,8 +247,8 @@ def reference_loss(folder):
                 f"cycles after the return")
 
 
-def calibration(folder, dly):
-    params = nominal()
+def calibration(folder, plant, dly):
+    params = plant()
     start = locked_start(params, dly=dly)
     trace = cosim.run(folder, params, start, 12000, writes=[(10, CTRL, ctrl_word(start=True))],
                       until="cal_done", watch_from=200)
@@ -209,23 +256,23 @@ def calibration(folder, dly):
     done = first(trace, "cal_done", 1, 200)
     final = int(trace["dly"][-1])
     codes = trace["fine"][-1000:]
-    ok = (done is not None and not trace["cal_end"][-1] and abs(final - neutral_code(params)) <= 1
+    ok = (done is not None and not trace["cal_end"][-1] and abs(final - balance(params)) <= 1
           and trace["lock"][-1])
     return ok, (f"from dly {dly}: lock at cycle {lock}, calibration done at {done}, dly {final} against the "
-                f"neutral point at {neutral_code(params):.2f}, at_end {int(trace['cal_end'][-1])}, code "
+                f"balance at {balance(params):.2f}, at_end {int(trace['cal_end'][-1])}, code "
                 f"{int(codes.min())}..{int(codes.max())} over the last 1000 cycles")
 
 
-def calibration_out_of_range(folder):
-    params = nominal(sample_ahead=SAMPLE_AHEAD + 4e-12)
+def calibration_out_of_range(folder, plant):
+    params = out_of_range(plant())
     trace = cosim.run(folder, params, Start(), 12000, until="cal_done")
     ok = bool(trace["cal_done"][-1] and trace["cal_end"][-1] and trace["dly"][-1] == 31 and trace["lock"][-1])
-    return ok, (f"neutral point at dly {neutral_code(params):.1f}: done {int(trace['cal_done'][-1])}, "
+    return ok, (f"balance at dly {balance(params):.1f}: done {int(trace['cal_done'][-1])}, "
                 f"at_end {int(trace['cal_end'][-1])}, dly {int(trace['dly'][-1])}")
 
 
-def duty_trim(folder):
-    params = nominal()
+def duty_trim(folder, plant):
+    params = plant()
     error, offset = -4.3, 2.6
     trace = cosim.run(folder, params, locked_start(params), 2000, until="duty_done", extra=4,
                       duty=(error, offset))
@@ -236,32 +283,47 @@ def duty_trim(folder):
                 f"{error + code:+.2f} codes off")
 
 
-def divide(folder, n):
-    params = nominal(n=n)
+def divide(folder, plant, n):
+    params = plant(n=n)
     trace = cosim.run(folder, params, Start(), 12000, writes=[(0, CTRL, ctrl_word(n=n))], until="cal_done")
     lock = first(trace, "lock")
     eps = residual(params, trace, n)
+    dly = int(trace["dly"][-1])
     ok = (trace["n"][-1] == n and lock is not None and trace["lock"][-1] and trace["count"][-1] == 128
-          and abs(eps) < RESIDUAL and trace["cal_done"][-1] and not trace["cal_end"][-1])
+          and abs(eps) < RESIDUAL and trace["cal_done"][-1] and not trace["cal_end"][-1]
+          and abs(dly - balance(params)) <= 1)
     return ok, (f"N {int(trace['n'][-1])}: lock at cycle {lock}, band {int(trace['band'][-1])}, "
-                f"residual {eps * 100:.4f}%, dly {int(trace['dly'][-1])}")
+                f"residual {eps * 100:.4f}%, dly {dly} (balance {balance(params):.2f})")
 
 
 CASES = [
     ("startup", startup),
-    ("no_band_low", lambda folder: no_band(folder, 250e6, "below band 0")),
-    ("no_band_high", lambda folder: no_band(folder, 650e6, "above band 15")),
+    ("no_band_low", lambda folder, plant: no_band(folder, 250e6, "below band 0")),
+    ("no_band_high", lambda folder, plant: no_band(folder, 650e6, "above band 15")),
     ("half_harmonic", half_harmonic),
     ("falling_edge", falling_edge),
     ("misread", misread),
     ("reference_loss", reference_loss),
-    ("calibration_dly0", lambda folder: calibration(folder, 0)),
-    ("calibration_dly31", lambda folder: calibration(folder, 31)),
+    ("calibration_dly0", lambda folder, plant: calibration(folder, plant, 0)),
+    ("calibration_dly31", lambda folder, plant: calibration(folder, plant, 31)),
     ("calibration_out_of_range", calibration_out_of_range),
     ("duty_trim", duty_trim),
-    ("divide_14", lambda folder: divide(folder, 14)),
-    ("divide_15", lambda folder: divide(folder, 15)),
+    ("divide_14", lambda folder, plant: divide(folder, plant, 14)),
+    ("divide_15", lambda folder, plant: divide(folder, plant, 15)),
 ]
+
+# Every case runs on the nominal plant. The measured plant reruns the cases that depend on the
+# injection curve and the latch instants, under the same name with _measured added. The band
+# limits and the duty trim do not, and the measured ring covers one band only.
+MEASURED_CASES = ("startup", "half_harmonic", "falling_edge", "misread", "reference_loss", "calibration_dly0",
+                  "calibration_dly31", "calibration_out_of_range", "divide_14", "divide_15")
+
+
+def all_cases():
+    cases = [(name, partial(case, plant=nominal)) for name, case in CASES]
+    named = dict(CASES)
+    cases += [(f"{name}_measured", partial(named[name], plant=measured)) for name in MEASURED_CASES]
+    return cases
 
 
 # reset test
@@ -342,12 +404,13 @@ def main():
         misses = listed.read(MISSES)
     except MeasurementError as error:
         raise SystemExit(str(error))
-    unknown_names = set(misses) - {name for name, _ in CASES}
+    cases = all_cases()
+    unknown_names = set(misses) - {name for name, _ in cases}
     if unknown_names:
         raise SystemExit(f"{MISSES}: no such case {sorted(unknown_names)}")
 
     failures = 0
-    for name, case in CASES:
+    for name, case in cases:
         try:
             ok, text = case(folder)
         except MeasurementError as error:
@@ -373,7 +436,7 @@ def main():
 
     cpu = time.process_time() - started + child_cpu()
     print(f"failures = {failures}")
-    print(f"cases = {len(CASES)}")
+    print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknown}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

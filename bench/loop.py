@@ -1,27 +1,41 @@
 #!/usr/bin/env python3
 """Loop and model benches: `loop.py loop|model`, each measuring at its own corner."""
 
+import multiprocessing
 import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tumiclk.loop import (N, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu, cycles_to_settle, model_calibration,  # noqa: E402
+from tumiclk.loop import (N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
+                          code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
                           model_params, model_settling, settling_error_pct)
-from tumiclk.model import settling_time  # noqa: E402
+from tumiclk.model import Injection, settling_time  # noqa: E402
 from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
+
+STARTS = ("rising", "falling", "early")
+PULSE_WORKERS = 2
+
+# The injection pulls an edge 20 ps early about half as hard as one 20 ps late, so an early start
+# is given the run length of half the measured beta.
+EARLY_PULL = 0.5
 
 
 def loop_bench():
     started = time.process_time() + child_cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/loop")
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    falling = os.environ.get("LOOP_START", "rising") == "falling"
+    mode = os.environ.get("LOOP_START", "rising")
+    if mode not in STARTS:
+        raise MeasurementError(f"LOOP_START={mode!r}, expected one of {', '.join(STARTS)}")
+    falling = mode == "falling"
+    error = -PHASE_ERROR if mode == "early" else PHASE_ERROR
     bench = Bench(folder, vdd)
 
     start = bench.start_code()
@@ -39,16 +53,32 @@ def loop_bench():
     print(f"t_off_ps = {(code16 - step.neutral) * 1e12:.2f}")
     print(f"dly_phase_step = {step.dly}")
 
-    # the logic's own calibration on the model of this corner sets the start trim
+    # tracked code from the logic's calibration on this corner's model
     params = model_params(start, step)
-    calibrated = model_calibration(folder / "model", params)
-    dly = calibrated["dly"]
+    print(f"balance_dly = {step.balance:.2f}", flush=True)
+    code = model_calibration(folder / "model", params)
+    band, fine, frac, dly = (code[name] for name in ("band", "fine", "frac", "dly"))
+    if band != start.band:
+        raise MeasurementError(f"the model's calibration rests in band {band}, and the phase step ran in band "
+                               f"{start.band}")
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"frac = {frac}")
     print(f"dly = {dly}")
     print("dly_from_model = 1")
-    print(f"t_off_trimmed_ps = {(code16 + (dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}")
+    print(f"t_off_trimmed_ps = {(code16 + (dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}", flush=True)
 
-    cycles = cycles_to_settle(step.beta) + SETTLE_MARGIN + TAIL
-    result = bench.loop(start.band, start.fine, start.frac, dly, step, cycles, falling=falling)
+    # loop run, with the single pulses at its code on workers beside it
+    # The pulse workers are processes of their own and are reaped only when the pool closes, after
+    # the loop run, so the loop run's CPU holds ngspice's loop deck alone. They also yield to it.
+    beta = step.beta * (EARLY_PULL if mode == "early" else 1)
+    cycles = cycles_to_settle(beta) + SETTLE_MARGIN + TAIL
+    with ProcessPoolExecutor(PULSE_WORKERS, mp_context=multiprocessing.get_context("spawn"),
+                             initializer=yield_to_loop) as pool:
+        pulses = [pool.submit(measured_pulse, bench, band, fine, dly, step.trajectory, step.neutral, index)
+                  for index in range(PHASES)]
+        result = bench.loop(band, fine, frac, dly, step, cycles, falling=falling, error=error)
+        measured = [pulse.result() for pulse in pulses]
     print(f"gear = {1 if result.method == 'gear' else 0}")
     print(f"cycles = {cycles}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
@@ -59,12 +89,21 @@ def loop_bench():
     print(f"spur_harmonic = {result.spur.worst_harmonic}")
     print(f"dj_pp_ps = {result.dj * 1e12:.3f}")
     print(f"power_mw = {result.power * 1e3:.3f}")
+    print(f"code_drift_codes = {code_drift(result.table, fine, frac):.3f}")
     print(f"loop_cpu_s = {result.cpu:.0f}")
+    print(f"pulses_cpu_s = {sum(cpu for _, cpu in measured):.0f}")
+
+    # two-sided correction from the single pulses
+    period = step.trajectory[1]
+    errors, shifts = injection_table([point for point, _ in measured], period)
+    lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
+    (folder / "injection.txt").write_text("\n".join(lines) + "\n")
+    measured_params = model_params(start, step, injection=Injection(step.beta, period, errors, shifts))
 
     # the model from the transistor loop's own start
     loop_errors = [row[2] for row in result.table]
     start_error = result.start_phase + (0.5 / (N * params.f_ref) if falling else 0.0)
-    model_errors = model_settling(folder / "model", params, start.band, start.fine, start.frac, dly, start_error,
+    model_errors = model_settling(folder / "model", measured_params, band, fine, frac, dly, start_error,
                                   len(loop_errors))
     print(f"settling_loop_cycles = {settling_time(loop_errors, TAIL):.3f}")
     print(f"settling_model_cycles = {settling_time(model_errors, TAIL):.3f}")

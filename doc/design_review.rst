@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
 concrete cases through it by hand and with the per-cycle loop equation. A second reading of the plan
 added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). After the first closed
-loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms). Each row gives the failing case, its severity, what we did about it, and the
-run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
+loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms), and
+after the model and the locked-mode loop the netlists, logic, model and benches were read once
+more against a CI run's logs (F1 to f8). Each row gives the failing case, its severity, what we did
+about it, and the run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
 .. list-table::
@@ -183,3 +185,76 @@ this release; every such part is on the pending list that CI prints.
      - Minor
      - The phase-step run measures the sampling offset at two trim codes or more.
      - Loop bench at every corner (``loop.trim_step_ps``).
+   * - F1
+     - The neutral point sat at dly 27 / 24 / 30 of 0 to 31 at typ / slow / fast, and at fast the
+       calibration on the measured plant ran off code 31 and rested 0.055 % off. No bench measured
+       where the latch decides.
+     - Serious
+     - The phase-step run steps dly once settled and reads bb0 behind its kit buffer, at the rising
+       and the falling lock point, so the decision delay and kickback are in the balance. The
+       model's latches take their crossing from it. samp_ck's fixed delay was cut to two stacked
+       stages and the trim step widened, because four seeds of latch mismatch spread the balance
+       over about 10 ps at typ. The falling lock point is not centred yet (open).
+     - Model bench at every corner (``balance_rising``, ``balance_falling``,
+       ``balance_margin_codes``, ``trim_step_ps``), tests/test_balance.py.
+   * - F2
+     - Calibration waited for lock, and from dly 0 lock never came, because the whole-code wander
+       spans six codes.
+     - Serious
+     - Calibration starts once the edge is held (two good sums, every sample in one edge window,
+       no span test), and the integrator takes fractional steps from then on. STATUS bit 8 shows a
+       calibration that ended at a trim end.
+     - RTL tests of track, align and tumiclk_ctrl (calibration before lock, STATUS), and the logic
+       bench's calibration cases from dly 0 and dly 31 on the nominal and the measured plant.
+   * - F3
+     - The transistor loop ran at the code of the ring-only frequency search, where tracking moved
+       at most 7/16 of a code in its run, so its spur was that code's and not the tracked one's.
+     - Serious
+     - The logic's calibration on the loop bench's own model gives band, fine code, fraction and
+       dly, and the transistor loop starts there. The bench prints the mean code's drift over the
+       last 16 cycles.
+     - Loop bench at every corner (``loop.code_drift_codes`` beside the spur and lock rows).
+   * - F4
+     - The settling figure had been redefined against the neutral point after a miss (15.9 %
+       where the time constants differed by 27.6 % at slow), and its model was fitted to the step
+       it was compared with.
+     - Serious
+     - Each trajectory is measured against its own final value. The loop bench's model takes a
+       two-sided g from single pulses at the loop's code, run beside the loop run. The model bench
+       steps 20 ps from both sides and sets the bandwidth from the slope through the rest point
+       (steps of 5 ps each way). ``make early-start`` starts the loop 20 ps early.
+     - Loop bench at every corner (``loop.settling_error_pct``), model bench (``beta_late``,
+       ``beta_early``, ``model.bandwidth_mhz``), tests of model.settling_time.
+   * - F5
+     - The random jitter was read at the edge just after a pulse, while the edges before the next
+       pulse carry up to 2.2 times the ring's noise power.
+     - Minor
+     - model.rj_ps averages the jitter power over the N edges of a reference cycle, and the worst
+       edge is printed too.
+     - Model bench at every corner (``model.rj_ps``, ``rj_worst_edge_ps``), and a known-answer test
+       of a random-walk ring at beta = 0.5 in tests/test_noise.py.
+   * - F6
+     - The duty trim range of +2.9 / -3.3 % is narrower than the detector's offset spread.
+     - Serious
+     - A range of at least 6 % either way and a fallback to mid-code when a phase finds no flip.
+     - Not built yet: the duty bench and the wider trim are on the pending list.
+   * - F9
+     - The pair pulled an early rising edge at most 2 ps and let it go about 28 ps early, against
+       5 to 7 ps and 44 ps late.
+     - Serious
+     - The inj_p pulse lags the inj_n pulse by a few ps, so the NMOS acts first on an early edge,
+       and both pulses are narrower to keep beta near 0.35. The early capture is short of 35 ps at
+       fast and the falling-edge lock point at slow became weak (open).
+     - Model bench at every corner (``capture_early_ps``, ``capture_late_ps``, ``pull_early_ps``,
+       ``pull_late_ps``), tests/test_capture.py, ``make early-start``.
+   * - f7
+     - No bench applied mismatch to the latch path.
+     - Minor
+     - Four fixed seeds of delvtrand at 15 mV rms on the three latches and the samp_ck path.
+     - Model bench at every corner (``balance_margin_codes``). The duty bench's seeds are not
+       built yet.
+   * - f8
+     - The plots carried a temporary folder in their titles.
+     - Minor
+     - Each plot names its run by commit, bench and corner (``make plots COMMIT=...``).
+     - tools/plots.py refuses a missing or unknown commit.

@@ -270,13 +270,19 @@ Model agreement at slow
 -----------------------
 The first comparison of the model's settling with the transistor loop's measured the fall to 1/e
 against the mean of the last 16 cycles. In the CI run of 5e5b221 it read 8.31 % at typ, 7.20 % at
-fast and 27.57 % at slow, over the 20 % row. At slow the two trajectories agree within 1 ps for the
-first five cycles, but the transistors rest 1.0 ps late and the model 0.3 ps early, and against
-those rest points the 1/e crossings fall a cycle apart (2.86 against 3.65 cycles). The comparison
-now takes the phase error itself against the neutral point, which is what both loops are started
-from and what the row compares. In the CI run of ecf0eba that reads 6.56 % at typ, 15.90 % at
-slow and 9.24 % at fast. The slow margin is thin, because the model's linear g keeps the
-phase step's average slope, where the transistors' decay speeds up as the error falls.
+fast and 27.57 % at slow, over the 20 % row. The comparison was then changed to take the phase
+error against the neutral point, which read 6.56 % at typ, 15.90 % at slow and 9.24 % at fast in
+the CI run of ecf0eba. That reading is withdrawn. A loop never comes to rest on the neutral point,
+because a frequency error holds the edge eps Tref / beta away from it, so the fall toward the
+neutral point says nothing about the time constant, and at slow it read 15.9 % where the time
+constants against each trajectory's own rest differed by 27.6 %. The row compares settling time
+constants, so model.settling_time again measures each trajectory against the mean of its own last
+16 cycles. The slow miss came from the model, whose linear g kept the slope of the same +20 ps
+step the loop starts from, while the transistors pull early edges about half as hard as late
+ones. The loop bench's model now takes a two-sided g from 16 single pulses at the loop's own
+code, run beside the loop run, so it is no longer fitted to the trajectory it is compared with.
+At typ the new comparison reads 3.93 % (loop bench, schematic, before the pulse timing change) and
+0.44 % for a start 20 ps early (``make early-start`` at typ, after it).
 
 CI over its time limit
 ----------------------
@@ -290,3 +296,68 @@ now runs on three workers, so its simulations at typ take 6.6 minutes instead of
 alone. CI passes `-j 10` to signoff, which starts all ten bench runs together. The ring and model
 benches run at a lower priority so that the three loop runs keep their cores. The CI run of 803ddca
 took 39 minutes: 25 for the benches and 13 for the faults.
+
+Random jitter read just after the pulse
+---------------------------------------
+The first noise estimate took the ring's part through 1 - H, which is the transfer to the edge
+right after a pulse. The fifteen edges before the next pulse also carry the ring's noise gathered
+since that pulse, so the figure was low (ring part 0.138 ps against 0.177 ps at typ, model bench
+on the schematic runs of the baseline folder). model.rj_ps now averages each edge's jitter power
+over the reference cycle, with the ring's noise folded in from its aliases, and the worst edge
+(the last before a pulse, 0.234 ps at typ) is printed beside it.
+
+Calibration waiting for lock
+----------------------------
+Calibration used to start only in lock. With the trim far from balance the whole-code wander
+spans six codes, lock needs sixteen updates within four, and so calibration from dly 0 never
+started. It now starts once the edge is held: two sums near 128 with every sample in one edge
+window, without the span test. Gating on that alone let the calibration settle on a false balance
+on a weakly injected ring (dly 18 against a balance of 30.3, RTL test), because whole-code
+readings follow the phase of the limit cycle rather than the trim. The integrator therefore
+takes its fractional steps from the held state on, not from lock, and the same cases end within
+a code of the balance.
+
+Early rising edges pulled weakly
+--------------------------------
+With the inj_n and inj_p pulses centred together, single pulses at typ pulled an early rising
+edge at most 2.0 ps and let it go 29.6 ps early, against 6.3 ps and 45.4 ps late. The neutral
+point sat at the pulse centre, so the pair's balance was not the cause. Each lock point sat about
+7 ps early of the middle of its capture range. The inj_p chain now has two small inverters in
+place of the always-on transmission gate, so the PMOS pulse lags the NMOS one (6.2 ps at typ,
+4.6 ps at fast, 8.5 ps at slow), and both pulses are narrower (19 ps at typ) to keep beta near
+0.35. The early capture is 35.6 / 37.6 / 33.6 ps at typ / slow / fast (injection development
+bench, schematic). Three attempts were run: a lag of 8.8 ps with the old width put beta at the
+0.456 limit, and a lag of 8.6 ps with the narrow pulse reached 35 ps at every corner but removed
+the falling-edge lock point at slow, where g no longer turned near +78 ps. The third, built,
+keeps both lock points, but the falling-edge point at slow holds an early edge only to about
+11 ps. The lag is made of gate delays and shrinks at fast while the ring period stays, so one
+lag cannot give 35 ps at fast and a healthy falling-edge point at slow.
+
+Trim capacitor slow on its first cycle
+--------------------------------------
+The first balance sweeps stepped dly one code a cycle and saw samp_ck move back and forth. The
+NMOS switch charges a capacitor in use only to about vdd - Vt, but the keeper holds an unused one
+at full vdd, so a bit that has just been switched in delays samp_ck by up to 4 ps (old trim) or
+9.6 ps (wide trim) in its first cycle only. The balance now pairs every bb0 reading with that
+cycle's own samp_ck lead over the x0 edge, and the trim line is taken from held codes. In the
+loop the logic waits 64 cycles after every trim step, so only the first decision after a step is
+affected.
+
+Latch mismatch larger than planned
+----------------------------------
+Four fixed seeds of delvtrand at 15 mV rms on the latches and the samp_ck path moved the rising
+balance at typ by -4 to +6 ps (balance development runs, schematic), where the plan allowed for
+1 to 2 ps. The injection flattens x0 around the sampling instant, so a voltage offset becomes a
+large timing offset. With the old 0.56 ps step the worst seed kept only 3.8 codes to a trim end.
+samp_ck's path now has two stacked stages in place of the two inverters and the trimmed stage,
+with a weak stacked pull-down, so the step is about 0.7 / 0.95 / 1.35 ps at fast / typ / slow.
+At slow it is wider than the 0.8 ps of the plan, because the seeds' spread must fit between codes
+6 and 25 at fast, where the step is smallest.
+
+Falling lock point off the trim (open)
+--------------------------------------
+After the inj_p pulse was made to lag (Early rising edges pulled weakly), the falling x0 edge no
+longer rests where the rising one does. At typ it rests 2.3 ps earlier and its balance sits near
+code 6.8, and at slow it rests about 18 ps earlier, which puts its balance below code 0 (balance
+development runs, schematic). One trim cannot then serve both lock points. The model bench prints
+the falling balance as not measured where it leaves the trim, and the case is on the pending list.

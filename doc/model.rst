@@ -18,7 +18,6 @@ transfer
 .. code-block:: text
 
    H(z) = beta / (1 - (1 - beta) z^-1)
-   S_out = |H|^2 N^2 S_ref + |1 - H|^2 S_ring
 
 so the ring's noise is high-passed and the reference's low-passed, both with the -3 dB frequency
 of H. In lock the edge rests where the latches balance, eps Tref / beta from the neutral point,
@@ -32,6 +31,37 @@ circuit. The logic itself is never modelled. Wherever decisions must become code
 runs in Icarus under cocotb (tumiclk/cosim.py, tumiclk/cocotb_plant.py) against the plant: the
 reference clock, the divider's edges and the latch bits come from the plant, and the codes, the
 injection enable and the trim go back into it every cycle.
+
+Random jitter
+-------------
+
+Random jitter is an estimate from the ring's simulated impulse sensitivity and device noise, as
+described under Results. The ring's noise reaches each of the N output edges of a reference cycle
+differently. Edge j after a pulse is the free ring's phase x at that edge, less the correction that
+the ring's phase at the pulses and the reference drive through H:
+
+.. code-block:: text
+
+   y_j[k] = x[k N + j] - H x[k N] + H r[k]
+   S_j(f) = |H|^2 N^2 S_ref(f) + sum_m |exp(2 pi i j f_m / (N f_ref)) - H(f)|^2 S_ring(f_m)
+
+Here f_m = f + m f_ref (m = 0 to N-1) are the offsets of the ring's noise at its edges that fold
+onto f when one edge is read every reference cycle. The reference reaches every edge alike. The
+pulsed edge (j = 0) comes down to |1 - H|^2 S_ring when the ring has no noise above f_ref / 2, and
+every later edge adds the ring's noise since the pulse, so the last edge before the next pulse is
+the worst. ``model.rj_ps`` is the jitter power averaged over the N edges, and the bench prints the
+worst edge beside it (``rj_worst_edge_ps``, its number in ``worst_edge``) and the pulsed edge
+(``rj_first_edge_ps``).
+
+As an example, a ring whose timing noise adds a variance s^2 every period (white frequency noise)
+gives edge j a variance of s^2 (N (1 - beta)^2 / (beta (2 - beta)) + j). At beta = 0.322 and
+N = 16 the average over the edges is 1.55 times the pulsed edge's power and the last edge 2.1
+times. The tests check the model against this closed form at beta = 0.5.
+
+S_ring at the edges is the free-running ring's phase noise times (x / sin x)^2, with
+x = pi f / (N f_ref). The factor adds the ring's noise above the edge rate and is exact for white
+frequency noise. Above the .noise sweep (1 GHz) the ring's timing noise is held at its last value,
+where it is white.
 
 Parameters
 ----------

@@ -4,9 +4,10 @@
 // through 10, 00, 01, 11 as it gains phase and a step from the previous sample gives the sign,
 // otherwise x1 != x2 marks a window around an x0 edge in which bb0 reads early or late. A sign
 // integrator moves the code by the sign of four decisions, a whole code while acquiring and a
-// sixteenth of a code once locked, when a first-order sigma-delta turns the fraction into the fine
-// LSB every cycle. A two-window count two or more away from 128 overrides the latches, and lock
-// needs good counts, a steady code and every sample in one edge window.
+// sixteenth of a code once the edge is held, when a first-order sigma-delta turns the fraction into
+// the fine LSB every cycle. A two-window count two or more away from 128 overrides the latches.
+// The edge is held after two good counts with every sample in one edge window, which starts the
+// calibration, and lock further needs a steady code.
 module track #(
     parameter int WIDTH = 10
 ) (
@@ -27,6 +28,7 @@ module track #(
     output logic [3:0]        frac,
     output logic signed [1:0] sample_decision,
     output logic              lock,
+    output logic              held,
     output logic              lost,
     output logic              at_end
 );
@@ -89,8 +91,8 @@ module track #(
     end
 
     // sign integrator
-    // The code is {code, frac}, 13 bits. In lock it steps by one fractional LSB and stops at 511.0,
-    // so the sigma-delta never has to carry past the top code.
+    // The code is {code, frac}, 13 bits. With the edge held it steps by one fractional LSB and stops
+    // at 511.0, so the sigma-delta never has to carry past the top code.
     logic [8:0]        code;
     logic signed [3:0] total;
     logic signed [3:0] total_next;
@@ -103,7 +105,7 @@ module track #(
 
     always_comb begin
         position_next = position;
-        if (lock) begin
+        if (held) begin
             if (total_next > 0 && code != 9'd511)
                 position_next = position + 1'b1;
             else if (total_next < 0 && position != '0)
@@ -118,10 +120,14 @@ module track #(
 
     assign at_end = (code == 9'd0) || (code == 9'd511);
 
-    // loss of lock
+    // loss of lock, and of the held edge
     logic unlock;
+    logic held_drop;
+    logic release_edge;
 
-    assign unlock = lock && ((sum_done && !sum_near) || at_end);
+    assign held_drop    = (sum_done && !sum_near) || at_end;
+    assign unlock       = lock && held_drop;
+    assign release_edge = held && held_drop;
 
     // sigma-delta
     logic        update;
@@ -131,7 +137,7 @@ module track #(
 
     always_comb begin
         position_new = update ? position_next : position;
-        if (unlock)
+        if (release_edge)
             position_new[3:0] = 4'd0;
     end
 
@@ -139,7 +145,7 @@ module track #(
         .ref_ck (ref_ck),
         .rst_n  (rst_n),
         .advance(enable),
-        .clear  (load || (enable && unlock)),
+        .clear  (load || (enable && release_edge)),
         .code   (load ? load_code : position_new[12:4]),
         .frac   (load ? 4'd0 : position_new[3:0]),
         .fine   (fine)
@@ -168,6 +174,20 @@ module track #(
     assign next_high = (code_next > span_high) ? code_next : span_high;
     assign span_ok   = (next_high - next_low) <= 9'd4;
 
+    // held, two good sums with every sample in one edge window
+    // We switch to fractional steps here rather than at lock. With a trim far from balance the
+    // whole-code limit cycle spans six codes, and a calibration reading would then follow the
+    // cycle's phase at the skip instead of the trim's offset. held ends where lock does, on a far
+    // sum or a code at either end, because the skips of a calibration take samples out of the
+    // window on purpose.
+    logic [1:0] clean_sums;
+    logic       slip_in_sum;
+    logic       out_of_window;
+    logic       lock_rise;
+
+    assign out_of_window = (bb1 == bb2) || (last_valid && rotation != 2'd0);
+    assign lock_rise     = !lock && good_sums == 2'd2 && steady == 5'd16 && !at_end;
+
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin
             code          <= 9'd256;
@@ -183,7 +203,10 @@ module track #(
             last_quadrant <= 2'd0;
             last_valid    <= 1'b0;
             slip_seen     <= 1'b1;
+            clean_sums    <= '0;
+            slip_in_sum   <= 1'b0;
             lock          <= 1'b0;
+            held          <= 1'b0;
             lost          <= 1'b0;
         end else begin
             lost <= 1'b0;
@@ -200,7 +223,10 @@ module track #(
                 span_high   <= load_code;
                 last_valid  <= 1'b0;
                 slip_seen   <= 1'b1;
+                clean_sums  <= '0;
+                slip_in_sum <= 1'b0;
                 lock        <= load_lock;
+                held        <= load_lock;
             end else if (enable) begin
                 last_quadrant <= quadrant;
                 last_valid    <= 1'b1;
@@ -241,10 +267,26 @@ module track #(
                         good_sums <= good_sums + 1'b1;
                 end
 
+                // A sum counts as clean when no sample since the previous one left the window.
+                if (sum_done) begin
+                    slip_in_sum <= 1'b0;
+                    if (!sum_near || slip_in_sum || out_of_window)
+                        clean_sums <= '0;
+                    else if (clean_sums != 2'd2)
+                        clean_sums <= clean_sums + 1'b1;
+                end else if (out_of_window) begin
+                    slip_in_sum <= 1'b1;
+                end
+
+                if (held_drop)
+                    held <= 1'b0;
+                else if ((clean_sums == 2'd2 && !at_end) || lock_rise)
+                    held <= 1'b1;
+
                 if (unlock) begin
                     lock <= 1'b0;
                     lost <= 1'b1;
-                end else if (!lock && good_sums == 2'd2 && steady == 5'd16 && !at_end) begin
+                end else if (lock_rise) begin
                     lock <= 1'b1;
                 end
             end

@@ -1,9 +1,11 @@
 // tumiclk control logic.
 //
 // After reset we hold injection off, search the coarse bands at mid-scale fine code, then turn
-// injection on and track the fine code from the latch decisions. Once locked, align calibrates the
-// samp_ck delay and duty_trim then centres the output duty, while a loss of lock, a fine code at
-// either end or a stopped reference runs the band search again and a reference that fits no band
+// injection on and track the fine code from the latch decisions. Once tracking holds the edge (two
+// good sums with every sample in one edge window), align calibrates the samp_ck delay and
+// duty_trim then centres the output duty. Calibration does not wait for lock, because a trim far
+// from balance can keep the code wandering too widely for lock to rise. A loss of lock, a fine code
+// at either end or a stopped reference runs the band search again and a reference that fits no band
 // parks the loop with err set. The APB registers can park the loop, force injection off, rerun the
 // search and take over the codes. With ovr_en high at reset the search and the calibration are
 // skipped and tracking starts at once from the override codes, either acquiring or already locked,
@@ -151,6 +153,7 @@ module tumiclk_ctrl (
     logic [8:0]        track_fine;
     logic signed [1:0] track_decision;
     logic              track_lock;
+    logic              track_held;
     logic              track_lost;
     logic              track_at_end;
     logic              frozen;
@@ -183,6 +186,7 @@ module tumiclk_ctrl (
         .frac           (frac),
         .sample_decision(track_decision),
         .lock           (track_lock),
+        .held           (track_held),
         .lost           (track_lost),
         .at_end         (track_at_end)
     );
@@ -217,6 +221,7 @@ module tumiclk_ctrl (
         .core_lost     (track_lost),
         .core_err      (err),
         .core_cal_done (cal_done),
+        .core_cal_end  (cal_end),
         .core_state    (ctrl_state),
         .core_band     (band),
         .core_fine     (fine),
@@ -339,7 +344,7 @@ module tumiclk_ctrl (
     align u_align (
         .ref_ck    (ref_ck),
         .rst_n     (rst_n),
-        .enable    (state == TRACK && track_lock && !override),
+        .enable    (state == TRACK && track_held && !override),
         .restart   (track_reload),
         .preset    (preset),
         .preset_dly(ovr_dly),

@@ -30,7 +30,7 @@ def folder(tmp_path_factory):
 
 def test_mid_scale_of_the_test_ring():
     params = plant(6.6e9)
-    assert params.ring.frequency(0, 256) == pytest.approx(6.6e9, rel=1e-12)
+    assert params.ring.frequency(0, 256) == pytest.approx(6.6e9, rel=1e-12, abs=0)
     assert params.ring.frequency(0, 300) > 6.6e9
 
 
@@ -61,7 +61,7 @@ def test_tracking_moves_the_code_toward_the_target(folder, target_code, directio
     params = plant(TARGET)
     slow_or_fast = TARGET * params.ring.frequency(0, 256) / params.ring.frequency(0, target_code)
     params = plant(slow_or_fast)
-    assert params.ring.frequency(0, target_code) == pytest.approx(TARGET, rel=1e-9)
+    assert params.ring.frequency(0, target_code) == pytest.approx(TARGET, rel=1e-9, abs=0)
     trace = cosim.run(folder, params, Start(override=True, band=0, fine=256), 300)
     assert np.sign(trace["fine"][-1] - 256) == direction
     assert abs(trace["fine"][-1] - target_code) < abs(256 - target_code)
@@ -135,3 +135,109 @@ def test_division_ratio_follows_nsel(folder):
     trace = cosim.run(folder, params, Start(override=True, band=0, fine=256), 40,
                       writes=[(0, cosim.CTRL, 0x21)])
     assert trace["n"][0] == 16 and trace["n"][-1] == 14
+
+
+# logic bench plant helpers
+
+def _load(path, name):
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent.parent / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def logic_bench():
+    return _load("bench/logic.py", "logic_bench")
+
+
+@pytest.fixture(scope="module")
+def write_plant():
+    return _load("tests/cases/write_plant.py", "write_plant")
+
+
+def latch_plant(t_off0, trim_step, rise0=0.0):
+    period = 1 / TARGET
+    ideal = model.Latches.ideal(period)
+    latches = model.Latches(period, (rise0, *ideal.rise[1:]), (rise0 + period / 2, *ideal.fall[1:]))
+    return model.Params(plant(6.4e9).ring, model.Injection(0.3, period), latches, t_off0, trim_step)
+
+
+def test_balance_is_where_the_x0_latch_flips_low_to_high(logic_bench):
+    # samp_ck 15 ps ahead at dly 0, 0.5 ps a code: the flip is at dly 30, and the latch reads low
+    # below it and high above it
+    params = latch_plant(-15e-12, 0.5e-12)
+    code = logic_bench.balance(params)
+    assert code == pytest.approx(30.0, abs=1e-9)
+    assert params.latches.sample(params.t_off(29))[0] == 0
+    assert params.latches.sample(params.t_off(31))[0] == 1
+
+    # twice the trim step halves the code, and a latch crossing 2 ps after x0 moves it by 4 codes
+    assert logic_bench.balance(latch_plant(-15e-12, 1e-12)) == pytest.approx(15.0, abs=1e-9)
+    assert logic_bench.balance(latch_plant(-15e-12, 0.5e-12, rise0=2e-12)) == pytest.approx(34.0, abs=1e-9)
+    assert logic_bench.balance(latch_plant(-5e-12, 0.5e-12)) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_balance_takes_the_crossing_period_nearest_the_trim_middle(logic_bench):
+    # a crossing given a whole period late, as a measured instant can be, gives the same code
+    period = 1 / TARGET
+    assert logic_bench.balance(latch_plant(-15e-12, 0.5e-12, rise0=period)) == pytest.approx(30.0, abs=1e-6)
+
+
+def test_balance_of_the_nominal_plant_is_its_neutral_code(logic_bench):
+    params = logic_bench.nominal()
+    assert logic_bench.balance(params) == pytest.approx(-params.t_off0 / params.trim_step, abs=1e-9)
+
+
+def test_out_of_range_puts_the_balance_past_the_trim(logic_bench):
+    for params in (latch_plant(-15e-12, 0.5e-12), latch_plant(-5e-12, 0.5e-12, rise0=2e-12)):
+        assert logic_bench.balance(logic_bench.out_of_range(params)) == pytest.approx(logic_bench.OUT_OF_RANGE)
+
+
+def test_measured_plant_reads_the_committed_case(logic_bench):
+    params = logic_bench.measured()
+    assert params.latches.period == pytest.approx(1 / TARGET, rel=1e-12, abs=0)
+    assert 0 <= logic_bench.balance(params) <= 31
+    stretched = logic_bench.measured(n=14)
+    assert stretched.latches.period == pytest.approx(16 / 14 / TARGET, rel=1e-12, abs=0)
+    assert stretched.latches.rise[1] == pytest.approx(params.latches.rise[1] * 16 / 14)
+    assert stretched.t_off0 == params.t_off0
+
+
+def test_measured_plant_missing_or_garbled_fails(logic_bench, tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "MEASURED", tmp_path / "none.json")
+    with pytest.raises(MeasurementError):
+        logic_bench.measured()
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"ring": {"band": 8}}')
+    monkeypatch.setattr(logic_bench, "MEASURED", garbled)
+    with pytest.raises(MeasurementError):
+        logic_bench.measured()
+
+
+def model_run(tmp_path, params, command="cd /work && bash -e -o pipefail -c 'python3 bench/loop.py model'"):
+    run = tmp_path / "spec" / "model" / "typ"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text(command + "\n")
+    if params is not None:
+        (run / "params.json").write_text(cosim.params_to_json(params))
+    return run
+
+
+def test_write_plant_notes_its_source_and_round_trips(write_plant, tmp_path):
+    params = latch_plant(-15e-12, 0.5e-12)
+    text = write_plant.plant_case(model_run(tmp_path, params), "abc1234")
+    data = json.loads(text)
+    assert data["generated"].startswith("Generated by tests/cases/write_plant.py")
+    assert "model bench" in data["generated"] and "at typ" in data["generated"] and "abc1234" in data["generated"]
+    assert cosim.params_from_json(text) == params
+
+
+def test_write_plant_refuses_a_missing_file_or_another_bench(write_plant, tmp_path):
+    with pytest.raises(MeasurementError):
+        write_plant.plant_case(model_run(tmp_path / "a", None), "abc1234")
+    other = model_run(tmp_path / "b", latch_plant(-15e-12, 0.5e-12), "python3 bench/ring.py")
+    with pytest.raises(MeasurementError):
+        write_plant.plant_case(other, "abc1234")

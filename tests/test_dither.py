@@ -31,8 +31,8 @@ def test_alternation_recovers_the_step_under_a_trend():
     k = np.arange(16)
     labels = k % 2 == 1
     phase = 2 * PS - 0.3 * PS * k + 0.01 * PS * k ** 2 + np.where(labels, 0.4 * PS, 0.0)
-    assert dither.alternation(phase, labels) == pytest.approx(0.4 * PS, rel=1e-6)
-    assert dither.alternation(phase, ~labels) == pytest.approx(-0.4 * PS, rel=1e-6)
+    assert dither.alternation(phase, labels) == pytest.approx(0.4 * PS, rel=1e-6, abs=0)
+    assert dither.alternation(phase, ~labels) == pytest.approx(-0.4 * PS, rel=1e-6, abs=0)
 
 
 def test_alternation_sees_no_step_in_a_smooth_phase():
@@ -64,9 +64,9 @@ def test_expected_ripple_matches_the_one_pole_loop():
     measured = dither.alternation(errors[-16:], before[-16:] == dither.HIGH)
     expected = dither.expected_ripple(f_low, f_high, T_REF, beta)
     # the faster code, HIGH, leaves the edge earlier, by 0.44 ps here
-    assert expected == pytest.approx(-step * T_REF / (2 - beta))
-    assert expected == pytest.approx(-0.443 * PS, rel=1e-2)
-    assert measured == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(-step * T_REF / (2 - beta), abs=0)
+    assert expected == pytest.approx(-0.443 * PS, rel=1e-2, abs=0)
+    assert measured == pytest.approx(expected, rel=1e-3, abs=0)
     assert dither.carry_kick(measured, expected, beta) == pytest.approx(0, abs=1e-3 * PS)
 
 
@@ -80,7 +80,7 @@ def test_carry_kick_recovers_a_planted_kick_with_its_sign():
         # a late f8 leaves the bank heavy just after stepping up, so the HIGH cycle starts slow
         errors = one_pole(40, beta, -step * T_REF / 2 + kick, step * T_REF / 2 - kick, codes)
         measured = dither.alternation(errors[-16:], before[-16:] == dither.HIGH)
-        assert dither.carry_kick(measured, expected, beta) == pytest.approx(kick, rel=1e-3)
+        assert dither.carry_kick(measured, expected, beta) == pytest.approx(kick, rel=1e-3, abs=0)
 
 
 # half-rate spur
@@ -154,7 +154,7 @@ def test_carry_band_rejects_missing_swapped_and_distant_codes():
 def test_tail_rows_pair_each_pulse_with_the_code_before_it():
     table = [(k, k * T_REF, k * PS, 255 + k % 2, 1) for k in range(20)]
     phase, before = dither.tail_rows(table)
-    assert phase[0] == pytest.approx(4 * PS)
+    assert phase[0] == pytest.approx(4 * PS, abs=0)
     assert before[0] == 255 + 3 % 2
     assert list(before[:3]) == [256, 255, 256]
     with pytest.raises(MeasurementError):
@@ -180,15 +180,15 @@ def test_carry_kicks_recover_planted_kicks_against_the_held_model():
     held_low = as_table(loop_run([255] * 29, a, b_low, b_high), [255] * 29)
     held_high = as_table(loop_run([256] * 29, a, b_low, b_high), [256] * 29)
     model = dither.held_model(held_low, held_high)
-    assert model == pytest.approx((a, b_low, b_high), rel=1e-6)
+    assert model == pytest.approx((a, b_low, b_high), rel=1e-6, abs=0)
 
     codes = [255, 255] + [256, 255] * 7 + [255, 256, 255, 255] * 3 + [256]
     run = as_table(loop_run(codes, a, b_low, b_high, kick_up=-2.0 * PS, kick_down=-1.5 * PS), codes)
     extra, carry = dither.residuals(run, model)
     assert list(carry[:4]) == [0, 0, 1, -1]
     up, down, still = dither.carry_kicks(extra, carry)
-    assert up == pytest.approx(-2.0 * PS, rel=1e-6)
-    assert down == pytest.approx(-1.5 * PS, rel=1e-6)
+    assert up == pytest.approx(-2.0 * PS, rel=1e-6, abs=0)
+    assert down == pytest.approx(-1.5 * PS, rel=1e-6, abs=0)
     assert still == pytest.approx(0, abs=1e-6 * PS)
 
 

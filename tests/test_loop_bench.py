@@ -1,3 +1,6 @@
+import math
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -40,7 +43,7 @@ def test_place_puts_the_edge_late_by_the_error():
     edge = source + 77 * PS + 20 * PS
     index = (edge - trajectory[0]) / trajectory[1]
     assert index == pytest.approx(round(index), abs=1e-9)
-    assert loop.place(trajectory, 77 * PS, 20 * PS, source) == pytest.approx(source)
+    assert loop.place(trajectory, 77 * PS, 20 * PS, source) == pytest.approx(source, abs=0)
 
 
 def test_table_round_trip(tmp_path):
@@ -48,8 +51,8 @@ def test_table_round_trip(tmp_path):
     loop.write_table(tmp_path / "cycles.txt", table)
     read = loop.read_table(tmp_path / "cycles.txt")
     assert list(read["fine"]) == [178, 179]
-    assert read["phase"] == pytest.approx([19.7 * PS, 13.2 * PS])
-    assert read["time"] == pytest.approx([1.0e-9, 3.5e-9])
+    assert read["phase"] == pytest.approx([19.7 * PS, 13.2 * PS], abs=0)
+    assert read["time"] == pytest.approx([1.0e-9, 3.5e-9], rel=1e-6, abs=0)
 
 
 def test_garbled_table_fails(tmp_path):
@@ -82,14 +85,14 @@ def test_missing_wrapper_parameter_fails(tmp_path):
 
 # the model on the loop bench's measurements
 
-def start_and_step(beta=0.32):
+def start_and_step(beta=0.32, balance=20.5):
     from tumiclk import phase_step
     from tumiclk.start_code import StartCode
 
     table = {(2, 256): 5.2e9, (13, 256): 5.2e9 * 1.05 ** 11, (8, 193): 6.4e9}
     start = StartCode(8, 193, 3, 0.0, 0.0, 0.0003, table)
     trim = phase_step.Trim(0.556 * PS, 60 * PS, 0.0)
-    step = loop.PhaseStep(beta, 77 * PS, 77 * PS, 0.0, 77 * PS, trim, (16, 24), 30)
+    step = SimpleNamespace(beta=beta, settled=77 * PS, neutral=77 * PS, trim=trim, balance=balance)
     return start, step
 
 
@@ -100,10 +103,44 @@ def test_model_params_follow_the_bench_measurements():
     # 0.03 % a code, so 16 codes up is about 0.48 % faster
     assert params.ring.frequency(8, 209) / 6.4e9 - 1 == pytest.approx(0.0048, rel=0.02)
     assert params.ring.ratio == pytest.approx(1.05)
-    assert params.injection.g(10 * PS) == pytest.approx(3.2 * PS)
-    # samp_ck at code 0 is 17 ps ahead of the neutral point, 0.556 ps later each code
-    assert params.t_off(0) == pytest.approx(-17 * PS)
-    assert params.t_off(30) == pytest.approx(-17 * PS + 30 * 0.556 * PS)
+    assert params.injection.g(10 * PS) == pytest.approx(3.2 * PS, rel=1e-6, abs=0)
+    # the latch balances at dly 20.5, so samp_ck meets x0's crossing there, 0.556 ps a code
+    assert params.t_off(20.5) == pytest.approx(0.0, abs=1e-18)
+    assert params.t_off(0) == pytest.approx(-20.5 * 0.556 * PS, rel=1e-6, abs=0)
+    assert params.t_off(30) == pytest.approx(9.5 * 0.556 * PS, rel=1e-6, abs=0)
+    assert params.latches.sample(params.t_off(21)) == (1, 1, 0)
+    assert params.latches.sample(params.t_off(20)) == (0, 1, 0)
+
+
+def test_model_params_follow_the_latches_crossing():
+    from tumiclk import model
+
+    start, step = start_and_step()
+    ideal = model.Latches.ideal(156.25 * PS)
+    latches = model.Latches(ideal.period, (3 * PS, *ideal.rise[1:]), ideal.fall)
+    params = loop.model_params(start, step, latches=latches)
+    assert params.t_off(20.5) == pytest.approx(3 * PS, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("balance", [None, float("nan")])
+def test_model_params_need_the_measured_balance(balance):
+    start, step = start_and_step(balance=balance)
+    with pytest.raises(MeasurementError, match="balance"):
+        loop.model_params(start, step)
+    del step.balance
+    with pytest.raises(MeasurementError, match="balance"):
+        loop.model_params(start, step)
+
+
+def test_model_params_take_a_measured_injection():
+    from tumiclk import model
+
+    start, step = start_and_step()
+    errors = np.arange(16) * 156.25 * PS / 16 - 78.125 * PS
+    shifts = np.where(errors < 0, 0.15, 0.35) * errors
+    params = loop.model_params(start, step, injection=model.Injection(0.32, 156.25 * PS, errors, shifts))
+    assert params.injection.g(-9.765625 * PS) == pytest.approx(-0.15 * 9.765625 * PS, rel=1e-6, abs=0)
+    assert params.injection.g(9.765625 * PS) == pytest.approx(0.35 * 9.765625 * PS, rel=1e-6, abs=0)
 
 
 def test_model_params_take_the_start_band_among_the_two():
@@ -131,3 +168,105 @@ def test_settling_error_tells_a_factor_of_one_and_a_half_in_beta():
     assert loop.settling_error_pct(slow, slow) == pytest.approx(0.0)
     assert loop.settling_error_pct(fast, slow) > 20
     assert loop.settling_error_pct(slow, fast) > 20
+
+
+def test_settling_error_against_each_own_final_value():
+    from tumiclk import model
+
+    # the same decay onto 2 ps and onto -1 ps: equal time constants
+    k = np.arange(30)
+    loop_errors = 2 * PS + 18 * PS * 0.68 ** k
+    model_errors = -1 * PS + 21 * PS * 0.68 ** k
+    assert loop.settling_error_pct(model_errors, loop_errors) == pytest.approx(0.0, abs=0.5)
+    assert model.settling_time(loop_errors) == pytest.approx(-1 / math.log(0.68), rel=0.05)
+
+
+# code drift
+
+def table_of(codes):
+    return [(k, k * 2.5e-9, 0.0, code, 1) for k, code in enumerate(codes)]
+
+
+def test_code_drift_is_the_last_cycles_mean_less_the_start():
+    # start 193 + 4/16, the last 16 cycles dither 194 and 195 half and half: drift 1.25 codes
+    codes = [193] * 10 + [194, 195] * 8 + [250]
+    assert loop.code_drift(table_of(codes), 193, 4) == pytest.approx(1.25)
+    # a code that fell: the drift is negative
+    codes = [193] * 10 + [192] * 16 + [193]
+    assert loop.code_drift(table_of(codes), 193, 4) == pytest.approx(-1.25)
+    # the fraction counts in sixteenths, not tenths or whole codes
+    assert loop.code_drift(table_of([193] * 17), 193, 8) == pytest.approx(-0.5)
+
+
+def test_code_drift_needs_the_tail():
+    with pytest.raises(MeasurementError):
+        loop.code_drift(table_of([193] * 16), 193, 0)
+    with pytest.raises(MeasurementError):
+        loop.code_drift(table_of([193] * 15 + [float("nan")] + [193]), 193, 0)
+
+
+# single pulses on workers
+
+def test_measured_pulse_returns_the_point_and_its_cpu():
+    class Fake:
+        def single_pulse(self, *args):
+            return args
+
+    point, cpu = loop.measured_pulse(Fake(), 8, 193, 20, (0.0, 156.25 * PS), 77 * PS, 3)
+    assert point == (8, 193, 20, (0.0, 156.25 * PS), 77 * PS, 3)
+    assert cpu >= 0
+
+
+def test_settling_error_of_a_factor_of_two_in_either_order():
+    k = np.arange(40)
+    short = 1.5 * PS + 18.5 * PS * np.exp(-k / 2.5)
+    long = -0.8 * PS + 20.8 * PS * np.exp(-k / 5.0)
+    # in % of the transistors' time constant, the second argument
+    assert loop.settling_error_pct(long, short) == pytest.approx(100, abs=6)
+    assert loop.settling_error_pct(short, long) == pytest.approx(50, abs=3)
+
+
+def test_settling_error_refuses_a_garbled_trajectory():
+    k = np.arange(40)
+    good = 20 * PS * np.exp(-k / 3.0)
+    for bad in (good[:10], np.where(k == 5, np.nan, good), np.zeros(40)):
+        with pytest.raises(MeasurementError):
+            loop.settling_error_pct(bad, good)
+        with pytest.raises(MeasurementError):
+            loop.settling_error_pct(good, bad)
+
+
+# steps from either side
+
+def test_anchored_beta_of_a_decay_onto_its_rest_point():
+    rest = 77 * PS
+    for beta, start in ((0.32, 20 * PS), (0.18, -20 * PS), (0.4, 5 * PS)):
+        arrivals = rest + start * (1 - beta) ** np.arange(8)
+        assert loop.anchored_beta(arrivals, rest) == pytest.approx(beta)
+    # read against the wrong rest point the same run is no longer one decay
+    arrivals = rest + 20 * PS * 0.68 ** np.arange(8)
+    assert loop.anchored_beta(arrivals, rest + 2 * PS) != pytest.approx(0.32, abs=0.02)
+
+
+def test_anchored_beta_of_a_saturated_pull_is_the_mean_ratio():
+    # 3.7 ps a cycle while far early, then linear: a one-pole fit would place the rest point elsewhere
+    rest = 0.0
+    error = -22 * PS
+    arrivals = [error]
+    for _ in range(9):
+        error += min(3.7 * PS, -0.35 * error)
+        arrivals.append(error)
+    beta = loop.anchored_beta(arrivals, rest)
+    assert 0.15 < beta < 0.35
+
+
+def test_anchored_beta_refuses_garbage():
+    rest = 77 * PS
+    with pytest.raises(MeasurementError):
+        loop.anchored_beta([rest + 20 * PS, rest + 10 * PS], rest)
+    with pytest.raises(MeasurementError):
+        loop.anchored_beta(rest + 1 * PS * 0.7 ** np.arange(8), rest)
+    with pytest.raises(MeasurementError):
+        loop.anchored_beta(rest + 20 * PS * 1.1 ** np.arange(8), rest)
+    with pytest.raises(MeasurementError):
+        loop.anchored_beta(np.where(np.arange(8) == 3, np.nan, rest + 20 * PS), rest)

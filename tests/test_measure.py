@@ -100,23 +100,23 @@ def test_gradual_slip_counts_whole_period():
     start = N * 13
     drift = lambda cycle, slot: T_OUT * np.clip((N * cycle + slot - start) / (5 * N), 0.0, 1.0)
     edges = output(ref, drift)
-    assert lock_error_pp(edges, ref, N) / PS == pytest.approx(T_OUT / PS, rel=1e-6)
+    assert lock_error_pp(edges, ref, N) / PS == pytest.approx(T_OUT / PS, rel=1e-6, abs=0)
 
     _, errors = phase_error(edges, ref, N)
-    assert (errors[-1] - errors[0]) / PS == pytest.approx(T_OUT / PS, rel=1e-6)
+    assert (errors[-1] - errors[0]) / PS == pytest.approx(T_OUT / PS, rel=1e-6, abs=0)
 
 
 def test_slip_ahead_counts_whole_period():
     ref = reference(20)
     start = N * 13
     drift = lambda cycle, slot: -T_OUT * np.clip((N * cycle + slot - start) / (5 * N), 0.0, 1.0)
-    assert lock_error_pp(output(ref, drift), ref, N) / PS == pytest.approx(T_OUT / PS, rel=1e-6)
+    assert lock_error_pp(output(ref, drift), ref, N) / PS == pytest.approx(T_OUT / PS, rel=1e-6, abs=0)
 
 
 def test_missing_edge_counts_whole_period():
     ref = reference(20)
     edges = np.delete(output(ref, sawtooth(0.0)), N * 16 + 5)
-    assert lock_error_pp(edges, ref, N) / PS == pytest.approx(T_OUT / PS, rel=1e-6)
+    assert lock_error_pp(edges, ref, N) / PS == pytest.approx(T_OUT / PS, rel=1e-6, abs=0)
 
 
 def test_deterministic_jitter_drops_the_aperiodic_part():
@@ -256,14 +256,14 @@ def ramp_supply():
 def test_power_of_current_ramp():
     # Dense samples in the first half would bias a plain sample mean.
     t, current = ramp_supply()
-    assert average_power(t, current, 0.7, 0.5e-9, 1.6e-9) / 1e-3 == pytest.approx(0.7 * 2.05, rel=1e-9)
-    assert average_power(t, current, 0.7, 0.0, 2e-9) / 1e-3 == pytest.approx(0.7 * 2, rel=1e-9)
+    assert average_power(t, current, 0.7, 0.5e-9, 1.6e-9) / 1e-3 == pytest.approx(0.7 * 2.05, rel=1e-9, abs=0)
+    assert average_power(t, current, 0.7, 0.0, 2e-9) / 1e-3 == pytest.approx(0.7 * 2, rel=1e-9, abs=0)
 
 
 def test_power_with_supply_waveform():
     t, _ = ramp_supply()
     voltage = 0.6 + 0.1 * t / 1e-9
-    assert average_power(t, np.full(t.size, -2e-3), voltage, 0.0, 2e-9) / 1e-3 == pytest.approx(1.4, rel=1e-9)
+    assert average_power(t, np.full(t.size, -2e-3), voltage, 0.0, 2e-9) / 1e-3 == pytest.approx(1.4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("case", ["swapped sign", "start before data", "stop after data", "empty window",

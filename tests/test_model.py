@@ -28,7 +28,7 @@ def test_bandwidth_closed_form():
 def test_bandwidth_is_the_minus_3_db_point_of_h():
     for beta in (0.16, 0.322, 0.45):
         f3 = model.bandwidth(beta)
-        assert abs(model.transfer(beta, f3)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+        assert abs(model.transfer(beta, f3)) == pytest.approx(1 / math.sqrt(2), rel=1e-9, abs=0)
         assert abs(model.transfer(beta, 0.9 * f3)) > 1 / math.sqrt(2)
 
 
@@ -62,9 +62,9 @@ def test_slow_ring_rests_late_by_eps_tref_over_beta():
     assert eps == pytest.approx(1e-4, rel=1e-6)
     trace = model.run_fixed(p, 8, 256, 60)
     # 1e-4 x 2.5 ns / 0.32 = 0.781 ps late
-    assert trace.errors[-1] == pytest.approx(0.781 * PS, rel=0.01)
+    assert trace.errors[-1] == pytest.approx(0.781 * PS, rel=0.01, abs=0)
     fast = model.run_fixed(params(beta=0.32, slow_pct=-0.01), 8, 256, 60)
-    assert fast.errors[-1] == pytest.approx(-0.781 * PS, rel=0.01)
+    assert fast.errors[-1] == pytest.approx(-0.781 * PS, rel=0.01, abs=0)
 
 
 def test_settling_time_of_a_decay():
@@ -73,13 +73,42 @@ def test_settling_time_of_a_decay():
     assert model.settling_time(errors) == pytest.approx(2 + (9.248 - 7.358) / (9.248 - 6.289), abs=2e-3)
 
 
-def test_settling_time_reads_the_error_against_the_neutral_point():
-    # a decay onto 2 ps: 20 / e = 7.358 ps is reached between 7.66 ps (cycle 3) and 5.85 ps (cycle 4)
+def test_settling_time_reads_the_error_against_its_own_final_value():
+    # 18 ps decaying by 0.68 a cycle onto 2 ps: the distance from 2 ps falls to 18 / e = 6.622 ps
+    # between 8.323 ps (cycle 2) and 5.660 ps (cycle 3)
     errors = 2 * PS + 18 * PS * 0.68 ** np.arange(40)
-    assert errors[3] == pytest.approx(7.660 * PS, abs=1e-3 * PS)
-    expected = 3 + (errors[3] - 7.358 * PS) / (errors[3] - errors[4])
+    expected = 2 + (8.323 - 6.622) / (8.323 - 5.660)
     assert model.settling_time(errors) == pytest.approx(expected, abs=2e-3)
     assert model.settling_time(-errors) == pytest.approx(expected, abs=2e-3)
+    # the same decay onto -3 ps or 0 ps reads the same
+    assert model.settling_time(errors - 5 * PS) == pytest.approx(expected, abs=2e-3)
+    assert model.settling_time(errors - 2 * PS) == pytest.approx(expected, abs=2e-3)
+
+
+@pytest.mark.parametrize("final", [0.0, 3 * PS, -4 * PS])
+def test_settling_time_of_a_known_time_constant(final):
+    # time constants of 2 and 4 cycles, exp(-k / tau) onto a nonzero final value
+    k = np.arange(60)
+    for tau in (2.0, 4.0):
+        errors = final + 20 * PS * np.exp(-k / tau)
+        assert model.settling_time(errors) == pytest.approx(tau, rel=0.02)
+
+
+def test_settling_time_catches_a_factor_of_two_both_ways():
+    k = np.arange(60)
+    short = 1.5 * PS + 20 * PS * np.exp(-k / 2.5)
+    long = -0.5 * PS + 20 * PS * np.exp(-k / 5.0)
+    assert model.settling_time(long) / model.settling_time(short) == pytest.approx(2.0, rel=0.03)
+    assert model.settling_time(short) / model.settling_time(long) == pytest.approx(0.5, rel=0.03)
+
+
+def test_settling_time_is_not_read_against_zero():
+    # onto 6 ps from 20 ps: against zero the 1/e point (7.36 ps) comes far later than against 6 ps
+    k = np.arange(60)
+    errors = 6 * PS + 14 * PS * np.exp(-k / 3.0)
+    assert model.settling_time(errors) == pytest.approx(3.0, rel=0.02)
+    against_zero = -3.0 * math.log((20 / math.e - 6) / 14)
+    assert against_zero > 5
 
 
 def test_settling_time_tells_beta_from_one_and_a_half_beta():
@@ -96,6 +125,11 @@ def test_settling_time_refuses_short_or_flat_runs():
         model.settling_time(np.zeros(40))
     with pytest.raises(MeasurementError):
         model.settling_time(np.concatenate([[1.0, np.nan], np.zeros(30)]))
+    with pytest.raises(MeasurementError):
+        model.settling_time(np.full((20, 2), 1.0))
+    # a trajectory that has not come to rest before its last cycles
+    with pytest.raises(MeasurementError):
+        model.settling_time(20 * PS * 0.98 ** np.arange(40))
 
 
 # spur
@@ -114,7 +148,7 @@ def test_sawtooth_of_a_drift():
     phase = model.output_phase([steady] * 4, beta, eps)
     cycle = phase[:16]
     # the edge drifts eps Tref / N an output period, and eps Tref over the reference cycle
-    assert np.diff(cycle) == pytest.approx(np.full(15, eps * 2.5e-9 / 16))
+    assert np.diff(cycle) == pytest.approx(np.full(15, eps * 2.5e-9 / 16), rel=1e-6, abs=0)
     assert cycle[0] + eps * 2.5e-9 == pytest.approx(steady)
     slow = model.output_phase([-steady] * 4, beta, -eps)
     assert np.all(np.diff(slow[:16]) < 0)
@@ -135,24 +169,30 @@ def test_spur_of_the_sawtooth_edge_train():
 def test_white_phase_noise_integrates_to_known_jitter():
     frequency = np.logspace(4, np.log10(200e6), 400)
     # 1e-14 rad^2/Hz over 200 MHz is 1.414 mrad, 35.17 fs at 6.4 GHz
-    assert model.jitter_rms(frequency, np.full(400, 1e-14), 6.4e9) == pytest.approx(35.17e-15, rel=1e-3)
-    assert model.jitter_rms(frequency, np.full(400, 4e-14), 6.4e9) == pytest.approx(70.34e-15, rel=1e-3)
+    assert model.jitter_rms(frequency, np.full(400, 1e-14), 6.4e9) == pytest.approx(35.17e-15, rel=1e-3, abs=0)
+    assert model.jitter_rms(frequency, np.full(400, 4e-14), 6.4e9) == pytest.approx(70.34e-15, rel=1e-3, abs=0)
 
 
 def test_dbc_per_hz_to_phase_psd():
-    assert model.dbc_to_phase_psd(-150) == pytest.approx(2e-15)
+    assert model.dbc_to_phase_psd(-150) == pytest.approx(2e-15, abs=0)
 
 
 def test_output_psd_low_and_high_pass():
     beta = 0.32
     low, nyquist = 1e3, 200e6
-    reference = model.output_psd(np.array([low, nyquist]), beta, 1.0, 0.0)
-    ring = model.output_psd(np.array([low, nyquist]), beta, 0.0, 1.0)
+    frequency = np.array([low, nyquist * (1 - 1e-9)])
+
+    # ring noise only below f_ref / 2 reaches the pulsed edge as |1 - H|^2, with nothing folded in
+    def first_zone(offsets):
+        return np.where(offsets < nyquist, 1.0, 0.0)
+
+    reference = model.output_psd(frequency, beta, 1.0, lambda offsets: np.zeros_like(offsets))
+    ring = model.edge_psds(frequency, beta, 0.0, first_zone)[0]
     assert reference[0] == pytest.approx(256, rel=1e-3)
     assert ring[0] < 1e-4
     # at z = -1, H = beta / (2 - beta) and 1 - H = 2 (1 - beta) / (2 - beta)
-    assert ring[1] == pytest.approx((2 * 0.68 / 1.68) ** 2)
-    assert reference[1] == pytest.approx(256 * (0.32 / 1.68) ** 2)
+    assert ring[1] == pytest.approx((2 * 0.68 / 1.68) ** 2, rel=1e-6)
+    assert reference[1] == pytest.approx(256 * (0.32 / 1.68) ** 2, rel=1e-6)
 
 
 @pytest.mark.parametrize("frequency, psd", [
@@ -240,7 +280,7 @@ def test_measured_injection_table_repeats_every_period():
 
 def test_linear_injection_keeps_its_slope_to_an_eighth_of_a_period():
     table = model.Injection.linear(0.32, T_OUT)
-    assert table.g(10 * PS) == pytest.approx(3.2 * PS)
+    assert table.g(10 * PS) == pytest.approx(3.2 * PS, rel=1e-6, abs=0)
     assert table.g(-T_OUT / 8) == pytest.approx(-0.32 * T_OUT / 8)
-    assert table.g(T_OUT / 2 + 5 * PS) == pytest.approx(1.6 * PS)
+    assert table.g(T_OUT / 2 + 5 * PS) == pytest.approx(1.6 * PS, rel=1e-6, abs=0)
     assert table.g(T_OUT / 4) == pytest.approx(0.0, abs=1e-18)

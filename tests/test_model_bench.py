@@ -37,7 +37,7 @@ def test_switching_instants_of_an_even_ring_are_the_ideal_ones():
     data, levels, _, _ = ring_waves()
     latches = model_bench.switching_instants(data, levels, [(2 * T, 8 * T), (11 * T, 18 * T)], VDD)
     ideal = model.Latches.ideal(T)
-    assert latches.period == pytest.approx(T, rel=1e-9)
+    assert latches.period == pytest.approx(T, rel=1e-9, abs=0)
     assert latches.rise == pytest.approx(ideal.rise, abs=0.01 * PS)
     assert latches.fall == pytest.approx(ideal.fall, abs=0.01 * PS)
 
@@ -151,7 +151,7 @@ def test_disturbance_is_carried_to_the_rest_point():
     assert found == pytest.approx(pattern, abs=1e-16)
     # the plain mean sits 0.07 times the mean error away, about 0.4 ps
     mean = model_bench.disturbance(edges, sources, [4, 5, 6, 7], neutral, period)
-    assert mean[0] - pattern[0] == pytest.approx(0.07 * errors[4:8].mean(), rel=1e-6)
+    assert mean[0] - pattern[0] == pytest.approx(0.07 * errors[4:8].mean(), rel=1e-6, abs=0)
 
 
 def test_disturbance_of_a_settled_run_is_the_mean():
@@ -209,7 +209,7 @@ def test_injection_table_sorts_and_wraps_the_errors():
     # a pulse read just past half a period late belongs just past half a period early
     points[-1] = (T / 2 + 1 * PS, points[-1][1])
     found_errors, found_shifts = model_bench.injection_table(points, T)
-    assert found_errors[0] == pytest.approx(-T / 2 + 1 * PS)
+    assert found_errors[0] == pytest.approx(-T / 2 + 1 * PS, abs=0)
     assert np.all(np.diff(found_errors) > 0)
     assert found_shifts[8] == pytest.approx(0.0, abs=1e-18)
     assert found_shifts[9] == pytest.approx(shifts[9])
@@ -246,7 +246,7 @@ def test_residual_refuses_a_bad_code_or_frequency(low, high, frac):
 
 def test_band_ratio_from_the_furthest_bands():
     table = {(2, 256): 5e9, (13, 256): 5e9 * 1.05 ** 11, (7, 128): 5.1e9, (7, 384): 5.3e9}
-    assert model_bench.band_ratio(table) == pytest.approx(1.05, rel=1e-12)
+    assert model_bench.band_ratio(table) == pytest.approx(1.05, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         model_bench.band_ratio({(2, 256): 5e9, (7, 128): 5.1e9})
     with pytest.raises(MeasurementError):
@@ -339,3 +339,16 @@ def test_rise_time_and_worst():
         model_bench.worst([3e-6, math.nan])
     with pytest.raises(MeasurementError):
         model_bench.worst([])
+
+
+def test_slope_through_rest_is_the_secant_across_both_sides():
+    # g of 0.35 e late and 0.15 e early: across +-5 ps the secant is 0.25
+    assert model_bench.slope_through_rest(0.35, 0.15) == pytest.approx(0.25)
+    assert model_bench.slope_through_rest(0.15, 0.35) == pytest.approx(0.25)
+    assert model.bandwidth(model_bench.slope_through_rest(0.35, 0.15)) == pytest.approx(model.bandwidth(0.25))
+
+
+@pytest.mark.parametrize("late, early", [(float("nan"), 0.2), (0.3, 0.0), (2.5, 0.2), (0.3, -0.1)])
+def test_slope_through_rest_refuses_a_bad_beta(late, early):
+    with pytest.raises(MeasurementError):
+        model_bench.slope_through_rest(late, early)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tumiclk import model, noise
+from tumiclk import model, noise, noise_bench
 from tumiclk.waveform import MeasurementError, crossings
 
 PERIOD = 156.25e-12
@@ -41,7 +41,7 @@ def test_white_noise_gives_the_closed_form_jitter():
     delays = np.array([0, 2 / 3, 1 / 3]) * PERIOD
     psd = np.full((3, 16, 1), white)
     rate = noise.timing_rate(sens, instants, delays, psd)
-    assert rate[0] == pytest.approx(3 * peak ** 2 / 2 * white, rel=1e-3)
+    assert rate[0] == pytest.approx(3 * peak ** 2 / 2 * white, rel=1e-3, abs=0)
 
     # free-running jitter over the band: A (1 / f1 - 1 / f2) with S = A / f^2
     carrier = 1 / PERIOD
@@ -49,7 +49,7 @@ def test_white_noise_gives_the_closed_form_jitter():
     s_phase = noise.phase_psd(rate[0], frequency, carrier)
     amplitude = carrier ** 2 * 3 * peak ** 2 / 2 * white
     expected = math.sqrt(amplitude * (1 / model.JITTER_BAND[0] - 1 / model.JITTER_BAND[1])) / (2 * math.pi * carrier)
-    assert model.jitter_rms(frequency, s_phase, carrier) == pytest.approx(expected, rel=2e-3)
+    assert model.jitter_rms(frequency, s_phase, carrier) == pytest.approx(expected, rel=2e-3, abs=0)
 
 
 def test_noise_at_a_quiet_phase_adds_nothing():
@@ -92,6 +92,201 @@ def test_timing_rate_rejects_bad_noise():
         noise.timing_rate(sens, instants, delays, bad)
 
 
+# locked jitter over the edges of a cycle
+
+F_RING = model.N * model.F_REF
+STEP_RMS = 0.1 * PS          # timing noise a ring period adds
+FINE_GRID = np.geomspace(1.0, model.F_REF / 2, 8001)
+WIDE_BAND = (1.0, model.F_REF / 2)
+
+
+def random_walk(offsets):
+    """The ring's phase at its edges as a random walk of STEP_RMS a period, rad^2/Hz."""
+    sine = np.sin(math.pi * np.asarray(offsets) / F_RING)
+    return (2 * math.pi * F_RING) ** 2 * STEP_RMS ** 2 / (2 * F_RING * sine ** 2)
+
+
+def quiet(offsets):
+    return np.zeros_like(offsets)
+
+
+def edge_jitter(beta, s_ring=random_walk, frequency=FINE_GRID, band=WIDE_BAND):
+    psds = model.edge_psds(frequency, beta, 0.0, s_ring)
+    return np.array([model.jitter_rms(frequency, row, F_RING, band) for row in psds])
+
+
+def test_a_random_walk_ring_gives_the_closed_form_at_every_edge():
+    # Edge j after a pulse is e_after plus j independent steps. With e[k+1] = e_after[k] + N steps
+    # and e_after = (1 - beta) e, var(e_after) = N s^2 (1 - beta)^2 / (beta (2 - beta)), so
+    #   var(edge j) = s^2 (N (1 - beta)^2 / (beta (2 - beta)) + j)
+    # which at beta = 0.5 is s^2 (N / 3 + j): 5.33 s^2 at the pulse, 20.33 s^2 before the next,
+    # and N / 3 + (N - 1) / 2 = 12.83 s^2 averaged over the cycle.
+    n = model.N
+    variance = edge_jitter(0.5) ** 2 / STEP_RMS ** 2
+    assert variance == pytest.approx(n / 3 + np.arange(n), rel=1e-4)
+
+    average = model.output_psd(FINE_GRID, 0.5, 0.0, random_walk)
+    assert (model.jitter_rms(FINE_GRID, average, F_RING, WIDE_BAND) / STEP_RMS) ** 2 == pytest.approx(
+        n / 3 + (n - 1) / 2, rel=1e-4)
+
+    # the bench's grid over the jitter band reads within 0.5 %
+    grid = noise.grid()
+    coarse = model.jitter_rms(grid, model.output_psd(grid, 0.5, 0.0, random_walk), F_RING)
+    assert (coarse / STEP_RMS) ** 2 == pytest.approx(n / 3 + (n - 1) / 2, rel=5e-3)
+
+
+def test_the_worst_edge_is_the_last_before_a_pulse():
+    for beta in (0.2, 0.5, 0.9):
+        edge, worst = model.worst_edge(FINE_GRID, model.edge_psds(FINE_GRID, beta, 0.0, random_walk), F_RING,
+                                       WIDE_BAND)
+        assert edge == model.N - 1
+        assert worst / edge_jitter(beta)[-1] == pytest.approx(1, rel=1e-12, abs=0)
+
+
+def test_the_worst_edge_is_picked_in_either_order():
+    frequency = noise.grid()
+    levels = np.array([1e-15, 4e-15, 2e-15])
+    psds = levels[:, None] * np.ones(frequency.size)
+    assert model.worst_edge(frequency, psds, F_RING)[0] == 1
+    assert model.worst_edge(frequency, psds[::-1], F_RING)[0] == 1
+    psds = np.array([4e-15, 1e-15, 2e-15])[:, None] * np.ones(frequency.size)
+    edge, worst = model.worst_edge(frequency, psds, F_RING)
+    assert edge == 0 and worst / model.jitter_rms(frequency, psds[0], F_RING) == pytest.approx(1, rel=1e-12, abs=0)
+    assert model.worst_edge(frequency, psds[::-1], F_RING)[0] == 2
+
+
+def test_full_injection_leaves_the_pulsed_edge_without_ring_noise():
+    jitter = edge_jitter(1.0)
+    assert jitter[0] == 0
+    # every later edge carries only the steps since the pulse
+    assert (jitter[1:] / STEP_RMS) ** 2 == pytest.approx(np.arange(1, model.N), rel=1e-4)
+
+
+def test_the_reference_reaches_every_edge_alike():
+    frequency = noise.grid()
+    beta = 0.32
+    psds = model.edge_psds(frequency, beta, 2e-15, quiet)
+    expected = np.abs(model.transfer(beta, frequency)) ** 2 * model.N ** 2 * 2e-15
+    for row in psds:
+        assert row / expected == pytest.approx(np.ones(frequency.size), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("beta, frequency, s_ring, match", [
+    (0.5, FINE_GRID, lambda offsets: np.ones(3), "shape"),
+    (0.5, FINE_GRID, lambda offsets: np.full_like(offsets, np.nan), "finite"),
+    (0.5, FINE_GRID, lambda offsets: -np.ones_like(offsets), "positive"),
+    (0.0, FINE_GRID, random_walk, "stable"),
+    (2.0, FINE_GRID, random_walk, "stable"),
+    (0.5, np.array([1e4, 3e8]), random_walk, "inside"),
+    (0.5, np.array([0.0, 1e6]), random_walk, "inside"),
+])
+def test_garbled_edge_noise_fails(beta, frequency, s_ring, match):
+    with pytest.raises(MeasurementError, match=match):
+        model.edge_psds(frequency, beta, 0.0, s_ring)
+
+
+def test_garbled_edge_rows_fail():
+    frequency = noise.grid()
+    with pytest.raises(MeasurementError, match="row"):
+        model.worst_edge(frequency, np.ones(frequency.size), F_RING)
+    with pytest.raises(MeasurementError):
+        model.worst_edge(frequency, np.ones((2, frequency.size - 1)), F_RING)
+
+
+def test_a_white_rate_reads_as_a_random_walk_at_the_edges():
+    # a one-sided rate R adds R T / 2 of timing variance every period T
+    frequency = np.geomspace(1e3, 1e9, 61)
+    white = 2 * STEP_RMS ** 2 * F_RING
+    psd = noise.at_edges(frequency, np.full(frequency.size, white), F_RING)
+    offsets = model.ring_offsets(noise.grid())
+    assert (psd(offsets) / random_walk(offsets)).ravel() == pytest.approx(np.ones(offsets.size), rel=1e-9, abs=0)
+
+    # so the bench's chain gives the closed form of a random walk at beta = 0.5
+    grid = noise.grid()
+    average = model.jitter_rms(grid, model.output_psd(grid, 0.5, 0.0, psd), F_RING)
+    assert (average / STEP_RMS) ** 2 == pytest.approx(model.N / 3 + (model.N - 1) / 2, rel=5e-3)
+
+
+def test_the_rate_is_held_white_above_the_sweep():
+    frequency = np.array([1e3, 1e6, 1e9])
+    psd = noise.at_edges(frequency, np.array([1e-14, 1e-17, 2e-17]), F_RING)
+    high = np.array([2e9, 3.2e9 * (1 - 1e-9)])
+    x = math.pi * high / F_RING
+    assert psd(high) / ((F_RING / high) ** 2 * 2e-17 * (x / np.sin(x)) ** 2) == pytest.approx([1, 1], rel=1e-9, abs=0)
+
+
+def test_a_short_or_garbled_rate_fails():
+    frequency = np.geomspace(1e3, 1e9, 7)
+    with pytest.raises(MeasurementError, match="below"):
+        noise.at_edges(np.geomspace(1e3, 1e8, 6), np.ones(6), F_RING)
+    with pytest.raises(MeasurementError, match="positive"):
+        noise.at_edges(frequency, np.array([1, 1, 1, -1, 1, 1, 1.0]), F_RING)
+    with pytest.raises(MeasurementError, match="positive"):
+        noise.at_edges(frequency[::-1], np.ones(7), F_RING)
+    with pytest.raises(MeasurementError, match="value at each"):
+        noise.at_edges(frequency, np.ones(6), F_RING)
+    psd = noise.at_edges(frequency, np.ones(7), F_RING)
+    with pytest.raises(MeasurementError, match="outside"):
+        psd(np.array([1e2, 1e6]))
+    with pytest.raises(MeasurementError, match="outside"):
+        psd(np.array([1e6, 4e9]))
+
+
+def bench_results(white=4e-22):
+    """The noise runs' results for a ring at exactly 16 times the reference with white noise."""
+    # its phase at the edges is then a random walk, so the closed form above holds
+    period = 1 / F_RING
+    peak, charge = 150.0, noise.KICK_CHARGE
+    phase = np.arange(noise.KICKS) * period / noise.KICKS
+    kick = noise.KickRun(phase, charge * peak * np.sin(2 * math.pi * phase / period), period, 0.0, {})
+    instants = np.arange(noise.BIAS_POINTS) * period / noise.BIAS_POINTS
+    state = noise.State({}, [], 0.0, np.array([0, 2 / 3, 1 / 3]) * period)
+    groups = {name: [f"n.{name}"] for name in noise.GROUPS}
+    points = noise_bench.Bias(state, groups, instants, None, None)
+    frequency = np.geomspace(1e3, 1e9, 61)
+    shares = {"total": 1.0, "stage_nmos": 0.5, "stage_pmos": 0.5, "bank": 1e-6, "loads": 1e-6,
+              "stage_nmos_flicker": 1e-6, "stage_pmos_flicker": 1e-6, "bank_flicker": 1e-6}
+    results = {"noise.kick": kick, "noise.bias": points, "noise.check": 0.02,
+               "noise.receiver": (frequency, np.full(frequency.size, 1e-40))}
+    for index, (first, count) in enumerate(noise_bench.parts(noise.BIAS_POINTS, noise_bench.NOISE_DECKS)):
+        psd = {name: np.full((3, count, frequency.size), share * white) for name, share in shares.items()}
+        results[f"noise.ring{index}"] = noise.NodeNoise(frequency, psd)
+    return results
+
+
+def test_the_bench_prints_the_average_and_the_worst_edge(tmp_path):
+    white = 4e-22
+    results = bench_results(white)
+    kick, state = results["noise.kick"], results["noise.bias"].state
+    period, charge = kick.period, noise.KICK_CHARGE
+    instants = results["noise.bias"].instants
+    found = {name: value for name, value, _ in noise_bench.figures(results, 0.5, tmp_path)}
+    # timing variance a period, from the rate the bench reads off the kicks and the node noise
+    rate = noise.timing_rate(noise.sensitivity(kick, charge), instants, state.delays,
+                             np.full((3, noise.BIAS_POINTS, 1), white))[0]
+    step = math.sqrt(rate * period / 2)
+    n = model.N
+    assert (found["rj_ring_ps"] * PS / step) ** 2 == pytest.approx(n / 3 + (n - 1) / 2, rel=5e-3)
+    assert found["worst_edge"] == n - 1
+    reference = found["rj_reference_ps"] ** 2 + found["rj_receiver_ps"] ** 2
+    assert (found["rj_worst_edge_ps"] ** 2 - reference) * (PS / step) ** 2 == pytest.approx(n / 3 + n - 1, rel=5e-3)
+    assert (found["rj_first_edge_ps"] ** 2 - reference) * (PS / step) ** 2 == pytest.approx(n / 3, rel=5e-3)
+    assert found["rj_ps"] ** 2 == pytest.approx(found["rj_ring_ps"] ** 2 + reference, rel=1e-9, abs=0)
+    table = (tmp_path / "phase_noise.txt").read_text().splitlines()
+    assert table[1].startswith("# random jitter is an estimate")
+
+
+def test_the_bench_fails_on_a_missing_or_garbled_noise_part(tmp_path):
+    results = bench_results()
+    del results["noise.ring2"]
+    with pytest.raises(MeasurementError, match="noise.ring2"):
+        noise_bench.figures(results, 0.5, tmp_path)
+    results = bench_results()
+    results["noise.ring1"].psd["total"][0, 0, 5] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        noise_bench.figures(results, 0.5, tmp_path)
+
+
 # kicks
 
 def test_a_kick_train_is_read_back():
@@ -99,7 +294,7 @@ def test_a_kick_train_is_read_back():
     kicks, edges, stop = kick_train(shifts)
     phases, found, period, intercept = noise.kick_shifts(edges, kicks, PERIOD, stop)
     assert found == pytest.approx(shifts, abs=1e-3 * FS)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-9, abs=0)
     assert intercept == pytest.approx(edges[edges > noise.START][0], abs=1e-3 * FS)
     # the kick sits (kick - first edge - earlier shifts) mod T after a rising edge
     moved = np.concatenate([[0], np.cumsum(shifts)[:-1]])
@@ -204,7 +399,7 @@ def test_bias_points_read_the_nodes_through_one_period():
     wave = three_node_ring()
     wave["xring.mid"] = wave["x0"] / 2
     instants, levels, pins = noise.bias_points(wave, PERIOD, PERIOD, ["xring.mid"], count=8)
-    assert instants == pytest.approx(np.arange(8) * PERIOD / 8)
+    assert instants == pytest.approx(np.arange(8) * PERIOD / 8, abs=1e-6 * PS)
     assert levels[:, 0] == pytest.approx(np.interp(PERIOD + instants, wave["t"], wave["x0"]))
     assert pins[:, 0] == pytest.approx(levels[:, 0] / 2)
     with pytest.raises(MeasurementError, match="ends"):
@@ -364,7 +559,7 @@ def test_switching_point_and_slope():
 
     t = np.arange(200) * PS
     ramp = np.clip((t - 50 * PS) / (30 * PS), 0, 1) * 0.7
-    assert noise.edge_slope(t, ramp, level) == pytest.approx(0.7 / (30 * PS), rel=1e-9)
+    assert noise.edge_slope(t, ramp, level) == pytest.approx(0.7 / (30 * PS), rel=1e-9, abs=0)
     with pytest.raises(MeasurementError, match="no rising"):
         noise.edge_slope(t, 0.7 - ramp, level)
 
@@ -376,7 +571,7 @@ def test_grid_and_levels():
     assert frequency[40] == pytest.approx(1e6)
     assert noise.ssb_dbc(model.dbc_to_phase_psd(-150.0)) == pytest.approx(-150.0)
     values = noise.loglog(np.array([1e3, 1e9]), np.array([1e-10, 1e-22]), np.array([1e6]))
-    assert values[0] == pytest.approx(1e-16)
+    assert values[0] == pytest.approx(1e-16, rel=1e-6, abs=0)
     with pytest.raises(MeasurementError, match="cover"):
         noise.loglog(np.array([1e5, 1e9]), np.array([1.0, 1.0]), frequency)
 

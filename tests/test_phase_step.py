@@ -72,7 +72,7 @@ def test_trim_line_and_code():
     codes = np.array([16, 31, 0, 24, 8])
     samples = 70 * PS + 0.56 * PS * (codes - 16)
     line = phase_step.trim_line(codes, samples)
-    assert line.step == pytest.approx(0.56 * PS, rel=1e-9)
+    assert line.step == pytest.approx(0.56 * PS, rel=1e-9, abs=0)
     assert line.worst < 1e-18
     # neutral 6.2 ps after code 16: eleven codes later
     assert phase_step.trim_code(line, 76.2 * PS) == 27

@@ -16,10 +16,10 @@ def linear_table(base_hz=4.0e9, ratio=1.05, span=0.16):
 def test_known_answer():
     table = linear_table()
     # the largest step is the first, where the frequency is lowest
-    assert ring.fine_step_pct(table) == pytest.approx(0.16 / 511 * 100, rel=1e-9)
-    assert ring.fine_span_pct(table) == pytest.approx(0.16 / 1.08 * 100, rel=1e-9)
+    assert ring.fine_step_pct(table) == pytest.approx(0.16 / 511 * 100, rel=1e-9, abs=0)
+    assert ring.fine_span_pct(table) == pytest.approx(0.16 / 1.08 * 100, rel=1e-9, abs=0)
     # band b tops out at 1.16 f0(b), band b + 1 starts at 1.05 f0(b) and spans 0.168 f0(b)
-    assert ring.overlap_of_span(table) == pytest.approx(0.11 / (0.16 * 1.05), rel=1e-9)
+    assert ring.overlap_of_span(table) == pytest.approx(0.11 / (0.16 * 1.05), rel=1e-9, abs=0)
 
 
 def test_step_going_the_wrong_way_counts_by_size():

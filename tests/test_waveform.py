@@ -17,7 +17,7 @@ def test_read_wrdata_columns():
     assert data["t"].size == 84
     assert data["t"][0] == 0.0
     assert data["t"][-1] == pytest.approx(400e-12, rel=1e-9, abs=0)
-    assert data["a"].max() == pytest.approx(0.7, rel=1e-9)
+    assert data["a"].max() == pytest.approx(0.7, rel=1e-9, abs=0)
     assert 0.69 < data["b"][np.searchsorted(data["t"], 110e-12)] < 0.7
 
 
@@ -125,7 +125,7 @@ def test_mean_period_through_alternating_jitter():
 
 def test_mean_period_exact():
     edges = 1e-9 + 156.25 * PS * np.arange(10)
-    assert mean_period(edges) / PS == pytest.approx(156.25, rel=1e-9)
+    assert mean_period(edges) / PS == pytest.approx(156.25, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, np.nan, 3e-9, 4e-9], [1e-9, 3e-9, 2e-9, 4e-9],

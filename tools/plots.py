@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from bench run folders: python3 tools/plots.py RING LOOP NOISE OUT_FOLDER."""
+"""Datasheet plots from bench run folders: python3 tools/plots.py --commit COMMIT RING LOOP MODEL OUT_FOLDER."""
 
+import argparse
 import csv
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +19,27 @@ sys.path.insert(0, str(ROOT))
 from tumiclk.loop import read_table  # noqa: E402
 
 
-def tuning(ring_folder, out):
+def run_title(commit, folder, bench):
+    """'commit abc1234, model bench, typ' for a signoff run folder, which ends in BENCH/CORNER."""
+    folder = Path(folder)
+    if folder.parent.name != bench or not folder.name:
+        raise SystemExit(f"{folder} is not a run folder of the {bench} bench (.../{bench}/CORNER)")
+    return f"commit {commit}, {bench} bench, {folder.name}"
+
+
+def checked_commit(commit):
+    """The commit, which must be hexadecimal and, in a git checkout, known to it."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+        raise SystemExit(f"commit {commit!r} is not a hexadecimal commit of 7 to 40 digits")
+    if (ROOT / ".git").exists():
+        found = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}"],
+                               capture_output=True, text=True)
+        if found.returncode != 0:
+            raise SystemExit(f"commit {commit} is not in this repository")
+    return commit
+
+
+def tuning(ring_folder, out, run):
     rows = list(csv.DictReader(open(Path(ring_folder) / "ring.csv")))
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     for band in sorted({int(row["band"]) for row in rows}):
@@ -27,13 +50,13 @@ def tuning(ring_folder, out):
     axis.axhspan(5.6, 6.4, color="C1", alpha=0.15, label="5.6 to 6.4 GHz")
     axis.set_xlabel("fine code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Ring bands at fine codes 0 and 511, typ, schematic")
+    axis.set_title(f"Ring bands at fine codes 0 and 511, schematic\n{run}", fontsize=8)
     axis.legend(loc="upper left", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "tuning.png")
 
 
-def lock(loop_folder, out):
+def lock(loop_folder, out, run):
     folder = Path(loop_folder)
     table = read_table(folder / "loop/cycles.txt")
     time = (table["time"] - table["time"][0]) * 1e9
@@ -46,23 +69,12 @@ def lock(loop_folder, out):
     fine.step(time, table["fine"], where="post", color="C1", lw=0.8)
     fine.set_ylabel("fine code from the logic", color="C1")
     fine.yaxis.get_major_locator().set_params(integer=True)
-    try:
-        name = folder.resolve().relative_to(ROOT)
-    except ValueError:
-        name = folder
-    axis.set_title(f"Locked transistor loop from a {table['phase'][0] * 1e12:.0f} ps phase error\n{name}", fontsize=8)
+    axis.set_title(f"Locked transistor loop from a {table['phase'][0] * 1e12:.0f} ps phase error\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "lock.png")
 
 
-def run_name(folder):
-    try:
-        return Path(folder).resolve().relative_to(ROOT)
-    except ValueError:
-        return Path(folder)
-
-
-def phase_noise(noise_folder, out):
+def phase_noise(noise_folder, out, run):
     path = Path(noise_folder) / "phase_noise.txt"
     rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     names = [name.removesuffix("_dbc_hz") for name in rows[0][1:]]
@@ -76,7 +88,7 @@ def phase_noise(noise_folder, out):
         axis.semilogx(frequency, [row[index] for row in values], label=name.replace("_", " "), **style)
     axis.set_xlabel("offset from 6.4 GHz (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title(f"Output phase noise by source, typ, model estimate from .noise and the ISF\n{run_name(noise_folder)}",
+    axis.set_title(f"Output phase noise by source over a cycle's edges, estimate from .noise and the ISF\n{run}",
                    fontsize=8)
     axis.grid(True, which="both", lw=0.3, color="0.85")
     axis.legend(fontsize=7, loc="lower left")
@@ -85,13 +97,20 @@ def phase_noise(noise_folder, out):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit(__doc__)
-    out = Path(argv[3])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--commit", required=True, help="the commit the runs were made at")
+    parser.add_argument("ring")
+    parser.add_argument("loop")
+    parser.add_argument("model")
+    parser.add_argument("out")
+    options = parser.parse_args(argv)
+    commit = checked_commit(options.commit)
+    runs = {bench: run_title(commit, getattr(options, bench), bench) for bench in ("ring", "loop", "model")}
+    out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
-    tuning(argv[0], out)
-    lock(argv[1], out)
-    phase_noise(argv[2], out)
+    tuning(options.ring, out, runs["ring"])
+    lock(options.loop, out, runs["loop"])
+    phase_noise(options.model, out, runs["model"])
 
 
 if __name__ == "__main__":

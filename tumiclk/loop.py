@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import measure, model, phase_step, start_code
+from . import balance, measure, model, phase_step, start_code
 from .ngspice import ROOT, corner_header, run
 from .waveform import MeasurementError, crossings, read_wrdata
 
@@ -29,9 +29,20 @@ SETTLE_MARGIN = 2
 # phase-step run
 STEP_CYCLES = 10
 TRIM_CODES = 32
-NOMINAL_TRIM = 0.56e-12
+NOMINAL_TRIM = 0.95e-12
 FREE_SOURCE = 1.15e-9
 FIRST_PULSE = 1.0e-9
+
+# single pulses
+PHASES = 16
+FIRST_EDGE = 0.3e-9
+EARLIEST_SOURCE = 0.7e-9
+PULSE_SETTLE = 2
+PULSE_EDGES = 4
+PULSE_GUARD = 0.6
+
+# steps from either side
+SIDE_MINIMUM = 2e-12
 
 # Pins whose logic is not in the loop deck: N = 16, duty trim at mid-scale, chopper off
 STATIC = {"nsel1": 1, "nsel0": 0,
@@ -123,6 +134,86 @@ def code_at(data, bits, moment, vdd):
     return value
 
 
+def pulse_shift(edges, moment, period, first=FIRST_EDGE, settle=PULSE_SETTLE, guard=PULSE_GUARD):
+    """(e, g) of one pulse: the edge train's error against moment before it, and the pulse's correction.
+
+    Lines are fitted through the x0 edges from first to guard periods before moment and from
+    settle periods after it. e is the before-line's edge nearest moment, less moment, and g is
+    that edge less the after-line's edge nearest it, so a pulse that pulls a late edge earlier
+    has g > 0.
+    """
+    edges = np.asarray(edges, dtype=float)
+    lines = []
+    for name, inside in (("before", (edges > first) & (edges < moment - guard * period)),
+                         ("after", edges > moment + settle * period)):
+        intercept, fitted = phase_step.line_fit(edges[inside])
+        if abs(fitted / period - 1) > 0.05:
+            raise MeasurementError(f"ring period {fitted:.4e} s {name} the pulse, expected about {period:.4e} s")
+        lines.append((intercept, fitted))
+    (before, before_period), (after, after_period) = lines
+    edge = before + round((moment - before) / before_period) * before_period
+    moved = after + round((edge - after) / after_period) * after_period
+    return edge - moment, edge - moved
+
+
+def injection_table(points, period):
+    """Errors and shifts of the single pulses, sorted by error within half a period either way."""
+    if len(points) < 4:
+        raise MeasurementError(f"{len(points)} single pulses, need four or more")
+    errors = np.array([point[0] for point in points], dtype=float)
+    shifts = np.array([point[1] for point in points], dtype=float)
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(shifts))):
+        raise MeasurementError("non-finite single-pulse result")
+    errors = np.mod(errors + period / 2, period) - period / 2
+    order = np.argsort(errors)
+    errors, shifts = errors[order], shifts[order]
+    gaps = np.diff(np.concatenate([errors, [errors[0] + period]]))
+    if gaps.max() > 2.5 * period / len(points):
+        raise MeasurementError(f"the single pulses leave a gap of {gaps.max() * 1e12:.1f} ps in the ring period")
+    return tuple(errors), tuple(shifts)
+
+
+def anchored_beta(arrivals, rest):
+    """beta of a phase step onto a known rest point, s after the source edge like the arrivals.
+
+    Least squares of d[k+1] - rest = (1 - beta) (d[k] - rest) over the whole run, so a pull that
+    saturates far from lock reads as the run's mean ratio rather than bending a one-pole fit's
+    own rest point away.
+    """
+    arrivals = np.asarray(arrivals, dtype=float)
+    if arrivals.ndim != 1 or arrivals.size < 3:
+        raise MeasurementError(f"{arrivals.size} arrivals, need three or more")
+    if not (np.all(np.isfinite(arrivals)) and math.isfinite(rest)):
+        raise MeasurementError("non-finite arrival or rest point")
+    before, after = arrivals[:-1] - rest, arrivals[1:] - rest
+    if abs(before[0]) < SIDE_MINIMUM:
+        raise MeasurementError(f"the step starts {abs(before[0]) * 1e12:.2f} ps from rest, too small for a beta")
+    ratio = float(before @ after / (before @ before))
+    if not 0 < ratio < 1:
+        raise MeasurementError(f"the phase does not decay onto {rest * 1e12:.2f} ps (ratio {ratio:.3f} a cycle)")
+    return 1 - ratio
+
+
+def measured_pulse(bench, *args):
+    """Bench.single_pulse with the CPU of its simulation, for a worker process that runs nothing else."""
+    before = child_cpu()
+    point = bench.single_pulse(*args)
+    return point, child_cpu() - before
+
+
+def code_drift(table, fine, frac, tail=TAIL):
+    """Mean fine code over the last tail cycles of a loop run, less its start code fine + frac / 16.
+
+    table holds a row a reference cycle and one more at the run's end, which is left out.
+    """
+    codes = np.array([row[3] for row in table[:-1]], dtype=float)
+    if codes.size < tail:
+        raise MeasurementError(f"{codes.size} cycles in the loop run, fewer than {tail}")
+    if not np.all(np.isfinite(codes)):
+        raise MeasurementError("non-finite fine code in the loop run")
+    return float(codes[-tail:].mean() - (fine + frac / 16))
+
+
 class PhaseStep(NamedTuple):
     beta: float
     settled: float       # rest of the x0 edge, s after the source edge
@@ -134,6 +225,8 @@ class PhaseStep(NamedTuple):
     dly: int
     run: phase_step.Run = None        # the step run, with any extra probes
     trajectory: tuple = None          # free-running x0 rising edges: (intercept, period)
+    balance: float = None             # dly code where bb0 flips at the rising lock point, at the neutral point
+    falling: tuple = None             # free-running x0 falling edges: (intercept, period)
 
 
 class LoopRun(NamedTuple):
@@ -166,10 +259,45 @@ class Bench:
         return start_code.stepped(self.folder / name, settings, 0.3e-9, 1 / f_ref, self.header, self.cells,
                                   1 / f_ref, self.step)
 
-    def phase_step(self, band, fine, eps, cycles=STEP_CYCLES, error=PHASE_ERROR, f_ref=F_REF, probes=()):
+    def side_step(self, band, fine, step, error, cycles=STEP_CYCLES, f_ref=F_REF, name="side"):
+        """Arrivals before each pulse from a phase step of error against the rest point of step.
+
+        step is the PhaseStep run at the same code, whose free-running trajectory places the
+        first pulse and whose first trim code is held through the run.
+        """
+        t_ref = 1 / f_ref
+        source = place(step.trajectory, step.settled, error, FIRST_PULSE)
+        result = phase_step.simulate(self.folder / name, self.header, self.cells, self.vdd, band, fine, source, cycles,
+                                     [step.codes[0]] * cycles, step=self.step, method=self.method, reltol=RELTOL,
+                                     t_ref=t_ref)
+        edges = crossings(result.data["t"], result.data["x0"], self.vdd / 2, "rise")
+        arrivals = phase_step.arrivals(edges, result.sources, step.centre, step.trajectory[1])
+        lines = ["cycle arrival_ps"] + [f"{k} {arrival * 1e12:.3f}" for k, arrival in enumerate(arrivals)]
+        (self.folder / name / "cycles.txt").write_text("\n".join(lines) + "\n")
+        return arrivals
+
+    def single_pulse(self, band, fine, dly, trajectory, neutral, index, phases=PHASES, f_ref=F_REF):
+        """(e, g) of one pulse in a deck of its own, index of phases ring periods from the neutral point.
+
+        trajectory is a phase-step run's free-running line of x0 rising edges (intercept, period).
+        """
+        period = trajectory[1]
+        error = (index / phases - 0.5) * period
+        source = place(trajectory, neutral, error, EARLIEST_SOURCE)
+        moment = source + neutral
+        stop = moment + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
+        result = phase_step.simulate(self.folder / f"pulse{index:02d}", self.header, self.cells, self.vdd, band,
+                                     fine, source, 1, [dly], stop=stop, step=self.step, method=self.method,
+                                     reltol=RELTOL, t_ref=1 / f_ref)
+        edges = crossings(result.data["t"], result.data["x0"], self.vdd / 2, "rise")
+        return pulse_shift(edges, moment, period)
+
+    def phase_step(self, band, fine, eps, cycles=STEP_CYCLES, error=PHASE_ERROR, f_ref=F_REF, probes=(),
+                   with_balance=True):
         """beta, neutral point and samp_ck trim from a phase step at the first pulse, the logic left out.
 
-        probes adds nodes to the step run's saved waveforms.
+        probes adds nodes to the step run's saved waveforms. with_balance adds a second run for the
+        latch balance at the rising lock point.
         """
         t_ref = 1 / f_ref
         options = dict(step=self.step, method=self.method, reltol=RELTOL, t_ref=t_ref)
@@ -182,10 +310,13 @@ class Bench:
         early = phase_step.sample_delays(free.data, free.sources, vdd, t_ref)[0]
         end = FREE_SOURCE + centre - 0.1e-9
         rising = trajectory(free.data, vdd, end)
+        falling = trajectory(free.data, vdd, end, "fall")
 
-        # The latch's kickback on x0 depends on where samp_ck fires, so the decay runs at the
-        # estimated trim code and the second code comes only in the last two cycles.
-        estimate = min(max(16 + round((centre - early) / NOMINAL_TRIM), 0), TRIM_CODES - 1)
+        # The latch's kickback on x0 depends on where samp_ck fires, so the decay runs near the
+        # code where the latch balances an edge at the pulse centre, and the second code comes
+        # only in the last two cycles.
+        lead = centre - balance.DECISION_DELAY - early
+        estimate = min(max(16 + round(lead / NOMINAL_TRIM), 0), TRIM_CODES - 1)
         other = estimate - 8 if estimate >= 16 else estimate + 8
         codes = [estimate] * (cycles - 2) + [other] * 2
         source = place(rising, centre, error, FIRST_PULSE)
@@ -203,8 +334,12 @@ class Bench:
         lines += [f"{k} {result.sources[k] * 1e9:.4f} {arrivals[k] * 1e12:.3f} {codes[k]} {samples[k] * 1e12:.3f}"
                   for k in range(cycles)]
         (self.folder / "step" / "cycles.txt").write_text("\n".join(lines) + "\n")
-        return PhaseStep(fit.beta, fit.settled, neutral, fit.rms, centre, trim, (estimate, other), dly, result,
-                         rising)
+        step = PhaseStep(fit.beta, fit.settled, neutral, fit.rms, centre, trim, (estimate, other), dly, result,
+                         rising, falling=falling)
+        if not with_balance:
+            return step
+        found = balance.of_step(self, step, band, fine, eps, t_ref=t_ref)
+        return step._replace(balance=found.code)
 
     def deck(self, source, stop, f_ref, method, logic):
         vdd = self.vdd
@@ -320,14 +455,17 @@ wrdata probes.txt {" ".join(f"v({name})" for name in PROBES)} i(Vdd)
 CALIBRATION_CYCLES = 20000
 
 
-def model_params(start, step, f_ref=F_REF, n=N, latches=None):
+def model_params(start, step, f_ref=F_REF, n=N, latches=None, injection=None):
     """model.Params from the start-code search and the phase-step run of this bench.
 
     The ring's period is linear in the fine code with the search's slope, and the band ratio comes
-    from its two mid-scale bands. g has the slope beta that the phase step measured from the same
-    20 ps error, and without measured switching instants the latches are taken as equal stage
-    delays.
+    from its two mid-scale bands. Without a measured injection, g has the slope beta of the phase
+    step. Without measured switching instants the latches are taken as equal stage delays.
     """
+    balance = getattr(step, "balance", None)
+    if balance is None or not math.isfinite(balance):
+        raise MeasurementError(f"the phase-step run gave no latch balance ({balance!r}), so the model "
+                               "has no sampling offset")
     middle = 256
     base = min((code for band, code in start.table if band == start.band), key=lambda code: abs(code - start.fine))
     hertz = start.table[start.band, base]
@@ -339,21 +477,27 @@ def model_params(start, step, f_ref=F_REF, n=N, latches=None):
     ring = model.Ring(start.band, (base - 32, base + 32), (at(base - 32), at(base + 32)), ratio)
     period = 1 / (n * f_ref)
     latches = model.Latches.ideal(period) if latches is None else latches
-    return model.Params(ring, model.Injection.linear(step.beta, period), latches, step.trim.intercept - step.neutral,
-                        step.trim.step, step.neutral, f_ref)
+    injection = model.Injection.linear(step.beta, period) if injection is None else injection
+
+    # The model's latch must balance at the dly code where the transistor latch does, with the
+    # edge at the neutral point, so samp_ck reaches x0's crossing exactly at that code.
+    t_off0 = latches.rise[0] - balance * step.trim.step
+    return model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral, f_ref)
 
 
 def model_calibration(folder, params, cycles=CALIBRATION_CYCLES):
     """The logic on the model's plant from reset, through band search, lock and calibration.
 
-    Returns the trace's last row as a dict: the band, fine code, fraction and dly it settled on.
+    Returns the code where tracking rests after the calibration, as a dict of band, fine, frac
+    and dly.
     """
     from . import cosim
+    from .model_bench import TRACKED_CYCLES, tracked_code
 
-    trace = cosim.run(folder, params, cosim.Start(), cycles, until="cal_done")
+    trace = cosim.run(folder, params, cosim.Start(), cycles, until="cal_done", extra=TRACKED_CYCLES)
     if not trace["cal_done"][-1]:
         raise MeasurementError(f"the model's calibration did not finish in {cycles} reference cycles")
-    return {name: int(trace[name][-1]) for name in ("band", "fine", "frac", "dly")}
+    return dict(zip(("band", "fine", "frac", "dly"), tracked_code(trace, TRACKED_CYCLES)))
 
 
 def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles):
@@ -365,7 +509,10 @@ def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles):
 
 
 def settling_error_pct(model_errors, loop_errors, tail=TAIL):
-    """Time for the phase error to fall to 1/e of its start, model against transistors, in % of the latter."""
+    """Settling time constants, each trajectory against its own final value, model against transistors.
+
+    In % of the transistors' time constant.
+    """
     loop_time = model.settling_time(loop_errors, tail)
     return abs(model.settling_time(model_errors, tail) - loop_time) / loop_time * 100
 

@@ -11,6 +11,7 @@ from .waveform import MeasurementError
 F_REF = 400e6
 N = 16
 JITTER_BAND = (10e3, 200e6)
+REST_DRIFT = 0.1
 
 
 def _finite(name, *values):
@@ -255,18 +256,24 @@ def drift_spur_dbc(eps, n=N):
 
 
 def settling_time(errors, tail=16):
-    """Cycles for the phase error to fall to 1/e of its start, linear between reference cycles.
+    """Settling time constant in reference cycles: the phase error's fall to 1/e of its start.
 
-    The error is taken against the neutral point, as the benches measure it, so a decay
-    (1 - beta)^k reads close to -1 / ln(1 - beta). The fall must come before the last tail cycles.
+    The distance is taken from the trajectory's own final value, the mean of its last tail
+    cycles, and is linear between reference cycles, so a decay f + (e0 - f) (1 - beta)^k reads
+    close to -1 / ln(1 - beta) whatever f is. The fall must come before the last tail cycles.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < tail + 2:
         raise MeasurementError(f"{errors.size} cycles, need {tail + 2} or more")
     if not np.all(np.isfinite(errors)):
         raise MeasurementError("non-finite phase error")
-    distance = np.abs(errors)
+    distance = np.abs(errors - errors[-tail:].mean())
     target = distance[0] / math.e
+
+    # A trajectory still on its way in would read too short a time constant against its tail.
+    halves = np.array_split(errors[-tail:], 2)
+    if abs(halves[0].mean() - halves[1].mean()) > REST_DRIFT * distance[0]:
+        raise MeasurementError("the phase error still moves over its last cycles, so it has no final value")
     below = np.nonzero(distance <= target)[0]
     if distance[0] == 0 or below.size == 0 or below[0] >= errors.size - tail:
         raise MeasurementError("the phase error does not fall to 1/e of its start before the tail")
@@ -281,10 +288,59 @@ def dbc_to_phase_psd(dbc_per_hz):
     return 2 * 10 ** (np.asarray(dbc_per_hz, dtype=float) / 10)
 
 
-def output_psd(frequency, beta, s_ref, s_ring, n=N, f_ref=F_REF):
-    """S_out = |H|^2 N^2 S_ref + |1 - H|^2 S_ring, phase PSDs in rad^2/Hz."""
+def ring_offsets(frequency, n=N, f_ref=F_REF):
+    """Offsets f_m = f + m f_ref (m = 0 .. n-1) of the ring's phase at its edges, shape (n, F).
+
+    Read once a reference cycle, all of them fold onto f. Each is returned folded into the ring's
+    own band, 0 to n f_ref / 2, where a one-sided PSD of the edges is defined.
+    """
+    offsets = np.asarray(frequency, dtype=float)[None, :] + np.arange(n)[:, None] * f_ref
+    return np.minimum(offsets, n * f_ref - offsets)
+
+
+def edge_psds(frequency, beta, s_ref, s_ring, n=N, f_ref=F_REF):
+    """Phase PSD of each of the n output edges of a reference cycle, rad^2/Hz, shape (n, F).
+
+    Edge j after a pulse is the free ring's phase x there, less the correction that the ring's phase
+    at the pulses and the reference drive through H:
+
+        y_j[k] = x[k N + j] - H x[k N] + H r[k]
+        S_j(f) = |H|^2 N^2 S_ref(f) + sum_m |exp(2 pi i j f_m / (N f_ref)) - H(f)|^2 S_ring(f_m)
+
+    with f_m = f + m f_ref for m = 0 .. N-1. s_ring is a function giving the one-sided PSD of x read
+    at the ring's edges (rate N f_ref) at offsets up to N f_ref / 2. Edge 0 is the edge the pulse
+    pulls.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    _finite("beta", beta)
+    if not 0 < beta < 2:
+        raise MeasurementError(f"beta {beta} gives no stable lock")
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
+        raise MeasurementError(f"{n!r} edges a reference cycle")
+    if frequency.ndim != 1 or frequency.size < 1 or not np.all(np.isfinite(frequency)):
+        raise MeasurementError("the offsets must be a row of finite frequencies")
+    if np.any(frequency <= 0) or np.any(frequency > f_ref / 2 * (1 + 1e-9)):
+        raise MeasurementError(f"offsets from {frequency.min():.3g} to {frequency.max():.3g} Hz, "
+                               f"not inside 0 to {f_ref / 2:.3g} Hz")
+    reference = np.broadcast_to(np.asarray(s_ref, dtype=float), frequency.shape)
+    offsets = ring_offsets(frequency, n, f_ref)
+    ring = np.asarray(s_ring(offsets), dtype=float)
+    if ring.shape != offsets.shape:
+        raise MeasurementError(f"the ring PSD has shape {ring.shape} for offsets of shape {offsets.shape}")
+    for name, values in (("reference", reference), ("ring", ring)):
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise MeasurementError(f"the {name} PSD must be finite and positive")
+
     h = transfer(beta, frequency, f_ref)
-    return np.abs(h) ** 2 * n ** 2 * np.asarray(s_ref) + np.abs(1 - h) ** 2 * np.asarray(s_ring)
+    unfolded = frequency[None, :] + np.arange(n)[:, None] * f_ref
+    edges = np.arange(n)[:, None, None]
+    ring_part = (np.abs(np.exp(2j * np.pi * edges * unfolded / (n * f_ref)) - h) ** 2 * ring).sum(axis=1)
+    return np.abs(h) ** 2 * n ** 2 * reference + ring_part
+
+
+def output_psd(frequency, beta, s_ref, s_ring, n=N, f_ref=F_REF):
+    """S_out = (1/N) sum_j S_j, the phase PSD averaged over the N edges of a cycle (edge_psds)."""
+    return edge_psds(frequency, beta, s_ref, s_ring, n, f_ref).mean(axis=0)
 
 
 def jitter_rms(frequency, s_phase, f_carrier, band=JITTER_BAND):
@@ -301,6 +357,16 @@ def jitter_rms(frequency, s_phase, f_carrier, band=JITTER_BAND):
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     power = np.trapezoid(s_phase[inside], frequency[inside])
     return math.sqrt(power) / (2 * math.pi * f_carrier)
+
+
+def worst_edge(frequency, psds, f_carrier, band=JITTER_BAND):
+    """(edge, RMS jitter in s) of the edge with the most jitter, psds one row an edge."""
+    psds = np.asarray(psds, dtype=float)
+    if psds.ndim != 2 or psds.shape[0] < 1:
+        raise MeasurementError(f"edge PSDs of shape {psds.shape}, need one row an edge")
+    jitters = [jitter_rms(frequency, row, f_carrier, band) for row in psds]
+    edge = int(np.argmax(jitters))
+    return edge, jitters[edge]
 
 
 # fixed-code runs

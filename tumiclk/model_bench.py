@@ -6,12 +6,14 @@ import sys
 import time
 from functools import partial
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from . import cosim, measure, model, noise_bench, phase_step, tasks
+from . import balance, cosim, measure, model, noise_bench, phase_step, tasks
 from .start_code import band_ratio
-from .loop import F_REF, N, RELTOL, Bench, child_cpu, config_cells, place
+from .loop import (F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
+                   injection_table, pulse_shift)  # noqa: F401
 from .ngspice import ROOT
 from .tasks import Task
 from .waveform import MeasurementError, crossings
@@ -31,12 +33,9 @@ SETTLED = 0.2e-12
 # simulations side by side
 WORKERS = 3
 
-# single pulses
-PHASES = 16
-FIRST_EDGE = 0.3e-9
-EARLIEST_SOURCE = 0.7e-9
-PULSE_SETTLE = 2
-PULSE_EDGES = 4
+# phase steps on both sides; the small ones give the slope through the rest point
+SMALL_STEP = 5e-12
+SMALL_STEP_CYCLES = 8
 
 # the logic on the plant
 STARTUP_CYCLES = 20000
@@ -213,45 +212,68 @@ def disturbance(edges, sources, cycles, neutral, period, errors=None, n=N):
     return np.polyfit(distance, rows, 1)[1]
 
 
-# single pulses
+class Capture(NamedTuple):
+    early: float        # s early of the neutral point where the pull turns away from the lock point
+    late: float         # s late of it, the same
+    pull_early: float   # largest correction of an early edge inside its capture, s
+    pull_late: float    # the same for a late edge
 
-def pulse_shift(edges, moment, period, first=FIRST_EDGE, settle=PULSE_SETTLE, guard=GUARD_PERIODS):
-    """(e, g) of one pulse: the edge train's error against moment before it, and the pulse's correction.
 
-    Lines are fitted through the x0 edges from first to guard periods before moment and from
-    settle periods after it. e is the before-line's edge nearest moment, less moment, and g is
-    that edge less the after-line's edge nearest it, so a pulse that pulls a late edge earlier
-    has g > 0.
+def capture(errors, shifts, period):
+    """Each side's capture and peak pull at the rising lock point, from a single-pulse table.
+
+    The lock point is the zero of g, rising through it, nearest the neutral point; it must lie
+    within an eighth of a period of it. Walking out from it on either side, the capture is where g
+    next changes sign, interpolated between the pulses and read across the table's wrap, and the
+    peak pull is the largest |g| of the pulses between the lock point and that zero.
     """
-    edges = np.asarray(edges, dtype=float)
-    lines = []
-    for name, inside in (("before", (edges > first) & (edges < moment - guard * period)),
-                         ("after", edges > moment + settle * period)):
-        intercept, fitted = phase_step.line_fit(edges[inside])
-        if abs(fitted / period - 1) > 0.05:
-            raise MeasurementError(f"ring period {fitted:.4e} s {name} the pulse, expected about {period:.4e} s")
-        lines.append((intercept, fitted))
-    (before, before_period), (after, after_period) = lines
-    edge = before + round((moment - before) / before_period) * before_period
-    moved = after + round((edge - after) / after_period) * after_period
-    return edge - moment, edge - moved
+    errors = np.asarray(errors, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if errors.ndim != 1 or errors.shape != shifts.shape or errors.size < 4:
+        raise MeasurementError(f"a single-pulse table of {errors.size} errors and {shifts.size} shifts")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(shifts))) or not period > 0:
+        raise MeasurementError("non-finite single-pulse table")
+    if np.any(np.diff(errors) <= 0) or errors[-1] - errors[0] >= period:
+        raise MeasurementError("the single-pulse errors are not sorted within one ring period")
+
+    # three periods side by side, so that a zero across the wrap is found
+    e = np.concatenate([errors - period, errors, errors + period])
+    g = np.tile(shifts, 3)
+
+    def zeros(rising):
+        found = []
+        for i in range(e.size - 1):
+            if (g[i] < 0 <= g[i + 1]) if rising else (g[i] > 0 >= g[i + 1]):
+                found.append(e[i] + (e[i + 1] - e[i]) * g[i] / (g[i] - g[i + 1]))
+        return np.array(found)
+
+    up, down = zeros(True), zeros(False)
+    if up.size == 0 or down.size == 0:
+        raise MeasurementError("the single-pulse correction never changes sign")
+    lock = up[np.argmin(np.abs(up))]
+    if abs(lock) > period / 8:
+        raise MeasurementError(f"the lock point sits {lock * 1e12:.1f} ps from the neutral point")
+    early, late = down[down < lock].max(), down[down > lock].min()
+
+    def peak(low, high):
+        inside = np.abs(g[(e > low) & (e < high)])
+        if inside.size == 0:
+            raise MeasurementError(f"no single pulse between {low * 1e12:.1f} and {high * 1e12:.1f} ps")
+        return float(inside.max())
+
+    return Capture(float(-early), float(late), peak(early, lock), peak(lock, late))
 
 
-def injection_table(points, period):
-    """Errors and shifts of the single pulses, sorted by error within half a period either way."""
-    if len(points) < 4:
-        raise MeasurementError(f"{len(points)} single pulses, need four or more")
-    errors = np.array([point[0] for point in points], dtype=float)
-    shifts = np.array([point[1] for point in points], dtype=float)
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(shifts))):
-        raise MeasurementError("non-finite single-pulse result")
-    errors = np.mod(errors + period / 2, period) - period / 2
-    order = np.argsort(errors)
-    errors, shifts = errors[order], shifts[order]
-    gaps = np.diff(np.concatenate([errors, [errors[0] + period]]))
-    if gaps.max() > 2.5 * period / len(points):
-        raise MeasurementError(f"the single pulses leave a gap of {gaps.max() * 1e12:.1f} ps in the ring period")
-    return tuple(errors), tuple(shifts)
+
+def slope_through_rest(late, early):
+    """Slope of g through the rest point from the betas of equal small steps late and early.
+
+    Each beta is g / e on its own side, so their mean is the secant of g across the rest point.
+    """
+    for value in (late, early):
+        if not math.isfinite(value) or not 0 < value < 2:
+            raise MeasurementError(f"beta {value} from a small step")
+    return (late + early) / 2
 
 
 # spur
@@ -305,6 +327,10 @@ def rise_time(trace, column="lock", f_ref=F_REF):
     return float(trace["cycle"][rows[0]]) / f_ref
 
 
+def balance_name(edge, seed=None):
+    return f"balance_{edge}" if seed is None else f"balance_seed{seed}_{edge}"
+
+
 def worst(values):
     values = [float(value) for value in values]
     if not values or not all(math.isfinite(value) for value in values):
@@ -327,27 +353,42 @@ def main():
     ratio = band_ratio(start.table)
     figure("band_ratio", ratio, 5)
     codes = sorted({*RING_CODES, start.fine, min(start.fine + 1, FINE_CODES - 1)})
-    options = dict(step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)
 
-    def single(step, index):
-        """One pulse a deck, index sixteenths of a ring period from the neutral point."""
-        period = step.trajectory[1]
-        error = (index / PHASES - 0.5) * period
-        source = place(step.trajectory, step.neutral, error, EARLIEST_SOURCE)
-        moment = source + step.neutral
-        stop = moment + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
-        result = phase_step.simulate(folder / f"pulse{index:02d}", bench.header, bench.cells, vdd, start.band,
-                                     start.fine, source, 1, [step.dly], stop=stop, **options)
-        edges = crossings(result.data["t"], result.data["x0"], vdd / 2, "rise")
-        return pulse_shift(edges, moment, period)
+    def side(step, name, error, cycles):
+        """beta of a phase step from one side, onto the rest point of the main step."""
+        arrivals = bench.side_step(start.band, start.fine, step, error, cycles, name=name)
+        return anchored_beta(arrivals, step.settled)
 
     # Every run that needs only the start code goes side by side: the phase step, which the single
     # pulses wait for and so is listed first, the noise runs, and the ring around the target.
     listed = [Task("step", (), lambda: bench.phase_step(start.band, start.fine, start.fine_error,
-                                                         probes=[*NODES[1:], *REPLICAS])),
+                                                         probes=[*NODES[1:], *REPLICAS], with_balance=False)),
               *noise_bench.tasks(bench, start, folder),
-              Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes"))]
-    listed += [Task(f"pulse{index:02d}", ("step",), partial(single, index=index)) for index in range(PHASES)]
+              Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
+              Task("step_early", ("step",), partial(side, name="step_early", error=-PHASE_ERROR,
+                                                    cycles=STEP_CYCLES)),
+              Task("step_late5", ("step",), partial(side, name="step_late5", error=SMALL_STEP,
+                                                    cycles=SMALL_STEP_CYCLES)),
+              Task("step_early5", ("step",), partial(side, name="step_early5", error=-SMALL_STEP,
+                                                     cycles=SMALL_STEP_CYCLES))]
+    listed += [Task(f"pulse{index:02d}", ("step",),
+                    lambda step, index=index: bench.single_pulse(start.band, start.fine, step.dly, step.trajectory,
+                                                                 step.neutral, index))
+               for index in range(PHASES)]
+
+    # latch balance at both lock points, nominal and with fixed-seed mismatch
+    # A balance beyond either end of the trim is a result of the design, so it is kept and
+    # reported as not measured rather than stopping the bench.
+    def balanced(step, falling, seed):
+        try:
+            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
+                                   seed=seed, t_ref=t_ref)
+        except balance.OutOfTrim as error:
+            return error
+
+    balances = [(edge, seed) for seed in (None, *balance.SEEDS) for edge in ("rising", "falling")]
+    listed += [Task(balance_name(edge, seed), ("step",), partial(balanced, falling=edge == "falling", seed=seed))
+               for edge, seed in balances]
     results = tasks.run(listed, WORKERS)
 
     # ring around the target
@@ -356,11 +397,17 @@ def main():
 
     # phase step
     step = results["step"]
-    figure("beta", step.beta, 4)
-    figure("bandwidth_mhz", model.bandwidth(step.beta) / 1e6, 2)
+    early = results["step_early"]
+    figure("beta_late", step.beta, 4)
+    figure("beta_early", early, 4)
+    figure("bandwidth_late_mhz", model.bandwidth(step.beta) / 1e6, 2)
+    figure("bandwidth_early_mhz", model.bandwidth(early) / 1e6, 2)
+    small = [results["step_late5"], results["step_early5"]]
+    figure("beta_late_5ps", small[0], 4)
+    figure("beta_early_5ps", small[1], 4)
+    figure("beta_small", slope_through_rest(*small), 4)
+    figure("bandwidth_mhz", model.bandwidth(slope_through_rest(*small)) / 1e6, 2)
     figure("neutral_ps", step.neutral * 1e12, 2)
-    t_off0 = step.trim.intercept - step.neutral
-    figure("t_off0_ps", t_off0 * 1e12, 2)
     figure("trim_step_ps", step.trim.step * 1e12, 3)
 
     data, sources = step.run.data, step.run.sources
@@ -371,6 +418,28 @@ def main():
         figure(f"threshold{index}_mv", level * 1e3, 1)
     windows = [window(sources, cycle, step.neutral, period) for cycle in cycles]
     latches = switching_instants(data, levels, windows, vdd)
+
+    # The model's x0 latch flips at the measured balance code, decision delay and kickback
+    # included, rather than where samp_ck crosses the neutral point.
+    outside = []
+    for edge, seed in balances:
+        found = results[balance_name(edge, seed)]
+        if isinstance(found, balance.OutOfTrim):
+            not_measured(balance_name(edge, seed), found)
+            outside.append(balance_name(edge, seed))
+        else:
+            figure(balance_name(edge, seed), found.code, 2)
+    seeded = [results[balance_name(edge, seed)] for edge, seed in balances if seed is not None]
+    if any(isinstance(found, balance.OutOfTrim) for found in seeded):
+        not_measured("balance_margin_codes", f"{', '.join(outside)} lie outside the trim")
+    else:
+        figure("balance_margin_codes", balance.margin(found.code for found in seeded), 2)
+    if isinstance(results["balance_rising"], balance.OutOfTrim):
+        raise results["balance_rising"]
+    t_off0 = latches.rise[0] - results["balance_rising"].code * step.trim.step
+    print("t_off0 = latches.rise[0] - balance_rising * trim_step")
+    figure("t_off0_ps", t_off0 * 1e12, 2)
+    figure("t_off0_crossing_ps", (step.trim.intercept - step.neutral) * 1e12, 2)
     rising = crossings(data["t"], data["x0"], vdd / 2, "rise")
     settling = phase_step.arrivals(rising, sources, step.centre, period) - step.settled
     pattern = disturbance(rising, sources, cycles, step.neutral, period, settling)
@@ -380,6 +449,18 @@ def main():
     errors, shifts = injection_table(points, period)
     lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
     (folder / "injection.txt").write_text("\n".join(lines) + "\n")
+
+    # capture and peak pull on each side of the rising lock point
+    # A table that never turns back is a result of the design, so it is reported, not raised.
+    try:
+        pull = capture(errors, shifts, period)
+    except MeasurementError as error:
+        not_measured("capture_early_ps, capture_late_ps, pull_early_ps, pull_late_ps", error)
+    else:
+        figure("capture_early_ps", pull.early * 1e12, 2)
+        figure("capture_late_ps", pull.late * 1e12, 2)
+        figure("pull_early_ps", pull.pull_early * 1e12, 3)
+        figure("pull_late_ps", pull.pull_late * 1e12, 3)
     injection = model.Injection(step.beta, period, errors, shifts)
     params = model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral)
 

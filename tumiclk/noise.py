@@ -577,6 +577,35 @@ def phase_psd(rate, frequency, carrier):
     return (carrier / np.asarray(frequency, dtype=float)) ** 2 * rate
 
 
+def at_edges(frequency, rate, carrier, n=model.N, f_ref=model.F_REF):
+    """The free ring's phase PSD read at its edges, rad^2/Hz, as a function of the offset up to n f_ref / 2.
+
+    The function gives (carrier / f)^2 R(f) (x / sin x)^2 with x = pi f / (n f_ref), R being the rate
+    PSD at the .noise frequencies. The factor adds the aliases of the edge rate, and it is exact for
+    a white rate, whose phase at the edges is a discrete random walk. Above the sweep, which must
+    reach half the reference rate, R is held at its last value, where it is white.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != rate.shape or frequency.size < 2:
+        raise MeasurementError("the rate needs two frequencies or more, a value at each")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or not np.all(np.isfinite(rate)) or np.any(rate <= 0):
+        raise MeasurementError("the rate's frequencies must rise from above zero and its values be positive")
+    if frequency[-1] < f_ref / 2 * (1 - 1e-9):
+        raise MeasurementError(f"the rate stops at {frequency[-1]:.3g} Hz, below {f_ref / 2:.3g} Hz")
+
+    def psd(offsets):
+        offsets = np.asarray(offsets, dtype=float)
+        if np.any(offsets < frequency[0] * (1 - 1e-9)) or np.any(offsets > n * f_ref / 2 * (1 + 1e-9)):
+            raise MeasurementError(f"offsets outside {frequency[0]:.3g} to {n * f_ref / 2:.3g} Hz")
+        held = np.minimum(offsets, frequency[-1])
+        values = np.exp(np.interp(np.log(held), np.log(frequency), np.log(rate)))
+        x = np.pi * offsets / (n * f_ref)
+        return (carrier / offsets) ** 2 * values * (x / np.sin(x)) ** 2
+
+    return psd
+
+
 def loglog(frequency, values, grid):
     """values at the grid, interpolated on log scales; the grid must lie inside the frequencies."""
     frequency = np.asarray(frequency, dtype=float)

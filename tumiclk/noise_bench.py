@@ -96,11 +96,16 @@ def tasks(bench, start, folder, decks=NOISE_DECKS):
 
 
 def figures(results, beta, folder, decks=NOISE_DECKS):
-    """[(name, value, digits)]: rj_ps and its shares; writes phase_noise.txt into folder.
+    """[(name, value, digits)]: rj_ps over a cycle's edges, the worst edge and the shares; writes phase_noise.txt.
 
     decks is the count that tasks() split the bias points into.
     """
     print(noise.ESTIMATE, file=sys.stderr)
+    needed = ["noise.kick", "noise.bias", "noise.check", "noise.receiver",
+              *(f"noise.ring{index}" for index in range(decks))]
+    missing = [name for name in needed if name not in results]
+    if missing:
+        raise MeasurementError(f"no result from {', '.join(missing)}")
     first = results["noise.kick"]
     points = results["noise.bias"]
     departure = results["noise.check"]
@@ -115,36 +120,46 @@ def figures(results, beta, folder, decks=NOISE_DECKS):
     frequency = noise.grid()
     carrier = 1 / first.period
 
-    def free_ring(name):
-        rate = noise.timing_rate(sens, points.instants, points.state.delays, node_noise.psd[name])
-        return noise.phase_psd(rate, node_noise.frequency, carrier)
+    def rate(name):
+        return noise.timing_rate(sens, points.instants, points.state.delays, node_noise.psd[name])
 
-    free = {name: noise.loglog(node_noise.frequency, free_ring(name), frequency)
-            for name in noise.noise_names(points.groups)}
-    flicker = sum(free[f"{name}_flicker"] for name in noise.FLICKER_GROUPS)
+    ring_at_edges = {name: noise.at_edges(node_noise.frequency, rate(name), carrier)
+                     for name in noise.noise_names(points.groups)}
+
+    def flicker(offsets):
+        return sum(ring_at_edges[f"{name}_flicker"](offsets) for name in noise.FLICKER_GROUPS)
+
     reference = model.dbc_to_phase_psd(noise.REFERENCE_DBC) * np.ones_like(frequency)
     receiver_psd = (2 * math.pi * model.F_REF) ** 2 * noise.loglog(receiver_frequency, receiver_timing, frequency)
 
-    def locked(s_ref=0.0, s_ring=0.0):
+    def quiet(offsets):
+        return np.zeros_like(offsets)
+
+    def locked(s_ref=0.0, s_ring=quiet):
         return model.output_psd(frequency, beta, s_ref, s_ring)
 
     def jitter(s_out):
         return model.jitter_rms(frequency, s_out, model.N * model.F_REF) * 1e12
 
-    total = locked(reference + receiver_psd, free["total"])
-    shares = {"ring": locked(s_ring=free["total"]), "reference": locked(reference),
+    # averaged over the N edges of a cycle, and the worst edge
+    total = locked(reference + receiver_psd, ring_at_edges["total"])
+    shares = {"ring": locked(s_ring=ring_at_edges["total"]), "reference": locked(reference),
               "receiver": locked(receiver_psd)}
+    edges = model.edge_psds(frequency, beta, reference + receiver_psd, ring_at_edges["total"])
+    worst, worst_rms = model.worst_edge(frequency, edges, model.N * model.F_REF)
 
-    found = [("rj_ps", jitter(total), 3)]
+    found = [("rj_ps", jitter(total), 3), ("rj_worst_edge_ps", worst_rms * 1e12, 3), ("worst_edge", worst, 0),
+             ("rj_first_edge_ps", jitter(edges[0]), 3)]
     found += [(f"rj_{name}_ps", jitter(s_out), 3) for name, s_out in shares.items()]
-    found += [(f"rj_{name}_ps", jitter(locked(s_ring=free[name])), 3) for name in points.groups]
+    found += [(f"rj_{name}_ps", jitter(locked(s_ring=ring_at_edges[name])), 3) for name in points.groups]
     found.append(("rj_ring_flicker_ps", jitter(locked(s_ring=flicker)), 3))
-    ring_1mhz = noise.loglog(node_noise.frequency, free_ring("total"), np.array([ONE_MHZ]))[0]
+    free_ring = noise.phase_psd(rate("total"), node_noise.frequency, carrier)
+    ring_1mhz = noise.loglog(node_noise.frequency, free_ring, np.array([ONE_MHZ]))[0]
     found.append(("ring_free_dbc_1mhz", noise.ssb_dbc(ring_1mhz), 2))
     found.append(("kick_linearity_pct", departure * 100, 2))
 
     columns = {name: noise.ssb_dbc(s_out) for name, s_out in shares.items()}
     columns["total"] = noise.ssb_dbc(total)
-    columns["ring_free"] = noise.ssb_dbc(free["total"])
+    columns["ring_free"] = noise.ssb_dbc(noise.loglog(node_noise.frequency, free_ring, frequency))
     noise.write_table(Path(folder) / "phase_noise.txt", frequency, columns)
     return found

@@ -68,7 +68,7 @@ def dly_source(bit, codes, sources, t_ref=T_REF):
 
 
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
-         method="trap", reltol=1e-3, t_ref=T_REF, probes=()):
+         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS):
     """The phase-step deck, saving PROBES and then any extra probes."""
     sources = ref_delay + t_ref * np.arange(cycles)
     stop = sources[-1] + t_ref if stop is None else stop
@@ -91,7 +91,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {high:.6e} {t_ref:.6e})
 Rref ref_src ref_in 100
-{BLOCKS}
+{blocks}
 {wires}
 {static}
 {trims}
@@ -111,9 +111,9 @@ wrdata phase.txt {saved}
     return text, sources[:cycles], codes[:cycles], stop
 
 
-def simulate(folder, header, cells, vdd, band, fine, ref_delay, cycles, dly, probes=(), **options):
+def simulate(folder, header, cells, vdd, band, fine, ref_delay, cycles, dly, probes=(), blocks=BLOCKS, **options):
     text, sources, codes, stop = deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, probes=probes,
-                                      **options)
+                                      blocks=blocks, **options)
     ngspice.run(folder, text, "phase", stop)
     return Run(read_wrdata(Path(folder) / "phase.txt", PROBES + list(probes)), sources, codes)
 

@@ -2,7 +2,10 @@
 """Development benches for the injection path: refrx, pulsegen, injpair and strongarm."""
 
 import argparse
+import inspect
+import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,8 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from common import CORNERS, header  # noqa: E402
-from tumiclk import ngspice  # noqa: E402
+from common import CORNERS, header, vdd_of  # noqa: E402
+from tumiclk import loop, model, model_bench, ngspice  # noqa: E402
 from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 BLOCKS = ["spice/refrx.sp", "spice/pulsegen.sp", "spice/injpair.sp", "spice/strongarm.sp"]
@@ -522,6 +525,60 @@ def balance(args):
         print(f"  slope near the rising edge {rise_slope:.3f}, falling {fall_slope:.3f}")
 
 
+# pull on both sides: phase step and single pulses as the model bench runs them
+
+PULL_WORK = Path("/tmp/pull")
+
+
+def model_cells():
+    """The model bench's cells, each from the file in <NAME>_FILE when a variant is under test."""
+    config = tomllib.loads((ROOT / "signoff/tumiclk.toml").read_text())
+    entries = {cell["name"]: cell for cell in config["cell"]}
+    names = next(entry for entry in config["bench"] if entry["name"] == "model")["cell"]
+    paths = [os.environ.get(f"{name.upper()}_FILE") or ROOT / (entries[name].get("schematic")
+                                                              or entries[name]["netlist"]) for name in names]
+    return "\n".join(Path(path).read_text() for path in paths)
+
+
+def pull_corner(corner, folder, pulses=True):
+    vdd = vdd_of(corner)
+    bench = loop.Bench(folder, vdd, header=header(corner), cells=model_cells())
+    start = bench.start_code()
+    print(f"== {corner}: band {start.band}, code {start.fine} + {start.frac}/16", flush=True)
+
+    # The step's latch balance run is left out, as the model bench's figures here do not need it.
+    extra = {"with_balance": False} if "with_balance" in inspect.signature(bench.phase_step).parameters else {}
+    step = bench.phase_step(start.band, start.fine, start.fine_error, **extra)
+    period = step.trajectory[1]
+    print(f"  beta {step.beta:.4f}, bandwidth {model.bandwidth(step.beta) / 1e6:.2f} MHz, "
+          f"neutral {step.neutral * 1e12:.2f} ps, pulse centre {step.centre * 1e12:.2f} ps, dly {step.dly}", flush=True)
+    if not pulses:
+        return
+
+    def single(index):
+        return bench.single_pulse(start.band, start.fine, step.dly, step.trajectory, step.neutral, index)
+
+    with ThreadPoolExecutor(3) as pool:
+        points = list(pool.map(single, range(loop.PHASES)))
+    errors, shifts = loop.injection_table(points, period)
+    lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
+    (folder / "injection.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(f"  {line}")
+    try:
+        found = model_bench.capture(errors, shifts, period)
+    except MeasurementError as error:
+        print(f"  capture not measured: {error}")
+    else:
+        print(f"  capture early {found.early * 1e12:.2f} ps, late {found.late * 1e12:.2f} ps; "
+              f"peak pull early {found.pull_early * 1e12:.2f} ps, late {found.pull_late * 1e12:.2f} ps", flush=True)
+
+
+def pull(args):
+    for corner in args.corners:
+        pull_corner(corner, PULL_WORK / args.name / corner, not args.step_only)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -544,6 +601,11 @@ def main():
     p = sub.add_parser("balance")
     p.add_argument("--corners", nargs="+", default=["typ"])
     p.set_defaults(func=balance)
+    p = sub.add_parser("pull")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.add_argument("--name", default="dev", help="run folder under /tmp/pull")
+    p.add_argument("--step-only", action="store_true", help="the phase-step run alone, for beta")
+    p.set_defaults(func=pull)
     args = parser.parse_args()
     args.func(args)
 

@@ -36,6 +36,7 @@ module tb_apb_regs;
     logic        core_lost = 1'b0;
     logic        core_err = 1'b0;
     logic        core_cal_done = 1'b0;
+    logic        core_cal_end = 1'b0;
     logic [1:0]  core_state = '0;
     logic [3:0]  own_band = '0;
     logic [8:0]  own_fine = '0;
@@ -93,6 +94,7 @@ module tb_apb_regs;
         .core_lost    (core_lost),
         .core_err     (core_err),
         .core_cal_done(core_cal_done),
+        .core_cal_end (core_cal_end),
         .core_state   (core_state),
         .core_band    (core_band),
         .core_fine    (core_fine),
@@ -215,11 +217,13 @@ module tb_apb_regs;
     endtask
 
     task automatic set_status(input logic lock, input logic err, input logic cal_done,
-                              input logic [1:0] state, input logic [10:0] count);
+                              input logic cal_end, input logic [1:0] state,
+                              input logic [10:0] count);
         @(negedge ref_ck);
         core_lock = lock;
         core_err = err;
         core_cal_done = cal_done;
+        core_cal_end = cal_end;
         core_state = state;
         core_count = count;
     endtask
@@ -288,6 +292,7 @@ module tb_apb_regs;
         core_lost = 1'b0;
         core_err = 1'b0;
         core_cal_done = 1'b0;
+        core_cal_end = 1'b0;
         core_state = '0;
         core_count = '0;
         {own_band, own_fine, own_dly, own_up, own_dn} = '0;
@@ -324,14 +329,14 @@ module tb_apb_regs;
         expect_control(7'b0100101, "clocks running");
 
         // status readback, then every bit inverted
-        set_status(1'b1, 1'b1, 1'b1, 2'd2, 11'h4C3);
+        set_status(1'b1, 1'b1, 1'b1, 1'b1, 2'd2, 11'h4C3);
         set_codes(4'hA, 9'h1A5, 5'h13, 4'h6, 4'h9);
         settle();
-        expect_read(STATUS, 16'h002D, "status set 1, STATUS");
+        expect_read(STATUS, 16'h012D, "status set 1, STATUS");
         expect_read(CODES, 16'hA1A5, "status set 1, CODES");
         expect_read(TRIM, 16'h9613, "status set 1, TRIM");
         expect_read(COUNT, 16'h04C3, "status set 1, COUNT");
-        set_status(1'b0, 1'b0, 1'b0, 2'd1, 11'h33C);
+        set_status(1'b0, 1'b0, 1'b0, 1'b0, 2'd1, 11'h33C);
         set_codes(4'h5, 9'h05A, 5'h0C, 4'h9, 4'h6);
         settle();
         expect_read(STATUS, 16'h0010, "status set 2, STATUS");
@@ -442,7 +447,7 @@ module tb_apb_regs;
         expect_read(STATUS, 16'h0010, "second clear, STATUS");
 
         // stopped reference in lock
-        set_status(1'b1, 1'b0, 1'b1, 2'd2, 11'd128);
+        set_status(1'b1, 1'b0, 1'b1, 1'b0, 2'd2, 11'd128);
         settle();
         expect_read(STATUS, 16'h0029, "locked, STATUS");
         @(posedge ref_ck);

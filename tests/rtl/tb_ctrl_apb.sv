@@ -362,6 +362,7 @@ module tb_ctrl_apb;
         `CHECK(cal_done && !cal_end && lock, "calibration done in lock")
         `CHECK(duty_changes == 0 && !chop, "duty trim still at 0 with chop low until the calibration is done")
         duty_case(3.0, "offset +3");
+        expect_read(STATUS, 16'h0108, 16'h0008, "calibrated: STATUS cal_done, cal_end clear");
         expect_read(CODES, 16'hF000, {band, 12'd0}, "locked: CODES band");
         apb_read(CODES, data);
         $sformat(name, "locked: CODES fine %0d within one code of the output %0d", data[8:0], fine);
@@ -433,12 +434,18 @@ module tb_ctrl_apb;
         `CHECK(dly == 5'd7 && up == 4'd0 && dn == 4'd4, "code_ovr: TRIM dn 4 reaches the buffer")
         expect_read(TRIM, 16'hFFFF, 16'h4007, "code_ovr: TRIM reads back dn");
         expect_read(STATUS, 16'h00FD, 16'h0030, "code_ovr: STATUS parked, no lock, no calibration");
+        // samp_ck moved 12 ps early puts the balance at dly 37, past the trim's end
+        ring.s0 = -12.0;
         edges = searches;
         apb_write(CTRL, RUN);
         wait_lock("code_ovr cleared");
         `CHECK(searches == edges + 1, "clearing code_ovr runs the band search once")
         wait_for(12000, TRIMMED, cycles);
         `CHECK(cal_done && duty_done, "calibration and duty trim done again after code_ovr")
+        `CHECK(cal_end && dly == 5'd31, "balance past the trim's end: cal_end at dly 31")
+        settle();
+        expect_read(STATUS, 16'h0108, 16'h0108, "balance past the trim's end: STATUS cal_done and cal_end");
+        ring.s0 = 0.0;
 
         // stopped reference in lock
         repeat (100) @(negedge ref_ck);

@@ -1,5 +1,6 @@
 // Calibration skip limit: align on scripted readings that never balance or never come, then
-// tumiclk_ctrl on the behavioural ring with latches that give no decision after lock.
+// tumiclk_ctrl on the behavioural ring, with a trim far from balance under a weak injection and
+// with latches that give no decision after lock.
 // sources: tests/rtl/ring_model.sv tests/rtl/duty_plant.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -184,6 +185,39 @@ module tb_ctrl_calibration;
         last_inj = inj_en;
     end
 
+    // reset, then run until the calibration ends, noting when it starts and the first lock
+    task automatic far_trim(input real s0);
+        int    cycles;
+        int    first_held;
+        int    first_lock;
+        real   balance;
+        string name;
+
+        ring.beta = 0.1;
+        ring.s0 = s0;
+        balance = 16.0 - s0 / 0.56;
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+        first_held = -1;
+        first_lock = -1;
+        for (cycles = 0; cycles < 12000 && !cal_done; cycles++) begin
+            @(negedge ref_ck);
+            if (first_held < 0 && dut.u_align.enable)
+                first_held = cycles;
+            if (first_lock < 0 && lock)
+                first_lock = cycles;
+        end
+        $sformat(name, "far trim, balance at dly %.2f: calibration enabled at cycle %0d, before lock at %0d",
+                 balance, first_held, first_lock);
+        `CHECK(first_held >= 0 && (first_lock < 0 || first_held < first_lock), name)
+        repeat (200) @(negedge ref_ck);
+        $sformat(name, "far trim, balance at dly %.2f: calibrated to dly %0d without cal_end, then locked", balance,
+                 dly);
+        `CHECK(cal_done && !cal_end && (real'(dly) - balance) ** 2 <= 1.0 && lock && !lol, name)
+    endtask
+
     initial begin
         bit    skipped;
         int    cycles;
@@ -236,6 +270,14 @@ module tb_ctrl_calibration;
         @(negedge ref_ck);
         $sformat(name, "alternating readings after the limit: done after %0d skips without at_end", trims.size());
         `CHECK(done && !at_end && trims.size() == 16, name)
+
+        // closed loop, trim far from balance under a weak injection
+        // The whole-code wander keeps lock from rising at dly 16, so the calibration must start
+        // before lock, and it must still end within a code of the balance.
+        far_trim(-7.0);
+        far_trim(8.0);
+        ring.beta = 0.26;
+        ring.s0 = 0.0;
 
         // closed loop: the latches give no decision from lock on
         plant.d0 = 50.6;

@@ -1,5 +1,5 @@
-// track: decision polarity, rotation of (bb1, bb2), decimation by four, saturation, counter override
-// and lock.
+// track: decision polarity, rotation of (bb1, bb2), decimation by four, saturation, counter override,
+// the held edge and lock.
 // sources: rtl/track.sv
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -23,6 +23,7 @@ module tb_track;
     logic [3:0]  frac;
     logic signed [1:0] sample_decision;
     logic        lock;
+    logic        held;
     logic        lost;
     logic        at_end;
 
@@ -44,6 +45,7 @@ module tb_track;
         .frac           (frac),
         .sample_decision(sample_decision),
         .lock           (lock),
+        .held           (held),
         .lost           (lost),
         .at_end         (at_end)
     );
@@ -149,6 +151,27 @@ module tb_track;
         step = int'(fine) - int'(start_code);
     endtask
 
+    // Samples in the rising edge's window that ramp the code up eight codes and back down, one
+    // update a code, so the code spans nine codes. The sample at cycle `out` leaves the window.
+    int code_low;
+    int code_high;
+
+    task automatic wander(input int count, input int out);
+        if (count == 64) begin
+            code_low = int'(fine);
+            code_high = int'(fine);
+        end
+        for (int i = 0; i < count; i++) begin
+            code_low = (int'(fine) < code_low) ? int'(fine) : code_low;
+            code_high = (int'(fine) > code_high) ? int'(fine) : code_high;
+            if (i == out)
+                latches(1'b0, 1'b0, 1'b0);
+            else
+                latches(1'b1, 1'b0, (i / 32) % 2 == 1);
+            @(negedge ref_ck);
+        end
+    endtask
+
     // lost pulses since the last call
     int lost_pulses = 0;
 
@@ -169,6 +192,7 @@ module tb_track;
         int max_code;
         logic [8:0] previous;
         int start;
+        string name;
         int total;
         int lost_count;
 
@@ -490,11 +514,57 @@ module tb_track;
             latches(1'b0, 1'b1, (i / 4) % 2 == 0);
             @(negedge ref_ck);
         end
-        `CHECK(lock && frac == 4'd0, "lock from the detector with no fraction yet")
+        `CHECK(lock && held, "lock from the detector, with the edge held")
         latches(1'b0, 1'b1, 1'b1);
         start = position();
         cycles(8);
         `CHECK(position() == start + 2, "after lock from the detector the code moves by 1/16 an update")
+
+        // held edge: two clean sums while the code wanders over nine codes
+        start_at(9'd300);
+        void'(lol_seen());
+        wander(64, -1);
+        report_sum(128);
+        wander(63, -1);
+        `CHECK(!held && !lock, "no held edge after one clean sum")
+        report_sum(128);
+        cycles(1);
+        $sformat(name, "edge held after two clean sums, no lock with the code over %0d codes", code_high - code_low + 1);
+        `CHECK(held && !lock && code_high - code_low >= 8, name)
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(4);
+        start = position();
+        cycles(16);
+        `CHECK(position() == start + 4, "with the edge held the code moves by 1/16 an update")
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(8);
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(4);
+        `CHECK(held && !lost, "a skip out of the edge window keeps the edge held")
+        report_sum(130);
+        $sformat(name, "a sum of 130 drops the held edge (%0d) and its fraction (%0d), without a loss pulse", held, frac);
+        `CHECK(!held && !lol_seen() && frac == 4'd0, name)
+
+        // a sample out of the window between the two sums
+        start_at(9'd300);
+        wander(64, -1);
+        report_sum(128);
+        wander(63, 30);
+        report_sum(128);
+        `CHECK(!held, "no held edge when one sample left the window before the second sum")
+        wander(63, -1);
+        report_sum(128);
+        wander(63, -1);
+        report_sum(128);
+        cycles(1);
+        `CHECK(held, "edge held after two more clean sums")
+        start_at(9'd300);
+        `CHECK(!held, "a load clears the held edge")
+        locked_at(9'd300, 4'd0);
+        `CHECK(held && lock, "a preset lock loads the held edge")
+        latches(1'b0, 1'b0, 1'b0);
+        cycles(1);
+        start_at(9'd300);
 
         // the decision handed to calibration
         start_at(9'd256);

@@ -202,6 +202,7 @@ STATUS shows a stopped reference with no ref_ck edge.
 | | | 5:4 | state | RO | 0 | start, search, track, parked |
 | | | 6 | duty_done | RO | 0 | duty trim finished |
 | | | 7 | duty_err | RO | 0 | duty trim found no flip in range |
+| | | 8 | cal_end | RO | 0 | calibration stopped at a trim end or at its skip limit |
 | 2 | CODES | 8:0, 15:12 | fine, band | RW | 0 | codes in use; written only while code_ovr is set |
 | 3 | TRIM | 4:0, 11:8, 15:12 | dly, up, dn | RW | 0 | trims in use; written only while code_ovr is set |
 | 4 | COUNT | 10:0 | count | RO | 0 | last two-window divider sum |
@@ -239,31 +240,53 @@ settling after the 20 ps start with the transistors' own.
 `make logic` closes the logic's loops around the model's plant (bench/logic.py, cocotb with Icarus,
 no corners). tumiclk_ctrl runs unchanged: the plant gives it ref_ck, the divider's edges and the
 latch bits, and takes back the codes, the injection enable and the trim every reference cycle. The
-plant is the typical corner typed in from the ring and loop benches of the CI run of fa1344b
-(schematic), with a sine-shaped injection of slope 0.322 and latches of equal stage delays. The
 bench also runs the Icarus reset test and counts every output bit that is ever unknown after reset.
-In the CI run named under Results, every case but one passed:
 
-| case | result |
-|---|---|
-| start-up from reset | locked at cycle 1653 in band 8, calibrated to dly 27 against a neutral point at 27.15, residual 0.0008 %, duty trim done |
-| reference below band 0 (250 MHz) | err at cycle 140, injection never on |
-| reference above band 15 (650 MHz) | err at cycle 2210, injection never on |
-| half-harmonic start (16.5 times the reference) | sums 132 then 131, locked at cycle 579 with a sum of 128 |
-| falling-edge start | locked at cycle 195 on the falling x0 edge |
-| one-count misreads in lock | 15 of 36 sums read 127 or 129, lock held |
-| reference stopped for 200 cycles | lock dropped with lol, band search again, locked 1663 cycles after the return |
-| calibration from dly 31 | dly 27 |
-| calibration from dly 0 | listed miss: never locks, so never calibrates (doc/failures.rst) |
-| calibration that can't succeed (neutral point at dly 34.3) | done at the end, dly 31 |
-| duty trim, comparator offset 2.6 codes | 0.30 codes off the buffer's own error |
-| N = 14 and N = 15 through CTRL | locked in bands 5 and 6, dly 27 |
+Every case runs on two plants. The nominal plant is the typical corner typed in from the ring and
+loop benches of the CI run of fa1344b (schematic), with a sine-shaped injection of slope 0.322 and
+latches of equal stage delays. The measured plant is the model bench's own params.json at typ (the
+measured ring, the single-pulse table, the latch switching instants, t_off0 and the trim step),
+kept as tests/cases/plant_typ.json. That file is written by tests/cases/write_plant.py, which notes
+the run it came from, so after a new model run we regenerate it with
 
-A listed miss is kept in tests/logic_misses.txt with its reason and does not count as a failure.
-With the single-pulse table and latch crossings measured at typ in place of the sine and equal
-delays, a development run of the bench missed four checks, mostly because calibration then settles
-at dly 30 or 31 against the pulse-centre neutral point the checks assume. Both stand in
-`signoff/pending`.
+```
+build/venv/bin/python3 tests/cases/write_plant.py build/signoff/tumiclk.sim.model/spec/model/typ
+```
+
+The band limits and the duty trim do not depend on the injection or the latches, and the measured
+ring holds one band, so those three cases run on the nominal plant only. For N = 14 and 15 the
+measured table and latch instants are stretched with the ring period.
+
+Calibration is judged against the plant's balance, which is the dly code (with a fraction) at which
+the x0 latch reading flips from low to high with the x0 edge at the injection's neutral point. It
+follows from t_off0, the trim step and the x0 latch crossing, so it is 27.15 on the nominal plant
+and 26.41 on the measured one. A calibration passes within one code of it. Calibration starts
+once tracking holds the edge (two good sums with every sample in one edge window), not at lock,
+and from then on the code moves in sixteenths.
+
+A run of `make logic` on this tree gave the following (40.1 s of CPU):
+
+| case | nominal plant | measured plant |
+|---|---|---|
+| start-up from reset | locked at cycle 1653 in band 8, dly 27 against 27.15, residual 0.0008 %, duty trim done | listed miss: dly 25 against 26.41 |
+| reference below band 0 (250 MHz) | err at cycle 140, injection never on | |
+| reference above band 15 (650 MHz) | err at cycle 2210, injection never on | |
+| half-harmonic start (16.5 times the reference) | sums 132 then 131, locked at cycle 579 with a sum of 128 | locked at cycle 579 with a sum of 128 |
+| falling-edge start | locked at cycle 195 on the falling x0 edge | locked at cycle 195 on the falling x0 edge |
+| one-count misreads in lock | 15 of 36 sums read 127 or 129, lock held | 13 of 36, lock held |
+| reference stopped for 200 cycles | lock dropped with lol, locked 1663 cycles after the return | locked 1576 cycles after the return |
+| calibration from dly 0 | dly 27 | listed miss: the edge is never held, so it never calibrates |
+| calibration from dly 31 | dly 27 | listed miss: dly 30 against 26.41 |
+| calibration that can't succeed (balance at dly 34.3) | done at the end, dly 31 | done at the end, dly 31 |
+| duty trim, comparator offset 2.6 codes | 0.30 codes off the buffer's own error | |
+| N = 14 through CTRL | locked in band 5, dly 27 | listed miss: dly 31 against 26.34 |
+| N = 15 through CTRL | locked in band 6, dly 27 | listed miss: dly 25 against 26.38 |
+
+A listed miss is kept in tests/logic_misses.txt with its reason and figure and does not count as a
+failure. On the measured plant, calibration from reset settles at dly 25, where the single-pulse
+table crosses zero (0.81 ps before the neutral point, 1.45 codes below the balance). From dly 0
+samp_ck sits 14.9 ps ahead, where that table is nearly flat, so the injection gives no hold and
+the edge slips through the whole period while the sums read 128.
 
 ## Not built yet
 
