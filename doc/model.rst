@@ -24,7 +24,10 @@ of H. In lock the edge rests where the latches balance, eps Tref / beta from the
 and the drift between pulses is a sawtooth of eps Tref peak to peak, a reference spur of
 20 log10(N |eps|) dBc before the pulse's own disturbance is added.
 
-The latches read x0, x1 and x2 at samp_ck, which sits t_off(dly) from the neutral point. Each
+The latches read x0, x1 and x2 at samp_ck, which sits t_off(dly) from the neutral point. t_off is
+placed so that the model's x0 latch flips at the balance code that the phase-step run measures by
+stepping dly and reading bb0 behind its kit buffer, so the latch's decision delay and kickback are
+in it: t_off0 = rise[0] - balance x trim step. Each
 node's rising and falling crossings of its latch threshold are measured against x0's rising
 crossing, so the model's latches give the logic the same windows and rotational states as the
 circuit. The logic itself is never modelled. Wherever decisions must become codes, tumiclk_ctrl
@@ -78,7 +81,13 @@ share no results.
      - the ring with its top-level node loads, codes stepped in one transient
    * - beta, neutral point, samp_ck trim line (t_off at two dly codes)
      - the phase-step run: refrx, pulsegen, injpair, ring and latches with their loads at a fixed
-       code, no logic, started 20 ps off the neutral point
+       code, no logic, started 20 ps off the neutral point. The model bench adds a step 20 ps
+       early and steps of 5 ps either way, whose mean slope through the rest point sets the
+       bandwidth
+   * - latch balance
+     - dly stepped in a settled run at the rising and at the falling lock point, bb0 read after
+       its kit buffer, with nominal devices and four fixed seeds of delvtrand at 15 mV rms on the
+       latches and the samp_ck path (model bench)
    * - g over a whole ring period
      - single pulses at 16 phases of the free-running ring (model bench)
    * - switching instants of x0, x1, x2
@@ -89,14 +98,16 @@ share no results.
    * - S_ref
      - the specification's -150 dBc/Hz floor plus the receiver's own .noise (model bench)
 
-The loop bench builds its own model from its start-code search and phase-step run. It has no
-single-pulse table, so g there is linear with the measured beta out to an eighth of a period
-either side of each lock point, which covers its 20 ps start.
+The loop bench builds its own model from its start-code search and phase-step run, with g linear
+at the measured beta, and runs the logic's calibration on it to find the code the transistor loop
+starts at. For the settling comparison it takes g from 16 single pulses at the loop's code, run
+beside the loop run, so the model is not fitted to the trajectory it is compared with.
 
 Results
 -------
 
-These figures come from the model bench in the CI run that the README's results name. The
+These figures come from the model bench in the CI run of 803ddca, before the recentred trim, the
+lagging inj_p pulse and the averaged jitter. The README gives the typ figures of c0aeda2. The
 bandwidth, random jitter and tracking lock are the model's, fed by schematic runs at the same
 corner. The residual is the schematic ring at the code the model's calibration settles on.
 
@@ -174,9 +185,10 @@ own pattern near the pulse from the settled phase-step run. It reads 9 dB above 
 loop's spur at typ, 3 dB at slow and 10 dB at fast (-60.76, -51.83 and -52.97 dBc), where the loop
 runs at its own start code and trim.
 
-The loop bench compares the model with the transistor loop on the time the phase error, against
-the neutral point, takes to fall to 1/e of its 20 ps start, interpolated between reference cycles.
-Its model has the loop bench's own beta, linear g and equal-delay latches, and runs the logic in
-cocotb from the loop run's start (codes, fraction, trim and measured start phase). In the same CI
-run the model took 2.77, 3.54 and 2.47 cycles against the transistors' 2.60, 3.06 and 2.26 at typ,
-slow and fast, so ``loop.settling_error_pct`` is 6.56, 15.90 and 9.24 %.
+The loop bench compares the model with the transistor loop on the settling time constant: the time
+each trajectory's phase error takes to fall to 1/e of its start, measured against that
+trajectory's own final value (the mean of its last 16 cycles) and interpolated between reference
+cycles. A reading against the neutral point (6.56, 15.90 and 9.24 % in the CI run of ecf0eba) is
+withdrawn, because a loop with a frequency error never rests there (doc/failures.rst). At typ on
+c0aeda2 the model took 2.57 cycles against the transistors' 2.43, so ``loop.settling_error_pct``
+is 5.93 % (loop bench, model against schematic).

@@ -49,11 +49,42 @@ CI prints that list before it runs the command.
 
 ## Results
 
-All figures come from one run of `.ci/run` in a fresh clone (commit 803ddca; it ended SIGNOFF OPEN
-with exit 0), which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop and logic
-benches. Ring and loop figures are schematic. Model figures come from the phase-domain model fed
-by schematic runs at the same corner, except the residual, which is the schematic ring at the code
-the model's calibration settles on. Logic figures are Icarus runs of the RTL.
+The design changed in commit c0aeda2: the latch balance is measured, samp_ck's path was recentred
+on it with a wider trim, the inj_p pulse lags inj_n, calibration starts once the edge is held, and
+the transistor loop starts at its tracked code. A whole `.ci/run` has not been run on it yet. The
+figures of c0aeda2 below come from `signoff sim` runs of single benches (schematic, model figures
+from the model fed by schematic runs at the same corner):
+
+| figure | limit | typ | run |
+|---|---|---|---|
+| model.residual_pct | within 0.1 % | 0.0011 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 27.99 | model bench, model (slope through the rest point, beta 0.351) |
+| beta_late, beta_early (20 ps steps) | printed | 0.349, 0.209 | model bench, schematic |
+| model.rj_ps | at most 4 ps, estimate | 0.203 (worst edge 0.229) | model bench, model |
+| model.track_lock_us | at most 20 us | 0.93 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 14.38, 6.75 | model bench, schematic |
+| balance_margin_codes (four seeds) | printed | 5.00 | model bench, schematic |
+| trim_step_ps | printed | 0.961 | model bench, schematic |
+| capture_early_ps, capture_late_ps | printed | 35.56, 48.78 | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 2.91, 6.61 | model bench, schematic single pulses |
+| loop.lock_error_ps | at most 8 ps | 1.068 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -51.86 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.382 | loop bench, schematic |
+| loop.code_drift_codes | printed | -0.062 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 5.93 | loop bench, model against schematic |
+| loop.power_mw | at most 10 mW at typ | 3.103 | loop bench, schematic |
+| logic.failures, logic.cases | 0, at least 5 | 0, 23 (four listed misses) | logic bench, RTL on the model |
+
+The loop at typ started at band 8, code 193 + 4/16, dly 15, where the logic's calibration on the
+bench's own model settled, and its mean code over the last 16 cycles stayed within 0.062 of a code.
+
+The table below comes from one run of `.ci/run` in a fresh clone on the design before c0aeda2
+(commit 803ddca; it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml`
+on the ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come
+from the phase-domain model fed by schematic runs at the same corner, except the residual, which is
+the schematic ring at the code the model's calibration settles on. Logic figures are Icarus runs of
+the RTL. Its model.rj_ps was read just after each pulse, and its settling error against the
+injection's neutral point, a reading since withdrawn (doc/failures.rst).
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -75,21 +106,26 @@ the model's calibration settles on. Logic figures are Icarus runs of the RTL.
 | logic.cases | at least 5 | 13 | | | logic bench |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The loop bench starts the whole top level in the locked mode. It first finds the start code on a
-ring-only deck that carries the top level's node loads, stepping the codes in one transient, and
-keeps four fractional bits (band 8, code 193 + 3/16 at typ; band 13, 331 + 10/16 at slow; band 2,
-319 + 0/16 at fast). A phase-step run of the injection path at that code (refrx, pulsegen, the
-injection pair, the ring and the latches, no logic) gives the per-pulse correction beta (0.322,
-0.270 and 0.347), the injection's neutral point, and the sampling offset at two trim codes, from
-which the trim step (0.556, 0.804 and 0.403 ps) and the trim that puts samp_ck on the neutral
-point (dly 27, 24 and 30, printed as `dly_phase_step`). From these figures the bench builds its own
-model of the corner and runs the logic's band search, lock and calibration on it in cocotb. The trim
-that calibration settles on starts the loop (`dly`, with `dly_from_model = 1`). The logic's override then presets band, fine code,
-fraction, the sigma-delta and the trim, and the ring's node voltages are preset so that x0 sits
-20 ps from the neutral point at the first pulse. The run lasts until the phase has settled within
-1 ps (8 cycles at every corner) plus two cycles of margin and 16 more, and the lock, spur and
-deterministic jitter figures read those last 16 reference cycles. The lock flag stays high through
-every run.
+The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
+a start code on a ring-only deck that carries the top level's node loads, stepping the codes in one
+transient. A phase-step run of the injection path at that code (refrx, pulsegen, the injection
+pair, the ring and the latches, no logic) gives the per-pulse correction beta, the injection's
+neutral point and the trim step, and once settled it steps dly and reads bb0 to find the latch
+balance (`balance_dly`). From these figures the bench builds its own model of the corner, with the
+model's x0 latch flipping at the measured balance, and runs the logic's band search, lock and
+calibration on it in cocotb. The band, fine code, fraction and trim that tracking settles on start
+the loop. The logic's override presets them with the sigma-delta, and the ring's node voltages are
+preset so that x0 sits 20 ps from the neutral point at the first pulse. Beside the loop run, 16
+single pulses at the loop's code give the two-sided correction g that the bench's model uses for
+the settling comparison, so the model is not fitted to the run it is compared with. The run lasts
+until the phase has settled within 1 ps plus two cycles of margin and 16 more, and the lock, spur
+and deterministic jitter figures read those last 16 reference cycles. The bench prints the mean
+fine code over them less the start code (`code_drift_codes`). The settling comparison measures
+each trajectory's time constant against its own final value, the mean of its last 16 cycles.
+`make early-start` runs the same loop started 20 ps early at every corner, outside CI. At typ it
+settled in 14 cycles, locked to 1.003 ps with a -59.99 dBc spur, and its model agreed within
+0.44 % (loop bench with LOOP_START=early, schematic, on the pulse path of c0aeda2 before its
+samp_ck path was final). It has not been run at slow and fast.
 
 The lock row's text in the limits speaks of the last 8 reference cycles; the bench reads 16, which
 can only raise the figure. Every deck of the loop bench uses a 1 ps maximum step and reltol 1e-3,
@@ -116,8 +152,9 @@ The duty row and the flow rows are not measured yet. They stand in `signoff/pend
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are written by `make plots` (tools/plots.py) from the last ring, loop and model runs at
-typ; the ones here come from the CI run above. The lock plot shows the phase error before each pulse and the
+The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model runs at
+typ, and each names its run by commit, bench and corner. The ones here come from the CI run of 803ddca and
+have not been redrawn. The lock plot shows the phase error before each pulse and the
 fine code the logic drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
@@ -130,7 +167,11 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 | loop, the loop run alone | 1,027 s | 1,064 s | 1,073 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
 | logic | 28 s | | | 13 cases on the model's plant and the reset test |
 
-CI took 39 minutes on 8 cores (CI run of 803ddca): 25 minutes for the benches, 13 for the three
+On c0aeda2 the model bench took 4,334 s of CPU at typ, against 1,024 s before, because of its ten
+balance runs (nominal and four seeds at both lock points) and three more phase steps, and the loop
+bench 1,361 s with its balance run and single pulses. A whole CI run has not been timed on it, and
+the strong_injection fault reruns the model bench, so CI is expected over its 45 minutes
+(`signoff/pending`, ci_time). CI took 39 minutes on 8 cores (CI run of 803ddca): 25 minutes for the benches, 13 for the three
 planted faults, and under a minute for the tests. signoff starts its runs in the order of the
 limits' rows, which puts the loop bench after the ring and model benches, so `.ci/run` and
 `make signoff` pass `-j 10` to start all ten bench runs together. The loop bench's one long run
@@ -149,7 +190,7 @@ noise.
 | block | file | what it is |
 |---|---|---|
 | refrx | spice/refrx.sp | tapered inverter chain, 2 to 12 fins |
-| pulsegen | spice/pulsegen.sp | gated NAND edge-to-pulse stage, matched inj_n and inj_p drivers, samp_ck replica with a 5-bit trim of 0.56 ps a step |
+| pulsegen | spice/pulsegen.sp | gated NAND edge-to-pulse stage, inj_p pulse lagging inj_n by 4.6 to 8.5 ps, samp_ck path of two stacked stages with a 5-bit trim of 0.7 to 1.35 ps a step |
 | injpair | spice/injpair.sp | 78-fin NMOS and 104-fin PMOS, on together, pulling x0 toward mid-rail |
 | ringstage | spice/ringstage.sp | stacked 320-fin main inverter and 15 stacked tristate legs of 14 to 28 fins |
 | finebank | spice/finebank.sp | 9-bit binary PMOS capacitors, 4 fins a unit, each bit on its own locally driven line |
@@ -176,7 +217,7 @@ be steered away from lock (case C1 of the design review).
 
 `rtl/` holds tumiclk_ctrl and its parts: freq_count (two 64-cycle windows), band_search, track
 (sign integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine
-LSB after lock), align (calibration of the samp_ck trim over skipped injections, at most 64 skips),
+LSB once the edge is held), align (calibration of the samp_ck trim over skipped injections, at most 64 skips),
 watchdog (div_ck domain), duty_trim (flip codes of both chop phases, settles midway), apb_regs and
 sync2. tumiclk_cosim wraps it for the loop deck and tumiclk_duty_cosim wraps duty_trim for a duty
 deck. `make test` runs every testbench in Icarus, lints both wrappers with Verilator and synthesises
@@ -304,11 +345,11 @@ the crossings are not built. Each stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run above |
+| fault | what the patch does | caught by | figures in the CI run of 803ddca |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
 | strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 56.85, 52.41 and 55.28 MHz (beta 0.568 at typ) |
-| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 6 failed cases (start-up, falling edge, reference loss, calibration that can't succeed, N = 14 and 15) |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 6 failed cases (start-up, falling edge, reference loss, calibration that can't succeed, N = 14 and 15); 9 on the two plants of c0aeda2 (logic bench on a patched copy) |
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
 A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
