@@ -357,7 +357,15 @@ At slow it is wider than the 0.8 ps of the plan, because the seeds' spread must 
 Falling lock point off the trim (open)
 --------------------------------------
 After the inj_p pulse was made to lag (Early rising edges pulled weakly), the falling x0 edge no
-longer rests where the rising one does. At typ it rests 2.3 ps earlier and its balance sits near
-code 6.8, and at slow it rests about 18 ps earlier, which puts its balance below code 0 (balance
-development runs, schematic). One trim cannot then serve both lock points. The model bench prints
-the falling balance as not measured where it leaves the trim, and the case is on the pending list.
+longer rests where the rising one does. At typ it rests 2.3 ps earlier and its balance sits at code
+6.75, and at slow at code 2.65 against 16.02 for the rising edge (model bench, schematic, c0aeda2). One trim cannot then serve both lock points. The model bench prints
+a balance as not measured where it leaves the trim, and the case is on the pending list.
+
+Model bench over its time-out
+-----------------------------
+With the ten balance runs and three more phase steps the model bench takes 4,334 s of CPU at typ
+and 5,030 s at slow on its three workers (c0aeda2, schematic). Run at fast beside the slow model
+bench and two loop benches on 8 cores, it had not finished after the configuration's 40 minutes
+and was stopped with no figures. The configuration now allows 100 minutes, since in CI every bench
+and corner runs at once. The cost itself is open (ci_time on the pending list): the seed runs are
+the place to cut, for example by measuring only the x0 latch and the samp_ck path of each seed.

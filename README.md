@@ -55,28 +55,34 @@ the transistor loop starts at its tracked code. A whole `.ci/run` has not been r
 figures of c0aeda2 below come from `signoff sim` runs of single benches (schematic, model figures
 from the model fed by schematic runs at the same corner):
 
-| figure | limit | typ | run |
-|---|---|---|---|
-| model.residual_pct | within 0.1 % | 0.0011 | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 27.99 | model bench, model (slope through the rest point, beta 0.351) |
-| beta_late, beta_early (20 ps steps) | printed | 0.349, 0.209 | model bench, schematic |
-| model.rj_ps | at most 4 ps, estimate | 0.203 (worst edge 0.229) | model bench, model |
-| model.track_lock_us | at most 20 us | 0.93 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 14.38, 6.75 | model bench, schematic |
-| balance_margin_codes (four seeds) | printed | 5.00 | model bench, schematic |
-| trim_step_ps | printed | 0.961 | model bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 35.56, 48.78 | model bench, schematic single pulses |
-| pull_early_ps, pull_late_ps | printed | 2.91, 6.61 | model bench, schematic single pulses |
-| loop.lock_error_ps | at most 8 ps | 1.068 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -51.86 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.382 | loop bench, schematic |
-| loop.code_drift_codes | printed | -0.062 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 5.93 | loop bench, model against schematic |
-| loop.power_mw | at most 10 mW at typ | 3.103 | loop bench, schematic |
-| logic.failures, logic.cases | 0, at least 5 | 0, 23 (four listed misses) | logic bench, RTL on the model |
+| figure | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| model.residual_pct | within 0.1 % | 0.0011 | -0.0088 | not measured | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 27.99 | 32.55 | not measured | model bench, model (slope through the rest point) |
+| beta_late, beta_early (20 ps steps) | printed | 0.349, 0.209 | 0.350, 0.274 | not measured | model bench, schematic |
+| model.rj_ps | at most 4 ps, estimate | 0.203 | 0.234 | not measured | model bench, model (worst edge 0.229 / 0.267 / not measured) |
+| model.track_lock_us | at most 20 us | 0.93 | 1.06 | not measured | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 14.38, 6.75 | 16.02, 2.65 | not measured | model bench, schematic |
+| balance_margin_codes (four seeds) | printed | 5.00 | -0.88 | not measured | model bench, schematic |
+| trim_step_ps | printed | 0.961 | 1.430 | 0.666 | model bench and loop bench, schematic |
+| capture_early_ps, capture_late_ps | printed | 35.56, 48.78 | 37.59, 54.67 | not measured | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 2.91, 6.61 | 3.99, 6.44 | not measured | model bench, schematic single pulses |
+| loop.lock_error_ps | at most 8 ps | 1.068 | 2.121 | 1.058 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -51.86 | -42.96 | -52.45 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.382 | 1.331 | 0.346 | loop bench, schematic |
+| loop.code_drift_codes | printed | -0.062 | 0.125 | 0.000 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 5.93 | 5.05 | 6.12 | loop bench, model against schematic |
+| loop.power_mw | at most 10 mW at typ | 3.103 | 2.419 | 3.855 | loop bench, schematic |
+| logic.failures, logic.cases | 0, at least 5 | 0, 23 (four listed misses) | | | logic bench, RTL on the model |
 
-The loop at typ started at band 8, code 193 + 4/16, dly 15, where the logic's calibration on the
-bench's own model settled, and its mean code over the last 16 cycles stayed within 0.062 of a code.
+The loop started at band 8, code 193 + 4/16, dly 15 at typ, band 13, 332 + 6/16, dly 16 at slow
+and band 2, 319 + 9/16, dly 13 at fast, where the logic's calibration on the bench's own model
+settled. At slow its mean code moved 0.125 of a code over the last 16 cycles, more than 1/16, and
+that stands in `signoff/pending`. The loop bench took 1,361 / 1,646 / 1,774 s of CPU and the model
+bench 4,334 / 5,030 s at typ / slow. The model bench at fast ran beside the other three runs and
+was stopped by its 40-minute time-out before it printed its figures, so none are given for it.
+The configuration now allows the model bench 100 minutes, the loop bench 90 and the ring bench
+60, because in CI every bench and corner runs at once on 8 cores.
 
 The table below comes from one run of `.ci/run` in a fresh clone on the design before c0aeda2
 (commit 803ddca; it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml`
