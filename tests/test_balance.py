@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -186,7 +188,7 @@ def synthetic_sweep(flip_lead, falling=False, rest=77 * PS, code0=60 * PS, step=
         samples = code0 + step * np.array([codes[0]] * settle + list(codes), dtype=float)
         arrivals = np.full(samples.shape, rest)
         late = samples[settle:] - arrivals[settle:] > -flip_lead
-        return tuple(int(bit) ^ int(falling) for bit in late), arrivals, samples
+        return tuple(int(bit) ^ int(falling) for bit in late), arrivals, samples, None
     return sweep
 
 
@@ -220,3 +222,183 @@ def test_balance_beyond_the_trim_fails(monkeypatch):
         measure(monkeypatch, -20 * PS, 28)
     with pytest.raises(balance.OutOfTrim):
         measure(monkeypatch, 20 * PS, 3, falling=True)
+
+
+# the seeds' smaller deck
+
+def ring_node(falling_first=False, period=156 * PS, sources=(1.0e-9, 3.5e-9), rise=20 * PS, stop=6e-9, shift=0.0):
+    """A square wave with linear edges of 20 ps whose rising crossings sit at shift + k period."""
+    t = np.arange(0.0, stop, 0.5 * PS)
+    phase = np.mod(t - shift + rise / 2, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return {"t": t, "x0": VDD * (up - down)}, np.array(sources)
+
+
+def test_decision_edge_is_the_crossing_nearest_samp_ck():
+    data, sources = ring_node(shift=7 * PS)
+    # rising crossings at 7 + 156 k ps; samp_ck 3 ps after the one at 1099 ps in the second cycle
+    cycle = 1
+    k = np.ceil((sources[cycle] + 100 * PS - 7 * PS) / (156 * PS))
+    crossing = 7 * PS + k * 156 * PS
+    edge = balance.decision_edge(data, sources, cycle, crossing + 3 * PS - sources[cycle], VDD, 156 * PS, False)
+    assert edge.crossing == pytest.approx(crossing - sources[cycle], abs=0.01 * PS)
+    assert not edge.falling
+    assert edge.t[0] == pytest.approx(edge.crossing - 0.3 * 156 * PS, abs=0.6 * PS)
+    assert edge.t[-1] == pytest.approx(edge.crossing + 0.3 * 156 * PS, abs=0.6 * PS)
+    assert edge.v[0] == pytest.approx(0.0, abs=1e-9) and edge.v[-1] == pytest.approx(VDD, abs=1e-9)
+    # the falling crossing half a period later, asked for as a falling edge
+    later = balance.decision_edge(data, sources, cycle, crossing + 78 * PS - sources[cycle], VDD, 156 * PS, True)
+    assert later.crossing == pytest.approx(edge.crossing + 78 * PS, abs=0.01 * PS)
+    assert later.falling and later.v[0] == pytest.approx(VDD, abs=1e-9)
+
+
+def test_decision_edge_fails_far_from_samp_ck_or_without_x0():
+    data, sources = ring_node()
+    with pytest.raises(MeasurementError, match="from samp_ck"):
+        # samp_ck half way between two rising crossings
+        balance.decision_edge(data, sources, 0, 78 * PS + np.ceil(sources[0] / (156 * PS)) * 156 * PS - sources[0],
+                              VDD, 156 * PS, False, half=0.3)
+    with pytest.raises(MeasurementError, match="no waveform of x0"):
+        balance.decision_edge({"t": data["t"]}, sources, 0, 0.0, VDD, 156 * PS, False)
+    with pytest.raises(MeasurementError, match="across mid-rail"):
+        # a window wider than half a period takes in the edges either side
+        crossing = np.ceil(sources[0] / (156 * PS)) * 156 * PS
+        balance.decision_edge(data, sources, 0, crossing - sources[0], VDD, 156 * PS, False, half=0.6)
+
+
+def sample_edge(falling=False):
+    t = np.array([-40, -10, 0, 10, 40]) * PS + 150 * PS
+    v = np.array([0.0, 0.0, VDD / 2, VDD, VDD])
+    return balance.Edge(t, VDD - v if falling else v, 150 * PS, falling)
+
+
+def pwl_points(text):
+    body = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    values = np.array([float(value) for value in body])
+    return values[0::2], values[1::2]
+
+
+def test_replayed_edge_sits_at_its_crossing_in_every_cycle():
+    sources = 1e-9 + 2.5e-9 * np.arange(3)
+    times, levels = pwl_points(balance.replay_source(sample_edge(), sources, VDD, 2.5e-9))
+    assert np.all(np.diff(times) > 0)
+    for source in sources:
+        crossing = np.interp(VDD / 2, levels[(times > source) & (times < source + 0.3e-9)],
+                             times[(times > source) & (times < source + 0.3e-9)])
+        assert crossing - source == pytest.approx(150 * PS, abs=0.01 * PS)
+        # back low before the next cycle's edge, three quarters of a cycle after this one
+        assert np.interp(source + 150 * PS + 0.8 * 2.5e-9, times, levels) == pytest.approx(0.0, abs=1e-9)
+        assert np.interp(source + 150 * PS + 0.7 * 2.5e-9, times, levels) == pytest.approx(VDD, abs=1e-9)
+    falling_times, falling_levels = pwl_points(balance.replay_source(sample_edge(True), sources, VDD, 2.5e-9))
+    assert falling_levels[0] == pytest.approx(VDD) and np.interp(sources[1] + 160 * PS, falling_times,
+                                                                 falling_levels) < VDD / 2
+
+
+def test_replayed_edge_needs_a_time_series_and_room_to_return():
+    edge = sample_edge()
+    with pytest.raises(MeasurementError, match="rising time series"):
+        balance.replay_source(edge._replace(t=edge.t[::-1]), [1e-9], VDD, 2.5e-9)
+    with pytest.raises(MeasurementError, match="cannot return"):
+        balance.replay_source(edge, [1e-9], VDD, 2.5e-9, return_at=0.01)
+
+
+def test_replayed_edge_moves_by_each_cycles_shift():
+    sources = 1e-9 + 2.5e-9 * np.arange(3)
+    shifts = np.array([0.0, 4.0, -3.0]) * PS
+    times, levels = pwl_points(balance.replay_source(sample_edge(), sources, VDD, 2.5e-9, shifts=shifts))
+    assert np.all(np.diff(times) > 0)
+    for source, shift in zip(sources, shifts):
+        near = (times > source) & (times < source + 0.3e-9)
+        assert np.interp(VDD / 2, levels[near], times[near]) - source == pytest.approx(150 * PS + shift, abs=0.01 * PS)
+    with pytest.raises(MeasurementError, match="one finite shift a cycle"):
+        balance.replay_source(sample_edge(), sources, VDD, 2.5e-9, shifts=shifts[:2])
+    with pytest.raises(MeasurementError, match="one finite shift a cycle"):
+        balance.replay_source(sample_edge(), sources, VDD, 2.5e-9, shifts=[0.0, float("nan"), 0.0])
+
+
+def test_smaller_deck_drops_the_ring_and_keeps_the_latches(cells):
+    blocks = balance.replay_blocks()
+    assert "Xring" not in blocks and "fine8" not in blocks and "prescdummy" not in blocks
+    assert "Xlatch0 samp_ck x0 bb0 vdd vss strongarm" in blocks and "Xpulse" in blocks and "Xbuf_bb0" in blocks
+    copies = balance.seeded(cells, 2, blocks=blocks)
+    assert "strongarm_seed2_0" in copies.blocks and "pulsegen_seed2" in copies.blocks
+    text, sources, stop = balance.replay_deck("* header", cells + copies.cells, VDD, sample_edge(), 14,
+                                              [1 * PS, 0.0, -1 * PS])
+    assert len(sources) == balance.SETTLE_CYCLES + 3 and stop == pytest.approx(sources[-1] + 2.5e-9)
+    assert "Vx0 x0 0 pwl(" in text and "Vdly0" in text and "Xring" not in text
+    assert "cen0" not in text and "wrdata replay.txt" in text
+    # dly 14 held: bits 1, 2 and 3 high from the start and never switched
+    for bit in range(phase_step.DLY_BITS):
+        line = next(line for line in text.splitlines() if line.startswith(f"Vdly{bit} "))
+        assert line == f"Vdly{bit} dly{bit}_src 0 pwl(0 {{{(14 >> bit) & 1}*vdd}})"
+    with pytest.raises(MeasurementError, match="outside the trim"):
+        balance.replay_deck("* header", cells, VDD, sample_edge(), 32, [0.0])
+
+
+def synthetic_replay(flip_lead, shift=0.0, code0=60 * PS, step=1 * PS, runs=None, wander=0.0):
+    """A replay of a latch that reads late once samp_ck is less than flip_lead ahead of the edge.
+
+    samp_ck sits at code0 + shift + step x dly; the edge moves by each cycle's shift, and wander
+    adds that much to samp_ck in every other cycle.
+    """
+    def sweep(folder, header, cells, vdd, edge, code, shifts, settle=balance.SETTLE_CYCLES, **options):
+        if runs is not None:
+            runs.append((code, list(shifts)))
+        moved = np.array([shifts[0]] * settle + list(shifts), dtype=float)
+        samples = code0 + shift + step * code + wander * (np.arange(moved.size) % 2)
+        late = samples[settle:] - (edge.crossing + moved[settle:]) > -flip_lead
+        return tuple(int(bit) ^ int(edge.falling) for bit in late), samples
+    return sweep
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_smaller_deck_finds_a_known_balance(monkeypatch, falling):
+    # edge at 150 ps, samp_ck 60 + c ps, flip at a lead of 2.5 ps: code 87.5 is outside, so code0 is 130 ps
+    runs = []
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=130 * PS, runs=runs))
+    found = balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 1 * PS, 15)
+    assert found.code == pytest.approx(17.5)
+    # dly held at 15, and code 17 of the search moves the edge 2 ps early
+    held, shifts = runs[0]
+    assert held == 15 and shifts[list(found.codes).index(17)] == pytest.approx(-2 * PS)
+    # a samp_ck path 3 ps slower balances 3 codes lower, whichever code is held
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, shift=3 * PS, code0=130 * PS))
+    assert balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 1 * PS, 15).code == pytest.approx(14.5)
+    assert balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 1 * PS, 15,
+                            code=20).code == pytest.approx(14.5)
+    # with a 2 ps trim step samp_ck sits 2.5 ps ahead of the edge at code 16.25: the flip lies
+    # between codes 16 and 17 of the search, whose midpoint is taken
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=115 * PS, step=2 * PS))
+    assert balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 2 * PS, 15).code == pytest.approx(16.5)
+
+
+def test_smaller_deck_fails_when_samp_ck_moves_at_a_held_code(monkeypatch):
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=130 * PS, wander=0.8 * PS))
+    with pytest.raises(MeasurementError, match="samp_ck moves by 0.80 ps"):
+        balance.replayed("/nonexistent", "", "", VDD, sample_edge(), 1 * PS, 15)
+
+
+def test_seed_moves_the_nominal_code_by_its_shift_either_way():
+    nominal = balance.Balance(14.38, 0, 0, 1, 0, (), (), 1)
+    replay = nominal._replace(code=13.0)
+    assert balance.shifted(nominal, replay, replay._replace(code=16.5)).code == pytest.approx(17.88)
+    assert balance.shifted(nominal, replay, replay._replace(code=10.0)).code == pytest.approx(11.38)
+    with pytest.raises(MeasurementError, match="no seed shift"):
+        balance.shifted(nominal, replay, replay._replace(code=float("nan")))
+
+
+def test_seeds_hold_the_nominal_code_and_start_from_the_smaller_decks_own(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(balance, "replayed", lambda *args, **options: calls.append((args, options)))
+    bench = SimpleNamespace(folder=tmp_path, header="", cells="", vdd=VDD, step=1 * PS, method="trap")
+    step = SimpleNamespace(trim=SimpleNamespace(step=0.96 * PS))
+    nominal = balance.Balance(19.82, 0, 0, 1, 0, (), (), 1, sample_edge(True))
+    balance.of_seed(bench, step, nominal)
+    balance.of_seed(bench, step, nominal, seed=3, estimate=15.48)
+    (args, options), (seeded_args, seeded_options) = calls
+    assert options["code"] == seeded_options["code"] == 20
+    assert args[6] == pytest.approx(19.82) and seeded_args[6] == pytest.approx(15.48)
+    assert seeded_options["seed"] == 3 and args[0].name == "replay_falling" and seeded_args[0].name == "replay_falling_seed3"
+    with pytest.raises(MeasurementError, match="kept no x0 edge"):
+        balance.of_seed(bench, step, nominal._replace(edge=None))

@@ -1,4 +1,12 @@
-"""Latch balance: the dly code at which bb0 flips with the x0 edge at rest, and seeded latch mismatch."""
+"""Latch balance: the dly code at which bb0 flips with the x0 edge at rest, and seeded latch mismatch.
+
+The nominal balance comes from the phase-step deck, ring and all. A seed's balance is the nominal
+one moved by the seed's shift, which a smaller deck measures: the ring is replaced by the x0 edge
+that the nominal run recorded at its decision, replayed every cycle, and the latches and pulsegen
+are simulated with and without the seed's mismatch. That deck holds dly at one code and moves the
+edge in place of samp_ck, because a trim bit just switched in delays samp_ck in its first cycle
+and, at slow, changes its edge so that its mid-rail crossing no longer orders the decisions.
+"""
 
 import re
 from pathlib import Path
@@ -6,8 +14,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import phase_step
-from .waveform import MeasurementError, crossings
+from . import ngspice, phase_step
+from .waveform import MeasurementError, crossings, read_wrdata
 
 TRIM_CODES = 32
 SETTLE_CYCLES = 1
@@ -16,10 +24,29 @@ SEED_WINDOW = 5
 # samp_ck crosses mid-rail about this far ahead of the x0 edge where bb0 flips. Only the first
 # window of the search leans on it.
 DECISION_DELAY = 1e-12
-# The falling edge rests about 2 ps later than the rising one, and its balance about 2.5 ps.
-FALLING_SHIFT = 2.5e-12
+# The falling lock point balances about 7 ps earlier than the rising one at typ (codes 6.75 and
+# 14.38), since the inj_p pulse lags inj_n. At slow it is further off, and a second window finds it.
+FALLING_SHIFT = -7e-12
 READ_AT = 0.9
 REST_SPREAD = 0.2e-12
+
+# the replayed edge: a window of the recorded x0 around its crossing, in ring periods either side,
+# the smaller deck's maximum time step, and where in each cycle x0 returns to its first level.
+# The step is the phase-step deck's 1 ps: at 2 ps the fast corner's deck stopped on the reference's
+# falling edge (timestep too small at ref_in).
+REPLAY_HALF = 0.3
+REPLAY_STEP = 1e-12
+RETURN_AT = 0.75
+RETURN_EDGE = 20e-12
+REPLAY_FIRST = 1.0e-9
+# samp_ck may move this much from cycle to cycle at a held dly code before the smaller deck fails
+HELD_SPREAD = 0.5e-12
+# the nodes and blocks that the smaller deck keeps; the ring and its loads go
+REPLAY_DROPPED = ("Xring", "Xinj_dummy1", "Xinj_dummy2", "Xpresc_dummy0", "Xpresc1", "Xpresc_dummy2",
+                  "Xout_dummy0", "Xout_dummy1", "Xout2")
+REPLAY_WIRED = ["ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en"] + \
+    [f"dly{k}" for k in range(phase_step.DLY_BITS)]
+REPLAY_PROBES = ["x0", "samp_ck", "bb0_d"]
 
 SIGMA = 15e-3
 SEEDS = (1, 2, 3, 4)
@@ -39,6 +66,14 @@ class OutOfTrim(MeasurementError):
     """bb0 reads one way from one end of the trim to the other."""
 
 
+class Edge(NamedTuple):
+    """The x0 edge at a latch decision, as recorded, s after its cycle's source edge."""
+    t: np.ndarray
+    v: np.ndarray
+    crossing: float     # vdd / 2, s after the source edge
+    falling: bool
+
+
 class Balance(NamedTuple):
     code: float         # at the injection's neutral point
     neutral: float      # x0 edge at rest with the ring on frequency, s after the source edge
@@ -48,6 +83,7 @@ class Balance(NamedTuple):
     codes: tuple
     bits: tuple
     runs: int
+    edge: Edge = None   # the x0 edge of the last swept cycle, where it was kept
 
 
 # reading the latch
@@ -254,7 +290,8 @@ def sweep(folder, header, cells, vdd, band, fine, source, codes, falling, rest, 
           settle=SETTLE_CYCLES, **options):
     """One run: settle cycles at the first code, then one reference cycle a code.
 
-    Returns bb0 in every swept cycle, and the x0 edge before the pulse and samp_ck in every cycle.
+    Returns bb0 in every swept cycle, the x0 edge before the pulse and samp_ck in every cycle, and
+    the run.
     """
     t_ref = options.get("t_ref", phase_step.T_REF)
     cycles = settle + len(codes)
@@ -264,7 +301,7 @@ def sweep(folder, header, cells, vdd, band, fine, source, codes, falling, rest, 
     edges = crossings(run.data["t"], run.data["x0"], vdd / 2, "fall" if falling else "rise")
     arrivals = phase_step.arrivals(edges, run.sources, rest, period)
     samples = phase_step.sample_delays(run.data, run.sources, vdd, t_ref)
-    return bits, arrivals, samples
+    return bits, arrivals, samples, run
 
 
 def rest_point(arrivals, spread=REST_SPREAD):
@@ -277,12 +314,32 @@ def rest_point(arrivals, spread=REST_SPREAD):
     return phase_step.decay(arrivals, minimum_step=spread).settled
 
 
+def search(sweep_window, estimate, width, falling):
+    """(codes, runs, offset, gap, found) from windows of codes swept until bb0 flips inside one.
+
+    sweep_window(codes, runs) returns the readings of one window as (bits, leads, found), leads
+    being samp_ck's lead over the edge in each swept cycle.
+    """
+    codes, runs = window(estimate, width), 0
+    while True:
+        runs += 1
+        bits, leads, found = sweep_window(codes, runs)
+        try:
+            offset, gap = flip(leads, bits, falling)
+            return codes, runs, offset, gap, found
+        except OutOfWindow as error:
+            codes = next_window(codes, error.above, width)
+            if codes is None:
+                raise OutOfTrim(f"bb0 does not flip within dly 0 to {TRIM_CODES - 1}: {error}") from error
+
+
 def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, rest, estimate,
-            falling=False, seed=None, first=1.0e-9, settle=SETTLE_CYCLES, width=WINDOW, **options):
+            falling=False, first=1.0e-9, settle=SETTLE_CYCLES, width=WINDOW, keep_edge=False, **options):
     """Balance code at the neutral point, searching windows of codes until bb0 flips inside one.
 
     trajectory is the free-running line of the x0 edges that the run holds (rising or falling),
     and rest where that edge is expected to rest after its source edge; the run places it there.
+    keep_edge keeps the x0 edge of the last swept cycle, for the seeds' smaller deck.
     """
     from .loop import place
 
@@ -290,48 +347,224 @@ def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, 
     # error, positive when fast), so the edge rests at the neutral point. We do not correct by
     # eps Tref / beta, because beta at the falling lock point is about half the rising one.
     t_ref = options.pop("t_ref", phase_step.T_REF) / (1 + eps)
-    blocks = phase_step.BLOCKS
-    if seed is not None:
-        copies = seeded(cells, seed)
-        cells, blocks = cells + "\n" + copies.cells, copies.blocks
     source = place(trajectory, rest, 0.0, first)
     period = trajectory[1]
 
     # A bit that is switched in starts from the keeper's full vdd, which delays samp_ck by up to
     # 4 ps in its first cycle. So each cycle's bb0 goes with samp_ck's own lead over the edge
     # in that cycle, and only the first swept cycle, at the settling code, places the trim line.
-    codes, runs = window(estimate, width), 0
-    while True:
-        runs += 1
+    def sweep_window(codes, runs):
         name = Path(folder) if runs == 1 else Path(folder) / f"window{runs}"
-        bits, arrivals, samples = sweep(name, header, cells, vdd, band, fine, source, codes, falling, rest, period,
-                                        blocks=blocks, settle=settle, t_ref=t_ref, **options)
-        try:
-            offset, gap = flip(samples[settle:] - arrivals[settle:], bits, falling)
-            break
-        except OutOfWindow as error:
-            codes = next_window(codes, error.above, width)
-            if codes is None:
-                raise OutOfTrim(f"bb0 does not flip within dly 0 to {TRIM_CODES - 1}: {error}") from error
+        bits, arrivals, samples, run = sweep(name, header, cells, vdd, band, fine, source, codes, falling, rest,
+                                             period, settle=settle, t_ref=t_ref, **options)
+        return bits, samples[settle:] - arrivals[settle:], (bits, arrivals, samples, run)
 
+    codes, runs, offset, gap, (bits, arrivals, samples, run) = search(sweep_window, estimate, width, falling)
     neutral = rest_point(arrivals)
     intercept = samples[settle] - trim_step * codes[0]
     code = (neutral + offset - intercept) / trim_step
-    return Balance(code, neutral, offset, gap / trim_step, intercept, tuple(codes), bits, runs)
+    edge = None
+    if keep_edge:
+        last = len(run.sources) - 1
+        edge = decision_edge(run.data, run.sources, last, samples[last], vdd, period, falling)
+    return Balance(code, neutral, offset, gap / trim_step, intercept, tuple(codes), bits, runs, edge)
 
 
-def of_step(bench, step, band, fine, eps, falling=False, seed=None, name=None, t_ref=phase_step.T_REF):
-    """Balance at one lock point of a loop.Bench, placed and estimated from its phase-step run."""
+# the seeds' smaller deck
+
+def decision_edge(data, sources, cycle, sample, vdd, period, falling, half=REPLAY_HALF):
+    """The x0 edge nearest samp_ck's rise in one cycle, half ring periods either side of its crossing.
+
+    sample is samp_ck's rise in that cycle, s after its source edge. The edge must lie within a
+    quarter period of it and go from one side of mid-rail to the other across the window.
+    """
+    if "x0" not in data:
+        raise MeasurementError("no waveform of x0")
+    t, x0 = data["t"], data["x0"]
+    source = sources[cycle]
+    edges = crossings(t, x0, vdd / 2, "fall" if falling else "rise")
+    if edges.size == 0:
+        raise MeasurementError("no x0 edge at the decision")
+    nearest = edges[np.argmin(np.abs(edges - (source + sample)))]
+    if abs(nearest - source - sample) > period / 4:
+        raise MeasurementError(f"the nearest x0 edge is {(nearest - source - sample) * 1e12:.1f} ps from samp_ck")
+    inside = (t >= nearest - half * period) & (t <= nearest + half * period)
+    if np.count_nonzero(inside) < 4:
+        raise MeasurementError("too few samples of the x0 edge at the decision")
+    times, volts = t[inside] - source, x0[inside]
+    before, after = (volts[0] > vdd / 2), (volts[-1] > vdd / 2)
+    if before != falling or after == falling:
+        raise MeasurementError("the window around the x0 edge does not go across mid-rail")
+    return Edge(times, volts, float(nearest - source), bool(falling))
+
+
+def replay_blocks(blocks=phase_step.BLOCKS):
+    """The phase-step blocks without the ring and its loads, whose x0, x1 and x2 the smaller deck drives."""
+    kept, dropping = [], False
+    for line in blocks.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "+":
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = fields[0] in REPLAY_DROPPED
+        if not dropping:
+            kept.append(line)
+    text = "\n".join(kept) + "\n"
+    if "Xlatch0" not in text or "Xpulse" not in text:
+        raise MeasurementError("the blocks hold no latch 0 or no pulsegen")
+    return text
+
+
+def replay_source(edge, sources, vdd, t_ref, return_at=RETURN_AT, shifts=None):
+    """PWL of x0: the recorded edge in every cycle, moved by that cycle's shift (s, later when positive), and back late in the cycle."""
+    if edge.t.size < 2 or np.any(np.diff(edge.t) <= 0):
+        raise MeasurementError("the recorded x0 edge is not a rising time series")
+    shifts = np.zeros(len(sources)) if shifts is None else np.asarray(shifts, dtype=float)
+    if shifts.shape != (len(sources),) or not np.all(np.isfinite(shifts)):
+        raise MeasurementError("the replayed edge needs one finite shift a cycle")
+    first, last = float(edge.v[0]), float(edge.v[-1])
+    back = edge.crossing + return_at * t_ref
+    if back <= edge.t[-1] + shifts.max() or back + RETURN_EDGE >= edge.t[0] + shifts.min() + t_ref:
+        raise MeasurementError("x0 cannot return between two replayed edges")
+    points = [(0.0, first)]
+    for source, shift in zip(sources, shifts):
+        points += [(source + shift + moment, level) for moment, level in zip(edge.t, edge.v)]
+        points += [(source + back, last), (source + back + RETURN_EDGE, first)]
+    return "Vx0 x0 0 pwl(" + " ".join(f"{moment:.9e} {level:.6f}" for moment, level in points) + ")"
+
+
+def replay_deck(header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_ref=phase_step.T_REF,
+                first=REPLAY_FIRST, blocks=None, step=REPLAY_STEP, method="trap", reltol=1e-3):
+    """(deck, sources, stop): latches and pulsegen at one held dly code with x0 replayed, settle cycles at the first shift, then one a shift.
+
+    x1 and x2 sit at the levels that latch 0's input has on either side of the edge's crossing,
+    since they only load samp_ck through their latches here.
+    """
+    if not 0 <= code < TRIM_CODES:
+        raise MeasurementError(f"dly {code} is outside the trim")
+    blocks = replay_blocks() if blocks is None else blocks
+    swept = [shifts[0]] * settle + list(shifts)
+    sources = first + t_ref * np.arange(len(swept))
+    stop = sources[-1] + t_ref
+    held = [int(code)] * len(swept)
+    trims = "\n".join(phase_step.dly_source(bit, held, sources, t_ref) for bit in range(phase_step.DLY_BITS))
+    wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in REPLAY_WIRED)
+    high = t_ref / 2 - phase_step.REF_EDGE
+    saved = " ".join(f"v({name})" for name in REPLAY_PROBES)
+    text = f"""* latch balance: the x0 edge of a phase-step run replayed into the latches and pulsegen
+{header}
+{cells}
+
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vref ref_src 0 PULSE(0 {{vdd}} {first:.6e} {phase_step.REF_EDGE} {phase_step.REF_EDGE} {high:.6e} {t_ref:.6e})
+Rref ref_src ref_in 100
+{blocks}
+{replay_source(edge, sources, vdd, t_ref, shifts=swept)}
+Vx1 x1 0 {{vdd}}
+Vx2 x2 0 0
+Vinj_en inj_en_src 0 {{vdd}}
+Rinj_en inj_en_src inj_en 1k
+{wires}
+{trims}
+
+.save {saved}
+.option method={method} reltol={reltol}
+.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
+.control
+run
+let tran_end = time[length(time)-1]
+print tran_end
+wrdata replay.txt {saved}
+.endc
+.end
+"""
+    return text, sources, stop
+
+
+def replay_sweep(folder, header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_ref=phase_step.T_REF,
+                 **options):
+    """bb0 in every swept cycle and samp_ck in every cycle of the smaller deck, s after the source edge."""
+    text, sources, stop = replay_deck(header, cells, vdd, edge, code, shifts, settle=settle, t_ref=t_ref, **options)
+    ngspice.run(folder, text, "replay", stop)
+    data = read_wrdata(Path(folder) / "replay.txt", REPLAY_PROBES)
+    bits = read_bits(data, "bb0_d", sources[settle:] + READ_AT * t_ref, vdd)
+    samples = phase_step.sample_delays(data, sources, vdd, t_ref)
+    return bits, samples
+
+
+def replayed(folder, header, cells, vdd, edge, trim_step, estimate, code=None, seed=None, settle=SETTLE_CYCLES,
+             width=SEED_WINDOW, t_ref=phase_step.T_REF, **options):
+    """Balance code of the smaller deck, nominal or with a seed's mismatch.
+
+    dly is held at code (the estimate's nearest by default), so samp_ck never sees a bit just
+    switched in, and the edge moves instead: a code c of the search is the edge moved
+    (code - c) trim steps, which is samp_ck's place at code c against the edge at rest.
+    """
+    code = min(max(int(round(estimate)), 0), TRIM_CODES - 1) if code is None else int(code)
+    blocks = replay_blocks()
+    if seed is not None:
+        copies = seeded(cells, seed, blocks=blocks)
+        cells, blocks = cells + "\n" + copies.cells, copies.blocks
+
+    def sweep_window(codes, runs):
+        name = Path(folder) if runs == 1 else Path(folder) / f"window{runs}"
+        shifts = (code - np.asarray(codes, dtype=float)) * trim_step
+        bits, samples = replay_sweep(name, header, cells, vdd, edge, code, shifts, settle=settle, t_ref=t_ref,
+                                     blocks=blocks, **options)
+        return bits, samples[settle:] - (edge.crossing + shifts), (bits, samples)
+
+    codes, runs, offset, gap, (bits, samples) = search(sweep_window, estimate, width, edge.falling)
+    held = samples[settle:]
+    if np.ptp(held) > HELD_SPREAD:
+        raise MeasurementError(f"samp_ck moves by {np.ptp(held) * 1e12:.2f} ps at the held dly {code}")
+    intercept = float(np.mean(held)) - trim_step * code
+    found = (edge.crossing + offset - intercept) / trim_step
+    return Balance(found, edge.crossing, offset, gap / trim_step, intercept, tuple(codes), bits, runs)
+
+
+def shifted(nominal, replay_nominal, replay_seed):
+    """A seed's balance: the nominal deck's code moved by the seed's shift in the smaller deck."""
+    codes = [found.code for found in (nominal, replay_nominal, replay_seed)]
+    if not all(np.isfinite(codes)):
+        raise MeasurementError(f"no seed shift from codes {codes}")
+    return replay_seed._replace(code=nominal.code + replay_seed.code - replay_nominal.code)
+
+
+def of_step(bench, step, band, fine, eps, falling=False, name=None, t_ref=phase_step.T_REF, keep_edge=False):
+    """Nominal balance at one lock point of a loop.Bench, placed and estimated from its phase-step run."""
     from .loop import RELTOL
 
     trajectory = step.falling if falling else step.trajectory
     if trajectory is None:
         raise MeasurementError("the phase-step run carries no free-running trajectory of that edge")
     if name is None:
-        name = "balance_" + ("falling" if falling else "rising") + ("" if seed is None else f"_seed{seed}")
+        name = "balance_" + ("falling" if falling else "rising")
     balanced = step.neutral - DECISION_DELAY + (FALLING_SHIFT if falling else 0.0)
     estimate = (balanced - step.trim.intercept) / step.trim.step
     return measure(bench.folder / name, bench.header, bench.cells, bench.vdd, band, fine, eps,
-                   step.trim.step, trajectory, step.neutral, estimate, falling=falling, seed=seed,
-                   width=WINDOW if seed is None else SEED_WINDOW, step=bench.step,
-                   method=bench.method, reltol=RELTOL, t_ref=t_ref)
+                   step.trim.step, trajectory, step.neutral, estimate, falling=falling, width=WINDOW,
+                   keep_edge=keep_edge, step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)
+
+
+def of_seed(bench, step, nominal, seed=None, name=None, t_ref=phase_step.T_REF, estimate=None):
+    """A lock point's balance in the smaller deck, nominal (seed None) or seeded, from the nominal run's edge.
+
+    dly is held at the code nearest the nominal balance in every run, and the search starts at
+    estimate (the nominal balance by default; the seeds start from the smaller deck's own nominal
+    code). The reference runs at Tref as in the nominal run, and the shift from nominal in this
+    deck is what a seed's figure takes.
+    """
+    from .loop import RELTOL
+
+    if nominal.edge is None:
+        raise MeasurementError("the nominal balance kept no x0 edge to replay")
+    if name is None:
+        name = "replay_" + ("falling" if nominal.edge.falling else "rising") + ("" if seed is None else f"_seed{seed}")
+    held = min(max(int(round(nominal.code)), 0), TRIM_CODES - 1)
+    return replayed(bench.folder / name, bench.header, bench.cells, bench.vdd, nominal.edge, step.trim.step,
+                    nominal.code if estimate is None else estimate, code=held, seed=seed, step=bench.step,
+                    method=bench.method, reltol=RELTOL, t_ref=t_ref)

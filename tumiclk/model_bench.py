@@ -331,6 +331,10 @@ def balance_name(edge, seed=None):
     return f"balance_{edge}" if seed is None else f"balance_seed{seed}_{edge}"
 
 
+def replay_name(edge):
+    return f"balance_replay_{edge}"
+
+
 def worst(values):
     values = [float(value) for value in values]
     if not values or not all(math.isfinite(value) for value in values):
@@ -359,10 +363,42 @@ def main():
         arrivals = bench.side_step(start.band, start.fine, step, error, cycles, name=name)
         return anchored_beta(arrivals, step.settled)
 
+    # latch balance at both lock points: the nominal one in the phase-step deck, then the smaller
+    # deck nominal and with each fixed seed's mismatch, whose shift moves the nominal code.
+    # A balance beyond either end of the trim is a result of the design, so it is kept and
+    # reported as not measured rather than stopping the bench.
+    def nominal_balance(step, falling):
+        try:
+            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
+                                   t_ref=t_ref, keep_edge=True)
+        except balance.OutOfTrim as error:
+            return error
+
+    def replay_balance(step, nominal, replay=None, seed=None):
+        for found in (nominal, replay):
+            if isinstance(found, balance.OutOfTrim):
+                return balance.OutOfTrim(f"the balance it moves from is not measured ({found})")
+        try:
+            found = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref,
+                                    estimate=None if replay is None else replay.code)
+        except balance.OutOfTrim as error:
+            return error
+        return found if seed is None else balance.shifted(nominal, replay, found)
+
+    balances = [(edge, seed) for seed in (None, *balance.SEEDS) for edge in ("rising", "falling")]
+    replays = []
+    for edge in ("rising", "falling"):
+        replays.append(Task(balance_name(edge), ("step",), partial(nominal_balance, falling=edge == "falling")))
+        replays.append(Task(replay_name(edge), ("step", balance_name(edge)), replay_balance))
+        replays += [Task(balance_name(edge, seed), ("step", balance_name(edge), replay_name(edge)),
+                         partial(replay_balance, seed=seed)) for seed in balance.SEEDS]
+
     # Every run that needs only the start code goes side by side: the phase step, which the single
-    # pulses wait for and so is listed first, the noise runs, and the ring around the target.
+    # pulses and the balance wait for and so is listed first, the balance runs, whose chain is the
+    # longest after it, the noise runs, and the ring around the target.
     listed = [Task("step", (), lambda: bench.phase_step(start.band, start.fine, start.fine_error,
                                                          probes=[*NODES[1:], *REPLICAS], with_balance=False)),
+              *replays,
               *noise_bench.tasks(bench, start, folder),
               Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
               Task("step_early", ("step",), partial(side, name="step_early", error=-PHASE_ERROR,
@@ -375,20 +411,6 @@ def main():
                     lambda step, index=index: bench.single_pulse(start.band, start.fine, step.dly, step.trajectory,
                                                                  step.neutral, index))
                for index in range(PHASES)]
-
-    # latch balance at both lock points, nominal and with fixed-seed mismatch
-    # A balance beyond either end of the trim is a result of the design, so it is kept and
-    # reported as not measured rather than stopping the bench.
-    def balanced(step, falling, seed):
-        try:
-            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
-                                   seed=seed, t_ref=t_ref)
-        except balance.OutOfTrim as error:
-            return error
-
-    balances = [(edge, seed) for seed in (None, *balance.SEEDS) for edge in ("rising", "falling")]
-    listed += [Task(balance_name(edge, seed), ("step",), partial(balanced, falling=edge == "falling", seed=seed))
-               for edge, seed in balances]
     results = tasks.run(listed, WORKERS)
 
     # ring around the target
@@ -421,6 +443,12 @@ def main():
 
     # The model's x0 latch flips at the measured balance code, decision delay and kickback
     # included, rather than where samp_ck crosses the neutral point.
+    for edge in ("rising", "falling"):
+        found = results[replay_name(edge)]
+        if isinstance(found, balance.OutOfTrim):
+            not_measured(replay_name(edge), found)
+        else:
+            figure(replay_name(edge), found.code, 2)
     outside = []
     for edge, seed in balances:
         found = results[balance_name(edge, seed)]

@@ -26,7 +26,6 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="*", default=[])
     parser.add_argument("--falling", action="store_true")
     parser.add_argument("--rising", action="store_true", help="with --falling, run the rising edge too")
-    parser.add_argument("--seeds-only", action="store_true")
     parser.add_argument("--sigma", type=float, default=balance.SIGMA, help="delvtrand rms, V")
     parser.add_argument("--codes", type=int, nargs="*", help="sweep these codes in one run instead of a search")
     args = parser.parse_args()
@@ -55,8 +54,8 @@ def main():
     t_ref = 1 / loop.F_REF
     options = dict(step=bench.step, method=bench.method, reltol=loop.RELTOL, t_ref=t_ref)
     edges = ([False] if args.rising or not args.falling else []) + ([True] if args.falling else [])
-    for seed in ([] if args.seeds_only else [None]) + args.seeds:
-        for falling in edges:
+    for falling in edges:
+        for seed in [None] + args.seeds:
             label = ("falling" if falling else "rising") + ("" if seed is None else f" seed {seed}")
             mark = child_cpu()
             if args.codes:
@@ -68,9 +67,9 @@ def main():
                     cells, blocks = cells + copies.cells, copies.blocks
                 source = loop.place(trajectory, step.settled, 0.0, loop.FIRST_PULSE)
                 name = folder / ("sweep_" + label.replace(" ", "_"))
-                bits, arrivals, samples = balance.sweep(name, bench.header, cells, bench.vdd, band, fine, source,
-                                                        args.codes, falling, step.settled, trajectory[1],
-                                                        blocks=blocks, **options)
+                bits, arrivals, samples, _ = balance.sweep(name, bench.header, cells, bench.vdd, band, fine, source,
+                                                           args.codes, falling, step.settled, trajectory[1],
+                                                           blocks=blocks, **options)
                 settle = balance.SETTLE_CYCLES
                 for code, bit, arrival, sample in zip(args.codes, bits, arrivals[settle:], samples[settle:]):
                     print(f"{label}: code {code} bb0 {bit} edge {arrival * 1e12:.3f} ps "
@@ -78,7 +77,15 @@ def main():
                 print(f"{label}: steady samp at code {args.codes[0]} {samples[settle - 1] * 1e12:.3f} ps", flush=True)
                 print(f"{label}: cpu {child_cpu() - mark:.0f} s", flush=True)
                 continue
-            found = balance.of_step(bench, step, band, fine, eps, falling=falling, seed=seed, t_ref=t_ref)
+            if seed is None:
+                found = nominal = balance.of_step(bench, step, band, fine, eps, falling=falling, t_ref=t_ref,
+                                                  keep_edge=True)
+                replay = balance.of_seed(bench, step, nominal, t_ref=t_ref) if args.seeds else None
+                if replay is not None:
+                    print(f"{label}: smaller deck {replay.code:.2f} bits {''.join(map(str, replay.bits))}", flush=True)
+            else:
+                seeded = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref, estimate=replay.code)
+                found = balance.shifted(nominal, replay, seeded)
             print(f"{label}: balance {found.code:.2f} gap {found.gap:.2f} "
                   f"neutral {found.neutral * 1e12:.2f} ps lead {-found.offset * 1e12:.2f} ps "
                   f"code0 {found.intercept * 1e12:.2f} ps codes {found.codes[0]} to {found.codes[-1]} "
