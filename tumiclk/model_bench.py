@@ -365,25 +365,27 @@ def main():
 
     # latch balance at both lock points: the nominal one in the phase-step deck, then the smaller
     # deck nominal and with each fixed seed's mismatch, whose shift moves the nominal code.
-    # A balance beyond either end of the trim is a result of the design, so it is kept and
-    # reported as not measured rather than stopping the bench.
+    # A balance beyond either end of the trim, or a sweep whose bb0 readings give no single flip,
+    # is a result of the design at that lock point, so it is kept and printed as not measured
+    # with its reason rather than stopping the bench. Only the rising nominal balance places the
+    # model's latch, and the bench stops below if that one is not measured.
     def nominal_balance(step, falling):
         try:
             return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
                                    t_ref=t_ref, keep_edge=True)
-        except balance.OutOfTrim as error:
+        except MeasurementError as error:
             return error
 
     def replay_balance(step, nominal, replay=None, seed=None):
         for found in (nominal, replay):
-            if isinstance(found, balance.OutOfTrim):
-                return balance.OutOfTrim(f"the balance it moves from is not measured ({found})")
+            if isinstance(found, MeasurementError):
+                return MeasurementError(f"the balance it moves from is not measured ({found})")
         try:
             found = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref,
                                     estimate=None if replay is None else replay.code)
-        except balance.OutOfTrim as error:
+            return found if seed is None else balance.shifted(nominal, replay, found)
+        except MeasurementError as error:
             return error
-        return found if seed is None else balance.shifted(nominal, replay, found)
 
     balances = [(edge, seed) for seed in (None, *balance.SEEDS) for edge in ("rising", "falling")]
     replays = []
@@ -445,24 +447,24 @@ def main():
     # included, rather than where samp_ck crosses the neutral point.
     for edge in ("rising", "falling"):
         found = results[replay_name(edge)]
-        if isinstance(found, balance.OutOfTrim):
+        if isinstance(found, MeasurementError):
             not_measured(replay_name(edge), found)
         else:
             figure(replay_name(edge), found.code, 2)
     outside = []
     for edge, seed in balances:
         found = results[balance_name(edge, seed)]
-        if isinstance(found, balance.OutOfTrim):
+        if isinstance(found, MeasurementError):
             not_measured(balance_name(edge, seed), found)
             outside.append(balance_name(edge, seed))
         else:
             figure(balance_name(edge, seed), found.code, 2)
     seeded = [results[balance_name(edge, seed)] for edge, seed in balances if seed is not None]
-    if any(isinstance(found, balance.OutOfTrim) for found in seeded):
-        not_measured("balance_margin_codes", f"{', '.join(outside)} lie outside the trim")
+    if any(isinstance(found, MeasurementError) for found in seeded):
+        not_measured("balance_margin_codes", f"{', '.join(outside)} are not measured")
     else:
         figure("balance_margin_codes", balance.margin(found.code for found in seeded), 2)
-    if isinstance(results["balance_rising"], balance.OutOfTrim):
+    if isinstance(results["balance_rising"], MeasurementError):
         raise results["balance_rising"]
     t_off0 = latches.rise[0] - results["balance_rising"].code * step.trim.step
     print("t_off0 = latches.rise[0] - balance_rising * trim_step")
