@@ -194,9 +194,13 @@ this release; every such part is on the pending list that CI prints.
        and the falling lock point, so the decision delay and kickback are in the balance. The
        model's latches take their crossing from it. samp_ck's fixed delay was cut to two stacked
        stages and the trim step widened, because four seeds of latch mismatch spread the balance
-       over about 10 ps at typ. The falling lock point is not centred yet (open).
+       over about 10 ps at typ. Each seed's balance is the nominal one moved by the seed's shift
+       in a smaller deck that replays the recorded x0 edge into the latches and pulsegen at a held
+       dly code. The falling lock point is not centred yet, and at slow the seeds' falling
+       balances leave the trim (open).
      - Model bench at every corner (``balance_rising``, ``balance_falling``,
-       ``balance_margin_codes``, ``trim_step_ps``), tests/test_balance.py.
+       ``balance_replay_rising``, ``balance_replay_falling``, ``balance_margin_codes``,
+       ``trim_step_ps``), tests/test_balance.py.
    * - F2
      - Calibration waited for lock, and from dly 0 lock never came, because the whole-code wander
        spans six codes.

@@ -358,8 +358,13 @@ Falling lock point off the trim (open)
 --------------------------------------
 After the inj_p pulse was made to lag (Early rising edges pulled weakly), the falling x0 edge no
 longer rests where the rising one does. At typ it rests 2.3 ps earlier and its balance sits at code
-6.75, and at slow at code 2.65 against 16.02 for the rising edge (model bench, schematic, c0aeda2). One trim cannot then serve both lock points. The model bench prints
-a balance as not measured where it leaves the trim, and the case is on the pending list.
+6.75, and at slow at code 2.65 against 16.02 for the rising edge (model bench, schematic, c0aeda2).
+With the falling search started 7 ps earlier it reads 7.23 at typ, 2.05 at slow and 19.82 at fast,
+against 14.38, 16.02 and 12.43 rising (CI run of aee49de, schematic); the change at typ and slow
+from c0aeda2 is the full deck's flip gap, where the window that holds the flip differs. At slow
+every seed's falling balance lies below code 0. One trim cannot then serve both lock points. The
+model bench prints a balance as not measured where it leaves the trim, and the case is on the
+pending list.
 
 Model bench over its time-out
 -----------------------------
@@ -367,5 +372,47 @@ With the ten balance runs and three more phase steps the model bench takes 4,334
 and 5,030 s at slow on its three workers (c0aeda2, schematic). Run at fast beside the slow model
 bench and two loop benches on 8 cores, it had not finished after the configuration's 40 minutes
 and was stopped with no figures. The configuration now allows 100 minutes, since in CI every bench
-and corner runs at once. The cost itself is open (ci_time on the pending list): the seed runs are
-the place to cut, for example by measuring only the x0 latch and the samp_ck path of each seed.
+and corner runs at once. The seed runs now go to a smaller deck (CI past its time limit on the
+balance seeds, below).
+
+CI past its time limit on the balance seeds
+-------------------------------------------
+The CI run of 1661564 (the tree of c0aeda2 with its figures and notes) stopped at its 7,200 s. Its
+benches took 6,000 s, and the model bench at fast had still not finished after its 100 minutes, so
+the residual, bandwidth, random-jitter and tracking-lock rows had no value there. The ten balance
+runs in the full phase-step deck, each a search of 240 to 500 s of CPU, took most of the model
+bench's 4,334 to 5,030 s, and every bench and corner ran at once on 8 cores. The nominal balance at
+each lock point is still read in the full deck, but each seed's balance is now that code moved by
+the seed's shift in a smaller deck: the x0 edge the nominal run recorded at its decision, replayed
+into the latches and pulsegen with the ring left out (Phase-domain model, Latch balance over
+mismatch seeds). One run of it takes about 40 s of CPU at typ. The model bench now takes 1,799 /
+1,711 / 2,101 s of CPU at typ / slow / fast (model bench at each corner through signoff sim, the
+three run at once on 8 cores, schematic) and 2,263 / 2,176 / 2,479 s in CI beside every other
+bench. The CI run of 1cf208d finished in 2,882 s, 48 minutes against 45: 29 minutes for the
+benches and 18 for the faults.
+
+Smaller deck read out of order at slow
+--------------------------------------
+The smaller deck first stepped dly one code a cycle, as the full deck does. At slow, seed 3's
+rising sweep read bb0 out of order, [0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 1] by samp_ck's lead: a lead of
+5.31 ps read early beside 5.21 ps reading late, with the flip near 3.7 ps. In the first cycle after
+a trim bit is switched in, the keeper's charge changes samp_ck's edge as well as delaying it, so its
+mid-rail crossing no longer orders the latch's decisions. The smaller deck now holds dly at the code
+nearest the nominal balance and moves the replayed edge one trim step a cycle in its place, and it
+fails if samp_ck moves more than 0.5 ps from cycle to cycle at the held code. The full deck's
+nominal search still steps a code a cycle; it has found a single flip at every corner so far.
+
+Planted strong injection stopping the model bench
+-------------------------------------------------
+In the CI run of 1cf208d the strong_injection fault was not seen. Under the planted stronger
+injection the model bench stopped at typ and at fast on the falling lock point's balance, whose
+full-deck sweep read bb0 out of order ([1, 1, 1, 1, 1, 0, 1] by lead), so the bandwidth row had no
+value there instead of failing; at slow it ran and read 68.26 MHz. Only the rising balance feeds
+the model, so a balance sweep with no single flip is now printed as not measured with its reason,
+as one beyond the trim already was, and the bench goes on to its other figures.
+
+Smaller deck stopped at fast
+----------------------------
+With a 2 ps maximum step the smaller deck stopped at fast on the reference's falling edge (timestep
+too small at ref_in). It now takes the 1 ps step of the phase-step deck. At typ, while the deck
+still stepped dly, the ten runs gave the same codes at 1 ps as at 2 ps within 0.01 of a code.

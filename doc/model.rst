@@ -86,8 +86,9 @@ share no results.
        bandwidth
    * - latch balance
      - dly stepped in a settled run at the rising and at the falling lock point, bb0 read after
-       its kit buffer, with nominal devices and four fixed seeds of delvtrand at 15 mV rms on the
-       latches and the samp_ck path (model bench)
+       its kit buffer, with nominal devices; each of four fixed seeds of delvtrand at 15 mV rms on
+       the latches and the samp_ck path moves it by the shift a smaller deck measures (model
+       bench, Latch balance over mismatch seeds below)
    * - g over a whole ring period
      - single pulses at 16 phases of the free-running ring (model bench)
    * - switching instants of x0, x1, x2
@@ -103,13 +104,41 @@ at the measured beta, and runs the logic's calibration on it to find the code th
 starts at. For the settling comparison it takes g from 16 single pulses at the loop's code, run
 beside the loop run, so the model is not fitted to the trajectory it is compared with.
 
+Latch balance over mismatch seeds
+---------------------------------
+
+The nominal balance is read in the phase-step deck itself, ring and all, with dly stepped one
+code a reference cycle. Each seed's balance is that code moved by the seed's shift, measured in a
+smaller deck. The nominal run keeps the x0 edge of its last swept cycle, 0.3 ring periods either
+side of its crossing, and the smaller deck replays it into the same latches, pulsegen, kit buffers
+and wire loads with the ring and its dummy loads left out; x1 and x2 sit at the rails. That deck
+holds dly at the code nearest the nominal balance, so samp_ck never sees a bit just switched in,
+and moves the replayed edge one trim step a cycle in its place. It is run once with nominal
+devices and once with each seed, and a seed's shift is its code less the nominal one in that
+deck; the seeds' search starts at that nominal code. One run of the smaller deck takes about 40 s
+of CPU at typ at 1 ps steps, against 130 to 260 s for a search in the full deck.
+
+What the smaller deck leaves out is the ring's response to the latches' kickback and to the
+injection pulse in the cycle of the decision, which the nominal figure keeps. Its own nominal
+codes differ from the full deck's by -0.87 / -0.74 codes at typ (rising / falling), +1.48 / -1.58
+at slow and +0.07 / -4.34 at fast (CI run of aee49de, schematic), which is why only its shifts are
+used. Both effects are common to a seed and the nominal devices, so they cancel in the shift to
+first order. Against seeded sweeps of the full deck at typ, stepping a code a cycle (development
+runs of the balance, schematic), the shifts agree within the full deck's own flip gap: rising
+seed 4 balances at 8.52 codes in the full deck (gap 1.09 codes) and at 8.36 from the smaller deck,
+and falling seed 2 moves the balance by -2.83 codes in the full deck (gaps 3.50 and 2.01 codes)
+and by -2.00 in the smaller deck (CI run of aee49de).
+
+A balance beyond the trim, or a sweep whose bb0 readings give no single flip, is printed as not
+measured with its reason, and the seeds' margin with it. Only the rising nominal balance places
+the model's latch, so the bench stops if that one is not measured.
+
 Results
 -------
 
-These figures come from the model bench in the CI run of 803ddca, before the recentred trim, the
-lagging inj_p pulse and the averaged jitter. The README gives the typ figures of c0aeda2. The
-bandwidth, random jitter and tracking lock are the model's, fed by schematic runs at the same
-corner. The residual is the schematic ring at the code the model's calibration settles on.
+These figures come from the model bench in the CI run of aee49de. The bandwidth, random jitter,
+tracking lock and spur are the model's, fed by schematic runs at the same corner. The residual is
+the schematic ring at the code the model's calibration settles on.
 
 .. list-table::
    :header-rows: 1
@@ -119,26 +148,26 @@ corner. The residual is the schematic ring at the code the model's calibration s
      - typ
      - slow
      - fast
-   * - beta (phase-step run)
+   * - beta, 20 ps late and early (phase-step runs)
      -
-     - 0.322
-     - 0.270
-     - 0.347
-   * - model.bandwidth_mhz
+     - 0.349, 0.209
+     - 0.350, 0.274
+     - 0.362, 0.177
+   * - model.bandwidth_mhz (slope through the rest point, steps of 5 ps)
      - 10 to 40 MHz
-     - 25.09
-     - 20.17
-     - 27.54
-   * - model.rj_ps, 10 kHz to 200 MHz
+     - 27.99
+     - 32.55
+     - 26.95
+   * - model.rj_ps, 10 kHz to 200 MHz, over the N edges of a cycle
      - at most 4 ps
-     - 0.177
-     - 0.222
-     - 0.160
+     - 0.203
+     - 0.234
+     - 0.183
    * - of it the ring, the reference floor, the receiver
      -
-     - 0.138, 0.110, 0.002
-     - 0.198, 0.099, 0.003
-     - 0.111, 0.115, 0.002
+     - 0.167, 0.116, 0.002
+     - 0.204, 0.116, 0.003
+     - 0.140, 0.118, 0.002
    * - free-running ring at 1 MHz (dBc/Hz)
      -
      - -91.3
@@ -148,22 +177,22 @@ corner. The residual is the schematic ring at the code the model's calibration s
      - at most 20 us
      - 0.93
      - 1.06
-     - 0.84
+     - 0.88
    * - tracked code (band, fine + frac/16), calibrated dly
      -
-     - 8, 193 + 6/16, 25
-     - 14, 172 + 8/16, 25
-     - 2, 320 + 10/16, 31 (at the end)
+     - 8, 193 + 4/16, 14
+     - 14, 172 + 8/16, 17
+     - 2, 319 + 7/16, 11
    * - model.residual_pct
      - within 0.1 %
-     - 0.0047
+     - 0.0011
      - -0.0088
-     - 0.0550
+     - 0.0098
    * - model.spur_dbc (drift and the pulse's own pattern)
      -
-     - -51.87
-     - -48.40
-     - -42.58
+     - -47.03
+     - -47.80
+     - -45.75
 
 Random jitter is an estimate from simulated sensitivities and device noise: 24 charge kicks of
 2 fC into x0 in one transient give the impulse sensitivity (a second run at twice the charge
@@ -175,15 +204,15 @@ output buffer and the sigma-delta's wander are not in the figure. The reference 
 specification's -150 dBc/Hz, and the receiver's own noise is its input-referred .noise over the
 reference's slope at its switching point.
 
-At fast the model's calibration runs out of trim: with the single-pulse table and the measured
-latch crossings it asks for a code past 31, stops there with cal_end set, and leaves 0.055 % of
-residual error, about half the row's margin. The loop bench at fast, whose own model has the
-linear g, calibrates inside the range.
+In the CI run of 803ddca, before samp_ck's path was recentred on the measured balance, the
+model's calibration at fast ran out of trim at dly 31 and left 0.055 % of residual error. It now
+ends at dly 11 with cal_end clear and 0.0098 % of residual error.
 
 The model's spur is the drift sawtooth at the tracked code added, as edge trains, to the edges'
-own pattern near the pulse from the settled phase-step run. It reads 9 dB above the transistor
-loop's spur at typ, 3 dB at slow and 10 dB at fast (-60.76, -51.83 and -52.97 dBc), where the loop
-runs at its own start code and trim.
+own pattern near the pulse from the settled phase-step run. In the CI run of aee49de it reads
+4.8 dB above the transistor loop's spur at typ, 4.8 dB below it at slow and 6.7 dB above it at fast
+(-51.86, -42.96 and -52.45 dBc), where the loop runs at the code and trim that the logic tracks to
+on the loop bench's own model.
 
 The loop bench compares the model with the transistor loop on the settling time constant: the time
 each trajectory's phase error takes to fall to 1/e of its start, measured against that

@@ -49,24 +49,30 @@ CI prints that list before it runs the command.
 
 ## Results
 
-The design changed in commit c0aeda2: the latch balance is measured, samp_ck's path was recentred
-on it with a wider trim, the inj_p pulse lags inj_n, calibration starts once the edge is held, and
-the transistor loop starts at its tracked code. A whole `.ci/run` has not been run on it yet. The
-figures of c0aeda2 below come from `signoff sim` runs of single benches (schematic, model figures
-from the model fed by schematic runs at the same corner):
+The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
+aee49de (it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml` on the
+ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come from
+the phase-domain model fed by schematic runs at the same corner, except the residual, which is the
+schematic ring at the code the model's calibration settles on, and the balance, trim, capture and
+pull figures, which are schematic runs. Logic figures are Icarus runs of the RTL.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| model.residual_pct | within 0.1 % | 0.0011 | -0.0088 | not measured | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 27.99 | 32.55 | not measured | model bench, model (slope through the rest point) |
-| beta_late, beta_early (20 ps steps) | printed | 0.349, 0.209 | 0.350, 0.274 | not measured | model bench, schematic |
-| model.rj_ps | at most 4 ps, estimate | 0.203 | 0.234 | not measured | model bench, model (worst edge 0.229 / 0.267 / not measured) |
-| model.track_lock_us | at most 20 us | 0.93 | 1.06 | not measured | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 14.38, 6.75 | 16.02, 2.65 | not measured | model bench, schematic |
-| balance_margin_codes (four seeds) | printed | 5.00 | -0.88 | not measured | model bench, schematic |
+| ring.low_ghz | at most 5.6 GHz | 4.114 | 3.062 | 5.249 | ring bench, schematic |
+| ring.high_ghz | at least 6.4 GHz | 10.006 | 7.513 | 12.860 | ring bench, schematic |
+| ring.fine_step_pct | at most 0.05 % | 0.0318 | 0.0311 | 0.0354 | ring bench, schematic |
+| ring.fine_span_pct | at least 12 % | 16.17 | 15.84 | 17.69 | ring bench, schematic |
+| ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
+| model.residual_pct | within 0.1 % | 0.0011 | -0.0088 | 0.0098 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 27.99 | 32.55 | 26.95 | model bench, model (slope through the rest point) |
+| beta_late, beta_early (20 ps steps) | printed | 0.349, 0.209 | 0.350, 0.274 | 0.362, 0.177 | model bench, schematic |
+| model.rj_ps | at most 4 ps, estimate | 0.203 | 0.234 | 0.183 | model bench, model (worst edge 0.229 / 0.267 / 0.204) |
+| model.track_lock_us | at most 20 us | 0.93 | 1.06 | 0.88 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 14.38, 7.23 | 16.02, 2.05 | 12.43, 19.82 | model bench, schematic |
+| balance_margin_codes (four seeds) | printed | 4.22 | not measured | 5.44 | model bench, schematic (seeds in the smaller deck) |
 | trim_step_ps | printed | 0.961 | 1.430 | 0.666 | model bench and loop bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 35.56, 48.78 | 37.59, 54.67 | not measured | model bench, schematic single pulses |
-| pull_early_ps, pull_late_ps | printed | 2.91, 6.61 | 3.99, 6.44 | not measured | model bench, schematic single pulses |
+| capture_early_ps, capture_late_ps | printed | 35.56, 48.78 | 37.59, 54.67 | 33.58, 47.71 | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 2.91, 6.61 | 3.99, 6.44 | 2.14, 7.20 | model bench, schematic single pulses |
 | loop.lock_error_ps | at most 8 ps | 1.068 | 2.121 | 1.058 | loop bench, schematic |
 | loop.spur_dbc | at most -35 dBc (stretch -40) | -51.86 | -42.96 | -52.45 | loop bench, schematic |
 | loop.dj_pp_ps | printed | 0.382 | 1.331 | 0.346 | loop bench, schematic |
@@ -74,43 +80,21 @@ from the model fed by schematic runs at the same corner):
 | loop.settling_error_pct | at most 20 % | 5.93 | 5.05 | 6.12 | loop bench, model against schematic |
 | loop.power_mw | at most 10 mW at typ | 3.103 | 2.419 | 3.855 | loop bench, schematic |
 | logic.failures, logic.cases | 0, at least 5 | 0, 23 (four listed misses) | | | logic bench, RTL on the model |
+| logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The loop started at band 8, code 193 + 4/16, dly 15 at typ, band 13, 332 + 6/16, dly 16 at slow
+The loop started at band 8, code 193 + 10/16, dly 15 at typ, band 13, 332 + 6/16, dly 16 at slow
 and band 2, 319 + 9/16, dly 13 at fast, where the logic's calibration on the bench's own model
 settled. At slow its mean code moved 0.125 of a code over the last 16 cycles, more than 1/16, and
-that stands in `signoff/pending`. The loop bench took 1,361 / 1,646 / 1,774 s of CPU and the model
-bench 4,334 / 5,030 s at typ / slow. The model bench at fast ran beside the other three runs and
-was stopped by its 40-minute time-out before it printed its figures, so none are given for it.
-The configuration now allows the model bench 100 minutes, the loop bench 90 and the ring bench
-60, because in CI every bench and corner runs at once on 8 cores.
+that stands in `signoff/pending`.
 
-The table below comes from one run of `.ci/run` in a fresh clone on the design before c0aeda2
-(commit 803ddca; it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml`
-on the ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come
-from the phase-domain model fed by schematic runs at the same corner, except the residual, which is
-the schematic ring at the code the model's calibration settles on. Logic figures are Icarus runs of
-the RTL. Its model.rj_ps was read just after each pulse, and its settling error against the
-injection's neutral point, a reading since withdrawn (doc/failures.rst).
-
-| row | limit | typ | slow | fast | run |
-|---|---|---|---|---|---|
-| ring.low_ghz | at most 5.6 GHz | 4.114 | 3.062 | 5.249 | ring bench, schematic |
-| ring.high_ghz | at least 6.4 GHz | 10.006 | 7.513 | 12.860 | ring bench, schematic |
-| ring.fine_step_pct | at most 0.05 % | 0.0318 | 0.0311 | 0.0354 | ring bench, schematic |
-| ring.fine_span_pct | at least 12 % | 16.17 | 15.84 | 17.69 | ring bench, schematic |
-| ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
-| model.residual_pct | within 0.1 % | 0.0047 | -0.0088 | 0.0550 | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 25.09 | 20.17 | 27.54 | model bench, model |
-| model.rj_ps | at most 4 ps, estimate | 0.177 | 0.222 | 0.160 | model bench, model |
-| model.track_lock_us | at most 20 us | 0.93 | 1.06 | 0.84 | model bench, model (RTL in cocotb) |
-| loop.lock_error_ps | at most 8 ps | 1.383 | 1.382 | 1.099 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -60.76 | -51.83 | -52.97 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.116 | 0.615 | 0.270 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 6.56 | 15.90 | 9.24 | loop bench, model against schematic |
-| loop.power_mw | at most 10 mW at typ | 3.107 | 2.425 | 3.828 | loop bench, schematic |
-| logic.failures | 0 | 0 | | | logic bench, RTL on the model (one listed miss) |
-| logic.cases | at least 5 | 13 | | | logic bench |
-| logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
+The balance at the falling lock point sits at code 7.23 at typ and 2.05 at slow, outside 16 ± 4,
+and at slow all four seeds' falling balances lie below code 0, so no margin is given there. The
+worst seed keeps 4.22 codes to a trim end at typ and 5.44 at fast, against the 6 asked. Each
+seed's balance is the nominal one moved by its shift in a smaller deck that replays the nominal
+run's x0 edge into the latches and pulsegen (Phase-domain model, Latch balance over mismatch seeds);
+that deck's own nominal codes are printed as `balance_replay_rising` and `balance_replay_falling`
+(13.51, 6.49 at typ; 17.50, 0.47 at slow; 12.50, 15.48 at fast). These misses stand in
+`signoff/pending`.
 
 The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
 a start code on a ring-only deck that carries the top level's node loads, stepping the codes in one
@@ -159,37 +143,39 @@ The duty row and the flow rows are not measured yet. They stand in `signoff/pend
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model runs at
-typ, and each names its run by commit, bench and corner. The ones here come from the CI run of 803ddca and
-have not been redrawn. The lock plot shows the phase error before each pulse and the
+typ, and each names its run by commit, bench and corner. The ones here were drawn by tools/plots.py
+from the runs of the CI run of aee49de. The lock plot shows the phase error before each pulse and the
 fine code the logic drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
+CPU figures are those each bench prints (`cpu_s`) in the CI run of aee49de, where every bench and
+corner ran at once on 8 cores.
+
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 758 s | 744 s | 781 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| model | 1,024 s | 1,041 s | 1,055 s | start code, then on 3 workers the phase-step run, 16 single pulses, the kicks and .noise, and the ring around the target (992 to 1,023 s with the start code), the logic in cocotb (under 10 s), the residual (up to 43 s) |
-| loop, whole bench | 1,337 s | 1,382 s | 1,413 s | start code, phase-step run, the model's calibration and settling in cocotb, a 1.3 ns free-running top-level run, then the loop run |
-| loop, the loop run alone | 1,027 s | 1,064 s | 1,073 s | whole top level, 25 to 28 reference cycles at 1 ps steps |
-| logic | 28 s | | | 13 cases on the model's plant and the reset test |
+| ring | 724 s | 698 s | 751 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
+| model | 2,376 s | 2,271 s | 2,572 s | start code, then on 3 workers the phase-step run, the nominal balance at both lock points in the full deck and ten runs of the smaller deck for the seeds, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 49 s) |
+| loop, whole bench | 1,699 s | 1,619 s | 1,748 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
+| loop, the loop run alone | 991 s | 938 s | 1,011 s | whole top level, 25 reference cycles at 1 ps steps |
+| logic | 32 s | | | 23 cases on the nominal and the measured plant, and the reset test |
 
-On c0aeda2 the model bench took 4,334 s of CPU at typ, against 1,024 s before, because of its ten
-balance runs (nominal and four seeds at both lock points) and three more phase steps, and the loop
-bench 1,361 s with its balance run and single pulses. A whole CI run has not been timed on it, and
-the strong_injection fault reruns the model bench, so CI is expected over its 45 minutes
-(`signoff/pending`, ci_time). CI took 39 minutes on 8 cores (CI run of 803ddca): 25 minutes for the benches, 13 for the three
-planted faults, and under a minute for the tests. signoff starts its runs in the order of the
-limits' rows, which puts the loop bench after the ring and model benches, so `.ci/run` and
-`make signoff` pass `-j 10` to start all ten bench runs together. The loop bench's one long run
-is the longest path of the sign-off, and the ring and model benches run their simulations at a
-lower priority so that it keeps its core. The faults then run side by side (the ring bench for
-fine_msb_half, the model bench for strong_injection and the logic bench for dropped_polarity, each
-at every corner it has). The model bench runs every simulation that needs only the start code on
-three workers, with the phase-step run first because the single pulses wait for it. Run alone at
-typ (`make model`), its simulations took 13.5 minutes one after another and take 6.6 minutes so,
-with the same figures. Each corner's loop run stays under the 22 CPU-minutes the plan allows it,
-so the specification's two-run replacement for a run over 30 minutes is not needed. The model bench is over the 8 CPU-minutes planned for it, because it also carries the
-noise.
+The CI run of aee49de took 51 minutes on 8 cores against the 45 aimed at (3,071 s in all: 31
+minutes for the benches, 19 for the three planted faults, and about a minute for the tests), so
+ci_time stands in `signoff/pending`. The CI run of 1cf208d, with the same benches, took 48
+minutes, so the time varies by a few minutes between runs. The model bench, whose seeds ran in
+the full deck on c0aeda2, then took 4,334 s of CPU at typ and at fast did not finish within its
+time-out, and CI stopped at 7,200 s (Design failures, under CI past its time limit on the balance
+seeds). signoff starts its runs in the order of the limits' rows, which puts the loop bench after
+the ring and model benches, so `.ci/run` and `make signoff` pass `-j 10` to start all ten bench runs together. The loop bench's
+one long run is the longest path of the sign-off, and the ring and model benches run their
+simulations at a lower priority so that it keeps its core. The faults then run side by side (the
+ring bench for fine_msb_half, the model bench for strong_injection and the logic bench for
+dropped_polarity, each at every corner it has). The model bench runs every simulation that needs
+only the start code on three workers, with the phase-step run first because the single pulses and
+the balance wait for it. Each corner's loop run stays under the 22 CPU-minutes the plan allows it,
+so the specification's two-run replacement for a run over 30 minutes is not needed. The model
+bench is over the 8 CPU-minutes planned for it, because it also carries the noise and the balance.
 
 ## Blocks
 
@@ -351,11 +337,11 @@ the crossings are not built. Each stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of 803ddca |
+| fault | what the patch does | caught by | figures in the CI run of aee49de |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
-| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 56.85, 52.41 and 55.28 MHz (beta 0.568 at typ) |
-| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 6 failed cases (start-up, falling edge, reference loss, calibration that can't succeed, N = 14 and 15); 9 on the two plants of c0aeda2 (logic bench on a patched copy) |
+| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 56.66, 68.26 and 49.05 MHz (beta 0.630 at typ); the falling balance not measured at typ and fast, its sweep reading bb0 out of order |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 9 failed cases of 23 on the nominal and the measured plant |
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
 A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
