@@ -154,9 +154,14 @@ def margin(codes, trim_codes=TRIM_CODES):
     return min(min(code, trim_codes - 1 - code) for code in codes)
 
 
+def nearest_code(value, codes=TRIM_CODES):
+    """The trim code nearest a code with a fraction, clipped to the trim."""
+    return min(max(int(round(value)), 0), codes - 1)
+
+
 def window(estimate, width=WINDOW, codes=TRIM_CODES):
     """Codes within width of the estimate, clipped to the trim."""
-    centre = min(max(int(round(estimate)), 0), codes - 1)
+    centre = nearest_code(estimate, codes)
     return list(range(max(centre - width, 0), min(centre + width, codes - 1) + 1))
 
 
@@ -452,16 +457,12 @@ def replay_deck(header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_
     held = [int(code)] * len(swept)
     trims = "\n".join(phase_step.dly_source(bit, held, sources, t_ref) for bit in range(phase_step.DLY_BITS))
     wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in REPLAY_WIRED)
-    high = t_ref / 2 - phase_step.REF_EDGE
     saved = " ".join(f"v({name})" for name in REPLAY_PROBES)
     text = f"""* latch balance: the x0 edge of a phase-step run replayed into the latches and pulsegen
 {header}
 {cells}
 
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vref ref_src 0 PULSE(0 {{vdd}} {first:.6e} {phase_step.REF_EDGE} {phase_step.REF_EDGE} {high:.6e} {t_ref:.6e})
-Rref ref_src ref_in 100
+{phase_step.supplies(first, t_ref)}
 {blocks}
 {replay_source(edge, sources, vdd, t_ref, shifts=swept)}
 Vx1 x1 0 {{vdd}}
@@ -471,17 +472,7 @@ Rinj_en inj_en_src inj_en 1k
 {wires}
 {trims}
 
-.save {saved}
-.option method={method} reltol={reltol}
-.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
-.control
-run
-let tran_end = time[length(time)-1]
-print tran_end
-wrdata replay.txt {saved}
-.endc
-.end
-"""
+{phase_step.transient(saved, "replay.txt", step, stop, method, reltol)}"""
     return text, sources, stop
 
 
@@ -504,7 +495,7 @@ def replayed(folder, header, cells, vdd, edge, trim_step, estimate, code=None, s
     switched in, and the edge moves instead: a code c of the search is the edge moved
     (code - c) trim steps, which is samp_ck's place at code c against the edge at rest.
     """
-    code = min(max(int(round(estimate)), 0), TRIM_CODES - 1) if code is None else int(code)
+    code = nearest_code(estimate) if code is None else int(code)
     blocks = replay_blocks()
     if seed is not None:
         copies = seeded(cells, seed, blocks=blocks)
@@ -564,7 +555,6 @@ def of_seed(bench, step, nominal, seed=None, name=None, t_ref=phase_step.T_REF, 
         raise MeasurementError("the nominal balance kept no x0 edge to replay")
     if name is None:
         name = "replay_" + ("falling" if nominal.edge.falling else "rising") + ("" if seed is None else f"_seed{seed}")
-    held = min(max(int(round(nominal.code)), 0), TRIM_CODES - 1)
     return replayed(bench.folder / name, bench.header, bench.cells, bench.vdd, nominal.edge, step.trim.step,
-                    nominal.code if estimate is None else estimate, code=held, seed=seed, step=bench.step,
-                    method=bench.method, reltol=RELTOL, t_ref=t_ref)
+                    nominal.code if estimate is None else estimate, code=nearest_code(nominal.code), seed=seed,
+                    step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)

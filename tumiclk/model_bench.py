@@ -451,17 +451,17 @@ def main():
             not_measured(replay_name(edge), found)
         else:
             figure(replay_name(edge), found.code, 2)
-    outside = []
+    missing = []
     for edge, seed in balances:
         found = results[balance_name(edge, seed)]
         if isinstance(found, MeasurementError):
             not_measured(balance_name(edge, seed), found)
-            outside.append(balance_name(edge, seed))
+            missing.append(balance_name(edge, seed))
         else:
             figure(balance_name(edge, seed), found.code, 2)
     seeded = [results[balance_name(edge, seed)] for edge, seed in balances if seed is not None]
     if any(isinstance(found, MeasurementError) for found in seeded):
-        not_measured("balance_margin_codes", f"{', '.join(outside)} are not measured")
+        not_measured("balance_margin_codes", f"{', '.join(missing)} are not measured")
     else:
         figure("balance_margin_codes", balance.margin(found.code for found in seeded), 2)
     if isinstance(results["balance_rising"], MeasurementError):

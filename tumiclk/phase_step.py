@@ -67,6 +67,30 @@ def dly_source(bit, codes, sources, t_ref=T_REF):
     return f"Vdly{bit} dly{bit}_src 0 pwl({' '.join(points)})\nRdly{bit} dly{bit}_src dly{bit} 1k"
 
 
+def supplies(ref_delay, t_ref=T_REF):
+    """The rails and the reference source, whose first edge starts ref_delay into the run."""
+    high = t_ref / 2 - REF_EDGE
+    return f"""Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {high:.6e} {t_ref:.6e})
+Rref ref_src ref_in 100"""
+
+
+def transient(saved, output, step, stop, method="trap", reltol=1e-3):
+    """A deck's end: the saved vectors, a transient from the initial conditions, and wrdata into output."""
+    return f""".save {saved}
+.option method={method} reltol={reltol}
+.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
+.control
+run
+let tran_end = time[length(time)-1]
+print tran_end
+wrdata {output} {saved}
+.endc
+.end
+"""
+
+
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
          method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS):
     """The phase-step deck, saving PROBES and then any extra probes."""
@@ -79,7 +103,6 @@ def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, st
                        for name, level in ties.items())
     trims = "\n".join(dly_source(bit, codes, sources, t_ref) for bit in range(DLY_BITS))
     wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in WIRED)
-    high = t_ref / 2 - REF_EDGE
     ic = " ".join(f"v({node})={level * vdd:.6f}" for node, level in RING_IC.items())
     saved = " ".join(f"v({name})" for name in PROBES + list(probes))
     text = f"""* phase step: reference path, injection pair, ring and latches
@@ -87,27 +110,14 @@ def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, st
 {cells}
 .include {ngspice.ROOT}/spice/ring.sp
 
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} {REF_EDGE} {REF_EDGE} {high:.6e} {t_ref:.6e})
-Rref ref_src ref_in 100
+{supplies(ref_delay, t_ref)}
 {blocks}
 {wires}
 {static}
 {trims}
 
 .ic {ic}
-.save {saved}
-.option method={method} reltol={reltol}
-.tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
-.control
-run
-let tran_end = time[length(time)-1]
-print tran_end
-wrdata phase.txt {saved}
-.endc
-.end
-"""
+{transient(saved, "phase.txt", step, stop, method, reltol)}"""
     return text, sources[:cycles], codes[:cycles], stop
 
 
