@@ -1,8 +1,12 @@
 """Running ngspice decks in their own folders, one thread each."""
 
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from .waveform import MeasurementError
@@ -15,9 +19,63 @@ ROOT = Path(__file__).resolve().parent.parent
 YIELDING_NICENESS = 10
 
 
+# Job slots, one a core, shared by every bench on the machine. signoff starts every bench and
+# corner at once, and a phase-step deck took 52% more CPU with sixteen copies running on 8 cores
+# than alone, against 22% more with eight. A yielding bench's run waits for a free slot. The
+# closed-loop bench's runs take one when one is free and otherwise start at once, so they never
+# wait behind the others.
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"tumiclk-slots-{os.getuid()}"
+SLOT_POLL = 0.2   # s between looks for a free slot
+_waits_for_slot = False
+
+
 def yield_to_loop():
-    """Lower this process's priority, and its simulations', below the closed-loop bench's."""
+    """Lower this process's priority, and its simulations', below the closed-loop bench's.
+
+    Its runs then also wait for a free job slot.
+    """
+    global _waits_for_slot
     os.nice(YIELDING_NICENESS)
+    _waits_for_slot = True
+
+
+def slot_count():
+    """One job slot for each core this process may run on."""
+    return len(os.sched_getaffinity(0))
+
+
+@contextmanager
+def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
+    """Hold one of count job slots, lock files in folder, for the length of the block.
+
+    With wait the block starts only once a slot is free; without, it starts at once and holds a
+    slot only if one was free. Yields the slot's index, or None when it holds none. A slot is an
+    flock on its own file, so the system frees it when its holder ends, however it ends.
+    """
+    wait = _waits_for_slot if wait is None else wait
+    folder = SLOT_FOLDER if folder is None else Path(folder)
+    count = slot_count() if count is None else count
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MeasurementError(f"{count!r} job slots; there must be one or more")
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        if not wait:
+            yield None
+            return
+        time.sleep(poll)
 
 
 def pdk_root():
@@ -76,7 +134,7 @@ def run(folder, deck_text, name="deck", stop_time=None, timeout=None):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
+    with job_slot(), open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=env, timeout=timeout)
     text = log.read_text(errors="replace")
