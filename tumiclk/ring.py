@@ -16,7 +16,10 @@ BITS = [f"f{k}" for k in range(8, -1, -1)]
 CELLS = ["spice/ringstage.sp", "spice/finebank.sp"]
 ASSEMBLY = ngspice.ROOT / "spice/ring.sp"
 
-STEP = 0.5e-12
+# The ring bench takes the 1 ps maximum step of every other deck, so its frequencies agree with
+# the start code's and the model bench's. At 0.5 ps it took 518 s of CPU at typ against 280 s, for
+# a largest fine step 2.4 % smaller (0.03185 % against 0.03261 %) and ranges within 0.02 %.
+STEP = 1e-12
 RELTOL = 1e-4
 START = 0.4e-9
 EDGE = 10e-12
