@@ -163,6 +163,24 @@ def test_same_seed_same_values_and_blocks_renamed(cells):
     assert first.blocks.count("strongarm\n") == 0
 
 
+def test_seeded_copy_keeps_a_continuation_behind_a_comment():
+    text = """.subckt strongarm clk inp out vdd vss
+Nm1 out inp vss vss nmos_rvt l=20e-9 $ input device
+* a comment line between a device and its continuation
++ nfin=3 $ three fins for the offset
+Nm2 out clk vdd vdd pmos_rvt l=20e-9 nfin=1
+.ends strongarm"""
+    lines = balance._logical_lines(text)
+    assert lines[1] == "Nm1 out inp vss vss nmos_rvt l=20e-9 nfin=3 $ input device three fins for the offset"
+    assert lines[2].startswith("* a comment")
+    seeded = balance._seeded(text, "strongarm_seed1_0", [0.01, -0.02])
+    first = seeded.splitlines()[1]
+    assert first.split("$")[0].split()[-2:] == ["nfin=3", "delvtrand=1.000000e-02"]
+    assert "delvtrand=-2.000000e-02" in seeded.splitlines()[3]
+    with pytest.raises(MeasurementError, match="continuation"):
+        balance._logical_lines("+ nfin=2\nNm1 a b c d nmos_rvt")
+
+
 def test_seeding_fails_without_its_cells():
     with pytest.raises(MeasurementError, match="no subcircuit"):
         balance.seeded("* nothing here\n", 1)

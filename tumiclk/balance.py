@@ -186,12 +186,24 @@ def _subckt(cells, name):
 
 
 def _logical_lines(text):
-    lines = []
+    """Netlist lines with each continuation joined to the last line that is not a comment.
+
+    Unlike the parser in tumiclk.noise, comments stay, since the seeded copy is written back as
+    text: a continuation's words go before the line's $ comment, and its own comment after it.
+    """
+    lines, last = [], None
     for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
+        if line.startswith("+"):
+            if last is None:
+                raise MeasurementError("a subcircuit begins with a continuation line")
+            words, _, comment = line[1:].partition("$")
+            head, _, tail = lines[last].partition("$")
+            comments = " ".join(part.strip() for part in (tail, comment) if part.strip())
+            lines[last] = f"{head.rstrip()} {words.strip()}" + (f" $ {comments}" if comments else "")
         else:
             lines.append(line)
+            if line.strip() and not line.lstrip().startswith("*"):
+                last = len(lines) - 1
     return lines
 
 
@@ -346,13 +358,12 @@ def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, 
     and rest where that edge is expected to rest after its source edge; the run places it there.
     keep_edge keeps the x0 edge of the last swept cycle, for the seeds' smaller deck.
     """
-    from .loop import place
 
     # The reference runs at the ring's own frequency at this code (eps is the ring's relative
     # error, positive when fast), so the edge rests at the neutral point. We do not correct by
     # eps Tref / beta, because beta at the falling lock point is about half the rising one.
     t_ref = options.pop("t_ref", phase_step.T_REF) / (1 + eps)
-    source = place(trajectory, rest, 0.0, first)
+    source = phase_step.place(trajectory, rest, 0.0, first)
     period = trajectory[1]
 
     # A bit that is switched in starts from the keeper's full vdd, which delays samp_ck by up to
@@ -527,7 +538,6 @@ def shifted(nominal, replay_nominal, replay_seed):
 
 def of_step(bench, step, band, fine, eps, falling=False, name=None, t_ref=phase_step.T_REF, keep_edge=False):
     """Nominal balance at one lock point of a loop.Bench, placed and estimated from its phase-step run."""
-    from .loop import RELTOL
 
     trajectory = step.falling if falling else step.trajectory
     if trajectory is None:
@@ -538,7 +548,7 @@ def of_step(bench, step, band, fine, eps, falling=False, name=None, t_ref=phase_
     estimate = (balanced - step.trim.intercept) / step.trim.step
     return measure(bench.folder / name, bench.header, bench.cells, bench.vdd, band, fine, eps,
                    step.trim.step, trajectory, step.neutral, estimate, falling=falling, width=WINDOW,
-                   keep_edge=keep_edge, step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)
+                   keep_edge=keep_edge, step=bench.step, method=bench.method, reltol=phase_step.RELTOL, t_ref=t_ref)
 
 
 def of_seed(bench, step, nominal, seed=None, name=None, t_ref=phase_step.T_REF, estimate=None):
@@ -549,7 +559,6 @@ def of_seed(bench, step, nominal, seed=None, name=None, t_ref=phase_step.T_REF, 
     code). The reference runs at Tref as in the nominal run, and the shift from nominal in this
     deck is what a seed's figure takes.
     """
-    from .loop import RELTOL
 
     if nominal.edge is None:
         raise MeasurementError("the nominal balance kept no x0 edge to replay")
@@ -557,4 +566,4 @@ def of_seed(bench, step, nominal, seed=None, name=None, t_ref=phase_step.T_REF, 
         name = "replay_" + ("falling" if nominal.edge.falling else "rising") + ("" if seed is None else f"_seed{seed}")
     return replayed(bench.folder / name, bench.header, bench.cells, bench.vdd, nominal.edge, step.trim.step,
                     nominal.code if estimate is None else estimate, code=nearest_code(nominal.code), seed=seed,
-                    step=bench.step, method=bench.method, reltol=RELTOL, t_ref=t_ref)
+                    step=bench.step, method=bench.method, reltol=phase_step.RELTOL, t_ref=t_ref)

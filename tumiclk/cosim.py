@@ -259,3 +259,22 @@ def _tail(path, lines=30):
         return "\n".join(Path(path).read_text(errors="replace").splitlines()[-lines:])
     except OSError:
         return "(no log)"
+
+
+# the code where tracking rests
+TRACKED_CYCLES = 64
+
+
+def tracked_code(trace, tail=TRACKED_CYCLES):
+    """(band, fine, frac, dly) from the last tail cycles of a start-up run: the mean code to a sixteenth."""
+    if trace.length < tail or not np.any(trace["cal_done"]):
+        raise MeasurementError("the start-up run did not finish its calibration")
+    last = slice(trace.length - tail, trace.length)
+    for name in ("band", "dly"):
+        if np.ptp(trace[name][last]) != 0:
+            raise MeasurementError(f"{name} still moves after the calibration")
+    if not np.all(trace["lock"][last]):
+        raise MeasurementError("the logic is out of lock after the calibration")
+    code = np.mean(trace["fine"][last] + trace["frac"][last] / 16)
+    fine, frac = divmod(int(round(16 * code)), 16)
+    return int(trace["band"][-1]), fine, frac, int(trace["dly"][-1])

@@ -11,15 +11,15 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import balance, measure, model, phase_step, start_code
+from . import balance, cosim, measure, model, phase_step, start_code
 from .ngspice import ROOT, corner_header, run
+from .phase_step import RELTOL, place
 from .waveform import MeasurementError, crossings, read_wrdata
 
 F_REF = 400e6
 N = 16
 REF_EDGE = 30e-12
 STEP = 1e-12
-RELTOL = 1e-3
 BRIDGE_OHMS = 100
 PHASE_ERROR = 20e-12
 SETTLED = 1e-12
@@ -98,13 +98,6 @@ def compile_logic(folder, parameters):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
-
-
-def place(trajectory, delay, error, earliest):
-    """Source edge that puts an edge of the free-running trajectory error after source + delay."""
-    intercept, period = trajectory
-    index = math.ceil((earliest + delay + error - intercept) / period)
-    return intercept + index * period - error - delay
 
 
 def trajectory(data, vdd, end, edge="rise"):
@@ -491,19 +484,14 @@ def model_calibration(folder, params, cycles=CALIBRATION_CYCLES):
     Returns the code where tracking rests after the calibration, as a dict of band, fine, frac
     and dly.
     """
-    from . import cosim
-    from .model_bench import TRACKED_CYCLES, tracked_code
-
-    trace = cosim.run(folder, params, cosim.Start(), cycles, until="cal_done", extra=TRACKED_CYCLES)
+    trace = cosim.run(folder, params, cosim.Start(), cycles, until="cal_done", extra=cosim.TRACKED_CYCLES)
     if not trace["cal_done"][-1]:
         raise MeasurementError(f"the model's calibration did not finish in {cycles} reference cycles")
-    return dict(zip(("band", "fine", "frac", "dly"), tracked_code(trace, TRACKED_CYCLES)))
+    return dict(zip(("band", "fine", "frac", "dly"), cosim.tracked_code(trace, cosim.TRACKED_CYCLES)))
 
 
 def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles):
     """e before every pulse of the model's loop from the transistor loop's own start, the logic preset locked."""
-    from . import cosim
-
     start = cosim.Start(override=True, band=band, fine=fine, frac=frac, dly=dly, locked=True, error=start_phase)
     return cosim.run(folder, params, start, cycles)["error"]
 

@@ -11,6 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import balance, cosim, measure, model, noise_bench, phase_step, tasks
+from .cosim import TRACKED_CYCLES, tracked_code
 from .start_code import band_ratio
 from .loop import (F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
                    injection_table, pulse_shift)  # noqa: F401
@@ -39,7 +40,6 @@ SMALL_STEP_CYCLES = 8
 
 # the logic on the plant
 STARTUP_CYCLES = 20000
-TRACKED_CYCLES = 64
 TRACK_PHASES = 8
 TRACK_CYCLES = 12000
 
@@ -303,21 +303,6 @@ def model_spur(pattern, eps, n=N, f_ref=F_REF, cycles=16):
 
 
 # the logic on the plant
-
-def tracked_code(trace, tail=TRACKED_CYCLES):
-    """(band, fine, frac, dly) from the last tail cycles of a start-up run: the mean code to a sixteenth."""
-    if trace.length < tail or not np.any(trace["cal_done"]):
-        raise MeasurementError("the start-up run did not finish its calibration")
-    last = slice(trace.length - tail, trace.length)
-    for name in ("band", "dly"):
-        if np.ptp(trace[name][last]) != 0:
-            raise MeasurementError(f"{name} still moves after the calibration")
-    if not np.all(trace["lock"][last]):
-        raise MeasurementError("the logic is out of lock after the calibration")
-    code = np.mean(trace["fine"][last] + trace["frac"][last] / 16)
-    fine, frac = divmod(int(round(16 * code)), 16)
-    return int(trace["band"][-1]), fine, frac, int(trace["dly"][-1])
-
 
 def rise_time(trace, column="lock", f_ref=F_REF):
     """s from the first reference edge to the first cycle where column is set, an error if it never is."""

@@ -1,5 +1,6 @@
 """Phase-step run: reference path, injection pair, ring and latches with their loads, and no logic."""
 
+import math
 from pathlib import Path
 from typing import NamedTuple
 
@@ -11,6 +12,7 @@ from .waveform import MeasurementError, crossings, read_wrdata
 T_REF = 2.5e-9
 REF_EDGE = 30e-12
 STEP = 1e-12
+RELTOL = 1e-3
 DLY_BITS = 5
 
 RING_IC = {"x0": 0.0, "x1": 1.0, "x2": 0.0}
@@ -42,6 +44,13 @@ Xbuf_bb2 vss vdd bb2 bb2_d BUFx2_ASAP7_75t_R
 """
 WIRED = (["x0", "x1", "x2", "ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en"]
          + [f"dly{k}" for k in range(DLY_BITS)] + [f"cen{k}" for k in range(15)] + [f"fine{k}" for k in range(9)])
+
+
+def place(trajectory, delay, error, earliest):
+    """Source edge that puts an edge of the free-running trajectory error after source + delay."""
+    intercept, period = trajectory
+    index = math.ceil((earliest + delay + error - intercept) / period)
+    return intercept + index * period - error - delay
 
 
 class Run(NamedTuple):
