@@ -70,11 +70,12 @@ def loop_bench():
 
     # loop run, with the single pulses at its code on workers beside it
     # The pulse workers are processes of their own and are reaped only when the pool closes, after
-    # the loop run, so the loop run's CPU holds ngspice's loop deck alone. They also yield to it.
+    # the loop run, so the loop run's CPU holds ngspice's loop deck alone. They also yield to it,
+    # but take a job slot, or an extra mark, without waiting, since the bench waits for them.
     beta = step.beta * (EARLY_PULL if mode == "early" else 1)
     cycles = cycles_to_settle(beta) + SETTLE_MARGIN + TAIL
     with ProcessPoolExecutor(PULSE_WORKERS, mp_context=multiprocessing.get_context("spawn"),
-                             initializer=yield_to_loop) as pool:
+                             initializer=yield_to_loop, initargs=(False,)) as pool:
         pulses = [pool.submit(measured_pulse, bench, band, fine, dly, step.trajectory, step.neutral, index)
                   for index in range(PHASES)]
         result = bench.loop(band, fine, frac, dly, step, cycles, falling=falling, error=error)

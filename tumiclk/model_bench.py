@@ -31,8 +31,10 @@ GUARD_PERIODS = 0.6
 SETTLED_CYCLES = 4
 SETTLED = 0.2e-12
 
-# simulations side by side
-WORKERS = 3
+# simulations side by side. The job slots (tumiclk.ngspice) hold the machine to one run a core,
+# so in CI, where the strong_injection fault runs this bench at every corner at once with
+# little else, five workers fill the cores that three left idle.
+WORKERS = 5
 
 # phase steps on both sides; the small ones give the slope through the rest point
 SMALL_STEP = 5e-12

@@ -22,21 +22,22 @@ YIELDING_NICENESS = 10
 # Job slots, one a core, shared by every bench on the machine. signoff starts every bench and
 # corner at once, and a phase-step deck took 52% more CPU with sixteen copies running on 8 cores
 # than alone, against 22% more with eight. A yielding bench's run waits for a free slot. The
-# closed-loop bench's runs take one when one is free and otherwise start at once, so they never
-# wait behind the others.
+# closed-loop bench's runs never wait: each takes a free slot, or else an extra mark, and a
+# yielding run leaves as many free slots as there are extra marks, so the runs stay one a core.
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"tumiclk-slots-{os.getuid()}"
 SLOT_POLL = 0.2   # s between looks for a free slot
 _waits_for_slot = False
 
 
-def yield_to_loop():
+def yield_to_loop(wait=True):
     """Lower this process's priority, and its simulations', below the closed-loop bench's.
 
-    Its runs then also wait for a free job slot.
+    With wait its runs also wait for a free job slot; the closed-loop bench's own single pulses,
+    which its loop run's figures wait for, do not.
     """
     global _waits_for_slot
     os.nice(YIELDING_NICENESS)
-    _waits_for_slot = True
+    _waits_for_slot = bool(wait)
 
 
 def slot_count():
@@ -44,13 +45,32 @@ def slot_count():
     return len(os.sched_getaffinity(0))
 
 
+def _lock(path):
+    """An open handle holding path's flock, or None if another holds it."""
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _release(handles):
+    for handle in handles:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
 @contextmanager
 def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
     """Hold one of count job slots, lock files in folder, for the length of the block.
 
-    With wait the block starts only once a slot is free; without, it starts at once and holds a
-    slot only if one was free. Yields the slot's index, or None when it holds none. A slot is an
-    flock on its own file, so the system frees it when its holder ends, however it ends.
+    With wait, the block starts once a slot is free beyond those that the extra marks of runs
+    without a slot stand for. Without, it starts at once and holds a free slot, or else an extra
+    mark. Yields ("slot", index) or ("extra", index), or None when every mark is held too. Slots
+    and marks are flocks on files of their own, so the system frees them when their holder ends,
+    however it ends.
     """
     wait = _waits_for_slot if wait is None else wait
     folder = SLOT_FOLDER if folder is None else Path(folder)
@@ -58,24 +78,36 @@ def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise MeasurementError(f"{count!r} job slots; there must be one or more")
     folder.mkdir(parents=True, exist_ok=True)
+    slots = [folder / f"slot{index}" for index in range(count)]
+    extras = [folder / f"extra{index}" for index in range(count)]
     while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
+        free = [(index, handle) for index, handle in enumerate(map(_lock, slots)) if handle is not None]
         if not wait:
-            yield None
-            return
+            if free:
+                _release(handle for _, handle in free[1:])
+                held, name = [free[0][1]], ("slot", free[0][0])
+            else:
+                marks = [(index, handle) for index, handle in enumerate(map(_lock, extras)) if handle is not None]
+                _release(handle for _, handle in marks[1:])
+                held, name = ([marks[0][1]], ("extra", marks[0][0])) if marks else ([], None)
+            break
+        marked = 0
+        for path in extras:
+            handle = _lock(path)
+            if handle is None:
+                marked += 1
+            else:
+                _release([handle])
+        if len(free) > marked:
+            _release(handle for _, handle in free[1:])
+            held, name = [free[0][1]], ("slot", free[0][0])
+            break
+        _release(handle for _, handle in free)
         time.sleep(poll)
+    try:
+        yield name
+    finally:
+        _release(held)
 
 
 def pdk_root():
