@@ -99,3 +99,32 @@ def test_a_garbled_slot_count_fails(tmp_path, count):
     with pytest.raises(MeasurementError):
         with job_slot(wait=False, folder=tmp_path, count=count):
             pass
+
+
+def test_a_thread_without_waiting_takes_an_extra_mark_while_others_wait(tmp_path, monkeypatch):
+    from tumiclk import ngspice
+    monkeypatch.setattr(ngspice, "_waits_for_slot", True)
+    found = {}
+
+    def run(name, first):
+        if first:
+            with ngspice.without_waiting():
+                with job_slot(folder=tmp_path, count=1) as held:
+                    found[name] = held
+        else:
+            with job_slot(folder=tmp_path, count=1, poll=0.01) as held:
+                found[name] = held
+
+    with job_slot(wait=False, folder=tmp_path, count=1):
+        head = threading.Thread(target=run, args=("head", True))
+        head.start()
+        head.join(10)
+        other = threading.Thread(target=run, args=("other", False))
+        other.start()
+        other.join(0.2)
+        assert found == {"head": ("extra", 0)} and other.is_alive()
+    other.join(10)
+    assert found["other"] == ("slot", 0)
+    with ngspice.without_waiting():
+        pass
+    assert getattr(ngspice._thread, "wait", None) is None

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import balance, cosim, measure, model, noise_bench, phase_step, tasks
+from . import balance, cosim, measure, model, ngspice, noise_bench, phase_step, tasks
 from .cosim import TRACKED_CYCLES, tracked_code
 from .start_code import band_ratio
 from .loop import (F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
@@ -31,10 +31,8 @@ GUARD_PERIODS = 0.6
 SETTLED_CYCLES = 4
 SETTLED = 0.2e-12
 
-# simulations side by side. The job slots (tumiclk.ngspice) hold the machine to one run a core,
-# so in CI, where the strong_injection fault runs this bench at every corner at once with
-# little else, five workers fill the cores that three left idle.
-WORKERS = 5
+# simulations side by side
+WORKERS = 3
 
 # phase steps on both sides; the small ones give the slope through the rest point
 SMALL_STEP = 5e-12
@@ -337,7 +335,9 @@ def main():
     target = N * F_REF
     t_ref = 1 / F_REF
 
-    start = bench.start_code()
+    # The start code and the phase step head every chain of runs, so they never wait for a job slot.
+    with ngspice.without_waiting():
+        start = bench.start_code()
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}", flush=True)
@@ -385,8 +385,12 @@ def main():
     # Every run that needs only the start code goes side by side: the phase step, which the single
     # pulses and the balance wait for and so is listed first, the balance runs, whose chain is the
     # longest after it, the noise runs, and the ring around the target.
-    listed = [Task("step", (), lambda: bench.phase_step(start.band, start.fine, start.fine_error,
-                                                         probes=[*NODES[1:], *REPLICAS], with_balance=False)),
+    def first_step():
+        with ngspice.without_waiting():
+            return bench.phase_step(start.band, start.fine, start.fine_error, probes=[*NODES[1:], *REPLICAS],
+                                    with_balance=False)
+
+    listed = [Task("step", (), first_step),
               *replays,
               *noise_bench.tasks(bench, start, folder),
               Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),

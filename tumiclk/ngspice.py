@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -40,6 +41,23 @@ def yield_to_loop(wait=True):
     _waits_for_slot = bool(wait)
 
 
+_thread = threading.local()
+
+
+@contextmanager
+def without_waiting():
+    """Runs started by this thread inside the block never wait for a slot, as the loop bench's do.
+
+    A bench runs the head of its longest chain this way, since every other run waits for it.
+    """
+    previous = getattr(_thread, "wait", None)
+    _thread.wait = False
+    try:
+        yield
+    finally:
+        _thread.wait = previous
+
+
 def slot_count():
     """One job slot for each core this process may run on."""
     return len(os.sched_getaffinity(0))
@@ -72,7 +90,8 @@ def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
     and marks are flocks on files of their own, so the system frees them when their holder ends,
     however it ends.
     """
-    wait = _waits_for_slot if wait is None else wait
+    if wait is None:
+        wait = _waits_for_slot if getattr(_thread, "wait", None) is None else _thread.wait
     folder = SLOT_FOLDER if folder is None else Path(folder)
     count = slot_count() if count is None else count
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
