@@ -34,9 +34,11 @@ this release; every such part is on the pending list that CI prints.
      - The logic takes the edge polarity from the latches on x1 and x2 and inverts the x0 decision
        on a falling edge (see C1 for the window).
      - RTL tests of both lock points. ``make falling-edge`` runs the transistor loop started near
-       the falling-edge lock point; at typ it locked to 3.4 ps peak to peak with a -44.6 dBc spur
-       (loop bench, schematic). The logic bench runs a falling-edge start and a half-harmonic start
-       on the model's plant.
+       the falling-edge lock point. On 8e73f83 it did not settle within 1 ps in 25 cycles at typ
+       or slow (6.434 and 11.960 ps peak to peak over the last 16 cycles; beta 0.130 and 0.102
+       there, loop bench, schematic), so the falling point is held, but weakly (open, Design
+       failures). The logic bench runs a falling-edge start and a half-harmonic start on the
+       model's plant.
    * - R3
      - Sampling offset, dither and latch offset add to 0.11 to 0.13 % of residual frequency error
        and a -34 dBc drift spur.
@@ -228,7 +230,8 @@ this release; every such part is on the pending list that CI prints.
        steps 20 ps from both sides and sets the bandwidth from the slope through the rest point
        (steps of 5 ps each way). ``make early-start`` starts the loop 20 ps early.
      - Loop bench at every corner (``loop.settling_error_pct``), model bench (``beta_late``,
-       ``beta_early``, ``model.bandwidth_mhz``), tests of model.settling_time.
+       ``beta_early``, ``model.bandwidth_mhz``), tests of model.settling_time, and ``make
+       early-start`` at every corner on 8e73f83 (0.35, 0.57 and 0.91 % at typ, slow and fast).
    * - F5
      - The random jitter was read at the edge just after a pulse, while the edges before the next
        pulse carry up to 2.2 times the ring's noise power.
@@ -248,7 +251,8 @@ this release; every such part is on the pending list that CI prints.
      - Serious
      - The inj_p pulse lags the inj_n pulse by a few ps, so the NMOS acts first on an early edge,
        and both pulses are narrower to keep beta near 0.35. The early capture is short of 35 ps at
-       fast and the falling-edge lock point at slow became weak (open).
+       fast, and the falling-edge lock point became weak: beta 0.130 at typ and 0.102 at slow in
+       ``make falling-edge`` on 8e73f83 (open).
      - Model bench at every corner (``capture_early_ps``, ``capture_late_ps``, ``pull_early_ps``,
        ``pull_late_ps``), tests/test_capture.py, ``make early-start``.
    * - f7

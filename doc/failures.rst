@@ -366,6 +366,22 @@ every seed's falling balance lies below code 0. One trim cannot then serve both 
 model bench prints a balance as not measured where it leaves the trim, and the case is on the
 pending list.
 
+Falling lock point pulling weakly (open)
+----------------------------------------
+``make falling-edge`` starts the loop 20 ps from the falling-edge lock point. On 8e73f83 it failed
+at typ and at slow (loop bench with LOOP_START=falling, schematic): the phase had not settled within
+1 ps after the 25 cycles set from the rising point's beta, so the settling comparison found no final
+value and the bench failed. A one-pole fit to the run's phase gives beta 0.130 at typ and 0.102 at
+slow. Those are injection bandwidths of 8.9 and 6.8 MHz, below the 10 MHz that the bandwidth row
+asks, against beta 0.349 and 0.350 at the rising point. The edge rests 4.65 ps early of the rising
+point's neutral point at typ and 19.12 ps early at slow. The model bench's single pulses show the
+same thing: near the falling point, g rises through zero with a third (typ) to a quarter (slow) of
+its slope at the rising point. This follows the same change as the falling balance above. Once the
+inj_p pulse lags inj_n, the pair no longer treats a rising and a falling x0 edge alike. No fix has
+been tried. One would make the pair treat both edges alike again without losing the early capture.
+Another would have the logic move a loop that it finds at the falling point to the rising one. The
+case is on the pending list. The run was not made at fast.
+
 Model bench over its time-out
 -----------------------------
 With the ten balance runs and three more phase steps the model bench takes 4,334 s of CPU at typ
@@ -416,3 +432,32 @@ Smaller deck stopped at fast
 With a 2 ps maximum step the smaller deck stopped at fast on the reference's falling edge (timestep
 too small at ref_in). It now takes the 1 ps step of the phase-step deck. At typ, while the deck
 still stepped dly, the ten runs gave the same codes at 1 ps as at 2 ps within 0.01 of a code.
+
+Benches crowding the cores
+--------------------------
+The CI run of 86d8d25 took 3,228 s, 54 minutes against 45: 32 minutes for the benches and 21 for
+the faults. Every bench and corner ran at once on 8 cores, with three workers in each model bench
+and two in each ring and loop bench, so about twenty simulations shared the cores. Each model bench
+then took 2,271 to 2,572 s of CPU, against 1,711 to 2,101 s when the three model benches ran alone.
+One 3 ns phase-step deck at typ took 18.3 s of CPU run alone, 22.4 s each with eight copies at
+once, and 27.9 s each with sixteen. Two changes came first:
+
+- Job slots, one per core (tumiclk.ngspice.job_slot). A ring or model bench simulation waits for
+  a free slot. The loop bench's runs are the longest chain, so they take a free slot, or else an
+  extra mark, and never wait. A waiting run leaves one free slot for every extra mark.
+- The ring bench uses the 1 ps maximum step of every other deck instead of 0.5 ps. At typ it took
+  280 s of CPU instead of 518 s (signoff sim, run alone). The largest fine step read 0.0326 %
+  instead of 0.0318 %, and the ranges moved by less than 0.02 %.
+
+With slots that had no extra marks yet, the CI run of fbe6053 took 2,798 s: 1,688 s for the
+benches and 1,086 s for the faults. Five model workers in place of three made it worse: the CI run
+of 7120934 took 2,922 s, with 1,217 s for the faults. Under the planted strong injection, the
+falling-balance search at fast walks four windows, each a full-deck run started only after the
+one before. With fifteen workers at three corners, those runs waited for slots. The model bench
+is back on three workers. Its start code and phase step, which every other run of it waits for,
+no longer wait for a slot.
+
+The CI run of 8e73f83 then took 2,421 s, 40 minutes: 1,439 s for the benches and 959 s for the
+faults. Its figures equal those of the two runs before, apart from CPU. Its benches also took less
+CPU, for example 864 s for the loop run at typ against 1,036 s in the run of 7120934. The faults'
+time is still set by the chain of the planted fault's falling-balance search at fast.

@@ -50,7 +50,7 @@ CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-aee49de (it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml` on the
+8e73f83 (it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml` on the
 ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come from
 the phase-domain model fed by schematic runs at the same corner, except the residual, which is the
 schematic ring at the code the model's calibration settles on, and the balance, trim, capture and
@@ -58,10 +58,10 @@ pull figures, which are schematic runs. Logic figures are Icarus runs of the RTL
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| ring.low_ghz | at most 5.6 GHz | 4.114 | 3.062 | 5.249 | ring bench, schematic |
-| ring.high_ghz | at least 6.4 GHz | 10.006 | 7.513 | 12.860 | ring bench, schematic |
-| ring.fine_step_pct | at most 0.05 % | 0.0318 | 0.0311 | 0.0354 | ring bench, schematic |
-| ring.fine_span_pct | at least 12 % | 16.17 | 15.84 | 17.69 | ring bench, schematic |
+| ring.low_ghz | at most 5.6 GHz | 4.114 | 3.062 | 5.248 | ring bench, schematic |
+| ring.high_ghz | at least 6.4 GHz | 10.004 | 7.512 | 12.855 | ring bench, schematic |
+| ring.fine_step_pct | at most 0.05 % | 0.0326 | 0.0312 | 0.0351 | ring bench, schematic |
+| ring.fine_span_pct | at least 12 % | 16.16 | 15.84 | 17.68 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
 | model.residual_pct | within 0.1 % | 0.0011 | -0.0088 | 0.0098 | model bench, schematic ring at the model's code |
 | model.bandwidth_mhz | 10 to 40 MHz | 27.99 | 32.55 | 26.95 | model bench, model (slope through the rest point) |
@@ -112,10 +112,23 @@ until the phase has settled within 1 ps plus two cycles of margin and 16 more, a
 and deterministic jitter figures read those last 16 reference cycles. The bench prints the mean
 fine code over them less the start code (`code_drift_codes`). The settling comparison measures
 each trajectory's time constant against its own final value, the mean of its last 16 cycles.
-`make early-start` runs the same loop started 20 ps early at every corner, outside CI. At typ it
-settled in 14 cycles, locked to 1.003 ps with a -59.99 dBc spur, and its model agreed within
-0.44 % (loop bench with LOOP_START=early, schematic, on the pulse path of c0aeda2 before its
-samp_ck path was final). It has not been run at slow and fast.
+`make early-start` runs the same loop started 20 ps early at every corner, outside CI. Its run on
+8e73f83 (loop bench with LOOP_START=early, schematic) gave:
+
+| start 20 ps early | typ | slow | fast |
+|---|---|---|---|
+| cycles run, settled from cycle | 34, 13 | 34, 9 | 33, 15 |
+| lock_error_ps | 1.176 | 1.940 | 1.350 |
+| spur_dbc | -58.08 | -43.86 | -58.81 |
+| dj_pp_ps | 0.164 | 1.167 | 0.133 |
+| settling, loop and model (cycles) | 4.911, 4.928 | 4.054, 4.031 | 6.350, 6.407 |
+| settling_error_pct | 0.35 | 0.57 | 0.91 |
+| code_drift_codes | -0.375 | 0.000 | -0.375 |
+
+Over the last 16 cycles the mean code sits 0.375 of a code below the start at typ and fast. While
+the edge comes in from 20 ps early, the latch reads it early cycle after cycle, so the integrator
+steps the fraction down before the edge has settled. At slow the edge settles by cycle 9 and the
+code does not move. These figures come from a development run and are not rows.
 
 The lock row's text in the limits speaks of the last 8 reference cycles; the bench reads 16, which
 can only raise the figure. Every deck of the loop bench uses a 1 ps maximum step and reltol 1e-3,
@@ -123,9 +136,15 @@ because the ring's simulated frequency moves with the step (0.005 % for 0.22 ps)
 must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most 0.04 ps in a
 4-cycle comparison at typ.
 
-A development run started near the falling-edge lock point (`make falling-edge`, typ, schematic,
-before the model existed) settled at cycle 9 and locked to 0.816 ps with a -60.29 dBc spur. It has
-not been rerun with the model's trim and settling comparison.
+`make falling-edge` starts the same loop 20 ps from the falling-edge lock point. On 8e73f83 (loop
+bench with LOOP_START=falling, schematic) it failed at typ and at slow. The phase had not settled
+within 1 ps after the 25 cycles set from the rising point's beta, so the settling comparison found
+no final value and the bench failed. The falling point pulls much more weakly. A one-pole fit to the run's phase gives beta 0.130 at typ and
+0.102 at slow, an injection bandwidth of 8.9 and 6.8 MHz, against 0.349 and 0.350 at the rising
+point. The edge rests 4.65 ps and 19.12 ps early of the rising point's neutral point. Over the last
+16 cycles the phase read 6.434 ps peak to peak at typ and 11.960 ps at slow, with spurs of -51.31
+and -45.43 dBc. The weak falling lock point stands in `signoff/pending` (Design failures, under
+Falling lock point pulling weakly). The run was not made at fast.
 
 `make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
 beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
@@ -144,38 +163,47 @@ The duty row and the flow rows are not measured yet. They stand in `signoff/pend
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model runs at
 typ, and each names its run by commit, bench and corner. The ones here were drawn by tools/plots.py
-from the runs of the CI run of aee49de. The lock plot shows the phase error before each pulse and the
+from the runs of the CI run of 8e73f83. The lock plot shows the phase error before each pulse and the
 fine code the logic drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of aee49de, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of 8e73f83, where every bench and
 corner ran at once on 8 cores.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 724 s | 698 s | 751 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers |
-| model | 2,376 s | 2,271 s | 2,572 s | start code, then on 3 workers the phase-step run, the nominal balance at both lock points in the full deck and ten runs of the smaller deck for the seeds, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 49 s) |
-| loop, whole bench | 1,699 s | 1,619 s | 1,748 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
-| loop, the loop run alone | 991 s | 938 s | 1,011 s | whole top level, 25 reference cycles at 1 ps steps |
-| logic | 32 s | | | 23 cases on the nominal and the measured plant, and the reset test |
+| ring | 277 s | 293 s | 317 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,895 s | 1,762 s | 2,097 s | start code, then on 3 workers the phase-step run, the nominal balance at both lock points in the full deck and ten runs of the smaller deck for the seeds, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 30 s) |
+| loop, whole bench | 1,471 s | 1,408 s | 1,516 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
+| loop, the loop run alone | 864 s | 814 s | 894 s | whole top level, 25 reference cycles at 1 ps steps |
+| logic | 39 s | | | 23 cases on the nominal and the measured plant, and the reset test |
 
-The CI run of aee49de took 51 minutes on 8 cores against the 45 aimed at (3,071 s in all: 31
-minutes for the benches, 19 for the three planted faults, and about a minute for the tests), so
-ci_time stands in `signoff/pending`. The CI run of 1cf208d, with the same benches, took 48
-minutes, so the time varies by a few minutes between runs. The model bench, whose seeds ran in
-the full deck on c0aeda2, then took 4,334 s of CPU at typ and at fast did not finish within its
-time-out, and CI stopped at 7,200 s (Design failures, under CI past its time limit on the balance
-seeds). signoff starts its runs in the order of the limits' rows, which puts the loop bench after
-the ring and model benches, so `.ci/run` and `make signoff` pass `-j 10` to start all ten bench runs together. The loop bench's
-one long run is the longest path of the sign-off, and the ring and model benches run their
-simulations at a lower priority so that it keeps its core. The faults then run side by side (the
-ring bench for fine_msb_half, the model bench for strong_injection and the logic bench for
-dropped_polarity, each at every corner it has). The model bench runs every simulation that needs
-only the start code on three workers, with the phase-step run first because the single pulses and
-the balance wait for it. Each corner's loop run stays under the 22 CPU-minutes the plan allows it,
-so the specification's two-run replacement for a run over 30 minutes is not needed. The model
-bench is over the 8 CPU-minutes planned for it, because it also carries the noise and the balance.
+The CI run of 8e73f83 took 2,421 s, 40 minutes, on 8 cores against the 45 aimed at: 1,439 s for
+the benches, 959 s for the three planted faults, and the rest for the tests. The two runs before it
+took 2,798 s and 2,922 s (Design failures, under Benches crowding the cores), so the time varies
+by a few minutes with the machine and the configuration.
+
+Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot). A
+phase-step deck took 52 % more CPU with sixteen copies running on 8 cores than alone, and 22 % more
+with eight. The ring and model benches run their simulations at a lower priority, and each of
+those simulations waits for a free slot. The loop bench's one long run is the longest path of the
+sign-off, so the loop bench's runs never wait. Each takes a free slot, or else an extra mark, and a
+waiting run leaves one slot free for every mark. The model bench's start code and phase step never
+wait either, since every other run of that bench waits for them.
+
+signoff starts its runs in the order of the limits' rows, which would put the loop bench after the
+ring and model benches. So `.ci/run` and `make signoff` pass `-j 10`, which starts all ten bench
+runs together. The faults then run side by side, each at every corner it has: the ring bench for
+fine_msb_half, the model bench for strong_injection and the logic bench for dropped_polarity.
+Under the planted strong injection, the model bench's falling-balance search at typ and fast walks
+three and four windows of the full deck, one after another, and that chain sets the faults' time.
+
+The model bench runs every simulation that needs only the start code on three workers. The
+phase-step run goes first, because the single pulses and the balance wait for it. Each corner's
+loop run stays under the 22 CPU-minutes the plan allows it, so the specification's two-run
+replacement for a run over 30 minutes is not needed. The model bench is over the 8 CPU-minutes
+planned for it, because it also carries the noise and the balance.
 
 ## Blocks
 
@@ -337,7 +365,7 @@ the crossings are not built. Each stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of aee49de |
+| fault | what the patch does | caught by | figures in the CI run of 8e73f83 |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
 | strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 56.66, 68.26 and 49.05 MHz (beta 0.630 at typ); the falling balance not measured at typ and fast, its sweep reading bb0 out of order |
