@@ -80,6 +80,15 @@ def _release(handles):
         handle.close()
 
 
+def _keep_first(found, kind):
+    """([handle], (kind, index)) of the first locked (index, handle) pair, the rest released.
+
+    ([], None) when there is none.
+    """
+    _release(handle for _, handle in found[1:])
+    return ([found[0][1]], (kind, found[0][0])) if found else ([], None)
+
+
 @contextmanager
 def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
     """Hold one of count job slots, lock files in folder, for the length of the block.
@@ -103,12 +112,10 @@ def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
         free = [(index, handle) for index, handle in enumerate(map(_lock, slots)) if handle is not None]
         if not wait:
             if free:
-                _release(handle for _, handle in free[1:])
-                held, name = [free[0][1]], ("slot", free[0][0])
+                held, name = _keep_first(free, "slot")
             else:
                 marks = [(index, handle) for index, handle in enumerate(map(_lock, extras)) if handle is not None]
-                _release(handle for _, handle in marks[1:])
-                held, name = ([marks[0][1]], ("extra", marks[0][0])) if marks else ([], None)
+                held, name = _keep_first(marks, "extra")
             break
         marked = 0
         for path in extras:
@@ -118,8 +125,7 @@ def job_slot(wait=None, folder=None, count=None, poll=SLOT_POLL):
             else:
                 _release([handle])
         if len(free) > marked:
-            _release(handle for _, handle in free[1:])
-            held, name = [free[0][1]], ("slot", free[0][0])
+            held, name = _keep_first(free, "slot")
             break
         _release(handle for _, handle in free)
         time.sleep(poll)
