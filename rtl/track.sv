@@ -7,7 +7,8 @@
 // sixteenth of a code once the edge is held, when a first-order sigma-delta turns the fraction into
 // the fine LSB every cycle. A two-window count two or more away from 128 overrides the latches.
 // The edge is held after two good counts with every sample in one edge window, which starts the
-// calibration, and lock further needs a steady code.
+// calibration, and lock further needs a steady code. fall gives pulsegen the polarity of the x0 edge
+// of the last sample in a window, so that the pulse which pulls an early edge back acts first.
 module track #(
     parameter int WIDTH = 10
 ) (
@@ -30,7 +31,8 @@ module track #(
     output logic              lock,
     output logic              held,
     output logic              lost,
-    output logic              at_end
+    output logic              at_end,
+    output logic              fall
 );
 
     localparam logic [WIDTH:0] TARGET = 128;
@@ -71,6 +73,16 @@ module track #(
     end
 
     assign sample_decision = latch_decision;
+
+    // edge polarity
+    // A sample between windows leaves it as it was, so it changes only when the ring slips to the
+    // other lock point. It keeps its value through a load, since the ring stays where it is.
+    always_ff @(posedge ref_ck or negedge rst_n) begin
+        if (!rst_n)
+            fall <= 1'b0;
+        else if (enable && !load && bb1 != bb2)
+            fall <= !bb1;
+    end
 
     // counter override
     logic [WIDTH:0] last_sum;

@@ -21,13 +21,15 @@ module tumiclk_cosim #(
     logic [14:0] cen;
     logic [8:0]  fine;
     logic        inj_en;
+    logic        fall;
     logic [4:0]  dly;
     logic        lock;
-    logic        lol;
 
     // The Icarus bridge carries at most 32 bits a port. err can only rise after a band search,
-    // which the override skips, so it stays inside with the status bits.
+    // which the override skips, so it stays inside with the status bits, and so does lol, which
+    // the loop bench does not read.
     /* verilator lint_off UNUSEDSIGNAL */
+    logic        lol;
     logic        err;
     logic [3:0]  frac;
     logic        lost;
@@ -92,6 +94,7 @@ module tumiclk_cosim #(
         .fine      (fine),
         .frac      (frac),
         .inj_en    (inj_en),
+        .fall      (fall),
         .dly       (dly),
         .nsel      (nsel),
         .chop      (chop),
@@ -110,6 +113,6 @@ module tumiclk_cosim #(
         .count     (count)
     );
 
-    assign dout = {cen, fine, inj_en, dly, lock, lol};
+    assign dout = {cen, fine, inj_en, fall, dly, lock};
 
 endmodule

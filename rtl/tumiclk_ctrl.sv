@@ -42,6 +42,7 @@ module tumiclk_ctrl (
     output logic [8:0]  fine,
     output logic [3:0]  frac,
     output logic        inj_en,
+    output logic        fall,
     output logic [4:0]  dly,
     output logic [1:0]  nsel,
 
@@ -188,7 +189,8 @@ module tumiclk_ctrl (
         .lock           (track_lock),
         .held           (track_held),
         .lost           (track_lost),
-        .at_end         (track_at_end)
+        .at_end         (track_at_end),
+        .fall           (fall)
     );
 
     // registers

@@ -1,13 +1,13 @@
 * tumiclk top level: analog blocks and the interface buffers of the logic
 
 .subckt tumiclk ref_in clk_out cen14_d cen13_d cen12_d cen11_d cen10_d cen9_d cen8_d cen7_d cen6_d cen5_d cen4_d cen3_d cen2_d cen1_d cen0_d
-+ fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d inj_en_d
++ fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d inj_en_d fall_d
 + dly4_d dly3_d dly2_d dly1_d dly0_d nsel1 nsel0 up3 up2 up1 up0 dn3 dn2 dn1 dn0 chop
 + ref_ck_d div_ck_d bb0_d bb1_d bb2_d dec vdd vss
 
 * reference path
 Xrefrx ref_in ref_ck vdd vss refrx
-Xpulse ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd vss pulsegen
+Xpulse ref_ck inj_en fall dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd vss pulsegen
 
 * ring and its node loads
 Xring x0 x1 x2 cen14 cen13 cen12 cen11 cen10 cen9 cen8 cen7 cen6 cen5 cen4 cen3 cen2 cen1 cen0 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss ring
@@ -46,6 +46,7 @@ Cw_bb0 bb0 vss {cwire}
 Cw_bb1 bb1 vss {cwire}
 Cw_bb2 bb2 vss {cwire}
 Cw_inj_en inj_en vss {cwire}
+Cw_fall fall vss {cwire}
 Cw_dly4 dly4 vss {cwire}
 Cw_dly3 dly3 vss {cwire}
 Cw_dly2 dly2 vss {cwire}
@@ -113,6 +114,7 @@ Cw_fine2_buf fine2_buf vss {cwire}
 Cw_fine1_buf fine1_buf vss {cwire}
 Cw_fine0_buf fine0_buf vss {cwire}
 Xbuf_inj_en vss vdd inj_en_d inj_en BUFx2_ASAP7_75t_R
+Xbuf_fall vss vdd fall_d fall BUFx2_ASAP7_75t_R
 Xbuf_dly4 vss vdd dly4_d dly4 BUFx2_ASAP7_75t_R
 Xbuf_dly3 vss vdd dly3_d dly3 BUFx2_ASAP7_75t_R
 Xbuf_dly2 vss vdd dly2_d dly2 BUFx2_ASAP7_75t_R

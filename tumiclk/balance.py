@@ -24,9 +24,9 @@ SEED_WINDOW = 5
 # samp_ck crosses mid-rail about this far ahead of the x0 edge where bb0 flips. Only the first
 # window of the search leans on it.
 DECISION_DELAY = 1e-12
-# The falling lock point balances about 7 ps earlier than the rising one at typ (codes 6.75 and
-# 14.38), since the inj_p pulse lags inj_n. At slow it is further off, and a second window finds it.
-FALLING_SHIFT = -7e-12
+# Where the falling lock point balances against the rising one, for the first window only. With
+# fall set, the pair pulls a falling edge as it pulls a rising one, and both balance close together.
+FALLING_SHIFT = 0.0
 READ_AT = 0.9
 REST_SPREAD = 0.2e-12
 
@@ -44,7 +44,7 @@ HELD_SPREAD = 0.5e-12
 # the nodes and blocks that the smaller deck keeps; the ring and its loads go
 REPLAY_DROPPED = ("Xring", "Xinj_dummy1", "Xinj_dummy2", "Xpresc_dummy0", "Xpresc1", "Xpresc_dummy2",
                   "Xout_dummy0", "Xout_dummy1", "Xout2")
-REPLAY_WIRED = ["ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en"] + \
+REPLAY_WIRED = ["ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en", "fall"] + \
     [f"dly{k}" for k in range(phase_step.DLY_BITS)]
 REPLAY_PROBES = ["x0", "samp_ck", "bb0_d"]
 
@@ -313,7 +313,8 @@ def sweep(folder, header, cells, vdd, band, fine, source, codes, falling, rest, 
     t_ref = options.get("t_ref", phase_step.T_REF)
     cycles = settle + len(codes)
     run = phase_step.simulate(folder, header, cells, vdd, band, fine, source, cycles,
-                              [codes[0]] * settle + list(codes), probes=["bb0_d"], blocks=blocks, **options)
+                              [codes[0]] * settle + list(codes), probes=["bb0_d"], blocks=blocks, fall=falling,
+                              **options)
     bits = read_bits(run.data, "bb0_d", run.sources[settle:] + READ_AT * t_ref, vdd)
     edges = crossings(run.data["t"], run.data["x0"], vdd / 2, "fall" if falling else "rise")
     arrivals = phase_step.arrivals(edges, run.sources, rest, period)
@@ -361,7 +362,7 @@ def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, 
 
     # The reference runs at the ring's own frequency at this code (eps is the ring's relative
     # error, positive when fast), so the edge rests at the neutral point. We do not correct by
-    # eps Tref / beta, because beta at the falling lock point is about half the rising one.
+    # eps Tref / beta, because beta is measured at the rising lock point only.
     t_ref = options.pop("t_ref", phase_step.T_REF) / (1 + eps)
     source = phase_step.place(trajectory, rest, 0.0, first)
     period = trajectory[1]
@@ -480,6 +481,8 @@ Vx1 x1 0 {{vdd}}
 Vx2 x2 0 0
 Vinj_en inj_en_src 0 {{vdd}}
 Rinj_en inj_en_src inj_en 1k
+Vfall fall_src 0 {{{int(edge.falling)}*vdd}}
+Rfall fall_src fall 1k
 {wires}
 {trims}
 

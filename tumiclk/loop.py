@@ -52,7 +52,7 @@ STATIC = {"nsel1": 1, "nsel0": 0,
 LOGIC_IN = ["ref_ck_d", "rst_n_d", "div_ck_d", "bb0_d", "bb1_d", "bb2_d", "nsel1", "nsel0"]
 FINE = [f"fine{i}_d" for i in range(8, -1, -1)]
 LOGIC_OUT = ([f"cen{i}_d" for i in range(14, -1, -1)] + FINE
-             + ["inj_en_d"] + [f"dly{i}_d" for i in range(4, -1, -1)] + ["lock", "lol"])
+             + ["inj_en_d", "fall_d"] + [f"dly{i}_d" for i in range(4, -1, -1)] + ["lock"])
 PROBES = ["ref_in", "clk_out", "xtop.x0", *FINE, "lock"]
 
 
@@ -75,7 +75,7 @@ def top_ports():
     cen = " ".join(f"cen{i}_d" for i in range(14, -1, -1))
     static = " ".join(STATIC)
     dly = " ".join(f"dly{i}_d" for i in range(4, -1, -1))
-    return f"ref_in clk_out {cen} {' '.join(FINE)} inj_en_d {dly} {static} ref_ck_d div_ck_d bb0_d bb1_d bb2_d dec vdd 0"
+    return f"ref_in clk_out {cen} {' '.join(FINE)} inj_en_d fall_d {dly} {static} ref_ck_d div_ck_d bb0_d bb1_d bb2_d dec vdd 0"
 
 
 def child_cpu():
@@ -273,6 +273,8 @@ class Bench:
         """(e, g) of one pulse in a deck of its own, index of phases ring periods from the neutral point.
 
         trajectory is a phase-step run's free-running line of x0 rising edges (intercept, period).
+        fall is set as the logic holds it once the ring rests there: where the pulse is nearer a
+        falling x0 edge than a rising one.
         """
         period = trajectory[1]
         error = (index / phases - 0.5) * period
@@ -281,7 +283,7 @@ class Bench:
         stop = moment + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
         result = phase_step.simulate(self.folder / f"pulse{index:02d}", self.header, self.cells, self.vdd, band,
                                      fine, source, 1, [dly], stop=stop, step=self.step, method=self.method,
-                                     reltol=RELTOL, t_ref=1 / f_ref)
+                                     reltol=RELTOL, t_ref=1 / f_ref, fall=abs(error) > period / 4)
         edges = crossings(result.data["t"], result.data["x0"], self.vdd / 2, "rise")
         return pulse_shift(edges, moment, period)
 

@@ -22,7 +22,7 @@ PROBES = ["x0", "ref_in", "samp_ck", "inj_n", "inj_p"]
 # and kit buffers load ref_ck and the latch outputs as the logic's bridges do in the top level.
 BLOCKS = """\
 Xrefrx ref_in ref_ck vdd vss refrx
-Xpulse ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd vss pulsegen
+Xpulse ref_ck inj_en fall dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd vss pulsegen
 Xring x0 x1 x2 cen14 cen13 cen12 cen11 cen10 cen9 cen8 cen7 cen6 cen5 cen4 cen3 cen2 cen1 cen0
 + fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss ring
 Xinj x0 inj_n inj_p vdd vss injpair
@@ -42,7 +42,7 @@ Xbuf_bb0 vss vdd bb0 bb0_d BUFx2_ASAP7_75t_R
 Xbuf_bb1 vss vdd bb1 bb1_d BUFx2_ASAP7_75t_R
 Xbuf_bb2 vss vdd bb2 bb2_d BUFx2_ASAP7_75t_R
 """
-WIRED = (["x0", "x1", "x2", "ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en"]
+WIRED = (["x0", "x1", "x2", "ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en", "fall"]
          + [f"dly{k}" for k in range(DLY_BITS)] + [f"cen{k}" for k in range(15)] + [f"fine{k}" for k in range(9)])
 
 
@@ -101,13 +101,17 @@ wrdata {output} {saved}
 
 
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
-         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS):
-    """The phase-step deck, saving PROBES and then any extra probes."""
+         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS, fall=False):
+    """The phase-step deck, saving PROBES and then any extra probes.
+
+    fall is the edge polarity that the logic would hold: set near the falling-edge lock point.
+    """
     sources = ref_delay + t_ref * np.arange(cycles)
     stop = sources[-1] + t_ref if stop is None else stop
     codes = list(dly) + [dly[-1]] * (cycles - len(dly))
     ties = code_levels(band, fine)
     ties["inj_en"] = int(inject)
+    ties["fall"] = int(fall)
     static = "\n".join(f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
                        for name, level in ties.items())
     trims = "\n".join(dly_source(bit, codes, sources, t_ref) for bit in range(DLY_BITS))

@@ -19,8 +19,8 @@ from tumiclk.waveform import MeasurementError  # noqa: E402
 WRAPPER = ROOT / "rtl/tumiclk_cosim.sv"
 RTL = [WRAPPER] + sorted(path for path in (ROOT / "rtl").glob("*.sv")
                          if not path.name.endswith("_cosim.sv"))
-OUTPUTS = ([f"cen{i}" for i in range(14, -1, -1)] + [f"f{i}" for i in range(8, -1, -1)] + ["inj_en"]
-           + [f"dly{i}" for i in range(4, -1, -1)] + ["lock", "lol"])
+OUTPUTS = ([f"cen{i}" for i in range(14, -1, -1)] + [f"f{i}" for i in range(8, -1, -1)] + ["inj_en", "fall"]
+           + [f"dly{i}" for i in range(4, -1, -1)] + ["lock"])
 STOP = 100e-9
 
 
@@ -75,13 +75,13 @@ def main():
         bits = read_bits(log, tag)
         cen = word(bits, OUTPUTS[:15])
         fine = word(bits, OUTPUTS[15:24])
-        dly = word(bits, OUTPUTS[25:30])
+        dly = word(bits, OUTPUTS[26:31])
         band = bin(cen).count("1")
         good = (cen == (1 << args.band) - 1 and fine == args.fine and bits["inj_en"] == 1
                 and dly == 16)
         failures += not good
         print(f"{tag:5s}: cen {cen:015b} (band {band}) fine {fine} inj_en {bits['inj_en']} "
-              f"dly {dly} lock {bits['lock']} lol {bits['lol']} {'ok' if good else 'WRONG'}")
+              f"dly {dly} lock {bits['lock']} fall {bits['fall']} {'ok' if good else 'WRONG'}")
     steps = re.findall(r"^\s*(?:Transient time|Transient timepoints|Total iterations).*$", log,
                        flags=re.MULTILINE | re.IGNORECASE)
     print(f"cpu {cpu:.2f} s, wall {wall:.2f} s for {STOP * 1e9:.0f} ns at a 0.78 ps step")

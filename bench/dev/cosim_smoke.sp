@@ -22,15 +22,15 @@ Actl [d_ref_ck d_rst_n d_div_ck d_bb0 d_bb1 d_bb2 d_nsel1 d_nsel0]
 + [d_cen14 d_cen13 d_cen12 d_cen11 d_cen10 d_cen9 d_cen8 d_cen7
 + d_cen6 d_cen5 d_cen4 d_cen3 d_cen2 d_cen1 d_cen0 d_f8
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
-+ d_inj_en d_dly4 d_dly3 d_dly2 d_dly1 d_dly0 d_lock d_lol] ctl
++ d_inj_en d_fall d_dly4 d_dly3 d_dly2 d_dly1 d_dly0 d_lock] ctl
 Aout [d_cen14 d_cen13 d_cen12 d_cen11 d_cen10 d_cen9 d_cen8 d_cen7
 + d_cen6 d_cen5 d_cen4 d_cen3 d_cen2 d_cen1 d_cen0 d_f8
 + d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
-+ d_inj_en d_dly4 d_dly3 d_dly2 d_dly1 d_dly0 d_lock d_lol]
++ d_inj_en d_fall d_dly4 d_dly3 d_dly2 d_dly1 d_dly0 d_lock]
 + [cen14 cen13 cen12 cen11 cen10 cen9 cen8 cen7
 + cen6 cen5 cen4 cen3 cen2 cen1 cen0 f8
 + f7 f6 f5 f4 f3 f2 f1 f0
-+ inj_en dly4 dly3 dly2 dly1 dly0 lock lol] fromcosim
++ inj_en fall dly4 dly3 dly2 dly1 dly0 lock] fromcosim
 
 * a kit buffer input on each output
 Ccen14 cen14 0 0.6f
@@ -64,7 +64,7 @@ Cdly2 dly2 0 0.6f
 Cdly1 dly1 0 0.6f
 Cdly0 dly0 0 0.6f
 Clock lock 0 0.6f
-Clol lol 0 0.6f
+Cfall fall 0 0.6f
 
 .tran 0.78p 100n
 
@@ -105,7 +105,7 @@ meas tran reset_dly2 find v(dly2) at=2n
 meas tran reset_dly1 find v(dly1) at=2n
 meas tran reset_dly0 find v(dly0) at=2n
 meas tran reset_lock find v(lock) at=2n
-meas tran reset_lol find v(lol) at=2n
+meas tran reset_fall find v(fall) at=2n
 meas tran mid_cen14 find v(cen14) at=50n
 meas tran mid_cen13 find v(cen13) at=50n
 meas tran mid_cen12 find v(cen12) at=50n
@@ -137,7 +137,7 @@ meas tran mid_dly2 find v(dly2) at=50n
 meas tran mid_dly1 find v(dly1) at=50n
 meas tran mid_dly0 find v(dly0) at=50n
 meas tran mid_lock find v(lock) at=50n
-meas tran mid_lol find v(lol) at=50n
+meas tran mid_fall find v(fall) at=50n
 meas tran end_cen14 find v(cen14) at=99n
 meas tran end_cen13 find v(cen13) at=99n
 meas tran end_cen12 find v(cen12) at=99n
@@ -169,6 +169,6 @@ meas tran end_dly2 find v(dly2) at=99n
 meas tran end_dly1 find v(dly1) at=99n
 meas tran end_dly0 find v(dly0) at=99n
 meas tran end_lock find v(lock) at=99n
-meas tran end_lol find v(lol) at=99n
+meas tran end_fall find v(fall) at=99n
 .endc
 .end

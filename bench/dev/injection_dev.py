@@ -21,7 +21,9 @@ from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E
 BLOCKS = ["spice/refrx.sp", "spice/pulsegen.sp", "spice/injpair.sp", "spice/strongarm.sp"]
 TREF = 2.5e-9
 STEP = 0.5e-12
-WORK = Path("/tmp/injpath")
+WORK = Path(os.environ.get("INJECTION_WORK", "/tmp/injpath"))
+# the edge polarity the logic holds: 0 on a rising x0 edge, 1 on a falling one
+FALL = int(os.environ.get("FALL", "0"))
 
 
 def supplies(*names):
@@ -38,7 +40,7 @@ def reference_source(edges, vdd):
 
 
 def code_sources(code, inj_en=1):
-    lines = [f"Ven inj_en 0 {{{inj_en}*vdd}}"]
+    lines = [f"Ven inj_en 0 {{{inj_en}*vdd}}", f"Vfall fall 0 {{{FALL}*vdd}}"]
     for bit in range(5):
         lines.append(f"Vd{bit} dly{bit} 0 {{{(code >> bit) & 1}*vdd}}")
     return "\n".join(lines) + "\n"
@@ -103,7 +105,7 @@ def path_deck(corner, code, inj_en=1, node_load=True):
     deck.append(reference_source(edges, vdd))
     deck.append(code_sources(code, inj_en))
     deck.append("Xrx ref_in ref_ck vdd_rx 0 refrx\n")
-    deck.append("Xpg ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
+    deck.append("Xpg ref_ck inj_en fall dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
     deck.append("Xinj x inj_n inj_p vdd 0 injpair\n")
     if node_load:
         deck.append("Vx x 0 {0.5*vdd}\n")
@@ -263,7 +265,7 @@ def ring_deck(corner, ref_edge, inj_en, code=16, codes=None):
     deck.append(reference_source([ref_edge], vdd))
     deck.append(code_sources(code, inj_en))
     deck.append("Xrx ref_in ref_ck vdd_rx 0 refrx\n")
-    deck.append("Xpg ref_ck inj_en dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
+    deck.append("Xpg ref_ck inj_en fall dly4 dly3 dly2 dly1 dly0 inj_n inj_p samp_ck vdd_pg 0 pulsegen\n")
     deck.append(ring_text(corner, codes))
     deck.append(NODE_LOADS)
     deck.append(".ic v(x1)={vdd}\n")

@@ -37,11 +37,11 @@ module tb_reset;
     wire [23:0] status_locked;
     wire [23:0] status_held;
 
-    // the rest as {prdata, nsel, chop, up, dn, duty_done, duty_err}
-    wire [28:0] extra_search;
-    wire [28:0] extra_override;
-    wire [28:0] extra_locked;
-    wire [28:0] extra_held;
+    // the rest as {fall, prdata, nsel, chop, up, dn, duty_done, duty_err}
+    wire [29:0] extra_search;
+    wire [29:0] extra_override;
+    wire [29:0] extra_locked;
+    wire [29:0] extra_held;
 
     tumiclk_ctrl search_start (
         .ref_ck    (ref_ck),
@@ -76,6 +76,7 @@ module tb_reset;
         .fine      (out_search[17:9]),
         .frac      (status_search[23:20]),
         .inj_en    (out_search[8]),
+        .fall      (extra_search[29]),
         .dly       (out_search[7:3]),
         .lock      (out_search[2]),
         .lol       (out_search[1]),
@@ -121,6 +122,7 @@ module tb_reset;
         .fine      (out_override[17:9]),
         .frac      (status_override[23:20]),
         .inj_en    (out_override[8]),
+        .fall      (extra_override[29]),
         .dly       (out_override[7:3]),
         .lock      (out_override[2]),
         .lol       (out_override[1]),
@@ -166,6 +168,7 @@ module tb_reset;
         .fine      (out_locked[17:9]),
         .frac      (status_locked[23:20]),
         .inj_en    (out_locked[8]),
+        .fall      (extra_locked[29]),
         .dly       (out_locked[7:3]),
         .lock      (out_locked[2]),
         .lol       (out_locked[1]),
@@ -211,6 +214,7 @@ module tb_reset;
         .fine      (out_held[17:9]),
         .frac      (status_held[23:20]),
         .inj_en    (out_held[8]),
+        .fall      (extra_held[29]),
         .dly       (out_held[7:3]),
         .lock      (out_held[2]),
         .lol       (out_held[1]),
@@ -246,9 +250,9 @@ module tb_reset;
     );
 
     // every output bit of each start, flagged when unknown
-    wire [85:0]  all_search   = {out_search, status_search, extra_search};
-    wire [85:0]  all_override = {out_override, status_override, extra_override};
-    wire [171:0] all_locked   = {out_locked, status_locked, extra_locked, out_held, status_held, extra_held};
+    wire [86:0]  all_search   = {out_search, status_search, extra_search};
+    wire [86:0]  all_override = {out_override, status_override, extra_override};
+    wire [173:0] all_locked   = {out_locked, status_locked, extra_locked, out_held, status_held, extra_held};
     wire [74:0]  all_wrapper  = {dout, dout_locked, duty_dout};
 
     int bad_search = 0;
@@ -314,13 +318,13 @@ module tb_reset;
         `CHECK(out_search == {15'h0000, 9'd256, 1'b0, 5'd16, 3'b000}, "search start: band 0, mid-scale, injection off in reset")
         `CHECK(out_locked == {15'h01ff, 9'd300, 1'b1, 5'd21, 3'b100} && out_held == out_locked,
                "locked start: codes, dly, injection and lock out during reset")
-        `CHECK(dout == {15'h01ff, 9'd300, 1'b1, 5'd16, 1'b0, 1'b0}, "wrapper: override codes from time zero")
-        `CHECK(dout_locked == {15'h01ff, 9'd300, 1'b1, 5'd21, 1'b1, 1'b0},
+        `CHECK(dout == {15'h01ff, 9'd300, 1'b1, 1'b0, 5'd16, 1'b0}, "wrapper: override codes and a rising edge from time zero")
+        `CHECK(dout_locked == {15'h01ff, 9'd300, 1'b1, 1'b0, 5'd21, 1'b1},
                "wrapper: locked override codes, dly and lock from time zero")
         `CHECK(duty_dout == 11'd0, "duty wrapper: chop, trim, done and range_err low from time zero")
-        `CHECK(extra_search == {16'h0000, 2'd2, 1'b0, 4'd0, 4'd0, 2'b00} && extra_override == extra_search &&
+        `CHECK(extra_search == {1'b0, 16'h0000, 2'd2, 1'b0, 4'd0, 4'd0, 2'b00} && extra_override == extra_search &&
                extra_locked == extra_search && extra_held == extra_search,
-               "every start: prdata 0, nsel 2 (divide by 16), chop low, duty trim 0 and not done in reset")
+               "every start: a rising edge, prdata 0, nsel 2 (divide by 16), chop low, duty trim 0 and not done in reset")
         #5000 rst_n = 1'b1;
         @(negedge ref_ck);
         `CHECK(out_locked == {15'h01ff, 9'd300, 1'b1, 5'd21, 3'b100} && status_locked[23:18] == {4'd5, 2'b10} && status_locked[14:11] == 4'd9,

@@ -1,5 +1,5 @@
 // track: decision polarity, rotation of (bb1, bb2), decimation by four, saturation, counter override,
-// the held edge and lock.
+// the held edge, lock and the edge polarity handed to pulsegen.
 // sources: rtl/track.sv
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -26,6 +26,7 @@ module tb_track;
     logic        held;
     logic        lost;
     logic        at_end;
+    logic        fall;
 
     track #(.WIDTH(10)) dut (
         .ref_ck   (ref_ck),
@@ -47,7 +48,8 @@ module tb_track;
         .lock           (lock),
         .held           (held),
         .lost           (lost),
-        .at_end         (at_end)
+        .at_end         (at_end),
+        .fall           (fall)
     );
 
     always #1250 ref_ck = !ref_ck;
@@ -583,6 +585,38 @@ module tb_track;
         latches(1'b0, 1'b1, 1'b1);
         #1;
         `CHECK(sample_decision == 2'sd1, "sample decision +1 on a rotation from 11 back to 01")
+
+        // edge polarity
+        start_at(9'd256);
+        latches(1'b1, 1'b0, 1'b0);
+        cycles(2);
+        `CHECK(!fall, "a sample in the rising window gives fall 0")
+        latches(1'b0, 1'b1, 1'b1);
+        cycles(2);
+        `CHECK(fall, "a sample in the falling window gives fall 1")
+        latches(1'b0, 1'b0, 1'b1);
+        cycles(2);
+        `CHECK(fall, "fall holds through samples with x1 = x2 = 0")
+        latches(1'b1, 1'b1, 1'b0);
+        cycles(2);
+        `CHECK(fall, "fall holds through samples with x1 = x2 = 1")
+        start_at(9'd300);
+        `CHECK(fall, "fall holds through a load")
+        latches(1'b1, 1'b0, 1'b1);
+        cycles(2);
+        `CHECK(!fall, "a sample in the rising window after a falling one gives fall 0")
+        enable = 1'b0;
+        latches(1'b0, 1'b1, 1'b0);
+        cycles(2);
+        `CHECK(!fall, "fall holds while tracking is disabled")
+        enable = 1'b1;
+        cycles(2);
+        `CHECK(fall, "a falling-window sample sets fall again once enabled")
+        #1 rst_n = 1'b0;
+        #1;
+        `CHECK(!fall, "reset gives fall 0")
+        #1000 rst_n = 1'b1;
+        latches(1'b0, 1'b0, 1'b0);
 
         $display("DONE");
         $finish;
