@@ -382,6 +382,20 @@ been tried. One would make the pair treat both edges alike again without losing 
 Another would have the logic move a loop that it finds at the falling point to the rising one. The
 case is on the pending list. The run was not made at fast.
 
+Lag load eating the pulse
+-------------------------
+The first switched lag put a load behind a transmission gate on the middle node of each driver
+chain, with an always-on transmission gate in place of the inj_p chain's first inverter so that
+the unlagged centres would agree. On a pulse 17 ps wide the load took the swing: with 10 fF the
+loaded chain's middle node moved only 0.23 V of 0.7 V and its injection device never turned on,
+and even the unloaded inj_p chain reached only 0.41 V behind the transmission gate (injection
+development bench, path at typ, schematic). The lag now goes on each pulse's own buffered copy of
+ref_ck, whose edge is full-swing, and each pulse has its own pulse former. A capacitor that lined
+up the unlagged centres then scaled with the passives rather than with the gate delay it stood
+for: the centres differed by 0.83, 2.46 and -0.29 ps at typ, slow and fast. A gate load of 11
+fins in its place leaves 0.35, -0.03 and 0.55 ps (the same bench on 65afe91, half the sum of the
+two polarities' skews).
+
 Model bench over its time-out
 -----------------------------
 With the ten balance runs and three more phase steps the model bench takes 4,334 s of CPU at typ

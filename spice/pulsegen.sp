@@ -42,6 +42,7 @@ Nmbs2p rs as vdd vdd pmos_rvt nfin=8
 Nmbs2n rs as vss vss nmos_rvt nfin=8
 Nmfsp fs as vdd vdd pmos_rvt nfin=11 $ the inj_n copy's gate load, so samp_ck follows the pulses over corners
 Nmfsn fs as vss vss nmos_rvt nfin=11
+Cfs as vss {0.55f*cscale} $ places code 16 against the lock points; without it the slow balance sat at 20.7
 
 * pulse formers, one for each polarity
 * A delayed inverse of the reference sets the width, and a gated NAND is low for the pulse.

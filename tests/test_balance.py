@@ -420,3 +420,10 @@ def test_seeds_hold_the_nominal_code_and_start_from_the_smaller_decks_own(monkey
     assert seeded_options["seed"] == 3 and args[0].name == "replay_falling" and seeded_args[0].name == "replay_falling_seed3"
     with pytest.raises(MeasurementError, match="kept no x0 edge"):
         balance.of_seed(bench, step, nominal._replace(edge=None))
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_smaller_deck_ties_the_edge_polarity_of_its_edge(cells, falling):
+    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling), 14, [0.0])
+    assert f"Vfall fall_src 0 {{{int(falling)}*vdd}}" in text
+    assert f"Vfall fall_src 0 {{{int(not falling)}*vdd}}" not in text

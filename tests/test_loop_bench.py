@@ -270,3 +270,23 @@ def test_anchored_beta_refuses_garbage():
         loop.anchored_beta(rest + 20 * PS * 1.1 ** np.arange(8), rest)
     with pytest.raises(MeasurementError):
         loop.anchored_beta(np.where(np.arange(8) == 3, np.nan, rest + 20 * PS), rest)
+
+
+def test_single_pulses_hold_the_edge_polarity_of_the_nearer_edge(monkeypatch, tmp_path):
+    asked = {}
+
+    class Stop(Exception):
+        pass
+
+    def simulate(folder, *args, fall=None, **options):
+        asked[int(str(folder)[-2:])] = fall
+        raise Stop
+
+    monkeypatch.setattr(loop.phase_step, "simulate", simulate)
+    bench = loop.Bench(tmp_path, 0.7, header="* header", cells="")
+    for index in range(loop.PHASES):
+        with pytest.raises(Stop):
+            bench.single_pulse(8, 193, 16, (0.0, 156e-12), 60e-12, index)
+    # index k puts the rising edge (k / 16 - 1/2) of a period from the neutral point
+    assert [index for index, fall in asked.items() if fall] == [0, 1, 2, 3, 13, 14, 15]
+    assert all(fall is False for index, fall in asked.items() if 4 <= index <= 12)

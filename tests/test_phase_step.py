@@ -133,3 +133,11 @@ def test_pulse_of_the_wrong_polarity_is_no_pulse():
         phase_step.pulse_centres(data, sources, 0.7)
     with pytest.raises(MeasurementError, match="samp_ck"):
         phase_step.sample_delays({"t": t, "samp_ck": np.zeros_like(t)}, sources, 0.7)
+
+
+def test_edge_polarity_is_tied_as_asked():
+    rising, *_ = phase_step.deck("", "", 0.7, 8, 256, 1e-9, 3, [16])
+    falling, *_ = phase_step.deck("", "", 0.7, 8, 256, 1e-9, 3, [16], fall=True)
+    assert "Vfall fall_src 0 {0*vdd}" in rising and "Vfall fall_src 0 {1*vdd}" not in rising
+    assert "Vfall fall_src 0 {1*vdd}" in falling and "Vfall fall_src 0 {0*vdd}" not in falling
+    assert "Xpulse ref_ck inj_en fall dly4" in rising and "Cw_fall fall vss" in rising

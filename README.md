@@ -12,7 +12,7 @@ target, so the sawtooth of phase between pulses, which is the reference spur, st
                      │                               │ bb0..bb2    │
                      │      cen[14:0] fine[8:0] ┌────┴─────┐  ┌────┴──────────────┐
                      ├─────────────────────────►│   ctrl   │═►│ ring: 3 x         │
-                     │  inj_en, dly             │ (SV, in  │  │ ringstage+finebank│
+                     │  inj_en, fall, dly       │ (SV, in  │  │ ringstage+finebank│
                      │                          │ d_cosim) │  └──┬─────────┬──────┘
                      │                          └──▲───────┘  x1 │      x2 │
                      │                     div_ck  │             ▼         ▼
@@ -210,7 +210,7 @@ planned for it, because it also carries the noise and the balance.
 | block | file | what it is |
 |---|---|---|
 | refrx | spice/refrx.sp | tapered inverter chain, 2 to 12 fins |
-| pulsegen | spice/pulsegen.sp | gated NAND edge-to-pulse stage, inj_p pulse lagging inj_n by 4.6 to 8.5 ps, samp_ck path of two stacked stages with a 5-bit trim of 0.7 to 1.35 ps a step |
+| pulsegen | spice/pulsegen.sp | a buffered copy of ref_ck and a gated NAND edge-to-pulse stage for each pulse; the logic's edge polarity (fall) switches a 3.2 fF load onto one copy, so inj_p lags inj_n on a rising x0 edge (4.9 to 10.6 ps) and inj_n lags inj_p on a falling one (6.0 to 10.5 ps); samp_ck path of the same buffers and two stacked stages with a 5-bit trim of 0.7 to 1.35 ps a step |
 | injpair | spice/injpair.sp | 78-fin NMOS and 104-fin PMOS, on together, pulling x0 toward mid-rail |
 | ringstage | spice/ringstage.sp | stacked 320-fin main inverter and 15 stacked tristate legs of 14 to 28 fins |
 | finebank | spice/finebank.sp | 9-bit binary PMOS capacitors, 4 fins a unit, each bit on its own locally driven line |
@@ -231,13 +231,15 @@ configuration names that netlist.
 The three latches sample x0, x1 and x2 on samp_ck. A decision is used only where x1 and x2 differ,
 which is a window of a sixth of a period on each side of either x0 edge, and the x0 decision is
 inverted on a falling edge. With x1 alone the window would be lopsided and a slipping ring would
-be steered away from lock (case C1 of the design review).
+be steered away from lock (case C1 of the design review). The same window tells pulsegen which edge
+the ring sits on: fall follows the x0 edge of the last sample in a window, and the pulse that pulls
+an early edge of that polarity back (inj_n on a rising edge, inj_p on a falling one) acts first.
 
 ## Logic
 
 `rtl/` holds tumiclk_ctrl and its parts: freq_count (two 64-cycle windows), band_search, track
 (sign integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine
-LSB once the edge is held), align (calibration of the samp_ck trim over skipped injections, at most 64 skips),
+LSB once the edge is held, and the edge polarity fall for pulsegen), align (calibration of the samp_ck trim over skipped injections, at most 64 skips),
 watchdog (div_ck domain), duty_trim (flip codes of both chop phases, settles midway), apb_regs and
 sync2. tumiclk_cosim wraps it for the loop deck and tumiclk_duty_cosim wraps duty_trim for a duty
 deck. `make test` runs every testbench in Icarus, lints both wrappers with Verilator and synthesises
@@ -268,8 +270,8 @@ STATUS shows a stopped reference with no ref_ck edge.
 | 3 | TRIM | 4:0, 11:8, 15:12 | dly, up, dn | RW | 0 | trims in use; written only while code_ovr is set |
 | 4 | COUNT | 10:0 | count | RO | 0 | last two-window divider sum |
 
-The loop deck's wrapper carries cen, fine, inj_en, dly, lock and lol, which fill the 32 bits a
-d_cosim port can take, so err, the APB port, nsel and the duty trim stay inside it; the deck ties
+The loop deck's wrapper carries cen, fine, inj_en, fall, dly and lock, which fill the 32 bits a
+d_cosim port can take, so err, lol, the APB port, nsel and the duty trim stay inside it; the deck ties
 the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registers' reset values
 (divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
 OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the transistor loop.
