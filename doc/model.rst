@@ -85,12 +85,13 @@ share no results.
        early and steps of 5 ps either way, whose mean slope through the rest point sets the
        bandwidth
    * - latch balance
-     - dly stepped in a settled run at the rising and at the falling lock point, bb0 read after
-       its kit buffer, with nominal devices; each of four fixed seeds of delvtrand at 15 mV rms on
+     - dly stepped in a settled run at the rising and at the falling lock point (fall tied low
+       and high), bb0 read after its kit buffer, with nominal devices; each of four fixed seeds of delvtrand at 15 mV rms on
        the latches and the samp_ck path moves it by the shift a smaller deck measures (model
        bench, Latch balance over mismatch seeds below)
    * - g over a whole ring period
-     - single pulses at 16 phases of the free-running ring (model bench)
+     - single pulses at 16 phases of the free-running ring, each with fall tied as the logic
+       holds it there: high where the pulse is nearer a falling x0 edge (model bench)
    * - switching instants of x0, x1, x2
      - the phase-step run (model bench)
    * - S_ring
@@ -117,6 +118,11 @@ and moves the replayed edge one trim step a cycle in its place. It is run once w
 devices and once with each seed, and a seed's shift is its code less the nominal one in that
 deck; the seeds' search starts at that nominal code. One run of the smaller deck takes about 40 s
 of CPU at typ at 1 ps steps, against 130 to 260 s for a search in the full deck.
+
+The shift is measured at one held code, so it holds at other codes only where the seed's trim
+bits are as matched as the nominal ones. Where the code held switches in a bit whose own switch
+carries a large mismatch, the seed's trim is not uniform and the figure is that code's alone
+(Design failures, Trim MSB switch mismatch).
 
 What the smaller deck leaves out is the ring's response to the latches' kickback and to the
 injection pulse in the cycle of the decision, which the nominal figure keeps. Its own nominal

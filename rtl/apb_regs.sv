@@ -25,6 +25,7 @@
 // |      |          | 7     | duty_err  | RO     | 0     | duty-cycle trim found no flip in range   |
 // |      |          | 8     | cal_end   | RO     | 0     | calibration stopped at a trim end or at  |
 // |      |          |       |           |        |       | its skip limit                           |
+// |      |          | 9     | fall      | RO     | 0     | the loop sits on a falling x0 edge       |
 // | 2    | CODES    | 8:0   | fine      | RW     | 0     | reads the codes in use, written only     |
 // |      |          | 15:12 | band      | RW     | 0     | while code_ovr is set                    |
 // | 3    | TRIM     | 4:0   | dly       | RW     | 0     | reads the trims in use, written only     |
@@ -56,6 +57,7 @@ module apb_regs (
     input  logic        core_err,
     input  logic        core_cal_done,
     input  logic        core_cal_end,
+    input  logic        core_fall,
     input  logic [1:0]  core_state,
     input  logic [3:0]  core_band,
     input  logic [8:0]  core_fine,
@@ -99,6 +101,7 @@ module apb_regs (
         logic        err;
         logic        cal_done;
         logic        cal_end;
+        logic        fall;
         logic [1:0]  state;
         logic        duty_done;
         logic        duty_err;
@@ -274,7 +277,7 @@ module apb_regs (
 
     assign ctrl_word   = {9'd0, control.code_ovr, control.duty_en, control.inj_off, start_pending,
                           control.nsel, control.enable};
-    assign status_word = {7'd0, status.cal_end, status.duty_err, status.duty_done, status.state,
+    assign status_word = {6'd0, status.fall, status.cal_end, status.duty_err, status.duty_done, status.state,
                           status.cal_done, status.err, lol, status.lock && !stopped_seen};
     assign codes_word  = {status.band, 3'd0, status.fine};
     assign trim_word   = {status.dn, status.up, 3'd0, status.dly};
@@ -354,7 +357,7 @@ module apb_regs (
             if (core_lost)
                 lost_toggle <= !lost_toggle;
             if (status_req == status_ack_seen) begin
-                status_hold <= {lost_toggle, core_lock, core_err, core_cal_done, core_cal_end,
+                status_hold <= {lost_toggle, core_lock, core_err, core_cal_done, core_cal_end, core_fall,
                                 core_state, core_duty_done, core_duty_err, core_band, core_fine,
                                 core_dly, core_up, core_dn, core_count};
                 status_req <= !status_req;

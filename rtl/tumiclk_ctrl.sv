@@ -224,6 +224,7 @@ module tumiclk_ctrl (
         .core_err      (err),
         .core_cal_done (cal_done),
         .core_cal_end  (cal_end),
+        .core_fall     (fall),
         .core_state    (ctrl_state),
         .core_band     (band),
         .core_fine     (fine),

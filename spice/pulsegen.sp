@@ -93,8 +93,11 @@ Nmp3n inj_p p2 vss vss nmos_rvt nfin=48
 
 * trimmed stage
 * Bit k is 2^k unit cells (switch, keeper, capacitor and own net), so its wire load scales
-* with the weight. The keeper holds an unused capacitor at vdd so that no net floats. A MOS
-* capacitor with source and drain on the bit line was tried first and left gmin stepping
+* with the weight, and each cell's devices are drawn on their own, so each carries its own
+* mismatch. Drawn as one 16-fin switch and keeper, the MSB took the whole 15 mV of a seed's
+* delvtrand: in one seed at typ it moved samp_ck 7 ps more than its weight, and in another code
+* 16 came 3 ps earlier than code 15. The keeper holds an unused capacitor at vdd so that no net floats.
+* A MOS capacitor with source and drain on the bit line was tried first and left gmin stepping
 * with a singular matrix.
 * The step is about 0.7 / 0.95 / 1.35 ps at fast / typ / slow, wider than 0.8 ps at slow,
 * because fixed-seed latch mismatch spreads the balance over about 10 ps at typ and that spread
@@ -104,26 +107,135 @@ Nmps1 st rs s2 vdd pmos_rvt nfin=3 $ stacked like the pull-down, rising edge is 
 Nmps2 s2 rs vdd vdd pmos_rvt nfin=3
 Nmns1 st rs s1 vss nmos_rvt nfin=3 $ weak stacked pull-down sets the wide trim step
 Nmns2 s1 rs vss vss nmos_rvt nfin=3
-Nmk4 st dly4 c4 vss nmos_rvt nfin=16
-Nmk3 st dly3 c3 vss nmos_rvt nfin=8
-Nmk2 st dly2 c2 vss nmos_rvt nfin=4
-Nmk1 st dly1 c1 vss nmos_rvt nfin=2
-Nmk0 st dly0 c0 vss nmos_rvt nfin=1
-Nmh4 c4 dly4 vdd vdd pmos_rvt nfin=16
-Nmh3 c3 dly3 vdd vdd pmos_rvt nfin=8
-Nmh2 c2 dly2 vdd vdd pmos_rvt nfin=4
-Nmh1 c1 dly1 vdd vdd pmos_rvt nfin=2
-Nmh0 c0 dly0 vdd vdd pmos_rvt nfin=1
-Ck4 c4 vss {16*0.1f*cscale}
-Ck3 c3 vss {8*0.1f*cscale}
-Ck2 c2 vss {4*0.1f*cscale}
-Ck1 c1 vss {2*0.1f*cscale}
-Ck0 c0 vss {0.1f*cscale}
-Cwk4 c4 vss {16*cwire}
-Cwk3 c3 vss {8*cwire}
-Cwk2 c2 vss {4*cwire}
-Cwk1 c1 vss {2*cwire}
-Cwk0 c0 vss {cwire}
+* bit 4: 16 unit cells
+Nmk4_0 st dly4 c4_0 vss nmos_rvt nfin=1 $ one fin a cell, so each switch carries its own mismatch
+Nmh4_0 c4_0 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_0 c4_0 vss {0.1f*cscale}
+Cwk4_0 c4_0 vss {cwire}
+Nmk4_1 st dly4 c4_1 vss nmos_rvt nfin=1
+Nmh4_1 c4_1 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_1 c4_1 vss {0.1f*cscale}
+Cwk4_1 c4_1 vss {cwire}
+Nmk4_2 st dly4 c4_2 vss nmos_rvt nfin=1
+Nmh4_2 c4_2 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_2 c4_2 vss {0.1f*cscale}
+Cwk4_2 c4_2 vss {cwire}
+Nmk4_3 st dly4 c4_3 vss nmos_rvt nfin=1
+Nmh4_3 c4_3 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_3 c4_3 vss {0.1f*cscale}
+Cwk4_3 c4_3 vss {cwire}
+Nmk4_4 st dly4 c4_4 vss nmos_rvt nfin=1
+Nmh4_4 c4_4 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_4 c4_4 vss {0.1f*cscale}
+Cwk4_4 c4_4 vss {cwire}
+Nmk4_5 st dly4 c4_5 vss nmos_rvt nfin=1
+Nmh4_5 c4_5 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_5 c4_5 vss {0.1f*cscale}
+Cwk4_5 c4_5 vss {cwire}
+Nmk4_6 st dly4 c4_6 vss nmos_rvt nfin=1
+Nmh4_6 c4_6 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_6 c4_6 vss {0.1f*cscale}
+Cwk4_6 c4_6 vss {cwire}
+Nmk4_7 st dly4 c4_7 vss nmos_rvt nfin=1
+Nmh4_7 c4_7 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_7 c4_7 vss {0.1f*cscale}
+Cwk4_7 c4_7 vss {cwire}
+Nmk4_8 st dly4 c4_8 vss nmos_rvt nfin=1
+Nmh4_8 c4_8 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_8 c4_8 vss {0.1f*cscale}
+Cwk4_8 c4_8 vss {cwire}
+Nmk4_9 st dly4 c4_9 vss nmos_rvt nfin=1
+Nmh4_9 c4_9 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_9 c4_9 vss {0.1f*cscale}
+Cwk4_9 c4_9 vss {cwire}
+Nmk4_10 st dly4 c4_10 vss nmos_rvt nfin=1
+Nmh4_10 c4_10 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_10 c4_10 vss {0.1f*cscale}
+Cwk4_10 c4_10 vss {cwire}
+Nmk4_11 st dly4 c4_11 vss nmos_rvt nfin=1
+Nmh4_11 c4_11 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_11 c4_11 vss {0.1f*cscale}
+Cwk4_11 c4_11 vss {cwire}
+Nmk4_12 st dly4 c4_12 vss nmos_rvt nfin=1
+Nmh4_12 c4_12 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_12 c4_12 vss {0.1f*cscale}
+Cwk4_12 c4_12 vss {cwire}
+Nmk4_13 st dly4 c4_13 vss nmos_rvt nfin=1
+Nmh4_13 c4_13 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_13 c4_13 vss {0.1f*cscale}
+Cwk4_13 c4_13 vss {cwire}
+Nmk4_14 st dly4 c4_14 vss nmos_rvt nfin=1
+Nmh4_14 c4_14 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_14 c4_14 vss {0.1f*cscale}
+Cwk4_14 c4_14 vss {cwire}
+Nmk4_15 st dly4 c4_15 vss nmos_rvt nfin=1
+Nmh4_15 c4_15 dly4 vdd vdd pmos_rvt nfin=1
+Ck4_15 c4_15 vss {0.1f*cscale}
+Cwk4_15 c4_15 vss {cwire}
+* bit 3: 8 unit cells
+Nmk3_0 st dly3 c3_0 vss nmos_rvt nfin=1
+Nmh3_0 c3_0 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_0 c3_0 vss {0.1f*cscale}
+Cwk3_0 c3_0 vss {cwire}
+Nmk3_1 st dly3 c3_1 vss nmos_rvt nfin=1
+Nmh3_1 c3_1 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_1 c3_1 vss {0.1f*cscale}
+Cwk3_1 c3_1 vss {cwire}
+Nmk3_2 st dly3 c3_2 vss nmos_rvt nfin=1
+Nmh3_2 c3_2 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_2 c3_2 vss {0.1f*cscale}
+Cwk3_2 c3_2 vss {cwire}
+Nmk3_3 st dly3 c3_3 vss nmos_rvt nfin=1
+Nmh3_3 c3_3 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_3 c3_3 vss {0.1f*cscale}
+Cwk3_3 c3_3 vss {cwire}
+Nmk3_4 st dly3 c3_4 vss nmos_rvt nfin=1
+Nmh3_4 c3_4 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_4 c3_4 vss {0.1f*cscale}
+Cwk3_4 c3_4 vss {cwire}
+Nmk3_5 st dly3 c3_5 vss nmos_rvt nfin=1
+Nmh3_5 c3_5 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_5 c3_5 vss {0.1f*cscale}
+Cwk3_5 c3_5 vss {cwire}
+Nmk3_6 st dly3 c3_6 vss nmos_rvt nfin=1
+Nmh3_6 c3_6 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_6 c3_6 vss {0.1f*cscale}
+Cwk3_6 c3_6 vss {cwire}
+Nmk3_7 st dly3 c3_7 vss nmos_rvt nfin=1
+Nmh3_7 c3_7 dly3 vdd vdd pmos_rvt nfin=1
+Ck3_7 c3_7 vss {0.1f*cscale}
+Cwk3_7 c3_7 vss {cwire}
+* bit 2: 4 unit cells
+Nmk2_0 st dly2 c2_0 vss nmos_rvt nfin=1
+Nmh2_0 c2_0 dly2 vdd vdd pmos_rvt nfin=1
+Ck2_0 c2_0 vss {0.1f*cscale}
+Cwk2_0 c2_0 vss {cwire}
+Nmk2_1 st dly2 c2_1 vss nmos_rvt nfin=1
+Nmh2_1 c2_1 dly2 vdd vdd pmos_rvt nfin=1
+Ck2_1 c2_1 vss {0.1f*cscale}
+Cwk2_1 c2_1 vss {cwire}
+Nmk2_2 st dly2 c2_2 vss nmos_rvt nfin=1
+Nmh2_2 c2_2 dly2 vdd vdd pmos_rvt nfin=1
+Ck2_2 c2_2 vss {0.1f*cscale}
+Cwk2_2 c2_2 vss {cwire}
+Nmk2_3 st dly2 c2_3 vss nmos_rvt nfin=1
+Nmh2_3 c2_3 dly2 vdd vdd pmos_rvt nfin=1
+Ck2_3 c2_3 vss {0.1f*cscale}
+Cwk2_3 c2_3 vss {cwire}
+* bit 1: 2 unit cells
+Nmk1_0 st dly1 c1_0 vss nmos_rvt nfin=1
+Nmh1_0 c1_0 dly1 vdd vdd pmos_rvt nfin=1
+Ck1_0 c1_0 vss {0.1f*cscale}
+Cwk1_0 c1_0 vss {cwire}
+Nmk1_1 st dly1 c1_1 vss nmos_rvt nfin=1
+Nmh1_1 c1_1 dly1 vdd vdd pmos_rvt nfin=1
+Ck1_1 c1_1 vss {0.1f*cscale}
+Cwk1_1 c1_1 vss {cwire}
+* bit 0: 1 unit cell
+Nmk0_0 st dly0 c0_0 vss nmos_rvt nfin=1
+Nmh0_0 c0_0 dly0 vdd vdd pmos_rvt nfin=1
+Ck0_0 c0_0 vss {0.1f*cscale}
+Cwk0_0 c0_0 vss {cwire}
 
 * clock driver into three latches
 Nmpe samp_ck st vdd vdd pmos_rvt nfin=8 $ high threshold catches st's slow fall early, three latch clocks

@@ -144,8 +144,10 @@ def test_seeded_copy_carries_one_value_a_device(cells):
     latch = [line for line in copies.cells.splitlines() if line.startswith(".subckt strongarm_seed3_")]
     assert len(latch) == 3
     sampling = balance.sampling_devices(balance._subckt(cells, "pulsegen"))
-    assert {"Nmpe", "Nmne", "Nmns1", "Nmns2", "Nmps2", "Nmk4", "Nmh0"} <= set(sampling)
-    assert not {"Nmpa", "Nmn3n", "Nmp3p", "Nmtn"} & set(sampling)
+    assert {"Nmpe", "Nmne", "Nmns1", "Nmns2", "Nmps2", "Nmk4_0", "Nmk4_15", "Nmh0_0", "Nmbs1p", "Nmbs2n"} <= set(sampling)
+    # one switch and one keeper in each of the trim's 31 unit cells
+    assert sum(name.startswith(("Nmk", "Nmh")) for name in sampling) == 62
+    assert not {"Nmnpa", "Nmppa", "Nmn3n", "Nmp3p", "Nmbn1p", "Nmsn_n", "Nmsp_p"} & set(sampling)
     latch_devices = sum(1 for line in balance._subckt(cells, "strongarm").splitlines() if line.startswith("N"))
     assert len(copies.values) == 3 * latch_devices + len(sampling)
     assert copies.cells.count("delvtrand=") == len(copies.values)

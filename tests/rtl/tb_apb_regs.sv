@@ -37,6 +37,7 @@ module tb_apb_regs;
     logic        core_err = 1'b0;
     logic        core_cal_done = 1'b0;
     logic        core_cal_end = 1'b0;
+    logic        core_fall = 1'b0;
     logic [1:0]  core_state = '0;
     logic [3:0]  own_band = '0;
     logic [8:0]  own_fine = '0;
@@ -95,6 +96,7 @@ module tb_apb_regs;
         .core_err     (core_err),
         .core_cal_done(core_cal_done),
         .core_cal_end (core_cal_end),
+        .core_fall    (core_fall),
         .core_state   (core_state),
         .core_band    (core_band),
         .core_fine    (core_fine),
@@ -330,13 +332,15 @@ module tb_apb_regs;
 
         // status readback, then every bit inverted
         set_status(1'b1, 1'b1, 1'b1, 1'b1, 2'd2, 11'h4C3);
+        core_fall = 1'b1;
         set_codes(4'hA, 9'h1A5, 5'h13, 4'h6, 4'h9);
         settle();
-        expect_read(STATUS, 16'h012D, "status set 1, STATUS");
+        expect_read(STATUS, 16'h032D, "status set 1, STATUS");
         expect_read(CODES, 16'hA1A5, "status set 1, CODES");
         expect_read(TRIM, 16'h9613, "status set 1, TRIM");
         expect_read(COUNT, 16'h04C3, "status set 1, COUNT");
         set_status(1'b0, 1'b0, 1'b0, 1'b0, 2'd1, 11'h33C);
+        core_fall = 1'b0;
         set_codes(4'h5, 9'h05A, 5'h0C, 4'h9, 4'h6);
         settle();
         expect_read(STATUS, 16'h0010, "status set 2, STATUS");

@@ -266,6 +266,7 @@ STATUS shows a stopped reference with no ref_ck edge.
 | | | 6 | duty_done | RO | 0 | duty trim finished |
 | | | 7 | duty_err | RO | 0 | duty trim found no flip in range |
 | | | 8 | cal_end | RO | 0 | calibration stopped at a trim end or at its skip limit |
+| | | 9 | fall | RO | 0 | the loop sits on a falling x0 edge, so inj_n lags inj_p |
 | 2 | CODES | 8:0, 15:12 | fine, band | RW | 0 | codes in use; written only while code_ovr is set |
 | 3 | TRIM | 4:0, 11:8, 15:12 | dly, up, dn | RW | 0 | trims in use; written only while code_ovr is set |
 | 4 | COUNT | 10:0 | count | RO | 0 | last two-window divider sum |
