@@ -396,6 +396,32 @@ for: the centres differed by 0.83, 2.46 and -0.29 ps at typ, slow and fast. A ga
 fins in its place leaves 0.35, -0.03 and 0.55 ps (the same bench on 65afe91, half the sum of the
 two polarities' skews).
 
+Trim bits drawn as one device
+-----------------------------
+Each trim bit was drawn as one switch and one keeper of 2^k fins, so the MSB's 16-fin switch took
+a whole seed's 15 mV of delvtrand. Once the buffers of samp_ck's copy of ref_ck joined the path
+(Lag load eating the pulse), the seeds' draws fell on other devices, and the trim stopped being
+monotonic at the MSB: at typ code 16 came 3.04 ps before code 15 in seed 1 and 7.15 ps after it in
+seed 4, against a step of 0.99 ps, and at slow -6.11 and +13.30 ps against 1.41 ps (injection
+development bench, trim, on the cells of 204c627). The smaller deck measures a seed's shift at
+the one code it holds, so with the nominal balance at 16.41 at typ (model bench on 65afe91, no
+load on samp_ck's copy) seed 4 read -11.0 codes held at code 16, where with the balance at 14.44
+it had read -4.0 held at code 14 (the same cells with the load, development run), and the worst
+seed's margin came out at 5.41 codes. Each bit is now 2^k unit cells drawn as devices of one fin
+each, as the layout would have them, so each carries its own mismatch. The nominal trim is
+unchanged to 0.01 ps, and the step from code 15 to 16 in the four seeds is 1.14, 0.14, 1.60 and
+1.30 ps at typ (the same bench on f2c1cce).
+
+Logic lost in an upper-case path
+--------------------------------
+Loop benches run from a copy of the tree in a folder whose name had capitals stopped with "2 edges,
+need three or more for a line" at typ and slow and with a ring period of 191 ps at fast. ngspice
+had lowercased the deck, sim_args named a ctl.vvp that did not exist, and d_cosim only warned
+("mismatched XSPICE/co-simulator input counts: 8/0"). The logic's outputs then sat at zero: band
+0, code 0, no injection, and the ring ran at 4.1 GHz until the bench failed on its edges. The same
+ctl.vvp in a lowercase folder connected all 40 ports. ngspice.run now fails on that warning, with
+a test.
+
 Model bench over its time-out
 -----------------------------
 With the ten balance runs and three more phase steps the model bench takes 4,334 s of CPU at typ

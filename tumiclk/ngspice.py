@@ -195,7 +195,10 @@ def run(folder, deck_text, name="deck", stop_time=None, timeout=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=env, timeout=timeout)
     text = log.read_text(errors="replace")
-    bad = re.findall(r"^.*(?:error|abort|singular|timestep too small|simulation interrupted).*$",
+    # A d_cosim model whose simulator shows no ports (a path that ngspice lowercased, for one)
+    # only warns, and the logic's outputs then sit at zero for the whole run.
+    bad = re.findall(r"^.*(?:error|abort|singular|timestep too small|simulation interrupted"
+                     r"|mismatched xspice/co-simulator).*$",
                      text, flags=re.IGNORECASE | re.MULTILINE)
     bad = [line for line in bad if "errors = 0" not in line.lower()]
     if result.returncode != 0 or bad:

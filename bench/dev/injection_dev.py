@@ -532,6 +532,40 @@ def balance(args):
 PULL_WORK = Path("/tmp/pull")
 
 
+def seeded_trim(args):
+    """samp_ck after ref_in at some dly codes, with nominal devices and with each seed's mismatch.
+
+    A seed's pulsegen is the model bench's seeded copy (tumiclk.balance.seeded): delvtrand at
+    15 mV rms on every device of samp_ck's path, drawn from the seed.
+    """
+    from tumiclk import balance as latch_balance
+
+    cells = model_cells()
+    vectors = ["v(ref_in)", "v(ref_ck)", "v(inj_n)", "v(inj_p)", "v(samp_ck)",
+               "i(Vvdd_rx)", "i(Vvdd_pg)", "i(Vvdd_sa)"]
+
+    def one(job):
+        corner, seed, code = job
+        deck, edges, vdd = path_deck(corner, code)
+        tag = "nominal"
+        if seed:
+            copies = latch_balance.seeded(cells, seed)
+            copy = latch_balance._subckt(copies.cells, f"pulsegen_seed{seed}")
+            deck = deck.replace(" pulsegen\n", f" pulsegen_seed{seed}\n") + "\n" + copy + "\n"
+            tag = f"seed{seed}"
+        data = simulate(WORK / f"trim_{corner}_{tag}_{code}", deck, "path", 2 * TREF + 0.4e-9, vectors)
+        return job, measure_path(data, edges, vdd)["ref_in_to_samp_ps"]
+
+    jobs = [(corner, seed, code) for corner in args.corners for seed in [0] + args.seeds for code in args.codes]
+    with ThreadPoolExecutor(3) as pool:
+        found = dict(pool.map(one, jobs))
+    for corner in args.corners:
+        print(f"== {corner}: ref_in to samp_ck (ps) at dly " + ", ".join(str(code) for code in args.codes))
+        for seed in [0] + args.seeds:
+            name = f"seed {seed}" if seed else "nominal"
+            print(f"  {name:8s} " + " ".join(f"{found[(corner, seed, code)]:7.2f}" for code in args.codes))
+
+
 def model_cells():
     """The model bench's cells, each from the file in <NAME>_FILE when a variant is under test."""
     config = tomllib.loads((ROOT / "signoff/tumiclk.toml").read_text())
@@ -603,6 +637,11 @@ def main():
     p = sub.add_parser("balance")
     p.add_argument("--corners", nargs="+", default=["typ"])
     p.set_defaults(func=balance)
+    p = sub.add_parser("trim")
+    p.add_argument("--corners", nargs="+", default=["typ"])
+    p.add_argument("--seeds", nargs="+", type=int, default=[1, 2, 3, 4])
+    p.add_argument("--codes", nargs="+", type=int, default=[0, 14, 15, 16, 17, 31])
+    p.set_defaults(func=seeded_trim)
     p = sub.add_parser("pull")
     p.add_argument("--corners", nargs="+", default=["typ"])
     p.add_argument("--name", default="dev", help="run folder under /tmp/pull")
