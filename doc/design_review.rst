@@ -33,12 +33,12 @@ this release; every such part is on the pending list that CI prints.
      - Serious
      - The logic takes the edge polarity from the latches on x1 and x2 and inverts the x0 decision
        on a falling edge (see C1 for the window).
-     - RTL tests of both lock points. ``make falling-edge`` runs the transistor loop started near
-       the falling-edge lock point. On 8e73f83 it did not settle within 1 ps in 25 cycles at typ
-       or slow (6.434 and 11.960 ps peak to peak over the last 16 cycles; beta 0.130 and 0.102
-       there, loop bench, schematic), so the falling point is held, but weakly (open, Design
-       failures). The logic bench runs a falling-edge start and a half-harmonic start on the
-       model's plant.
+     - RTL tests of both lock points and of the edge polarity. ``make falling-edge`` runs the
+       transistor loop started near the falling-edge lock point. On c3ef90a it settled within
+       1 ps by cycle 9 / 10 / 10 at typ / slow / fast with lock held (time constants of beta 0.207
+       / 0.227 / 0.202, loop bench, schematic); the bench's model does not follow that run (open,
+       Design failures). The logic bench runs a falling-edge start and a half-harmonic start on
+       the model's plant.
    * - R3
      - Sampling offset, dither and latch offset add to 0.11 to 0.13 % of residual frequency error
        and a -34 dBc drift spur.
@@ -198,8 +198,10 @@ this release; every such part is on the pending list that CI prints.
        stages and the trim step widened, because four seeds of latch mismatch spread the balance
        over about 10 ps at typ. Each seed's balance is the nominal one moved by the seed's shift
        in a smaller deck that replays the recorded x0 edge into the latches and pulsegen at a held
-       dly code. The falling lock point is not centred yet, and at slow the seeds' falling
-       balances leave the trim (open).
+       dly code. The logic's edge polarity picks which injection pulse lags, so both lock points
+       balance near code 16 (14.44 / 16.03 / 12.44 rising, 15.02 / 14.21 / 17.46 falling), and
+       the trim is drawn as unit cells, so the worst seed keeps 9.53 / 8.94 / 9.43 codes to a trim
+       end at typ / slow / fast (CI run of c3ef90a, schematic).
      - Model bench at every corner (``balance_rising``, ``balance_falling``,
        ``balance_replay_rising``, ``balance_replay_falling``, ``balance_margin_codes``,
        ``trim_step_ps``), tests/test_balance.py.
@@ -249,10 +251,10 @@ this release; every such part is on the pending list that CI prints.
      - The pair pulled an early rising edge at most 2 ps and let it go about 28 ps early, against
        5 to 7 ps and 44 ps late.
      - Serious
-     - The inj_p pulse lags the inj_n pulse by a few ps, so the NMOS acts first on an early edge,
-       and both pulses are narrower to keep beta near 0.35. The early capture is short of 35 ps at
-       fast, and the falling-edge lock point became weak: beta 0.130 at typ and 0.102 at slow in
-       ``make falling-edge`` on 8e73f83 (open).
+     - The pulse that pulls an early edge back acts first: inj_p lags inj_n at a rising x0 edge,
+       and inj_n lags inj_p at a falling one, as the logic's edge polarity (fall) picks. The early
+       capture is 35.80 / 38.54 / 33.21 ps at typ / slow / fast (CI run of c3ef90a), short of
+       35 ps at fast after four attempts (open, Design failures).
      - Model bench at every corner (``capture_early_ps``, ``capture_late_ps``, ``pull_early_ps``,
        ``pull_late_ps``), tests/test_capture.py, ``make early-start``.
    * - f7

@@ -333,6 +333,16 @@ keeps both lock points, but the falling-edge point at slow holds an early edge o
 11 ps. The lag is made of gate delays and shrinks at fast while the ring period stays, so one
 lag cannot give 35 ps at fast and a healthy falling-edge point at slow.
 
+A fourth attempt puts the lag on whichever pulse the held edge needs (Falling lock point off the
+trim), so a longer lag no longer costs the falling point. With 7.4 / 10.6 / 4.9 ps of lag at typ /
+slow / fast (injection development bench, path, on 65afe91) the early capture is 35.80 / 38.54 /
+33.21 ps (model bench, schematic, CI run of c3ef90a). A 5 fF load, 9.1 / 12.5 / 6.2 ps of lag,
+gained about 0.9 ps at fast in the coarser 16-point sweep of the same bench (gain, development
+variant), still short of 35 ps, and raised the late pull, so it was not kept. At fast the early
+side is held by the NMOS, which pulls an early rising edge back 2.2 ps at most against 8.0 ps for
+a late one; the falling point, where the PMOS does that work, captures 39 ps early in the gain
+sweep with the lag that was kept. 35 ps at fast stays on the pending list with its figure.
+
 Trim capacitor slow on its first cycle
 --------------------------------------
 The first balance sweeps stepped dly one code a cycle and saw samp_ck move back and forth. The
@@ -354,33 +364,34 @@ with a weak stacked pull-down, so the step is about 0.7 / 0.95 / 1.35 ps at fast
 At slow it is wider than the 0.8 ps of the plan, because the seeds' spread must fit between codes
 6 and 25 at fast, where the step is smallest.
 
-Falling lock point off the trim (open)
---------------------------------------
+Falling lock point off the trim
+-------------------------------
 After the inj_p pulse was made to lag (Early rising edges pulled weakly), the falling x0 edge no
-longer rests where the rising one does. At typ it rests 2.3 ps earlier and its balance sits at code
-6.75, and at slow at code 2.65 against 16.02 for the rising edge (model bench, schematic, c0aeda2).
-With the falling search started 7 ps earlier it reads 7.23 at typ, 2.05 at slow and 19.82 at fast,
-against 14.38, 16.02 and 12.43 rising (CI run of aee49de, schematic); the change at typ and slow
-from c0aeda2 is the full deck's flip gap, where the window that holds the flip differs. At slow
-every seed's falling balance lies below code 0. One trim cannot then serve both lock points. The
-model bench prints a balance as not measured where it leaves the trim, and the case is on the
-pending list.
+longer rested where the rising one did. Its balance sat at code 7.23 at typ, 2.05 at slow and 19.82
+at fast, against 14.38, 16.02 and 12.43 rising (CI runs of aee49de and 8e73f83, schematic), and at
+slow every seed's falling balance lay below code 0, so one trim could not serve both lock points. A
+fixed lag favours one edge polarity: the NMOS pulls an early rising edge back, the PMOS an early
+falling one, so the pulse that acts first helps one lock point and weakens the other. pulsegen now
+takes the edge polarity that the logic holds (fall, from the x0 edge of the last sample in an edge
+window) and puts the lag on inj_p at a rising edge and on inj_n at a falling one. Each pulse has
+its own buffered copy of ref_ck, and the lagging one switches a load onto its copy (Lag load eating
+the pulse). The balance now reads 14.44 / 16.03 / 12.44 rising and 15.02 / 14.21 / 17.46 falling at
+typ / slow / fast, and the worst of four seeds keeps 9.53 / 8.94 / 9.43 codes to a trim end (model
+bench, schematic, CI run of c3ef90a).
 
-Falling lock point pulling weakly (open)
-----------------------------------------
+Falling lock point pulling weakly
+---------------------------------
 ``make falling-edge`` starts the loop 20 ps from the falling-edge lock point. On 8e73f83 it failed
 at typ and at slow (loop bench with LOOP_START=falling, schematic): the phase had not settled within
-1 ps after the 25 cycles set from the rising point's beta, so the settling comparison found no final
-value and the bench failed. A one-pole fit to the run's phase gives beta 0.130 at typ and 0.102 at
-slow. Those are injection bandwidths of 8.9 and 6.8 MHz, below the 10 MHz that the bandwidth row
-asks, against beta 0.349 and 0.350 at the rising point. The edge rests 4.65 ps early of the rising
-point's neutral point at typ and 19.12 ps early at slow. The model bench's single pulses show the
-same thing: near the falling point, g rises through zero with a third (typ) to a quarter (slow) of
-its slope at the rising point. This follows the same change as the falling balance above. Once the
-inj_p pulse lags inj_n, the pair no longer treats a rising and a falling x0 edge alike. No fix has
-been tried. One would make the pair treat both edges alike again without losing the early capture.
-Another would have the logic move a loop that it finds at the falling point to the rising one. The
-case is on the pending list. The run was not made at fast.
+1 ps after the 25 cycles set from the rising point's beta. A one-pole fit to the run's phase gave
+beta 0.130 at typ and 0.102 at slow, injection bandwidths of 8.9 and 6.8 MHz against the 10 MHz
+the bandwidth row asks, and the edge rested 4.65 and 19.12 ps early of the rising point's neutral
+point. It had the same cause as the falling balance above and the same fix. On c3ef90a the phase
+settles within 1 ps by cycle 9 at typ and cycle 10 at slow and fast, lock holds, and the loop's
+time constants, 4.313, 3.880 and 4.439 cycles, are those of beta 0.207, 0.227 and 0.202 (14.8,
+16.5 and 14.4 MHz). The bench's model does not follow that run: at typ its phase still moves over
+the last cycles and the bench failed, and at slow and fast its time constant is 5.959 and 7.953
+cycles. That comparison is open, on the pending list.
 
 Lag load eating the pulse
 -------------------------
@@ -410,7 +421,8 @@ it had read -4.0 held at code 14 (the same cells with the load, development run)
 seed's margin came out at 5.41 codes. Each bit is now 2^k unit cells drawn as devices of one fin
 each, as the layout would have them, so each carries its own mismatch. The nominal trim is
 unchanged to 0.01 ps, and the step from code 15 to 16 in the four seeds is 1.14, 0.14, 1.60 and
-1.30 ps at typ (the same bench on f2c1cce).
+1.30 ps at typ (the same bench on f2c1cce). The worst seed keeps 9.53 / 8.94 / 9.43 codes to a trim
+end at typ / slow / fast (model bench, schematic, CI run of c3ef90a).
 
 Logic lost in an upper-case path
 --------------------------------
@@ -466,6 +478,12 @@ full-deck sweep read bb0 out of order ([1, 1, 1, 1, 1, 0, 1] by lead), so the ba
 value there instead of failing; at slow it ran and read 68.26 MHz. Only the rising balance feeds
 the model, so a balance sweep with no single flip is now printed as not measured with its reason,
 as one beyond the trim already was, and the bench goes on to its other figures.
+
+In the CI run of c3ef90a it stopped again at slow, after printing a bandwidth of 80.68 MHz: with
+beta near 0.68 the step run's four settled cycles sat within 0.18 ps of each other but more than
+0.2 ps from the fitted rest point, too few to carry the pulse's pattern to the rest point, and the
+bench failed. That pattern
+feeds only the model's spur figures, so these are now left out as not measured in that case.
 
 Smaller deck stopped at fast
 ----------------------------

@@ -463,7 +463,12 @@ def main():
     figure("t_off0_crossing_ps", (step.trim.intercept - step.neutral) * 1e12, 2)
     rising = crossings(data["t"], data["x0"], vdd / 2, "rise")
     settling = phase_step.arrivals(rising, sources, step.centre, period) - step.settled
-    pattern = disturbance(rising, sources, cycles, step.neutral, period, settling)
+    # A pattern that cannot be carried to the rest point leaves the model's spur figures out, which
+    # signoff then reports as not measured, and the bench goes on to its other figures.
+    try:
+        pattern = disturbance(rising, sources, cycles, step.neutral, period, settling)
+    except MeasurementError as error:
+        pattern = error
 
     # g over a ring period from the single pulses
     points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
@@ -538,6 +543,9 @@ def main():
 
     # spur of the model at the tracked code, with the pulse's own pattern
     eps = model.epsilon(params, band, fine + frac / 16)
-    figure("spur_pulse_dbc", model_spur(pattern, 0.0).worst_dbc, 2)
-    figure("spur_dbc", model_spur(pattern, eps).worst_dbc, 2)
+    if isinstance(pattern, MeasurementError):
+        not_measured("spur_pulse_dbc, spur_dbc", pattern)
+    else:
+        figure("spur_pulse_dbc", model_spur(pattern, 0.0).worst_dbc, 2)
+        figure("spur_dbc", model_spur(pattern, eps).worst_dbc, 2)
     figure("cpu_s", cpu() - started, 0)

@@ -50,7 +50,7 @@ CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-8e73f83 (it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml` on the
+c3ef90a (it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml` on the
 ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come from
 the phase-domain model fed by schematic runs at the same corner, except the residual, which is the
 schematic ring at the code the model's calibration settles on, and the balance, trim, capture and
@@ -63,38 +63,37 @@ pull figures, which are schematic runs. Logic figures are Icarus runs of the RTL
 | ring.fine_step_pct | at most 0.05 % | 0.0326 | 0.0312 | 0.0351 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 16.16 | 15.84 | 17.68 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
-| model.residual_pct | within 0.1 % | 0.0011 | -0.0088 | 0.0098 | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 27.99 | 32.55 | 26.95 | model bench, model (slope through the rest point) |
-| beta_late, beta_early (20 ps steps) | printed | 0.349, 0.209 | 0.350, 0.274 | 0.362, 0.177 | model bench, schematic |
-| model.rj_ps | at most 4 ps, estimate | 0.203 | 0.234 | 0.183 | model bench, model (worst edge 0.229 / 0.267 / 0.204) |
-| model.track_lock_us | at most 20 us | 0.93 | 1.06 | 0.88 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 14.38, 7.23 | 16.02, 2.05 | 12.43, 19.82 | model bench, schematic |
-| balance_margin_codes (four seeds) | printed | 4.22 | not measured | 5.44 | model bench, schematic (seeds in the smaller deck) |
-| trim_step_ps | printed | 0.961 | 1.430 | 0.666 | model bench and loop bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 35.56, 48.78 | 37.59, 54.67 | 33.58, 47.71 | model bench, schematic single pulses |
-| pull_early_ps, pull_late_ps | printed | 2.91, 6.61 | 3.99, 6.44 | 2.14, 7.20 | model bench, schematic single pulses |
-| loop.lock_error_ps | at most 8 ps | 1.068 | 2.121 | 1.058 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -51.86 | -42.96 | -52.45 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.382 | 1.331 | 0.346 | loop bench, schematic |
-| loop.code_drift_codes | printed | -0.062 | 0.125 | 0.000 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 5.93 | 5.05 | 6.12 | loop bench, model against schematic |
-| loop.power_mw | at most 10 mW at typ | 3.103 | 2.419 | 3.855 | loop bench, schematic |
-| logic.failures, logic.cases | 0, at least 5 | 0, 23 (four listed misses) | | | logic bench, RTL on the model |
+| model.residual_pct | within 0.1 % | 0.0083 | -0.0181 | 0.0139 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 31.35 | 36.12 | 28.78 | model bench, model (slope through the rest point) |
+| beta_late, beta_early (20 ps steps) | printed | 0.381, 0.225 | 0.381, 0.298 | 0.391, 0.181 | model bench, schematic |
+| model.rj_ps | at most 4 ps, estimate | 0.199 | 0.228 | 0.182 | model bench, model (worst edge 0.225 / 0.262 / 0.202) |
+| model.track_lock_us | at most 20 us | 0.84 | 1.03 | 0.87 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 14.44, 15.02 | 16.03, 14.21 | 12.44, 17.46 | model bench, schematic |
+| balance_margin_codes (four seeds) | printed | 9.53 | 8.94 | 9.43 | model bench, schematic (seeds in the smaller deck) |
+| trim_step_ps | printed | 0.991 | 1.500 | 0.688 | model bench and loop bench, schematic |
+| capture_early_ps, capture_late_ps | printed | 35.80, 45.57 | 38.54, 45.81 | 33.21, 45.31 | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 3.17, 7.61 | 4.44, 7.57 | 2.21, 7.99 | model bench, schematic single pulses |
+| loop.lock_error_ps | at most 8 ps | 0.995 | 2.267 | 1.008 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -52.64 | -41.92 | -53.31 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.341 | 1.397 | 0.266 | loop bench, schematic |
+| loop.code_drift_codes | printed | -0.125 | 0.250 | -0.062 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 7.72 | 3.91 | 8.13 | loop bench, model against schematic |
+| loop.power_mw | at most 10 mW at typ | 3.108 | 2.422 | 3.861 | loop bench, schematic |
+| logic.failures, logic.cases | 0, at least 5 | 0, 23 (three listed misses) | | | logic bench, RTL on the model (`make logic` with the measured plant from the CI run of c3ef90a) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The loop started at band 8, code 193 + 10/16, dly 15 at typ, band 13, 332 + 6/16, dly 16 at slow
+The loop started at band 8, code 193 + 10/16, dly 15 at typ, band 13, 332 + 7/16, dly 16 at slow
 and band 2, 319 + 9/16, dly 13 at fast, where the logic's calibration on the bench's own model
-settled. At slow its mean code moved 0.125 of a code over the last 16 cycles, more than 1/16, and
-that stands in `signoff/pending`.
+settled. Its mean code over the last 16 cycles moved -0.125 of a code at typ and 0.250 at slow,
+more than 1/16, and that stands in `signoff/pending`.
 
-The balance at the falling lock point sits at code 7.23 at typ and 2.05 at slow, outside 16 ± 4,
-and at slow all four seeds' falling balances lie below code 0, so no margin is given there. The
-worst seed keeps 4.22 codes to a trim end at typ and 5.44 at fast, against the 6 asked. Each
-seed's balance is the nominal one moved by its shift in a smaller deck that replays the nominal
-run's x0 edge into the latches and pulsegen (Phase-domain model, Latch balance over mismatch seeds);
-that deck's own nominal codes are printed as `balance_replay_rising` and `balance_replay_falling`
-(13.51, 6.49 at typ; 17.50, 0.47 at slow; 12.50, 15.48 at fast). These misses stand in
-`signoff/pending`.
+Both lock points balance near the middle of the trim at every corner, and the worst of four
+mismatch seeds keeps 8.94 codes or more to a trim end. Each seed's balance is the nominal one moved
+by its shift in a smaller deck that replays the nominal run's x0 edge into the latches and pulsegen
+(Phase-domain model, Latch balance over mismatch seeds); that deck's own nominal codes are printed
+as `balance_replay_rising` and `balance_replay_falling` (13.50, 12.48 at typ; 17.49, 10.47 at slow;
+11.52, 16.49 at fast). Before the edge polarity picked the lagging pulse, the falling balance sat at
+7.23, 2.05 and 19.82 (CI run of 8e73f83; Design failures, Falling lock point off the trim).
 
 The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
 a start code on a ring-only deck that carries the top level's node loads, stepping the codes in one
@@ -128,7 +127,9 @@ each trajectory's time constant against its own final value, the mean of its las
 Over the last 16 cycles the mean code sits 0.375 of a code below the start at typ and fast. While
 the edge comes in from 20 ps early, the latch reads it early cycle after cycle, so the integrator
 steps the fraction down before the edge has settled. At slow the edge settles by cycle 9 and the
-code does not move. These figures come from a development run and are not rows.
+code does not move. These figures come from a development run and are not rows. That run was made
+with the fixed lag of inj_p; `make early-start` has not been run again since the edge polarity
+began to pick the lagging pulse and the trim became unit cells.
 
 The lock row's text in the limits speaks of the last 8 reference cycles; the bench reads 16, which
 can only raise the figure. Every deck of the loop bench uses a 1 ps maximum step and reltol 1e-3,
@@ -136,15 +137,30 @@ because the ring's simulated frequency moves with the step (0.005 % for 0.22 ps)
 must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most 0.04 ps in a
 4-cycle comparison at typ.
 
-`make falling-edge` starts the same loop 20 ps from the falling-edge lock point. On 8e73f83 (loop
-bench with LOOP_START=falling, schematic) it failed at typ and at slow. The phase had not settled
-within 1 ps after the 25 cycles set from the rising point's beta, so the settling comparison found
-no final value and the bench failed. The falling point pulls much more weakly. A one-pole fit to the run's phase gives beta 0.130 at typ and
-0.102 at slow, an injection bandwidth of 8.9 and 6.8 MHz, against 0.349 and 0.350 at the rising
-point. The edge rests 4.65 ps and 19.12 ps early of the rising point's neutral point. Over the last
-16 cycles the phase read 6.434 ps peak to peak at typ and 11.960 ps at slow, with spurs of -51.31
-and -45.43 dBc. The weak falling lock point stands in `signoff/pending` (Design failures, under
-Falling lock point pulling weakly). The run was not made at fast.
+`make falling-edge` starts the same loop 20 ps from the falling-edge lock point. On c3ef90a (loop
+bench with LOOP_START=falling, schematic) the phase settled within 1 ps by cycle 9 at typ and by
+cycle 10 at slow and fast, and lock held through the run:
+
+| start at the falling point, 20 ps late | typ | slow | fast |
+|---|---|---|---|
+| settled from cycle (of 25) | 9 | 10 | 10 |
+| lock_error_ps | 1.248 | 2.061 | 1.776 |
+| spur_dbc | -50.09 | -43.08 | -48.28 |
+| dj_pp_ps | 0.462 | 0.923 | 0.488 |
+| code_drift_codes | 0.000 | 0.062 | 0.250 |
+| settling time constant, loop and model (cycles) | 4.313, none | 3.880, 5.959 | 4.439, 7.953 |
+
+The loop's time constants are those of a beta of 0.207, 0.227 and 0.202, injection bandwidths of
+14.8, 16.5 and 14.4 MHz, against beta 0.130 and 0.102 at typ and slow when the lag sat on inj_p
+alone (8e73f83). The falling point still settles about half as fast as the rising one (2.147
+cycles at typ). Two causes are likely, and no run has told them apart: the logic sets fall only
+after a sample has landed in the falling window, so the first pulses after the start still lag
+inj_p, and the pair pulls a late falling edge less hard than a late rising one (a peak of 6.1 ps
+against 7.7 ps at typ, injection development bench, gain, development run of the same pulse path).
+The bench's model does not follow this run: at typ
+its phase still moves over the last cycles, so it has no final value and the bench failed, and at
+slow and fast its time constant is 54 % and 79 % longer than the loop's. That stands in
+`signoff/pending`.
 
 `make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
 beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
@@ -168,21 +184,25 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of 8e73f83, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of c3ef90a, where every bench and
 corner ran at once on 8 cores.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 277 s | 293 s | 317 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,895 s | 1,762 s | 2,097 s | start code, then on 3 workers the phase-step run, the nominal balance at both lock points in the full deck and ten runs of the smaller deck for the seeds, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 30 s) |
-| loop, whole bench | 1,471 s | 1,408 s | 1,516 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
-| loop, the loop run alone | 864 s | 814 s | 894 s | whole top level, 25 reference cycles at 1 ps steps |
+| ring | 275 s | 285 s | 288 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 2,547 s | 2,504 s | 2,511 s | start code, then on 3 workers the phase-step run, the nominal balance at both lock points in the full deck and ten runs of the smaller deck for the seeds, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 35 s) |
+| loop, whole bench | 1,891 s | 1,795 s | 1,925 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
+| loop, the loop run alone | 1,107 s | 1,040 s | 1,144 s | whole top level, 25 reference cycles at 1 ps steps |
 | logic | 39 s | | | 23 cases on the nominal and the measured plant, and the reset test |
 
-The CI run of 8e73f83 took 2,421 s, 40 minutes, on 8 cores against the 45 aimed at: 1,439 s for
-the benches, 959 s for the three planted faults, and the rest for the tests. The two runs before it
-took 2,798 s and 2,922 s (Design failures, under Benches crowding the cores), so the time varies
-by a few minutes with the machine and the configuration.
+The CI run of c3ef90a took 3,105 s, 52 minutes, on 8 cores against the 45 aimed at: 1,898 s for
+the benches, 1,167 s for the three planted faults, and the rest for the tests. The run of 8e73f83
+before it took 2,421 s. pulsegen has grown from 42 transistors to 130: a buffered copy of
+ref_ck and a pulse former for each pulse, the switched lag, and a trim of 31 unit cells. That made
+the model bench 34 % and the loop bench 28 % dearer, and the smaller deck of the seeds, where
+pulsegen is most of what runs, about three times dearer. The smaller deck still simulates the
+pulse formers and drivers, which do not reach samp_ck; leaving them out of it is the fix not yet
+made, and the CI time stands in `signoff/pending`.
 
 Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot). A
 phase-step deck took 52 % more CPU with sixteen copies running on 8 cores than alone, and 22 % more
@@ -196,8 +216,10 @@ signoff starts its runs in the order of the limits' rows, which would put the lo
 ring and model benches. So `.ci/run` and `make signoff` pass `-j 10`, which starts all ten bench
 runs together. The faults then run side by side, each at every corner it has: the ring bench for
 fine_msb_half, the model bench for strong_injection and the logic bench for dropped_polarity.
-Under the planted strong injection, the model bench's falling-balance search at typ and fast walks
-three and four windows of the full deck, one after another, and that chain sets the faults' time.
+In the CI run of c3ef90a the planted strong injection stopped the model bench at slow, after it
+had printed a bandwidth of 80.68 MHz, on the pulse's disturbance (Design failures, Planted strong
+injection stopping the model bench), so signoff saw no bandwidth there and failed the fault. The
+bench now leaves out the model's spur figures in that case and goes on.
 
 The model bench runs every simulation that needs only the start code on three workers. The
 phase-step run goes first, because the single pulses and the balance wait for it. Each corner's
@@ -324,33 +346,33 @@ measured table and latch instants are stretched with the ring period.
 Calibration is judged against the plant's balance, which is the dly code (with a fraction) at which
 the x0 latch reading flips from low to high with the x0 edge at the injection's neutral point. It
 follows from t_off0, the trim step and the x0 latch crossing, so it is 27.15 on the nominal plant
-and 26.41 on the measured one. A calibration passes within one code of it. Calibration starts
-once tracking holds the edge (two good sums with every sample in one edge window), not at lock,
-and from then on the code moves in sixteenths.
+and 14.42 on the measured one (the model bench's run at typ in the CI run of c3ef90a). A
+calibration passes within one code of it. Calibration starts once tracking holds the edge (two
+good sums with every sample in one edge window), not at lock, and from then on the code moves in
+sixteenths.
 
-A run of `make logic` on this tree gave the following (40.1 s of CPU):
+A run of `make logic` on this tree, with that measured plant, gave the following (42.4 s of CPU):
 
 | case | nominal plant | measured plant |
 |---|---|---|
-| start-up from reset | locked at cycle 1653 in band 8, dly 27 against 27.15, residual 0.0008 %, duty trim done | listed miss: dly 25 against 26.41 |
+| start-up from reset | locked at cycle 1653 in band 8, dly 27 against 27.15, residual 0.0008 %, duty trim done | locked at cycle 1561, dly 15 against 14.42, residual 0.0070 % |
 | reference below band 0 (250 MHz) | err at cycle 140, injection never on | |
 | reference above band 15 (650 MHz) | err at cycle 2210, injection never on | |
-| half-harmonic start (16.5 times the reference) | sums 132 then 131, locked at cycle 579 with a sum of 128 | locked at cycle 579 with a sum of 128 |
+| half-harmonic start (16.5 times the reference) | sums 132 then 131, locked at cycle 579 with a sum of 128 | locked at cycle 581 with a sum of 128 |
 | falling-edge start | locked at cycle 195 on the falling x0 edge | locked at cycle 195 on the falling x0 edge |
-| one-count misreads in lock | 15 of 36 sums read 127 or 129, lock held | 13 of 36, lock held |
+| one-count misreads in lock | 15 of 36 sums read 127 or 129, lock held | 20 of 36, lock held |
 | reference stopped for 200 cycles | lock dropped with lol, locked 1663 cycles after the return | locked 1576 cycles after the return |
-| calibration from dly 0 | dly 27 | listed miss: the edge is never held, so it never calibrates |
-| calibration from dly 31 | dly 27 | listed miss: dly 30 against 26.41 |
-| calibration that can't succeed (balance at dly 34.3) | done at the end, dly 31 | done at the end, dly 31 |
+| calibration from dly 0 | dly 27 | listed miss: never locks or calibrates, code 195..200 |
+| calibration from dly 31 | dly 27 | dly 15 against 14.42 |
+| calibration that can't succeed (balance at dly 34.3) | done at the end, dly 31 | listed miss: never finishes, dly 16 |
 | duty trim, comparator offset 2.6 codes | 0.30 codes off the buffer's own error | |
-| N = 14 through CTRL | locked in band 5, dly 27 | listed miss: dly 31 against 26.34 |
-| N = 15 through CTRL | locked in band 6, dly 27 | listed miss: dly 25 against 26.38 |
+| N = 14 through CTRL | locked in band 5, dly 27 | listed miss: never locks, residual -0.200 %, balance 36.92 |
+| N = 15 through CTRL | locked in band 6, dly 27 | locked in band 6, dly 25 against 24.92 |
 
 A listed miss is kept in tests/logic_misses.txt with its reason and figure and does not count as a
-failure. On the measured plant, calibration from reset settles at dly 25, where the single-pulse
-table crosses zero (0.81 ps before the neutral point, 1.45 codes below the balance). From dly 0
-samp_ck sits 14.9 ps ahead, where that table is nearly flat, so the injection gives no hold and
-the edge slips through the whole period while the sums read 128.
+failure. From dly 0 on the measured plant samp_ck sits about 14 ps ahead of the balance, and the
+run neither locks nor calibrates; why is not found yet. For N = 14 the measured table and latch
+instants, taken at 6.4 GHz, are only stretched to 5.6 GHz, which puts the balance outside the trim.
 
 ## Not built yet
 
@@ -368,10 +390,10 @@ the crossings are not built. Each stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of 8e73f83 |
+| fault | what the patch does | caught by | figures in the CI run of c3ef90a |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
-| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 56.66, 68.26 and 49.05 MHz (beta 0.630 at typ); the falling balance not measured at typ and fast, its sweep reading bb0 out of order |
+| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 67.26 and 54.83 MHz at typ and fast; at slow the bench printed 80.68 MHz and then stopped, so the CI run of c3ef90a failed this fault |
 | dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 9 failed cases of 23 on the nominal and the measured plant |
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
