@@ -400,7 +400,7 @@ chain, with an always-on transmission gate in place of the inj_p chain's first i
 the unlagged centres would agree. On a pulse 17 ps wide the load took the swing: with 10 fF the
 loaded chain's middle node moved only 0.23 V of 0.7 V and its injection device never turned on,
 and even the unloaded inj_p chain reached only 0.41 V behind the transmission gate (injection
-development bench, path at typ, schematic). The lag now goes on each pulse's own buffered copy of
+development bench, path at typ, schematic, development variant). The lag now goes on each pulse's own buffered copy of
 ref_ck, whose edge is full-swing, and each pulse has its own pulse former. A capacitor that lined
 up the unlagged centres then scaled with the passives rather than with the gate delay it stood
 for: the centres differed by 0.83, 2.46 and -0.29 ps at typ, slow and fast. A gate load of 11
@@ -427,11 +427,12 @@ end at typ / slow / fast (model bench, schematic, CI run of c3ef90a).
 Logic lost in an upper-case path
 --------------------------------
 Loop benches run from a copy of the tree in a folder whose name had capitals stopped with "2 edges,
-need three or more for a line" at typ and slow and with a ring period of 191 ps at fast. ngspice
-had lowercased the deck, sim_args named a ctl.vvp that did not exist, and d_cosim only warned
-("mismatched XSPICE/co-simulator input counts: 8/0"). The logic's outputs then sat at zero: band
-0, code 0, no injection, and the ring ran at 4.1 GHz until the bench failed on its edges. The same
-ctl.vvp in a lowercase folder connected all 40 ports. ngspice.run now fails on that warning, with
+need three or more for a line" at typ and slow and with a ring period of 191 ps at fast. d_cosim
+had only warned ("mismatched XSPICE/co-simulator input counts: 8/0"), and the logic's outputs sat
+at zero: the fine code read 0 all through the run, and the ring ran at 4.1 GHz, the bottom of band
+0, until the bench failed on its edges. The same ctl.vvp connected all 40 ports from every folder
+tried without capitals and none from any folder with them; ngspice lowercases the deck's text, so
+sim_args most likely named a file that does not exist. ngspice.run now fails on that warning, with
 a test.
 
 Model bench over its time-out

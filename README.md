@@ -50,11 +50,13 @@ CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-c3ef90a (it ended SIGNOFF OPEN with exit 0), which runs `signoff run signoff/tumiclk.toml` on the
+c3ef90a, which runs `signoff run signoff/tumiclk.toml` on the
 ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come from
 the phase-domain model fed by schematic runs at the same corner, except the residual, which is the
 schematic ring at the code the model's calibration settles on, and the balance, trim, capture and
-pull figures, which are schematic runs. Logic figures are Icarus runs of the RTL.
+pull figures, which are schematic runs. Logic figures are Icarus runs of the RTL. That run ended
+SIGNOFF FAIL, because the planted strong injection stopped the model bench at slow before signoff
+could read its bandwidth (CPU time, below); the bench has since been mended.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
