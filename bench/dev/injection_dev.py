@@ -113,12 +113,14 @@ def path_deck(corner, code, inj_en=1, node_load=True):
     return "\n".join(deck), edges, vdd
 
 
+PATH_VECTORS = ["v(ref_in)", "v(ref_ck)", "v(inj_n)", "v(inj_p)", "v(samp_ck)",
+                "i(Vvdd_rx)", "i(Vvdd_pg)", "i(Vvdd_sa)"]
+
+
 def run_path(corner, code, inj_en=1, tag=""):
     deck, edges, vdd = path_deck(corner, code, inj_en)
-    vectors = ["v(ref_in)", "v(ref_ck)", "v(inj_n)", "v(inj_p)", "v(samp_ck)",
-               "i(Vvdd_rx)", "i(Vvdd_pg)", "i(Vvdd_sa)"]
     folder = WORK / f"path_{corner}_{code}_{inj_en}{tag}"
-    data = simulate(folder, deck, "path", 2 * TREF + 0.4e-9, vectors)
+    data = simulate(folder, deck, "path", 2 * TREF + 0.4e-9, PATH_VECTORS)
     return data, edges, vdd
 
 
@@ -541,8 +543,6 @@ def seeded_trim(args):
     from tumiclk import balance as latch_balance
 
     cells = model_cells()
-    vectors = ["v(ref_in)", "v(ref_ck)", "v(inj_n)", "v(inj_p)", "v(samp_ck)",
-               "i(Vvdd_rx)", "i(Vvdd_pg)", "i(Vvdd_sa)"]
 
     def one(job):
         corner, seed, code = job
@@ -553,7 +553,7 @@ def seeded_trim(args):
             copy = latch_balance._subckt(copies.cells, f"pulsegen_seed{seed}")
             deck = deck.replace(" pulsegen\n", f" pulsegen_seed{seed}\n") + "\n" + copy + "\n"
             tag = f"seed{seed}"
-        data = simulate(WORK / f"trim_{corner}_{tag}_{code}", deck, "path", 2 * TREF + 0.4e-9, vectors)
+        data = simulate(WORK / f"trim_{corner}_{tag}_{code}", deck, "path", 2 * TREF + 0.4e-9, PATH_VECTORS)
         return job, measure_path(data, edges, vdd)["ref_in_to_samp_ps"]
 
     jobs = [(corner, seed, code) for corner in args.corners for seed in [0] + args.seeds for code in args.codes]
