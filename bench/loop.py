@@ -12,10 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tumiclk.loop import (N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
+from tumiclk.loop import (F_REF, N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
                           code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
                           model_params, model_settling, settling_error_pct)
 from tumiclk.model import Injection, settling_time  # noqa: E402
+from tumiclk.model_bench import seed_balances  # noqa: E402
 from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
@@ -44,7 +45,33 @@ def loop_bench():
     print(f"start_frac = {start.frac}")
     print(f"start_error_pct = {start.error * 100:.4f}")
 
-    step = bench.phase_step(start.band, start.fine, start.fine_error)
+    seeded = mode == "rising"
+    step = bench.phase_step(start.band, start.fine, start.fine_error, keep_edge=seeded)
+
+    # The falling lock point's balance and the four mismatch seeds at both lock points are printed
+    # and no row, so they run here beside the loop run, on the phase step and rising balance the
+    # loop already has, rather than in the model bench, which the planted strong injection reruns
+    # at every corner. Their worker yields to the loop run and waits for job slots, and is reaped
+    # after the loop run, so the loop run's CPU holds its own deck alone.
+    seeds_pool = seeds = None
+    if seeded:
+        seeds_pool = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"),
+                                         initializer=yield_to_loop, initargs=(True,))
+        seeds = seeds_pool.submit(seed_balances, bench, start, step._replace(run=None), 1 / F_REF)
+    try:
+        late = loop_figures(bench, folder, mode, falling, error, start, step)
+        if seeds is not None:
+            print(seeds.result(), end="")
+    finally:
+        if seeds_pool is not None:
+            seeds_pool.shutdown(cancel_futures=True)
+    print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
+    if late is not None:
+        raise late
+
+
+def loop_figures(bench, folder, mode, falling, error, start, step):
+    """The loop run and its figures, from the phase step on; the error of a run too short to settle, or None."""
     print(f"beta = {step.beta:.4f}")
     print(f"neutral_ps = {step.neutral * 1e12:.2f}")
     print(f"neutral_after_centre_ps = {(step.neutral - step.centre) * 1e12:.2f}")
@@ -108,11 +135,11 @@ def loop_bench():
                                   len(loop_errors))
     print(f"settling_loop_cycles = {settling_time(loop_errors, TAIL):.3f}")
     print(f"settling_model_cycles = {settling_time(model_errors, TAIL):.3f}")
-    print(f"settling_error_pct = {settling_error_pct(model_errors, loop_errors):.2f}")
-    print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
+    print(f"settling_error_pct = {settling_error_pct(model_errors, loop_errors):.2f}", flush=True)
     if result.settle > cycles - TAIL:
-        raise MeasurementError(f"the phase settled within {SETTLED * 1e12:.0f} ps only at cycle {result.settle}, "
-                               f"inside the last {TAIL} of {cycles}")
+        return MeasurementError(f"the phase settled within {SETTLED * 1e12:.0f} ps only at cycle {result.settle}, "
+                                f"inside the last {TAIL} of {cycles}")
+    return None
 
 
 def main(argv):

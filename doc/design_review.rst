@@ -197,14 +197,14 @@ this release; every such part is on the pending list that CI prints.
        model's latches take their crossing from it. samp_ck's fixed delay was cut to two stacked
        stages and the trim step widened, because four seeds of latch mismatch spread the balance
        over about 10 ps at typ. Each seed's balance is the nominal one moved by the seed's shift
-       in a smaller deck that replays the recorded x0 edge into the latches and pulsegen at a held
-       dly code. The logic's edge polarity picks which injection pulse lags, so both lock points
+       in a smaller deck that replays the recorded x0 edge into the latches and pulsegen's
+       sampling path at a held dly code. The logic's edge polarity picks which injection pulse lags, so both lock points
        balance near code 16 (14.44 / 16.03 / 12.44 rising, 15.02 / 14.21 / 17.46 falling), and
        the trim is drawn as unit cells, so the worst seed keeps 9.53 / 8.94 / 9.43 codes to a trim
        end at typ / slow / fast (CI run of c3ef90a, schematic).
-     - Model bench at every corner (``balance_rising``, ``balance_falling``,
-       ``balance_replay_rising``, ``balance_replay_falling``, ``balance_margin_codes``,
-       ``trim_step_ps``), tests/test_balance.py.
+     - Model bench at every corner (``balance_rising``, ``trim_step_ps``) and loop bench at every
+       corner (``balance_falling``, ``balance_replay_rising``, ``balance_replay_falling``,
+       ``balance_margin_codes``, run beside the loop run), tests/test_balance.py.
    * - F2
      - Calibration waited for lock, and from dly 0 lock never came, because the whole-code wander
        spans six codes.
@@ -261,8 +261,8 @@ this release; every such part is on the pending list that CI prints.
      - No bench applied mismatch to the latch path.
      - Minor
      - Four fixed seeds of delvtrand at 15 mV rms on the three latches and the samp_ck path.
-     - Model bench at every corner (``balance_margin_codes``). The duty bench's seeds are not
-       built yet.
+     - Loop bench at every corner (``balance_margin_codes``, beside the loop run). The duty
+       bench's seeds are not built yet.
    * - f8
      - The plots carried a temporary folder in their titles.
      - Minor

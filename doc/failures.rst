@@ -520,3 +520,37 @@ The CI run of 8e73f83 then took 2,421 s, 40 minutes: 1,439 s for the benches and
 faults. Its figures equal those of the two runs before, apart from CPU. Its benches also took less
 CPU, for example 864 s for the loop run at typ against 1,036 s in the run of 7120934. The faults'
 time is still set by the chain of the planted fault's falling-balance search at fast.
+
+CI past its time again after pulsegen grew
+------------------------------------------
+The CI run of c3ef90a took 3,105 s and that of 8d886d4 3,035 s, against 45 minutes. pulsegen had
+grown from 42 transistors to 130 (a buffered copy of ref_ck and a pulse former for each pulse, the
+switched lag, a trim of 31 unit cells), which made every deck that carries it dearer. The faults
+took 1,167 s of it, because the planted strong injection reruns the whole model bench at every
+corner, and two-thirds of that bench's 2,500 s of CPU a corner were runs that no row reads: the
+falling lock point's balance in the full deck, whose search under the planted fault walks several
+windows one after the other, and the ten runs of the seeds' smaller deck, each about 80 s of CPU.
+signoff runs the faults only after every bench has finished (a configuration of two sleeping
+benches and one fault under /tmp showed it), so none of that overlapped the loop bench's long run.
+
+Two changes:
+
+- The smaller deck carries pulsegen's sampling path alone (tumiclk.balance.sampling_path):
+  samp_ck's fan-in, the gates that load its nodes and the reference input, and the capacitors on
+  them, 78 of its 130 transistors, and no injection pair, whose x0 is a source there. The seeded
+  copy draws the same values for each seed as the whole pulsegen did. A run took 55 to 68 s of CPU
+  at typ against 73 to 89 s, and the codes of a model bench at typ on the cut deck equal those of
+  the same bench on the whole deck to 0.01 of a code, except seed 1 at the falling lock point,
+  12.02 against 13.03, one trim code, within the search's one-code gap (development runs of the
+  model bench through signoff sim at typ, schematic).
+- The falling lock point's balance and the four seeds at both lock points run in the loop bench,
+  on a worker beside its loop run, from the phase step and the rising balance that the loop
+  already measures (tumiclk.model_bench.seed_balances). The model bench keeps the runs its rows
+  need, with the rising balance that places the model's latch, on four workers, and the planted
+  fault no longer reruns the seeds. A bench of its own for the seeds would have run the start
+  code, the phase step and the rising balance a second time, about 500 s of CPU a corner.
+
+Halving the smaller deck's reference period was tried and left: at 1.25 ns samp_ck left its
+source edge 0.92 ps earlier than at 2.5 ns, nominal and seeded alike, so the deck would no longer
+run at the operating point it stands for. A 2.5 ps maximum step moved samp_ck by 0.23 ps against
+1 ps, and a 5 ps step stopped on ref_in (development runs of one smaller deck at typ).

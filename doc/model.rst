@@ -87,8 +87,9 @@ share no results.
    * - latch balance
      - dly stepped in a settled run at the rising and at the falling lock point (fall tied low
        and high), bb0 read after its kit buffer, with nominal devices; each of four fixed seeds of delvtrand at 15 mV rms on
-       the latches and the samp_ck path moves it by the shift a smaller deck measures (model
-       bench, Latch balance over mismatch seeds below)
+       the latches and the samp_ck path moves it by the shift a smaller deck measures (rising
+       nominal in the model bench; all of it in the loop bench, Latch balance over mismatch seeds
+       below)
    * - g over a whole ring period
      - single pulses at 16 phases of the free-running ring, each with fall tied as the logic
        holds it there: high where the pulse is nearer a falling x0 edge (model bench)
@@ -111,13 +112,26 @@ Latch balance over mismatch seeds
 The nominal balance is read in the phase-step deck itself, ring and all, with dly stepped one
 code a reference cycle. Each seed's balance is that code moved by the seed's shift, measured in a
 smaller deck. The nominal run keeps the x0 edge of its last swept cycle, 0.3 ring periods either
-side of its crossing, and the smaller deck replays it into the same latches, pulsegen, kit buffers
-and wire loads with the ring and its dummy loads left out; x1 and x2 sit at the rails. That deck
+side of its crossing, and the smaller deck replays it into the same latches, kit buffers and wire
+loads and into pulsegen's sampling path, with the ring, its dummy loads, the injection pair and
+pulsegen's pulse formers and drivers left out; x1 and x2 sit at the rails. The sampling path is
+cut from pulsegen's netlist as the bench reads it (tumiclk.balance.sampling_path): samp_ck's
+fan-in back to the reference input, every other device whose gate loads one of its nodes (the
+first stage of each pulse's copy of ref_ck, the gate load on samp_ck's copy) and the capacitors on
+the nodes kept. That deck
 holds dly at the code nearest the nominal balance, so samp_ck never sees a bit just switched in,
 and moves the replayed edge one trim step a cycle in its place. It is run once with nominal
 devices and once with each seed, and a seed's shift is its code less the nominal one in that
-deck; the seeds' search starts at that nominal code. One run of the smaller deck takes about 40 s
-of CPU at typ at 1 ps steps, against 130 to 260 s for a search in the full deck.
+deck; the seeds' search starts at that nominal code. One run of the smaller deck took 55 to 68 s
+of CPU at typ at 1 ps steps, against 200 to 210 s for a search in the full deck (development run of
+the model bench at typ, schematic).
+
+The falling lock point's nominal balance and the seeds are printed and no row reads them, so the
+loop bench runs them on a worker beside its loop run, from its own phase step and rising balance
+(tumiclk.model_bench.seed_balances), and they print as ``loop.balance_falling``,
+``loop.balance_seed1_rising`` and so on. The model bench reads the rising nominal balance alone,
+which places the model's latch; the loop bench's rising balance comes from the same start code,
+phase step and sweep.
 
 The shift is measured at one held code, so it holds at other codes only where the seed's trim
 bits are as matched as the nominal ones. Where the code held switches in a bit whose own switch

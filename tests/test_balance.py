@@ -338,16 +338,21 @@ def test_replayed_edge_moves_by_each_cycles_shift():
 
 
 def test_smaller_deck_drops_the_ring_and_keeps_the_latches(cells):
-    blocks = balance.replay_blocks()
+    path = balance.sampling_path(balance._subckt(cells, "pulsegen"))
+    blocks = balance.replay_blocks(path)
     assert "Xring" not in blocks and "fine8" not in blocks and "prescdummy" not in blocks
-    assert "Xlatch0 samp_ck x0 bb0 vdd vss strongarm" in blocks and "Xpulse" in blocks and "Xbuf_bb0" in blocks
-    copies = balance.seeded(cells, 2, blocks=blocks)
-    assert "strongarm_seed2_0" in copies.blocks and "pulsegen_seed2" in copies.blocks
-    text, sources, stop = balance.replay_deck("* header", cells + copies.cells, VDD, sample_edge(), 14,
-                                              [1 * PS, 0.0, -1 * PS])
+    assert "injpair" not in blocks and "inj_n" not in blocks
+    assert "Xlatch0 samp_ck x0 bb0 vdd vss strongarm" in blocks and "Xbuf_bb0" in blocks
+    assert "Xpulse ref_ck dly4 dly3 dly2 dly1 dly0 samp_ck vdd vss pulsegen_sampling" in blocks.splitlines()
+    copies = balance.seeded(cells + path.text, 2, blocks=blocks)
+    assert "strongarm_seed2_0" in copies.blocks and "pulsegen_sampling_seed2" in copies.blocks
+    text, sources, stop = balance.replay_deck("* header", cells + path.text + copies.cells, VDD, sample_edge(), 14,
+                                              [1 * PS, 0.0, -1 * PS], blocks=copies.blocks)
     assert len(sources) == balance.SETTLE_CYCLES + 3 and stop == pytest.approx(sources[-1] + 2.5e-9)
     assert "Vx0 x0 0 pwl(" in text and "Vdly0" in text and "Xring" not in text
     assert "cen0" not in text and "wrdata replay.txt" in text
+    # the pulses' nets and ties go with the pulse formers
+    assert "Cw_inj_n" not in text and "Vfall" not in text and "Vinj_en" not in text and "Cw_samp_ck" in text
     # dly 14 held: bits 1, 2 and 3 high from the start and never switched
     for bit in range(phase_step.DLY_BITS):
         line = next(line for line in text.splitlines() if line.startswith(f"Vdly{bit} "))
@@ -373,30 +378,30 @@ def synthetic_replay(flip_lead, shift=0.0, code0=60 * PS, step=1 * PS, runs=None
 
 
 @pytest.mark.parametrize("falling", [False, True])
-def test_smaller_deck_finds_a_known_balance(monkeypatch, falling):
+def test_smaller_deck_finds_a_known_balance(monkeypatch, cells, falling):
     # edge at 150 ps, samp_ck 60 + c ps, flip at a lead of 2.5 ps: code 87.5 is outside, so code0 is 130 ps
     runs = []
     monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=130 * PS, runs=runs))
-    found = balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 1 * PS, 15)
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15)
     assert found.code == pytest.approx(17.5)
     # dly held at 15, and code 17 of the search moves the edge 2 ps early
     held, shifts = runs[0]
     assert held == 15 and shifts[list(found.codes).index(17)] == pytest.approx(-2 * PS)
     # a samp_ck path 3 ps slower balances 3 codes lower, whichever code is held
     monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, shift=3 * PS, code0=130 * PS))
-    assert balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 1 * PS, 15).code == pytest.approx(14.5)
-    assert balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 1 * PS, 15,
+    assert balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15).code == pytest.approx(14.5)
+    assert balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15,
                             code=20).code == pytest.approx(14.5)
     # with a 2 ps trim step samp_ck sits 2.5 ps ahead of the edge at code 16.25: the flip lies
     # between codes 16 and 17 of the search, whose midpoint is taken
     monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=115 * PS, step=2 * PS))
-    assert balance.replayed("/nonexistent", "", "", VDD, sample_edge(falling), 2 * PS, 15).code == pytest.approx(16.5)
+    assert balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 2 * PS, 15).code == pytest.approx(16.5)
 
 
-def test_smaller_deck_fails_when_samp_ck_moves_at_a_held_code(monkeypatch):
+def test_smaller_deck_fails_when_samp_ck_moves_at_a_held_code(monkeypatch, cells):
     monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=130 * PS, wander=0.8 * PS))
     with pytest.raises(MeasurementError, match="samp_ck moves by 0.80 ps"):
-        balance.replayed("/nonexistent", "", "", VDD, sample_edge(), 1 * PS, 15)
+        balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15)
 
 
 def test_seed_moves_the_nominal_code_by_its_shift_either_way():
@@ -425,7 +430,68 @@ def test_seeds_hold_the_nominal_code_and_start_from_the_smaller_decks_own(monkey
 
 
 @pytest.mark.parametrize("falling", [False, True])
-def test_smaller_deck_ties_the_edge_polarity_of_its_edge(cells, falling):
-    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling), 14, [0.0])
+def test_smaller_deck_ties_the_edge_polarity_of_its_edge_where_pulsegen_is_whole(cells, falling):
+    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling), 14, [0.0],
+                                   blocks=balance.replay_blocks())
     assert f"Vfall fall_src 0 {{{int(falling)}*vdd}}" in text
     assert f"Vfall fall_src 0 {{{int(not falling)}*vdd}}" not in text
+    assert "Vinj_en inj_en_src 0 {1*vdd}" in text and "Cw_inj_p" in text
+    # cut to its sampling path, pulsegen reads neither
+    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling), 14, [0.0])
+    assert "pulsegen_sampling" in text and "Vfall" not in text
+
+
+# pulsegen cut to its sampling path
+
+SMALL_PULSEGEN = """.subckt pg ref_ck en out samp_ck vdd vss
+* a two-stage sampling path from ref_ck, a load on its inner node, and a pulse path
+N1 a ref_ck vdd vdd pmos_rvt nfin=2
+N2 a ref_ck vss vss nmos_rvt nfin=2
+N3 samp_ck a vss vss nmos_rvt nfin=2 $ drives samp_ck
++ l=20e-9
+N4 b a vdd vdd pmos_rvt nfin=4 $ a load on a
+N5 out b vss vss nmos_rvt nfin=8 $ beyond the load
+N6 c en vss vss nmos_rvt nfin=1
+C1 a vss 1f
+C2 b vss 2f
+C3 out vss 3f
+.ends
+"""
+
+
+def test_sampling_path_keeps_the_fan_in_and_its_loads():
+    path = balance.sampling_path(SMALL_PULSEGEN)
+    devices = [line.split()[0] for line in path.text.splitlines() if line[:1] in "NC"]
+    assert devices == ["N1", "N2", "N3", "N4", "C1", "C2"]
+    assert path.ports == ("ref_ck", "en", "out", "samp_ck", "vdd", "vss")
+    assert path.kept == ("ref_ck", "samp_ck", "vdd", "vss")
+    assert path.text.splitlines()[0] == ".subckt pulsegen_sampling ref_ck samp_ck vdd vss"
+    assert "N3 samp_ck a vss vss nmos_rvt nfin=2 l=20e-9 $ drives samp_ck" in path.text
+    assert path.text.rstrip().endswith(".ends pulsegen_sampling")
+
+
+def test_sampling_path_of_pulsegen(cells):
+    pulsegen = balance._subckt(cells, "pulsegen")
+    path = balance.sampling_path(pulsegen)
+    names = {line.split()[0] for line in path.text.splitlines() if line[:1] in "NC"}
+    assert set(balance.sampling_devices(pulsegen)) < names
+    # the other copies' first stages load ref_ck, and the inj_n copy's gate load sits on samp_ck's copy
+    assert {"Nmbn1p", "Nmbn1n", "Nmbp1p", "Nmbp1n", "Nmfsp", "Nmfsn", "Cfs", "Ck4_0", "Cwk0_0", "Cw15"} <= names
+    assert not {"Nmbn2p", "Nmsn_n", "Nmfp", "Nmnpa", "Nmn3n", "Nmp3p", "Nmq1p", "Cln", "Clp", "Cw1", "Cw25"} & names
+    assert path.kept == ("ref_ck", "dly4", "dly3", "dly2", "dly1", "dly0", "samp_ck", "vdd", "vss")
+    # a seed draws the same values on the cut as on the whole pulsegen
+    whole = balance.seeded(cells, 3)
+    cut = balance.seeded(cells + path.text, 3, blocks=balance.replay_blocks(path))
+    assert cut.values == whole.values
+
+
+def test_sampling_path_fails_on_what_it_cannot_cut():
+    with pytest.raises(MeasurementError, match="neither a device nor a capacitor"):
+        balance.sampling_path(SMALL_PULSEGEN.replace("C3 out vss 3f", "R3 out vss 1k"))
+    with pytest.raises(MeasurementError, match="no device on samp_ck"):
+        balance.sampling_path(SMALL_PULSEGEN.replace("N3 samp_ck", "N3 d"))
+    path = balance.sampling_path(SMALL_PULSEGEN)
+    with pytest.raises(MeasurementError, match="Xpulse has 13 nodes for pulsegen's 6 ports"):
+        balance.replay_blocks(path)
+    with pytest.raises(MeasurementError, match="not one"):
+        balance.seeded(SMALL_PULSEGEN, 1, blocks="Xlatch0 a b c strongarm\n")

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -352,3 +353,87 @@ def test_slope_through_rest_is_the_secant_across_both_sides():
 def test_slope_through_rest_refuses_a_bad_beta(late, early):
     with pytest.raises(MeasurementError):
         model_bench.slope_through_rest(late, early)
+
+
+# the latch balance's tasks, in the model bench and in the seeds bench
+
+def test_model_bench_runs_only_the_rising_nominal_balance():
+    listed = model_bench.balance_tasks(None, None, 2.5e-9, edges=("rising",), seeds=())
+    assert [(task.name, task.inputs) for task in listed] == [("balance_rising", ("step",))]
+
+
+def test_seeds_bench_runs_both_lock_points_and_every_seed():
+    listed = model_bench.balance_tasks(None, None, 2.5e-9)
+    inputs = {task.name: task.inputs for task in listed}
+    assert len(listed) == 2 * (2 + 4)
+    for edge in ("rising", "falling"):
+        assert inputs[f"balance_{edge}"] == ("step",)
+        assert inputs[f"balance_replay_{edge}"] == ("step", f"balance_{edge}")
+        for seed in (1, 2, 3, 4):
+            assert inputs[f"balance_seed{seed}_{edge}"] == ("step", f"balance_{edge}", f"balance_replay_{edge}")
+
+
+def found(code):
+    return SimpleNamespace(code=code)
+
+
+def test_balances_print_the_margin_of_the_worst_seed(capsys):
+    results = {"balance_rising": found(14.4), "balance_falling": found(15.0),
+               "balance_replay_rising": found(13.5), "balance_replay_falling": found(12.5)}
+    for seed, (rising, falling) in enumerate([(14.4, 13.0), (21.5, 15.0), (16.4, 14.0), (11.4, 17.1)], start=1):
+        results[f"balance_seed{seed}_rising"], results[f"balance_seed{seed}_falling"] = found(rising), found(falling)
+    model_bench.print_balances(results)
+    out = capsys.readouterr().out
+    # seed 2 rising sits 31 - 21.5 = 9.5 codes from the top end, nearer than any other to either end
+    assert "balance_margin_codes = 9.50" in out
+    assert "balance_seed2_rising = 21.50" in out and "balance_replay_falling = 12.50" in out
+    # the same worst in the other order
+    results["balance_seed2_rising"], results["balance_seed4_falling"] = found(17.1), found(21.5)
+    model_bench.print_balances(results)
+    assert "balance_margin_codes = 9.50" in capsys.readouterr().out
+
+
+def test_a_balance_not_measured_leaves_out_the_margin(capsys):
+    results = {name: found(16.0) for name in ["balance_rising", "balance_falling", "balance_replay_rising",
+                                              "balance_replay_falling"]}
+    for seed in (1, 2, 3, 4):
+        for edge in ("rising", "falling"):
+            results[f"balance_seed{seed}_{edge}"] = found(16.0)
+    results["balance_seed3_falling"] = MeasurementError("bb0 does not flip within dly 0 to 31")
+    model_bench.print_balances(results)
+    out = capsys.readouterr().out
+    assert "not measured: balance_seed3_falling, because bb0 does not flip" in out
+    assert "balance_margin_codes =" not in out
+    assert "not measured: balance_margin_codes, because balance_seed3_falling are not measured" in out
+    # the model bench prints its rising balance alone, and nothing of the seeds
+    model_bench.print_balances({"balance_rising": found(14.44)}, edges=("rising",), seeds=())
+    assert capsys.readouterr().out == "balance_rising = 14.44\n"
+
+
+def test_seed_balances_measure_the_falling_point_and_take_the_loops_rising_one(monkeypatch):
+    from tumiclk import balance
+    edge = balance.Edge(np.array([0.0, 1e-12]), np.array([0.0, 0.7]), 0.5e-12, False)
+    rising = balance.Balance(14.44, 0, 0, 1, 0, (), (), 1, edge)
+    measured = []
+
+    def of_step(bench, step, band, fine, eps, falling=False, **options):
+        measured.append(falling)
+        return rising._replace(code=15.0, edge=edge._replace(falling=True))
+
+    def of_seed(bench, step, nominal, seed=None, **options):
+        # the smaller deck reads a code lower than the full deck, and seed s half a code a seed higher
+        return nominal._replace(code=nominal.code - 1 + 0.5 * (seed or 0))
+
+    monkeypatch.setattr(balance, "of_step", of_step)
+    monkeypatch.setattr(balance, "of_seed", of_seed)
+    start = SimpleNamespace(band=8, fine=193, fine_error=0.0)
+    text = model_bench.seed_balances(None, start, SimpleNamespace(rising_balance=rising), 2.5e-9)
+    assert measured == [True]
+    lines = text.splitlines()
+    assert "balance_rising = 14.44" in lines and "balance_falling = 15.00" in lines
+    assert "balance_replay_rising = 13.44" in lines and "balance_seed4_rising = 16.44" in lines
+    assert "balance_seed4_falling = 17.00" in lines
+    # seed 4 falling sits 31 - 17 = 14 codes from the top, the nearest of all to either end
+    assert "balance_margin_codes = 14.00" in lines
+    with pytest.raises(MeasurementError, match="kept no x0 edge"):
+        model_bench.seed_balances(None, start, SimpleNamespace(rising_balance=rising._replace(edge=None)), 2.5e-9)

@@ -2,8 +2,8 @@
 
 The nominal balance comes from the phase-step deck, ring and all. A seed's balance is the nominal
 one moved by the seed's shift, which a smaller deck measures: the ring is replaced by the x0 edge
-that the nominal run recorded at its decision, replayed every cycle, and the latches and pulsegen
-are simulated with and without the seed's mismatch. That deck holds dly at one code and moves the
+that the nominal run recorded at its decision, replayed every cycle, and the latches and pulsegen's
+sampling path are simulated with and without the seed's mismatch. That deck holds dly at one code and moves the
 edge in place of samp_ck, because a trim bit just switched in delays samp_ck in its first cycle
 and, at slow, changes its edge so that its mid-rail crossing no longer orders the decisions.
 """
@@ -42,10 +42,14 @@ REPLAY_FIRST = 1.0e-9
 # samp_ck may move this much from cycle to cycle at a held dly code before the smaller deck fails
 HELD_SPREAD = 0.5e-12
 # the nodes and blocks that the smaller deck keeps; the ring and its loads go
-REPLAY_DROPPED = ("Xring", "Xinj_dummy1", "Xinj_dummy2", "Xpresc_dummy0", "Xpresc1", "Xpresc_dummy2",
+# The injection pair only loads the pulses and the replayed x0, which is a source, and pulsegen's
+# pulse formers and drivers do not reach samp_ck, so the smaller deck carries pulsegen's sampling
+# path alone (sampling_path).
+REPLAY_DROPPED = ("Xring", "Xinj", "Xinj_dummy1", "Xinj_dummy2", "Xpresc_dummy0", "Xpresc1", "Xpresc_dummy2",
                   "Xout_dummy0", "Xout_dummy1", "Xout2")
 REPLAY_WIRED = ["ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj_en", "fall"] + \
     [f"dly{k}" for k in range(phase_step.DLY_BITS)]
+SAMPLING_CELL = "pulsegen_sampling"
 REPLAY_PROBES = ["x0", "samp_ck", "bb0_d"]
 
 SIGMA = 15e-3
@@ -235,6 +239,48 @@ def sampling_devices(pulsegen):
     return found
 
 
+class SamplingPath(NamedTuple):
+    text: str        # the subcircuit
+    name: str
+    ports: tuple     # pulsegen's ports
+    kept: tuple      # those the cut keeps, in pulsegen's order
+
+
+def sampling_path(pulsegen, name=SAMPLING_CELL):
+    """SamplingPath of pulsegen cut to samp_ck's fan-in and the gates that load it.
+
+    The fan-in is sampling_devices. Every other device whose gate sits on one of its nodes or on
+    the reference input (a fan-in node too) stays, as the load it puts on them, and so does every capacitor on
+    the nodes that remain.
+    """
+    lines = _logical_lines(pulsegen)
+    ports = lines[0].split()[2:]
+    fan_in = set(sampling_devices(pulsegen))
+    devices = [line.split() for line in lines if _is_device(line)]
+    nodes = {node.lower() for fields in devices if fields[0] in fan_in for node in fields[1:4]}
+    driven = nodes - STOP_NODES
+    kept = fan_in | {fields[0] for fields in devices if fields[2].lower() in driven}
+    nodes |= {node.lower() for fields in devices if fields[0] in kept for node in fields[1:5]}
+    body = []
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].lower().startswith(".ends"):
+            continue
+        if _is_device(line):
+            if fields[0] in kept:
+                body.append(line)
+        elif fields[0][:1] in ("C", "c"):
+            if {fields[1].lower(), fields[2].lower()} <= nodes | STOP_NODES:
+                body.append(line)
+        else:
+            raise MeasurementError(f"pulsegen's line {fields[0]} is neither a device nor a capacitor")
+    kept_ports = tuple(port for port in ports if port.lower() in nodes)
+    text = "\n".join([f".subckt {name} {' '.join(kept_ports)}",
+                      "* pulsegen's samp_ck path and its loads, cut from pulsegen by tumiclk.balance.sampling_path",
+                      *body, f".ends {name}"])
+    return SamplingPath(text + "\n", name, tuple(ports), kept_ports)
+
+
 def _seeded(text, name, values, devices=None):
     """The subcircuit renamed, with delvtrand on each listed device (every device without a list)."""
     lines = _logical_lines(text)
@@ -271,12 +317,17 @@ def seeded(cells, seed, sigma=None, blocks=phase_step.BLOCKS):
     """Copies of the three latches and pulsegen with a fixed-seed delvtrand on each device.
 
     Every device of every latch and every device of pulsegen's sampling path gets its own
-    value, drawn from one generator in the order latch 0, 1, 2, then pulsegen.
+    value, drawn from one generator in the order latch 0, 1, 2, then pulsegen. pulsegen is the
+    cell that the blocks' Xpulse names, whole or cut to its sampling path, and both draw the same
+    values for a seed, since the cut keeps the sampling path's devices in their order.
     """
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise MeasurementError(f"seed {seed!r} is not a whole number")
+    named = [line.split()[-1] for line in blocks.splitlines() if line.split()[:1] == ["Xpulse"]]
+    if len(named) != 1:
+        raise MeasurementError(f"the blocks name {len(named)} pulsegen instances (Xpulse), not one")
     latch = _subckt(cells, "strongarm")
-    pulsegen = _subckt(cells, "pulsegen")
+    pulsegen = _subckt(cells, named[0])
     sampling = sampling_devices(pulsegen)
     counts = [_device_count(latch)] * len(LATCHES) + [_device_count(pulsegen, sampling)]
     values = np.random.default_rng(seed).normal(0.0, SIGMA if sigma is None else sigma, sum(counts))
@@ -285,7 +336,7 @@ def seeded(cells, seed, sigma=None, blocks=phase_step.BLOCKS):
     for index in range(len(LATCHES)):
         copies.append(_seeded(latch, f"strongarm_seed{seed}_{index}", values[start:start + counts[index]]))
         start += counts[index]
-    copies.append(_seeded(pulsegen, f"pulsegen_seed{seed}", values[start:], sampling))
+    copies.append(_seeded(pulsegen, f"{named[0]}_seed{seed}", values[start:], sampling))
 
     lines = []
     for line in blocks.splitlines():
@@ -293,7 +344,7 @@ def seeded(cells, seed, sigma=None, blocks=phase_step.BLOCKS):
         if fields and fields[0] in LATCHES:
             fields[-1] = f"strongarm_seed{seed}_{LATCHES.index(fields[0])}"
         elif fields and fields[0] == "Xpulse":
-            fields[-1] = f"pulsegen_seed{seed}"
+            fields[-1] = f"{named[0]}_seed{seed}"
         lines.append(" ".join(fields))
     text = "\n".join(lines) + "\n"
     if text.count("_seed") != len(LATCHES) + 1:
@@ -415,8 +466,11 @@ def decision_edge(data, sources, cycle, sample, vdd, period, falling, half=REPLA
     return Edge(times, volts, float(nearest - source), bool(falling))
 
 
-def replay_blocks(blocks=phase_step.BLOCKS):
-    """The phase-step blocks without the ring and its loads, whose x0, x1 and x2 the smaller deck drives."""
+def replay_blocks(path=None, blocks=phase_step.BLOCKS):
+    """The phase-step blocks without the ring, its loads and the injection pair, whose x0, x1 and x2 the smaller deck drives.
+
+    With path, a SamplingPath, Xpulse is pulsegen's sampling path alone.
+    """
     kept, dropping = [], False
     for line in blocks.splitlines():
         fields = line.split()
@@ -427,8 +481,14 @@ def replay_blocks(blocks=phase_step.BLOCKS):
                 kept.append(line)
             continue
         dropping = fields[0] in REPLAY_DROPPED
-        if not dropping:
-            kept.append(line)
+        if dropping:
+            continue
+        if fields[0] == "Xpulse" and path is not None:
+            if len(fields) != len(path.ports) + 2:
+                raise MeasurementError(f"Xpulse has {len(fields) - 2} nodes for pulsegen's {len(path.ports)} ports")
+            nodes = dict(zip(path.ports, fields[1:-1]))
+            line = " ".join(["Xpulse", *(nodes[port] for port in path.kept), path.name])
+        kept.append(line)
     text = "\n".join(kept) + "\n"
     if "Xlatch0" not in text or "Xpulse" not in text:
         raise MeasurementError("the blocks hold no latch 0 or no pulsegen")
@@ -457,20 +517,28 @@ def replay_deck(header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_
                 first=REPLAY_FIRST, blocks=None, step=REPLAY_STEP, method="trap", reltol=1e-3):
     """(deck, sources, stop): latches and pulsegen at one held dly code with x0 replayed, settle cycles at the first shift, then one a shift.
 
+    Without blocks, pulsegen is cut to its sampling path (sampling_path, replay_blocks).
     x1 and x2 sit at the levels that latch 0's input has on either side of the edge's crossing,
     since they only load samp_ck through their latches here.
     """
     if not 0 <= code < TRIM_CODES:
         raise MeasurementError(f"dly {code} is outside the trim")
-    blocks = replay_blocks() if blocks is None else blocks
+    if blocks is None:
+        path = sampling_path(_subckt(cells, "pulsegen"))
+        cells, blocks = cells + "\n" + path.text, replay_blocks(path)
+    # the pulses' nets and their ties only where the blocks still use them
+    used = {node for line in blocks.splitlines() for node in line.split()[1:]}
     swept = [shifts[0]] * settle + list(shifts)
     sources = first + t_ref * np.arange(len(swept))
     stop = sources[-1] + t_ref
     held = [int(code)] * len(swept)
     trims = "\n".join(phase_step.dly_source(bit, held, sources, t_ref) for bit in range(phase_step.DLY_BITS))
-    wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in REPLAY_WIRED)
+    wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in REPLAY_WIRED if name in used)
+    ties = {"inj_en": 1, "fall": int(edge.falling)}
+    static = "\n".join(f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
+                       for name, level in ties.items() if name in used)
     saved = " ".join(f"v({name})" for name in REPLAY_PROBES)
-    text = f"""* latch balance: the x0 edge of a phase-step run replayed into the latches and pulsegen
+    text = f"""* latch balance: the x0 edge of a phase-step run replayed into the latches and pulsegen's sampling path
 {header}
 {cells}
 
@@ -479,10 +547,7 @@ def replay_deck(header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_
 {replay_source(edge, sources, vdd, t_ref, shifts=swept)}
 Vx1 x1 0 {{vdd}}
 Vx2 x2 0 0
-Vinj_en inj_en_src 0 {{vdd}}
-Rinj_en inj_en_src inj_en 1k
-Vfall fall_src 0 {{{int(edge.falling)}*vdd}}
-Rfall fall_src fall 1k
+{static}
 {wires}
 {trims}
 
@@ -510,7 +575,8 @@ def replayed(folder, header, cells, vdd, edge, trim_step, estimate, code=None, s
     (code - c) trim steps, which is samp_ck's place at code c against the edge at rest.
     """
     code = nearest_code(estimate) if code is None else int(code)
-    blocks = replay_blocks()
+    path = sampling_path(_subckt(cells, "pulsegen"))
+    cells, blocks = cells + "\n" + path.text, replay_blocks(path)
     if seed is not None:
         copies = seeded(cells, seed, blocks=blocks)
         cells, blocks = cells + "\n" + copies.cells, copies.blocks

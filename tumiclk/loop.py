@@ -220,6 +220,7 @@ class PhaseStep(NamedTuple):
     trajectory: tuple = None          # free-running x0 rising edges: (intercept, period)
     balance: float = None             # dly code where bb0 flips at the rising lock point, at the neutral point
     falling: tuple = None             # free-running x0 falling edges: (intercept, period)
+    rising_balance: object = None     # the balance.Balance behind balance, with its x0 edge where kept
 
 
 class LoopRun(NamedTuple):
@@ -288,11 +289,11 @@ class Bench:
         return pulse_shift(edges, moment, period)
 
     def phase_step(self, band, fine, eps, cycles=STEP_CYCLES, error=PHASE_ERROR, f_ref=F_REF, probes=(),
-                   with_balance=True):
+                   with_balance=True, keep_edge=False):
         """beta, neutral point and samp_ck trim from a phase step at the first pulse, the logic left out.
 
         probes adds nodes to the step run's saved waveforms. with_balance adds a second run for the
-        latch balance at the rising lock point.
+        latch balance at the rising lock point, and keep_edge keeps its x0 edge for the seeds.
         """
         t_ref = 1 / f_ref
         options = dict(step=self.step, method=self.method, reltol=RELTOL, t_ref=t_ref)
@@ -333,8 +334,8 @@ class Bench:
                          rising, falling=falling)
         if not with_balance:
             return step
-        found = balance.of_step(self, step, band, fine, eps, t_ref=t_ref)
-        return step._replace(balance=found.code)
+        found = balance.of_step(self, step, band, fine, eps, t_ref=t_ref, keep_edge=keep_edge)
+        return step._replace(balance=found.code, rising_balance=found)
 
     def deck(self, source, stop, f_ref, method, logic):
         vdd = self.vdd

@@ -1,9 +1,11 @@
 """Model bench: the phase-domain model's parameters measured on transistors at one corner, then its figures."""
 
+import io
 import math
 import os
 import sys
 import time
+from contextlib import redirect_stdout
 from functools import partial
 from pathlib import Path
 from typing import NamedTuple
@@ -32,7 +34,7 @@ SETTLED_CYCLES = 4
 SETTLED = 0.2e-12
 
 # simulations side by side
-WORKERS = 3
+WORKERS = 4
 
 # phase steps on both sides; the small ones give the slope through the rest point
 SMALL_STEP = 5e-12
@@ -327,6 +329,95 @@ def worst(values):
     return max(values)
 
 
+def balance_tasks(bench, start, t_ref, edges=("rising", "falling"), seeds=balance.SEEDS):
+    """Tasks of the latch balance at each lock point of edges, nominal, and with each seed's mismatch.
+
+    The nominal one runs in the phase-step deck; where there are seeds, the smaller deck runs
+    nominal and with each seed, and each seed's shift moves the nominal code. A balance beyond
+    either end of the trim, or a sweep whose bb0 readings give no single flip, is a result of the
+    design at that lock point, so it is kept as the task's result, an error, rather than stopping
+    the bench.
+    """
+    def nominal_balance(step, falling):
+        try:
+            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
+                                   t_ref=t_ref, keep_edge=bool(seeds))
+        except MeasurementError as error:
+            return error
+
+    def replay_balance(step, nominal, replay=None, seed=None):
+        for found in (nominal, replay):
+            if isinstance(found, MeasurementError):
+                return MeasurementError(f"the balance it moves from is not measured ({found})")
+        try:
+            found = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref,
+                                    estimate=None if replay is None else replay.code)
+            return found if seed is None else balance.shifted(nominal, replay, found)
+        except MeasurementError as error:
+            return error
+
+    listed = []
+    for edge in edges:
+        listed.append(Task(balance_name(edge), ("step",), partial(nominal_balance, falling=edge == "falling")))
+        if seeds:
+            listed.append(Task(replay_name(edge), ("step", balance_name(edge)), replay_balance))
+            listed += [Task(balance_name(edge, seed), ("step", balance_name(edge), replay_name(edge)),
+                            partial(replay_balance, seed=seed)) for seed in seeds]
+    return listed
+
+
+def print_balances(results, edges=("rising", "falling"), seeds=balance.SEEDS):
+    """Print each balance of balance_tasks, one not measured with its reason, and the seeds' margin."""
+    if seeds:
+        for edge in edges:
+            found = results[replay_name(edge)]
+            if isinstance(found, MeasurementError):
+                not_measured(replay_name(edge), found)
+            else:
+                figure(replay_name(edge), found.code, 2)
+    missing = []
+    for seed in (None, *seeds):
+        for edge in edges:
+            found = results[balance_name(edge, seed)]
+            if isinstance(found, MeasurementError):
+                not_measured(balance_name(edge, seed), found)
+                missing.append(balance_name(edge, seed))
+            else:
+                figure(balance_name(edge, seed), found.code, 2)
+    if not seeds:
+        return
+    seeded = [results[balance_name(edge, seed)] for seed in seeds for edge in edges]
+    if any(isinstance(found, MeasurementError) for found in seeded):
+        not_measured("balance_margin_codes", f"{', '.join(missing)} are not measured")
+    else:
+        figure("balance_margin_codes", balance.margin(found.code for found in seeded), 2)
+
+
+SEED_WORKERS = 2
+
+
+def seed_balances(bench, start, step, t_ref, workers=SEED_WORKERS):
+    """Printed lines of the latch balance at both lock points, nominal and under each seed.
+
+    step is a PhaseStep whose rising_balance kept its x0 edge; the falling nominal balance, the
+    smaller deck's nominal runs and the seeds run here, workers side by side. The lines are
+    returned rather than printed, so that a worker process can run this beside the loop run.
+    """
+    rising = step.rising_balance
+    if rising is None or rising.edge is None:
+        raise MeasurementError("the phase step's rising balance kept no x0 edge for the seeds")
+    listed = [Task("step", (), lambda: step)]
+    for task in balance_tasks(bench, start, t_ref, seeds=balance.SEEDS):
+        if task.name == balance_name("rising"):
+            task = Task(task.name, (), lambda: rising)
+        listed.append(task)
+    results = tasks.run(listed, workers)
+    text = io.StringIO()
+    with redirect_stdout(text):
+        print_balances(results, seeds=balance.SEEDS)
+    return text.getvalue()
+
+
 def main():
     started = cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
@@ -350,48 +441,22 @@ def main():
         arrivals = bench.side_step(start.band, start.fine, step, error, cycles, name=name)
         return anchored_beta(arrivals, step.settled)
 
-    # latch balance at both lock points: the nominal one in the phase-step deck, then the smaller
-    # deck nominal and with each fixed seed's mismatch, whose shift moves the nominal code.
-    # A balance beyond either end of the trim, or a sweep whose bb0 readings give no single flip,
-    # is a result of the design at that lock point, so it is kept and printed as not measured
-    # with its reason rather than stopping the bench. Only the rising nominal balance places the
-    # model's latch, and the bench stops below if that one is not measured.
-    def nominal_balance(step, falling):
-        try:
-            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
-                                   t_ref=t_ref, keep_edge=True)
-        except MeasurementError as error:
-            return error
-
-    def replay_balance(step, nominal, replay=None, seed=None):
-        for found in (nominal, replay):
-            if isinstance(found, MeasurementError):
-                return MeasurementError(f"the balance it moves from is not measured ({found})")
-        try:
-            found = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref,
-                                    estimate=None if replay is None else replay.code)
-            return found if seed is None else balance.shifted(nominal, replay, found)
-        except MeasurementError as error:
-            return error
-
-    balances = [(edge, seed) for seed in (None, *balance.SEEDS) for edge in ("rising", "falling")]
-    replays = []
-    for edge in ("rising", "falling"):
-        replays.append(Task(balance_name(edge), ("step",), partial(nominal_balance, falling=edge == "falling")))
-        replays.append(Task(replay_name(edge), ("step", balance_name(edge)), replay_balance))
-        replays += [Task(balance_name(edge, seed), ("step", balance_name(edge), replay_name(edge)),
-                         partial(replay_balance, seed=seed)) for seed in balance.SEEDS]
+    # The rising lock point's nominal balance places the model's latch. The falling one and the
+    # mismatch seeds are printed and no row, so the loop bench runs them beside its loop run
+    # (seed_balances), where its own phase step and rising balance already stand, and the planted
+    # strong injection, which reruns this bench at every corner, does not.
+    balances = balance_tasks(bench, start, t_ref, edges=("rising",), seeds=())
 
     # Every run that needs only the start code goes side by side: the phase step, which the single
-    # pulses and the balance wait for and so is listed first, the balance runs, whose chain is the
-    # longest after it, the noise runs, and the ring around the target.
+    # pulses, the side steps and the balance wait for and so is listed first, the balance run, the
+    # noise runs, and the ring around the target.
     def first_step():
         with ngspice.without_waiting():
             return bench.phase_step(start.band, start.fine, start.fine_error, probes=[*NODES[1:], *REPLICAS],
                                     with_balance=False)
 
     listed = [Task("step", (), first_step),
-              *replays,
+              *balances,
               *noise_bench.tasks(bench, start, folder),
               Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
               Task("step_early", ("step",), partial(side, name="step_early", error=-PHASE_ERROR,
@@ -436,25 +501,7 @@ def main():
 
     # The model's x0 latch flips at the measured balance code, decision delay and kickback
     # included, rather than where samp_ck crosses the neutral point.
-    for edge in ("rising", "falling"):
-        found = results[replay_name(edge)]
-        if isinstance(found, MeasurementError):
-            not_measured(replay_name(edge), found)
-        else:
-            figure(replay_name(edge), found.code, 2)
-    missing = []
-    for edge, seed in balances:
-        found = results[balance_name(edge, seed)]
-        if isinstance(found, MeasurementError):
-            not_measured(balance_name(edge, seed), found)
-            missing.append(balance_name(edge, seed))
-        else:
-            figure(balance_name(edge, seed), found.code, 2)
-    seeded = [results[balance_name(edge, seed)] for edge, seed in balances if seed is not None]
-    if any(isinstance(found, MeasurementError) for found in seeded):
-        not_measured("balance_margin_codes", f"{', '.join(missing)} are not measured")
-    else:
-        figure("balance_margin_codes", balance.margin(found.code for found in seeded), 2)
+    print_balances(results, edges=("rising",), seeds=())
     if isinstance(results["balance_rising"], MeasurementError):
         raise results["balance_rising"]
     t_off0 = latches.rise[0] - results["balance_rising"].code * step.trim.step
