@@ -554,3 +554,14 @@ Halving the smaller deck's reference period was tried and left: at 1.25 ns samp_
 source edge 0.92 ps earlier than at 2.5 ns, nominal and seeded alike, so the deck would no longer
 run at the operating point it stands for. A 2.5 ps maximum step moved samp_ck by 0.23 ps against
 1 ps, and a 5 ps step stopped on ref_in (development runs of one smaller deck at typ).
+
+The CI run of f0b4e6b, with both changes, took 3,787 s, 63 minutes: 2,600 s for the benches and
+1,141 s for the faults, 28,431 s of CPU in all. Every figure of a row, and every balance but seed
+1's falling one at typ, equals the CI run of c3ef90a, and the planted strong injection now runs
+its model bench to the end at every corner. But the ring bench, which neither change touched, took
+561 s of CPU at typ against 275 s in the run of c3ef90a, so a simulation took about twice the CPU
+in this run, and the run does not show what the changes saved. In the benches
+the seeds' worker waited for job slots through the loop run: the falling balance ended 24 to 29
+minutes after the benches started, and each loop bench waited 3 to 7 minutes after its loop
+run for the seeds' last runs, so the bench phase ended with them. The CI time stays in
+`signoff/pending` against 45 minutes, and CI's CPU against the plan's 300 CPU-minutes.

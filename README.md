@@ -29,7 +29,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 
 | command | what it does | time |
 |---|---|---|
-| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 22 min |
+| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw`, with the latch balance over mismatch seeds beside the loop run | about 37 min |
 | `make test` | Python tests of the measurements and ring figures, and the Icarus, Verilator and Yosys checks of the logic | under a minute |
 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
@@ -50,13 +50,13 @@ CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-c3ef90a, which runs `signoff run signoff/tumiclk.toml` on the
-ring, model, loop and logic benches. Ring and loop figures are schematic. Model figures come from
-the phase-domain model fed by schematic runs at the same corner, except the residual, which is the
-schematic ring at the code the model's calibration settles on, and the balance, trim, capture and
-pull figures, which are schematic runs. Logic figures are Icarus runs of the RTL. That run ended
-SIGNOFF FAIL, because the planted strong injection stopped the model bench at slow before signoff
-could read its bandwidth (CPU time, below); the bench has since been mended.
+f0b4e6b, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop and logic benches
+and ended SIGNOFF OPEN with exit 0, the lock check passed and the three planted faults caught. Ring
+and loop figures are schematic. Model figures come from the phase-domain model fed by schematic
+runs at the same corner, except the residual, which is the schematic ring at the code the model's
+calibration settles on, and the balance, trim, capture and pull figures, which are schematic runs.
+Logic figures are Icarus runs of the RTL. Every figure in it equals that of the CI run of c3ef90a except
+seed 1's falling balance at typ (below).
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -70,8 +70,8 @@ could read its bandwidth (CPU time, below); the bench has since been mended.
 | beta_late, beta_early (20 ps steps) | printed | 0.381, 0.225 | 0.381, 0.298 | 0.391, 0.181 | model bench, schematic |
 | model.rj_ps | at most 4 ps, estimate | 0.199 | 0.228 | 0.182 | model bench, model (worst edge 0.225 / 0.262 / 0.202) |
 | model.track_lock_us | at most 20 us | 0.84 | 1.03 | 0.87 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 14.44, 15.02 | 16.03, 14.21 | 12.44, 17.46 | model bench, schematic |
-| balance_margin_codes (four seeds) | printed | 9.53 | 8.94 | 9.43 | model bench, schematic (seeds in the smaller deck) |
+| balance_rising, balance_falling | printed | 14.44, 15.02 | 16.03, 14.21 | 12.44, 17.46 | model bench (rising) and loop bench, schematic |
+| balance_margin_codes (four seeds) | printed | 9.53 | 8.94 | 9.43 | loop bench, schematic (seeds in the smaller deck) |
 | trim_step_ps | printed | 0.991 | 1.500 | 0.688 | model bench and loop bench, schematic |
 | capture_early_ps, capture_late_ps | printed | 35.80, 45.57 | 38.54, 45.81 | 33.21, 45.31 | model bench, schematic single pulses |
 | pull_early_ps, pull_late_ps | printed | 3.17, 7.61 | 4.44, 7.57 | 2.21, 7.99 | model bench, schematic single pulses |
@@ -81,7 +81,7 @@ could read its bandwidth (CPU time, below); the bench has since been mended.
 | loop.code_drift_codes | printed | -0.125 | 0.250 | -0.062 | loop bench, schematic |
 | loop.settling_error_pct | at most 20 % | 7.72 | 3.91 | 8.13 | loop bench, model against schematic |
 | loop.power_mw | at most 10 mW at typ | 3.108 | 2.422 | 3.861 | loop bench, schematic |
-| logic.failures, logic.cases | 0, at least 5 | 0, 23 (three listed misses) | | | logic bench, RTL on the model (`make logic` with the measured plant from the CI run of c3ef90a) |
+| logic.failures, logic.cases | 0, at least 5 | 0, 23 (three listed misses) | | | logic bench, RTL on the model (the measured plant from the CI run of c3ef90a) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
 The loop started at band 8, code 193 + 10/16, dly 15 at typ, band 13, 332 + 7/16, dly 16 at slow
@@ -91,10 +91,14 @@ more than 1/16, and that stands in `signoff/pending`.
 
 Both lock points balance near the middle of the trim at every corner, and the worst of four
 mismatch seeds keeps 8.94 codes or more to a trim end. Each seed's balance is the nominal one moved
-by its shift in a smaller deck that replays the nominal run's x0 edge into the latches and pulsegen
-(Phase-domain model, Latch balance over mismatch seeds); that deck's own nominal codes are printed
+by its shift in a smaller deck that replays the nominal run's x0 edge into the latches and into
+pulsegen's sampling path, cut from pulsegen's netlist (Phase-domain model, Latch balance over
+mismatch seeds). The model bench reads the rising nominal balance, which places the model's latch;
+the falling one and the seeds run in the loop bench, on a worker beside its loop run, from the
+phase step and rising balance the loop already has. The smaller deck's own nominal codes are printed
 as `balance_replay_rising` and `balance_replay_falling` (13.50, 12.48 at typ; 17.49, 10.47 at slow;
-11.52, 16.49 at fast). Before the edge polarity picked the lagging pulse, the falling balance sat at
+11.52, 16.49 at fast). With pulsegen cut to its sampling path in that deck, every seed's code stayed
+within 0.01 of a code except seed 1's falling balance at typ, 12.02 against 13.03, one trim code. Before the edge polarity picked the lagging pulse, the falling balance sat at
 7.23, 2.05 and 19.82 (CI run of 8e73f83; Design failures, Falling lock point off the trim).
 
 The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
@@ -186,25 +190,33 @@ fine code the logic drives, which dithers between two codes under the sigma-delt
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of c3ef90a, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of f0b4e6b, where every bench and
 corner ran at once on 8 cores.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 275 s | 285 s | 288 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 2,547 s | 2,504 s | 2,511 s | start code, then on 3 workers the phase-step run, the nominal balance at both lock points in the full deck and ten runs of the smaller deck for the seeds, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 35 s) |
-| loop, whole bench | 1,891 s | 1,795 s | 1,925 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
-| loop, the loop run alone | 1,107 s | 1,040 s | 1,144 s | whole top level, 25 reference cycles at 1 ps steps |
-| logic | 39 s | | | 23 cases on the nominal and the measured plant, and the reset test |
+| ring | 561 s | 421 s | 573 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 2,456 s | 2,396 s | 2,555 s | start code, then on 4 workers the phase-step run, the rising nominal balance in the full deck, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 47 s) |
+| loop, whole bench | 3,676 s | 3,525 s | 3,710 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers and, on a worker of their own, the falling nominal balance and the seeds' ten runs of the smaller deck |
+| loop, the loop run alone | 1,400 s | 1,283 s | 1,419 s | whole top level, 25 reference cycles at 1 ps steps |
+| loop, the single pulses | 433 s | 419 s | 438 s | 16 runs of 1.9 ns |
+| logic | 81 s | | | 23 cases on the nominal and the measured plant, and the reset test |
+| fault strong_injection (model) | 2,436 s | 2,238 s | 2,391 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 433 s | 419 s | 471 s | the ring bench with half the MSB |
 
-The CI run of c3ef90a took 3,105 s, 52 minutes, on 8 cores against the 45 aimed at: 1,898 s for
-the benches, 1,167 s for the three planted faults, and the rest for the tests. The run of 8e73f83
-before it took 2,421 s. pulsegen has grown from 42 transistors to 130: a buffered copy of
-ref_ck and a pulse former for each pulse, the switched lag, and a trim of 31 unit cells. That made
-the model bench 34 % and the loop bench 28 % dearer, and the smaller deck of the seeds, where
-pulsegen is most of what runs, about three times dearer. The smaller deck still simulates the
-pulse formers and drivers, which do not reach samp_ck; leaving them out of it is the fix not yet
-made, and the CI time stands in `signoff/pending`.
+The benches took 19,954 s of CPU and the faults 8,477 s. The CI run of f0b4e6b took 3,787 s, 63
+minutes, on 8 cores, against the 45 aimed at: 2,600 s for the benches, 1,141 s for the three planted
+faults, and the rest for the tests. That stands in `signoff/pending`. The ring bench, unchanged
+since then, took 561 s of CPU at typ in it against 275 s in the CI run of c3ef90a, which
+took 3,105 s. So the machine or its load differed, and the two times cannot be compared one to one.
+
+The falling lock point's balance and the seeds are printed and no row reads them, but the
+planted strong injection reruns the model bench, which carried them, at every corner. They now run
+in the loop bench, beside its loop run, from the phase step and rising balance the loop already
+measures, and the smaller deck carries pulsegen's sampling path alone (Design failures, CI past
+its time again after pulsegen grew). A bench of their own would have repeated the start code, the
+phase step and the rising balance. The plan's budget for the whole of CI, faults, duty bench and
+flow included, is 300 CPU-minutes; this run took about 474, before the duty bench and the flow.
 
 Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot). A
 phase-step deck took 52 % more CPU with sixteen copies running on 8 cores than alone, and 22 % more
@@ -220,14 +232,15 @@ runs together. The faults then run side by side, each at every corner it has: th
 fine_msb_half, the model bench for strong_injection and the logic bench for dropped_polarity.
 In the CI run of c3ef90a the planted strong injection stopped the model bench at slow, after it
 had printed a bandwidth of 80.68 MHz, on the pulse's disturbance (Design failures, Planted strong
-injection stopping the model bench), so signoff saw no bandwidth there and failed the fault. The
-bench now leaves out the model's spur figures in that case and goes on.
+injection stopping the model bench). The bench now leaves out the model's spur figures in that
+case and goes on, and in the CI run of f0b4e6b it ran to its end at every corner.
 
-The model bench runs every simulation that needs only the start code on three workers. The
-phase-step run goes first, because the single pulses and the balance wait for it. Each corner's
-loop run stays under the 22 CPU-minutes the plan allows it, so the specification's two-run
-replacement for a run over 30 minutes is not needed. The model bench is over the 8 CPU-minutes
-planned for it, because it also carries the noise and the balance.
+The model bench runs every simulation that needs only the start code on four workers. The
+phase-step run goes first, because the single pulses, the side steps and the balance wait for it. Each corner's
+loop run took 1,283 to 1,419 s of CPU in the CI run of f0b4e6b, over the 22 CPU-minutes the plan
+allows it at typ and fast, and under the 30 minutes past which the specification's two-run
+replacement applies, so that replacement is not used. The model bench is over the 8 CPU-minutes
+planned for it, because it also carries the noise and the rising balance.
 
 ## Blocks
 
@@ -306,9 +319,10 @@ OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the
 tumiclk/model.py steps the ring once a reference cycle (doc/model.rst). Every parameter comes
 from transistor runs at the same corner, inside the bench that uses it. The model bench
 (`make model`, `python3 bench/loop.py model`) measures the ring around the target with codes
-stepped in one transient, the phase-step run for beta, the neutral point and the trim line, single
+stepped in one transient, the phase-step run for beta, the neutral point and the trim line, phase
+steps of 20 ps early and 5 ps either way, the latch balance at the rising lock point, single
 pulses at 16 phases for the injection's correction over a whole ring period, and the latch inputs'
-switching instants. It then runs the logic's start-up, band search, lock and calibration on that
+switching instants, on four workers. It then runs the logic's start-up, band search, lock and calibration on that
 plant in cocotb, tracking from code 256 at 8 start phases, and the transistor ring at the code the
 calibration settles on. The same bench measures the ring's impulse sensitivity with 24 charge kicks
 in one transient and the noise into each ring node with .noise at 16 bias points of the cycle (four
@@ -392,11 +406,11 @@ the crossings are not built. Each stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of c3ef90a |
+| fault | what the patch does | caught by | figures in the CI run of f0b4e6b |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
-| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 67.26 and 54.83 MHz at typ and fast; at slow the bench printed 80.68 MHz and then stopped, so the CI run of c3ef90a failed this fault |
-| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 9 failed cases of 23 on the nominal and the measured plant |
+| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 67.26, 80.68 and 54.83 MHz at typ, slow and fast |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 12 failed cases of 23 on the nominal and the measured plant |
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
 A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
