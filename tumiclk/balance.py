@@ -495,6 +495,12 @@ def replay_blocks(path=None, blocks=phase_step.BLOCKS):
     return text
 
 
+def sampling_cells(cells):
+    """(cells, blocks) of the smaller deck: the cells with pulsegen's sampling path added, and the blocks that use it."""
+    path = sampling_path(_subckt(cells, "pulsegen"))
+    return cells + "\n" + path.text, replay_blocks(path)
+
+
 def replay_source(edge, sources, vdd, t_ref, return_at=RETURN_AT, shifts=None):
     """PWL of x0: the recorded edge in every cycle, moved by that cycle's shift (s, later when positive), and back late in the cycle."""
     if edge.t.size < 2 or np.any(np.diff(edge.t) <= 0):
@@ -524,8 +530,7 @@ def replay_deck(header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_
     if not 0 <= code < TRIM_CODES:
         raise MeasurementError(f"dly {code} is outside the trim")
     if blocks is None:
-        path = sampling_path(_subckt(cells, "pulsegen"))
-        cells, blocks = cells + "\n" + path.text, replay_blocks(path)
+        cells, blocks = sampling_cells(cells)
     # the pulses' nets and their ties only where the blocks still use them
     used = {node for line in blocks.splitlines() for node in line.split()[1:]}
     swept = [shifts[0]] * settle + list(shifts)
@@ -575,8 +580,7 @@ def replayed(folder, header, cells, vdd, edge, trim_step, estimate, code=None, s
     (code - c) trim steps, which is samp_ck's place at code c against the edge at rest.
     """
     code = nearest_code(estimate) if code is None else int(code)
-    path = sampling_path(_subckt(cells, "pulsegen"))
-    cells, blocks = cells + "\n" + path.text, replay_blocks(path)
+    cells, blocks = sampling_cells(cells)
     if seed is not None:
         copies = seeded(cells, seed, blocks=blocks)
         cells, blocks = cells + "\n" + copies.cells, copies.blocks
