@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit plots loop ring model logic falling-edge early-start dither test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring model seeds logic falling-edge early-start dither long-loop freq-step fall-toggle test test-python test-rtl signoff clean
 
 all: loop
 
@@ -29,8 +29,20 @@ ring: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml ring --corner $(CORNER)
 
 # the model's parameters at one corner and its figures: bandwidth, random jitter, tracking lock, residual
+# N=14 or 15 (or NSEL=0 or 1, as CTRL's field) runs it at N x 400 MHz into build/model-nN instead
+NSEL_RATIOS := 0:14 1:15 2:16
+ifdef NSEL
+N := $(patsubst $(NSEL):%,%,$(filter $(NSEL):%,$(NSEL_RATIOS)))
+ifeq ($(N),)
+$(error NSEL=$(NSEL) selects no division ratio, expected 0, 1 or 2)
+endif
+endif
 model: $(VENV)/ready build/kit/ready
-	signoff sim signoff/tumiclk.toml model --corner $(CORNER)
+	$(if $(N),TUMICLK_N=$(N)) signoff sim signoff/tumiclk.toml model --corner $(CORNER) $(if $(N),--out build/model-n$(N))
+
+# the latch balance at both lock points, nominal and under four mismatch seeds
+seeds: $(VENV)/ready build/kit/ready
+	signoff sim signoff/tumiclk.toml seeds --corner $(CORNER)
 
 # the logic's loops closed around the model's plant in cocotb, and the reset test
 logic: $(VENV)/ready
@@ -53,6 +65,30 @@ dither: $(VENV)/ready build/kit/ready
 	$(PY) bench/dither.py --config build/dither/dither.toml
 	signoff sim build/dither/dither.toml dither --corner slow --out build/dither/run
 
+# the locked loop at typ started 0.08 % above and below its tracked code, each run against the
+# model from the same start, on one start code and phase step. The configuration is written as
+# for the dither bench.
+freq-step: $(VENV)/ready build/kit/ready
+	$(PY) bench/freq_step.py --config build/spur/freq_step.toml
+	signoff sim build/spur/freq_step.toml freq_step --corner typ --out build/spur/freq-step
+
+# the model bench's phase-step run at typ with fall flipped before a pulse near the rising lock point,
+# each way beside the same run with fall tied, and the shift of that pulse's correction. The
+# configuration is written as for the dither bench.
+fall-toggle: $(VENV)/ready build/kit/ready
+	$(PY) bench/fall_toggle.py --config build/fall-toggle/fall_toggle.toml
+	signoff sim build/fall-toggle/fall_toggle.toml fall_toggle --corner typ --out build/fall-toggle/run
+
+# the locked loop at slow for LONG_CYCLES reference cycles from its tracked start, to show where the
+# mean code comes to rest and the spur there. It outlasts the loop bench's time-out, so it runs as
+# a bench of its own (long_loop) in a configuration written into build/.
+LONG_CYCLES ?= 100
+LONG_CORNER ?= slow
+LONG_OUT ?= build/long-loop/run
+long-loop: $(VENV)/ready build/kit/ready
+	$(PY) bench/loop.py --config build/long-loop/long-loop.toml
+	LOOP_CYCLES=$(LONG_CYCLES) signoff sim build/long-loop/long-loop.toml long_loop --corner $(LONG_CORNER) --out $(LONG_OUT)
+
 test: test-python test-rtl
 
 test-python: $(VENV)/ready build/kit/ready
@@ -71,7 +107,7 @@ plots: $(VENV)/ready
 
 # every bench at every corner at once, as in CI
 signoff: $(VENV)/ready build/kit/ready
-	signoff run -j 10 signoff/tumiclk.toml
+	signoff run -j 13 signoff/tumiclk.toml
 
 clean:
 	rm -rf build

@@ -7,7 +7,6 @@ import os
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -16,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tumiclk.configs import extra_bench  # noqa: E402
 from tumiclk import loop  # noqa: E402
 from tumiclk import measure  # noqa: E402
 from tumiclk.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
@@ -32,22 +32,7 @@ BANDS = 16
 
 def wrapper_config(path):
     """A sign-off configuration that adds the dither bench, with the loop bench's cells."""
-    try:
-        config = tomllib.loads((ROOT / "signoff/tumiclk.toml").read_text())
-        cells = next(entry for entry in config["bench"] if entry["name"] == "loop")["cell"]
-    except (OSError, KeyError, StopIteration, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"no loop bench in signoff/tumiclk.toml: {error!r}") from error
-    listed = ", ".join(f'"{cell}"' for cell in cells)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"""include = "signoff/tumiclk.toml"
-
-[[bench]]
-name = "dither"
-command = "python3 bench/dither.py"
-cell = [{listed}]
-minutes = 180
-""")
+    extra_bench(path, "dither", "python3 bench/dither.py", 180)
 
 
 # band and reference

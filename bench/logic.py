@@ -20,7 +20,8 @@ from tumiclk.cosim import CTRL, Start  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 MISSES = ROOT / "tests/logic_misses.txt"
-MEASURED = ROOT / "tests/cases/plant_typ.json"
+PLANTS = ROOT / "tests/cases"
+CORNERS = ("typ", "slow", "fast")
 
 # Nominal plant at typ, from the CI run of commit fa1344b (schematic): the ring bench
 BAND0_CODE0 = 4.114e9
@@ -39,6 +40,8 @@ F_REF = 400e6
 LOCK_LIMIT = 8000
 RESIDUAL = 1e-3
 OUT_OF_RANGE = 34.3
+BALANCE_MOVE = 6
+HOME_BAND = 8
 MISREAD_NOISE = 0.2e-12
 
 # CTRL words: enable, nsel in bits 2:1, start, duty_en
@@ -55,61 +58,100 @@ def nominal(n=16, f_ref=F_REF):
     """The plant at typ. Latches and injection take the period of the target at n.
 
     The span is (f(511) - f(0)) over their mean, as the ring bench gives it, and the band ratio
-    follows from the two end figures.
+    follows from the two end figures. The ring is given at band 8, the band the search keeps, as a
+    measured plant gives its ring at the band it was measured in.
     """
     top = BAND0_CODE0 * (1 + FINE_SPAN_PCT / 200) / (1 - FINE_SPAN_PCT / 200)
     ratio = (BAND15_CODE511 / top) ** (1 / 15)
-    ring = model.Ring(0, (0, 511), (BAND0_CODE0, top), ratio)
+    ring = model.Ring(HOME_BAND, (0, 511), (BAND0_CODE0 * ratio ** HOME_BAND, top * ratio ** HOME_BAND), ratio)
     period = 1 / (n * f_ref)
     return model.Params(ring, model.Injection(BETA, period), model.Latches.ideal(period),
                         -SAMPLE_AHEAD - 16 * TRIM_STEP, TRIM_STEP, f_ref=f_ref)
 
 
-def measured(n=16, f_ref=F_REF):
-    """The plant the model bench measured at typ (tests/cases/plant_typ.json).
+def plant_file(n=16, corner="typ"):
+    """The model bench's plant at a corner, measured at N = 16, or at typ at another N."""
+    return PLANTS / (f"plant_{corner}.json" if n == 16 else f"plant_{corner}_n{n}.json")
 
-    The single-pulse table and the latch instants were taken at the 6.4 GHz target. For another
-    division ratio we stretch both with the ring period, while t_off0 and the trim step stay in
-    seconds because they belong to the pulse path.
+
+def measured(n=16, f_ref=F_REF, corner="typ"):
+    """The plant the model bench measured at a corner and division ratio (tests/cases/plant_*.json).
+
+    The plant is taken at exactly the target period, so the latch instants and the single-pulse
+    table are stretched from the period they were measured at, after wrapping, which for a plant
+    measured at its own N moves them by a few fs at most.
     """
+    path = plant_file(n, corner)
     try:
-        text = MEASURED.read_text()
+        text = path.read_text()
     except OSError as error:
-        raise MeasurementError(f"no measured plant: {error}") from error
-    params = cosim.params_from_json(text)
-    period = 1 / (n * f_ref)
-    scale = period / params.latches.period
+        raise MeasurementError(f"no measured plant for N = {n} at {corner}: {error}") from error
+    params = cosim.stretched(cosim.params_from_json(text), 1 / (n * f_ref))
+    return replace(params, f_ref=f_ref)
+
+
+def neutral(params, falling=False):
+    """e of the rising lock point, or of the falling one: where the pull crosses zero upward nearest
+    0, or nearest half a period.
+
+    A measured table need not cross at exactly 0 (-1.6 ps at fast), and the ring settles where the
+    pull is zero. Without a table the pull is a sine and the points sit at 0 and half a period.
+    """
     injection = params.injection
-    latches = params.latches
-    injection = model.Injection(injection.beta, injection.period * scale,
-                                tuple(value * scale for value in injection.errors),
-                                tuple(value * scale for value in injection.shifts))
-    latches = model.Latches(period, tuple(value * scale for value in latches.rise),
-                            tuple(value * scale for value in latches.fall))
-    return replace(params, injection=injection, latches=latches, f_ref=f_ref)
+    centre = injection.period / 2 if falling else 0.0
+    if not len(injection.errors):
+        return centre
+    grid = np.linspace(centre - injection.period / 4, centre + injection.period / 4, 4001)
+    pulls = np.array([injection.g(value) for value in grid])
+    ups = np.nonzero((pulls[:-1] < 0) & (pulls[1:] >= 0))[0]
+    if not ups.size:
+        raise MeasurementError(f"the single-pulse table has no {'falling' if falling else 'rising'} lock point")
+    index = ups[np.argmin(np.abs(grid[ups] - centre))]
+    return grid[index] - pulls[index] * (grid[index + 1] - grid[index]) / (pulls[index + 1] - pulls[index])
 
 
-def balance(params):
-    """dly code, with a fraction, at which the x0 latch reading flips from low to high with the x0
-    edge at the injection's neutral point.
+def balance(params, falling=False):
+    """dly code, with a fraction, at which the x0 latch reading flips with the x0 edge at the
+    injection's neutral point, of the rising lock point or of the falling one.
 
-    The flip is where samp_ck meets x0's rising crossing of the latch threshold, taken in the ring
-    period that puts it nearest the middle of the trim.
+    The flip is where samp_ck meets x0's crossing of the latch threshold, low to high on a rising
+    edge and high to low on a falling one, taken in the ring period that puts it nearest the middle
+    of the trim. The pair pulls the two lock points unequally and the latch crossings are not half a
+    period apart, so the two balances differ by a code or two.
     """
     latches = params.latches
-    middle = (params.t_off0 + 15.5 * params.trim_step - latches.rise[0]) / latches.period
-    crossing = latches.rise[0] + round(middle) * latches.period
+    edge = neutral(params, falling)
+    instant = (latches.fall[0] if falling else latches.rise[0]) + edge
+    middle = (params.t_off0 + 15.5 * params.trim_step - instant) / latches.period
+    crossing = instant + round(middle) * latches.period
     code = (crossing - params.t_off0) / params.trim_step
-    below = latches.sample(params.t_off(code - 0.01))[0]
-    above = latches.sample(params.t_off(code + 0.01))[0]
-    if (below, above) != (0, 1):
-        raise MeasurementError(f"the x0 latch reads {below} then {above} across dly {code:.2f}, not a rising flip")
+    below = latches.sample(params.t_off(code - 0.01) - edge)[0]
+    above = latches.sample(params.t_off(code + 0.01) - edge)[0]
+    if (below, above) != ((1, 0) if falling else (0, 1)):
+        raise MeasurementError(f"the x0 latch reads {below} then {above} across dly {code:.2f}, not a "
+                               f"{'falling' if falling else 'rising'} flip")
     return code
+
+
+def on_falling(params, trace):
+    """True when the loop ends on the falling lock point, its x0 edge nearer half a period than 0."""
+    return bool(abs(trace["error"][-1]) > params.latches.period / 4)
+
+
+def settled_balance(params, trace):
+    """(balance of the lock point the loop ended on, its name)."""
+    falling = on_falling(params, trace)
+    return balance(params, falling), "falling" if falling else "rising"
+
+
+def moved(params, codes):
+    """The same plant with samp_ck moved so that the balance sits `codes` later in the trim."""
+    return replace(params, t_off0=params.t_off0 - codes * params.trim_step)
 
 
 def out_of_range(params):
     """The same plant with samp_ck moved so that the balance sits past the top of the trim."""
-    return replace(params, t_off0=params.t_off0 - (OUT_OF_RANGE - balance(params)) * params.trim_step)
+    return moved(params, OUT_OF_RANGE - balance(params))
 
 
 def check_plant(params):
@@ -146,7 +188,8 @@ def first(trace, name, value=1, after=0):
     return int(hits[0]) + after if hits.size else None
 
 
-def locked_start(params, band=8, **changes):
+def locked_start(params, band=None, **changes):
+    band = params.ring.band if band is None else band
     code = code_for(params, band, 16 * params.f_ref)
     fine, frac = int(code), min(15, round((code - int(code)) * 16))
     settings = dict(override=True, band=band, fine=fine, frac=frac, dly=round(balance(params)), locked=True)
@@ -155,20 +198,21 @@ def locked_start(params, band=8, **changes):
 
 # cases
 
-def startup(folder, plant):
-    params = plant()
+def startup(folder, plant, shift=0):
+    params = moved(plant(), shift)
     trace = cosim.run(folder, params, Start(), 12000, until="duty_done", duty=(-3.4, 0.0))
     lock = first(trace, "lock")
     calibrated = first(trace, "cal_done")
     dly = int(trace["dly"][-1])
     eps = residual(params, trace)
+    target, edge = settled_balance(params, trace)
     ok = (lock is not None and lock < LOCK_LIMIT and calibrated is not None
-          and not trace["cal_end"][-1] and abs(dly - balance(params)) <= 1 and abs(eps) < RESIDUAL
+          and not trace["cal_end"][-1] and abs(dly - target) <= 1 and abs(eps) < RESIDUAL
           and not np.any(trace["lol"]) and not np.any(trace["err"]) and np.all(trace["lock"][lock:])
           and trace["duty_done"][-1] and not trace["duty_err"][-1])
     return ok, (f"lock at cycle {lock}, band {int(trace['band'][-1])}, calibrated at {calibrated} to dly {dly} "
-                f"(balance {balance(params):.2f}), residual {eps * 100:.4f}%, duty trim "
-                f"{int(trace['up'][-1]) - int(trace['dn'][-1])}")
+                f"(balance {target:.2f} at the {edge} edge), cal_end {int(trace['cal_end'][-1])}, residual "
+                f"{eps * 100:.4f}%, duty trim {int(trace['up'][-1]) - int(trace['dn'][-1])}")
 
 
 def no_band(folder, f_ref, side):
@@ -182,8 +226,9 @@ def no_band(folder, f_ref, side):
 
 def half_harmonic(folder, plant):
     params = plant()
-    code = code_for(params, 8, 16.5 * F_REF)
-    trace = cosim.run(folder, params, Start(override=True, band=8, fine=round(code)), LOCK_LIMIT,
+    band = params.ring.band
+    code = code_for(params, band, 16.5 * F_REF)
+    trace = cosim.run(folder, params, Start(override=True, band=band, fine=round(code)), LOCK_LIMIT,
                       until="lock", extra=256)
     lock = first(trace, "lock")
     eps = residual(params, trace)
@@ -197,8 +242,10 @@ def half_harmonic(folder, plant):
 
 def falling_edge(folder, plant):
     params = plant()
-    period = params.ring.period(8, code_for(params, 8, 16 * F_REF))
-    start = Start(override=True, band=8, fine=round(code_for(params, 8, 16 * F_REF)), error=0.45 * period)
+    band = params.ring.band
+    code = code_for(params, band, 16 * F_REF)
+    period = params.ring.period(band, code)
+    start = Start(override=True, band=band, fine=round(code), error=0.45 * period)
     trace = cosim.run(folder, params, start, 3000)
     lock = first(trace, "lock")
     tail = slice(-1280, None)
@@ -256,10 +303,10 @@ def calibration(folder, plant, dly):
     done = first(trace, "cal_done", 1, 200)
     final = int(trace["dly"][-1])
     codes = trace["fine"][-1000:]
-    ok = (done is not None and not trace["cal_end"][-1] and abs(final - balance(params)) <= 1
-          and trace["lock"][-1])
+    target, edge = settled_balance(params, trace)
+    ok = (done is not None and not trace["cal_end"][-1] and abs(final - target) <= 1 and trace["lock"][-1])
     return ok, (f"from dly {dly}: lock at cycle {lock}, calibration done at {done}, dly {final} against the "
-                f"balance at {balance(params):.2f}, at_end {int(trace['cal_end'][-1])}, code "
+                f"{edge} edge's balance at {target:.2f}, at_end {int(trace['cal_end'][-1])}, code "
                 f"{int(codes.min())}..{int(codes.max())} over the last 1000 cycles")
 
 
@@ -267,8 +314,9 @@ def calibration_out_of_range(folder, plant):
     params = out_of_range(plant())
     trace = cosim.run(folder, params, Start(), 12000, until="cal_done")
     ok = bool(trace["cal_done"][-1] and trace["cal_end"][-1] and trace["dly"][-1] == 31 and trace["lock"][-1])
-    return ok, (f"balance at dly {balance(params):.1f}: done {int(trace['cal_done'][-1])}, "
-                f"at_end {int(trace['cal_end'][-1])}, dly {int(trace['dly'][-1])}")
+    return ok, (f"balance at dly {balance(params):.1f} (falling edge {balance(params, True):.1f}): done "
+                f"{int(trace['cal_done'][-1])} at cycle {first(trace, 'cal_done')}, at_end "
+                f"{int(trace['cal_end'][-1])}, dly {int(trace['dly'][-1])}, lock {int(trace['lock'][-1])}")
 
 
 def duty_trim(folder, plant):
@@ -289,11 +337,12 @@ def divide(folder, plant, n):
     lock = first(trace, "lock")
     eps = residual(params, trace, n)
     dly = int(trace["dly"][-1])
+    target, edge = settled_balance(params, trace)
     ok = (trace["n"][-1] == n and lock is not None and trace["lock"][-1] and trace["count"][-1] == 128
           and abs(eps) < RESIDUAL and trace["cal_done"][-1] and not trace["cal_end"][-1]
-          and abs(dly - balance(params)) <= 1)
+          and abs(dly - target) <= 1)
     return ok, (f"N {int(trace['n'][-1])}: lock at cycle {lock}, band {int(trace['band'][-1])}, "
-                f"residual {eps * 100:.4f}%, dly {dly} (balance {balance(params):.2f})")
+                f"residual {eps * 100:.4f}%, dly {dly} (balance {target:.2f} at the {edge} edge)")
 
 
 CASES = [
@@ -310,19 +359,30 @@ CASES = [
     ("duty_trim", duty_trim),
     ("divide_14", lambda folder, plant: divide(folder, plant, 14)),
     ("divide_15", lambda folder, plant: divide(folder, plant, 15)),
+    ("startup_balance_early", lambda folder, plant: startup(folder, plant, -BALANCE_MOVE)),
+    ("startup_balance_late", lambda folder, plant: startup(folder, plant, BALANCE_MOVE)),
 ]
 
-# Every case runs on the nominal plant. The measured plant reruns the cases that depend on the
-# injection curve and the latch instants, under the same name with _measured added. The band
-# limits and the duty trim do not, and the measured ring covers one band only.
+# The nominal plant runs every case but the moved balances, which would put its balance (27.15) past
+# the trim. The measured plant of every corner reruns the cases that depend on the injection curve
+# and the latch instants, under the same name with _measured and, but at typ, the corner added. The
+# band limits and the duty trim do not, and the measured ring covers one band only. The divide cases
+# run on the plants measured at N = 14 and 15, at typ only.
+NOMINAL_CASES = tuple(name for name, _ in CASES if not name.startswith("startup_balance"))
 MEASURED_CASES = ("startup", "half_harmonic", "falling_edge", "misread", "reference_loss", "calibration_dly0",
-                  "calibration_dly31", "calibration_out_of_range", "divide_14", "divide_15")
+                  "calibration_dly31", "calibration_out_of_range", "startup_balance_early",
+                  "startup_balance_late")
+DIVIDE_CASES = ("divide_14", "divide_15")
 
 
 def all_cases():
-    cases = [(name, partial(case, plant=nominal)) for name, case in CASES]
     named = dict(CASES)
-    cases += [(f"{name}_measured", partial(named[name], plant=measured)) for name in MEASURED_CASES]
+    cases = [(name, partial(named[name], plant=nominal)) for name in NOMINAL_CASES]
+    for corner in CORNERS:
+        plant = partial(measured, corner=corner)
+        suffix = "_measured" if corner == "typ" else f"_measured_{corner}"
+        names = MEASURED_CASES + (DIVIDE_CASES if corner == "typ" else ())
+        cases += [(name + suffix, partial(named[name], plant=plant)) for name in names]
     return cases
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop and model benches: `loop.py loop|model`, each measuring at its own corner."""
+"""Loop, model and seeds benches: `loop.py loop|model|seeds`, each measuring at its own corner."""
 
 import multiprocessing
 import os
@@ -12,11 +12,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tumiclk.configs import extra_bench  # noqa: E402
 from tumiclk.loop import (F_REF, N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
                           code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
                           model_params, model_settling, settling_error_pct)
 from tumiclk.model import Injection, settling_time  # noqa: E402
-from tumiclk.model_bench import seed_balances  # noqa: E402
+from tumiclk.model_bench import first_step, rising_balance  # noqa: E402
 from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
@@ -26,6 +27,32 @@ PULSE_WORKERS = 2
 # The injection pulls an edge 20 ps early about half as hard as one 20 ps late, so an early start
 # is given the run length of half the measured beta.
 EARLY_PULL = 0.5
+
+# the mean code's drift over the last TAIL cycles, against one sigma-delta step
+DRIFT_LIMIT = 1 / 16
+
+# the long loop outside CI, a bench of its own so that it outlasts the loop bench's time-out
+LONG_BENCH = "long_loop"
+LONG_MINUTES = 240
+
+
+def run_length(settling):
+    """Loop run cycles: settling plus margin and tail, or LOOP_CYCLES where it is set and no shorter."""
+    value = os.environ.get("LOOP_CYCLES")
+    if not value:
+        return settling
+    try:
+        cycles = int(value)
+    except ValueError:
+        raise MeasurementError(f"LOOP_CYCLES={value!r} is not a whole number of reference cycles") from None
+    if cycles < settling:
+        raise MeasurementError(f"LOOP_CYCLES={cycles} is shorter than the {settling} cycles the loop needs to settle")
+    return cycles
+
+
+def long_config(path):
+    """A sign-off configuration that adds the long-loop bench, the loop bench with a longer time-out."""
+    extra_bench(path, LONG_BENCH, "python3 bench/loop.py loop", LONG_MINUTES)
 
 
 def loop_bench():
@@ -37,6 +64,9 @@ def loop_bench():
         raise MeasurementError(f"LOOP_START={mode!r}, expected one of {', '.join(STARTS)}")
     falling = mode == "falling"
     error = -PHASE_ERROR if mode == "early" else PHASE_ERROR
+    # The loop deck's logic divides by CTRL's reset value, 16, and no write changes it there.
+    if N != 16:
+        raise MeasurementError(f"the loop bench runs at N = 16 only, and TUMICLK_N sets {N}")
     bench = Bench(folder, vdd)
 
     start = bench.start_code()
@@ -45,26 +75,8 @@ def loop_bench():
     print(f"start_frac = {start.frac}")
     print(f"start_error_pct = {start.error * 100:.4f}")
 
-    seeded = mode == "rising"
-    step = bench.phase_step(start.band, start.fine, start.fine_error, keep_edge=seeded)
-
-    # The falling lock point's balance and the four mismatch seeds at both lock points are printed
-    # and no row, so they run here beside the loop run, on the phase step and rising balance the
-    # loop already has, rather than in the model bench, which the planted strong injection reruns
-    # at every corner. Their worker yields to the loop run and waits for job slots, and is reaped
-    # after the loop run, so the loop run's CPU holds its own deck alone.
-    seeds_pool = seeds = None
-    if seeded:
-        seeds_pool = ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"),
-                                         initializer=yield_to_loop, initargs=(True,))
-        seeds = seeds_pool.submit(seed_balances, bench, start, step._replace(run=None), 1 / F_REF)
-    try:
-        late = loop_figures(bench, folder, mode, falling, error, start, step)
-        if seeds is not None:
-            print(seeds.result(), end="")
-    finally:
-        if seeds_pool is not None:
-            seeds_pool.shutdown(cancel_futures=True)
+    step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
+    late = loop_figures(bench, folder, mode, falling, error, start, step)
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
     if late is not None:
         raise late
@@ -100,7 +112,7 @@ def loop_figures(bench, folder, mode, falling, error, start, step):
     # the loop run, so the loop run's CPU holds ngspice's loop deck alone. They also yield to it,
     # but take a job slot, or an extra mark, without waiting, since the bench waits for them.
     beta = step.beta * (EARLY_PULL if mode == "early" else 1)
-    cycles = cycles_to_settle(beta) + SETTLE_MARGIN + TAIL
+    cycles = run_length(cycles_to_settle(beta) + SETTLE_MARGIN + TAIL)
     with ProcessPoolExecutor(PULSE_WORKERS, mp_context=multiprocessing.get_context("spawn"),
                              initializer=yield_to_loop, initargs=(False,)) as pool:
         pulses = [pool.submit(measured_pulse, bench, band, fine, dly, step.trajectory, step.neutral, index)
@@ -118,6 +130,7 @@ def loop_figures(bench, folder, mode, falling, error, start, step):
     print(f"dj_pp_ps = {result.dj * 1e12:.3f}")
     print(f"power_mw = {result.power * 1e3:.3f}")
     print(f"code_drift_codes = {code_drift(result.table, fine, frac):.3f}")
+    print(f"code_drift_limit = {DRIFT_LIMIT:.4f}")
     print(f"loop_cpu_s = {result.cpu:.0f}")
     print(f"pulses_cpu_s = {sum(cpu for _, cpu in measured):.0f}")
 
@@ -143,12 +156,22 @@ def loop_figures(bench, folder, mode, falling, error, start, step):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "model"):
-        print("usage: loop.py loop|model", file=sys.stderr)
+    if argv[1:2] == ["--config"] and len(argv) == 3:
+        try:
+            long_config(argv[2])
+        except (MeasurementError, OSError) as error:
+            print(f"long-loop configuration failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 2 or argv[1] not in ("loop", "model", "seeds"):
+        print("usage: loop.py loop|model|seeds", file=sys.stderr)
         return 2
     name = argv[1]
     if name == "model":
         from tumiclk.model_bench import main as bench
+        yield_to_loop()
+    elif name == "seeds":
+        from tumiclk.model_bench import seeds_main as bench
         yield_to_loop()
     else:
         bench = loop_bench

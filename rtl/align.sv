@@ -6,15 +6,22 @@
 // and step the samp_ck delay against it, with 64 cycles of tracking before the next skip. Once the
 // last 16 readings split evenly both ways, the trim is set to its mean over them and calibration
 // ends. A step past either end stops it there instead, and 64 skips without a balance stop it at
-// the best estimate so far, both with at_end set.
+// the best estimate so far, both with at_end set. Before tracking holds the edge, each sum whose
+// samples strayed out of the window steps the trim a few codes late, and a bounded number of sums
+// without a held edge also ends calibration with at_end set.
 module align #(
-    parameter int SKIPS  = 8,
-    parameter int SETTLE = 64,
-    parameter int RUN    = 16
+    parameter int SKIPS       = 8,
+    parameter int SETTLE      = 64,
+    parameter int RUN         = 16,
+    parameter int STRAY_STEP  = 5,
+    parameter int UNHELD_SUMS = 64
 ) (
     input  logic              ref_ck,
     input  logic              rst_n,
     input  logic              enable,
+    input  logic              acquire,
+    input  logic              sum_done,
+    input  logic              strayed,
     input  logic              restart,
     input  logic              preset,
     input  logic [4:0]        preset_dly,
@@ -93,6 +100,21 @@ module align #(
     assign last_skip = skips == 7'(MAX_SKIPS - 1);
     assign estimate  = (readings >= 5'(RUN - 1)) ? centre : dly;
 
+    // acquisition watch
+    // An edge held early of the balance sits where the pair pulls weakly, and the code's wander can
+    // carry it out of the window for good. We step the trim late, toward the strong side, on every
+    // strayed sum. Near the top the step wraps round to the bottom of the trim, so the steps sweep
+    // the whole trim rather than sit at 31. The step of 5 is odd, so the sweep meets every code
+    // within 32 steps. A step of 4 from 16 never reaches 29 to 31, and with the balance past the
+    // top at fast the edge is held only there. The count of sums without a held edge is cleared
+    // only by a restart, so the bound holds however often the edge is held and dropped.
+    logic [6:0] unheld;
+    logic [4:0] later;
+    logic       unheld_end;
+
+    assign later      = dly + 5'(STRAY_STEP);
+    assign unheld_end = unheld == 7'(UNHELD_SUMS - 1);
+
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
@@ -101,6 +123,7 @@ module align #(
             history      <= '0;
             readings     <= '0;
             skips        <= '0;
+            unheld       <= '0;
             dly          <= 5'd16;
             skip         <= 1'b0;
             hold         <= 1'b0;
@@ -109,6 +132,7 @@ module align #(
         end else if (preset) begin
             state  <= IDLE;
             skips  <= '0;
+            unheld <= '0;
             dly    <= preset_dly;
             skip   <= 1'b0;
             hold   <= 1'b0;
@@ -121,8 +145,19 @@ module align #(
             if (restart) begin
                 readings <= '0;
                 skips    <= '0;
+                unheld   <= '0;
                 done     <= 1'b0;
                 at_end   <= 1'b0;
+            end else if (acquire && !done && sum_done) begin
+                unheld <= unheld + 1'b1;
+                if (strayed) begin
+                    dly      <= later;
+                    readings <= '0;
+                end
+                if (unheld_end) begin
+                    done   <= 1'b1;
+                    at_end <= 1'b1;
+                end
             end
         end else begin
             count <= count + 1'b1;

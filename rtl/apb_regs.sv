@@ -27,7 +27,9 @@
 // |      |          |       |           |        |       | its skip limit                           |
 // |      |          | 9     | fall      | RO     | 0     | the loop sits on a falling x0 edge       |
 // | 2    | CODES    | 8:0   | fine      | RW     | 0     | reads the codes in use, written only     |
-// |      |          | 15:12 | band      | RW     | 0     | while code_ovr is set                    |
+// |      |          | 9     | fall      | RW     | 0     | while code_ovr is set; fall is the edge  |
+// |      |          |       |           |        |       | polarity sent to pulsegen                |
+// |      |          | 15:12 | band      | RW     | 0     |                                          |
 // | 3    | TRIM     | 4:0   | dly       | RW     | 0     | reads the trims in use, written only     |
 // |      |          | 11:8  | up        | RW     | 0     | while code_ovr is set                    |
 // |      |          | 15:12 | dn        | RW     | 0     |                                          |
@@ -76,6 +78,7 @@ module apb_regs (
     output logic        code_ovr,
     output logic [3:0]  ovr_band,
     output logic [8:0]  ovr_fine,
+    output logic        ovr_fall,
     output logic [4:0]  ovr_dly,
     output logic [3:0]  ovr_up,
     output logic [3:0]  ovr_dn
@@ -90,6 +93,7 @@ module apb_regs (
         logic       code_ovr;
         logic [3:0] band;
         logic [8:0] fine;
+        logic       fall;
         logic [4:0] dly;
         logic [3:0] up;
         logic [3:0] dn;
@@ -114,8 +118,8 @@ module apb_regs (
     } status_t;
 
     // enable, nsel = 2 (divide by 16) and duty_en set, override codes zero
-    localparam control_t CONTROL_RESET = {1'b1, 2'd2, 1'b0, 1'b0, 1'b1, 1'b0, 4'd0, 9'd0, 5'd0,
-                                          4'd0, 4'd0};
+    localparam control_t CONTROL_RESET = {1'b1, 2'd2, 1'b0, 1'b0, 1'b1, 1'b0, 4'd0, 9'd0, 1'b0,
+                                          5'd0, 4'd0, 4'd0};
 
     localparam logic [2:0] CTRL = 3'd0;
     localparam logic [2:0] STATUS = 3'd1;
@@ -216,6 +220,7 @@ module apb_regs (
                         if (pwdata[6] && !control.code_ovr) begin
                             control.band <= status.band;
                             control.fine <= status.fine;
+                            control.fall <= status.fall;
                             control.dly  <= status.dly;
                             control.up   <= status.up;
                             control.dn   <= status.dn;
@@ -224,6 +229,7 @@ module apb_regs (
                     CODES: begin
                         if (control.code_ovr) begin
                             control.fine <= pwdata[8:0];
+                            control.fall <= pwdata[9];
                             control.band <= pwdata[15:12];
                         end
                     end
@@ -279,7 +285,7 @@ module apb_regs (
                           control.nsel, control.enable};
     assign status_word = {6'd0, status.fall, status.cal_end, status.duty_err, status.duty_done, status.state,
                           status.cal_done, status.err, lol, status.lock && !stopped_seen};
-    assign codes_word  = {status.band, 3'd0, status.fine};
+    assign codes_word  = {status.band, 2'd0, status.fall, status.fine};
     assign trim_word   = {status.dn, status.up, 3'd0, status.dly};
     assign count_word  = {5'd0, status.count};
 
@@ -333,6 +339,7 @@ module apb_regs (
     assign code_ovr = control_core.code_ovr;
     assign ovr_band = control_core.band;
     assign ovr_fine = control_core.fine;
+    assign ovr_fall = control_core.fall;
     assign ovr_dly  = control_core.dly;
     assign ovr_up   = control_core.up;
     assign ovr_dn   = control_core.dn;

@@ -73,8 +73,10 @@ module band_search #(
                         end
                     end
 
+                    // A window that ended on the edge of our own restart spans the cycles before
+                    // it, a stopped reference among them, so its sum is dropped.
                     COUNTING: begin
-                        if (sum_done) begin
+                        if (sum_done && !restart) begin
                             if (sum >= TARGET) begin
                                 state <= IDLE;
                                 if (band == 4'd0) begin

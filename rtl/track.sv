@@ -7,8 +7,9 @@
 // sixteenth of a code once the edge is held, when a first-order sigma-delta turns the fraction into
 // the fine LSB every cycle. A two-window count two or more away from 128 overrides the latches.
 // The edge is held after two good counts with every sample in one edge window, which starts the
-// calibration, and lock further needs a steady code. fall gives pulsegen the polarity of the x0 edge
-// of the last sample in a window, so that the pulse which pulls an early edge back acts first.
+// calibration, and lock further needs a steady code. Until then, a good sum whose samples left the
+// window is flagged as strayed, for align to step the trim. fall gives pulsegen the polarity of the
+// x0 edge of the last sample in a window, so that the pulse which pulls an early edge back acts first.
 module track #(
     parameter int WIDTH = 10
 ) (
@@ -32,6 +33,7 @@ module track #(
     output logic              held,
     output logic              lost,
     output logic              at_end,
+    output logic              strayed,
     output logic              fall
 );
 
@@ -200,6 +202,23 @@ module track #(
     assign out_of_window = (bb1 == bb2) || (last_valid && rotation != 2'd0);
     assign lock_rise     = !lock && good_sums == 2'd2 && steady == 5'd16 && !at_end;
 
+    // strayed edge
+    // With samp_ck early of the balance the edge sits on the side where the pair pulls weakly, and
+    // the whole-code wander can carry it out of the window at every sum, so held never rises. A sum
+    // counts as strayed when it and the two before it are good, a sample left the window since the
+    // last one and the code moved less than half a sum's updates. The last two keep a pull-in, which
+    // moves the code one step an update with every sample slipping, from counting. The last slip of
+    // a pull-in still falls in the first good sums, so strayed is raised only on the second strayed
+    // sum in a row, and the next one needs two more.
+    logic [8:0] sum_code;
+    logic [8:0] code_move;
+    logic       strayed_sum;
+    logic       stray_seen;
+
+    assign code_move   = (code > sum_code) ? code - sum_code : sum_code - code;
+    assign strayed_sum = sum_near && good_sums == 2'd2 && (slip_in_sum || out_of_window) && code_move < 9'd8;
+    assign strayed     = enable && !load && sum_done && !held && strayed_sum && stray_seen;
+
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin
             code          <= 9'd256;
@@ -207,6 +226,8 @@ module track #(
             total         <= '0;
             phase         <= '0;
             last_sum      <= '0;
+            sum_code      <= 9'd256;
+            stray_seen    <= 1'b0;
             sum_valid     <= 1'b0;
             good_sums     <= '0;
             steady        <= '0;
@@ -229,6 +250,8 @@ module track #(
                 total       <= '0;
                 phase       <= '0;
                 sum_valid   <= 1'b0;
+                sum_code    <= load_code;
+                stray_seen  <= 1'b0;
                 good_sums   <= '0;
                 steady      <= '0;
                 span_low    <= load_code;
@@ -271,8 +294,10 @@ module track #(
                 end
 
                 if (sum_done) begin
-                    last_sum  <= sum;
-                    sum_valid <= 1'b1;
+                    last_sum   <= sum;
+                    sum_code   <= code;
+                    sum_valid  <= 1'b1;
+                    stray_seen <= !held && strayed_sum && !stray_seen;
                     if (!sum_near)
                         good_sums <= '0;
                     else if (good_sums != 2'd2)

@@ -157,6 +157,8 @@ module tumiclk_ctrl (
     logic              track_held;
     logic              track_lost;
     logic              track_at_end;
+    logic              track_strayed;
+    logic              track_fall;
     logic              frozen;
     logic              align_hold;
 
@@ -190,7 +192,8 @@ module tumiclk_ctrl (
         .held           (track_held),
         .lost           (track_lost),
         .at_end         (track_at_end),
-        .fall           (fall)
+        .strayed        (track_strayed),
+        .fall           (track_fall)
     );
 
     // registers
@@ -203,6 +206,7 @@ module tumiclk_ctrl (
     logic        reg_code_ovr;
     logic [3:0]  reg_band;
     logic [8:0]  reg_fine;
+    logic        reg_fall;
     logic [4:0]  reg_dly;
     logic [3:0]  reg_up;
     logic [3:0]  reg_dn;
@@ -242,6 +246,7 @@ module tumiclk_ctrl (
         .code_ovr      (reg_code_ovr),
         .ovr_band      (reg_band),
         .ovr_fine      (reg_fine),
+        .ovr_fall      (reg_fall),
         .ovr_dly       (reg_dly),
         .ovr_up        (reg_up),
         .ovr_dn        (reg_dn)
@@ -348,6 +353,9 @@ module tumiclk_ctrl (
         .ref_ck    (ref_ck),
         .rst_n     (rst_n),
         .enable    (state == TRACK && track_held && !override),
+        .acquire   (state == TRACK && !track_held && !override),
+        .sum_done  (sum_done),
+        .strayed   (track_strayed),
         .restart   (track_reload),
         .preset    (preset),
         .preset_dly(ovr_dly),
@@ -401,6 +409,20 @@ module tumiclk_ctrl (
             dly       = align_dly;
             lock_core = track_lock;
         end
+    end
+
+    // edge polarity
+    // fall is launched on the falling ref_ck edge, half a cycle after track's decision. pulsegen
+    // switches its lag load on fall, and in that half of the cycle the buffered copies of the
+    // reference sit at vdd like the keeper of the unused load, so no charge is dumped on a low node
+    // just after a pulse. The next pulse sees the new polarity as before.
+    always_ff @(negedge ref_ck or negedge rst_n) begin
+        if (!rst_n)
+            fall <= 1'b0;
+        else if (state != START && reg_code_ovr)
+            fall <= reg_fall;
+        else
+            fall <= track_fall;
     end
 
     assign lock       = lock_core && !stopped;

@@ -16,8 +16,10 @@ Nmfn fall_b fall vss vss nmos_rvt nfin=2
 * on the 19 ps pulse itself ate the pulse. The inj_p chain has one inverter more than the inj_n
 * chain, so the inj_n copy carries a fixed load that lines the unlagged centres up, and the
 * sampling path has the same buffers and fixed load, so that it follows the pulses over corners.
-* An unused load is held at vdd by a keeper; a switch is only thrown when the held edge changes
-* polarity, so the keeper's charge affects one pulse.
+* An unused load is held at vdd by a keeper. fall changes on the falling ref_ck edge, while both
+* copies sit at vdd like the keeper, so a switch thrown then dumps no charge on a low node. While
+* the loop acquires, fall can change at every window crossing, and a flip two cycles before a pulse
+* moved that pulse's correction by less than 0.1 ps at typ (make fall-toggle).
 Nmbn1p an ref_ck vdd vdd pmos_rvt nfin=4 $ small first stage, so a few fF give the lag
 Nmbn1n an ref_ck vss vss nmos_rvt nfin=4
 Nmbn2p rn an vdd vdd pmos_rvt nfin=8 $ into the NAND's 24 fins and the width chain

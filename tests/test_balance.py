@@ -198,24 +198,85 @@ def test_seeded_deck_names_the_copies(cells):
 
 # the window search on a synthetic latch
 
-def synthetic_sweep(flip_lead, falling=False, rest=77 * PS, code0=60 * PS, step=1 * PS, runs=None):
-    """A sweep of a latch that reads late once samp_ck is less than flip_lead ahead of a still edge."""
+def synthetic_sweep(flip_lead, falling=False, rest=77 * PS, code0=60 * PS, step=1 * PS, runs=None, kick=0.0):
+    """A sweep of a latch that reads late once samp_ck is less than flip_lead ahead of a still edge.
+
+    In the first cycle of a code just switched in, samp_ck comes kick later and its edge is
+    reshaped, so that cycle's bb0 reads early whatever the lead.
+    """
     def sweep(folder, header, cells, vdd, band, fine, source, codes, falling_, rest_, period, blocks=None,
-              settle=balance.SETTLE_CYCLES, **options):
+              settle=balance.SETTLE_CYCLES, hold=balance.HOLD_CYCLES, **options):
         assert falling_ == falling
         if runs is not None:
             runs.append(list(codes))
-        samples = code0 + step * np.array([codes[0]] * settle + list(codes), dtype=float)
+        cycles, reads = balance.schedule(codes, settle, hold)
+        cycles = np.array(cycles, dtype=float)
+        switched = np.r_[False, np.diff(cycles) != 0]
+        samples = code0 + step * cycles + kick * switched
         arrivals = np.full(samples.shape, rest)
-        late = samples[settle:] - arrivals[settle:] > -flip_lead
-        return tuple(int(bit) ^ int(falling) for bit in late), arrivals, samples, None
+        late = (samples - arrivals > -flip_lead) & ~switched
+        return tuple(int(late[cycle]) ^ int(falling) for cycle in reads), arrivals, samples, None
     return sweep
 
 
-def measure(monkeypatch, flip_lead, estimate, falling=False, runs=None):
-    monkeypatch.setattr(balance, "sweep", synthetic_sweep(flip_lead, falling, runs=runs))
+def measure(monkeypatch, flip_lead, estimate, falling=False, runs=None, kick=0.0, hold=balance.HOLD_CYCLES):
+    monkeypatch.setattr(balance, "sweep", synthetic_sweep(flip_lead, falling, runs=runs, kick=kick))
     return balance.measure("/nonexistent", "", "", VDD, 8, 193, 0.0, 1 * PS, (0.0, 156 * PS), 77 * PS, estimate,
-                           falling=falling)
+                           falling=falling, hold=hold)
+
+
+def test_schedule_holds_every_code_and_reads_its_last_cycle():
+    assert balance.schedule([14, 15, 16], settle=1, hold=2) == ([14, 14, 15, 15, 16, 16], [1, 3, 5])
+    assert balance.schedule([9, 8, 7], settle=2, hold=3) == ([9, 9, 9, 8, 8, 8, 7, 7, 7], [2, 5, 8])
+    assert balance.HOLD_CYCLES >= 2
+    for codes, settle, hold in (([], 1, 2), ([3, 4], 1, 0), ([3, 4], -1, 2)):
+        with pytest.raises(MeasurementError):
+            balance.schedule(codes, settle, hold)
+
+
+def test_sweep_reads_bb0_in_the_last_cycle_of_each_code(monkeypatch):
+    # bb0 reads the code's parity in a code's first cycle and the code's side of 15 in its held
+    # cycle, and samp_ck sits at 60 ps plus the code in ps, plus 9.6 ps in a switched-in cycle
+    t_ref, first = 2.5e-9, 1e-9
+    seen = {}
+
+    def simulate(folder, header, cells, vdd, band, fine, source, cycles, dly, probes=(), blocks=None, **options):
+        seen["dly"] = list(dly)
+        sources = first + t_ref * np.arange(cycles)
+        t = np.arange(0.0, sources[-1] + t_ref, 5 * PS)
+        level = np.zeros_like(t)
+        for cycle, code in enumerate(dly):
+            fresh = cycle > 0 and dly[cycle - 1] != code
+            bit = code % 2 if fresh else int(code >= 15)
+            level[(t >= sources[cycle] + 0.5 * t_ref) & (t < sources[cycle] + t_ref)] = bit * VDD
+        return phase_step.Run({"t": t, "x0": np.zeros_like(t), "bb0_d": level}, sources, list(dly))
+
+    def sample_delays(data, sources, vdd, t_ref=t_ref):
+        dly = np.array(seen["dly"], dtype=float)
+        return 60 * PS + dly * PS + 9.6 * PS * np.r_[False, np.diff(dly) != 0]
+
+    monkeypatch.setattr(phase_step, "simulate", simulate)
+    monkeypatch.setattr(phase_step, "arrivals", lambda edges, sources, delay, period: np.full(len(sources), 77 * PS))
+    monkeypatch.setattr(phase_step, "sample_delays", sample_delays)
+    codes = [12, 13, 14, 15, 16, 17, 18]
+    bits, arrivals, samples, run = balance.sweep("/nonexistent", "", "", VDD, 8, 193, first, codes, False,
+                                                 77 * PS, 156 * PS, t_ref=t_ref)
+    assert seen["dly"] == [12, 12, 13, 13, 14, 14, 15, 15, 16, 16, 17, 17, 18, 18]
+    assert bits == (0, 0, 0, 1, 1, 1, 1)
+    assert samples[1::2] == pytest.approx((60 + np.array(codes)) * PS)
+    assert arrivals.size == samples.size == len(seen["dly"])
+
+
+def test_balance_comes_from_held_codes_not_their_first_cycle(monkeypatch):
+    # The held answer is 14.5. Read in their first cycle, every switched-in code reads early and
+    # only the unswitched first code reads late, which is no flip at all.
+    found = measure(monkeypatch, 2.5 * PS, 15, kick=9.6 * PS)
+    assert found.code == pytest.approx(14.5)
+    assert found.gap == pytest.approx(1.0)
+    assert found.intercept == pytest.approx(60 * PS)
+    assert measure(monkeypatch, 2.5 * PS, 15, falling=True, kick=9.6 * PS).code == pytest.approx(14.5)
+    with pytest.raises(MeasurementError, match="wrong way"):
+        measure(monkeypatch, 2.5 * PS, 15, kick=9.6 * PS, hold=1)
 
 
 def test_search_finds_a_known_balance_on_both_edges(monkeypatch):
@@ -495,3 +556,27 @@ def test_sampling_path_fails_on_what_it_cannot_cut():
         balance.replay_blocks(path)
     with pytest.raises(MeasurementError, match="not one"):
         balance.seeded(SMALL_PULSEGEN, 1, blocks="Xlatch0 a b c strongarm\n")
+
+
+def test_search_ends_between_windows_that_point_at_each_other():
+    # The shared code reads early as the last code of the lower window and late as the settled
+    # first code of the upper one, so each window points at the other. Leads fall 1 ps a code.
+    def sweep(codes, runs):
+        low = codes[0] < 12
+        bits = [0 if low else 1 for _ in codes]
+        return bits, [-float(code) for code in codes], ("found", tuple(codes))
+
+    for falling in (False, True):
+        def flipped(codes, runs, falling=falling):
+            bits, leads, found = sweep(codes, runs)
+            return [bit ^ int(falling) for bit in bits], leads, found
+
+        codes, runs, offset, gap, found = balance.search(flipped, 9, balance.WINDOW, falling)
+        assert codes == list(range(12, 19)) and runs == 2
+        assert offset == pytest.approx(-12.0) and gap == pytest.approx(1.0)
+        assert found == ("found", tuple(range(12, 19)))
+
+    # started in the upper window, the flip sits at the lower window's last code
+    codes, runs, offset, gap, found = balance.search(sweep, 15, balance.WINDOW, False)
+    assert codes == list(range(6, 13)) and runs == 2
+    assert offset == pytest.approx(-12.0) and gap == pytest.approx(1.0)

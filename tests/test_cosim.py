@@ -1,5 +1,6 @@
 import json
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -196,25 +197,84 @@ def test_out_of_range_puts_the_balance_past_the_trim(logic_bench):
         assert logic_bench.balance(logic_bench.out_of_range(params)) == pytest.approx(logic_bench.OUT_OF_RANGE)
 
 
-def test_measured_plant_reads_the_committed_case(logic_bench):
-    params = logic_bench.measured()
-    assert params.latches.period == pytest.approx(1 / TARGET, rel=1e-12, abs=0)
-    assert 0 <= logic_bench.balance(params) <= 31
-    stretched = logic_bench.measured(n=14)
-    assert stretched.latches.period == pytest.approx(16 / 14 / TARGET, rel=1e-12, abs=0)
-    assert stretched.latches.rise[1] == pytest.approx(params.latches.rise[1] * 16 / 14)
-    assert stretched.t_off0 == params.t_off0
+def test_measured_plants_read_the_committed_cases(logic_bench):
+    # every corner at N = 16, and typ at 14 and 15, each at its own target period with its balance
+    # inside the trim
+    plants = [(16, corner) for corner in logic_bench.CORNERS] + [(14, "typ"), (15, "typ")]
+    for n, corner in plants:
+        params = logic_bench.measured(n=n, corner=corner)
+        assert params.latches.period == pytest.approx(1 / (n * 400e6), rel=1e-12, abs=0)
+        assert params.injection.period == pytest.approx(1 / (n * 400e6), rel=1e-12, abs=0)
+        assert 0 <= logic_bench.balance(params) <= 31, (n, corner)
 
 
 def test_measured_plant_missing_or_garbled_fails(logic_bench, tmp_path, monkeypatch):
-    monkeypatch.setattr(logic_bench, "MEASURED", tmp_path / "none.json")
+    monkeypatch.setattr(logic_bench, "PLANTS", tmp_path)
+    with pytest.raises(MeasurementError, match="no measured plant for N = 14 at typ"):
+        logic_bench.measured(n=14)
+    (tmp_path / "plant_slow.json").write_text('{"ring": {"band": 8}}')
     with pytest.raises(MeasurementError):
-        logic_bench.measured()
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"ring": {"band": 8}}')
-    monkeypatch.setattr(logic_bench, "MEASURED", garbled)
+        logic_bench.measured(corner="slow")
+    assert logic_bench.plant_file(15, "typ").name == "plant_typ_n15.json"
+    assert logic_bench.plant_file(16, "fast").name == "plant_fast.json"
+
+
+def test_stretch_wraps_the_latch_instants_and_t_off0_first(logic_bench):
+    # x0's crossing stored a period on (at period - 0.25 ps) and samp_ck 14.5 ps ahead of it, also a
+    # period on: wrapped they sit at -0.25 ps and -14.5 ps, and at N = 14 the instant grows by 16 / 14
+    # while t_off0 stays, so the balance moves by 0.04 ps, not by a period
+    period = 1 / TARGET
+    params = latch_plant(period - 14.5e-12, 0.5e-12, rise0=period - 0.25e-12)
+    wrapped = cosim.wrapped(params)
+    assert wrapped.latches.rise[0] == pytest.approx(-0.25e-12, abs=1e-18)
+    assert wrapped.t_off0 == pytest.approx(-14.5e-12, abs=1e-18)
+    assert logic_bench.balance(params) == pytest.approx(28.5, abs=1e-6)
+
+    stretched = cosim.stretched(params, 16 / 14 * period)
+    assert stretched.latches.period == pytest.approx(16 / 14 * period, rel=1e-12)
+    assert stretched.latches.rise[0] == pytest.approx(-0.25e-12 * 16 / 14, abs=1e-18)
+    assert stretched.latches.fall[0] == pytest.approx(wrapped.latches.fall[0] * 16 / 14, abs=1e-18)
+    assert stretched.injection.period == pytest.approx(16 / 14 * period, rel=1e-12)
+    assert stretched.t_off0 == pytest.approx(-14.5e-12, abs=1e-18)
+    assert logic_bench.balance(stretched) == pytest.approx(28.5 - 0.25 * (16 / 14 - 1) / 0.5, abs=1e-6)
     with pytest.raises(MeasurementError):
-        logic_bench.measured()
+        cosim.stretched(params, 0.0)
+
+
+def test_falling_balance_follows_the_falling_crossing(logic_bench):
+    # ideal latches and a sine pull: both lock points give the same code; a falling crossing 1 ps
+    # late moves the falling balance 2 codes late at 0.5 ps a code, and leaves the rising one
+    nominal = logic_bench.nominal()
+    assert logic_bench.balance(nominal, True) == pytest.approx(logic_bench.balance(nominal), abs=1e-6)
+    period = 1 / TARGET
+    params = latch_plant(-15e-12, 0.5e-12)
+    ideal = params.latches
+    late = replace(params, latches=model.Latches(period, ideal.rise, (ideal.fall[0] + 1e-12, *ideal.fall[1:])))
+    assert logic_bench.balance(late) == pytest.approx(30.0, abs=1e-6)
+    assert logic_bench.balance(late, True) == pytest.approx(32.0, abs=1e-6)
+    assert logic_bench.neutral(params, True) == pytest.approx(period / 2)
+    assert logic_bench.neutral(params) == 0.0
+
+
+def test_balance_follows_the_zero_of_a_measured_pull(logic_bench):
+    # a table whose pull crosses zero 1 ps late at the rising point and 1 ps early at the falling
+    # one moves the rising balance 2 codes late and the falling one 2 codes early, at 0.5 ps a code
+    period = 1 / TARGET
+    params = latch_plant(-15e-12, 0.5e-12)
+    errors = np.linspace(0, period, 64, endpoint=False)
+    shifts = [0.3 * period / (4 * math.pi) * math.sin(4 * math.pi * (e - (1e-12 if e < period / 4 or e > 3 * period / 4
+                                                                        else -1e-12)) / period) for e in errors]
+    table = replace(params, injection=model.Injection(0.3, period, tuple(errors), tuple(shifts)))
+    assert logic_bench.neutral(table) == pytest.approx(1e-12, abs=0.05e-12)
+    assert logic_bench.neutral(table, True) == pytest.approx(period / 2 - 1e-12, abs=0.05e-12)
+    assert logic_bench.balance(table) == pytest.approx(32.0, abs=0.1)
+    assert logic_bench.balance(table, True) == pytest.approx(28.0, abs=0.1)
+
+
+def test_moved_plant_moves_the_balance_by_whole_codes(logic_bench):
+    params = latch_plant(-15e-12, 0.5e-12)
+    assert logic_bench.balance(logic_bench.moved(params, 6)) == pytest.approx(36.0, abs=1e-6)
+    assert logic_bench.balance(logic_bench.moved(params, -6)) == pytest.approx(24.0, abs=1e-6)
 
 
 def model_run(tmp_path, params, command="cd /work && bash -e -o pipefail -c 'python3 bench/loop.py model'"):

@@ -290,3 +290,30 @@ def test_single_pulses_hold_the_edge_polarity_of_the_nearer_edge(monkeypatch, tm
     # index k puts the rising edge (k / 16 - 1/2) of a period from the neutral point
     assert [index for index, fall in asked.items() if fall] == [0, 1, 2, 3, 13, 14, 15]
     assert all(fall is False for index, fall in asked.items() if 4 <= index <= 12)
+
+
+def test_single_pulses_leave_three_periods_before_the_pulse(monkeypatch, tmp_path):
+    sources = []
+
+    class Stop(Exception):
+        pass
+
+    def simulate(folder, header, cells, vdd, band, fine, source, *args, **options):
+        sources.append(source)
+        raise Stop
+
+    monkeypatch.setattr(loop.phase_step, "simulate", simulate)
+    bench = loop.Bench(tmp_path, 0.7, header="* header", cells="")
+    neutral = 89e-12
+    for period in (156.25e-12, 178.57e-12):
+        sources.clear()
+        for index in range(loop.PHASES):
+            with pytest.raises(Stop):
+                bench.single_pulse(8, 193, 16, (0.0, period), neutral, index)
+        for index, source in enumerate(sources):
+            error = (index / loop.PHASES - 0.5) * period
+            # the pulse still meets a trajectory edge error after its moment
+            assert ((source + neutral + error) / period) % 1 == pytest.approx(0, abs=1e-6) or \
+                ((source + neutral + error) / period) % 1 == pytest.approx(1, abs=1e-6)
+            before = source + neutral - loop.PULSE_GUARD * period - loop.FIRST_EDGE
+            assert 3 * period <= before < 4.3 * period

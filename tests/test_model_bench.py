@@ -296,6 +296,80 @@ def test_spur_refuses_a_garbled_pattern():
         model_bench.model_spur(np.zeros(16), math.inf)
 
 
+def test_residual_and_eps_have_opposite_signs():
+    assert model_bench.residual_epsilon(0.1) == pytest.approx(1 / 1.001 - 1)
+    assert model_bench.residual_epsilon(-0.1) == pytest.approx(1 / 0.999 - 1)
+    assert model_bench.residual_epsilon(0.1) < 0 < model_bench.residual_epsilon(-0.1)
+
+
+def test_spur_crossing_of_the_drift_alone_is_the_sawtooth_level():
+    # 20 log10(16 |eps|) reaches -35 dBc at |eps| = 1.11e-3 and -40 dBc at 6.25e-4
+    for level, reach in ((-35, 0.1111), (-40, 0.0625)):
+        for side in (-1, 1):
+            found = model_bench.spur_crossing(np.zeros(16), level, side)
+            assert found == pytest.approx(side * reach, rel=0.01)
+            assert model_bench.spur_at_residual(np.zeros(16), found) == pytest.approx(level, abs=0.01)
+
+
+def test_spur_crossing_comes_first_on_the_side_the_pattern_drifts():
+    # a pattern that looks like a slow drift of 3e-4 adds to a slow ring (negative residual) and
+    # takes from a fast one, so -40 dBc (|eps| = 6.25e-4) comes at 3.25e-4 slow and 9.25e-4 fast
+    pattern = ramp(3e-4)
+    slow = model_bench.spur_crossing(pattern, -40, -1)
+    fast = model_bench.spur_crossing(pattern, -40, 1)
+    assert slow == pytest.approx(-0.0325, rel=0.02)
+    assert fast == pytest.approx(0.0925, rel=0.02)
+    flipped = model_bench.spur_crossing(-pattern, -40, -1), model_bench.spur_crossing(-pattern, -40, 1)
+    assert flipped[0] == pytest.approx(-fast, rel=0.02)
+    assert flipped[1] == pytest.approx(-slow, rel=0.02)
+
+
+def test_spur_crossing_of_a_level_never_reached_gives_no_number():
+    # the sawtooth of 0.5 % is -22 dBc
+    assert model_bench.spur_crossing(np.zeros(16), -10, 1) is None
+    assert model_bench.spur_crossing(np.zeros(16), -10, -1) is None
+    lines = model_bench.spur_sweep(np.zeros(16), levels=(-10,))
+    missed = [line for line in lines if line.startswith("spur10_residual")]
+    assert len(missed) == 2
+    assert all("not reached" in line and "=" not in line for line in missed)
+
+
+def test_spur_crossing_of_a_pattern_already_past_the_level_is_zero():
+    pattern = np.zeros(16)
+    pattern[0] = -10 * PS
+    assert model_bench.spur_at_residual(pattern, 0.0) > -40
+    assert model_bench.spur_crossing(pattern, -40, 1) == 0.0
+
+
+def test_spur_crossing_refuses_a_bad_side_or_sweep():
+    with pytest.raises(MeasurementError):
+        model_bench.spur_crossing(np.zeros(16), -35, 0)
+    with pytest.raises(MeasurementError):
+        model_bench.spur_crossing(np.zeros(16), math.nan, 1)
+    with pytest.raises(MeasurementError):
+        model_bench.spur_crossing(np.zeros(15), -35, 1)
+
+
+def test_spur_sweep_prints_each_residual_and_crossing():
+    pattern = ramp(3e-4)
+    lines = dict(line.split(" = ") for line in model_bench.spur_sweep(pattern))
+    assert list(lines)[:6] == ["spur_res_m0p1_dbc", "spur_res_m0p05_dbc", "spur_res_m0p025_dbc",
+                               "spur_res_p0p025_dbc", "spur_res_p0p05_dbc", "spur_res_p0p1_dbc"]
+    assert all(name.isidentifier() for name in lines)
+    assert float(lines["spur_res_m0p05_dbc"]) == pytest.approx(model_bench.spur_at_residual(pattern, -0.05), abs=0.01)
+    assert float(lines["spur_res_m0p05_dbc"]) > float(lines["spur_res_p0p05_dbc"]) + 5
+    assert float(lines["spur40_residual_neg_pct"]) == pytest.approx(-0.0325, rel=0.02)
+    assert float(lines["spur35_residual_pos_pct"]) > float(lines["spur40_residual_pos_pct"]) > 0
+
+
+def test_spur_curve_rows_run_from_slow_to_fast():
+    rows = model_bench.spur_curve(ramp(3e-4), reach=0.1, step=0.05).splitlines()
+    assert rows[0] == "residual_pct spur_dbc"
+    values = [tuple(map(float, row.split())) for row in rows[1:]]
+    assert [residual for residual, _ in values] == [-0.1, -0.05, 0.0, 0.05, 0.1]
+    assert values[0][1] == pytest.approx(model_bench.spur_at_residual(ramp(3e-4), -0.1), abs=1e-3)
+
+
 # the logic's runs
 
 def trace(rows, **columns):

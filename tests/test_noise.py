@@ -584,3 +584,13 @@ def test_noise_decks_split_the_bias_points_in_order():
     for points, decks in ((16, 0), (3, 4)):
         with pytest.raises(MeasurementError, match="cannot fill"):
             noise_bench.parts(points, decks)
+
+
+def test_first_kick_leaves_three_edges_before_it():
+    for period in (1 / 6.4e9, 1 / 6.0e9, 1 / 5.6e9, 1 / 4e9):
+        first = noise.first_kick(period)
+        assert (first - noise.GUARD * period - noise.START) / period >= 3
+    # 6.4 GHz keeps the fixed first kick
+    assert noise.first_kick(1 / 6.4e9) == noise.FIRST_KICK
+    assert noise.kick_times(2, 1 / 5.6e9)[0] == noise.first_kick(1 / 5.6e9)
+    assert noise.first_kick(1 / 5.6e9) > noise.FIRST_KICK

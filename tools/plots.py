@@ -96,6 +96,57 @@ def phase_noise(noise_folder, out, run):
     figure.savefig(out / "phase_noise.png")
 
 
+CORNERS = ("typ", "slow", "fast")
+
+
+def read_spur_curve(path):
+    """(residuals in %, spurs in dBc) of a model bench's spur_residual.txt."""
+    rows = Path(path).read_text().splitlines()
+    if not rows or rows[0].split() != ["residual_pct", "spur_dbc"]:
+        raise SystemExit(f"{path}: not a table of the spur against the residual")
+    try:
+        values = [tuple(float(field) for field in row.split()) for row in rows[1:] if row.strip()]
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}") from error
+    if len(values) < 2 or any(len(row) != 2 for row in values):
+        raise SystemExit(f"{path}: expected two columns and two rows or more")
+    return [row[0] for row in values], [row[1] for row in values]
+
+
+def spur_runs(model_folder):
+    """{corner: spur_residual.txt} of the model bench run given and of its other corners beside it."""
+    folder = Path(model_folder)
+    if not (folder / "spur_residual.txt").exists():
+        raise SystemExit(f"{folder} has no spur_residual.txt, so the model bench there printed no spur curve")
+    found = {corner: folder.parent / corner / "spur_residual.txt" for corner in CORNERS}
+    found = {corner: path for corner, path in found.items() if path.exists()}
+    found.setdefault(folder.name, folder / "spur_residual.txt")
+    return found
+
+
+def spur_residual(model_folder, out, commit):
+    runs = spur_runs(model_folder)
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for index, (corner, path) in enumerate(runs.items()):
+        residuals, spurs = read_spur_curve(path)
+        axis.plot(residuals, spurs, lw=1.2, color=f"C{index}", label=corner)
+    for level, style in ((-35, "-"), (-40, "--")):
+        axis.axhline(level, color="C3", lw=0.8, ls=style, label=f"{level} dBc")
+    for edge in (-0.1, 0.1):
+        axis.axvline(edge, color="0.6", lw=0.6, ls=":")
+    axis.set_xlabel("residual of the free-running ring against 16 f_ref (%)")
+    axis.set_ylabel("reference spur (dBc)")
+    # The spur has a deep null where the drift cancels the pattern, which would squeeze the rest
+    axis.set_ylim(-70, max(-15, axis.get_ylim()[1]))
+    bench = Path(model_folder).parent.name
+    axis.set_title(f"Model spur against the residual, pulse pattern of each corner's phase step\n"
+                   f"commit {commit}, {bench} bench, {', '.join(runs)}", fontsize=8)
+    axis.grid(True, lw=0.3, color="0.85")
+    axis.legend(fontsize=7, loc="upper center", ncol=3)
+    figure.tight_layout()
+    figure.savefig(out / "spur_residual.png")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--commit", required=True, help="the commit the runs were made at")
@@ -111,6 +162,7 @@ def main(argv):
     tuning(options.ring, out, runs["ring"])
     lock(options.loop, out, runs["loop"])
     phase_noise(options.model, out, runs["model"])
+    spur_residual(options.model, out, commit)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Latch balance: the dly code at which bb0 flips with the x0 edge at rest, and seeded latch mismatch.
 
-The nominal balance comes from the phase-step deck, ring and all. A seed's balance is the nominal
+The nominal balance comes from the phase-step deck, ring and all, with each swept dly code held for
+HOLD_CYCLES reference cycles and bb0 read in the last. A seed's balance is the nominal
 one moved by the seed's shift, which a smaller deck measures: the ring is replaced by the x0 edge
 that the nominal run recorded at its decision, replayed every cycle, and the latches and pulsegen's
 sampling path are simulated with and without the seed's mismatch. That deck holds dly at one code and moves the
@@ -19,6 +20,9 @@ from .waveform import MeasurementError, crossings, read_wrdata
 
 TRIM_CODES = 32
 SETTLE_CYCLES = 1
+# A trim cell just switched in delays samp_ck by up to 9.6 ps and reshapes its edge in its first
+# cycle only, so the sweep holds every code this many cycles and reads bb0 in the last.
+HOLD_CYCLES = 2
 WINDOW = 3
 SEED_WINDOW = 5
 # samp_ck crosses mid-rail about this far ahead of the x0 edge where bb0 flips. Only the first
@@ -354,19 +358,32 @@ def seeded(cells, seed, sigma=None, blocks=phase_step.BLOCKS):
 
 # the balance run
 
-def sweep(folder, header, cells, vdd, band, fine, source, codes, falling, rest, period, blocks=phase_step.BLOCKS,
-          settle=SETTLE_CYCLES, **options):
-    """One run: settle cycles at the first code, then one reference cycle a code.
+def schedule(codes, settle=SETTLE_CYCLES, hold=HOLD_CYCLES):
+    """(dly of every cycle, the cycle in which each code is read).
 
-    Returns bb0 in every swept cycle, the x0 edge before the pulse and samp_ck in every cycle, and
-    the run.
+    The first code runs settle cycles and is read in the next, since it is never switched in.
+    Every later code is held hold cycles and read in its last.
+    """
+    codes = [int(code) for code in codes]
+    if not codes or settle < 0 or hold < 1:
+        raise MeasurementError(f"no sweep of codes {codes} with {settle} settling and {hold} held cycles")
+    cycles = [codes[0]] * (settle + 1) + [code for code in codes[1:] for _ in range(hold)]
+    reads = [settle + hold * index for index in range(len(codes))]
+    return cycles, reads
+
+
+def sweep(folder, header, cells, vdd, band, fine, source, codes, falling, rest, period, blocks=phase_step.BLOCKS,
+          settle=SETTLE_CYCLES, hold=HOLD_CYCLES, **options):
+    """One run through schedule's cycles.
+
+    Returns bb0 at each code's read cycle (schedule), the x0 edge before the pulse and samp_ck in
+    every cycle, and the run.
     """
     t_ref = options.get("t_ref", phase_step.T_REF)
-    cycles = settle + len(codes)
-    run = phase_step.simulate(folder, header, cells, vdd, band, fine, source, cycles,
-                              [codes[0]] * settle + list(codes), probes=["bb0_d"], blocks=blocks, fall=falling,
-                              **options)
-    bits = read_bits(run.data, "bb0_d", run.sources[settle:] + READ_AT * t_ref, vdd)
+    cycles, reads = schedule(codes, settle, hold)
+    run = phase_step.simulate(folder, header, cells, vdd, band, fine, source, len(cycles), cycles,
+                              probes=["bb0_d"], blocks=blocks, fall=falling, **options)
+    bits = read_bits(run.data, "bb0_d", run.sources[reads] + READ_AT * t_ref, vdd)
     edges = crossings(run.data["t"], run.data["x0"], vdd / 2, "fall" if falling else "rise")
     arrivals = phase_step.arrivals(edges, run.sources, rest, period)
     samples = phase_step.sample_delays(run.data, run.sources, vdd, t_ref)
@@ -389,21 +406,31 @@ def search(sweep_window, estimate, width, falling):
     sweep_window(codes, runs) returns the readings of one window as (bits, leads, found), leads
     being samp_ck's lead over the edge in each swept cycle.
     """
-    codes, runs = window(estimate, width), 0
+    codes, runs, swept = window(estimate, width), 0, set()
     while True:
         runs += 1
+        swept.add(tuple(codes))
         bits, leads, found = sweep_window(codes, runs)
         try:
             offset, gap = flip(leads, bits, falling)
             return codes, runs, offset, gap, found
         except OutOfWindow as error:
-            codes = next_window(codes, error.above, width)
-            if codes is None:
+            following = next_window(codes, error.above, width)
+            if following is None:
                 raise OutOfTrim(f"bb0 does not flip within dly 0 to {TRIM_CODES - 1}: {error}") from error
+            # Two neighbouring windows that each read one way throughout, toward each other, put
+            # the flip at the code they share: it reads early as the last code switched in and
+            # late as the settled first one. The balance is taken there, to within one code.
+            if tuple(following) in swept:
+                index = len(codes) - 1 if error.above else 0
+                neighbour = index - 1 if error.above else index + 1
+                return codes, runs, float(leads[index]), float(abs(leads[index] - leads[neighbour])), found
+            codes = following
 
 
 def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, rest, estimate,
-            falling=False, first=1.0e-9, settle=SETTLE_CYCLES, width=WINDOW, keep_edge=False, **options):
+            falling=False, first=1.0e-9, settle=SETTLE_CYCLES, hold=HOLD_CYCLES, width=WINDOW, keep_edge=False,
+            **options):
     """Balance code at the neutral point, searching windows of codes until bb0 flips inside one.
 
     trajectory is the free-running line of the x0 edges that the run holds (rising or falling),
@@ -418,18 +445,19 @@ def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, 
     source = phase_step.place(trajectory, rest, 0.0, first)
     period = trajectory[1]
 
-    # A bit that is switched in starts from the keeper's full vdd, which delays samp_ck by up to
-    # 4 ps in its first cycle. So each cycle's bb0 goes with samp_ck's own lead over the edge
-    # in that cycle, and only the first swept cycle, at the settling code, places the trim line.
+    # Each bb0 goes with samp_ck's own lead over the edge in its read cycle, and the first code,
+    # never switched in, places the trim line.
     def sweep_window(codes, runs):
         name = Path(folder) if runs == 1 else Path(folder) / f"window{runs}"
         bits, arrivals, samples, run = sweep(name, header, cells, vdd, band, fine, source, codes, falling, rest,
-                                             period, settle=settle, t_ref=t_ref, **options)
-        return bits, samples[settle:] - arrivals[settle:], (bits, arrivals, samples, run)
+                                             period, settle=settle, hold=hold, t_ref=t_ref, **options)
+        reads = schedule(codes, settle, hold)[1]
+        return bits, samples[reads] - arrivals[reads], (bits, arrivals, samples, run)
 
     codes, runs, offset, gap, (bits, arrivals, samples, run) = search(sweep_window, estimate, width, falling)
+    reads = schedule(codes, settle, hold)[1]
     neutral = rest_point(arrivals)
-    intercept = samples[settle] - trim_step * codes[0]
+    intercept = samples[reads[0]] - trim_step * codes[0]
     code = (neutral + offset - intercept) / trim_step
     edge = None
     if keep_edge:

@@ -6,7 +6,7 @@ import logging
 import shutil
 import sys
 import tempfile
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -206,6 +206,48 @@ def params_from_json(text):
                       float(data["neutral"]), float(data["f_ref"]))
     except (ValueError, KeyError, TypeError) as error:
         raise MeasurementError(f"params JSON not readable: {error!r}") from error
+
+
+# plants at another division ratio
+
+def wrapped(params):
+    """The same plant with every latch instant and t_off0 within half a ring period of x0's crossing.
+
+    A measured instant can come a whole period on (the x0 latch at 156.0 ps for -0.25 ps), which the
+    latches read alike at their own period but which a stretch to another period moves by the
+    stretch times a period.
+    """
+    latches = params.latches
+    period = latches.period
+
+    def near(value):
+        return value - period * round(value / period)
+
+    latches = Latches(period, tuple(near(value) for value in latches.rise),
+                      tuple(near(value) for value in latches.fall))
+    return replace(params, latches=latches, t_off0=near(params.t_off0))
+
+
+def stretched(params, period):
+    """The plant at another ring period: the single-pulse table and the latch instants scale with it.
+
+    t_off0 and the trim step stay in seconds, because they belong to the pulse path, so the instants
+    are wrapped first (wrapped) and only their distance from x0's crossing is stretched.
+    """
+    if not period > 0:
+        raise MeasurementError(f"ring period {period!r} s")
+    params = wrapped(params)
+    injection, latches = params.injection, params.latches
+
+    # Each table is stretched from its own period, since the pulse runs and the latch runs may have
+    # measured the ring a few fs apart.
+    scale = period / injection.period
+    injection = Injection(injection.beta, period, tuple(value * scale for value in injection.errors),
+                          tuple(value * scale for value in injection.shifts))
+    scale = period / latches.period
+    latches = Latches(period, tuple(value * scale for value in latches.rise),
+                      tuple(value * scale for value in latches.fall))
+    return replace(params, injection=injection, latches=latches)
 
 
 # trace

@@ -17,7 +17,7 @@ from .phase_step import RELTOL, place
 from .waveform import MeasurementError, crossings, read_wrdata
 
 F_REF = 400e6
-N = 16
+N = model.N
 REF_EDGE = 30e-12
 STEP = 1e-12
 BRIDGE_OHMS = 100
@@ -53,7 +53,9 @@ LOGIC_IN = ["ref_ck_d", "rst_n_d", "div_ck_d", "bb0_d", "bb1_d", "bb2_d", "nsel1
 FINE = [f"fine{i}_d" for i in range(8, -1, -1)]
 LOGIC_OUT = ([f"cen{i}_d" for i in range(14, -1, -1)] + FINE
              + ["inj_en_d", "fall_d"] + [f"dly{i}_d" for i in range(4, -1, -1)] + ["lock"])
-PROBES = ["ref_in", "clk_out", "xtop.x0", *FINE, "lock"]
+# ref_ck, fall and pulsegen's buffered copies show when fall switches the lag load
+PROBES = ["ref_in", "clk_out", "xtop.x0", *FINE, "lock", "xtop.ref_ck", "xtop.fall", "xtop.xpulse.an",
+          "xtop.xpulse.ap"]
 
 
 def config_cells(bench="loop"):
@@ -280,6 +282,10 @@ class Bench:
         period = trajectory[1]
         error = (index / phases - 0.5) * period
         source = place(trajectory, neutral, error, EARLIEST_SOURCE)
+        # the line before the pulse needs three periods of edges, which 0.7 ns leaves at 6.4 GHz
+        # only for some phases and at 5.6 GHz for none
+        while source + neutral - PULSE_GUARD * period - FIRST_EDGE < 3.2 * period:
+            source += period
         moment = source + neutral
         stop = moment + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
         result = phase_step.simulate(self.folder / f"pulse{index:02d}", self.header, self.cells, self.vdd, band,

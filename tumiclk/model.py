@@ -1,6 +1,7 @@
 """Phase-domain model of the injection-locked ring, one step a reference cycle."""
 
 import math
+import os
 from dataclasses import dataclass, field
 from typing import NamedTuple
 
@@ -9,7 +10,25 @@ import numpy as np
 from .waveform import MeasurementError
 
 F_REF = 400e6
-N = 16
+RATIOS = (14, 15, 16)
+RATIO_VARIABLE = "TUMICLK_N"
+
+
+def division_ratio(value=None):
+    """N as TUMICLK_N gives it, 16 where it is unset or empty."""
+    value = os.environ.get(RATIO_VARIABLE) if value is None else value
+    if value is None or str(value).strip() == "":
+        return RATIOS[-1]
+    try:
+        ratio = int(str(value).strip())
+    except ValueError:
+        ratio = None
+    if ratio not in RATIOS:
+        raise MeasurementError(f"{RATIO_VARIABLE}={value!r} is no division ratio, expected 14, 15 or 16")
+    return ratio
+
+
+N = division_ratio()
 JITTER_BAND = (10e3, 200e6)
 REST_DRIFT = 0.1
 

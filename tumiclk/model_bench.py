@@ -304,6 +304,90 @@ def model_spur(pattern, eps, n=N, f_ref=F_REF, cycles=16):
     return spur
 
 
+# spur against the residual, in % of N f_ref
+SPUR_RESIDUALS = (-0.1, -0.05, -0.025, 0.025, 0.05, 0.1)
+SPUR_LEVELS = (-35, -40)
+SPUR_REACH = 0.5
+SPUR_STEP = 0.005
+SPUR_CURVE_STEP = 0.01
+
+
+def residual_epsilon(residual_pct):
+    """model.epsilon of a ring that runs free residual_pct % off N f_ref."""
+    # The residual is f / (N f_ref) - 1 as residual_pct prints it, positive for a fast ring, and
+    # eps is the period's error, positive for a slow one, so the two have opposite signs.
+    return 1 / (1 + residual_pct / 100) - 1
+
+
+def spur_at_residual(pattern, residual_pct):
+    return model_spur(pattern, residual_epsilon(residual_pct)).worst_dbc
+
+
+def spur_crossing(pattern, level, side, reach=SPUR_REACH, step=SPUR_STEP, tolerance=1e-5):
+    """Residual in % nearest zero on one side (side +1 or -1) where the model's spur reaches level dBc.
+
+    A sweep walks out from zero in steps and a bisection places the crossing between the last
+    point below the level and the first at or above it. A spur already at the level at zero gives
+    0, and one that stays below it out to reach gives None.
+    """
+    if side not in (1, -1):
+        raise MeasurementError(f"side {side!r}, expected +1 or -1")
+    if not (math.isfinite(level) and 0 < step <= reach):
+        raise MeasurementError(f"a sweep to {reach} % in steps of {step} % for {level} dBc")
+    points = np.arange(0, reach + step / 2, step)
+    if spur_at_residual(pattern, 0.0) >= level:
+        return 0.0
+    for below, above in zip(points[:-1], points[1:]):
+        if spur_at_residual(pattern, side * above) >= level:
+            break
+    else:
+        return None
+    while above - below > tolerance:
+        middle = (below + above) / 2
+        if spur_at_residual(pattern, side * middle) >= level:
+            above = middle
+        else:
+            below = middle
+    return float(side * (below + above) / 2)
+
+
+def residual_name(residual_pct):
+    """spur_res_m0p1_dbc for -0.1 %, spur_res_p0p025_dbc for +0.025 %."""
+    sign = "m" if residual_pct < 0 else "p"
+    return f"spur_res_{sign}{f'{abs(residual_pct):g}'.replace('.', 'p')}_dbc"
+
+
+def crossing_name(level, side):
+    """spur35_residual_neg_pct for -35 dBc on the slow side (negative residual)."""
+    return f"spur{abs(level):g}_residual_{'neg' if side < 0 else 'pos'}_pct"
+
+
+def spur_sweep(pattern, residuals=SPUR_RESIDUALS, levels=SPUR_LEVELS, reach=SPUR_REACH):
+    """Printed lines of the model's spur at each residual, and where it reaches each level on each side.
+
+    A level not reached within reach % is said so, with no number.
+    """
+    lines = [f"{residual_name(residual)} = {spur_at_residual(pattern, residual):.2f}" for residual in residuals]
+    for level in levels:
+        for side in (-1, 1):
+            name = crossing_name(level, side)
+            found = spur_crossing(pattern, level, side, reach)
+            if found is None:
+                lines.append(f"{name} not reached: the model's spur stays below {level} dBc from 0 to "
+                             f"{side * reach:+g} %")
+            else:
+                lines.append(f"{name} = {found:.4f}")
+    return lines
+
+
+def spur_curve(pattern, reach=SPUR_REACH, step=SPUR_CURVE_STEP):
+    """Text of the model's spur against the residual, a row every step % from -reach to +reach."""
+    count = int(round(reach / step))
+    rows = ["residual_pct spur_dbc"]
+    rows += [f"{index * step:.4f} {spur_at_residual(pattern, index * step):.3f}" for index in range(-count, count + 1)]
+    return "\n".join(rows) + "\n"
+
+
 # the logic on the plant
 
 def rise_time(trace, column="lock", f_ref=F_REF):
@@ -329,6 +413,39 @@ def worst(values):
     return max(values)
 
 
+# CTRL: enable, nsel in bits 2:1 and duty_en
+CTRL_ENABLE = 0x01
+CTRL_DUTY = 0x20
+
+
+def ratio_writes(n=N):
+    """APB writes that set nsel for n at the first reference edge; none at 16, CTRL's reset value."""
+    if n not in model.RATIOS:
+        raise MeasurementError(f"no nsel divides by {n}")
+    if n == model.RATIOS[-1]:
+        return ()
+    return ((0, cosim.CTRL, CTRL_ENABLE | (n - model.RATIOS[0]) << 1 | CTRL_DUTY),)
+
+
+def first_step(bench, start):
+    """The phase-step run that heads the model, loop and seeds benches at a corner.
+
+    The three benches ask for the same deck, so the run cache gives it to the two that come second.
+    It heads every chain of runs, so it never waits for a job slot.
+    """
+    with ngspice.without_waiting():
+        return bench.phase_step(start.band, start.fine, start.fine_error, probes=[*NODES[1:], *REPLICAS],
+                                with_balance=False)
+
+
+def rising_balance(bench, start, step, t_ref, keep_edge=False):
+    """The rising lock point's nominal balance on the phase step of first_step, at full priority."""
+    with ngspice.without_waiting():
+        found = balance.of_step(bench, step, start.band, start.fine, start.fine_error, t_ref=t_ref,
+                                keep_edge=keep_edge)
+    return step._replace(balance=found.code, rising_balance=found)
+
+
 def balance_tasks(bench, start, t_ref, edges=("rising", "falling"), seeds=balance.SEEDS):
     """Tasks of the latch balance at each lock point of edges, nominal, and with each seed's mismatch.
 
@@ -340,6 +457,8 @@ def balance_tasks(bench, start, t_ref, edges=("rising", "falling"), seeds=balanc
     """
     def nominal_balance(step, falling):
         try:
+            if not falling:
+                return rising_balance(bench, start, step, t_ref, keep_edge=bool(seeds)).rising_balance
             return balance.of_step(bench, step, start.band, start.fine, start.fine_error, falling=falling,
                                    t_ref=t_ref, keep_edge=bool(seeds))
         except MeasurementError as error:
@@ -400,8 +519,7 @@ def seed_balances(bench, start, step, t_ref, workers=SEED_WORKERS):
     """Printed lines of the latch balance at both lock points, nominal and under each seed.
 
     step is a PhaseStep whose rising_balance kept its x0 edge; the falling nominal balance, the
-    smaller deck's nominal runs and the seeds run here, workers side by side. The lines are
-    returned rather than printed, so that a worker process can run this beside the loop run.
+    smaller deck's nominal runs and the seeds run here, workers side by side.
     """
     rising = step.rising_balance
     if rising is None or rising.edge is None:
@@ -418,6 +536,26 @@ def seed_balances(bench, start, step, t_ref, workers=SEED_WORKERS):
     return text.getvalue()
 
 
+def seeds_main():
+    """The seeds bench: the latch balance at both lock points, nominal and under each mismatch seed.
+
+    Its start code, phase step and rising balance are the model and loop benches' own runs, which
+    the run cache gives to whichever bench asks second.
+    """
+    started = cpu()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/seeds")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    bench = Bench(folder, vdd, cells=cells())
+    t_ref = 1 / F_REF
+    with ngspice.without_waiting():
+        start = bench.start_code()
+    print(f"start_band = {start.band}")
+    print(f"start_fine = {start.fine}", flush=True)
+    step = rising_balance(bench, start, first_step(bench, start), t_ref, keep_edge=True)
+    print(seed_balances(bench, start, step._replace(run=None), t_ref), end="")
+    figure("cpu_s", cpu() - started, 0)
+
+
 def main():
     started = cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
@@ -425,6 +563,7 @@ def main():
     bench = Bench(folder, vdd, cells=cells())
     target = N * F_REF
     t_ref = 1 / F_REF
+    print(f"division_ratio = {N}")
 
     # The start code and the phase step head every chain of runs, so they never wait for a job slot.
     with ngspice.without_waiting():
@@ -442,20 +581,14 @@ def main():
         return anchored_beta(arrivals, step.settled)
 
     # The rising lock point's nominal balance places the model's latch. The falling one and the
-    # mismatch seeds are printed and no row, so the loop bench runs them beside its loop run
-    # (seed_balances), where its own phase step and rising balance already stand, and the planted
-    # strong injection, which reruns this bench at every corner, does not.
+    # mismatch seeds are printed and no row, so they run in the seeds bench, and the planted strong
+    # injection, which reruns this bench at every corner, does not rerun them.
     balances = balance_tasks(bench, start, t_ref, edges=("rising",), seeds=())
 
     # Every run that needs only the start code goes side by side: the phase step, which the single
     # pulses, the side steps and the balance wait for and so is listed first, the balance run, the
     # noise runs, and the ring around the target.
-    def first_step():
-        with ngspice.without_waiting():
-            return bench.phase_step(start.band, start.fine, start.fine_error, probes=[*NODES[1:], *REPLICAS],
-                                    with_balance=False)
-
-    listed = [Task("step", (), first_step),
+    listed = [Task("step", (), partial(first_step, bench, start)),
               *balances,
               *noise_bench.tasks(bench, start, folder),
               Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
@@ -549,7 +682,8 @@ def main():
     mark = cpu()
     (folder / "params.json").write_text(cosim.params_to_json(params))
     logic = folder / "logic"
-    trace = cosim.run(logic, params, cosim.Start(), STARTUP_CYCLES, until="cal_done", extra=TRACKED_CYCLES)
+    trace = cosim.run(logic, params, cosim.Start(), STARTUP_CYCLES, until="cal_done", extra=TRACKED_CYCLES,
+                      writes=ratio_writes())
     try:
         band, fine, frac, dly = tracked_code(trace)
     except MeasurementError as error:
@@ -568,7 +702,7 @@ def main():
     for index in range(TRACK_PHASES):
         error = (index / TRACK_PHASES - 0.5) * period
         begin = cosim.Start(override=True, band=band, fine=MIDDLE, frac=0, dly=dly, error=error)
-        times.append(cosim.run(logic, params, begin, TRACK_CYCLES, until="lock"))
+        times.append(cosim.run(logic, params, begin, TRACK_CYCLES, until="lock", writes=ratio_writes()))
     try:
         figure("track_lock_us", worst(rise_time(result) for result in times) * 1e6, 2)
     except MeasurementError as error:
@@ -591,8 +725,14 @@ def main():
     # spur of the model at the tracked code, with the pulse's own pattern
     eps = model.epsilon(params, band, fine + frac / 16)
     if isinstance(pattern, MeasurementError):
-        not_measured("spur_pulse_dbc, spur_dbc", pattern)
+        not_measured("spur_pulse_dbc, spur_dbc and the spur against the residual", pattern)
     else:
         figure("spur_pulse_dbc", model_spur(pattern, 0.0).worst_dbc, 2)
         figure("spur_dbc", model_spur(pattern, eps).worst_dbc, 2)
+
+        # spur against the residual, with the same pattern
+        (folder / "pattern.txt").write_text("position pattern_ps\n" + "".join(
+            f"{index} {value * 1e12:.4f}\n" for index, value in enumerate(pattern)))
+        (folder / "spur_residual.txt").write_text(spur_curve(pattern))
+        print("\n".join(spur_sweep(pattern)), flush=True)
     figure("cpu_s", cpu() - started, 0)

@@ -109,8 +109,18 @@ wrdata kick.txt v(x0) v(x1) v(x2)
 """
 
 
-def kick_times(count, period, first=FIRST_KICK, spacing=SPACING):
+def first_kick(period, start=START, guard=GUARD):
+    """FIRST_KICK, or later where the ring's period leaves fewer than three edges before it.
+
+    The line before the first kick needs three edges. At 6.4 GHz 1 ns leaves 3.3 periods, at
+    5.6 GHz only 2.9.
+    """
+    return max(FIRST_KICK, start + (3 + guard + 0.1) * period)
+
+
+def kick_times(count, period, first=None, spacing=SPACING):
     """Kicks spacing periods apart plus a count-th of a period, so their phases step through the cycle."""
+    first = first_kick(period) if first is None else first
     return first + np.arange(count) * (spacing + 1 / count) * period
 
 

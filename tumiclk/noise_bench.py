@@ -41,7 +41,7 @@ def check(bench, start, folder, first, ratio=2):
     """Share of the largest shift by which twice the charge, on every third kick's phase, misses twice the shift."""
     sens = noise.sensitivity(first, noise.KICK_CHARGE)
     picks = np.arange(0, noise.KICKS, noise.KICKS // noise.CHECKS)
-    checks = noise.check_times(noise.FIRST_KICK, picks.size, first.intercept, first.period, first.phase[picks],
+    checks = noise.check_times(noise.first_kick(first.period), picks.size, first.intercept, first.period, first.phase[picks],
                                ratio * first.shift[picks])
     second = noise.kick_run(Path(folder) / "check", bench.header, bench.cells, bench.vdd, start.band, start.fine,
                             checks, ratio * noise.KICK_CHARGE, first.period)

@@ -100,11 +100,26 @@ wrdata {output} {saved}
 """
 
 
+def fall_source(start, moments):
+    """PWL of fall from level start, flipping with a 10 ps edge at each of moments."""
+    moments = sorted(float(moment) for moment in moments)
+    if moments[0] <= 0 or any(later - earlier < 20e-12 for earlier, later in zip(moments, moments[1:])):
+        raise MeasurementError(f"fall flips at {moments} s, which are not positive and 20 ps apart")
+    level = int(start)
+    points = [f"0 {{{level}*vdd}}"]
+    for moment in moments:
+        points += [f"{moment:.6e} {{{level}*vdd}}", f"{moment + 10e-12:.6e} {{{1 - level}*vdd}}"]
+        level = 1 - level
+    return f"Vfall fall_src 0 pwl({' '.join(points)})\nRfall fall_src fall 1k"
+
+
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
-         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS, fall=False):
+         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS, fall=False, fall_flips=()):
     """The phase-step deck, saving PROBES and then any extra probes.
 
     fall is the edge polarity that the logic would hold: set near the falling-edge lock point.
+    With fall_flips, fall starts at that level and flips at each of these moments (s); without,
+    it is tied.
     """
     sources = ref_delay + t_ref * np.arange(cycles)
     stop = sources[-1] + t_ref if stop is None else stop
@@ -112,7 +127,8 @@ def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, st
     ties = code_levels(band, fine)
     ties["inj_en"] = int(inject)
     ties["fall"] = int(fall)
-    static = "\n".join(f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
+    static = "\n".join(fall_source(fall, fall_flips) if name == "fall" and len(fall_flips)
+                       else f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
                        for name, level in ties.items())
     trims = "\n".join(dly_source(bit, codes, sources, t_ref) for bit in range(DLY_BITS))
     wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in WIRED)

@@ -1,6 +1,6 @@
-// align: skip and hold timing, trim direction, settling wait, alternation, trim ends and presets on a
-// scripted decision, then calibration in the closed loop from sampling offsets of +2 and -2 ps and with
-// the neutral point at or beyond either trim end.
+// align: skip and hold timing, trim direction, settling wait, alternation, trim ends, presets and the
+// acquisition watch on scripted inputs, then calibration in the closed loop from sampling offsets of
+// +2 and -2 ps and with the neutral point at or beyond either trim end.
 // sources: tests/rtl/ring_model.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -19,6 +19,9 @@ module tb_align;
 
     // align alone, on a scripted decision
     logic              enable = 1'b0;
+    logic              acquire = 1'b0;
+    logic              sum_done = 1'b0;
+    logic              strayed = 1'b0;
     logic              restart = 1'b0;
     logic              preset = 1'b0;
     logic [4:0]        preset_dly = 5'd0;
@@ -33,6 +36,9 @@ module tb_align;
         .ref_ck    (ref_ck),
         .rst_n     (rst_n),
         .enable    (enable),
+        .acquire   (acquire),
+        .sum_done  (sum_done),
+        .strayed   (strayed),
         .restart   (restart),
         .preset    (preset),
         .preset_dly(preset_dly),
@@ -267,6 +273,16 @@ module tb_align;
         end
     end
 
+    // one two-window sum before the edge is held, strayed or not
+    task automatic unheld_sum(input logic was_strayed);
+        cycles(63);
+        sum_done = 1'b1;
+        strayed = was_strayed;
+        @(negedge ref_ck);
+        sum_done = 1'b0;
+        strayed = 1'b0;
+    endtask
+
     task automatic start_watch();
         skips = 0;
         bad_skip_length = 0;
@@ -456,6 +472,56 @@ module tb_align;
         cycles(200);
         `CHECK(trim == 5'd9 && done && !at_end && !skip, "preset loads the trim and counts as calibrated")
         enable = 1'b0;
+
+        // acquisition watch: a strayed sum steps the trim 5 codes late, wrapping at the top, and
+        // 64 sums without a held edge end the calibration with cal_end
+        @(negedge ref_ck);
+        restart = 1'b1;
+        @(negedge ref_ck);
+        restart = 1'b0;
+        acquire = 1'b1;
+        unheld_sum(1'b0);
+        `CHECK(trim == 5'd9 && !done, "a sum that did not stray leaves the trim")
+        unheld_sum(1'b1);
+        `CHECK(trim == 5'd14 && !done && !skip, "a strayed sum before held steps the trim 5 codes late")
+        repeat (5) unheld_sum(1'b1);
+        `CHECK(trim == 5'd7, "the steps wrap from the top of the trim to the bottom")
+        preset = 1'b1;
+        preset_dly = 5'd9;
+        @(negedge ref_ck);
+        preset = 1'b0;
+        unheld_sum(1'b1);
+        `CHECK(trim == 5'd9, "no step once done")
+        @(negedge ref_ck);
+        restart = 1'b1;
+        @(negedge ref_ck);
+        restart = 1'b0;
+        repeat (63) unheld_sum(1'b0);
+        `CHECK(!done && !at_end, "63 sums without a held edge: still acquiring")
+        unheld_sum(1'b0);
+        `CHECK(done && at_end && trim == 5'd9, "the 64th sum without a held edge ends the calibration with cal_end")
+        @(negedge ref_ck);
+        restart = 1'b1;
+        @(negedge ref_ck);
+        restart = 1'b0;
+        repeat (40) unheld_sum(1'b0);
+        acquire = 1'b0;
+        enable = 1'b1;
+        cycles(100);
+        enable = 1'b0;
+        acquire = 1'b1;
+        repeat (23) unheld_sum(1'b0);
+        `CHECK(!done, "the count of sums without a held edge survives a spell with the edge held")
+        unheld_sum(1'b0);
+        `CHECK(done && at_end, "and ends the calibration after 64 in all")
+        acquire = 1'b0;
+        @(negedge ref_ck);
+        restart = 1'b1;
+        @(negedge ref_ck);
+        restart = 1'b0;
+        earlier_trim = trim;
+        repeat (70) unheld_sum(1'b1);
+        `CHECK(!done && trim == earlier_trim, "no count and no step without acquire")
 
         // closed loop
         calibration(2.0, "s0 +2 ps", 0);

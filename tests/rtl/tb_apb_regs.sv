@@ -1,5 +1,5 @@
 // apb_regs with the watchdog beside it and a stand-in for the core: reset values, reads and writes
-// of every field, the code override, the start pulse, lol write-1-to-clear and a stopped reference,
+// of every field, the code override with its fall preset, the start pulse, lol write-1-to-clear and a stopped reference,
 // at several pclk, ref_ck and div_ck ratios and phases.
 // sources: rtl/apb_regs.sv rtl/watchdog.sv rtl/sync2.sv
 `timescale 1ps / 1fs
@@ -37,7 +37,7 @@ module tb_apb_regs;
     logic        core_err = 1'b0;
     logic        core_cal_done = 1'b0;
     logic        core_cal_end = 1'b0;
-    logic        core_fall = 1'b0;
+    logic        own_fall = 1'b0;
     logic [1:0]  core_state = '0;
     logic [3:0]  own_band = '0;
     logic [8:0]  own_fine = '0;
@@ -55,6 +55,7 @@ module tb_apb_regs;
     logic        code_ovr;
     logic [3:0]  ovr_band;
     logic [8:0]  ovr_fine;
+    logic        ovr_fall;
     logic [4:0]  ovr_dly;
     logic [3:0]  ovr_up;
     logic [3:0]  ovr_dn;
@@ -62,12 +63,14 @@ module tb_apb_regs;
     // the core uses the override codes while code_ovr is set
     logic [3:0] core_band;
     logic [8:0] core_fine;
+    logic       core_fall;
     logic [4:0] core_dly;
     logic [3:0] core_up;
     logic [3:0] core_dn;
 
     assign core_band = code_ovr ? ovr_band : own_band;
     assign core_fine = code_ovr ? ovr_fine : own_fine;
+    assign core_fall = code_ovr ? ovr_fall : own_fall;
     assign core_dly  = code_ovr ? ovr_dly : own_dly;
     assign core_up   = code_ovr ? ovr_up : own_up;
     assign core_dn   = code_ovr ? ovr_dn : own_dn;
@@ -112,6 +115,7 @@ module tb_apb_regs;
         .code_ovr     (code_ovr),
         .ovr_band     (ovr_band),
         .ovr_fine     (ovr_fine),
+        .ovr_fall     (ovr_fall),
         .ovr_dly      (ovr_dly),
         .ovr_up       (ovr_up),
         .ovr_dn       (ovr_dn)
@@ -255,18 +259,19 @@ module tb_apb_regs;
         `CHECK(seen === fields, name)
     endtask
 
-    task automatic expect_override(input logic [3:0] band, input logic [8:0] fine,
+    task automatic expect_override(input logic [3:0] band, input logic [8:0] fine, input logic fall,
                                    input logic [4:0] dly, input logic [3:0] up,
                                    input logic [3:0] dn, input string what);
-        $sformat(name, "%s: %s, ref_ck override band %h fine %h dly %h up %h dn %h (%h %h %h %h %h)",
-                 prefix, what, ovr_band, ovr_fine, ovr_dly, ovr_up, ovr_dn, band, fine, dly, up, dn);
-        `CHECK({ovr_band, ovr_fine, ovr_dly, ovr_up, ovr_dn} === {band, fine, dly, up, dn}, name)
+        $sformat(name, "%s: %s, ref_ck override band %h fine %h fall %b dly %h up %h dn %h (%h %h %b %h %h %h)",
+                 prefix, what, ovr_band, ovr_fine, ovr_fall, ovr_dly, ovr_up, ovr_dn, band, fine, fall, dly, up,
+                 dn);
+        `CHECK({ovr_band, ovr_fine, ovr_fall, ovr_dly, ovr_up, ovr_dn} === {band, fine, fall, dly, up, dn}, name)
     endtask
 
     task automatic expect_known(input string what);
-        logic [51:0] outputs;
+        logic [52:0] outputs;
         outputs = {prdata, stopped, enable, nsel, start, inj_off, duty_en, code_ovr, ovr_band,
-                   ovr_fine, ovr_dly, ovr_up, ovr_dn};
+                   ovr_fine, ovr_fall, ovr_dly, ovr_up, ovr_dn};
         $sformat(name, "%s: %s, no unknown output", prefix, what);
         `CHECK(^outputs !== 1'bx, name)
     endtask
@@ -297,11 +302,11 @@ module tb_apb_regs;
         core_cal_end = 1'b0;
         core_state = '0;
         core_count = '0;
-        {own_band, own_fine, own_dly, own_up, own_dn} = '0;
+        {own_band, own_fine, own_fall, own_dly, own_up, own_dn} = '0;
         #(3.0 * pclk_p);
         expect_known("during reset");
         expect_control(7'b0100101, "during reset");
-        expect_override(4'h0, 9'h000, 5'h00, 4'h0, 4'h0, "during reset");
+        expect_override(4'h0, 9'h000, 1'b0, 5'h00, 4'h0, 4'h0, "during reset");
         @(negedge pclk);
         presetn = 1'b1;
         #(0.37 * pclk_p);
@@ -332,15 +337,15 @@ module tb_apb_regs;
 
         // status readback, then every bit inverted
         set_status(1'b1, 1'b1, 1'b1, 1'b1, 2'd2, 11'h4C3);
-        core_fall = 1'b1;
+        own_fall = 1'b1;
         set_codes(4'hA, 9'h1A5, 5'h13, 4'h6, 4'h9);
         settle();
         expect_read(STATUS, 16'h032D, "status set 1, STATUS");
-        expect_read(CODES, 16'hA1A5, "status set 1, CODES");
+        expect_read(CODES, 16'hA3A5, "status set 1, CODES");
         expect_read(TRIM, 16'h9613, "status set 1, TRIM");
         expect_read(COUNT, 16'h04C3, "status set 1, COUNT");
         set_status(1'b0, 1'b0, 1'b0, 1'b0, 2'd1, 11'h33C);
-        core_fall = 1'b0;
+        own_fall = 1'b0;
         set_codes(4'h5, 9'h05A, 5'h0C, 4'h9, 4'h6);
         settle();
         expect_read(STATUS, 16'h0010, "status set 2, STATUS");
@@ -357,7 +362,7 @@ module tb_apb_regs;
         expect_read(CTRL, 16'h0053, "CTRL 0xFFD3");
         settle();
         expect_control(7'b1010011, "CTRL 0xFFD3");
-        expect_override(4'h5, 9'h05A, 5'h0C, 4'h9, 4'h6, "code_ovr set copies the codes in use");
+        expect_override(4'h5, 9'h05A, 1'b0, 5'h0C, 4'h9, 4'h6, "code_ovr set copies the codes in use");
         apb_write(CTRL, 16'h0020);
         expect_read(CTRL, 16'h0020, "CTRL 0x0020");
         settle();
@@ -372,40 +377,57 @@ module tb_apb_regs;
         expect_control(7'b0100101, "CTRL back to 0x0025");
 
         // code override
+        // The core sits on a falling edge here, so the copy and the writes carry fall both ways.
         set_codes(4'hA, 9'h1A5, 5'h13, 4'h6, 4'h9);
+        own_fall = 1'b1;
         apb_write(CODES, 16'h3077);
         apb_write(TRIM, 16'h1F1F);
         settle();
-        expect_read(CODES, 16'hA1A5, "CODES write without code_ovr ignored, CODES");
+        expect_read(CODES, 16'hA3A5, "CODES write without code_ovr ignored, CODES");
         expect_read(TRIM, 16'h9613, "TRIM write without code_ovr ignored, TRIM");
-        expect_override(4'h5, 9'h05A, 5'h0C, 4'h9, 4'h6, "writes without code_ovr ignored");
+        expect_override(4'h5, 9'h05A, 1'b0, 5'h0C, 4'h9, 4'h6, "writes without code_ovr ignored");
+        apb_write(CODES, 16'h0200);
+        settle();
+        expect_override(4'h5, 9'h05A, 1'b0, 5'h0C, 4'h9, 4'h6, "CODES fall without code_ovr ignored");
 
         apb_write(CTRL, 16'h0065);
         settle();
-        expect_override(4'hA, 9'h1A5, 5'h13, 4'h6, 4'h9, "code_ovr set copies the codes in use");
-        expect_read(CODES, 16'hA1A5, "code_ovr set, CODES");
+        expect_override(4'hA, 9'h1A5, 1'b1, 5'h13, 4'h6, 4'h9, "code_ovr set copies the codes in use");
+        expect_read(CODES, 16'hA3A5, "code_ovr set, CODES");
         expect_read(TRIM, 16'h9613, "code_ovr set, TRIM");
 
         apb_write(CODES, 16'hCEF3);
         apb_write(TRIM, 16'h5AFB);
         settle();
-        expect_override(4'hC, 9'h0F3, 5'h1B, 4'hA, 4'h5, "CODES 0xCEF3 and TRIM 0x5AFB with code_ovr");
-        expect_read(CODES, 16'hC0F3, "CODES 0xCEF3 with code_ovr, CODES");
+        expect_override(4'hC, 9'h0F3, 1'b1, 5'h1B, 4'hA, 4'h5, "CODES 0xCEF3 and TRIM 0x5AFB with code_ovr");
+        expect_read(CODES, 16'hC2F3, "CODES 0xCEF3 with code_ovr, CODES");
         expect_read(TRIM, 16'h5A1B, "TRIM 0x5AFB with code_ovr, TRIM");
 
         apb_write(CODES, 16'h310C);
         apb_write(TRIM, 16'hA504);
         settle();
-        expect_override(4'h3, 9'h10C, 5'h04, 4'h5, 4'hA, "CODES 0x310C and TRIM 0xA504 with code_ovr");
+        expect_override(4'h3, 9'h10C, 1'b0, 5'h04, 4'h5, 4'hA, "CODES 0x310C and TRIM 0xA504 with code_ovr");
         expect_read(CODES, 16'h310C, "CODES 0x310C with code_ovr, CODES");
         expect_read(TRIM, 16'hA504, "TRIM 0xA504 with code_ovr, TRIM");
 
+        // fall alone, and back
+        apb_write(CODES, 16'h330C);
+        settle();
+        expect_override(4'h3, 9'h10C, 1'b1, 5'h04, 4'h5, 4'hA, "CODES fall set with code_ovr");
+        expect_read(CODES, 16'h330C, "CODES fall set with code_ovr, CODES");
+        expect_read(STATUS, 16'h0210, "CODES fall set with code_ovr, STATUS");
+        apb_write(CODES, 16'h310C);
+        settle();
+        expect_override(4'h3, 9'h10C, 1'b0, 5'h04, 4'h5, 4'hA, "CODES fall cleared with code_ovr");
+        expect_read(CODES, 16'h310C, "CODES fall cleared with code_ovr, CODES");
+        expect_read(STATUS, 16'h0010, "CODES fall cleared with code_ovr, STATUS");
+
         // A CTRL write straight after a CODES write, before the new codes can have come back
         // through the core, must not copy the old codes over them.
-        apb_write(CODES, 16'h4123);
+        apb_write(CODES, 16'h4323);
         apb_write(CTRL, 16'h0065);
         settle();
-        expect_override(4'h4, 9'h123, 5'h04, 4'h5, 4'hA, "CTRL rewritten with code_ovr already set");
+        expect_override(4'h4, 9'h123, 1'b1, 5'h04, 4'h5, 4'hA, "CTRL rewritten with code_ovr already set");
         apb_write(CODES, 16'h310C);
         settle();
 
@@ -413,10 +435,14 @@ module tb_apb_regs;
         apb_write(CODES, 16'h7777);
         apb_write(TRIM, 16'h7777);
         settle();
-        expect_override(4'h3, 9'h10C, 5'h04, 4'h5, 4'hA, "writes after code_ovr cleared ignored");
-        expect_read(CODES, 16'hA1A5, "code_ovr cleared, CODES");
+        expect_override(4'h3, 9'h10C, 1'b0, 5'h04, 4'h5, 4'hA, "writes after code_ovr cleared ignored");
+        expect_read(CODES, 16'hA3A5, "code_ovr cleared, CODES");
         expect_read(TRIM, 16'h9613, "code_ovr cleared, TRIM");
         expect_control(7'b0100101, "code_ovr cleared");
+        @(negedge ref_ck);
+        own_fall = 1'b0;
+        settle();
+        expect_read(CODES, 16'hA1A5, "rising edge again, CODES");
 
         // start
         $sformat(name, "%s: no start pulse before the first start write (%0d)", prefix, start_pulses);

@@ -1,6 +1,6 @@
 // tumiclk_ctrl through its APB port, on the behavioural ring and the duty plant: register access,
-// start-up to the duty trim, the code override, a stopped reference, enable, inj_off, start, nsel
-// and the no-band error.
+// start-up to the duty trim, the code override with its fall preset, a stopped reference, enable,
+// inj_off, start, nsel and the no-band error.
 // sources: tests/rtl/ring_model.sv tests/rtl/duty_plant.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -58,6 +58,7 @@ module tb_ctrl_apb;
     logic [8:0]  fine;
     logic [3:0]  frac;
     logic        inj_en;
+    logic        fall;
     logic [4:0]  dly;
     logic [1:0]  nsel;
     logic        chop;
@@ -102,6 +103,7 @@ module tb_ctrl_apb;
         .fine      (fine),
         .frac      (frac),
         .inj_en    (inj_en),
+        .fall      (fall),
         .dly       (dly),
         .nsel      (nsel),
         .chop      (chop),
@@ -183,6 +185,21 @@ module tb_ctrl_apb;
     always @(negedge lock) lock_fell = $realtime;
     always @(posedge lol) lol_rose = $realtime;
     always @(chop, up, dn) duty_changes++;
+
+    // fall may change on a falling ref_ck edge only
+    realtime ref_fell = -1.0;
+    int      fall_changes = 0;
+    int      fall_misplaced = 0;
+
+    always @(negedge ref_ck) ref_fell = $realtime;
+
+    always @(fall) begin
+        if (rst_n === 1'b1) begin
+            fall_changes++;
+            if (ref_ck !== 1'b0 || $realtime != ref_fell)
+                fall_misplaced++;
+        end
+    end
 
     // APB transfers, signals driven 1 ps after the rising edge
     task automatic apb_write(input logic [2:0] address, input logic [15:0] data);
@@ -313,6 +330,7 @@ module tb_ctrl_apb;
         logic [3:0]  band_before;
         logic [8:0]  fine_before;
         logic [4:0]  dly_before;
+        logic        fall_before;
         logic [3:0]  up_before;
         logic [3:0]  dn_before;
         int          cycles;
@@ -411,6 +429,7 @@ module tb_ctrl_apb;
         dly_before = dly;
         up_before = up;
         dn_before = dn;
+        fall_before = fall;
         apb_write(CTRL, RUN_CODE_OVR);
         settle();
         $sformat(name, "code_ovr: band %0d fine %0d dly %0d trim %0d/%0d kept from %0d %0d %0d %0d/%0d", band,
@@ -418,12 +437,20 @@ module tb_ctrl_apb;
         `CHECK(band == band_before && int'(fine) - int'(fine_before) <= 1 && int'(fine_before) - int'(fine) <= 1 &&
                dly == dly_before && up == up_before && dn == dn_before, name)
         `CHECK(inj_en && !lock && ctrl_state == 2'd3, "code_ovr: loop parked with injection on")
-        expect_read(CODES, 16'hF1FF, {band, 3'd0, fine}, "code_ovr: CODES reads the codes taken over");
+        $sformat(name, "code_ovr: fall %b kept from %b", fall, fall_before);
+        `CHECK(fall === fall_before, name)
+        expect_read(CODES, 16'hF3FF, {band, 2'd0, fall, fine}, "code_ovr: CODES reads the codes taken over");
         apb_write(CODES, 16'h50C8);
         settle();
         `CHECK(cen == 15'h001F && fine == 9'd200 && $countones(ring.cen) == 5 && ring.fine == 9'd200,
                "code_ovr: CODES band 5, fine 200 reach the ring")
         expect_read(CODES, 16'hFFFF, 16'h50C8, "code_ovr: CODES reads back");
+        `CHECK(fall === 1'b0, "code_ovr: CODES fall 0 reaches pulsegen")
+        apb_write(CODES, 16'h52C8);
+        settle();
+        `CHECK(fall === 1'b1 && cen == 15'h001F && fine == 9'd200, "code_ovr: CODES fall 1 reaches pulsegen alone")
+        expect_read(CODES, 16'hFFFF, 16'h52C8, "code_ovr: CODES reads back fall");
+        expect_read(STATUS, 16'h0200, 16'h0200, "code_ovr: STATUS fall");
         apb_write(TRIM, 16'h0307);
         settle();
         `CHECK(dly == 5'd7 && up == 4'd3 && dn == 4'd0 && ring.dly == 5'd7 && plant.up == 4'd3,
@@ -434,10 +461,21 @@ module tb_ctrl_apb;
         `CHECK(dly == 5'd7 && up == 4'd0 && dn == 4'd4, "code_ovr: TRIM dn 4 reaches the buffer")
         expect_read(TRIM, 16'hFFFF, 16'h4007, "code_ovr: TRIM reads back dn");
         expect_read(STATUS, 16'h00FD, 16'h0030, "code_ovr: STATUS parked, no lock, no calibration");
+        // a preset against track's polarity, which gives way to track's once code_ovr is cleared
+        fall_before = !dut.track_fall;
+        apb_write(CODES, {4'h5, 2'd0, fall_before, 9'd200});
+        settle();
+        $sformat(name, "code_ovr: fall preset %b against track's %b reaches pulsegen", fall, dut.track_fall);
+        `CHECK(fall === fall_before, name)
         // samp_ck moved 12 ps early puts the balance at dly 37, past the trim's end
         ring.s0 = -12.0;
         edges = searches;
         apb_write(CTRL, RUN);
+        wait (dut.reg_code_ovr === 1'b0);
+        @(negedge ref_ck);
+        #1;
+        $sformat(name, "code_ovr cleared: fall %b follows track's %b again, not the preset", fall, dut.track_fall);
+        `CHECK(fall === dut.track_fall && fall !== fall_before, name)
         wait_lock("code_ovr cleared");
         `CHECK(searches == edges + 1, "clearing code_ovr runs the band search once")
         wait_for(12000, TRIMMED, cycles);
@@ -558,6 +596,10 @@ module tb_ctrl_apb;
         wait_lock("after the no-band error");
         settle();
         expect_read(STATUS, 16'h0005, 16'h0001, "after the no-band error: STATUS lock, no err");
+
+        $sformat(name, "fall changed %0d times, %0d of them off a falling ref_ck edge (0)", fall_changes,
+                 fall_misplaced);
+        `CHECK(fall_changes >= 2 && fall_misplaced == 0, name)
 
         $display("DONE");
         $finish;

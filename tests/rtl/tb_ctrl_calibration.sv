@@ -1,6 +1,6 @@
 // Calibration skip limit: align on scripted readings that never balance or never come, then
-// tumiclk_ctrl on the behavioural ring, with a trim far from balance under a weak injection and
-// with latches that give no decision after lock.
+// tumiclk_ctrl on the behavioural ring, with a trim far from balance under a weak injection, with
+// latches that give no decision after lock and with latches that never see the edge.
 // sources: tests/rtl/ring_model.sv tests/rtl/duty_plant.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -28,6 +28,9 @@ module tb_ctrl_calibration;
         .ref_ck    (ref_ck),
         .rst_n     (rst_n),
         .enable    (1'b1),
+        .acquire   (1'b0),
+        .sum_done  (1'b0),
+        .strayed   (1'b0),
         .restart   (restart),
         .preset    (1'b0),
         .preset_dly(5'd0),
@@ -307,6 +310,36 @@ module tb_ctrl_calibration;
         $sformat(name, "stuck latches: lock held (%0d cycles without), injection on, no skip after the limit", lock_drops);
         `CHECK(lock && !lol && inj_en && lock_drops == 0 && loop_skips == LIMIT, name)
         `CHECK(duty_done && !duty_err && int'(up) - int'(dn) == -2, "stuck latches: the duty trim runs after the calibration")
+
+        // closed loop: the latches never see the edge in its window, so the edge is never held.
+        // Every second sum steps the trim, and 64 sums after the injection comes on the calibration
+        // ends with cal_end.
+        blank = 1'b1;
+        @(negedge ref_ck);
+        rst_n = 1'b0;
+        @(negedge ref_ck);
+        rst_n = 1'b1;
+        while (!inj_en) @(negedge ref_ck);
+        begin
+            int steps;
+            logic [4:0] last_dly;
+            steps = 0;
+            last_dly = dly;
+            for (cycles = 0; cycles < 20000 && !cal_done; cycles++) begin
+                @(negedge ref_ck);
+                if (dly != last_dly) begin
+                    steps += (dly == last_dly + 5'd5) ? 1 : 1000;
+                    last_dly = dly;
+                end
+            end
+            $sformat(name, "no held edge: cal_end %0d cycles after the injection came on (%0d), %0d steps of 5 codes",
+                     cycles, 65 * 64 + 2, steps);
+            `CHECK(cal_done && cal_end && !lock && !dut.u_track.held && inj_en && cycles <= 65 * 64 + 2
+                   && steps >= 28 && steps <= 32, name)
+        end
+        repeat (300) @(negedge ref_ck);
+        `CHECK(cal_done && cal_end && inj_en && dut.state == dut.TRACK, "no held edge: tracking goes on with cal_end set")
+        blank = 1'b0;
 
         $display("DONE");
         $finish;

@@ -1,5 +1,5 @@
 // track: decision polarity, rotation of (bb1, bb2), decimation by four, saturation, counter override,
-// the held edge, lock and the edge polarity handed to pulsegen.
+// the held edge, strayed sums before it, lock and the edge polarity handed to pulsegen.
 // sources: rtl/track.sv
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -26,6 +26,7 @@ module tb_track;
     logic        held;
     logic        lost;
     logic        at_end;
+    logic        strayed;
     logic        fall;
 
     track #(.WIDTH(10)) dut (
@@ -49,6 +50,7 @@ module tb_track;
         .held           (held),
         .lost           (lost),
         .at_end         (at_end),
+        .strayed        (strayed),
         .fall           (fall)
     );
 
@@ -178,6 +180,23 @@ module tb_track;
     int lost_pulses = 0;
 
     always @(posedge ref_ck) #1 lost_pulses += lost;
+
+    // strayed sums since the last call
+    int strays = 0;
+
+    always @(posedge ref_ck) strays += strayed;
+
+    function automatic int strays_seen();
+        int seen = strays;
+        strays = 0;
+        return seen;
+    endfunction
+
+    // one sum whose samples wander as above, one of them out of the window when out >= 0
+    task automatic wander_sum(input int out);
+        wander(63, out);
+        report_sum(128);
+    endtask
 
     function automatic bit lol_seen();
         bit seen = lost_pulses > 0;
@@ -567,6 +586,64 @@ module tb_track;
         latches(1'b0, 1'b0, 1'b0);
         cycles(1);
         start_at(9'd300);
+
+        // strayed sums before the edge is held: good sums with a sample out of the window and a
+        // steady code, flagged on every second one in a row
+        start_at(9'd300);
+        wander(64, -1);
+        report_sum(128);
+        void'(strays_seen());
+        wander_sum(30);
+        `CHECK(strays_seen() == 0, "a sample out of the window in the second good sum is no stray")
+        wander_sum(30);
+        `CHECK(strays_seen() == 0 && !held, "the first strayed sum after two good ones is not flagged")
+        wander_sum(30);
+        `CHECK(strays_seen() == 1 && !held, "the second strayed sum in a row is flagged")
+        wander_sum(30);
+        `CHECK(strays_seen() == 0, "the third is not, it starts the next pair")
+        wander_sum(30);
+        `CHECK(strays_seen() == 1, "the fourth is")
+        wander_sum(30);
+        wander_sum(-1);
+        wander_sum(30);
+        `CHECK(strays_seen() == 0 && !held, "a clean sum between two strayed ones breaks the pair")
+        wander_sum(30);
+        `CHECK(strays_seen() == 1, "the next strayed sum completes a new pair")
+        report_sum(131);
+        wander_sum(30);
+        wander_sum(30);
+        `CHECK(strays_seen() == 0, "no stray within two sums of a far one")
+        wander_sum(30);
+        `CHECK(strays_seen() == 0, "the first strayed sum after the far one's two good sums is not flagged")
+        wander_sum(30);
+        `CHECK(strays_seen() == 1, "the second is")
+
+        // A pull-in moves the code a step an update with the ring slipping, so it never strays.
+        start_at(9'd300);
+        wander(64, -1);
+        report_sum(128);
+        wander_sum(30);
+        void'(strays_seen());
+        repeat (2) begin
+            latches(1'b0, 1'b0, 1'b0);
+            cycles(1);
+            latches(1'b1, 1'b0, 1'b0);
+            cycles(62);
+            report_sum(128);
+        end
+        `CHECK(strays_seen() == 0 && !held && int'(fine) >= 320, "a code that moved 8 codes or more in a sum is no stray")
+
+        // once held, no sum strays
+        start_at(9'd300);
+        wander(64, -1);
+        report_sum(128);
+        wander_sum(-1);
+        cycles(1);
+        void'(strays_seen());
+        repeat (4) wander_sum(30);
+        `CHECK(held && strays_seen() == 0, "no stray with the edge held")
+        start_at(9'd300);
+        void'(strays_seen());
 
         // the decision handed to calibration
         start_at(9'd256);
