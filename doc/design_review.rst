@@ -6,7 +6,8 @@ concrete cases through it by hand and with the per-cycle loop equation. A second
 added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). After the first closed
 loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms), and
 after the model and the locked-mode loop the netlists, logic, model and benches were read once
-more against a CI run's logs (F1 to f8). Each row gives the failing case, its severity, what we did
+more against a CI run's logs (F1 to f8), and once again after the calibrated operating point
+(G1 to G6). Each row gives the failing case, its severity, what we did
 about it, and the run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
@@ -261,10 +262,64 @@ this release; every such part is on the pending list that CI prints.
      - No bench applied mismatch to the latch path.
      - Minor
      - Four fixed seeds of delvtrand at 15 mV rms on the three latches and the samp_ck path.
-     - Loop bench at every corner (``balance_margin_codes``, beside the loop run). The duty
-       bench's seeds are not built yet.
+     - Seeds bench at every corner (``seeds.balance_margin_codes``). The duty bench's seeds are not
+       built yet.
    * - f8
      - The plots carried a temporary folder in their titles.
      - Minor
      - Each plot names its run by commit, bench and corner (``make plots COMMIT=...``).
      - tools/plots.py refuses a missing or unknown commit.
+   * - G1
+     - With samp_ck early of the balance the code wandered for good and held never rose, and with
+       the balance past the trim the logic sat at dly 16 with no flag. TRACK had no time-out.
+     - Serious
+     - Before the edge is held, every second strayed sum in a row steps dly 5 codes late, wrapping
+       at 31, and 64 sums without a held edge end calibration with cal_end. A start ends in lock or
+       with cal_end within 4,162 reference cycles of the injection coming on, plus the 64-skip
+       limit once held.
+     - Logic bench on the measured plants of typ, slow and fast: calibration from dly 0 and 31,
+       the calibration that can't succeed, start-ups with the balance moved 6 codes each way.
+       tb_align, tb_track and tb_ctrl_calibration (cal_end 4,162 cycles after injection on).
+   * - G2
+     - The nominal balance was read in each trim code's first cycle, where a newly switched cell
+       delays samp_ck by up to 9.6 ps.
+     - Serious
+     - Every swept code is held two cycles and bb0 read in the last (tumiclk.balance.schedule).
+     - tests/test_balance.py, the loop bench's ``code_drift_codes`` against ``code_drift_limit`` at
+       every corner (0.062, 0.250 and 0.000 at typ, slow and fast in the CI run of dd3de1a), and
+       ``make long-loop`` at slow (100 cycles: the mean code rests 0.69 of a code above its tracked
+       start from cycle 48 on, lock error 2.160 ps, spur -41.22 dBc; open).
+   * - G3
+     - fall was launched on the rising ref_ck edge, switching a charged lag load onto a low node
+       just after the pulse, and the override had no fall preset.
+     - Serious
+     - fall comes from a flop on the falling ref_ck edge, and CODES bit 9 presets it under the
+       override.
+     - tests/rtl/tb_fall.sv, tb_ctrl_apb.sv and tb_apb_regs.sv; ``make fall-toggle`` at typ
+       (+0.084 and +0.060 ps of a pulse's correction); ``make falling-edge`` at typ (lock error
+       1.582 ps, settled from cycle 10; its model comparison stays open).
+   * - G4
+     - The plants for N = 14 and 15 were stretched from 6.4 GHz with the latch instants a period
+       on and t_off0 in seconds, and only the typ plant was committed.
+     - Serious
+     - Instants and t_off0 are wrapped within half a period before a stretch, and plants measured
+       by the model bench at typ, slow and fast and at N = 14 and 15 are committed
+       (tests/cases/write_plant.py).
+     - Every measured-plant case of the logic bench on each corner's plant, divide_14 and
+       divide_15 on the plants measured there, and tests/test_cosim.py (wrap, then stretch).
+   * - G5
+     - The sign-off cost about 375 CPU-minutes before the duty bench and the flow.
+     - Serious
+     - The seeds run in a bench of their own, which a row of the project's own with no limit makes
+       signoff run, and identical ngspice runs are shared between the benches through a
+       content-keyed run cache, so the start code, the phase step and the rising balance run once a
+       corner.
+     - The README's CPU table from the CI run of dd3de1a: 26,587 s of CPU against 18,000 s, and
+       3,946 s against 45 minutes. Neither is met, and both stay on the pending list.
+   * - G6
+     - The model gave the spur at one residual only.
+     - Minor
+     - The model bench prints the spur at residuals of ±0.025, ±0.05 and ±0.1 % and where it
+       reaches -35 and -40 dBc on each side, and ``make plots`` draws the curve.
+     - Model bench at every corner, tests/test_model_bench.py, and ``make freq-step`` at typ, the
+       transistor loop started 0.08 % either side of its tracked code against the model.

@@ -481,10 +481,10 @@ the model, so a balance sweep with no single flip is now printed as not measured
 as one beyond the trim already was, and the bench goes on to its other figures.
 
 In the CI run of c3ef90a it stopped again at slow, after printing a bandwidth of 80.68 MHz: with
-beta near 0.68 the step run's four settled cycles sat within 0.18 ps of each other but more than
-0.2 ps from the fitted rest point, too few to carry the pulse's pattern to the rest point, and the
-bench failed. That pattern
-feeds only the model's spur figures, so these are now left out as not measured in that case.
+beta near 0.68 the step run's four settled cycles sat within 0.18 ps of each other but more than 0.2
+ps from the fitted rest point, too few to carry the pulse's pattern to the rest point, and the bench
+failed. That pattern feeds only the model's spur figures, so these are now left out as not measured
+in that case.
 
 Smaller deck stopped at fast
 ----------------------------
@@ -565,3 +565,126 @@ the seeds' worker waited for job slots through the loop run: the falling balance
 minutes after the benches started, and each loop bench waited 3 to 7 minutes after its loop
 run for the seeds' last runs, so the bench phase ended with them. The CI time stays in
 `signoff/pending` against 45 minutes, and CI's CPU against the plan's 300 CPU-minutes.
+
+Acquisition with samp_ck early of the balance never ending
+----------------------------------------------------------
+On the plant that the model bench measured at typ, a calibration started from dly 0, with samp_ck
+about 14 ps early of the balance, never ended: the code wandered 195 to 200 for good, and with the
+balance moved past the top of the trim the logic sat at dly 16 with done, at_end, lock and err all
+low (logic bench, listed misses). An edge held that early sits on the side where the pair pulls
+weakly (3.2 ps at most at typ, 2.2 ps at fast), so the whole-code wander carried the sample out of
+its window in every sum, held never rose, and align, which only ran once the edge was held, never
+reached its skip limit.
+
+track now flags a sum as strayed when it and the two before it are good, a sample left the window
+and the code moved less than 8 codes. On the second strayed sum in a row align steps dly 5 codes
+late, toward the side where the pair pulls hard, wrapping at 31, and 64 sums without a held edge
+end calibration with cal_end set. A single strayed sum is not enough, because the last slip of a
+normal pull-in falls in the first good sums and would move the trim on every start (three tb_align
+cases, the stuck-latch calibration and a tb_loop case failed that way). A step of 4 only visited
+multiples of 4 from dly 16 and never reached 29 to 31, so with the balance past the top at fast the
+edge was never held and calibration ended at dly 8 without lock; a step of 5 reaches every code. A
+start now ends in lock with a calibrated trim, or with cal_end, within 4,162 reference cycles of
+the injection coming on without a held edge, and within the 64-skip limit after it. The logic
+bench's calibrations from dly 0 and 31, the one that can't succeed, and start-ups with the balance
+moved 6 codes either way pass on the measured plants of typ, slow and fast.
+
+Rising balance taken at e = 0
+-----------------------------
+The logic bench placed the rising balance with the x0 edge at e = 0, while the falling one was
+already taken where the single-pulse table crosses zero. The fast plant's table crosses zero at
+-1.62 ps, so the balance was 2.36 codes late (11.58 against 9.23) and the calibrations that ended at
+dly 9 read as misses. The bench now takes both lock points from the table's upward zero crossings,
+where the ring comes to rest.
+
+Band search reading a window across a stopped reference
+-------------------------------------------------------
+At slow, after the reference stopped for 200 cycles, the counter's window ended on the edge on
+which the band search raised its restart. In its first counting cycle the search took that
+window's sum, 320 at band 0, which spans the gap, and parked with err. band_search now drops a sum
+that comes in the cycle of its own restart (tests/rtl/tb_band_search_restart.sv), and the logic
+bench's reference loss on the slow plant locks again 2,489 cycles after the return.
+
+Edge polarity switched on the wrong half of the reference
+---------------------------------------------------------
+The logic launched fall on the rising ref_ck edge, so it reached pulsegen 40 to 50 ps later
+(estimated for the bridge and buffer), while the buffered reference copies were low and the pulse
+formers had just fired. The lag load of the unused copy, held at vdd by its keeper, was then
+switched onto a low node. fall also changes at every window crossing while the loop acquires, not
+only when the held edge changes polarity. fall now comes from a flop on the falling ref_ck edge,
+when both copies sit at vdd like the keeper, and the code override has a fall preset (CODES bit 9).
+In a phase-step run at typ, a flip two reference cycles before a pulse near the rising lock point
+moved that pulse's correction by +0.084 ps from low to high and +0.060 ps from high to low
+(``make fall-toggle``). These runs do not separate the keeper's charge from the change of which
+pulse lags, because no run launched fall on the rising edge.
+
+Balance read in a trim code's first cycle
+-----------------------------------------
+The balance sweep stepped dly one code a reference cycle and read bb0 in that cycle, while a trim
+cell just switched in delays samp_ck by up to 9.6 ps and reshapes its edge in its first cycle only
+(Trim capacitor slow on its first cycle). The balance that places the model's latch, and from it
+the loop's start trim, was therefore not the one the logic settles to 64 cycles after a step, and
+the transistor loop's mean code moved 0.25 of a code at slow in its last 16 cycles. The sweep now
+holds every code two cycles and reads bb0 in the last, as the seeds' deck does. The rising balance
+moved from 14.44 / 16.03 / 12.44 (CI run of f0b4e6b) to 13.64 / 16.11 / 11.58 at typ / slow / fast
+(model bench, development runs of this release's tree), and the model bench took about 20 % more
+CPU.
+
+Plants stretched to another division ratio
+------------------------------------------
+The committed plant stored the x0 latch instant and t_off0 a whole period on (156.0 ps for x0's
+own crossing at -0.25 ps). The logic bench stretched the instants by 16/14 for N = 14 while t_off0
+stayed in seconds, which moved the balance from 14.42 to 36.92 codes, outside the trim. The
+instants and t_off0 are now wrapped within half a period before a stretch, and the N = 14 and 15
+cases run on plants measured there instead. Stretched from the N = 16 plant, the balances agree
+with the measured ones within 0.8 of a code.
+
+The model bench itself first stopped at N = 14 with "2 edges, need three or more for a line",
+twice. The line before the first charge kick ran from 0.4 ns to the kick at 1 ns, 3.3 periods at
+6.4 GHz but 2.9 at 5.6 GHz, and a single pulse's line before the pulse started at 0.3 ns with the
+source no earlier than 0.7 ns, which left 2.1 to 3.1 periods at 5.6 GHz. The first kick now comes
+late enough for three periods before it, which leaves 6.4 GHz unchanged, and a single pulse's source
+moves a period later until 3.2 periods of edges precede the pulse, which also moves some of the
+single pulses at 6.4 GHz by a period.
+
+Seeds bench left out of the sign-off
+------------------------------------
+The seeds moved into a bench of their own, whose figures no row reads, and the first CI run of the
+change started every bench but that one. signoff runs only the benches that a row reads and notes
+the rest as not run (a configuration of two printing commands under /tmp showed it; a goal on the
+figure does not make the bench run either). The configuration now carries a row of the project's
+own on seeds.balance_margin_codes, a stretch row with no limit, so the seeds run at every corner and
+their margin is recorded without a new gate. That CI run was stopped after 40 minutes and started
+again.
+
+Falling balance search going round between two windows
+------------------------------------------------------
+In the first whole CI run with the balance read at a held code, the seeds bench at fast never
+ended: its falling nominal balance swept about 6,000 windows. The window below read early at every
+code and the one above late at every code, each pointing at the other, because the code they share
+reads early when it is the last code switched in and late when it is the settled first code. Every
+second window was the same deck as the one two before, so the run cache returned it at once and the
+search went round until the bench's time-out. The search now takes the balance at the shared code,
+to within one code, when the next window is one it has swept (tests/test_balance.py).
+
+CI past its CPU budget with the seeds in a bench of their own
+-------------------------------------------------------------
+With the seeds in a bench of their own, the run cache sharing the start code, the phase step and
+the rising balance between the model, loop and seeds benches, and the balance read at a held code,
+the CI run of dd3de1a took 26,587 s of CPU, 443 CPU-minutes against the 300 of the plan, and 3,946
+s, 66 minutes against 45: 18,001 s of CPU and 2,657 s for the benches, 8,587 s of CPU and 1,259 s
+for the faults. Two earlier CI runs of the same code, with every other figure equal, took 24,721 s
+and 3,578 s, and 28,576 s and 4,029 s; the same loop decks alone took 1,063 to 1,430 s of CPU
+across the three, so about a fifth of the spread is the machine's load. The CI run of f0b4e6b had
+taken 28,431 s and 3,787 s.
+
+Two chains set the time. In the benches, the seeds bench at fast ended 6 to 7 minutes after the
+last loop bench: its falling nominal balance swept a second window of the full deck, and the
+smaller deck's five falling runs, which replay that run's x0 edge, waited for it. In the faults, the
+planted strong injection's model bench took 2,385 to 2,483 s of CPU a corner in the run of dd3de1a,
+against the nominal model bench's 1,603 to 2,404 s. The nominal bench takes its phase step or its
+rising balance from the run cache wherever the loop or seeds bench ran it first, which varies from
+run to run (in the run of dd3de1a, both at typ and slow and neither at fast), while the patched pair
+changes every deck but the ring-only ones, so the fault runs them all, each balance code held two
+cycles. The model bench and that fault together took 12,990 s, half of the CPU. Neither budget is
+met, and both stay in `signoff/pending` with these figures.

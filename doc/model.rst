@@ -85,11 +85,11 @@ share no results.
        early and steps of 5 ps either way, whose mean slope through the rest point sets the
        bandwidth
    * - latch balance
-     - dly stepped in a settled run at the rising and at the falling lock point (fall tied low
-       and high), bb0 read after its kit buffer, with nominal devices; each of four fixed seeds of delvtrand at 15 mV rms on
-       the latches and the samp_ck path moves it by the shift a smaller deck measures (rising
-       nominal in the model bench; all of it in the loop bench, Latch balance over mismatch seeds
-       below)
+     - dly stepped in a settled run at the rising and at the falling lock point (fall tied low and
+       high), bb0 read after its kit buffer, with nominal devices; each of four fixed seeds of
+       delvtrand at 15 mV rms on the latches and the samp_ck path moves it by the shift a smaller
+       deck measures (rising nominal in the model bench; all of it in the seeds bench, Latch balance
+       over mismatch seeds below)
    * - g over a whole ring period
      - single pulses at 16 phases of the free-running ring, each with fall tied as the logic
        holds it there: high where the pulse is nearer a falling x0 edge (model bench)
@@ -109,29 +109,32 @@ beside the loop run, so the model is not fitted to the trajectory it is compared
 Latch balance over mismatch seeds
 ---------------------------------
 
-The nominal balance is read in the phase-step deck itself, ring and all, with dly stepped one
-code a reference cycle. Each seed's balance is that code moved by the seed's shift, measured in a
-smaller deck. The nominal run keeps the x0 edge of its last swept cycle, 0.3 ring periods either
-side of its crossing, and the smaller deck replays it into the same latches, kit buffers and wire
-loads and into pulsegen's sampling path, with the ring, its dummy loads, the injection pair and
-pulsegen's pulse formers and drivers left out; x1 and x2 sit at the rails. The sampling path is
-cut from pulsegen's netlist as the bench reads it (tumiclk.balance.sampling_path): samp_ck's
-fan-in back to the reference input, every other device whose gate loads one of its nodes (the
-first stage of each pulse's copy of ref_ck, the gate load on samp_ck's copy) and the capacitors on
-the nodes kept. That deck
-holds dly at the code nearest the nominal balance, so samp_ck never sees a bit just switched in,
-and moves the replayed edge one trim step a cycle in its place. It is run once with nominal
-devices and once with each seed, and a seed's shift is its code less the nominal one in that
-deck; the seeds' search starts at that nominal code. One run of the smaller deck took 55 to 68 s
-of CPU at typ at 1 ps steps, against 200 to 210 s for a search in the full deck (development run of
-the model bench at typ, schematic).
+The nominal balance is read in the phase-step deck itself, ring and all, with every dly code held
+two reference cycles and bb0 read in the second, because a trim cell just switched in delays samp_ck
+by up to 9.6 ps in its first cycle. Where two neighbouring windows of codes each read one way
+throughout toward the other, the balance is taken at the code they share, to within a code. Each
+seed's balance is that code moved by the seed's shift, measured in a smaller deck. The nominal run
+keeps the x0 edge of its last swept cycle, 0.3 ring periods either side of its crossing, and the
+smaller deck replays it into the same latches, kit buffers and wire loads and into pulsegen's
+sampling path, with the ring, its dummy loads, the injection pair and pulsegen's pulse formers and
+drivers left out; x1 and x2 sit at the rails. The sampling path is cut from pulsegen's netlist as
+the bench reads it (tumiclk.balance.sampling_path): samp_ck's fan-in back to the reference input,
+every other device whose gate loads one of its nodes (the first stage of each pulse's copy of
+ref_ck, the gate load on samp_ck's copy) and the capacitors on the nodes kept. That deck holds dly
+at the code nearest the nominal balance, so samp_ck never sees a bit just switched in, and moves the
+replayed edge one trim step a cycle in its place. It is run once with nominal devices and once with
+each seed, and a seed's shift is its code less the nominal one in that deck; the seeds' search
+starts at that nominal code. One run of the smaller deck took 55 to 68 s of CPU at typ at 1 ps
+steps, against 200 to 210 s for a search in the full deck (development run of the model bench at
+typ, schematic).
 
-The falling lock point's nominal balance and the seeds are printed and no row reads them, so the
-loop bench runs them on a worker beside its loop run, from its own phase step and rising balance
-(tumiclk.model_bench.seed_balances), and they print as ``loop.balance_falling``,
-``loop.balance_seed1_rising`` and so on. The model bench reads the rising nominal balance alone,
-which places the model's latch; the loop bench's rising balance comes from the same start code,
-phase step and sweep.
+The falling lock point's nominal balance and the seeds run in the seeds bench
+(tumiclk.model_bench.seeds_main), which prints them as ``seeds.balance_falling``,
+``seeds.balance_seed1_rising`` and so on, and the margin of the worst seed to a trim end as
+``seeds.balance_margin_codes``, read by a row of the project's own with no limit. Its start code,
+phase step and rising balance are the same decks as the model and loop benches' own, so the run
+cache gives them to whichever bench asks second. The model bench reads the rising nominal balance
+alone, which places the model's latch.
 
 The shift is measured at one held code, so it holds at other codes only where the seed's trim
 bits are as matched as the nominal ones. Where the code held switches in a bit whose own switch
@@ -139,15 +142,16 @@ carries a large mismatch, the seed's trim is not uniform and the figure is that 
 (Design failures, Trim MSB switch mismatch).
 
 What the smaller deck leaves out is the ring's response to the latches' kickback and to the
-injection pulse in the cycle of the decision, which the nominal figure keeps. Its own nominal
-codes differ from the full deck's by -0.87 / -0.74 codes at typ (rising / falling), +1.48 / -1.58
-at slow and +0.07 / -4.34 at fast (CI run of aee49de, schematic), which is why only its shifts are
-used. Both effects are common to a seed and the nominal devices, so they cancel in the shift to
-first order. Against seeded sweeps of the full deck at typ, stepping a code a cycle (development
-runs of the balance, schematic), the shifts agree within the full deck's own flip gap: rising
-seed 4 balances at 8.52 codes in the full deck (gap 1.09 codes) and at 8.36 from the smaller deck,
-and falling seed 2 moves the balance by -2.83 codes in the full deck (gaps 3.50 and 2.01 codes)
-and by -2.00 in the smaller deck (CI run of aee49de).
+injection pulse in the cycle of the decision, which the nominal figure keeps. Its own nominal codes
+differ from the full deck's by -0.87 / -0.74 codes at typ (rising / falling), +1.48 / -1.58 at slow
+and +0.07 / -4.34 at fast (CI run of aee49de, schematic), which is why only its shifts are used. In
+the CI run of dd3de1a, with the full deck holding each code two cycles, they differ by -0.14 / -2.32
+at typ, +1.38 / -4.13 at slow and -0.06 / -3.69 at fast. Both effects are common to a seed and the
+nominal devices, so they cancel in the shift to first order. Against seeded sweeps of the full deck
+at typ, stepping a code a cycle (development runs of the balance, schematic), the shifts agree
+within the full deck's own flip gap: rising seed 4 balances at 8.52 codes in the full deck (gap 1.09
+codes) and at 8.36 from the smaller deck, and falling seed 2 moves the balance by -2.83 codes in the
+full deck (gaps 3.50 and 2.01 codes) and by -2.00 in the smaller deck (CI run of aee49de).
 
 A balance beyond the trim, or a sweep whose bb0 readings give no single flip, is printed as not
 measured with its reason, and the seeds' margin with it. Only the rising nominal balance places
@@ -156,7 +160,7 @@ the model's latch, so the bench stops if that one is not measured.
 Results
 -------
 
-These figures come from the model bench in the CI run of aee49de. The bandwidth, random jitter,
+These figures come from the model bench in the CI run of dd3de1a. The bandwidth, random jitter,
 tracking lock and spur are the model's, fed by schematic runs at the same corner. The residual is
 the schematic ring at the code the model's calibration settles on.
 
@@ -170,24 +174,24 @@ the schematic ring at the code the model's calibration settles on.
      - fast
    * - beta, 20 ps late and early (phase-step runs)
      -
-     - 0.349, 0.209
-     - 0.350, 0.274
-     - 0.362, 0.177
+     - 0.381, 0.225
+     - 0.381, 0.298
+     - 0.391, 0.181
    * - model.bandwidth_mhz (slope through the rest point, steps of 5 ps)
      - 10 to 40 MHz
-     - 27.99
-     - 32.55
-     - 26.95
+     - 31.35
+     - 36.12
+     - 28.78
    * - model.rj_ps, 10 kHz to 200 MHz, over the N edges of a cycle
      - at most 4 ps
-     - 0.203
-     - 0.234
-     - 0.183
+     - 0.199
+     - 0.228
+     - 0.182
    * - of it the ring, the reference floor, the receiver
      -
-     - 0.167, 0.116, 0.002
-     - 0.204, 0.116, 0.003
-     - 0.140, 0.118, 0.002
+     - 0.158, 0.122, 0.003
+     - 0.193, 0.122, 0.004
+     - 0.132, 0.124, 0.002
    * - free-running ring at 1 MHz (dBc/Hz)
      -
      - -91.3
@@ -195,24 +199,24 @@ the schematic ring at the code the model's calibration settles on.
      - -91.9
    * - model.track_lock_us, worst of 8 start phases from code 256
      - at most 20 us
-     - 0.93
-     - 1.06
      - 0.88
+     - 1.03
+     - 0.92
    * - tracked code (band, fine + frac/16), calibrated dly
      -
-     - 8, 193 + 4/16, 14
-     - 14, 172 + 8/16, 17
-     - 2, 319 + 7/16, 11
+     - 8, 193 + 6/16, 16
+     - 14, 172 + 6/16, 17
+     - 2, 319 + 6/16, 9
    * - model.residual_pct
      - within 0.1 %
-     - 0.0011
-     - -0.0088
-     - 0.0098
+     - 0.0047
+     - -0.0125
+     - 0.0078
    * - model.spur_dbc (drift and the pulse's own pattern)
      -
-     - -47.03
-     - -47.80
-     - -45.75
+     - -45.57
+     - -46.64
+     - -45.54
 
 Random jitter is an estimate from simulated sensitivities and device noise: 24 charge kicks of
 2 fC into x0 in one transient give the impulse sensitivity (a second run at twice the charge
@@ -224,14 +228,14 @@ output buffer and the sigma-delta's wander are not in the figure. The reference 
 specification's -150 dBc/Hz, and the receiver's own noise is its input-referred .noise over the
 reference's slope at its switching point.
 
-In the CI run of 803ddca, before samp_ck's path was recentred on the measured balance, the
-model's calibration at fast ran out of trim at dly 31 and left 0.055 % of residual error. It now
-ends at dly 11 with cal_end clear and 0.0098 % of residual error.
+In the CI run of 803ddca, before samp_ck's path was recentred on the measured balance, the model's
+calibration at fast ran out of trim at dly 31 and left 0.055 % of residual error. In the CI run of
+dd3de1a it ends at dly 9 with cal_end clear and 0.0078 % of residual error.
 
 The model's spur is the drift sawtooth at the tracked code added, as edge trains, to the edges'
-own pattern near the pulse from the settled phase-step run. In the CI run of aee49de it reads
-4.8 dB above the transistor loop's spur at typ, 4.8 dB below it at slow and 6.7 dB above it at fast
-(-51.86, -42.96 and -52.45 dBc), where the loop runs at the code and trim that the logic tracks to
+own pattern near the pulse from the settled phase-step run. In the CI run of dd3de1a it reads
+7.4 dB above the transistor loop's spur at typ, 2.7 dB below it at slow and 6.6 dB above it at fast
+(-52.96, -43.94 and -52.15 dBc), where the loop runs at the code and trim that the logic tracks to
 on the loop bench's own model.
 
 The loop bench compares the model with the transistor loop on the settling time constant: the time

@@ -29,34 +29,37 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 
 | command | what it does | time |
 |---|---|---|
-| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw`, with the latch balance over mismatch seeds beside the loop run | about 37 min |
+| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 37 min |
 | `make test` | Python tests of the measurements and ring figures, and the Icarus, Verilator and Yosys checks of the logic | under a minute |
 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
-bench (the model's parameters on transistors and its figures), `make logic` the logic bench against
-the model, `make falling-edge` the
-loop started near the falling-edge lock point, `make dither` the slow-corner loop dithering the
-fine code across 255 and 256 against the code held (doc/dither.rst), and `make signoff` the whole
-sign-off.
+bench (the model's parameters on transistors and its figures, `NSEL=0` or `1` for N = 14 or 15),
+`make seeds` the latch balance under the mismatch seeds, `make logic` the logic bench against the
+model, and `make signoff` the whole sign-off. Outside CI, `make falling-edge` starts the loop near
+the falling-edge lock point, `make long-loop` runs it for 100 cycles at slow, `make freq-step`
+starts it 0.08 % off its tracked code on either side, `make fall-toggle` flips the edge polarity
+before a pulse, and `make dither` dithers the fine code across 255 and 256 at slow against the
+code held (doc/dither.rst).
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and judges
 everything against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed
-off. Today `signoff run signoff/tumiclk.toml` ends SIGNOFF OPEN: every row that is not met, and every
-part of the specification that is not built yet, stands in `signoff/pending` with its reason, and
-CI prints that list before it runs the command.
+off. Today `signoff run signoff/tumiclk.toml` ends SIGNOFF OPEN: every row that is not met, and
+every part of the specification that is not built yet, stands in `signoff/pending` with its reason,
+and CI prints that list before it runs the command.
 
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-f0b4e6b, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop and logic benches
-and ended SIGNOFF OPEN with exit 0, the lock check passed and the three planted faults caught. Ring
-and loop figures are schematic. Model figures come from the phase-domain model fed by schematic
-runs at the same corner, except the residual, which is the schematic ring at the code the model's
-calibration settles on, and the balance, trim, capture and pull figures, which are schematic runs.
-Logic figures are Icarus runs of the RTL. Every figure in it equals that of the CI run of c3ef90a except
-seed 1's falling balance at typ (below).
+dd3de1a, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds and logic
+benches and ended SIGNOFF OPEN: 17 of 23 rows passed, the six open ones being the duty bench and the
+flow, which are not built yet, and all three planted faults were caught. Ring and loop figures are
+schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
+except the residual, which is the schematic ring at the code the model's calibration settles on, and
+the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus runs
+of the RTL. The ring figures equal those of the CI run of f0b4e6b. The model's rising balance moved
+with the sweep that now reads each code in its second cycle, and with it the loop's start trim.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -65,41 +68,46 @@ seed 1's falling balance at typ (below).
 | ring.fine_step_pct | at most 0.05 % | 0.0326 | 0.0312 | 0.0351 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 16.16 | 15.84 | 17.68 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
-| model.residual_pct | within 0.1 % | 0.0083 | -0.0181 | 0.0139 | model bench, schematic ring at the model's code |
+| model.residual_pct | within 0.1 % | 0.0047 | -0.0125 | 0.0078 | model bench, schematic ring at the model's code |
 | model.bandwidth_mhz | 10 to 40 MHz | 31.35 | 36.12 | 28.78 | model bench, model (slope through the rest point) |
 | beta_late, beta_early (20 ps steps) | printed | 0.381, 0.225 | 0.381, 0.298 | 0.391, 0.181 | model bench, schematic |
 | model.rj_ps | at most 4 ps, estimate | 0.199 | 0.228 | 0.182 | model bench, model (worst edge 0.225 / 0.262 / 0.202) |
-| model.track_lock_us | at most 20 us | 0.84 | 1.03 | 0.87 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 14.44, 15.02 | 16.03, 14.21 | 12.44, 17.46 | model bench (rising) and loop bench, schematic |
-| balance_margin_codes (four seeds) | printed | 9.53 | 8.94 | 9.43 | loop bench, schematic (seeds in the smaller deck) |
+| model.track_lock_us | at most 20 us | 0.88 | 1.03 | 0.92 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 13.64, 14.80 | 16.11, 14.59 | 11.58, 20.16 | model bench (rising) and seeds bench, schematic |
+| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.33 | 8.86 | 8.57 | seeds bench, schematic (seeds in the smaller deck) |
 | trim_step_ps | printed | 0.991 | 1.500 | 0.688 | model bench and loop bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 35.80, 45.57 | 38.54, 45.81 | 33.21, 45.31 | model bench, schematic single pulses |
+| capture_early_ps, capture_late_ps | printed | 35.79, 45.57 | 38.55, 45.81 | 33.21, 45.31 | model bench, schematic single pulses |
 | pull_early_ps, pull_late_ps | printed | 3.17, 7.61 | 4.44, 7.57 | 2.21, 7.99 | model bench, schematic single pulses |
-| loop.lock_error_ps | at most 8 ps | 0.995 | 2.267 | 1.008 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -52.64 | -41.92 | -53.31 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.341 | 1.397 | 0.266 | loop bench, schematic |
-| loop.code_drift_codes | printed | -0.125 | 0.250 | -0.062 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 7.72 | 3.91 | 8.13 | loop bench, model against schematic |
+| spur_dbc (model, tracked code) | printed | -45.57 | -46.64 | -45.54 | model bench, model |
+| loop.lock_error_ps | at most 8 ps | 1.057 | 1.828 | 0.987 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -52.96 | -43.94 | -52.15 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.276 | 1.071 | 0.316 | loop bench, schematic |
+| loop.code_drift_codes | printed, against 1/16 | 0.062 | 0.250 | 0.000 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 6.26 | 3.51 | 6.81 | loop bench, model against schematic |
 | loop.power_mw | at most 10 mW at typ | 3.108 | 2.422 | 3.861 | loop bench, schematic |
-| logic.failures, logic.cases | 0, at least 5 | 0, 23 (three listed misses) | | | logic bench, RTL on the model (the measured plant from the CI run of c3ef90a) |
+| logic.failures, logic.cases | 0, at least 5 | 0, 45 (no listed miss) | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The loop started at band 8, code 193 + 10/16, dly 15 at typ, band 13, 332 + 7/16, dly 16 at slow
-and band 2, 319 + 9/16, dly 13 at fast, where the logic's calibration on the bench's own model
-settled. Its mean code over the last 16 cycles moved -0.125 of a code at typ and 0.250 at slow,
-more than 1/16, and that stands in `signoff/pending`.
+The loop started at band 8, code 193 + 7/16, dly 14 at typ, band 13, 332 + 2/16, dly 16 at slow
+and band 2, 319 + 9/16, dly 12 at fast, where the logic's calibration on the bench's own model
+settled, and settled within 1 ps from cycle 6, 8 and 7. Its mean code over the last 16 cycles
+moved 0.062 of a code at typ, 0.250 at slow and none at fast. At slow that is four times the 1/16
+that one sigma-delta step allows, and the long loop below shows the code resting 0.69 of a code
+above the start, so it stands in `signoff/pending`.
 
 Both lock points balance near the middle of the trim at every corner, and the worst of four
-mismatch seeds keeps 8.94 codes or more to a trim end. Each seed's balance is the nominal one moved
-by its shift in a smaller deck that replays the nominal run's x0 edge into the latches and into
+mismatch seeds keeps 8.57 codes or more to a trim end. The nominal balance sweep holds every
+dly code two reference cycles and reads bb0 in the last, because a trim cell just switched in
+delays samp_ck by up to 9.6 ps in its first cycle. Each seed's balance is the nominal one moved by
+its shift in a smaller deck that replays the nominal run's x0 edge into the latches and into
 pulsegen's sampling path, cut from pulsegen's netlist (Phase-domain model, Latch balance over
-mismatch seeds). The model bench reads the rising nominal balance, which places the model's latch;
-the falling one and the seeds run in the loop bench, on a worker beside its loop run, from the
-phase step and rising balance the loop already has. The smaller deck's own nominal codes are printed
-as `balance_replay_rising` and `balance_replay_falling` (13.50, 12.48 at typ; 17.49, 10.47 at slow;
-11.52, 16.49 at fast). With pulsegen cut to its sampling path in that deck, every seed's code stayed
-within 0.01 of a code except seed 1's falling balance at typ, 12.02 against 13.03, one trim code. Before the edge polarity picked the lagging pulse, the falling balance sat at
-7.23, 2.05 and 19.82 (CI run of 8e73f83; Design failures, Falling lock point off the trim).
+mismatch seeds). The model bench reads the rising nominal balance, which places the model's latch.
+The falling one and the seeds run in the seeds bench, from the start code, phase step and rising
+balance that the run cache gives it from the model or loop bench. The smaller deck's own nominal
+codes are printed as `balance_replay_rising` and `balance_replay_falling`: 13.50 and 12.48 at typ,
+17.49 and 10.46 at slow, 11.52 and 16.47 at fast. Before the edge polarity picked the lagging
+pulse, the falling balance sat at 7.23, 2.05 and 19.82 (CI run of 8e73f83; Design failures,
+Falling lock point off the trim).
 
 The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
 a start code on a ring-only deck that carries the top level's node loads, stepping the codes in one
@@ -158,15 +166,95 @@ cycle 10 at slow and fast, and lock held through the run:
 
 The loop's time constants are those of a beta of 0.207, 0.227 and 0.202, injection bandwidths of
 14.8, 16.5 and 14.4 MHz, against beta 0.130 and 0.102 at typ and slow when the lag sat on inj_p
-alone (8e73f83). The falling point still settles about half as fast as the rising one (2.147
-cycles at typ). Two causes are likely, and no run has told them apart: the logic sets fall only
-after a sample has landed in the falling window, so the first pulses after the start still lag
-inj_p, and the pair pulls a late falling edge less hard than a late rising one (a peak of 6.1 ps
-against 7.7 ps at typ, injection development bench, gain, development run of the same pulse path).
-The bench's model does not follow this run: at typ
-its phase still moves over the last cycles, so it has no final value and the bench failed, and at
-slow and fast its time constant is 54 % and 79 % longer than the loop's. That stands in
-`signoff/pending`.
+alone (8e73f83). The falling point still settles about half as fast as the rising one (2.147 cycles
+at typ). Two causes are likely, and no run has told them apart: the logic sets fall only after a
+sample has landed in the falling window, so the first pulses after the start still lag inj_p, and
+the pair pulls a late falling edge less hard than a late rising one (a peak of 6.1 ps against 7.7 ps
+at typ, injection development bench, gain, development run of the same pulse path). The bench's
+model does not follow this run: at typ its phase still moves over the last cycles, so it has no
+final value and the bench failed, and at slow and fast its time constant is 54 % and 79 % longer
+than the loop's. That stands in `signoff/pending`.
+
+With fall launched on the falling ref_ck edge and the balance read at a held code, `make
+falling-edge` was run again at typ in a development run (schematic, Development runs below). The
+phase settled within 1 ps from cycle 10 of 25, with a lock error of 1.582 ps, a spur of -51.14 dBc,
+0.368 ps of deterministic jitter, a code drift of 0.125 and a time constant of 4.272 cycles. The
+bench's model again had no final value at typ, so the bench failed as before. Slow and fast were not
+rerun.
+
+### Spur against the residual
+
+A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
+sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
+residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
+-40 dBc on each side (CI run of dd3de1a, model fed by schematic runs):
+
+| residual | typ | slow | fast |
+|---|---|---|---|
+| -0.1 % | -35.71 | -35.75 | -35.66 |
+| -0.05 % | -41.07 | -41.29 | -41.05 |
+| -0.025 % | -44.99 | -45.65 | -45.10 |
+| at the tracked code (spur_dbc) | -45.57 | -46.64 | -45.54 |
+| +0.025 % | -44.25 | -45.16 | -44.38 |
+| +0.05 % | -40.60 | -40.93 | -40.83 |
+| +0.1 % | -35.44 | -35.56 | -35.55 |
+| -35 dBc reached at | -0.1089 %, +0.1056 % | -0.1093 %, +0.1071 % | -0.1083 %, +0.1070 % |
+| -40 dBc reached at | -0.0581 %, +0.0546 % | -0.0593 %, +0.0568 % | -0.0578 %, +0.0563 % |
+
+![spur against the residual](doc/img/spur_residual.png)
+
+`make freq-step` (bench/freq_step.py, outside CI) checks two points of that curve on transistors. It
+starts the loop at typ at the code 0.08 % above and 0.08 % below the one the logic tracks to, with
+the logic preset there and held by the sigma-delta, 20 ps from the neutral point, and runs the
+bench's own model from the same start (schematic, development run, 4,197 s of CPU):
+
+| started off the tracked code | 0.08 % fast (196 + 0/16) | 0.08 % slow (190 + 14/16) |
+|---|---|---|
+| residual of the ring at that code, measured | +0.0854 % | -0.0722 % |
+| rest phase over the last 16 cycles, loop and model | -6.40, -7.63 ps | +4.23, +3.82 ps |
+| rest phase of the linear model (eps T / beta) | -5.79 ps | +4.76 ps |
+| spur, loop and model | -37.02, -34.83 dBc | -39.89, -39.67 dBc |
+| mean code's drift over the last 16 cycles, loop and model | -0.125, +0.625 | +0.250, +0.375 |
+| lock error | 2.992 ps | 2.506 ps |
+| settling time constant, loop and model | 2.145, 2.351 cycles (9.6 %) | 2.466, 2.599 cycles (5.4 %) |
+
+The loop rests on the side the frequency error pushes it to, and its spur follows the model's
+curve within 2.2 dB. The model's spur is taken at the code its logic held over the last cycles,
+which moved 0.625 of a code further from the tracked code on the fast side, so it reads 2.2 dB
+worse than the loop there. A ring 0.085 % fast is 2 dB inside the -35 dBc row on transistors.
+
+### Other division ratios
+
+`make model NSEL=0` and `NSEL=1` run the model bench at N = 14 (5.6 GHz) and N = 15 (6.0 GHz) at
+typ. The runs below at N = 14 and 15 are development runs (schematic), and the N = 16 column comes
+from the CI run of dd3de1a:
+
+| at typ | 5.6 GHz (N = 14) | 6.0 GHz (N = 15) | 6.4 GHz (N = 16) |
+|---|---|---|---|
+| start band and fine code | 5, 233 | 6, 291 | 8, 193 |
+| balance_rising | 13.62 | 13.63 | 13.64 |
+| beta_small, beta_late, beta_early | 0.394, 0.407, 0.257 | 0.415, 0.403, 0.269 | 0.383, 0.381, 0.225 |
+| bandwidth_mhz | 32.55 | 35.02 | 31.35 |
+| capture_early_ps, capture_late_ps | 40.67, 51.85 | 38.02, 48.43 | 35.79, 45.57 |
+| pull_early_ps, pull_late_ps | 3.440, 8.806 | 3.330, 8.342 | 3.169, 7.613 |
+| residual_pct | 0.0071 | 0.0137 | 0.0047 |
+| spur_dbc (model) | -43.12 | -43.59 | -45.57 |
+
+At the lower ratios beta and the capture range grow a little, and the rising balance moves by
+less than 0.05 of a code.
+
+### The long loop
+
+`make long-loop` runs the loop bench's rising start at slow for 100 reference cycles
+(LOOP_CYCLES=100) as a bench of its own with a longer time-out, outside CI. In a development run
+(schematic, 5,612 s of CPU, 5,156 s of it the loop run) the phase settled within 1 ps from cycle 21.
+The mean fine code over each 16 cycles was 332.19, 332.44, 332.75 and then 332.81 over cycles 48 to
+63, 64 to 79 and 80 to 95, so the code rests 0.69 of a code above the tracked start of 332 + 2/16,
+with the phase resting 1.5 to 1.7 ps early of the neutral point. Over the last 16 cycles the lock
+error was 2.160 ps and the spur -41.22 dBc (harmonic 1), against 1.828 ps and -43.94 dBc over the
+25-cycle loop bench run from the same start in the CI run of dd3de1a. The start code that the
+bench's model tracks to is therefore 0.69 of a code low at slow, ten times the 1/16 that the loop
+bench's 16-cycle drift is held to, and this stands in `signoff/pending`.
 
 `make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
 beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
@@ -183,64 +271,82 @@ The duty row and the flow rows are not measured yet. They stand in `signoff/pend
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
-The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model runs at
-typ, and each names its run by commit, bench and corner. The ones here were drawn by tools/plots.py
-from the runs of the CI run of 8e73f83. The lock plot shows the phase error before each pulse and the
-fine code the logic drives, which dithers between two codes under the sigma-delta.
+The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
+runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
+tools/plots.py from the runs of the CI run of dd3de1a, with the spur curve from its model bench at
+every corner. The lock plot shows the phase error before each pulse and the fine code the logic
+drives, which dithers between two codes under the sigma-delta.
+
+### Development runs
+
+The runs above that name no CI run are development runs of `make falling-edge`, `make freq-step`,
+`make long-loop`, `make fall-toggle` and the model bench at every corner and at N = 14 and 15. They
+ran on the working tree that became dd3de1a, before its last changes: the final form of the logic's
+acquisition watch, the band search dropping a window that meets its own restart, and a single
+pulse's source moved a period later where fewer than 3.2 periods of edges came before the pulse.
+The loop runs start the logic through the override with the edge already held, which none of these
+logic changes touch. Their single pulses, which feed only the settling comparison, and those of the
+model runs at 6.4 and 6.0 GHz may sit a period earlier than in the final tree. The N = 14 model run
+was made after the last change.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of f0b4e6b, where every bench and
-corner ran at once on 8 cores.
+CPU figures are those each bench prints (`cpu_s`) in the CI run of dd3de1a, where every bench and
+corner ran at once on 8 cores, and the faults after them.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 561 s | 421 s | 573 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 2,456 s | 2,396 s | 2,555 s | start code, then on 4 workers the phase-step run, the rising nominal balance in the full deck, three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 47 s) |
-| loop, whole bench | 3,676 s | 3,525 s | 3,710 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a 1.3 ns free-running top-level run, then the loop run beside 16 single pulses on 2 workers and, on a worker of their own, the falling nominal balance and the seeds' ten runs of the smaller deck |
-| loop, the loop run alone | 1,400 s | 1,283 s | 1,419 s | whole top level, 25 reference cycles at 1 ps steps |
-| loop, the single pulses | 433 s | 419 s | 438 s | 16 runs of 1.9 ns |
-| logic | 81 s | | | 23 cases on the nominal and the measured plant, and the reset test |
-| fault strong_injection (model) | 2,436 s | 2,238 s | 2,391 s | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 433 s | 419 s | 471 s | the ring bench with half the MSB |
+| ring | 409 s | 412 s | 445 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,646 s | 1,603 s | 2,404 s | start code, then on 4 workers the phase-step run, the rising nominal balance in the full deck (each code held two cycles), three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 42 s) |
+| loop, whole bench | 2,044 s | 2,365 s | 1,834 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a short free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
+| loop, the loop run alone | 1,357 s | 1,334 s | 1,419 s | whole top level, 25 reference cycles at 1 ps steps |
+| loop, the single pulses | 366 s | 342 s | 370 s | 16 runs of 1.9 ns |
+| seeds | 1,709 s | 1,310 s | 1,734 s | start code, phase step and rising balance (from the run cache where another bench ran them first), then on 2 workers the falling nominal balance in the full deck and the smaller deck's ten runs, nominal and four seeds at both lock points |
+| logic | 86 s | | | 45 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 2,483 s | 2,385 s | 2,469 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 390 s | 371 s | 406 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 83 s | | | the logic bench with the falling-edge inversion dropped |
 
-The benches took 19,954 s of CPU and the faults 8,477 s. The CI run of f0b4e6b took 3,787 s, 63
-minutes, on 8 cores, against the 45 aimed at: 2,600 s for the benches, 1,141 s for the three planted
-faults, and the rest for the tests. That stands in `signoff/pending`. The ring bench, unchanged
-since then, took 561 s of CPU at typ in it against 275 s in the CI run of c3ef90a, which
-took 3,105 s. So the machine or its load differed, and the two times cannot be compared one to one.
+The benches took 18,001 s of CPU and the faults 8,587 s, 26,587 s in all, or 443 CPU-minutes against
+the budget of 300 for the whole of CI, before the duty bench and the flow. The CI run of dd3de1a
+took 3,946 s, 66 minutes, on 8 cores against the 45 allowed: 2,657 s for the benches, 1,259 s for
+the three planted faults, and the rest for set-up and the tests. The seeds bench at fast ended the
+bench phase 6 minutes after the last loop bench, where the falling nominal balance swept a second
+window of the full deck before the smaller deck's falling runs, and the planted strong injection's
+model benches set the faults' time. Both figures stand in `signoff/pending`. 36 runs came from the
+run cache, 30 in the benches and 6 in the faults. Two earlier CI runs of the same code, made before
+it was gathered into dd3de1a, gave every figure but CPU and time equal: one took 3,578 s and
+24,721 s of CPU, with the loop runs alone at 1,063 to 1,185 s, and the other, after the run cache's
+last change, took 4,029 s and 28,576 s. The loop decks are the same in all three runs, so the
+machine's load alone moved the CPU by about a fifth, and the runs compare only roughly. The CI run
+of f0b4e6b, before the seeds had a bench of their own, took 28,431 s of CPU and 3,787 s.
 
-The falling lock point's balance and the seeds are printed and no row reads them, but the
-planted strong injection reruns the model bench, which carried them, at every corner. They now run
-in the loop bench, beside its loop run, from the phase step and rising balance the loop already
-measures, and the smaller deck carries pulsegen's sampling path alone (Design failures, CI past
-its time again after pulsegen grew). A bench of their own would have repeated the start code, the
-phase step and the rising balance. The plan's budget for the whole of CI, faults, duty bench and
-flow included, is 300 CPU-minutes; this run took about 474, before the duty bench and the flow.
+Identical ngspice runs are shared between benches through a run cache (tumiclk.ngspice). A run's
+key is a digest of the ngspice binary, its init files and the deck as ngspice reads it: comments
+and blank lines dropped, continuations joined, the project's includes expanded and the kit's
+models by digest, and only the subcircuits that the top level reaches. The first bench to ask for
+a deck runs it while the others wait on a lock, then take its output files and a note of where
+they came from. A failed run, a run with a time-out and a deck that loads a code model or reads a
+file the key does not cover are never cached. The model, loop and seeds benches each start with
+the same start code, phase step and rising balance, so these run once a corner. The planted faults
+run after the benches and take from the cache every deck that their patch does not change, such as
+the ring-only decks of the strong injection's model bench. `.ci/run` gives each clone a cache of
+its own under build/, so no run of another checkout is reused.
 
 Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot). A
 phase-step deck took 52 % more CPU with sixteen copies running on 8 cores than alone, and 22 % more
-with eight. The ring and model benches run their simulations at a lower priority, and each of
-those simulations waits for a free slot. The loop bench's one long run is the longest path of the
-sign-off, so the loop bench's runs never wait. Each takes a free slot, or else an extra mark, and a
-waiting run leaves one slot free for every mark. The model bench's start code and phase step never
-wait either, since every other run of that bench waits for them.
+with eight. The ring, model and seeds benches run their simulations at a lower priority, and each
+of those simulations waits for a free slot. The loop bench's one long run is the longest path of
+the sign-off, so the loop bench's runs never wait. Each takes a free slot, or else an extra mark,
+and a waiting run leaves one slot free for every mark. The runs that head a bench (the start code,
+the phase step and the rising balance) never wait either, since every other run of that bench
+waits for them.
 
-signoff starts its runs in the order of the limits' rows, which would put the loop bench after the
-ring and model benches. So `.ci/run` and `make signoff` pass `-j 10`, which starts all ten bench
-runs together. The faults then run side by side, each at every corner it has: the ring bench for
-fine_msb_half, the model bench for strong_injection and the logic bench for dropped_polarity.
-In the CI run of c3ef90a the planted strong injection stopped the model bench at slow, after it
-had printed a bandwidth of 80.68 MHz, on the pulse's disturbance (Design failures, Planted strong
-injection stopping the model bench). The bench now leaves out the model's spur figures in that
-case and goes on, and in the CI run of f0b4e6b it ran to its end at every corner.
-
-The model bench runs every simulation that needs only the start code on four workers. The
-phase-step run goes first, because the single pulses, the side steps and the balance wait for it. Each corner's
-loop run took 1,283 to 1,419 s of CPU in the CI run of f0b4e6b, over the 22 CPU-minutes the plan
-allows it at typ and fast, and under the 30 minutes past which the specification's two-run
-replacement applies, so that replacement is not used. The model bench is over the 8 CPU-minutes
-planned for it, because it also carries the noise and the rising balance.
+signoff starts its runs in the order of the limits' rows and runs only the benches a row reads, so
+the seeds bench has a row of the project's own with no limit, and `.ci/run` and `make signoff` pass
+`-j 13`, which starts all thirteen bench runs together. The faults then run side by side, each at
+every corner it has: the ring bench for fine_msb_half, the model bench for strong_injection and
+the logic bench for dropped_polarity.
 
 ## Blocks
 
@@ -272,15 +378,24 @@ be steered away from lock (case C1 of the design review). The same window tells 
 the ring sits on: fall follows the x0 edge of the last sample in a window, and the pulse that pulls
 an early edge of that polarity back (inj_n on a rising edge, inj_p on a falling one) acts first.
 
+The logic launches fall from a flop on the falling ref_ck edge. Both buffered copies of the
+reference then sit at vdd, like the keeper of the unused lag load, so a switch thrown dumps no
+charge on a low node. While the loop acquires, fall can change at every window crossing.
+`make fall-toggle` (bench/fall_toggle.py, outside CI) flips fall two reference cycles before a
+pulse near the rising lock point, 45 ps after the falling ref_ck edge as estimated for the bridge
+and buffer, beside the same phase-step run with fall held. The pulse's correction moved by
++0.084 ps for a flip from low to high and +0.060 ps from high to low, and the first pulse after the
+flip by -0.032 and +0.308 ps (typ, schematic, development run, 1,409 s of CPU).
+
 ## Logic
 
-`rtl/` holds tumiclk_ctrl and its parts: freq_count (two 64-cycle windows), band_search, track
-(sign integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine
-LSB once the edge is held, and the edge polarity fall for pulsegen), align (calibration of the samp_ck trim over skipped injections, at most 64 skips),
-watchdog (div_ck domain), duty_trim (flip codes of both chop phases, settles midway), apb_regs and
-sync2. tumiclk_cosim wraps it for the loop deck and tumiclk_duty_cosim wraps duty_trim for a duty
-deck. `make test` runs every testbench in Icarus, lints both wrappers with Verilator and synthesises
-tumiclk_ctrl with Yosys.
+`rtl/` holds tumiclk_ctrl and its parts: freq_count (two 64-cycle windows), band_search, track (sign
+integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine LSB
+once the edge is held, and the edge polarity fall for pulsegen), align (calibration of the samp_ck
+trim over skipped injections, at most 64 skips), watchdog (div_ck domain), duty_trim (flip codes of
+both chop phases, settles midway), apb_regs and sync2. tumiclk_cosim wraps it for the loop deck and
+tumiclk_duty_cosim wraps duty_trim for a duty deck. `make test` runs every testbench in Icarus,
+lints both wrappers with Verilator and synthesises tumiclk_ctrl with Yosys.
 
 The APB port (pclk, presetn, paddr[2:0], psel, penable, pwrite, pwdata[15:0], prdata[15:0]) has its
 own clock, with zero wait states. Each direction crosses to ref_ck with a toggle handshake that
@@ -304,31 +419,33 @@ STATUS shows a stopped reference with no ref_ck edge.
 | | | 7 | duty_err | RO | 0 | duty trim found no flip in range |
 | | | 8 | cal_end | RO | 0 | calibration stopped at a trim end or at its skip limit |
 | | | 9 | fall | RO | 0 | the loop sits on a falling x0 edge, so inj_n lags inj_p |
-| 2 | CODES | 8:0, 15:12 | fine, band | RW | 0 | codes in use; written only while code_ovr is set |
+| 2 | CODES | 8:0, 9, 15:12 | fine, fall, band | RW | 0 | codes and edge polarity in use; written only while code_ovr is set |
 | 3 | TRIM | 4:0, 11:8, 15:12 | dly, up, dn | RW | 0 | trims in use; written only while code_ovr is set |
 | 4 | COUNT | 10:0 | count | RO | 0 | last two-window divider sum |
 
 The loop deck's wrapper carries cen, fine, inj_en, fall, dly and lock, which fill the 32 bits a
-d_cosim port can take, so err, lol, the APB port, nsel and the duty trim stay inside it; the deck ties
-the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registers' reset values
-(divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
+d_cosim port can take, so err, lol, the APB port, nsel and the duty trim stay inside it; the deck
+ties the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registers' reset
+values (divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
 OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the transistor loop.
 
 ## Model
 
-tumiclk/model.py steps the ring once a reference cycle (doc/model.rst). Every parameter comes
-from transistor runs at the same corner, inside the bench that uses it. The model bench
-(`make model`, `python3 bench/loop.py model`) measures the ring around the target with codes
-stepped in one transient, the phase-step run for beta, the neutral point and the trim line, phase
-steps of 20 ps early and 5 ps either way, the latch balance at the rising lock point, single
-pulses at 16 phases for the injection's correction over a whole ring period, and the latch inputs'
-switching instants, on four workers. It then runs the logic's start-up, band search, lock and calibration on that
-plant in cocotb, tracking from code 256 at 8 start phases, and the transistor ring at the code the
+tumiclk/model.py steps the ring once a reference cycle (doc/model.rst). Every parameter comes from
+transistor runs at the same corner, inside the bench that uses it. The model bench (`make model`,
+`python3 bench/loop.py model`) measures the ring around the target with codes stepped in one
+transient, the phase-step run for beta, the neutral point and the trim line, phase steps of 20 ps
+early and 5 ps either way, the latch balance at the rising lock point, single pulses at 16 phases
+for the injection's correction over a whole ring period, and the latch inputs' switching instants,
+on four workers. It then runs the logic's start-up, band search, lock and calibration on that plant
+in cocotb, tracking from code 256 at 8 start phases, and the transistor ring at the code the
 calibration settles on. The same bench measures the ring's impulse sensitivity with 24 charge kicks
 in one transient and the noise into each ring node with .noise at 16 bias points of the cycle (four
-decks of four points), and prints the random jitter. The plan had the noise in a bench of its own, but signoff names every
-figure after the bench that prints it, and the limits read the jitter as model.rj_ps, so it runs in
-the model bench.
+decks of four points), and prints the random jitter. With the pulse's own pattern it prints the
+model's spur at the tracked code and against the residual (Spur against the residual, above).
+TUMICLK_N=14 or 15 runs the whole bench at 5.6 or 6.0 GHz. The plan had the noise in a bench of its
+own, but signoff names every figure after the bench that prints it, and the limits read the jitter
+as model.rj_ps, so it runs in the model bench.
 
 Random jitter is an estimate from simulated sensitivities and device noise, never from a
 noiseless transient. The loop bench builds a smaller model from its own start-code search and
@@ -344,51 +461,61 @@ no corners). tumiclk_ctrl runs unchanged: the plant gives it ref_ck, the divider
 latch bits, and takes back the codes, the injection enable and the trim every reference cycle. The
 bench also runs the Icarus reset test and counts every output bit that is ever unknown after reset.
 
-Every case runs on two plants. The nominal plant is the typical corner typed in from the ring and
-loop benches of the CI run of fa1344b (schematic), with a sine-shaped injection of slope 0.322 and
-latches of equal stage delays. The measured plant is the model bench's own params.json at typ (the
-measured ring, the single-pulse table, the latch switching instants, t_off0 and the trim step),
-kept as tests/cases/plant_typ.json. That file is written by tests/cases/write_plant.py, which notes
-the run it came from, so after a new model run we regenerate it with
+Every case runs on the nominal plant, the typical corner typed in from the ring and loop benches of
+the CI run of fa1344b (schematic), with a sine-shaped injection of slope 0.322 and latches of equal
+stage delays. The cases that depend on the injection curve and the latch instants run again on the
+plants the model bench measured at typ, slow and fast (the measured ring, the single-pulse table,
+the latch switching instants, t_off0 and the trim step), and the N = 14 and 15 cases on the plants
+it measured at typ at those ratios. They are kept as tests/cases/plant_typ.json, plant_slow.json,
+plant_fast.json, plant_typ_n14.json and plant_typ_n15.json, written by tests/cases/write_plant.py,
+which notes the run each came from. The ones here come from development runs of the model bench
+(Development runs, under Results). After a new model run we regenerate a plant with
 
 ```
 build/venv/bin/python3 tests/cases/write_plant.py build/signoff/tumiclk.sim.model/spec/model/typ
 ```
 
-The band limits and the duty trim do not depend on the injection or the latches, and the measured
-ring holds one band, so those three cases run on the nominal plant only. For N = 14 and 15 the
-measured table and latch instants are stretched with the ring period.
+(for N = 14, `make model NSEL=0` and then the script on build/model-n14). A plant used at another
+ratio is stretched with the ring period after its latch instants and t_off0 are wrapped within half
+a period of x0's crossing, and stretched from the N = 16 plant the balances agree with the measured
+ones within 0.8 of a code.
 
-Calibration is judged against the plant's balance, which is the dly code (with a fraction) at which
-the x0 latch reading flips from low to high with the x0 edge at the injection's neutral point. It
-follows from t_off0, the trim step and the x0 latch crossing, so it is 27.15 on the nominal plant
-and 14.42 on the measured one (the model bench's run at typ in the CI run of c3ef90a). A
-calibration passes within one code of it. Calibration starts once tracking holds the edge (two
-good sums with every sample in one edge window), not at lock, and from then on the code moves in
-sixteenths.
+Calibration is judged against the plant's balance, the dly code (with a fraction) at which the x0
+latch reading flips with the x0 edge where the pull of the single-pulse table crosses zero, at the
+lock point the loop ended on (rising or falling). It is 27.15 on the nominal plant. A calibration
+passes within one code of it. Calibration starts once tracking holds the edge (two good sums with
+every sample in one edge window), not at lock, and from then on the code moves in sixteenths.
+Before the edge is held, every second strayed sum in a row (a good sum whose samples left the
+window while the code moved less than 8 codes) steps dly 5 codes late, toward the side where the
+pair pulls hard, wrapping at 31. 64 sums without a held edge end calibration with cal_end set, so
+every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
+cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-A run of `make logic` on this tree, with that measured plant, gave the following (42.4 s of CPU):
+The CI run of dd3de1a ran 45 cases with no failure and no listed miss:
 
-| case | nominal plant | measured plant |
-|---|---|---|
-| start-up from reset | locked at cycle 1653 in band 8, dly 27 against 27.15, residual 0.0008 %, duty trim done | locked at cycle 1561, dly 15 against 14.42, residual 0.0070 % |
-| reference below band 0 (250 MHz) | err at cycle 140, injection never on | |
-| reference above band 15 (650 MHz) | err at cycle 2210, injection never on | |
-| half-harmonic start (16.5 times the reference) | sums 132 then 131, locked at cycle 579 with a sum of 128 | locked at cycle 581 with a sum of 128 |
-| falling-edge start | locked at cycle 195 on the falling x0 edge | locked at cycle 195 on the falling x0 edge |
-| one-count misreads in lock | 15 of 36 sums read 127 or 129, lock held | 20 of 36, lock held |
-| reference stopped for 200 cycles | lock dropped with lol, locked 1663 cycles after the return | locked 1576 cycles after the return |
-| calibration from dly 0 | dly 27 | listed miss: never locks or calibrates, code 195..200 |
-| calibration from dly 31 | dly 27 | dly 15 against 14.42 |
-| calibration that can't succeed (balance at dly 34.3) | done at the end, dly 31 | listed miss: never finishes, dly 16 |
-| duty trim, comparator offset 2.6 codes | 0.30 codes off the buffer's own error | |
-| N = 14 through CTRL | locked in band 5, dly 27 | listed miss: never locks, residual -0.200 %, balance 36.92 |
-| N = 15 through CTRL | locked in band 6, dly 27 | locked in band 6, dly 25 against 24.92 |
+| case | nominal plant | typ plant | slow plant | fast plant |
+|---|---|---|---|---|
+| start-up from reset | lock at cycle 1653, band 8, calibrated at 3604 to dly 27 (balance 27.15 at the rising edge), cal_end 0, residual 0.0008%, duty trim 4 | lock at cycle 1577, band 8, calibrated at 2778 to dly 16 (balance 15.74 at the falling edge), cal_end 0, residual 0.0007%, duty trim 4 | lock at cycle 2477, band 14, calibrated at 3678 to dly 17 (balance 16.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 4 | lock at cycle 875, band 2, calibrated at 2526 to dly 9 (balance 9.23 at the rising edge), cal_end 0, residual -0.0017%, duty trim 4 |
+| reference below band 0 (250 MHz) | 250 MHz (below band 0): err 1 at cycle 140, band 0, injection never on |  |  |  |
+| reference above band 15 (650 MHz) | 650 MHz (above band 15): err 1 at cycle 2210, band 15, injection never on |  |  |  |
+| half-harmonic start (16.5 times the reference) | started at code 279 (16.5 x ref), sums 132, 131, 131, 131, lock at cycle 579, code 183, residual -0.0774%, count 128 | started at code 290 (16.5 x ref), sums 131, 132, 132, 131, lock at cycle 581, code 192, residual 0.0420%, count 128 | started at code 427 (16.5 x ref), sums 131, 132, 132, 131, lock at cycle 581, code 332, residual -0.0187%, count 128 | started at code 402 (16.5 x ref), sums 132, 131, 131, 131, lock at cycle 549, code 319, residual -0.0017%, count 128 |
+| falling-edge start | lock at cycle 195, over the last 1280 cycles within 0.044 of a period from the falling x0 edge, code 183..184 | lock at cycle 195, over the last 1280 cycles within 0.008 of a period from the falling x0 edge, code 193..194 | lock at cycle 195, over the last 1280 cycles within 0.012 of a period from the falling x0 edge, code 332..333 | lock at cycle 195, over the last 1280 cycles within 0.003 of a period from the falling x0 edge, code 319..320 |
+| one-count misreads in lock | divider edge 2403.9 ps after the reference edge, moved onto the next one: 15 of 36 sums read 127 or 129, lock held, code 180..181 | divider edge 2433.3 ps after the reference edge, moved onto the next one: 18 of 36 sums read 127 or 129, lock held, code 192..194 | divider edge 2457.7 ps after the reference edge, moved onto the next one: 12 of 36 sums read 127 or 129, lock held, code 331..332 | divider edge 2414.0 ps after the reference edge, moved onto the next one: 20 of 36 sums read 127 or 129, lock held, code 318..320 |
+| reference stopped for 200 cycles | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 1663 cycles after the return | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 1576 cycles after the return | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 2489 cycles after the return | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 931 cycles after the return |
+| calibration from dly 0 | from dly 0: lock at cycle 2778, calibration done at 4936, dly 27 against the falling edge's balance at 27.15, at_end 0, code 180..181 over the last 1000 cycles | from dly 0: lock at cycle 1763, calibration done at 3564, dly 14 against the rising edge's balance at 13.52, at_end 0, code 192..194 over the last 1000 cycles | from dly 0: lock at cycle 2751, calibration done at 4402, dly 17 against the rising edge's balance at 16.58, at_end 0, code 171..173 over the last 1000 cycles | from dly 0: lock at cycle 1077, calibration done at 2578, dly 9 against the rising edge's balance at 9.23, at_end 0, code 318..320 over the last 1000 cycles |
+| calibration from dly 31 | from dly 31: lock at cycle 1679, calibration done at 3180, dly 27 against the rising edge's balance at 27.15, at_end 0, code 180..181 over the last 1000 cycles | from dly 31: lock at cycle 1911, calibration done at 3725, dly 14 against the rising edge's balance at 13.52, at_end 0, code 192..194 over the last 1000 cycles | from dly 31: lock at cycle 2919, calibration done at 4595, dly 17 against the rising edge's balance at 16.58, at_end 0, code 171..173 over the last 1000 cycles | from dly 31: lock at cycle 893, calibration done at 3669, dly 9 against the rising edge's balance at 9.23, at_end 0, code 318..320 over the last 1000 cycles |
+| calibration that can't succeed | balance at dly 34.3 (falling edge 34.3): done 1 at cycle 2874, at_end 1, dly 31, lock 1 | balance at dly 34.3 (falling edge 36.5): done 1 at cycle 2320, at_end 1, dly 31, lock 1 | balance at dly 34.3 (falling edge 34.8): done 1 at cycle 3184, at_end 1, dly 31, lock 1 | balance at dly 34.3 (falling edge 41.3): done 1 at cycle 1363, at_end 1, dly 31, lock 1 |
+| duty trim, comparator offset 2.6 codes | duty error -4.3 codes, comparator offset 2.6 codes: settled at code 4, -0.30 codes off |  |  |  |
+| N = 14 through CTRL | N 14: lock at cycle 1068, band 5, residual 0.0008%, dly 27 (balance 27.15 at the falling edge) | N 14: lock at cycle 1042, band 5, residual -0.0029%, dly 16 (balance 15.37 at the falling edge) |  |  |
+| N = 15 through CTRL | N 15: lock at cycle 1318, band 6, residual 0.0002%, dly 27 (balance 27.15 at the rising edge) | N 15: lock at cycle 1336, band 6, residual -0.0122%, dly 13 (balance 13.16 at the rising edge) |  |  |
+| start-up with the balance 6 codes early |  | lock at cycle 1613, band 8, calibrated at 3414 to dly 8 (balance 7.52 at the rising edge), cal_end 0, residual 0.0056%, duty trim 4 | lock at cycle 2525, band 14, calibrated at 4101 to dly 11 (balance 10.58 at the rising edge), cal_end 0, residual 0.0015%, duty trim 4 | lock at cycle 859, band 2, calibrated at 2435 to dly 11 (balance 10.18 at the falling edge), cal_end 0, residual 0.0067%, duty trim 4 |
+| start-up with the balance 6 codes late |  | lock at cycle 1561, band 8, calibrated at 2987 to dly 20 (balance 19.52 at the rising edge), cal_end 0, residual 0.0095%, duty trim 4 | lock at cycle 2461, band 14, calibrated at 4112 to dly 23 (balance 22.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 4 | lock at cycle 875, band 2, calibrated at 2076 to dly 15 (balance 15.23 at the rising edge), cal_end 0, residual -0.0011%, duty trim 4 |
 
-A listed miss is kept in tests/logic_misses.txt with its reason and figure and does not count as a
-failure. From dly 0 on the measured plant samp_ck sits about 14 ps ahead of the balance, and the
-run neither locks nor calibrates; why is not found yet. For N = 14 the measured table and latch
-instants, taken at 6.4 GHz, are only stretched to 5.6 GHz, which puts the balance outside the trim.
+The divide cases' typ column ran on the plants measured at N = 14 and 15, and "at the falling edge"
+marks a loop that ended on the falling lock point, judged against that point's balance. On the
+committed logic before these changes, the typ plant's calibrations from dly 0 and the one that can't
+succeed never finished (Design failures, Acquisition with samp_ck early of the balance never
+ending).
 
 ## Not built yet
 
@@ -406,11 +533,11 @@ the crossings are not built. Each stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of f0b4e6b |
+| fault | what the patch does | caught by | figures in the CI run of dd3de1a |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
 | strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 67.26, 80.68 and 54.83 MHz at typ, slow and fast |
-| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 12 failed cases of 23 on the nominal and the measured plant |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 15 failed cases of 45 on the nominal plant and the measured plants |
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
 A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
