@@ -19,7 +19,7 @@ from tumiclk.configs import extra_bench  # noqa: E402
 from tumiclk import cosim, model, phase_step  # noqa: E402
 from tumiclk.loop import (F_REF, N, PHASES, SETTLE_MARGIN, TAIL, Bench, child_cpu, code_drift,  # noqa: E402
                           cycles_to_settle, injection_table, measured_pulse, model_calibration, model_params,
-                          settling_error_pct)
+                          print_code, settling_error_pct)
 from tumiclk.model import Injection, settling_time  # noqa: E402
 from tumiclk.model_bench import disturbance, model_spur, settled_cycles  # noqa: E402
 from tumiclk.ngspice import without_waiting, yield_to_loop  # noqa: E402
@@ -193,15 +193,9 @@ def main():
     except MeasurementError as error:
         pattern = error
     params = model_params(start, step)
-    code = model_calibration(folder / "model", params)
+    code = model_calibration(folder / "model", params, band=start.band)
     band, dly = code["band"], code["dly"]
-    if band != start.band:
-        raise MeasurementError(f"the model's calibration rests in band {band}, and the phase step ran in band "
-                               f"{start.band}")
-    print(f"band = {band}")
-    print(f"fine = {code['fine']}")
-    print(f"frac = {code['frac']}")
-    print(f"dly = {dly}", flush=True)
+    print_code(code)
 
     offsets = {}
     for name, offset_pct in SIDES.items():

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from tumiclk.configs import extra_bench  # noqa: E402
 from tumiclk.loop import (F_REF, N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
                           code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
-                          model_params, model_settling, settling_error_pct)
+                          model_params, model_settling, print_code, settling_error_pct)
 from tumiclk.model import Injection, settling_time  # noqa: E402
 from tumiclk.model_bench import first_step, rising_balance  # noqa: E402
 from tumiclk.ngspice import yield_to_loop  # noqa: E402
@@ -95,15 +95,9 @@ def loop_figures(bench, folder, mode, falling, error, start, step):
     # tracked code from the logic's calibration on this corner's model
     params = model_params(start, step)
     print(f"balance_dly = {step.balance:.2f}", flush=True)
-    code = model_calibration(folder / "model", params)
+    code = model_calibration(folder / "model", params, band=start.band)
     band, fine, frac, dly = (code[name] for name in ("band", "fine", "frac", "dly"))
-    if band != start.band:
-        raise MeasurementError(f"the model's calibration rests in band {band}, and the phase step ran in band "
-                               f"{start.band}")
-    print(f"band = {band}")
-    print(f"fine = {fine}")
-    print(f"frac = {frac}")
-    print(f"dly = {dly}")
+    print_code(code)
     print("dly_from_model = 1")
     print(f"t_off_trimmed_ps = {(code16 + (dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}", flush=True)
 

@@ -317,3 +317,32 @@ def test_single_pulses_leave_three_periods_before_the_pulse(monkeypatch, tmp_pat
                 ((source + neutral + error) / period) % 1 == pytest.approx(1, abs=1e-6)
             before = source + neutral - loop.PULSE_GUARD * period - loop.FIRST_EDGE
             assert 3 * period <= before < 4.3 * period
+
+
+def fake_calibration(monkeypatch, done, code):
+    monkeypatch.setattr(loop.cosim, "run", lambda *args, **kwargs: {"cal_done": [0, done]})
+    monkeypatch.setattr(loop.cosim, "tracked_code", lambda trace, tail: code)
+
+
+def test_model_calibration_returns_the_tracked_code_in_the_phase_steps_band(monkeypatch, tmp_path):
+    fake_calibration(monkeypatch, 1, (8, 193, 7, 14))
+    code = loop.model_calibration(tmp_path, None, band=8)
+    assert code == {"band": 8, "fine": 193, "frac": 7, "dly": 14}
+
+
+@pytest.mark.parametrize("rests, stepped", [(9, 8), (8, 9)])
+def test_model_calibration_in_another_band_fails(monkeypatch, tmp_path, rests, stepped):
+    fake_calibration(monkeypatch, 1, (rests, 193, 7, 14))
+    with pytest.raises(MeasurementError, match=f"rests in band {rests}"):
+        loop.model_calibration(tmp_path, None, band=stepped)
+
+
+def test_model_calibration_that_never_finishes_fails(monkeypatch, tmp_path):
+    fake_calibration(monkeypatch, 0, (8, 193, 7, 14))
+    with pytest.raises(MeasurementError, match="did not finish"):
+        loop.model_calibration(tmp_path, None, band=8)
+
+
+def test_print_code_prints_the_four_fields(capsys):
+    loop.print_code({"band": 13, "fine": 332, "frac": 2, "dly": 16})
+    assert capsys.readouterr().out == "band = 13\nfine = 332\nfrac = 2\ndly = 16\n"

@@ -487,16 +487,27 @@ def model_params(start, step, f_ref=F_REF, n=N, latches=None, injection=None):
     return model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral, f_ref)
 
 
-def model_calibration(folder, params, cycles=CALIBRATION_CYCLES):
+def model_calibration(folder, params, band=None, cycles=CALIBRATION_CYCLES):
     """The logic on the model's plant from reset, through band search, lock and calibration.
 
     Returns the code where tracking rests after the calibration, as a dict of band, fine, frac
-    and dly.
+    and dly. With band given, the band the phase step ran in, a calibration resting in another
+    band fails, since the transistor runs at the tracked code would leave the measured plant.
     """
     trace = cosim.run(folder, params, cosim.Start(), cycles, until="cal_done", extra=cosim.TRACKED_CYCLES)
     if not trace["cal_done"][-1]:
         raise MeasurementError(f"the model's calibration did not finish in {cycles} reference cycles")
-    return dict(zip(("band", "fine", "frac", "dly"), cosim.tracked_code(trace, cosim.TRACKED_CYCLES)))
+    code = dict(zip(("band", "fine", "frac", "dly"), cosim.tracked_code(trace, cosim.TRACKED_CYCLES)))
+    if band is not None and code["band"] != band:
+        raise MeasurementError(f"the model's calibration rests in band {code['band']}, and the phase step ran in "
+                               f"band {band}")
+    return code
+
+
+def print_code(code):
+    """The tracked code as the benches print it: band, fine, frac and dly."""
+    for name in ("band", "fine", "frac", "dly"):
+        print(f"{name} = {code[name]}", flush=True)
 
 
 def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles):

@@ -71,12 +71,8 @@ module tb_align;
     logic [10:0] count;
 
     tumiclk_ctrl dut (
-        .ref_ck    (ref_ck),
-        .rst_n     (rst_n),
-        .div_ck    (div_ck),
-        .bb0       (bb0),
-        .bb1       (bb1),
-        .bb2       (bb2),
+        .*,
+        .fall      (),
         .dec       (1'b0),
         .pclk      (1'b0),
         .presetn   (rst_n),
@@ -98,21 +94,7 @@ module tb_align;
         .ovr_band  (4'd0),
         .ovr_fine  (9'd0),
         .ovr_frac  (4'd0),
-        .ovr_dly   (5'd0),
-        .cen       (cen),
-        .fine      (fine),
-        .frac      (frac),
-        .inj_en    (inj_en),
-        .dly       (dly),
-        .lock      (lock),
-        .lol       (lol),
-        .err       (err),
-        .lost      (lost),
-        .cal_done  (cal_done),
-        .cal_end   (cal_end),
-        .ctrl_state(ctrl_state),
-        .band      (band),
-        .count     (count)
+        .ovr_dly   (5'd0)
     );
 
     ring_model #(.F_BAND0(F_BAND0), .BETA(BETA), .TRIM_STEP(TRIM_STEP)) ring (

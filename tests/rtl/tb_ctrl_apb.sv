@@ -77,49 +77,14 @@ module tb_ctrl_apb;
     logic [10:0] count;
 
     tumiclk_ctrl dut (
-        .ref_ck    (ref_ck),
-        .rst_n     (rst_n),
-        .div_ck    (div_ck),
-        .bb0       (bb0),
-        .bb1       (bb1),
-        .bb2       (bb2),
-        .dec       (dec),
+        .*,
         .ovr_en    (1'b0),
         .ovr_locked(1'b0),
         .ovr_hold  (1'b0),
         .ovr_band  (4'd0),
         .ovr_fine  (9'd0),
         .ovr_frac  (4'd0),
-        .ovr_dly   (5'd0),
-        .pclk      (pclk),
-        .presetn   (presetn),
-        .paddr     (paddr),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (pwrite),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .cen       (cen),
-        .fine      (fine),
-        .frac      (frac),
-        .inj_en    (inj_en),
-        .fall      (fall),
-        .dly       (dly),
-        .nsel      (nsel),
-        .chop      (chop),
-        .up        (up),
-        .dn        (dn),
-        .lock      (lock),
-        .lol       (lol),
-        .err       (err),
-        .lost      (lost),
-        .cal_done  (cal_done),
-        .cal_end   (cal_end),
-        .duty_done (duty_done),
-        .duty_err  (duty_err),
-        .ctrl_state(ctrl_state),
-        .band      (band),
-        .count     (count)
+        .ovr_dly   (5'd0)
     );
 
     ring_model #(.F_BAND0(F_BAND0), .BETA(0.26)) ring (
@@ -201,42 +166,8 @@ module tb_ctrl_apb;
         end
     end
 
-    // APB transfers, signals driven 1 ps after the rising edge
-    task automatic apb_write(input logic [2:0] address, input logic [15:0] data);
-        @(posedge pclk);
-        #1;
-        psel = 1'b1;
-        penable = 1'b0;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        @(posedge pclk);
-        #1;
-        penable = 1'b1;
-        @(posedge pclk);
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-        pwdata = '0;
-    endtask
-
-    task automatic apb_read(input logic [2:0] address, output logic [15:0] data);
-        @(posedge pclk);
-        #1;
-        psel = 1'b1;
-        penable = 1'b0;
-        pwrite = 1'b0;
-        paddr = address;
-        @(posedge pclk);
-        #1;
-        penable = 1'b1;
-        @(posedge pclk);
-        data = prdata;
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-    endtask
+    // APB transfers
+    `include "apb_master.svh"
 
     string name;
 

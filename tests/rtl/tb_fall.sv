@@ -57,12 +57,7 @@ module tb_fall;
     // Started from the override codes with the code held, so tracking runs at once and the latch
     // outputs below steer fall alone.
     tumiclk_ctrl dut (
-        .ref_ck    (ref_ck),
-        .rst_n     (rst_n),
-        .div_ck    (div_ck),
-        .bb0       (bb0),
-        .bb1       (bb1),
-        .bb2       (bb2),
+        .*,
         .dec       (1'b0),
         .ovr_en    (1'b1),
         .ovr_locked(1'b0),
@@ -70,36 +65,7 @@ module tb_fall;
         .ovr_band  (4'd8),
         .ovr_fine  (9'd256),
         .ovr_frac  (4'd0),
-        .ovr_dly   (5'd16),
-        .pclk      (pclk),
-        .presetn   (presetn),
-        .paddr     (paddr),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (pwrite),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .cen       (cen),
-        .fine      (fine),
-        .frac      (frac),
-        .inj_en    (inj_en),
-        .fall      (fall),
-        .dly       (dly),
-        .nsel      (nsel),
-        .chop      (chop),
-        .up        (up),
-        .dn        (dn),
-        .lock      (lock),
-        .lol       (lol),
-        .err       (err),
-        .lost      (lost),
-        .cal_done  (cal_done),
-        .cal_end   (cal_end),
-        .duty_done (duty_done),
-        .duty_err  (duty_err),
-        .ctrl_state(ctrl_state),
-        .band      (band),
-        .count     (count)
+        .ovr_dly   (5'd16)
     );
 
     // clocks, with div_ck at 16 ring periods of 6.4 GHz
@@ -131,42 +97,8 @@ module tb_fall;
         end
     end
 
-    // APB transfers, signals driven 1 ps after the rising edge
-    task automatic apb_write(input logic [2:0] address, input logic [15:0] data);
-        @(posedge pclk);
-        #1;
-        psel = 1'b1;
-        penable = 1'b0;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        @(posedge pclk);
-        #1;
-        penable = 1'b1;
-        @(posedge pclk);
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-        pwdata = '0;
-    endtask
-
-    task automatic apb_read(input logic [2:0] address, output logic [15:0] data);
-        @(posedge pclk);
-        #1;
-        psel = 1'b1;
-        penable = 1'b0;
-        pwrite = 1'b0;
-        paddr = address;
-        @(posedge pclk);
-        #1;
-        penable = 1'b1;
-        @(posedge pclk);
-        data = prdata;
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-    endtask
+    // APB transfers
+    `include "apb_master.svh"
 
     string name;
 

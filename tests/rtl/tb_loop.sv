@@ -48,48 +48,15 @@ module tb_loop;
     logic [15:0] prdata;
 
     tumiclk_ctrl dut (
-        .ref_ck    (ref_ck),
-        .rst_n     (rst_n),
-        .div_ck    (div_ck),
-        .bb0       (bb0),
-        .bb1       (bb1),
-        .bb2       (bb2),
+        .*,
+        .fall      (),
         .dec       (1'b0),
-        .ovr_en    (ovr_en),
-        .ovr_locked(ovr_locked),
-        .ovr_hold  (ovr_hold),
-        .ovr_band  (ovr_band),
-        .ovr_fine  (ovr_fine),
-        .ovr_frac  (ovr_frac),
-        .ovr_dly   (ovr_dly),
-        .pclk      (pclk),
         .presetn   (rst_n),
-        .paddr     (paddr),
-        .psel      (psel),
-        .penable   (penable),
-        .pwrite    (pwrite),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .cen       (cen),
-        .fine      (fine),
-        .frac      (frac),
-        .inj_en    (inj_en),
-        .dly       (dly),
-        .nsel      (nsel),
         .chop      (),
         .up        (),
         .dn        (),
-        .lock      (lock),
-        .lol       (lol),
-        .err       (err),
-        .lost      (lost),
-        .cal_done  (cal_done),
-        .cal_end   (cal_end),
         .duty_done (),
-        .duty_err  (),
-        .ctrl_state(ctrl_state),
-        .band      (band),
-        .count     (count)
+        .duty_err  ()
     );
 
     ring_model #(.F_BAND0(F_BAND0), .BETA(0.26)) ring (
@@ -107,23 +74,8 @@ module tb_loop;
     always #1250 ref_ck = !ref_ck;
     always #3650 pclk = !pclk;
 
-    task automatic apb_write(input logic [2:0] address, input logic [15:0] data);
-        @(posedge pclk);
-        #1;
-        psel = 1'b1;
-        penable = 1'b0;
-        pwrite = 1'b1;
-        paddr = address;
-        pwdata = data;
-        @(posedge pclk);
-        #1;
-        penable = 1'b1;
-        @(posedge pclk);
-        #1;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
+    // APB transfers
+    `include "apb_master.svh"
 
     // monitors
     int  misreads = 0;
