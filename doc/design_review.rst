@@ -315,7 +315,8 @@ this release; every such part is on the pending list that CI prints.
        content-keyed run cache, so the start code, the phase step and the rising balance run once a
        corner.
      - The README's CPU table from the CI run of dd3de1a: 26,587 s of CPU against 18,000 s, and
-       3,946 s against 45 minutes. Neither is met, and both stay on the pending list.
+       3,946 s against 45 minutes (3,903 s and 26,595 s in the CI run of dfb1496). Neither is
+       met, and both stay on the pending list.
    * - G6
      - The model gave the spur at one residual only.
      - Minor

@@ -320,6 +320,10 @@ it was gathered into dd3de1a, gave every figure but CPU and time equal: one took
 last change, took 4,029 s and 28,576 s. The loop decks are the same in all three runs, so the
 machine's load alone moved the CPU by about a fifth, and the runs compare only roughly. The CI run
 of f0b4e6b, before the seeds had a bench of their own, took 28,431 s of CPU and 3,787 s.
+The last CI run, of dfb1496, which changes only the testbenches and moves the loop bench's band
+check and code printing into shared helpers, ended SIGNOFF OPEN with every row and fault figure
+equal to the run of dd3de1a, in 3,903 s (2,803 s for the benches, 1,060 s for the faults) and
+26,595 s of CPU (18,644 s for the benches, 7,951 s for the faults).
 
 Identical ngspice runs are shared between benches through a run cache (tumiclk.ngspice). A run's
 key is a digest of the ngspice binary, its init files and the deck as ngspice reads it: comments
