@@ -46,6 +46,14 @@ def wrapper_config(path):
 
 # measurement
 
+def x0_arrivals(data, sources, centre, period, vdd):
+    """Where the rising x0 edge arrives before every pulse, s (phase_step.arrivals)."""
+    if "t" not in data or "x0" not in data:
+        raise MeasurementError("the run has no x0 waveform")
+    edges = crossings(data["t"], data["x0"], vdd / 2, "rise")
+    return phase_step.arrivals(edges, sources, centre, period)
+
+
 def corrections(data, sources, centre, period, vdd):
     """Correction of the x0 edge by every pulse but the last, s, positive when it pulls the edge earlier.
 
@@ -53,10 +61,7 @@ def corrections(data, sources, centre, period, vdd):
     ring's drift over a reference cycle is in every figure alike and drops out of a difference
     between two runs at the same code.
     """
-    if "t" not in data or "x0" not in data:
-        raise MeasurementError("the run has no x0 waveform")
-    edges = crossings(data["t"], data["x0"], vdd / 2, "rise")
-    found = phase_step.arrivals(edges, sources, centre, period)
+    found = x0_arrivals(data, sources, centre, period, vdd)
     return found[:-1] - found[1:]
 
 
@@ -132,8 +137,7 @@ def main():
         raise MeasurementError("the phase step's deck cannot be rendered again, so no run would differ from it "
                                "in fall alone")
 
-    edges = crossings(tied.data["t"], tied.data["x0"], vdd / 2, "rise")
-    arrivals = phase_step.arrivals(edges, sources, step.centre, period)
+    arrivals = x0_arrivals(tied.data, sources, step.centre, period, vdd)
     chosen = chosen_pulse(arrivals, step.settled, last=len(sources) - 3, lead=HELD)
     flips = {name: [flip_moment(sources, chosen, t_ref, lead) for lead in leads] for name, leads in RUNS.items()}
     print(f"chosen_pulse = {chosen}")
@@ -158,8 +162,7 @@ def main():
     rows = ["pulse " + " ".join(f"{name}_ps" for name in names)]
     rows += [f"{k} " + " ".join(f"{table[name][k] * 1e12:.3f}" for name in names) for k in range(len(sources) - 1)]
     (folder / "corrections.txt").write_text("\n".join(rows) + "\n")
-    placed = {name: phase_step.arrivals(crossings(runs[name].data["t"], runs[name].data["x0"], vdd / 2, "rise"),
-                                        sources, step.centre, period) - step.settled for name in names}
+    placed = {name: x0_arrivals(runs[name].data, sources, step.centre, period, vdd) - step.settled for name in names}
     rows = ["pulse " + " ".join(f"{name}_ps" for name in names)]
     rows += [f"{k} " + " ".join(f"{placed[name][k] * 1e12:.3f}" for name in names) for k in range(len(sources))]
     (folder / "arrivals.txt").write_text("\n".join(rows) + "\n")
