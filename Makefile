@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit plots loop ring model seeds logic falling-edge early-start dither long-loop freq-step fall-toggle test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring model seeds duty duty-loop logic falling-edge early-start dither long-loop freq-step fall-toggle wireload test test-python test-rtl signoff clean
 
 all: loop
 
@@ -43,6 +43,21 @@ model: $(VENV)/ready build/kit/ready
 # the latch balance at both lock points, nominal and under four mismatch seeds
 seeds: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml seeds --corner $(CORNER)
+
+# the duty row at one corner: 8 mismatch seeds of the output buffer and detector, and duty_trim on them
+duty: $(VENV)/ready build/kit/ready
+	signoff sim signoff/tumiclk.toml duty --corner $(CORNER)
+
+# the closed duty loop on transistors, duty_trim in d_cosim, for the duty bench's worst seed at each
+# corner (or DUTY_SEED). The corners run side by side, one simulation each; the duty bench's own
+# runs come from the run cache where it has run at that corner. The configuration is written as
+# for the dither bench.
+DUTY_CORNERS ?= typ,slow,fast
+DUTY_LOOP_OUT ?= build/duty-loop/run
+duty-loop: $(VENV)/ready build/kit/ready
+	$(PY) bench/duty.py --config build/duty-loop/duty-loop.toml
+	$(if $(DUTY_SEED),DUTY_SEED=$(DUTY_SEED)) signoff sim build/duty-loop/duty-loop.toml duty_loop \
+		--corner $(DUTY_CORNERS) -j 3 --out $(DUTY_LOOP_OUT)
 
 # the logic's loops closed around the model's plant in cocotb, and the reset test
 logic: $(VENV)/ready
@@ -88,6 +103,27 @@ LONG_OUT ?= build/long-loop/run
 long-loop: $(VENV)/ready build/kit/ready
 	$(PY) bench/loop.py --config build/long-loop/long-loop.toml
 	LOOP_CYCLES=$(LONG_CYCLES) signoff sim build/long-loop/long-loop.toml long_loop --corner $(LONG_CORNER) --out $(LONG_OUT)
+
+# the ring bench and the model bench's injection path at every corner, with every wire load at
+# 0.15 fF and doubled to 0.30 fF, set through signoff's --at (doc/wireload.rst). The 0.30 fF runs
+# also measure the ring at the start codes of the 0.15 fF runs, so they follow them. A row that
+# fails at either load is a result of the study, so the report, not signoff's exit code, decides
+# whether every run gave its figures.
+WIRELOAD_OUT ?= build/wireload
+WIRELOAD_CORNERS := typ,slow,fast
+wireload: $(VENV)/ready build/kit/ready
+	mkdir -p $(WIRELOAD_OUT)
+	{ git rev-parse HEAD && git status --porcelain; } > $(WIRELOAD_OUT)/tree.txt
+	$(PY) bench/wireload.py --config $(WIRELOAD_OUT)/wireload.toml
+	-signoff sim signoff/tumiclk.toml ring --corner $(WIRELOAD_CORNERS) --at cwire=0.15e-15,0.3e-15 -j 3 \
+		--out $(WIRELOAD_OUT)/ring
+	-signoff sim $(WIRELOAD_OUT)/wireload.toml wireload --corner $(WIRELOAD_CORNERS) --at cwire=0.15e-15 -j 3 \
+		--out $(WIRELOAD_OUT)/injection-0.15
+	$(PY) bench/wireload.py --starts $(WIRELOAD_OUT)/injection-0.15 > $(WIRELOAD_OUT)/starts.txt
+	-WIRELOAD_START=$$(cat $(WIRELOAD_OUT)/starts.txt) signoff sim $(WIRELOAD_OUT)/wireload.toml wireload \
+		--corner $(WIRELOAD_CORNERS) --at cwire=0.3e-15 -j 3 --out $(WIRELOAD_OUT)/injection-0.30
+	$(PY) bench/wireload.py --report $(WIRELOAD_OUT) > $(WIRELOAD_OUT)/report.txt; status=$$?; \
+		cat $(WIRELOAD_OUT)/report.txt; exit $$status
 
 test: test-python test-rtl
 

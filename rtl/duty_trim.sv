@@ -3,7 +3,9 @@
 // dutydet compares the averages of out and outb once a reference cycle, and its chop input swaps the
 // comparator's inputs. We walk the signed trim code (up minus dn) to the first code that reads the
 // duty as high, once in each chop phase, and settle midway between the two so the comparator offset
-// cancels. A phase that finds no flip stops at the end it was walking to and raises range_err.
+// cancels. A phase that walks to the end of the trim without a flip sets the code to mid-scale (code
+// 0) and raises range_err, because an end code reached through a large comparator offset can leave
+// the duty further off than no trim at all.
 module duty_trim #(
     parameter int SETTLE = 8
 ) (
@@ -97,6 +99,7 @@ module duty_trim #(
                     end else if (step_on) begin
                         if (code == (toward_top ? TOP : BOTTOM)) begin
                             state     <= HOLD;
+                            code      <= '0;
                             chop      <= 1'b0;
                             done      <= 1'b1;
                             range_err <= 1'b1;

@@ -1,67 +1,112 @@
-* output buffer: starved first stage with binary trim banks, balanced driver into 20 fF
+* output buffer: first stage on resistor rails with binary trim legs, tapered driver into 20 fF
 .subckt outbuf in up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vdd vss
 
 * first stage
-* Its rails come through the trim banks. The up bank strengthens the pull-down, so out rises
-* earlier and falls later and its duty goes up; the dn bank does the opposite on the pull-up.
-* Trimming here keeps the output edges symmetric, which the RC averagers need.
-Nm1p mid in sp vdd pmos_rvt nfin=4 $ eight fins on x2
+* The trim sets this stage's pull-down and pull-up strength through the resistance of its rails. up
+* adds legs to the pull-down rail and takes as many off the pull-up rail, so out rises earlier and
+* falls later; dn does the opposite. The rails are mostly resistor, so a step follows the resistors
+* and the gate load on mid rather than the devices, and the range changes little over corners.
+Nm1p mid in sp vdd pmos_rvt nfin=4 $ eight fins on x2, as on every ring node
 Nm1n mid in sn vss nmos_rvt nfin=4
 
-* bank bases, always on
-Nmbn sn vdd vss vss nmos_rvt nfin=6 $ sets the starving at code 0, and with it range against LSB
-Nmbp sp vss vdd vdd pmos_rvt nfin=7 $ one fin more than the n base centres code 0
+* rail bases
+Rbn sn vss {29.3k*rscale} $ 22 kOhm a rail at code 0 with the 15 legs that are on
+Rbp sp vdd {29.3k*rscale}
 
-* up bank, bit k is 2^k units of a switch and a series device
-Nmu3 un3 up3 vss vss nmos_rvt nfin=8
-Nmv3 sn vdd un3 vss nmos_rvt nfin=8 $ series device halves the unit against the base
-Nmu2 un2 up2 vss vss nmos_rvt nfin=4
-Nmv2 sn vdd un2 vss nmos_rvt nfin=4
-Nmu1 un1 up1 vss vss nmos_rvt nfin=2
-Nmv1 sn vdd un1 vss nmos_rvt nfin=2
-Nmu0 un0 up0 vss vss nmos_rvt nfin=1
-Nmv0 sn vdd un0 vss nmos_rvt nfin=1
+* trim legs
+* A unit leg is 1.32 MOhm and a one-fin switch, so 15 units move a rail's conductance by a quarter,
+* which keeps the largest step within 1.25 of the smallest. Bit k is 2^k units in resistance, fins and
+* node capacitance alike, because an off leg's node floats behind its resistor and the bits stay
+* binary only if every leg has the same time constant.
 
-* dn bank
-Nmd3 dp3 dnb3 vdd vdd pmos_rvt nfin=8
-Nme3 sp vss dp3 vdd pmos_rvt nfin=8
-Nmd2 dp2 dnb2 vdd vdd pmos_rvt nfin=4
-Nme2 sp vss dp2 vdd pmos_rvt nfin=4
-Nmd1 dp1 dnb1 vdd vdd pmos_rvt nfin=2
-Nme1 sp vss dp1 vdd pmos_rvt nfin=2
-Nmd0 dp0 dnb0 vdd vdd pmos_rvt nfin=1
-Nme0 sp vss dp0 vdd pmos_rvt nfin=1
-Nmi3p dnb3 dn3 vdd vdd pmos_rvt nfin=1
-Nmi3n dnb3 dn3 vss vss nmos_rvt nfin=1
-Nmi2p dnb2 dn2 vdd vdd pmos_rvt nfin=1
-Nmi2n dnb2 dn2 vss vss nmos_rvt nfin=1
-Nmi1p dnb1 dn1 vdd vdd pmos_rvt nfin=1
-Nmi1n dnb1 dn1 vss vss nmos_rvt nfin=1
-Nmi0p dnb0 dn0 vdd vdd pmos_rvt nfin=1
-Nmi0n dnb0 dn0 vss vss nmos_rvt nfin=1
+* pull-down legs that up adds
+Rnu3 sn nu3 {165k*rscale}
+Nnu3 nu3 up3 vss vss nmos_rvt nfin=8
+Rnu2 sn nu2 {330k*rscale}
+Nnu2 nu2 up2 vss vss nmos_rvt nfin=4
+Rnu1 sn nu1 {660k*rscale}
+Nnu1 nu1 up1 vss vss nmos_rvt nfin=2
+Rnu0 sn nu0 {1.32meg*rscale}
+Nnu0 nu0 up0 vss vss nmos_rvt nfin=1
 
-* second stage
-Nm2p out mid vdd vdd pmos_rvt nfin=40 $ about 17 ps edges into 20 fF at typical
-Nm2n out mid vss vss nmos_rvt nfin=33 $ equal rise and fall
+* pull-down legs that dn takes off, on at code 0
+Rnd3 sn nd3 {165k*rscale}
+Nnd3 nd3 dnb3 vss vss nmos_rvt nfin=8
+Rnd2 sn nd2 {330k*rscale}
+Nnd2 nd2 dnb2 vss vss nmos_rvt nfin=4
+Rnd1 sn nd1 {660k*rscale}
+Nnd1 nd1 dnb1 vss vss nmos_rvt nfin=2
+Rnd0 sn nd0 {1.32meg*rscale}
+Nnd0 nd0 dnb0 vss vss nmos_rvt nfin=1
+
+* pull-up legs that dn adds
+Rpd3 sp pd3 {165k*rscale}
+Npd3 pd3 dnb3 vdd vdd pmos_rvt nfin=8
+Rpd2 sp pd2 {330k*rscale}
+Npd2 pd2 dnb2 vdd vdd pmos_rvt nfin=4
+Rpd1 sp pd1 {660k*rscale}
+Npd1 pd1 dnb1 vdd vdd pmos_rvt nfin=2
+Rpd0 sp pd0 {1.32meg*rscale}
+Npd0 pd0 dnb0 vdd vdd pmos_rvt nfin=1
+
+* pull-up legs that up takes off, on at code 0
+Rpu3 sp pu3 {165k*rscale}
+Npu3 pu3 up3 vdd vdd pmos_rvt nfin=8
+Rpu2 sp pu2 {330k*rscale}
+Npu2 pu2 up2 vdd vdd pmos_rvt nfin=4
+Rpu1 sp pu1 {660k*rscale}
+Npu1 pu1 up1 vdd vdd pmos_rvt nfin=2
+Rpu0 sp pu0 {1.32meg*rscale}
+Npu0 pu0 up0 vdd vdd pmos_rvt nfin=1
+
+* dn inverted
+Ndi3p dnb3 dn3 vdd vdd pmos_rvt nfin=1 $ static, smallest size
+Ndi3n dnb3 dn3 vss vss nmos_rvt nfin=1
+Ndi2p dnb2 dn2 vdd vdd pmos_rvt nfin=1
+Ndi2n dnb2 dn2 vss vss nmos_rvt nfin=1
+Ndi1p dnb1 dn1 vdd vdd pmos_rvt nfin=1
+Ndi1n dnb1 dn1 vss vss nmos_rvt nfin=1
+Ndi0p dnb0 dn0 vdd vdd pmos_rvt nfin=1
+Ndi0n dnb0 dn0 vss vss nmos_rvt nfin=1
+
+* restoring stages
+Nm2p m2 mid vdd vdd pmos_rvt nfin=8 $ gate load on mid, which with the rails sets the trim step
+Nm2n m2 mid vss vss nmos_rvt nfin=7
+Nm3p m3 m2 vdd vdd pmos_rvt nfin=16 $ fan-out of about three into the driver
+Nm3n m3 m2 vss vss nmos_rvt nfin=14
+
+* driver
+Nm4p out m3 vdd vdd pmos_rvt nfin=40 $ about 11 ps edges into 20 fF at typical
+Nm4n out m3 vss vss nmos_rvt nfin=33 $ equal rise and fall
 
 * complement into its dummy load
-Nm3p outb out vdd vdd pmos_rvt nfin=24 $ fast enough that outb stays a true complement
-Nm3n outb out vss vss nmos_rvt nfin=20
+Nm5p outb out vdd vdd pmos_rvt nfin=24 $ fast enough that outb stays a true complement
+Nm5n outb out vss vss nmos_rvt nfin=20
 Cdummy outb vss {20f*cscale}
 
 Cw1 mid vss {cwire}
-Cw2 sp vss {cwire}
-Cw3 sn vss {cwire}
-Cw4 dnb3 vss {cwire}
-Cw5 dnb2 vss {cwire}
-Cw6 dnb1 vss {cwire}
-Cw7 dnb0 vss {cwire}
-Cw8 un3 vss {8*cwire}
-Cw9 un2 vss {4*cwire}
-Cw10 un1 vss {2*cwire}
-Cw11 un0 vss {cwire}
-Cw12 dp3 vss {8*cwire}
-Cw13 dp2 vss {4*cwire}
-Cw14 dp1 vss {2*cwire}
-Cw15 dp0 vss {cwire}
+Cw2 sn vss {cwire}
+Cw3 sp vss {cwire}
+Cw4 m2 vss {cwire}
+Cw5 m3 vss {cwire}
+Cw6 dnb3 vss {cwire}
+Cw7 dnb2 vss {cwire}
+Cw8 dnb1 vss {cwire}
+Cw9 dnb0 vss {cwire}
+Cw10 nu3 vss {8*cwire}
+Cw11 nu2 vss {4*cwire}
+Cw12 nu1 vss {2*cwire}
+Cw13 nu0 vss {cwire}
+Cw14 nd3 vss {8*cwire}
+Cw15 nd2 vss {4*cwire}
+Cw16 nd1 vss {2*cwire}
+Cw17 nd0 vss {cwire}
+Cw18 pd3 vss {8*cwire}
+Cw19 pd2 vss {4*cwire}
+Cw20 pd1 vss {2*cwire}
+Cw21 pd0 vss {cwire}
+Cw22 pu3 vss {8*cwire}
+Cw23 pu2 vss {4*cwire}
+Cw24 pu1 vss {2*cwire}
+Cw25 pu0 vss {cwire}
 .ends

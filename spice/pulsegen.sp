@@ -24,8 +24,8 @@ Nmbn1p an ref_ck vdd vdd pmos_rvt nfin=4 $ small first stage, so a few fF give t
 Nmbn1n an ref_ck vss vss nmos_rvt nfin=4
 Nmbn2p rn an vdd vdd pmos_rvt nfin=8 $ into the NAND's 24 fins and the width chain
 Nmbn2n rn an vss vss nmos_rvt nfin=8
-Nmfnp fn an vdd vdd pmos_rvt nfin=11 $ gate load that makes up for the inj_p chain's extra inverter
-Nmfnn fn an vss vss nmos_rvt nfin=11
+Nmfnp fn an vdd vdd pmos_rvt nfin=7 $ gate load that makes up for the inj_p chain's extra inverter
+Nmfnn fn an vss vss nmos_rvt nfin=7
 Nmsn_n an fall ln vss nmos_rvt nfin=4 $ inj_n lags on a falling edge
 Nmsn_p an fall_b ln vdd pmos_rvt nfin=4
 Nmkn ln fall vdd vdd pmos_rvt nfin=1
@@ -42,30 +42,40 @@ Nmbs1p as ref_ck vdd vdd pmos_rvt nfin=4 $ the same buffers for samp_ck
 Nmbs1n as ref_ck vss vss nmos_rvt nfin=4
 Nmbs2p rs as vdd vdd pmos_rvt nfin=8
 Nmbs2n rs as vss vss nmos_rvt nfin=8
-Nmfsp fs as vdd vdd pmos_rvt nfin=11 $ the inj_n copy's gate load, so samp_ck follows the pulses over corners
-Nmfsn fs as vss vss nmos_rvt nfin=11
+Nmfsp fs as vdd vdd pmos_rvt nfin=7 $ the inj_n copy's gate load, so samp_ck follows the pulses over corners
+Nmfsn fs as vss vss nmos_rvt nfin=7
+Nmrsa gs rs vdd vdd pmos_rvt nfin=4 $ stands for the width chain's first stage on rn and rp
+Nmrsb gs rs vss vss nmos_rvt nfin=4
 Cfs as vss {0.55f*cscale} $ places code 16 against the lock points; without it the slow balance sat at 20.7
 
 * pulse formers, one for each polarity
 * A delayed inverse of the reference sets the width, and a gated NAND is low for the pulse.
-Nmn1a d1n rn vdd vdd pmos_rvt nfin=2 $ two small stages set the 19 ps width at typ
-Nmn1b d1n rn vss vss nmos_rvt nfin=2
-Nmn2a d2n d1n vdd vdd pmos_rvt nfin=2
-Nmn2b d2n d1n vss vss nmos_rvt nfin=2
-Nmn3a dbn d2n vdd vdd pmos_rvt nfin=4 $ into the NAND's 24 fins
-Nmn3b dbn d2n vss vss nmos_rvt nfin=4
+* The width chain is sized so that gate and drain load outweigh the wire on every node, because
+* the width and with it beta followed the wire load: with 2-fin stages a doubled wire load widened
+* the pulse by 4.7 ps at typ. A wire delay is the wire load times the driver's resistance, so the
+* stages are strong and the 19 ps comes from the gate load g1n.
+Nmn1a d1n rn vdd vdd pmos_rvt nfin=8
+Nmn1b d1n rn vss vss nmos_rvt nfin=8
+Nmng1a g1n d1n vdd vdd pmos_rvt nfin=21 $ gate load that sets the 19 ps width at typ
+Nmng1b g1n d1n vss vss nmos_rvt nfin=21
+Nmn2a d2n d1n vdd vdd pmos_rvt nfin=16
+Nmn2b d2n d1n vss vss nmos_rvt nfin=16
+Nmn3a dbn d2n vdd vdd pmos_rvt nfin=32 $ into the NAND's 24 fins
+Nmn3b dbn d2n vss vss nmos_rvt nfin=32
 Nmnpa pbn rn vdd vdd pmos_rvt nfin=8 $ sharp pulse edges into the driver chain
 Nmnpb pbn dbn vdd vdd pmos_rvt nfin=8
 Nmnpc pbn inj_en vdd vdd pmos_rvt nfin=8
 Nmnna pbn rn nan vss nmos_rvt nfin=16
 Nmnnb nan dbn nbn vss nmos_rvt nfin=16
 Nmnnc nbn inj_en vss vss nmos_rvt nfin=16
-Nmp1a d1p rp vdd vdd pmos_rvt nfin=2
-Nmp1b d1p rp vss vss nmos_rvt nfin=2
-Nmp2a d2p d1p vdd vdd pmos_rvt nfin=2
-Nmp2b d2p d1p vss vss nmos_rvt nfin=2
-Nmp3a dbp d2p vdd vdd pmos_rvt nfin=4
-Nmp3b dbp d2p vss vss nmos_rvt nfin=4
+Nmp1a d1p rp vdd vdd pmos_rvt nfin=8
+Nmp1b d1p rp vss vss nmos_rvt nfin=8
+Nmpg1a g1p d1p vdd vdd pmos_rvt nfin=21
+Nmpg1b g1p d1p vss vss nmos_rvt nfin=21
+Nmp2a d2p d1p vdd vdd pmos_rvt nfin=16
+Nmp2b d2p d1p vss vss nmos_rvt nfin=16
+Nmp3a dbp d2p vdd vdd pmos_rvt nfin=32
+Nmp3b dbp d2p vss vss nmos_rvt nfin=32
 Nmppa pbp rp vdd vdd pmos_rvt nfin=8
 Nmppb pbp dbp vdd vdd pmos_rvt nfin=8
 Nmppc pbp inj_en vdd vdd pmos_rvt nfin=8
@@ -78,12 +88,12 @@ Nmn1p n1 pbn vdd vdd pmos_rvt nfin=8
 Nmn1n n1 pbn vss vss nmos_rvt nfin=8
 Nmn2p n2 n1 vdd vdd pmos_rvt nfin=16
 Nmn2n n2 n1 vss vss nmos_rvt nfin=16
-Nmn3p inj_n n2 vdd vdd pmos_rvt nfin=48 $ taper of three into the 78-fin injection NMOS
+Nmn3p inj_n n2 vdd vdd pmos_rvt nfin=48 $ taper of three into the 72-fin injection NMOS
 Nmn3n inj_n n2 vss vss nmos_rvt nfin=48
-Nmq1p q1 pbp vdd vdd pmos_rvt nfin=4 $ inj_p needs one inversion more
-Nmq1n q1 pbp vss vss nmos_rvt nfin=4
-Nmq2p p1 q1 vdd vdd pmos_rvt nfin=6
-Nmq2n p1 q1 vss vss nmos_rvt nfin=6
+Nmq1p q1 pbp vdd vdd pmos_rvt nfin=8 $ inj_p needs one inversion more, strong so the lag holds with more wire
+Nmq1n q1 pbp vss vss nmos_rvt nfin=8
+Nmq2p p1 q1 vdd vdd pmos_rvt nfin=12
+Nmq2n p1 q1 vss vss nmos_rvt nfin=12
 Nmp2p p2 p1 vdd vdd pmos_rvt nfin=16
 Nmp2n p2 p1 vss vss nmos_rvt nfin=16
 Nmp3p inj_p p2 vdd vdd pmos_rvt nfin=48 $ the same last stage as inj_n, so the edges match
@@ -272,4 +282,7 @@ Cw26 n2 vss {cwire}
 Cw27 q1 vss {cwire}
 Cw28 p1 vss {cwire}
 Cw29 p2 vss {cwire}
+Cw30 g1n vss {cwire}
+Cw31 g1p vss {cwire}
+Cw32 gs vss {cwire}
 .ends

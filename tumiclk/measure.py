@@ -170,3 +170,40 @@ def average_power(t, i_supply, vdd, t_start, t_stop):
     if mean < 0:
         raise MeasurementError(f"the supply absorbs {-mean:.3e} W: pass the source's own branch current")
     return float(mean)
+
+
+# duty cycle
+
+def duty_cycles(rising, falling):
+    """Duty cycle of each whole period of an edge train, as a fraction.
+
+    A period runs from one rising edge to the next, and its high time ends at the one falling edge
+    between them. Returns (rising edges that open a period, duty of each).
+    """
+    rise = _times("rising edges", rising, 2)
+    fall = np.asarray(falling, dtype=float)
+    if fall.ndim != 1 or not np.all(np.isfinite(fall)):
+        raise MeasurementError("falling edges must be a finite one-dimensional array")
+    if fall.size and np.any(np.diff(fall) <= 0):
+        raise MeasurementError("falling edges: times do not increase")
+
+    # exactly one falling edge inside every period
+    inside = np.searchsorted(fall, rise[1:], side="left") - np.searchsorted(fall, rise[:-1], side="right")
+    if np.any(inside != 1):
+        where = int(np.argmax(inside != 1))
+        raise MeasurementError(f"{inside[where]} falling edges between the rising edges at {rise[where]:.6e} "
+                               f"and {rise[where + 1]:.6e} s, expected one")
+    ends = fall[np.searchsorted(fall, rise[:-1], side="right")]
+    return rise[:-1], (ends - rise[:-1]) / np.diff(rise)
+
+
+def mean_duty(rising, falling, start, stop):
+    """Duty cycle over the whole periods that open in [start, stop): high time over their span."""
+    opens, duties = duty_cycles(rising, falling)
+    chosen = (opens >= start) & (opens < stop)
+    if not np.any(chosen):
+        raise MeasurementError(f"no whole period opens between {start:.6e} and {stop:.6e} s")
+    rise = np.asarray(rising, dtype=float)
+    index = np.nonzero(chosen)[0]
+    periods = rise[index + 1] - rise[index]
+    return float(np.sum(duties[index] * periods) / np.sum(periods))

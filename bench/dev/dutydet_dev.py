@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from common import crossings, header, ngspice, read_wrdata, ring_source, spice_files, transient, vdd_of
+from outbuf_dev import ring_replay
 
 
-def deck(corner, up, dn, stop, duty_in, step):
+def deck(corner, up, dn, stop, duty_in, step, source=None):
     codes = []
     for bit in range(4):
         codes.append(f"Vup{bit} up{bit} 0 {{{(up >> bit) & 1}*vdd}}")
@@ -20,7 +21,7 @@ def deck(corner, up, dn, stop, duty_in, step):
         "Vsrc vsrc 0 {vdd}",
         "Vbuf vbuf 0 {vdd}",
         "Vdet vdet 0 {vdd}",
-        ring_source("x2", 6.4e9, duty=duty_in),
+        ring_source("x2", 6.4e9, duty=duty_in) if source is None else source,
         "\n".join(codes),
         "Xout x2 up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vbuf 0 outbuf",
         "Cload out 0 {20f*cscale}",
@@ -47,9 +48,12 @@ def main():
     parser.add_argument("--duty", type=float, default=0.5)
     parser.add_argument("--stop", type=float, default=30e-9)
     parser.add_argument("--folder", default="/tmp/divider/dutydet")
+    parser.add_argument("--source", choices=["ring", "pulse"], default="ring",
+                        help="x2 replayed from the ring at the loop's start code, or the pulse through two inverters")
     args = parser.parse_args()
     folder = Path(args.folder)
-    ngspice.run(folder, deck(args.corner, args.up, args.dn, args.stop, args.duty, 1e-12), "dutydet", args.stop)
+    source = ring_replay(args.corner, 6.4e9, folder / "ring") if args.source == "ring" else None
+    ngspice.run(folder, deck(args.corner, args.up, args.dn, args.stop, args.duty, 1e-12, source), "dutydet", args.stop)
     names = ["out", "clk", "chop", "dec", "a2", "b2", "inp", "inm", "idet"]
     w = read_wrdata(folder / "wave.txt", names)
     vdd = vdd_of(args.corner)

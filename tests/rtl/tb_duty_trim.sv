@@ -1,5 +1,5 @@
 // duty_trim against a behavioural buffer and detector: offset cancellation, the averagers' wait, chop
-// phases, trim range, override, reset and the duty deck's d_cosim wrapper.
+// phases, trim range and the fall-back to mid-code, override, reset and the duty deck's d_cosim wrapper.
 // sources: tests/rtl/duty_plant.sv rtl/duty_trim.sv rtl/tumiclk_duty_cosim.sv
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -169,15 +169,8 @@ module tb_duty_trim;
                             output int first, output int second);
         first = flip_code(d0, -offset);
         second = flip_code(d0, offset);
-        error = 1'b1;
-        if (first == NO_FLIP)
-            code = reads_high(d0, -15, -offset) ? -15 : 15;
-        else if (second == NO_FLIP)
-            code = reads_high(d0, -15, offset) ? -15 : 15;
-        else begin
-            code = int'($floor((first + second) / 2.0));
-            error = 1'b0;
-        end
+        error = first == NO_FLIP || second == NO_FLIP;
+        code = error ? 0 : int'($floor((first + second) / 2.0));
     endtask
 
     task automatic wait_done(input int limit, output int cycles);
@@ -226,8 +219,8 @@ module tb_duty_trim;
             `CHECK(plant.chop_rises == 1 && plant.chop_falls == 1 && !chop &&
                    (chop_code == first || chop_code == first - 1), label)
         end else begin
-            label = $sformatf("%s: out of range, stops at %0d with range_err", name, want);
-            `CHECK(done && range_err && trim_code() == want, label)
+            label = $sformatf("%s: out of range, falls back to code 0 with range_err", name);
+            `CHECK(done && range_err && trim_code() == 0, label)
             label = $sformatf("%s: %s", name, first == NO_FLIP ? "no swapped phase" :
                               "stops in the swapped phase");
             `CHECK(plant.chop_rises == (first == NO_FLIP ? 0 : 1) && !chop, label)
@@ -241,6 +234,26 @@ module tb_duty_trim;
         repeat (200) @(negedge ref_ck);
         label = $sformatf("%s: trim and done held for 200 cycles", name);
         `CHECK(done && plant.changes == changes && trim_code() == want, label)
+    endtask
+
+    // A case written in codes, against the result worked out by hand from the plant. Each buffer
+    // offset lies 0.3 of a code further from zero than its round value, so that no reading falls
+    // exactly on zero.
+    task automatic offset_case(input real buffer, input real offset, input int want, input bit want_error);
+        string label;
+        trim_case(50.0 + STEP * buffer, offset);
+        if (want_error)
+            label = $sformatf("buffer %+.1f, comparator %+.1f codes: no flip, code 0 with range_err", buffer,
+                              offset);
+        else
+            label = $sformatf("buffer %+.1f, comparator %+.1f codes: settles at %0d with range_err low", buffer,
+                              offset, want);
+        `CHECK(done && range_err == want_error && trim_code() == want, label)
+        if (!want_error) begin
+            label = $sformatf("buffer %+.1f, comparator %+.1f codes: within half a code of the centre %.1f",
+                              buffer, offset, -buffer);
+            `CHECK(trim_code() + buffer <= 0.5 && -trim_code() - buffer <= 0.5, label)
+        end
     endtask
 
     initial begin
@@ -291,6 +304,22 @@ module tb_duty_trim;
         trim_case(53.375, 3.0);
         trim_case(53.375, -3.0);
         trim_case(49.2, 0.0);
+
+        // Comparator offsets of 8 and 15 codes either way, with buffer offsets of 0 and 5 codes
+        // either way. With flips at -os - buffer and os - buffer, an offset of 15 codes puts one of
+        // them beyond the trim's end for every buffer offset here.
+        offset_case(0.3, 8.0, 0, 1'b0);
+        offset_case(5.3, 8.0, -5, 1'b0);
+        offset_case(-5.3, 8.0, 6, 1'b0);
+        offset_case(-5.3, -8.0, 6, 1'b0);
+        offset_case(5.3, -8.0, -5, 1'b0);
+        offset_case(0.3, -8.0, 0, 1'b0);
+        offset_case(0.3, 15.0, 0, 1'b1);
+        offset_case(5.3, 15.0, 0, 1'b1);
+        offset_case(-5.3, 15.0, 0, 1'b1);
+        offset_case(-5.3, -15.0, 0, 1'b1);
+        offset_case(5.3, -15.0, 0, 1'b1);
+        offset_case(0.3, -15.0, 0, 1'b1);
 
         // a long walk takes one step every 9 cycles
         trim_case(52.95, 0.0);

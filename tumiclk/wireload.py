@@ -1,0 +1,525 @@
+"""Wire-load study: the ring and the injection pair at the corner's wire load and at twice it."""
+
+import math
+import os
+import re
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+from . import balance, cosim, model, model_bench, tasks
+from .cosim import TRACKED_CYCLES, tracked_code
+from .loop import F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, injection_table
+from .model_bench import FINE_CODES, RING_CODES, SMALL_STEP, SMALL_STEP_CYCLES, cpu, figure, not_measured
+from .ngspice import ROOT
+from .start_code import band_ratio
+from .tasks import Task
+from .waveform import MeasurementError
+
+BENCH = "wireload"
+LOADS = (0.15e-15, 0.30e-15)
+CORNERS = ("typ", "slow", "fast")
+
+# The 0.30 fF runs measure the ring at the start code that the 0.15 fF runs found, named here
+# corner by corner (typ=8:193,slow=13:331), so that both loads give a frequency at one code.
+START_VARIABLE = "WIRELOAD_START"
+
+# simulations side by side
+WORKERS = 3
+
+# band edges of the output range and the shares of the schematic an extracted ring may run at
+RANGE_HZ = (5.6e9, 6.4e9)
+SHRINKS = (0.8, 0.6)
+SHARE_POINTS = ((0, 0), (0, 511), (15, 0), (15, 511))
+
+
+# configuration
+
+def write_config(path, limits=ROOT / "signoff/tumiclk.limits.toml", minutes=100):
+    """A sign-off configuration that adds the injection-path bench, with the model bench's cells.
+
+    The residual and bandwidth rows are repeated on the bench's own figures, limits read from the
+    locked file, so that signoff judges them at both loads.
+    """
+    try:
+        config = tomllib.loads((ROOT / "signoff/tumiclk.toml").read_text())
+        cells = next(entry for entry in config["bench"] if entry["name"] == "model")["cell"]
+        rows = tomllib.loads(Path(limits).read_text())["spec"]
+    except (OSError, KeyError, StopIteration, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read the model bench or the limits: {error!r}") from error
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    text = f"""include = "signoff/tumiclk.toml"
+
+[[bench]]
+name = "{BENCH}"
+command = "python3 bench/wireload.py injection"
+cell = [{listed}]
+minutes = {minutes}
+"""
+    for figure_name in ("model.residual_pct", "model.bandwidth_mhz"):
+        row = next((row for row in rows if row.get("figure") == figure_name), None)
+        if row is None:
+            raise MeasurementError(f"no row reads {figure_name} in {limits}")
+        text += f'\n[[spec]]\nname = "{BENCH}_{row["name"]}"\nfigure = "{BENCH}.{figure_name.split(".")[1]}"\n'
+        for key in ("min", "max"):
+            if key in row:
+                text += f"{key} = {row[key]!r}\n"
+        if "unit" in row:
+            text += f'unit = "{row["unit"]}"\n'
+        text += f'about = "the {row["name"]} row on the wire-load study\'s injection path"\n'
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+# the injection path
+
+def base_code(text, corner):
+    """(band, fine) that START_VARIABLE names for corner, or None where it names none."""
+    found = None
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        match = re.fullmatch(r"(\w+)=(\d+):(\d+)", item)
+        if not match:
+            raise MeasurementError(f"{START_VARIABLE} item {item!r} is not corner=band:fine")
+        band, fine = int(match[2]), int(match[3])
+        if not (0 <= band < 16 and 0 <= fine < FINE_CODES):
+            raise MeasurementError(f"{START_VARIABLE} item {item!r} is outside the bands or fine codes")
+        if match[1] == corner:
+            if found is not None:
+                raise MeasurementError(f"{START_VARIABLE} names corner {corner} twice")
+            found = (band, fine)
+    return found
+
+
+def injection_main():
+    """The model bench's injection path: start code, phase steps, balance, single pulses, residual.
+
+    The noise runs and the tracking-lock runs are left out. Every run waits for a job slot.
+    """
+    started = cpu()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/wireload/injection")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    bench = Bench(folder, vdd, cells=model_bench.cells())
+    t_ref = 1 / F_REF
+    target = N * F_REF
+    print(f"division_ratio = {N}")
+
+    start = bench.start_code()
+    print(f"start_band = {start.band}")
+    print(f"start_fine = {start.fine}")
+    print(f"start_frac = {start.frac}", flush=True)
+    ratio = band_ratio(start.table)
+    figure("band_ratio", ratio, 5)
+    codes = sorted({*RING_CODES, start.fine, min(start.fine + 1, FINE_CODES - 1)})
+    base = base_code(os.environ.get(START_VARIABLE, ""), corner) or (start.band, start.fine)
+
+    def side(step, name, error, cycles):
+        arrivals = bench.side_step(start.band, start.fine, step, error, cycles, name=name)
+        return anchored_beta(arrivals, step.settled)
+
+    # A balance beyond a trim end is a result of the design, so it is kept as the task's result.
+    def rising(step):
+        try:
+            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, t_ref=t_ref)
+        except MeasurementError as error:
+            return error
+
+    listed = [Task("step", (), lambda: bench.phase_step(start.band, start.fine, start.fine_error,
+                                                        probes=[*model_bench.NODES[1:], *model_bench.REPLICAS],
+                                                        with_balance=False)),
+              Task("balance_rising", ("step",), rising),
+              Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
+              Task("base", (), lambda: bench.frequencies([base], name="base_code")),
+              Task("step_early", ("step",), lambda step: side(step, "step_early", -PHASE_ERROR, STEP_CYCLES)),
+              Task("step_late5", ("step",), lambda step: side(step, "step_late5", SMALL_STEP, SMALL_STEP_CYCLES)),
+              Task("step_early5", ("step",), lambda step: side(step, "step_early5", -SMALL_STEP, SMALL_STEP_CYCLES))]
+    listed += [Task(f"pulse{index:02d}", ("step",),
+                    lambda step, index=index: bench.single_pulse(start.band, start.fine, step.dly, step.trajectory,
+                                                                 step.neutral, index))
+               for index in range(PHASES)]
+    results = tasks.run(listed, WORKERS)
+
+    # ring at the start code and around it
+    print(f"base_band = {base[0]}")
+    print(f"base_fine = {base[1]}")
+    figure("base_ghz", results["base"][base] / 1e9, 7)
+    table = results["codes"]
+    with open(folder / "codes.csv", "w") as handle:
+        handle.write("band,code,frequency_ghz\n")
+        for (band, code), hertz in sorted(table.items()):
+            handle.write(f"{band},{code},{hertz / 1e9:.7f}\n")
+    ring = model.Ring(start.band, tuple(codes), tuple(table[start.band, code] for code in codes), ratio)
+
+    # phase steps
+    step = results["step"]
+    early = results["step_early"]
+    small = [results["step_late5"], results["step_early5"]]
+    figure("beta_late", step.beta, 4)
+    figure("beta_early", early, 4)
+    figure("beta_late_5ps", small[0], 4)
+    figure("beta_early_5ps", small[1], 4)
+    beta_small = model_bench.slope_through_rest(*small)
+    figure("beta_small", beta_small, 4)
+    figure("bandwidth_mhz", model.bandwidth(beta_small) / 1e6, 2)
+    figure("neutral_ps", step.neutral * 1e12, 2)
+    figure("trim_step_ps", step.trim.step * 1e12, 3)
+
+    data, sources = step.run.data, step.run.sources
+    period = step.trajectory[1]
+    cycles = model_bench.settled_cycles(len(sources))
+    levels = model_bench.thresholds(data, sources, cycles, vdd)
+    windows = [model_bench.window(sources, cycle, step.neutral, period) for cycle in cycles]
+    latches = model_bench.switching_instants(data, levels, windows, vdd)
+
+    # single pulses
+    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
+    errors, shifts = injection_table(points, period)
+    (folder / "injection.txt").write_text("error_ps shift_ps\n" + "".join(
+        f"{e * 1e12:.3f} {g * 1e12:.3f}\n" for e, g in zip(errors, shifts)))
+    try:
+        pull = model_bench.capture(errors, shifts, period)
+    except MeasurementError as error:
+        not_measured("capture_early_ps, capture_late_ps", error)
+    else:
+        figure("capture_early_ps", pull.early * 1e12, 2)
+        figure("capture_late_ps", pull.late * 1e12, 2)
+        figure("pull_early_ps", pull.pull_early * 1e12, 3)
+        figure("pull_late_ps", pull.pull_late * 1e12, 3)
+
+    # balance and trim margin
+    found = results["balance_rising"]
+    if isinstance(found, MeasurementError):
+        not_measured("balance_rising, balance_margin_codes, residual_pct", found)
+        figure("cpu_s", cpu() - started, 0)
+        raise found
+    figure("balance_rising", found.code, 2)
+    figure("balance_margin_codes", balance.margin([found.code]), 2)
+    t_off0 = latches.rise[0] - found.code * step.trim.step
+    figure("runs_cpu_s", cpu() - started, 0)
+
+    # the logic on this corner's plant, then the transistor ring at the code it tracks to
+    injection = model.Injection(step.beta, period, errors, shifts)
+    params = model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral)
+    (folder / "params.json").write_text(cosim.params_to_json(params))
+    trace = cosim.run(folder / "logic", params, cosim.Start(), model_bench.STARTUP_CYCLES, until="cal_done",
+                      extra=TRACKED_CYCLES, writes=model_bench.ratio_writes())
+    try:
+        band, fine, frac, dly = tracked_code(trace)
+    except MeasurementError as error:
+        not_measured("band, fine, frac, dly, residual_pct", error)
+        figure("cpu_s", cpu() - started, 0)
+        raise
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"frac = {frac}")
+    print(f"dly = {dly}", flush=True)
+    needed = [(band, fine)] + ([(band, fine + 1)] if frac else [])
+    measured = dict(table)
+    missing = [setting for setting in needed if setting not in measured]
+    if missing:
+        measured.update(bench.frequencies(missing, name="residual"))
+    low = measured[band, fine]
+    high = measured[band, fine + 1] if frac else low
+    figure("residual_pct", model_bench.residual(low, high, frac, target) * 100, 4)
+    figure("cpu_s", cpu() - started, 0)
+
+
+# reading the runs
+
+class Run(NamedTuple):
+    bench: str
+    corner: str
+    load: float          # F on every {cwire}
+    folder: Path
+    figures: dict        # name: value, the numbers the run printed
+    failures: tuple      # the lines where it says what it could not measure
+
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"not measured|bench failed|^ring: ")
+
+
+def read_figures(text):
+    """(figures, failures) of a bench's printed lines: {name: value} and the lines that report a failure.
+
+    A name printed twice with two values, or printed with something other than a finite number,
+    is garbled and fails.
+    """
+    figures, failures = {}, []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and not FAILURE.search(line):
+            name, word = match[1], match[2]
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasurementError(f"{name} = {word!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} = {word} is not a finite number")
+            if name in figures and figures[name] != value:
+                raise MeasurementError(f"{name} is printed as {figures[name]} and as {value}")
+            figures[name] = value
+        elif FAILURE.search(line):
+            failures.append(line.strip())
+    return figures, tuple(failures)
+
+
+def header_load(path):
+    """The wire load the header sets, F."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    found = re.findall(r"^\s*\.param\s+cwire\s*=\s*(\S+)\s*$", text, flags=re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{path} sets cwire {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{path}: cwire = {found[0]!r} is not a number") from None
+
+
+def read_run(folder, bench):
+    """One run of a bench at one corner and load, from signoff's run folder CORNER_cwire_VALUE."""
+    folder = Path(folder)
+    match = re.fullmatch(r"(\w+?)_cwire_(\S+)", folder.name)
+    if not match:
+        raise MeasurementError(f"{folder} is not named CORNER_cwire_VALUE")
+    load = header_load(folder / "header.spice")
+    if not math.isclose(load, float(match[2]), rel_tol=1e-9):
+        raise MeasurementError(f"{folder}: the header sets cwire = {load}, the folder's name {match[2]}")
+    try:
+        text = (folder / "command.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"cannot read the log of {folder}: {error}") from error
+    figures, failures = read_figures(text)
+    if "cpu_s" not in figures and not failures:
+        failures = ("the run stopped before its last figure (no cpu_s)",)
+    return Run(bench, match[1], load, folder, figures, failures)
+
+
+def read_runs(out, bench, corners=CORNERS, loads=LOADS):
+    """{(corner, load): Run} of every corner and load under signoff's output folder out."""
+    found = {}
+    parent = Path(out) / "spec" / bench
+    for folder in sorted(parent.glob("*_cwire_*")):
+        run = read_run(folder, bench)
+        key = (run.corner, nearest_load(run.load, loads))
+        if key in found:
+            raise MeasurementError(f"two runs of {bench} at {key[0]} and {key[1] * 1e15:.2f} fF under {out}")
+        found[key] = run
+    missing = [(corner, load) for corner in corners for load in loads if (corner, load) not in found]
+    if missing:
+        listed = ", ".join(f"{corner} at {load * 1e15:.2f} fF" for corner, load in missing)
+        raise MeasurementError(f"no run of {bench} under {parent} for {listed}")
+    return found
+
+
+def nearest_load(load, loads=LOADS):
+    for candidate in loads:
+        if math.isclose(load, candidate, rel_tol=1e-6):
+            return candidate
+    raise MeasurementError(f"a run at cwire = {load}, which is none of the study's loads")
+
+
+def read_ring_table(path):
+    """{(band, code): Hz} of a ring bench's ring.csv."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not rows or rows[0].strip() != "band,code,frequency_ghz":
+        raise MeasurementError(f"{path} is not a ring table")
+    table = {}
+    for row in rows[1:]:
+        try:
+            band, code, ghz = row.split(",")
+            table[int(band), int(code)] = float(ghz) * 1e9
+        except ValueError:
+            raise MeasurementError(f"{path}: garbled row {row!r}") from None
+    if not table or not all(math.isfinite(hertz) and hertz > 0 for hertz in table.values()):
+        raise MeasurementError(f"{path} holds no positive frequencies")
+    return table
+
+
+# figures of the study
+
+def move(before, after):
+    """(after - before, the same in % of before)."""
+    for value in (before, after):
+        if not math.isfinite(value):
+            raise MeasurementError(f"no move from {before} to {after}")
+    return after - before, (after - before) / abs(before) * 100 if before else math.nan
+
+
+def share(before, after):
+    """Frequency at the doubled load as a share of the frequency at the corner's own load."""
+    if not (math.isfinite(before) and math.isfinite(after) and before > 0 and after > 0):
+        raise MeasurementError(f"no share of {after} against {before}")
+    return after / before
+
+
+def coverage(low, high, factor, band=RANGE_HZ):
+    """Share of band that a ring reaching low to high still covers when it runs at factor of that."""
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise MeasurementError(f"a tuning range from {low} to {high}")
+    if not 0 < factor <= 1:
+        raise MeasurementError(f"a ring at {factor} of its schematic")
+    covered = min(band[1], factor * high) - max(band[0], factor * low)
+    return max(covered, 0.0) / (band[1] - band[0])
+
+
+# the report
+
+class Row(NamedTuple):
+    bench: str
+    name: str
+    unit: str
+    digits: int
+    relative: bool = True   # the move also as a share of the first value
+
+
+ROWS = (Row("ring", "low_ghz", "GHz", 3), Row("ring", "high_ghz", "GHz", 3),
+        Row("ring", "fine_step_pct", "%", 5), Row("ring", "fine_span_pct", "%", 2),
+        Row("ring", "overlap_of_span", "", 3),
+        Row(BENCH, "beta_late", "", 3), Row(BENCH, "beta_early", "", 3), Row(BENCH, "beta_small", "", 3),
+        Row(BENCH, "bandwidth_mhz", "MHz", 2),
+        Row(BENCH, "capture_early_ps", "ps", 2), Row(BENCH, "capture_late_ps", "ps", 2),
+        Row(BENCH, "balance_rising", "codes", 2), Row(BENCH, "balance_margin_codes", "codes", 2),
+        Row(BENCH, "residual_pct", "%", 4, relative=False))
+
+
+def value(run, name):
+    """A run's figure, or None where the run printed none or failed.
+
+    A run that failed anywhere gives no figure at all, even those it printed before or beside the
+    failure.
+    """
+    return None if run.failures else run.figures.get(name)
+
+
+def number(value, digits):
+    return "not measured" if value is None else f"{value:.{digits}f}"
+
+
+def moved(before, after, digits, relative=True):
+    if before is None or after is None:
+        return "none"
+    change, percent = move(before, after)
+    if relative and math.isfinite(percent):
+        return f"{change:+.{digits}f} ({percent:+.1f} %)"
+    return f"{change:+.{digits}f}"
+
+
+def table_lines(header, rows):
+    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
+    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip()]
+    lines.append("  ".join("-" * width for width in widths))
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines
+
+
+def ring_shares(ring_runs, corner, points=SHARE_POINTS):
+    """{(band, code): share} of the ring bench's two loads at corner, from their ring.csv tables."""
+    before, after = (read_ring_table(ring_runs[corner, load].folder / "ring.csv") for load in LOADS)
+    shares = {}
+    for point in points:
+        if point not in before or point not in after:
+            raise MeasurementError(f"the ring tables at {corner} hold no band {point[0]} code {point[1]}")
+        shares[point] = share(before[point], after[point])
+    return shares
+
+
+def start_share(runs, corner):
+    """(band, fine, share) at the start code of the 0.15 fF run, both loads measured at that code."""
+    before, after = runs[corner, LOADS[0]], runs[corner, LOADS[1]]
+    codes = []
+    for run in (before, after):
+        band, fine, hertz = (value(run, name) for name in ("base_band", "base_fine", "base_ghz"))
+        if None in (band, fine, hertz):
+            return None
+        codes.append((int(band), int(fine), hertz))
+    if codes[0][:2] != codes[1][:2]:
+        raise MeasurementError(f"at {corner} the two loads measured the ring at band {codes[0][0]} code {codes[0][1]} "
+                               f"and band {codes[1][0]} code {codes[1][1]}")
+    if (value(before, "start_band"), value(before, "start_fine")) != codes[0][:2]:
+        raise MeasurementError(f"at {corner} the 0.15 fF run measured the ring off its own start code")
+    return codes[0][0], codes[0][1], share(codes[0][2], codes[1][2])
+
+
+def report(ring_runs, injection_runs, tree, corners=CORNERS):
+    """(lines, complete): the study's tables, and whether every run gave every figure.
+
+    tree is tree_note's (commit, changes).
+    """
+    complete = True
+    runs = {"ring": ring_runs, BENCH: injection_runs}
+    commit, changes = tree
+    lines = [f"Wire-load study, schematic runs on the tree of {commit}: the ring bench and the model bench's",
+             f"injection path (bench {BENCH}), each at cwire = 0.15 fF and 0.30 fF on every wire load."]
+    if changes:
+        lines.append(f"Files that differed from {commit}: {'; '.join(changes)}")
+    lines.append("")
+
+    for corner in corners:
+        rows = []
+        for row in ROWS:
+            before, after = (value(runs[row.bench][corner, load], row.name) for load in LOADS)
+            complete &= before is not None and after is not None
+            name = f"{row.bench}.{row.name}" + (f" ({row.unit})" if row.unit else "")
+            rows.append((name, number(before, row.digits), number(after, row.digits), moved(before, after, row.digits, row.relative)))
+        lines += [f"{corner}", *table_lines(("figure", "0.15 fF", "0.30 fF", "move"), rows)]
+        for bench in runs:
+            for load in LOADS:
+                run = runs[bench][corner, load]
+                cpu = value(run, "cpu_s")
+                lines.append(f"  run: {bench} bench, {corner}, {load * 1e15:.2f} fF, tree {commit}, "
+                             f"{number(cpu, 0)} s of CPU, {run.folder}")
+                complete &= not run.failures
+                lines += [f"    failed: {failure}" for failure in run.failures]
+        lines.append("")
+
+    # the ring at the doubled load against the corner's own
+    rows = []
+    for corner in corners:
+        shares = ring_shares(ring_runs, corner)
+        start = start_share(injection_runs, corner)
+        complete &= start is not None
+        rows.append((corner, *(f"{shares[point]:.5f}" for point in SHARE_POINTS),
+                     "not measured" if start is None else f"{start[2]:.5f} (band {start[0]} code {start[1]})"))
+    lines += ["Ring frequency at 0.30 fF as a share of that at 0.15 fF",
+              *table_lines(("corner", *(f"band {band} code {code}" for band, code in SHARE_POINTS), "start code"),
+                           rows), ""]
+
+    # what an extracted ring would still cover
+    rows = []
+    for corner in corners:
+        for load in LOADS:
+            run = ring_runs[corner, load]
+            low, high = value(run, "low_ghz"), value(run, "high_ghz")
+            if low is None or high is None:
+                rows.append((corner, f"{load * 1e15:.2f} fF", *["not measured"] * len(SHRINKS)))
+                complete = False
+                continue
+            rows.append((corner, f"{load * 1e15:.2f} fF",
+                         *(f"{coverage(low * 1e9, high * 1e9, factor) * 100:.1f} % ({factor * low:.3f} to "
+                           f"{factor * high:.3f} GHz)" for factor in SHRINKS)))
+    lines += [f"Share of {RANGE_HZ[0] / 1e9:.1f} to {RANGE_HZ[1] / 1e9:.1f} GHz covered by a ring at a share of "
+              "the schematic's band ends",
+              *table_lines(("corner", "load", *(f"at {factor}" for factor in SHRINKS)), rows)]
+    return lines, complete
+
+
+def tree_note(path):
+    """(commit, changes): the commit the runs were made at and the files that differed from it.
+
+    make wireload writes path with git rev-parse HEAD on its first line and git status below.
+    """
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines or not re.fullmatch(r"[0-9a-f]{7,40}", lines[0].strip()):
+        raise MeasurementError(f"{path} does not start with a commit")
+    return lines[0].strip()[:7], tuple(line.strip() for line in lines[1:] if line.strip())
