@@ -70,12 +70,21 @@ def loop_bench():
     bench = Bench(folder, vdd)
 
     start = bench.start_code()
+    step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
+
+    # Where two bands overlap, the logic on this corner's model can settle in the band next to the
+    # start code's. The transistor runs must be made where the logic rests, so the start code and the
+    # phase step are then measured again in that band.
+    code = model_calibration(folder / "model_band", model_params(start, step))
+    if code["band"] != start.band:
+        print(f"nearest_band = {start.band}")
+        start = bench.start_code(band=code["band"])
+        step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}")
     print(f"start_error_pct = {start.error * 100:.4f}")
 
-    step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
     late = loop_figures(bench, folder, mode, falling, error, start, step)
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
     if late is not None:

@@ -46,6 +46,18 @@ def test_slow_ring_lands_in_a_higher_band(monkeypatch):
     assert found.fine + found.frac / 16 == pytest.approx(exact_code(6.4e9, 14, base=3.0e9), abs=1 / 16)
 
 
+def test_given_band_replaces_the_nearest(monkeypatch):
+    _, stepped, _ = ring_model()
+    monkeypatch.setattr(start_code, "stepped", stepped)
+    for band in (7, 9):
+        found = start_code.search("unused", 6.4e9, header="", cells="", band=band)
+        assert found.band == band
+        assert found.fine + found.frac / 16 == pytest.approx(exact_code(6.4e9, band), abs=1 / 16)
+    for band in (-1, 16):
+        with pytest.raises(MeasurementError):
+            start_code.search("unused", 6.4e9, header="", cells="", band=band)
+
+
 def test_target_out_of_reach_fails(monkeypatch):
     _, stepped, _ = ring_model(base=2.0e9)
     monkeypatch.setattr(start_code, "stepped", stepped)

@@ -546,24 +546,25 @@ def trim(folder, image, diffs, flips, name="table"):
 
 # figures
 
-def worst(values):
-    """(key, value) of the largest magnitude in a {key: value} dict; the first key on a tie."""
+def _numbers(values, what):
     if not values:
-        raise MeasurementError("no values to pick the worst from")
+        raise MeasurementError(f"no values to pick the {what} from")
     numbers = {key: float(value) for key, value in values.items()}
     if not all(np.isfinite(value) for value in numbers.values()):
-        raise MeasurementError("non-finite value among those to pick the worst from")
+        raise MeasurementError(f"non-finite value among those to pick the {what} from")
+    return numbers
+
+
+def worst(values):
+    """(key, value) of the largest magnitude in a {key: value} dict; the first key on a tie."""
+    numbers = _numbers(values, "worst")
     key = max(numbers, key=lambda item: abs(numbers[item]))
     return key, abs(numbers[key])
 
 
 def least(values):
     """(key, value) of the smallest value in a {key: value} dict."""
-    if not values:
-        raise MeasurementError("no values to pick the least from")
-    numbers = {key: float(value) for key, value in values.items()}
-    if not all(np.isfinite(value) for value in numbers.values()):
-        raise MeasurementError("non-finite value among those to pick the least from")
+    numbers = _numbers(values, "least")
     key = min(numbers, key=numbers.get)
     return key, numbers[key]
 

@@ -247,8 +247,9 @@ class Bench:
         self.step = step
         self.method = method
 
-    def start_code(self, f_ref=F_REF):
-        return start_code.search(self.folder / "start", N * f_ref, self.header, self.cells, 1 / f_ref, self.step)
+    def start_code(self, f_ref=F_REF, band=None):
+        folder = self.folder / ("start" if band is None else f"start_band{band}")
+        return start_code.search(folder, N * f_ref, self.header, self.cells, 1 / f_ref, self.step, band)
 
     def frequencies(self, settings, name="codes", f_ref=F_REF):
         """{(band, code): Hz} of the ring with its top-level loads, a reference cycle a setting."""

@@ -78,14 +78,16 @@ def stepped(folder, settings, settle, window, header, cells, t_ref=T_REF, step=S
     return dict(zip(settings, frequencies))
 
 
-def search(folder, target, header=None, cells=None, t_ref=T_REF, step=STEP):
+def search(folder, target, header=None, cells=None, t_ref=T_REF, step=STEP, band=None):
     """Band, fine code and fraction nearest target, from two stepped transients.
 
     The first gives two bands at mid-scale, whose ratio sets the band step, and a middle band at
     two codes for the fine slope. The second measures the estimated code over a whole reference
     cycle and takes the fraction from that slope, and runs again if the code was more than two
-    codes off.
+    codes off. band, where given, replaces the band whose mid-scale lies nearest the target.
     """
+    if band is not None and not 0 <= band < ring.BANDS:
+        raise MeasurementError(f"band {band} is outside 0 to {ring.BANDS - 1}")
     folder = Path(folder)
     header = ngspice.corner_header() if header is None else header
     cells = ngspice.cells_text(CELLS) if cells is None else cells
@@ -114,7 +116,8 @@ def search(folder, target, header=None, cells=None, t_ref=T_REF, step=STEP):
     def mid_scale(band):
         return table[low_band, middle] * ratio ** (band - low_band)
 
-    band = min(range(ring.BANDS), key=lambda candidate: abs(math.log(target / mid_scale(candidate))))
+    if band is None:
+        band = min(range(ring.BANDS), key=lambda candidate: abs(math.log(target / mid_scale(candidate))))
     code = solve(mid_scale(band), middle)
 
     # the code over a whole reference cycle
