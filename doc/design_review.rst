@@ -26,8 +26,9 @@ this release; every such part is on the pending list that CI prints.
      - Serious
      - Bit k is netlisted as 2^k unit cells in one element, with capacitance, fins and wire load all
        scaled by 2^k.
-     - Ring bench, step at every carry of bands 0 and 15 (``ring.fine_step_pct``), at every corner.
-       The doubled wire load run is not built yet.
+     - Ring bench, step at every carry of bands 0 and 15 (``ring.fine_step_pct``), at every corner,
+       and ``make wireload`` with every wire load doubled, where the largest step moved by 2 % or
+       less (doc/wireload.rst).
    * - R2
      - The mid-rail pull also holds a falling x0 edge, where an early edge reads low and the loop
        steers away.
@@ -55,8 +56,10 @@ this release; every such part is on the pending list that CI prints.
        dead band of 2.0 to 2.6 %.
      - Serious
      - Find the flip code of each chop phase and settle midway.
-     - RTL tests of duty_trim with comparator offsets of +3, 0 and -3 codes, alone and inside
-       tumiclk_ctrl. The duty bench on transistors is not built yet.
+     - RTL tests of duty_trim with comparator offsets of +3, 0, -3, +-8 and +-15 codes, alone and
+       inside tumiclk_ctrl, and the duty bench over eight seeds at every corner
+       (``duty.error_pct``). Where the two flip codes sum to an even number the midpoint is known
+       to one code only, not half a code, which two RTL cases keep as listed misses.
    * - R5
      - In lock a 64-cycle window can read 63 or 65, and an override on one count breaks lock.
      - Serious
@@ -83,7 +86,8 @@ this release; every such part is on the pending list that CI prints.
      - One RC section leaves 13.7 mV of ripple, up to 1 % of duty, sampled at a fixed phase.
      - Minor
      - Two RC sections on each side of the duty detector.
-     - Built into dutydet; the duty bench is not built yet.
+     - Duty bench at every corner and ``make duty-loop``, whose clocked detector settles on the
+       code of the bench's table run at every corner (doc/duty.rst).
    * - m2
      - The drift spur and the pulse's own disturbance are both locked to the reference and add in
        amplitude.
@@ -246,8 +250,12 @@ this release; every such part is on the pending list that CI prints.
    * - F6
      - The duty trim range of +2.9 / -3.3 % is narrower than the detector's offset spread.
      - Serious
-     - A range of at least 6 % either way and a fallback to mid-code when a phase finds no flip.
-     - Not built yet: the duty bench and the wider trim are on the pending list.
+     - A first stage on resistor rails with binary trim legs, more than 7.8 % either way at every
+       corner in steps of 0.49 to 0.71 % (bench/dev/outbuf_dev.py), and a fallback to mid-code
+       with range_err when a phase finds no flip.
+     - Duty bench at every corner (``duty.range_up_pct``, ``duty.range_dn_pct`` over eight seeds,
+       ``duty.error_pct``), RTL tests of duty_trim with comparator offsets of +-8 and +-15 codes and
+       buffer offsets of 0 and +-5 codes, and ``make duty-loop``.
    * - F9
      - The pair pulled an early rising edge at most 2 ps and let it go about 28 ps early, against
        5 to 7 ps and 44 ps late.
@@ -261,9 +269,10 @@ this release; every such part is on the pending list that CI prints.
    * - f7
      - No bench applied mismatch to the latch path.
      - Minor
-     - Four fixed seeds of delvtrand at 15 mV rms on the three latches and the samp_ck path.
-     - Seeds bench at every corner (``seeds.balance_margin_codes``). The duty bench's seeds are not
-       built yet.
+     - Four fixed seeds of delvtrand at 15 mV rms on the three latches and the samp_ck path, and
+       eight on every device of the output buffer and the duty detector.
+     - Seeds bench at every corner (``seeds.balance_margin_codes``), and the duty bench's eight
+       seeds on the output buffer and the detector at every corner (``duty.error_pct``).
    * - f8
      - The plots carried a temporary folder in their titles.
      - Minor

@@ -17,9 +17,9 @@ is high, where dec = 0 reads it as high. A NAND latch holds dec through the prec
 duty_trim starts at code 0, walks the code one step at a time to the first code that reads high in
 one chop phase, then does the same in the other phase, and settles midway between the two flip
 codes. After every change of code or chop it waits 8 reference cycles, because the averagers'
-slower pole is about 5 ns. A phase that finds no flip raises range_err. In 1fcc914 the code then
-stays at the end it reached. With the fallback to code 0, an uncommitted change to duty_trim on
-which the results below were run, it returns to code 0.
+slower pole is about 5 ns. A phase that finds no flip raises range_err and returns the code to 0,
+because an end code reached through a large comparator offset can leave the duty further off than no
+trim at all. Up to 1fcc914 the code stayed at the end it reached.
 
 Why the offset cancels
 ----------------------
@@ -63,7 +63,8 @@ gives it. Every run is schematic: the kit's transistors and the project's ideal 
 4. Buffer at every code. Four seeded buffers share one deck, each with its own seeded detector on
    out (held in precharge, as out's load), 20 fF on out and the wire load on outb. The codes
    step from -15 to +15 in one transient, driven through 100 Ω with 10 ps edges, and each code is
-   held for four ring periods. The duty of out (mid-rail crossings) and d are measured over the
+   held for twelve ring periods, because the floating nodes of the trim legs that a code turns off
+   take 0.3 to 0.5 ns to settle. The duty of out (mid-rail crossings) and d are measured over the
    last two whole periods of each code, and written to sweep_seedN.txt.
 5. Detector flips. Each seeded detector is clocked through its own refrx from a 400 MHz source
    through 100 Ω, with ref_ck's other loads of the top level (pulsegen's three input inverters and
@@ -86,11 +87,12 @@ smallest duty(+15) - duty(0) and duty(0) - duty(-15) over the seeds.
 Results of the duty bench
 -------------------------
 
-These are development runs of ``signoff sim signoff/tumiclk.toml duty --corner C --out
-build/duty/C``, schematic, on the tree of 1fcc914 with the duty bench added and with the wider
-range outbuf (resistor rails and trim legs), its outbufdummy and duty_trim's fallback to code 0,
-all three uncommitted. The duty row is met at every corner, no seed raises range_err, and the trim
-reaches at least 6.7 % either way.
+These are development runs of ``signoff sim signoff/tumiclk.toml duty --corner typ,slow,fast --out
+build/duty/final``, schematic, on the tree of c3e6c47, whose duty files equal those of 3a7e0f2 but
+for the bench's time-out. Their simulations came from the run cache of the same decks run earlier
+that day on the same files (the buffer sweeps of slow by ``make duty``, those of typ and fast and
+every detector search by ``make duty-loop``). The duty row is met at every corner, no seed raises
+range_err, and the trim reaches at least 7.49 % either way.
 
 .. list-table::
    :header-rows: 1
@@ -103,26 +105,26 @@ reaches at least 6.7 % either way.
      - Seeds with range_err
      - Worst seed
    * - typ
-     - 0.853
-     - 5.298
-     - 8.237
-     - 6.966
+     - 1.118
+     - 5.158
+     - 8.347
+     - 8.137
      - 0
-     - 8
+     - 1
    * - slow
-     - 1.550
-     - 6.569
-     - 9.212
-     - 7.475
+     - 1.457
+     - 6.377
+     - 9.363
+     - 9.135
      - 0
      - 1
    * - fast
-     - 0.597
-     - 3.796
-     - 7.495
-     - 6.702
+     - 0.568
+     - 3.697
+     - 7.572
+     - 7.487
      - 0
-     - 1
+     - 5
 
 The balance column is the duty at which d crosses zero, interpolated between codes. The flips are
 d at which the decision flips, midway between the flips with the latch holding 0 and 1, and the
@@ -144,67 +146,67 @@ typ (tt, 0.7 V, 25 °C):
    * - 1
      - +4.4 / -3.1
      - 3.8 / 3.8
-     - -3
+     - -4
      - 0
-     - 50.87
-     - 49.41
-     - 49.27
+     - 51.01
+     - 48.88
+     - 49.26
    * - 2
      - -28.8 / +30.0
      - 3.1 / 3.1
      - -4
      - 0
-     - 52.54
-     - 50.35
-     - 50.12
+     - 52.69
+     - 50.48
+     - 50.11
    * - 3
      - +21.9 / -19.4
      - 3.8 / 3.8
      - 10
      - 0
-     - 44.70
-     - 50.31
-     - 50.24
+     - 44.84
+     - 50.54
+     - 50.20
    * - 4
      - +8.8 / -7.5
      - 3.1 / 3.1
      - 0
      - 0
-     - 49.39
-     - 49.39
-     - 49.44
+     - 49.53
+     - 49.53
+     - 49.42
    * - 5
      - +6.2 / +0.0
      - 3.1 / 3.1
      - 8
      - 0
-     - 45.87
-     - 50.27
-     - 50.27
+     - 46.01
+     - 50.61
+     - 50.24
    * - 6
      - -30.6 / +33.1
      - 3.8 / 3.8
-     - -2
+     - -1
      - 0
-     - 51.20
-     - 50.19
-     - 50.35
+     - 51.33
+     - 50.82
+     - 50.33
    * - 7
      - +35.0 / -34.4
      - 3.1 / 3.8
      - 7
      - 0
-     - 46.37
-     - 50.16
-     - 50.14
+     - 46.51
+     - 50.33
+     - 50.10
    * - 8
      - +3.1 / -5.6
      - 3.8 / 3.8
      - -2
      - 0
-     - 50.30
-     - 49.15
-     - 49.61
+     - 50.46
+     - 49.28
+     - 49.59
 
 slow (ss, 0.665 V, 125 °C):
 
@@ -224,65 +226,65 @@ slow (ss, 0.665 V, 125 °C):
      - 3.8 / 3.1
      - -5
      - 0
-     - 51.36
-     - 48.45
-     - 48.58
+     - 51.55
+     - 48.54
+     - 48.57
    * - 2
      - -30.0 / +30.6
      - 3.1 / 3.8
-     - -4
+     - -5
      - 0
-     - 52.96
-     - 50.49
+     - 53.17
+     - 50.04
      - 50.03
    * - 3
      - +21.9 / -20.0
      - 3.8 / 3.1
-     - 11
+     - 10
      - 0
-     - 43.43
-     - 50.59
-     - 50.26
+     - 43.62
+     - 50.22
+     - 50.18
    * - 4
      - +10.0 / -8.8
      - 3.1 / 3.1
      - 0
      - 0
-     - 48.89
-     - 48.89
-     - 48.84
+     - 49.09
+     - 49.09
+     - 48.81
    * - 5
      - +6.2 / -1.2
      - 3.1 / 3.1
      - 9
      - 0
-     - 44.81
-     - 50.47
-     - 50.30
+     - 45.00
+     - 50.82
+     - 50.23
    * - 6
      - -31.9 / +33.1
      - 3.8 / 3.8
      - -2
      - 0
-     - 51.48
-     - 50.33
-     - 50.42
+     - 51.67
+     - 50.49
+     - 50.41
    * - 7
      - +35.0 / -35.0
      - 3.1 / 3.1
      - 7
      - 0
-     - 45.72
-     - 49.94
-     - 50.05
+     - 45.90
+     - 50.19
+     - 49.98
    * - 8
      - +3.8 / -5.6
      - 3.1 / 3.8
      - -2
      - 0
-     - 50.23
-     - 48.95
-     - 49.15
+     - 50.45
+     - 49.13
+     - 49.13
 
 fast (ff, 0.735 V, -40 °C):
 
@@ -302,115 +304,91 @@ fast (ff, 0.735 V, -40 °C):
      - 4.4 / 4.4
      - -4
      - 0
-     - 51.33
-     - 49.40
-     - 49.63
+     - 51.43
+     - 49.49
+     - 49.62
    * - 2
      - -28.8 / +30.0
      - 4.4 / 4.4
-     - -5
+     - -6
      - 0
-     - 52.90
-     - 50.45
-     - 50.12
+     - 53.01
+     - 49.99
+     - 50.11
    * - 3
      - +22.5 / -18.8
      - 4.4 / 4.4
      - 8
      - 0
-     - 46.20
+     - 46.30
+     - 50.37
      - 50.15
-     - 50.17
    * - 4
      - +7.5 / -6.2
      - 4.4 / 4.4
-     - -1
+     - -2
      - 0
-     - 50.45
-     - 49.98
-     - 49.71
+     - 50.55
+     - 49.55
+     - 49.70
    * - 5
      - +6.2 / +1.2
      - 4.4 / 4.4
      - 6
      - 0
-     - 47.36
-     - 50.44
-     - 50.19
+     - 47.46
+     - 50.57
+     - 50.17
    * - 6
      - -30.0 / +32.5
      - 4.4 / 4.4
      - -3
      - 0
-     - 51.79
-     - 50.46
-     - 50.24
+     - 51.88
+     - 50.47
+     - 50.23
    * - 7
      - +35.0 / -34.4
      - 4.4 / 3.8
      - 5
      - 0
-     - 47.67
-     - 50.12
-     - 50.11
+     - 47.77
+     - 50.23
+     - 50.09
    * - 8
      - +1.9 / -5.0
      - 5.0 / 4.4
      - -3
      - 0
-     - 51.02
+     - 51.13
      - 49.54
-     - 49.82
+     - 49.80
 
 What the figures show:
 
-- The trim covers +7.5 to +9.2 % and -6.7 to -7.5 % of duty at every corner, so every flip of
-  every seed falls inside it.
+- The trim covers +7.6 to +9.4 % and -7.5 to -9.1 % of duty at every corner for every seed, in steps
+  of 0.47 to 0.77 %, so every flip of every seed falls inside it.
 - The flips of the two chop phases sit symmetrically about zero to within 7.5 mV (0.5 %), so the
   chopping cancels the comparator's offset, which reaches ±35 mV (seed 7, 2.4 % of duty).
 - What is left is the buffer's own balance. The trim settles within a step of where d = 0, and that
-  point lies between 48.6 and 50.4 % at slow (49.3 to 50.4 % at typ), because out and outb do not
-  have mirror-image edges once the devices are mismatched. The worst seed after trim (seed 1 at
-  slow, 48.45 %) is the seed whose balance is furthest off, 48.58 %.
+  point lies between 48.57 and 50.41 % at slow (49.26 to 50.33 % at typ), because out and outb do
+  not have mirror-image edges once the devices are mismatched. The worst seed after trim (seed 1 at
+  slow, 48.54 %) is the seed whose balance is furthest off, 48.57 %.
 - Every comparator leans to its last decision by 3.1 to 5.0 mV (0.2 to 0.35 % of duty), the same
   for every seed and phase, so it is systematic rather than mismatch. Presetting only the NAND
   latch that holds dec moves the flip by the full amount, so the latch, which loads on and op
   differently in its two states, is where the memory sits. A walk approaches each flip from one
   side, so this can shift a flip code by one step. The table plant keeps it.
-- The steps are not even at slow: code -8 to -7 moves seed 1 by 1.03 % and -7 to -6 by 0.26 %,
-  at the carry of the dn legs.
 
 The same seed gives dutydet other values here than on the buffer of 1fcc914, because one draw
 covers outbuf's devices first and the new outbuf has more of them.
 
-CPU a corner, in CPU-s of ngspice and the bench, from the same runs (nothing from the run cache):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Start code
-     - x2 record and buffer sweeps
-     - Detector flips (4 x 8 searches, 8 rounds)
-     - cpu_s
-   * - typ
-     - 50
-     - 141
-     - 164
-     - 356
-   * - slow
-     - 51
-     - 135
-     - 144
-     - 331
-   * - fast
-     - 57
-     - 142
-     - 152
-     - 353
-
-The start code comes from the run cache whenever the loop, model or seeds bench has run at the same
-corner first, as in CI, and the bench's cpu_s counts a cached run as nothing.
+The bench's CPU a corner is about 50 CPU-s for the start code (nothing where another bench ran it
+first, as in CI), 360 to 500 for the x2 record and the buffer sweeps, and 145 to 165 for the
+detector searches (4 x 8 searches of 8 rounds), so 560 to 720 in all. The sweeps' figure comes from
+the runs of the twelve-period hold (362, 364 and 374 CPU-s at slow, typ and fast, and 504 at typ in
+the CI run of c3e6c47, with the cores shared), the searches' from the first runs of the bench. In
+CI the bench's runs yield to the loop bench's, so it waits far longer than it computes.
 
 On the buffer of 1fcc914
 ------------------------
@@ -504,8 +482,9 @@ with din {ref_ck, rst_n, dec} and dout {chop, up[3:0], dn[3:0], done, range_err}
 (BUFx2_ASAP7_75t_R), as in the loop deck. The run lasts the table run's length plus 16 reference
 cycles, and the duty at the end is read over the last reference cycle.
 
-``make duty-loop`` on the tree of the bench results above (wider range outbuf, its outbufdummy and
-duty_trim's fallback, uncommitted), schematic, folders build/duty-loop/run/spec/duty_loop/C:
+``make duty-loop DUTY_LOOP_OUT=build/duty-loop/settle5`` on the tree of 3a7e0f2, schematic, folders
+build/duty-loop/settle5/spec/duty_loop/C. Each corner first repeats the duty bench's runs on that
+tree and takes its worst seed after trim:
 
 .. list-table::
    :header-rows: 1
@@ -519,34 +498,37 @@ duty_trim's fallback, uncommitted), schematic, folders build/duty-loop/run/spec/
      - Bench: code, duty (%)
      - CPU-s of the loop
    * - typ
-     - 8 (worst after trim)
-     - 72
-     - 122.8 ns
-     - -2, 0
-     - 49.30
-     - -2, 49.15
-     - 270
+     - 1 (worst after trim)
+     - 90
+     - 167.8 ns
+     - -4, 0
+     - 48.89
+     - -4, 48.88
+     - 336
    * - slow
      - 1 (worst after trim)
      - 99
      - 212.8 ns
      - -5, 0
      - 48.56
-     - -5, 48.45
-     - 369
+     - -5, 48.54
+     - 345
    * - fast
-     - 1 (worst after trim)
-     - 90
-     - 167.8 ns
-     - -4, 0
-     - 49.50
-     - -4, 49.40
-     - 373
+     - 5 (worst after trim)
+     - 135
+     - 280.3 ns
+     - 6, 0
+     - 50.57
+     - 6, 50.57
+     - 542
 
 At every corner the transistor loop settles on the code of the bench's table run, and its duty at
-the end is within 0.15 % of the bench's sweep at that code. The loop's detector is clocked, where
+the end is within 0.02 % of the bench's sweep at that code. The loop's detector is clocked, where
 the sweep holds it in precharge as out's load, and the end duty is read over a whole reference
-cycle rather than two ring periods.
+cycle rather than two ring periods. An earlier run of the same loop, on the bench that held each
+code for only four ring periods, settled on the bench's code at every corner as well (seed 8 at
+typ on -2, seed 1 at slow on -5 and at fast on -4), but its duty at the end stood 0.10 to 0.15 %
+above the sweep's, because that sweep read each code before the trim legs had settled.
 
 On the buffer of 1fcc914 the worst seed at every corner ran out of trim, so those runs show the
 walk to an end and range_err. A second run at typ took seed 1, which completes both chop phases,
@@ -618,20 +600,14 @@ Not run
 -------
 
 The crossings (slow and cold, fast and hot at low supply) and the doubled wire load were not run
-for the duty bench. The closed loop was run for one seed a corner, not for every seed. None of these
-runs is a CI run, and outbuf, outbufdummy and duty_trim were uncommitted changes when they ran.
+for the duty bench. The closed loop was run for one seed a corner, not for every seed. None of the
+runs above is a CI run. The CI run of 3a7e0f2 stopped the duty bench at its 30-minute time-out at
+every corner, and that of c3e6c47, which gives it 90 minutes, had not ended when this was written.
 
 Failures on the way
 -------------------
 
-- The first x2 replay was a PWL of the record at 1 ps. Every PWL corner is a breakpoint after which
-  ngspice cuts its step, so the buffer decks ran at 0.22 ps a step and took about 500 CPU-s a
-  corner. The Fourier series has no breakpoints and runs at about 0.94 ps a step, for a duty within
-  0.01 % of the PWL's.
-- The closed-loop deck first named the logic image by a relative path, and d_cosim found no ports
-  (mismatched XSPICE/co-simulator input counts: 3/0). The image is now given by its absolute path.
-- The first flip measurement left the detector's output latch to settle from the start-up, and
-  found only the flip approached from below (seed 7, typ: 29.4 mV against a ramp centre of
-  26.1 mV). The latch is now preset both ways.
-- The closed-loop bench first grouped the seeds into decks by its own worker count, so none of the
-  duty bench's runs came from the run cache. The decks now hold the same seeds whatever the count.
+What failed while the buffer and the bench were built is kept in Design failures, under Output
+buffer trim range, A pulse source that was not ring-like, Duty read before the trim legs settled,
+Breakpoints of a PWL replay, Comparator flip read from one side and A logic image named by a
+relative path.

@@ -46,7 +46,74 @@ Output buffer trim on the driver
 --------------------------------
 Trim legs on the output driver gave a +-10 % range but asymmetric edges, so outb lost up to 7 %
 of duty and the detector balanced 2.1 % off 50 %. The trim moved into the first stage's rails and
-the balance is now within 0.1 %. The range fell to +2.9 / -3.3 % at typ, which is still open.
+the balance is now within 0.1 %. The range fell to +2.9 / -3.3 % at typ. The next three notes
+take it to more than 7.8 % either way.
+
+Output buffer trim range
+------------------------
+Three first stages were tried before the present one (bench/dev/outbuf_dev.py on the ring's own x2,
+development runs). Transistor rails trimmed on both sides gave +-1.4 % at typ with the old base
+sizes, and +3.9 / -3.6 % with a stacked one-fin base whose largest step was 1.37 %, because the
+input devices and the rail's 1/conductance curve limit the swing. Resistor rails with binary legs
+held their range over corners (fast at 0.89 of typ), but the carry into bit 3 stepped 0.80 %
+against about 0.33 % for the other steps, because the floating node of an off leg carried one wire
+load whatever its weight. Each leg now carries wire, fins and resistance in proportion to its
+weight, so every leg has the same time constant. A switch placed on the rail side of its leg put its
+capacitance on sn and sp and made the trim either not monotonic (steps of -0.75 to +1.16 %) or far
+from linear (0.57 to 3.4 %), so the switch sits on the supply side. The buffer now trims +8.63 /
+-8.61 % at typ, +9.66 / -9.70 % at slow and +7.86 / -7.91 % at fast in steps of 0.49 to 0.71 %, for
+168 uW at typ against 154 uW before.
+
+A pulse source that was not ring-like
+-------------------------------------
+The output buffer's development bench drove x2 from a pulse source. At slow the ring's own x2 peaks
+at 0.604 V of 0.665 V with a 46 ps rise, so the source read out at 39 % and outb at 67 % at code 0,
+where the ring gives 56.5 %. The bench now replays one period of x2 recorded from the ring at the
+start code with the top level's node loads, and reproduces the duty measured on the ring within
+0.03 % at every corner.
+
+Duty read before the trim legs settled
+--------------------------------------
+The duty bench first held each code for four ring periods and measured the last two. The floating
+nodes of the trim legs take 0.3 to 0.5 ns to follow a code, so at slow the step from code -8 to -7
+read 1.03 % and the next 0.26 %, and at typ code 0 read 50.20 % against 49.05 %. Each code is now
+held for twelve periods and measured over the last two. Holding it for eighteen moved no duty by
+more than 0.06 % (seed 1 at slow, development runs).
+
+Breakpoints of a PWL replay
+---------------------------
+The duty bench first replayed x2 as a PWL at 1 ps. Every PWL corner is a breakpoint, after which
+ngspice cuts its step, so the buffer decks ran at 0.22 ps a step and took about 500 CPU-s a corner.
+x2 is now replayed as a Fourier series of 30 harmonics of the ring, within 0.5 mV of the record,
+which runs at about 0.94 ps a step with the duty within 0.01 % of the PWL's.
+
+Comparator flip read from one side
+----------------------------------
+The duty bench first left the detector's output latch to settle at start-up, and so found only the
+flip approached from below (seed 7 at typ, 29.4 mV against the 26.1 mV centre of an up and down
+ramp). The NAND latch that holds dec loads on and op differently in its two states, so the
+comparator leans to its last decision by 3 to 5 mV. The bench now presets the latch both ways and
+takes the midpoint, and the table plant keeps both flips.
+
+A logic image named by a relative path
+--------------------------------------
+The closed duty loop first named the duty logic's Icarus image by a relative path, and d_cosim found
+no ports (mismatched XSPICE/co-simulator input counts: 3/0). The image is now given by its absolute
+path.
+
+Pulse width following the wire load
+-----------------------------------
+With every wire load doubled, the injection bandwidth rose to 39.82 / 41.25 / 40.44 MHz at typ / slow
+/ fast against at most 40 MHz (make wireload on 1fcc914). The pulse that sets beta came from a width
+chain of 2, 2 and 4-fin inverters, where 0.15 fF is a large share of every node, so the doubled
+load widened the pulse from 19.36 to 24.02 ps at typ and raised its charge by 27 % (pulsegen alone,
+development runs). The lag of inj_p behind inj_n grew by 1.5 ps with it. The width chain is now 8,
+16 and 32 fins with a 21-fin gate load setting the 19 ps, and the doubled wire widens the pulse by
+0.6 to 1.1 ps. That alone left slow near 40 MHz (beta's local slope 0.467 against 0.473), so the
+extra inversion of inj_p was made stronger, which halved the lag's growth, and the injection pair
+was cut from 78/104 to 72/96 fins. The bandwidth at 0.30 fF is then 33.01 MHz at typ and 32.05 MHz
+at fast (wire-load injection bench) and 35.21 MHz at slow (from that run's phase steps, stopped
+before its later runs).
 
 Kit buffer parasitics in the closed loop
 ----------------------------------------

@@ -11,7 +11,7 @@ stage moves per edge, and the wire load enters that charge in three places: the 
 each stage's stacked main inverter and of its 15 tristate legs (mp, mn, pm, nm, enb), the fine
 bank's bit lines, where bit k carries 2^k unit wires so that the binary weights hold, and the ring
 nodes themselves. The injection pair pulls x0 for the length of a pulse that is about 20 ps wide,
-and both that width and the sampling clock's delay are set by chains of two- to eight-fin gates. On
+and both that width and the sampling clock's delay are set by chains of small gates. On
 such a gate 0.15 fF is worth about one and a half fin pairs of gate load at slow, so the wire moves
 the pulse's width and timing (and with them beta and the capture range) and moves samp_ck against
 the pulse (and with it the latch balance, its trim margin and, through calibration, the residual).
@@ -202,10 +202,56 @@ misses the upper half of the output range, and one at 0.6 covers none of it. Cov
 slow takes 8.0 GHz on the schematic at 0.8 and 10.7 GHz at 0.6. At typ the range holds at 0.8 and
 loses its upper half at 0.6, and fast holds at both.
 
+The mend: a width chain that the wire does not set
+--------------------------------------------------
+
+The tables above are of the design before the mend, on 1fcc914. A deck of pulsegen alone, driven
+through refrx and loaded by the pair's gates, the latches and a wire load on every net (development
+runs), showed the cause: the doubled wire widened the pulse at typ from 19.36 to 24.02 ps and
+raised its charge by 27 % (26.95 to 33.74 ps at slow, 14.43 to 17.61 ps at fast), and the lag of
+inj_p behind inj_n grew by 1.5 ps at typ and 2.2 ps at slow. The width chain now has 8, 16 and
+32-fin inverters with a 21-fin gate load that sets the 19 ps, so that device load outweighs the wire
+on every node, and the doubled wire widens the pulse by only 0.6 to 1.1 ps. inj_p's extra
+inversion is twice as strong, which halves the growth of the lag, and the gate loads that line up
+the pulses and samp_ck were resized to keep the centres within 0.7 ps of where they were (1.5 ps for
+inj_p at slow on a falling edge). That alone left slow near 40 MHz, so the injection pair was also
+cut from 78/104 to 72/96 fins. Design failures, under Pulse width following the wire load, has the
+three steps with their figures.
+
+The figures of the mended design at 0.15 fF come from the model bench of the CI run of 3a7e0f2,
+which was stopped in its planted faults after every model bench had ended. Those at 0.30 fF come
+from the ``wireload`` bench at typ and fast on the same pulsegen and injpair (development runs,
+build/pulse/confirm/injection-0.30-b), where the bench found its own start codes (band 8 code 186
+at typ, band 2 code 311 at fast). At slow the 0.30 fF run was stopped once its three phase steps had
+ended, and its beta_small and bandwidth were computed from those runs' cycle files with the bench's
+own phase_step.decay and loop.anchored_beta, which give the bench's printed figures exactly on the
+six runs of the study above. Its other figures were not measured.
+
+========================= ============= ============= ============= ============= ============= =============
+figure                    typ 0.15 fF   typ 0.30 fF   slow 0.15 fF  slow 0.30 fF  fast 0.15 fF  fast 0.30 fF
+========================= ============= ============= ============= ============= ============= =============
+bandwidth_mhz             31.09         33.01         33.22         35.21         30.86         32.05
+beta_small                0.3805        0.3979        0.3997        0.4170        0.3784        0.3893
+beta_early                0.2346        0.2483        0.2692        not measured  0.2097        0.2112
+capture_early_ps          35.94         36.21         38.88         not measured  33.37         33.51
+capture_late_ps           45.63         45.79         45.75         not measured  45.42         45.64
+balance_rising (codes)    13.65         8.64          16.16         not measured  12.73         6.81
+residual_pct              0.0131        0.0191        0.0103        not measured  0.0102        0.0151
+========================= ============= ============= ============= ============= ============= =============
+
+The bandwidth now moves by 6 % at typ, 6 % at slow and 4 % at fast when the wire doubles, against
+27, 14 and 41 % before, and holds the 10 to 40 MHz row at both loads with at least 4.7 MHz to
+spare. The latch balance still falls by 5 to 6 codes, more than before the mend, because samp_ck's
+own delay grows about 6 ps at typ with the doubled wire (its trim node carries 32 wire loads) while
+the pulses no longer drift with it. At fast that leaves 6.81 codes to the bottom of the trim, and
+the seeds bench, which moves the balance by up to 4 codes at fast, was not run at 0.30 fF.
+
 What was not run
 ----------------
 
-The doubled load was run on the ring bench and the injection path only. The loop bench, the noise
+``make wireload`` was not run whole on the mended design, so the tables of the study above are of
+1fcc914. The ring bench's decks hold neither pulsegen nor injpair, so its figures stand for the
+mended design as well. The doubled load was run on the ring bench and the injection path only. The loop bench, the noise
 runs (``model.rj_ps``), the tracking lock, the model's spur, the falling lock point's balance and
 the mismatch seeds were not rerun at 0.30 fF, so the seeds' margin under the lower balance at fast
 is not known. No wire load other than 0.15 and 0.30 fF was run, nor any crossing of the corners. No

@@ -34,8 +34,11 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
 bench (the model's parameters on transistors and its figures, `NSEL=0` or `1` for N = 14 or 15),
-`make seeds` the latch balance under the mismatch seeds, `make logic` the logic bench against the
-model, and `make signoff` the whole sign-off. Outside CI, `make falling-edge` starts the loop near
+`make seeds` the latch balance under the mismatch seeds, `make duty` the duty bench over eight
+mismatch seeds, `make logic` the logic bench against the model, and `make signoff` the whole
+sign-off. Outside CI, `make duty-loop` closes the duty loop on transistors with the logic in
+d_cosim for one seed a corner (doc/duty.rst), `make wireload` reruns the ring and the injection path
+with every wire load doubled (doc/wireload.rst), `make falling-edge` starts the loop near
 the falling-edge lock point, `make long-loop` runs it for 100 cycles at slow, `make freq-step`
 starts it 0.08 % off its tracked code on either side, `make fall-toggle` flips the edge polarity
 before a pulse, and `make dither` dithers the fine code across 255 and 256 at slow against the
@@ -52,14 +55,18 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-dd3de1a, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds and logic
-benches and ended SIGNOFF OPEN: 17 of 23 rows passed, the six open ones being the duty bench and the
-flow, which are not built yet, and all three planted faults were caught. Ring and loop figures are
-schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
+3a7e0f2, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
+benches. Two of its benches did not finish, so it was stopped in its planted faults. At slow the
+loop bench stopped where the logic on its model rested in band 14 and its start code was in band
+13, and the duty bench ran past its 30 minutes at every corner while its runs waited for cores
+behind the loop benches. The next commit, c3e6c47, measures the loop in the band where the logic
+rests and gives the duty bench 90 minutes; its CI run had not ended when this table was written,
+so the duty rows come from development runs of `make duty` at every corner on the tree of
+c3e6c47 (its duty files equal those of 3a7e0f2 but for the time-out), and the slow loop is not
+measured here. Ring, loop and duty figures are schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on, and
 the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus runs
-of the RTL. The ring figures equal those of the CI run of f0b4e6b. The model's rising balance moved
-with the sweep that now reads each code in its second cycle, and with it the loop's start trim.
+of the RTL.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -68,32 +75,35 @@ with the sweep that now reads each code in its second cycle, and with it the loo
 | ring.fine_step_pct | at most 0.05 % | 0.0326 | 0.0312 | 0.0351 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 16.16 | 15.84 | 17.68 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
-| model.residual_pct | within 0.1 % | 0.0047 | -0.0125 | 0.0078 | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 31.35 | 36.12 | 28.78 | model bench, model (slope through the rest point) |
-| beta_late, beta_early (20 ps steps) | printed | 0.381, 0.225 | 0.381, 0.298 | 0.391, 0.181 | model bench, schematic |
-| model.rj_ps | at most 4 ps, estimate | 0.199 | 0.228 | 0.182 | model bench, model (worst edge 0.225 / 0.262 / 0.202) |
-| model.track_lock_us | at most 20 us | 0.88 | 1.03 | 0.92 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 13.64, 14.80 | 16.11, 14.59 | 11.58, 20.16 | model bench (rising) and seeds bench, schematic |
-| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.33 | 8.86 | 8.57 | seeds bench, schematic (seeds in the smaller deck) |
-| trim_step_ps | printed | 0.991 | 1.500 | 0.688 | model bench and loop bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 35.79, 45.57 | 38.55, 45.81 | 33.21, 45.31 | model bench, schematic single pulses |
-| pull_early_ps, pull_late_ps | printed | 3.17, 7.61 | 4.44, 7.57 | 2.21, 7.99 | model bench, schematic single pulses |
-| spur_dbc (model, tracked code) | printed | -45.57 | -46.64 | -45.54 | model bench, model |
-| loop.lock_error_ps | at most 8 ps | 1.057 | 1.828 | 0.987 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -52.96 | -43.94 | -52.15 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.276 | 1.071 | 0.316 | loop bench, schematic |
-| loop.code_drift_codes | printed, against 1/16 | 0.062 | 0.250 | 0.000 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 6.26 | 3.51 | 6.81 | loop bench, model against schematic |
-| loop.power_mw | at most 10 mW at typ | 3.108 | 2.422 | 3.861 | loop bench, schematic |
+| model.residual_pct | within 0.1 % | 0.0131 | 0.0103 | 0.0102 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 31.09 | 33.22 | 30.86 | model bench, model (slope through the rest point) |
+| beta_late, beta_early (20 ps steps) | printed | 0.365, 0.235 | 0.363, 0.269 | 0.386, 0.210 | model bench, schematic |
+| model.rj_ps | at most 4 ps, estimate | 0.201 | 0.232 | 0.182 | model bench, model |
+| model.track_lock_us | at most 20 us | 0.87 | 0.94 | 0.80 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 13.65, 14.80 | 16.16, 13.70 | 12.73, 20.12 | model bench (rising) and seeds bench, schematic |
+| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.66 | 8.82 | 8.72 | seeds bench, schematic (seeds in the smaller deck) |
+| trim_step_ps | printed | 0.990 | 1.483 | 0.688 | model bench and loop bench, schematic |
+| capture_early_ps, capture_late_ps | printed | 35.94, 45.63 | 38.88, 45.75 | 33.37, 45.42 | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 3.09, 7.37 | 4.20, 7.16 | 2.24, 7.94 | model bench, schematic single pulses |
+| spur_dbc (model, tracked code) | printed | -44.62 | -46.49 | -44.82 | model bench, model |
+| loop.lock_error_ps | at most 8 ps | 0.779 | not measured | 1.427 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -57.10 | not measured | -48.99 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.187 | not measured | 0.639 | loop bench, schematic |
+| loop.code_drift_codes | printed, against 1/16 | 0.000 | not measured | 0.000 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 4.78 | not measured | 9.25 | loop bench, model against schematic |
+| loop.power_mw | at most 10 mW at typ | 3.109 | not measured | 3.833 | loop bench, schematic |
+| duty.error_pct | at most 2 % | 1.118 | 1.457 | 0.568 | duty bench, schematic, worst of eight seeds after trim (development runs on c3e6c47) |
+| duty.untrimmed_error_pct | printed | 5.158 | 6.377 | 3.697 | duty bench, schematic, worst of eight seeds at code 0 (development runs on c3e6c47) |
+| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.35, 8.14 | 9.36, 9.14 | 7.57, 7.49 | duty bench, schematic, least of eight seeds (development runs on c3e6c47) |
 | logic.failures, logic.cases | 0, at least 5 | 0, 45 (no listed miss) | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The loop started at band 8, code 193 + 7/16, dly 14 at typ, band 13, 332 + 2/16, dly 16 at slow
-and band 2, 319 + 9/16, dly 12 at fast, where the logic's calibration on the bench's own model
-settled, and settled within 1 ps from cycle 6, 8 and 7. Its mean code over the last 16 cycles
-moved 0.062 of a code at typ, 0.250 at slow and none at fast. At slow that is four times the 1/16
-that one sigma-delta step allows, and the long loop below shows the code resting 0.69 of a code
-above the start, so it stands in `signoff/pending`.
+The loop started at band 8, code 189 + 14/16, dly 14 at typ and band 2, code 315 + 7/16, dly 14
+at fast, where the logic's calibration on the bench's own model settled, and settled within 1 ps
+from cycle 6 at both. Its mean code over the last 16 cycles did not move. In the CI run of dd3de1a,
+before the injection pair and the pulse width chain changed, the slow loop moved 0.250 of a code,
+four times the 1/16 that one sigma-delta step allows, and the long loop below shows the code
+resting 0.69 of a code above the start, so it stands in `signoff/pending`.
 
 Both lock points balance near the middle of the trim at every corner, and the worst of four
 mismatch seeds keeps 8.57 codes or more to a trim end. The nominal balance sweep holds every
@@ -182,6 +192,39 @@ phase settled within 1 ps from cycle 10 of 25, with a lock error of 1.582 ps, a 
 bench's model again had no final value at typ, so the bench failed as before. Slow and fast were not
 rerun.
 
+### Duty cycle
+
+outbuf's first stage sits on resistor rails with binary trim legs. The signed trim code adds legs
+to one rail and takes them off the other, from -15 (dn = 15) to +15 (up = 15). dutydet compares
+two-section RC averages of out and outb in a StrongARM comparator whose inputs swap with chop, and
+duty_trim settles midway between the flip codes of the two chop phases, so the comparator's offset
+cancels. A phase that walks to a trim end without a flip puts the code back to 0 and sets
+range_err.
+
+The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
+every device of the buffer and the detector: each seed's buffer at every code on a replay of the
+ring's own x2, its detector's flip in both chop phases, and then duty_trim in Icarus against those
+measurements. In development runs of the bench on the tree of c3e6c47 the worst seed after trim sat 1.118,
+1.457 and 0.568 % from 50 % at typ, slow and fast, against at most 2 %, and 5.158, 6.377 and
+3.697 % before trim. The trim reached at least 7.49 % either way for every seed, and no seed
+raised range_err. `make duty-loop` closes the loop on transistors, the
+logic in d_cosim, for the bench's worst seed at each corner. It settled on the bench's own code at
+every corner (-4, -5 and +6 at typ, slow and fast), with the duty at 48.89, 48.56 and 50.57 %
+(development runs on the tree of 3a7e0f2, schematic).
+
+### Wire loads
+
+`make wireload` reruns the ring bench and the model bench's injection path with every wire load
+doubled to 0.30 fF (doc/wireload.rst). On the design before this release the ring's figures moved
+by 0.3 % or less, but the injection bandwidth rose by 14 to 41 % and reached 41.25 MHz at slow and
+40.44 MHz at fast, because the wire set the injection pulse's width. The pulse width chain is now
+sized so that device load outweighs the wire, and the injection pair is 72/96 fins, so the
+bandwidth moves by 4 to 6 % and reads 33.01, 35.21 and 32.05 MHz at 0.30 fF against 31.09, 33.22
+and 30.86 MHz at 0.15 fF (typ, slow and fast, schematic). The 0.30 fF figures are development runs,
+and the slow one comes from that run's phase steps alone. The latch balance falls by 5 to 6 codes
+with the doubled wire and keeps 6.81 codes to a trim end at fast. An extracted ring running at
+0.8 of the schematic would still cover the whole range at typ and fast but only half of it at slow.
+
 ### Spur against the residual
 
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
@@ -267,7 +310,7 @@ The power figure is every analog block and the interface buffers, averaged over 
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
 banks takes 2.75 mW of it (ring bench at 6.4 GHz).
 
-The duty row and the flow rows are not measured yet. They stand in `signoff/pending`.
+The flow rows are not measured yet. They stand in `signoff/pending`.
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
@@ -279,7 +322,9 @@ drives, which dithers between two codes under the sigma-delta.
 
 ### Development runs
 
-The runs above that name no CI run are development runs of `make falling-edge`, `make freq-step`,
+Every run in this section and the ones above it that names dd3de1a or an earlier commit predates
+the 72/96-fin injection pair, the pulse width chain and the output buffer of c3e6c47, and none was
+repeated on them. The runs above that name no CI run are development runs of `make falling-edge`, `make freq-step`,
 `make long-loop`, `make fall-toggle` and the model bench at every corner and at N = 14 and 15. They
 ran on the working tree that became dd3de1a, before its last changes: the final form of the logic's
 acquisition watch, the band search dropping a window that meets its own restart, and a single
@@ -303,6 +348,7 @@ corner ran at once on 8 cores, and the faults after them.
 | loop, the single pulses | 366 s | 342 s | 370 s | 16 runs of 1.9 ns |
 | seeds | 1,709 s | 1,310 s | 1,734 s | start code, phase step and rising balance (from the run cache where another bench ran them first), then on 2 workers the falling nominal balance in the full deck and the smaller deck's ten runs, nominal and four seeds at both lock points |
 | logic | 86 s | | | 45 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| duty (development runs on c3e6c47) | about 560 to 720 s | | | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes (twelve periods a code), and 4 x 8 detector searches of 8 rounds; then duty_trim in Icarus on each seed |
 | fault strong_injection (model) | 2,483 s | 2,385 s | 2,469 s | the model bench with the oversized pair |
 | fault fine_msb_half (ring) | 390 s | 371 s | 406 s | the ring bench with half the MSB |
 | fault dropped_polarity (logic) | 83 s | | | the logic bench with the falling-edge inversion dropped |
@@ -324,6 +370,13 @@ The last CI run, of dfb1496, which changes only the testbenches and moves the lo
 check and code printing into shared helpers, ended SIGNOFF OPEN with every row and fault figure
 equal to the run of dd3de1a, in 3,903 s (2,803 s for the benches, 1,060 s for the faults) and
 26,595 s of CPU (18,644 s for the benches, 7,951 s for the faults).
+
+The CI run of 3a7e0f2, with the duty bench added, was stopped in its faults. Its benches took
+2,262 s: ring 382 / 363 / 400 s of CPU at typ / slow / fast, model 1,685 / 2,039 / 1,899 s, loop
+1,994 s at typ and 2,263 s at fast (the loop runs alone 1,302 and 1,387 s), seeds 1,541 / 1,200 /
+1,567 s and logic 91 s. The loop bench at slow stopped after its phase step (see Results), and the
+duty bench reached its 30-minute time-out at every corner, its runs yielding to the loop benches'.
+The CI run of c3e6c47, which gives the duty bench 90 minutes, had not ended when this was written.
 
 Identical ngspice runs are shared between benches through a run cache (tumiclk.ngspice). A run's
 key is a digest of the ngspice binary, its init files and the deck as ngspice reads it: comments
@@ -357,15 +410,15 @@ the logic bench for dropped_polarity.
 | block | file | what it is |
 |---|---|---|
 | refrx | spice/refrx.sp | tapered inverter chain, 2 to 12 fins |
-| pulsegen | spice/pulsegen.sp | a buffered copy of ref_ck and a gated NAND edge-to-pulse stage for each pulse; the logic's edge polarity (fall) switches a 3.2 fF load onto one copy, so inj_p lags inj_n on a rising x0 edge (4.9 to 10.6 ps) and inj_n lags inj_p on a falling one (6.0 to 10.5 ps); samp_ck path of the same buffers and two stacked stages with a 5-bit trim of 0.7 to 1.35 ps a step |
-| injpair | spice/injpair.sp | 78-fin NMOS and 104-fin PMOS, on together, pulling x0 toward mid-rail |
+| pulsegen | spice/pulsegen.sp | a buffered copy of ref_ck and a gated NAND edge-to-pulse stage for each pulse, whose 19 ps width a chain of 8, 16 and 32-fin inverters with a 21-fin gate load sets, so that the wire load moves it little; the logic's edge polarity (fall) switches a 3.2 fF load onto one copy, so inj_p lags inj_n on a rising x0 edge (4.9 to 10.6 ps) and inj_n lags inj_p on a falling one (6.0 to 10.5 ps); samp_ck path of the same buffers and two stacked stages with a 5-bit trim of 0.7 to 1.35 ps a step |
+| injpair | spice/injpair.sp | 72-fin NMOS and 96-fin PMOS, on together, pulling x0 toward mid-rail |
 | ringstage | spice/ringstage.sp | stacked 320-fin main inverter and 15 stacked tristate legs of 14 to 28 fins |
 | finebank | spice/finebank.sp | 9-bit binary PMOS capacitors, 4 fins a unit, each bit on its own locally driven line |
 | finedrv | spice/finedrv.sp | two inverters a fine bit, every bit at the MSB's fanouts, so all nine bits switch within 2 ps |
 | strongarm | spice/strongarm.sp | slvt StrongARM latch with a replica-inverter threshold and a NOR SR output |
 | presc23 | spice/presc23.sp | TSPC divide-by-2/3 |
 | swallow | spice/swallow.sp | static divide-by-7 program counter with the swallow decode, N = 14 + nsel |
-| outbuf | spice/outbuf.sp | two-stage buffer into 20 fF, trim banks in the first stage's rails, matched outb into a 20 fF dummy |
+| outbuf | spice/outbuf.sp | first stage on 22 kOhm resistor rails with binary trim legs (more than 7.8 % of duty either way at every corner), two restoring stages and a 40/33-fin driver into 20 fF, matched outb into a 20 fF dummy |
 | dutydet | spice/dutydet.sp | two RC sections a side and a chopped StrongARM comparator |
 | prescdummy, outbufdummy | spice/*.sp | input-stage copies, so every ring node carries the same load |
 
@@ -397,7 +450,7 @@ flip by -0.032 and +0.308 ps (typ, schematic, development run, 1,409 s of CPU).
 integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine LSB
 once the edge is held, and the edge polarity fall for pulsegen), align (calibration of the samp_ck
 trim over skipped injections, at most 64 skips), watchdog (div_ck domain), duty_trim (flip codes of
-both chop phases, settles midway), apb_regs and sync2. tumiclk_cosim wraps it for the loop deck and
+both chop phases, settles midway, back to code 0 with range_err where a phase finds no flip), apb_regs and sync2. tumiclk_cosim wraps it for the loop deck and
 tumiclk_duty_cosim wraps duty_trim for a duty deck. `make test` runs every testbench in Icarus,
 lints both wrappers with Verilator and synthesises tumiclk_ctrl with Yosys.
 
@@ -523,14 +576,16 @@ ending).
 
 ## Not built yet
 
-The duty bench, the OpenROAD flow and its planted fault, the wire-load study, the ripple sweep and
-the crossings are not built. Each stands in `signoff/pending`.
+The OpenROAD flow and its planted fault, the ripple sweep and the crossings are not built. Each
+stands in `signoff/pending`.
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and what covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/dither.rst: the slow-corner loop dithering across the 255 to 256 carry.
+- doc/duty.rst: the duty-cycle corrector, its bench over mismatch seeds and the closed duty loop.
+- doc/wireload.rst: the ring and the injection path with every wire load doubled.
 - doc/model.rst: the phase-domain model and where each parameter comes from.
 - signoff/pending: what is not met or not built.
 
@@ -540,8 +595,12 @@ each rerunning the row it must break at every corner it has:
 | fault | what the patch does | caught by | figures in the CI run of dd3de1a |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
-| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 78 and 104) | model.bandwidth_mhz | bandwidth 67.26, 80.68 and 54.83 MHz at typ, slow and fast |
+| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 72 and 96; 78 and 104 in dd3de1a) | model.bandwidth_mhz | bandwidth 67.26, 80.68 and 54.83 MHz at typ, slow and fast on the pair of dd3de1a |
 | dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 15 failed cases of 45 on the nominal plant and the measured plants |
+
+In the CI run of 3a7e0f2 the fine_msb_half and dropped_polarity faults gave the same figures. It was
+stopped while the strong injection's model benches ran on the 72/96-fin pair, so the catch on that
+pair has no figure yet.
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
 A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
