@@ -755,3 +755,17 @@ run to run (in the run of dd3de1a, both at typ and slow and neither at fast), wh
 changes every deck but the ring-only ones, so the fault runs them all, each balance code held two
 cycles. The model bench and that fault together took 12,990 s, half of the CPU. Neither budget is
 met, and both stay in `signoff/pending` with these figures.
+
+Loop bench between two bands at slow (open)
+-------------------------------------------
+With the 72/96-fin pair and the lighter output buffer dummy, the start code at slow is band 13, code
+328 + 4/16, and the target lies in the overlap of bands 13 and 14. The loop bench builds its model's
+ring from the start code's measurements, anchored in the start code's band, and the logic's band
+search on that model rested in band 14 (CI run of 3a7e0f2), so the bench stopped, since its phase
+step had run in band 13. The bench now measures the start code and the phase step again in the
+band where the logic rests, but from band 14, code 169 + 6/16, the logic on the model anchored there
+rested in band 13 (CI run of c3e6c47). The two bands' counts lie within the extrapolation error of
+a model anchored in either one, so neither band settles the question. The model bench, whose ring
+is measured around the target, rests in band 13 at slow. The loop bench at slow gives no figure
+until its model's ring is measured in both bands, and the rows it reads stand in
+`signoff/pending`.

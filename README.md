@@ -60,8 +60,10 @@ benches. Two of its benches did not finish, so it was stopped in its planted fau
 loop bench stopped where the logic on its model rested in band 14 and its start code was in band
 13, and the duty bench ran past its 30 minutes at every corner while its runs waited for cores
 behind the loop benches. The next commit, c3e6c47, measures the loop in the band where the logic
-rests and gives the duty bench 90 minutes; its CI run had not ended when this table was written,
-so the duty rows come from development runs of `make duty` at every corner on the tree of
+rests and gives the duty bench 90 minutes. In its CI run, which had not ended when this table was
+written, the slow loop started again from band 14, where the logic on that model rested in band 13,
+so it stopped once more (Design failures, Loop bench between two bands at slow), and the rows it
+reads stand in `signoff/pending`. The duty rows come from development runs of `make duty` at every corner on the tree of
 c3e6c47 (its duty files equal those of 3a7e0f2 but for the time-out), and the slow loop is not
 measured here. Ring, loop and duty figures are schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on, and
@@ -86,7 +88,7 @@ of the RTL.
 | capture_early_ps, capture_late_ps | printed | 35.94, 45.63 | 38.88, 45.75 | 33.37, 45.42 | model bench, schematic single pulses |
 | pull_early_ps, pull_late_ps | printed | 3.09, 7.37 | 4.20, 7.16 | 2.24, 7.94 | model bench, schematic single pulses |
 | spur_dbc (model, tracked code) | printed | -44.62 | -46.49 | -44.82 | model bench, model |
-| loop.lock_error_ps | at most 8 ps | 0.779 | not measured | 1.427 | loop bench, schematic |
+| loop.lock_error_ps | at most 8 ps | 0.779 | not measured (pending) | 1.427 | loop bench, schematic |
 | loop.spur_dbc | at most -35 dBc (stretch -40) | -57.10 | not measured | -48.99 | loop bench, schematic |
 | loop.dj_pp_ps | printed | 0.187 | not measured | 0.639 | loop bench, schematic |
 | loop.code_drift_codes | printed, against 1/16 | 0.000 | not measured | 0.000 | loop bench, schematic |
