@@ -602,7 +602,8 @@ Not run
 The crossings (slow and cold, fast and hot at low supply) and the doubled wire load were not run
 for the duty bench. The closed loop was run for one seed a corner, not for every seed. None of the
 runs above is a CI run. The CI run of 3a7e0f2 stopped the duty bench at its 30-minute time-out at
-every corner, and that of c3e6c47, which gives it 90 minutes, had not ended when this was written.
+every corner. The CI run of c3e6c47, which gives it 90 minutes, printed the same figures at every
+corner as the development runs above, with 707, 698 and 786 CPU-s at typ, slow and fast.
 
 Failures on the way
 -------------------

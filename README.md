@@ -63,9 +63,8 @@ behind the loop benches. The next commit, c3e6c47, measures the loop in the band
 rests and gives the duty bench 90 minutes. In its CI run, which had not ended when this table was
 written, the slow loop started again from band 14, where the logic on that model rested in band 13,
 so it stopped once more (Design failures, Loop bench between two bands at slow), and the rows it
-reads stand in `signoff/pending`. The duty rows come from development runs of `make duty` at every corner on the tree of
-c3e6c47 (its duty files equal those of 3a7e0f2 but for the time-out), and the slow loop is not
-measured here. Ring, loop and duty figures are schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
+reads stand in `signoff/pending`. The duty rows come from that run's duty bench, which ended at
+every corner, and the slow loop is not measured here. Ring, loop and duty figures are schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on, and
 the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus runs
 of the RTL.
@@ -94,9 +93,9 @@ of the RTL.
 | loop.code_drift_codes | printed, against 1/16 | 0.000 | not measured | 0.000 | loop bench, schematic |
 | loop.settling_error_pct | at most 20 % | 4.78 | not measured | 9.25 | loop bench, model against schematic |
 | loop.power_mw | at most 10 mW at typ | 3.109 | not measured | 3.833 | loop bench, schematic |
-| duty.error_pct | at most 2 % | 1.118 | 1.457 | 0.568 | duty bench, schematic, worst of eight seeds after trim (development runs on c3e6c47) |
-| duty.untrimmed_error_pct | printed | 5.158 | 6.377 | 3.697 | duty bench, schematic, worst of eight seeds at code 0 (development runs on c3e6c47) |
-| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.35, 8.14 | 9.36, 9.14 | 7.57, 7.49 | duty bench, schematic, least of eight seeds (development runs on c3e6c47) |
+| duty.error_pct | at most 2 % | 1.118 | 1.457 | 0.568 | duty bench, schematic, worst of eight seeds after trim (CI run of c3e6c47) |
+| duty.untrimmed_error_pct | printed | 5.158 | 6.377 | 3.697 | duty bench, schematic, worst of eight seeds at code 0 (CI run of c3e6c47) |
+| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.35, 8.14 | 9.36, 9.14 | 7.57, 7.49 | duty bench, schematic, least of eight seeds (CI run of c3e6c47) |
 | logic.failures, logic.cases | 0, at least 5 | 0, 45 (no listed miss) | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
@@ -206,7 +205,7 @@ range_err.
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
 every device of the buffer and the detector: each seed's buffer at every code on a replay of the
 ring's own x2, its detector's flip in both chop phases, and then duty_trim in Icarus against those
-measurements. In development runs of the bench on the tree of c3e6c47 the worst seed after trim sat 1.118,
+measurements. In the CI run of c3e6c47 the worst seed after trim sat 1.118,
 1.457 and 0.568 % from 50 % at typ, slow and fast, against at most 2 %, and 5.158, 6.377 and
 3.697 % before trim. The trim reached at least 7.49 % either way for every seed, and no seed
 raised range_err. `make duty-loop` closes the loop on transistors, the
@@ -350,7 +349,7 @@ corner ran at once on 8 cores, and the faults after them.
 | loop, the single pulses | 366 s | 342 s | 370 s | 16 runs of 1.9 ns |
 | seeds | 1,709 s | 1,310 s | 1,734 s | start code, phase step and rising balance (from the run cache where another bench ran them first), then on 2 workers the falling nominal balance in the full deck and the smaller deck's ten runs, nominal and four seeds at both lock points |
 | logic | 86 s | | | 45 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| duty (development runs on c3e6c47) | about 560 to 720 s | | | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes (twelve periods a code), and 4 x 8 detector searches of 8 rounds; then duty_trim in Icarus on each seed |
+| duty (CI run of c3e6c47) | 707 s | 698 s | 786 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes (twelve periods a code), and 4 x 8 detector searches of 8 rounds; then duty_trim in Icarus on each seed |
 | fault strong_injection (model) | 2,483 s | 2,385 s | 2,469 s | the model bench with the oversized pair |
 | fault fine_msb_half (ring) | 390 s | 371 s | 406 s | the ring bench with half the MSB |
 | fault dropped_polarity (logic) | 83 s | | | the logic bench with the falling-edge inversion dropped |
@@ -378,7 +377,8 @@ The CI run of 3a7e0f2, with the duty bench added, was stopped in its faults. Its
 1,994 s at typ and 2,263 s at fast (the loop runs alone 1,302 and 1,387 s), seeds 1,541 / 1,200 /
 1,567 s and logic 91 s. The loop bench at slow stopped after its phase step (see Results), and the
 duty bench reached its 30-minute time-out at every corner, its runs yielding to the loop benches'.
-The CI run of c3e6c47, which gives the duty bench 90 minutes, had not ended when this was written.
+In the CI run of c3e6c47, which gives the duty bench 90 minutes, it ended at every corner, with
+707, 698 and 786 s of CPU at typ, slow and fast. That run had not ended when this was written.
 
 Identical ngspice runs are shared between benches through a run cache (tumiclk.ngspice). A run's
 key is a digest of the ngspice binary, its init files and the deck as ngspice reads it: comments
