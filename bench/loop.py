@@ -74,25 +74,30 @@ def loop_bench():
 
     # Where two bands overlap, the logic on this corner's model can settle in the band next to the
     # start code's. The transistor runs must be made where the logic rests, so the start code and the
-    # phase step are then measured again in that band.
-    code = model_calibration(folder / "model_band", model_params(start, step))
+    # phase step are then measured again in that band, and the logic runs again on that band's model,
+    # which must rest there.
+    code = model_calibration(folder / "model", model_params(start, step))
     if code["band"] != start.band:
         print(f"nearest_band = {start.band}")
         start = bench.start_code(band=code["band"])
         step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
+        code = None
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}")
     print(f"start_error_pct = {start.error * 100:.4f}")
 
-    late = loop_figures(bench, folder, mode, falling, error, start, step)
+    late = loop_figures(bench, folder, mode, falling, error, start, step, code)
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
     if late is not None:
         raise late
 
 
-def loop_figures(bench, folder, mode, falling, error, start, step):
-    """The loop run and its figures, from the phase step on; the error of a run too short to settle, or None."""
+def loop_figures(bench, folder, mode, falling, error, start, step, code=None):
+    """The loop run and its figures, from the phase step on; the error of a run too short to settle, or None.
+
+    code is the model's calibration on this start and step where it was already run, else it runs here.
+    """
     print(f"beta = {step.beta:.4f}")
     print(f"neutral_ps = {step.neutral * 1e12:.2f}")
     print(f"neutral_after_centre_ps = {(step.neutral - step.centre) * 1e12:.2f}")
@@ -104,7 +109,8 @@ def loop_figures(bench, folder, mode, falling, error, start, step):
     # tracked code from the logic's calibration on this corner's model
     params = model_params(start, step)
     print(f"balance_dly = {step.balance:.2f}", flush=True)
-    code = model_calibration(folder / "model", params, band=start.band)
+    if code is None:
+        code = model_calibration(folder / "model", params, band=start.band)
     band, fine, frac, dly = (code[name] for name in ("band", "fine", "frac", "dly"))
     print_code(code)
     print("dly_from_model = 1")
