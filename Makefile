@@ -49,9 +49,8 @@ duty: $(VENV)/ready build/kit/ready
 	signoff sim signoff/tumiclk.toml duty --corner $(CORNER)
 
 # the closed duty loop on transistors, duty_trim in d_cosim, for the duty bench's worst seed at each
-# corner (or DUTY_SEED). The corners run side by side, one simulation each; the duty bench's own
-# runs come from the run cache where it has run at that corner. The configuration is written as
-# for the dither bench.
+# corner (or DUTY_SEED). The corners run side by side, one simulation each, and each first makes the
+# duty bench's own runs again to find its seed. The configuration is written as for the dither bench.
 DUTY_CORNERS ?= typ,slow,fast
 DUTY_LOOP_OUT ?= build/duty-loop/run
 duty-loop: $(VENV)/ready build/kit/ready

@@ -130,8 +130,8 @@ def loop():
     cells = config_cells("duty")
     header = corner_header()
 
-    # The duty bench's runs at this corner come from the run cache where it has run; three corners
-    # side by side then hold three simulations, one a corner.
+    # The duty bench's own measurement runs again here, one simulation at a time, so three corners
+    # side by side hold three simulations.
     start = Bench(folder, vdd, header=header, cells=cells).start_code()
     rec, sweeps, flips, trims = measure_seeds(folder / "bench", header, cells, vdd, start, t_ref, workers=1)
     errors = {seed: duty.at_code(sweeps[seed], trims[seed].code) - 0.5 for seed in duty.SEEDS}

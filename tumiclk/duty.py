@@ -448,8 +448,7 @@ def offsets(folder, header, cells, copies, vdd, t_ref, rounds=ROUNDS, workers=WO
     folder = Path(folder)
     keys = [(chop, history) for chop in (0, 1) for history in (0, 1)]
     searches = {(copy.seed, *key): Bisection() for copy in copies for key in keys}
-    # The decks hold the same seeds whatever the worker count, so that a run with fewer workers
-    # takes the bench's own runs from the run cache.
+    # the same seeds a deck whatever the worker count
     groups = [copies[index::WORKERS] for index in range(WORKERS)]
     groups = [group for group in groups if group]
 

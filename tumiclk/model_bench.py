@@ -428,9 +428,8 @@ def ratio_writes(n=N):
 
 
 def first_step(bench, start):
-    """The phase-step run that heads the model, loop and seeds benches at a corner.
+    """The phase-step run that heads the model, loop and seeds benches at a corner, each running its own.
 
-    The three benches ask for the same deck, so the run cache gives it to the two that come second.
     It heads every chain of runs, so it never waits for a job slot.
     """
     with ngspice.without_waiting():
