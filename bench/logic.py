@@ -44,6 +44,15 @@ BALANCE_MOVE = 6
 HOME_BAND = 8
 MISREAD_NOISE = 0.2e-12
 
+# Two bands whose mid-scale counts over the search's 128 reference cycles lie 3 either side of 128,
+# as bands 13 and 14 nearly do at slow. The search keeps the upper band of a tie.
+TIE_BAND = 13
+TIE_COUNTS = (125, 131)
+SEARCH_CYCLES = 128
+
+# ctrl_state codes
+SEARCH, TRACK = 1, 2
+
 # CTRL words: enable, nsel in bits 2:1, start, duty_en
 ENABLE = 0x01
 START = 0x08
@@ -188,6 +197,28 @@ def first(trace, name, value=1, after=0):
     return int(hits[0]) + after if hits.size else None
 
 
+def tied(params, band=TIE_BAND, counts=TIE_COUNTS, n=16):
+    """The same plant with band and the one above it measured at counts at mid-scale, each on the
+    plant's own fine slope, and every other band by the ratio of the two counts."""
+    ring = params.ring
+    lines = []
+    for offset, count in enumerate(counts):
+        scale = count / SEARCH_CYCLES * n * params.f_ref / ring.frequency(ring.band, 256)
+        lines.append((band + offset, tuple(ring.codes), tuple(hertz * scale for hertz in ring.hertz)))
+    return replace(params, ring=model.Ring(*lines[0], counts[1] / counts[0], (lines[1],)))
+
+
+def search_sums(trace):
+    """{band: the two-window sum the search decided on there}, the count on the last cycle of the
+    search's first stay in each band."""
+    rows = list(zip(trace["band"], trace["ctrl_state"], trace["count"]))
+    sums = {}
+    for (band, state, count), (after, state_after, _) in zip(rows, rows[1:]):
+        if state == SEARCH and (after != band or state_after != SEARCH) and int(band) not in sums:
+            sums[int(band)] = int(count)
+    return sums
+
+
 def locked_start(params, band=None, **changes):
     band = params.ring.band if band is None else band
     code = code_for(params, band, 16 * params.f_ref)
@@ -213,6 +244,27 @@ def startup(folder, plant, shift=0):
     return ok, (f"lock at cycle {lock}, band {int(trace['band'][-1])}, calibrated at {calibrated} to dly {dly} "
                 f"(balance {target:.2f} at the {edge} edge), cal_end {int(trace['cal_end'][-1])}, residual "
                 f"{eps * 100:.4f}%, duty trim {int(trace['up'][-1]) - int(trace['dn'][-1])}")
+
+
+def band_tie(folder, plant):
+    params = tied(plant())
+    trace = cosim.run(folder, params, Start(), 12000, until="cal_done", extra=64)
+    sums = search_sums(trace)
+    read = (sums.get(TIE_BAND), sums.get(TIE_BAND + 1))
+    tracking = first(trace, "ctrl_state", TRACK)
+    lock = first(trace, "lock")
+    calibrated = first(trace, "cal_done")
+    dly = int(trace["dly"][-1])
+    target, edge = settled_balance(params, trace)
+    eps = residual(params, trace)
+    ok = (read == TIE_COUNTS and tracking is not None and np.all(trace["band"][tracking:] == TIE_BAND + 1)
+          and lock is not None and calibrated is not None and trace["lock"][-1] and not trace["cal_end"][-1]
+          and abs(dly - target) <= 1 and abs(eps) < RESIDUAL and not np.any(trace["lol"])
+          and not np.any(trace["err"]))
+    return ok, (f"bands {TIE_BAND} and {TIE_BAND + 1} read {read[0]} and {read[1]}, search kept band "
+                f"{int(trace['band'][tracking]) if tracking is not None else None}, lock at cycle {lock}, "
+                f"calibrated at {calibrated} to dly {dly} (balance {target:.2f} at the {edge} edge) in band "
+                f"{int(trace['band'][-1])}, cal_end {int(trace['cal_end'][-1])}, residual {eps * 100:.4f}%")
 
 
 def no_band(folder, f_ref, side):
@@ -347,6 +399,7 @@ def divide(folder, plant, n):
 
 CASES = [
     ("startup", startup),
+    ("band_tie", band_tie),
     ("no_band_low", lambda folder, plant: no_band(folder, 250e6, "below band 0")),
     ("no_band_high", lambda folder, plant: no_band(folder, 650e6, "above band 15")),
     ("half_harmonic", half_harmonic),

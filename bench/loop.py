@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from tumiclk import start_code  # noqa: E402
 from tumiclk.configs import extra_bench  # noqa: E402
 from tumiclk.loop import (F_REF, N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
                           code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
@@ -23,6 +24,9 @@ from tumiclk.waveform import MeasurementError  # noqa: E402
 
 STARTS = ("rising", "falling", "early")
 PULSE_WORKERS = 2
+
+# reference cycles the band search counts a band over, at mid-scale
+SEARCH_CYCLES = 128
 
 # The injection pulls an edge 20 ps early about half as hard as one 20 ps late, so an early start
 # is given the run length of half the measured beta.
@@ -71,21 +75,27 @@ def loop_bench():
 
     start = bench.start_code()
     step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
-
-    # Where two bands overlap, the logic on this corner's model can settle in the band next to the
-    # start code's. The transistor runs must be made where the logic rests, so the start code and the
-    # phase step are then measured again in that band, and the logic runs again on that band's model,
-    # which must rest there.
-    code = model_calibration(folder / "model", model_params(start, step))
-    if code["band"] != start.band:
-        print(f"nearest_band = {start.band}")
-        start = bench.start_code(band=code["band"])
-        step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
-        code = None
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}")
     print(f"start_error_pct = {start.error * 100:.4f}")
+    for band, code in sorted(start.near):
+        if code == start_code.MIDDLE:
+            print(f"band{band}_mid_ghz = {start.near[band, code] / 1e9:.5f}")
+            print(f"band{band}_count = {start.near[band, code] / (N * F_REF) * SEARCH_CYCLES:.2f}")
+
+    # The logic runs once, on a model whose ring holds every band the start code measured near
+    # the target, and the transistor runs follow it to the band where it rests. The start code
+    # there comes from the same table, and the phase step and balance run again in that band.
+    code = model_calibration(folder / "model", model_params(start, step))
+    print(f"logic_band = {code['band']}", flush=True)
+    if code["band"] != start.band:
+        start = start_code.in_band(start, code["band"], N * F_REF)
+        moved = Bench(folder / f"band{start.band}", vdd, bench.header, bench.cells)
+        step = rising_balance(moved, start, first_step(moved, start), 1 / F_REF)
+        print(f"logic_band_fine = {start.fine}")
+        print(f"logic_band_frac = {start.frac}")
+        print(f"logic_band_error_pct = {start.error * 100:.4f}", flush=True)
 
     late = loop_figures(bench, folder, mode, falling, error, start, step, code)
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
@@ -93,10 +103,10 @@ def loop_bench():
         raise late
 
 
-def loop_figures(bench, folder, mode, falling, error, start, step, code=None):
+def loop_figures(bench, folder, mode, falling, error, start, step, code):
     """The loop run and its figures, from the phase step on; the error of a run too short to settle, or None.
 
-    code is the model's calibration on this start and step where it was already run, else it runs here.
+    code is the tracked code of the logic's calibration on the model, in start's band.
     """
     print(f"beta = {step.beta:.4f}")
     print(f"neutral_ps = {step.neutral * 1e12:.2f}")
@@ -109,8 +119,6 @@ def loop_figures(bench, folder, mode, falling, error, start, step, code=None):
     # tracked code from the logic's calibration on this corner's model
     params = model_params(start, step)
     print(f"balance_dly = {step.balance:.2f}", flush=True)
-    if code is None:
-        code = model_calibration(folder / "model", params, band=start.band)
     band, fine, frac, dly = (code[name] for name in ("band", "fine", "frac", "dly"))
     print_code(code)
     print("dly_from_model = 1")

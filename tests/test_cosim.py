@@ -102,6 +102,45 @@ def test_params_round_trip_and_bad_fields():
         cosim.params_from_json(json.dumps(data))
 
 
+def test_params_round_trip_with_a_ring_table():
+    params = plant(TARGET, band=13)
+    ring = params.ring
+    table = replace(params, ring=replace(ring, others=((14, (169.0, 256.0), (6.4e9, 6.56e9)),)))
+    text = cosim.params_to_json(table)
+    assert json.loads(text)["ring"]["others"] == [{"band": 14, "codes": [169.0, 256.0], "hertz": [6.4e9, 6.56e9]}]
+    read = cosim.params_from_json(text)
+    assert read == table
+    assert read.ring.frequency(14, 256) == pytest.approx(6.56e9, rel=1e-12, abs=0)
+    assert read.ring.frequency(15, 256) == pytest.approx(6.56e9 * STEP, rel=1e-12, abs=0)
+
+
+def test_plant_file_without_a_ring_table_reads_as_before():
+    text = (cosim.ROOT / "tests/cases/plant_slow.json").read_text()
+    data = json.loads(text)
+    assert "others" not in data["ring"]
+    ring = cosim.params_from_json(text).ring
+    assert ring.others == ()
+    hertz = dict(zip(data["ring"]["codes"], data["ring"]["hertz"]))
+    assert ring.frequency(data["ring"]["band"], 256) == pytest.approx(hertz[256.0], rel=1e-12, abs=0)
+    assert ring.frequency(data["ring"]["band"] + 1, 256) == pytest.approx(hertz[256.0] * data["ring"]["ratio"],
+                                                                          rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("others", [
+    [{"band": 14, "codes": [169.0, 256.0]}],
+    [{"band": 14, "codes": [169.0, 256.0], "hertz": [6.4e9]}],
+    [{"band": 13, "codes": [169.0, 256.0], "hertz": [6.4e9, 6.56e9]}],
+    [{"band": 14, "codes": [169.0, 256.0], "hertz": [6.0e9, 6.1e9]}],
+    {"band": 14},
+    [[14, [169.0, 256.0], [6.4e9, 6.56e9]]],
+])
+def test_garbled_ring_table_fails_to_read(others):
+    data = json.loads(cosim.params_to_json(plant(TARGET, band=13)))
+    data["ring"]["others"] = others
+    with pytest.raises(MeasurementError):
+        cosim.params_from_json(json.dumps(data))
+
+
 def test_missing_or_broken_trace_fails(tmp_path):
     with pytest.raises(MeasurementError):
         cosim.read_trace(tmp_path / "none.json")
@@ -190,6 +229,29 @@ def test_balance_takes_the_crossing_period_nearest_the_trim_middle(logic_bench):
 def test_balance_of_the_nominal_plant_is_its_neutral_code(logic_bench):
     params = logic_bench.nominal()
     assert logic_bench.balance(params) == pytest.approx(-params.t_off0 / params.trim_step, abs=1e-9)
+
+
+def test_tied_plant_counts_125_and_131_at_mid_scale(logic_bench):
+    params = logic_bench.tied(logic_bench.nominal())
+    counts = [params.ring.frequency(band, 256) / TARGET * 128 for band in (12, 13, 14, 15)]
+    assert counts[1:3] == pytest.approx([125.0, 131.0], rel=1e-12, abs=0)
+    assert counts[0] < 125 and counts[3] > 131
+    # the fine slope is the nominal plant's
+    nominal = logic_bench.nominal().ring
+    for band in (13, 14):
+        assert (params.ring.period(band, 300) / params.ring.period(band, 200)
+                == pytest.approx(nominal.period(8, 300) / nominal.period(8, 200), rel=1e-12))
+    assert cosim.params_from_json(cosim.params_to_json(params)) == params
+
+
+def test_search_sums_are_the_counts_each_band_decided_on(logic_bench):
+    # band 13 decides on 125, band 14 on 131 and keeps the band, then tracking; a later count in
+    # a band already left does not replace its sum
+    rows = [(12, 1, 119), (13, 1, 119), (13, 1, 123), (13, 1, 125), (14, 1, 125), (14, 1, 131), (14, 2, 131),
+            (13, 1, 128), (13, 1, 131), (14, 2, 131)]
+    trace = {"band": np.array([row[0] for row in rows]), "ctrl_state": np.array([row[1] for row in rows]),
+             "count": np.array([row[2] for row in rows])}
+    assert logic_bench.search_sums(trace) == {12: 119, 13: 125, 14: 131}
 
 
 def test_out_of_range_puts_the_balance_past_the_trim(logic_bench):

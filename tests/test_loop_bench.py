@@ -89,8 +89,10 @@ def start_and_step(beta=0.32, balance=20.5):
     from tumiclk import phase_step
     from tumiclk.start_code import StartCode
 
-    table = {(2, 256): 5.2e9, (13, 256): 5.2e9 * 1.05 ** 11, (8, 193): 6.4e9}
-    start = StartCode(8, 193, 3, 0.0, 0.0, 0.0003, table)
+    near = {(8, 256): 6.4e9 / (1 - 0.0003 * 63), (8, 193): 6.4e9, (9, 256): 6.72e9 / (1 - 0.0003 * 63),
+            (9, 193): 6.72e9}
+    table = {(2, 256): 5.2e9, (13, 256): 5.2e9 * 1.05 ** 11, **near}
+    start = StartCode(8, 193, 3, 0.0, 0.0, 0.0003, table, near)
     trim = phase_step.Trim(0.556 * PS, 60 * PS, 0.0)
     step = SimpleNamespace(beta=beta, settled=77 * PS, neutral=77 * PS, trim=trim, balance=balance)
     return start, step
@@ -143,12 +145,15 @@ def test_model_params_take_a_measured_injection():
     assert params.injection.g(9.765625 * PS) == pytest.approx(0.35 * 9.765625 * PS, rel=1e-6, abs=0)
 
 
-def test_model_params_take_the_start_band_among_the_two():
+def test_model_params_carry_both_measured_bands():
     start, step = start_and_step()
-    start = start._replace(band=13, fine=300, table={(2, 256): 5.2e9, (13, 256): 5.2e9 * 1.05 ** 11, (13, 300): 8.6e9})
-    params = loop.model_params(start, step)
-    assert params.ring.ratio == pytest.approx(1.05)
-    assert params.ring.frequency(13, 300) == pytest.approx(8.6e9)
+    for band in (8, 9):
+        params = loop.model_params(start._replace(band=band), step)
+        assert params.ring.band == band
+        assert params.ring.frequency(8, 193) == pytest.approx(6.4e9, rel=1e-12)
+        assert params.ring.frequency(9, 193) == pytest.approx(6.72e9, rel=1e-12)
+        assert params.ring.frequency(9, 256) == pytest.approx(6.72e9 / (1 - 0.0003 * 63), rel=1e-12)
+        assert params.ring.frequency(10, 193) == pytest.approx(6.72e9 * 1.05, rel=1e-12)
 
 
 def test_model_params_need_two_bands():
@@ -156,6 +161,14 @@ def test_model_params_need_two_bands():
     start = start._replace(table={(2, 256): 5.2e9, (8, 193): 6.4e9})
     with pytest.raises(MeasurementError):
         loop.model_params(start, step)
+
+
+def test_model_params_need_the_start_band_measured_near_the_target():
+    start, step = start_and_step()
+    with pytest.raises(MeasurementError, match="not measured"):
+        loop.model_params(start._replace(band=10), step)
+    with pytest.raises(MeasurementError):
+        loop.model_params(start._replace(near={}), step)
 
 
 def test_settling_error_tells_a_factor_of_one_and_a_half_in_beta():

@@ -251,6 +251,61 @@ def test_ring_interpolates_period_and_steps_bands():
     assert ring.frequency(7, 0) == pytest.approx(6.0e9 / 1.05)
 
 
+def table_ring(ratio=1.05):
+    """Bands 5 and 9 measured, each on its own line, band 9 a little off the ratio from band 5."""
+    return model.Ring(5, (100, 256), (5.2e9, 5.4e9), ratio, ((9, (256, 300, 400), (6.7e9, 6.8e9, 7.0e9)),))
+
+
+def test_ring_table_keeps_each_measured_band_on_its_own_codes():
+    ring = table_ring()
+    for band, code, hertz in ((5, 100, 5.2e9), (5, 256, 5.4e9), (9, 256, 6.7e9), (9, 300, 6.8e9), (9, 400, 7.0e9)):
+        assert ring.frequency(band, code) == pytest.approx(hertz, rel=1e-12, abs=0)
+    assert ring.frequency(9, 350) == pytest.approx(1 / (0.5 / 6.8e9 + 0.5 / 7.0e9), rel=1e-12, abs=0)
+    # beyond its end codes a band keeps the line of its end segment
+    assert ring.period(9, 500) - ring.period(9, 400) == pytest.approx(ring.period(9, 400) - ring.period(9, 300))
+    assert ring.code(9, 1 / (0.5 / 6.8e9 + 0.5 / 7.0e9)) == pytest.approx(350.0, abs=1e-9)
+
+
+def test_ring_table_scales_other_bands_from_the_nearest_measured_one():
+    ring = table_ring()
+    # between the two, each side from its own measured band; band 7, as near to both, from the lower
+    assert ring.frequency(6, 256) == pytest.approx(5.4e9 * 1.05, rel=1e-12, abs=0)
+    assert ring.frequency(7, 256) == pytest.approx(5.4e9 * 1.05 ** 2, rel=1e-12, abs=0)
+    assert ring.frequency(8, 300) == pytest.approx(6.8e9 / 1.05, rel=1e-12, abs=0)
+    # beyond them
+    assert ring.frequency(12, 400) == pytest.approx(7.0e9 * 1.05 ** 3, rel=1e-12, abs=0)
+    assert ring.frequency(2, 100) == pytest.approx(5.2e9 / 1.05 ** 3, rel=1e-12, abs=0)
+    for band in range(16):
+        for code in (0, 150, 333, 511):
+            assert ring.code(band, ring.frequency(band, code)) == pytest.approx(code, abs=1e-9)
+
+
+def test_ring_without_a_table_is_the_one_band_ring():
+    plain = model.Ring(8, (0, 511), (6.0e9, 7.0e9), ratio=1.05)
+    assert plain.others == ()
+    assert model.Ring(8, (0, 511), (6.0e9, 7.0e9), 1.05, ()) == plain
+
+
+@pytest.mark.parametrize("others", [
+    ((9, (256, 300), (6.7e9,)),),
+    ((9, (300, 256), (6.8e9, 6.7e9)),),
+    ((9, (256, 300), (6.7e9, float("nan"))),),
+    ((5, (256, 300), (6.7e9, 6.8e9)),),
+    ((9.5, (256, 300), (6.7e9, 6.8e9)),),
+    ((9, (256, 300)),),
+    ((4, (256, 300), (5.5e9, 5.6e9)),),
+    ((9, (256, 300), (6.7e9, 6.8e9)), (9, (0, 511), (6.0e9, 7.0e9))),
+])
+def test_garbled_ring_table_fails(others):
+    with pytest.raises(MeasurementError):
+        model.Ring(5, (100, 256), (5.2e9, 5.4e9), 1.05, others)
+
+
+def test_code_of_a_ring_whose_code_lowers_the_frequency_fails():
+    with pytest.raises(MeasurementError, match="does not raise"):
+        model.Ring(8, (0, 511), (7.0e9, 6.0e9)).code(8, 6.4e9)
+
+
 @pytest.mark.parametrize("build", [
     lambda: model.Ring(8, (256,), (6.4e9,)),
     lambda: model.Ring(8, (256, 0), (6.4e9, 6.0e9)),

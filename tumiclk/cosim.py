@@ -180,8 +180,10 @@ def build_logic(folder):
 def params_to_json(params):
     ring, injection, latches = params.ring, params.injection, params.latches
     return json.dumps({
-        "ring": {"band": ring.band, "codes": list(map(float, ring.codes)), "hertz": list(map(float, ring.hertz)),
-                 "ratio": float(ring.ratio)},
+        "ring": {"band": int(ring.band), "codes": list(map(float, ring.codes)), "hertz": list(map(float, ring.hertz)),
+                 "ratio": float(ring.ratio),
+                 "others": [{"band": int(band), "codes": list(map(float, codes)), "hertz": list(map(float, hertz))}
+                            for band, codes, hertz in ring.others]},
         "injection": {"beta": float(injection.beta), "period": float(injection.period),
                       "errors": list(map(float, injection.errors)), "shifts": list(map(float, injection.shifts))},
         "latches": {"period": float(latches.period), "rise": list(map(float, latches.rise)),
@@ -196,15 +198,18 @@ def params_to_json(params):
 def params_from_json(text):
     try:
         data = json.loads(text)
+        # a plant written before the ring carried further bands has no others
+        others = tuple((int(entry["band"]), tuple(entry["codes"]), tuple(entry["hertz"]))
+                       for entry in data["ring"].get("others", ()))
         ring = Ring(int(data["ring"]["band"]), tuple(data["ring"]["codes"]), tuple(data["ring"]["hertz"]),
-                    float(data["ring"]["ratio"]))
+                    float(data["ring"]["ratio"]), others)
         injection = Injection(float(data["injection"]["beta"]), float(data["injection"]["period"]),
                               tuple(data["injection"]["errors"]), tuple(data["injection"]["shifts"]))
         latches = Latches(float(data["latches"]["period"]), tuple(data["latches"]["rise"]),
                           tuple(data["latches"]["fall"]))
         return Params(ring, injection, latches, float(data["t_off0"]), float(data["trim_step"]),
                       float(data["neutral"]), float(data["f_ref"]))
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise MeasurementError(f"params JSON not readable: {error!r}") from error
 
 

@@ -247,9 +247,8 @@ class Bench:
         self.step = step
         self.method = method
 
-    def start_code(self, f_ref=F_REF, band=None):
-        folder = self.folder / ("start" if band is None else f"start_band{band}")
-        return start_code.search(folder, N * f_ref, self.header, self.cells, 1 / f_ref, self.step, band)
+    def start_code(self, f_ref=F_REF):
+        return start_code.search(self.folder / "start", N * f_ref, self.header, self.cells, 1 / f_ref, self.step)
 
     def frequencies(self, settings, name="codes", f_ref=F_REF):
         """{(band, code): Hz} of the ring with its top-level loads, a reference cycle a setting."""
@@ -461,23 +460,15 @@ CALIBRATION_CYCLES = 20000
 def model_params(start, step, f_ref=F_REF, n=N, latches=None, injection=None):
     """model.Params from the start-code search and the phase-step run of this bench.
 
-    The ring's period is linear in the fine code with the search's slope, and the band ratio comes
-    from its two mid-scale bands. Without a measured injection, g has the slope beta of the phase
-    step. Without measured switching instants the latches are taken as equal stage delays.
+    The ring is the search's table of the bands measured near the target (start_code.model_ring).
+    Without a measured injection, g has the slope beta of the phase step. Without measured
+    switching instants the latches are taken as equal stage delays.
     """
     balance = getattr(step, "balance", None)
     if balance is None or not math.isfinite(balance):
         raise MeasurementError(f"the phase-step run gave no latch balance ({balance!r}), so the model "
                                "has no sampling offset")
-    middle = 256
-    base = min((code for band, code in start.table if band == start.band), key=lambda code: abs(code - start.fine))
-    hertz = start.table[start.band, base]
-
-    def at(code):
-        return hertz * (1 - start.slope * (base - middle)) / (1 - start.slope * (code - middle))
-
-    ratio = start_code.band_ratio(start.table, middle)
-    ring = model.Ring(start.band, (base - 32, base + 32), (at(base - 32), at(base + 32)), ratio)
+    ring = start_code.model_ring(start)
     period = 1 / (n * f_ref)
     latches = model.Latches.ideal(period) if latches is None else latches
     injection = model.Injection.linear(step.beta, period) if injection is None else injection

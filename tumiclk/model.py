@@ -41,30 +41,53 @@ def _finite(name, *values):
 
 @dataclass(frozen=True)
 class Ring:
-    """Ring frequency against the fine code in one measured band; other bands by the band ratio.
+    """Ring frequency against the fine code in the measured bands; any other band by the band ratio.
 
-    The period is taken as linear in the code between measured codes and beyond the end ones,
-    because every fine unit adds the same capacitance.
+    band, codes and hertz are one measured band, and others holds any further ones as (band, codes,
+    hertz). Within a measured band the period is linear in the code between measured codes and
+    beyond the end ones, because every fine unit adds the same capacitance. Any other band is the
+    nearest measured band, the lower one of two as near, scaled by ratio a band.
     """
     band: int
     codes: tuple
     hertz: tuple
     ratio: float = 1.05
+    others: tuple = ()
 
     def __post_init__(self):
-        codes = np.asarray(self.codes, dtype=float)
-        hertz = np.asarray(self.hertz, dtype=float)
-        if codes.ndim != 1 or codes.size < 2 or codes.shape != hertz.shape:
-            raise MeasurementError("the ring needs two measured codes or more, each with a frequency")
-        if not np.all(np.isfinite(hertz)) or np.any(hertz <= 0) or np.any(np.diff(codes) <= 0):
-            raise MeasurementError("ring codes must rise and frequencies must be positive")
+        try:
+            others = tuple((band, tuple(codes), tuple(hertz)) for band, codes, hertz in self.others)
+        except (TypeError, ValueError):
+            raise MeasurementError("each further ring band needs a band, its codes and their frequencies") from None
+        object.__setattr__(self, "others", others)
+        bands = [self.band] + [band for band, _, _ in others]
+        if any(isinstance(band, bool) or not isinstance(band, (int, np.integer)) for band in bands):
+            raise MeasurementError(f"ring bands {bands} are not all whole numbers")
+        if len(set(bands)) != len(bands):
+            raise MeasurementError(f"ring band measured twice among {bands}")
+        for _, codes, hertz in self._measured():
+            codes = np.asarray(codes, dtype=float)
+            hertz = np.asarray(hertz, dtype=float)
+            if codes.ndim != 1 or codes.size < 2 or codes.shape != hertz.shape:
+                raise MeasurementError("the ring needs two measured codes or more, each with a frequency")
+            if (not np.all(np.isfinite(codes)) or not np.all(np.isfinite(hertz)) or np.any(hertz <= 0)
+                    or np.any(np.diff(codes) <= 0)):
+                raise MeasurementError("ring codes must rise and frequencies must be positive")
         _finite("the band ratio", self.ratio)
         if self.ratio <= 1:
             raise MeasurementError(f"band ratio {self.ratio} does not raise the frequency")
+        ordered = sorted(bands)
+        for lower, upper in zip(ordered[:-1], ordered[1:]):
+            if self.period(upper, 256) >= self.period(lower, 256):
+                raise MeasurementError(f"band {upper} is measured no faster than band {lower} at mid-scale")
+
+    def _measured(self):
+        return ((self.band, self.codes, self.hertz),) + self.others
 
     def period(self, band, code):
-        codes = np.asarray(self.codes, dtype=float)
-        periods = 1 / np.asarray(self.hertz, dtype=float)
+        measured, codes, hertz = min(self._measured(), key=lambda entry: (abs(entry[0] - band), entry[0]))
+        codes = np.asarray(codes, dtype=float)
+        periods = 1 / np.asarray(hertz, dtype=float)
         if code <= codes[0]:
             low, high = 0, 1
         elif code >= codes[-1]:
@@ -73,10 +96,25 @@ class Ring:
             high = int(np.searchsorted(codes, code))
             low = high - 1
         slope = (periods[high] - periods[low]) / (codes[high] - codes[low])
-        return (periods[low] + slope * (code - codes[low])) / self.ratio ** (band - self.band)
+        return (periods[low] + slope * (code - codes[low])) / self.ratio ** (band - measured)
 
     def frequency(self, band, code):
         return 1 / self.period(band, code)
+
+    def code(self, band, hertz):
+        """Fine code, with a fraction, at which band runs at hertz, on the same lines as period."""
+        _finite("the frequency", hertz)
+        if hertz <= 0:
+            raise MeasurementError(f"no fine code runs at {hertz} Hz")
+        measured, codes, frequencies = min(self._measured(), key=lambda entry: (abs(entry[0] - band), entry[0]))
+        codes = np.asarray(codes, dtype=float)
+        periods = 1 / np.asarray(frequencies, dtype=float)
+        if np.any(np.diff(periods) >= 0):
+            raise MeasurementError(f"a higher fine code does not raise band {measured}'s frequency")
+        wanted = self.ratio ** (band - measured) / hertz
+        low = int(np.clip(np.searchsorted(-periods, -wanted) - 1, 0, codes.size - 2))
+        slope = (periods[low + 1] - periods[low]) / (codes[low + 1] - codes[low])
+        return float(codes[low] + (wanted - periods[low]) / slope)
 
 
 @dataclass(frozen=True)

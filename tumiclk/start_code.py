@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 from typing import NamedTuple
 
-from . import ngspice, ring
+from . import model, ngspice, ring
 from .waveform import MeasurementError
 
 T_REF = 2.5e-9
@@ -37,6 +37,16 @@ Cw_bb2 bb2 vss {cwire}
 Cw_samp_ck samp_ck vss {cwire}
 """
 
+MIDDLE = ring.CODES // 2
+ATTEMPTS = 3
+
+# A start code within this many codes of one measured in its band is taken from that band's own
+# line. Further out the code is measured again, since the fine bank's steps are not all equal.
+NEAR_CODES = 8
+
+# a band measured at one code is given the line through codes this far either side of it
+SPREAD = 32
+
 CELLS = ["spice/ringstage.sp", "spice/finebank.sp", "spice/injpair.sp", "spice/prescdummy.sp",
          "spice/outbufdummy.sp", "spice/strongarm.sp"]
 
@@ -56,9 +66,10 @@ class StartCode(NamedTuple):
     fine_error: float     # the whole code fine alone
     slope: float          # relative period per fine code, at mid-scale
     table: dict           # {(band, code): Hz} of every stepped code
+    near: dict            # {(band, code): Hz} over whole reference cycles, mid-scale and near the target
 
 
-def band_ratio(table, code=ring.CODES // 2):
+def band_ratio(table, code=MIDDLE):
     """Frequency ratio of one band to the next, from the two furthest bands measured at code."""
     bands = sorted(band for band, at in table if at == code)
     if len(bands) < 2:
@@ -78,65 +89,120 @@ def stepped(folder, settings, settle, window, header, cells, t_ref=T_REF, step=S
     return dict(zip(settings, frequencies))
 
 
-def search(folder, target, header=None, cells=None, t_ref=T_REF, step=STEP, band=None):
+def measured_ring(table, near, slope, band=None):
+    """model.Ring of the bands in near, each on its own codes, and any other band by the mean band ratio.
+
+    band is the one the ring is given at, the lowest in near by default. A band measured at one
+    code only takes the slope, the search's relative period per code.
+    """
+    bands = sorted({measured for measured, _ in near})
+    if not bands:
+        raise MeasurementError("the start code measured no band near the target")
+    band = bands[0] if band is None else band
+    if band not in bands:
+        raise MeasurementError(f"band {band} was not measured near the target, only {bands}")
+    lines = {}
+    for measured in bands:
+        codes = sorted(code for at, code in near if at == measured)
+        hertz = [near[measured, code] for code in codes]
+        if len(codes) == 1:
+            base, at_base = codes[0], hertz[0]
+            codes = [base - SPREAD, base + SPREAD]
+            hertz = [at_base * (1 - slope * (base - MIDDLE)) / (1 - slope * (code - MIDDLE)) for code in codes]
+        lines[measured] = (tuple(codes), tuple(hertz))
+    others = tuple((measured, *lines[measured]) for measured in bands if measured != band)
+    return model.Ring(band, *lines[band], band_ratio(table), others)
+
+
+def model_ring(start):
+    """The model's ring from a start code: the bands measured near the target, at the start code's band."""
+    return measured_ring(start.table, start.near, start.slope, start.band)
+
+
+def placed(line, band, target):
+    """(fine, frac, error, fine_error) where line, a model.Ring, runs at target in band."""
+    sixteenths = round(16 * line.code(band, target))
+    fine, frac = divmod(sixteenths, 16)
+    if not 0 <= fine < ring.CODES or (fine == ring.CODES - 1 and frac):
+        raise MeasurementError(f"band {band} reaches {target / 1e9:.4f} GHz at code {sixteenths / 16:.1f}, "
+                               f"outside the fine range")
+
+    def error(at):
+        return line.frequency(band, at) / target - 1
+
+    return fine, frac, error(sixteenths / 16), error(fine)
+
+
+def in_band(start, band, target):
+    """The start code in another band measured near the target, from start's own table."""
+    fine, frac, error, fine_error = placed(measured_ring(start.table, start.near, start.slope, band), band, target)
+    return start._replace(band=band, fine=fine, frac=frac, error=error, fine_error=fine_error)
+
+
+def search(folder, target, header=None, cells=None, t_ref=T_REF, step=STEP):
     """Band, fine code and fraction nearest target, from two stepped transients.
 
     The first gives two bands at mid-scale, whose ratio sets the band step, and a middle band at
-    two codes for the fine slope. The second measures the estimated code over a whole reference
-    cycle and takes the fraction from that slope, and runs again if the code was more than two
-    codes off. band, where given, replaces the band whose mid-scale lies nearest the target.
+    two codes for the fine slope. The second measures the two bands whose mid-scale frequencies
+    bracket the target, each at mid-scale, where the band search counts, and at its estimated
+    code, over a whole reference cycle a setting. It runs again for a band whose code came out
+    more than NEAR_CODES from every code measured there, and for the next band where the measured
+    mid-scales do not bracket the target. The start code is in the band whose mid-scale lies
+    nearest the target.
     """
-    if band is not None and not 0 <= band < ring.BANDS:
-        raise MeasurementError(f"band {band} is outside 0 to {ring.BANDS - 1}")
     folder = Path(folder)
     header = ngspice.corner_header() if header is None else header
     cells = ngspice.cells_text(CELLS) if cells is None else cells
-    middle = ring.CODES // 2
     low_band, high_band, slope_band = 2, 13, 7
 
     # band ratio and fine slope, coarse
-    settings = [(low_band, middle), (high_band, middle), (slope_band, middle // 2), (slope_band, 3 * middle // 2)]
+    settings = [(low_band, MIDDLE), (high_band, MIDDLE), (slope_band, MIDDLE // 2), (slope_band, 3 * MIDDLE // 2)]
     table = stepped(folder / "coarse", settings, 0.3e-9, 0.7e-9, header, cells, t_ref, step)
-    ratio = (table[high_band, middle] / table[low_band, middle]) ** (1 / (high_band - low_band))
+    ratio = (table[high_band, MIDDLE] / table[low_band, MIDDLE]) ** (1 / (high_band - low_band))
     if ratio <= 1:
         raise MeasurementError(f"band {high_band} is not faster than band {low_band}")
-    period_low, period_high = 1 / table[slope_band, middle // 2], 1 / table[slope_band, 3 * middle // 2]
-    slope = (period_low - period_high) / middle / (0.5 * (period_low + period_high))
+    period_low, period_high = 1 / table[slope_band, MIDDLE // 2], 1 / table[slope_band, 3 * MIDDLE // 2]
+    slope = (period_low - period_high) / MIDDLE / (0.5 * (period_low + period_high))
     if slope <= 0:
         raise MeasurementError(f"a higher fine code does not raise band {slope_band}'s frequency")
 
     # Every code adds the same capacitance, so the period is taken as linear in the code with
-    # the same relative slope in every band.
-    def relative(code, base):
-        return (1 - slope * (base - middle)) / (1 - slope * (code - middle))
+    # the same relative slope in every band until a band is measured near the target.
+    def estimate(mid_scale):
+        return MIDDLE + (1 - mid_scale / target) / slope
 
-    def solve(hertz, base):
-        return middle + (1 - hertz / target * (1 - slope * (base - middle))) / slope
+    above = next((band for band in range(ring.BANDS)
+                  if table[low_band, MIDDLE] * ratio ** (band - low_band) > target), ring.BANDS)
+    guesses = {band: estimate(table[low_band, MIDDLE] * ratio ** (band - low_band))
+               for band in (above - 1, above) if 0 <= band < ring.BANDS}
 
-    def mid_scale(band):
-        return table[low_band, middle] * ratio ** (band - low_band)
+    # the bracketing bands over whole reference cycles
+    near = {}
+    for attempt in range(ATTEMPTS):
+        settings = []
+        for band, code in sorted(guesses.items()):
+            for setting in ((band, MIDDLE), (band, min(max(int(round(code)), 0), ring.CODES - 1))):
+                if setting not in near and setting not in settings:
+                    settings.append(setting)
+        near.update(stepped(folder / f"near{attempt}", settings, 0.3e-9, t_ref, header, cells, t_ref, step))
+        table.update(near)
+        line = measured_ring(table, near, slope)
+        bands = sorted({band for band, _ in near})
 
-    if band is None:
-        band = min(range(ring.BANDS), key=lambda candidate: abs(math.log(target / mid_scale(candidate))))
-    code = solve(mid_scale(band), middle)
-
-    # the code over a whole reference cycle
-    for attempt in range(3):
-        measured = min(max(int(round(code)), 0), ring.CODES - 1)
-        table.update(stepped(folder / f"code{attempt}", [(band, measured)], 0.3e-9, t_ref, header, cells,
-                             t_ref, step))
-        code = solve(table[band, measured], measured)
-        if abs(code - measured) <= 2 or not 0 < measured < ring.CODES - 1:
+        guesses = {}
+        for band in bands:
+            code = line.code(band, target)
+            nearest = min((at for measured, at in near if measured == band), key=lambda at: abs(at - code))
+            if abs(code - nearest) > NEAR_CODES and 0 < nearest < ring.CODES - 1:
+                guesses[band] = code
+        if near[bands[-1], MIDDLE] < target and bands[-1] + 1 < ring.BANDS:
+            guesses[bands[-1] + 1] = estimate(near[bands[-1], MIDDLE] * ratio)
+        if near[bands[0], MIDDLE] > target and bands[0] > 0:
+            guesses[bands[0] - 1] = estimate(near[bands[0], MIDDLE] / ratio)
+        if not guesses:
             break
     else:
-        raise MeasurementError(f"no fine code settled near {target / 1e9:.4f} GHz in band {band}")
-    sixteenths = round(16 * code)
-    fine, frac = divmod(sixteenths, 16)
-    if not 0 <= fine < ring.CODES or (fine == ring.CODES - 1 and frac):
-        raise MeasurementError(f"band {band} reaches {target / 1e9:.4f} GHz at code {code:.1f}, "
-                               f"outside the fine range")
+        raise MeasurementError(f"no fine code settled near {target / 1e9:.4f} GHz in bands {sorted(guesses)}")
 
-    def error(at):
-        return table[band, measured] / target * relative(at, measured) - 1
-
-    return StartCode(band, fine, frac, error(sixteenths / 16), error(fine), slope, table)
+    band = min(bands, key=lambda candidate: abs(math.log(target / near[candidate, MIDDLE])))
+    return StartCode(band, *placed(measured_ring(table, near, slope, band), band, target), slope, table, near)
