@@ -14,7 +14,7 @@ import numpy as np
 
 from . import balance, cosim, measure, model, ngspice, noise_bench, phase_step, tasks
 from .cosim import TRACKED_CYCLES, tracked_code
-from .start_code import band_ratio
+from .start_code import band_ratio, model_ring
 from .loop import (F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
                    injection_table, pulse_shift)  # noqa: F401
 from .ngspice import ROOT
@@ -22,8 +22,6 @@ from .tasks import Task
 from .waveform import MeasurementError, crossings
 
 MIDDLE = 256
-RING_CODES = (0, 256, 511)
-FINE_CODES = 512
 
 # phase-step run: ring nodes, and the node each latch compares its input with
 NODES = ("x0", "x1", "x2")
@@ -176,6 +174,42 @@ def switching_instants(data, levels, windows, vdd, nodes=NODES):
     rise = tuple(instants[index, "rise"] for index in range(len(nodes)))
     fall = tuple(instants[index, "fall"] for index in range(len(nodes)))
     return model.Latches(period, rise, fall)
+
+
+class Plant(NamedTuple):
+    params: model.Params
+    levels: tuple         # each latch's threshold, V
+    errors: tuple         # single pulses' errors, s
+    shifts: tuple         # and their corrections, s
+
+
+def measured_plant(ring, step, points, vdd, f_ref=F_REF):
+    """The model's plant from one corner's runs, the same for the model and loop benches.
+
+    step is a phase-step run of first_step with its rising balance, points the single pulses'
+    (e, g) at the same code. The latches switch at the instants measured in the step's settled
+    cycles, g is the single pulses' two-sided table, and the model's x0 latch flips at the
+    measured balance code, decision delay and kickback included, rather than where samp_ck
+    crosses the neutral point.
+    """
+    if step.balance is None or not math.isfinite(step.balance):
+        raise MeasurementError(f"the phase step carries no latch balance ({step.balance!r})")
+    data, sources = step.run.data, step.run.sources
+    period = step.trajectory[1]
+    cycles = settled_cycles(len(sources))
+    levels = thresholds(data, sources, cycles, vdd)
+    windows = [window(sources, cycle, step.neutral, period) for cycle in cycles]
+    latches = switching_instants(data, levels, windows, vdd)
+    errors, shifts = injection_table(points, period)
+    injection = model.Injection(step.beta, period, errors, shifts)
+    t_off0 = latches.rise[0] - step.balance * step.trim.step
+    params = model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral, f_ref)
+    return Plant(params, tuple(levels), errors, shifts)
+
+
+def write_injection(path, errors, shifts):
+    lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def disturbance(edges, sources, cycles, neutral, period, errors=None, n=N):
@@ -570,9 +604,10 @@ def main():
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}", flush=True)
-    ratio = band_ratio(start.table)
-    figure("band_ratio", ratio, 5)
-    codes = sorted({*RING_CODES, start.fine, min(start.fine + 1, FINE_CODES - 1)})
+    figure("band_ratio", band_ratio(start.table), 5)
+
+    # The ring holds every band the start code measured near the target, as in the loop bench.
+    ring = model_ring(start)
 
     def side(step, name, error, cycles):
         """beta of a phase step from one side, onto the rest point of the main step."""
@@ -585,14 +620,11 @@ def main():
     balances = balance_tasks(bench, start, t_ref, edges=("rising",), seeds=())
 
     # Every run that needs only the start code goes side by side: the phase step, which the single
-    # pulses, the side steps and the balance wait for and so is listed first, the balance run, the
-    # noise runs, and the ring around the target.
+    # pulses, the side steps and the balance wait for and so is listed first, the balance run and
+    # the noise runs.
     listed = [Task("step", (), partial(first_step, bench, start)),
               *balances,
               *noise_bench.tasks(bench, start, folder),
-              Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
-              Task("step_early", ("step",), partial(side, name="step_early", error=-PHASE_ERROR,
-                                                    cycles=STEP_CYCLES)),
               Task("step_late5", ("step",), partial(side, name="step_late5", error=SMALL_STEP,
                                                     cycles=SMALL_STEP_CYCLES)),
               Task("step_early5", ("step",), partial(side, name="step_early5", error=-SMALL_STEP,
@@ -603,17 +635,10 @@ def main():
                for index in range(PHASES)]
     results = tasks.run(listed, WORKERS)
 
-    # ring around the target
-    table = results["codes"]
-    ring = model.Ring(start.band, tuple(codes), tuple(table[start.band, code] for code in codes), ratio)
-
     # phase step
     step = results["step"]
-    early = results["step_early"]
     figure("beta_late", step.beta, 4)
-    figure("beta_early", early, 4)
     figure("bandwidth_late_mhz", model.bandwidth(step.beta) / 1e6, 2)
-    figure("bandwidth_early_mhz", model.bandwidth(early) / 1e6, 2)
     small = [results["step_late5"], results["step_early5"]]
     figure("beta_late_5ps", small[0], 4)
     figure("beta_early_5ps", small[1], 4)
@@ -622,23 +647,22 @@ def main():
     figure("neutral_ps", step.neutral * 1e12, 2)
     figure("trim_step_ps", step.trim.step * 1e12, 3)
 
-    data, sources = step.run.data, step.run.sources
-    period = step.trajectory[1]
-    cycles = settled_cycles(len(sources))
-    levels = thresholds(data, sources, cycles, vdd)
-    for index, level in enumerate(levels):
-        figure(f"threshold{index}_mv", level * 1e3, 1)
-    windows = [window(sources, cycle, step.neutral, period) for cycle in cycles]
-    latches = switching_instants(data, levels, windows, vdd)
-
-    # The model's x0 latch flips at the measured balance code, decision delay and kickback
-    # included, rather than where samp_ck crosses the neutral point.
     print_balances(results, edges=("rising",), seeds=())
     if isinstance(results["balance_rising"], MeasurementError):
         raise results["balance_rising"]
-    t_off0 = latches.rise[0] - results["balance_rising"].code * step.trim.step
+    step = step._replace(balance=results["balance_rising"].code, rising_balance=results["balance_rising"])
+
+    # the plant, as the loop bench builds it
+    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
+    plant = measured_plant(ring, step, points, vdd)
+    params = plant.params
+    for index, level in enumerate(plant.levels):
+        figure(f"threshold{index}_mv", level * 1e3, 1)
     print("t_off0 = latches.rise[0] - balance_rising * trim_step")
-    figure("t_off0_ps", t_off0 * 1e12, 2)
+    figure("t_off0_ps", params.t_off0 * 1e12, 2)
+    data, sources = step.run.data, step.run.sources
+    period = step.trajectory[1]
+    cycles = settled_cycles(len(sources))
     figure("t_off0_crossing_ps", (step.trim.intercept - step.neutral) * 1e12, 2)
     rising = crossings(data["t"], data["x0"], vdd / 2, "rise")
     settling = phase_step.arrivals(rising, sources, step.centre, period) - step.settled
@@ -650,15 +674,12 @@ def main():
         pattern = error
 
     # g over a ring period from the single pulses
-    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
-    errors, shifts = injection_table(points, period)
-    lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
-    (folder / "injection.txt").write_text("\n".join(lines) + "\n")
+    write_injection(folder / "injection.txt", plant.errors, plant.shifts)
 
     # capture and peak pull on each side of the rising lock point
     # A table that never turns back is a result of the design, so it is reported, not raised.
     try:
-        pull = capture(errors, shifts, period)
+        pull = capture(plant.errors, plant.shifts, period)
     except MeasurementError as error:
         not_measured("capture_early_ps, capture_late_ps, pull_early_ps, pull_late_ps", error)
     else:
@@ -666,8 +687,6 @@ def main():
         figure("capture_late_ps", pull.late * 1e12, 2)
         figure("pull_early_ps", pull.pull_early * 1e12, 3)
         figure("pull_late_ps", pull.pull_late * 1e12, 3)
-    injection = model.Injection(step.beta, period, errors, shifts)
-    params = model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral)
 
     # random jitter: the ring's impulse sensitivity and .noise at bias points of its cycle
     for name, value, digits in noise_bench.figures(results, step.beta, folder):
@@ -709,13 +728,8 @@ def main():
     figure("logic_cpu_s", cpu() - mark, 0)
 
     # residual of the transistor ring at the tracked code
-    # Codes that the stepped run around the target measured are not run again.
     mark = cpu()
-    needed = [(band, fine)] + ([(band, fine + 1)] if frac else [])
-    measured = {(start.band, code): table[start.band, code] for code in codes}
-    missing = [setting for setting in needed if setting not in measured]
-    if missing:
-        measured.update(bench.frequencies(missing, name="residual"))
+    measured = bench.frequencies([(band, fine)] + ([(band, fine + 1)] if frac else []), name="residual")
     low = measured[band, fine]
     high = measured[band, fine + 1] if frac else low
     figure("residual_pct", residual(low, high, frac, target) * 100, 4)

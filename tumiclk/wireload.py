@@ -10,11 +10,15 @@ from typing import NamedTuple
 from . import balance, cosim, model, model_bench, tasks
 from .cosim import TRACKED_CYCLES, tracked_code
 from .loop import F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, injection_table
-from .model_bench import FINE_CODES, RING_CODES, SMALL_STEP, SMALL_STEP_CYCLES, cpu, figure, not_measured
+from .model_bench import SMALL_STEP, SMALL_STEP_CYCLES, cpu, figure, not_measured
 from .ngspice import ROOT
 from .start_code import band_ratio
 from .tasks import Task
 from .waveform import MeasurementError
+
+# the ring around the target
+RING_CODES = (0, 256, 511)
+FINE_CODES = 512
 
 BENCH = "wireload"
 LOADS = (0.15e-15, 0.30e-15)
