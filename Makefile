@@ -68,7 +68,7 @@ falling-edge: $(VENV)/ready build/kit/ready
 	LOOP_START=falling signoff sim signoff/tumiclk.toml loop --corner $(CORNER)
 
 # the loop started 20 ps early of the neutral point at every corner, with its settling comparison.
-# The three corners run side by side, each with its loop run and two single-pulse workers.
+# The three corners run side by side, each with its loop run and one single-pulse worker.
 EARLY_CORNERS ?= typ,slow,fast
 early-start: $(VENV)/ready build/kit/ready
 	LOOP_START=early signoff sim signoff/tumiclk.toml loop --corner $(EARLY_CORNERS) --out build/early-start

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tumiclk.configs import extra_bench  # noqa: E402
-from tumiclk.loop import (F_REF, N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
-                          code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
+from tumiclk.loop import (F_REF, N, PHASE_ERROR, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
+                          code_drift, cycles_to_settle, injection_table, measured_pulses, model_calibration,
                           model_params, model_settling, print_code, settling_error_pct)
 from tumiclk.model import Injection, settling_time  # noqa: E402
 from tumiclk.model_bench import first_step, rising_balance  # noqa: E402
@@ -22,7 +22,6 @@ from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 STARTS = ("rising", "falling", "early")
-PULSE_WORKERS = 2
 
 # The injection pulls an edge 20 ps early about half as hard as one 20 ps late, so an early start
 # is given the run length of half the measured beta.
@@ -116,18 +115,17 @@ def loop_figures(bench, folder, mode, falling, error, start, step, code=None):
     print("dly_from_model = 1")
     print(f"t_off_trimmed_ps = {(code16 + (dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}", flush=True)
 
-    # loop run, with the single pulses at its code on workers beside it
-    # The pulse workers are processes of their own and are reaped only when the pool closes, after
-    # the loop run, so the loop run's CPU holds ngspice's loop deck alone. They also yield to it,
-    # but take a job slot, or an extra mark, without waiting, since the bench waits for them.
+    # loop run, with the single pulses at its code in a worker beside it
+    # The pulse worker is a process of its own and is reaped only when the pool closes, after the
+    # loop run, so the loop run's CPU holds ngspice's loop deck alone. It also yields to it, but
+    # takes a job slot, or an extra mark, without waiting, since the bench waits for it.
     beta = step.beta * (EARLY_PULL if mode == "early" else 1)
     cycles = run_length(cycles_to_settle(beta) + SETTLE_MARGIN + TAIL)
-    with ProcessPoolExecutor(PULSE_WORKERS, mp_context=multiprocessing.get_context("spawn"),
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn"),
                              initializer=yield_to_loop, initargs=(False,)) as pool:
-        pulses = [pool.submit(measured_pulse, bench, band, fine, dly, step.trajectory, step.neutral, index)
-                  for index in range(PHASES)]
+        pulses = pool.submit(measured_pulses, bench, band, fine, dly, step.trajectory, step.neutral)
         result = bench.loop(band, fine, frac, dly, step, cycles, falling=falling, error=error)
-        measured = [pulse.result() for pulse in pulses]
+        points, pulses_cpu = pulses.result()
     print(f"gear = {1 if result.method == 'gear' else 0}")
     print(f"cycles = {cycles}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
@@ -141,11 +139,11 @@ def loop_figures(bench, folder, mode, falling, error, start, step, code=None):
     print(f"code_drift_codes = {code_drift(result.table, fine, frac):.3f}")
     print(f"code_drift_limit = {DRIFT_LIMIT:.4f}")
     print(f"loop_cpu_s = {result.cpu:.0f}")
-    print(f"pulses_cpu_s = {sum(cpu for _, cpu in measured):.0f}")
+    print(f"pulses_cpu_s = {pulses_cpu:.0f}")
 
     # two-sided correction from the single pulses
     period = step.trajectory[1]
-    errors, shifts = injection_table([point for point, _ in measured], period)
+    errors, shifts = injection_table(points, period)
     lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
     (folder / "injection.txt").write_text("\n".join(lines) + "\n")
     measured_params = model_params(start, step, injection=Injection(step.beta, period, errors, shifts))

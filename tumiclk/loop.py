@@ -41,6 +41,17 @@ PULSE_SETTLE = 2
 PULSE_EDGES = 4
 PULSE_GUARD = 0.6
 
+# single pulses in one transient
+# The reference is seven ring periods and a slip long, so each pulse meets x0 a slip earlier in its
+# period than the one before, less what that one pulled. Seven periods just hold the settling and
+# the four edges after a pulse and the guard before the next. The slip, a period over the count,
+# must outrun the pull on an early edge (4.2 ps at most), or the ring would lock to the reference.
+PULSE_PERIODS = 7
+PULSE_COUNT = 14
+FALL_LAUNCH = 45e-12     # falling reference edge to fall at pulsegen, as from the logic
+SENSE_MARGIN = 10e-12
+SENSE_SETTLE = 1.5       # ring periods from a pulse to the window that sets the next one's fall
+
 # steps from either side
 SIDE_MINIMUM = 2e-12
 
@@ -151,6 +162,94 @@ def pulse_shift(edges, moment, period, first=FIRST_EDGE, settle=PULSE_SETTLE, gu
     return edge - moment, edge - moved
 
 
+class PulsePlan(NamedTuple):
+    source: float             # first reference edge, s
+    t_ref: float              # reference period of the deck, s
+    moments: np.ndarray       # each pulse at the neutral point, s
+    fall: bool                # edge polarity of the first pulse
+    sensing: phase_step.FallSensing
+    stop: float
+
+
+def pulse_plan(trajectory, neutral, count=PULSE_COUNT, periods=PULSE_PERIODS):
+    """Reference and fall sensing of count single pulses in one transient.
+
+    The first pulse meets the free-running trajectory's rising edge a quarter period early, less
+    half a slip, and each later one a slip earlier in the ring's period, less what the pulses
+    before it pulled. fall for a pulse is read from x0 between the one before it and the falling
+    reference edge that launches it: the window is the half period around the pulse's moment,
+    carried back a whole number of ring periods.
+    """
+    period = trajectory[1]
+    if count < 4 or not period > 0:
+        raise MeasurementError(f"{count} pulses on a ring period of {period} s")
+    slip = period / count
+    t_ref = periods * period + slip
+    error = -period / 4 + slip / 2
+    source = place(trajectory, neutral, error, EARLIEST_SOURCE)
+    while source + neutral - PULSE_GUARD * period - FIRST_EDGE < 3.2 * period:
+        source += period
+    sources = source + t_ref * np.arange(count)
+    moments = sources + neutral
+
+    launches = sources[:-1] + t_ref / 2 + FALL_LAUNCH
+    back = np.ceil((moments[1:] + period / 4 + 2 * SENSE_MARGIN - launches) / period)
+    centres = moments[1:] - back * period
+    if np.any(centres - period / 4 < moments[:-1] + SENSE_SETTLE * period):
+        raise MeasurementError(f"the neutral point {neutral * 1e12:.1f} ps leaves no settled x0 edge to set fall "
+                               "from before the falling reference edge")
+    windows = tuple(zip(centres - period / 4, centres + period / 4))
+    sensing = phase_step.FallSensing(windows, tuple(centres + period / 4 + SENSE_MARGIN), tuple(launches))
+    stop = moments[-1] + (PULSE_SETTLE + PULSE_EDGES + 0.5) * period
+    return PulsePlan(source, t_ref, moments, abs(error) > period / 4, sensing, stop)
+
+
+def pulse_train(edges, moments, period, first=FIRST_EDGE, settle=PULSE_SETTLE, guard=PULSE_GUARD):
+    """(e, g) of every pulse of a train, each read as pulse_shift reads a pulse of its own.
+
+    A pulse's lines take x0's edges from settle periods after the pulse before it to guard
+    periods before the pulse after it, and at least PULSE_EDGES of them after the pulse.
+    """
+    edges = np.asarray(edges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if moments.ndim != 1 or moments.size == 0 or np.any(np.diff(moments) < (settle + guard + 3) * period):
+        raise MeasurementError("the pulses of a train must come in order, each with three free periods or more")
+    points = []
+    for index, moment in enumerate(moments):
+        begin = first if index == 0 else moments[index - 1] + settle * period
+        end = moments[index + 1] - guard * period if index + 1 < moments.size else np.inf
+        inside = edges[(edges > begin) & (edges < end)]
+        after = np.count_nonzero(inside > moment + settle * period)
+        if after < PULSE_EDGES:
+            raise MeasurementError(f"{after} x0 edges after pulse {index}, need {PULSE_EDGES}")
+        points.append(pulse_shift(inside, moment, period, first=begin, settle=settle, guard=guard))
+    return points
+
+
+def polarity_held(error, fall, period):
+    """Whether fall is the edge polarity the logic holds at e: high where |e| is over a quarter period."""
+    return (abs(error) > period / 4) == bool(fall)
+
+
+def polarity_kept(points, falls, period):
+    """The points whose pulse had fall as the logic would hold it."""
+    if len(points) != len(falls):
+        raise MeasurementError(f"{len(points)} pulses and {len(falls)} edge polarities")
+    return [point for point, fall in zip(points, falls) if polarity_held(point[0], fall, period)]
+
+
+def fall_levels(data, moments, launches, vdd, settle=0.1e-9, window=60e-12):
+    """fall at each pulse moment, checked to switch only just after a launch."""
+    if "fall" not in data:
+        raise MeasurementError("the run has no fall waveform")
+    found = crossings(data["t"], data["fall"], vdd / 2, "both")
+    launches = np.asarray(launches, dtype=float)
+    for moment in found[found > settle]:
+        if not np.any((moment > launches) & (moment < launches + window)):
+            raise MeasurementError(f"fall crosses at {moment * 1e9:.4f} ns, away from every launch")
+    return [bool(np.interp(moment, data["t"], data["fall"]) > vdd / 2) for moment in moments]
+
+
 def injection_table(points, period):
     """Errors and shifts of the single pulses, sorted by error within half a period either way."""
     if len(points) < 4:
@@ -194,6 +293,13 @@ def measured_pulse(bench, *args):
     before = child_cpu()
     point = bench.single_pulse(*args)
     return point, child_cpu() - before
+
+
+def measured_pulses(bench, *args):
+    """Bench.single_pulses with the CPU of its simulation, for a worker process that runs nothing else."""
+    before = child_cpu()
+    points = bench.single_pulses(*args)
+    return points, child_cpu() - before
 
 
 def code_drift(table, fine, frac, tail=TAIL):
@@ -294,6 +400,30 @@ class Bench:
                                      reltol=RELTOL, t_ref=1 / f_ref, fall=abs(error) > period / 4)
         edges = crossings(result.data["t"], result.data["x0"], self.vdd / 2, "rise")
         return pulse_shift(edges, moment, period)
+
+    def single_pulses(self, band, fine, dly, trajectory, neutral, count=PULSE_COUNT):
+        """(e, g) of count single pulses from one transient, the ring slipping through a period between them.
+
+        trajectory is a phase-step run's free-running line of x0 rising edges (intercept, period).
+        The deck sets fall from x0 before each pulse, and a pulse whose measured e shows the
+        other polarity is dropped. Every pulse's e, g and fall go to pulses.txt.
+        """
+        period = trajectory[1]
+        plan = pulse_plan(trajectory, neutral, count)
+        folder = self.folder / "pulses"
+        result = phase_step.simulate(folder, self.header, self.cells, self.vdd, band, fine, plan.source, count, [dly],
+                                     probes=["fall"], stop=plan.stop, step=self.step, method=self.method,
+                                     reltol=RELTOL, t_ref=plan.t_ref, fall=plan.fall, fall_sensing=plan.sensing)
+        falls = fall_levels(result.data, plan.moments, plan.sensing.launches, self.vdd)
+        edges = crossings(result.data["t"], result.data["x0"], self.vdd / 2, "rise")
+        points = pulse_train(edges, plan.moments, period)
+        kept = polarity_kept(points, falls, period)
+        lines = ["pulse time_ns error_ps shift_ps fall kept"]
+        lines += [f"{k} {moment * 1e9:.4f} {e * 1e12:.3f} {g * 1e12:.3f} {int(fall)} "
+                  f"{int(polarity_held(e, fall, period))}"
+                  for k, (moment, (e, g), fall) in enumerate(zip(plan.moments, points, falls))]
+        (folder / "pulses.txt").write_text("\n".join(lines) + "\n")
+        return kept
 
     def phase_step(self, band, fine, eps, cycles=STEP_CYCLES, error=PHASE_ERROR, f_ref=F_REF, probes=(),
                    with_balance=True, keep_edge=False):

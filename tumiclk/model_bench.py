@@ -15,7 +15,7 @@ import numpy as np
 from . import balance, cosim, measure, model, ngspice, noise_bench, phase_step, tasks
 from .cosim import TRACKED_CYCLES, tracked_code
 from .start_code import band_ratio
-from .loop import (F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
+from .loop import (F_REF, N, PHASE_ERROR, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
                    injection_table, pulse_shift)  # noqa: F401
 from .ngspice import ROOT
 from .tasks import Task
@@ -598,10 +598,8 @@ def main():
                                                     cycles=SMALL_STEP_CYCLES)),
               Task("step_early5", ("step",), partial(side, name="step_early5", error=-SMALL_STEP,
                                                      cycles=SMALL_STEP_CYCLES))]
-    listed += [Task(f"pulse{index:02d}", ("step",),
-                    lambda step, index=index: bench.single_pulse(start.band, start.fine, step.dly, step.trajectory,
-                                                                 step.neutral, index))
-               for index in range(PHASES)]
+    listed.append(Task("pulses", ("step",), lambda step: bench.single_pulses(start.band, start.fine, step.dly,
+                                                                             step.trajectory, step.neutral)))
     results = tasks.run(listed, WORKERS)
 
     # ring around the target
@@ -651,8 +649,7 @@ def main():
         pattern = error
 
     # g over a ring period from the single pulses
-    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
-    errors, shifts = injection_table(points, period)
+    errors, shifts = injection_table(results["pulses"], period)
     lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
     (folder / "injection.txt").write_text("\n".join(lines) + "\n")
 

@@ -113,13 +113,63 @@ def fall_source(start, moments):
     return f"Vfall fall_src 0 pwl({' '.join(points)})\nRfall fall_src fall 1k"
 
 
+CLOCK_WIDTH = 10e-12
+
+
+class FallSensing(NamedTuple):
+    windows: tuple    # (begin, end) s of every window, one a launch
+    takes: tuple      # when each window's reading is taken, s
+    launches: tuple   # when each reading reaches fall, s
+
+
+def pulse_source(name, spans):
+    """PWL source V{name} on node {name}_src, at vdd for each (begin, end) of spans, 1 ps edges."""
+    points = ["0 0"]
+    for begin, end in spans:
+        points += [f"{begin:.6e} 0", f"{begin + 1e-12:.6e} {{vdd}}", f"{end:.6e} {{vdd}}", f"{end + 1e-12:.6e} 0"]
+    return f"V{name} {name}_src 0 pwl({' '.join(points)})"
+
+
+def sensed_fall(start, sensing, vdd):
+    """fall from level start, set at each launch to 0 if x0 rose inside the window before it, else to 1.
+
+    A rising x0 edge clocks the window's level into a flip-flop, which the take moment reads
+    after the window closes, so the reading is the x0 edge itself and not x0's level, whose duty
+    cycle would move one of the two bounds.
+    """
+    windows = [tuple(map(float, window)) for window in sensing.windows]
+    takes = [float(moment) for moment in sensing.takes]
+    launches = [float(moment) for moment in sensing.launches]
+    if not windows or not len(windows) == len(takes) == len(launches):
+        raise MeasurementError("fall sensing needs one window, take and launch for each launch")
+    order = [moment for window, take, launch in zip(windows, takes, launches) for moment in (*window, take, launch)]
+    if order[0] <= 0 or any(later - earlier < 5e-12 for earlier, later in zip(order, order[1:])):
+        raise MeasurementError("fall sensing moments are not positive, in order and 5 ps apart")
+    # XSPICE's gates and bridges wait 1 ns unless told, so every delay is set.
+    return f"""{pulse_source("sense_window", windows)}
+{pulse_source("sense_take", [(moment, moment + CLOCK_WIDTH) for moment in takes])}
+{pulse_source("sense_launch", [(moment, moment + CLOCK_WIDTH) for moment in launches])}
+Asense_in [x0 sense_window_src sense_take_src sense_launch_src] [sense_x0 sense_window sense_take sense_launch] sense_in
+.model sense_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+Asense_edge sense_window sense_x0 NULL NULL sense_inside NULL sense_flop
+Asense_take sense_inside sense_take NULL NULL sense_near NULL sense_flop
+Asense_launch sense_near sense_launch NULL NULL NULL fall_level sense_hold
+.model sense_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+.model sense_hold d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic={1 - int(start)})
+Asense_out [fall_level] [fall_src] sense_out
+.model sense_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
+Rfall fall_src fall 1k"""
+
+
 def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, step=STEP, stop=None,
-         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS, fall=False, fall_flips=()):
+         method="trap", reltol=1e-3, t_ref=T_REF, probes=(), blocks=BLOCKS, fall=False, fall_flips=(),
+         fall_sensing=None):
     """The phase-step deck, saving PROBES and then any extra probes.
 
     fall is the edge polarity that the logic would hold: set near the falling-edge lock point.
-    With fall_flips, fall starts at that level and flips at each of these moments (s); without,
-    it is tied.
+    With fall_flips, fall starts at that level and flips at each of these moments (s). With
+    fall_sensing, a FallSensing, it starts there and the deck sets it from x0 at each launch.
+    Without either, it is tied.
     """
     sources = ref_delay + t_ref * np.arange(cycles)
     stop = sources[-1] + t_ref if stop is None else stop
@@ -127,9 +177,17 @@ def deck(header, cells, vdd, band, fine, ref_delay, cycles, dly, inject=True, st
     ties = code_levels(band, fine)
     ties["inj_en"] = int(inject)
     ties["fall"] = int(fall)
-    static = "\n".join(fall_source(fall, fall_flips) if name == "fall" and len(fall_flips)
-                       else f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
-                       for name, level in ties.items())
+    if fall_sensing is not None and len(fall_flips):
+        raise MeasurementError("fall is either flipped at given moments or sensed from x0, not both")
+
+    def driven(name, level):
+        if name == "fall" and fall_sensing is not None:
+            return sensed_fall(fall, fall_sensing, vdd)
+        if name == "fall" and len(fall_flips):
+            return fall_source(fall, fall_flips)
+        return f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
+
+    static = "\n".join(driven(name, level) for name, level in ties.items())
     trims = "\n".join(dly_source(bit, codes, sources, t_ref) for bit in range(DLY_BITS))
     wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in WIRED)
     ic = " ".join(f"v({node})={level * vdd:.6f}" for node, level in RING_IC.items())
