@@ -1,29 +1,27 @@
 #!/usr/bin/env python3
 """Loop, model and seeds benches: `loop.py loop|model|seeds`, each measuring at its own corner."""
 
-import multiprocessing
 import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tumiclk import start_code  # noqa: E402
+from tumiclk import start_code, tasks  # noqa: E402
 from tumiclk.configs import extra_bench  # noqa: E402
-from tumiclk.loop import (F_REF, N, PHASE_ERROR, PHASES, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
-                          code_drift, cycles_to_settle, injection_table, measured_pulse, model_calibration,
-                          model_params, model_settling, print_code, settling_error_pct)
-from tumiclk.model import Injection, settling_time  # noqa: E402
-from tumiclk.model_bench import first_step, rising_balance  # noqa: E402
+from tumiclk.loop import (F_REF, N, PHASE_ERROR, SETTLED, TAIL, SETTLE_MARGIN, Bench, child_cpu,  # noqa: E402
+                          code_drift, cycles_to_settle, model_calibration, model_settling, print_code,
+                          settling_error_pct)
+from tumiclk.model import settling_time  # noqa: E402
+from tumiclk.model_bench import first_step, measured_plant, rising_balance, write_injection  # noqa: E402
+from tumiclk.tasks import Task  # noqa: E402
 from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 STARTS = ("rising", "falling", "early")
-PULSE_WORKERS = 2
 
 # reference cycles the band search counts a band over, at mid-scale
 SEARCH_CYCLES = 128
@@ -59,10 +57,25 @@ def long_config(path):
     extra_bench(path, LONG_BENCH, "python3 bench/loop.py loop", LONG_MINUTES)
 
 
+def measured_runs(bench, start, t_ref):
+    """The phase step at the start code with its rising balance, and the single pulses there.
+
+    The balance and the pulses both wait for the step and run side by side. Returns the step,
+    the pulses' (e, g) points and the CPU of the two side by side.
+    """
+    step = first_step(bench, start)
+    before = child_cpu()
+    found = tasks.run([Task("balance", (), lambda: rising_balance(bench, start, step, t_ref)),
+                       Task("pulses", (), lambda: bench.single_pulses(start.band, start.fine, step.dly,
+                                                                      step.trajectory, step.neutral))], 2)
+    return found["balance"], found["pulses"], child_cpu() - before
+
+
 def loop_bench():
     started = time.process_time() + child_cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/loop")
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    t_ref = 1 / F_REF
     mode = os.environ.get("LOOP_START", "rising")
     if mode not in STARTS:
         raise MeasurementError(f"LOOP_START={mode!r}, expected one of {', '.join(STARTS)}")
@@ -74,7 +87,6 @@ def loop_bench():
     bench = Bench(folder, vdd)
 
     start = bench.start_code()
-    step = rising_balance(bench, start, first_step(bench, start), 1 / F_REF)
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}")
@@ -84,29 +96,37 @@ def loop_bench():
             print(f"band{band}_mid_ghz = {start.near[band, code] / 1e9:.5f}")
             print(f"band{band}_count = {start.near[band, code] / (N * F_REF) * SEARCH_CYCLES:.2f}")
 
-    # The logic runs once, on a model whose ring holds every band the start code measured near
-    # the target, and the transistor runs follow it to the band where it rests. The start code
-    # there comes from the same table, and the phase step and balance run again in that band.
-    code = model_calibration(folder / "model", model_params(start, step))
+    # The plant is the model bench's: the same start code, phase step, balance and single pulses,
+    # built by the same function, so the logic calibrates to the code that the model bench reports.
+    step, points, runs_cpu = measured_runs(bench, start, t_ref)
+    print(f"balance_and_pulses_cpu_s = {runs_cpu:.0f}")
+    plant = measured_plant(start_code.model_ring(start), step, points, vdd)
+    write_injection(folder / "injection.txt", plant.errors, plant.shifts)
+
+    # The logic runs once, on a ring that holds every band the start code measured near the
+    # target, and the transistor runs follow it to the band where it rests. The start code there
+    # comes from the same table, and the phase step and balance run again in that band for its
+    # neutral point; the plant stays the one the logic ran on.
+    code = model_calibration(folder / "model", plant.params)
     print(f"logic_band = {code['band']}", flush=True)
     if code["band"] != start.band:
         start = start_code.in_band(start, code["band"], N * F_REF)
         moved = Bench(folder / f"band{start.band}", vdd, bench.header, bench.cells)
-        step = rising_balance(moved, start, first_step(moved, start), 1 / F_REF)
+        step = rising_balance(moved, start, first_step(moved, start), t_ref)
         print(f"logic_band_fine = {start.fine}")
         print(f"logic_band_frac = {start.frac}")
         print(f"logic_band_error_pct = {start.error * 100:.4f}", flush=True)
 
-    late = loop_figures(bench, folder, mode, falling, error, start, step, code)
+    late = loop_figures(bench, folder, mode, falling, error, step, code, plant.params)
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
     if late is not None:
         raise late
 
 
-def loop_figures(bench, folder, mode, falling, error, start, step, code):
+def loop_figures(bench, folder, mode, falling, error, step, code, params):
     """The loop run and its figures, from the phase step on; the error of a run too short to settle, or None.
 
-    code is the tracked code of the logic's calibration on the model, in start's band.
+    code is the tracked code of the logic's calibration on the plant params, in step's band.
     """
     print(f"beta = {step.beta:.4f}")
     print(f"neutral_ps = {step.neutral * 1e12:.2f}")
@@ -116,26 +136,17 @@ def loop_figures(bench, folder, mode, falling, error, start, step, code):
     print(f"t_off_ps = {(code16 - step.neutral) * 1e12:.2f}")
     print(f"dly_phase_step = {step.dly}")
 
-    # tracked code from the logic's calibration on this corner's model
-    params = model_params(start, step)
+    # tracked code from the logic's calibration on this corner's plant
     print(f"balance_dly = {step.balance:.2f}", flush=True)
     band, fine, frac, dly = (code[name] for name in ("band", "fine", "frac", "dly"))
     print_code(code)
     print("dly_from_model = 1")
     print(f"t_off_trimmed_ps = {(code16 + (dly - 16) * step.trim.step - step.neutral) * 1e12:.2f}", flush=True)
 
-    # loop run, with the single pulses at its code on workers beside it
-    # The pulse workers are processes of their own and are reaped only when the pool closes, after
-    # the loop run, so the loop run's CPU holds ngspice's loop deck alone. They also yield to it,
-    # but take a job slot, or an extra mark, without waiting, since the bench waits for them.
+    # loop run
     beta = step.beta * (EARLY_PULL if mode == "early" else 1)
     cycles = run_length(cycles_to_settle(beta) + SETTLE_MARGIN + TAIL)
-    with ProcessPoolExecutor(PULSE_WORKERS, mp_context=multiprocessing.get_context("spawn"),
-                             initializer=yield_to_loop, initargs=(False,)) as pool:
-        pulses = [pool.submit(measured_pulse, bench, band, fine, dly, step.trajectory, step.neutral, index)
-                  for index in range(PHASES)]
-        result = bench.loop(band, fine, frac, dly, step, cycles, falling=falling, error=error)
-        measured = [pulse.result() for pulse in pulses]
+    result = bench.loop(band, fine, frac, dly, step, cycles, falling=falling, error=error)
     print(f"gear = {1 if result.method == 'gear' else 0}")
     print(f"cycles = {cycles}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
@@ -149,20 +160,12 @@ def loop_figures(bench, folder, mode, falling, error, start, step, code):
     print(f"code_drift_codes = {code_drift(result.table, fine, frac):.3f}")
     print(f"code_drift_limit = {DRIFT_LIMIT:.4f}")
     print(f"loop_cpu_s = {result.cpu:.0f}")
-    print(f"pulses_cpu_s = {sum(cpu for _, cpu in measured):.0f}")
 
-    # two-sided correction from the single pulses
-    period = step.trajectory[1]
-    errors, shifts = injection_table([point for point, _ in measured], period)
-    lines = ["error_ps shift_ps"] + [f"{e * 1e12:.3f} {g * 1e12:.3f}" for e, g in zip(errors, shifts)]
-    (folder / "injection.txt").write_text("\n".join(lines) + "\n")
-    measured_params = model_params(start, step, injection=Injection(step.beta, period, errors, shifts))
-
-    # the model from the transistor loop's own start
+    # The model from the transistor loop's own start, on the plant the logic ran on, whose single
+    # pulses are runs of their own and not the loop run it is compared with.
     loop_errors = [row[2] for row in result.table]
     start_error = result.start_phase + (0.5 / (N * params.f_ref) if falling else 0.0)
-    model_errors = model_settling(folder / "model", measured_params, band, fine, frac, dly, start_error,
-                                  len(loop_errors))
+    model_errors = model_settling(folder / "model", params, band, fine, frac, dly, start_error, len(loop_errors))
     print(f"settling_loop_cycles = {settling_time(loop_errors, TAIL):.3f}")
     print(f"settling_model_cycles = {settling_time(model_errors, TAIL):.3f}")
     print(f"settling_error_pct = {settling_error_pct(model_errors, loop_errors):.2f}", flush=True)

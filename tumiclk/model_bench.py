@@ -15,7 +15,7 @@ import numpy as np
 from . import balance, cosim, measure, model, ngspice, noise_bench, phase_step, tasks
 from .cosim import TRACKED_CYCLES, tracked_code
 from .start_code import band_ratio, model_ring
-from .loop import (F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
+from .loop import (F_REF, N, PHASE_ERROR, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
                    injection_table, pulse_shift)  # noqa: F401
 from .ngspice import ROOT
 from .tasks import Task
@@ -629,10 +629,8 @@ def main():
                                                     cycles=SMALL_STEP_CYCLES)),
               Task("step_early5", ("step",), partial(side, name="step_early5", error=-SMALL_STEP,
                                                      cycles=SMALL_STEP_CYCLES))]
-    listed += [Task(f"pulse{index:02d}", ("step",),
-                    lambda step, index=index: bench.single_pulse(start.band, start.fine, step.dly, step.trajectory,
-                                                                 step.neutral, index))
-               for index in range(PHASES)]
+    listed.append(Task("pulses", ("step",), lambda step: bench.single_pulses(start.band, start.fine, step.dly,
+                                                                             step.trajectory, step.neutral)))
     results = tasks.run(listed, WORKERS)
 
     # phase step
@@ -653,8 +651,7 @@ def main():
     step = step._replace(balance=results["balance_rising"].code, rising_balance=results["balance_rising"])
 
     # the plant, as the loop bench builds it
-    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
-    plant = measured_plant(ring, step, points, vdd)
+    plant = measured_plant(ring, step, results["pulses"], vdd)
     params = plant.params
     for index, level in enumerate(plant.levels):
         figure(f"threshold{index}_mv", level * 1e3, 1)
