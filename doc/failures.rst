@@ -756,16 +756,43 @@ changes every deck but the ring-only ones, so the fault runs them all, each bala
 cycles. The model bench and that fault together took 12,990 s, half of the CPU. Neither budget is
 met, and both stay in `signoff/pending` with these figures.
 
-Loop bench between two bands at slow (open)
--------------------------------------------
+Loop bench between two bands at slow
+------------------------------------
 With the 72/96-fin pair and the lighter output buffer dummy, the start code at slow is band 13, code
-328 + 4/16, and the target lies in the overlap of bands 13 and 14. The loop bench builds its model's
-ring from the start code's measurements, anchored in the start code's band, and the logic's band
-search on that model rested in band 14 (CI run of 3a7e0f2), so the bench stopped, since its phase
-step had run in band 13. The bench now measures the start code and the phase step again in the
-band where the logic rests, but from band 14, code 169 + 6/16, the logic on the model anchored there
-rested in band 13 (CI run of c3e6c47). The two bands' counts lie within the extrapolation error of
-a model anchored in either one, so neither band settles the question. The model bench, whose ring
-is measured around the target, rests in band 13 at slow. The loop bench at slow gives no figure
-until its model's ring is measured in both bands, and the rows it reads stand in
-`signoff/pending`.
+328 + 4/16, and the target lies in the overlap of bands 13 and 14. The loop bench built its model's
+ring from the start code's measurements, anchored in the start code's band and scaled to every
+other band by a mean band ratio, and the logic's band search on that model rested in band 14 (CI
+run of 3a7e0f2), so the bench stopped, since its phase step had run in band 13. Measured again
+from band 14, code 169 + 6/16, the logic on the model anchored there rested in band 13 (CI run of
+c3e6c47). The two bands' counts lie about 3 either side of 128, closer than models anchored in
+either band agree, so neither anchor settled the question, and the lock, spur and agreement rows
+at slow went to `signoff/pending`.
+
+The start code now measures both bands whose mid-scale frequencies bracket the target, each at
+mid-scale, where the band search counts, and near the target code, in one stepped transient, and
+the model's ring keeps each of them on its own measured line. At slow the two bands read 6.25630
+and 6.57166 GHz at mid-scale, 125.13 and 131.43 counts, and the logic rests in band 13 whichever
+band the ring is anchored in (loop bench at slow, development run). The logic runs once on that
+model, and where it rests in the other band, the start code there comes from the same table and
+the phase step and balance run again in that band. The logic bench's band_tie case holds two
+bands at exactly 125 and 131 counts and checks that the upper one is kept.
+
+Loop started at a linear model's operating point
+------------------------------------------------
+The loop bench ran the logic's calibration on a model with g of slope beta and ideal latches,
+while the model bench ran it on the single pulses' two-sided g and the measured latch instants. In
+the CI run of 63a9f6b the first ended at dly 14 at typ and fast, the second at dly 16 and 18, so
+the loop rows were read at an operating point that the logic need not hold. Both benches now build
+the plant with one function (tumiclk.model_bench.measured_plant) from the same runs at the start
+code, the loop bench measuring its single pulses and rising balance side by side before the
+calibration. At slow both benches track to band 13, code 328 + 2/16, dly 17 (development runs of
+the model and loop benches).
+
+Benches sharing runs through a cache
+------------------------------------
+A content-keyed run cache gave the model, loop and seeds benches one start code, phase step and
+rising balance a corner, and gave each planted fault the unpatched runs of every deck its patch
+left alone. Its key left out the OSDI and code models, ngspice's own init and the source path, so
+a change there could return a stale run, and a run taken from it counted no CPU, so no bench's
+CPU figure was its cost. The cache is deleted. Every bench and every fault makes every run it
+reads, and the job slots that keep the runs one a core live under the checkout's build/.

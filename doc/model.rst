@@ -78,12 +78,15 @@ share no results.
    * - parameter
      - measured by
    * - frequency against fine code, band ratio
-     - the ring with its top-level node loads, codes stepped in one transient
+     - the ring with its top-level node loads, codes stepped in one transient: the two bands whose
+       mid-scale frequencies bracket the target, each at mid-scale (where the band search counts)
+       and near the target code, over a whole reference cycle a code. Each of these bands keeps
+       its own measured line, and any other band is scaled from the nearest of them by the band
+       ratio
    * - beta, neutral point, samp_ck trim line (t_off at two dly codes)
      - the phase-step run: refrx, pulsegen, injpair, ring and latches with their loads at a fixed
-       code, no logic, started 20 ps off the neutral point. The model bench adds a step 20 ps
-       early and steps of 5 ps either way, whose mean slope through the rest point sets the
-       bandwidth
+       code, no logic, started 20 ps late of the neutral point. The model bench adds steps of
+       5 ps either way, whose mean slope through the rest point sets the bandwidth
    * - latch balance
      - dly stepped in a settled run at the rising and at the falling lock point (fall tied low and
        high), bb0 read after its kit buffer, with nominal devices; each of four fixed seeds of
@@ -91,20 +94,36 @@ share no results.
        deck measures (rising nominal in the model bench; all of it in the seeds bench, Latch balance
        over mismatch seeds below)
    * - g over a whole ring period
-     - single pulses at 16 phases of the free-running ring, each with fall tied as the logic
-       holds it there: high where the pulse is nearer a falling x0 edge (model bench)
+     - 14 single pulses in one transient, whose reference period is 7 ring periods plus a
+       fourteenth of one, so each pulse meets x0 a fourteenth of a period earlier than the last
+       and the ring slips through every phase without locking. e and g of each pulse come from
+       lines through x0's edges between it and its neighbours. fall follows x0 inside the deck as
+       the logic holds it (high where the pulse is nearer a falling x0 edge), and a pulse whose
+       measured e needed the other polarity is dropped (model and loop benches)
    * - switching instants of x0, x1, x2
-     - the phase-step run (model bench)
+     - the phase-step run (model and loop benches)
    * - S_ring
      - 20 to 50 charge kicks in one transient (impulse sensitivity) and .noise at bias points of
        the cycle (model bench)
    * - S_ref
      - the specification's -150 dBc/Hz floor plus the receiver's own .noise (model bench)
 
-The loop bench builds its own model from its start-code search and phase-step run, with g linear
-at the measured beta, and runs the logic's calibration on it to find the code the transistor loop
-starts at. For the settling comparison it takes g from 16 single pulses at the loop's code, run
-beside the loop run, so the model is not fitted to the trajectory it is compared with.
+The model and loop benches build one and the same plant from the same runs at the start code
+(tumiclk.model_bench.measured_plant): the ring from the bands the start code measured, the
+single pulses' two-sided g, the measured latch instants, and the x0 latch flipping at the
+measured rising balance. The loop bench runs the logic's start-up and calibration on it once, so
+the transistor loop starts at the band, fine code, fraction and dly that the model bench reports,
+and it uses the same plant for the settling comparison. The single pulses are runs of their own,
+so the model is not fitted to the trajectory it is compared with. Where the logic rests in the
+other band of the two that overlap the target, the start code there comes from the measured
+table, and the phase step and balance run again in that band for its neutral point.
+
+The single pulses step through the late side of the neutral point about 17 ps apart, the slip
+plus the pull there, so the late peak and its zero fall between fewer points than with 16 decks.
+At typ the one transient read a late pull of 6.43 ps and a late capture of 42.40 ps, against
+7.37 and 45.63 ps from 16 decks at the same code, and the early side agreed within 0.04 and 1.1 ps
+(development runs at typ, schematic). Where two points of the two methods sat at nearly the
+same e, their g agreed within 0.05 ps.
 
 Latch balance over mismatch seeds
 ---------------------------------

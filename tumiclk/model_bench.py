@@ -34,9 +34,10 @@ SETTLED = 0.2e-12
 # simulations side by side
 WORKERS = 4
 
-# phase steps on both sides; the small ones give the slope through the rest point
+# Phase steps of 5 ps either side give the slope through the rest point. Five cycles hold nearly all
+# of the fit's weight: at typ, eight moved the bandwidth by 0.3 MHz (from the arrivals of a run).
 SMALL_STEP = 5e-12
-SMALL_STEP_CYCLES = 8
+SMALL_STEP_CYCLES = 5
 
 # the logic on the plant
 STARTUP_CYCLES = 20000
