@@ -136,62 +136,11 @@ until the phase has settled within 1 ps plus two cycles of margin and 16 more, a
 and deterministic jitter figures read those last 16 reference cycles. The bench prints the mean
 fine code over them less the start code (`code_drift_codes`). The settling comparison measures
 each trajectory's time constant against its own final value, the mean of its last 16 cycles.
-`make early-start` runs the same loop started 20 ps early at every corner, outside CI. Its run on
-8e73f83 (loop bench with LOOP_START=early, schematic) gave:
-
-| start 20 ps early | typ | slow | fast |
-|---|---|---|---|
-| cycles run, settled from cycle | 34, 13 | 34, 9 | 33, 15 |
-| lock_error_ps | 1.176 | 1.940 | 1.350 |
-| spur_dbc | -58.08 | -43.86 | -58.81 |
-| dj_pp_ps | 0.164 | 1.167 | 0.133 |
-| settling, loop and model (cycles) | 4.911, 4.928 | 4.054, 4.031 | 6.350, 6.407 |
-| settling_error_pct | 0.35 | 0.57 | 0.91 |
-| code_drift_codes | -0.375 | 0.000 | -0.375 |
-
-Over the last 16 cycles the mean code sits 0.375 of a code below the start at typ and fast. While
-the edge comes in from 20 ps early, the latch reads it early cycle after cycle, so the integrator
-steps the fraction down before the edge has settled. At slow the edge settles by cycle 9 and the
-code does not move. These figures come from a development run and are not rows. That run was made
-with the fixed lag of inj_p; `make early-start` has not been run again since the edge polarity
-began to pick the lagging pulse and the trim became unit cells.
-
 The lock row's text in the limits speaks of the last 8 reference cycles; the bench reads 16, which
 can only raise the figure. Every deck of the loop bench uses a 1 ps maximum step and reltol 1e-3,
 because the ring's simulated frequency moves with the step (0.005 % for 0.22 ps) and the start code
 must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most 0.04 ps in a
 4-cycle comparison at typ.
-
-`make falling-edge` starts the same loop 20 ps from the falling-edge lock point. On c3ef90a (loop
-bench with LOOP_START=falling, schematic) the phase settled within 1 ps by cycle 9 at typ and by
-cycle 10 at slow and fast, and lock held through the run:
-
-| start at the falling point, 20 ps late | typ | slow | fast |
-|---|---|---|---|
-| settled from cycle (of 25) | 9 | 10 | 10 |
-| lock_error_ps | 1.248 | 2.061 | 1.776 |
-| spur_dbc | -50.09 | -43.08 | -48.28 |
-| dj_pp_ps | 0.462 | 0.923 | 0.488 |
-| code_drift_codes | 0.000 | 0.062 | 0.250 |
-| settling time constant, loop and model (cycles) | 4.313, none | 3.880, 5.959 | 4.439, 7.953 |
-
-The loop's time constants are those of a beta of 0.207, 0.227 and 0.202, injection bandwidths of
-14.8, 16.5 and 14.4 MHz, against beta 0.130 and 0.102 at typ and slow when the lag sat on inj_p
-alone (8e73f83). The falling point still settles about half as fast as the rising one (2.147 cycles
-at typ). Two causes are likely, and no run has told them apart: the logic sets fall only after a
-sample has landed in the falling window, so the first pulses after the start still lag inj_p, and
-the pair pulls a late falling edge less hard than a late rising one (a peak of 6.1 ps against 7.7 ps
-at typ, injection development bench, gain, development run of the same pulse path). The bench's
-model does not follow this run: at typ its phase still moves over the last cycles, so it has no
-final value and the bench failed, and at slow and fast its time constant is 54 % and 79 % longer
-than the loop's. That stands in `signoff/pending`.
-
-With fall launched on the falling ref_ck edge and the balance read at a held code, `make
-falling-edge` was run again at typ in a development run (schematic, Development runs below). The
-phase settled within 1 ps from cycle 10 of 25, with a lock error of 1.582 ps, a spur of -51.14 dBc,
-0.368 ps of deterministic jitter, a code drift of 0.125 and a time constant of 4.272 cycles. The
-bench's model again had no final value at typ, so the bench failed as before. Slow and fast were not
-rerun.
 
 ### Duty cycle
 
@@ -247,66 +196,6 @@ residuals of the free-running ring against 16 times the reference, and where it 
 
 ![spur against the residual](doc/img/spur_residual.png)
 
-`make freq-step` (bench/freq_step.py, outside CI) checks two points of that curve on transistors. It
-starts the loop at typ at the code 0.08 % above and 0.08 % below the one the logic tracks to, with
-the logic preset there and held by the sigma-delta, 20 ps from the neutral point, and runs the
-bench's own model from the same start (schematic, development run, 4,197 s of CPU):
-
-| started off the tracked code | 0.08 % fast (196 + 0/16) | 0.08 % slow (190 + 14/16) |
-|---|---|---|
-| residual of the ring at that code, measured | +0.0854 % | -0.0722 % |
-| rest phase over the last 16 cycles, loop and model | -6.40, -7.63 ps | +4.23, +3.82 ps |
-| rest phase of the linear model (eps T / beta) | -5.79 ps | +4.76 ps |
-| spur, loop and model | -37.02, -34.83 dBc | -39.89, -39.67 dBc |
-| mean code's drift over the last 16 cycles, loop and model | -0.125, +0.625 | +0.250, +0.375 |
-| lock error | 2.992 ps | 2.506 ps |
-| settling time constant, loop and model | 2.145, 2.351 cycles (9.6 %) | 2.466, 2.599 cycles (5.4 %) |
-
-The loop rests on the side the frequency error pushes it to, and its spur follows the model's
-curve within 2.2 dB. The model's spur is taken at the code its logic held over the last cycles,
-which moved 0.625 of a code further from the tracked code on the fast side, so it reads 2.2 dB
-worse than the loop there. A ring 0.085 % fast is 2 dB inside the -35 dBc row on transistors.
-
-### Other division ratios
-
-`make model NSEL=0` and `NSEL=1` run the model bench at N = 14 (5.6 GHz) and N = 15 (6.0 GHz) at
-typ. The runs below at N = 14 and 15 are development runs (schematic), and the N = 16 column comes
-from the CI run of dd3de1a:
-
-| at typ | 5.6 GHz (N = 14) | 6.0 GHz (N = 15) | 6.4 GHz (N = 16) |
-|---|---|---|---|
-| start band and fine code | 5, 233 | 6, 291 | 8, 193 |
-| balance_rising | 13.62 | 13.63 | 13.64 |
-| beta_small, beta_late, beta_early | 0.394, 0.407, 0.257 | 0.415, 0.403, 0.269 | 0.383, 0.381, 0.225 |
-| bandwidth_mhz | 32.55 | 35.02 | 31.35 |
-| capture_early_ps, capture_late_ps | 40.67, 51.85 | 38.02, 48.43 | 35.79, 45.57 |
-| pull_early_ps, pull_late_ps | 3.440, 8.806 | 3.330, 8.342 | 3.169, 7.613 |
-| residual_pct | 0.0071 | 0.0137 | 0.0047 |
-| spur_dbc (model) | -43.12 | -43.59 | -45.57 |
-
-At the lower ratios beta and the capture range grow a little, and the rising balance moves by
-less than 0.05 of a code.
-
-### The long loop
-
-`make long-loop` runs the loop bench's rising start at slow for 100 reference cycles
-(LOOP_CYCLES=100) as a bench of its own with a longer time-out, outside CI. In a development run
-(schematic, 5,612 s of CPU, 5,156 s of it the loop run) the phase settled within 1 ps from cycle 21.
-The mean fine code over each 16 cycles was 332.19, 332.44, 332.75 and then 332.81 over cycles 48 to
-63, 64 to 79 and 80 to 95, so the code rests 0.69 of a code above the tracked start of 332 + 2/16,
-with the phase resting 1.5 to 1.7 ps early of the neutral point. Over the last 16 cycles the lock
-error was 2.160 ps and the spur -41.22 dBc (harmonic 1), against 1.828 ps and -43.94 dBc over the
-25-cycle loop bench run from the same start in the CI run of dd3de1a. The start code that the
-bench's model tracks to is therefore 0.69 of a code low at slow, ten times the 1/16 that the loop
-bench's 16-cycle drift is held to, and this stands in `signoff/pending`.
-
-`make dither` runs the loop at slow with the sigma-delta dithering across the 255 to 256 carry,
-beside the same run with the code held at 255 and at 256 (doc/dither.rst, schematic). The nine
-fine bits switch together, but every carry still pushes the edge early in both directions (0.80 ps
-stepping up, 0.95 ps stepping down), because the running ring pulls the bank lines out of step
-while they swing. The dithered run locked to 3.01 ps with a -51.0 dBc spur, against 0.23 and
-1.36 ps held. The kick stands in `signoff/pending`.
-
 The power figure is every analog block and the interface buffers, averaged over the last 16
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
 banks takes 2.75 mW of it (ring bench at 6.4 GHz).
@@ -320,20 +209,6 @@ runs at typ, and each names its run by commit, bench and corner. The ones here w
 tools/plots.py from the runs of the CI run of dd3de1a, with the spur curve from its model bench at
 every corner. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
-
-### Development runs
-
-Every run in this section and the ones above it that names dd3de1a or an earlier commit predates
-the 72/96-fin injection pair, the pulse width chain and the output buffer of c3e6c47, and none was
-repeated on them. The runs above that name no CI run are development runs of `make falling-edge`, `make freq-step`,
-`make long-loop`, `make fall-toggle` and the model bench at every corner and at N = 14 and 15. They
-ran on the working tree that became dd3de1a, before its last changes: the final form of the logic's
-acquisition watch, the band search dropping a window that meets its own restart, and a single
-pulse's source moved a period later where fewer than 3.2 periods of edges came before the pulse.
-The loop runs start the logic through the override with the edge already held, which none of these
-logic changes touch. Their single pulses, which feed only the settling comparison, and those of the
-model runs at 6.4 and 6.0 GHz may sit a period earlier than in the final tree. The N = 14 model run
-was made after the last change.
 
 ## CPU time
 
@@ -528,7 +403,7 @@ the latch switching instants, t_off0 and the trim step), and the N = 14 and 15 c
 it measured at typ at those ratios. They are kept as tests/cases/plant_typ.json, plant_slow.json,
 plant_fast.json, plant_typ_n14.json and plant_typ_n15.json, written by tests/cases/write_plant.py,
 which notes the run each came from. The ones here come from development runs of the model bench
-(Development runs, under Results). After a new model run we regenerate a plant with
+(doc/runs.md, Which tree these runs used). After a new model run we regenerate a plant with
 
 ```
 build/venv/bin/python3 tests/cases/write_plant.py build/signoff/tumiclk.sim.model/spec/model/typ
