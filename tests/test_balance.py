@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -398,6 +399,21 @@ def test_replayed_edge_moves_by_each_cycles_shift():
         balance.replay_source(sample_edge(), sources, VDD, 2.5e-9, shifts=[0.0, float("nan"), 0.0])
 
 
+def copy_of(name, blocks, code=14, shifts=(1 * PS, 0.0, -1 * PS)):
+    return balance.Copy(name, blocks, code, tuple(shifts))
+
+
+def element_nodes(text, suffix):
+    """Nodes of every element line whose name ends in suffix, the cell name of an instance left out."""
+    nodes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].endswith(suffix) or fields[0][0] not in "XRCV":
+            continue
+        nodes |= set(fields[1:-1] if fields[0][0] == "X" else fields[1:3])
+    return nodes
+
+
 def test_smaller_deck_drops_the_ring_and_keeps_the_latches(cells):
     path = balance.sampling_path(balance._subckt(cells, "pulsegen"))
     blocks = balance.replay_blocks(path)
@@ -407,62 +423,230 @@ def test_smaller_deck_drops_the_ring_and_keeps_the_latches(cells):
     assert "Xpulse ref_ck dly4 dly3 dly2 dly1 dly0 samp_ck vdd vss pulsegen_sampling" in blocks.splitlines()
     copies = balance.seeded(cells + path.text, 2, blocks=blocks)
     assert "strongarm_seed2_0" in copies.blocks and "pulsegen_sampling_seed2" in copies.blocks
-    text, sources, stop = balance.replay_deck("* header", cells + path.text + copies.cells, VDD, sample_edge(), 14,
-                                              [1 * PS, 0.0, -1 * PS], blocks=copies.blocks)
+    text, sources, stop = balance.replay_deck("* header", cells + path.text + copies.cells, VDD, sample_edge(),
+                                              [copy_of("seed2", copies.blocks)])
     assert len(sources) == balance.SETTLE_CYCLES + 3 and stop == pytest.approx(sources[-1] + 2.5e-9)
-    assert "Vx0 x0 0 pwl(" in text and "Vdly0" in text and "Xring" not in text
+    assert "Vx0_seed2 x0_seed2 0 pwl(" in text and "Vdly0_seed2" in text and "Xring" not in text
     assert "cen0" not in text and "wrdata replay.txt" in text
-    # the pulses' nets and ties go with the pulse formers
-    assert "Cw_inj_n" not in text and "Vfall" not in text and "Vinj_en" not in text and "Cw_samp_ck" in text
+    assert "Xlatch1_seed2 samp_ck_seed2 x1_seed2 bb1_seed2 vdd vss strongarm_seed2_1" in text.splitlines()
+    # the pulses' nets and their ties go with the pulse formers
+    assert "Cw_inj_n" not in text and "Vfall" not in text and "Vinj_en" not in text and "Cw_samp_ck_seed2" in text
     # dly 14 held: bits 1, 2 and 3 high from the start and never switched
     for bit in range(phase_step.DLY_BITS):
-        line = next(line for line in text.splitlines() if line.startswith(f"Vdly{bit} "))
-        assert line == f"Vdly{bit} dly{bit}_src 0 pwl(0 {{{(14 >> bit) & 1}*vdd}})"
-    with pytest.raises(MeasurementError, match="outside the trim"):
-        balance.replay_deck("* header", cells, VDD, sample_edge(), 32, [0.0])
+        line = next(line for line in text.splitlines() if line.startswith(f"Vdly{bit}_seed2 "))
+        assert line == f"Vdly{bit}_seed2 dly{bit}_src_seed2 0 pwl(0 {{{(14 >> bit) & 1}*vdd}})"
 
 
-def synthetic_replay(flip_lead, shift=0.0, code0=60 * PS, step=1 * PS, runs=None, wander=0.0):
-    """A replay of a latch that reads late once samp_ck is less than flip_lead ahead of the edge.
+def test_copies_sit_side_by_side_on_nodes_of_their_own(cells):
+    cells, blocks = balance.sampling_cells(cells)
+    seeded = [balance.seeded(cells, seed, blocks=blocks) for seed in (1, 4)]
+    copies = [copy_of("nominal", blocks, shifts=[0.0, 1 * PS]),
+              copy_of("seed1", seeded[0].blocks, code=15, shifts=[2 * PS, 1 * PS, 0.0, -1 * PS]),
+              copy_of("seed4", seeded[1].blocks, shifts=[-3 * PS])]
+    text, sources, stop = balance.replay_deck("* header", cells + "".join(copy.cells for copy in seeded), VDD,
+                                              sample_edge(), copies)
+    # the longest copy sets the length
+    assert len(sources) == balance.SETTLE_CYCLES + 4 and stop == pytest.approx(sources[-1] + 2.5e-9)
+    lines = text.splitlines()
+    # each copy has its own receiver, sampling path, latches, replayed edge and dly drive
+    for name, cell in (("nominal", "strongarm"), ("seed1", "strongarm_seed1_0"), ("seed4", "strongarm_seed4_0")):
+        assert f"Rref_{name} ref_src ref_in_{name} 100" in lines
+        assert f"Xrefrx_{name} ref_in_{name} ref_ck_{name} vdd vss refrx" in lines
+        assert f"Xlatch0_{name} samp_ck_{name} x0_{name} bb0_{name} vdd vss {cell}" in lines
+        assert sum(line.startswith(f"Vx0_{name} x0_{name} 0 pwl(") for line in lines) == 1
+        assert f"v(samp_ck_{name})" in text and f"v(bb0_d_{name})" in text
+    assert "pulsegen_sampling_seed1\n" in text and "pulsegen_sampling_seed4\n" in text
+    # no node is shared but the ideal rails and the reference source
+    nodes = {copy.name: element_nodes(text, "_" + copy.name) for copy in copies}
+    for first, second in (("nominal", "seed1"), ("nominal", "seed4"), ("seed1", "seed4")):
+        assert nodes[first] & nodes[second] == {"vdd", "vss", "0", "ref_src"} & nodes[first]
+    assert nodes["seed1"] >= {"ref_src", "vdd", "vss"}
+    # seed 1 holds dly 15, the others 14
+    assert "Vdly0_seed1 dly0_src_seed1 0 pwl(0 {1*vdd})" in lines
+    assert "Vdly0_nominal dly0_src_nominal 0 pwl(0 {0*vdd})" in lines
+    # a copy shorter than the longest holds its last shift to the end, after its settle cycles at its first
+    for name, expected in (("nominal", [0.0, 0.0, 1.0, 1.0, 1.0]), ("seed4", [-3.0] * 5)):
+        source = next(line for line in lines if line.startswith(f"Vx0_{name} "))
+        times, levels = pwl_points(source)
+        for index, moment in enumerate(sources):
+            near = (times > moment) & (times < moment + 0.3e-9)
+            crossing = np.interp(VDD / 2, levels[near], times[near]) - moment
+            assert crossing == pytest.approx((150 + expected[index]) * PS, abs=0.01 * PS)
 
-    samp_ck sits at code0 + shift + step x dly; the edge moves by each cycle's shift, and wander
-    adds that much to samp_ck in every other cycle.
+
+def test_garbled_copies_fail(cells):
+    blocks = balance.replay_blocks(balance.sampling_path(balance._subckt(cells, "pulsegen")))
+    for copies, message in (([], "one copy or more"),
+                            ([copy_of("nominal", blocks), copy_of("nominal", blocks)], "distinct"),
+                            ([copy_of("Seed 1", blocks)], "distinct"),
+                            ([copy_of("nominal", blocks, code=32)], "outside the trim"),
+                            ([copy_of("nominal", blocks, code=-1)], "outside the trim"),
+                            ([copy_of("nominal", blocks, shifts=())], "no shift"),
+                            ([copy_of("nominal", blocks + "Xp a b cell w=2\n")], "parameters"),
+                            ([copy_of("nominal", blocks + "L1 a b 1n\n")], "cannot copy")):
+        with pytest.raises(MeasurementError, match=message):
+            balance.replay_deck("* header", cells, VDD, sample_edge(), copies)
+
+
+def synthetic_copies(leads, code0=130 * PS, step=1 * PS, rounds=None, wander=None, garbled=(), failed=False):
+    """replay_sweep of copies whose latch reads late once samp_ck is less than leads[name] ahead of the edge.
+
+    samp_ck sits at code0 + step x dly in every copy; the edge moves by each cycle's shift. wander
+    adds that much to a named copy's samp_ck in every other cycle, a garbled copy reads 0101..., and
+    a failed run leaves every copy unread.
     """
-    def sweep(folder, header, cells, vdd, edge, code, shifts, settle=balance.SETTLE_CYCLES, **options):
-        if runs is not None:
-            runs.append((code, list(shifts)))
-        moved = np.array([shifts[0]] * settle + list(shifts), dtype=float)
-        samples = code0 + shift + step * code + wander * (np.arange(moved.size) % 2)
-        late = samples[settle:] - (edge.crossing + moved[settle:]) > -flip_lead
-        return tuple(int(bit) ^ int(edge.falling) for bit in late), samples
+    def sweep(folder, header, cells, vdd, edge, copies, settle=balance.SETTLE_CYCLES, **options):
+        if rounds is not None:
+            rounds.append({copy.name: (copy.code, list(copy.shifts)) for copy in copies})
+        if failed:
+            error = MeasurementError("replay.sp: ngspice exit 1")
+            return {copy.name: error for copy in copies}
+        cycles = settle + max(len(copy.shifts) for copy in copies)
+        readings = {}
+        for copy in copies:
+            count = len(copy.shifts)
+            samples = code0 + step * copy.code + (wander or {}).get(copy.name, 0.0) * (np.arange(cycles) % 2)
+            late = samples[settle:settle + count] - (edge.crossing + np.asarray(copy.shifts)) > -leads[copy.name]
+            bits = [int(bit) ^ int(edge.falling) for bit in late]
+            if copy.name in garbled:
+                bits = [index % 2 for index in range(count)]
+            readings[copy.name] = (tuple(bits), samples)
+        return readings
     return sweep
 
 
+def window_shifts(codes, held=15, step=1 * PS):
+    return pytest.approx([(held - code) * step for code in codes], abs=1e-18)
+
+
 @pytest.mark.parametrize("falling", [False, True])
-def test_smaller_deck_finds_a_known_balance(monkeypatch, cells, falling):
-    # edge at 150 ps, samp_ck 60 + c ps, flip at a lead of 2.5 ps: code 87.5 is outside, so code0 is 130 ps
-    runs = []
-    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=130 * PS, runs=runs))
-    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15)
-    assert found.code == pytest.approx(17.5)
-    # dly held at 15, and code 17 of the search moves the edge 2 ps early
-    held, shifts = runs[0]
-    assert held == 15 and shifts[list(found.codes).index(17)] == pytest.approx(-2 * PS)
+def test_each_copy_searches_its_own_windows(monkeypatch, cells, falling):
+    # edge at 150 ps and samp_ck at 130 + c ps: a copy that flips at a lead of 2.5 ps balances at
+    # 17.5, and every ps of lead more puts it a code lower
+    leads = {"nominal": 2.5 * PS, "seed1": 4.5 * PS, "seed2": -6.5 * PS, "seed3": 22.5 * PS, "seed4": 1.5 * PS}
+    rounds = []
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, rounds=rounds))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15, width=5)
+    assert list(found) == [None, 1, 2, 3, 4]
+    assert found[None].code == pytest.approx(17.5) and found[1].code == pytest.approx(15.5)
+    assert found[4].code == pytest.approx(18.5)
+    # seed 2 flips above its first window and gets the next one, and seed 3 runs off the bottom of
+    # the trim, which is its own result alone
+    assert found[2].code == pytest.approx(26.5) and found[2].runs == 2 and found[2].codes == tuple(range(20, 31))
+    assert isinstance(found[3], balance.OutOfTrim)
+    assert all(found[seed].runs == 1 for seed in (None, 1, 4))
+    # one deck a round: every copy in the first over codes 10 to 20 with dly 15 held, then only the
+    # copies still searching, each over its own next window
+    assert len(rounds) == 2
+    assert set(rounds[0]) == {"nominal", "seed1", "seed2", "seed3", "seed4"}
+    assert all(code == 15 and shifts == window_shifts(range(10, 21)) for code, shifts in rounds[0].values())
+    assert set(rounds[1]) == {"seed2", "seed3"}
+    assert rounds[1]["seed2"] == (15, window_shifts(range(20, 31)))
+    assert rounds[1]["seed3"] == (15, window_shifts(range(0, 11)))
+
+
+def test_a_copy_found_in_the_first_round_is_not_run_again(monkeypatch, cells):
+    rounds = []
+    leads = {name: 2.5 * PS for name in ("nominal", "seed1", "seed2", "seed3", "seed4")}
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, rounds=rounds))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15, width=5)
+    assert len(rounds) == 1 and all(found[seed].code == pytest.approx(17.5) for seed in found)
+    # a copy whose first window points below sweeps the window below next, and no other copy runs
+    rounds.clear()
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies({**leads, "seed3": 12.5 * PS}, rounds=rounds))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15, width=5)
+    assert [set(copies) for copies in rounds] == [set(leads), {"seed3"}]
+    assert rounds[1]["seed3"] == (15, window_shifts(range(0, 11)))
+    assert found[3].code == pytest.approx(7.5) and found[3].runs == 2
+
+
+def test_a_far_copy_walks_on_window_by_window_alone(monkeypatch, cells):
+    rounds = []
+    leads = {"nominal": 2.5 * PS, "seed1": -6.5 * PS}
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, rounds=rounds))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 17, code=15, seeds=(1,))
+    width = balance.SEED_WINDOW
+    assert found[None].code == pytest.approx(17.5) and found[None].runs == 1
+    assert found[1].code == pytest.approx(26.5) and found[1].runs == len(rounds) > 2
+    assert [set(copies) for copies in rounds] == [{"nominal", "seed1"}] + [{"seed1"}] * (len(rounds) - 1)
+    # each window begins at the code where the last one ended
+    first = 17 - width
+    for index, copies in enumerate(rounds):
+        start = first + 2 * width * index
+        assert copies["seed1"] == (15, window_shifts(range(start, start + 2 * width + 1)))
+
+
+def test_smaller_deck_balance_follows_the_held_code_and_the_trim_step(monkeypatch, cells):
+    leads = {"nominal": 2.5 * PS, "seed1": 2.5 * PS}
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, code0=127 * PS))
     # a samp_ck path 3 ps slower balances 3 codes lower, whichever code is held
-    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, shift=3 * PS, code0=130 * PS))
-    assert balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15).code == pytest.approx(14.5)
-    assert balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 1 * PS, 15,
-                            code=20).code == pytest.approx(14.5)
+    for held in (15, 20):
+        found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15, code=held, seeds=(1,))
+        assert found[None].code == pytest.approx(20.5) and found[1].code == pytest.approx(20.5)
     # with a 2 ps trim step samp_ck sits 2.5 ps ahead of the edge at code 16.25: the flip lies
     # between codes 16 and 17 of the search, whose midpoint is taken
-    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=115 * PS, step=2 * PS))
-    assert balance.replayed("/nonexistent", "", cells, VDD, sample_edge(falling), 2 * PS, 15).code == pytest.approx(16.5)
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, code0=115 * PS, step=2 * PS))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 2 * PS, 15, seeds=(1,))
+    assert found[None].code == pytest.approx(16.5)
 
 
-def test_smaller_deck_fails_when_samp_ck_moves_at_a_held_code(monkeypatch, cells):
-    monkeypatch.setattr(balance, "replay_sweep", synthetic_replay(2.5 * PS, code0=130 * PS, wander=0.8 * PS))
-    with pytest.raises(MeasurementError, match="samp_ck moves by 0.80 ps"):
-        balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15)
+def test_garbled_or_unread_copies_fail_alone(monkeypatch, cells):
+    leads = {name: 2.5 * PS for name in ("nominal", "seed1", "seed2", "seed3", "seed4")}
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, garbled={"seed2"},
+                                                                  wander={"seed4": 0.8 * PS}))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15)
+    assert isinstance(found[2], MeasurementError) and "more than once" in str(found[2])
+    assert isinstance(found[4], MeasurementError) and "samp_ck moves by 0.80 ps" in str(found[4])
+    assert all(found[seed].code == pytest.approx(17.5) for seed in (None, 1, 3))
+    # a run that fails leaves every copy in it unread
+    monkeypatch.setattr(balance, "replay_sweep", synthetic_copies(leads, failed=True))
+    found = balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15)
+    assert all(isinstance(result, MeasurementError) and "ngspice exit 1" in str(result) for result in found.values())
+    with pytest.raises(MeasurementError, match="listed twice"):
+        balance.replayed("/nonexistent", "", cells, VDD, sample_edge(), 1 * PS, 15, seeds=(1, 1))
+
+
+def test_replay_sweep_reads_each_copy_from_its_own_nodes(monkeypatch, cells, tmp_path):
+    # two copies over 3 and 2 codes: nominal reads 0, 1, 1 and seed1 1, 1, with samp_ck 80 and 81 ps
+    t_ref, settle = 2.5e-9, balance.SETTLE_CYCLES
+    cells, blocks = balance.sampling_cells(cells)
+    copies = [copy_of("nominal", blocks, shifts=[1 * PS, 0.0, -1 * PS]),
+              copy_of("seed1", balance.seeded(cells, 1, blocks=blocks).blocks, shifts=[0.0, -1 * PS])]
+
+    def run(folder, text, name, stop):
+        sources = balance.REPLAY_FIRST + t_ref * np.arange(settle + 3)
+        t = np.arange(0.0, stop, 1 * PS)
+        columns = []
+        for name_, bits, delay in (("nominal", [0, 0, 1, 1], 80 * PS), ("seed1", [1, 1, 1, 1], 81 * PS)):
+            samp = np.zeros_like(t)
+            bb0 = np.zeros_like(t)
+            for cycle, source in enumerate(sources):
+                samp[(t >= source + delay) & (t < source + t_ref / 2)] = VDD
+                bb0[(t >= source + 0.5 * t_ref) & (t < source + t_ref)] = bits[cycle] * VDD
+            columns += [np.zeros_like(t), samp, bb0]
+        np.savetxt(Path(folder) / "replay.txt", np.column_stack([value for column in columns for value in (t, column)]))
+
+    monkeypatch.setattr(balance.ngspice, "run", run)
+    readings = balance.replay_sweep(tmp_path, "* header", cells, VDD, sample_edge(), copies)
+    assert readings["nominal"][0] == (0, 1, 1) and readings["seed1"][0] == (1, 1)
+    assert readings["nominal"][1] == pytest.approx([80 * PS] * 4, abs=1 * PS)
+    assert readings["seed1"][1] == pytest.approx([81 * PS] * 4, abs=1 * PS)
+
+
+def test_search_takes_one_window_at_a_time():
+    state = balance.Search(15, 2, False)
+    assert state.codes == [13, 14, 15, 16, 17] and not state.done
+    assert not state.read([0] * 5, [-5.0, -4.0, -3.0, -2.0, -1.0])
+    assert state.codes == [17, 18, 19, 20, 21] and state.runs == 1
+    assert state.read([0, 0, 1, 1, 1], [-1.0, 0.0, 1.0, 2.0, 3.0], "found")
+    assert state.result == ([17, 18, 19, 20, 21], 2, 0.5, 1.0, "found")
+    with pytest.raises(MeasurementError, match="already placed"):
+        state.read([0, 0, 1, 1, 1], [-1.0, 0.0, 1.0, 2.0, 3.0])
+    with pytest.raises(MeasurementError, match="for a window of 5 codes"):
+        balance.Search(15, 2, False).read([0, 1, 1], [0.0, 1.0, 2.0])
+    with pytest.raises(balance.OutOfTrim):
+        edge = balance.Search(1, 2, False)
+        edge.read([1, 1, 1, 1], [0.0, 1.0, 2.0, 3.0])
 
 
 def test_seed_moves_the_nominal_code_by_its_shift_either_way():
@@ -474,31 +658,36 @@ def test_seed_moves_the_nominal_code_by_its_shift_either_way():
         balance.shifted(nominal, replay, replay._replace(code=float("nan")))
 
 
-def test_seeds_hold_the_nominal_code_and_start_from_the_smaller_decks_own(monkeypatch, tmp_path):
+def test_copies_hold_the_nominal_code_and_start_from_it(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(balance, "replayed", lambda *args, **options: calls.append((args, options)))
     bench = SimpleNamespace(folder=tmp_path, header="", cells="", vdd=VDD, step=1 * PS, method="trap")
     step = SimpleNamespace(trim=SimpleNamespace(step=0.96 * PS))
     nominal = balance.Balance(19.82, 0, 0, 1, 0, (), (), 1, sample_edge(True))
-    balance.of_seed(bench, step, nominal)
-    balance.of_seed(bench, step, nominal, seed=3, estimate=15.48)
-    (args, options), (seeded_args, seeded_options) = calls
-    assert options["code"] == seeded_options["code"] == 20
-    assert args[6] == pytest.approx(19.82) and seeded_args[6] == pytest.approx(15.48)
-    assert seeded_options["seed"] == 3 and args[0].name == "replay_falling" and seeded_args[0].name == "replay_falling_seed3"
+    balance.of_copies(bench, step, nominal)
+    balance.of_copies(bench, step, nominal._replace(edge=sample_edge()), seeds=(2, 3))
+    (falling, options), (rising, rising_options) = calls
+    assert options["code"] == rising_options["code"] == 20 and options["seeds"] == balance.SEEDS
+    assert rising_options["seeds"] == (2, 3)
+    # the falling lock point's first window starts lower, the held code does not move
+    assert falling[6] == pytest.approx(19.82 + balance.REPLAY_FALLING_SHIFT) and rising[6] == pytest.approx(19.82)
+    assert falling[5] == pytest.approx(0.96 * PS)
+    assert falling[0].name == "replay_falling" and rising[0].name == "replay_rising"
     with pytest.raises(MeasurementError, match="kept no x0 edge"):
-        balance.of_seed(bench, step, nominal._replace(edge=None))
+        balance.of_copies(bench, step, nominal._replace(edge=None))
 
 
 @pytest.mark.parametrize("falling", [False, True])
 def test_smaller_deck_ties_the_edge_polarity_of_its_edge_where_pulsegen_is_whole(cells, falling):
-    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling), 14, [0.0],
-                                   blocks=balance.replay_blocks())
-    assert f"Vfall fall_src 0 {{{int(falling)}*vdd}}" in text
-    assert f"Vfall fall_src 0 {{{int(not falling)}*vdd}}" not in text
-    assert "Vinj_en inj_en_src 0 {1*vdd}" in text and "Cw_inj_p" in text
+    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling),
+                                   [copy_of("nominal", balance.replay_blocks(), shifts=[0.0])])
+    assert f"Vfall_nominal fall_src_nominal 0 {{{int(falling)}*vdd}}" in text
+    assert f"Vfall_nominal fall_src_nominal 0 {{{int(not falling)}*vdd}}" not in text
+    assert "Vinj_en_nominal inj_en_src_nominal 0 {1*vdd}" in text and "Cw_inj_p_nominal" in text
     # cut to its sampling path, pulsegen reads neither
-    text, *_ = balance.replay_deck("* header", cells, VDD, sample_edge(falling), 14, [0.0])
+    cut, blocks = balance.sampling_cells(cells)
+    text, *_ = balance.replay_deck("* header", cut, VDD, sample_edge(falling),
+                                   [copy_of("nominal", blocks, shifts=[0.0])])
     assert "pulsegen_sampling" in text and "Vfall" not in text
 
 

@@ -1,11 +1,13 @@
 import math
+from contextlib import nullcontext
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from tumiclk import model, model_bench
+from tumiclk import model, model_bench, phase_step
 from tumiclk.cosim import COLUMNS, Trace
+from tumiclk.loop import PhaseStep
 from tumiclk.waveform import MeasurementError
 
 PS = 1e-12
@@ -436,15 +438,11 @@ def test_model_bench_runs_only_the_rising_nominal_balance():
     assert [(task.name, task.inputs) for task in listed] == [("balance_rising", ("step",))]
 
 
-def test_seeds_bench_runs_both_lock_points_and_every_seed():
+def test_seeds_bench_runs_both_lock_points_and_every_seed_in_one_task_a_lock_point():
     listed = model_bench.balance_tasks(None, None, 2.5e-9)
     inputs = {task.name: task.inputs for task in listed}
-    assert len(listed) == 2 * (2 + 4)
-    for edge in ("rising", "falling"):
-        assert inputs[f"balance_{edge}"] == ("step",)
-        assert inputs[f"balance_replay_{edge}"] == ("step", f"balance_{edge}")
-        for seed in (1, 2, 3, 4):
-            assert inputs[f"balance_seed{seed}_{edge}"] == ("step", f"balance_{edge}", f"balance_replay_{edge}")
+    assert inputs == {"balance_rising": ("step",), "copies_rising": ("step", "balance_rising"),
+                      "balance_falling": ("step",), "copies_falling": ("step", "balance_falling")}
 
 
 def found(code):
@@ -484,30 +482,65 @@ def test_a_balance_not_measured_leaves_out_the_margin(capsys):
     assert capsys.readouterr().out == "balance_rising = 14.44\n"
 
 
-def test_seed_balances_measure_the_falling_point_and_take_the_loops_rising_one(monkeypatch):
+def seed_results(monkeypatch, copies=None):
+    """seed_balances on stand-ins: full decks at 14.44 rising and 15.0 falling, and a smaller deck a code lower
+    than the full one, seed s half a code a seed higher."""
     from tumiclk import balance
     edge = balance.Edge(np.array([0.0, 1e-12]), np.array([0.0, 0.7]), 0.5e-12, False)
-    rising = balance.Balance(14.44, 0, 0, 1, 0, (), (), 1, edge)
-    measured = []
+    measured, asked = [], []
 
-    def of_step(bench, step, band, fine, eps, falling=False, **options):
-        measured.append(falling)
-        return rising._replace(code=15.0, edge=edge._replace(falling=True))
+    def of_step(bench, step, band, fine, eps, falling=False, keep_edge=False, **options):
+        measured.append((falling, keep_edge))
+        return balance.Balance(15.0 if falling else 14.44, 0, 0, 1, 0, (), (), 1, edge._replace(falling=falling))
 
-    def of_seed(bench, step, nominal, seed=None, **options):
-        # the smaller deck reads a code lower than the full deck, and seed s half a code a seed higher
-        return nominal._replace(code=nominal.code - 1 + 0.5 * (seed or 0))
+    def of_copies(bench, step, nominal, seeds=balance.SEEDS, **options):
+        asked.append((nominal.edge.falling, tuple(seeds)))
+        if copies is not None:
+            return copies(nominal, seeds)
+        return {seed: nominal._replace(code=nominal.code - 1 + 0.5 * (seed or 0)) for seed in (None, *seeds)}
 
     monkeypatch.setattr(balance, "of_step", of_step)
-    monkeypatch.setattr(balance, "of_seed", of_seed)
+    monkeypatch.setattr(balance, "of_copies", of_copies)
+    monkeypatch.setattr(model_bench.ngspice, "without_waiting", nullcontext)
     start = SimpleNamespace(band=8, fine=193, fine_error=0.0)
-    text = model_bench.seed_balances(None, start, SimpleNamespace(rising_balance=rising), 2.5e-9)
-    assert measured == [True]
-    lines = text.splitlines()
+    trim = phase_step.Trim(1e-12, 60e-12, 0.0)
+    step = PhaseStep(0.3, 77e-12, 77e-12, 0.0, 70e-12, trim, (16, 8), 16, None, (0.0, 156e-12),
+                     falling=(78e-12, 156e-12))
+    text = model_bench.seed_balances(None, start, step, 2.5e-9)
+    return text.splitlines(), measured, asked
+
+
+def test_seed_balances_run_both_lock_points_and_a_smaller_deck_each(monkeypatch):
+    lines, measured, asked = seed_results(monkeypatch)
+    assert sorted(measured) == [(False, True), (True, True)]
+    assert sorted(asked) == [(False, (1, 2, 3, 4)), (True, (1, 2, 3, 4))]
     assert "balance_rising = 14.44" in lines and "balance_falling = 15.00" in lines
     assert "balance_replay_rising = 13.44" in lines and "balance_seed4_rising = 16.44" in lines
-    assert "balance_seed4_falling = 17.00" in lines
+    assert "balance_replay_falling = 14.00" in lines and "balance_seed4_falling = 17.00" in lines
     # seed 4 falling sits 31 - 17 = 14 codes from the top, the nearest of all to either end
-    assert "balance_margin_codes = 14.00" in lines
-    with pytest.raises(MeasurementError, match="kept no x0 edge"):
-        model_bench.seed_balances(None, start, SimpleNamespace(rising_balance=rising._replace(edge=None)), 2.5e-9)
+    assert lines[-1] == "balance_margin_codes = 14.00"
+
+
+def test_seed_balances_report_a_copy_that_failed_alone(monkeypatch):
+    from tumiclk import balance
+
+    def copies(nominal, seeds):
+        found = {seed: nominal._replace(code=nominal.code - 1 + 0.5 * (seed or 0)) for seed in (None, *seeds)}
+        if nominal.edge.falling:
+            found[3] = balance.OutOfTrim("bb0 does not flip within dly 0 to 31")
+        return found
+
+    lines, *_ = seed_results(monkeypatch, copies)
+    assert "not measured: balance_seed3_falling, because bb0 does not flip within dly 0 to 31" in lines
+    assert "balance_seed3_rising = 15.94" in lines and "balance_seed4_falling = 17.00" in lines
+    assert "not measured: balance_margin_codes, because balance_seed3_falling are not measured" in lines
+
+    # without the smaller deck's nominal copy no seed of that lock point has a figure
+    lines, *_ = seed_results(monkeypatch, lambda nominal, seeds: {
+        **{seed: nominal._replace(code=16.0) for seed in (None, *seeds)},
+        **({None: MeasurementError("replay.sp: ngspice exit 1")} if nominal.edge.falling else {})})
+    assert "not measured: balance_replay_falling, because replay.sp: ngspice exit 1" in lines
+    for seed in (1, 2, 3, 4):
+        assert (f"not measured: balance_seed{seed}_falling, because the balance it moves from is not measured "
+                "(replay.sp: ngspice exit 1)") in lines
+        assert f"balance_seed{seed}_rising = 14.44" in lines

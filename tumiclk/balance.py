@@ -3,10 +3,11 @@
 The nominal balance comes from the phase-step deck, ring and all, with each swept dly code held for
 HOLD_CYCLES reference cycles and bb0 read in the last. A seed's balance is the nominal
 one moved by the seed's shift, which a smaller deck measures: the ring is replaced by the x0 edge
-that the nominal run recorded at its decision, replayed every cycle, and the latches and pulsegen's
-sampling path are simulated with and without the seed's mismatch. That deck holds dly at one code and moves the
-edge in place of samp_ck, because a trim bit just switched in delays samp_ck in its first cycle
-and, at slow, changes its edge so that its mid-rail crossing no longer orders the decisions.
+that the nominal run recorded at its decision, replayed every cycle, and copies of the latches and
+pulsegen's sampling path, one without mismatch and one for each seed, run side by side. That deck
+holds dly at one code and moves the edge in place of samp_ck, because a trim bit just switched in
+delays samp_ck in its first cycle and, at slow, changes its edge so that its mid-rail crossing no
+longer orders the decisions.
 """
 
 import re
@@ -24,7 +25,12 @@ SETTLE_CYCLES = 1
 # cycle only, so the sweep holds every code this many cycles and reads bb0 in the last.
 HOLD_CYCLES = 2
 WINDOW = 3
-SEED_WINDOW = 5
+# Every copy in a smaller deck runs as many cycles as the deck's widest window, so the copies'
+# windows are kept short, and a copy whose flip lies beyond its window goes on to the next round.
+SEED_WINDOW = 2
+# At the falling lock point the smaller deck's nominal copy balanced 2.3 to 3.7 codes below the
+# full deck at every corner, so the copies' first window starts this many codes lower there.
+REPLAY_FALLING_SHIFT = -3.0
 # samp_ck crosses mid-rail about this far ahead of the x0 edge where bb0 flips. Only the first
 # window of the search leans on it.
 DECISION_DELAY = 1e-12
@@ -55,6 +61,8 @@ REPLAY_WIRED = ["ref_ck", "inj_n", "inj_p", "samp_ck", "bb0", "bb1", "bb2", "inj
     [f"dly{k}" for k in range(phase_step.DLY_BITS)]
 SAMPLING_CELL = "pulsegen_sampling"
 REPLAY_PROBES = ["x0", "samp_ck", "bb0_d"]
+# the smaller deck's copies share only these nodes, each driven by an ideal source
+COPY_SHARED = frozenset({"vdd", "vss", "0", "ref_src"})
 
 SIGMA = 15e-3
 SEEDS = (1, 2, 3, 4)
@@ -400,32 +408,67 @@ def rest_point(arrivals, spread=REST_SPREAD):
     return phase_step.decay(arrivals, minimum_step=spread).settled
 
 
+class Search:
+    """One window search: the codes to sweep next, and the flip once bb0 turns inside a window.
+
+    read takes a window's readings, and result holds (codes, runs, offset, gap, found) once done.
+    """
+
+    def __init__(self, estimate, width, falling):
+        self.codes = window(estimate, width)
+        self.width = width
+        self.falling = bool(falling)
+        self.runs = 0
+        self.swept = set()
+        self.result = None
+
+    @property
+    def done(self):
+        return self.result is not None
+
+    def read(self, bits, leads, found=None):
+        """Take the readings of the current window; True once the flip is placed, False where the next window is due.
+
+        leads is samp_ck's lead over the edge at each code of the window. A flip beyond an end of
+        the trim raises OutOfTrim, and readings with no single flip raise MeasurementError.
+        """
+        if self.done:
+            raise MeasurementError("the search has already placed its flip")
+        if len(bits) != len(self.codes) or len(leads) != len(self.codes):
+            raise MeasurementError(f"{len(bits)} readings and {len(leads)} leads for a window of "
+                                   f"{len(self.codes)} codes")
+        codes = list(self.codes)
+        self.runs += 1
+        self.swept.add(tuple(codes))
+        try:
+            offset, gap = flip(leads, bits, self.falling)
+        except OutOfWindow as error:
+            following = next_window(codes, error.above, self.width)
+            if following is None:
+                raise OutOfTrim(f"bb0 does not flip within dly 0 to {TRIM_CODES - 1}: {error}") from error
+            # Two neighbouring windows that each read one way throughout, toward each other, put
+            # the flip at the code they share: it reads early as the last code switched in and
+            # late as the settled first one. The balance is taken there, to within one code.
+            if tuple(following) not in self.swept:
+                self.codes = following
+                return False
+            index = len(codes) - 1 if error.above else 0
+            neighbour = index - 1 if error.above else index + 1
+            offset, gap = float(leads[index]), float(abs(leads[index] - leads[neighbour]))
+        self.result = (codes, self.runs, offset, gap, found)
+        return True
+
+
 def search(sweep_window, estimate, width, falling):
     """(codes, runs, offset, gap, found) from windows of codes swept until bb0 flips inside one.
 
     sweep_window(codes, runs) returns the readings of one window as (bits, leads, found), leads
     being samp_ck's lead over the edge in each swept cycle.
     """
-    codes, runs, swept = window(estimate, width), 0, set()
-    while True:
-        runs += 1
-        swept.add(tuple(codes))
-        bits, leads, found = sweep_window(codes, runs)
-        try:
-            offset, gap = flip(leads, bits, falling)
-            return codes, runs, offset, gap, found
-        except OutOfWindow as error:
-            following = next_window(codes, error.above, width)
-            if following is None:
-                raise OutOfTrim(f"bb0 does not flip within dly 0 to {TRIM_CODES - 1}: {error}") from error
-            # Two neighbouring windows that each read one way throughout, toward each other, put
-            # the flip at the code they share: it reads early as the last code switched in and
-            # late as the settled first one. The balance is taken there, to within one code.
-            if tuple(following) in swept:
-                index = len(codes) - 1 if error.above else 0
-                neighbour = index - 1 if error.above else index + 1
-                return codes, runs, float(leads[index]), float(abs(leads[index] - leads[neighbour])), found
-            codes = following
+    state = Search(estimate, width, falling)
+    while not state.done:
+        state.read(*sweep_window(state.codes, state.runs + 1))
+    return state.result
 
 
 def measure(folder, header, cells, vdd, band, fine, eps, trim_step, trajectory, rest, estimate,
@@ -547,81 +590,172 @@ def replay_source(edge, sources, vdd, t_ref, return_at=RETURN_AT, shifts=None):
     return "Vx0 x0 0 pwl(" + " ".join(f"{moment:.9e} {level:.6f}" for moment, level in points) + ")"
 
 
-def replay_deck(header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_ref=phase_step.T_REF,
-                first=REPLAY_FIRST, blocks=None, step=REPLAY_STEP, method="trap", reltol=1e-3):
-    """(deck, sources, stop): latches and pulsegen at one held dly code with x0 replayed, settle cycles at the first shift, then one a shift.
+class Copy(NamedTuple):
+    """One copy of the smaller deck's latches and sampling path, on nodes of its own."""
+    name: str        # suffix of its nodes and instances: nominal, seed3
+    blocks: str      # replay_blocks, on this copy's cells
+    code: int        # dly held through the run
+    shifts: tuple    # the replayed edge's shift in each swept cycle, s, later when positive
 
-    Without blocks, pulsegen is cut to its sampling path (sampling_path, replay_blocks).
-    x1 and x2 sit at the levels that latch 0's input has on either side of the edge's crossing,
-    since they only load samp_ck through their latches here.
+
+def _renamed(line, suffix, shared=COPY_SHARED):
+    """An element line with its name and every node outside shared carrying suffix."""
+    fields = line.split()
+    kind = fields[0][:1].lower() if fields else ""
+    if kind == "x":
+        if any("=" in field for field in fields):
+            raise MeasurementError(f"{fields[0]} carries parameters, which a copy cannot rename")
+        count = len(fields) - 2
+    elif kind in ("r", "c", "v"):
+        count = 2
+    else:
+        raise MeasurementError(f"the smaller deck cannot copy the line {line.strip()!r}")
+    nodes = [node if node.lower() in shared else node + suffix for node in fields[1:1 + count]]
+    return " ".join([fields[0] + suffix, *nodes, *fields[1 + count:]])
+
+
+def copy_probes(copies):
+    return [f"{probe}_{copy.name}" for copy in copies for probe in REPLAY_PROBES]
+
+
+def replay_deck(header, cells, vdd, edge, copies, settle=SETTLE_CYCLES, t_ref=phase_step.T_REF,
+                first=REPLAY_FIRST, step=REPLAY_STEP, method="trap", reltol=1e-3):
+    """(deck, sources, stop): copies side by side, each with x0 replayed and dly held at its code.
+
+    Each copy runs settle cycles at its first shift, then one cycle a shift, and holds its last
+    shift until the longest copy ends. Only the rails and the reference source are shared, and
+    those are ideal, so no copy loads another. x1 and x2 sit at the levels that latch 0's input
+    has on either side of the edge's crossing, since they only load samp_ck through their latches.
     """
-    if not 0 <= code < TRIM_CODES:
-        raise MeasurementError(f"dly {code} is outside the trim")
-    if blocks is None:
-        cells, blocks = sampling_cells(cells)
-    # the pulses' nets and their ties only where the blocks still use them
-    used = {node for line in blocks.splitlines() for node in line.split()[1:]}
-    swept = [shifts[0]] * settle + list(shifts)
-    sources = first + t_ref * np.arange(len(swept))
+    names = [copy.name for copy in copies]
+    if not names:
+        raise MeasurementError("the smaller deck needs one copy or more")
+    if len(set(names)) != len(names) or not all(re.fullmatch(r"[a-z][a-z0-9]*", name) for name in names):
+        raise MeasurementError(f"copy names {names} are not distinct lowercase words")
+    for copy in copies:
+        if not 0 <= copy.code < TRIM_CODES:
+            raise MeasurementError(f"{copy.name}: dly {copy.code} is outside the trim")
+        if len(copy.shifts) == 0:
+            raise MeasurementError(f"{copy.name}: no shift to sweep")
+    cycles = settle + max(len(copy.shifts) for copy in copies)
+    sources = first + t_ref * np.arange(cycles)
     stop = sources[-1] + t_ref
-    held = [int(code)] * len(swept)
-    trims = "\n".join(phase_step.dly_source(bit, held, sources, t_ref) for bit in range(phase_step.DLY_BITS))
-    wires = "\n".join(f"Cw_{name} {name} vss {{cwire}}" for name in REPLAY_WIRED if name in used)
-    ties = {"inj_en": 1, "fall": int(edge.falling)}
-    static = "\n".join(f"V{name} {name}_src 0 {{{level}*vdd}}\nR{name} {name}_src {name} 1k"
-                       for name, level in ties.items() if name in used)
-    saved = " ".join(f"v({name})" for name in REPLAY_PROBES)
-    text = f"""* latch balance: the x0 edge of a phase-step run replayed into the latches and pulsegen's sampling path
+    rails = phase_step.supplies(first, t_ref).splitlines()
+    reference = rails.pop()
+    if not reference.startswith("Rref"):
+        raise MeasurementError(f"the supplies end in {reference!r}, not the reference's resistor")
+
+    parts = []
+    for copy in copies:
+        # the pulses' nets and their ties only where the copy still uses them
+        used = {node for line in copy.blocks.splitlines() for node in line.split()[1:]}
+        swept = [copy.shifts[0]] * settle + list(copy.shifts)
+        swept += [copy.shifts[-1]] * (cycles - len(swept))
+        held = [int(copy.code)] * cycles
+        ties = {"inj_en": 1, "fall": int(edge.falling)}
+        lines = [reference, *(line for line in copy.blocks.splitlines() if line.strip()),
+                 replay_source(edge, sources, vdd, t_ref, shifts=swept), "Vx1 x1 0 {vdd}", "Vx2 x2 0 0"]
+        for name, level in ties.items():
+            if name in used:
+                lines += [f"V{name} {name}_src 0 {{{level}*vdd}}", f"R{name} {name}_src {name} 1k"]
+        lines += [f"Cw_{name} {name} vss {{cwire}}" for name in REPLAY_WIRED if name in used]
+        for bit in range(phase_step.DLY_BITS):
+            lines += phase_step.dly_source(bit, held, sources, t_ref).splitlines()
+        parts.append("\n".join([f"* {copy.name}", *(_renamed(line, "_" + copy.name) for line in lines)]))
+
+    saved = " ".join(f"v({name})" for name in copy_probes(copies))
+    text = f"""* latch balance: the x0 edge of a phase-step run replayed into copies of the latches and pulsegen's sampling path
 {header}
 {cells}
 
-{phase_step.supplies(first, t_ref)}
-{blocks}
-{replay_source(edge, sources, vdd, t_ref, shifts=swept)}
-Vx1 x1 0 {{vdd}}
-Vx2 x2 0 0
-{static}
-{wires}
-{trims}
+{chr(10).join(rails)}
+
+{chr(10).join(parts)}
 
 {phase_step.transient(saved, "replay.txt", step, stop, method, reltol)}"""
     return text, sources, stop
 
 
-def replay_sweep(folder, header, cells, vdd, edge, code, shifts, settle=SETTLE_CYCLES, t_ref=phase_step.T_REF,
+def replay_sweep(folder, header, cells, vdd, edge, copies, settle=SETTLE_CYCLES, t_ref=phase_step.T_REF,
                  **options):
-    """bb0 in every swept cycle and samp_ck in every cycle of the smaller deck, s after the source edge."""
-    text, sources, stop = replay_deck(header, cells, vdd, edge, code, shifts, settle=settle, t_ref=t_ref, **options)
-    ngspice.run(folder, text, "replay", stop)
-    data = read_wrdata(Path(folder) / "replay.txt", REPLAY_PROBES)
-    bits = read_bits(data, "bb0_d", sources[settle:] + READ_AT * t_ref, vdd)
-    samples = phase_step.sample_delays(data, sources, vdd, t_ref)
-    return bits, samples
+    """{name: (bits, samples)} of every copy in one run of the smaller deck, or the error that leaves a copy unread.
+
+    bits is bb0 in each of the copy's swept cycles, and samples samp_ck in every cycle of the
+    deck, s after the source edge. A run that fails leaves every copy unread.
+    """
+    text, sources, stop = replay_deck(header, cells, vdd, edge, copies, settle=settle, t_ref=t_ref, **options)
+    try:
+        ngspice.run(folder, text, "replay", stop)
+        data = read_wrdata(Path(folder) / "replay.txt", copy_probes(copies))
+    except MeasurementError as error:
+        return {copy.name: error for copy in copies}
+    readings = {}
+    for copy in copies:
+        try:
+            moments = sources[settle:settle + len(copy.shifts)] + READ_AT * t_ref
+            bits = read_bits(data, f"bb0_d_{copy.name}", moments, vdd)
+            own = {"t": data["t"], "samp_ck": data[f"samp_ck_{copy.name}"]}
+            readings[copy.name] = (bits, phase_step.sample_delays(own, sources, vdd, t_ref))
+        except MeasurementError as error:
+            readings[copy.name] = error
+    return readings
 
 
-def replayed(folder, header, cells, vdd, edge, trim_step, estimate, code=None, seed=None, settle=SETTLE_CYCLES,
+def copy_name(seed):
+    return "nominal" if seed is None else f"seed{seed}"
+
+
+def replayed(folder, header, cells, vdd, edge, trim_step, estimate, code=None, seeds=SEEDS, settle=SETTLE_CYCLES,
              width=SEED_WINDOW, t_ref=phase_step.T_REF, **options):
-    """Balance code of the smaller deck, nominal or with a seed's mismatch.
+    """{seed: Balance} of the smaller deck, None for the nominal copy, or the error that leaves a copy without one.
 
-    dly is held at code (the estimate's nearest by default), so samp_ck never sees a bit just
-    switched in, and the edge moves instead: a code c of the search is the edge moved
-    (code - c) trim steps, which is samp_ck's place at code c against the edge at rest.
+    The nominal copy and a seeded copy for each seed run side by side, one deck a round. dly is
+    held at code (the estimate's nearest by default) in every copy, so samp_ck never sees a bit
+    just switched in, and each copy's edge moves instead: a code c of its search is the edge moved
+    (code - c) trim steps, which is samp_ck's place at code c against the edge at rest. Every copy
+    searches its own windows from the estimate, and each round after the first holds only the
+    copies whose bb0 did not flip inside their last window.
     """
     code = nearest_code(estimate) if code is None else int(code)
     cells, blocks = sampling_cells(cells)
-    if seed is not None:
+    keys = [None, *seeds]
+    if len(set(keys)) != len(keys):
+        raise MeasurementError(f"seeds {list(seeds)} are listed twice")
+    own_blocks = {None: blocks}
+    for seed in seeds:
         copies = seeded(cells, seed, blocks=blocks)
-        cells, blocks = cells + "\n" + copies.cells, copies.blocks
+        cells += "\n" + copies.cells
+        own_blocks[seed] = copies.blocks
 
-    def sweep_window(codes, runs):
-        name = Path(folder) if runs == 1 else Path(folder) / f"window{runs}"
-        shifts = (code - np.asarray(codes, dtype=float)) * trim_step
-        bits, samples = replay_sweep(name, header, cells, vdd, edge, code, shifts, settle=settle, t_ref=t_ref,
-                                     blocks=blocks, **options)
-        return bits, samples[settle:] - (edge.crossing + shifts), (bits, samples)
+    searches = {seed: Search(estimate, width, edge.falling) for seed in keys}
+    results, rounds = {}, 0
+    while searches:
+        rounds += 1
+        shifts = {seed: (code - np.asarray(state.codes, dtype=float)) * trim_step for seed, state in searches.items()}
+        copies = [Copy(copy_name(seed), own_blocks[seed], code, tuple(shifts[seed])) for seed in searches]
+        name = Path(folder) if rounds == 1 else Path(folder) / f"round{rounds}"
+        readings = replay_sweep(name, header, cells, vdd, edge, copies, settle=settle, t_ref=t_ref, **options)
+        for seed, state in list(searches.items()):
+            reading = readings[copy_name(seed)]
+            if isinstance(reading, MeasurementError):
+                results[seed] = reading
+                del searches[seed]
+                continue
+            bits, samples = reading
+            held = samples[settle:settle + len(state.codes)]
+            try:
+                if not state.read(bits, held - (edge.crossing + shifts[seed]), (bits, held)):
+                    continue
+                results[seed] = _held_balance(state.result, edge, trim_step, code)
+            except MeasurementError as error:
+                results[seed] = error
+            del searches[seed]
+    return {seed: results[seed] for seed in keys}
 
-    codes, runs, offset, gap, (bits, samples) = search(sweep_window, estimate, width, edge.falling)
-    held = samples[settle:]
+
+def _held_balance(result, edge, trim_step, code):
+    """Balance of one copy's finished search, with samp_ck held still at its dly code."""
+    codes, runs, offset, gap, (bits, held) = result
     if np.ptp(held) > HELD_SPREAD:
         raise MeasurementError(f"samp_ck moves by {np.ptp(held) * 1e12:.2f} ps at the held dly {code}")
     intercept = float(np.mean(held)) - trim_step * code
@@ -652,19 +786,21 @@ def of_step(bench, step, band, fine, eps, falling=False, name=None, t_ref=phase_
                    keep_edge=keep_edge, step=bench.step, method=bench.method, reltol=phase_step.RELTOL, t_ref=t_ref)
 
 
-def of_seed(bench, step, nominal, seed=None, name=None, t_ref=phase_step.T_REF, estimate=None):
-    """A lock point's balance in the smaller deck, nominal (seed None) or seeded, from the nominal run's edge.
+def of_copies(bench, step, nominal, seeds=SEEDS, name=None, t_ref=phase_step.T_REF):
+    """A lock point's balance in the smaller deck, nominal and under each seed, from the nominal run's edge.
 
-    dly is held at the code nearest the nominal balance in every run, and the search starts at
-    estimate (the nominal balance by default; the seeds start from the smaller deck's own nominal
-    code). The reference runs at Tref as in the nominal run, and the shift from nominal in this
-    deck is what a seed's figure takes.
+    Returns replayed's {seed: Balance or error}, None for the nominal copy. dly is held at the
+    code nearest the nominal balance in every copy, and every copy's search starts there, or
+    REPLAY_FALLING_SHIFT from there at the falling lock point. The reference runs at Tref as in
+    the nominal run, and the shift of a seed from the nominal copy is what its figure takes.
     """
 
     if nominal.edge is None:
         raise MeasurementError("the nominal balance kept no x0 edge to replay")
+    falling = nominal.edge.falling
     if name is None:
-        name = "replay_" + ("falling" if nominal.edge.falling else "rising") + ("" if seed is None else f"_seed{seed}")
+        name = "replay_" + ("falling" if falling else "rising")
+    estimate = nominal.code + (REPLAY_FALLING_SHIFT if falling else 0.0)
     return replayed(bench.folder / name, bench.header, bench.cells, bench.vdd, nominal.edge, step.trim.step,
-                    nominal.code if estimate is None else estimate, code=nearest_code(nominal.code), seed=seed,
-                    step=bench.step, method=bench.method, reltol=phase_step.RELTOL, t_ref=t_ref)
+                    estimate, code=nearest_code(nominal.code), seeds=seeds, step=bench.step,
+                    method=bench.method, reltol=phase_step.RELTOL, t_ref=t_ref)

@@ -406,6 +406,10 @@ def replay_name(edge):
     return f"balance_replay_{edge}"
 
 
+def copies_name(edge):
+    return f"copies_{edge}"
+
+
 def worst(values):
     values = [float(value) for value in values]
     if not values or not all(math.isfinite(value) for value in values):
@@ -449,11 +453,12 @@ def rising_balance(bench, start, step, t_ref, keep_edge=False):
 def balance_tasks(bench, start, t_ref, edges=("rising", "falling"), seeds=balance.SEEDS):
     """Tasks of the latch balance at each lock point of edges, nominal, and with each seed's mismatch.
 
-    The nominal one runs in the phase-step deck; where there are seeds, the smaller deck runs
-    nominal and with each seed, and each seed's shift moves the nominal code. A balance beyond
-    either end of the trim, or a sweep whose bb0 readings give no single flip, is a result of the
-    design at that lock point, so it is kept as the task's result, an error, rather than stopping
-    the bench.
+    The nominal one runs in the phase-step deck. Where there are seeds, one more task a lock point
+    runs the smaller deck, its nominal copy and a copy for each seed side by side, and gives the
+    figures that deck reads as {name: Balance}: its own nominal balance, and each seed's, the
+    nominal code moved by the seed's shift. A balance beyond either end of the trim, or a sweep
+    whose bb0 readings give no single flip, is a result of the design at that lock point, so it
+    is kept as the result, an error, rather than stopping the bench.
     """
     def nominal_balance(step, falling):
         try:
@@ -464,25 +469,37 @@ def balance_tasks(bench, start, t_ref, edges=("rising", "falling"), seeds=balanc
         except MeasurementError as error:
             return error
 
-    def replay_balance(step, nominal, replay=None, seed=None):
-        for found in (nominal, replay):
-            if isinstance(found, MeasurementError):
-                return MeasurementError(f"the balance it moves from is not measured ({found})")
+    def copies_balance(step, nominal, edge):
+        names = [replay_name(edge), *(balance_name(edge, seed) for seed in seeds)]
+        if isinstance(nominal, MeasurementError):
+            return dict.fromkeys(names, MeasurementError(f"the balance it moves from is not measured ({nominal})"))
         try:
-            found = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref,
-                                    estimate=None if replay is None else replay.code)
-            return found if seed is None else balance.shifted(nominal, replay, found)
+            found = balance.of_copies(bench, step, nominal, seeds, t_ref=t_ref)
         except MeasurementError as error:
-            return error
+            return dict.fromkeys(names, error)
+        figures = {replay_name(edge): found[None]}
+        for seed in seeds:
+            figures[balance_name(edge, seed)] = seed_balance(nominal, found[None], found[seed])
+        return figures
 
     listed = []
     for edge in edges:
         listed.append(Task(balance_name(edge), ("step",), partial(nominal_balance, falling=edge == "falling")))
         if seeds:
-            listed.append(Task(replay_name(edge), ("step", balance_name(edge)), replay_balance))
-            listed += [Task(balance_name(edge, seed), ("step", balance_name(edge), replay_name(edge)),
-                            partial(replay_balance, seed=seed)) for seed in seeds]
+            listed.append(Task(copies_name(edge), ("step", balance_name(edge)), partial(copies_balance, edge=edge)))
     return listed
+
+
+def seed_balance(nominal, replay, seeded):
+    """A seed's figure from the smaller deck's nominal and seeded copies, or the error that leaves it out."""
+    if isinstance(replay, MeasurementError):
+        return MeasurementError(f"the balance it moves from is not measured ({replay})")
+    if isinstance(seeded, MeasurementError):
+        return seeded
+    try:
+        return balance.shifted(nominal, replay, seeded)
+    except MeasurementError as error:
+        return error
 
 
 def print_balances(results, edges=("rising", "falling"), seeds=balance.SEEDS):
@@ -518,29 +535,23 @@ SEED_WORKERS = 2
 def seed_balances(bench, start, step, t_ref, workers=SEED_WORKERS):
     """Printed lines of the latch balance at both lock points, nominal and under each seed.
 
-    step is a PhaseStep whose rising_balance kept its x0 edge; the falling nominal balance, the
-    smaller deck's nominal runs and the seeds run here, workers side by side.
+    Both lock points' nominal balances, and then their smaller decks, run workers side by side.
     """
-    rising = step.rising_balance
-    if rising is None or rising.edge is None:
-        raise MeasurementError("the phase step's rising balance kept no x0 edge for the seeds")
-    listed = [Task("step", (), lambda: step)]
-    for task in balance_tasks(bench, start, t_ref, seeds=balance.SEEDS):
-        if task.name == balance_name("rising"):
-            task = Task(task.name, (), lambda: rising)
-        listed.append(task)
+    edges = ("rising", "falling")
+    listed = [Task("step", (), lambda: step), *balance_tasks(bench, start, t_ref, edges, balance.SEEDS)]
     results = tasks.run(listed, workers)
+    for edge in edges:
+        results.update(results.pop(copies_name(edge)))
     text = io.StringIO()
     with redirect_stdout(text):
-        print_balances(results, seeds=balance.SEEDS)
+        print_balances(results, edges, balance.SEEDS)
     return text.getvalue()
 
 
 def seeds_main():
     """The seeds bench: the latch balance at both lock points, nominal and under each mismatch seed.
 
-    Its start code, phase step and rising balance are the model and loop benches' own runs, which
-    the run cache gives to whichever bench asks second.
+    It makes every run it reads, the start code and the phase step included.
     """
     started = cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/seeds")
@@ -551,8 +562,15 @@ def seeds_main():
         start = bench.start_code()
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}", flush=True)
-    step = rising_balance(bench, start, first_step(bench, start), t_ref, keep_edge=True)
+    figure("start_cpu_s", cpu() - started, 0)
+
+    mark = cpu()
+    step = first_step(bench, start)
+    figure("step_cpu_s", cpu() - mark, 0)
+
+    mark = cpu()
     print(seed_balances(bench, start, step._replace(run=None), t_ref), end="")
+    figure("balances_cpu_s", cpu() - mark, 0)
     figure("cpu_s", cpu() - started, 0)
 
 

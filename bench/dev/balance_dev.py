@@ -80,12 +80,17 @@ def main():
             if seed is None:
                 found = nominal = balance.of_step(bench, step, band, fine, eps, falling=falling, t_ref=t_ref,
                                                   keep_edge=True)
-                replay = balance.of_seed(bench, step, nominal, t_ref=t_ref) if args.seeds else None
-                if replay is not None:
+                copies = balance.of_copies(bench, step, nominal, tuple(args.seeds), t_ref=t_ref) if args.seeds else {}
+                for key, copy in copies.items():
+                    if isinstance(copy, balance.MeasurementError):
+                        print(f"{label}: smaller deck, {balance.copy_name(key)}: {copy}", flush=True)
+                replay = copies.get(None)
+                if isinstance(replay, balance.Balance):
                     print(f"{label}: smaller deck {replay.code:.2f} bits {''.join(map(str, replay.bits))}", flush=True)
+            elif isinstance(replay, balance.Balance) and isinstance(copies[seed], balance.Balance):
+                found = balance.shifted(nominal, replay, copies[seed])
             else:
-                seeded = balance.of_seed(bench, step, nominal, seed=seed, t_ref=t_ref, estimate=replay.code)
-                found = balance.shifted(nominal, replay, seeded)
+                continue
             print(f"{label}: balance {found.code:.2f} gap {found.gap:.2f} "
                   f"neutral {found.neutral * 1e12:.2f} ps lead {-found.offset * 1e12:.2f} ps "
                   f"code0 {found.intercept * 1e12:.2f} ps codes {found.codes[0]} to {found.codes[-1]} "
