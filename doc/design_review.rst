@@ -6,8 +6,9 @@ concrete cases through it by hand and with the per-cycle loop equation. A second
 added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). After the first closed
 loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms), and
 after the model and the locked-mode loop the netlists, logic, model and benches were read once
-more against a CI run's logs (F1 to f8), and once again after the calibrated operating point
-(G1 to G6). Each row gives the failing case, its severity, what we did
+more against a CI run's logs (F1 to f8), once again after the calibrated operating point
+(G1 to G6), and after the duty bench and the wire-load study (H1 to h8, of which H1 to H3 and H7
+are closed here and H4 to h8 are open). Each row gives the failing case, its severity, what we did
 about it, and the run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
@@ -322,7 +323,7 @@ this release; every such part is on the pending list that CI prints.
      - The seeds run in a bench of their own, which a row of the project's own with no limit makes
        signoff run, and identical ngspice runs are shared between the benches through a
        content-keyed run cache, so the start code, the phase step and the rising balance run once a
-       corner.
+       corner. The cache was later deleted (H1).
      - The README's CPU table from the CI run of dd3de1a: 26,587 s of CPU against 18,000 s, and
        3,946 s against 45 minutes (3,903 s and 26,595 s in the CI run of dfb1496). Neither is
        met, and both stay on the pending list.
@@ -333,3 +334,42 @@ this release; every such part is on the pending list that CI prints.
        reaches -35 and -40 dBc on each side, and ``make plots`` draws the curve.
      - Model bench at every corner, tests/test_model_bench.py, and ``make freq-step`` at typ, the
        transistor loop started 0.08 % either side of its tracked code against the model.
+   * - H1
+     - Benches shared runs through a run cache, whose key left out the OSDI and code models and
+       ngspice's init, and the planted faults took the unpatched design's runs. A run taken from
+       it counted no CPU, and the job slots sat in a folder that every checkout shared.
+     - Serious
+     - The cache and every use of it are deleted. Every bench and fault makes every run it reads,
+       and the job slots live under the checkout's build/.
+     - tests/test_ngspice_run.py (every call runs ngspice, the slots' folder), and the CI run in
+       the README, whose every bench and fault prints the CPU of the runs it made.
+   * - H2
+     - At slow the target lies where bands 13 and 14 overlap, and the loop bench's model, one
+       measured band scaled by a mean band ratio, rested in the band it was not anchored in, so
+       the bench stopped and the lock, spur and agreement rows at slow went to the pending list.
+     - Serious
+     - The start code measures both bands whose mid-scale frequencies bracket the target, at
+       mid-scale and near the target, and the model's ring keeps each on its own line. The logic
+       runs once on it, and the phase step and the loop run in the band where it rests.
+     - The loop bench at every corner, which prints each measured band's mid-scale count and the
+       band the logic rests in; the logic bench's band_tie case (counts of 125 and 131);
+       tests/test_start_code.py, test_model.py and test_cosim.py.
+   * - H3
+     - The sign-off cost about 443 CPU-minutes with the cache, and the strong-injection fault
+       reran the whole model bench at every corner.
+     - Serious
+     - The model bench keeps only the runs its rows read (no 20 ps early step, no separate ring
+       run, side steps of five cycles, the 16 single pulses in one transient), the seeds run
+       their copies side by side in one deck a lock point and round, and the loop bench runs its
+       single pulses beside its balance rather than beside the loop run.
+     - The README's CPU table from the CI run. The budget of 300 CPU-minutes is not met and stays
+       on the pending list with that run's figures.
+   * - H7
+     - The loop bench calibrated on a model with linear g and ideal latches, two to five trim
+       codes from where the model bench's measured plant calibrates, so the loop rows were read at
+       an operating point that the logic need not hold.
+     - Serious
+     - Both benches build the plant with one function (tumiclk.model_bench.measured_plant) from
+       the same runs at the start code, so the loop starts where the model bench's logic rests.
+     - Both benches print band, fine, frac and dly, set side by side in the README from the CI
+       run; tests/test_model_bench.py.

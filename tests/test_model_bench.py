@@ -544,3 +544,49 @@ def test_seed_balances_report_a_copy_that_failed_alone(monkeypatch):
         assert (f"not measured: balance_seed{seed}_falling, because the balance it moves from is not measured "
                 "(replay.sp: ngspice exit 1)") in lines
         assert f"balance_seed{seed}_rising = 14.44" in lines
+
+
+# the plant both benches build
+
+def plant_step(balance=13.5, trim_step=1.0 * PS):
+    sources = 1e-9 + T_REF * np.arange(11)
+    run = phase_step.Run({}, sources, [16] * 10)
+    return PhaseStep(0.36, 88 * PS, 89 * PS, 0.1 * PS, 88 * PS, phase_step.Trim(trim_step, 70 * PS, 0.0), (16, 8), 16,
+                     run, (0.0, T), balance)
+
+
+def fake_latches(monkeypatch, rise0):
+    latches = model.Latches(T, (rise0, 4 * T / 6, 2 * T / 6), (T / 2, T / 6, 5 * T / 6))
+    monkeypatch.setattr(model_bench, "thresholds", lambda *args: (0.34, 0.35, 0.36))
+    monkeypatch.setattr(model_bench, "switching_instants", lambda *args: latches)
+    return latches
+
+
+def test_measured_plant_places_the_latch_at_the_balance_and_takes_the_pulses(monkeypatch):
+    latches = fake_latches(monkeypatch, 3 * PS)
+    points = [((index / 16 - 0.5) * T, (0.3 if index < 8 else -0.2) * PS * index) for index in range(16)][::-1]
+    ring = model.Ring(8, (128.0, 256.0), (6.3e9, 6.5e9))
+    plant = model_bench.measured_plant(ring, plant_step(balance=13.5, trim_step=1.0 * PS), points, VDD)
+    assert plant.params.t_off0 == pytest.approx(3 * PS - 13.5 * PS)
+    assert plant.params.latches is latches and plant.params.ring is ring
+    assert plant.levels == (0.34, 0.35, 0.36)
+    assert list(plant.errors) == sorted(plant.errors)
+    assert plant.params.injection.shifts == plant.shifts
+    nearest = int(np.argmin(np.abs(np.asarray(plant.errors) - points[0][0])))
+    assert plant.errors[nearest] == pytest.approx(points[0][0])
+    assert plant.shifts[nearest] == pytest.approx(points[0][1])
+
+    # a later balance and a larger trim step move the latch the other way as far
+    later = model_bench.measured_plant(ring, plant_step(balance=16.5, trim_step=2.0 * PS), points, VDD)
+    assert later.params.t_off0 == pytest.approx(3 * PS - 33 * PS)
+
+
+@pytest.mark.parametrize("balance", [None, math.nan])
+def test_measured_plant_needs_the_balance_and_enough_pulses(monkeypatch, balance):
+    fake_latches(monkeypatch, 3 * PS)
+    ring = model.Ring(8, (128.0, 256.0), (6.3e9, 6.5e9))
+    points = [((index / 16 - 0.5) * T, 0.0) for index in range(16)]
+    with pytest.raises(MeasurementError, match="balance"):
+        model_bench.measured_plant(ring, plant_step(balance=balance), points, VDD)
+    with pytest.raises(MeasurementError):
+        model_bench.measured_plant(ring, plant_step(), points[:3], VDD)
