@@ -669,8 +669,22 @@ def main():
         raise results["balance_rising"]
     step = step._replace(balance=results["balance_rising"].code, rising_balance=results["balance_rising"])
 
+    # random jitter: the ring's impulse sensitivity and .noise at bias points of its cycle
+    for name, value, digits in noise_bench.figures(results, step.beta, folder):
+        figure(name, value, digits)
+
     # the plant, as the loop bench builds it
-    plant = measured_plant(ring, step, results["pulses"], vdd)
+    # The single pulses slip through the ring period only where no pull outgrows the slip, so a
+    # pair that pulls harder locks the sweep and leaves a gap. That is a result of the design: the
+    # figures that need the plant are left out, which signoff then reports as not measured.
+    try:
+        plant = measured_plant(ring, step, results["pulses"], vdd)
+    except MeasurementError as error:
+        not_measured("threshold*_mv, t_off0_ps, capture_early_ps, capture_late_ps, pull_early_ps, pull_late_ps, "
+                     "band, fine, frac, dly, track_lock_us, residual_pct, spur_dbc", error)
+        figure("runs_cpu_s", cpu() - started, 0)
+        figure("cpu_s", cpu() - started, 0)
+        return
     params = plant.params
     for index, level in enumerate(plant.levels):
         figure(f"threshold{index}_mv", level * 1e3, 1)
@@ -703,10 +717,6 @@ def main():
         figure("capture_late_ps", pull.late * 1e12, 2)
         figure("pull_early_ps", pull.pull_early * 1e12, 3)
         figure("pull_late_ps", pull.pull_late * 1e12, 3)
-
-    # random jitter: the ring's impulse sensitivity and .noise at bias points of its cycle
-    for name, value, digits in noise_bench.figures(results, step.beta, folder):
-        figure(name, value, digits)
     figure("runs_cpu_s", cpu() - started, 0)
 
     # the logic on the plant

@@ -55,19 +55,13 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-3a7e0f2, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
-benches. Two of its benches did not finish, so it was stopped in its planted faults. At slow the
-loop bench stopped where the logic on its model rested in band 14 and its start code was in band
-13, and the duty bench ran past its 30 minutes at every corner while its runs waited for cores
-behind the loop benches. The next commit, c3e6c47, measures the loop in the band where the logic
-rests and gives the duty bench 90 minutes. In its CI run, which had not ended when this table was
-written, the slow loop started again from band 14, where the logic on that model rested in band 13,
-so it stopped once more (Design failures, Loop bench between two bands at slow), and the rows it
-reads stand in `signoff/pending`. The duty rows come from that run's duty bench, which ended at
-every corner, and the slow loop is not measured here. Ring, loop and duty figures are schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
-except the residual, which is the schematic ring at the code the model's calibration settles on, and
-the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus runs
-of the RTL.
+a484b2b, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
+benches and then the planted faults. It ended SIGNOFF OPEN: the rows that failed are the flow's,
+which are not built and stand in `signoff/pending`. Ring, loop, seeds and duty figures are
+schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
+except the residual, which is the schematic ring at the code the model's calibration settles on,
+and the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus
+runs of the RTL.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -76,71 +70,91 @@ of the RTL.
 | ring.fine_step_pct | at most 0.05 % | 0.0326 | 0.0312 | 0.0351 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 16.16 | 15.84 | 17.68 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
-| model.residual_pct | within 0.1 % | 0.0131 | 0.0103 | 0.0102 | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 31.09 | 33.22 | 30.86 | model bench, model (slope through the rest point) |
-| beta_late, beta_early (20 ps steps) | printed | 0.365, 0.235 | 0.363, 0.269 | 0.386, 0.210 | model bench, schematic |
+| model.residual_pct | within 0.1 % | 0.0078 | -0.0036 | -0.0038 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 31.38 | 33.67 | 31.00 | model bench, model (slope through the rest point) |
+| beta_late_5ps, beta_early_5ps | printed | 0.3656, 0.4008 | 0.3667, 0.4407 | 0.3833, 0.3761 | model bench, schematic |
 | model.rj_ps | at most 4 ps, estimate | 0.201 | 0.232 | 0.182 | model bench, model |
-| model.track_lock_us | at most 20 us | 0.87 | 0.94 | 0.80 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 13.65, 14.80 | 16.16, 13.70 | 12.73, 20.12 | model bench (rising) and seeds bench, schematic |
-| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.66 | 8.82 | 8.72 | seeds bench, schematic (seeds in the smaller deck) |
-| trim_step_ps | printed | 0.990 | 1.483 | 0.688 | model bench and loop bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 35.94, 45.63 | 38.88, 45.75 | 33.37, 45.42 | model bench, schematic single pulses |
-| pull_early_ps, pull_late_ps | printed | 3.09, 7.37 | 4.20, 7.16 | 2.24, 7.94 | model bench, schematic single pulses |
-| spur_dbc (model, tracked code) | printed | -44.62 | -46.49 | -44.82 | model bench, model |
-| loop.lock_error_ps | at most 8 ps | 0.779 | not measured (pending) | 1.427 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -57.10 | not measured | -48.99 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.187 | not measured | 0.639 | loop bench, schematic |
-| loop.code_drift_codes | printed, against 1/16 | 0.000 | not measured | 0.000 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 4.78 | not measured | 9.25 | loop bench, model against schematic |
-| loop.power_mw | at most 10 mW at typ | 3.109 | not measured | 3.833 | loop bench, schematic |
-| duty.error_pct | at most 2 % | 1.118 | 1.457 | 0.568 | duty bench, schematic, worst of eight seeds after trim (CI run of c3e6c47) |
-| duty.untrimmed_error_pct | printed | 5.158 | 6.377 | 3.697 | duty bench, schematic, worst of eight seeds at code 0 (CI run of c3e6c47) |
-| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.35, 8.14 | 9.36, 9.14 | 7.57, 7.49 | duty bench, schematic, least of eight seeds (CI run of c3e6c47) |
-| logic.failures, logic.cases | 0, at least 5 | 0, 45 (no listed miss) | | | logic bench, RTL on the model (nominal plant and the measured plants) |
+| model.track_lock_us | at most 20 us | 0.88 | 0.97 | 0.78 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 13.71, 13.82 | 16.16, 13.70 | 12.72, 20.12 | seeds bench, schematic (the rising one equals the model bench's) |
+| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.71 | 8.83 | 8.87 | seeds bench, schematic (four seeds in the smaller deck) |
+| trim_step_ps | printed | 0.990 | 1.483 | 0.688 | model bench, schematic |
+| capture_early_ps, capture_late_ps | printed | 34.72, 42.58 | 35.66, 41.77 | 33.69, 43.04 | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 3.119, 6.421 | 4.264, 6.371 | 2.300, 7.263 | model bench, schematic single pulses |
+| spur_dbc (model, tracked code) | printed | -45.20 | -47.38 | -45.51 | model bench, model |
+| loop.lock_error_ps | at most 8 ps | 0.834 | 1.107 | 1.595 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -58.76 | -54.11 | -48.07 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.155 | 0.252 | 0.699 | loop bench, schematic |
+| loop.code_drift_codes | printed, against 1/16 | -0.062 | 0.188 | -0.062 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 9.26 | 8.29 | 12.38 | loop bench, model against schematic |
+| loop.power_mw | at most 10 mW at typ | 3.109 | 2.430 | 3.833 | loop bench, schematic |
+| duty.error_pct | at most 2 % | 1.118 | 1.457 | 0.568 | duty bench, schematic, worst of eight seeds after trim |
+| duty.untrimmed_error_pct | printed | 5.158 | 6.377 | 3.697 | duty bench, schematic, worst of eight seeds at code 0 |
+| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.347, 8.137 | 9.363, 9.135 | 7.572, 7.487 | duty bench, schematic, least of eight seeds |
+| logic.failures, logic.cases | 0, at least 5 | 0, 46 | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The loop started at band 8, code 189 + 14/16, dly 14 at typ and band 2, code 315 + 7/16, dly 14
-at fast, where the logic's calibration on the bench's own model settled, and settled within 1 ps
-from cycle 6 at both. Its mean code over the last 16 cycles did not move. In the CI run of dd3de1a,
-before the injection pair and the pulse width chain changed, the slow loop moved 0.250 of a code,
-four times the 1/16 that one sigma-delta step allows, and the long loop below shows the code
-resting 0.69 of a code above the start, so it stands in `signoff/pending`.
+The model and loop benches build one plant from the same runs at the same start code, so the logic
+rests at the same code in both, and the transistor loop starts there (CI run of a484b2b):
+
+| tracked code | typ | slow | fast |
+|---|---|---|---|
+| model bench (logic on the plant in cocotb) | band 8, 189 + 12/16, dly 15 | band 13, 328 + 2/16, dly 17 | band 2, 315 + 7/16, dly 19 |
+| loop bench (logic on the same plant, then the loop) | band 8, 189 + 12/16, dly 15 | band 13, 328 + 2/16, dly 17 | band 2, 315 + 7/16, dly 19 |
+| start code (both benches) | band 8, 189 + 11/16 | band 13, 328 + 4/16 | band 2, 315 + 9/16 |
+| mid-scale count of each measured band | 7: 124.59, 8: 130.71 | 13: 125.13, 14: 131.43 | 2: 125.31, 3: 131.51 |
+
+The start code measures the two bands whose mid-scale frequencies bracket the target, each at
+mid-scale, where the band search counts 128 reference cycles, and near the target code. At every
+corner the two bands' mid-scale frequencies sit about 3 counts either side of 128, and the logic
+keeps the one nearer 128: band 8 at typ, and the lower band, 13 and 2, at slow and fast. Before the ring kept both bands on lines of their own, a model anchored in either
+band at slow rested in the other (Design failures, Loop bench between two bands at slow).
+
+The loop settled within 1 ps from cycle 7, 8 and 6 at typ, slow and fast. Over its last 16 cycles
+the mean fine code moved -0.062, +0.188 and -0.062 of a code from the tracked start. At slow that is
+three times the 1/16 one sigma-delta step allows, so it stays in `signoff/pending` with the long
+loop's figures (doc/runs.md, The long loop).
 
 Both lock points balance near the middle of the trim at every corner, and the worst of four
-mismatch seeds keeps 8.57 codes or more to a trim end. The nominal balance sweep holds every
-dly code two reference cycles and reads bb0 in the last, because a trim cell just switched in
-delays samp_ck by up to 9.6 ps in its first cycle. Each seed's balance is the nominal one moved by
-its shift in a smaller deck that replays the nominal run's x0 edge into the latches and into
-pulsegen's sampling path, cut from pulsegen's netlist (Phase-domain model, Latch balance over
-mismatch seeds). The model bench reads the rising nominal balance, which places the model's latch.
-The falling one and the seeds run in the seeds bench, from the start code, phase step and rising
-balance that the run cache gives it from the model or loop bench. The smaller deck's own nominal
-codes are printed as `balance_replay_rising` and `balance_replay_falling`: 13.50 and 12.48 at typ,
-17.49 and 10.46 at slow, 11.52 and 16.47 at fast. Before the edge polarity picked the lagging
-pulse, the falling balance sat at 7.23, 2.05 and 19.82 (CI run of 8e73f83; Design failures,
-Falling lock point off the trim).
+mismatch seeds keeps 8.83 codes or more to a trim end. The nominal balance sweep holds every dly
+code two reference cycles and reads bb0 in the last, because a trim cell just switched in delays
+samp_ck by up to 9.6 ps in its first cycle. Each seed's balance is the nominal one moved by its
+shift in a smaller deck that replays the nominal run's x0 edge into the latches and into pulsegen's
+sampling path, cut from pulsegen's netlist (Phase-domain model, Latch balance over mismatch seeds).
+The nominal copy and the four seeded copies run side by side in one smaller deck a lock point,
+each with its own reference receiver, sampling path, latches and replayed edge, and a copy whose
+bb0 did not flip in its window searches on alone in the next round's deck. The seeds bench makes
+its own start code, phase step and nominal balances at both lock points. The smaller deck's own
+nominal codes are printed as `balance_replay_rising` and `balance_replay_falling`: 13.50 and 12.52
+at typ, 16.50 and 9.49 at slow, 11.51 and 16.49 at fast.
 
 The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
-a start code on a ring-only deck that carries the top level's node loads, stepping the codes in one
-transient. A phase-step run of the injection path at that code (refrx, pulsegen, the injection
+the start code on a ring-only deck that carries the top level's node loads, stepping the codes in
+one transient. A phase-step run of the injection path at that code (refrx, pulsegen, the injection
 pair, the ring and the latches, no logic) gives the per-pulse correction beta, the injection's
-neutral point and the trim step, and once settled it steps dly and reads bb0 to find the latch
-balance (`balance_dly`). From these figures the bench builds its own model of the corner, with the
-model's x0 latch flipping at the measured balance, and runs the logic's band search, lock and
-calibration on it in cocotb. The band, fine code, fraction and trim that tracking settles on start
-the loop. The logic's override presets them with the sigma-delta, and the ring's node voltages are
-preset so that x0 sits 20 ps from the neutral point at the first pulse. Beside the loop run, 16
-single pulses at the loop's code give the two-sided correction g that the bench's model uses for
-the settling comparison, so the model is not fitted to the run it is compared with. The run lasts
-until the phase has settled within 1 ps plus two cycles of margin and 16 more, and the lock, spur
-and deterministic jitter figures read those last 16 reference cycles. The bench prints the mean
-fine code over them less the start code (`code_drift_codes`). The settling comparison measures
-each trajectory's time constant against its own final value, the mean of its last 16 cycles.
+neutral point, the trim step and the latch inputs' switching instants. Side by side after it, dly
+is stepped in a settled run to read the latch balance (`balance_dly`), and 14 single pulses in one
+transient give the two-sided correction g over a whole ring period. These make the model bench's
+own plant, on which the logic's band search, lock and calibration run once in cocotb. The band,
+fine code, fraction and trim that tracking settles on start the loop. The logic's override presets
+them with the sigma-delta, and the ring's node voltages are preset so that x0 sits 20 ps from the
+neutral point at the first pulse. The run lasts the cycles that beta predicts for the phase to
+settle within 1 ps, two more as margin, and one whole sigma-delta period (16 cycles) more, and the
+bench fails where the phase settled later than that. The lock, spur and deterministic jitter figures
+read the last 16 reference cycles. The bench prints the mean fine code over them less the start
+code (`code_drift_codes`). The settling comparison runs the same plant from the loop's own start
+and measures each trajectory's time constant against its own final value, the mean of its last 16
+cycles. Its single pulses are runs of their own, so the model is not fitted to the trajectory it
+is compared with.
+
 The lock row's text in the limits speaks of the last 8 reference cycles; the bench reads 16, which
 can only raise the figure. Every deck of the loop bench uses a 1 ps maximum step and reltol 1e-3,
 because the ring's simulated frequency moves with the step (0.005 % for 0.22 ps) and the start code
 must hold on the top level. Against 1e-4, reltol 1e-3 moved the phase by at most 0.04 ps in a
 4-cycle comparison at typ.
+
+`make early-start`, `make falling-edge`, `make freq-step`, `make long-loop`, the model bench at
+N = 14 and 15 and `make dither` are run outside CI, and their records are in doc/runs.md. None of
+them has been run again on the shared plant and the band table.
 
 ### Duty cycle
 
@@ -154,7 +168,7 @@ range_err.
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
 every device of the buffer and the detector: each seed's buffer at every code on a replay of the
 ring's own x2, its detector's flip in both chop phases, and then duty_trim in Icarus against those
-measurements. In the CI run of c3e6c47 the worst seed after trim sat 1.118,
+measurements. In the CI run of a484b2b the worst seed after trim sat 1.118,
 1.457 and 0.568 % from 50 % at typ, slow and fast, against at most 2 %, and 5.158, 6.377 and
 3.697 % before trim. The trim reached at least 7.49 % either way for every seed, and no seed
 raised range_err. `make duty-loop` closes the loop on transistors, the
@@ -171,7 +185,9 @@ by 0.3 % or less, but the injection bandwidth rose by 14 to 41 % and reached 41.
 sized so that device load outweighs the wire, and the injection pair is 72/96 fins, so the
 bandwidth moves by 4 to 6 % and reads 33.01, 35.21 and 32.05 MHz at 0.30 fF against 31.09, 33.22
 and 30.86 MHz at 0.15 fF (typ, slow and fast, schematic). The 0.30 fF figures are development runs,
-and the slow one comes from that run's phase steps alone. The latch balance falls by 5 to 6 codes
+and the slow one comes from that run's phase steps alone. The 0.15 fF figures come from the CI run of
+3a7e0f2, whose 5 ps side steps ran eight cycles; with five cycles they read 31.38, 33.67 and
+31.00 MHz in the CI run of a484b2b. `make wireload` has not been run again since. The latch balance falls by 5 to 6 codes
 with the doubled wire and keeps 6.81 codes to a trim end at fast. An extracted ring running at
 0.8 of the schematic would still cover the whole range at typ and fast but only half of it at slow.
 
@@ -180,19 +196,19 @@ with the doubled wire and keeps 6.81 codes to a trim end at fast. An extracted r
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
 sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
 residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
--40 dBc on each side (CI run of dd3de1a, model fed by schematic runs):
+-40 dBc on each side (CI run of a484b2b, model fed by schematic runs):
 
 | residual | typ | slow | fast |
 |---|---|---|---|
-| -0.1 % | -35.71 | -35.75 | -35.66 |
-| -0.05 % | -41.07 | -41.29 | -41.05 |
-| -0.025 % | -44.99 | -45.65 | -45.10 |
-| at the tracked code (spur_dbc) | -45.57 | -46.64 | -45.54 |
-| +0.025 % | -44.25 | -45.16 | -44.38 |
-| +0.05 % | -40.60 | -40.93 | -40.83 |
-| +0.1 % | -35.44 | -35.56 | -35.55 |
-| -35 dBc reached at | -0.1089 %, +0.1056 % | -0.1093 %, +0.1071 % | -0.1083 %, +0.1070 % |
-| -40 dBc reached at | -0.0581 %, +0.0546 % | -0.0593 %, +0.0568 % | -0.0578 %, +0.0563 % |
+| -0.1 % | -35.70 | -35.75 | -35.65 |
+| -0.05 % | -40.98 | -41.28 | -40.94 |
+| -0.025 % | -44.70 | -45.62 | -44.77 |
+| at the tracked code (spur_dbc) | -45.20 | -47.38 | -45.51 |
+| +0.025 % | -43.84 | -45.13 | -43.89 |
+| +0.05 % | -40.42 | -40.92 | -40.63 |
+| +0.1 % | -35.37 | -35.56 | -35.47 |
+| -35 dBc reached at | -0.1089 %, +0.1048 % | -0.1093 %, +0.1070 % | -0.1082 %, +0.1061 % |
+| -40 dBc reached at | -0.0576 %, +0.0533 % | -0.0592 %, +0.0568 % | -0.0572 %, +0.0549 % |
 
 ![spur against the residual](doc/img/spur_residual.png)
 
@@ -206,8 +222,7 @@ The flow rows are not measured yet. They stand in `signoff/pending`.
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
 runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
-tools/plots.py from the runs of the CI run of dd3de1a, with the spur curve from its model bench at
-every corner. The lock plot shows the phase error before each pulse and the fine code the logic
+tools/plots.py from the ring, loop and model runs at typ of the CI run of a484b2b. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
@@ -367,24 +382,24 @@ OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the
 
 tumiclk/model.py steps the ring once a reference cycle (doc/model.rst). Every parameter comes from
 transistor runs at the same corner, inside the bench that uses it. The model bench (`make model`,
-`python3 bench/loop.py model`) measures the ring around the target with codes stepped in one
-transient, the phase-step run for beta, the neutral point and the trim line, phase steps of 20 ps
-early and 5 ps either way, the latch balance at the rising lock point, single pulses at 16 phases
-for the injection's correction over a whole ring period, and the latch inputs' switching instants,
-on four workers. It then runs the logic's start-up, band search, lock and calibration on that plant
-in cocotb, tracking from code 256 at 8 start phases, and the transistor ring at the code the
-calibration settles on. The same bench measures the ring's impulse sensitivity with 24 charge kicks
-in one transient and the noise into each ring node with .noise at 16 bias points of the cycle (four
-decks of four points), and prints the random jitter. With the pulse's own pattern it prints the
-model's spur at the tracked code and against the residual (Spur against the residual, above).
-TUMICLK_N=14 or 15 runs the whole bench at 5.6 or 6.0 GHz. The plan had the noise in a bench of its
-own, but signoff names every figure after the bench that prints it, and the limits read the jitter
-as model.rj_ps, so it runs in the model bench.
+`python3 bench/loop.py model`) finds the start code, which measures the two bands that overlap the
+target at mid-scale and near the target code. On four workers it then runs the phase step for
+beta, the neutral point and the trim line, 5 ps phase steps either way for the bandwidth, the latch
+balance at the rising lock point, 14 single pulses in one transient for the injection's correction
+over a whole ring period, and the latch inputs' switching instants. It runs the logic's start-up,
+band search, lock and calibration on that plant in cocotb, tracking from code 256 at 8 start
+phases, and the transistor ring at the code the calibration settles on. The same bench measures
+the ring's impulse sensitivity with 24 charge kicks in one transient and the noise into each ring
+node with .noise at 16 bias points of the cycle (four decks of four points), and prints the random
+jitter. With the pulse's own pattern it prints the model's spur at the tracked code and against
+the residual (Spur against the residual, above). TUMICLK_N=14 or 15 runs the whole bench at 5.6 or
+6.0 GHz. The plan had the noise in a bench of its own, but signoff names every figure after the
+bench that prints it, and the limits read the jitter as model.rj_ps, so it runs in the model bench.
 
 Random jitter is an estimate from simulated sensitivities and device noise, never from a
-noiseless transient. The loop bench builds a smaller model from its own start-code search and
-phase-step run, takes its start trim from the logic's calibration on it, and compares the model's
-settling after the 20 ps start with the transistors' own.
+noiseless transient. The loop bench builds the same plant from its own runs at the same start code
+(tumiclk.model_bench.measured_plant), starts its loop where the logic's calibration on it rests,
+and compares the model's settling after the 20 ps start with the transistors' own.
 
 ![phase noise](doc/img/phase_noise.png)
 
@@ -464,6 +479,7 @@ stands in `signoff/pending`.
 - doc/duty.rst: the duty-cycle corrector, its bench over mismatch seeds and the closed duty loop.
 - doc/wireload.rst: the ring and the injection path with every wire load doubled.
 - doc/model.rst: the phase-domain model and where each parameter comes from.
+- doc/runs.md: loop and model runs made outside CI, with the tree each ran on.
 - signoff/pending: what is not met or not built.
 
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,

@@ -138,3 +138,51 @@ The loop runs start the logic through the override with the edge already held, w
 logic changes touch. Their single pulses, which feed only the settling comparison, and those of the
 model runs at 6.4 and 6.0 GHz may sit a period earlier than in the final tree. The N = 14 model run
 was made after the last change.
+
+## CPU of earlier CI runs
+
+These CI runs shared the start code, the phase step and the rising balance between the model, loop
+and seeds benches through a run cache, which has since been deleted, so a bench's CPU there is not
+the cost of the runs it read. CPU figures are those each bench printed (`cpu_s`) in the CI run of
+dd3de1a, where every bench and corner ran at once on 8 cores, and the faults after them.
+
+| bench | CPU at typ | CPU at slow | CPU at fast | what runs |
+|---|---|---|---|---|
+| ring | 409 s | 412 s | 445 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,646 s | 1,603 s | 2,404 s | start code, then on 4 workers the phase-step run, the rising nominal balance in the full deck (each code held two cycles), three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 42 s) |
+| loop, whole bench | 2,044 s | 2,365 s | 1,834 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a short free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
+| loop, the loop run alone | 1,357 s | 1,334 s | 1,419 s | whole top level, 25 reference cycles at 1 ps steps |
+| loop, the single pulses | 366 s | 342 s | 370 s | 16 runs of 1.9 ns |
+| seeds | 1,709 s | 1,310 s | 1,734 s | start code, phase step and rising balance (from the run cache where another bench ran them first), then on 2 workers the falling nominal balance in the full deck and the smaller deck's ten runs, nominal and four seeds at both lock points |
+| logic | 86 s | | | 45 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| duty (CI run of c3e6c47) | 707 s | 698 s | 786 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes (twelve periods a code), and 4 x 8 detector searches of 8 rounds; then duty_trim in Icarus on each seed |
+| fault strong_injection (model) | 2,483 s | 2,385 s | 2,469 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 390 s | 371 s | 406 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 83 s | | | the logic bench with the falling-edge inversion dropped |
+
+The benches took 18,001 s of CPU and the faults 8,587 s, 26,587 s in all, or 443 CPU-minutes against
+the budget of 300 for the whole of CI, before the duty bench and the flow. The CI run of dd3de1a
+took 3,946 s, 66 minutes, on 8 cores against the 45 allowed: 2,657 s for the benches, 1,259 s for
+the three planted faults, and the rest for set-up and the tests. The seeds bench at fast ended the
+bench phase 6 minutes after the last loop bench, where the falling nominal balance swept a second
+window of the full deck before the smaller deck's falling runs, and the planted strong injection's
+model benches set the faults' time. Both figures stand in `signoff/pending`. 36 runs came from the
+run cache, 30 in the benches and 6 in the faults. Two earlier CI runs of the same code, made before
+it was gathered into dd3de1a, gave every figure but CPU and time equal: one took 3,578 s and
+24,721 s of CPU, with the loop runs alone at 1,063 to 1,185 s, and the other, after the run cache's
+last change, took 4,029 s and 28,576 s. The loop decks are the same in all three runs, so the
+machine's load alone moved the CPU by about a fifth, and the runs compare only roughly. The CI run
+of f0b4e6b, before the seeds had a bench of their own, took 28,431 s of CPU and 3,787 s.
+The CI run of dfb1496, which changes only the testbenches and moves the loop bench's band
+check and code printing into shared helpers, ended SIGNOFF OPEN with every row and fault figure
+equal to the run of dd3de1a, in 3,903 s (2,803 s for the benches, 1,060 s for the faults) and
+26,595 s of CPU (18,644 s for the benches, 7,951 s for the faults).
+
+The CI run of 3a7e0f2, with the duty bench added, was stopped in its faults. Its benches took
+2,262 s: ring 382 / 363 / 400 s of CPU at typ / slow / fast, model 1,685 / 2,039 / 1,899 s, loop
+1,994 s at typ and 2,263 s at fast (the loop runs alone 1,302 and 1,387 s), seeds 1,541 / 1,200 /
+1,567 s and logic 91 s. The loop bench at slow stopped after its phase step (Design failures, Loop bench between two bands at slow), and the
+duty bench reached its 30-minute time-out at every corner, its runs yielding to the loop benches'.
+In the CI run of c3e6c47, which gives the duty bench 90 minutes, it ended at every corner, with
+707, 698 and 786 s of CPU at typ, slow and fast, while its slow loop bench stopped between two bands
+as before.
