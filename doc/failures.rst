@@ -796,3 +796,32 @@ left alone. Its key left out the OSDI and code models, ngspice's own init and th
 a change there could return a stale run, and a run taken from it counted no CPU, so no bench's
 CPU figure was its cost. The cache is deleted. Every bench and every fault makes every run it
 reads, and the job slots that keep the runs one a core live under the checkout's build/.
+
+Strong injection locking the single pulses' sweep
+-------------------------------------------------
+The single pulses run in one transient whose reference slips a fourteenth of a ring period a pulse
+against the ring, which covers the period only while no pull outgrows the slip. Under the planted
+strong injection the pair pulls harder than that, the ring locked to the slipping reference, and
+the pulses left a gap of 73.2 ps in the period. The model bench stopped on it after printing the
+bandwidth (72.16 MHz at typ), so signoff counted no value and the fault was not caught (CI run of
+a484b2b). A gap is a result of the design there, like a pull table that never turns back: the
+bench now leaves out the figures that need the plant, says why, and ends normally, so the bandwidth
+and the random jitter are still read.
+
+CI past its CPU budget without the run cache
+--------------------------------------------
+With the cache deleted, each of the model, loop and seeds benches makes its own start code (110 to
+135 s of CPU), phase step (250 to 290 s) and rising balance (about 360 s) at every corner. The
+model bench was cut to its rows' runs: no 20 ps early step, side steps of five cycles instead of
+eight, the single pulses in one transient (about 170 s against 350 s for 16 decks) and the ring
+measured only at the tracked code. It took 1,427 to 1,487 s a corner in the CI run of a484b2b,
+against the plan's 15 CPU-minutes. The seeds bench's copies side by side saved less than planned,
+because a five-copy deck costs about five times a one-copy deck, and it took 1,508 to 1,968 s; at
+fast its falling nominal balance searched a second window of the full deck and one replay took
+three rounds. The loop bench took 1,897 to 2,059 s, of which the loop run alone was 973 to
+1,087 s. What is left to cut lies in the full phase-step deck, about 10 s of CPU a nanosecond at
+typ, which every balance, step and pulse run carries: a balance whose first window is nearer the
+flip (at the falling lock point the estimate starts from the rising one, 7 codes off at fast), a
+start code that measures both bands only where the logic runs on it (the duty and seeds benches do
+not need the second band), and a loop run that stops once settled rather than after the cycles
+beta predicts. The budget stays in `signoff/pending` with the run's figures.

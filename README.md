@@ -29,7 +29,7 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 
 | command | what it does | time |
 |---|---|---|
-| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code and the sampling trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 37 min |
+| `make loop` | the closed transistor loop at the typical corner, started in lock: finds the start code, measures the plant the model bench uses and runs the logic on it for the tracked code and trim, runs the whole top level until the phase has settled plus 16 reference cycles, and prints `lock_error_ps`, `spur_dbc` and `power_mw` | about 30 min |
 | `make test` | Python tests of the measurements and ring figures, and the Icarus, Verilator and Yosys checks of the logic | under a minute |
 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
@@ -227,75 +227,55 @@ drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of dd3de1a, where every bench and
-corner ran at once on 8 cores, and the faults after them.
+CPU figures are those each bench prints (`cpu_s`) in the CI run of a484b2b, where every bench and
+corner ran at once on 8 cores, and the faults after them. No run is shared between benches, and
+each fault reruns its bench whole.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 409 s | 412 s | 445 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,646 s | 1,603 s | 2,404 s | start code, then on 4 workers the phase-step run, the rising nominal balance in the full deck (each code held two cycles), three more phase steps, 16 single pulses, the kicks and .noise, and the ring around the target; then the logic in cocotb and the residual (up to 42 s) |
-| loop, whole bench | 2,044 s | 2,365 s | 1,834 s | start code, phase-step run with the rising balance, the model's calibration in cocotb, a short free-running top-level run, then the loop run beside 16 single pulses on 2 workers |
-| loop, the loop run alone | 1,357 s | 1,334 s | 1,419 s | whole top level, 25 reference cycles at 1 ps steps |
-| loop, the single pulses | 366 s | 342 s | 370 s | 16 runs of 1.9 ns |
-| seeds | 1,709 s | 1,310 s | 1,734 s | start code, phase step and rising balance (from the run cache where another bench ran them first), then on 2 workers the falling nominal balance in the full deck and the smaller deck's ten runs, nominal and four seeds at both lock points |
-| logic | 86 s | | | 45 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| duty (CI run of c3e6c47) | 707 s | 698 s | 786 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes (twelve periods a code), and 4 x 8 detector searches of 8 rounds; then duty_trim in Icarus on each seed |
-| fault strong_injection (model) | 2,483 s | 2,385 s | 2,469 s | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 390 s | 371 s | 406 s | the ring bench with half the MSB |
-| fault dropped_polarity (logic) | 83 s | | | the logic bench with the falling-edge inversion dropped |
+| ring | 376 s | 362 s | 391 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,476 s | 1,427 s | 1,487 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,973 s | 1,897 s | 2,059 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 521 s | 509 s | 519 s | the two side by side |
+| loop, the loop run alone | 1,028 s | 973 s | 1,087 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,580 s | 1,508 s | 1,968 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 680 s | 652 s | 701 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 96 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) |  |  |  | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 370 s | 350 s | 394 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 92 s |  |  | the logic bench with the falling-edge inversion dropped |
 
-The benches took 18,001 s of CPU and the faults 8,587 s, 26,587 s in all, or 443 CPU-minutes against
-the budget of 300 for the whole of CI, before the duty bench and the flow. The CI run of dd3de1a
-took 3,946 s, 66 minutes, on 8 cores against the 45 allowed: 2,657 s for the benches, 1,259 s for
-the three planted faults, and the rest for set-up and the tests. The seeds bench at fast ended the
-bench phase 6 minutes after the last loop bench, where the falling nominal balance swept a second
-window of the full deck before the smaller deck's falling runs, and the planted strong injection's
-model benches set the faults' time. Both figures stand in `signoff/pending`. 36 runs came from the
-run cache, 30 in the benches and 6 in the faults. Two earlier CI runs of the same code, made before
-it was gathered into dd3de1a, gave every figure but CPU and time equal: one took 3,578 s and
-24,721 s of CPU, with the loop runs alone at 1,063 to 1,185 s, and the other, after the run cache's
-last change, took 4,029 s and 28,576 s. The loop decks are the same in all three runs, so the
-machine's load alone moved the CPU by about a fifth, and the runs compare only roughly. The CI run
-of f0b4e6b, before the seeds had a bench of their own, took 28,431 s of CPU and 3,787 s.
-The last CI run, of dfb1496, which changes only the testbenches and moves the loop bench's band
-check and code printing into shared helpers, ended SIGNOFF OPEN with every row and fault figure
-equal to the run of dd3de1a, in 3,903 s (2,803 s for the benches, 1,060 s for the faults) and
-26,595 s of CPU (18,644 s for the benches, 7,951 s for the faults).
+The benches took 18,633 s of CPU and the faults 1,206 s, 19,839 s in all, or 331 CPU-minutes against
+the budget of 300 for the whole of CI, which must also hold the flow and its fault (about 20
+CPU-minutes) once they are built. The run took 3,946 s, 66 minutes, on 8 cores against the 45
+allowed: 2,918 s for the benches, 993 s for the three planted faults, and the rest for set-up
+and the tests. Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
+Benches sharing runs through a cache), so the model, loop and seeds benches each make their own
+start code, phase step and rising balance, about 750 s of CPU a bench and corner. Against the CI
+run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404 s a corner to the
+figures above, with the 16 single pulses in one transient (about 170 s against 350 s), no 20 ps
+early step, 5 ps side steps of five cycles and no separate ring run. The seeds bench's smaller decks
+run their copies side by side, and the loop bench runs its balance and single pulses side by side
+before the calibration rather than beside the loop run. The loop runs themselves are as long as
+before: 25 cycles, the ones beta predicts for the phase to settle within 1 ps, two of margin and a
+whole sigma-delta period. Where the CPU goes, and what would be left to cut, is in Design
+failures, CI past its CPU budget without the run cache.
 
-The CI run of 3a7e0f2, with the duty bench added, was stopped in its faults. Its benches took
-2,262 s: ring 382 / 363 / 400 s of CPU at typ / slow / fast, model 1,685 / 2,039 / 1,899 s, loop
-1,994 s at typ and 2,263 s at fast (the loop runs alone 1,302 and 1,387 s), seeds 1,541 / 1,200 /
-1,567 s and logic 91 s. The loop bench at slow stopped after its phase step (see Results), and the
-duty bench reached its 30-minute time-out at every corner, its runs yielding to the loop benches'.
-In the CI run of c3e6c47, which gives the duty bench 90 minutes, it ended at every corner, with
-707, 698 and 786 s of CPU at typ, slow and fast. That run had not ended when this was written.
-
-Identical ngspice runs are shared between benches through a run cache (tumiclk.ngspice). A run's
-key is a digest of the ngspice binary, its init files and the deck as ngspice reads it: comments
-and blank lines dropped, continuations joined, the project's includes expanded and the kit's
-models by digest, and only the subcircuits that the top level reaches. The first bench to ask for
-a deck runs it while the others wait on a lock, then take its output files and a note of where
-they came from. A failed run, a run with a time-out and a deck that loads a code model or reads a
-file the key does not cover are never cached. The model, loop and seeds benches each start with
-the same start code, phase step and rising balance, so these run once a corner. The planted faults
-run after the benches and take from the cache every deck that their patch does not change, such as
-the ring-only decks of the strong injection's model bench. `.ci/run` gives each clone a cache of
-its own under build/, so no run of another checkout is reused.
-
-Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot). A
-phase-step deck took 52 % more CPU with sixteen copies running on 8 cores than alone, and 22 % more
-with eight. The ring, model and seeds benches run their simulations at a lower priority, and each
-of those simulations waits for a free slot. The loop bench's one long run is the longest path of
-the sign-off, so the loop bench's runs never wait. Each takes a free slot, or else an extra mark,
-and a waiting run leaves one slot free for every mark. The runs that head a bench (the start code,
-the phase step and the rising balance) never wait either, since every other run of that bench
-waits for them.
+Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot), kept as
+lock files under the checkout's build/slots. A phase-step deck took 52 % more CPU with sixteen
+copies running on 8 cores than alone, and 22 % more with eight. The ring, model, seeds and duty
+benches run their simulations at a lower priority, and each of those simulations waits for a free
+slot. The loop bench's one long run is the longest path of the sign-off, so the loop bench's runs
+never wait. Each takes a free slot, or else an extra mark, and a waiting run leaves one slot free
+for every mark. The runs that head a bench (the start code, the phase step and the rising balance)
+never wait either, since every other run of that bench waits for them.
 
 signoff starts its runs in the order of the limits' rows and runs only the benches a row reads, so
 the seeds bench has a row of the project's own with no limit, and `.ci/run` and `make signoff` pass
-`-j 13`, which starts all thirteen bench runs together. The faults then run side by side, each at
-every corner it has: the ring bench for fine_msb_half, the model bench for strong_injection and
-the logic bench for dropped_polarity.
+`-j 13`, which starts all the bench runs together. The faults then run side by side, each at every
+corner it has: the ring bench for fine_msb_half, the model bench for strong_injection and the logic
+bench for dropped_polarity. The CPU of earlier CI runs, which shared runs through a cache, is kept
+in doc/runs.md.
 
 ## Blocks
 
@@ -440,11 +420,12 @@ pair pulls hard, wrapping at 31. 64 sums without a held edge end calibration wit
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-The CI run of dd3de1a ran 45 cases with no failure and no listed miss:
+The CI run of a484b2b ran 46 cases with no failure and no listed miss:
 
 | case | nominal plant | typ plant | slow plant | fast plant |
 |---|---|---|---|---|
 | start-up from reset | lock at cycle 1653, band 8, calibrated at 3604 to dly 27 (balance 27.15 at the rising edge), cal_end 0, residual 0.0008%, duty trim 4 | lock at cycle 1577, band 8, calibrated at 2778 to dly 16 (balance 15.74 at the falling edge), cal_end 0, residual 0.0007%, duty trim 4 | lock at cycle 2477, band 14, calibrated at 3678 to dly 17 (balance 16.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 4 | lock at cycle 875, band 2, calibrated at 2526 to dly 9 (balance 9.23 at the rising edge), cal_end 0, residual -0.0017%, duty trim 4 |
+| two bands tied at 125 and 131 counts (bands 13 and 14, ratio 131/125) | bands 13 and 14 read 125 and 131, search kept band 14, lock at cycle 2437, calibrated at 4388 to dly 27 (balance 27.15 at the rising edge) in band 14, cal_end 0, residual -0.0002% |  |  |  |
 | reference below band 0 (250 MHz) | 250 MHz (below band 0): err 1 at cycle 140, band 0, injection never on |  |  |  |
 | reference above band 15 (650 MHz) | 650 MHz (above band 15): err 1 at cycle 2210, band 15, injection never on |  |  |  |
 | half-harmonic start (16.5 times the reference) | started at code 279 (16.5 x ref), sums 132, 131, 131, 131, lock at cycle 579, code 183, residual -0.0774%, count 128 | started at code 290 (16.5 x ref), sums 131, 132, 132, 131, lock at cycle 581, code 192, residual 0.0420%, count 128 | started at code 427 (16.5 x ref), sums 131, 132, 132, 131, lock at cycle 581, code 332, residual -0.0187%, count 128 | started at code 402 (16.5 x ref), sums 132, 131, 131, 131, lock at cycle 549, code 319, residual -0.0017%, count 128 |
