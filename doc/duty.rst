@@ -46,8 +46,7 @@ gives it. Every run is schematic: the kit's transistors and the project's ideal 
 0.15 fF wire loads. It goes through these steps.
 
 1. Start code. The ring with the top level's node loads is searched for the code nearest 6.4 GHz,
-   exactly as the loop and model benches do, so the run cache gives whichever bench asks second the
-   runs of the first.
+   exactly as the loop and model benches do, in runs of the duty bench's own.
 2. x2 record. The ring alone at that band and fine code, with the same node loads, runs for one
    reference cycle. Two whole periods of x2 are taken from its first rising mid-rail crossing after
    the latch clock's falling edge, in the half cycle where the latches do not kick the node, and
@@ -473,8 +472,8 @@ Closed duty loop
 ``make duty-loop`` closes the loop on transistors at each corner for one seed, by default the duty
 bench's worst seed there (``DUTY_SEED`` picks another). It writes build/duty-loop/duty-loop.toml,
 which includes signoff/tumiclk.toml and adds the duty_loop bench with the duty bench's cells, and
-runs the three corners side by side. Each corner first repeats the duty bench's measurements,
-which the run cache serves, to find its seed, its table code and the table run's length. The deck
+runs the three corners side by side. Each corner first makes the duty bench's measurements again,
+one simulation at a time, to find its seed, its table code and the table run's length. The deck
 then holds that seed's buffer on the same replayed x2, with 20 fF on out, and its detector clocked
 through refrx as in the top level. duty_trim runs in d_cosim through rtl/tumiclk_duty_cosim.sv,
 with din {ref_ck, rst_n, dec} and dout {chop, up[3:0], dn[3:0], done, range_err}, bridges with

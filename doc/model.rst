@@ -151,9 +151,19 @@ The falling lock point's nominal balance and the seeds run in the seeds bench
 (tumiclk.model_bench.seeds_main), which prints them as ``seeds.balance_falling``,
 ``seeds.balance_seed1_rising`` and so on, and the margin of the worst seed to a trim end as
 ``seeds.balance_margin_codes``, read by a row of the project's own with no limit. Its start code,
-phase step and rising balance are the same decks as the model and loop benches' own, so the run
-cache gives them to whichever bench asks second. The model bench reads the rising nominal balance
-alone, which places the model's latch.
+phase step and rising balance are the same decks as the model and loop benches' own, and it runs
+them itself. The model bench reads the rising nominal balance alone, which places the model's latch.
+
+The smaller deck holds the nominal copy and the four seeded copies side by side, each with its own
+reference receiver, sampling path, three latches, kit buffers, replayed x0 and dly drive, so no
+copy loads another. Each copy searches its own window of codes, two either side of its start. A
+copy whose bb0 flipped inside its window is done, and the copies that did not flip run on in the
+next round's deck, each over its own next window. At the falling lock point the first window starts
+3 codes below the full deck's code, where the smaller deck's nominal code has sat in every CI run.
+A five-copy deck costs about five times a one-copy deck, so the saving over one deck a copy comes
+from the narrower windows, since every copy in a deck runs as long as the widest window. At typ
+every copy's code agreed with its own deck's within 0.05 of a code (development runs of the seeds
+bench, schematic).
 
 The shift is measured at one held code, so it holds at other codes only where the seed's trim
 bits are as matched as the nominal ones. Where the code held switches in a bit whose own switch
