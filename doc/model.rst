@@ -159,7 +159,8 @@ reference receiver, sampling path, three latches, kit buffers, replayed x0 and d
 copy loads another. Each copy searches its own window of codes, two either side of its start. A
 copy whose bb0 flipped inside its window is done, and the copies that did not flip run on in the
 next round's deck, each over its own next window. At the falling lock point the first window starts
-3 codes below the full deck's code, where the smaller deck's nominal code has sat in every CI run.
+3 codes below the full deck's code, since the smaller deck's nominal code sat 1.30 to 4.21 codes
+below it in the CI run of a484b2b.
 A five-copy deck costs about five times a one-copy deck, so the saving over one deck a copy comes
 from the narrower windows, since every copy in a deck runs as long as the widest window. At typ
 every copy's code agreed with its own deck's within 0.05 of a code (development runs of the seeds
