@@ -824,4 +824,9 @@ typ, which every balance, step and pulse run carries: a balance whose first wind
 flip (at the falling lock point the estimate starts from the rising one, 7 codes off at fast), a
 start code that measures both bands only where the logic runs on it (the duty and seeds benches do
 not need the second band), and a loop run that stops once settled rather than after the cycles
-beta predicts. The budget stays in `signoff/pending` with the run's figures.
+beta predicts. The CI run of 9470c26, with the same benches and the model bench's fix for the
+strong injection, took 21,600 s of CPU, 360 CPU-minutes against 300, and 3,287 s, 55 minutes
+against 45: 16,496 s of CPU and 2,328 s for the benches, 5,104 s and 930 s for the faults. The
+model bench took 1,229 to 1,313 s a corner there, its CPU about a tenth below the run of a484b2b on
+the same decks, as the machine's load moves it. The budget stays in `signoff/pending` with these
+figures.

@@ -55,9 +55,12 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-a484b2b, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
+9470c26, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
 benches and then the planted faults. It ended SIGNOFF OPEN: the rows that failed are the flow's,
-which are not built and stand in `signoff/pending`. Ring, loop, seeds and duty figures are
+which are not built and stand in `signoff/pending`, and every planted fault was caught. The CI run
+of a484b2b before it gave every figure of this table equal and ended SIGNOFF FAIL, because the
+planted strong injection stopped the model bench (Design failures, Strong injection locking the
+single pulses' sweep). Ring, loop, seeds and duty figures are
 schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on,
 and the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus
@@ -94,7 +97,7 @@ runs of the RTL.
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
 The model and loop benches build one plant from the same runs at the same start code, so the logic
-rests at the same code in both, and the transistor loop starts there (CI run of a484b2b):
+rests at the same code in both, and the transistor loop starts there (CI run of 9470c26):
 
 | tracked code | typ | slow | fast |
 |---|---|---|---|
@@ -168,7 +171,7 @@ range_err.
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
 every device of the buffer and the detector: each seed's buffer at every code on a replay of the
 ring's own x2, its detector's flip in both chop phases, and then duty_trim in Icarus against those
-measurements. In the CI run of a484b2b the worst seed after trim sat 1.118,
+measurements. In the CI run of 9470c26 the worst seed after trim sat 1.118,
 1.457 and 0.568 % from 50 % at typ, slow and fast, against at most 2 %, and 5.158, 6.377 and
 3.697 % before trim. The trim reached at least 7.49 % either way for every seed, and no seed
 raised range_err. `make duty-loop` closes the loop on transistors, the
@@ -187,7 +190,7 @@ bandwidth moves by 4 to 6 % and reads 33.01, 35.21 and 32.05 MHz at 0.30 fF agai
 and 30.86 MHz at 0.15 fF (typ, slow and fast, schematic). The 0.30 fF figures are development runs,
 and the slow one comes from that run's phase steps alone. The 0.15 fF figures come from the CI run of
 3a7e0f2, whose 5 ps side steps ran eight cycles; with five cycles they read 31.38, 33.67 and
-31.00 MHz in the CI run of a484b2b. `make wireload` has not been run again since. The latch balance falls by 5 to 6 codes
+31.00 MHz in the CI run of 9470c26. `make wireload` has not been run again since. The latch balance falls by 5 to 6 codes
 with the doubled wire and keeps 6.81 codes to a trim end at fast. An extracted ring running at
 0.8 of the schematic would still cover the whole range at typ and fast but only half of it at slow.
 
@@ -196,7 +199,7 @@ with the doubled wire and keeps 6.81 codes to a trim end at fast. An extracted r
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
 sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
 residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
--40 dBc on each side (CI run of a484b2b, model fed by schematic runs):
+-40 dBc on each side (CI run of 9470c26, model fed by schematic runs):
 
 | residual | typ | slow | fast |
 |---|---|---|---|
@@ -222,36 +225,36 @@ The flow rows are not measured yet. They stand in `signoff/pending`.
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
 runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
-tools/plots.py from the ring, loop and model runs at typ of the CI run of a484b2b. The lock plot shows the phase error before each pulse and the fine code the logic
+tools/plots.py from the ring, loop and model runs at typ of the CI run of 9470c26. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of a484b2b, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of 9470c26, where every bench and
 corner ran at once on 8 cores, and the faults after them. No run is shared between benches, and
 each fault reruns its bench whole.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 376 s | 362 s | 391 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,476 s | 1,427 s | 1,487 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
-| loop, whole bench | 1,973 s | 1,897 s | 2,059 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
-| loop, balance and single pulses | 521 s | 509 s | 519 s | the two side by side |
-| loop, the loop run alone | 1,028 s | 973 s | 1,087 s | whole top level, 25 reference cycles at 1 ps steps |
-| seeds | 1,580 s | 1,508 s | 1,968 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
-| duty | 680 s | 652 s | 701 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
-| logic | 96 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| fault strong_injection (model) |  |  |  | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 370 s | 350 s | 394 s | the ring bench with half the MSB |
-| fault dropped_polarity (logic) | 92 s |  |  | the logic bench with the falling-edge inversion dropped |
+| ring | 336 s | 323 s | 352 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,305 s | 1,229 s | 1,313 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,730 s | 1,632 s | 1,795 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 448 s | 431 s | 459 s | the two side by side |
+| loop, the loop run alone | 925 s | 856 s | 963 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,382 s | 1,399 s | 1,739 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 618 s | 615 s | 647 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 81 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 1,229 s | 1,500 s | 1,266 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 337 s | 327 s | 359 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 86 s |  |  | the logic bench with the falling-edge inversion dropped |
 
-The benches took 18,633 s of CPU and the faults 1,206 s, 19,839 s in all, or 331 CPU-minutes against
+The benches took 16,496 s of CPU and the faults 5,104 s, 21,600 s in all, or 360 CPU-minutes against
 the budget of 300 for the whole of CI, which must also hold the flow and its fault (about 20
-CPU-minutes) once they are built. The run took 3,946 s, 66 minutes, on 8 cores against the 45
-allowed: 2,918 s for the benches, 993 s for the three planted faults, and the rest for set-up
+CPU-minutes) once they are built. The run took 3,287 s, 55 minutes, on 8 cores against the 45
+allowed: 2,328 s for the benches, 930 s for the three planted faults, and the rest for set-up
 and the tests. Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
 Benches sharing runs through a cache), so the model, loop and seeds benches each make their own
-start code, phase step and rising balance, about 750 s of CPU a bench and corner. Against the CI
+start code, phase step and rising balance, about 650 s of CPU a bench and corner. Against the CI
 run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404 s a corner to the
 figures above, with the 16 single pulses in one transient (about 170 s against 350 s), no 20 ps
 early step, 5 ps side steps of five cycles and no separate ring run. The seeds bench's smaller decks
@@ -420,7 +423,7 @@ pair pulls hard, wrapping at 31. 64 sums without a held edge end calibration wit
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-The CI run of a484b2b ran 46 cases with no failure and no listed miss:
+The CI run of 9470c26 ran 46 cases with no failure and no listed miss:
 
 | case | nominal plant | typ plant | slow plant | fast plant |
 |---|---|---|---|---|
@@ -466,15 +469,15 @@ stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of dd3de1a |
+| fault | what the patch does | caught by | figures in the CI run of 9470c26 |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
-| strong_injection | oversizes the injection pair (156-fin NMOS, 312-fin PMOS for 72 and 96; 78 and 104 in dd3de1a) | model.bandwidth_mhz | bandwidth 67.26, 80.68 and 54.83 MHz at typ, slow and fast on the pair of dd3de1a |
-| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 15 failed cases of 45 on the nominal plant and the measured plants |
+| strong_injection | oversizes the injection pair (156-fin NMOS and 312-fin PMOS for 72 and 96) | model.bandwidth_mhz | bandwidth 72.16, 84.61 and 59.93 MHz at typ, slow and fast |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 15 failed cases of 46 on the nominal plant and the measured plants |
 
-In the CI run of 3a7e0f2 the fine_msb_half and dropped_polarity faults gave the same figures. It was
-stopped while the strong injection's model benches ran on the 72/96-fin pair, so the catch on that
-pair has no figure yet.
+Under the strong injection the single pulses cannot slip through the ring period, so the model
+bench there prints the bandwidth and the random jitter and leaves out the figures that need the
+plant (Design failures, Strong injection locking the single pulses' sweep).
 
 The strong_injection patch oversizes both devices rather than letting the pair pull x0 to a rail.
 A one-sided slip that pulls x0 toward a rail moved the injection's neutral point past the end of
