@@ -255,13 +255,3 @@ def test_fall_that_switches_away_from_a_launch_fails():
         loop.fall_levels({"t": t, "fall": bad}, plan.moments, launches, VDD)
     with pytest.raises(MeasurementError):
         loop.fall_levels({"t": t}, plan.moments, launches, VDD)
-
-
-def test_measured_pulses_return_the_points_and_their_cpu():
-    class Fake:
-        def single_pulses(self, *args):
-            return [args]
-
-    points, cpu = loop.measured_pulses(Fake(), 8, 193, 20, (0.0, T), 77 * PS)
-    assert points == [(8, 193, 20, (0.0, T), 77 * PS)]
-    assert cpu >= 0

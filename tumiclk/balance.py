@@ -28,8 +28,8 @@ WINDOW = 3
 # Every copy in a smaller deck runs as many cycles as the deck's widest window, so the copies'
 # windows are kept short, and a copy whose flip lies beyond its window goes on to the next round.
 SEED_WINDOW = 2
-# At the falling lock point the smaller deck's nominal copy balanced 2.3 to 3.7 codes below the
-# full deck at every corner, so the copies' first window starts this many codes lower there.
+# At the falling lock point the smaller deck's nominal copy balances 1.3 to 4.2 codes below the full
+# deck (typ, slow and fast in CI), so the copies' first window starts this many codes lower there.
 REPLAY_FALLING_SHIFT = -3.0
 # samp_ck crosses mid-rail about this far ahead of the x0 edge where bb0 flips. Only the first
 # window of the search leans on it.

@@ -295,13 +295,6 @@ def measured_pulse(bench, *args):
     return point, child_cpu() - before
 
 
-def measured_pulses(bench, *args):
-    """Bench.single_pulses with the CPU of its simulation, for a worker process that runs nothing else."""
-    before = child_cpu()
-    points = bench.single_pulses(*args)
-    return points, child_cpu() - before
-
-
 def code_drift(table, fine, frac, tail=TAIL):
     """Mean fine code over the last tail cycles of a loop run, less its start code fine + frac / 16.
 

@@ -84,10 +84,13 @@ class Ring:
     def _measured(self):
         return ((self.band, self.codes, self.hertz),) + self.others
 
-    def period(self, band, code):
+    def _line(self, band):
+        """(measured band, codes, periods) of the measured band nearest band, the lower of two as near."""
         measured, codes, hertz = min(self._measured(), key=lambda entry: (abs(entry[0] - band), entry[0]))
-        codes = np.asarray(codes, dtype=float)
-        periods = 1 / np.asarray(hertz, dtype=float)
+        return measured, np.asarray(codes, dtype=float), 1 / np.asarray(hertz, dtype=float)
+
+    def period(self, band, code):
+        measured, codes, periods = self._line(band)
         if code <= codes[0]:
             low, high = 0, 1
         elif code >= codes[-1]:
@@ -106,9 +109,7 @@ class Ring:
         _finite("the frequency", hertz)
         if hertz <= 0:
             raise MeasurementError(f"no fine code runs at {hertz} Hz")
-        measured, codes, frequencies = min(self._measured(), key=lambda entry: (abs(entry[0] - band), entry[0]))
-        codes = np.asarray(codes, dtype=float)
-        periods = 1 / np.asarray(frequencies, dtype=float)
+        measured, codes, periods = self._line(band)
         if np.any(np.diff(periods) >= 0):
             raise MeasurementError(f"a higher fine code does not raise band {measured}'s frequency")
         wanted = self.ratio ** (band - measured) / hertz
