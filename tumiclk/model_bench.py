@@ -608,9 +608,15 @@ def seeds_main():
     figure("cpu_s", cpu() - started, 0)
 
 
-def main():
+def main(noise=True, tracking=True, extra=(), report=None, default=ROOT / "build/model"):
+    """The model bench at the corner signoff names, with its runs side by side.
+
+    The wire-load study runs the same bench with noise and tracking off, which leave out the noise
+    runs with model.rj_ps and the tracking-lock runs with track_lock_us. extra are more tasks that
+    need only the start code, given it; report(results) prints their figures after the runs.
+    """
     started = cpu()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/model")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     bench = Bench(folder, vdd, cells=cells())
     target = N * F_REF
@@ -643,14 +649,17 @@ def main():
     # the noise runs.
     listed = [Task("step", (), partial(first_step, bench, start)),
               *balances,
-              *noise_bench.tasks(bench, start, folder),
+              *(noise_bench.tasks(bench, start, folder) if noise else ()),
               Task("step_late5", ("step",), partial(side, name="step_late5", error=SMALL_STEP,
                                                     cycles=SMALL_STEP_CYCLES)),
               Task("step_early5", ("step",), partial(side, name="step_early5", error=-SMALL_STEP,
                                                      cycles=SMALL_STEP_CYCLES))]
     listed.append(Task("pulses", ("step",), lambda step: bench.single_pulses(start.band, start.fine, step.dly,
                                                                              step.trajectory, step.neutral)))
+    listed += [task(bench, start) for task in extra]
     results = tasks.run(listed, WORKERS)
+    if report is not None:
+        report(results)
 
     # phase step
     step = results["step"]
@@ -668,10 +677,12 @@ def main():
     if isinstance(results["balance_rising"], MeasurementError):
         raise results["balance_rising"]
     step = step._replace(balance=results["balance_rising"].code, rising_balance=results["balance_rising"])
+    figure("balance_margin_codes", balance.margin([step.balance]), 2)
 
     # random jitter: the ring's impulse sensitivity and .noise at bias points of its cycle
-    for name, value, digits in noise_bench.figures(results, step.beta, folder):
-        figure(name, value, digits)
+    if noise:
+        for name, value, digits in noise_bench.figures(results, step.beta, folder):
+            figure(name, value, digits)
 
     # the plant, as the loop bench builds it
     # The single pulses slip through the ring period only where no pull outgrows the slip, so a
@@ -742,15 +753,16 @@ def main():
     figure("calibrated_us", rise_time(trace, "cal_done") * 1e6, 2)
 
     # tracking from mid-scale, the plant started at phases across a ring period
-    times = []
-    for index in range(TRACK_PHASES):
-        error = (index / TRACK_PHASES - 0.5) * period
-        begin = cosim.Start(override=True, band=band, fine=MIDDLE, frac=0, dly=dly, error=error)
-        times.append(cosim.run(logic, params, begin, TRACK_CYCLES, until="lock", writes=ratio_writes()))
-    try:
-        figure("track_lock_us", worst(rise_time(result) for result in times) * 1e6, 2)
-    except MeasurementError as error:
-        not_measured("track_lock_us", error)
+    if tracking:
+        times = []
+        for index in range(TRACK_PHASES):
+            error = (index / TRACK_PHASES - 0.5) * period
+            begin = cosim.Start(override=True, band=band, fine=MIDDLE, frac=0, dly=dly, error=error)
+            times.append(cosim.run(logic, params, begin, TRACK_CYCLES, until="lock", writes=ratio_writes()))
+        try:
+            figure("track_lock_us", worst(rise_time(result) for result in times) * 1e6, 2)
+        except MeasurementError as error:
+            not_measured("track_lock_us", error)
     figure("logic_cpu_s", cpu() - mark, 0)
 
     # residual of the transistor ring at the tracked code

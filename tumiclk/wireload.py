@@ -7,17 +7,12 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from . import balance, cosim, model, model_bench, tasks
-from .cosim import TRACKED_CYCLES, tracked_code
-from .loop import F_REF, N, PHASE_ERROR, PHASES, STEP_CYCLES, Bench, anchored_beta, injection_table
-from .model_bench import SMALL_STEP, SMALL_STEP_CYCLES, cpu, figure, not_measured
+from . import model_bench
+from .model_bench import figure
 from .ngspice import ROOT
-from .start_code import band_ratio
 from .tasks import Task
 from .waveform import MeasurementError
 
-# the ring around the target
-RING_CODES = (0, 256, 511)
 FINE_CODES = 512
 
 BENCH = "wireload"
@@ -27,9 +22,6 @@ CORNERS = ("typ", "slow", "fast")
 # The 0.30 fF runs measure the ring at the start code that the 0.15 fF runs found, named here
 # corner by corner (typ=8:193,slow=13:331), so that both loads give a frequency at one code.
 START_VARIABLE = "WIRELOAD_START"
-
-# simulations side by side
-WORKERS = 3
 
 # band edges of the output range and the shares of the schematic an extracted ring may run at
 RANGE_HZ = (5.6e9, 6.4e9)
@@ -96,137 +88,26 @@ def base_code(text, corner):
 
 
 def injection_main():
-    """The model bench's injection path: start code, phase steps, balance, single pulses, residual.
+    """The model bench's injection path at the corner and load signoff sets.
 
-    The noise runs and the tracking-lock runs are left out. Every run waits for a job slot.
+    It is the model bench with its noise runs and tracking-lock runs left out, plus the ring at
+    the code START_VARIABLE names for the corner, or at the start code where it names none.
     """
-    started = cpu()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/wireload/injection")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     corner = os.environ.get("SIGNOFF_CORNER", "typ")
-    bench = Bench(folder, vdd, cells=model_bench.cells())
-    t_ref = 1 / F_REF
-    target = N * F_REF
-    print(f"division_ratio = {N}")
+    named = base_code(os.environ.get(START_VARIABLE, ""), corner)
 
-    start = bench.start_code()
-    print(f"start_band = {start.band}")
-    print(f"start_fine = {start.fine}")
-    print(f"start_frac = {start.frac}", flush=True)
-    ratio = band_ratio(start.table)
-    figure("band_ratio", ratio, 5)
-    codes = sorted({*RING_CODES, start.fine, min(start.fine + 1, FINE_CODES - 1)})
-    base = base_code(os.environ.get(START_VARIABLE, ""), corner) or (start.band, start.fine)
+    def base_task(bench, start):
+        base = named or (start.band, start.fine)
+        return Task("base", (), lambda: (base, bench.frequencies([base], name="base_code")[base]))
 
-    def side(step, name, error, cycles):
-        arrivals = bench.side_step(start.band, start.fine, step, error, cycles, name=name)
-        return anchored_beta(arrivals, step.settled)
+    def report(results):
+        (band, fine), hertz = results["base"]
+        print(f"base_band = {band}")
+        print(f"base_fine = {fine}")
+        figure("base_ghz", hertz / 1e9, 7)
 
-    # A balance beyond a trim end is a result of the design, so it is kept as the task's result.
-    def rising(step):
-        try:
-            return balance.of_step(bench, step, start.band, start.fine, start.fine_error, t_ref=t_ref)
-        except MeasurementError as error:
-            return error
-
-    listed = [Task("step", (), lambda: bench.phase_step(start.band, start.fine, start.fine_error,
-                                                        probes=[*model_bench.NODES[1:], *model_bench.REPLICAS],
-                                                        with_balance=False)),
-              Task("balance_rising", ("step",), rising),
-              Task("codes", (), lambda: bench.frequencies([(start.band, code) for code in codes], name="codes")),
-              Task("base", (), lambda: bench.frequencies([base], name="base_code")),
-              Task("step_early", ("step",), lambda step: side(step, "step_early", -PHASE_ERROR, STEP_CYCLES)),
-              Task("step_late5", ("step",), lambda step: side(step, "step_late5", SMALL_STEP, SMALL_STEP_CYCLES)),
-              Task("step_early5", ("step",), lambda step: side(step, "step_early5", -SMALL_STEP, SMALL_STEP_CYCLES))]
-    listed += [Task(f"pulse{index:02d}", ("step",),
-                    lambda step, index=index: bench.single_pulse(start.band, start.fine, step.dly, step.trajectory,
-                                                                 step.neutral, index))
-               for index in range(PHASES)]
-    results = tasks.run(listed, WORKERS)
-
-    # ring at the start code and around it
-    print(f"base_band = {base[0]}")
-    print(f"base_fine = {base[1]}")
-    figure("base_ghz", results["base"][base] / 1e9, 7)
-    table = results["codes"]
-    with open(folder / "codes.csv", "w") as handle:
-        handle.write("band,code,frequency_ghz\n")
-        for (band, code), hertz in sorted(table.items()):
-            handle.write(f"{band},{code},{hertz / 1e9:.7f}\n")
-    ring = model.Ring(start.band, tuple(codes), tuple(table[start.band, code] for code in codes), ratio)
-
-    # phase steps
-    step = results["step"]
-    early = results["step_early"]
-    small = [results["step_late5"], results["step_early5"]]
-    figure("beta_late", step.beta, 4)
-    figure("beta_early", early, 4)
-    figure("beta_late_5ps", small[0], 4)
-    figure("beta_early_5ps", small[1], 4)
-    beta_small = model_bench.slope_through_rest(*small)
-    figure("beta_small", beta_small, 4)
-    figure("bandwidth_mhz", model.bandwidth(beta_small) / 1e6, 2)
-    figure("neutral_ps", step.neutral * 1e12, 2)
-    figure("trim_step_ps", step.trim.step * 1e12, 3)
-
-    data, sources = step.run.data, step.run.sources
-    period = step.trajectory[1]
-    cycles = model_bench.settled_cycles(len(sources))
-    levels = model_bench.thresholds(data, sources, cycles, vdd)
-    windows = [model_bench.window(sources, cycle, step.neutral, period) for cycle in cycles]
-    latches = model_bench.switching_instants(data, levels, windows, vdd)
-
-    # single pulses
-    points = [results[f"pulse{index:02d}"] for index in range(PHASES)]
-    errors, shifts = injection_table(points, period)
-    (folder / "injection.txt").write_text("error_ps shift_ps\n" + "".join(
-        f"{e * 1e12:.3f} {g * 1e12:.3f}\n" for e, g in zip(errors, shifts)))
-    try:
-        pull = model_bench.capture(errors, shifts, period)
-    except MeasurementError as error:
-        not_measured("capture_early_ps, capture_late_ps", error)
-    else:
-        figure("capture_early_ps", pull.early * 1e12, 2)
-        figure("capture_late_ps", pull.late * 1e12, 2)
-        figure("pull_early_ps", pull.pull_early * 1e12, 3)
-        figure("pull_late_ps", pull.pull_late * 1e12, 3)
-
-    # balance and trim margin
-    found = results["balance_rising"]
-    if isinstance(found, MeasurementError):
-        not_measured("balance_rising, balance_margin_codes, residual_pct", found)
-        figure("cpu_s", cpu() - started, 0)
-        raise found
-    figure("balance_rising", found.code, 2)
-    figure("balance_margin_codes", balance.margin([found.code]), 2)
-    t_off0 = latches.rise[0] - found.code * step.trim.step
-    figure("runs_cpu_s", cpu() - started, 0)
-
-    # the logic on this corner's plant, then the transistor ring at the code it tracks to
-    injection = model.Injection(step.beta, period, errors, shifts)
-    params = model.Params(ring, injection, latches, t_off0, step.trim.step, step.neutral)
-    (folder / "params.json").write_text(cosim.params_to_json(params))
-    trace = cosim.run(folder / "logic", params, cosim.Start(), model_bench.STARTUP_CYCLES, until="cal_done",
-                      extra=TRACKED_CYCLES, writes=model_bench.ratio_writes())
-    try:
-        band, fine, frac, dly = tracked_code(trace)
-    except MeasurementError as error:
-        not_measured("band, fine, frac, dly, residual_pct", error)
-        figure("cpu_s", cpu() - started, 0)
-        raise
-    print(f"band = {band}")
-    print(f"fine = {fine}")
-    print(f"frac = {frac}")
-    print(f"dly = {dly}", flush=True)
-    needed = [(band, fine)] + ([(band, fine + 1)] if frac else [])
-    measured = dict(table)
-    missing = [setting for setting in needed if setting not in measured]
-    if missing:
-        measured.update(bench.frequencies(missing, name="residual"))
-    low = measured[band, fine]
-    high = measured[band, fine + 1] if frac else low
-    figure("residual_pct", model_bench.residual(low, high, frac, target) * 100, 4)
-    figure("cpu_s", cpu() - started, 0)
+    model_bench.main(noise=False, tracking=False, extra=(base_task,), report=report,
+                     default=ROOT / "build/wireload/injection")
 
 
 # reading the runs
@@ -387,7 +268,8 @@ class Row(NamedTuple):
 ROWS = (Row("ring", "low_ghz", "GHz", 3), Row("ring", "high_ghz", "GHz", 3),
         Row("ring", "fine_step_pct", "%", 5), Row("ring", "fine_span_pct", "%", 2),
         Row("ring", "overlap_of_span", "", 3),
-        Row(BENCH, "beta_late", "", 3), Row(BENCH, "beta_early", "", 3), Row(BENCH, "beta_small", "", 3),
+        Row(BENCH, "beta_late", "", 3), Row(BENCH, "beta_late_5ps", "", 3), Row(BENCH, "beta_early_5ps", "", 3),
+        Row(BENCH, "beta_small", "", 3),
         Row(BENCH, "bandwidth_mhz", "MHz", 2),
         Row(BENCH, "capture_early_ps", "ps", 2), Row(BENCH, "capture_late_ps", "ps", 2),
         Row(BENCH, "balance_rising", "codes", 2), Row(BENCH, "balance_margin_codes", "codes", 2),
