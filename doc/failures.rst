@@ -113,7 +113,8 @@ development runs). The lag of inj_p behind inj_n grew by 1.5 ps with it. The wid
 extra inversion of inj_p was made stronger, which halved the lag's growth, and the injection pair
 was cut from 78/104 to 72/96 fins. The bandwidth at 0.30 fF is then 33.01 MHz at typ and 32.05 MHz
 at fast (wire-load injection bench) and 35.21 MHz at slow (from that run's phase steps, stopped
-before its later runs).
+before its later runs). The whole study on 811d2d2 gives 33.37, 35.68 and 32.18 MHz at 0.30 fF
+against 31.38, 33.67 and 31.00 MHz at 0.15 fF (doc/wireload.rst).
 
 Kit buffer parasitics in the closed loop
 ----------------------------------------

@@ -182,17 +182,15 @@ every corner (-4, -5 and +6 at typ, slow and fast), with the duty at 48.89, 48.5
 ### Wire loads
 
 `make wireload` reruns the ring bench and the model bench's injection path with every wire load
-doubled to 0.30 fF (doc/wireload.rst). On the design before this release the ring's figures moved
-by 0.3 % or less, but the injection bandwidth rose by 14 to 41 % and reached 41.25 MHz at slow and
-40.44 MHz at fast, because the wire set the injection pulse's width. The pulse width chain is now
-sized so that device load outweighs the wire, and the injection pair is 72/96 fins, so the
-bandwidth moves by 4 to 6 % and reads 33.01, 35.21 and 32.05 MHz at 0.30 fF against 31.09, 33.22
-and 30.86 MHz at 0.15 fF (typ, slow and fast, schematic). The 0.30 fF figures are development runs,
-and the slow one comes from that run's phase steps alone. The 0.15 fF figures come from the CI run of
-3a7e0f2, whose 5 ps side steps ran eight cycles; with five cycles they read 31.38, 33.67 and
-31.00 MHz in the CI run of 9470c26. `make wireload` has not been run again since. The latch balance falls by 5 to 6 codes
-with the doubled wire and keeps 6.81 codes to a trim end at fast. An extracted ring running at
-0.8 of the schematic would still cover the whole range at typ and fast but only half of it at slow.
+doubled to 0.30 fF (doc/wireload.rst). Its last whole run, on the tree of 811d2d2 (schematic, the
+bandwidth from the model on the schematic's beta), met every row at both loads at every corner.
+The ring's figures moved by 0.3 % or less. The bandwidth rose to 33.37, 35.68 and 32.18 MHz at typ,
+slow and fast, from 31.38, 33.67 and 31.00 MHz at 0.15 fF, and the residual to 0.0288, 0.0195 and
+0.0139 %. The 0.15 fF figures equal the CI run of 9470c26. The rising balance fell by 4.7 to 5.9
+codes, to 8.04, 11.45 and 6.80, which leaves 6.80 codes to a trim end at fast. On the design before
+this release, whose pulse width chain the wire set, the bandwidth had reached 41.25 MHz at slow and
+40.44 MHz at fast at 0.30 fF. An extracted ring running at 0.8 of the schematic would still cover
+the whole range at typ and fast but only half of it at slow.
 
 ### Spur against the residual
 
