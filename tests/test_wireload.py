@@ -254,3 +254,49 @@ def test_start_code_share_needs_one_code_at_both_loads(tmp_path):
     injection["typ", HIGH] = run._replace(figures={**run.figures, "base_fine": 200.0})
     with pytest.raises(MeasurementError):
         wireload.start_share(injection, "typ")
+
+
+# the injection path
+
+class FakeBench:
+    def __init__(self):
+        self.asked = []
+
+    def frequencies(self, settings, name="codes"):
+        self.asked.append((tuple(settings), name))
+        return {setting: 6.4e9 + setting[1] for setting in settings}
+
+
+class FakeStart:
+    band, fine = 8, 189
+
+
+def run_injection(monkeypatch, named):
+    """The model bench's arguments and the printed base figures of injection_main at typ."""
+    seen = {}
+
+    def bench(**options):
+        seen.update(options)
+        task = options["extra"][0](seen["bench"], FakeStart())
+        assert task.name == "base" and task.inputs == ()
+        options["report"]({"base": task.work()})
+
+    seen["bench"] = FakeBench()
+    monkeypatch.setattr(wireload.model_bench, "main", bench)
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.setenv(wireload.START_VARIABLE, named)
+    wireload.injection_main()
+    return seen
+
+
+def test_injection_path_is_the_model_bench_without_noise_or_tracking(monkeypatch, capsys):
+    seen = run_injection(monkeypatch, "")
+    assert seen["noise"] is False and seen["tracking"] is False
+    assert seen["bench"].asked == [(((8, 189),), "base_code")]
+    assert capsys.readouterr().out.split("\n")[:3] == ["base_band = 8", "base_fine = 189", "base_ghz = 6.4000002"]
+
+
+def test_injection_path_measures_the_named_base_code(monkeypatch, capsys):
+    seen = run_injection(monkeypatch, "slow=13:331,typ=7:200")
+    assert seen["bench"].asked == [(((7, 200),), "base_code")]
+    assert capsys.readouterr().out.split("\n")[:2] == ["base_band = 7", "base_fine = 200"]
