@@ -829,5 +829,13 @@ beta predicts. The CI run of 9470c26, with the same benches and the model bench'
 strong injection, took 21,600 s of CPU, 360 CPU-minutes against 300, and 3,287 s, 55 minutes
 against 45: 16,496 s of CPU and 2,328 s for the benches, 5,104 s and 930 s for the faults. The
 model bench took 1,229 to 1,313 s a corner there, its CPU about a tenth below the run of a484b2b on
-the same decks, as the machine's load moves it. The budget stays in `signoff/pending` with these
+the same decks, as the machine's load moves it. The CI run of e447a3f, which makes the same
+simulations, took 20,840 s of CPU and 3,192 s. Its run logs, each held on one core from its first
+line to its last, give where a corner's CPU goes at typ: a balance sweep of the full deck (36 ns)
+300 to 350 s, the phase step 220 s, the single pulses 150 to 200 s, the kicks 120 s and each 5 ps
+side step 110 to 130 s. Every nominal rising balance of the benches flipped between two codes no
+more than two from its first window's centre, so a first window of five codes in place of seven
+would take 10 ns from each balance sweep, about 90 s of CPU, or some 1,350 s over the fifteen first
+windows of a CI run if none then needed a second window (the falling ones and the planted strong
+injection's may). That was not tried, and it alone would not meet the budget. The budget stays in `signoff/pending` with these
 figures.

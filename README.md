@@ -55,12 +55,12 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-9470c26, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
+e447a3f, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
 benches and then the planted faults. It ended SIGNOFF OPEN: the rows that failed are the flow's,
-which are not built and stand in `signoff/pending`, and every planted fault was caught. The CI run
-of a484b2b before it gave every figure of this table equal and ended SIGNOFF FAIL, because the
-planted strong injection stopped the model bench (Design failures, Strong injection locking the
-single pulses' sweep). Ring, loop, seeds and duty figures are
+which are not built and stand in `signoff/pending`, and every planted fault was caught. The CI runs
+of 9470c26 and 9ba3a7b before it gave every figure of this table equal, and so did the CI run of
+a484b2b, which ended SIGNOFF FAIL, because the planted strong injection stopped the model bench
+(Design failures, Strong injection locking the single pulses' sweep). Ring, loop, seeds and duty figures are
 schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on,
 and the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus
@@ -97,7 +97,7 @@ runs of the RTL.
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
 The model and loop benches build one plant from the same runs at the same start code, so the logic
-rests at the same code in both, and the transistor loop starts there (CI run of 9470c26):
+rests at the same code in both, and the transistor loop starts there (CI run of e447a3f):
 
 | tracked code | typ | slow | fast |
 |---|---|---|---|
@@ -171,7 +171,7 @@ range_err.
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
 every device of the buffer and the detector: each seed's buffer at every code on a replay of the
 ring's own x2, its detector's flip in both chop phases, and then duty_trim in Icarus against those
-measurements. In the CI run of 9470c26 the worst seed after trim sat 1.118,
+measurements. In the CI run of e447a3f the worst seed after trim sat 1.118,
 1.457 and 0.568 % from 50 % at typ, slow and fast, against at most 2 %, and 5.158, 6.377 and
 3.697 % before trim. The trim reached at least 7.49 % either way for every seed, and no seed
 raised range_err. `make duty-loop` closes the loop on transistors, the
@@ -186,7 +186,7 @@ doubled to 0.30 fF (doc/wireload.rst). Its last whole run, on the tree of 811d2d
 bandwidth from the model on the schematic's beta), met every row at both loads at every corner.
 The ring's figures moved by 0.3 % or less. The bandwidth rose to 33.37, 35.68 and 32.18 MHz at typ,
 slow and fast, from 31.38, 33.67 and 31.00 MHz at 0.15 fF, and the residual to 0.0288, 0.0195 and
-0.0139 %. The 0.15 fF figures equal the CI run of 9470c26. The rising balance fell by 4.7 to 5.9
+0.0139 %. The 0.15 fF figures equal the CI run of 9470c26 and e447a3f. The rising balance fell by 4.7 to 5.9
 codes, to 8.04, 11.45 and 6.80, which leaves 6.80 codes to a trim end at fast. On the design before
 this release, whose pulse width chain the wire set, the bandwidth had reached 41.25 MHz at slow and
 40.44 MHz at fast at 0.30 fF. An extracted ring running at 0.8 of the schematic would still cover
@@ -197,7 +197,7 @@ the whole range at typ and fast but only half of it at slow.
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
 sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
 residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
--40 dBc on each side (CI run of 9470c26, model fed by schematic runs):
+-40 dBc on each side (CI run of e447a3f, model fed by schematic runs):
 
 | residual | typ | slow | fast |
 |---|---|---|---|
@@ -223,34 +223,34 @@ The flow rows are not measured yet. They stand in `signoff/pending`.
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
 runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
-tools/plots.py from the ring, loop and model runs at typ of the CI run of 9470c26. The lock plot shows the phase error before each pulse and the fine code the logic
+tools/plots.py from the ring, loop and model runs at typ of the CI run of e447a3f. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of 9470c26, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of e447a3f, where every bench and
 corner ran at once on 8 cores, and the faults after them. No run is shared between benches, and
 each fault reruns its bench whole.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 336 s | 323 s | 352 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,305 s | 1,229 s | 1,313 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
-| loop, whole bench | 1,730 s | 1,632 s | 1,795 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
-| loop, balance and single pulses | 448 s | 431 s | 459 s | the two side by side |
-| loop, the loop run alone | 925 s | 856 s | 963 s | whole top level, 25 reference cycles at 1 ps steps |
-| seeds | 1,382 s | 1,399 s | 1,739 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
-| duty | 618 s | 615 s | 647 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
-| logic | 81 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| fault strong_injection (model) | 1,229 s | 1,500 s | 1,266 s | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 337 s | 327 s | 359 s | the ring bench with half the MSB |
-| fault dropped_polarity (logic) | 86 s |  |  | the logic bench with the falling-edge inversion dropped |
+| ring | 322 s | 312 s | 340 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,239 s | 1,220 s | 1,274 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,638 s | 1,565 s | 1,689 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 440 s | 418 s | 446 s | the two side by side |
+| loop, the loop run alone | 851 s | 809 s | 889 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,338 s | 1,314 s | 1,694 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 608 s | 600 s | 632 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 79 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 1,199 s | 1,449 s | 1,234 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 334 s | 324 s | 351 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 84 s |  |  | the logic bench with the falling-edge inversion dropped |
 
-The benches took 16,496 s of CPU and the faults 5,104 s, 21,600 s in all, or 360 CPU-minutes against
+The benches took 15,865 s of CPU and the faults 4,975 s, 20,840 s in all, or 347 CPU-minutes against
 the budget of 300 for the whole of CI, which must also hold the flow and its fault (about 20
-CPU-minutes) once they are built. The run took 3,287 s, 55 minutes, on 8 cores against the 45
-allowed: 2,328 s for the benches, 930 s for the three planted faults, and the rest for set-up
-and the tests. Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
+CPU-minutes) once they are built. The run took 3,192 s, 53 minutes, on 8 cores against the 45
+allowed: 2,270 s for the benches, 892 s for the three planted faults, and the rest for set-up
+and the tests. The CI run of 9470c26, with the same benches, took 3,287 s and 21,600 s of CPU. Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
 Benches sharing runs through a cache), so the model, loop and seeds benches each make their own
 start code, phase step and rising balance, about 650 s of CPU a bench and corner. Against the CI
 run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404 s a corner to the
@@ -421,7 +421,7 @@ pair pulls hard, wrapping at 31. 64 sums without a held edge end calibration wit
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-The CI run of 9470c26 ran 46 cases with no failure and no listed miss:
+The CI run of e447a3f ran 46 cases with no failure and no listed miss:
 
 | case | nominal plant | typ plant | slow plant | fast plant |
 |---|---|---|---|---|
@@ -467,7 +467,7 @@ stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of 9470c26 |
+| fault | what the patch does | caught by | figures in the CI run of e447a3f |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
 | strong_injection | oversizes the injection pair (156-fin NMOS and 312-fin PMOS for 72 and 96) | model.bandwidth_mhz | bandwidth 72.16, 84.61 and 59.93 MHz at typ, slow and fast |

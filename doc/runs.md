@@ -186,3 +186,21 @@ duty bench reached its 30-minute time-out at every corner, its runs yielding to 
 In the CI run of c3e6c47, which gives the duty bench 90 minutes, it ended at every corner, with
 707, 698 and 786 s of CPU at typ, slow and fast, while its slow loop bench stopped between two bands
 as before.
+
+The CI run of 9470c26, the first with no run cache, made the same simulations as the CI run of
+e447a3f that the README cites, and gave every row figure equal. It took 3,287 s and 21,600 s of CPU: 16,496 s in the
+benches and 5,104 s in the faults. The CI run of 9ba3a7b, between them, took 3,347 s.
+
+| bench | CPU at typ | CPU at slow | CPU at fast | what runs |
+|---|---|---|---|---|
+| ring | 336 s | 323 s | 352 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,305 s | 1,229 s | 1,313 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,730 s | 1,632 s | 1,795 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 448 s | 431 s | 459 s | the two side by side |
+| loop, the loop run alone | 925 s | 856 s | 963 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,382 s | 1,399 s | 1,739 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 618 s | 615 s | 647 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 81 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 1,229 s | 1,500 s | 1,266 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 337 s | 327 s | 359 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 86 s |  |  | the logic bench with the falling-edge inversion dropped |
