@@ -37,7 +37,7 @@ and at 0.30 fF, and prints the tables below (bench/wireload.py, tumiclk/wireload
 path is a bench of its own, ``wireload``, in a configuration that make writes into build/wireload/
 with the model bench's cells. It is the model bench (tumiclk/model_bench.py) with its noise runs and
 its tracking-lock runs left out: the start code, the phase step, the 5 ps steps from either side,
-the rising nominal balance, the 16 single pulses in one transient, the plant built from them as the
+the rising nominal balance, the 14 single pulses in one transient, the plant built from them as the
 model and loop benches build it, the logic's calibration on that plant and the ring at the code it
 tracks to. It also measures the ring at one more code, the base code. The configuration repeats the
 residual and bandwidth rows on this bench's own figures (``wireload.residual_pct``,
