@@ -11,11 +11,12 @@ stage moves per edge, and the wire load enters that charge in three places: the 
 each stage's stacked main inverter and of its 15 tristate legs (mp, mn, pm, nm, enb), the fine
 bank's bit lines, where bit k carries 2^k unit wires so that the binary weights hold, and the ring
 nodes themselves. The injection pair pulls x0 for the length of a pulse that is about 20 ps wide,
-and both that width and the sampling clock's delay are set by chains of small gates. On
-such a gate 0.15 fF is worth about one and a half fin pairs of gate load at slow, so the wire moves
-the pulse's width and timing (and with them beta and the capture range) and moves samp_ck against
-the pulse (and with it the latch balance, its trim margin and, through calibration, the residual).
-The study reruns these two blocks alone.
+and both that width and the sampling clock's delay are set by chains of gates. On a gate of one or
+two fins 0.15 fF is worth about one and a half fin pairs of gate load at slow, so the wire moves the
+pulse's width and timing (and with them beta and the capture range) and moves samp_ck against the
+pulse (and with it the latch balance, its trim margin and, through calibration, the residual). The
+width chain is now sized so that device load outweighs the wire (below), while samp_ck's trim cells
+still see it. The study reruns these two blocks alone.
 
 Doubling the load means ``cwire`` = 0.30 fF at every corner, with every other corner setting as in
 the limits. ``signoff sim --at cwire=0.3e-15`` sets it: signoff writes ``.param cwire=3e-16`` into
