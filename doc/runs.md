@@ -189,7 +189,10 @@ as before.
 
 The CI run of 9470c26, the first with no run cache, made the same simulations as the CI run of
 e447a3f that the README cites, and gave every row figure equal. It took 3,287 s and 21,600 s of CPU: 16,496 s in the
-benches and 5,104 s in the faults. The CI run of 9ba3a7b, between them, took 3,347 s.
+benches and 5,104 s in the faults. The CI run of 9ba3a7b, between them, took 3,347 s. The CI run
+of 878ec28, after e447a3f and with the same simulations, took 3,388 s and 22,852 s of CPU (17,368 s
+in the benches, 5,484 s in the faults), with every row and fault figure equal, so the machine's load
+moved the CPU of identical decks by about a tenth between the two.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
