@@ -7,13 +7,11 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
-from . import model_bench
+from . import model_bench, ring
 from .model_bench import figure
 from .ngspice import ROOT
 from .tasks import Task
 from .waveform import MeasurementError
-
-FINE_CODES = 512
 
 BENCH = "wireload"
 LOADS = (0.15e-15, 0.30e-15)
@@ -78,7 +76,7 @@ def base_code(text, corner):
         if not match:
             raise MeasurementError(f"{START_VARIABLE} item {item!r} is not corner=band:fine")
         band, fine = int(match[2]), int(match[3])
-        if not (0 <= band < 16 and 0 <= fine < FINE_CODES):
+        if not (0 <= band < ring.BANDS and 0 <= fine < ring.CODES):
             raise MeasurementError(f"{START_VARIABLE} item {item!r} is outside the bands or fine codes")
         if match[1] == corner:
             if found is not None:
