@@ -8,6 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -77,8 +79,10 @@ def bench():
 
     rec, sweeps, flips, trims = measure_seeds(folder, header, cells, vdd, start, t_ref)
     print(f"ring_period_ps = {rec.period * 1e12:.3f}")
+    print(f"x2_source_ohms = {rec.ohms:.2f}")
+    print(f"x2_load_peak_ua = {np.max(np.abs(rec.load)) * 1e6:.3f}")
 
-    trimmed, untrimmed, up, down = {}, {}, {}, {}
+    trimmed, untrimmed, up, down, balances = {}, {}, {}, {}, {}
     for seed in duty.SEEDS:
         sweep, trim = sweeps[seed], trims[seed]
         slope = duty.duty_slope(sweep)
@@ -86,6 +90,7 @@ def bench():
         untrimmed[seed], trimmed[seed] = (before - 0.5) * 100, (after - 0.5) * 100
         up[seed] = (duty.at_code(sweep, 15) - before) * 100
         down[seed] = (before - duty.at_code(sweep, -15)) * 100
+        balances[seed] = (duty.balance(sweep) - 0.5) * 100
         for chop in (0, 1):
             flip, hysteresis = duty.centre(flips[seed], chop)
             print(f"seed{seed}_offset_chop{chop}_mv = {flip * 1e3:.2f}")
@@ -95,6 +100,8 @@ def bench():
         print(f"seed{seed}_range_err = {trim.range_err}")
         print(f"seed{seed}_duty_untrimmed_pct = {before * 100:.3f}")
         print(f"seed{seed}_duty_trimmed_pct = {after * 100:.3f}")
+        print(f"seed{seed}_balance_pct = {balances[seed] + 50:.3f}")
+        print(f"seed{seed}_x2_error_mv = {sweep.node_error * 1e3:.3f}")
         print(f"seed{seed}_mv_per_pct = {slope / 100 * 1e3:.3f}")
 
     worst_seed, error = duty.worst(trimmed)
@@ -102,6 +109,8 @@ def bench():
     print(f"error_pct = {error:.3f}")
     print(f"worst_untrimmed_seed = {duty.worst(untrimmed)[0]}")
     print(f"untrimmed_error_pct = {duty.worst(untrimmed)[1]:.3f}")
+    print(f"worst_balance_seed = {duty.worst(balances)[0]}")
+    print(f"balance_error_pct = {duty.worst(balances)[1]:.3f}")
     print(f"range_up_pct = {duty.least(up)[1]:.3f}")
     print(f"range_dn_pct = {duty.least(down)[1]:.3f}")
     print(f"range_errors = {sum(trim.range_err for trim in trims.values())}")

@@ -1,11 +1,13 @@
 // Duty-cycle trim of the output buffer.
 //
 // dutydet compares the averages of out and outb once a reference cycle, and its chop input swaps the
-// comparator's inputs. We walk the signed trim code (up minus dn) to the first code that reads the
-// duty as high, once in each chop phase, and settle midway between the two so the comparator offset
-// cancels. A phase that walks to the end of the trim without a flip sets the code to mid-scale (code
-// 0) and raises range_err, because an end code reached through a large comparator offset can leave
-// the duty further off than no trim at all.
+// comparator's inputs. We walk the signed trim code (up minus dn) until the reading turns, once in
+// each chop phase, and settle on the code nearest midway between the two flips so the comparator
+// offset cancels. A flip lies between the code where the reading turned and the code before it,
+// whichever way the walk went, so flips next to either end of the trim are found alike. A phase that
+// walks to the end of the trim without a flip sets the code to mid-scale (code 0) and raises
+// range_err, because an end code reached through a large comparator offset can leave the duty
+// further off than no trim at all.
 module duty_trim #(
     parameter int SETTLE = 8
 ) (
@@ -34,7 +36,7 @@ module duty_trim #(
 
     state_t            state;
     logic signed [4:0] code;
-    logic signed [4:0] first_flip;
+    logic signed [5:0] first_flip;
     logic [3:0]        settle_count;
     logic              fresh;
     logic              rising;
@@ -49,22 +51,26 @@ module duty_trim #(
 
     // walk
     // The first reading of a phase picks the direction, toward the flip. A reading against the
-    // direction is the flip, and the flip code is the first code that reads high.
+    // direction is the flip, which lies half a code back from the code the walk stands on. flip is
+    // kept in half codes (twice the code), so it is always odd.
     logic              toward_top;
     logic              step_on;
-    logic signed [4:0] flip;
+    logic signed [5:0] flip;
 
     assign toward_top = fresh ? !high : rising;
     assign step_on    = toward_top != high;
-    assign flip       = toward_top ? code : code + 5'sd1;
+    assign flip       = toward_top ? 6'(2 * code - 1) : 6'(2 * code + 1);
 
-    // midpoint of the two flip codes, rounded down
-    // The flip points lie half a code below the flip codes, so this is their midpoint rounded half up.
-    logic signed [5:0] flip_sum;
+    // code nearest the midpoint of the two flips
+    // The sum is four times the midpoint. A midpoint half way between two codes goes to the one
+    // nearer code 0 on either side, so a buffer and its mirror image settle on mirrored codes.
+    logic signed [6:0] flip_sum;
+    logic [6:0]        magnitude;
     logic signed [4:0] middle;
 
-    assign flip_sum = $signed({first_flip[4], first_flip}) + $signed({flip[4], flip});
-    assign middle   = 5'(flip_sum >>> 1);
+    assign flip_sum  = $signed({first_flip[5], first_flip}) + $signed({flip[5], flip});
+    assign magnitude = flip_sum[6] ? 7'(-flip_sum) : flip_sum;
+    assign middle    = flip_sum[6] ? -$signed(5'(magnitude >> 2)) : $signed(5'(magnitude >> 2));
 
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n) begin

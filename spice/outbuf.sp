@@ -1,4 +1,4 @@
-* output buffer: first stage on resistor rails with binary trim legs, tapered driver into 20 fF
+* output buffer: first stage on resistor rails with binary trim legs, matched drivers for out and outb
 .subckt outbuf in up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vdd vss
 
 * first stage
@@ -69,26 +69,65 @@ Ndi1n dnb1 dn1 vss vss nmos_rvt nfin=1
 Ndi0p dnb0 dn0 vdd vdd pmos_rvt nfin=1
 Ndi0n dnb0 dn0 vss vss nmos_rvt nfin=1
 
-* restoring stages
+* restoring stage, shared
 Nm2p m2 mid vdd vdd pmos_rvt nfin=8 $ gate load on mid, which with the rails sets the trim step
 Nm2n m2 mid vss vss nmos_rvt nfin=7
-Nm3p m3 m2 vdd vdd pmos_rvt nfin=16 $ fan-out of about three into the driver
-Nm3n m3 m2 vss vss nmos_rvt nfin=14
 
-* driver
-Nm4p out m3 vdd vdd pmos_rvt nfin=40 $ about 11 ps edges into 20 fF at typical
-Nm4n out m3 vss vss nmos_rvt nfin=33 $ equal rise and fall
+* Everything from here on reaches out or outb alone, so its mismatch moves the duty where the
+* averages balance. Every device below is super-low threshold for overdrive at the slow corner, and
+* the large ones are drawn as fingers, each with a mismatch of its own.
 
-* complement into its dummy load
-Nm5p outb out vdd vdd pmos_rvt nfin=24 $ fast enough that outb stays a true complement
-Nm5n outb out vss vss nmos_rvt nfin=20
-Cdummy outb vss {20f*cscale}
+* complement
+* outb needs one inversion more than out. It is taken here, ahead of two matched stages, and the
+* cross-coupled pair on m3 and m3b pulls the late side's crossings onto the early side's.
+Nphp ph m2 vdd vdd pmos_slvt nfin=7 $ sets where the averages balance, within 0.15 % of 50 % at every corner
+Nphn ph m2 vss vss nmos_slvt nfin=10
+
+* predrivers
+Nm3pa m3 m2 vdd vdd pmos_slvt nfin=8 $ two fingers, fan-out of about three into the driver
+Nm3pb m3 m2 vdd vdd pmos_slvt nfin=8
+Nm3na m3 m2 vss vss nmos_slvt nfin=7
+Nm3nb m3 m2 vss vss nmos_slvt nfin=7
+Nm3bpa m3b ph vdd vdd pmos_slvt nfin=8 $ as m3
+Nm3bpb m3b ph vdd vdd pmos_slvt nfin=8
+Nm3bna m3b ph vss vss nmos_slvt nfin=7
+Nm3bnb m3b ph vss vss nmos_slvt nfin=7
+
+* crossing alignment
+Nxap m3 m3b vdd vdd pmos_slvt nfin=8 $ half a predriver, strong enough to align, too weak to latch
+Nxan m3 m3b vss vss nmos_slvt nfin=8
+Nxbp m3b m3 vdd vdd pmos_slvt nfin=8
+Nxbn m3b m3 vss vss nmos_slvt nfin=8
+
+* drivers, four fingers each
+Nm4pa out m3 vdd vdd pmos_slvt nfin=10 $ 40 fins in all
+Nm4pb out m3 vdd vdd pmos_slvt nfin=10
+Nm4pc out m3 vdd vdd pmos_slvt nfin=10
+Nm4pd out m3 vdd vdd pmos_slvt nfin=10
+Nm4na out m3 vss vss nmos_slvt nfin=8 $ 33 fins in all, for equal rise and fall
+Nm4nb out m3 vss vss nmos_slvt nfin=8
+Nm4nc out m3 vss vss nmos_slvt nfin=8
+Nm4nd out m3 vss vss nmos_slvt nfin=9
+Nm5pa outb m3b vdd vdd pmos_slvt nfin=10 $ as out's driver
+Nm5pb outb m3b vdd vdd pmos_slvt nfin=10
+Nm5pc outb m3b vdd vdd pmos_slvt nfin=10
+Nm5pd outb m3b vdd vdd pmos_slvt nfin=10
+Nm5na outb m3b vss vss nmos_slvt nfin=8
+Nm5nb outb m3b vss vss nmos_slvt nfin=8
+Nm5nc outb m3b vss vss nmos_slvt nfin=8
+Nm5nd outb m3b vss vss nmos_slvt nfin=9
+
+* out's load is clk_out's 20 fF outside the block, which does not follow the passives' corner, so
+* outb's dummy is a fixed 20 fF as well
+Cdummy outb vss 20f
 
 Cw1 mid vss {cwire}
 Cw2 sn vss {cwire}
 Cw3 sp vss {cwire}
 Cw4 m2 vss {cwire}
 Cw5 m3 vss {cwire}
+Cw26 ph vss {cwire}
+Cw27 m3b vss {cwire}
 Cw6 dnb3 vss {cwire}
 Cw7 dnb2 vss {cwire}
 Cw8 dnb1 vss {cwire}

@@ -41,6 +41,7 @@ Cw_samp_ck samp_ck vss {cwire}
 Cw_mc mc vss {cwire}
 Cw_presc_q presc_q vss {cwire}
 Cw_div_ck div_ck vss {cwire}
+Cw_clk_out clk_out vss {cwire}
 Cw_clk_outb clk_outb vss {cwire}
 Cw_bb0 bb0 vss {cwire}
 Cw_bb1 bb1 vss {cwire}

@@ -148,8 +148,124 @@ def test_replay_series_of_a_known_wave():
     assert np.angle(coefficients[10]) == pytest.approx(0.4, abs=1e-2)
     assert abs(coefficients[1]) < 1e-6
     source = duty.replay_source(rec, harmonics=12)
-    assert source.startswith("Bx2 x2 0 V=0.350000 + ")
+    assert source.startswith("Bx2_open x2_open 0 V=0.350000 + ")
     assert source.count("*cos(") == 12
+
+
+def test_open_circuit_adds_the_drop_across_the_source():
+    t = np.linspace(0, 2 * T, 401)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * t / T)
+    # 40 uA into the buffer through 75 ohm: the source stands 3 mV above the node
+    rec = duty.Record(t, v, T, 2 * T, np.full(t.size, 40e-6), 75.0)
+    np.testing.assert_allclose(duty.open_circuit(rec).v - v, 3e-3, rtol=1e-12)
+    assert duty.series(duty.open_circuit(rec), 4)[0].real == pytest.approx(0.353, abs=1e-9)
+    assert duty.replay_source(rec, harmonics=4).startswith("Bx2_open x2_open 0 V=0.353000 + ")
+    # current drawn back out of the buffer lowers it
+    back = rec._replace(load=-rec.load)
+    np.testing.assert_allclose(duty.open_circuit(back).v - v, -3e-3, rtol=1e-12)
+
+
+def test_open_circuit_with_a_garbled_current_fails():
+    t = np.linspace(0, 2 * T, 401)
+    rec = duty.Record(t, np.zeros(t.size), T, 2 * T, np.zeros(t.size - 1), 75.0)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        duty.open_circuit(rec)
+    load = np.zeros(t.size)
+    load[7] = np.nan
+    with pytest.raises(MeasurementError, match="does not cover"):
+        duty.open_circuit(rec._replace(load=load))
+
+
+def test_record_carries_the_load_current():
+    t = np.linspace(0, 2.5e-9, 25001)
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * (t - 7 * PS) / T))
+    load = 5e-6 * np.cos(2 * np.pi * (t - 7 * PS) / T)
+    rec = duty.cut_record(t, v, VDD, 1.4e-9, 2.4e-9, load=load)
+    # the record opens on a rising crossing, where the cosine is at its top
+    assert rec.load[0] == pytest.approx(5e-6, rel=1e-3)
+    assert rec.load[-1] == rec.load[0]
+    assert np.interp(T / 2, rec.t, rec.load) == pytest.approx(-5e-6, rel=1e-3)
+
+
+def test_record_deck_reads_the_buffer_current(monkeypatch):
+    deck = duty.record_deck("* header", "* cells", 8, 189, 2.4e-9, 2.5e-9)
+    assert "Vsense x2 x2_load 0\nXout2 x2_load vdd vss outbufdummy" in deck
+    assert "wrdata x2.txt v(x2) i(Vsense)" in deck
+    monkeypatch.setattr(duty.start_code, "loads", lambda t_ref: "Xout2 x2 vdd vss prescdummy\n")
+    with pytest.raises(MeasurementError, match="do not hold"):
+        duty.record_deck("* header", "* cells", 8, 189, 2.4e-9, 2.5e-9)
+
+
+# the ring stage's resistance
+
+def test_stage_resistance_of_known_currents():
+    # 3.5 mA up and 7 mA down at 0.35 V: 100 and 50 ohm, 75 on average
+    assert duty.stage_resistance(3.5e-3, -7e-3, VDD) == pytest.approx(75.0, rel=1e-12)
+    assert duty.stage_resistance(7e-3, -7e-3, VDD) == pytest.approx(50.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("up, down", [(-3.5e-3, 7e-3), (3.5e-3, 7e-3), (0.0, -7e-3), (np.nan, -7e-3)])
+def test_stage_resistance_of_wrong_currents_fails(up, down):
+    with pytest.raises(MeasurementError, match="drives"):
+        duty.stage_resistance(up, down, VDD)
+
+
+def test_stage_deck_holds_both_outputs_at_mid_rail():
+    deck = duty.stage_deck("* header", "* cells", 8, 189)
+    assert "Vup out_up 0 {vdd/2}" in deck and "Vdn out_dn 0 {vdd/2}" in deck
+    assert "Vin_up in_up 0 0" in deck and "Vin_dn in_dn 0 {vdd}" in deck
+    # band 8 turns on the eight lowest enables
+    assert "Ven7 en7_s 0 {1*vdd}" in deck and "Ven8 en8_s 0 {0*vdd}" in deck
+    assert deck.count(" ringstage") == 2
+
+
+# the x2 node under its buffer
+
+def test_node_error_against_the_record():
+    t_rec = np.linspace(0, 2 * T, 2001)
+    rec = duty.Record(t_rec, 0.35 + 0.3 * np.sin(2 * np.pi * t_rec / T), T, 2 * T)
+    t = np.linspace(0, 8 * T, 3201)
+    node = 0.35 + 0.3 * np.sin(2 * np.pi * t / T) + 1.5e-3 * np.exp(-((t - 5.3 * T) / (0.1 * T)) ** 2)
+    assert duty.node_error(t, node, rec, 4 * T, 6 * T) == pytest.approx(1.5e-3, rel=0.02)
+    assert duty.node_error(t, node, rec, 0.5 * T, 3 * T) < 1e-5
+    with pytest.raises(MeasurementError, match="no samples"):
+        duty.node_error(t, node, rec, 9 * T, 10 * T)
+
+
+# where the averages balance
+
+def test_balance_between_codes():
+    codes = np.array(duty.CODES)
+    # 0.6 % a code from 50.3 % at code 0; the difference crosses zero half way from code 2 to 3,
+    # where the duty is 50.3 + 2.5 x 0.6 = 51.8 %
+    sweep = duty.Sweep(0.503 + 0.006 * codes, 0.0084 * (codes - 2.5))
+    assert duty.balance(sweep) == pytest.approx(0.518, abs=1e-9)
+    sweep = duty.Sweep(0.503 + 0.006 * codes, 0.0084 * (codes + 4.25))
+    assert duty.balance(sweep) == pytest.approx(0.503 - 4.25 * 0.006, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage, match", [
+    ("falling", "falls through zero"),
+    ("above", "0 times"),
+    ("twice", "3 times"),
+    ("nan", "non-finite"),
+    ("short", "31 codes"),
+])
+def test_balance_of_a_garbled_sweep_fails(damage, match):
+    codes = np.array(duty.CODES, dtype=float)
+    duties, diffs = 0.5 + 0.006 * codes, 0.0084 * (codes - 2.5)
+    if damage == "falling":
+        diffs = -diffs
+    elif damage == "above":
+        diffs = diffs + 1.0
+    elif damage == "twice":
+        diffs[20] = -0.001
+    elif damage == "nan":
+        diffs[3] = np.nan
+    else:
+        duties, diffs = duties[:30], diffs[:30]
+    with pytest.raises(MeasurementError, match=match):
+        duty.balance(duty.Sweep(duties, diffs))
 
 
 def test_replay_series_too_short_fails():
@@ -189,6 +305,30 @@ def test_code_sources_step_through_the_signed_codes():
 # seeded copies
 
 CELLS = "\n".join((Path(__file__).parents[1] / "spice" / name).read_text() for name in ("outbuf.sp", "dutydet.sp"))
+
+
+def test_averager_load_is_the_detector_up_to_its_swap():
+    load = duty.averager_load(CELLS)
+    lines = load.splitlines()
+    assert lines[0] == ".subckt dutydet_load out outb vss" and lines[-1] == ".ends"
+    assert sorted(line.split()[0] for line in lines if line[:1] == "R") == ["Ra1", "Ra2", "Rb1", "Rb2"]
+    assert not any(line[:1] == "N" for line in lines)
+    with pytest.raises(MeasurementError, match="4 resistors"):
+        duty.averager_load(CELLS.replace("Rb2 b1 b2", "Rb2 b1 inm"))
+
+
+def test_buffer_deck_gives_each_seed_its_own_node():
+    t = np.linspace(0, 2 * T, 401)
+    rec = duty.Record(t, 0.35 + 0.3 * np.sin(2 * np.pi * t / T), T, 2 * T, np.zeros(t.size), 61.5)
+    copies = [duty.seeded(CELLS, seed) for seed in (1, 2)]
+    plan = duty.schedule(rec, codes=(-1, 0, 1))
+    deck = duty.buffer_deck("* header", CELLS, copies, rec, plan, codes=(-1, 0, 1))
+    assert deck.count("Bx2_open x2_open 0 V=") == 1
+    for seed in (1, 2):
+        assert f"Rsource_{seed} x2_open x2_{seed} 61.5000" in deck
+        assert f"Xout_{seed} x2_{seed} " in deck and f"Xdet_{seed} out_{seed} outb_{seed} 0 dutydet_load" in deck
+        assert f"v(x2_{seed})" in deck
+    assert "dutydet_seed" not in deck
 
 
 def test_seeded_copies_carry_one_value_a_device():
@@ -303,7 +443,7 @@ def both(chop0, chop1):
     (50.0, (-0.005, 0.005), 0),
     (50.5, (-0.005, 0.005), -1),
     (50.5, (0.010, 0.020), 2),
-    (48.0, (-0.030, 0.010), 5),
+    (48.0, (-0.030, 0.010), 4),
 ])
 def test_trim_settles_on_a_known_code(tmp_path, image, at_zero, flips, code):
     result = duty.trim(tmp_path, image, line_table(at_zero, 0.3), both(*flips))

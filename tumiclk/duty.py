@@ -28,6 +28,11 @@ REPLAY_HARMONICS = 30       # a ring period
 REPLAY_TOLERANCE = 0.5e-3
 REPLAY_POINTS = 1024
 
+# x2's source: the record's ring stage as a resistance, and how far the loaded node may stray from the record
+SENSED_LOAD = "Xout2 x2 vdd vss outbufdummy"
+NODE_TOLERANCE = 2e-3
+STAGE_SETTLE = 50e-12
+
 # trim codes: five replays of the record (ten ring periods) to settle after each change, the next one measured
 SOURCE_OHMS = 100
 CODE_EDGE = 10e-12
@@ -77,6 +82,8 @@ class Record(NamedTuple):
     v: np.ndarray
     period: float       # ring period
     span: float         # RECORD_PERIODS periods
+    load: np.ndarray = None     # current into the buffer's input stage on x2, A (none: no current)
+    ohms: float = 0.0           # x2's source resistance
 
 
 def record_deck(header, cells, band, fine, stop, t_ref, step=STEP):
@@ -84,6 +91,11 @@ def record_deck(header, cells, band, fine, stop, t_ref, step=STEP):
     levels = ring.control_levels(band, fine)
     controls = "\n".join(f"V{port} {port}_s 0 {{{level}*vdd}}\nR{port} {port}_s {port} {ring.SOURCE_OHMS}"
                          for port, level in zip(ports, levels))
+    loads = start_code.loads(t_ref)
+    if loads.count(SENSED_LOAD) != 1:
+        raise MeasurementError(f"the node loads do not hold '{SENSED_LOAD}' once")
+    # a zero-volt source reads the current the buffer's input stage draws from x2
+    loads = loads.replace(SENSED_LOAD, "Vsense x2 x2_load 0\nXout2 x2_load vdd vss outbufdummy")
     return f"""* duty bench: the ring's x2 at the start code, top-level node loads
 {header}
 {cells}
@@ -92,7 +104,7 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {controls}
 Xring x0 x1 x2 {' '.join(ports)} vdd vss ring
-{start_code.loads(t_ref)}
+{loads}
 .ic v(x0)=0 v(x1)={{vdd}} v(x2)={{vdd/2}}
 .option method=trap reltol={ring.RELTOL}
 .tran {step:.4e} {stop:.6e} 0 {step:.4e} uic
@@ -100,7 +112,7 @@ Xring x0 x1 x2 {' '.join(ports)} vdd vss ring
 run
 let tran_end = time[length(time)-1]
 print tran_end
-wrdata x2.txt v(x2)
+wrdata x2.txt v(x2) i(Vsense)
 .endc
 .end
 """
@@ -113,10 +125,11 @@ def quiet_window(t_ref):
     return fall + QUIET_AFTER, 0.1e-9 + t_ref - start_code.SAMPLE_EDGE
 
 
-def cut_record(t, v, vdd, begin, end, periods=RECORD_PERIODS, step=STEP):
+def cut_record(t, v, vdd, begin, end, periods=RECORD_PERIODS, step=STEP, load=None):
     """Record of whole periods of v from its first rising mid-rail crossing after begin, before end.
 
-    The periods before the record must agree with it, which shows the ring has settled.
+    The periods before the record must agree with it, which shows the ring has settled. load is
+    the current into the buffer's input stage on the same time axis (zero where not given).
     """
     rises = crossings(t, v, vdd / 2, "rise")
     ahead = rises[rises < begin]
@@ -137,15 +150,68 @@ def cut_record(t, v, vdd, begin, end, periods=RECORD_PERIODS, step=STEP):
     values = np.interp(rises[0] + grid, t, v)
     # both ends sit on the same crossing, so the replay joins without a step
     values[0] = values[-1] = vdd / 2
-    return Record(grid, values, period, span)
+    current = np.zeros_like(grid) if load is None else np.interp(rises[0] + grid, t, load)
+    current[-1] = current[0]
+    return Record(grid, values, period, span, current)
 
 
 def record(folder, header, cells, vdd, band, fine, t_ref, step=STEP):
+    """x2 at the start code and the current its buffer draws, with the ring stage's resistance."""
     begin, end = quiet_window(t_ref)
     stop = end
     ngspice.run(folder, record_deck(header, cells, band, fine, stop, t_ref, step), "x2", stop)
-    data = read_wrdata(Path(folder) / "x2.txt", ["x2"])
-    return cut_record(data["t"], data["x2"], vdd, begin, end)
+    data = read_wrdata(Path(folder) / "x2.txt", ["x2", "load"])
+    rec = cut_record(data["t"], data["x2"], vdd, begin, end, load=data["load"])
+    return rec._replace(ohms=stage_ohms(Path(folder) / "stage", header, cells, vdd, band, fine))
+
+
+# the ring stage's output resistance
+
+def stage_deck(header, cells, band, fine):
+    """Two copies of the stage that drives x2 at the band, input at either rail, output held at mid-rail."""
+    ports = ring.ENABLES + ring.BITS
+    levels = dict(zip(ports, ring.control_levels(band, fine)))
+    enables = " ".join(ring.ENABLES)
+    controls = "\n".join(f"V{port} {port}_s 0 {{{levels[port]}*vdd}}\nR{port} {port}_s {port} {ring.SOURCE_OHMS}"
+                         for port in ring.ENABLES)
+    return f"""* duty bench: output resistance of the ring stage at mid-rail
+{header}
+{cells}
+Vdd vdd 0 {{vdd}}
+{controls}
+Vin_up in_up 0 0
+Vin_dn in_dn 0 {{vdd}}
+Vup out_up 0 {{vdd/2}}
+Vdn out_dn 0 {{vdd/2}}
+Xup in_up out_up {enables} vdd 0 ringstage
+Xdn in_dn out_dn {enables} vdd 0 ringstage
+.option method=trap reltol={ring.RELTOL}
+.tran 1p {STAGE_SETTLE:.4e} 0 1p uic
+.control
+run
+let tran_end = time[length(time)-1]
+print tran_end
+wrdata stage.txt i(Vup) i(Vdn)
+.endc
+.end
+"""
+
+
+def stage_resistance(up, down, vdd):
+    """Mean of the pull-up and pull-down resistances at mid-rail, from the currents into the held outputs.
+
+    ngspice's current of a source flows into its positive node, so the pull-up stage gives a positive
+    current and the pull-down stage a negative one.
+    """
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down >= 0:
+        raise MeasurementError(f"the ring stage drives {up:.4g} A up and {down:.4g} A down at mid-rail")
+    return float(0.5 * (vdd / 2 / up + vdd / 2 / -down))
+
+
+def stage_ohms(folder, header, cells, vdd, band, fine):
+    ngspice.run(folder, stage_deck(header, cells, band, fine), "stage", STAGE_SETTLE)
+    data = read_wrdata(Path(folder) / "stage.txt", ["up", "down"])
+    return stage_resistance(float(data["up"][-1]), float(data["down"][-1]), vdd)
 
 
 def series(rec, harmonics, tolerance=REPLAY_TOLERANCE, points=REPLAY_POINTS):
@@ -167,17 +233,26 @@ def series(rec, harmonics, tolerance=REPLAY_TOLERANCE, points=REPLAY_POINTS):
     return coefficients[:harmonics + 1]
 
 
-def replay_source(rec, node="x2", harmonics=REPLAY_HARMONICS * RECORD_PERIODS):
-    """An ideal source on node that repeats the record, as its Fourier series.
+def open_circuit(rec):
+    """The source voltage that gives the record on x2 behind rec.ohms while the buffer draws rec.load."""
+    if rec.load is None:
+        return rec
+    if np.shape(rec.load) != np.shape(rec.v) or not np.all(np.isfinite(rec.load)):
+        raise MeasurementError("the buffer's input current does not cover the record")
+    return rec._replace(v=rec.v + rec.ohms * rec.load)
 
-    The record was taken on a node that carries the buffer's input stage (outbufdummy, a copy of
-    it at code 0), so replaying its voltage gives the buffer the input it has in the top level. The
-    trim code changes the first stage's rails and, a little, the Miller charge that stage puts back
-    on x2, which the replay leaves out.
+
+def replay_source(rec, node="x2_open", harmonics=REPLAY_HARMONICS * RECORD_PERIODS):
+    """An ideal source on node that repeats the open-circuit voltage behind x2, as its Fourier series.
+
+    Each buffer hangs on node through rec.ohms, the ring stage's resistance, and the source is the
+    record plus that resistance times the current the buffer's input stage drew in the record.
+    At code 0 a buffer then sees the recorded x2, and at any other code the change of its input
+    current loads its own node as it would in the ring.
     """
     # Every corner of a PWL is a breakpoint, after which ngspice cuts its step tenfold. A PWL of
     # the record at 1 ps held the buffer deck near 0.22 ps a step; the series has no breakpoints.
-    coefficients = series(rec, harmonics)
+    coefficients = series(open_circuit(rec), harmonics)
     omega = 2 * np.pi / rec.span
     terms = [f"{coefficients[0].real:.6f}"]
     terms += [f"{2 * abs(value):.6e}*cos({k * omega:.9e}*time{np.angle(value):+.6f})"
@@ -212,7 +287,8 @@ def schedule(rec, codes=CODES, settle=SETTLE_REPLAYS):
     starts = [lead + index * hold for index in range(len(codes))]
     changes = tuple(start + rec.period / 2 for start in starts[1:])
     windows = tuple((start + settle * rec.span, start + hold) for start in starts)
-    return Schedule(hold, changes, windows, starts[-1] + hold + rec.period / 2)
+    # a whole period past the last hold, so the edge that closes its last period is in, however late the buffer
+    return Schedule(hold, changes, windows, starts[-1] + hold + rec.period)
 
 
 def code_sources(plan, codes=CODES, edge=CODE_EDGE):
@@ -230,9 +306,31 @@ def code_sources(plan, codes=CODES, edge=CODE_EDGE):
 
 BANK_PINS = [f"up{bit}" for bit in range(3, -1, -1)] + [f"dn{bit}" for bit in range(3, -1, -1)]
 
+# the detector's nodes up to its input swap
+AVERAGER_NODES = {"out", "outb", "a1", "a2", "b1", "b2", "vss"}
 
-def buffer_deck(header, cells, copies, rec, plan, step=STEP):
-    """Seeded buffers on the replayed x2, each with its detector and the 20 fF on out."""
+
+def averager_load(cells):
+    """dutydet's two RC sections a side as a subcircuit dutydet_load (out, outb, vss).
+
+    They are all that out and outb see of the detector: its comparator sits behind them and, in
+    precharge, draws no current.
+    """
+    kept = []
+    for line in _subckt(cells, "dutydet").splitlines():
+        fields = line.split()
+        if fields and fields[0][:1].upper() in "RC" and set(fields[1:3]) <= AVERAGER_NODES:
+            kept.append(line)
+    resistors = sum(1 for line in kept if line[:1].upper() == "R")
+    capacitors = len(kept) - resistors
+    if resistors != 4 or capacitors < 4:
+        raise MeasurementError(f"dutydet's averagers should be 4 resistors and 4 capacitors or more, found "
+                               f"{resistors} and {capacitors}")
+    return "\n".join([".subckt dutydet_load out outb vss", *kept, ".ends"])
+
+
+def buffer_deck(header, cells, copies, rec, plan, step=STEP, codes=CODES):
+    """Seeded buffers on the replayed x2, each with its detector's averagers and the 20 fF on out."""
     blocks = []
     for copy in copies:
         s = copy.seed
@@ -240,26 +338,23 @@ def buffer_deck(header, cells, copies, rec, plan, step=STEP):
         blocks.append("\n".join([
             f"* seed {s}",
             *(f"R{pin}_{s} {pin}_src {pin}_{s} {SOURCE_OHMS}" for pin in BANK_PINS),
-            f"Xout_{s} x2 {pins} out_{s} outb_{s} vdd 0 outbuf_seed{s}",
+            f"Rsource_{s} x2_open x2_{s} {rec.ohms:.4f}",
+            f"Xout_{s} x2_{s} {pins} out_{s} outb_{s} vdd 0 outbuf_seed{s}",
             f"Cload_{s} out_{s} 0 20f",
+            f"Cw_out_{s} out_{s} 0 {{cwire}}",
             f"Cw_outb_{s} outb_{s} 0 {{cwire}}",
-            # The detector is here as out's load. Its comparator sits behind two RC sections, so
-            # it is held in precharge and left unclocked.
-            f"Vquiet_{s} quiet_{s} 0 0",
-            f"Rclk_{s} quiet_{s} clk_{s} {TIE_OHMS}",
-            f"Rchop_{s} quiet_{s} chop_{s} {TIE_OHMS}",
-            f"Xdet_{s} out_{s} outb_{s} chop_{s} clk_{s} dec_{s} vdd 0 dutydet_seed{s}",
-            f"Cw_dec_{s} dec_{s} 0 {{cwire}}",
+            f"Xdet_{s} out_{s} outb_{s} 0 dutydet_load",
         ]))
     ic = " ".join(f"v(xdet_{copy.seed}.{node})={{vdd/2}}" for copy in copies for node in ("a1", "a2", "b1", "b2"))
-    saved = " ".join(f"v(out_{copy.seed}) v(outb_{copy.seed})" for copy in copies)
+    saved = " ".join(f"v(out_{copy.seed}) v(outb_{copy.seed}) v(x2_{copy.seed})" for copy in copies)
     return f"""* duty bench: seeded output buffers over the trim codes on the ring's x2
 {header}
 {cells}
-{chr(10).join(copy.outbuf + chr(10) + copy.dutydet for copy in copies)}
+{chr(10).join(copy.outbuf for copy in copies)}
+{averager_load(cells)}
 Vdd vdd 0 {{vdd}}
 {replay_source(rec)}
-{code_sources(plan)}
+{code_sources(plan, codes)}
 {chr(10).join(blocks)}
 .ic {ic}
 .option method=trap reltol={ring.RELTOL}
@@ -277,6 +372,7 @@ wrdata buffer.txt {saved}
 class Sweep(NamedTuple):
     duty: np.ndarray     # of out at each code of CODES, fraction
     diff: np.ndarray     # mean of out less mean of outb at each code, V
+    node_error: float = float("nan")    # largest distance of x2 from the record at code 0, V
 
 
 def average(t, v, begin, end):
@@ -303,13 +399,58 @@ def code_figures(t, out, outb, vdd, windows, periods=RECORD_PERIODS):
     return Sweep(np.array(duties), np.array(diffs))
 
 
-def buffer_sweep(folder, header, cells, copies, rec, vdd, step=STEP):
-    plan = schedule(rec)
-    ngspice.run(folder, buffer_deck(header, cells, copies, rec, plan, step), "buffer", plan.stop)
-    names = [f"{node}_{copy.seed}" for copy in copies for node in ("out", "outb")]
+def node_error(t, node, rec, begin, end):
+    """Largest distance of node from the record over [begin, end], the record repeating from time 0."""
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples of x2 between {begin:.4e} and {end:.4e} s")
+    expected = np.interp(np.mod(t[inside], rec.span), rec.t, rec.v)
+    return float(np.max(np.abs(node[inside] - expected)))
+
+
+def buffer_sweep(folder, header, cells, copies, rec, vdd, step=STEP, codes=CODES):
+    plan = schedule(rec, codes)
+    ngspice.run(folder, buffer_deck(header, cells, copies, rec, plan, step, codes), "buffer", plan.stop)
+    names = [f"{node}_{copy.seed}" for copy in copies for node in ("out", "outb", "x2")]
     data = read_wrdata(Path(folder) / "buffer.txt", names)
-    return {copy.seed: code_figures(data["t"], data[f"out_{copy.seed}"], data[f"outb_{copy.seed}"], vdd, plan.windows)
-            for copy in copies}
+    window = plan.windows[codes.index(0)]
+    sweeps = {}
+    for copy in copies:
+        s = copy.seed
+        sweep = code_figures(data["t"], data[f"out_{s}"], data[f"outb_{s}"], vdd, plan.windows)
+        error = node_error(data["t"], data[f"x2_{s}"], rec, *window)
+        if error > NODE_TOLERANCE:
+            raise MeasurementError(f"seed {s}: x2 strays {error * 1e3:.2f} mV from the record at code 0, more "
+                                   f"than {NODE_TOLERANCE * 1e3:.1f} mV")
+        sweeps[s] = sweep._replace(node_error=error)
+    return sweeps
+
+
+def balance(sweep, codes=CODES):
+    """Duty of out where the difference of averages crosses zero, interpolated between the two codes around it.
+
+    The difference must rise through zero exactly once over the codes.
+    """
+    diff = np.asarray(sweep.diff, dtype=float)
+    duty = np.asarray(sweep.duty, dtype=float)
+    if diff.shape != (len(codes),) or duty.shape != diff.shape:
+        raise MeasurementError(f"a sweep needs {len(codes)} codes of duty and difference")
+    if not (np.all(np.isfinite(diff)) and np.all(np.isfinite(duty))):
+        raise MeasurementError("non-finite value in the sweep")
+    signs = np.sign(diff)
+    if np.any(signs == 0):
+        index = int(np.nonzero(signs == 0)[0][0])
+        return float(duty[index])
+    changes = np.nonzero(signs[:-1] != signs[1:])[0]
+    if changes.size != 1:
+        raise MeasurementError(f"the difference of averages changes sign {changes.size} times over the codes, "
+                               "so the balance is not one point")
+    index = int(changes[0])
+    if diff[index] > 0:
+        raise MeasurementError(f"the difference of averages falls through zero between codes {codes[index]} "
+                               f"and {codes[index + 1]}")
+    share = -diff[index] / (diff[index + 1] - diff[index])
+    return float(duty[index] + share * (duty[index + 1] - duty[index]))
 
 
 def duty_slope(sweep):
@@ -622,8 +763,10 @@ def loop_deck(header, cells, copy, rec, vdd, t_ref, stop, logic, step=STEP):
 {copy.dutydet}
 Vdd vdd 0 {vdd}
 {replay_source(rec)}
+Rsource x2_open x2 {rec.ohms:.4f}
 Xout x2 up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vdd 0 outbuf_seed{s}
 Cload out 0 20f
+Cw_out out 0 {{cwire}}
 Cw_outb outb 0 {{cwire}}
 
 * reference path and detector

@@ -242,7 +242,8 @@ module tb_ctrl_apb;
         int cycles;
         first = flip_code(-offset);
         second = flip_code(offset);
-        want = int'($floor((first + second) / 2.0));
+        // flips half a code below the flip codes, a midpoint between two codes to the one nearer 0
+        want = $rtoi((first + second - 1) / 2.0);
         wait_for(2000, TRIMMED, cycles);
         $display("%s: duty trim done after %0d cycles at %0d, flip codes %0d and %0d", what, cycles,
                  trim_code(), first, second);

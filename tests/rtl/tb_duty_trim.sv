@@ -165,12 +165,14 @@ module tb_duty_trim;
         return NO_FLIP;
     endfunction
 
+    // The flips lie half a code below the flip codes, and a midpoint half way between two codes goes
+    // to the one nearer code 0 ($rtoi truncates toward zero).
     task automatic expected(input real d0, input real offset, output int code, output bit error,
                             output int first, output int second);
         first = flip_code(d0, -offset);
         second = flip_code(d0, offset);
         error = first == NO_FLIP || second == NO_FLIP;
-        code = error ? 0 : int'($floor((first + second) / 2.0));
+        code = error ? 0 : $rtoi((first + second - 1) / 2.0);
     endtask
 
     task automatic wait_done(input int limit, output int cycles);
@@ -310,8 +312,8 @@ module tb_duty_trim;
         // them beyond the trim's end for every buffer offset here.
         offset_case(0.3, 8.0, 0, 1'b0);
         offset_case(5.3, 8.0, -5, 1'b0);
-        offset_case(-5.3, 8.0, 6, 1'b0);
-        offset_case(-5.3, -8.0, 6, 1'b0);
+        offset_case(-5.3, 8.0, 5, 1'b0);
+        offset_case(-5.3, -8.0, 5, 1'b0);
         offset_case(5.3, -8.0, -5, 1'b0);
         offset_case(0.3, -8.0, 0, 1'b0);
         offset_case(0.3, 15.0, 0, 1'b1);
@@ -320,6 +322,14 @@ module tb_duty_trim;
         offset_case(-5.3, -15.0, 0, 1'b1);
         offset_case(5.3, -15.0, 0, 1'b1);
         offset_case(0.3, -15.0, 0, 1'b1);
+
+        // A flip next to either end of the trim: one phase turns at code -15 (or +15), the other well
+        // inside, and the two cases are mirror images.
+        offset_case(11.3, 3.0, -11, 1'b0);
+        offset_case(-11.3, -3.0, 11, 1'b0);
+        `CHECK(plant.chop_rises == 1, "flip at +15: the walk turns at the top code and the swapped phase runs")
+        offset_case(11.3, -3.0, -11, 1'b0);
+        offset_case(-11.3, 3.0, 11, 1'b0);
 
         // a long walk takes one step every 9 cycles
         trim_case(52.95, 0.0);
