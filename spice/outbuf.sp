@@ -1,4 +1,4 @@
-* output buffer: first stage on resistor rails with binary trim legs, matched drivers for out and outb
+* output buffer: trimmed first stage on resistor rails, matched drivers for out and outb
 .subckt outbuf in up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vdd vss
 
 * first stage
@@ -80,8 +80,8 @@ Nm2n m2 mid vss vss nmos_rvt nfin=7
 * complement
 * outb needs one inversion more than out. It is taken here, ahead of two matched stages, and the
 * cross-coupled pair on m3 and m3b pulls the late side's crossings onto the early side's.
-Nphp ph m2 vdd vdd pmos_slvt nfin=7 $ sets where the averages balance, within 0.15 % of 50 % at every corner
-Nphn ph m2 vss vss nmos_slvt nfin=10
+Nphp ph m2 vdd vdd pmos_slvt nfin=7 $ sets where the averages balance, within 0.07 % of 50 % at every corner
+Nphn ph m2 vss vss nmos_slvt nfin=9
 
 * predrivers
 Nm3pa m3 m2 vdd vdd pmos_slvt nfin=8 $ two fingers, fan-out of about three into the driver
