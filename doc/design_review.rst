@@ -59,8 +59,8 @@ this release; every such part is on the pending list that CI prints.
      - Find the flip code of each chop phase and settle midway.
      - RTL tests of duty_trim with comparator offsets of +3, 0, -3, +-8 and +-15 codes, alone and
        inside tumiclk_ctrl, and the duty bench over eight seeds at every corner
-       (``duty.error_pct``). Where the two flip codes sum to an even number the midpoint is known
-       to one code only, not half a code, which two RTL cases keep as listed misses.
+       (``duty.error_pct``). Where the two flip codes sum to an even number the midpoint falls
+       half way between two codes, and the logic takes the one nearer code 0 on either side.
    * - R5
      - In lock a 64-cycle window can read 63 or 65, and an override on one count breaks lock.
      - Serious

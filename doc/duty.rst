@@ -5,38 +5,97 @@ The clock leaves the ring at x2 and reaches clk_out through outbuf, which drives
 stage sits on resistor rails with binary trim legs. The up code adds legs to the pull-down rail and
 takes as many off the pull-up rail, so out rises earlier and falls later and its duty goes up, and
 the dn code does the opposite. The logic drives both from one signed code, from -15 (dn = 15)
-through 0 to +15 (up = 15). Restoring stages and a 40/33-fin driver follow, and outb is out through
-one more inverter into a 20 fF dummy. In 1fcc914 the first stage was starved through transistor
-banks instead, with the same code and sense.
+through 0 to +15 (up = 15). A restoring stage (m2) follows, and the buffer then splits into two
+matched paths, one for out and one for its complement outb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Driven from
+     - Devices (P / N fins)
+     - Load
+   * - ph
+     - m2
+     - 7 / 9
+     - m3b's predriver
+   * - m3
+     - m2
+     - 2 x 8 / 2 x 7
+     - out's driver, cross pair
+   * - m3b
+     - ph
+     - 2 x 8 / 2 x 7
+     - outb's driver, cross pair
+   * - out
+     - m3
+     - 4 x 10 / 8 + 8 + 8 + 9
+     - clk_out's 20 fF, detector
+   * - outb
+     - m3b
+     - 4 x 10 / 8 + 8 + 8 + 9
+     - fixed 20 fF dummy, detector
+
+Two 8-fin inverters, cross-coupled between m3 and m3b, tie the two predrivers' crossings together.
+Every device from ph on is super-low threshold. The ring node sees the same load as before, since
+the first stage and m2 are unchanged and outbufdummy still copies them. The edges of out take 11.5
+to 12.0 ps (10 to 90 %) at typ, 15.9 to 17.9 ps at slow and 8.4 to 8.9 ps at fast, and outb crosses
+mid-rail within 0.9 ps of out (seeds 1 to 4 at codes -8 and -7).
 
 dutydet averages out and outb in two RC sections each (20 kΩ and 100 fF a section) and compares
 the two averages in a StrongARM comparator clocked by ref_ck, once a reference cycle. Its input
 swap is straight while chop is low, so dec = 1 then reads the duty as high, and crossed while chop
 is high, where dec = 0 reads it as high. A NAND latch holds dec through the precharge.
 
-duty_trim starts at code 0, walks the code one step at a time to the first code that reads high in
-one chop phase, then does the same in the other phase, and settles midway between the two flip
-codes. After every change of code or chop it waits 8 reference cycles, because the averagers'
-slower pole is about 5 ns. A phase that finds no flip raises range_err and returns the code to 0,
-because an end code reached through a large comparator offset can leave the duty further off than no
-trim at all. Up to 1fcc914 the code stayed at the end it reached.
+duty_trim starts at code 0 and walks the code one step at a time until the reading turns, in one
+chop phase, then does the same in the other. A flip lies half a code back from the code where the
+reading turned, whichever way the walk went, and the logic settles on the code nearest the midpoint
+of the two flips. A midpoint that falls half way between two codes goes to the one nearer code 0, on
+either side alike. After every change of code or chop the logic waits 8 reference cycles, because
+the averagers' slower pole is about 5 ns. A phase that finds no flip raises range_err and returns
+the code to 0, because an end code reached through a large comparator offset can leave the duty
+further off than no trim at all.
+
+Where the averages balance
+--------------------------
+
+What the loop nulls is d, the average of out less the average of outb, so what matters is the duty
+of out at which d = 0. We call it the balance. A delay between out and outb does not move either
+average, so skew between the two paths costs nothing. What moves the balance is a difference in
+pulse width between out and the complement of outb, and a difference in edge shape. Matched drivers
+into equal loads give out and outb edges of the same shape (each has one rising edge from its
+PMOS and one falling edge from its NMOS a period), so the shapes cancel in d, and d = 0 leaves out
+and outb with the same duty at mid-rail. Because outb is the complement, that duty is 50 %.
+
+outb needs one inversion that out does not have. We put it at ph, ahead of the predrivers, so that
+both drivers see an input from a stage of the same size and load. ph still shortens or lengthens
+outb's pulse by its own rise and fall difference, and m2 carries m3 and ph where ph carries m3b
+alone. ph's 7 / 9 fins were chosen so that the balance without mismatch is 49.96, 50.05 and
+50.07 % at slow, typ and fast (development runs at code 0).
+
+Mismatch in any device after the split moves only one side. A device that shifts out's duty by x
+moves the balance by about x / 2, because d moves by half of what it moves when the trim shifts both
+sides together. The bench gives every device the same 15 mV whatever its size, so the drivers and
+predrivers are drawn as fingers, each with a draw of its own, as they would be laid out. With 15 mV
+on one device at a time at slow (development runs, ph at 7 / 10 fins), a driver finger moves the
+balance by 0.03 %, a predriver finger by 0.04 to 0.05 %, ph by 0.06 to 0.08 % and a cross-pair
+device by 0.02 to 0.05 %, 0.21 % root-sum-square over the buffer. The first stage and m2 feed both
+sides and move it by less than 0.02 % (see Matched drivers with one mismatch a device in Design
+failures).
 
 Why the offset cancels
 ----------------------
 
-Call d the average of out less the average of outb, which is what the comparator sees, and os the
-comparator's input offset. With chop low the decision flips where d = -os, and with chop high where
-d = +os. The two flip codes therefore sit equally far either side of the code where d = 0, and
-their midpoint is that code to within half a step. For example, seed 7 at typ flips at
-d = +35.0 mV with chop low and at -34.4 mV with chop high, 2.4 % of duty either way. Its buffer
-reads 46.4 % at code 0, and the trim settles at code 7, where d = 0.3 mV and the duty is 50.16 %
-(a step is 6 to 8 mV of d there).
+Call os the comparator's input offset. With chop low the decision flips where d = -os, and with
+chop high where d = +os. The two flips therefore sit equally far either side of the code where
+d = 0, and their midpoint is that code to within half a step. For example, seed 4 at typ flips at
+d = +49.4 mV with chop low and at -48.8 mV with chop high, 3.5 % of duty either way. Its buffer
+reads 50.98 % at code 0, and the trim settles at code -1, where the duty is 50.40 % against a
+balance of 50.12 %. A rail-to-rail square wave gives d = vdd (2D - 1), 14 mV per % at 0.7 V, and
+the sweeps give 13.2, 13.9 and 14.6 mV per % at slow, typ and fast.
 
-Two things the chopping does not remove. First, what the loop nulls is d, not the duty itself. A
-rail-to-rail square wave gives d = vdd (2D - 1), 14 mV per % at 0.7 V, but out and outb have
-edges of their own, so d = 0 falls at a duty a little off 50 % that moves with each seed's
-mismatch (the "balance" column below, 48.6 to 50.4 %). Second, the comparator leans toward its last
-decision by 3 to 5 mV (see below), so each flip depends on the side it is approached from.
+The comparator leans toward its last decision by 2.5 to 5 mV (see Checking the flip against a slow
+ramp), so each flip depends on the side it is approached from.
 
 Measurement on transistors
 --------------------------
@@ -50,48 +109,59 @@ gives it. Every run is schematic: the kit's transistors and the project's ideal 
 2. x2 record. The ring alone at that band and fine code, with the same node loads, runs for one
    reference cycle. Two whole periods of x2 are taken from its first rising mid-rail crossing after
    the latch clock's falling edge, in the half cycle where the latches do not kick the node, and
-   the periods before them must agree within 0.5 ps. The record is replayed as the voltage of x2
-   through a Fourier series of 30 harmonics of the ring, which matches it within 0.5 mV. The
-   recorded node already carries the buffer's input stage (outbufdummy, a copy of it at code 0),
-   so the replay gives the buffer the input it has in the top level. Only the small change of that
-   stage's Miller charge with the trim code is left out. A PWL replay was tried first and cost four
-   times as many steps (see Failures).
-3. Seeds. Seeds 1 to 8 each draw numpy ``default_rng(seed).normal(0, 15 mV)`` for every device of
+   the periods before them must agree within 0.5 ps. A zero-volt source in series with x2's
+   outbufdummy (a copy of the buffer's input stage at code 0) records the current the buffer draws
+   from the node over the same two periods.
+3. Source resistance. Two copies of the ring stage, enabled as at the start band, have their
+   outputs held at mid-rail, one with its input at ground and one at vdd. The stage's resistance
+   is the mean of vdd / 2 over the two currents (61.5, 50.4 and 44.2 Ω at slow, typ and fast).
+4. Replay. Each seeded buffer sits on its own x2 node, fed through that resistance from one
+   shared source. The source voltage is the record plus the resistance times the recorded current,
+   replayed as a Fourier series of 30 harmonics of the ring within 0.5 mV, so at code 0 each node
+   repeats the record, and at other codes the change of the buffer's input current loads its own
+   node as it would load the ring. The bench checks each node at code 0 against the record and
+   fails beyond 2 mV. The buffers draw at most 4.3, 5.4 and 7.3 µA at slow, typ and fast, and the
+   nodes stay within 0.11, 0.13 and 0.21 mV of the record.
+5. Seeds. Seeds 1 to 8 each draw numpy ``default_rng(seed).normal(0, 15 mV)`` for every device of
    outbuf, then of dutydet, in netlist order, as ``delvtrand``. The values are written to
    delvtrand.txt in the run folder, and every deck carries its seeded copies.
-4. Buffer at every code. Four seeded buffers share one deck, each with its own seeded detector on
-   out (held in precharge, as out's load), 20 fF on out and the wire load on outb. The codes
-   step from -15 to +15 in one transient, driven through 100 Ω with 10 ps edges, and each code is
-   held for twelve ring periods, because the floating nodes of the trim legs that a code turns off
-   take 0.3 to 0.5 ns to settle. The duty of out (mid-rail crossings) and d are measured over the
-   last two whole periods of each code, and written to sweep_seedN.txt.
-5. Detector flips. Each seeded detector is clocked through its own refrx from a 400 MHz source
+6. Buffer at every code. Four seeded buffers share one deck, each with 20 fF and the wire load on
+   out, the wire load on outb, and the detector's two RC sections a side (dutydet_load, taken from
+   dutydet's netlist), which are all of the detector that out and outb see. The codes step from -15
+   to +15 in one transient, driven through 100 Ω with 10 ps edges, and each code is held for twelve
+   ring periods, because the floating nodes of the trim legs that a code turns off take 0.3 to
+   0.5 ns to settle. The duty of out (mid-rail crossings) and d are measured over the last two
+   whole periods of each code and written to sweep_seedN.txt. The balance is the duty where d
+   crosses zero, interpolated between the two codes around it, and d must cross zero exactly once
+   over the codes.
+7. Detector flips. Each seeded detector is clocked through its own refrx from a 400 MHz source
    through 100 Ω, with ref_ck's other loads of the top level (pulsegen's three input inverters and
    the kit buffer to the logic), and out and outb come from DC sources through 100 Ω. The
    averagers start at their settled levels, so the first decision reads the DC input. The flip is
    found by halving ±160 mV of d in 8 rounds (1.25 mV), for both chop phases and for the latch
    holding 0 and for it holding 1. The flip of a phase is the midpoint of the two, and
    the hysteresis half their difference (flips.txt).
-6. Trim logic. rtl/duty_trim.sv runs in Icarus against a plant that reads each seed's table
+8. Trim logic. rtl/duty_trim.sv runs in Icarus against a plant that reads each seed's table
    (bench/duty_table.sv): a decision reads high where the code's d is above the flip of the chop
    phase and latch state, and comes out inverted until 8 cycles after a change. The settled code and
    range_err give the duty after trim, read from the seed's sweep.
 
 The bench prints, for each seed, the flips in mV and in % of duty (using that seed's own mV per %
-from the sweep), the hysteresis, the settled code, range_err and the duty before and after trim.
-duty.error_pct is the largest distance from 50 % after trim over the seeds, and
-duty.untrimmed_error_pct the same at code 0. duty.range_up_pct and duty.range_dn_pct are the
-smallest duty(+15) - duty(0) and duty(0) - duty(-15) over the seeds.
+from the sweep), the hysteresis, the settled code, range_err, the duty before and after trim, the
+balance (seedN_balance_pct) and how far its x2 node strayed from the record. duty.error_pct is the
+largest distance from 50 % after trim over the seeds, and duty.untrimmed_error_pct the same at code
+0. duty.balance_error_pct is the largest distance of a balance from 50 %. duty.range_up_pct and
+duty.range_dn_pct are the smallest duty(+15) - duty(0) and duty(0) - duty(-15) over the seeds.
 
 Results of the duty bench
 -------------------------
 
-These are development runs of ``signoff sim signoff/tumiclk.toml duty --corner typ,slow,fast --out
-build/duty/final``, schematic, on the tree of c3e6c47, whose duty files equal those of 3a7e0f2 but
-for the bench's time-out. Their simulations came from the run cache of the same decks run earlier
-that day on the same files (the buffer sweeps of slow by ``make duty``, those of typ and fast and
-every detector search by ``make duty-loop``). The duty row is met at every corner, no seed raises
-range_err, and the trim reaches at least 7.49 % either way.
+These are the runs of ``signoff sim signoff/tumiclk.toml duty --corner C --out
+/tmp/duty-work/C2`` for each corner, one corner at a time, on the tree of 8b34722, schematic, duty
+bench. The duty row is met at every corner, no seed raises range_err, and the trim reaches at least
+7.87 % either way. The CPU column is the bench's whole CPU at that corner, of which the start code
+took 98 to 121 s, the x2 record and the buffer sweeps 355 to 373 s and the detector searches 136 to
+167 s.
 
 .. list-table::
    :header-rows: 1
@@ -101,293 +171,326 @@ range_err, and the trim reaches at least 7.49 % either way.
      - duty.untrimmed_error_pct
      - duty.range_up_pct
      - duty.range_dn_pct
+     - Balance, furthest from 50 % (%)
      - Seeds with range_err
      - Worst seed
+     - CPU-s
+   * - typ
+     - 0.596
+     - 4.258
+     - 8.712
+     - 8.564
+     - 50.29
+     - 0
+     - 7
+     - 631
+   * - slow
+     - 0.490
+     - 4.735
+     - 9.429
+     - 9.320
+     - 49.53
+     - 0
+     - 1
+     - 630
+   * - fast
+     - 0.732
+     - 3.712
+     - 7.991
+     - 7.873
+     - 50.26
+     - 0
+     - 6
+     - 613
+
+typ (tt, 0.7 V, 25 °C), start code band 8, fine 189, x2 behind 50.4 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Flip, chop low / high (mV)
+     - Hysteresis (mV)
+     - Code
+     - range_err
+     - Duty at code 0 (%)
+     - Duty after trim (%)
+     - Balance (%)
+   * - 1
+     - +11.2 / -15.0
+     - 3.1 / 3.1
+     - -1
+     - 0
+     - 50.85
+     - 50.30
+     - 49.98
+   * - 2
+     - +19.4 / -15.6
+     - 3.8 / 3.8
+     - -6
+     - 0
+     - 53.57
+     - 50.07
+     - 50.09
+   * - 3
+     - +18.8 / -22.5
+     - 3.1 / 3.1
+     - 7
+     - 0
+     - 45.74
+     - 49.85
+     - 50.07
+   * - 4
+     - +49.4 / -48.8
+     - 3.8 / 3.1
+     - -1
+     - 0
+     - 50.98
+     - 50.40
+     - 50.12
+   * - 5
+     - +0.0 / -1.2
+     - 3.1 / 3.1
+     - 5
+     - 0
+     - 46.73
+     - 49.71
+     - 49.98
+   * - 6
+     - -8.8 / +10.0
+     - 3.1 / 3.1
+     - -4
+     - 0
+     - 52.45
+     - 50.27
+     - 50.29
+   * - 7
+     - +25.0 / -28.1
+     - 3.1 / 3.8
+     - 4
+     - 0
+     - 47.13
+     - 49.40
+     - 49.98
+   * - 8
+     - +23.1 / -18.1
+     - 3.8 / 3.8
+     - 0
+     - 0
+     - 50.36
+     - 50.36
+     - 49.75
+
+slow (ss, 0.665 V, 125 °C), start code band 13, fine 328, x2 behind 61.5 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Flip, chop low / high (mV)
+     - Hysteresis (mV)
+     - Code
+     - range_err
+     - Duty at code 0 (%)
+     - Duty after trim (%)
+     - Balance (%)
+   * - 1
+     - +11.9 / -14.4
+     - 3.8 / 3.8
+     - -3
+     - 0
+     - 51.34
+     - 49.51
+     - 49.86
+   * - 2
+     - +19.4 / -16.9
+     - 3.8 / 3.8
+     - -7
+     - 0
+     - 54.35
+     - 49.93
+     - 50.02
+   * - 3
+     - +18.8 / -21.9
+     - 3.1 / 3.8
+     - 7
+     - 0
+     - 45.27
+     - 49.77
+     - 49.98
+   * - 4
+     - +48.8 / -48.1
+     - 3.1 / 3.8
+     - -2
+     - 0
+     - 51.22
+     - 49.97
+     - 50.04
+   * - 5
+     - +0.0 / -1.2
+     - 3.1 / 3.1
+     - 5
+     - 0
+     - 46.49
+     - 49.63
+     - 49.87
+   * - 6
+     - -8.8 / +9.4
+     - 3.1 / 2.5
+     - -5
+     - 0
+     - 53.29
+     - 50.28
+     - 50.30
+   * - 7
+     - +26.2 / -28.1
+     - 3.1 / 2.5
+     - 4
+     - 0
+     - 47.11
+     - 49.53
+     - 49.87
+   * - 8
+     - +23.8 / -20.0
+     - 3.1 / 3.1
+     - -1
+     - 0
+     - 50.38
+     - 49.73
+     - 49.53
+
+fast (ff, 0.735 V, -40 °C), start code band 2, fine 315, x2 behind 44.2 ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Flip, chop low / high (mV)
+     - Hysteresis (mV)
+     - Code
+     - range_err
+     - Duty at code 0 (%)
+     - Duty after trim (%)
+     - Balance (%)
+   * - 1
+     - +11.2 / -15.0
+     - 4.4 / 4.4
+     - -3
+     - 0
+     - 51.39
+     - 49.87
+     - 50.02
+   * - 2
+     - +20.0 / -15.6
+     - 4.4 / 5.0
+     - -7
+     - 0
+     - 53.71
+     - 50.01
+     - 50.11
+   * - 3
+     - +18.8 / -23.8
+     - 4.4 / 4.4
+     - 5
+     - 0
+     - 47.02
+     - 49.66
+     - 50.08
+   * - 4
+     - +48.8 / -48.8
+     - 4.4 / 4.4
+     - -2
+     - 0
+     - 51.62
+     - 50.56
+     - 50.13
+   * - 5
+     - +0.0 / -1.2
+     - 4.4 / 4.4
+     - 4
+     - 0
+     - 47.96
+     - 50.12
+     - 50.01
+   * - 6
+     - -8.1 / +10.0
+     - 3.8 / 4.4
+     - -4
+     - 0
+     - 52.72
+     - 50.73
+     - 50.26
+   * - 7
+     - +25.0 / -28.1
+     - 4.4 / 3.8
+     - 3
+     - 0
+     - 48.20
+     - 49.75
+     - 50.02
+   * - 8
+     - +22.5 / -17.5
+     - 4.4 / 4.4
+     - -2
+     - 0
+     - 51.18
+     - 50.06
+     - 49.84
+
+What the figures show:
+
+- Every balance lies within 0.47 % of 50 % (49.53 to 50.30 % at slow, 49.75 to 50.29 % at typ,
+  49.84 to 50.26 % at fast), against 48.57 to 50.41 % at slow on the buffer of 3a7e0f2. Seed 8
+  sits lowest and seed 6 highest at every corner, so what is left is the mismatch of the devices
+  after the split.
+- The trim reaches at least +7.99 / -7.87 % of duty for every seed at fast, +8.71 / -8.56 % at typ
+  and +9.43 / -9.32 % at slow, in steps of 0.49 to 0.76 %, so every flip of every seed falls inside
+  it, the largest comparator offset being 49 mV (seed 4, 3.7 % of duty).
+- The flips of the two chop phases sit symmetrically about zero to within 5 mV (0.4 %), so the
+  chopping cancels the comparator's offset.
+- The duty after trim is within 0.73 % of 50 % for every seed. What separates it from the balance
+  is the step (the logic settles within half a step of where d = 0) and the comparator's lean to its
+  last reading, which can shift a flip by one code. The worst seed, seed 6 at fast, balances at
+  50.26 % and settles at code -4, where the duty is 50.73 %.
+
+
+On the buffer of 3a7e0f2
+------------------------
+
+The buffer of 3a7e0f2 took outb from out through one more inverter into a dummy of 20 fF times
+cscale, and its bench drove four seeded buffers straight from the replayed x2 with no source
+resistance. With the same detector and logic (rounding a midway flip up), it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - duty.error_pct
+     - duty.untrimmed_error_pct
+     - duty.range_up_pct
+     - duty.range_dn_pct
+     - Balance (%)
    * - typ
      - 1.118
      - 5.158
      - 8.347
      - 8.137
-     - 0
-     - 1
+     - 49.26 to 50.33
    * - slow
      - 1.457
      - 6.377
      - 9.363
      - 9.135
-     - 0
-     - 1
+     - 48.57 to 50.41
    * - fast
      - 0.568
      - 3.697
      - 7.572
      - 7.487
-     - 0
-     - 5
+     - 49.62 to 50.23
 
-The balance column is the duty at which d crosses zero, interpolated between codes. The flips are
-d at which the decision flips, midway between the flips with the latch holding 0 and 1, and the
-hysteresis is half their difference, positive where the comparator leans to its last reading.
-
-typ (tt, 0.7 V, 25 °C):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Flip, chop low / high (mV)
-     - Hysteresis (mV)
-     - Code
-     - range_err
-     - Duty at code 0 (%)
-     - Duty after trim (%)
-     - Balance (%)
-   * - 1
-     - +4.4 / -3.1
-     - 3.8 / 3.8
-     - -4
-     - 0
-     - 51.01
-     - 48.88
-     - 49.26
-   * - 2
-     - -28.8 / +30.0
-     - 3.1 / 3.1
-     - -4
-     - 0
-     - 52.69
-     - 50.48
-     - 50.11
-   * - 3
-     - +21.9 / -19.4
-     - 3.8 / 3.8
-     - 10
-     - 0
-     - 44.84
-     - 50.54
-     - 50.20
-   * - 4
-     - +8.8 / -7.5
-     - 3.1 / 3.1
-     - 0
-     - 0
-     - 49.53
-     - 49.53
-     - 49.42
-   * - 5
-     - +6.2 / +0.0
-     - 3.1 / 3.1
-     - 8
-     - 0
-     - 46.01
-     - 50.61
-     - 50.24
-   * - 6
-     - -30.6 / +33.1
-     - 3.8 / 3.8
-     - -1
-     - 0
-     - 51.33
-     - 50.82
-     - 50.33
-   * - 7
-     - +35.0 / -34.4
-     - 3.1 / 3.8
-     - 7
-     - 0
-     - 46.51
-     - 50.33
-     - 50.10
-   * - 8
-     - +3.1 / -5.6
-     - 3.8 / 3.8
-     - -2
-     - 0
-     - 50.46
-     - 49.28
-     - 49.59
-
-slow (ss, 0.665 V, 125 °C):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Flip, chop low / high (mV)
-     - Hysteresis (mV)
-     - Code
-     - range_err
-     - Duty at code 0 (%)
-     - Duty after trim (%)
-     - Balance (%)
-   * - 1
-     - +4.4 / -3.8
-     - 3.8 / 3.1
-     - -5
-     - 0
-     - 51.55
-     - 48.54
-     - 48.57
-   * - 2
-     - -30.0 / +30.6
-     - 3.1 / 3.8
-     - -5
-     - 0
-     - 53.17
-     - 50.04
-     - 50.03
-   * - 3
-     - +21.9 / -20.0
-     - 3.8 / 3.1
-     - 10
-     - 0
-     - 43.62
-     - 50.22
-     - 50.18
-   * - 4
-     - +10.0 / -8.8
-     - 3.1 / 3.1
-     - 0
-     - 0
-     - 49.09
-     - 49.09
-     - 48.81
-   * - 5
-     - +6.2 / -1.2
-     - 3.1 / 3.1
-     - 9
-     - 0
-     - 45.00
-     - 50.82
-     - 50.23
-   * - 6
-     - -31.9 / +33.1
-     - 3.8 / 3.8
-     - -2
-     - 0
-     - 51.67
-     - 50.49
-     - 50.41
-   * - 7
-     - +35.0 / -35.0
-     - 3.1 / 3.1
-     - 7
-     - 0
-     - 45.90
-     - 50.19
-     - 49.98
-   * - 8
-     - +3.8 / -5.6
-     - 3.1 / 3.8
-     - -2
-     - 0
-     - 50.45
-     - 49.13
-     - 49.13
-
-fast (ff, 0.735 V, -40 °C):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Flip, chop low / high (mV)
-     - Hysteresis (mV)
-     - Code
-     - range_err
-     - Duty at code 0 (%)
-     - Duty after trim (%)
-     - Balance (%)
-   * - 1
-     - +3.8 / -3.8
-     - 4.4 / 4.4
-     - -4
-     - 0
-     - 51.43
-     - 49.49
-     - 49.62
-   * - 2
-     - -28.8 / +30.0
-     - 4.4 / 4.4
-     - -6
-     - 0
-     - 53.01
-     - 49.99
-     - 50.11
-   * - 3
-     - +22.5 / -18.8
-     - 4.4 / 4.4
-     - 8
-     - 0
-     - 46.30
-     - 50.37
-     - 50.15
-   * - 4
-     - +7.5 / -6.2
-     - 4.4 / 4.4
-     - -2
-     - 0
-     - 50.55
-     - 49.55
-     - 49.70
-   * - 5
-     - +6.2 / +1.2
-     - 4.4 / 4.4
-     - 6
-     - 0
-     - 47.46
-     - 50.57
-     - 50.17
-   * - 6
-     - -30.0 / +32.5
-     - 4.4 / 4.4
-     - -3
-     - 0
-     - 51.88
-     - 50.47
-     - 50.23
-   * - 7
-     - +35.0 / -34.4
-     - 4.4 / 3.8
-     - 5
-     - 0
-     - 47.77
-     - 50.23
-     - 50.09
-   * - 8
-     - +1.9 / -5.0
-     - 5.0 / 4.4
-     - -3
-     - 0
-     - 51.13
-     - 49.54
-     - 49.80
-
-What the figures show:
-
-- The trim covers +7.6 to +9.4 % and -7.5 to -9.1 % of duty at every corner for every seed, in steps
-  of 0.47 to 0.77 %, so every flip of every seed falls inside it.
-- The flips of the two chop phases sit symmetrically about zero to within 7.5 mV (0.5 %), so the
-  chopping cancels the comparator's offset, which reaches ±35 mV (seed 7, 2.4 % of duty).
-- What is left is the buffer's own balance. The trim settles within a step of where d = 0, and that
-  point lies between 48.57 and 50.41 % at slow (49.26 to 50.33 % at typ), because out and outb do
-  not have mirror-image edges once the devices are mismatched. The worst seed after trim (seed 1 at
-  slow, 48.54 %) is the seed whose balance is furthest off, 48.57 %.
-- Every comparator leans to its last decision by 3.1 to 5.0 mV (0.2 to 0.35 % of duty), the same
-  for every seed and phase, so it is systematic rather than mismatch. Presetting only the NAND
-  latch that holds dec moves the flip by the full amount, so the latch, which loads on and op
-  differently in its two states, is where the memory sits. A walk approaches each flip from one
-  side, so this can shift a flip code by one step. The table plant keeps it.
-
-The same seed gives dutydet other values here than on the buffer of 1fcc914, because one draw
-covers outbuf's devices first and the new outbuf has more of them.
-
-The bench's CPU a corner is about 50 CPU-s for the start code (nothing where another bench ran it
-first, as in CI), 360 to 500 for the x2 record and the buffer sweeps, and 145 to 165 for the
-detector searches (4 x 8 searches of 8 rounds), so 560 to 720 in all. The sweeps' figure comes from
-the runs of the twelve-period hold (362, 364 and 374 CPU-s at slow, typ and fast, and 504 at typ in
-the CI run of c3e6c47, with the cores shared), the searches' from the first runs of the bench. In
-CI the bench's runs yield to the loop bench's, so it waits far longer than it computes.
+The worst seed after trim there (seed 1 at slow, 48.54 %) was the seed whose balance was furthest
+off, so the trim was limited by what the detector saw rather than by its step or the comparator.
 
 On the buffer of 1fcc914
 ------------------------
@@ -469,17 +572,18 @@ from below.
 Closed duty loop
 ----------------
 
-``make duty-loop`` closes the loop on transistors at each corner for one seed, by default the duty
-bench's worst seed there (``DUTY_SEED`` picks another). It writes build/duty-loop/duty-loop.toml,
-which includes signoff/tumiclk.toml and adds the duty_loop bench with the duty bench's cells, and
-runs the three corners side by side. Each corner first makes the duty bench's measurements again,
-one simulation at a time, to find its seed, its table code and the table run's length. The deck
-then holds that seed's buffer on the same replayed x2, with 20 fF on out, and its detector clocked
-through refrx as in the top level. duty_trim runs in d_cosim through rtl/tumiclk_duty_cosim.sv,
-with din {ref_ck, rst_n, dec} and dout {chop, up[3:0], dn[3:0], done, range_err}, bridges with
-10 ps edges, and every output that reaches the circuit behind 100 Ω and a kit buffer
-(BUFx2_ASAP7_75t_R), as in the loop deck. The run lasts the table run's length plus 16 reference
-cycles, and the duty at the end is read over the last reference cycle.
+The runs of this section were made on the buffer of 3a7e0f2 and its bench, before the present
+buffer, and have not been repeated on it. ``make duty-loop`` closes the loop on transistors at each
+corner for one seed, by default the duty bench's worst seed there (``DUTY_SEED`` picks another). It
+writes build/duty-loop/duty-loop.toml, which includes signoff/tumiclk.toml and adds the duty_loop
+bench with the duty bench's cells, and runs the three corners side by side. Each corner first makes
+the duty bench's measurements again, one simulation at a time, to find its seed, its table code and
+the table run's length. The deck then holds that seed's buffer on the same replayed x2, with 20 fF
+on out, and its detector clocked through refrx as in the top level. duty_trim runs in d_cosim
+through rtl/tumiclk_duty_cosim.sv, with din {ref_ck, rst_n, dec} and dout {chop, up[3:0], dn[3:0],
+done, range_err}, bridges with 10 ps edges, and every output that reaches the circuit behind 100 Ω
+and a kit buffer (BUFx2_ASAP7_75t_R), as in the loop deck. The run lasts the table run's length plus
+16 reference cycles, and the duty at the end is read over the last reference cycle.
 
 ``make duty-loop DUTY_LOOP_OUT=build/duty-loop/settle5`` on the tree of 3a7e0f2, schematic, folders
 build/duty-loop/settle5/spec/duty_loop/C. Each corner first repeats the duty bench's runs on that
@@ -599,15 +703,17 @@ Not run
 -------
 
 The crossings (slow and cold, fast and hot at low supply) and the doubled wire load were not run
-for the duty bench. The closed loop was run for one seed a corner, not for every seed. None of the
-runs above is a CI run. The CI run of 3a7e0f2 stopped the duty bench at its 30-minute time-out at
-every corner. The CI run of c3e6c47, which gives it 90 minutes, printed the same figures at every
-corner as the development runs above, with 707, 698 and 786 CPU-s at typ, slow and fast.
+for the duty bench. The closed loop was run for one seed a corner, not for every seed, and only on
+the buffer of 3a7e0f2. None of the runs above is a CI run. On the buffer of 3a7e0f2, the CI run of
+c3e6c47 printed the same figures at every corner as that buffer's development runs, with 707, 698
+and 786 CPU-s at typ, slow and fast.
 
 Failures on the way
 -------------------
 
 What failed while the buffer and the bench were built is kept in Design failures, under Output
 buffer trim range, A pulse source that was not ring-like, Duty read before the trim legs settled,
-Breakpoints of a PWL replay, Comparator flip read from one side and A logic image named by a
-relative path.
+Breakpoints of a PWL replay, Comparator flip read from one side, A logic image named by a
+relative path, outb one inverter after out, Matched drivers with one mismatch a device, The last
+code's closing edge after the run's end, A singular matrix in the ring stage's resistance deck and
+Buffer sweep over its time with the whole detector as load.

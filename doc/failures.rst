@@ -101,6 +101,53 @@ The closed duty loop first named the duty logic's Icarus image by a relative pat
 no ports (mismatched XSPICE/co-simulator input counts: 3/0). The image is now given by its absolute
 path.
 
+outb one inverter after out
+---------------------------
+In the buffer of 3a7e0f2, outb was out through one more inverter into a dummy of 20 fF times
+cscale, while out drove the fixed 20 fF of clk_out. The averages then balanced where out's duty was
+48.57 to 50.41 % at slow, and the trim nulls the averages, not the duty, so seed 1 ended 1.46 % off.
+out and outb now come from matched drivers into equal fixed loads, with the extra inversion ahead of
+the predrivers (see Matched drivers with one mismatch a device below).
+
+Matched drivers with one mismatch a device
+------------------------------------------
+The first matched buffer split after m2 into two rvt paths, with the phase inverter sized as m2,
+single 40/33-fin drivers and a cross-coupled pair of a quarter of a predriver on m3 and m3b. On
+codes -4 to +4 at slow its averages balanced at 49.85 to 51.24 % over the eight seeds (development
+runs). Putting 15 mV on one device at a time showed why: every device after the split moves the
+balance, 0.19 to 0.23 % for each driver device, 0.18 to 0.21 % for each predriver device and 0.13 to
+0.17 % for the phase inverter, 0.58 % root-sum-square, because the bench gives a 40-fin device the
+same 15 mV as a one-fin device. The phase inverter, which loads only m3b while m2 loads m3 and the
+phase inverter, also left outb 0.8 % long, so the balance sat 0.46 % high without mismatch. A cross
+pair of half a predriver took the root-sum-square to 0.49 %, and an 8-fin pair across out and outb
+to 0.51 %. Drawing the drivers as four fingers and the predrivers as two took it to 0.30 %,
+super-low threshold devices after the split to 0.21 %, and a 7/10-fin phase inverter put the
+balance without mismatch at 49.86, 49.97 and 50.01 % at slow, typ and fast. The duty bench on that
+buffer (f2d3bad) balanced at 49.43 to 50.20 % at slow, seed 8 being 0.57 % off, and at 49.67 to
+50.22 % at typ. A 7/9-fin phase inverter raises the balance without mismatch to 49.96, 50.05 and
+50.07 %.
+
+The last code's closing edge after the run's end
+------------------------------------------------
+The new buffer delays x2 to out by 79 ps at slow, more than half a ring period, and the buffer
+sweep stopped half a period after the last hold, so the rising edge that closes the last code's
+last period was missing and the sweep failed. The sweep now runs a whole period past the last hold.
+
+A singular matrix in the ring stage's resistance deck
+-----------------------------------------------------
+The deck that measures the ring stage's resistance first tied the enables straight to ideal sources
+and started from an operating point. ngspice warned of a singular matrix before its gmin stepping,
+which the bench reads as a failed run. The enables now go through 100 ohm, as in the ring decks, and
+the deck runs 50 ps from uic, within which both held outputs settle.
+
+Buffer sweep over its time with the whole detector as load
+----------------------------------------------------------
+The new buffer has 58 devices against 34. With each seed's whole detector beside it, held in
+precharge as out's load, the sweeps took 521 CPU-s at slow against 362 before, which would have
+taken the bench past 12 CPU-minutes a corner. Only the detector's two RC sections a side reach out
+and outb, since its comparator sits behind them and draws nothing in precharge, so the sweep now
+carries them alone (dutydet_load, taken from dutydet's netlist) and took 358 CPU-s at typ.
+
 Pulse width following the wire load
 -----------------------------------
 With every wire load doubled, the injection bandwidth rose to 39.82 / 41.25 / 40.44 MHz at typ / slow
