@@ -165,7 +165,8 @@ def loop_figures(bench, folder, mode, falling, error, step, code, params):
     # pulses are runs of their own and not the loop run it is compared with.
     loop_errors = [row[2] for row in result.table]
     start_error = result.start_phase + (0.5 / (N * params.f_ref) if falling else 0.0)
-    model_errors = model_settling(folder / "model", params, band, fine, frac, dly, start_error, len(loop_errors))
+    model_errors = model_settling(folder / "model", params, band, fine, frac, dly, start_error, len(loop_errors),
+                                  falling)
     print(f"settling_loop_cycles = {settling_time(loop_errors, TAIL):.3f}")
     print(f"settling_model_cycles = {settling_time(model_errors, TAIL):.3f}")
     print(f"settling_error_pct = {settling_error_pct(model_errors, loop_errors):.2f}", flush=True)

@@ -7,8 +7,8 @@
 // last 16 readings split evenly both ways, the trim is set to its mean over them and calibration
 // ends. A step past either end stops it there instead, and 64 skips without a balance stop it at
 // the best estimate so far, both with at_end set. Before tracking holds the edge, each sum whose
-// samples strayed out of the window steps the trim a few codes late, and a bounded number of sums
-// without a held edge also ends calibration with at_end set.
+// samples strayed out of the window steps the trim a few codes late, up to the top code, and a
+// bounded number of sums without a held edge also ends calibration with at_end set.
 module align #(
     parameter int SKIPS       = 8,
     parameter int SETTLE      = 64,
@@ -103,16 +103,18 @@ module align #(
     // acquisition watch
     // An edge held early of the balance sits where the pair pulls weakly, and the code's wander can
     // carry it out of the window for good. We step the trim late, toward the strong side, on every
-    // strayed sum. Near the top the step wraps round to the bottom of the trim, so the steps sweep
-    // the whole trim rather than sit at 31. The step of 5 is odd, so the sweep meets every code
-    // within 32 steps. A step of 4 from 16 never reaches 29 to 31, and with the balance past the
-    // top at fast the edge is held only there. The count of sums without a held edge is cleared
-    // only by a restart, so the bound holds however often the edge is held and dropped.
+    // strayed sum, and the step stops at 31. It must not wrap: a wrap would move the sample from
+    // the strong side to the weakest in one sum. Every start still reaches 31 within seven steps,
+    // and with the balance past the top at fast the edge is held only at 29 to 31. An edge never
+    // held, even there, is left to the count of sums without a held edge, which is cleared only by
+    // a restart, so the bound holds however often the edge is held and dropped.
+    localparam logic [4:0] TOP = 5'd31;
+
     logic [6:0] unheld;
     logic [4:0] later;
     logic       unheld_end;
 
-    assign later      = dly + 5'(STRAY_STEP);
+    assign later      = (dly > TOP - 5'(STRAY_STEP)) ? TOP : dly + 5'(STRAY_STEP);
     assign unheld_end = unheld == 7'(UNHELD_SUMS - 1);
 
     always_ff @(posedge ref_ck or negedge rst_n) begin

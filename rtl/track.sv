@@ -10,6 +10,7 @@
 // calibration, and lock further needs a steady code. Until then, a good sum whose samples left the
 // window is flagged as strayed, for align to step the trim. fall gives pulsegen the polarity of the
 // x0 edge of the last sample in a window, so that the pulse which pulls an early edge back acts first.
+// A preset from the override pins loads fall with the codes.
 module track #(
     parameter int WIDTH = 10
 ) (
@@ -21,6 +22,8 @@ module track #(
     input  logic [8:0]        load_code,
     input  logic [3:0]        load_frac,
     input  logic              load_lock,
+    input  logic              load_preset,
+    input  logic              load_fall,
     input  logic              bb0,
     input  logic              bb1,
     input  logic              bb2,
@@ -78,10 +81,14 @@ module track #(
 
     // edge polarity
     // A sample between windows leaves it as it was, so it changes only when the ring slips to the
-    // other lock point. It keeps its value through a load, since the ring stays where it is.
+    // other lock point. Any other load keeps it, since the ring stays where it is. A preset must set
+    // it, because a loop started near the falling lock point would otherwise pull with the rising
+    // edge's lag until its first sample landed in a window.
     always_ff @(posedge ref_ck or negedge rst_n) begin
         if (!rst_n)
             fall <= 1'b0;
+        else if (load && load_preset)
+            fall <= load_fall;
         else if (enable && !load && bb1 != bb2)
             fall <= !bb1;
     end

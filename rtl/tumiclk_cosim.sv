@@ -8,7 +8,8 @@ module tumiclk_cosim #(
     parameter bit [3:0] OVR_BAND   = 4'd8,
     parameter bit [8:0] OVR_FINE   = 9'd256,
     parameter bit [3:0] OVR_FRAC   = 4'd0,
-    parameter bit [4:0] OVR_DLY    = 5'd16
+    parameter bit [4:0] OVR_DLY    = 5'd16,
+    parameter bit       OVR_FALL   = 1'b0
 ) (
     // din[1:0] (nsel1, nsel0) are left unused so that the vector stays as the loop deck wires it.
     // The divider takes nsel from CTRL now.
@@ -90,6 +91,7 @@ module tumiclk_cosim #(
         .ovr_fine  (OVR_FINE),
         .ovr_frac  (OVR_FRAC),
         .ovr_dly   (OVR_DLY),
+        .ovr_fall  (OVR_FALL),
         .cen       (cen),
         .fine      (fine),
         .frac      (frac),

@@ -8,8 +8,8 @@
 // at either end or a stopped reference runs the band search again and a reference that fits no band
 // parks the loop with err set. The APB registers can park the loop, force injection off, rerun the
 // search and take over the codes. With ovr_en high at reset the search and the calibration are
-// skipped and tracking starts at once from the override codes, either acquiring or already locked,
-// which is how the transistor loop starts from preset codes.
+// skipped and tracking starts at once from the override codes and edge polarity, either acquiring or
+// already locked, which is how the transistor loop starts from preset codes.
 module tumiclk_ctrl (
     // reference domain
     input  logic        ref_ck,
@@ -26,6 +26,7 @@ module tumiclk_ctrl (
     input  logic [8:0]  ovr_fine,
     input  logic [3:0]  ovr_frac,
     input  logic [4:0]  ovr_dly,
+    input  logic        ovr_fall,
 
     // APB
     input  logic        pclk,
@@ -146,6 +147,7 @@ module tumiclk_ctrl (
     // tracking
     logic              preset;
     logic              preset_lock;
+    logic              preset_fall;
     logic              track_load;
     logic              track_reload;
     logic              track_hold;
@@ -162,10 +164,11 @@ module tumiclk_ctrl (
     logic              frozen;
     logic              align_hold;
 
-    // The codes are loaded on the first clock after reset, straight from the override inputs. A held
-    // code gets no fraction, so the sigma-delta stays idle.
+    // The codes and the edge polarity are loaded on the first clock after reset, straight from the
+    // override inputs. A held code gets no fraction, so the sigma-delta stays idle.
     assign preset      = (state == START) && ovr_en;
     assign preset_lock = preset && ovr_locked;
+    assign preset_fall = ovr_en && ovr_fall;
     assign track_load  = (state == START) || track_reload;
     assign track_code  = preset ? ovr_fine : MID_SCALE;
     assign track_frac  = (preset && !ovr_hold) ? ovr_frac : 4'd0;
@@ -180,6 +183,8 @@ module tumiclk_ctrl (
         .load_code      (track_code),
         .load_frac      (track_frac),
         .load_lock      (preset_lock),
+        .load_preset    (preset),
+        .load_fall      (ovr_fall),
         .bb0            (bb_q[0]),
         .bb1            (bb_q[1]),
         .bb2            (bb_q[2]),
@@ -416,14 +421,28 @@ module tumiclk_ctrl (
     // switches its lag load on fall, and in that half of the cycle the buffered copies of the
     // reference sit at vdd like the keeper of the unused load, so no charge is dumped on a low node
     // just after a pulse. The next pulse sees the new polarity as before.
+    // Until the first launch after reset fall is driven straight from the override inputs, as the
+    // codes are until the first clock. A launch flop still at its reset value would switch the lag
+    // load just after the first pulse of a loop preset at the falling lock point.
+    logic fall_launch;
+    logic launched;
+
     always_ff @(negedge ref_ck or negedge rst_n) begin
-        if (!rst_n)
-            fall <= 1'b0;
-        else if (state != START && reg_code_ovr)
-            fall <= reg_fall;
-        else
-            fall <= track_fall;
+        if (!rst_n) begin
+            fall_launch <= 1'b0;
+            launched    <= 1'b0;
+        end else begin
+            launched <= 1'b1;
+            if (state == START)
+                fall_launch <= preset_fall;
+            else if (reg_code_ovr)
+                fall_launch <= reg_fall;
+            else
+                fall_launch <= track_fall;
+        end
     end
+
+    assign fall = launched ? fall_launch : preset_fall;
 
     assign lock       = lock_core && !stopped;
     assign lol        = lol_q || stopped;

@@ -132,6 +132,7 @@ class Loop:
         dut.ovr_fine.value = start["fine"]
         dut.ovr_frac.value = start["frac"]
         dut.ovr_dly.value = start["dly"]
+        dut.ovr_fall.value = int(start["fall"])
         Clock(dut.pclk, PCLK_PS, "ps").start()
         await Timer(RESET_PS, "ps")
         dut.rst_n.value = 1

@@ -33,8 +33,9 @@ class Start:
     """How the logic and the plant start.
 
     With override low the logic starts from reset (band search, tracking, lock, calibration and
-    duty trim). With override high the ovr_* inputs carry band, fine, frac, dly, locked and hold,
-    and tracking starts at once. error (s) and count place the plant's x0 edge and divider.
+    duty trim). With override high the ovr_* inputs carry band, fine, frac, dly, locked, hold and
+    the edge polarity fall, and tracking starts at once. error (s) and count place the plant's x0
+    edge and divider.
     """
     override: bool = False
     band: int = 8
@@ -43,6 +44,7 @@ class Start:
     dly: int = 16
     locked: bool = False
     hold: bool = False
+    fall: bool = False
     error: float = 0.0
     count: int = 0
 

@@ -113,6 +113,16 @@ def compile_logic(folder, parameters):
         raise MeasurementError(f"iverilog failed: {result.stderr.strip()}")
 
 
+def logic_preset(band, fine, frac, dly, hold=False, locked=True, falling=False):
+    """The wrapper's override parameters for a loop started at these codes, on the falling lock point with falling."""
+    parameters = {"OVR_EN": 1, "OVR_BAND": band, "OVR_FINE": fine, "OVR_FALL": int(falling)}
+    if locked:
+        parameters.update(OVR_FRAC=frac, OVR_LOCKED=1, OVR_DLY=dly)
+    if hold:
+        parameters["OVR_HOLD"] = 1
+    return parameters
+
+
 def trajectory(data, vdd, end, edge="rise"):
     """Line through the free-running edges of x0 from 0.4 ns to end: (intercept, period)."""
     edges = crossings(data["t"], data["x0"], vdd / 2, edge)
@@ -522,16 +532,12 @@ wrdata probes.txt {" ".join(f"v({name})" for name in PROBES)} i(Vdd)
 
         step is the PhaseStep of this band and fine code, for the neutral point. With falling, x0's
         falling edge starts near the falling-edge lock point, which we take to share the rising
-        edge's neutral delay.
+        edge's neutral delay, and the logic's edge polarity is preset to it.
         """
         vdd = self.vdd
         t_ref = 1 / f_ref
         folder = self.folder / name
-        parameters = {"OVR_EN": 1, "OVR_BAND": band, "OVR_FINE": fine}
-        if locked:
-            parameters.update(OVR_FRAC=frac, OVR_LOCKED=1, OVR_DLY=dly)
-        if hold:
-            parameters["OVR_HOLD"] = 1
+        parameters = logic_preset(band, fine, frac, dly, hold, locked, falling)
         compile_logic(folder, parameters)
 
         logic = folder / "ctl.vvp"
@@ -625,9 +631,10 @@ def print_code(code):
         print(f"{name} = {code[name]}", flush=True)
 
 
-def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles):
+def model_settling(folder, params, band, fine, frac, dly, start_phase, cycles, falling=False):
     """e before every pulse of the model's loop from the transistor loop's own start, the logic preset locked."""
-    start = cosim.Start(override=True, band=band, fine=fine, frac=frac, dly=dly, locked=True, error=start_phase)
+    start = cosim.Start(override=True, band=band, fine=fine, frac=frac, dly=dly, locked=True, fall=falling,
+                        error=start_phase)
     return cosim.run(folder, params, start, cycles)["error"]
 
 

@@ -1,5 +1,5 @@
 // align: skip and hold timing, trim direction, settling wait, alternation, trim ends, presets and the
-// acquisition watch on scripted inputs, then calibration in the closed loop from sampling offsets of
+// acquisition watch (stopping at the top of the trim) on scripted inputs, then calibration in the closed loop from sampling offsets of
 // +2 and -2 ps and with the neutral point at or beyond either trim end.
 // sources: tests/rtl/ring_model.sv core
 `timescale 1ps / 1fs
@@ -94,7 +94,8 @@ module tb_align;
         .ovr_band  (4'd0),
         .ovr_fine  (9'd0),
         .ovr_frac  (4'd0),
-        .ovr_dly   (5'd0)
+        .ovr_dly   (5'd0),
+        .ovr_fall  (1'b0)
     );
 
     ring_model #(.F_BAND0(F_BAND0), .BETA(BETA), .TRIM_STEP(TRIM_STEP)) ring (
@@ -343,6 +344,9 @@ module tb_align;
         int settle_cycles;
         int taken;
         logic [4:0] earlier_trim;
+        logic [4:0] lowest;
+        logic [4:0] near_top[2];
+        string label;
 
         #1 rst_n = 1'b0;
         #3000 rst_n = 1'b1;
@@ -455,7 +459,7 @@ module tb_align;
         `CHECK(trim == 5'd9 && done && !at_end && !skip, "preset loads the trim and counts as calibrated")
         enable = 1'b0;
 
-        // acquisition watch: a strayed sum steps the trim 5 codes late, wrapping at the top, and
+        // acquisition watch: a strayed sum steps the trim 5 codes late, stopping at the top, and
         // 64 sums without a held edge end the calibration with cal_end
         @(negedge ref_ck);
         restart = 1'b1;
@@ -467,7 +471,35 @@ module tb_align;
         unheld_sum(1'b1);
         `CHECK(trim == 5'd14 && !done && !skip, "a strayed sum before held steps the trim 5 codes late")
         repeat (5) unheld_sum(1'b1);
-        `CHECK(trim == 5'd7, "the steps wrap from the top of the trim to the bottom")
+        `CHECK(trim == 5'd31, "the steps stop at the top of the trim")
+
+        // from near the top: one step reaches 31, and every strayed sum after it stays there
+        near_top = '{5'd28, 5'd30};
+        foreach (near_top[i]) begin
+            @(negedge ref_ck);
+            preset = 1'b1;
+            preset_dly = near_top[i];
+            @(negedge ref_ck);
+            preset = 1'b0;
+            restart = 1'b1;
+            @(negedge ref_ck);
+            restart = 1'b0;
+            lowest = 5'd31;
+            unheld_sum(1'b1);
+            $sformat(label, "from trim %0d a strayed sum steps to %0d (31)", near_top[i], trim);
+            `CHECK(trim == 5'd31 && !done, label)
+            repeat (62) begin
+                unheld_sum(1'b1);
+                if (trim < lowest)
+                    lowest = trim;
+            end
+            $sformat(label, "from trim %0d: 63 strayed sums keep the trim at 31, lowest %0d, not done", near_top[i],
+                     lowest);
+            `CHECK(trim == 5'd31 && lowest == 5'd31 && !done && !at_end, label)
+            unheld_sum(1'b1);
+            $sformat(label, "from trim %0d: the 64th strayed sum ends the calibration at 31 with cal_end", near_top[i]);
+            `CHECK(done && at_end && trim == 5'd31, label)
+        end
         preset = 1'b1;
         preset_dly = 5'd9;
         @(negedge ref_ck);

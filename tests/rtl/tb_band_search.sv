@@ -33,6 +33,7 @@ module tb_band_search;
         .ovr_fine  (9'd0),
         .ovr_frac  (4'd0),
         .ovr_dly   (5'd0),
+        .ovr_fall  (1'b0),
         .pclk      (1'b0),
         .presetn   (rst_n),
         .paddr     (3'd0),

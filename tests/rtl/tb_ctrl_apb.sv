@@ -84,7 +84,8 @@ module tb_ctrl_apb;
         .ovr_band  (4'd0),
         .ovr_fine  (9'd0),
         .ovr_frac  (4'd0),
-        .ovr_dly   (5'd0)
+        .ovr_dly   (5'd0),
+        .ovr_fall  (1'b0)
     );
 
     ring_model #(.F_BAND0(F_BAND0), .BETA(0.26)) ring (

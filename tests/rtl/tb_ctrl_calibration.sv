@@ -121,6 +121,7 @@ module tb_ctrl_calibration;
         .ovr_fine  (9'd0),
         .ovr_frac  (4'd0),
         .ovr_dly   (5'd0),
+        .ovr_fall  (1'b0),
         .pclk      (1'b0),
         .presetn   (rst_n),
         .paddr     (3'd0),
@@ -297,8 +298,8 @@ module tb_ctrl_calibration;
         `CHECK(duty_done && !duty_err && int'(up) - int'(dn) == -2, "stuck latches: the duty trim runs after the calibration")
 
         // closed loop: the latches never see the edge in its window, so the edge is never held.
-        // Every second sum steps the trim, and 64 sums after the injection comes on the calibration
-        // ends with cal_end.
+        // Every second sum steps the trim late until it stops at 31, and 64 sums after the
+        // injection comes on the calibration ends with cal_end.
         blank = 1'b1;
         @(negedge ref_ck);
         rst_n = 1'b0;
@@ -307,20 +308,26 @@ module tb_ctrl_calibration;
         while (!inj_en) @(negedge ref_ck);
         begin
             int steps;
+            int other_moves;
             logic [4:0] last_dly;
             steps = 0;
+            other_moves = 0;
             last_dly = dly;
             for (cycles = 0; cycles < 20000 && !cal_done; cycles++) begin
                 @(negedge ref_ck);
                 if (dly != last_dly) begin
-                    steps += (dly == last_dly + 5'd5) ? 1 : 1000;
+                    if (dly > last_dly && (dly == last_dly + 5'd5 || dly == 5'd31))
+                        steps++;
+                    else
+                        other_moves++;
                     last_dly = dly;
                 end
             end
-            $sformat(name, "no held edge: cal_end %0d cycles after the injection came on (%0d), %0d steps of 5 codes",
-                     cycles, 65 * 64 + 2, steps);
+            $sformat(name, {"no held edge: cal_end %0d cycles after the injection came on (%0d), %0d late steps ",
+                            "(3, from 16 to 31), %0d other moves (0), dly %0d (31)"},
+                     cycles, 65 * 64 + 2, steps, other_moves, dly);
             `CHECK(cal_done && cal_end && !lock && !dut.u_track.held && inj_en && cycles <= 65 * 64 + 2
-                   && steps >= 28 && steps <= 32, name)
+                   && steps == 3 && other_moves == 0 && dly == 5'd31, name)
         end
         repeat (300) @(negedge ref_ck);
         `CHECK(cal_done && cal_end && inj_en && dut.state == dut.TRACK, "no held edge: tracking goes on with cal_end set")

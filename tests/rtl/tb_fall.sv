@@ -65,7 +65,8 @@ module tb_fall;
         .ovr_band  (4'd8),
         .ovr_fine  (9'd256),
         .ovr_frac  (4'd0),
-        .ovr_dly   (5'd16)
+        .ovr_dly   (5'd16),
+        .ovr_fall  (1'b0)
     );
 
     // clocks, with div_ck at 16 ring periods of 6.4 GHz

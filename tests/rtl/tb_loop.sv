@@ -18,6 +18,7 @@ module tb_loop;
     logic        ovr_hold = 1'b0;
     logic [3:0]  ovr_frac = 4'd0;
     logic [4:0]  ovr_dly = 5'd16;
+    logic        ovr_fall = 1'b0;
     logic        div_ck;
     logic        bb0;
     logic        bb1;
