@@ -7,8 +7,8 @@
 // last 16 readings split evenly both ways, the trim is set to its mean over them and calibration
 // ends. A step past either end stops it there instead, and 64 skips without a balance stop it at
 // the best estimate so far, both with at_end set. Before tracking holds the edge, each sum whose
-// samples strayed out of the window steps the trim a few codes late, up to the top code, and a
-// bounded number of sums without a held edge also ends calibration with at_end set.
+// samples strayed out of the window steps the trim a few codes, late up to the top code and then
+// back down, and a bounded number of sums without a held edge also ends calibration with at_end set.
 module align #(
     parameter int SKIPS       = 8,
     parameter int SETTLE      = 64,
@@ -103,18 +103,32 @@ module align #(
     // acquisition watch
     // An edge held early of the balance sits where the pair pulls weakly, and the code's wander can
     // carry it out of the window for good. We step the trim late, toward the strong side, on every
-    // strayed sum, and the step stops at 31. It must not wrap: a wrap would move the sample from
-    // the strong side to the weakest in one sum. Every start still reaches 31 within seven steps,
-    // and with the balance past the top at fast the edge is held only at 29 to 31. An edge never
-    // held, even there, is left to the count of sums without a held edge, which is cleared only by
-    // a restart, so the bound holds however often the edge is held and dropped.
+    // strayed sum. The step stops at 31 rather than wrap, since a wrap would move the sample from
+    // the strong side to the weakest in one sum. Every start reaches 31 within seven steps, and with
+    // the balance past the top at fast the edge is held only at 29 to 31.
+    // A sum that still strays at 31 turns the sweep back down, a step at a time to 0 and then up
+    // again. With samp_ck far late of the balance the ring can rest near the other lock point with
+    // every sample out of its window and the code standing still, and only an earlier samp_ck finds
+    // the edge again. The count of sums without a held edge is cleared only by a restart, so the
+    // bound holds however often the edge is held and dropped.
     localparam logic [4:0] TOP = 5'd31;
+    localparam logic [4:0] STEP = 5'(STRAY_STEP);
 
     logic [6:0] unheld;
-    logic [4:0] later;
+    logic [4:0] stray_dly;
+    logic       sweep_down;
+    logic       turn;
     logic       unheld_end;
 
-    assign later      = (dly > TOP - 5'(STRAY_STEP)) ? TOP : dly + 5'(STRAY_STEP);
+    assign turn = sweep_down ? (dly == 5'd0) : (dly == TOP);
+
+    always_comb begin
+        if (sweep_down != turn)
+            stray_dly = (dly < STEP) ? 5'd0 : dly - STEP;
+        else
+            stray_dly = (dly > TOP - STEP) ? TOP : dly + STEP;
+    end
+
     assign unheld_end = unheld == 7'(UNHELD_SUMS - 1);
 
     always_ff @(posedge ref_ck or negedge rst_n) begin
@@ -126,35 +140,40 @@ module align #(
             readings     <= '0;
             skips        <= '0;
             unheld       <= '0;
+            sweep_down   <= 1'b0;
             dly          <= 5'd16;
             skip         <= 1'b0;
             hold         <= 1'b0;
             done         <= 1'b0;
             at_end       <= 1'b0;
         end else if (preset) begin
-            state  <= IDLE;
-            skips  <= '0;
-            unheld <= '0;
-            dly    <= preset_dly;
-            skip   <= 1'b0;
-            hold   <= 1'b0;
-            done   <= 1'b1;
-            at_end <= 1'b0;
+            state      <= IDLE;
+            skips      <= '0;
+            unheld     <= '0;
+            sweep_down <= 1'b0;
+            dly        <= preset_dly;
+            skip       <= 1'b0;
+            hold       <= 1'b0;
+            done       <= 1'b1;
+            at_end     <= 1'b0;
         end else if (restart || !enable) begin
             state <= IDLE;
             skip  <= 1'b0;
             hold  <= 1'b0;
             if (restart) begin
-                readings <= '0;
-                skips    <= '0;
-                unheld   <= '0;
-                done     <= 1'b0;
-                at_end   <= 1'b0;
+                readings   <= '0;
+                skips      <= '0;
+                unheld     <= '0;
+                sweep_down <= 1'b0;
+                done       <= 1'b0;
+                at_end     <= 1'b0;
             end else if (acquire && !done && sum_done) begin
                 unheld <= unheld + 1'b1;
                 if (strayed) begin
-                    dly      <= later;
+                    dly      <= stray_dly;
                     readings <= '0;
+                    if (turn)
+                        sweep_down <= !sweep_down;
                 end
                 if (unheld_end) begin
                     done   <= 1'b1;

@@ -1,6 +1,7 @@
 // align: skip and hold timing, trim direction, settling wait, alternation, trim ends, presets and the
-// acquisition watch (stopping at the top of the trim) on scripted inputs, then calibration in the closed loop from sampling offsets of
-// +2 and -2 ps and with the neutral point at or beyond either trim end.
+// acquisition watch (its sweep stopping at the top of the trim and turning back) on scripted inputs,
+// then calibration in the closed loop from sampling offsets of +2 and -2 ps and with the neutral
+// point at or beyond either trim end.
 // sources: tests/rtl/ring_model.sv core
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -345,6 +346,8 @@ module tb_align;
         int taken;
         logic [4:0] earlier_trim;
         logic [4:0] lowest;
+        int largest_move;
+        int turns_at_top;
         logic [4:0] near_top[2];
         string label;
 
@@ -459,7 +462,8 @@ module tb_align;
         `CHECK(trim == 5'd9 && done && !at_end && !skip, "preset loads the trim and counts as calibrated")
         enable = 1'b0;
 
-        // acquisition watch: a strayed sum steps the trim 5 codes late, stopping at the top, and
+        // acquisition watch: a strayed sum steps the trim 5 codes late, stopping at the top and then
+        // turning back down, and
         // 64 sums without a held edge end the calibration with cal_end
         @(negedge ref_ck);
         restart = 1'b1;
@@ -470,10 +474,14 @@ module tb_align;
         `CHECK(trim == 5'd9 && !done, "a sum that did not stray leaves the trim")
         unheld_sum(1'b1);
         `CHECK(trim == 5'd14 && !done && !skip, "a strayed sum before held steps the trim 5 codes late")
-        repeat (5) unheld_sum(1'b1);
-        `CHECK(trim == 5'd31, "the steps stop at the top of the trim")
+        repeat (3) unheld_sum(1'b1);
+        unheld_sum(1'b1);
+        `CHECK(trim == 5'd31, "from 29 the step stops at the top of the trim")
+        unheld_sum(1'b1);
+        `CHECK(trim == 5'd26, "a strayed sum at the top turns the sweep back 5 codes")
 
-        // from near the top: one step reaches 31, and every strayed sum after it stays there
+        // from near the top: one step reaches 31, and the sweep then runs down and up again a step
+        // at a time, never jumping between the ends
         near_top = '{5'd28, 5'd30};
         foreach (near_top[i]) begin
             @(negedge ref_ck);
@@ -484,21 +492,29 @@ module tb_align;
             restart = 1'b1;
             @(negedge ref_ck);
             restart = 1'b0;
-            lowest = 5'd31;
             unheld_sum(1'b1);
             $sformat(label, "from trim %0d a strayed sum steps to %0d (31)", near_top[i], trim);
             `CHECK(trim == 5'd31 && !done, label)
+            lowest = trim;
+            largest_move = 0;
+            turns_at_top = 0;
             repeat (62) begin
+                earlier_trim = trim;
                 unheld_sum(1'b1);
                 if (trim < lowest)
                     lowest = trim;
+                if ((trim > earlier_trim ? trim - earlier_trim : earlier_trim - trim) > largest_move)
+                    largest_move = trim > earlier_trim ? trim - earlier_trim : earlier_trim - trim;
+                if (earlier_trim == 5'd31 && trim == 5'd26)
+                    turns_at_top++;
             end
-            $sformat(label, "from trim %0d: 63 strayed sums keep the trim at 31, lowest %0d, not done", near_top[i],
-                     lowest);
-            `CHECK(trim == 5'd31 && lowest == 5'd31 && !done && !at_end, label)
+            $sformat(label, {"from trim %0d: 62 more strayed sums, largest move %0d codes (5), lowest trim %0d (0), ",
+                             "%0d turn(s) at the top (2 or more), not done"},
+                     near_top[i], largest_move, lowest, turns_at_top);
+            `CHECK(largest_move == 5 && lowest == 5'd0 && turns_at_top >= 2 && !done && !at_end, label)
             unheld_sum(1'b1);
-            $sformat(label, "from trim %0d: the 64th strayed sum ends the calibration at 31 with cal_end", near_top[i]);
-            `CHECK(done && at_end && trim == 5'd31, label)
+            $sformat(label, "from trim %0d: the 64th strayed sum ends the calibration with cal_end", near_top[i]);
+            `CHECK(done && at_end, label)
         end
         preset = 1'b1;
         preset_dly = 5'd9;

@@ -298,8 +298,8 @@ module tb_ctrl_calibration;
         `CHECK(duty_done && !duty_err && int'(up) - int'(dn) == -2, "stuck latches: the duty trim runs after the calibration")
 
         // closed loop: the latches never see the edge in its window, so the edge is never held.
-        // Every second sum steps the trim late until it stops at 31, and 64 sums after the
-        // injection comes on the calibration ends with cal_end.
+        // Every second sum steps the trim 5 codes, late up to 31 and then back down, and 64 sums
+        // after the injection comes on the calibration ends with cal_end.
         blank = 1'b1;
         @(negedge ref_ck);
         rst_n = 1'b0;
@@ -308,26 +308,31 @@ module tb_ctrl_calibration;
         while (!inj_en) @(negedge ref_ck);
         begin
             int steps;
-            int other_moves;
+            int largest_move;
+            int turns_at_top;
+            int move;
             logic [4:0] last_dly;
             steps = 0;
-            other_moves = 0;
+            largest_move = 0;
+            turns_at_top = 0;
             last_dly = dly;
             for (cycles = 0; cycles < 20000 && !cal_done; cycles++) begin
                 @(negedge ref_ck);
                 if (dly != last_dly) begin
-                    if (dly > last_dly && (dly == last_dly + 5'd5 || dly == 5'd31))
-                        steps++;
-                    else
-                        other_moves++;
+                    steps++;
+                    move = (dly > last_dly) ? dly - last_dly : last_dly - dly;
+                    if (move > largest_move)
+                        largest_move = move;
+                    if (last_dly == 5'd31 && dly == 5'd26)
+                        turns_at_top++;
                     last_dly = dly;
                 end
             end
-            $sformat(name, {"no held edge: cal_end %0d cycles after the injection came on (%0d), %0d late steps ",
-                            "(3, from 16 to 31), %0d other moves (0), dly %0d (31)"},
-                     cycles, 65 * 64 + 2, steps, other_moves, dly);
+            $sformat(name, {"no held edge: cal_end %0d cycles after the injection came on (%0d), %0d steps (28 to 32), ",
+                            "largest %0d codes (5), %0d turn(s) back at 31 (1 or more)"},
+                     cycles, 65 * 64 + 2, steps, largest_move, turns_at_top);
             `CHECK(cal_done && cal_end && !lock && !dut.u_track.held && inj_en && cycles <= 65 * 64 + 2
-                   && steps == 3 && other_moves == 0 && dly == 5'd31, name)
+                   && steps >= 28 && steps <= 32 && largest_move == 5 && turns_at_top >= 1, name)
         end
         repeat (300) @(negedge ref_ck);
         `CHECK(cal_done && cal_end && inj_en && dut.state == dut.TRACK, "no held edge: tracking goes on with cal_end set")
