@@ -77,6 +77,18 @@ def test_divider_edges_follow_the_plant(folder):
     assert trace["error"][0] == 0.0 and trace["lock"][0] == 1
 
 
+@pytest.mark.parametrize("falling", [False, True])
+def test_preset_edge_polarity_holds_from_the_first_pulse(folder, falling):
+    # Locked start at the rising or the falling lock point: fall is the preset's at every pulse, and
+    # the samples in that lock point's window keep it there.
+    params = plant(TARGET)
+    period = params.ring.period(0, 256)
+    start = Start(override=True, band=0, fine=256, locked=True, fall=falling, error=period / 2 if falling else 0.0)
+    trace = cosim.run(folder, params, start, 40)
+    assert list(trace["fall"]) == [int(falling)] * 40
+    assert np.all(trace["lock"] == 1)
+
+
 def test_stop_condition_ends_the_run(folder):
     params = plant(TARGET)
     trace = cosim.run(folder, params, Start(override=True, band=0, fine=256, locked=True), 50,

@@ -83,6 +83,54 @@ def test_missing_wrapper_parameter_fails(tmp_path):
         loop.compile_logic(tmp_path, {"OVR_EN": 1, "OVR_MISSING": 1})
 
 
+@pytest.mark.parametrize("falling", [False, True])
+def test_logic_preset_sets_the_edge_polarity(falling):
+    parameters = loop.logic_preset(8, 190, 5, 14, falling=falling)
+    assert parameters == {"OVR_EN": 1, "OVR_BAND": 8, "OVR_FINE": 190, "OVR_FRAC": 5, "OVR_LOCKED": 1,
+                          "OVR_DLY": 14, "OVR_FALL": int(falling)}
+    acquiring = loop.logic_preset(8, 190, 5, 14, locked=False, falling=falling)
+    assert acquiring == {"OVR_EN": 1, "OVR_BAND": 8, "OVR_FINE": 190, "OVR_FALL": int(falling)}
+
+
+WRAPPER_PROBE = """`timescale 1ps / 1ps
+module probe;
+    logic ref_ck = 1'b0;
+    logic [31:0] dout;
+    tumiclk_cosim #({parameters}) wrapper (.din({{ref_ck, 1'b1, 6'b0}}), .dout(dout));
+    initial begin
+        #500 $display("fall %b", dout[6]);
+        #1000;
+        repeat (8) begin
+            #1250 ref_ck = 1'b1;
+            #50 $display("fall %b", dout[6]);
+            #1200 ref_ck = 1'b0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_wrapper_drives_the_preset_polarity_from_time_zero(tmp_path, falling):
+    # The loop deck's wrapper from its own power-on reset, ref_ck low as in the deck: fall is the
+    # preset's before the first reference edge and at each of the first eight pulses.
+    import subprocess
+
+    preset = loop.logic_preset(8, 190, 5, 14, falling=falling)
+    parameters = ", ".join(f".{name}({value})" for name, value in preset.items())
+    (tmp_path / "probe.sv").write_text(WRAPPER_PROBE.format(parameters=parameters))
+    sources = [str(loop.ROOT / "rtl/tumiclk_cosim.sv")] + sorted(
+        str(path) for path in (loop.ROOT / "rtl").glob("*.sv") if not path.name.endswith("_cosim.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-s", "probe", "-o", str(tmp_path / "probe.vvp"),
+                            str(tmp_path / "probe.sv"), *sources], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "probe.vvp")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    levels = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("fall ")]
+    assert levels == [str(int(falling))] * 9
+
+
 # the model on the loop bench's measurements
 
 def start_and_step(beta=0.32, balance=20.5):

@@ -68,6 +68,7 @@ class Loop:
             "fine": int(dut.fine.value),
             "frac": int(dut.frac.value),
             "inj_en": int(dut.inj_en.value),
+            "fall": int(dut.fall.value),
             "dly": int(dut.dly.value),
             "nsel": int(dut.nsel.value),
             "lock": int(dut.lock.value),

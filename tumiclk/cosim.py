@@ -20,7 +20,7 @@ TEST_MODULE = "tumiclk.cocotb_plant"
 CONFIG_VARIABLE = "TUMICLK_COSIM_CONFIG"
 
 # every column of the trace, one value a reference cycle
-COLUMNS = ("cycle", "ref", "error", "band", "fine", "frac", "inj_en", "dly", "n", "bb0", "bb1", "bb2",
+COLUMNS = ("cycle", "ref", "error", "band", "fine", "frac", "inj_en", "fall", "dly", "n", "bb0", "bb1", "bb2",
            "lock", "lol", "err", "lost", "cal_done", "cal_end", "ctrl_state", "count",
            "chop", "up", "dn", "duty_done", "duty_err", "dec", "divider")
 
@@ -96,6 +96,8 @@ def run(folder, params, start, cycles, *, until=None, extra=0, watch_from=0, wri
     duty_done, duty_err
                 the logic's outputs just after this edge; inj_en and dly act on the next pulse
                 and its sample, as the logic's outputs settle after this one
+    fall        the edge polarity just after this edge, the one this edge's pulse sees, since
+                fall only changes on the falling ref_ck edge
     bb0..bb2    latch bits sampled at this edge, read by the logic at the next one
     dec         the duty decision set after this edge
     divider     last div_ck rise of the cycle as the plant places it, s after this edge, NaN
