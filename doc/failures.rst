@@ -839,3 +839,53 @@ would take 10 ns from each balance sweep, about 90 s of CPU, or some 1,350 s ove
 windows of a CI run if none then needed a second window (the falling ones and the planted strong
 injection's may). That was not tried, and it alone would not meet the budget. The budget stays in `signoff/pending` with these
 figures.
+
+Stray step wrapping past the top of the trim
+--------------------------------------------
+Before the edge is held, align stepped dly 5 codes late on a strayed sum and wrapped past 31, so a
+step from 29 to 31 landed on 2 to 4 and took the sample from the side where the pair pulls hard
+to the weakest in one sum. We first made the step stop at 31. The logic bench's calibration from
+dly 31 then failed on the measured plants of typ and slow: it ended with cal_end at dly 31 and no
+lock (cycle 5,432 at typ, 6,260 at slow). With samp_ck 15 codes late of the balance, the typ ring
+came to rest 10.4 ps early of the falling lock point with every sample outside its window, so no
+decision reached the code (it stood at 197), every sum strayed and the trim could go nowhere. The
+wrap had only got out of this by jumping to the weak side.
+
+A sum that still strays at 31 now turns the sweep back down, 5 codes a step to 0 and then up
+again, so no step moves the trim more than 5 codes and every code is still visited. From dly 31
+the typ plant locks at cycle 1,747 and calibrates to dly 14 (balance 13.52), and the slow plant
+locks at 2,663 and calibrates to 17 (balance 16.58). With the balance past the top the edge is
+still held at 31 and calibration ends there with at_end at every corner. The other 44 cases of the
+logic bench give the figures they gave before. tb_align covers the step from 28 and 30 and the
+turn, and tb_ctrl_calibration the 30 steps of a start that never holds the edge, with cal_end
+4,162 cycles after the injection comes on as before.
+
+Loop preset at the falling lock point pulling with the rising edge's lag
+------------------------------------------------------------------------
+``make falling-edge`` presets the logic through the override pins and starts the ring 20 ps from
+the falling lock point. The pins carried no edge polarity, and track's fall resets low and changes
+only on a sample inside a window, so the first pulses lagged inj_p as at a rising edge. The fall
+preset in CODES never reaches the transistor loop, whose APB port stays idle. On this release's
+tree before the fix the phase settled within 1 ps from cycle 10 of 25, with a time constant of
+4.272 cycles against 2.290 at the rising point (typ, schematic, development run).
+
+The override has an edge polarity pin now (ovr_fall, OVR_FALL in the loop deck's wrapper, set by
+the loop bench for a falling start), and a preset loads track's fall with the codes. Loading track
+alone would still have left fall low for the first pulse, because the launch flop on the falling
+ref_ck edge holds its reset value until the first falling edge, which in the loop deck comes half
+a cycle after the first pulse. So until that first launch fall is driven straight from the pins,
+as the codes are until the first clock, and the lag load never switches just after a pulse. In the
+loop run fall sits at vdd from 36 ps on and never crosses again. The phase now settles within 1 ps
+from cycle 8, with a time constant of 2.761 cycles, a lock error of 0.868 ps, a spur of -58.27 dBc
+and no code drift (make falling-edge on 08511c1, typ, schematic, development run, 968 s of CPU for
+the loop run). The rest of the gap to the rising point, 2.761 against 2.290 cycles, may come from
+the other cause named under Falling lock point pulling weakly, the weaker pull on a late falling
+edge.
+
+The bench still fails at typ, and the cause is the comparison rather than the model. The model
+keeps x0's error wrapped within half a ring period of the rising lock point, so at the falling one
+its edge rests on the wrap and its last cycles read +78 and -78 ps in turn, and the bench finds no
+final value. Taken without the wrap, the model's phase follows the loop's within 0.16 ps over the
+first four pulses and its time constant is 3.164 cycles, 14.6 % from the loop's. Its rest lies
+about 2 ps from the loop's, which the comparison against each trajectory's own final value leaves
+out. The comparison stays open, on the pending list.
