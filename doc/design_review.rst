@@ -283,10 +283,10 @@ this release; every such part is on the pending list that CI prints.
      - With samp_ck early of the balance the code wandered for good and held never rose, and with
        the balance past the trim the logic sat at dly 16 with no flag. TRACK had no time-out.
      - Serious
-     - Before the edge is held, every second strayed sum in a row steps dly 5 codes late, wrapping
-       at 31, and 64 sums without a held edge end calibration with cal_end. A start ends in lock or
-       with cal_end within 4,162 reference cycles of the injection coming on, plus the 64-skip
-       limit once held.
+     - Before the edge is held, every second strayed sum in a row steps dly 5 codes late up to 31,
+       then back down and up again, and 64 sums without a held edge end calibration with cal_end.
+       A start ends in lock or with cal_end within 4,162 reference cycles of the injection coming
+       on, plus the 64-skip limit once held.
      - Logic bench on the measured plants of typ, slow and fast: calibration from dly 0 and 31,
        the calibration that can't succeed, start-ups with the balance moved 6 codes each way.
        tb_align, tb_track and tb_ctrl_calibration (cal_end 4,162 cycles after injection on).
