@@ -87,6 +87,14 @@ def test_preset_edge_polarity_holds_from_the_first_pulse(folder, falling):
     trace = cosim.run(folder, params, start, 40)
     assert list(trace["fall"]) == [int(falling)] * 40
     assert np.all(trace["lock"] == 1)
+    # the plant wraps the edge about the lock point it started at, so it never reads a period off
+    assert np.all(np.abs(trace["error"] - start.error) < 2e-12)
+
+
+def test_garbled_edge_polarity_fails_the_run(folder):
+    start = Start(override=True, band=0, fine=256, locked=True, fall=2)
+    with pytest.raises(MeasurementError):
+        cosim.run(folder, plant(TARGET), start, 10)
 
 
 def test_stop_condition_ends_the_run(folder):

@@ -241,6 +241,84 @@ def test_divider_counts_ring_edges():
     assert model.Plant(p).cycle(8, 256, False, 16, n=14).edges
 
 
+def wrapped_about_rising(p, error, noises):
+    """e before every pulse at band 8, code 256, wrapped about the rising point as written out here."""
+    period = p.ring.period(8, 256)
+    drift = model.epsilon(p, 8, 256) / p.f_ref
+    errors = []
+    for noise in noises:
+        errors.append(error)
+        drifted = error - p.injection.g(error) + drift + noise
+        error = drifted - period * math.floor(drifted / period + 0.5)
+    return errors
+
+
+def plant_errors(p, error, noises, **polarity):
+    plant = model.Plant(p, error, **polarity)
+    return [plant.cycle(8, 256, True, 16, noise=noise).error for noise in noises]
+
+
+def noise(cycles, rms=0.3 * PS):
+    return np.random.default_rng(7).normal(0.0, rms, cycles)
+
+
+def test_plant_started_at_the_falling_point_stays_near_it():
+    # a fast ring rests 0.781 ps early of the falling point, on the far side of a wrap about 0
+    p = params(beta=0.32, slow_pct=-0.01)
+    errors = np.array(plant_errors(p, T_OUT / 2 + 3 * PS, noise(300), falling=True))
+    assert np.all(np.abs(errors - T_OUT / 2) < 4 * PS)
+    assert np.max(np.abs(np.diff(errors))) < 2 * PS
+    fixed = model.run_fixed(p, 8, 256, 60, error=T_OUT / 2 + 3 * PS, falling=True).errors
+    assert np.all(np.abs(np.array(fixed) - T_OUT / 2) < 4 * PS)
+    assert fixed[-1] == pytest.approx(T_OUT / 2 - 0.781 * PS, abs=0.01 * PS)
+
+
+def test_plant_without_the_polarity_wraps_about_the_rising_point():
+    p = params(beta=0.32, slow_pct=-0.01)
+    start, cycles = T_OUT / 2 + 3 * PS, noise(300)
+    expected = wrapped_about_rising(p, start, cycles)
+    assert plant_errors(p, start, cycles) == expected
+    assert plant_errors(p, start, cycles, falling=0) == expected
+    assert plant_errors(p, start, cycles, falling=False) == expected
+    # The edge reads half a period early and late in turn, and follows the falling wrap modulo a
+    # period. The two part by a few fs, since g repeats at 1 / 6.4 GHz and the wrap at this ring's period.
+    assert np.max(np.abs(np.diff(expected))) > 0.9 * T_OUT
+    period = p.ring.period(8, 256)
+    falling = np.array(plant_errors(p, start, cycles, falling=True))
+    assert np.array(expected[1:]) == pytest.approx(falling[1:] - period * np.round(falling[1:] / period),
+                                                   abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("slow_pct, start", [(0.01, 20 * PS), (-0.01, -30 * PS), (0.0, 0.0)])
+def test_rising_start_keeps_the_wrap_about_zero_exactly(slow_pct, start):
+    p = params(beta=0.32, slow_pct=slow_pct)
+    assert plant_errors(p, start, noise(200)) == wrapped_about_rising(p, start, noise(200))
+    assert model.run_fixed(p, 8, 256, 50, error=start).errors == wrapped_about_rising(p, start, np.zeros(50))
+
+
+def test_both_wraps_count_the_same_ring_edges():
+    p = params(beta=0.32, slow_pct=-0.01)
+    counts = []
+    for falling in (False, True):
+        plant = model.Plant(p, T_OUT / 2 + 3 * PS, falling=falling)
+        steps = [plant.cycle(8, 256, True, 16, noise=value) for value in noise(300)]
+        counts.append((sum(len(step.edges) for step in steps), sum(len(step.divider) for step in steps)))
+    assert abs(counts[0][0] - counts[1][0]) <= 1
+    assert abs(counts[0][1] - counts[1][1]) <= 1
+    assert counts[1][0] == pytest.approx(300 * 16, abs=1)
+
+
+@pytest.mark.parametrize("falling", [True, 1, np.bool_(True), np.int64(1)])
+def test_plant_takes_a_bool_or_one_as_falling(falling):
+    assert model.Plant(params(), falling=falling).falling is True
+
+
+@pytest.mark.parametrize("falling", [2, -1, 0.5, 1.0, "1", "falling", None])
+def test_garbled_edge_polarity_fails(falling):
+    with pytest.raises(MeasurementError):
+        model.Plant(params(), falling=falling)
+
+
 def test_ring_interpolates_period_and_steps_bands():
     ring = model.Ring(8, (0, 511), (6.0e9, 7.0e9), ratio=1.05)
     assert ring.frequency(8, 0) == pytest.approx(6.0e9)

@@ -30,7 +30,7 @@ class Loop:
         self.config = config
         self.params = params_from_json(config["params"])
         start = config["start"]
-        self.plant = Plant(self.params, start["error"], start["count"])
+        self.plant = Plant(self.params, start["error"], start["count"], start["fall"])
         self.now = 0
         self.pending = []
         self.sequence = 0

@@ -231,20 +231,31 @@ def epsilon(params, band, fine, n=N):
     return n * params.ring.period(band, fine) * params.f_ref - 1
 
 
+def polarity(value):
+    """An edge polarity as a bool: True, False, 1 or 0, and nothing else."""
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, np.integer)) and value in (0, 1):
+        return bool(value)
+    raise MeasurementError(f"the edge polarity is {value!r}, not a bool or 0 or 1")
+
+
 class Plant:
     """The ring, its injection and latches, stepped once a reference cycle.
 
         e[k+1] = e[k] - g(e[k] - r[k]) + eps(code) Tref + n_ring[k]
 
-    with e the x0 edge's error just before a pulse, wrapped to within half a ring period, r the
-    reference's timing error and n_ring the ring's own timing noise over a cycle. The divider
-    counts x0 edges and rises on every n-th.
+    with e the x0 edge's error just before a pulse, r the reference's timing error and n_ring the
+    ring's own timing noise over a cycle. e is wrapped to within half a ring period of the lock
+    point the plant starts at: the rising one at 0, or with falling the falling one half a period
+    away. The divider counts x0 edges and rises on every n-th.
     """
 
-    def __init__(self, params, error=0.0, count=0):
+    def __init__(self, params, error=0.0, count=0, falling=False):
         self.params = params
         self.error = float(error)
         self.count = int(count)
+        self.falling = polarity(falling)
 
     def cycle(self, band, fine, inj_en, dly, n=N, reference=0.0, noise=0.0):
         params = self.params
@@ -255,7 +266,10 @@ class Plant:
 
         after = error - params.injection.g(error - reference) if inj_en else error
         drifted = after + epsilon(params, band, fine, n) * t_ref + noise
-        following = drifted - period * math.floor(drifted / period + 0.5)
+        # A wrap about the rising point would cut the circle exactly where a falling lock rests, and
+        # the edge would read half a period early and late in turn.
+        centre = period / 2 if self.falling else 0.0
+        following = drifted - period * math.floor((drifted - centre) / period + 0.5)
         edges = int(round(n - (drifted - following) / period))
 
         times, rises = [], []
@@ -435,9 +449,9 @@ class Trace:
     bits: list = field(default_factory=list)
 
 
-def run_fixed(params, band, fine, cycles, error=0.0, dly=16, inj_en=True, n=N):
+def run_fixed(params, band, fine, cycles, error=0.0, dly=16, inj_en=True, n=N, falling=False):
     """The plant at a held code, no logic: e before every pulse and the latch bits."""
-    plant = Plant(params, error)
+    plant = Plant(params, error, falling=falling)
     trace = Trace()
     for _ in range(cycles):
         step = plant.cycle(band, fine, inj_en, dly, n)
