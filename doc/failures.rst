@@ -882,10 +882,20 @@ the loop run). The rest of the gap to the rising point, 2.761 against 2.290 cycl
 the other cause named under Falling lock point pulling weakly, the weaker pull on a late falling
 edge.
 
-The bench still fails at typ, and the cause is the comparison rather than the model. The model
-keeps x0's error wrapped within half a ring period of the rising lock point, so at the falling one
-its edge rests on the wrap and its last cycles read +78 and -78 ps in turn, and the bench finds no
-final value. Taken without the wrap, the model's phase follows the loop's within 0.16 ps over the
-first four pulses and its time constant is 3.164 cycles, 14.6 % from the loop's. Its rest lies
-about 2 ps from the loop's, which the comparison against each trajectory's own final value leaves
-out. The comparison stays open, on the pending list.
+The bench still failed at typ on 08511c1, because of how the model wrote the edge error rather
+than its physics. The plant kept x0's error wrapped within half a ring period of the rising lock
+point, so at the falling one its edge rested on the wrap and its last cycles read +78 and -78 ps in
+turn, and the bench found no final value. Taken without the wrap, the model's phase followed the
+loop's within 0.16 ps over the first four pulses and its time constant was 3.164 cycles, 14.6 %
+from the loop's. Its rest lay about 2 ps from the loop's, which the comparison against each
+trajectory's own final value leaves out.
+
+The plant now wraps the error within half a period of the lock point it starts at, so a falling
+start is wrapped about the falling point and neither lock point sits on the cut. The loop bench
+passes the start's polarity to the plant with the cocotb start, and a rising start wraps exactly
+as before. The comparison itself is unchanged. With this the bench passes at typ (e950b08,
+schematic, make falling-edge at typ). The phase settles within 1 ps from cycle 8 of 25 with a lock
+error of 0.868 ps, a spur of -58.27 dBc, 0.201 ps of deterministic jitter, 3.108 mW and no code
+drift. The time constants are 2.761 cycles for the loop and 3.174 for the model, 14.95 % apart
+against the 20 % limit. The bench took 1,772 s of CPU (963 s for the loop run) and 27 minutes.
+Slow and fast have not been rerun since c3ef90a.
