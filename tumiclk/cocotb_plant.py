@@ -30,7 +30,7 @@ class Loop:
         self.config = config
         self.params = params_from_json(config["params"])
         start = config["start"]
-        self.plant = Plant(self.params, start["error"], start["count"])
+        self.plant = Plant(self.params, start["error"], start["count"], start["fall"])
         self.now = 0
         self.pending = []
         self.sequence = 0
@@ -68,6 +68,7 @@ class Loop:
             "fine": int(dut.fine.value),
             "frac": int(dut.frac.value),
             "inj_en": int(dut.inj_en.value),
+            "fall": int(dut.fall.value),
             "dly": int(dut.dly.value),
             "nsel": int(dut.nsel.value),
             "lock": int(dut.lock.value),
@@ -132,6 +133,7 @@ class Loop:
         dut.ovr_fine.value = start["fine"]
         dut.ovr_frac.value = start["frac"]
         dut.ovr_dly.value = start["dly"]
+        dut.ovr_fall.value = int(start["fall"])
         Clock(dut.pclk, PCLK_PS, "ps").start()
         await Timer(RESET_PS, "ps")
         dut.rst_n.value = 1
