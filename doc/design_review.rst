@@ -7,8 +7,7 @@ added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). After th
 loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms), and
 after the model and the locked-mode loop the netlists, logic, model and benches were read once
 more against a CI run's logs (F1 to f8), once again after the calibrated operating point
-(G1 to G6), and after the duty bench and the wire-load study (H1 to h8, of which H1 to H3 and H7
-are closed here and H4 to h8 are open). Each row gives the failing case, its severity, what we did
+(G1 to G6), and after the duty bench and the wire-load study (H1 to h8). Each row gives the failing case, its severity, what we did
 about it, and the run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
@@ -37,10 +36,10 @@ this release; every such part is on the pending list that CI prints.
      - The logic takes the edge polarity from the latches on x1 and x2 and inverts the x0 decision
        on a falling edge (see C1 for the window).
      - RTL tests of both lock points and of the edge polarity. ``make falling-edge`` runs the
-       transistor loop started near the falling-edge lock point. On c3ef90a it settled within
-       1 ps by cycle 9 / 10 / 10 at typ / slow / fast with lock held (time constants of beta 0.207
-       / 0.227 / 0.202, loop bench, schematic); the bench's model does not follow that run (open,
-       Design failures). The logic bench runs a falling-edge start and a half-harmonic start on
+       transistor loop started near the falling-edge lock point, its polarity preset through the
+       pins. It passes at every corner (typ on e950b08, slow and fast on b26be1f, schematic):
+       settled within 1 ps from cycle 8 with lock held, and the model's time constant within
+       9.06 to 17.76 % of the loop's. The logic bench runs a falling-edge start and a half-harmonic start on
        the model's plant.
    * - R3
      - Sampling offset, dither and latch offset add to 0.11 to 0.13 % of residual frequency error
@@ -364,6 +363,40 @@ this release; every such part is on the pending list that CI prints.
        single pulses beside its balance rather than beside the loop run.
      - The README's CPU table from the CI run. The budget of 300 CPU-minutes is not met and stays
        on the pending list with that run's figures.
+   * - H4
+     - The duty trim nulled out against outb, not the duty: outb was one more inverter after out
+       into a dummy that scaled with the passives while out drives a fixed 20 fF, so equal averages
+       sat at 48.57 to 50.41 % duty at slow. The duty bench drove the buffers from an ideal source
+       straight onto their input.
+     - Serious
+     - out and outb come from matched predrivers and drivers after the shared restoring stage, the
+       extra inversion taken ahead of them and the two crossings aligned by a cross-coupled pair,
+       into equal fixed 20 fF loads with the same wire. The duty bench feeds each seed's buffer
+       through the ring stage's own output resistance from a source pre-compensated so that the
+       node at code 0 follows the recorded x2, and prints for each seed the duty at which the
+       averages are equal.
+     - Duty bench over eight seeds at every corner (``duty.error_pct``, and each seed's
+       ``seedN_balance_pct``, DUTY_BALANCE); tests/test_duty.py.
+   * - H5
+     - Doubling every wire moved the rising balance down by 5 to 6 codes, because each trim cell's
+       0.1 fF capacitor sat beside 0.15 fF of its own wire, and slow and the seeds were not run at
+       0.30 fF.
+     - Serious
+     - SAMP_FIX
+     - SAMP_COVER
+   * - H6
+     - The pin preset had no edge polarity, so a loop preset near the falling lock point pulled its
+       first pulses with the rising edge's lag.
+     - Serious
+     - ovr_fall joins the override pins and OVR_FALL the loop deck's wrapper. A preset loads
+       track's fall with the codes, and fall is driven from the pins until the first launch after
+       reset. The model's plant wraps the edge error about the lock point it starts at, so the
+       falling lock point no longer sits on the cut.
+     - tb_preset_fall (falling preset from reset, fall 1 from the first pulse on; ovr_fall 0; the
+       CODES preset), tests/test_model.py and test_cosim.py, and ``make falling-edge`` at typ on
+       e950b08, which passes: settled from cycle 8, lock error 0.868 ps, time constant 2.761
+       cycles against the model's 3.174 (schematic), and at slow and fast on b26be1f, 17.76 and
+       9.06 % apart.
    * - H7
      - The loop bench calibrated on a model with linear g and ideal latches, two to five trim
        codes from where the model bench's measured plant calibrates, so the loop rows were read at
@@ -373,3 +406,18 @@ this release; every such part is on the pending list that CI prints.
        the same runs at the start code, so the loop starts where the model bench's logic rests.
      - Both benches print band, fine, frac and dly, set side by side in the README from the CI
        run; tests/test_model_bench.py.
+   * - h8
+     - duty_trim's midpoint rounded a tie upward, so +15 could be settled on and -15 never, and
+       mirror-image buffers settled on codes that were not mirrored. align's stray step wrapped 29
+       to 31 round to 2 to 4, from the strong side to the weakest in one sum. The wire-load study
+       compared two start codes at typ. Band 15 at slow reaches 7.51 GHz, which a ring slowed to 0.8 of
+       the schematic would bring to 6.0 GHz.
+     - Minor
+     - duty_trim keeps the flips in half codes and takes a tie to the code nearer 0 on either
+       side. align's step stops at 31, and a sum still strayed there turns the sweep back down 5
+       codes a step. The study's 0.30 fF runs make every run at the 0.15 fF start code. Band 15's
+       reach at slow (7.512 GHz in the ring bench) is not changed here: it still covers 6.4 GHz if
+       extraction slows the ring by up to 14.8 %, and no extracted ring exists yet to show more.
+     - tb_duty_trim (a flip at -15 and at +15 and their mirror images), tb_align (steps from 28 and
+       30 stop at 31 and turn), tb_ctrl_calibration, the logic bench's calibration from dly 31 on
+       the typ and slow plants, and ``make wireload``.

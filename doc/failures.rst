@@ -945,4 +945,7 @@ schematic, make falling-edge at typ). The phase settles within 1 ps from cycle 8
 error of 0.868 ps, a spur of -58.27 dBc, 0.201 ps of deterministic jitter, 3.108 mW and no code
 drift. The time constants are 2.761 cycles for the loop and 3.174 for the model, 14.95 % apart
 against the 20 % limit. The bench took 1,772 s of CPU (963 s for the loop run) and 27 minutes.
-Slow and fast have not been rerun since c3ef90a.
+At slow and fast it passes too (b26be1f, whose logic and model equal e950b08's, schematic, make
+falling-edge at each corner): settled from cycle 8 at both, lock errors of 0.910 and 1.311 ps,
+spurs of -59.81 and -50.84 dBc, and time constants of 2.585 and 3.003 cycles for the loop against
+3.044 and 3.275 for the model, 17.76 % and 9.06 % apart.

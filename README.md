@@ -162,10 +162,12 @@ them has been run again on the shared plant and the band table.
 ### Duty cycle
 
 outbuf's first stage sits on resistor rails with binary trim legs. The signed trim code adds legs
-to one rail and takes them off the other, from -15 (dn = 15) to +15 (up = 15). dutydet compares
-two-section RC averages of out and outb in a StrongARM comparator whose inputs swap with chop, and
-duty_trim settles midway between the flip codes of the two chop phases, so the comparator's offset
-cancels. A phase that walks to a trim end without a flip puts the code back to 0 and sets
+to one rail and takes them off the other, from -15 (dn = 15) to +15 (up = 15). After a shared
+restoring stage, out and outb come from matched predrivers and drivers into equal fixed 20 fF
+loads, the complement's extra inversion taken ahead of them and their crossings aligned by a
+cross-coupled pair, so equal averages mean 50 % duty. dutydet compares two-section RC averages of
+out and outb in a StrongARM comparator whose inputs swap with chop, and duty_trim settles on the
+code nearest midway between the flips of the two chop phases, so the comparator's offset cancels. A phase that walks to a trim end without a flip puts the code back to 0 and sets
 range_err.
 
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
@@ -357,7 +359,9 @@ The loop deck's wrapper carries cen, fine, inj_en, fall, dly and lock, which fil
 d_cosim port can take, so err, lol, the APB port, nsel and the duty trim stay inside it; the deck
 ties the divider's nsel pins and the buffer's trim pins through 1 kOhm to the registers' reset
 values (divide by 16, trim at mid-scale, chopper off). Compile-time parameters (OVR_EN, OVR_LOCKED,
-OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY) preset the locked state for the transistor loop.
+OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY, OVR_FALL) preset the locked state for the transistor
+loop, edge polarity included: a preset loads track's fall with the codes, so a loop preset at the
+falling lock point pulls its first pulse with the falling edge's lag.
 
 ## Model
 
@@ -417,7 +421,7 @@ passes within one code of it. Calibration starts once tracking holds the edge (t
 every sample in one edge window), not at lock, and from then on the code moves in sixteenths.
 Before the edge is held, every second strayed sum in a row (a good sum whose samples left the
 window while the code moved less than 8 codes) steps dly 5 codes late, toward the side where the
-pair pulls hard, wrapping at 31. 64 sums without a held edge end calibration with cal_end set, so
+pair pulls hard, up to 31 and then back down and up again 5 codes a step. 64 sums without a held edge end calibration with cal_end set, so
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 

@@ -62,6 +62,22 @@ phase settled within 1 ps from cycle 10 of 25, with a lock error of 1.582 ps, a 
 bench's model again had no final value at typ, so the bench failed as before. Slow and fast were not
 rerun.
 
+With the edge polarity in the pin preset and the model's plant wrapped about the lock point it
+starts at (Design failures, Loop preset at the falling lock point pulling with the rising edge's
+lag), `make falling-edge` passes at every corner: typ on e950b08, slow and fast on b26be1f, whose
+logic and model equal e950b08's (development runs, schematic):
+
+| start at the falling point, 20 ps late | typ | slow | fast |
+|---|---|---|---|
+| settled from cycle (of 25) | 8 | 8 | 8 |
+| lock_error_ps | 0.868 | 0.910 | 1.311 |
+| spur_dbc | -58.27 | -59.81 | -50.84 |
+| dj_pp_ps | 0.201 | 0.149 | 0.382 |
+| code_drift_codes | 0.000 | -0.062 | 0.062 |
+| settling time constant, loop and model (cycles) | 2.761, 3.174 | 2.585, 3.044 | 3.003, 3.275 |
+| settling_error_pct (at most 20) | 14.95 | 17.76 | 9.06 |
+| CPU of the bench (s) | 1,772 | 1,672 | 1,839 |
+
 ## Loop started off its tracked code
 
 `make freq-step` (bench/freq_step.py) checks two points of the model's spur against the residual
