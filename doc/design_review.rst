@@ -376,7 +376,7 @@ this release; every such part is on the pending list that CI prints.
        node at code 0 follows the recorded x2, and prints for each seed the duty at which the
        averages are equal.
      - Duty bench over eight seeds at every corner (``duty.error_pct``, and each seed's
-       ``seedN_balance_pct``, DUTY_BALANCE); tests/test_duty.py.
+       ``seedN_balance_pct`` and their worst distance from 50 %, ``balance_error_pct``); tests/test_duty.py.
    * - H5
      - Doubling every wire moved the rising balance down by 5 to 6 codes, because each trim cell's
        0.1 fF capacitor sat beside 0.15 fF of its own wire, and slow and the seeds were not run at
