@@ -14,8 +14,9 @@ Nmfn fall_b fall vss vss nmos_rvt nfin=2
 * Each pulse has its own copy of ref_ck, delayed by a load behind a transmission gate, which the
 * lagging pulse switches in. The lag is added on the reference's full-swing edge, because a load
 * on the 19 ps pulse itself ate the pulse. The inj_p chain has one inverter more than the inj_n
-* chain, so the inj_n copy carries a fixed load that lines the unlagged centres up, and the
-* sampling path has the same buffers and fixed load, so that it follows the pulses over corners.
+* chain, so the inj_n copy carries a fixed load that lines the unlagged centres up. The sampling
+* path's copy is three times as strong, because on a 4-fin stage the wire alone moved samp_ck by
+* 0.4 ps when it doubled, and its fixed delay comes from a capacitor instead.
 * An unused load is held at vdd by a keeper. fall changes on the falling ref_ck edge, while both
 * copies sit at vdd like the keeper, so a switch thrown then dumps no charge on a low node. While
 * the loop acquires, fall can change at every window crossing, and a flip two cycles before a pulse
@@ -38,15 +39,15 @@ Nmsp_n ap fall_b lp vss nmos_rvt nfin=4 $ inj_p lags on a rising edge
 Nmsp_p ap fall lp vdd pmos_rvt nfin=4
 Nmkp lp fall_b vdd vdd pmos_rvt nfin=1
 Clp lp vss {3.2f*cscale} $ the same lag for inj_p
-Nmbs1p as ref_ck vdd vdd pmos_rvt nfin=4 $ the same buffers for samp_ck
-Nmbs1n as ref_ck vss vss nmos_rvt nfin=4
-Nmbs2p rs as vdd vdd pmos_rvt nfin=8
-Nmbs2n rs as vss vss nmos_rvt nfin=8
+Nmbs1p as ref_ck vdd vdd pmos_rvt nfin=12 $ samp_ck's copy, strong against the wire
+Nmbs1n as ref_ck vss vss nmos_rvt nfin=12
+Nmbs2p rs as vdd vdd pmos_rvt nfin=24 $ into the trimmed stage's 28 fins
+Nmbs2n rs as vss vss nmos_rvt nfin=24
 Nmfsp fs as vdd vdd pmos_rvt nfin=7 $ the inj_n copy's gate load, so samp_ck follows the pulses over corners
 Nmfsn fs as vss vss nmos_rvt nfin=7
 Nmrsa gs rs vdd vdd pmos_rvt nfin=4 $ stands for the width chain's first stage on rn and rp
 Nmrsb gs rs vss vss nmos_rvt nfin=4
-Cfs as vss {0.55f*cscale} $ places code 16 against the lock points; without it the slow balance sat at 20.7
+Cfs as vss {7f*cscale} $ fixed delay that places code 16 against the lock points, slower at slow like the pulses
 
 * pulse formers, one for each polarity
 * A delayed inverse of the reference sets the width, and a gated NAND is low for the pulse.
@@ -111,142 +112,145 @@ Nmp3n inj_p p2 vss vss nmos_rvt nfin=48
 * 16 came 3 ps earlier than code 15. The keeper holds an unused capacitor at vdd so that no net floats.
 * A MOS capacitor with source and drain on the bit line was tried first and left gmin stepping
 * with a singular matrix.
-* The step is about 0.7 / 0.95 / 1.35 ps at fast / typ / slow, wider than 0.8 ps at slow,
-* because fixed-seed latch mismatch spreads the balance over about 10 ps at typ and that spread
-* must fit between codes 6 and 25 at fast. A freshly switched-in bit starts from the keeper's
-* full vdd and delays samp_ck by up to 4 ps in its first cycle only.
-Nmps1 st rs s2 vdd pmos_rvt nfin=3 $ stacked like the pull-down, rising edge is not timed
-Nmps2 s2 rs vdd vdd pmos_rvt nfin=3
-Nmns1 st rs s1 vss nmos_rvt nfin=3 $ weak stacked pull-down sets the wide trim step
-Nmns2 s1 rs vss vss nmos_rvt nfin=3
+* Each cell's capacitor is ten times its own wire, and the pull-down is strong enough for a step
+* of about 1 ps on it, so the step hardly follows the wire. With 0.1 fF a cell beside its 0.15 fF
+* wire, doubling every wire made the step 1.3 times larger and the balance fell by 5 to 6 codes.
+* The cells' capacitors scale with the passives and the pull-down with the devices, so the step
+* spreads less over corners than the fixed delay does, which Cfs sets.
+* A freshly switched-in cell starts from the keeper's full vdd and delays samp_ck in its first
+* cycle only.
+Nmps1 st rs s2 vdd pmos_rvt nfin=4 $ stacked like the pull-down, rising edge is not timed
+Nmps2 s2 rs vdd vdd pmos_rvt nfin=4
+Nmns1 st rs s1 vss nmos_rvt nfin=10 $ stacked pull-down, sets the step with the cell capacitors
+Nmns2 s1 rs vss vss nmos_rvt nfin=10
 * bit 4: 16 unit cells
-Nmk4_0 st dly4 c4_0 vss nmos_rvt nfin=1 $ one fin a cell, so each switch carries its own mismatch
+Nmk4_0 st dly4 c4_0 vss nmos_rvt nfin=3 $ a device a cell, so each switch carries its own mismatch
 Nmh4_0 c4_0 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_0 c4_0 vss {0.1f*cscale}
+Ck4_0 c4_0 vss {1.5f*cscale}
 Cwk4_0 c4_0 vss {cwire}
-Nmk4_1 st dly4 c4_1 vss nmos_rvt nfin=1
+Nmk4_1 st dly4 c4_1 vss nmos_rvt nfin=3
 Nmh4_1 c4_1 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_1 c4_1 vss {0.1f*cscale}
+Ck4_1 c4_1 vss {1.5f*cscale}
 Cwk4_1 c4_1 vss {cwire}
-Nmk4_2 st dly4 c4_2 vss nmos_rvt nfin=1
+Nmk4_2 st dly4 c4_2 vss nmos_rvt nfin=3
 Nmh4_2 c4_2 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_2 c4_2 vss {0.1f*cscale}
+Ck4_2 c4_2 vss {1.5f*cscale}
 Cwk4_2 c4_2 vss {cwire}
-Nmk4_3 st dly4 c4_3 vss nmos_rvt nfin=1
+Nmk4_3 st dly4 c4_3 vss nmos_rvt nfin=3
 Nmh4_3 c4_3 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_3 c4_3 vss {0.1f*cscale}
+Ck4_3 c4_3 vss {1.5f*cscale}
 Cwk4_3 c4_3 vss {cwire}
-Nmk4_4 st dly4 c4_4 vss nmos_rvt nfin=1
+Nmk4_4 st dly4 c4_4 vss nmos_rvt nfin=3
 Nmh4_4 c4_4 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_4 c4_4 vss {0.1f*cscale}
+Ck4_4 c4_4 vss {1.5f*cscale}
 Cwk4_4 c4_4 vss {cwire}
-Nmk4_5 st dly4 c4_5 vss nmos_rvt nfin=1
+Nmk4_5 st dly4 c4_5 vss nmos_rvt nfin=3
 Nmh4_5 c4_5 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_5 c4_5 vss {0.1f*cscale}
+Ck4_5 c4_5 vss {1.5f*cscale}
 Cwk4_5 c4_5 vss {cwire}
-Nmk4_6 st dly4 c4_6 vss nmos_rvt nfin=1
+Nmk4_6 st dly4 c4_6 vss nmos_rvt nfin=3
 Nmh4_6 c4_6 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_6 c4_6 vss {0.1f*cscale}
+Ck4_6 c4_6 vss {1.5f*cscale}
 Cwk4_6 c4_6 vss {cwire}
-Nmk4_7 st dly4 c4_7 vss nmos_rvt nfin=1
+Nmk4_7 st dly4 c4_7 vss nmos_rvt nfin=3
 Nmh4_7 c4_7 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_7 c4_7 vss {0.1f*cscale}
+Ck4_7 c4_7 vss {1.5f*cscale}
 Cwk4_7 c4_7 vss {cwire}
-Nmk4_8 st dly4 c4_8 vss nmos_rvt nfin=1
+Nmk4_8 st dly4 c4_8 vss nmos_rvt nfin=3
 Nmh4_8 c4_8 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_8 c4_8 vss {0.1f*cscale}
+Ck4_8 c4_8 vss {1.5f*cscale}
 Cwk4_8 c4_8 vss {cwire}
-Nmk4_9 st dly4 c4_9 vss nmos_rvt nfin=1
+Nmk4_9 st dly4 c4_9 vss nmos_rvt nfin=3
 Nmh4_9 c4_9 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_9 c4_9 vss {0.1f*cscale}
+Ck4_9 c4_9 vss {1.5f*cscale}
 Cwk4_9 c4_9 vss {cwire}
-Nmk4_10 st dly4 c4_10 vss nmos_rvt nfin=1
+Nmk4_10 st dly4 c4_10 vss nmos_rvt nfin=3
 Nmh4_10 c4_10 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_10 c4_10 vss {0.1f*cscale}
+Ck4_10 c4_10 vss {1.5f*cscale}
 Cwk4_10 c4_10 vss {cwire}
-Nmk4_11 st dly4 c4_11 vss nmos_rvt nfin=1
+Nmk4_11 st dly4 c4_11 vss nmos_rvt nfin=3
 Nmh4_11 c4_11 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_11 c4_11 vss {0.1f*cscale}
+Ck4_11 c4_11 vss {1.5f*cscale}
 Cwk4_11 c4_11 vss {cwire}
-Nmk4_12 st dly4 c4_12 vss nmos_rvt nfin=1
+Nmk4_12 st dly4 c4_12 vss nmos_rvt nfin=3
 Nmh4_12 c4_12 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_12 c4_12 vss {0.1f*cscale}
+Ck4_12 c4_12 vss {1.5f*cscale}
 Cwk4_12 c4_12 vss {cwire}
-Nmk4_13 st dly4 c4_13 vss nmos_rvt nfin=1
+Nmk4_13 st dly4 c4_13 vss nmos_rvt nfin=3
 Nmh4_13 c4_13 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_13 c4_13 vss {0.1f*cscale}
+Ck4_13 c4_13 vss {1.5f*cscale}
 Cwk4_13 c4_13 vss {cwire}
-Nmk4_14 st dly4 c4_14 vss nmos_rvt nfin=1
+Nmk4_14 st dly4 c4_14 vss nmos_rvt nfin=3
 Nmh4_14 c4_14 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_14 c4_14 vss {0.1f*cscale}
+Ck4_14 c4_14 vss {1.5f*cscale}
 Cwk4_14 c4_14 vss {cwire}
-Nmk4_15 st dly4 c4_15 vss nmos_rvt nfin=1
+Nmk4_15 st dly4 c4_15 vss nmos_rvt nfin=3
 Nmh4_15 c4_15 dly4 vdd vdd pmos_rvt nfin=1
-Ck4_15 c4_15 vss {0.1f*cscale}
+Ck4_15 c4_15 vss {1.5f*cscale}
 Cwk4_15 c4_15 vss {cwire}
 * bit 3: 8 unit cells
-Nmk3_0 st dly3 c3_0 vss nmos_rvt nfin=1
+Nmk3_0 st dly3 c3_0 vss nmos_rvt nfin=3
 Nmh3_0 c3_0 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_0 c3_0 vss {0.1f*cscale}
+Ck3_0 c3_0 vss {1.5f*cscale}
 Cwk3_0 c3_0 vss {cwire}
-Nmk3_1 st dly3 c3_1 vss nmos_rvt nfin=1
+Nmk3_1 st dly3 c3_1 vss nmos_rvt nfin=3
 Nmh3_1 c3_1 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_1 c3_1 vss {0.1f*cscale}
+Ck3_1 c3_1 vss {1.5f*cscale}
 Cwk3_1 c3_1 vss {cwire}
-Nmk3_2 st dly3 c3_2 vss nmos_rvt nfin=1
+Nmk3_2 st dly3 c3_2 vss nmos_rvt nfin=3
 Nmh3_2 c3_2 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_2 c3_2 vss {0.1f*cscale}
+Ck3_2 c3_2 vss {1.5f*cscale}
 Cwk3_2 c3_2 vss {cwire}
-Nmk3_3 st dly3 c3_3 vss nmos_rvt nfin=1
+Nmk3_3 st dly3 c3_3 vss nmos_rvt nfin=3
 Nmh3_3 c3_3 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_3 c3_3 vss {0.1f*cscale}
+Ck3_3 c3_3 vss {1.5f*cscale}
 Cwk3_3 c3_3 vss {cwire}
-Nmk3_4 st dly3 c3_4 vss nmos_rvt nfin=1
+Nmk3_4 st dly3 c3_4 vss nmos_rvt nfin=3
 Nmh3_4 c3_4 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_4 c3_4 vss {0.1f*cscale}
+Ck3_4 c3_4 vss {1.5f*cscale}
 Cwk3_4 c3_4 vss {cwire}
-Nmk3_5 st dly3 c3_5 vss nmos_rvt nfin=1
+Nmk3_5 st dly3 c3_5 vss nmos_rvt nfin=3
 Nmh3_5 c3_5 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_5 c3_5 vss {0.1f*cscale}
+Ck3_5 c3_5 vss {1.5f*cscale}
 Cwk3_5 c3_5 vss {cwire}
-Nmk3_6 st dly3 c3_6 vss nmos_rvt nfin=1
+Nmk3_6 st dly3 c3_6 vss nmos_rvt nfin=3
 Nmh3_6 c3_6 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_6 c3_6 vss {0.1f*cscale}
+Ck3_6 c3_6 vss {1.5f*cscale}
 Cwk3_6 c3_6 vss {cwire}
-Nmk3_7 st dly3 c3_7 vss nmos_rvt nfin=1
+Nmk3_7 st dly3 c3_7 vss nmos_rvt nfin=3
 Nmh3_7 c3_7 dly3 vdd vdd pmos_rvt nfin=1
-Ck3_7 c3_7 vss {0.1f*cscale}
+Ck3_7 c3_7 vss {1.5f*cscale}
 Cwk3_7 c3_7 vss {cwire}
 * bit 2: 4 unit cells
-Nmk2_0 st dly2 c2_0 vss nmos_rvt nfin=1
+Nmk2_0 st dly2 c2_0 vss nmos_rvt nfin=3
 Nmh2_0 c2_0 dly2 vdd vdd pmos_rvt nfin=1
-Ck2_0 c2_0 vss {0.1f*cscale}
+Ck2_0 c2_0 vss {1.5f*cscale}
 Cwk2_0 c2_0 vss {cwire}
-Nmk2_1 st dly2 c2_1 vss nmos_rvt nfin=1
+Nmk2_1 st dly2 c2_1 vss nmos_rvt nfin=3
 Nmh2_1 c2_1 dly2 vdd vdd pmos_rvt nfin=1
-Ck2_1 c2_1 vss {0.1f*cscale}
+Ck2_1 c2_1 vss {1.5f*cscale}
 Cwk2_1 c2_1 vss {cwire}
-Nmk2_2 st dly2 c2_2 vss nmos_rvt nfin=1
+Nmk2_2 st dly2 c2_2 vss nmos_rvt nfin=3
 Nmh2_2 c2_2 dly2 vdd vdd pmos_rvt nfin=1
-Ck2_2 c2_2 vss {0.1f*cscale}
+Ck2_2 c2_2 vss {1.5f*cscale}
 Cwk2_2 c2_2 vss {cwire}
-Nmk2_3 st dly2 c2_3 vss nmos_rvt nfin=1
+Nmk2_3 st dly2 c2_3 vss nmos_rvt nfin=3
 Nmh2_3 c2_3 dly2 vdd vdd pmos_rvt nfin=1
-Ck2_3 c2_3 vss {0.1f*cscale}
+Ck2_3 c2_3 vss {1.5f*cscale}
 Cwk2_3 c2_3 vss {cwire}
 * bit 1: 2 unit cells
-Nmk1_0 st dly1 c1_0 vss nmos_rvt nfin=1
+Nmk1_0 st dly1 c1_0 vss nmos_rvt nfin=3
 Nmh1_0 c1_0 dly1 vdd vdd pmos_rvt nfin=1
-Ck1_0 c1_0 vss {0.1f*cscale}
+Ck1_0 c1_0 vss {1.5f*cscale}
 Cwk1_0 c1_0 vss {cwire}
-Nmk1_1 st dly1 c1_1 vss nmos_rvt nfin=1
+Nmk1_1 st dly1 c1_1 vss nmos_rvt nfin=3
 Nmh1_1 c1_1 dly1 vdd vdd pmos_rvt nfin=1
-Ck1_1 c1_1 vss {0.1f*cscale}
+Ck1_1 c1_1 vss {1.5f*cscale}
 Cwk1_1 c1_1 vss {cwire}
 * bit 0: 1 unit cell
-Nmk0_0 st dly0 c0_0 vss nmos_rvt nfin=1
+Nmk0_0 st dly0 c0_0 vss nmos_rvt nfin=3
 Nmh0_0 c0_0 dly0 vdd vdd pmos_rvt nfin=1
-Ck0_0 c0_0 vss {0.1f*cscale}
+Ck0_0 c0_0 vss {1.5f*cscale}
 Cwk0_0 c0_0 vss {cwire}
 
 * clock driver into three latches
