@@ -103,11 +103,11 @@ long-loop: $(VENV)/ready build/kit/ready
 	$(PY) bench/loop.py --config build/long-loop/long-loop.toml
 	LOOP_CYCLES=$(LONG_CYCLES) signoff sim build/long-loop/long-loop.toml long_loop --corner $(LONG_CORNER) --out $(LONG_OUT)
 
-# the ring bench and the model bench's injection path at every corner, with every wire load at
-# 0.15 fF and doubled to 0.30 fF, set through signoff's --at (doc/wireload.rst). The 0.30 fF runs
-# also measure the ring at the start codes of the 0.15 fF runs, so they follow them. A row that
-# fails at either load is a result of the study, so the report, not signoff's exit code, decides
-# whether every run gave its figures.
+# the ring bench, the model bench's injection path and the seeds bench at every corner, with every
+# wire load at 0.15 fF and doubled to 0.30 fF, set through signoff's --at (doc/wireload.rst). The
+# 0.30 fF injection runs and the seeds at both loads run at the start codes of the 0.15 fF injection
+# runs, so they follow them. A row that fails at either load is a result of the study, so the
+# report, not signoff's exit code, decides whether every run gave its figures.
 WIRELOAD_OUT ?= build/wireload
 WIRELOAD_CORNERS := typ,slow,fast
 wireload: $(VENV)/ready build/kit/ready
@@ -115,12 +115,15 @@ wireload: $(VENV)/ready build/kit/ready
 	{ git rev-parse HEAD && git status --porcelain; } > $(WIRELOAD_OUT)/tree.txt
 	$(PY) bench/wireload.py --config $(WIRELOAD_OUT)/wireload.toml
 	-signoff sim signoff/tumiclk.toml ring --corner $(WIRELOAD_CORNERS) --at cwire=0.15e-15,0.3e-15 -j 3 \
-		--out $(WIRELOAD_OUT)/ring
-	-signoff sim $(WIRELOAD_OUT)/wireload.toml wireload --corner $(WIRELOAD_CORNERS) --at cwire=0.15e-15 -j 3 \
-		--out $(WIRELOAD_OUT)/injection-0.15
+		--out $(WIRELOAD_OUT)/ring & \
+	signoff sim $(WIRELOAD_OUT)/wireload.toml wireload --corner $(WIRELOAD_CORNERS) --at cwire=0.15e-15 -j 3 \
+		--out $(WIRELOAD_OUT)/injection-0.15; wait
 	$(PY) bench/wireload.py --starts $(WIRELOAD_OUT)/injection-0.15 > $(WIRELOAD_OUT)/starts.txt
-	-WIRELOAD_START=$$(cat $(WIRELOAD_OUT)/starts.txt) signoff sim $(WIRELOAD_OUT)/wireload.toml wireload \
-		--corner $(WIRELOAD_CORNERS) --at cwire=0.3e-15 -j 3 --out $(WIRELOAD_OUT)/injection-0.30
+	-export WIRELOAD_START=$$(cat $(WIRELOAD_OUT)/starts.txt); \
+	signoff sim $(WIRELOAD_OUT)/wireload.toml wireload --corner $(WIRELOAD_CORNERS) --at cwire=0.3e-15 -j 3 \
+		--out $(WIRELOAD_OUT)/injection-0.30 & \
+	signoff sim $(WIRELOAD_OUT)/wireload.toml wireload_seeds --corner $(WIRELOAD_CORNERS) \
+		--at cwire=0.15e-15,0.3e-15 -j 3 --out $(WIRELOAD_OUT)/seeds; wait
 	$(PY) bench/wireload.py --report $(WIRELOAD_OUT) > $(WIRELOAD_OUT)/report.txt; status=$$?; \
 		cat $(WIRELOAD_OUT)/report.txt; exit $$status
 

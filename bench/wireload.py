@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wire-load study: `wireload.py --config PATH`, `injection` (the bench), `--starts OUT` or `--report FOLDER`."""
+"""Wire-load study: `wireload.py --config PATH`, `injection` or `seeds` (the benches), `--starts OUT` or `--report FOLDER`."""
 
 import subprocess
 import sys
@@ -12,12 +12,12 @@ from tumiclk import wireload  # noqa: E402
 from tumiclk.ngspice import yield_to_loop  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
-USAGE = ("usage: wireload.py --config PATH | injection | --starts INJECTION_OUT | --report FOLDER\n"
-         "FOLDER holds tree.txt, ring/, injection-0.15/ and injection-0.30/ as make wireload writes them")
+USAGE = ("usage: wireload.py --config PATH | injection | seeds | --starts INJECTION_OUT | --report FOLDER\n"
+         "FOLDER holds tree.txt, ring/, injection-0.15/, injection-0.30/ and seeds/ as make wireload writes them")
 
 
 def starts(out):
-    """WIRELOAD_START for the 0.30 fF runs: the start code of every corner's 0.15 fF run."""
+    """WIRELOAD_START for the 0.30 fF runs and the seeds: the start code of every corner's 0.15 fF run."""
     runs = wireload.read_runs(out, wireload.BENCH, loads=wireload.LOADS[:1])
     items = []
     for corner in wireload.CORNERS:
@@ -36,7 +36,8 @@ def report(folder):
     injection = {}
     for load, name in zip(wireload.LOADS, ("injection-0.15", "injection-0.30")):
         injection.update(wireload.read_runs(folder / name, wireload.BENCH, loads=(load,)))
-    lines, complete = wireload.report(ring, injection, tree)
+    seeds = wireload.read_runs(folder / "seeds", wireload.SEEDS_BENCH)
+    lines, complete = wireload.report(ring, injection, tree, seeds)
     print("\n".join(lines))
     if not complete:
         print("wire-load study incomplete: a run failed or left a figure out", file=sys.stderr)
@@ -57,8 +58,13 @@ def main(argv):
             yield_to_loop()
             wireload.injection_main()
             return 0
+        if argv[1:] == ["seeds"]:
+            yield_to_loop()
+            wireload.seeds_main()
+            return 0
     except (MeasurementError, subprocess.SubprocessError, OSError) as error:
-        what = f"{wireload.BENCH} bench" if argv[1:] == ["injection"] else "wire-load study"
+        names = {"injection": wireload.BENCH, "seeds": wireload.SEEDS_BENCH}
+        what = f"{names[argv[1]]} bench" if argv[1:] in (["injection"], ["seeds"]) else "wire-load study"
         print(f"{what} failed: {error}", file=sys.stderr)
         return 1
     print(USAGE, file=sys.stderr)

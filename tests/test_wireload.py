@@ -1,10 +1,11 @@
 """Wire-load study: reading the runs, shares, coverage and the report."""
 
 import tomllib
+from typing import NamedTuple
 
 import pytest
 
-from tumiclk import wireload
+from tumiclk import model_bench, start_code, wireload
 from tumiclk.waveform import MeasurementError
 
 LOW, HIGH = wireload.LOADS
@@ -33,9 +34,26 @@ bandwidth_mhz = 31.35
 capture_early_ps = 35.79
 capture_late_ps = 45.57
 balance_rising = 13.64
+trim_step_ps = 0.990
 balance_margin_codes = 13.64
 residual_pct = 0.0047
 cpu_s = 1200
+"""
+
+
+SEEDS_LOG = """start_band = {band}
+start_fine = {fine}
+start_cpu_s = 120
+step_cpu_s = 250
+balance_replay_rising = 13.50
+balance_replay_falling = 12.52
+balance_rising = {rising}
+balance_falling = 13.82
+balance_seed1_rising = 12.10
+balance_seed1_falling = 11.40
+balance_margin_codes = {margin}
+balances_cpu_s = 900
+cpu_s = 1300
 """
 
 
@@ -56,9 +74,13 @@ def ring_table(scale):
             for band in (0, 15) for code in (0, 511)}
 
 
-def study(tmp_path, slow_ring_log=None):
-    """Ring and injection runs at every corner and load; the ring at 0.30 fF runs at 0.96 of 0.15 fF."""
+def study(tmp_path, slow_ring_log=None, fast_margin=5.40):
+    """Ring, injection and seeds runs at every corner and load; the ring at 0.30 fF runs at 0.96 of 0.15 fF.
+
+    The worst seed keeps 8.83 codes to a trim end everywhere but at fast and 0.30 fF.
+    """
     ring, injection = tmp_path / "ring/spec/ring", tmp_path / "inj/spec/wireload"
+    seeds = tmp_path / "seeds/spec/wireload_seeds"
     for corner in wireload.CORNERS:
         for load, scale in ((LOW, 1.0), (HIGH, 0.96)):
             log = RING_LOG.format(low=4.0 * scale, high=4.0 * 1.05 ** 15 * 1.16 * scale)
@@ -66,8 +88,12 @@ def study(tmp_path, slow_ring_log=None):
                 log = slow_ring_log
             write_run(ring, corner, load, log, ring_table(scale))
             write_run(injection, corner, load, INJECTION_LOG.format(band=8, fine=193, base=6.4 * scale))
+            margin = fast_margin if (corner, load) == ("fast", HIGH) else 8.83
+            write_run(seeds, corner, load, SEEDS_LOG.format(band=8, fine=193, rising=13.64 - 1.5 * (load == HIGH),
+                                                            margin=margin))
     return (wireload.read_runs(tmp_path / "ring", "ring"),
-            wireload.read_runs(tmp_path / "inj", wireload.BENCH))
+            wireload.read_runs(tmp_path / "inj", wireload.BENCH),
+            wireload.read_runs(tmp_path / "seeds", wireload.SEEDS_BENCH))
 
 
 # printed figures
@@ -196,7 +222,12 @@ def test_config_repeats_the_locked_limits(tmp_path):
     for figure in ("residual_pct", "bandwidth_mhz"):
         row = rows[f"{wireload.BENCH}.{figure}"]
         assert (row["min"], row["max"]) == (locked[f"model.{figure}"]["min"], locked[f"model.{figure}"]["max"])
-    assert config["bench"][0]["name"] == wireload.BENCH
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert benches[wireload.BENCH]["command"] == "python3 bench/wireload.py injection"
+    assert benches[wireload.SEEDS_BENCH]["command"] == "python3 bench/wireload.py seeds"
+    project = {bench["name"]: bench for bench in tomllib.loads(
+        (wireload.ROOT / "signoff/tumiclk.toml").read_text())["bench"]}
+    assert benches[wireload.SEEDS_BENCH]["cell"] == project["seeds"]["cell"]
 
 
 def test_tree_note(tmp_path):
@@ -213,8 +244,8 @@ def test_tree_note(tmp_path):
 # the report
 
 def test_report_known_answer(tmp_path):
-    ring, injection = study(tmp_path)
-    lines, complete = wireload.report(ring, injection, ("1fcc914", ()))
+    ring, injection, seeds = study(tmp_path)
+    lines, complete = wireload.report(ring, injection, ("1fcc914", ()), seeds)
     text = "\n".join(lines)
     assert complete
     assert "0.96000" in text and "1.04167" not in text
@@ -233,8 +264,8 @@ def test_report_known_answer(tmp_path):
 
 def test_report_prints_no_number_for_a_failed_run(tmp_path):
     log = "low_ghz = 3.0\nring: run1: ngspice exit 1\nhigh_ghz: not measured (no run)\ncpu_s = 200.0\n"
-    ring, injection = study(tmp_path, slow_ring_log=log)
-    lines, complete = wireload.report(ring, injection, ("1fcc914", ()))
+    ring, injection, seeds = study(tmp_path, slow_ring_log=log)
+    lines, complete = wireload.report(ring, injection, ("1fcc914", ()), seeds)
     assert not complete
     slow = lines[lines.index("slow"):lines.index("fast")]
     high = next(line for line in slow if line.startswith("ring.high_ghz"))
@@ -248,12 +279,56 @@ def test_report_prints_no_number_for_a_failed_run(tmp_path):
 
 
 def test_start_code_share_needs_one_code_at_both_loads(tmp_path):
-    ring, injection = study(tmp_path)
+    ring, injection, seeds = study(tmp_path)
     assert wireload.start_share(injection, "typ") == (8, 193, pytest.approx(0.96, rel=1e-6))
     run = injection["typ", HIGH]
     injection["typ", HIGH] = run._replace(figures={**run.figures, "base_fine": 200.0})
     with pytest.raises(MeasurementError):
         wireload.start_share(injection, "typ")
+
+
+def test_seed_margin_rows_and_verdict(tmp_path):
+    ring, injection, seeds = study(tmp_path)
+    lines, complete = wireload.report(ring, injection, ("1fcc914", ()), seeds)
+    assert complete
+    typ = lines[lines.index("typ"):lines.index("slow")]
+    falling = next(line for line in typ if line.startswith("wireload_seeds.balance_falling"))
+    assert [cell.strip() for cell in falling.split("  ") if cell.strip()] == [
+        "wireload_seeds.balance_falling (codes)", "13.82", "13.82", "+0.00 (+0.0 %)"]
+    rising = next(line for line in typ if line.startswith("wireload_seeds.balance_rising"))
+    assert "12.14" in rising and "-1.50" in rising
+    margins = lines[next(index for index, line in enumerate(lines) if line.startswith("Worst seed")):]
+    rows = {line.split()[0]: line for line in margins[3:6]}
+    assert rows["typ"].split()[-3:] == ["8.83", "8.83", "met"]
+    assert "band 8 code 193" in rows["typ"]
+    assert rows["fast"].split()[-4:] == ["8.83", "5.40", "not", "met"]
+
+
+def test_seed_margin_of_a_failed_seeds_run_is_not_measured(tmp_path):
+    ring, injection, seeds = study(tmp_path)
+    run = seeds["slow", HIGH]
+    seeds["slow", HIGH] = run._replace(failures=("not measured: balance_seed3_falling, because bb0 flips twice",))
+    lines, complete = wireload.report(ring, injection, ("1fcc914", ()), seeds)
+    assert not complete
+    margins = lines[next(index for index, line in enumerate(lines) if line.startswith("Worst seed")):]
+    slow = next(line for line in margins if line.startswith("slow"))
+    # the failed run gives no start code either
+    assert slow.count("not measured") == 3 and "8.83" in slow
+
+
+def test_every_run_of_a_corner_shares_the_start_code(tmp_path):
+    ring, injection, seeds = study(tmp_path)
+    assert wireload.start_code(injection, seeds, "typ") == (8, 193)
+    run = seeds["slow", HIGH]
+    seeds["slow", HIGH] = run._replace(figures={**run.figures, "start_band": 9.0})
+    with pytest.raises(MeasurementError):
+        wireload.start_code(injection, seeds, "slow")
+    with pytest.raises(MeasurementError):
+        wireload.report(ring, injection, ("1fcc914", ()), seeds)
+    run = injection["fast", LOW]
+    injection["fast", LOW] = run._replace(figures={key: value for key, value in run.figures.items()
+                                                   if key != "start_fine"})
+    assert wireload.start_code(injection, seeds, "fast") is None
 
 
 # the injection path
@@ -267,8 +342,9 @@ class FakeBench:
         return {setting: 6.4e9 + setting[1] for setting in settings}
 
 
-class FakeStart:
-    band, fine = 8, 189
+class FakeStart(NamedTuple):
+    band: int = 8
+    fine: int = 189
 
 
 def run_injection(monkeypatch, named):
@@ -277,7 +353,8 @@ def run_injection(monkeypatch, named):
 
     def bench(**options):
         seen.update(options)
-        task = options["extra"][0](seen["bench"], FakeStart())
+        start = FakeStart(*options["named"]) if options["named"] else FakeStart()
+        task = options["extra"][0](seen["bench"], start)
         assert task.name == "base" and task.inputs == ()
         options["report"]({"base": task.work()})
 
@@ -296,7 +373,69 @@ def test_injection_path_is_the_model_bench_without_noise_or_tracking(monkeypatch
     assert capsys.readouterr().out.split("\n")[:3] == ["base_band = 8", "base_fine = 189", "base_ghz = 6.4000002"]
 
 
-def test_injection_path_measures_the_named_base_code(monkeypatch, capsys):
+def test_injection_path_runs_at_the_named_code(monkeypatch, capsys):
     seen = run_injection(monkeypatch, "slow=13:331,typ=7:200")
+    assert seen["named"] == (7, 200)
     assert seen["bench"].asked == [(((7, 200),), "base_code")]
     assert capsys.readouterr().out.split("\n")[:2] == ["base_band = 7", "base_fine = 200"]
+
+
+def test_seeds_run_at_the_named_code(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(wireload.model_bench, "seeds_main", lambda **options: seen.update(options))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv(wireload.START_VARIABLE, "typ=8:189,slow=13:328,fast=2:315")
+    wireload.seeds_main()
+    assert seen["named"] == (13, 328)
+    monkeypatch.setenv(wireload.START_VARIABLE, "")
+    wireload.seeds_main()
+    assert seen["named"] is None
+    monkeypatch.setenv(wireload.START_VARIABLE, "slow=13")
+    with pytest.raises(MeasurementError):
+        wireload.seeds_main()
+
+
+# a start code named by the study
+
+TARGET = 6.4e9
+
+
+def searched():
+    """A start code in band 8 whose search measured bands 8 and 9 near 6.4 GHz, 1 MHz a code."""
+    near = {(8, 256): 6.32e9, (8, 336): 6.40e9, (9, 256): 6.60e9, (9, 56): 6.40e9}
+    return start_code.StartCode(8, 336, 0, 0.0, 0.0, 1.5e-4, dict(near), dict(near))
+
+
+def test_named_code_reads_the_error_off_the_measured_line():
+    start = start_code.named_code(searched(), 8, 331, TARGET)
+    assert (start.band, start.fine, start.frac) == (8, 331, 0)
+    # the line runs in period between the codes measured
+    period = 1 / 6.32e9 + (1 / 6.40e9 - 1 / 6.32e9) * 75 / 80
+    assert start.fine_error == pytest.approx(1 / period / TARGET - 1, rel=1e-9)
+    assert start.error == start.fine_error
+    with pytest.raises(MeasurementError):
+        start_code.named_code(searched(), 11, 331, TARGET)
+    with pytest.raises(MeasurementError):
+        start_code.named_code(searched(), 8, 512, TARGET)
+
+
+class SearchingBench:
+    def __init__(self):
+        self.asked = []
+
+    def start_code(self):
+        return searched()
+
+    def frequencies(self, settings, name="codes"):
+        self.asked.append((tuple(settings), name))
+        return {(10, 256): 6.90e9, (10, 20): 6.41e9}
+
+
+def test_bench_start_code_measures_a_named_band_it_did_not_search():
+    bench = SearchingBench()
+    assert model_bench.start_code(bench) == searched()
+    assert model_bench.start_code(bench, (9, 56)).fine_error == pytest.approx(0.0, abs=1e-12)
+    assert bench.asked == []
+    start = model_bench.start_code(bench, (10, 20))
+    assert bench.asked == [(((10, 256), (10, 20)), "named")]
+    assert start.fine_error == pytest.approx(0.01e9 / TARGET, rel=1e-6)

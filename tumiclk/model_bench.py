@@ -14,7 +14,7 @@ import numpy as np
 
 from . import balance, cosim, measure, model, ngspice, noise_bench, phase_step, tasks
 from .cosim import TRACKED_CYCLES, tracked_code
-from .start_code import band_ratio, model_ring
+from .start_code import band_ratio, model_ring, named_code
 from .loop import (F_REF, N, PHASE_ERROR, STEP_CYCLES, Bench, anchored_beta, child_cpu, config_cells,
                    injection_table, pulse_shift)  # noqa: F401
 from .ngspice import ROOT
@@ -466,6 +466,23 @@ def ratio_writes(n=N):
     return ((0, cosim.CTRL, CTRL_ENABLE | (n - model.RATIOS[0]) << 1 | CTRL_DUTY),)
 
 
+def start_code(bench, named=None):
+    """The bench's start code, or with named, a (band, fine), that code on the lines the search measured.
+
+    A named band that the search did not measure near the target is measured at mid-scale and at
+    the named code first. It heads every chain of runs, so it never waits for a job slot.
+    """
+    with ngspice.without_waiting():
+        start = bench.start_code()
+        if named is None:
+            return start
+        band, fine = named
+        if band not in {measured for measured, _ in start.near}:
+            found = bench.frequencies([(band, MIDDLE), (band, fine)], name="named")
+            start = start._replace(near={**start.near, **found}, table={**start.table, **found})
+    return named_code(start, band, fine, N * F_REF)
+
+
 def first_step(bench, start):
     """The phase-step run that heads the model, loop and seeds benches at a corner, each running its own.
 
@@ -582,18 +599,18 @@ def seed_balances(bench, start, step, t_ref, workers=SEED_WORKERS):
     return text.getvalue()
 
 
-def seeds_main():
+def seeds_main(named=None, default=ROOT / "build/seeds"):
     """The seeds bench: the latch balance at both lock points, nominal and under each mismatch seed.
 
-    It makes every run it reads, the start code and the phase step included.
+    It makes every run it reads, the start code and the phase step included. named, a (band, fine),
+    runs it at that code in place of the start code it finds.
     """
     started = cpu()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/seeds")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     bench = Bench(folder, vdd, cells=cells())
     t_ref = 1 / F_REF
-    with ngspice.without_waiting():
-        start = bench.start_code()
+    start = start_code(bench, named)
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}", flush=True)
     figure("start_cpu_s", cpu() - started, 0)
@@ -608,12 +625,13 @@ def seeds_main():
     figure("cpu_s", cpu() - started, 0)
 
 
-def main(noise=True, tracking=True, extra=(), report=None, default=ROOT / "build/model"):
+def main(noise=True, tracking=True, extra=(), report=None, default=ROOT / "build/model", named=None):
     """The model bench at the corner signoff names, with its runs side by side.
 
     The wire-load study runs the same bench with noise and tracking off, which leave out the noise
     runs with model.rj_ps and the tracking-lock runs with track_lock_us. extra are more tasks that
     need only the start code, given it; report(results) prints their figures after the runs.
+    named, a (band, fine), runs every run at that code in place of the start code the bench finds.
     """
     started = cpu()
     folder = Path(os.environ.get("SIGNOFF_DIR") or default)
@@ -624,8 +642,7 @@ def main(noise=True, tracking=True, extra=(), report=None, default=ROOT / "build
     print(f"division_ratio = {N}")
 
     # The start code and the phase step head every chain of runs, so they never wait for a job slot.
-    with ngspice.without_waiting():
-        start = bench.start_code()
+    start = start_code(bench, named)
     print(f"start_band = {start.band}")
     print(f"start_fine = {start.fine}")
     print(f"start_frac = {start.frac}", flush=True)

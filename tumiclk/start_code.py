@@ -139,6 +139,15 @@ def in_band(start, band, target):
     return start._replace(band=band, fine=fine, frac=frac, error=error, fine_error=fine_error)
 
 
+def named_code(start, band, fine, target):
+    """start moved to a named band and fine code, its error read off the line that start measured in that band."""
+    if not (0 <= band < ring.BANDS and 0 <= fine < ring.CODES):
+        raise MeasurementError(f"band {band} code {fine} is outside the bands or fine codes")
+    line = measured_ring(start.table, start.near, start.slope, band)
+    error = line.frequency(band, fine) / target - 1
+    return start._replace(band=band, fine=fine, frac=0, error=error, fine_error=error)
+
+
 def search(folder, target, header=None, cells=None, t_ref=T_REF, step=STEP):
     """Band, fine code and fraction nearest target, from two stepped transients.
 

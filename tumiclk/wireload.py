@@ -14,12 +14,16 @@ from .tasks import Task
 from .waveform import MeasurementError
 
 BENCH = "wireload"
+SEEDS_BENCH = "wireload_seeds"
 LOADS = (0.15e-15, 0.30e-15)
 CORNERS = ("typ", "slow", "fast")
 
-# The 0.30 fF runs measure the ring at the start code that the 0.15 fF runs found, named here
-# corner by corner (typ=8:193,slow=13:331), so that both loads give a frequency at one code.
+# The 0.30 fF runs and the seeds run at the start code that the 0.15 fF runs found, named here
+# corner by corner (typ=8:193,slow=13:331), so that both loads are compared at one code.
 START_VARIABLE = "WIRELOAD_START"
+
+# the plan's distance from the worst seed's balance to a trim end, at either lock point
+SEED_MARGIN = 6.0
 
 # band edges of the output range and the shares of the schematic an extracted ring may run at
 RANGE_HZ = (5.6e9, 6.4e9)
@@ -37,17 +41,18 @@ def write_config(path, limits=ROOT / "signoff/tumiclk.limits.toml", minutes=100)
     """
     try:
         config = tomllib.loads((ROOT / "signoff/tumiclk.toml").read_text())
-        cells = next(entry for entry in config["bench"] if entry["name"] == "model")["cell"]
+        benches = {entry["name"]: entry for entry in config["bench"]}
+        cells, seed_cells = benches["model"]["cell"], benches["seeds"]["cell"]
         rows = tomllib.loads(Path(limits).read_text())["spec"]
-    except (OSError, KeyError, StopIteration, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"cannot read the model bench or the limits: {error!r}") from error
-    listed = ", ".join(f'"{cell}"' for cell in cells)
-    text = f"""include = "signoff/tumiclk.toml"
-
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read the model and seeds benches or the limits: {error!r}") from error
+    text = 'include = "signoff/tumiclk.toml"\n'
+    for name, command, listed in ((BENCH, "injection", cells), (SEEDS_BENCH, "seeds", seed_cells)):
+        text += f"""
 [[bench]]
-name = "{BENCH}"
-command = "python3 bench/wireload.py injection"
-cell = [{listed}]
+name = "{name}"
+command = "python3 bench/wireload.py {command}"
+cell = [{", ".join(f'"{cell}"' for cell in listed)}]
 minutes = {minutes}
 """
     for figure_name in ("model.residual_pct", "model.bandwidth_mhz"):
@@ -85,17 +90,22 @@ def base_code(text, corner):
     return found
 
 
+def named_code():
+    """The (band, fine) that START_VARIABLE names for signoff's corner, or None."""
+    return base_code(os.environ.get(START_VARIABLE, ""), os.environ.get("SIGNOFF_CORNER", "typ"))
+
+
 def injection_main():
     """The model bench's injection path at the corner and load signoff sets.
 
     It is the model bench with its noise runs and tracking-lock runs left out, plus the ring at
-    the code START_VARIABLE names for the corner, or at the start code where it names none.
+    its start code, the base code. Where START_VARIABLE names a code for the corner, every run
+    is made at that code.
     """
-    corner = os.environ.get("SIGNOFF_CORNER", "typ")
-    named = base_code(os.environ.get(START_VARIABLE, ""), corner)
+    named = named_code()
 
     def base_task(bench, start):
-        base = named or (start.band, start.fine)
+        base = (start.band, start.fine)
         return Task("base", (), lambda: (base, bench.frequencies([base], name="base_code")[base]))
 
     def report(results):
@@ -105,7 +115,12 @@ def injection_main():
         figure("base_ghz", hertz / 1e9, 7)
 
     model_bench.main(noise=False, tracking=False, extra=(base_task,), report=report,
-                     default=ROOT / "build/wireload/injection")
+                     default=ROOT / "build/wireload/injection", named=named)
+
+
+def seeds_main():
+    """The seeds bench at the corner and load signoff sets, at the code START_VARIABLE names for the corner."""
+    model_bench.seeds_main(named=named_code(), default=ROOT / "build/wireload/seeds")
 
 
 # reading the runs
@@ -270,8 +285,11 @@ ROWS = (Row("ring", "low_ghz", "GHz", 3), Row("ring", "high_ghz", "GHz", 3),
         Row(BENCH, "beta_small", "", 3),
         Row(BENCH, "bandwidth_mhz", "MHz", 2),
         Row(BENCH, "capture_early_ps", "ps", 2), Row(BENCH, "capture_late_ps", "ps", 2),
+        Row(BENCH, "trim_step_ps", "ps", 3),
         Row(BENCH, "balance_rising", "codes", 2), Row(BENCH, "balance_margin_codes", "codes", 2),
-        Row(BENCH, "residual_pct", "%", 4, relative=False))
+        Row(BENCH, "residual_pct", "%", 4, relative=False),
+        Row(SEEDS_BENCH, "balance_rising", "codes", 2), Row(SEEDS_BENCH, "balance_falling", "codes", 2),
+        Row(SEEDS_BENCH, "balance_margin_codes", "codes", 2, relative=False))
 
 
 def value(run, name):
@@ -332,16 +350,37 @@ def start_share(runs, corner):
     return codes[0][0], codes[0][1], share(codes[0][2], codes[1][2])
 
 
-def report(ring_runs, injection_runs, tree, corners=CORNERS):
+def start_code(injection_runs, seeds_runs, corner):
+    """(band, fine) of the 0.15 fF injection run at corner, which every other run there must share.
+
+    None where a run printed no start code; a run at another code is an error of the study.
+    """
+    codes = {}
+    for bench, runs in ((BENCH, injection_runs), (SEEDS_BENCH, seeds_runs)):
+        for load in LOADS:
+            band, fine = (value(runs[corner, load], name) for name in ("start_band", "start_fine"))
+            if band is None or fine is None:
+                return None
+            codes[bench, load] = (int(band), int(fine))
+    first = codes[BENCH, LOADS[0]]
+    for (bench, load), code in codes.items():
+        if code != first:
+            raise MeasurementError(f"at {corner} the {bench} run at {load * 1e15:.2f} fF ran at band {code[0]} "
+                                   f"code {code[1]}, the 0.15 fF {BENCH} run at band {first[0]} code {first[1]}")
+    return first
+
+
+def report(ring_runs, injection_runs, tree, seeds_runs, corners=CORNERS):
     """(lines, complete): the study's tables, and whether every run gave every figure.
 
     tree is tree_note's (commit, changes).
     """
     complete = True
-    runs = {"ring": ring_runs, BENCH: injection_runs}
+    runs = {"ring": ring_runs, BENCH: injection_runs, SEEDS_BENCH: seeds_runs}
     commit, changes = tree
-    lines = [f"Wire-load study, schematic runs on the tree of {commit}: the ring bench and the model bench's",
-             f"injection path (bench {BENCH}), each at cwire = 0.15 fF and 0.30 fF on every wire load."]
+    lines = [f"Wire-load study, schematic runs on the tree of {commit}: the ring bench, the model bench's",
+             f"injection path (bench {BENCH}) and the seeds bench (bench {SEEDS_BENCH}), each at cwire = 0.15 fF",
+             "and 0.30 fF on every wire load. The injection path and the seeds run at the 0.15 fF start code."]
     if changes:
         lines.append(f"Files that differed from {commit}: {'; '.join(changes)}")
     lines.append("")
@@ -363,6 +402,19 @@ def report(ring_runs, injection_runs, tree, corners=CORNERS):
                 complete &= not run.failures
                 lines += [f"    failed: {failure}" for failure in run.failures]
         lines.append("")
+
+    # one start code a corner, and the worst seed against the plan's distance to a trim end
+    rows = []
+    for corner in corners:
+        code = start_code(injection_runs, seeds_runs, corner)
+        complete &= code is not None
+        margins = [value(seeds_runs[corner, load], "balance_margin_codes") for load in LOADS]
+        verdict = ("not measured" if None in margins
+                   else "met" if min(margins) >= SEED_MARGIN else "not met")
+        rows.append((corner, "not measured" if code is None else f"band {code[0]} code {code[1]}",
+                     *(number(margin, 2) for margin in margins), verdict))
+    lines += [f"Worst seed's distance to a trim end over both lock points, at least {SEED_MARGIN:g} codes",
+              *table_lines(("corner", "start code", "0.15 fF", "0.30 fF", "verdict"), rows), ""]
 
     # the ring at the doubled load against the corner's own
     rows = []
