@@ -839,3 +839,44 @@ would take 10 ns from each balance sweep, about 90 s of CPU, or some 1,350 s ove
 windows of a CI run if none then needed a second window (the falling ones and the planted strong
 injection's may). That was not tried, and it alone would not meet the budget. The budget stays in `signoff/pending` with these
 figures.
+
+Sampling delay following the wire load
+--------------------------------------
+With every wire doubled the rising balance fell by 4.7 to 5.9 codes, to 6.80 at fast (make
+wireload on 811d2d2). Each of the 31 trim cells on samp_ck's trim node carried its own 0.15 fF
+wire beside a capacitor of 0.1 fF, so the wire was 60 % of a switched-in cell's load, and the step
+grew from 0.99 to 1.27 ps at typ. The weak stacked 3-fin pull-down and the 4- and 8-fin buffers
+ahead of it moved samp_ck at code 0 by another 4.6 ps.
+
+The first mend gave each cell 1 fF, a 2-fin switch and a stacked 8-fin pull-down behind 8- and
+16-fin buffers. The stronger stage had lost most of the fixed delay, so the balance sat at 25.47
+at typ, past the 16 ± 4 of the plan, and at 0.30 fF the balance sweep stopped on a rest point
+that it could not fit (the edge's arrivals spread over more than 0.2 ps without a decay), so
+that attempt gave no move (development runs of the phase step and rising balance at the 0.15 fF
+start code, schematic). The second had 1.5 fF cells, 3-fin switches, a stacked 11-fin pull-down,
+12- and 24-fin buffers and Cfs of 10 fF. Its balance sat at 14.19 / 14.63 / 14.65 at typ / slow /
+fast and fell by 3.08, 2.92 and 3.41 codes at 0.30 fF (the same runs). The step grew by 6, -1 and
+9 %, so the cells no longer set the move. What did was the rest of the path against the latch:
+doubling the wire moved the neutral point 6.03 / 8.69 / 3.15 ps later and the latch's decision
+4.76 / 5.93 / 3.87 ps later against samp_ck, so samp_ck should have moved by the difference, 1.27
+/ 2.76 / -0.72 ps, while the reference receiver alone moves ref_ck by 2.7 / 3.8 / 2.0 ps
+(pulsegen with its loads alone, development runs). The part of samp_ck's path after ref_ck would
+have to come earlier with more wire, which no passive load does, and every ps it comes later is
+about one code. The third, on which the study ran, has a stacked 10-fin pull-down for a wider
+step and Cfs of 7 fF. Its balance falls by 2.89 / 2.50 / 2.96 codes at typ / slow / fast (make wireload on
+7da0793, doc/wireload.rst), still above the plan's 2 codes. The balance at slow, 18.47, also sits
+higher than the second attempt predicted, and the worst seed there keeps 5.53 codes to the top of
+the trim at 0.15 fF against the 6 of the plan. Both stay open with these figures.
+
+Phase step at fast on another load's start code
+-----------------------------------------------
+The wire-load study runs its 0.30 fF injection path at the start code that the 0.15 fF run found,
+so that both loads compare at one code. At fast that is band 2, code 315, while the search at
+0.30 fF puts the target at code 311 + 8/16, so the ring runs about 3.5 fine steps (0.12 %) off the
+reference there. The phase step's edge was still moving 0.7 ps a cycle after nine cycles (97.90 to
+67.34 ps), the one-pole fit placed the rest at 67.65 ps, and the 5 ps step from the early side,
+started from that rest, moved away from it (62.65 to 61.33 ps over five cycles), so the bench
+stopped with "the phase does not decay onto 67.65 ps (ratio 1.060 a cycle)" and gave none of its
+figures (make wireload on 7da0793). The runs at typ and slow, 2.3 and 0.6 fine steps off, settled.
+Not mended: a longer phase step, or a start code that both loads keep on frequency, would be the
+next thing to try.
