@@ -47,7 +47,7 @@ Nmfsp fs as vdd vdd pmos_rvt nfin=7 $ the inj_n copy's gate load, so samp_ck fol
 Nmfsn fs as vss vss nmos_rvt nfin=7
 Nmrsa gs rs vdd vdd pmos_rvt nfin=4 $ stands for the width chain's first stage on rn and rp
 Nmrsb gs rs vss vss nmos_rvt nfin=4
-Cfs as vss {7f*cscale} $ fixed delay that places code 16 against the lock points, slower at slow like the pulses
+Cfs as vss {8.5f*cscale} $ fixed delay that places code 16 against the lock points, slower at slow like the pulses
 
 * pulse formers, one for each polarity
 * A delayed inverse of the reference sets the width, and a gated NAND is low for the pulse.
