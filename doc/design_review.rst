@@ -382,8 +382,19 @@ this release; every such part is on the pending list that CI prints.
        0.1 fF capacitor sat beside 0.15 fF of its own wire, and slow and the seeds were not run at
        0.30 fF.
      - Serious
-     - SAMP_FIX
-     - SAMP_COVER
+     - The sampling path is sized so that device and capacitor load outweigh its wire: 1.5 fF unit
+       cells with 3-fin switches, a stacked 10-fin pull-down on the trim node, samp_ck's copy of
+       ref_ck three times as strong and its fixed delay from a capacitor (Cfs). The move fell from
+       4.7 to 5.9 codes to 2.50 to 2.96, still above the plan's 2 after three designs, because the
+       reference receiver alone moves ref_ck 2.7 ps later at typ, where samp_ck may move only
+       1.3 ps to follow the neutral point less the latch's slower decision (Design failures,
+       Sampling delay following the wire load). Cfs then went to 8.5 fF, so that every worst seed
+       keeps 6.65 codes or more to a trim end at both loads, and the move is 3.13 to 3.31 codes.
+       The move stays on the pending list. The study's 0.30 fF runs and the seeds run at the 0.15 fF start code.
+     - ``make wireload`` on 7da0793 (balance, step and worst seed at both loads at every corner; the
+       fast 0.30 fF injection run stopped in its phase step), the seeds at 0.30 fF on df4c3f1 and
+       the seeds bench of the README's CI run at 0.15 fF (doc/wireload.rst), and
+       tests/test_wireload.py.
    * - H6
      - The pin preset had no edge polarity, so a loop preset near the falling lock point pulled its
        first pulses with the rising edge's lag.

@@ -976,7 +976,10 @@ about one code. The third, on which the study ran, has a stacked 10-fin pull-dow
 step and Cfs of 7 fF. Its balance falls by 2.89 / 2.50 / 2.96 codes at typ / slow / fast (make wireload on
 7da0793, doc/wireload.rst), still above the plan's 2 codes. The balance at slow, 18.47, also sits
 higher than the second attempt predicted, and the worst seed there keeps 5.53 codes to the top of
-the trim at 0.15 fF against the 6 of the plan. Both stay open with these figures.
+the trim at 0.15 fF against the 6 of the plan. Cfs of 8.5 fF then moved every balance down: the
+worst seed keeps 6.65 codes or more at both loads and every corner (seeds bench on df4c3f1, Wire-load
+study, Fixed delay set after the study), while the move grew to 3.13 to 3.31 codes. The move stays
+on the pending list with both sets of figures.
 
 Phase step at fast on another load's start code
 -----------------------------------------------

@@ -36,7 +36,7 @@ sampling path is now sized so that device and capacitor load outweigh the wire o
 part                     811d2d2                   now
 ======================== ========================= ==========================
 as, rs (samp_ck's copy)  4 and 8 fins              12 and 24 fins
-Cfs on as                0.55 fF                   7 fF
+Cfs on as                0.55 fF                   7 fF, now 8.5 fF (below)
 pull-down on st          stacked 3 + 3 fins        stacked 10 + 10 fins
 pull-up on st            stacked 3 + 3 fins        stacked 4 + 4 fins
 unit cell                1-fin switch, 0.1 fF      3-fin switch, 1.5 fF
@@ -295,6 +295,34 @@ slow takes 8.0 GHz on the schematic at 0.8 and 10.7 GHz at 0.6. At typ the range
 loses its upper half at 0.6, and fast holds at both. The ring bench's figures are those of the
 studies on 1fcc914 and 811d2d2 to every printed digit, since its decks hold neither pulsegen nor injpair.
 
+Fixed delay set after the study
+-------------------------------
+
+The study's worst seed at slow kept only 5.53 codes to the top of the trim, because seed 2 balanced
+7 codes above a nominal at 18.47. The seeds spread mostly upward of the nominal, so Cfs went from 7
+to 8.5 fF, which moves samp_ck 1.7 / 2.7 / 1.1 ps later at code 16 at typ / slow / fast (pulsegen
+with its loads alone, development runs) and every balance down. Only the sampling path's fixed
+delay changed, so the ring, beta, capture and bandwidth figures of the study stand, while the
+balances, the worst seed and, through calibration, the residual do not. On df4c3f1 the seeds bench
+ran at both loads at the study's start codes: at 0.15 fF in the CI run of df4c3f1 (whose start
+codes equal the study's), and at 0.30 fF with ``wireload_seeds`` from 03:29 to 04:09 UTC, beside
+that CI run.
+
+====== ================= ================= ================== ========================
+corner rising 0.15/0.30  falling 0.15/0.30 rising move (codes) worst seed 0.15/0.30
+====== ================= ================= ================== ========================
+typ    13.96 / 10.65     14.09 / 11.97     -3.31              10.96 / 6.65
+slow   15.83 / 12.70     13.66 / 11.65     -3.13              9.16 / 7.65
+fast   14.57 / 11.40     20.54 / 15.54     -3.17              8.46 / 7.40
+====== ================= ================= ================== ========================
+
+Every worst seed now keeps at least 6 codes to a trim end at both loads and every corner, the
+least being 6.65 at typ and 0.30 fF, and the nominal rising balance at 0.15 fF sits at 13.96 /
+15.83 / 14.57, inside 16 ± 4. The move with doubled wire grew with the larger Cfs, to 3.13 to
+3.31 codes, against 2.50 to 2.96 with 7 fF; the move at the falling lock point at fast is 5.00
+codes. The plan's 2 codes is still not met and stays on the pending list. The 0.30 fF seeds took
+1,473 / 2,138 / 1,878 s of CPU at typ / slow / fast, on a machine shared with the CI run.
+
 Before the change
 -----------------
 
@@ -321,6 +349,6 @@ The doubled load was run on the ring bench, the injection path and the seeds ben
 bench, the noise runs (``model.rj_ps``), the tracking lock and the duty bench were not rerun at
 0.30 fF. No wire load other than 0.15 and 0.30 fF was run, nor any crossing of the corners. No
 layout exists, so nothing here is extracted, and the coverage table above is a scaling of
-schematic band ends, not a simulation. The README's figures come from the CI run of e447a3f, on
-the sampling path before this change; the balance, seed and injection figures at 0.15 fF above are
-the ones this design gives, and the loop and model benches have not been rerun on it.
+schematic band ends, not a simulation. The injection path's figures above (bandwidth, residual, betas, capture, tracked
+codes) are those of 7da0793, with Cfs at 7 fF, and were not rerun at 8.5 fF; the README's CI run
+of df4c3f1 gives them at 0.15 fF on the current design.

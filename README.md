@@ -55,12 +55,11 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-e447a3f, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
+df4c3f1, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
 benches and then the planted faults. It ended SIGNOFF OPEN: the rows that failed are the flow's,
-which are not built and stand in `signoff/pending`, and every planted fault was caught. The CI runs
-of 9470c26 and 9ba3a7b before it gave every figure of this table equal, and so did the CI run of
-a484b2b, which ended SIGNOFF FAIL, because the planted strong injection stopped the model bench
-(Design failures, Strong injection locking the single pulses' sweep). Ring, loop, seeds and duty figures are
+which are not built and stand in `signoff/pending`, and every planted fault was caught. For its
+first 40 minutes the seeds at 0.30 fF of the wire-load study ran beside it on the same 8 cores, so
+its time and CPU are higher than an idle machine gives. Ring, loop, seeds and duty figures are
 schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on,
 and the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus
@@ -73,36 +72,33 @@ runs of the RTL.
 | ring.fine_step_pct | at most 0.05 % | 0.0326 | 0.0312 | 0.0351 | ring bench, schematic |
 | ring.fine_span_pct | at least 12 % | 16.16 | 15.84 | 17.68 | ring bench, schematic |
 | ring.overlap_of_span | at least 0.25 | 0.677 | 0.664 | 0.708 | ring bench, schematic |
-| model.residual_pct | within 0.1 % | 0.0078 | -0.0036 | -0.0038 | model bench, schematic ring at the model's code |
-| model.bandwidth_mhz | 10 to 40 MHz | 31.38 | 33.67 | 31.00 | model bench, model (slope through the rest point) |
-| beta_late_5ps, beta_early_5ps | printed | 0.3656, 0.4008 | 0.3667, 0.4407 | 0.3833, 0.3761 | model bench, schematic |
+| model.residual_pct | within 0.1 % | 0.0078 | 0.0101 | 0.0191 | model bench, schematic ring at the model's code |
+| model.bandwidth_mhz | 10 to 40 MHz | 31.57 | 33.97 | 31.18 | model bench, model (slope through the rest point) |
+| beta_late_5ps, beta_early_5ps | printed | 0.3655, 0.4043 | 0.3645, 0.4481 | 0.3830, 0.3797 | model bench, schematic |
 | model.rj_ps | at most 4 ps, estimate | 0.201 | 0.232 | 0.182 | model bench, model |
-| model.track_lock_us | at most 20 us | 0.88 | 0.97 | 0.78 | model bench, model (RTL in cocotb) |
-| balance_rising, balance_falling | printed | 13.71, 13.82 | 16.16, 13.70 | 12.72, 20.12 | seeds bench, schematic (the rising one equals the model bench's) |
-| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.71 | 8.83 | 8.87 | seeds bench, schematic (four seeds in the smaller deck) |
-| trim_step_ps | printed | 0.990 | 1.483 | 0.688 | model bench, schematic |
-| capture_early_ps, capture_late_ps | printed | 34.72, 42.58 | 35.66, 41.77 | 33.69, 43.04 | model bench, schematic single pulses |
-| pull_early_ps, pull_late_ps | printed | 3.119, 6.421 | 4.264, 6.371 | 2.300, 7.263 | model bench, schematic single pulses |
-| spur_dbc (model, tracked code) | printed | -45.20 | -47.38 | -45.51 | model bench, model |
-| loop.lock_error_ps | at most 8 ps | 0.834 | 1.107 | 1.595 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -58.76 | -54.11 | -48.07 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.155 | 0.252 | 0.699 | loop bench, schematic |
-| loop.code_drift_codes | printed, against 1/16 | -0.062 | 0.188 | -0.062 | loop bench, schematic |
-| loop.settling_error_pct | at most 20 % | 9.26 | 8.29 | 12.38 | loop bench, model against schematic |
-| loop.power_mw | at most 10 mW at typ | 3.109 | 2.430 | 3.833 | loop bench, schematic |
-| duty.error_pct | at most 2 % | 1.118 | 1.457 | 0.568 | duty bench, schematic, worst of eight seeds after trim |
-| duty.untrimmed_error_pct | printed | 5.158 | 6.377 | 3.697 | duty bench, schematic, worst of eight seeds at code 0 |
-| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.347, 8.137 | 9.363, 9.135 | 7.572, 7.487 | duty bench, schematic, least of eight seeds |
+| model.track_lock_us | at most 20 us | 0.88 | 2.27 | 0.79 | model bench, model (RTL in cocotb) |
+| balance_rising, balance_falling | printed | 13.96, 14.09 | 15.83, 13.66 | 14.57, 20.54 | seeds bench, schematic (the rising one equals the model bench's) |
+| seeds.balance_margin_codes (four seeds) | printed, no limit | 10.96 | 9.16 | 8.46 | seeds bench, schematic (four seeds in the smaller deck) |
+| trim_step_ps | printed | 1.179 | 1.481 | 0.840 | model bench, schematic |
+| capture_early_ps, capture_late_ps | printed | 34.72, 42.71 | 35.62, 42.05 | 33.69, 43.12 | model bench, schematic single pulses |
+| pull_early_ps, pull_late_ps | printed | 3.105, 6.465 | 4.237, 6.316 | 2.256, 7.415 | model bench, schematic single pulses |
+| spur_dbc (model, tracked code) | printed | -45.03 | -46.29 | -44.19 | model bench, model |
+| loop.lock_error_ps | at most 8 ps | 0.838 | 1.339 | 0.400 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -58.22 | -48.81 | -57.80 | loop bench, schematic |
+| loop.dj_pp_ps | printed | 0.188 | 0.526 | 0.208 | loop bench, schematic |
+| loop.code_drift_codes | printed, against 1/16 | -0.062 | 0.250 | -0.062 | loop bench, schematic |
+| loop.settling_error_pct | at most 20 % | 9.47 | 7.23 | 16.51 | loop bench, model against schematic |
+| loop.power_mw | at most 10 mW at typ | 3.184 | 2.494 | 3.930 | loop bench, schematic |
+| duty.error_pct | at most 2 % | 0.596 | 0.490 | 0.732 | duty bench, schematic, worst of eight seeds after trim |
+| duty.untrimmed_error_pct | printed | 4.258 | 4.735 | 3.712 | duty bench, schematic, worst of eight seeds at code 0 |
+| duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.712, 8.564 | 9.429, 9.320 | 7.991, 7.873 | duty bench, schematic, least of eight seeds |
 | logic.failures, logic.cases | 0, at least 5 | 0, 46 | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 
-The model and loop benches build one plant from the same runs at the same start code, so the logic
-rests at the same code in both, and the transistor loop starts there (CI run of e447a3f):
-
 | tracked code | typ | slow | fast |
 |---|---|---|---|
-| model bench (logic on the plant in cocotb) | band 8, 189 + 12/16, dly 15 | band 13, 328 + 2/16, dly 17 | band 2, 315 + 7/16, dly 19 |
-| loop bench (logic on the same plant, then the loop) | band 8, 189 + 12/16, dly 15 | band 13, 328 + 2/16, dly 17 | band 2, 315 + 7/16, dly 19 |
+| model bench (logic on the plant in cocotb) | band 8, 189 + 12/16, dly 15 | band 13, 328 + 9/16, dly 16 | band 2, 316 + 1/16, dly 18 |
+| loop bench (logic on the same plant, then the loop) | band 8, 189 + 12/16, dly 15 | band 13, 328 + 9/16, dly 16 | band 2, 316 + 1/16, dly 18 |
 | start code (both benches) | band 8, 189 + 11/16 | band 13, 328 + 4/16 | band 2, 315 + 9/16 |
 | mid-scale count of each measured band | 7: 124.59, 8: 130.71 | 13: 125.13, 14: 131.43 | 2: 125.31, 3: 131.51 |
 
@@ -112,13 +108,13 @@ corner the two bands' mid-scale frequencies sit about 3 counts either side of 12
 keeps the one nearer 128: band 8 at typ, and the lower band, 13 and 2, at slow and fast. Before the ring kept both bands on lines of their own, a model anchored in either
 band at slow rested in the other (Design failures, Loop bench between two bands at slow).
 
-The loop settled within 1 ps from cycle 7, 8 and 6 at typ, slow and fast. Over its last 16 cycles
-the mean fine code moved -0.062, +0.188 and -0.062 of a code from the tracked start. At slow that is
-three times the 1/16 one sigma-delta step allows, so it stays in `signoff/pending` with the long
+The loop settled within 1 ps from cycle 7 at typ, slow and fast. Over its last 16 cycles
+the mean fine code moved -0.062, +0.250 and -0.062 of a code from the tracked start. At slow that is
+four times the 1/16 one sigma-delta step allows, so it stays in `signoff/pending` with the long
 loop's figures (doc/runs.md, The long loop).
 
 Both lock points balance near the middle of the trim at every corner, and the worst of four
-mismatch seeds keeps 8.83 codes or more to a trim end. The nominal balance sweep holds every dly
+mismatch seeds keeps 8.46 codes or more to a trim end. The nominal balance sweep holds every dly
 code two reference cycles and reads bb0 in the last, because a trim cell just switched in delays
 samp_ck by up to 9.6 ps in its first cycle. Each seed's balance is the nominal one moved by its
 shift in a smaller deck that replays the nominal run's x0 edge into the latches and into pulsegen's
@@ -128,7 +124,7 @@ each with its own reference receiver, sampling path, latches and replayed edge, 
 bb0 did not flip in its window searches on alone in the next round's deck. The seeds bench makes
 its own start code, phase step and nominal balances at both lock points. The smaller deck's own
 nominal codes are printed as `balance_replay_rising` and `balance_replay_falling`: 13.50 and 12.52
-at typ, 16.50 and 9.49 at slow, 11.51 and 16.49 at fast.
+at typ, 16.50 and 8.51 at slow, 13.50 and 18.49 at fast.
 
 The loop bench starts the whole top level in the locked mode at its tracked code. It first finds
 the start code on a ring-only deck that carries the top level's node loads, stepping the codes in
@@ -171,47 +167,50 @@ code nearest midway between the flips of the two chop phases, so the comparator'
 range_err.
 
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
-every device of the buffer and the detector: each seed's buffer at every code on a replay of the
-ring's own x2, its detector's flip in both chop phases, and then duty_trim in Icarus against those
-measurements. In the CI run of e447a3f the worst seed after trim sat 1.118,
-1.457 and 0.568 % from 50 % at typ, slow and fast, against at most 2 %, and 5.158, 6.377 and
-3.697 % before trim. The trim reached at least 7.49 % either way for every seed, and no seed
-raised range_err. `make duty-loop` closes the loop on transistors, the
-logic in d_cosim, for the bench's worst seed at each corner. It settled on the bench's own code at
-every corner (-4, -5 and +6 at typ, slow and fast), with the duty at 48.89, 48.56 and 50.57 %
-(development runs on the tree of 3a7e0f2, schematic).
+every device of the buffer and the detector: each seed's buffer at every code, driven through the
+ring stage's own output resistance from a replay of the ring's x2, its detector's flip in both chop
+phases, and then duty_trim in Icarus against those measurements. It prints for each seed the duty
+at which the two averages are equal, which lies within 0.47 % of 50 % for every seed and corner
+(doc/duty.rst). In the CI run of df4c3f1 the worst seed after trim sat 0.596, 0.490 and 0.732 %
+from 50 % at typ, slow and fast, against at most 2 %, and 4.258, 4.735 and 3.712 % before trim. The
+trim reached at least 7.87 % either way for every seed, and no seed raised range_err. `make
+duty-loop` closes the loop on transistors, the logic in d_cosim, for the bench's worst seed at each
+corner. It was last run on the tree of 3a7e0f2, on the buffer before the matched drivers, where it
+settled on the bench's own code at every corner; it has not been run on the present buffer.
 
 ### Wire loads
 
-`make wireload` reruns the ring bench and the model bench's injection path with every wire load
-doubled to 0.30 fF (doc/wireload.rst). Its last whole run, on the tree of 811d2d2 (schematic, the
-bandwidth from the model on the schematic's beta), met every row at both loads at every corner.
-The ring's figures moved by 0.3 % or less. The bandwidth rose to 33.37, 35.68 and 32.18 MHz at typ,
-slow and fast, from 31.38, 33.67 and 31.00 MHz at 0.15 fF, and the residual to 0.0288, 0.0195 and
-0.0139 %. The 0.15 fF figures equal the CI run of 9470c26 and e447a3f. The rising balance fell by 4.7 to 5.9
-codes, to 8.04, 11.45 and 6.80, which leaves 6.80 codes to a trim end at fast. On the design before
-this release, whose pulse width chain the wire set, the bandwidth had reached 41.25 MHz at slow and
-40.44 MHz at fast at 0.30 fF. An extracted ring running at 0.8 of the schematic would still cover
-the whole range at typ and fast but only half of it at slow.
+`make wireload` reruns the ring bench, the model bench's injection path and the seeds bench with
+every wire load doubled to 0.30 fF, each at the start code that the 0.15 fF run of its corner found
+(doc/wireload.rst). Its last whole run, on the tree of 7da0793 (schematic, the bandwidth from the
+model on the schematic's beta), met every row where it was measured, and the ring's figures moved by
+0.3 % or less; at fast the 0.30 fF injection path stopped in its phase step, 3.5 fine steps off
+frequency at the 0.15 fF code, and gave no figures. The sampling path is now sized so that device
+and capacitor load outweigh its wire, which cut the fall of the rising balance from 4.7 to 5.9
+codes to 2.50 to 2.96 codes, still above the plan's 2. With Cfs then at 8.5 fF (df4c3f1, seeds
+bench at both loads) the worst of four seeds keeps 10.96 / 9.16 / 8.46 codes to a trim end at typ /
+slow / fast at 0.15 fF and 6.65 / 7.65 / 7.40 at 0.30 fF, and the balance falls by 3.13 to 3.31
+codes, which stays on the pending list. An extracted ring running at 0.8 of the schematic would
+still cover the whole range at typ and fast but only half of it at slow.
 
 ### Spur against the residual
 
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
 sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
 residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
--40 dBc on each side (CI run of e447a3f, model fed by schematic runs):
+-40 dBc on each side (CI run of df4c3f1, model fed by schematic runs):
 
 | residual | typ | slow | fast |
 |---|---|---|---|
-| -0.1 % | -35.70 | -35.75 | -35.65 |
-| -0.05 % | -40.98 | -41.28 | -40.94 |
-| -0.025 % | -44.70 | -45.62 | -44.77 |
-| at the tracked code (spur_dbc) | -45.20 | -47.38 | -45.51 |
-| +0.025 % | -43.84 | -45.13 | -43.89 |
-| +0.05 % | -40.42 | -40.92 | -40.63 |
-| +0.1 % | -35.37 | -35.56 | -35.47 |
-| -35 dBc reached at | -0.1089 %, +0.1048 % | -0.1093 %, +0.1070 % | -0.1082 %, +0.1061 % |
-| -40 dBc reached at | -0.0576 %, +0.0533 % | -0.0592 %, +0.0568 % | -0.0572 %, +0.0549 % |
+| -0.1 % | -35.69 | -35.75 | -35.64 |
+| -0.05 % | -40.93 | -41.24 | -40.90 |
+| -0.025 % | -44.56 | -45.45 | -44.66 |
+| at the tracked code (spur_dbc) | -45.03 | -46.29 | -44.19 |
+| +0.025 % | -43.71 | -44.86 | -43.77 |
+| +0.05 % | -40.34 | -40.79 | -40.57 |
+| +0.1 % | -35.34 | -35.51 | -35.45 |
+| -35 dBc reached at | -0.1088 %, +0.1044 % | -0.1094 %, +0.1064 % | -0.1081 %, +0.1058 % |
+| -40 dBc reached at | -0.0573 %, +0.0527 % | -0.0591 %, +0.0559 % | -0.0569 %, +0.0544 % |
 
 ![spur against the residual](doc/img/spur_residual.png)
 
@@ -225,34 +224,37 @@ The flow rows are not measured yet. They stand in `signoff/pending`.
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
 runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
-tools/plots.py from the ring, loop and model runs at typ of the CI run of e447a3f. The lock plot shows the phase error before each pulse and the fine code the logic
+tools/plots.py from the ring, loop and model runs at typ of the CI run of df4c3f1. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of e447a3f, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of df4c3f1, where every bench and
 corner ran at once on 8 cores, and the faults after them. No run is shared between benches, and
 each fault reruns its bench whole.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 322 s | 312 s | 340 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,239 s | 1,220 s | 1,274 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
-| loop, whole bench | 1,638 s | 1,565 s | 1,689 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
-| loop, balance and single pulses | 440 s | 418 s | 446 s | the two side by side |
-| loop, the loop run alone | 851 s | 809 s | 889 s | whole top level, 25 reference cycles at 1 ps steps |
-| seeds | 1,338 s | 1,314 s | 1,694 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
-| duty | 608 s | 600 s | 632 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
-| logic | 79 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| fault strong_injection (model) | 1,199 s | 1,449 s | 1,234 s | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 334 s | 324 s | 351 s | the ring bench with half the MSB |
+| ring | 359 s | 344 s | 377 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,405 s | 1,336 s | 1,416 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,863 s | 1,795 s | 1,945 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 506 s | 481 s | 524 s | the two side by side |
+| loop, the loop run alone | 949 s | 925 s | 1,005 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,473 s | 1,482 s | 1,766 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 605 s | 590 s | 596 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers over the 31 codes, each on its own node behind that resistance, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 89 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 1,710 s | 1,680 s | 1,411 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 359 s | 343 s | 379 s | the ring bench with half the MSB |
 | fault dropped_polarity (logic) | 84 s |  |  | the logic bench with the falling-edge inversion dropped |
 
-The benches took 15,865 s of CPU and the faults 4,975 s, 20,840 s in all, or 347 CPU-minutes against
+The benches took 17,441 s of CPU and the faults 5,966 s, 23,407 s in all, or 390 CPU-minutes against
 the budget of 300 for the whole of CI, which must also hold the flow and its fault (about 20
-CPU-minutes) once they are built. The run took 3,192 s, 53 minutes, on 8 cores against the 45
-allowed: 2,270 s for the benches, 892 s for the three planted faults, and the rest for set-up
-and the tests. The CI run of 9470c26, with the same benches, took 3,287 s and 21,600 s of CPU. Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
+CPU-minutes) once they are built. The run took 4,439 s, 74 minutes, on 8 cores against the 45
+allowed: 3,367 s for the benches, 1,035 s for the three planted faults, and the rest for set-up
+and the tests. For its first 40 minutes the seeds bench at 0.30 fF of the wire-load study ran
+beside it at three corners (5,489 s of CPU), so both figures are higher than an idle machine gives:
+the ring bench, whose decks did not change, took 11 % more CPU than in the CI run of e447a3f, which
+took 3,192 s and 20,840 s of CPU (doc/runs.md). Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
 Benches sharing runs through a cache), so the model, loop and seeds benches each make their own
 start code, phase step and rising balance, about 650 s of CPU a bench and corner. Against the CI
 run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404 s a corner to the
@@ -293,7 +295,7 @@ in doc/runs.md.
 | strongarm | spice/strongarm.sp | slvt StrongARM latch with a replica-inverter threshold and a NOR SR output |
 | presc23 | spice/presc23.sp | TSPC divide-by-2/3 |
 | swallow | spice/swallow.sp | static divide-by-7 program counter with the swallow decode, N = 14 + nsel |
-| outbuf | spice/outbuf.sp | first stage on 22 kOhm resistor rails with binary trim legs (more than 7.8 % of duty either way at every corner), two restoring stages and a 40/33-fin driver into 20 fF, matched outb into a 20 fF dummy |
+| outbuf | spice/outbuf.sp | first stage on 22 kOhm resistor rails with binary trim legs (more than 7.8 % of duty either way at every corner), a shared restoring stage, then matched slvt predrivers and 40/33-fin drivers for out and outb, the complement's extra inversion ahead of them and a cross-coupled pair aligning their crossings, into equal fixed 20 fF loads |
 | dutydet | spice/dutydet.sp | two RC sections a side and a chopped StrongARM comparator |
 | prescdummy, outbufdummy | spice/*.sp | input-stage copies, so every ring node carries the same load |
 
@@ -425,11 +427,11 @@ pair pulls hard, up to 31 and then back down and up again 5 codes a step. 64 sum
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-The CI run of e447a3f ran 46 cases with no failure and no listed miss:
+The CI run of df4c3f1 ran 46 cases with no failure and no listed miss:
 
 | case | nominal plant | typ plant | slow plant | fast plant |
 |---|---|---|---|---|
-| start-up from reset | lock at cycle 1653, band 8, calibrated at 3604 to dly 27 (balance 27.15 at the rising edge), cal_end 0, residual 0.0008%, duty trim 4 | lock at cycle 1577, band 8, calibrated at 2778 to dly 16 (balance 15.74 at the falling edge), cal_end 0, residual 0.0007%, duty trim 4 | lock at cycle 2477, band 14, calibrated at 3678 to dly 17 (balance 16.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 4 | lock at cycle 875, band 2, calibrated at 2526 to dly 9 (balance 9.23 at the rising edge), cal_end 0, residual -0.0017%, duty trim 4 |
+| start-up from reset | lock at cycle 1653, band 8, calibrated at 3604 to dly 27 (balance 27.15 at the rising edge), cal_end 0, residual 0.0008%, duty trim 3 | lock at cycle 1577, band 8, calibrated at 2778 to dly 16 (balance 15.74 at the falling edge), cal_end 0, residual 0.0007%, duty trim 3 | lock at cycle 2477, band 14, calibrated at 3678 to dly 17 (balance 16.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 3 | lock at cycle 875, band 2, calibrated at 2526 to dly 9 (balance 9.23 at the rising edge), cal_end 0, residual -0.0017%, duty trim 3 |
 | two bands tied at 125 and 131 counts (bands 13 and 14, ratio 131/125) | bands 13 and 14 read 125 and 131, search kept band 14, lock at cycle 2437, calibrated at 4388 to dly 27 (balance 27.15 at the rising edge) in band 14, cal_end 0, residual -0.0002% |  |  |  |
 | reference below band 0 (250 MHz) | 250 MHz (below band 0): err 1 at cycle 140, band 0, injection never on |  |  |  |
 | reference above band 15 (650 MHz) | 650 MHz (above band 15): err 1 at cycle 2210, band 15, injection never on |  |  |  |
@@ -438,13 +440,13 @@ The CI run of e447a3f ran 46 cases with no failure and no listed miss:
 | one-count misreads in lock | divider edge 2403.9 ps after the reference edge, moved onto the next one: 15 of 36 sums read 127 or 129, lock held, code 180..181 | divider edge 2433.3 ps after the reference edge, moved onto the next one: 18 of 36 sums read 127 or 129, lock held, code 192..194 | divider edge 2457.7 ps after the reference edge, moved onto the next one: 12 of 36 sums read 127 or 129, lock held, code 331..332 | divider edge 2414.0 ps after the reference edge, moved onto the next one: 20 of 36 sums read 127 or 129, lock held, code 318..320 |
 | reference stopped for 200 cycles | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 1663 cycles after the return | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 1576 cycles after the return | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 2489 cycles after the return | reference stopped for 200 cycles: lock dropped with lol, search again at cycle 2702, lock again 931 cycles after the return |
 | calibration from dly 0 | from dly 0: lock at cycle 2778, calibration done at 4936, dly 27 against the falling edge's balance at 27.15, at_end 0, code 180..181 over the last 1000 cycles | from dly 0: lock at cycle 1763, calibration done at 3564, dly 14 against the rising edge's balance at 13.52, at_end 0, code 192..194 over the last 1000 cycles | from dly 0: lock at cycle 2751, calibration done at 4402, dly 17 against the rising edge's balance at 16.58, at_end 0, code 171..173 over the last 1000 cycles | from dly 0: lock at cycle 1077, calibration done at 2578, dly 9 against the rising edge's balance at 9.23, at_end 0, code 318..320 over the last 1000 cycles |
-| calibration from dly 31 | from dly 31: lock at cycle 1679, calibration done at 3180, dly 27 against the rising edge's balance at 27.15, at_end 0, code 180..181 over the last 1000 cycles | from dly 31: lock at cycle 1911, calibration done at 3725, dly 14 against the rising edge's balance at 13.52, at_end 0, code 192..194 over the last 1000 cycles | from dly 31: lock at cycle 2919, calibration done at 4595, dly 17 against the rising edge's balance at 16.58, at_end 0, code 171..173 over the last 1000 cycles | from dly 31: lock at cycle 893, calibration done at 3669, dly 9 against the rising edge's balance at 9.23, at_end 0, code 318..320 over the last 1000 cycles |
+| calibration from dly 31 | from dly 31: lock at cycle 1679, calibration done at 3180, dly 27 against the rising edge's balance at 27.15, at_end 0, code 180..181 over the last 1000 cycles | from dly 31: lock at cycle 1747, calibration done at 3848, dly 14 against the rising edge's balance at 13.52, at_end 0, code 192..194 over the last 1000 cycles | from dly 31: lock at cycle 2663, calibration done at 4539, dly 17 against the rising edge's balance at 16.58, at_end 0, code 171..173 over the last 1000 cycles | from dly 31: lock at cycle 893, calibration done at 3669, dly 9 against the rising edge's balance at 9.23, at_end 0, code 318..320 over the last 1000 cycles |
 | calibration that can't succeed | balance at dly 34.3 (falling edge 34.3): done 1 at cycle 2874, at_end 1, dly 31, lock 1 | balance at dly 34.3 (falling edge 36.5): done 1 at cycle 2320, at_end 1, dly 31, lock 1 | balance at dly 34.3 (falling edge 34.8): done 1 at cycle 3184, at_end 1, dly 31, lock 1 | balance at dly 34.3 (falling edge 41.3): done 1 at cycle 1363, at_end 1, dly 31, lock 1 |
 | duty trim, comparator offset 2.6 codes | duty error -4.3 codes, comparator offset 2.6 codes: settled at code 4, -0.30 codes off |  |  |  |
 | N = 14 through CTRL | N 14: lock at cycle 1068, band 5, residual 0.0008%, dly 27 (balance 27.15 at the falling edge) | N 14: lock at cycle 1042, band 5, residual -0.0029%, dly 16 (balance 15.37 at the falling edge) |  |  |
 | N = 15 through CTRL | N 15: lock at cycle 1318, band 6, residual 0.0002%, dly 27 (balance 27.15 at the rising edge) | N 15: lock at cycle 1336, band 6, residual -0.0122%, dly 13 (balance 13.16 at the rising edge) |  |  |
-| start-up with the balance 6 codes early |  | lock at cycle 1613, band 8, calibrated at 3414 to dly 8 (balance 7.52 at the rising edge), cal_end 0, residual 0.0056%, duty trim 4 | lock at cycle 2525, band 14, calibrated at 4101 to dly 11 (balance 10.58 at the rising edge), cal_end 0, residual 0.0015%, duty trim 4 | lock at cycle 859, band 2, calibrated at 2435 to dly 11 (balance 10.18 at the falling edge), cal_end 0, residual 0.0067%, duty trim 4 |
-| start-up with the balance 6 codes late |  | lock at cycle 1561, band 8, calibrated at 2987 to dly 20 (balance 19.52 at the rising edge), cal_end 0, residual 0.0095%, duty trim 4 | lock at cycle 2461, band 14, calibrated at 4112 to dly 23 (balance 22.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 4 | lock at cycle 875, band 2, calibrated at 2076 to dly 15 (balance 15.23 at the rising edge), cal_end 0, residual -0.0011%, duty trim 4 |
+| start-up with the balance 6 codes early |  | lock at cycle 1613, band 8, calibrated at 3414 to dly 8 (balance 7.52 at the rising edge), cal_end 0, residual 0.0056%, duty trim 3 | lock at cycle 2525, band 14, calibrated at 4101 to dly 11 (balance 10.58 at the rising edge), cal_end 0, residual 0.0015%, duty trim 3 | lock at cycle 859, band 2, calibrated at 2435 to dly 11 (balance 10.18 at the falling edge), cal_end 0, residual 0.0067%, duty trim 3 |
+| start-up with the balance 6 codes late |  | lock at cycle 1561, band 8, calibrated at 2987 to dly 20 (balance 19.52 at the rising edge), cal_end 0, residual 0.0095%, duty trim 3 | lock at cycle 2461, band 14, calibrated at 4112 to dly 23 (balance 22.58 at the rising edge), cal_end 0, residual 0.0114%, duty trim 3 | lock at cycle 875, band 2, calibrated at 2076 to dly 15 (balance 15.23 at the rising edge), cal_end 0, residual -0.0011%, duty trim 3 |
 
 The divide cases' typ column ran on the plants measured at N = 14 and 15, and "at the falling edge"
 marks a loop that ended on the falling lock point, judged against that point's balance. On the
@@ -471,11 +473,11 @@ stands in `signoff/pending`.
 Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of e447a3f |
+| fault | what the patch does | caught by | figures in the CI run of df4c3f1 |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
-| strong_injection | oversizes the injection pair (156-fin NMOS and 312-fin PMOS for 72 and 96) | model.bandwidth_mhz | bandwidth 72.16, 84.61 and 59.93 MHz at typ, slow and fast |
-| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 15 failed cases of 46 on the nominal plant and the measured plants |
+| strong_injection | oversizes the injection pair (156-fin NMOS and 312-fin PMOS for 72 and 96) | model.bandwidth_mhz | bandwidth 72.98, 85.60 and 60.47 MHz at typ, slow and fast |
+| dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 18 failed cases of 46 on the nominal plant and the measured plants |
 
 Under the strong injection the single pulses cannot slip through the ring period, so the model
 bench there prints the bandwidth and the random jitter and leaves out the figures that need the

@@ -155,6 +155,26 @@ logic changes touch. Their single pulses, which feed only the settling compariso
 model runs at 6.4 and 6.0 GHz may sit a period earlier than in the final tree. The N = 14 model run
 was made after the last change.
 
+## CPU of the CI run of e447a3f
+
+The CI run of e447a3f, with no run cache and the sampling path and output buffer before the present
+ones, took 3,192 s and 20,840 s of CPU (benches 15,865 s in 2,270 s, faults 4,975 s in 892 s) on an
+otherwise idle machine. CPU figures are those each bench printed (`cpu_s`):
+
+| bench | CPU at typ | CPU at slow | CPU at fast | what runs |
+|---|---|---|---|---|
+| ring | 322 s | 312 s | 340 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,239 s | 1,220 s | 1,274 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,638 s | 1,565 s | 1,689 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 440 s | 418 s | 446 s | the two side by side |
+| loop, the loop run alone | 851 s | 809 s | 889 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,338 s | 1,314 s | 1,694 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 608 s | 600 s | 632 s | start code, then on 2 workers the x2 record, two decks of four seeded buffers over the 31 codes, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 79 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 1,199 s | 1,449 s | 1,234 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 334 s | 324 s | 351 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 84 s |  |  | the logic bench with the falling-edge inversion dropped |
+
 ## CPU of earlier CI runs
 
 These CI runs shared the start code, the phase step and the rising balance between the model, loop
