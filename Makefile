@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNER ?= typ
 
-.PHONY: all kit plots loop ring model seeds duty duty-loop logic falling-edge early-start dither long-loop freq-step fall-toggle wireload test test-python test-rtl signoff clean
+.PHONY: all kit plots loop ring model seeds duty duty-loop logic flow falling-edge early-start dither long-loop freq-step fall-toggle wireload test test-python test-rtl signoff clean
 
 all: loop
 
@@ -61,6 +61,10 @@ duty-loop: $(VENV)/ready build/kit/ready
 # the logic's loops closed around the model's plant in cocotb, and the reset test
 logic: $(VENV)/ready
 	signoff sim signoff/tumiclk.toml logic --corner typ
+
+# the logic through the stock OpenROAD flow, routed, with slack at the slow and fast libraries
+flow: $(VENV)/ready
+	signoff sim signoff/tumiclk.toml flow --corner typ
 
 # the loop started half a period away, at the falling-edge lock point
 falling-edge: $(VENV)/ready build/kit/ready
