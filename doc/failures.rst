@@ -993,3 +993,27 @@ stopped with "the phase does not decay onto 67.65 ps (ratio 1.060 a cycle)" and 
 figures (make wireload on 7da0793). The runs at typ and slow, 2.3 and 0.6 fine steps off, settled.
 Not mended: a longer phase step, or a start code that both loads keep on frequency, would be the
 next thing to try.
+
+Floorplan fault that never reaches routing
+------------------------------------------
+The planted floorplan fault was meant to shrink the logic's core until routing fails, so that the
+flow bench's route_violations row catches it. On ASAP7 the stock flow's placer refuses a core long
+before the router runs short of tracks. We tried three ways of making the core too small, each in
+a development run of the flow with only those settings of flow/config.mk changed:
+
+- Core utilization of 65, 75, 80 and 83 % against the 40 % of the design. Every one routed with no
+  violation, the detailed router converging in four to five iterations as it does at 40 %. At 83 %
+  global routing used 28 % of the M2 to M7 tracks (M3 50 %, the busiest). At 85 and 95 % global
+  placement stopped with FLW-0024, because the placement density that the flow derives from the
+  cell area and PLACE_DENSITY_LB_ADDON passes 1.0 (its lower bound was 0.98 at 83 %).
+- Strip cores at 40 % with aspect ratios of 0.05 and 0.02, and at 70 % with 0.05, so that every net
+  crosses a narrow core lengthwise. Global routing used 10 to 16 % of the tracks and the detailed
+  router ended with no violation.
+- A flat core at the edge of what the placer accepts, 82 % with an aspect ratio of 0.25 and a 0.5 um
+  margin. The detailed router started from 1,452 violations and ended with none. 83 % with an
+  aspect ratio of 0.1 stopped in placement.
+
+A core small enough to break routing is therefore one that the flow stops in placement, and a
+bench that stops is no catch for signoff. The fault (tests/faults/small_floorplan.patch, 90 % for
+40 %) is kept as that slip. It fails the flow bench in placement, and it stands in signoff/pending
+as a fault that is not caught.
