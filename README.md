@@ -25,7 +25,8 @@ kit's device models, ideal R and C scaled over corners, 0.15 fF of wire load on 
 
 ## Getting started
 
-Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus and `signoff`:
+Two commands do all the set-up on a fresh machine with the kit and its stock OpenROAD flow, ngspice,
+Icarus and `signoff`:
 
 | command | what it does | time |
 |---|---|---|
@@ -35,8 +36,8 @@ Two commands do all the set-up on a fresh machine with the kit, ngspice, Icarus 
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
 bench (the model's parameters on transistors and its figures, `NSEL=0` or `1` for N = 14 or 15),
 `make seeds` the latch balance under the mismatch seeds, `make duty` the duty bench over eight
-mismatch seeds, `make logic` the logic bench against the model, and `make signoff` the whole
-sign-off. Outside CI, `make duty-loop` closes the duty loop on transistors with the logic in
+mismatch seeds, `make logic` the logic bench against the model, `make flow` the logic through the OpenROAD flow,
+and `make signoff` the whole sign-off. Outside CI, `make duty-loop` closes the duty loop on transistors with the logic in
 d_cosim for one seed a corner (doc/duty.rst), `make wireload` reruns the ring and the injection path
 with every wire load doubled (doc/wireload.rst), `make falling-edge` starts the loop near
 the falling-edge lock point, `make long-loop` runs it for 100 cycles at slow, `make freq-step`
@@ -365,6 +366,50 @@ OVR_HOLD, OVR_BAND, OVR_FINE, OVR_FRAC, OVR_DLY, OVR_FALL) preset the locked sta
 loop, edge polarity included: a preset loads track's fall with the codes, so a loop preset at the
 falling lock point pulls its first pulse with the falling edge's lag.
 
+## Logic flow
+
+`make flow` takes tumiclk_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME, platform asap7),
+from the RTL read by read_slang in Yosys to a routed layout, with the settings in flow/config.mk
+and the constraints in flow/tumiclk_ctrl.sdc. Synthesis maps to the slow library, and placement,
+the clock tree and routing repair against the slow and fast libraries together, with a 5 % derate
+and 10 ps of hold margin. bench/flow.py then times the routed design with its extracted parasitics,
+one library at a time (flow/timing.tcl), and prints the detailed router's violations, the worst
+setup and hold slack at each library, the cell count, the core area and the CPU. Recovery and
+removal checks count as setup and hold. A step that fails, a missing report or an unread line
+fails the bench, and so does a path between two clocks that has no exception of its own in the
+SDC, because its slack would mean nothing. The flow runs on one thread below the loop bench's
+priority, like the other benches' simulations.
+
+| clock | period | reason |
+|---|---|---|
+| ref_ck | 2,500 ps | the 400 MHz reference |
+| div_ck | 1,000 ps | the band search can visit the top band, which divided by 14 reaches 918 MHz at fast |
+| pclk | 5,000 ps | APB at up to 200 MHz |
+
+Each crossing has its own exception in the SDC with its reason:
+
+| path | scheme | exception |
+|---|---|---|
+| divider count into ref_ck, reference count into div_ck | Gray code through two flops | 1 ns maximum delay, so the bits of one code arrive within a div_ck cycle; no hold check |
+| stopped into ref_ck and pclk | two-flop synchronisers | 1 ns maximum delay; no hold check |
+| stopped to the lock and lol pins | gates lock and sets lol at once, so a stopped reference shows with no ref_ck edge | false path; whatever reads the pins synchronises them |
+| req and ack between pclk and ref_ck | toggles through two-flop synchronisers | one receiving cycle; no hold check |
+| control and status hold registers | still from the toggle of req until the receiver loads them | one receiving cycle; no hold check |
+| rst_n into the div_ck flops | released on ref_ck; the divider's counters run free and only their differences are read | false path, since a late release costs one count |
+| ovr_* pins | static, read in the first cycle after reset | false path |
+
+The latch decisions bb0 to bb2 and the duty decision dec are not exceptions. They change once a
+cycle shortly after the rising ref_ck edge and hold until the next, so they carry an input delay of
+500 ps (40 ps for hold) against ref_ck. The codes and trims into the analog blocks and the status
+pins carry an output delay of 500 ps, and fall, launched on the falling edge, has half a cycle.
+The SDC times rst_n against ref_ck and presetn against pclk, so the chip must release each through
+a reset synchroniser on that clock.
+
+The flow does not check everything a layout needs. Its `make lvs` fails as installed, so the
+layout has no LVS, and KLayout's DRC of the GDS, gate-level simulation, power and IR drop are not
+run. The logic is placed alone, not beside the analog blocks, and the 500 ps budgets at its analog
+pins are constraints of ours, not figures measured on the blocks.
+
 ## Model
 
 tumiclk/model.py steps the ring once a reference cycle (doc/model.rst). Every parameter comes from
@@ -456,8 +501,7 @@ ending).
 
 ## Not built yet
 
-The OpenROAD flow and its planted fault, the ripple sweep and the crossings are not built. Each
-stands in `signoff/pending`.
+The ripple sweep and the crossings are not built. Each stands in `signoff/pending`.
 
 ## Documents
 
