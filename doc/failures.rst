@@ -1015,5 +1015,5 @@ a development run of the flow with only those settings of flow/config.mk changed
 
 A core small enough to break routing is therefore one that the flow stops in placement, and a
 bench that stops is no catch for signoff. The fault (tests/faults/small_floorplan.patch, 90 % for
-40 %) is kept as that slip. It fails the flow bench in placement, and it stands in signoff/pending
-as a fault that is not caught.
+40 %) is kept as that slip. It fails the flow bench in placement (FLW-0024 in the CI run of
+7a8e8ea), and it stands in signoff/pending as a fault that is not caught.

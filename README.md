@@ -20,8 +20,9 @@ target, so the sawtooth of phase between pulses, which is the reference spur, st
                      │                    ▲ presc23 ◄──┘        dutydet ◄──┘ out, outb
 ```
 
-The design is pre-layout: every figure below comes from schematic netlists (transistors, the
-kit's device models, ideal R and C scaled over corners, 0.15 fF of wire load on every local net).
+The analog design is pre-layout: every analog figure below comes from schematic netlists
+(transistors, the kit's device models, ideal R and C scaled over corners, 0.15 fF of wire load on
+every local net). Only the control logic is laid out, by the kit's stock OpenROAD flow.
 
 ## Getting started
 
@@ -36,8 +37,8 @@ Icarus and `signoff`:
 `make loop CORNER=slow` runs another corner, `make ring` the ring bench, `make model` the model
 bench (the model's parameters on transistors and its figures, `NSEL=0` or `1` for N = 14 or 15),
 `make seeds` the latch balance under the mismatch seeds, `make duty` the duty bench over eight
-mismatch seeds, `make logic` the logic bench against the model, `make flow` the logic through the OpenROAD flow,
-and `make signoff` the whole sign-off. Outside CI, `make duty-loop` closes the duty loop on transistors with the logic in
+mismatch seeds, `make logic` the logic bench against the model, `make flow` the logic through the
+OpenROAD flow, and `make signoff` the whole sign-off. Outside CI, `make duty-loop` closes the duty loop on transistors with the logic in
 d_cosim for one seed a corner (doc/duty.rst), `make wireload` reruns the ring and the injection path
 with every wire load doubled (doc/wireload.rst), `make falling-edge` starts the loop near
 the falling-edge lock point, `make long-loop` runs it for 100 cycles at slow, `make freq-step`
@@ -56,15 +57,16 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-df4c3f1, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty and logic
-benches and then the planted faults. It ended SIGNOFF OPEN: the rows that failed are the flow's,
-which are not built and stand in `signoff/pending`, and every planted fault was caught. For its
-first 40 minutes the seeds at 0.30 fF of the wire-load study ran beside it on the same 8 cores, so
-its time and CPU are higher than an idle machine gives. Ring, loop, seeds and duty figures are
+7a8e8ea, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty, logic
+and flow benches and then the planted faults, on an otherwise idle machine. Every row was met. It
+ended SIGNOFF OPEN because the planted floorplan fault is not caught (Logic flow, below), which
+stands in `signoff/pending`; the other three faults were caught. The analog and logic figures equal
+those of the CI run of df4c3f1, since no netlist, plant or RTL changed. Ring, loop, seeds and duty figures are
 schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on,
 and the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus
-runs of the RTL.
+runs of the RTL, and flow figures come from the routed layout of the logic alone, with the
+parasitics that the flow extracts from its routing.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -95,6 +97,10 @@ runs of the RTL.
 | duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.712, 8.564 | 9.429, 9.320 | 7.991, 7.873 | duty bench, schematic, least of eight seeds |
 | logic.failures, logic.cases | 0, at least 5 | 0, 46 | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
+| flow.route_violations | 0 | 0 | | | flow bench, routed layout |
+| flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns, 5 % derate | 0.1336, 0.0189 | | | flow bench, routed layout at the slow library |
+| flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns, 5 % derate | 0.5156, 0.0089 | | | flow bench, routed layout at the fast library |
+| flow.cells, flow.core_area_um2 | printed | 3,661, 1,183.2 um2 | | | flow bench, routed layout (standard cells without fillers, decaps and taps) |
 
 | tracked code | typ | slow | fast |
 |---|---|---|---|
@@ -172,7 +178,7 @@ every device of the buffer and the detector: each seed's buffer at every code, d
 ring stage's own output resistance from a replay of the ring's x2, its detector's flip in both chop
 phases, and then duty_trim in Icarus against those measurements. It prints for each seed the duty
 at which the two averages are equal, which lies within 0.47 % of 50 % for every seed and corner
-(doc/duty.rst). In the CI run of df4c3f1 the worst seed after trim sat 0.596, 0.490 and 0.732 %
+(doc/duty.rst). In the CI run of 7a8e8ea the worst seed after trim sat 0.596, 0.490 and 0.732 %
 from 50 % at typ, slow and fast, against at most 2 %, and 4.258, 4.735 and 3.712 % before trim. The
 trim reached at least 7.87 % either way for every seed, and no seed raised range_err. `make
 duty-loop` closes the loop on transistors, the logic in d_cosim, for the bench's worst seed at each
@@ -199,7 +205,7 @@ still cover the whole range at typ and fast but only half of it at slow.
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
 sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
 residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
--40 dBc on each side (CI run of df4c3f1, model fed by schematic runs):
+-40 dBc on each side (CI run of 7a8e8ea, model fed by schematic runs):
 
 | residual | typ | slow | fast |
 |---|---|---|---|
@@ -219,53 +225,56 @@ The power figure is every analog block and the interface buffers, averaged over 
 reference cycles of the locked loop; the logic runs in Icarus and draws nothing. The ring with its
 banks takes 2.75 mW of it (ring bench at 6.4 GHz).
 
-The flow rows are not measured yet. They stand in `signoff/pending`.
+The flow rows come from the logic's layout alone (Logic flow, below). The thinnest figure is the
+hold slack at the fast library, 8.9 ps; the flow repairs hold to a 10 ps margin before routing.
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
 runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
-tools/plots.py from the ring, loop and model runs at typ of the CI run of df4c3f1. The lock plot shows the phase error before each pulse and the fine code the logic
+tools/plots.py from the ring, loop and model runs at typ of the CI run of 7a8e8ea. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of df4c3f1, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of 7a8e8ea, where every bench and
 corner ran at once on 8 cores, and the faults after them. No run is shared between benches, and
 each fault reruns its bench whole.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 359 s | 344 s | 377 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,405 s | 1,336 s | 1,416 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
-| loop, whole bench | 1,863 s | 1,795 s | 1,945 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
-| loop, balance and single pulses | 506 s | 481 s | 524 s | the two side by side |
-| loop, the loop run alone | 949 s | 925 s | 1,005 s | whole top level, 25 reference cycles at 1 ps steps |
-| seeds | 1,473 s | 1,482 s | 1,766 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
-| duty | 605 s | 590 s | 596 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers over the 31 codes, each on its own node behind that resistance, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
-| logic | 89 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| fault strong_injection (model) | 1,710 s | 1,680 s | 1,411 s | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 359 s | 343 s | 379 s | the ring bench with half the MSB |
-| fault dropped_polarity (logic) | 84 s |  |  | the logic bench with the falling-edge inversion dropped |
+| ring | 365 s | 352 s | 379 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,451 s | 1,409 s | 1,467 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 2,040 s | 1,953 s | 2,111 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 507 s | 498 s | 519 s | the two side by side |
+| loop, the loop run alone | 1,151 s | 1,090 s | 1,200 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,587 s | 1,740 s | 2,053 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 653 s | 654 s | 676 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers over the 31 codes, each on its own node behind that resistance, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 85 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| flow | 876 s |  |  | the stock flow on one thread (detailed routing 643 s of it), then the timing at each library and the design figures |
+| fault strong_injection (model) | 1,769 s | 1,702 s | 1,484 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 403 s | 389 s | 442 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 108 s |  |  | the logic bench with the falling-edge inversion dropped |
+| fault small_floorplan (flow) | 44 s |  |  | the flow up to global placement, where it stops; the bench prints no CPU when it fails, so this is the sum of the flow's own step logs |
 
-The benches took 17,441 s of CPU and the faults 5,966 s, 23,407 s in all, or 390 CPU-minutes against
-the budget of 300 for the whole of CI, which must also hold the flow and its fault (about 20
-CPU-minutes) once they are built. The run took 4,439 s, 74 minutes, on 8 cores against the 45
-allowed: 3,367 s for the benches, 1,035 s for the three planted faults, and the rest for set-up
-and the tests. For its first 40 minutes the seeds bench at 0.30 fF of the wire-load study ran
-beside it at three corners (5,489 s of CPU), so both figures are higher than an idle machine gives:
-the ring bench, whose decks did not change, took 11 % more CPU than in the CI run of e447a3f, which
-took 3,192 s and 20,840 s of CPU (doc/runs.md). Both figures stand in `signoff/pending`. The run cache is gone (Design failures,
-Benches sharing runs through a cache), so the model, loop and seeds benches each make their own
-start code, phase step and rising balance, about 650 s of CPU a bench and corner. Against the CI
-run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404 s a corner to the
-figures above, with the 16 single pulses in one transient (about 170 s against 350 s), no 20 ps
-early step, 5 ps side steps of five cycles and no separate ring run. The seeds bench's smaller decks
-run their copies side by side, and the loop bench runs its balance and single pulses side by side
-before the calibration rather than beside the loop run. The loop runs themselves are as long as
-before: 25 cycles, the ones beta predicts for the phase to settle within 1 ps, two of margin and a
-whole sigma-delta period. Where the CPU goes, and what would be left to cut, is in Design
-failures, CI past its CPU budget without the run cache.
+The benches took 19,852 s of CPU and the faults 6,341 s, 26,192 s in all, or 437 CPU-minutes against
+the budget of 300 for the whole of CI. The run took 4,086 s, 68 minutes, on 8 cores against the 45
+allowed: 2,971 s for the benches, 1,080 s for the four planted faults, and the rest for set-up and
+the tests. Both figures stand in `signoff/pending`. The flow bench waited for a job slot at its
+lower priority and took 26 minutes from start to end, well inside the loop bench's length, but its
+single thread still competed for the cores: the loop runs alone took 18 to 21 % more CPU than in
+the CI run of df4c3f1 (doc/runs.md), whose benches took 17,441 s without the flow, and the flow's
+thread was the one new job beside them. The run cache is
+gone (Design failures, Benches sharing runs through a cache), so the model, loop and seeds benches
+each make their own start code, phase step and rising balance, about 650 s of CPU a bench and
+corner. Against the CI run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404
+s a corner to the figures above, with the 16 single pulses in one transient (about 170 s against
+350 s), no 20 ps early step, 5 ps side steps of five cycles and no separate ring run. The seeds
+bench's smaller decks run their copies side by side, and the loop bench runs its balance and
+single pulses side by side before the calibration rather than beside the loop run. The loop runs
+themselves are as long as before: 25 cycles, the ones beta predicts for the phase to settle within
+1 ps, two of margin and a whole sigma-delta period. Where the CPU goes, and what would be left to
+cut, is in Design failures, CI past its CPU budget without the run cache.
 
 Every simulation holds one of eight job slots, one for each core (tumiclk.ngspice.job_slot), kept as
 lock files under the checkout's build/slots. A phase-step deck took 52 % more CPU with sixteen
@@ -279,8 +288,8 @@ never wait either, since every other run of that bench waits for them.
 signoff starts its runs in the order of the limits' rows and runs only the benches a row reads, so
 the seeds bench has a row of the project's own with no limit, and `.ci/run` and `make signoff` pass
 `-j 13`, which starts all the bench runs together. The faults then run side by side, each at every
-corner it has: the ring bench for fine_msb_half, the model bench for strong_injection and the logic
-bench for dropped_polarity. The CPU of earlier CI runs, which shared runs through a cache, is kept
+corner it has: the ring bench for fine_msb_half, the model bench for strong_injection, the logic
+bench for dropped_polarity and the flow bench for small_floorplan. The CPU of earlier CI runs, which shared runs through a cache, is kept
 in doc/runs.md.
 
 ## Blocks
@@ -472,7 +481,7 @@ pair pulls hard, up to 31 and then back down and up again 5 codes a step. 64 sum
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-The CI run of df4c3f1 ran 46 cases with no failure and no listed miss:
+The CI run of 7a8e8ea ran 46 cases with no failure and no listed miss:
 
 | case | nominal plant | typ plant | slow plant | fast plant |
 |---|---|---|---|---|
@@ -514,14 +523,20 @@ The ripple sweep and the crossings are not built. Each stands in `signoff/pendin
 - doc/runs.md: loop and model runs made outside CI, with the tree each ran on.
 - signoff/pending: what is not met or not built.
 
-Three planted faults (tests/faults) are patches that signoff applies to a copy of the project,
+Four planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of df4c3f1 |
+| fault | what the patch does | caught by | figures in the CI run of 7a8e8ea |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
 | strong_injection | oversizes the injection pair (156-fin NMOS and 312-fin PMOS for 72 and 96) | model.bandwidth_mhz | bandwidth 72.98, 85.60 and 60.47 MHz at typ, slow and fast |
 | dropped_polarity | track no longer inverts the x0 decision on a falling edge | logic.failures | 18 failed cases of 46 on the nominal plant and the measured plants |
+| small_floorplan | sizes the logic's core for 90 % utilization instead of 40 % | not caught; meant for flow.route_violations | the flow stops in global placement (FLW-0024, placement density above 1.0), so the bench prints no figure, and signoff counts a bench that stops as no catch |
+
+The floorplan fault stays on the pending list. On ASAP7 the stock flow refuses a core in placement
+well before its router runs short of tracks: cores at 65 to 83 % utilization, and strip cores
+down to an aspect ratio of 0.02, all routed with no violation (Design failures, Floorplan fault
+that never reaches routing).
 
 Under the strong injection the single pulses cannot slip through the ring period, so the model
 bench there prints the bandwidth and the random jitter and leaves out the figures that need the

@@ -155,6 +155,27 @@ logic changes touch. Their single pulses, which feed only the settling compariso
 model runs at 6.4 and 6.0 GHz may sit a period earlier than in the final tree. The N = 14 model run
 was made after the last change.
 
+## CPU of the CI run of df4c3f1
+
+The CI run of df4c3f1, before the flow was built, took 4,439 s and 23,407 s of CPU (benches 17,441
+s in 3,367 s, faults 5,966 s in 1,035 s). For its first 40 minutes the seeds bench at 0.30 fF of the
+wire-load study ran beside it at three corners (5,489 s of CPU), so both figures are higher than an
+idle machine gives. CPU figures are those each bench printed (`cpu_s`):
+
+| bench | CPU at typ | CPU at slow | CPU at fast | what runs |
+|---|---|---|---|---|
+| ring | 359 s | 344 s | 377 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,405 s | 1,336 s | 1,416 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 1,863 s | 1,795 s | 1,945 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 506 s | 481 s | 524 s | the two side by side |
+| loop, the loop run alone | 949 s | 925 s | 1,005 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,473 s | 1,482 s | 1,766 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 605 s | 590 s | 596 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers over the 31 codes, each on its own node behind that resistance, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 89 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| fault strong_injection (model) | 1,710 s | 1,680 s | 1,411 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 359 s | 343 s | 379 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 84 s |  |  | the logic bench with the falling-edge inversion dropped |
+
 ## CPU of the CI run of e447a3f
 
 The CI run of e447a3f, with no run cache and the sampling path and output buffer before the present
