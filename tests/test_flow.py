@@ -66,6 +66,8 @@ def test_unit_in_ns_scales_by_one():
     TIMING.format(setup="0.2", hold="0.01", crossings=0).replace("time_unit_s", "unit"),
     TIMING.format(setup="0.2", hold="0.01", crossings=0) + "setup_slack 0.3\n",
     TIMING.format(setup="0.2", hold="0.01", crossings=0).replace("9.999999960041972e-13", "1"),
+    TIMING.format(setup="1000000000000000019884624838656.0000", hold="0.01", crossings=0),
+    TIMING.format(setup="0.2", hold="-1e30", crossings=0),
 ])
 def test_missing_or_garbled_timing_fails(text):
     with pytest.raises(MeasurementError):

@@ -5,6 +5,8 @@ import re
 
 from tumiclk.waveform import MeasurementError
 
+# no path of this logic can have a microsecond of slack
+MAX_SLACK_S = 1e-6
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.MULTILINE)
 
 
@@ -54,11 +56,14 @@ def timing(text):
     crossings = fields["bare_crossings"]
     if not crossings.isdigit():
         raise MeasurementError(f"garbled crossing count {crossings!r}")
-    return {
-        "setup_ns": _number("setup_slack", fields["setup_slack"]) * unit * 1e9,
-        "hold_ns": _number("hold_slack", fields["hold_slack"]) * unit * 1e9,
-        "bare_crossings": int(crossings),
-    }
+    figures = {"bare_crossings": int(crossings)}
+    for check in ("setup", "hold"):
+        slack = _number(f"{check}_slack", fields[f"{check}_slack"]) * unit
+        # OpenSTA gives a huge slack where nothing is constrained, which is no pass
+        if abs(slack) > MAX_SLACK_S:
+            raise MeasurementError(f"{check} slack of {slack:g} s: no constrained path")
+        figures[f"{check}_ns"] = slack * 1e9
+    return figures
 
 
 def design(text):
