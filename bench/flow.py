@@ -2,7 +2,6 @@
 """Flow bench: tumiclk_ctrl through the kit's stock OpenROAD flow, then slack at each library corner."""
 
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tumiclk import flow, ngspice  # noqa: E402
+from tumiclk import flow, ngspice, ring  # noqa: E402
 from tumiclk.waveform import MeasurementError  # noqa: E402
 
 CONFIG = ROOT / "flow/config.mk"
@@ -20,11 +19,6 @@ DESIGN = "tumiclk_ctrl"
 # the simulations of the other benches.
 THREADS = 1
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run(command, log, env=None):
@@ -123,7 +117,7 @@ def main():
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
     print(f"cells = {figures['cells']}")
     print(f"core_area_um2 = {figures['core_area_um2']:.1f}")
-    print(f"cpu_s = {child_cpu():.1f}")
+    print(f"cpu_s = {ring.child_cpu_seconds():.1f}")
     return 0
 
 
