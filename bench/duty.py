@@ -33,34 +33,58 @@ def write_sweep(path, sweep):
 
 
 def measure_seeds(folder, header, cells, vdd, start, t_ref, workers=duty.WORKERS):
-    """Record of x2, {seed: Sweep}, {seed: {(chop, held): flip}} and {seed: Trim}."""
+    """Record of x2, {seed: Sweep}, {seed: {(chop, held): flip}} and {seed: Trim}, the die under duty.DIE."""
     began = child_cpu()
     rec = duty.record(folder / "x2", header, cells, vdd, start.band, start.fine, t_ref)
     copies = [duty.seeded(cells, seed) for seed in duty.SEEDS]
+    die = duty.die(cells)
     (folder / "delvtrand.txt").write_text("".join(
-        f"seed {copy.seed}: " + " ".join(f"{value * 1e3:.4f}" for value in copy.values) + " mV\n" for copy in copies))
+        f"{duty.label(copy.seed)}: " + " ".join(f"{value * 1e3:.4f}" for value in copy.values) + " mV\n"
+        for copy in (*copies, die)))
 
-    # buffer sweeps, several seeds a deck
+    # buffer sweeps, several seeds a deck, and the die in a deck of its own
     groups = [copies[index:index + duty.SEEDS_A_DECK] for index in range(0, len(copies), duty.SEEDS_A_DECK)]
+    groups.append([die])
     with ThreadPoolExecutor(max_workers=workers) as pool:
         parts = pool.map(lambda item: duty.buffer_sweep(folder / f"buffer{item[0]}", header, cells, item[1], rec, vdd),
                          enumerate(groups))
         sweeps = {seed: sweep for part in parts for seed, sweep in part.items()}
     for seed, sweep in sweeps.items():
-        write_sweep(folder / f"sweep_seed{seed}.txt", sweep)
+        write_sweep(folder / f"sweep_{duty.label(seed)}.txt", sweep)
     print(f"buffer_cpu_s = {child_cpu() - began:.0f}", flush=True)
 
     began = child_cpu()
-    flips = duty.offsets(folder / "offset", header, cells, copies, vdd, t_ref, workers=workers)
-    rows = [f"{seed} {chop} {held} {flip * 1e3:.3f}\n"
-            for seed in duty.SEEDS for (chop, held), flip in flips[seed].items()]
-    (folder / "flips.txt").write_text("seed chop held flip_mv\n" + "".join(rows))
+    flips = duty.offsets(folder / "offset", header, cells, copies, vdd, t_ref, workers=workers, alone=[die])
+    rows = [f"{duty.label(seed)} {chop} {held} {flip * 1e3:.3f}\n"
+            for seed in (*duty.SEEDS, duty.DIE) for (chop, held), flip in flips[seed].items()]
+    (folder / "flips.txt").write_text("copy chop held flip_mv\n" + "".join(rows))
     print(f"offset_cpu_s = {child_cpu() - began:.0f}", flush=True)
 
     image = duty.compile_trim(folder / "trim")
-    trims = {seed: duty.trim(folder / "trim", image, sweeps[seed].diff, flips[seed], f"seed{seed}")
-             for seed in duty.SEEDS}
+    trims = {seed: duty.trim(folder / "trim", image, sweeps[seed].diff, flips[seed], duty.label(seed))
+             for seed in (*duty.SEEDS, duty.DIE)}
     return rec, sweeps, flips, trims
+
+
+def copy_figures(seed, sweep, flips, trim):
+    """Print one copy's figures under its label; (untrimmed, trimmed, up, down, balance) in % of duty."""
+    name = duty.label(seed)
+    slope = duty.duty_slope(sweep)
+    before, after = duty.at_code(sweep, 0), duty.at_code(sweep, trim.code)
+    for chop in (0, 1):
+        flip, hysteresis = duty.centre(flips, chop)
+        print(f"{name}_offset_chop{chop}_mv = {flip * 1e3:.2f}")
+        print(f"{name}_offset_chop{chop}_pct = {flip / slope * 100:.3f}")
+        print(f"{name}_hysteresis_chop{chop}_mv = {hysteresis * 1e3:.2f}")
+    print(f"{name}_code = {trim.code}")
+    print(f"{name}_range_err = {trim.range_err}")
+    print(f"{name}_duty_untrimmed_pct = {before * 100:.3f}")
+    print(f"{name}_duty_trimmed_pct = {after * 100:.3f}")
+    print(f"{name}_balance_pct = {duty.balance(sweep) * 100:.3f}")
+    print(f"{name}_x2_error_mv = {sweep.node_error * 1e3:.3f}")
+    print(f"{name}_mv_per_pct = {slope / 100 * 1e3:.3f}")
+    return ((before - 0.5) * 100, (after - 0.5) * 100, (duty.at_code(sweep, 15) - before) * 100,
+            (before - duty.at_code(sweep, -15)) * 100, (duty.balance(sweep) - 0.5) * 100)
 
 
 def bench():
@@ -84,25 +108,8 @@ def bench():
 
     trimmed, untrimmed, up, down, balances = {}, {}, {}, {}, {}
     for seed in duty.SEEDS:
-        sweep, trim = sweeps[seed], trims[seed]
-        slope = duty.duty_slope(sweep)
-        before, after = duty.at_code(sweep, 0), duty.at_code(sweep, trim.code)
-        untrimmed[seed], trimmed[seed] = (before - 0.5) * 100, (after - 0.5) * 100
-        up[seed] = (duty.at_code(sweep, 15) - before) * 100
-        down[seed] = (before - duty.at_code(sweep, -15)) * 100
-        balances[seed] = (duty.balance(sweep) - 0.5) * 100
-        for chop in (0, 1):
-            flip, hysteresis = duty.centre(flips[seed], chop)
-            print(f"seed{seed}_offset_chop{chop}_mv = {flip * 1e3:.2f}")
-            print(f"seed{seed}_offset_chop{chop}_pct = {flip / slope * 100:.3f}")
-            print(f"seed{seed}_hysteresis_chop{chop}_mv = {hysteresis * 1e3:.2f}")
-        print(f"seed{seed}_code = {trim.code}")
-        print(f"seed{seed}_range_err = {trim.range_err}")
-        print(f"seed{seed}_duty_untrimmed_pct = {before * 100:.3f}")
-        print(f"seed{seed}_duty_trimmed_pct = {after * 100:.3f}")
-        print(f"seed{seed}_balance_pct = {balances[seed] + 50:.3f}")
-        print(f"seed{seed}_x2_error_mv = {sweep.node_error * 1e3:.3f}")
-        print(f"seed{seed}_mv_per_pct = {slope / 100 * 1e3:.3f}")
+        untrimmed[seed], trimmed[seed], up[seed], down[seed], balances[seed] = copy_figures(
+            seed, sweeps[seed], flips[seed], trims[seed])
 
     worst_seed, error = duty.worst(trimmed)
     print(f"worst_seed = {worst_seed}")
@@ -113,18 +120,26 @@ def bench():
     print(f"balance_error_pct = {duty.worst(balances)[1]:.3f}")
     print(f"range_up_pct = {duty.least(up)[1]:.3f}")
     print(f"range_dn_pct = {duty.least(down)[1]:.3f}")
-    print(f"range_errors = {sum(trim.range_err for trim in trims.values())}")
+    print(f"range_errors = {sum(trims[seed].range_err for seed in duty.SEEDS)}")
+
+    # the die's own row
+    _, die_error, die_up, die_down, _ = copy_figures(duty.DIE, sweeps[duty.DIE], flips[duty.DIE], trims[duty.DIE])
+    print(f"{duty.DIE}_range_up_pct = {die_up:.3f}")
+    print(f"{duty.DIE}_range_dn_pct = {die_down:.3f}")
+    print(f"{duty.DIE}_error_pct = {abs(die_error):.3f}")
     print(f"cpu_s = {time.process_time() + child_cpu() - started:.0f}")
 
 
 def chosen_seed(value, errors):
-    """DUTY_SEED where it is set, else the seed furthest from 50 % after trim."""
+    """DUTY_SEED where it is set (a seed number or the die's name), else the seed furthest from 50 % after trim."""
     if not value:
         return duty.worst(errors)[0]
+    if value == duty.DIE:
+        return duty.DIE
     try:
         seed = int(value)
     except ValueError:
-        raise MeasurementError(f"DUTY_SEED={value!r} is not a seed number") from None
+        raise MeasurementError(f"DUTY_SEED={value!r} is neither a seed number nor {duty.DIE}") from None
     if seed not in duty.SEEDS:
         raise MeasurementError(f"DUTY_SEED={seed} is not one of the bench's seeds {duty.SEEDS}")
     return seed
@@ -146,7 +161,7 @@ def loop():
     errors = {seed: duty.at_code(sweeps[seed], trims[seed].code) - 0.5 for seed in duty.SEEDS}
     seed = chosen_seed(os.environ.get("DUTY_SEED"), errors)
     trim = trims[seed]
-    print(f"seed = {seed}")
+    print(f"copy = {duty.label(seed)}")
     print(f"bench_code = {trim.code}")
     print(f"bench_range_err = {trim.range_err}")
     print(f"bench_duty_pct = {duty.at_code(sweeps[seed], trim.code) * 100:.3f}")
@@ -154,7 +169,8 @@ def loop():
 
     cycles = trim.cycles + LOOP_MARGIN
     before = child_cpu()
-    result = duty.closed_loop(folder / "loop", header, cells, duty.seeded(cells, seed), rec, vdd, t_ref, cycles)
+    copy = duty.die(cells) if seed == duty.DIE else duty.seeded(cells, seed)
+    result = duty.closed_loop(folder / "loop", header, cells, copy, rec, vdd, t_ref, cycles)
     print(f"cycles = {cycles}")
     print(f"done = {result.done}")
     print(f"done_ns = {result.done_at * 1e9:.2f}" if result.done else "done_ns = none")

@@ -345,6 +345,44 @@ def test_seeded_copies_carry_one_value_a_device():
     assert 0.5 * duty.SIGMA < np.std(copy.values) < 1.5 * duty.SIGMA
 
 
+def test_die_draws_each_block_from_its_own_legacy_generator():
+    copy = duty.die(CELLS)
+    devices = {line.split()[0]: float(line.split("delvtrand=")[1].split()[0])
+               for text in (copy.outbuf, copy.dutydet) for line in text.splitlines() if line[:1] == "N"}
+    assert copy.seed == duty.DIE and len(devices) == len(copy.values)
+    assert copy.outbuf.startswith(f".subckt outbuf_{duty.DIE} ")
+    assert copy.dutydet.startswith(f".subckt dutydet_{duty.DIE} ")
+
+    # the die's values in mV, as first recorded
+    recorded = {"Nm1p": 30.14, "Nm1n": -13.58, "Nm2n": 27.26, "Nxbn": -40.55, "Nm5nd": -19.70,
+                "Nmcp": 1.86, "Nmi1": -28.39, "Nmi2": 0.01, "Nmr1": -38.38, "Nml8": 6.15}
+    for name, value in recorded.items():
+        assert devices[name] * 1e3 == pytest.approx(value, abs=0.005), name
+    assert duty.die(CELLS).values == copy.values
+    assert duty.label(duty.DIE) == duty.DIE and duty.label(3) == "seed3"
+
+
+def test_offsets_keep_the_seeds_decks_with_a_die_alone(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, text, name, stop):
+        count = text.count("Xdet")
+        decks.append(sorted(line.split()[1] for line in text.splitlines() if line.startswith("* ")
+                            and ", chop" in line))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        rows = [" ".join(f"{time:.4e} 0.0" for _ in range(count)) for time in (0.0, stop)]
+        (Path(folder) / "decisions.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(duty.ngspice, "run", run)
+    copies = [duty.seeded(CELLS, seed) for seed in (1, 2, 3)]
+    # every decision reads 0, so no search sees both sides and the first copy's fails
+    with pytest.raises(MeasurementError, match="seed1: the decision flips"):
+        duty.offsets(tmp_path, "* header", CELLS, copies, 0.7, 2.5e-9, rounds=1, workers=1,
+                     alone=[duty.die(CELLS)])
+    labels = {tuple(sorted(set(deck))) for deck in decks}
+    assert labels == {("seed1,", "seed3,"), ("seed2,",), (f"{duty.DIE},",)}
+
+
 # detector flip
 
 @pytest.mark.parametrize("flip", [-0.0437, 0.0, 0.0112, 0.151])

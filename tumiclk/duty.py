@@ -14,6 +14,11 @@ from .waveform import MeasurementError, crossings, read_wrdata
 
 ROOT = ngspice.ROOT
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+
+# A die whose untrimmed error and comparator offset lie the same way, and together reach beyond the
+# trim's range at typ and slow. It has a row of its own and stays out of the seeds' figures.
+DIE = "die7661"
+DIE_DRAWS = (7661, 7771)
 SIGMA = 15e-3
 CODES = tuple(range(-15, 16))
 STEP = 1e-12
@@ -54,10 +59,24 @@ TRIM_CYCLES = 4000
 # seeded copies
 
 class Seeded(NamedTuple):
-    seed: int
-    outbuf: str      # subcircuit outbuf_seedN
-    dutydet: str     # subcircuit dutydet_seedN
+    seed: object     # a seed number, or the name of a die such as DIE
+    outbuf: str      # subcircuit outbuf_seedN, or outbuf_NAME
+    dutydet: str     # subcircuit dutydet_seedN, or dutydet_NAME
     values: tuple    # every delvtrand, outbuf's devices first, V
+
+
+def label(seed):
+    """seedN for a seed number, the name itself for a die."""
+    return f"seed{seed}" if isinstance(seed, int) else str(seed)
+
+
+def _copies(cells, seed, draw):
+    buffer, detector = _subckt(cells, "outbuf"), _subckt(cells, "dutydet")
+    buffer_values, detector_values = draw(_device_count(buffer), _device_count(detector))
+    name = label(seed)
+    return Seeded(seed, _seeded(buffer, f"outbuf_{name}", buffer_values),
+                  _seeded(detector, f"dutydet_{name}", detector_values),
+                  tuple(float(value) for value in (*buffer_values, *detector_values)))
 
 
 def seeded(cells, seed, sigma=SIGMA):
@@ -67,12 +86,25 @@ def seeded(cells, seed, sigma=SIGMA):
     """
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise MeasurementError(f"seed {seed!r} is not a whole number")
-    buffer, detector = _subckt(cells, "outbuf"), _subckt(cells, "dutydet")
-    counts = (_device_count(buffer), _device_count(detector))
-    values = np.random.default_rng(seed).normal(0.0, sigma, sum(counts))
-    return Seeded(seed, _seeded(buffer, f"outbuf_seed{seed}", values[:counts[0]]),
-                  _seeded(detector, f"dutydet_seed{seed}", values[counts[0]:]),
-                  tuple(float(value) for value in values))
+
+    def draw(buffer, detector):
+        values = np.random.default_rng(seed).normal(0.0, sigma, buffer + detector)
+        return values[:buffer], values[buffer:]
+
+    return _copies(cells, seed, draw)
+
+
+def die(cells, sigma=SIGMA):
+    """The die of the bench's own row, DIE: outbuf and dutydet with delvtrand drawn by legacy numpy.
+
+    RandomState(DIE_DRAWS[0]) draws outbuf's devices and RandomState(DIE_DRAWS[1]) dutydet's, one
+    draw a device line in netlist order.
+    """
+    def draw(buffer, detector):
+        return (np.random.RandomState(DIE_DRAWS[0]).normal(0.0, sigma, buffer),
+                np.random.RandomState(DIE_DRAWS[1]).normal(0.0, sigma, detector))
+
+    return _copies(cells, DIE, draw)
 
 
 # the ring's x2 waveform
@@ -339,7 +371,7 @@ def buffer_deck(header, cells, copies, rec, plan, step=STEP, codes=CODES):
             f"* seed {s}",
             *(f"R{pin}_{s} {pin}_src {pin}_{s} {SOURCE_OHMS}" for pin in BANK_PINS),
             f"Rsource_{s} x2_open x2_{s} {rec.ohms:.4f}",
-            f"Xout_{s} x2_{s} {pins} out_{s} outb_{s} vdd 0 outbuf_seed{s}",
+            f"Xout_{s} x2_{s} {pins} out_{s} outb_{s} vdd 0 outbuf_{label(s)}",
             f"Cload_{s} out_{s} 0 20f",
             f"Cw_out_{s} out_{s} 0 {{cwire}}",
             f"Cw_outb_{s} outb_{s} 0 {{cwire}}",
@@ -499,7 +531,7 @@ def offset_deck(header, cells, copies, probes, vdd, t_ref, step=STEP):
         high, low = vdd / 2 + probe.diff / 2, vdd / 2 - probe.diff / 2
         inp, inm = (low, high) if probe.chop else (high, low)
         lines += [
-            f"* seed {probe.seed}, chop {probe.chop}, dec held at {probe.history}, "
+            f"* {label(probe.seed)}, chop {probe.chop}, dec held at {probe.history}, "
             f"out - outb {probe.diff * 1e3:.4f} mV",
             f"Rref{i} ref_src ref_in{i} 100",
             f"Xrefrx{i} ref_in{i} ref_ck{i} vdd 0 refrx",
@@ -511,7 +543,7 @@ def offset_deck(header, cells, copies, probes, vdd, t_ref, step=STEP):
             f"Vob{i} outb_src{i} 0 {low:.7f}",
             f"Rob{i} outb_src{i} outb{i} {SOURCE_OHMS}",
             f"Cload{i} out{i} 0 20f",
-            f"Xdet{i} out{i} outb{i} chop{i} ref_ck{i} dec{i} vdd 0 dutydet_seed{probe.seed}",
+            f"Xdet{i} out{i} outb{i} chop{i} ref_ck{i} dec{i} vdd 0 dutydet_{label(probe.seed)}",
             f"Cw_dec{i} dec{i} 0 {{cwire}}",
         ]
         ic += [f"v(out{i})={high:.7f}", f"v(outb{i})={low:.7f}", f"v(chop{i})={probe.chop * vdd}"]
@@ -521,7 +553,7 @@ def offset_deck(header, cells, copies, probes, vdd, t_ref, step=STEP):
         ic += [f"v(dec{i})={probe.history * vdd}", f"v(xdet{i}.decb)={(1 - probe.history) * vdd}"]
     stop = REF_DELAY + READ_AFTER + 0.05e-9
     high_time = t_ref / 2 - REF_EDGE
-    used = sorted({probe.seed for probe in probes})
+    used = list(dict.fromkeys(probe.seed for probe in probes))
     text = f"""* duty bench: detector decisions on a DC input
 {header}
 {cells}
@@ -584,14 +616,17 @@ class Bisection:
         return self.level()
 
 
-def offsets(folder, header, cells, copies, vdd, t_ref, rounds=ROUNDS, workers=WORKERS, step=STEP):
-    """{seed: {(chop, history): flip}} in V of out less outb, history being the decision held before."""
+def offsets(folder, header, cells, copies, vdd, t_ref, rounds=ROUNDS, workers=WORKERS, step=STEP, alone=()):
+    """{seed: {(chop, history): flip}} in V of out less outb, history being the decision held before.
+
+    The copies in alone get a deck of their own, so adding them leaves the others' decks as they were.
+    """
     folder = Path(folder)
     keys = [(chop, history) for chop in (0, 1) for history in (0, 1)]
-    searches = {(copy.seed, *key): Bisection() for copy in copies for key in keys}
+    searches = {(copy.seed, *key): Bisection() for copy in (*copies, *alone) for key in keys}
     # the same seeds a deck whatever the worker count
     groups = [copies[index::WORKERS] for index in range(WORKERS)]
-    groups = [group for group in groups if group]
+    groups = [group for group in groups if group] + [[copy] for copy in alone]
 
     def one(index, group, round_):
         probes = [Probe(copy.seed, chop, searches[copy.seed, chop, history].level(), history)
@@ -609,11 +644,11 @@ def offsets(folder, header, cells, copies, vdd, t_ref, rounds=ROUNDS, workers=WO
                     searches[probe.seed, probe.chop, probe.history].read(bit ^ probe.chop)
 
     found = {}
-    for copy in copies:
+    for copy in (*copies, *alone):
         try:
             found[copy.seed] = {key: searches[(copy.seed, *key)].flip() for key in keys}
         except MeasurementError as error:
-            raise MeasurementError(f"seed {copy.seed}: {error}") from error
+            raise MeasurementError(f"{label(copy.seed)}: {error}") from error
     return found
 
 
@@ -756,7 +791,7 @@ def loop_deck(header, cells, copy, rec, vdd, t_ref, stop, logic, step=STEP):
                         for name in DRIVEN)
     high_time = t_ref / 2 - REF_EDGE
     ref = REF_LOADS.format(i="").rstrip()
-    return f"""* duty bench: closed duty loop of seed {s}, duty_trim in d_cosim
+    return f"""* duty bench: closed duty loop of {label(s)}, duty_trim in d_cosim
 {header}
 {cells}
 {copy.outbuf}
@@ -764,7 +799,7 @@ def loop_deck(header, cells, copy, rec, vdd, t_ref, stop, logic, step=STEP):
 Vdd vdd 0 {vdd}
 {replay_source(rec)}
 Rsource x2_open x2 {rec.ohms:.4f}
-Xout x2 up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vdd 0 outbuf_seed{s}
+Xout x2 up3 up2 up1 up0 dn3 dn2 dn1 dn0 out outb vdd 0 outbuf_{label(s)}
 Cload out 0 20f
 Cw_out out 0 {{cwire}}
 Cw_outb outb 0 {{cwire}}
@@ -774,7 +809,7 @@ Vref ref_src 0 PULSE(0 {vdd} {REF_DELAY:.4e} {REF_EDGE:.4e} {REF_EDGE:.4e} {high
 Rref ref_src ref_in 100
 Xrefrx ref_in ref_ck vdd 0 refrx
 {ref}
-Xdet out outb chop ref_ck dec vdd 0 dutydet_seed{s}
+Xdet out outb chop ref_ck dec vdd 0 dutydet_{label(s)}
 Cw_dec dec 0 {{cwire}}
 
 * logic in Icarus, bridges with 10 ps edges, a kit buffer behind each output that drives the circuit
