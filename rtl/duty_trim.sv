@@ -5,9 +5,9 @@
 // each chop phase, and settle on the code nearest midway between the two flips so the comparator
 // offset cancels. A flip lies between the code where the reading turned and the code before it,
 // whichever way the walk went, so flips next to either end of the trim are found alike. A phase that
-// walks to the end of the trim without a flip sets the code to mid-scale (code 0) and raises
-// range_err, because an end code reached through a large comparator offset can leave the duty
-// further off than no trim at all.
+// walks to the end of the trim without a flip raises range_err and takes its flip as half a code
+// past that end. The settled code then falls short of the balance by half as far as the true flip
+// lies beyond that bound, and is the end code itself when both phases run out there.
 module duty_trim #(
     parameter int SETTLE = 8
 ) (
@@ -51,15 +51,18 @@ module duty_trim #(
 
     // walk
     // The first reading of a phase picks the direction, toward the flip. A reading against the
-    // direction is the flip, which lies half a code back from the code the walk stands on. flip is
-    // kept in half codes (twice the code), so it is always odd.
+    // direction is the flip, which lies half a code back from the code the walk stands on. A walk
+    // that would step past an end stops there, with its flip half a code beyond it. flip is kept in
+    // half codes (twice the code), so it is always odd.
     logic              toward_top;
     logic              step_on;
+    logic              at_end;
     logic signed [5:0] flip;
 
     assign toward_top = fresh ? !high : rising;
     assign step_on    = toward_top != high;
-    assign flip       = toward_top ? 6'(2 * code - 1) : 6'(2 * code + 1);
+    assign at_end     = code == (toward_top ? TOP : BOTTOM);
+    assign flip       = toward_top == step_on ? 6'(2 * code + 1) : 6'(2 * code - 1);
 
     // code nearest the midpoint of the two flips
     // The sum is four times the midpoint. A midpoint half way between two codes goes to the one
@@ -102,29 +105,25 @@ module duty_trim #(
                 SEARCH:
                     if (settle_count != 4'd0) begin
                         settle_count <= settle_count - 1'b1;
-                    end else if (step_on) begin
-                        if (code == (toward_top ? TOP : BOTTOM)) begin
-                            state     <= HOLD;
-                            code      <= '0;
-                            chop      <= 1'b0;
-                            done      <= 1'b1;
-                            range_err <= 1'b1;
-                        end else begin
-                            code         <= toward_top ? code + 5'sd1 : code - 5'sd1;
-                            rising       <= toward_top;
-                            fresh        <= 1'b0;
-                            settle_count <= 4'(SETTLE);
-                        end
-                    end else if (!chop) begin
-                        first_flip   <= flip;
-                        chop         <= 1'b1;
-                        fresh        <= 1'b1;
+                    end else if (step_on && !at_end) begin
+                        code         <= toward_top ? code + 5'sd1 : code - 5'sd1;
+                        rising       <= toward_top;
+                        fresh        <= 1'b0;
                         settle_count <= 4'(SETTLE);
                     end else begin
-                        state <= HOLD;
-                        code  <= middle;
-                        chop  <= 1'b0;
-                        done  <= 1'b1;
+                        if (step_on)
+                            range_err <= 1'b1;
+                        if (!chop) begin
+                            first_flip   <= flip;
+                            chop         <= 1'b1;
+                            fresh        <= 1'b1;
+                            settle_count <= 4'(SETTLE);
+                        end else begin
+                            state <= HOLD;
+                            code  <= middle;
+                            chop  <= 1'b0;
+                            done  <= 1'b1;
+                        end
                     end
 
                 default: ;

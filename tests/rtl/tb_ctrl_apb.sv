@@ -322,15 +322,16 @@ module tb_ctrl_apb;
         $sformat(name, "locked: COUNT reads %0d, within one of 128", data);
         `CHECK(data >= 16'd127 && data <= 16'd129, name)
 
-        // A buffer duty of 56% is beyond the trim, which falls back to code 0 with range_err.
+        // A buffer duty of 56% is beyond the trim, so both phases run out at the bottom and the trim
+        // stays there with range_err.
         // Toggling duty_en reruns the trim.
         plant.d0 = 56.0;
         apb_write(CTRL, RUN_NO_DUTY);
         settle();
         apb_write(CTRL, RUN);
         wait_for(2000, TRIMMED, cycles);
-        $sformat(name, "duty 56%%: trim falls back to %0d (0) with range_err", trim_code());
-        `CHECK(duty_done && duty_err && trim_code() == 0, name)
+        $sformat(name, "duty 56%%: trim ends at %0d (-15) with range_err", trim_code());
+        `CHECK(duty_done && duty_err && trim_code() == -15, name)
         settle();
         expect_read(STATUS, 16'h00C0, 16'h00C0, "duty 56%: STATUS duty_done and duty_err");
         plant.d0 = DUTY_D0;

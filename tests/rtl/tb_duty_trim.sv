@@ -1,5 +1,5 @@
 // duty_trim against a behavioural buffer and detector: offset cancellation, the averagers' wait, chop
-// phases, trim range and the fall-back to mid-code, override, reset and the duty deck's d_cosim wrapper.
+// phases, trim range and the bound past an end, override, reset and the duty deck's d_cosim wrapper.
 // sources: tests/rtl/duty_plant.sv rtl/duty_trim.sv rtl/tumiclk_duty_cosim.sv
 `timescale 1ps / 1fs
 `include "check.svh"
@@ -152,6 +152,10 @@ module tb_duty_trim;
         return int'(up) - int'(dn);
     endfunction
 
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
     // Expected results, written from the duty error rather than from dec. The unswapped phase reads
     // high where error + offset > 0 and the swapped one where -error + offset < 0.
     function automatic bit reads_high(input real d0, input int code, input real threshold);
@@ -165,14 +169,24 @@ module tb_duty_trim;
         return NO_FLIP;
     endfunction
 
+    // A phase with no flip inside the trim takes one half a code past the end it runs to, which is
+    // flip code 16 past the top and -15 past the bottom.
+    function automatic int bound_code(input real d0, input real threshold);
+        int code;
+        code = flip_code(d0, threshold);
+        if (code != NO_FLIP)
+            return code;
+        return reads_high(d0, 15, threshold) ? -15 : 16;
+    endfunction
+
     // The flips lie half a code below the flip codes, and a midpoint half way between two codes goes
     // to the one nearer code 0 ($rtoi truncates toward zero).
     task automatic expected(input real d0, input real offset, output int code, output bit error,
                             output int first, output int second);
-        first = flip_code(d0, -offset);
-        second = flip_code(d0, offset);
-        error = first == NO_FLIP || second == NO_FLIP;
-        code = error ? 0 : $rtoi((first + second - 1) / 2.0);
+        first = bound_code(d0, -offset);
+        second = bound_code(d0, offset);
+        error = first == -15 || first == 16 || second == -15 || second == 16;
+        code = $rtoi((first + second - 1) / 2.0);
     endtask
 
     task automatic wait_done(input int limit, output int cycles);
@@ -221,11 +235,14 @@ module tb_duty_trim;
             `CHECK(plant.chop_rises == 1 && plant.chop_falls == 1 && !chop &&
                    (chop_code == first || chop_code == first - 1), label)
         end else begin
-            label = $sformatf("%s: out of range, falls back to code 0 with range_err", name);
-            `CHECK(done && range_err && trim_code() == 0, label)
-            label = $sformatf("%s: %s", name, first == NO_FLIP ? "no swapped phase" :
-                              "stops in the swapped phase");
-            `CHECK(plant.chop_rises == (first == NO_FLIP ? 0 : 1) && !chop, label)
+            label = $sformatf("%s: out of range, settles at %0d between bounds %0d and %0d with range_err",
+                              name, want, first, second);
+            `CHECK(done && range_err && trim_code() == want, label)
+            label = $sformatf("%s: no further from the true zero %.2f than code 0, within half a code", name,
+                              zero);
+            `CHECK(done && magnitude(trim_code() - zero) <= magnitude(zero) + 0.5, label)
+            label = $sformatf("%s: both phases run, chop rises once and falls at done", name);
+            `CHECK(plant.chop_rises == 1 && plant.chop_falls == 1 && !chop, label)
         end
         label = $sformatf("%s: every change at least 9 cycles after the last", name);
         `CHECK(plant.shortest >= 9.0 * PERIOD, label)
@@ -245,8 +262,8 @@ module tb_duty_trim;
         string label;
         trim_case(50.0 + STEP * buffer, offset);
         if (want_error)
-            label = $sformatf("buffer %+.1f, comparator %+.1f codes: no flip, code 0 with range_err", buffer,
-                              offset);
+            label = $sformatf("buffer %+.1f, comparator %+.1f codes: a phase runs out, settles at %0d with range_err",
+                              buffer, offset, want);
         else
             label = $sformatf("buffer %+.1f, comparator %+.1f codes: settles at %0d with range_err low", buffer,
                               offset, want);
@@ -309,7 +326,8 @@ module tb_duty_trim;
 
         // Comparator offsets of 8 and 15 codes either way, with buffer offsets of 0 and 5 codes
         // either way. With flips at -os - buffer and os - buffer, an offset of 15 codes puts one of
-        // them beyond the trim's end for every buffer offset here.
+        // them beyond the trim's end for every buffer offset here, and the code settles midway
+        // between the other flip and half a code past that end.
         offset_case(0.3, 8.0, 0, 1'b0);
         offset_case(5.3, 8.0, -5, 1'b0);
         offset_case(-5.3, 8.0, 5, 1'b0);
@@ -317,11 +335,17 @@ module tb_duty_trim;
         offset_case(5.3, -8.0, -5, 1'b0);
         offset_case(0.3, -8.0, 0, 1'b0);
         offset_case(0.3, 15.0, 0, 1'b1);
-        offset_case(5.3, 15.0, 0, 1'b1);
-        offset_case(-5.3, 15.0, 0, 1'b1);
-        offset_case(-5.3, -15.0, 0, 1'b1);
-        offset_case(5.3, -15.0, 0, 1'b1);
+        offset_case(5.3, 15.0, -3, 1'b1);
+        offset_case(-5.3, 15.0, 3, 1'b1);
+        offset_case(-5.3, -15.0, 3, 1'b1);
+        offset_case(5.3, -15.0, -3, 1'b1);
         offset_case(0.3, -15.0, 0, 1'b1);
+
+        // A buffer 12.3 codes off with the comparator's offset the same way: one phase flips at 8.3
+        // codes from the centre, the other would flip at 16.3 and runs out, and the code settles at
+        // the nearest code to the centre, mirrored alike.
+        offset_case(-12.3, 4.0, 12, 1'b1);
+        offset_case(12.3, -4.0, -12, 1'b1);
 
         // A flip next to either end of the trim: one phase turns at code -15 (or +15), the other well
         // inside, and the two cases are mirror images.
