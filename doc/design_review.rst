@@ -7,7 +7,8 @@ added cases C1 and C2, and the fix of C1 was reviewed in turn (D1, D2). After th
 loop the revised plan was read again (E1 to e7, one of them from that loop's own waveforms), and
 after the model and the locked-mode loop the netlists, logic, model and benches were read once
 more against a CI run's logs (F1 to f8), once again after the calibrated operating point
-(G1 to G6), and after the duty bench and the wire-load study (H1 to h8). Each row gives the failing case, its severity, what we did
+(G1 to G6), and after the duty bench and the wire-load study (H1 to h8). J1 is a mismatch die
+found outside the duty bench's seeds. Each row gives the failing case, its severity, what we did
 about it, and the run or test that covers it today. "Not built yet" means the part the fix lives in does not exist in
 this release; every such part is on the pending list that CI prints.
 
@@ -251,8 +252,8 @@ this release; every such part is on the pending list that CI prints.
      - The duty trim range of +2.9 / -3.3 % is narrower than the detector's offset spread.
      - Serious
      - A first stage on resistor rails with binary trim legs, more than 7.8 % either way at every
-       corner in steps of 0.49 to 0.71 % (bench/dev/outbuf_dev.py), and a fallback to mid-code
-       with range_err when a phase finds no flip.
+       corner in steps of 0.49 to 0.71 % (bench/dev/outbuf_dev.py), and range_err when a phase
+       finds no flip (J1).
      - Duty bench at every corner (``duty.range_up_pct``, ``duty.range_dn_pct`` over eight seeds,
        ``duty.error_pct``), RTL tests of duty_trim with comparator offsets of +-8 and +-15 codes and
        buffer offsets of 0 and +-5 codes, and ``make duty-loop``.
@@ -432,3 +433,9 @@ this release; every such part is on the pending list that CI prints.
      - tb_duty_trim (a flip at -15 and at +15 and their mirror images), tb_align (steps from 28 and
        30 stop at 31 and turn), tb_ctrl_calibration, the logic bench's calibration from dly 31 on
        the typ and slow plants, and ``make wireload``.
+   * - J1
+     - A die whose untrimmed error and comparator offset add overran the trim and fell back to
+       code 0, 6.8 % off.
+     - Serious
+     - The phase that runs out takes its flip half a code past the end.
+     - Row duty_die7661, tb_duty_trim.

@@ -52,9 +52,8 @@ chop phase, then does the same in the other. A flip lies half a code back from t
 reading turned, whichever way the walk went, and the logic settles on the code nearest the midpoint
 of the two flips. A midpoint that falls half way between two codes goes to the one nearer code 0, on
 either side alike. After every change of code or chop the logic waits 8 reference cycles, because
-the averagers' slower pole is about 5 ns. A phase that finds no flip raises range_err and returns
-the code to 0, because an end code reached through a large comparator offset can leave the duty
-further off than no trim at all.
+the averagers' slower pole is about 5 ns. A phase that walks to an end of the trim without a flip
+raises range_err and takes its flip as half a code past that end (Trim range, below).
 
 Where the averages balance
 --------------------------
@@ -97,6 +96,28 @@ the sweeps give 13.2, 13.9 and 14.6 mV per % at slow, typ and fast.
 The comparator leans toward its last decision by 2.5 to 5 mV (see Checking the flip against a slow
 ramp), so each flip depends on the side it is approached from.
 
+Trim range
+----------
+
+Each phase has to find its own flip, so the trim must reach past the balance by the comparator's
+offset on one side or the other, and by its lean. A die whose untrimmed error and offset lie the
+same way needs the most. The duty bench carries one such die beside its seeds, die7661 (delvtrand
+drawn by numpy ``RandomState(7661)`` on outbuf's devices and ``RandomState(7771)`` on dutydet's,
+one draw a device line in netlist order). At typ it reads 43.18 % at code 0 and balances at
+49.995 %, between codes 12 and 13. Its comparator flips at d = +27.5 mV with chop low and -26.9 mV
+with chop high, and the top code brings d to +26.4 mV only, so the chop-low phase walks to code +15
+without a flip.
+
+Such a phase takes its flip as half a code past the end, a bound that lies nearer the balance than
+the true flip. The code then settles midway between that bound and the other phase's flip, and
+falls short of the balance by half as far as the true flip lies beyond the end. die7661's chop-high
+phase walks down from +15 and flips between codes 9 and 10, so the code settles at 12, where the
+duty is 49.99 %. When both phases run out at the same end, the balance itself lies past it and the
+code stays at that end. With a chopped offset of os codes, a die is trimmed to within half a step
+as long as its balance plus os fits inside the trim. Otherwise it falls short by a further half of
+the excess, and is never further off than at code 0. range_err (duty_err in STATUS) tells that a
+phase ran out.
+
 Measurement on transistors
 --------------------------
 
@@ -123,20 +144,23 @@ gives it. Every run is schematic: the kit's transistors and the project's ideal 
    fails beyond 2 mV. The buffers draw at most 4.3, 5.4 and 7.3 µA at slow, typ and fast, and the
    nodes stay within 0.11, 0.13 and 0.21 mV of the record.
 5. Seeds. Seeds 1 to 8 each draw numpy ``default_rng(seed).normal(0, 15 mV)`` for every device of
-   outbuf, then of dutydet, in netlist order, as ``delvtrand``. The values are written to
-   delvtrand.txt in the run folder, and every deck carries its seeded copies.
-6. Buffer at every code. Four seeded buffers share one deck, each with 20 fF and the wire load on
+   outbuf, then of dutydet, in netlist order, as ``delvtrand``. die7661 is drawn as in Trim range.
+   The values are written to delvtrand.txt in the run folder, and every deck carries its seeded
+   copies.
+6. Buffer at every code. Four seeded buffers share one deck, and die7661 has a deck of its own, so
+   the seeds' decks are the same with or without it. Each buffer has 20 fF and the wire load on
    out, the wire load on outb, and the detector's two RC sections a side (dutydet_load, taken from
    dutydet's netlist), which are all of the detector that out and outb see. The codes step from -15
    to +15 in one transient, driven through 100 Ω with 10 ps edges, and each code is held for twelve
    ring periods, because the floating nodes of the trim legs that a code turns off take 0.3 to
    0.5 ns to settle. The duty of out (mid-rail crossings) and d are measured over the last two
-   whole periods of each code and written to sweep_seedN.txt. The balance is the duty where d
+   whole periods of each code and written to sweep_seedN.txt (sweep_die7661.txt). The balance is the duty where d
    crosses zero, interpolated between the two codes around it, and d must cross zero exactly once
    over the codes.
 7. Detector flips. Each seeded detector is clocked through its own refrx from a 400 MHz source
    through 100 Ω, with ref_ck's other loads of the top level (pulsegen's three input inverters and
-   the kit buffer to the logic), and out and outb come from DC sources through 100 Ω. The
+   the kit buffer to the logic), and out and outb come from DC sources through 100 Ω. The seeds
+   share two decks a round and die7661 has one of its own. The
    averagers start at their settled levels, so the first decision reads the DC input. The flip is
    found by halving ±160 mV of d in 8 rounds (1.25 mV), for both chop phases and for the latch
    holding 0 and for it holding 1. The flip of a phase is the midpoint of the two, and
@@ -152,16 +176,24 @@ balance (seedN_balance_pct) and how far its x2 node strayed from the record. dut
 largest distance from 50 % after trim over the seeds, and duty.untrimmed_error_pct the same at code
 0. duty.balance_error_pct is the largest distance of a balance from 50 %. duty.range_up_pct and
 duty.range_dn_pct are the smallest duty(+15) - duty(0) and duty(0) - duty(-15) over the seeds.
+die7661 prints the same figures under its own name, with its ranges, and duty.die7661_error_pct is
+its distance from 50 % after trim, which the row duty_die7661 holds to 2 %. The seeds' figures
+leave it out.
 
 Results of the duty bench
 -------------------------
 
-These are the runs of ``signoff sim signoff/tumiclk.toml duty --corner C --out
+The seeds' figures are the runs of ``signoff sim signoff/tumiclk.toml duty --corner C --out
 /tmp/duty-work/C2`` for each corner, one corner at a time, on the tree of 8b34722, schematic, duty
 bench. The duty row is met at every corner, no seed raises range_err, and the trim reaches at least
-7.87 % either way. The CPU column is the bench's whole CPU at that corner, of which the start code
-took 98 to 121 s, the x2 record and the buffer sweeps 355 to 373 s and the detector searches 136 to
-167 s.
+7.87 % either way. The CPU column is the bench's whole CPU at that corner on that tree, of which the
+start code took 98 to 121 s, the x2 record and the buffer sweeps 355 to 373 s and the detector
+searches 136 to 167 s. The same command with die7661 added gave every seed's figure in these
+tables again, at slow and fast on the tree of 58ce3fb and at typ on 8ffd66e, whose duty_trim still
+returned a phase without a flip to code 0. die7661's rows come from the slow and fast runs and, at
+typ, from the duty bench's runs that ``make duty-loop`` makes first on 58ce3fb, whose measured
+tables equal those of 8ffd66e. The bench with die7661 took 840, 763 and 941 CPU-s at typ, slow and
+fast.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +312,14 @@ typ (tt, 0.7 V, 25 °C), start code band 8, fine 189, x2 behind 50.4 ohm:
      - 50.36
      - 50.36
      - 49.75
+   * - die7661
+     - +27.5 / -26.9
+     - 3.1 / 2.5
+     - 12
+     - 1
+     - 43.18
+     - 49.99
+     - 49.99
 
 slow (ss, 0.665 V, 125 °C), start code band 13, fine 328, x2 behind 61.5 ohm:
 
@@ -358,6 +398,14 @@ slow (ss, 0.665 V, 125 °C), start code band 13, fine 328, x2 behind 61.5 ohm:
      - 50.38
      - 49.73
      - 49.53
+   * - die7661
+     - +27.5 / -26.9
+     - 3.1 / 2.5
+     - 12
+     - 1
+     - 42.24
+     - 49.73
+     - 49.89
 
 fast (ff, 0.735 V, -40 °C), start code band 2, fine 315, x2 behind 44.2 ohm:
 
@@ -436,6 +484,14 @@ fast (ff, 0.735 V, -40 °C), start code band 2, fine 315, x2 behind 44.2 ohm:
      - 51.18
      - 50.06
      - 49.84
+   * - die7661
+     - +28.1 / -26.9
+     - 3.8 / 3.8
+     - 10
+     - 0
+     - 44.83
+     - 49.95
+     - 50.02
 
 What the figures show:
 
@@ -452,6 +508,10 @@ What the figures show:
   is the step (the logic settles within half a step of where d = 0) and the comparator's lean to its
   last reading, which can shift a flip by one code. The worst seed, seed 6 at fast, balances at
   50.26 % and settles at code -4, where the duty is 50.73 %.
+- die7661 needs the most trim of all. At typ and slow its chop-low phase runs out at +15 and takes
+  its flip as 15.5, and the code settles at 12, 0.01 % and 0.27 % from 50 %. At fast its balance sits two codes lower and the
+  top code brings d to +40.1 mV, past the chop-low flip at +31.9 mV, so both phases flip inside
+  the trim and the code settles at 10, 0.05 % from 50 %.
 
 
 On the buffer of 3a7e0f2
@@ -572,9 +632,8 @@ from below.
 Closed duty loop
 ----------------
 
-The runs of this section were made on the buffer of 3a7e0f2 and its bench, before the present
-buffer, and have not been repeated on it. ``make duty-loop`` closes the loop on transistors at each
-corner for one seed, by default the duty bench's worst seed there (``DUTY_SEED`` picks another). It
+``make duty-loop`` closes the loop on transistors at each corner for one seed, by default the duty
+bench's worst seed there (``DUTY_SEED`` picks another seed, or die7661). It
 writes build/duty-loop/duty-loop.toml, which includes signoff/tumiclk.toml and adds the duty_loop
 bench with the duty bench's cells, and runs the three corners side by side. Each corner first makes
 the duty bench's measurements again, one simulation at a time, to find its seed, its table code and
@@ -584,6 +643,34 @@ through rtl/tumiclk_duty_cosim.sv, with din {ref_ck, rst_n, dec} and dout {chop,
 done, range_err}, bridges with 10 ps edges, and every output that reaches the circuit behind 100 Ω
 and a kit buffer (BUFx2_ASAP7_75t_R), as in the loop deck. The run lasts the table run's length plus
 16 reference cycles, and the duty at the end is read over the last reference cycle.
+
+On the present buffer the loop has been run once, at typ for die7661 (``make duty-loop
+DUTY_SEED=die7661 DUTY_CORNERS=typ``, schematic, on the tree of 58ce3fb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Copy
+     - Cycles
+     - done at
+     - Code, range_err
+     - Duty at the end (%)
+     - Bench: code, duty (%)
+     - CPU-s of the loop
+   * - typ
+     - die7661
+     - 243
+     - 550.28 ns
+     - 12, 1
+     - 50.003
+     - 12, 49.990
+     - 1451
+
+chop rose at 370.3 ns with the code at +15, where the chop-low phase ran out, and the chop-high
+phase walked down from there. The loop settled on the table run's code, and its duty at the end is
+0.013 % above the bench's sweep at that code. The runs below were made on older buffers and have
+not been repeated on the present one.
 
 ``make duty-loop DUTY_LOOP_OUT=build/duty-loop/settle5`` on the tree of 3a7e0f2, schematic, folders
 build/duty-loop/settle5/spec/duty_loop/C. Each corner first repeats the duty bench's runs on that
@@ -703,8 +790,8 @@ Not run
 -------
 
 The crossings (slow and cold, fast and hot at low supply) and the doubled wire load were not run
-for the duty bench. The closed loop was run for one seed a corner, not for every seed, and only on
-the buffer of 3a7e0f2. None of the runs above is a CI run. On the buffer of 3a7e0f2, the CI run of
+for the duty bench. The closed loop was run for one seed a corner on the buffer of 3a7e0f2, and on
+the present buffer only for die7661 at typ. None of the runs above is a CI run. On the buffer of 3a7e0f2, the CI run of
 c3e6c47 printed the same figures at every corner as that buffer's development runs, with 707, 698
 and 786 CPU-s at typ, slow and fast.
 
@@ -715,5 +802,6 @@ What failed while the buffer and the bench were built is kept in Design failures
 buffer trim range, A pulse source that was not ring-like, Duty read before the trim legs settled,
 Breakpoints of a PWL replay, Comparator flip read from one side, A logic image named by a
 relative path, outb one inverter after out, Matched drivers with one mismatch a device, The last
-code's closing edge after the run's end, A singular matrix in the ring stage's resistance deck and
-Buffer sweep over its time with the whole detector as load.
+code's closing edge after the run's end, A singular matrix in the ring stage's resistance deck,
+Buffer sweep over its time with the whole detector as load and A die past the trim with its offset
+the same way.

@@ -1017,3 +1017,26 @@ A core small enough to break routing is therefore one that the flow stops in pla
 bench that stops is no catch for signoff. The fault (tests/faults/small_floorplan.patch, 90 % for
 40 %) is kept as that slip. It fails the flow bench in placement (FLW-0024 in the CI run of
 7a8e8ea), and it stands in signoff/pending as a fault that is not caught.
+
+A die past the trim with its offset the same way
+------------------------------------------------
+A further die of 15 mV rms, drawn with numpy RandomState(7661) on outbuf's devices and
+RandomState(7771) on dutydet's, read 43.18 % at code 0 at typ and 42.24 % at slow, with its
+averages balancing at 49.995 and 49.893 %, between codes 12 and 13. Its comparator flipped at
+d = +27.5 mV with chop low and -26.9 mV with chop high, about 2 % of duty each way, and leaned 3 mV
+toward its last reading. The chop-low phase walks up from code 0 and turns only where d passes
++30.6 mV, but code +15 brings d to +26.4 mV at typ and +25.7 mV at slow. That phase ran out, and
+duty_trim put the code back to 0 with range_err, which for a die whose untrimmed error and offset
+lie the same way is the worst code of all: 6.82 % from 50 % at typ (duty bench on 8ffd66e) and
+7.76 % at slow (that logic on the slow bench's measured table). The trim has to reach past the
+balance by the offset in one phase, and none of the eight seeds pairs a large untrimmed error with
+an offset the same way, so the bench had not shown it.
+
+A phase that runs out now takes its flip as half a code past the end it reached, and the code
+settles midway between that bound and the other phase's flip. The die's chop-high phase walks down
+from +15 and flips between codes 9 and 10, so it settles at code 12: 49.99 % at typ and 49.73 % at
+slow (duty bench on 58ce3fb, schematic). At fast both phases flip inside the trim, and the die
+settles at code 10, 49.95 %. The closed duty loop on transistors at typ (make duty-loop with
+DUTY_SEED=die7661) settled at code 12 as well, 50.00 % at the end. The eight seeds find both flips
+inside the trim and settle on the same codes as before. The die stays in the duty bench with a row
+of its own, duty_die7661.

@@ -170,8 +170,10 @@ restoring stage, out and outb come from matched predrivers and drivers into equa
 loads, the complement's extra inversion taken ahead of them and their crossings aligned by a
 cross-coupled pair, so equal averages mean 50 % duty. dutydet compares two-section RC averages of
 out and outb in a StrongARM comparator whose inputs swap with chop, and duty_trim settles on the
-code nearest midway between the flips of the two chop phases, so the comparator's offset cancels. A phase that walks to a trim end without a flip puts the code back to 0 and sets
-range_err.
+code nearest midway between the flips of the two chop phases, so the comparator's offset cancels.
+A phase that walks to a trim end without a flip sets range_err and takes its flip as half a code
+past that end, so the code still settles between code 0 and the balance, and at the end when both
+phases run out there.
 
 The duty bench (`make duty`, doc/duty.rst) measures eight seeds with delvtrand at 15 mV rms on
 every device of the buffer and the detector: each seed's buffer at every code, driven through the
@@ -337,7 +339,7 @@ flip by -0.032 and +0.308 ps (typ, schematic, development run, 1,409 s of CPU).
 integrator decimated by four, four fractional bits and a first-order sigma-delta on the fine LSB
 once the edge is held, and the edge polarity fall for pulsegen), align (calibration of the samp_ck
 trim over skipped injections, at most 64 skips), watchdog (div_ck domain), duty_trim (flip codes of
-both chop phases, settles midway, back to code 0 with range_err where a phase finds no flip), apb_regs and sync2. tumiclk_cosim wraps it for the loop deck and
+both chop phases, settles midway, a phase with no flip bounded half a code past the trim's end and range_err raised), apb_regs and sync2. tumiclk_cosim wraps it for the loop deck and
 tumiclk_duty_cosim wraps duty_trim for a duty deck. `make test` runs every testbench in Icarus,
 lints both wrappers with Verilator and synthesises tumiclk_ctrl with Yosys.
 
