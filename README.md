@@ -57,11 +57,13 @@ and CI prints that list before it runs the command.
 ## Results
 
 The table below comes from one run of `.ci/run` in a fresh clone with an empty HOME on commit
-7a8e8ea, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty, logic
+424ec46, which runs `signoff run signoff/tumiclk.toml` on the ring, model, loop, seeds, duty, logic
 and flow benches and then the planted faults, on an otherwise idle machine. Every row was met. It
 ended SIGNOFF OPEN because the planted floorplan fault is not caught (Logic flow, below), which
-stands in `signoff/pending`; the other three faults were caught. The analog and logic figures equal
-those of the CI run of df4c3f1, since no netlist, plant or RTL changed. Ring, loop, seeds and duty figures are
+stands in `signoff/pending`; the other three faults were caught. The ring, model, seeds, loop, logic
+and the eight duty seeds' figures equal those of the CI run of 7a8e8ea, since no netlist or plant
+changed and duty_trim settles as before wherever both chop phases flip. The duty bench's die7661 row
+is new, and the flow figures moved with duty_trim. Ring, loop, seeds and duty figures are
 schematic. Model figures come from the phase-domain model fed by schematic runs at the same corner,
 except the residual, which is the schematic ring at the code the model's calibration settles on,
 and the balance, trim, capture and pull figures, which are schematic runs. Logic figures are Icarus
@@ -95,12 +97,13 @@ parasitics that the flow extracts from its routing.
 | duty.error_pct | at most 2 % | 0.596 | 0.490 | 0.732 | duty bench, schematic, worst of eight seeds after trim |
 | duty.untrimmed_error_pct | printed | 4.258 | 4.735 | 3.712 | duty bench, schematic, worst of eight seeds at code 0 |
 | duty.range_up_pct, duty.range_dn_pct | at least 6 % (outbuf_range) | 8.712, 8.564 | 9.429, 9.320 | 7.991, 7.873 | duty bench, schematic, least of eight seeds |
+| duty.die7661_error_pct | at most 2 % (duty_die7661) | 0.010 | 0.274 | 0.046 | duty bench, schematic, one further die after trim |
 | logic.failures, logic.cases | 0, at least 5 | 0, 46 | | | logic bench, RTL on the model (nominal plant and the measured plants) |
 | logic.reset_unknowns | 0 | 0 | | | Icarus reset test |
 | flow.route_violations | 0 | 0 | | | flow bench, routed layout |
-| flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns, 5 % derate | 0.1336, 0.0189 | | | flow bench, routed layout at the slow library |
-| flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns, 5 % derate | 0.5156, 0.0089 | | | flow bench, routed layout at the fast library |
-| flow.cells, flow.core_area_um2 | printed | 3,661, 1,183.2 um2 | | | flow bench, routed layout (standard cells without fillers, decaps and taps) |
+| flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns, 5 % derate | 0.1039, 0.0146 | | | flow bench, routed layout at the slow library |
+| flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns, 5 % derate | 0.5167, 0.0091 | | | flow bench, routed layout at the fast library |
+| flow.cells, flow.core_area_um2 | printed | 3,743, 1,201.9 um2 | | | flow bench, routed layout (standard cells without fillers, decaps and taps) |
 
 | tracked code | typ | slow | fast |
 |---|---|---|---|
@@ -180,12 +183,17 @@ every device of the buffer and the detector: each seed's buffer at every code, d
 ring stage's own output resistance from a replay of the ring's x2, its detector's flip in both chop
 phases, and then duty_trim in Icarus against those measurements. It prints for each seed the duty
 at which the two averages are equal, which lies within 0.47 % of 50 % for every seed and corner
-(doc/duty.rst). In the CI run of 7a8e8ea the worst seed after trim sat 0.596, 0.490 and 0.732 %
+(doc/duty.rst). In the CI run of 424ec46 the worst seed after trim sat 0.596, 0.490 and 0.732 %
 from 50 % at typ, slow and fast, against at most 2 %, and 4.258, 4.735 and 3.712 % before trim. The
-trim reached at least 7.87 % either way for every seed, and no seed raised range_err. `make
-duty-loop` closes the loop on transistors, the logic in d_cosim, for the bench's worst seed at each
-corner. It was last run on the tree of 3a7e0f2, on the buffer before the matched drivers, where it
-settled on the bench's own code at every corner; it has not been run on the present buffer.
+trim reached at least 7.87 % either way for every seed, and no seed raised range_err.
+
+The bench measures one further die in the same way, die7661, whose untrimmed error and comparator
+offset lie the same way, and holds it to a row of its own. It reads 43.18, 42.24 and 44.83 % at
+code 0, and at typ and slow its chop-low phase runs out at +15. The code settles at 12, 12 and 10,
+0.010, 0.274 and 0.046 % from 50 % (CI run of 424ec46). `make duty-loop` closes the loop on
+transistors, the logic in d_cosim, for the bench's worst seed at each corner or for DUTY_SEED. On
+the present buffer it has been run for die7661 at typ, where it settled on the bench's code 12 with
+range_err, at 50.003 % (doc/duty.rst, Closed duty loop).
 
 ### Wire loads
 
@@ -207,7 +215,7 @@ still cover the whole range at typ and fast but only half of it at slow.
 A frequency error rests the edge on one side of the neutral point, where the pair pulls the two
 sides unequally. The model bench therefore prints the model's spur with the pulse's own pattern at
 residuals of the free-running ring against 16 times the reference, and where it reaches -35 and
--40 dBc on each side (CI run of 7a8e8ea, model fed by schematic runs):
+-40 dBc on each side (CI run of 424ec46, model fed by schematic runs):
 
 | residual | typ | slow | fast |
 |---|---|---|---|
@@ -228,50 +236,51 @@ reference cycles of the locked loop; the logic runs in Icarus and draws nothing.
 banks takes 2.75 mW of it (ring bench at 6.4 GHz).
 
 The flow rows come from the logic's layout alone (Logic flow, below). The thinnest figure is the
-hold slack at the fast library, 8.9 ps; the flow repairs hold to a 10 ps margin before routing.
+hold slack at the fast library, 9.1 ps; the flow repairs hold to a 10 ps margin before routing.
 
 ![tuning](doc/img/tuning.png) ![lock](doc/img/lock.png)
 
 The plots are written by `make plots COMMIT=...` (tools/plots.py) from the last ring, loop and model
 runs at typ, and each names its run by commit, bench and corner. The ones here were drawn by
-tools/plots.py from the ring, loop and model runs at typ of the CI run of 7a8e8ea. The lock plot shows the phase error before each pulse and the fine code the logic
+tools/plots.py from the ring, loop and model runs at typ of the CI run of 424ec46. The lock plot shows the phase error before each pulse and the fine code the logic
 drives, which dithers between two codes under the sigma-delta.
 
 ## CPU time
 
-CPU figures are those each bench prints (`cpu_s`) in the CI run of 7a8e8ea, where every bench and
+CPU figures are those each bench prints (`cpu_s`) in the CI run of 424ec46, where every bench and
 corner ran at once on 8 cores, and the faults after them. No run is shared between benches, and
 each fault reruns its bench whole.
 
 | bench | CPU at typ | CPU at slow | CPU at fast | what runs |
 |---|---|---|---|---|
-| ring | 365 s | 352 s | 379 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
-| model | 1,451 s | 1,409 s | 1,467 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
-| loop, whole bench | 2,040 s | 1,953 s | 2,111 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
-| loop, balance and single pulses | 507 s | 498 s | 519 s | the two side by side |
-| loop, the loop run alone | 1,151 s | 1,090 s | 1,200 s | whole top level, 25 reference cycles at 1 ps steps |
-| seeds | 1,587 s | 1,740 s | 2,053 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
-| duty | 653 s | 654 s | 676 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers over the 31 codes, each on its own node behind that resistance, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
-| logic | 85 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
-| flow | 876 s |  |  | the stock flow on one thread (detailed routing 643 s of it), then the timing at each library and the design figures |
-| fault strong_injection (model) | 1,769 s | 1,702 s | 1,484 s | the model bench with the oversized pair |
-| fault fine_msb_half (ring) | 403 s | 389 s | 442 s | the ring bench with half the MSB |
-| fault dropped_polarity (logic) | 108 s |  |  | the logic bench with the falling-edge inversion dropped |
-| fault small_floorplan (flow) | 44 s |  |  | the flow up to global placement, where it stops; the bench prints no CPU when it fails, so this is the sum of the flow's own step logs |
+| ring | 455 s | 444 s | 480 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,790 s | 1,707 s | 1,805 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 2,479 s | 2,332 s | 2,519 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 641 s | 610 s | 660 s | the two side by side |
+| loop, the loop run alone | 1,357 s | 1,261 s | 1,375 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 2,049 s | 2,108 s | 2,543 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 902 s | 936 s | 1,003 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers and one of die7661 over the 31 codes, each on its own node behind that resistance, and 4 x 9 detector searches; then duty_trim in Icarus on each seed and the die |
+| logic | 100 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| flow | 1,079 s |  |  | the stock flow on one thread (detailed routing 815 s of it), then the timing at each library and the design figures |
+| fault strong_injection (model) | 2,055 s | 2,000 s | 1,713 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 403 s | 389 s | 436 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 91 s |  |  | the logic bench with the falling-edge inversion dropped |
+| fault small_floorplan (flow) | 35 s |  |  | the flow up to global placement, where it stops; the bench prints no CPU when it fails, so this is the sum of the flow's own step logs |
 
-The benches took 19,852 s of CPU and the faults 6,341 s, 26,192 s in all, or 437 CPU-minutes against
-the budget of 300 for the whole of CI. The run took 4,086 s, 68 minutes, on 8 cores against the 45
-allowed: 2,971 s for the benches, 1,080 s for the four planted faults, and the rest for set-up and
-the tests. Both figures stand in `signoff/pending`. The flow bench waited for a job slot at its
-lower priority and took 26 minutes from start to end, well inside the loop bench's length, but its
-single thread still competed for the cores: the loop runs alone took 18 to 21 % more CPU than in
-the CI run of df4c3f1 (doc/runs.md), whose benches took 17,441 s without the flow, and the flow's
-thread was the one new job beside them. The run cache is
+The benches took 24,732 s of CPU and the faults 7,122 s, 31,854 s in all, or 531 CPU-minutes against
+the budget of 300 for the whole of CI. The run took 5,015 s, 84 minutes, on 8 cores against the 45
+allowed: 3,732 s for the benches, 1,247 s for the four planted faults, and the rest for set-up and
+the tests. Both figures stand in `signoff/pending`. Against the CI run of 7a8e8ea (doc/runs.md) every
+bench but duty took 18 to 29 % more CPU, the ring bench included, which nothing since has changed, while
+the fine_msb_half fault, the ring bench again after the benches had finished, took 1,228 s against
+1,234 s then. The same work therefore cost more while the benches shared the cores. The duty bench
+also gained die7661's deck and detector searches, about 190 s a corner in single runs of the bench
+(840 s at typ against 631 s without it). The run cache is
 gone (Design failures, Benches sharing runs through a cache), so the model, loop and seeds benches
 each make their own start code, phase step and rising balance, about 650 s of CPU a bench and
-corner. Against the CI run of dd3de1a, which shared them, the model bench fell from 1,603 to 2,404
-s a corner to the figures above, with the 16 single pulses in one transient (about 170 s against
-350 s), no 20 ps early step, 5 ps side steps of five cycles and no separate ring run. The seeds
+corner. In the CI run of dd3de1a, which shared them, the model bench took 1,603 to 2,404 s a
+corner. It now runs the 16 single pulses in one transient (about 170 s against 350 s), with no
+20 ps early step, 5 ps side steps of five cycles and no separate ring run. The seeds
 bench's smaller decks run their copies side by side, and the loop bench runs its balance and
 single pulses side by side before the calibration rather than beside the loop run. The loop runs
 themselves are as long as before: 25 cycles, the ones beta predicts for the phase to settle within
@@ -483,7 +492,7 @@ pair pulls hard, up to 31 and then back down and up again 5 codes a step. 64 sum
 every start ends in lock with a calibrated trim or with cal_end in STATUS within 4,162 reference
 cycles of the injection coming on, plus at most 64 skips (about 4,800 cycles) once the edge is held.
 
-The CI run of 7a8e8ea ran 46 cases with no failure and no listed miss:
+The CI run of 424ec46 ran 46 cases with no failure and no listed miss:
 
 | case | nominal plant | typ plant | slow plant | fast plant |
 |---|---|---|---|---|
@@ -528,7 +537,7 @@ The ripple sweep and the crossings are not built. Each stands in `signoff/pendin
 Four planted faults (tests/faults) are patches that signoff applies to a copy of the project,
 each rerunning the row it must break at every corner it has:
 
-| fault | what the patch does | caught by | figures in the CI run of 7a8e8ea |
+| fault | what the patch does | caught by | figures in the CI run of 424ec46 |
 |---|---|---|---|
 | fine_msb_half | halves the fine bank's MSB | ring.fine_step_pct | fine step 4.21, 4.11 and 4.62 % at typ, slow and fast |
 | strong_injection | oversizes the injection pair (156-fin NMOS and 312-fin PMOS for 72 and 96) | model.bandwidth_mhz | bandwidth 72.98, 85.60 and 60.47 MHz at typ, slow and fast |

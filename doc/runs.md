@@ -155,6 +155,29 @@ logic changes touch. Their single pulses, which feed only the settling compariso
 model runs at 6.4 and 6.0 GHz may sit a period earlier than in the final tree. The N = 14 model run
 was made after the last change.
 
+## CPU of the CI run of 7a8e8ea
+
+The CI run of 7a8e8ea, the first with the logic flow and its fault, took 4,086 s and 26,192 s of CPU
+(benches 19,852 s in 2,971 s, faults 6,341 s in 1,080 s) on an otherwise idle machine. The flow
+bench waited for a job slot and ran beside the loop runs, which took 18 to 21 % more CPU than in the
+CI run of df4c3f1. CPU figures are those each bench printed (`cpu_s`):
+
+| bench | CPU at typ | CPU at slow | CPU at fast | what runs |
+|---|---|---|---|---|
+| ring | 365 s | 352 s | 379 s | 16 bands at both fine ends and every carry of bands 0 and 15, in two transients on 2 workers, at 1 ps steps |
+| model | 1,451 s | 1,409 s | 1,467 s | start code with both bands near the target, then on 4 workers the phase step, the rising balance in the full deck (each code held two cycles), 5 ps side steps of five cycles either way, 14 single pulses in one transient, the kicks and .noise; then the logic in cocotb and the ring at the tracked code |
+| loop, whole bench | 2,040 s | 1,953 s | 2,111 s | start code, phase step, then the rising balance and the single pulses side by side, the logic in cocotb on the plant, a short free-running top-level run, and the loop run |
+| loop, balance and single pulses | 507 s | 498 s | 519 s | the two side by side |
+| loop, the loop run alone | 1,151 s | 1,090 s | 1,200 s | whole top level, 25 reference cycles at 1 ps steps |
+| seeds | 1,587 s | 1,740 s | 2,053 s | start code, phase step, then on 2 workers the nominal balances at both lock points in the full deck and one smaller deck a lock point and round with the nominal and four seeded copies side by side |
+| duty | 653 s | 654 s | 676 s | start code, then on 2 workers the x2 record with the buffer input's current, the ring stage's output resistance, two decks of four seeded buffers over the 31 codes, each on its own node behind that resistance, and 4 x 8 detector searches; then duty_trim in Icarus on each seed |
+| logic | 85 s |  |  | 46 cases on the nominal plant and the plants measured at every corner and at N = 14 and 15, and the reset test |
+| flow | 876 s |  |  | the stock flow on one thread (detailed routing 643 s of it), then the timing at each library and the design figures |
+| fault strong_injection (model) | 1,769 s | 1,702 s | 1,484 s | the model bench with the oversized pair |
+| fault fine_msb_half (ring) | 403 s | 389 s | 442 s | the ring bench with half the MSB |
+| fault dropped_polarity (logic) | 108 s |  |  | the logic bench with the falling-edge inversion dropped |
+| fault small_floorplan (flow) | 44 s |  |  | the flow up to global placement, where it stops; the bench prints no CPU when it fails, so this is the sum of the flow's own step logs |
+
 ## CPU of the CI run of df4c3f1
 
 The CI run of df4c3f1, before the flow was built, took 4,439 s and 23,407 s of CPU (benches 17,441
