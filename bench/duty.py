@@ -71,6 +71,7 @@ def copy_figures(seed, sweep, flips, trim):
     name = duty.label(seed)
     slope = duty.duty_slope(sweep)
     before, after = duty.at_code(sweep, 0), duty.at_code(sweep, trim.code)
+    balance = duty.balance(sweep)
     for chop in (0, 1):
         flip, hysteresis = duty.centre(flips, chop)
         print(f"{name}_offset_chop{chop}_mv = {flip * 1e3:.2f}")
@@ -80,11 +81,11 @@ def copy_figures(seed, sweep, flips, trim):
     print(f"{name}_range_err = {trim.range_err}")
     print(f"{name}_duty_untrimmed_pct = {before * 100:.3f}")
     print(f"{name}_duty_trimmed_pct = {after * 100:.3f}")
-    print(f"{name}_balance_pct = {duty.balance(sweep) * 100:.3f}")
+    print(f"{name}_balance_pct = {balance * 100:.3f}")
     print(f"{name}_x2_error_mv = {sweep.node_error * 1e3:.3f}")
     print(f"{name}_mv_per_pct = {slope / 100 * 1e3:.3f}")
     return ((before - 0.5) * 100, (after - 0.5) * 100, (duty.at_code(sweep, 15) - before) * 100,
-            (before - duty.at_code(sweep, -15)) * 100, (duty.balance(sweep) - 0.5) * 100)
+            (before - duty.at_code(sweep, -15)) * 100, (balance - 0.5) * 100)
 
 
 def bench():

@@ -368,7 +368,7 @@ def buffer_deck(header, cells, copies, rec, plan, step=STEP, codes=CODES):
         s = copy.seed
         pins = " ".join(f"{pin}_{s}" for pin in BANK_PINS)
         blocks.append("\n".join([
-            f"* seed {s}",
+            f"* {label(s)}",
             *(f"R{pin}_{s} {pin}_src {pin}_{s} {SOURCE_OHMS}" for pin in BANK_PINS),
             f"Rsource_{s} x2_open x2_{s} {rec.ohms:.4f}",
             f"Xout_{s} x2_{s} {pins} out_{s} outb_{s} vdd 0 outbuf_{label(s)}",
