@@ -89,8 +89,8 @@ parasitics that the flow extracts from its routing.
 | pull_early_ps, pull_late_ps | printed | 3.105, 6.465 | 4.237, 6.316 | 2.256, 7.415 | model bench, schematic single pulses |
 | spur_dbc (model, tracked code) | printed | -45.03 | -46.29 | -44.19 | model bench, model |
 | loop.lock_error_ps | at most 8 ps | 0.838 | 1.339 | 0.400 | loop bench, schematic |
-| loop.spur_dbc | at most -35 dBc (stretch -40) | -58.22 | -48.81 | -57.80 | loop bench, schematic |
-| loop.dj_pp_ps | printed | 0.188 | 0.526 | 0.208 | loop bench, schematic |
+| loop.spur_dbc | at most -35 dBc (stretch -40) | -58.22 | -48.81 | -57.80 | loop bench, schematic, cycles 10 to 25 of a start at the tracked code (below the tables) |
+| loop.dj_pp_ps | printed | 0.188 | 0.526 | 0.208 | loop bench, schematic, cycles 10 to 25, error averaged by position in the reference cycle (below the tables) |
 | loop.code_drift_codes | printed, against 1/16 | -0.062 | 0.250 | -0.062 | loop bench, schematic |
 | loop.settling_error_pct | at most 20 % | 9.47 | 7.23 | 16.51 | loop bench, model against schematic |
 | loop.power_mw | at most 10 mW at typ | 3.184 | 2.494 | 3.930 | loop bench, schematic |
@@ -118,10 +118,20 @@ corner the two bands' mid-scale frequencies sit about 3 counts either side of 12
 keeps the one nearer 128: band 8 at typ, and the lower band, 13 and 2, at slow and fast. Before the ring kept both bands on lines of their own, a model anchored in either
 band at slow rested in the other (Design failures, Loop bench between two bands at slow).
 
-The loop settled within 1 ps from cycle 7 at typ, slow and fast. Over its last 16 cycles
-the mean fine code moved -0.062, +0.250 and -0.062 of a code from the tracked start. At slow that is
-four times the 1/16 one sigma-delta step allows, so it stays in `signoff/pending` with the long
-loop's figures (doc/runs.md, The long loop).
+The loop settled within 1 ps from cycle 7 at typ, slow and fast. Each run therefore lasted 25
+reference cycles, and its lock, spur and deterministic jitter figures are read over cycles 10 to 25
+after a start preset at the tracked code, before the fine code comes to rest. Over those cycles the
+mean fine code moved -0.062, +0.250 and -0.062 of a code from the tracked start. At slow that is
+four times the 1/16 one sigma-delta step allows, and it stays in `signoff/pending`. The one longer
+run, 100 cycles at slow (`make long-loop`, a development run on the tree that became dd3de1a, before
+the present injection pair and the shared plant), found the mean code at rest, 0.69 of a code above
+the start, only from cycle 48 on. It rested at -41.22 dBc, against -43.94 dBc over the 25-cycle run
+from the same start in the CI run of dd3de1a (doc/runs.md, The long loop). No run longer than 25
+cycles has been made at typ or fast, and the loop's spur and jitter at rest are not measured there.
+A spur or jitter budget taken from the table is therefore one of a loop not yet at rest. `dj_pp_ps`
+is the peak-to-peak of the edge error averaged by position in the reference cycle. It leaves out the
+sigma-delta's dither of the fine code and the code's walk, which `lock_error_ps`, the peak-to-peak
+of the same edges unaveraged, keeps.
 
 Both lock points balance near the middle of the trim at every corner, and the worst of four
 mismatch seeds keeps 8.46 codes or more to a trim end. The nominal balance sweep holds every dly
