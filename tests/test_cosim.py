@@ -5,6 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from loading import load_file
 from tumiclk import cosim, model
 from tumiclk.cosim import COUNT, Start
 from tumiclk.waveform import MeasurementError
@@ -199,23 +200,14 @@ def test_division_ratio_follows_nsel(folder):
 
 # logic bench plant helpers
 
-def _load(path, name):
-    import importlib.util
-    from pathlib import Path
-    spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent.parent / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def logic_bench():
-    return _load("bench/logic.py", "logic_bench")
+    return load_file("bench/logic.py", "logic_bench")
 
 
 @pytest.fixture(scope="module")
 def write_plant():
-    return _load("tests/cases/write_plant.py", "write_plant")
+    return load_file("tests/cases/write_plant.py", "write_plant")
 
 
 def latch_plant(t_off0, trim_step, rise0=0.0):

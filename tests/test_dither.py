@@ -1,15 +1,12 @@
-import importlib.util
 import tomllib
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from loading import load_file
 from tumiclk.waveform import MeasurementError
 
-spec = importlib.util.spec_from_file_location("dither_bench", Path(__file__).resolve().parent.parent / "bench/dither.py")
-dither = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(dither)
+dither = load_file("bench/dither.py", "dither_bench")
 
 PS = 1e-12
 N = 16

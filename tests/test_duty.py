@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from loading import load_file
 from tumiclk import duty, measure
 from tumiclk.waveform import MeasurementError
 
@@ -600,30 +601,26 @@ def test_loop_figures_garbled_fail():
 
 # the closed duty loop's choice of copy
 
-def _duty_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("duty_bench", Path(__file__).resolve().parent.parent / "bench/duty.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture(scope="module")
+def duty_bench():
+    return load_file("bench/duty.py", "duty_bench")
 
 
 @pytest.mark.parametrize("errors, worst", [({1: 0.004, 2: -0.009, 3: 0.006}, 2),
                                           ({1: -0.004, 2: 0.009, 3: -0.006}, 2),
                                           ({1: 0.009, 2: 0.004}, 1), ({1: 0.004, 2: 0.009}, 2)])
-def test_chosen_seed_without_duty_seed_is_the_worst_after_trim(errors, worst):
-    assert _duty_bench().chosen_seed("", errors) == worst
+def test_chosen_seed_without_duty_seed_is_the_worst_after_trim(duty_bench, errors, worst):
+    assert duty_bench.chosen_seed("", errors) == worst
 
 
-def test_chosen_seed_takes_a_seed_or_the_die():
-    bench = _duty_bench()
+def test_chosen_seed_takes_a_seed_or_the_die(duty_bench):
     errors = {seed: 0.001 * seed for seed in duty.SEEDS}
-    assert bench.chosen_seed("3", errors) == 3
-    assert bench.chosen_seed(duty.DIE, errors) == duty.DIE
+    assert duty_bench.chosen_seed("3", errors) == 3
+    assert duty_bench.chosen_seed(duty.DIE, errors) == duty.DIE
 
 
 @pytest.mark.parametrize("value, message", [("9", "not one of the bench's seeds"), ("seed3", "neither a seed"),
                                             ("die", "neither a seed"), ("3.5", "neither a seed")])
-def test_chosen_seed_refuses_an_unknown_copy(value, message):
+def test_chosen_seed_refuses_an_unknown_copy(duty_bench, value, message):
     with pytest.raises(MeasurementError, match=message):
-        _duty_bench().chosen_seed(value, {1: 0.0})
+        duty_bench.chosen_seed(value, {1: 0.0})

@@ -1,8 +1,8 @@
-import importlib.util
 import json
 
 import pytest
 
+from loading import load_file
 from tumiclk import cosim, model
 from tumiclk.waveform import MeasurementError
 
@@ -11,10 +11,7 @@ F_REF = 400e6
 
 @pytest.fixture(scope="module")
 def write_plant():
-    spec = importlib.util.spec_from_file_location("write_plant", "tests/cases/write_plant.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_file("tests/cases/write_plant.py", "write_plant")
 
 
 def plant(n):
